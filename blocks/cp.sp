@@ -1,0 +1,67 @@
+.subckt cp up upb dn dnb out ibias en vddl gnd
+
+* ENABLE
+XMe1 enable_n en vddl vddl sg13_lv_pmos w=0.84u l=0.13u        ; logic level only
+XMe2 enable_n en gnd gnd sg13_lv_nmos w=0.42u l=0.13u          ; logic level only
+XMe3 ibias enable_n gnd gnd sg13_lv_nmos w=2u l=0.13u          ; sinks ibias when off, 0.1 V at 50 uA
+XMe4 pbias en vddl vddl sg13_lv_pmos w=2u l=0.13u              ; turns the fixed sources off
+XMe5 ntrim enable_n gnd gnd sg13_lv_nmos w=1u l=0.13u          ; turns the trim sinks off
+XMe6 ncas enable_n gnd gnd sg13_lv_nmos w=1u l=0.13u           ; turns the sink cascodes off
+
+* BIAS
+XMb1 ibias ibias gnd gnd sg13_lv_nmos w=18.5u l=0.5u ng=4      ; gm/id 16 at 50 uA
+XMb2 pbias ibias gnd gnd sg13_lv_nmos w=8u l=0.5u ng=2         ; 25 uA, six times into the up sources
+XMb3 pbias pbias vddl vddl sg13_lv_pmos w=18u l=0.5u ng=3      ; 6 um fingers as the sources
+XMb4 ncas pbias vddl vddl sg13_lv_pmos w=12u l=0.5u ng=2       ; 15 uA into the cascode diode
+XMb5 ncas ncas gnd gnd sg13_lv_nmos w=0.6u l=1u               ; VGS of the cascode plus 0.17 V
+XMb6 pcas ibias gnd gnd sg13_lv_nmos w=5u l=0.5u ng=1          ; 12.5 uA from the cascode diode
+XMb7 pcas pcas vddl vddl sg13_lv_pmos w=3.45u l=1u             ; VSG of the cascode plus 0.17 V
+
+* DOWN CURRENT
+XMn1 sink_tail ibias gnd gnd sg13_lv_nmos w=51u l=0.5u ng=12   ; 0.8 of the up current at its low VDS
+XMn2 sink ncas sink_tail gnd sg13_lv_nmos w=54u l=0.13u ng=12  ; gm/id 18 keeps 0.15 V headroom
+XMn3 out dn sink gnd sg13_lv_nmos w=12u l=0.13u ng=6           ; 70 mV drop at 150 uA with body effect
+XMn4 replica dnb sink gnd sg13_lv_nmos w=12u l=0.13u ng=6      ; steers into the replica node
+
+* UP CURRENT
+XMp1 source_tail pbias vddl vddl sg13_lv_pmos w=108u l=0.5u ng=18 ; six times the reference, 150 uA
+XMp3 source pcas source_tail vddl sg13_lv_pmos w=97.5u l=0.13u ng=15 ; gm/id 18 keeps 0.15 V headroom
+XMp4 out upb source vddl sg13_lv_pmos w=24u l=0.13u ng=6           ; 70 mV drop at 150 uA with body effect
+XMp5 replica up source vddl sg13_lv_pmos w=24u l=0.13u ng=6        ; steers into the replica node
+
+* TRIM SINKS
+* The trim sinks take a fifth of the down current at low gm/id, which keeps the replica loop slow.
+XMt1 sink_tail ntrim gnd gnd sg13_lv_nmos w=1.5u l=1u           ; 30 uA at 0.64 V, mid of the amplifier swing
+XMt2 replica_sink_tail ntrim gnd gnd sg13_lv_nmos w=0.5u l=1u   ; a third of the trim sink
+
+* REPLICA BRANCH
+XMr1 replica_sink_tail ibias gnd gnd sg13_lv_nmos w=17u l=0.5u ng=4 ; a third of the fixed sinks
+XMr2 replica_sink ncas replica_sink_tail gnd sg13_lv_nmos w=18u l=0.13u ng=4 ; a third of the sink cascode
+XMr3 replica_source_tail pbias vddl vddl sg13_lv_pmos w=36u l=0.5u ng=6 ; a third of the up sources
+XMr4 replica_source pcas replica_source_tail vddl sg13_lv_pmos w=32.5u l=0.13u ng=5 ; a third of the source cascode
+XMr5 replica vddl replica_sink gnd sg13_lv_nmos w=4u l=0.13u ng=2 ; a third of the down switch, always on
+XMr6 replica gnd replica_source vddl sg13_lv_pmos w=8u l=0.13u ng=2 ; a third of the up switch, always on
+
+* REPLICA AMPLIFIER
+* Two complementary input pairs share the output, so one of them works at each end of the window.
+XMa1 amp_ntail ibias gnd gnd sg13_lv_nmos w=0.4u l=0.5u          ; 1 uA tail
+XMa2 amp_nload replica amp_ntail gnd sg13_lv_nmos w=2u l=0.5u    ; weak inversion, low gm on purpose
+XMa3 ntrim out amp_ntail gnd sg13_lv_nmos w=2u l=0.5u            ; weak inversion, low gm on purpose
+XMa4 amp_nload amp_nload vddl vddl sg13_lv_pmos w=1u l=1u        ; mirror load
+XMa5 ntrim amp_nload vddl vddl sg13_lv_pmos w=1u l=1u            ; mirror load
+XMa6 amp_ptail pbias vddl vddl sg13_lv_pmos w=0.7u l=0.5u        ; 1 uA tail
+XMa7 amp_pload replica amp_ptail vddl sg13_lv_pmos w=2u l=0.5u   ; weak inversion, low gm on purpose
+XMa8 ntrim out amp_ptail vddl sg13_lv_pmos w=2u l=0.5u           ; weak inversion, low gm on purpose
+XMa9 amp_pload amp_pload gnd gnd sg13_lv_nmos w=0.5u l=1u        ; mirror load
+XMa10 ntrim amp_pload gnd gnd sg13_lv_nmos w=0.5u l=1u           ; mirror load
+
+* COMPENSATION
+* The replica node is an integrator, so the amplifier's pole needs a zero from the series resistor.
+XRz ntrim trim_zero gnd rppd w=0.5u l=69u b=0                    ; 36 kOhm, loop crossover near 9 MHz
+XCc trim_zero gnd cap_cmim w=35u l=35u                           ; 1.9 pF, zero at a quarter of the crossover
+XCr replica gnd cap_cmim w=36.5u l=36.5u                         ; 2 pF, holds the dump node steady
+
+* WIRE LOAD
+Cw1 out gnd 10f    ; 100 um to the filter
+
+.ends

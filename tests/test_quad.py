@@ -1,0 +1,200 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure.quad import check_frequency, duty_cycles, mean_over_time, phase_deviations, quad_figures
+from measure.wave import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+LO = 5.25e9
+PERIOD = 1 / LO
+
+
+def trapezoid(time, delay=0.0, duty=0.5, amplitude=0.3, edge=10e-12):
+    """Trapezoid of the LO period that rises through zero at delay, with edges between samples."""
+    phase = np.mod((time - delay) / PERIOD, 1.0)
+    half = edge / PERIOD / 2
+    level = np.interp(phase, [0, half, duty - half, duty + half, 1 - half, 1], [0, 1, 1, -1, -1, 0])
+    return amplitude * level
+
+
+@pytest.fixture
+def time():
+    return np.arange(0, 12 * PERIOD, 0.9e-12)
+
+
+# PHASE
+
+def test_quadrature_reads_zero(time):
+    i = trapezoid(time, delay=20e-12)
+    q = trapezoid(time, delay=20e-12 + PERIOD / 4)
+    assert np.allclose(phase_deviations(time, i, q), 0.0, atol=0.02)
+
+
+def test_known_error_on_rising_edge_only(time):
+    i = trapezoid(time, delay=20e-12)
+    # Q rises 3 degrees late and falls on time, so its duty is short by 3 degrees
+    late = 3 / 360 * PERIOD
+    q = trapezoid(time, delay=20e-12 + PERIOD / 4 + late, duty=0.5 - 3 / 360)
+    deviations = phase_deviations(time, i, q)
+    assert deviations.size == 2 * 11
+    assert np.allclose(deviations[:11], 3.0, atol=0.05)
+    assert np.allclose(deviations[11:], 0.0, atol=0.05)
+
+
+def test_swapped_outputs_read_far_off(time):
+    i = trapezoid(time, delay=20e-12)
+    q = trapezoid(time, delay=20e-12 + PERIOD / 4)
+    assert np.allclose(phase_deviations(time, q, i), 180.0, atol=0.05)
+
+
+def test_inverted_q_reads_far_off(time):
+    i = trapezoid(time, delay=20e-12)
+    q = trapezoid(time, delay=20e-12 + PERIOD / 4)
+    assert np.allclose(phase_deviations(time, i, -q), 180.0, atol=0.05)
+
+
+def test_lead_and_lag_keep_their_sign(time):
+    i = trapezoid(time, delay=20e-12)
+    lag = trapezoid(time, delay=20e-12 + PERIOD / 4 + 2 / 360 * PERIOD)
+    lead = trapezoid(time, delay=20e-12 + PERIOD / 4 - 2 / 360 * PERIOD)
+    assert np.allclose(phase_deviations(time, i, lag), 2.0, atol=0.05)
+    assert np.allclose(phase_deviations(time, i, lead), -2.0, atol=0.05)
+
+
+# DUTY
+
+def test_duty_of_known_signal(time):
+    assert np.allclose(duty_cycles(time, trapezoid(time, delay=5e-12, duty=0.47)), 47.0, atol=0.05)
+    assert np.allclose(duty_cycles(time, trapezoid(time, delay=5e-12, duty=0.53)), 53.0, atol=0.05)
+
+
+def test_inverted_signal_gives_complement(time):
+    signal = trapezoid(time, delay=5e-12, duty=0.47)
+    assert np.allclose(duty_cycles(time, -signal), 53.0, atol=0.05)
+
+
+# WORST OVER RUNS
+
+def run(time, error_deg=0.0, duty=0.5):
+    i = trapezoid(time, delay=20e-12, duty=duty)
+    q = trapezoid(time, delay=20e-12 + PERIOD / 4 + error_deg / 360 * PERIOD, duty=duty)
+    return (time, i, q, LO)
+
+
+def test_worst_taken_in_both_orders(time):
+    small, large = run(time, 0.5, 0.49), run(time, -1.5, 0.52)
+    for runs in ([small, large], [large, small]):
+        figures = quad_figures(runs)
+        assert figures["iq_error_deg"] == pytest.approx(1.5, abs=0.05)
+        assert figures["duty_min_pct"] == pytest.approx(49.0, abs=0.05)
+        assert figures["duty_max_pct"] == pytest.approx(52.0, abs=0.05)
+
+
+# SUPPLY AVERAGE
+
+def test_mean_over_uneven_steps():
+    time = np.array([0.0, 1.0, 1.5, 4.0])
+    current = np.array([2.0, 2.0, 4.0, 4.0])
+    # 2 for 1 s, a ramp from 2 to 4 over 0.5 s, then 4 for 2.5 s
+    assert mean_over_time(time, current) == pytest.approx((2.0 + 1.5 + 10.0) / 4.0)
+
+
+def test_mean_rejects_bad_time():
+    with pytest.raises(MeasureError):
+        mean_over_time(np.array([0.0, 1.0, 1.0]), np.array([1.0, 2.0, 3.0]))
+
+
+# BAD INPUT
+
+def test_flat_output_fails(time):
+    with pytest.raises(MeasureError, match="swings"):
+        phase_deviations(time, trapezoid(time), np.full(time.size, 0.01))
+
+
+def test_too_short_fails():
+    time = np.arange(0, 2 * PERIOD, 1e-12)
+    with pytest.raises(MeasureError, match="rising crossings"):
+        duty_cycles(time, trapezoid(time))
+
+
+def test_glitch_fails(time):
+    signal = trapezoid(time, delay=20e-12)
+    glitch = np.argmin(np.abs(time - (20e-12 + PERIOD * 0.25)))
+    signal[glitch:glitch + 3] = -0.1
+    with pytest.raises(MeasureError, match="irregular"):
+        duty_cycles(time, signal)
+
+
+def test_undivided_output_fails(time):
+    with pytest.raises(MeasureError, match="expected"):
+        check_frequency(time, trapezoid(time), 2 * LO)
+
+
+def test_no_runs_fail():
+    with pytest.raises(MeasureError):
+        quad_figures([])
+
+
+def run_script(folder, vdd="1.5"):
+    environment = {"PATH": "/usr/bin:/bin"}
+    if vdd is not None:
+        environment["SIGNOFF_VDD"] = vdd
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "quad.py"), str(folder)],
+                          capture_output=True, text=True, env=environment)
+
+
+def write_runs(folder, error_deg=1.0):
+    for name, clock in (("quad_10p50.dat", 10.50e9), ("quad_10p85.dat", 10.85e9)):
+        period = 2 / clock
+        t = np.arange(0, 12 * period, 0.9e-12)
+        scaled = t * PERIOD / period
+        i = trapezoid(scaled, delay=20e-12)
+        q = trapezoid(scaled, delay=20e-12 + PERIOD / 4 + error_deg / 360 * PERIOD)
+        np.savetxt(folder / name, np.column_stack([t, i, t, q]))
+    t = np.linspace(0, 2e-9, 50)
+    currents = [np.full(t.size, amps) for amps in (2.8e-3, 1.5e-3, 1.6e-3)]
+    np.savetxt(folder / "supply_10p50.dat", np.column_stack([column for c in currents for column in (t, c)]))
+
+
+def test_script_prints_figures(tmp_path):
+    write_runs(tmp_path)
+    result = run_script(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["iq_error_deg"]) == pytest.approx(1.0, abs=0.05)
+    assert float(figures["duty_min_pct"]) == pytest.approx(50.0, abs=0.05)
+    assert float(figures["quad_div2_power_mw"]) == pytest.approx(4.2, abs=0.01)
+    assert float(figures["lo_buf_q_power_mw"]) == pytest.approx(2.4, abs=0.01)
+
+
+def test_script_fails_on_missing_and_garbled_files(tmp_path):
+    missing = run_script(tmp_path)
+    assert missing.returncode != 0
+    assert "no such waveform file" in missing.stderr
+    assert "iq_error_deg" not in missing.stdout
+
+    (tmp_path / "quad_10p50.dat").write_text("1e-9 0.1 1e-9\nnot numbers\n")
+    (tmp_path / "quad_10p85.dat").write_text("")
+    garbled = run_script(tmp_path)
+    assert garbled.returncode != 0
+    assert "quad:" in garbled.stderr
+    assert "iq_error_deg" not in garbled.stdout
+
+
+def test_script_fails_without_supply_voltage(tmp_path):
+    write_runs(tmp_path)
+    result = run_script(tmp_path, vdd=None)
+    assert result.returncode != 0
+    assert "SIGNOFF_VDD" in result.stderr
+
+
+def test_script_fails_without_supply_file(tmp_path):
+    write_runs(tmp_path)
+    (tmp_path / "supply_10p50.dat").unlink()
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "supply_10p50.dat" in result.stderr
