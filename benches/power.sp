@@ -1,0 +1,57 @@
+whole chip supply power near lock at N = 31
+
+.include $ROOT/blocks/lo_top.sp
+.include $ROOT/blocks/presc_chain.sp
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vddl vddl 0 {vddl}
+
+* REFERENCE
+Vref refsource 0 pulse(0 {vddl} 1n 50p 50p 1.3786n 2.8571n)
+Rref refsource ref 100
+
+* CONTROL LEVELS
+* Band 1, trim 11, p = 1111 and the loop closed, near 10.85 GHz at tt by the vco's band table.
+Vhigh high 0 {vddl}
+Rband0 high band0 1k
+Rband1 0 band1 1k
+Rband2 0 band2 1k
+Rtrim0 high trim0 1k
+Rtrim1 high trim1 1k
+Rtrim2 0 trim2 1k
+Rtrim3 high trim3 1k
+Rtrim4 0 trim4 1k
+Rp0 high p0 1k
+Rp1 high p1 1k
+Rp2 high p2 1k
+Rp3 high p3 1k
+Rhold 0 hold 1k
+Rcp_en high cp_en 1k
+Rfar_clr 0 far_clr 1k
+Rbias_en high bias_en 1k
+Rrst_n high rst_n 1k
+
+Xtop ref lo_ip lo_in lo_qp lo_qn clk fb4 amp_hi far vc_lo vc_hi ref_ok fb_ok
++ band0 band1 band2 trim0 trim1 trim2 trim3 trim4 p0 p1 p2 p3 hold cp_en far_clr bias_en rst_n vdd vddl 0 lo_top
+
+* LOGIC INPUT LOADS
+Cclk clk 0 5f
+Cfb4 fb4 0 3f
+Camp_hi amp_hi 0 3f
+Cfar far 0 3f
+Cvc_lo vc_lo 0 3f
+Cvc_hi vc_hi 0 3f
+Cref_ok ref_ok 0 3f
+Cfb_ok fb_ok 0 3f
+
+* The operating point is symmetric, so the tank is pulled 50 mV apart to start the oscillator.
+.ic v(xtop.tp)={vdd + 0.025} v(xtop.tn)={vdd - 0.025}
+
+.control
+set num_threads=1
+option method=trap
+tran 2p 24n 0 1.8p
+wrdata power.dat v(ref) i(Vdd) i(Vddl) v(xtop.tp) v(xtop.tn)
+.endc
+.end

@@ -1,0 +1,122 @@
+.subckt bias en ibias_vco ibias_pd ibias_qd ibias_bufi ibias_bufq ibias_ps1 ibias_ps2 ibias_ps3 ibias_ps4
++ ibias_c2c ibias_cp ibias_vcm vbias vvar vmid vthr vdd vddl gnd
+
+* ENABLE LEVELS
+XMeni1 enb en gnd gnd sg13_lv_nmos w=0.5u l=0.13u               ; logic inverter on vddl
+XMeni2 enb en vddl vddl sg13_lv_pmos w=1u l=0.13u               ; twice the nmos for mobility
+XMshift1 enhb en gnd gnd sg13_lv_nmos w=1u l=0.13u              ; pull-down beats the cross pmos
+XMshift2 enh enb gnd gnd sg13_lv_nmos w=1u l=0.13u              ; mirror of the other side
+XMshift3 enhb enh vdd vdd sg13_lv_pmos w=0.3u l=0.13u           ; weak cross pair, no static current
+XMshift4 enh enhb vdd vdd sg13_lv_pmos w=0.3u l=0.13u           ; weak cross pair, no static current
+
+* BAND-GAP CORE
+* The branch current is (VBE + (R2/R1) VT ln 8)/R2, the band-gap voltage over rppd.
+XMcore1 a pg vdd vdd sg13_lv_pmos w=1u l=1u                     ; unit 5 uA, same finger as every output
+XMcore2 b pg vdd vdd sg13_lv_pmos w=1u l=1u                     ; unit 5 uA, same finger as every output
+XQcore1 a a gnd gnd npn13G2 Nx=1                                ; single emitter
+XQcore2 e8 e8 gnd gnd npn13G2 Nx=8                              ; ratio 8 for VT ln 8
+XRptat b e8 gnd rppd w=0.5u l=34.6u b=1                         ; sets the PTAT share
+XRctat1 a gnd gnd rppd w=0.5u l=41.2u b=9                       ; sets the CTAT share
+XRctat2 b gnd gnd rppd w=0.5u l=41.2u b=9                       ; equal to the other side
+
+* ERROR AMPLIFIER
+* The pair is skewed by one finger in five, about 7 mV of offset that pulls pg down whenever a and b
+* are equal. Without it the amplifier's own offset holds a second state with both diodes nearly off.
+XMamp1 d1 b tail gnd sg13_lv_nmos w=8u l=2u ng=4                ; gm/id near 20, long against flicker
+XMamp2 pg a tail gnd sg13_lv_nmos w=10u l=2u ng=5               ; one finger more than its twin
+XMamp3 d1 d1 vdd vdd sg13_lv_pmos w=4u l=4u                     ; load, its mismatch counts eightfold
+XMamp4 pg d1 vdd vdd sg13_lv_pmos w=4u l=4u                     ; load, its mismatch counts eightfold
+XMamp5 tail nb gnd gnd sg13_lv_nmos w=1u l=2u                   ; unit 5 uA tail
+
+* UNIT SINK LINE
+XMsink0 nb pg vdd vdd sg13_lv_pmos w=1u l=1u                    ; unit feed
+XMsink1 nb nb gnd gnd sg13_lv_nmos w=1u l=2u                    ; diode, long for matching
+
+* START-UP
+* A weak pull-up holds the kick on until the core node a passes an nmos threshold.
+XMstart1 st a gnd gnd sg13_lv_nmos w=1u l=1u                    ; senses the core
+XMstart2 st enhb vdd vdd sg13_lv_pmos w=0.3u l=10u              ; weak pull-up, long
+XMstart3 pg st gnd gnd sg13_lv_nmos w=0.3u l=1u                 ; kick, weak beside the amplifier
+XMstart4 st enb gnd gnd sg13_lv_nmos w=0.3u l=0.13u             ; holds the kick off when disabled
+
+* POWER DOWN
+XMoff1 pg enh vdd vdd sg13_lv_pmos w=0.5u l=0.13u               ; mirrors off when en is low
+XMoff2 nb enb gnd gnd sg13_lv_nmos w=0.5u l=0.13u               ; sinks off when en is low
+XMoff3 nl en vddl vddl sg13_lv_pmos w=0.5u l=0.13u              ; vddl mirrors off when en is low
+XMoff4 vbias enb gnd gnd sg13_lv_nmos w=1u l=0.13u              ; vbias to ground when off
+
+* OUTPUTS FROM VDD
+XMout1 ibias_vco pg vdd vdd sg13_lv_pmos w=10u l=1u ng=10       ; ten units, 50 uA
+XMout2 ibias_pd pg vdd vdd sg13_lv_pmos w=10u l=1u ng=10        ; ten units, 50 uA
+XMout3 ibias_qd pg vdd vdd sg13_lv_pmos w=10u l=1u ng=10        ; ten units, 50 uA
+XMout4 ibias_bufi pg vdd vdd sg13_lv_pmos w=10u l=1u ng=10      ; ten units, 50 uA
+XMout5 ibias_bufq pg vdd vdd sg13_lv_pmos w=10u l=1u ng=10      ; ten units, 50 uA
+XMout6 ibias_ps1 pg vdd vdd sg13_lv_pmos w=10u l=1u ng=10       ; ten units, 50 uA
+XMout7 ibias_ps2 pg vdd vdd sg13_lv_pmos w=10u l=1u ng=10       ; ten units, 50 uA
+XMout8 ibias_ps3 pg vdd vdd sg13_lv_pmos w=10u l=1u ng=10       ; ten units, 50 uA
+XMout9 ibias_ps4 pg vdd vdd sg13_lv_pmos w=10u l=1u ng=10       ; ten units, 50 uA
+
+* OUTPUTS FROM VDDL
+XMlow0 nl nb gnd gnd sg13_lv_nmos w=1u l=2u                     ; unit copy to the vddl side
+XMlow1 nl nl vddl vddl sg13_lv_pmos w=2.07u l=1u                ; diode, wide for headroom, 3.5% wider for the drain voltages at tt
+XMout10 ibias_c2c nl vddl vddl sg13_lv_pmos w=20u l=1u ng=10    ; ten wide units, 50 uA
+XMout11 ibias_cp nl vddl vddl sg13_lv_pmos w=20u l=1u ng=10     ; ten wide units, 50 uA
+XMout12 ibias_vcm nl vddl vddl sg13_lv_pmos w=20u l=1u ng=10    ; ten wide units, 50 uA
+
+* VARACTOR BIAS
+* vvar sits 0.2 V under vdd, where a plain mirror output moves 3% with supply and corner. An nmos pair
+* compares the divided vvar with a band-gap level and steers the whole current of the output mirror.
+XMrefsrc vr pg vdd vdd sg13_lv_pmos w=1u l=1u                   ; unit 5 uA
+XRref vr gnd gnd rppd w=0.5u l=79.5u b=4                        ; 1.0 V reference
+XCref vr gnd cap_cmim w=28u l=28u                               ; 1.2 pF, corner near 650 kHz against noise
+XMerrtail vt nb gnd gnd sg13_lv_nmos w=1u l=2u                  ; unit 5 uA
+XMerrref pv vr vt gnd sg13_lv_nmos w=8u l=2u ng=4               ; weak inversion, long against flicker
+XMerrfb db fb vt gnd sg13_lv_nmos w=8u l=2u ng=4                ; weak inversion, long against flicker
+XMerrdummy db db vdd vdd sg13_lv_pmos w=10u l=1u ng=2           ; same drain voltage as pv
+XMvarref pv pv vdd vdd sg13_lv_pmos w=10u l=1u ng=2             ; 0.25 A/m, weak inversion
+XMvar vvar pv vdd vdd sg13_lv_pmos w=40u l=1u ng=8              ; 10 uA, saturated at 0.12 V
+XMoff5 pv enh vdd vdd sg13_lv_pmos w=0.5u l=0.13u               ; off when en is low
+XRvartop vvar fb gnd rppd w=0.5u l=24.1u b=4                    ; divider to 1.0 V
+XRvarbottom fb gnd gnd rppd w=0.5u l=81.8u b=4                  ; divider to 1.0 V
+XCvar vvar gnd cap_cmim w=103u l=103u                           ; 16 pF, dominant pole, noise near 25 nV/rtHz at 4 MHz
+
+* TAIL REPLICA
+* The replica npn shunts vbias and holds it one VBE plus a band-gap drop above ground.
+XMrep vbias pg vdd vdd sg13_lv_pmos w=8u l=1u ng=8              ; eight units, 40 uA
+XQrep vbias xr gnd gnd npn13G2 Nx=1                             ; core density at 40 uA
+XRrep vbias xr gnd rppd w=0.5u l=117.9u b=0                     ; 0.3 V tail headroom at 5 uA
+XMrepcas xr vbias xs gnd sg13_lv_nmos w=1u l=0.5u               ; cascode, sink drain near nb
+XMrep2 xs nb gnd gnd sg13_lv_nmos w=1u l=2u                     ; unit 5 uA through the drop
+XCrep vbias gnd cap_cmim w=58u l=58u                            ; 5 pF, holds vbias against base current pulses
+
+* THRESHOLD TAP
+XMthr topv enhb vdd vdd sg13_lv_pmos w=4u l=0.13u               ; switch, small against the divider
+XRthr1 topv vthr gnd rppd w=0.5u l=62.4u b=1                    ; 0.64 of vdd - vbias
+XRthr2 vthr vbias gnd rppd w=0.5u l=70.6u b=0                   ; 0.36 of vdd - vbias, the detector's ratio
+XCthr vthr gnd cap_cmim w=18u l=18u                             ; 0.5 pF against supply steps
+
+* MID-RAIL
+XMmid topm enb vddl vddl sg13_lv_pmos w=4u l=0.13u              ; switch, small against the divider
+XRmid1 topm vmid gnd rppd w=0.5u l=38.1u b=0                    ; upper half less the switch
+XRmid2 vmid gnd gnd rppd w=0.5u l=39.1u b=0                     ; lower half
+XCmid vmid gnd cap_cmim w=52u l=52u                             ; 4 pF, feeds the hold switch
+
+* WIRE LOAD
+Cw1 ibias_vco gnd 20f                                           ; 200 um to vco
+Cw2 ibias_pd gnd 20f                                            ; 200 um to peakdet
+Cw3 ibias_qd gnd 30f                                            ; 300 um to quad_div2
+Cw4 ibias_bufi gnd 30f                                          ; 300 um to lo_buf
+Cw5 ibias_bufq gnd 30f                                          ; 300 um to lo_buf
+Cw6 ibias_ps1 gnd 20f                                           ; 200 um to presc23
+Cw7 ibias_ps2 gnd 20f                                           ; 200 um to presc23
+Cw8 ibias_ps3 gnd 20f                                           ; 200 um to presc23
+Cw9 ibias_ps4 gnd 20f                                           ; 200 um to presc23
+Cw10 ibias_c2c gnd 20f                                          ; 200 um to cml2cmos
+Cw11 ibias_cp gnd 30f                                           ; 300 um to cp
+Cw12 ibias_vcm gnd 30f                                          ; 300 um to vcmon
+Cw13 vbias gnd 20f                                              ; 200 um to vco and peakdet
+Cw14 vvar gnd 20f                                               ; 200 um to vco
+Cw15 vmid gnd 30f                                               ; 300 um to lpf
+Cw16 vthr gnd 20f                                               ; 200 um to peakdet
+
+.ends

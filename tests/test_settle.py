@@ -1,0 +1,128 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure.settle import edge_time, settling_time
+from measure.wave import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def exponential(tau, start=1e-7, end=5e-6, final=0.6, points=20001):
+    time = np.linspace(0, end, points)
+    signal = np.where(time < start, 0.0, final * (1 - np.exp(-(time - start) / tau)))
+    return time, signal
+
+
+def test_first_order_settles_in_ln100_tau():
+    time, signal = exponential(200e-9)
+    assert settling_time(time, signal, 1e-7, 0.01) == pytest.approx(200e-9 * np.log(100), rel=2e-3)
+
+
+def test_band_width_matters():
+    time, signal = exponential(200e-9)
+    one = settling_time(time, signal, 1e-7, 0.01)
+    ten = settling_time(time, signal, 1e-7, 0.1)
+    assert ten == pytest.approx(200e-9 * np.log(10), rel=2e-3)
+    assert one > 1.9 * ten
+
+
+def test_falling_signal_and_overshoot():
+    time = np.linspace(0, 4e-6, 40001)
+    tau = 100e-9
+    signal = 1.0 + 0.5 * np.exp(-time / tau) * np.cos(2 * np.pi * 5e6 * time)
+    settled = settling_time(time, signal, 0.0, 0.01)
+    envelope_bound = tau * np.log(50)
+    assert 0.5 * envelope_bound < settled <= envelope_bound * 1.01
+    assert np.all(np.abs(signal[time > settled + 1e-9] - 1.0) <= 0.0101)
+
+
+def test_start_time_is_subtracted():
+    time, signal = exponential(50e-9, start=1e-6)
+    assert settling_time(time, signal, 1e-6, 0.01) == pytest.approx(50e-9 * np.log(100), rel=5e-3)
+
+
+def test_signal_that_never_settles_fails():
+    time = np.linspace(0, 5e-6, 5001)
+    ramp = 0.1 * time / 5e-6 + 0.5
+    with pytest.raises(MeasureError, match="still outside"):
+        settling_time(time, ramp, 0.0, 0.01)
+
+
+def test_slow_exponential_that_ends_outside_the_band_fails():
+    time, signal = exponential(2e-6)
+    with pytest.raises(MeasureError):
+        settling_time(time, signal, 1e-7, 0.01)
+
+
+def test_garbled_inputs_fail():
+    time, signal = exponential(100e-9)
+    with pytest.raises(MeasureError):
+        settling_time(time[:-1], signal, 0.0)
+    with pytest.raises(MeasureError):
+        settling_time(time, np.where(time > 1e-6, np.nan, signal), 0.0)
+    with pytest.raises(MeasureError):
+        settling_time(time[::-1], signal, 0.0)
+    with pytest.raises(MeasureError):
+        settling_time(time, signal, 10e-6)
+    with pytest.raises(MeasureError):
+        settling_time(time, np.zeros_like(time), 0.0)
+
+
+def test_edge_time_finds_the_enable():
+    time = np.linspace(0, 1e-6, 1001)
+    enable = np.where(time > 300e-9, 1.2, 0.0)
+    assert edge_time(time, enable, 0.6) == pytest.approx(300.5e-9, abs=1e-9)
+    with pytest.raises(MeasureError):
+        edge_time(time, np.zeros_like(time), 0.6)
+
+
+def test_bench_script_fails_on_missing_and_garbled_files(tmp_path):
+    script = ROOT / "benches" / "bias_start.py"
+    env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.5", "SIGNOFF_VDDL": "1.2", "PATH": "/usr/bin:/bin"}
+    missing = subprocess.run([sys.executable, str(script)], env=env, capture_output=True, text=True)
+    assert missing.returncode != 0
+    assert "start.dat" in missing.stderr
+    (tmp_path / "start.dat").write_text("1 2 3\nnot numbers\n")
+    garbled = subprocess.run([sys.executable, str(script)], env=env, capture_output=True, text=True)
+    assert garbled.returncode != 0
+    assert "=" not in garbled.stdout
+
+
+def write_wrdata(path, time, columns):
+    table = np.column_stack([array for column in columns for array in (time, column)])
+    np.savetxt(path, table)
+
+
+def test_bench_script_known_answer(tmp_path):
+    from benches.bias_start import OUTPUTS, figures
+
+    time = np.linspace(0, 5e-6, 5001)
+    edge = 100e-9
+    enable = np.where(time > edge, 1.2, 0.0)
+    after = np.clip(time - edge, 0, None)
+    rise = {name: 1 - np.exp(-after / tau) for name, tau in
+            [("vbias", 40e-9), ("vvar", 400e-9), ("vmid", 250e-9), ("vthr", 45e-9), ("current", 20e-9)]}
+    columns = [enable, 0.6 * rise["vbias"], 1.07 * rise["vbias"], 1.3 * rise["vvar"], 0.6 * rise["vmid"],
+               1.21 * rise["vthr"]]
+    columns += [50e-6 * rise["current"]] * len(OUTPUTS)
+    columns += [-600e-6 * rise["current"] - 1e-9, -200e-6 * rise["current"] - 1e-9]
+    write_wrdata(tmp_path / "start.dat", time, columns)
+    temps = np.linspace(-40, 105, 30)
+    write_wrdata(tmp_path / "temperature.dat", temps,
+                 [0.6 + 1e-5 * temps, 1.3 + 2e-5 * temps, 1.0 - 1e-3 * temps, 50e-6 * (1 + 1e-4 * temps)])
+    frequency = np.logspace(5, 8, 61)
+    write_wrdata(tmp_path / "noise.dat", frequency, [100e-9 * 1e6 / frequency])
+
+    result = figures(tmp_path, 1.5, 1.2)
+    assert result["vvar_settle_ns"] == pytest.approx(400 * np.log(100), rel=0.01)
+    assert result["vbias_settle_ns"] == pytest.approx(40 * np.log(100), rel=0.03)
+    assert result["ibias_vco_settle_ns"] < result["vthr_settle_ns"] < result["vmid_settle_ns"]
+    assert result["ibias_vco_ua"] == pytest.approx(50, rel=1e-3)
+    assert result["bias_mw"] == pytest.approx(0.6e-3 * 1.5 * 1e3 + 0.2e-3 * 1.2 * 1e3, rel=1e-3)
+    assert result["vref_spread_mv"] == pytest.approx(1.45, rel=1e-3)
+    assert result["vvar_noise_4mhz_nv"] == pytest.approx(25, rel=1e-3)
+    assert result["off_na"] == pytest.approx(2, rel=1e-3)
