@@ -1,0 +1,101 @@
+.subckt vco tp tn vctrl vvar band0 band1 band2 trim0 trim1 trim2 trim3 trim4 ibias vbias vdd vddl gnd
+
+* CORE PAIR
+XQcore_p tp base_p tail gnd npn13G2 Nx=4               ; pulses near 6 mA at the top trim code
+XQcore_n tn base_n tail gnd npn13G2 Nx=4               ; pulses near 6 mA at the top trim code
+XCcouple_p tn base_p cap_cmim w=5.8u l=5.8u            ; 52 fF, k near 0.6 against the base
+XCcouple_n tp base_n cap_cmim w=5.8u l=5.8u            ; 52 fF, k near 0.6 against the base
+XRbase_p vbias base_p gnd rppd w=1u l=7u b=0           ; 2 kOhm, low base impedance since VCE passes BVCEO
+XRbase_n vbias base_n gnd rppd w=1u l=7u b=0           ; 2 kOhm, low base impedance since VCE passes BVCEO
+
+* TAIL CAPACITOR
+* The tail capacitance must stay below the squegging bound 2 Ctank / (k (1 - 2 I1(x) / (x I0(x)))),
+* where Ctank is the capacitance of one side, k the base coupling ratio and x = k A / VT. It comes from
+* the envelope of the tank and the tail voltage linearised around the operating point of the exponential pair.
+XCtail tail gnd cap_cmim w=36u l=36u                   ; 1.95 pF, 0.6 of the squegging bound
+
+* TAIL DAC
+XMref ibias ibias gnd gnd sg13_lv_nmos w=8u l=0.5u ng=4                  ; four unit fingers for 50 uA
+* The tail steps up by about 0.1 V as the oscillation builds and reaches the mirror gates through
+* their overlap capacitance. The gate filter holds the tail current through that step.
+XRmirror ibias mirror_gate gnd rppd w=0.5u l=20u b=0         ; 10 kOhm gate filter
+XCmirror mirror_gate gnd cap_cmim w=58u l=58u                ; 5 pF, gate step under 3 mV
+XMtail_fixed tail mirror_gate gnd gnd sg13_lv_nmos w=80u l=0.5u ng=40          ; 0.5 mA, keeps start-up at code 0
+XMtail_trim0 tail mirror_gate source_trim0 gnd sg13_lv_nmos w=12u l=0.5u ng=6      ; 75 uA, one LSB
+XMswitch_trim0 source_trim0 trim0 gnd gnd sg13_lv_nmos w=6u l=0.13u ng=2     ; under 20 mV drop
+XMtail_trim1 tail mirror_gate source_trim1 gnd sg13_lv_nmos w=24u l=0.5u ng=12     ; 150 uA
+XMswitch_trim1 source_trim1 trim1 gnd gnd sg13_lv_nmos w=12u l=0.13u ng=3    ; under 20 mV drop
+XMtail_trim2 tail mirror_gate source_trim2 gnd sg13_lv_nmos w=48u l=0.5u ng=24     ; 300 uA
+XMswitch_trim2 source_trim2 trim2 gnd gnd sg13_lv_nmos w=24u l=0.13u ng=6    ; under 20 mV drop
+XMtail_trim3 tail mirror_gate source_trim3 gnd sg13_lv_nmos w=96u l=0.5u ng=48     ; 600 uA
+XMswitch_trim3 source_trim3 trim3 gnd gnd sg13_lv_nmos w=48u l=0.13u ng=12   ; under 20 mV drop
+XMtail_trim4 tail mirror_gate source_trim4 gnd sg13_lv_nmos w=192u l=0.5u ng=96    ; 1.2 mA
+XMswitch_trim4 source_trim4 trim4 gnd gnd sg13_lv_nmos w=96u l=0.13u ng=24   ; under 20 mV drop
+
+* BAND BANK
+* A set band bit closes its switch and adds its capacitors, so the frequency falls as the code rises.
+XCbank_p0 tp bank_p0 cap_cmim w=4.17u l=4.17u          ; one band step, 170 to 200 MHz
+XCbank_n0 tn bank_n0 cap_cmim w=4.17u l=4.17u          ; one band step, 170 to 200 MHz
+XMbank0 bank_p0 band0 bank_n0 gnd sg13_lv_nmos w=9u l=0.13u ng=2     ; on-resistance small against the step
+XRbank_p0 bank_p0 gnd gnd rppd w=0.5u l=20u b=0        ; 10 kOhm, DC path for the open switch
+XRbank_n0 bank_n0 gnd gnd rppd w=0.5u l=20u b=0        ; 10 kOhm, DC path for the open switch
+XCbank_p1 tp bank_p1 cap_cmim w=5.9u l=5.9u            ; two steps
+XCbank_n1 tn bank_n1 cap_cmim w=5.9u l=5.9u            ; two steps
+XMbank1 bank_p1 band1 bank_n1 gnd sg13_lv_nmos w=18u l=0.13u ng=4    ; twice bit 0
+XRbank_p1 bank_p1 gnd gnd rppd w=0.5u l=20u b=0        ; 10 kOhm, DC path for the open switch
+XRbank_n1 bank_n1 gnd gnd rppd w=0.5u l=20u b=0        ; 10 kOhm, DC path for the open switch
+XCbank_p2 tp bank_p2 cap_cmim w=8.33u l=8.33u          ; four steps
+XCbank_n2 tn bank_n2 cap_cmim w=8.33u l=8.33u          ; four steps
+XMbank2 bank_p2 band2 bank_n2 gnd sg13_lv_nmos w=36u l=0.13u ng=8    ; four times bit 0
+XRbank_p2 bank_p2 gnd gnd rppd w=0.5u l=20u b=0        ; 10 kOhm, DC path for the open switch
+XRbank_n2 bank_n2 gnd gnd rppd w=0.5u l=20u b=0        ; 10 kOhm, DC path for the open switch
+
+* BAND CENTRE
+XCcentre_p tp gnd cap_cmim w=13.5u l=13.5u                 ; sets band 3 near 10.7 GHz
+XCcentre_n tn gnd cap_cmim w=13.5u l=13.5u                 ; sets band 3 near 10.7 GHz
+
+* VARACTORS
+* Each section sees vgs = tap - vctrl. The taps are 0.15 V apart, so one section is on its slope
+* wherever vctrl sits in the window.
+XCvar_p0 tp var_gate_p0 cap_cmim w=9.7u l=9.7u         ; 143 fF, four times the varactor
+XMvar_p0 vctrl var_gate_p0 vctrl gnd sg13_lv_nmos w=4.8u l=0.5u ng=2     ; quarter of 310 MHz at ss_hot
+XRvar_p0 var_tap0 var_gate_p0 gnd rppd w=0.5u l=30u b=0  ; 16 kOhm, high against the varactor at 10 GHz
+XCvar_n0 tn var_gate_n0 cap_cmim w=9.7u l=9.7u         ; 143 fF, four times the varactor
+XMvar_n0 vctrl var_gate_n0 vctrl gnd sg13_lv_nmos w=4.8u l=0.5u ng=2     ; quarter of 310 MHz at ss_hot
+XRvar_n0 var_tap0 var_gate_n0 gnd rppd w=0.5u l=30u b=0  ; 16 kOhm, high against the varactor at 10 GHz
+XCvar_p1 tp var_gate_p1 cap_cmim w=9.7u l=9.7u         ; 143 fF, four times the varactor
+XMvar_p1 vctrl var_gate_p1 vctrl gnd sg13_lv_nmos w=4.8u l=0.5u ng=2     ; quarter of 310 MHz at ss_hot
+XRvar_p1 var_tap1 var_gate_p1 gnd rppd w=0.5u l=30u b=0  ; 16 kOhm, high against the varactor at 10 GHz
+XCvar_n1 tn var_gate_n1 cap_cmim w=9.7u l=9.7u         ; 143 fF, four times the varactor
+XMvar_n1 vctrl var_gate_n1 vctrl gnd sg13_lv_nmos w=4.8u l=0.5u ng=2     ; quarter of 310 MHz at ss_hot
+XRvar_n1 var_tap1 var_gate_n1 gnd rppd w=0.5u l=30u b=0  ; 16 kOhm, high against the varactor at 10 GHz
+XCvar_p2 tp var_gate_p2 cap_cmim w=9.7u l=9.7u         ; 143 fF, four times the varactor
+XMvar_p2 vctrl var_gate_p2 vctrl gnd sg13_lv_nmos w=4.8u l=0.5u ng=2     ; quarter of 310 MHz at ss_hot
+XRvar_p2 var_tap2 var_gate_p2 gnd rppd w=0.5u l=30u b=0  ; 16 kOhm, high against the varactor at 10 GHz
+XCvar_n2 tn var_gate_n2 cap_cmim w=9.7u l=9.7u         ; 143 fF, four times the varactor
+XMvar_n2 vctrl var_gate_n2 vctrl gnd sg13_lv_nmos w=4.8u l=0.5u ng=2     ; quarter of 310 MHz at ss_hot
+XRvar_n2 var_tap2 var_gate_n2 gnd rppd w=0.5u l=30u b=0  ; 16 kOhm, high against the varactor at 10 GHz
+XCvar_p3 tp var_gate_p3 cap_cmim w=9.7u l=9.7u         ; 143 fF, four times the varactor
+XMvar_p3 vctrl var_gate_p3 vctrl gnd sg13_lv_nmos w=4.8u l=0.5u ng=2     ; quarter of 310 MHz at ss_hot
+XRvar_p3 var_tap3 var_gate_p3 gnd rppd w=0.5u l=30u b=0  ; 16 kOhm, high against the varactor at 10 GHz
+XCvar_n3 tn var_gate_n3 cap_cmim w=9.7u l=9.7u         ; 143 fF, four times the varactor
+XMvar_n3 vctrl var_gate_n3 vctrl gnd sg13_lv_nmos w=4.8u l=0.5u ng=2     ; quarter of 310 MHz at ss_hot
+XRvar_n3 var_tap3 var_gate_n3 gnd rppd w=0.5u l=30u b=0  ; 16 kOhm, high against the varactor at 10 GHz
+
+* VARACTOR BIAS LADDER
+XRladder3 vvar var_tap3 gnd rppd w=0.5u l=0.5u b=0        ; contact only, top tap at vvar
+XRladder2 var_tap3 var_tap2 gnd rppd w=0.5u l=56u b=0     ; 0.15 V step at 5 uA
+XRladder1 var_tap2 var_tap1 gnd rppd w=0.5u l=56u b=0     ; 0.15 V step at 5 uA
+XRladder0 var_tap1 var_tap0 gnd rppd w=0.5u l=56u b=0     ; 0.15 V step at 5 uA
+XRladder_bottom var_tap0 gnd gnd rppd w=0.5u l=320u b=0   ; 0.85 V at the bottom tap
+XCtap3 var_tap3 gnd cap_cmim w=20u l=20u                  ; 0.6 pF, keeps tap noise off the gates
+XCtap2 var_tap2 gnd cap_cmim w=20u l=20u                  ; 0.6 pF, keeps tap noise off the gates
+XCtap1 var_tap1 gnd cap_cmim w=20u l=20u                  ; 0.6 pF, keeps tap noise off the gates
+XCtap0 var_tap0 gnd cap_cmim w=20u l=20u                  ; 0.6 pF, keeps tap noise off the gates
+
+* WIRE LOAD
+Cw_tp tp gnd 10f           ; 100 um to the divider and prescaler
+Cw_tn tn gnd 10f           ; 100 um to the divider and prescaler
+Cw_tail tail gnd 5f        ; 50 um across the tail DAC
+
+.ends
