@@ -2,7 +2,9 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIZING := $(wildcard sizing/*.py)
 
-.PHONY: all build sizing test pytest signoff pending lock-typical plots crossings loop-full clean
+.PHONY: all build sizing test pytest signoff pending lock-typical presc loop-full tuning-plot clean
+
+CORNER ?= tt
 
 all: build
 
@@ -13,7 +15,7 @@ sizing:
 	@for script in $(filter-out sizing/tables.py sizing/__init__.py,$(SIZING)); do \
 	  name=$$(basename $$script .py); \
 	  echo "sizing $$name"; \
-	  $(PYTHON) $$script > build/sizing/$$name.txt || { cat build/sizing/$$name.txt; exit 1; }; \
+	  PYTHONPATH=$(CURDIR) $(PYTHON) $$script > build/sizing/$$name.txt || { cat build/sizing/$$name.txt; exit 1; }; \
 	done
 
 test: pytest signoff pending
@@ -29,7 +31,19 @@ pending:
 
 lock-typical:
 	signoff sim signoff/lo.toml loop --corner tt
-	$(PYTHON) plots/lock_transient.py build/signoff/lo.sim.loop/spec/loop/tt doc/img/lock_transient.png
+	$(PYTHON) plots/lock_transient.py build/signoff/lo.sim.loop/spec/loop/tt --out doc/img/lock_transient.png
+
+presc:
+	@mkdir -p runs/presc
+	signoff sim signoff/lo.toml presc --corner $(CORNER) | tee runs/presc/$(CORNER).txt
+
+loop-full:
+	@mkdir -p runs/loop_full
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/loop.py --form full --length 1.2e-6 | tee runs/loop_full/$(CORNER).txt
+
+tuning-plot:
+	signoff sim signoff/lo.toml osc
+	$(PYTHON) plots/tuning_curves.py build/signoff/lo.sim.osc/spec/osc/ss_hot build/signoff/lo.sim.osc/spec/osc/tt build/signoff/lo.sim.osc/spec/osc/ff_cold doc/img/tuning_curves.png
 
 clean:
 	rm -rf build

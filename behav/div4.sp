@@ -1,0 +1,20 @@
+.subckt div4_behav clk out rst_n vddl gnd delay=60p edge=30p
+
+* INPUTS
+Alevels [clk rst_n] [clockd resetb] cmos
+.model cmos adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12)
+Areset resetb reset inverter
+.model inverter d_inverter(rise_delay=1e-12 fall_delay=1e-12)
+
+* TWO TOGGLES
+Afirstb first firstb inverter
+Asecondb second secondb inverter
+Afirst firstb clockd null reset first null flop
+Asecond secondb first null reset second null flop
+.model flop d_dff(clk_delay={delay} rise_delay=1e-12 fall_delay=1e-12 reset_delay=1e-12 ic=0)
+
+* OUTPUT
+Aout [second] [outa] converter
+.model converter dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise={edge} t_fall={edge})
+Bout out gnd V = v(vddl)*v(outa)
+.ends

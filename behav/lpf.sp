@@ -1,0 +1,12 @@
+.subckt lpf_behav in vctrl hold vmid gnd r1=10k c1=14p c2=0.3p r3=5k c3=0.3p ron=1k
+
+* THIRD-ORDER NETWORK
+R1 in zero {r1}
+C1 zero gnd {c1}
+C2 in gnd {c2}
+R3 in vctrl {r3}
+C3 vctrl gnd {c3}
+
+* HOLD SWITCH
+Bhold in gnd I = (v(hold) > 0.6) * (v(in) - v(vmid))/{ron}
+.ends
