@@ -25,8 +25,9 @@ def figures(folder, vdd, vddl):
     window = time >= start
     oscillator_ghz = frequency(time[window], differential[window]) * 1e-9
     amplitude = 0.5 * float(np.ptp(differential[window]))
+    # The total includes lo_ctrl, whose gate netlist does not exist yet, so only the analog part is printed.
     return {
-        "total_mw": vdd_mw + vddl_mw,
+        "analog_mw": vdd_mw + vddl_mw,
         "vdd_mw": vdd_mw,
         "vddl_mw": vddl_mw,
         "oscillator_ghz": oscillator_ghz,

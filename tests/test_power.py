@@ -70,7 +70,7 @@ def test_bench_script_fails_on_missing_and_garbled_files(tmp_path):
     (tmp_path / "power.dat").write_text("0 1\n1 2 3 4\n")
     garbled = subprocess.run([sys.executable, str(script)], env=env, capture_output=True, text=True)
     assert garbled.returncode != 0
-    assert "total_mw" not in garbled.stdout
+    assert "analog_mw" not in garbled.stdout
 
 
 def test_bench_script_known_answer(tmp_path):
@@ -88,6 +88,7 @@ def test_bench_script_known_answer(tmp_path):
     result = figures(tmp_path, 1.5, 1.2)
     assert result["vdd_mw"] == pytest.approx(18.0, rel=1e-3)
     assert result["vddl_mw"] == pytest.approx(1.2, rel=1e-3)
-    assert result["total_mw"] == pytest.approx(19.2, rel=1e-3)
+    assert result["analog_mw"] == pytest.approx(19.2, rel=1e-3)
+    assert "total_mw" not in result
     assert result["oscillator_ghz"] == pytest.approx(10.85, rel=1e-3)
     assert result["tank_peak_diff_v"] == pytest.approx(0.5, rel=1e-2)
