@@ -1,0 +1,144 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and who read only the
+specification, its limits and the plan. They worked concrete cases by hand and reported faults that they
+could show. A second reading of the plan added six more cases (R1 to R6). Each fix below is part of the
+design, and the last column names the row or run that covers it now, or says that its part comes later.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR1
+     - With the tank at vdd through the centre tap, a MOS varactor tied across vctrl stays in strong
+       inversion over the whole window. Kvco comes out near 80 MHz/V and the bands leave holes.
+     - blocking
+     - Varactors AC-coupled through cmim and biased from vvar through rppd, in sections with staggered
+       bias so that the local gain stays within 0.7 to 1.3 of its mean.
+     - osc rows tuning_low, tuning_high, band_overlap at every corner
+   * - DR2
+     - Eight bands 150 MHz apart and 270 MHz wide span 1.32 GHz, less than the corners need, and at
+       ss_hot a band reaches only 81 to 108 MHz from vmid against a search error of 117 MHz.
+     - blocking
+     - About 160 MHz spacing and at least 310 MHz a band over the window at ss_hot, spanning 1.43 GHz.
+     - osc rows at every corner; the logic bench case with the target on a band boundary comes with
+       the logic
+   * - DR3
+     - Icp R1 = 3 V was set for a gain that the bands cannot have, so the crossover reached 7.05 to
+       8.05 MHz at N = 30.
+     - blocking
+     - Icp R1 near 1.5 V for 4.5 MHz at the mean gain. The model sweeps bandwidth over vctrl and bands.
+     - model rows loop_bw and phase_margin, which come with the model
+   * - DR4
+     - An 8-bit band count wraps at 256, so a band above the target reads as far too slow.
+     - serious
+     - Ten-bit counter and a signed error against the window length.
+     - logic bench case with the band one count above the target, which comes with the logic
+   * - DR5
+     - A 64-cycle count window cannot see a failed acquisition or a drift of 30 to 50 MHz.
+     - serious
+     - The pfd sets a sticky flag far on long up or dn pulses, and vcmon watches vctrl. Lock needs 128
+       cycles with far clear and vctrl inside the window.
+     - far's width in the pump bench; the logic bench cases come with the logic
+   * - DR6
+     - A threshold fixed to ground does not track the base-collector limit, so V_BC reaches +35 to
+       +80 mV at ss_hot.
+     - serious
+     - vbias from an HBT replica and vthr from vdd and vbias (see R4). Amplitude planned near 0.25 V.
+     - osc row bc_reverse_margin at -40 and 105 C at every corner
+   * - DR7
+     - A stopped reference freezes lo_ctrl with lock set, and a stopped feedback stalls the count
+       handshake.
+     - serious
+     - edgemon on reference and feedback. ref_ok low clears lock without a clock and parks vctrl at
+       vmid. Every handshake has a time-out.
+     - edgemon is in the transistor loop; the logic bench cases come with the logic
+   * - DR8
+     - CI time was undercounted at about 250 core-minutes.
+     - serious
+     - 20 samples, a loop bench that fits only what settling needs, split runs where a full transistor
+       run is too long, and the time per point measured first.
+     - CI wall time recorded in the README
+   * - DR9
+     - The I/Q budget left out the MOS clock pairs, whose mismatch alone reaches about 0.9 degrees
+       worst of 30 samples at 10/0.13 um.
+     - serious against the target
+     - Clock pairs near 30/0.13 um, their gate load counted in the band plan, and the 1 degree target
+       split over four terms.
+     - quad rows iq_phase_error and iq_phase_error_stretch, 20 samples at every corner
+   * - DR10
+     - Slips in the tables: cp power, trim time and the bound on vbias.
+     - minor
+     - cp at 0.7 mW, trim at 1.83 us, and A below vdd - VBE - Vdsat.
+     - power row at typical
+
+Second reading (R1 to R6)
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The trim is set once at start-up. Trimmed at 105 C and cooled to -40 C in lock, vbias rises
+       with VBE while the amplitude stays, so the base-collector junctions go into forward bias.
+       The osc bench shows the size of it: at tt the code that the search picks at band 0 falls
+       from 14 at 105 C to 6 at -40 C.
+     - serious
+     - lo_ctrl keeps peakdet enabled in lock and steps the trim down one code at a time while
+       amp_hi is high. An osc case trims at 105 C and then cools to -40 C with this tracking.
+     - not built yet (lo_ctrl), listed as pending
+   * - R2
+     - One bandwidth printed per ratio can pass a two-sided row although a swept lock point
+       misses 3 or 7 MHz.
+     - serious
+     - The model prints, for each ratio, the swept bandwidth farthest from 5 MHz, the centre of the
+       limits, and its selection is tested with a low and a high outlier.
+     - not built yet (model), listed as pending
+   * - R3
+     - After a reference gap the sequencer's next state is undefined, so lock can rise at once with
+       the oscillator far off, or stay low for good. A gap inside a count window picks a wrong band.
+     - serious
+     - ref_ok low forces the sequencer to Acquire, or to Start while calibration is unfinished,
+       without a clock. Only the Lock step sets lock. The logic bench gets gaps in lock and in a
+       count window.
+     - not built yet (lo_ctrl), listed as pending
+   * - R4
+     - A follower on the tank sees vdd + A - VBE, and a divider between vdd and vbias can never
+       reach it, so amp_hi would be high at every code and the trim would end at code 0.
+     - serious
+     - peakdet has a vbias port. Its inputs are AC-coupled onto vbias, and vthr is an rppd tap at
+       vbias + 0.36 (vdd - vbias) from the bias block, followed by a replica of the detector's
+       follower. The search ends on codes 3 to 24 over the corners and temperatures.
+     - osc row bc_reverse_margin, and the project's rows trim_inside_range_band0 and
+       trim_inside_range_band7 at every corner
+   * - R5
+     - No bench started the bias from its zero state, so a band gap stuck at zero current or slow to
+       settle would pass every row, and the Start wait of 1.0 us was assumed.
+     - serious
+     - The bias_start bench enables bias from the zero state at every corner with its loads. vvar
+       settles in 1.4 to 2.4 us, so the Start wait becomes 3 us and the lock budget 18.2 us. The
+       settling times go into the model when it is built.
+     - the project's rows bias_start_vbias, _vvar, _vthr, _vmid and _ibias at every corner
+   * - R6
+     - far is held until clr, but a registered far_clr cannot pulse within each clock. With a level
+       clear the literal RTL holds far low for good, and lock is asserted while the loop slips.
+     - serious
+     - clr is a level in the pfd: far stays low while clr is high and sets again 0.17 ns after clr
+       falls if the error persists (one scratch run at tt, not kept as a bench). lo_ctrl sends far_clr as a one-clock
+       pulse only after far was sampled, with a clear-free clock before the next sample.
+     - pfd side built; the logic side comes with lo_ctrl and is listed as pending

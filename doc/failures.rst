@@ -1,0 +1,236 @@
+Design failures
+===============
+
+Each note gives a failure met while designing a block, its cause and the fix that is now in the
+design. The runs named are schematic runs at the corner given.
+
+Oscillator, coil and peak detector
+----------------------------------
+
+Weak drive of the core pair
+  With 30 fF coupling capacitors the base coupling ratio k was near 0.35. The loop gain at start-up was
+  barely above one and the tank settled at 55 mV a side, far from Class-C operation. The coupling
+  capacitors went to 52 fF (k near 0.6), which gives x = kA/VT near 6 at A = 0.25 V.
+
+Tail current drifting after start-up
+  The tail node steps up by about 0.1 V as the oscillation builds. Through the overlap capacitance of the
+  wide DAC devices it lifted the mirror gate by 19 mV, which then relaxed through the 50 uA diode over
+  about 4 ns. The amplitude overshot and drifted for several nanoseconds, longer than a bench run. A 10 kOhm
+  and 5 pF filter now sits between the diode and the DAC gates, and the amplitude settles within 1.3 ns.
+
+Squegging above the bound
+  A trial with 5.4 pF of tail capacitance (60 um cmim) made the amplitude swing between 0.05 and 0.7 V with
+  a period near 2.5 ns, while 1.95 pF settled. This agrees with the bound 2 Ctank / (k (1 - 2 I1(x) / (x I0(x))))
+  of about 3 pF, and the drawn 1.95 pF keeps a margin near 1.6.
+
+Peak detector too slow for the bench
+  With 0.3 pF of hold capacitance and 5 uA of discharge, the follower approached the peak with a time
+  constant of C VT / I, about 2 ns. At the end of a 1.8 ns search step the detector still read 50 mV low,
+  so the search kept codes that forward biased the base-collector junctions by up to 48 mV at 105 C.
+  The hold capacitor went to 85 fF with 15 uA, and the detector now settles within 1 ns.
+
+Follower offset against the threshold replica
+  A follower that recharges the hold node conducts in short pulses, so its VBE is larger than that of a
+  replica at the same mean current. With equal currents the trip point sat 20 to 60 mV of V_BC above the
+  intended level and moved with temperature. The replica now runs at four times the hold current and the
+  vthr tap is 0.36 instead of the ideal 0.46.
+
+Run time of RF MOS varactors
+  The rfmode=1 variant of sg13_lv_nmos took 57% of the time of every point with eight varactors. The
+  varactors use the plain connection (rfmode=0), which changes the band edges by under 1%.
+
+Bands too narrow at ss_hot
+  With 4.2 um varactors the lowest band spanned 285 MHz over the 0.54 V window at ss_hot, short of the
+  310 MHz that the band search needs. The varactors went to 4.8 um behind 143 fF, and the centre
+  capacitors shrank to keep the span, which gives 335 MHz at ss_hot. The gain per band rose to 620 to
+  1005 MHz/V over the corners run so far.
+
+Small amplitude at slow process, low supply and -40 C (open)
+  At ss_hot with the temperature set to -40 C, vdd - vbias is only about 0.2 V, so the base-collector
+  limit allows an amplitude near 0.12 V. The trim search keeps the junctions reverse biased by 75 mV or
+  more, but the least amplitude over the bands and the window is 0.06 V a side, under the 0.1 V that the
+  quadrature divider needs. Not fixed yet. A vbias offset of 0.25 V instead of 0.30 V above one VBE
+  would raise the limit by about 30 mV of amplitude at the cost of tail headroom.
+
+Quadrature divider and LO buffers
+---------------------------------
+
+I/Q error from the start of the clock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first quad runs read 0.15 to 0.2 degrees of I/Q error with no mismatch at all, drifting
+towards zero over the run. A sine switched on at full amplitude leaves a differential charge on
+the clock coupling capacitors that decays with the gate feed resistors over several nanoseconds
+and shifts the clock crossing. The bench now ramps the tank amplitude up over ten cycles, and
+the error with no mismatch is below 0.04 degrees, the numerical noise of the run.
+
+npn13G2 mismatch does not shrink with Nx
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With one npn13G2 per device, ten mismatch samples at tt gave up to 3.6 degrees of I/Q error and
+duty from 48.7 to 51.0%. The kit draws a 10% area error for each npn13G2 instance whatever its
+Nx, so a larger device matches no better. Parallel instances do average it. Four instances a side
+in the buffers brought the duty spread to about 0.3%.
+
+More instances in the latches made the error worse
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Eight instances in the hold pairs raised the worst I/Q error of ten samples to 2.3 degrees. The
+area error also scales each instance's capacitance, and the latch delay is set by the capacitance
+on its outputs. A 2 fF capacitor between ip and in moves the I/Q phase by 0.9 degrees, and 10% more
+area on one hold device by 0.15 degrees. Twenty samples at tt gave 2.6 degrees with two instances
+in each track pair and 1.4 degrees with one, so every latch device is now a single Nx=1 instance.
+The buffers keep four instances a side, since two gave 1.8 degrees.
+
+Tail mirrors starved at 0.8 V clock bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the clock gates biased at 0.8 V, the tail node of each latch sat at 0.18 V and the 1.4 mA
+tails ran at 1.3 mA. The bias is now 0.9 V, and the tail node sits at 0.27 V at tt and 0.22 V
+at ss_hot.
+
+Prescaler chain and CMOS feedback path
+--------------------------------------
+
+- With p low, cell 1 still divided by 3. The 1 um force device in the swallow
+  latch could not take the tail from the clock pair, whose gates sit near 1.0 V
+  and peak at 1.2 V, the same as the force gate. Widened to 8 um, it now holds
+  the swallow state off at every corner down to 1.43 GHz and up to 11.45 GHz.
+- The tails of the low-current cells copied the 50 uA reference badly (74 uA
+  for 100 uA) because their fingers were a quarter the width of the reference
+  fingers. Every tail finger is now 2.25 um, one per 25 uA, like the reference.
+  The copies still run at 0.9 of the ratio with 0.25 V on the drain, so the loads
+  are sized for 0.33 V over itail.
+- The division-ratio measure refused a div4 output whose last edge came after
+  the last clock edge, which is normal for a delayed output. It now only requires
+  a clock edge before the first output period, and a stopped clock still fails
+  on the unequal counts per period.
+- The duty measure accepted an output with a glitch, which read as one more short
+  period. It now fails when the periods differ by more than 10 %.
+- With the drive stopped, the chain did not go quiet. A CML latch pair with no
+  clock forms a ring, and the chain free-runs with the feedback near 720 MHz at
+  tt, so edgemon never saw its edges go missing. An offset of up to 60 mV between
+  the clock gate biases did not stop it, and a larger one would cost the input
+  sensitivity. The bench now removes the chain's bias as well as its drive to
+  test edgemon. A dead oscillator therefore shows as a feedback count far above
+  target, not as a missing feedback edge.
+- edgemon took 27 ns instead of 16 ns to drop ok at tt when the clock stopped
+  high, because the bucket stayed on the hold node and added its capacitance.
+  The share switch now opens only for a pulse of about 300 ps after each rising
+  edge. The long nmos leak also moved the timeout from 9 ns (ff_cold) to 40 ns
+  (ss_hot); a 160 kOhm rppd leak holds it between 11.5 and 23 ns.
+- At ss_hot the chain divided by 28 at both settings. The end-of-cycle latches
+  ran at half of itail with twice the load. The modulus pulse of cell 3 swung
+  only 50 mV past the gate reference of cell 2, so cell 2 never swallowed and
+  its own pulse never reached cell 1. The single-cell sizing runs missed it because
+  they tie modin to gnd. All four latches of a cell now run at itail, which costs
+  about 1.6 mW more at tt.
+- At ss_hot the edgemon timeout measure failed. After the chain's bias was
+  removed, the coupled input of cml2cmos settled and gave one stray feedback
+  edge 23 ns later, after ok had fallen. The measure now takes the last clock
+  crossing before the fall, and fails when the fall comes within three clock
+  intervals of it.
+
+Phase detector, charge pump and filter
+--------------------------------------
+
+- The pump drives came from the flip-flop's Q and Qb through two inverters each.
+  Qb lags Q by a gate on set and leads it on reset, so the up switch to out
+  turned on after the down switch and off before it, and each edge left a
+  current spike near 250 uA. All four drives now come from Q through one
+  inverter, with an always-on transmission gate standing in for the third
+  inverter on the even path. Spikes of up to 430 uA for a few tens of ps
+  remain at lock, and the static phase offset of about -34 ps balances them.
+- The replica node is also the dump node of the steered currents. A dn or up
+  pulse on alone moves it by up to 80 mV, and the replica amplifier answered
+  through its zero resistor within the pulse, which pulled the measured up
+  and down currents 10 to 17 % apart. The trim is now a fifth of the down
+  current in a low gm/ID sink, which keeps the loop near 9 MHz, and the bench
+  averages each current from 300 to 550 ps after its switch turns on, away from
+  the switching transient.
+- With the trim on the up side, its gate had to go below the floor of the
+  amplifier's NMOS input half when vctrl sat at 0.9 V, and the replica fell
+  out of regulation. The trim moved to an NMOS sink in parallel with the down
+  current, whose gate stays between the two halves' limits (0.55 to 0.73 V)
+  over the whole window at every corner.
+- The pump switches of 6 um dropped 140 mV at 150 uA and left the sink cascode
+  20 mV of drain voltage at vctrl 0.3 V. They are 12 um (NMOS) and 24 um (PMOS)
+  now, and the sink cascode gate was lowered.
+- The operating point solved the two flip-flops with up and dn both high. The
+  bench sets their outputs low with .ic.
+- A 1 Ohm hold on the filter made trap ring from point to point on the pump
+  current. 100 Ohm holds vctrl within 15 mV and does not ring.
+- A meas avg whose window lies past the end of the run returns zero without an
+  error. The bench checks every window against the run length.
+- A least-squares line removed before the single-bin DFT took part of the tone
+  (about 3 %), and the second harmonic leaked in through it. The fit now takes
+  the offset, the drift, the tone and four harmonics together.
+
+Bias
+----
+
+Band gap held in a second state at ff_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The band-gap core settled at about 60% of its current from -30 to 80 C at ff_cold, with both
+core diodes nearly off. There the two core nodes differ only by the tiny diode currents, so the
+error amplifier's own offset balanced them, and node a sat above the start-up threshold. The pair
+of the amplifier now has five fingers against four, about 7 mV of offset that always pushes the
+current up in that region. The ratio R2/R1 was refitted for the extra offset.
+
+Varactor bias moved with supply and corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+vvar sits 0.2 V under vdd. Fed by a plain pmos mirror into rppd, it moved 3% between corners and
+0.23 V per volt of vdd, partly from the drain-voltage dependence of the nmos sink feeding the pmos
+line. vvar is now regulated by a pmos pair against a band-gap level, with cascoded nmos copies.
+
+Sweep over temperature found a false operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A dc sweep of temperature run after the transient, with en lifted by alter, followed a nonphysical
+solution (the first point starts from the disabled state). The bench now sweeps temperature first,
+with en held high, and drops en for the start-up transient.
+
+Core devices of another geometry than the outputs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Drawing the core mirror at 4/4 um against the 1/1 um fingers of every output, to cut mismatch, changed
+the mirror ratio with temperature and spread the reference by 12 mV over -40 to 105 C. Likewise a core
+resistor at 1 um width gave another temperature coefficient than the 0.5 um rppd that sets vr. The core
+now uses the output's finger and the 0.5 um rppd of most receiving blocks.
+
+Loop bench and top netlist
+--------------------------
+
+- An ``.ic`` of vdd plus and minus 0.1 V on the tank nodes made the operating point fail (the HBT
+  thermal limiter received NaN), because the coil shorts tp to tn at DC and the forced nodes drove a
+  large current through it. The bench starts the tank with a 20 fC current kick from a source on the
+  top's inner nets (``Ikick xtop.tp xtop.tn``).
+- With the reference held low during a warm-up, the PFD latched dn on the first feedback edge. A
+  reference that then started ahead of the feedback was paired with the wrong feedback edge, and the
+  loop saw nearly a full period of error of the wrong sign. The bench now clears the PFD with one
+  short reference pulse after a feedback edge before it starts the aligned reference.
+- Gating the pump with cp_en during the warm-up disturbed the mixed settling run at tt by 110 mV on
+  vctrl and an 80 degree phase excursion (0.88 us to settle). The pump's replica loop starts from its
+  disabled state and needs about a microsecond after en rises. The bench keeps cp_en high from the
+  operating point on, as the logic does during acquisition.
+- Placing the reference from the feedback edges of a separate probe run failed on transistors (first
+  error -38 degrees instead of +10, vctrl fell 335 mV in ten cycles). The prescaler free-runs near
+  720 MHz until the tank has started, so the edge it settles on differs from one deck to the next. The
+  transistor runs now find the feedback phase in the same run (stop, measure, alter, resume). The
+  mixed run, whose twins start the same way every time, keeps the probe.
+- The PFD's operating point came out with dn latched high, and with the pump on it pulled vctrl from
+  0.49 V to 0.09 V during a 7 ns warm-up. The operating point of the whole top also failed to
+  converge with vctrl forced by an ``.ic`` or by an ideal source (it converged with neither, and with
+  a source through 100 Ohm). vctrl is now held through 100 Ohm during the warm-up, which also takes
+  the latched pump current, and the resistor is raised to 1 TOhm when the aligned reference starts.
+- XSPICE delays below 1 ps are raised to 1 ps with a warning, so the twins use 1 ps for their gates.
+- The behavioural oscillator first integrated its whole phase on a node, whose operating point came
+  out at several volts from the integrator's shunt resistor. The integrator current is now held off at
+  time zero and only the departure from the lock frequency is integrated.
+- A settling run with the per-block twins of the oscillator and dividers and the transistor PFD took
+  5.7 ms a point at 50 points per oscillator cycle (12 minutes for 1.2 us). The mixed run now uses a
+  joint twin of oscillator and feedback divider, whose divided phase makes the feedback edge, and a
+  10 ps step (4 minutes for 0.6 us at tt).
+
+Whole chip
+----------
+
+- The power bench's operating point of the whole transistor top stopped converging at tt after the
+  top netlist gained its final wiring (gmin and source stepping both fail, with nan in the oscillator's
+  tail DAC). The same happens in the loop bench's oscillator fit at ff_cold, while tt and ss_hot
+  converge. The cause has not been found yet. Both rows stay open in the pending list with the
+  figures of the last runs that worked.
