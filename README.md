@@ -72,7 +72,7 @@ make test
 
 runs the unit tests of the measurement code and `signoff run` whole on each configuration in
 `signoff/`, then prints the open items. `.ci/run` installs what it needs and calls `make build`
-and `make test`. The last whole CI run took 35 minutes of wall time on 8 cores,
+and `make test`. The last whole CI run took 38.5 minutes of wall time on 8 cores,
 above the 30 minutes that it aims at, and most of it is the loop bench (15 minutes a corner) and the
 planted fault's three oscillator runs, which follow the rows.
 
