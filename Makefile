@@ -1,16 +1,26 @@
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python
+PACKAGES := numpy matplotlib pytest cocotb
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIZING := $(wildcard sizing/*.py)
 
-.PHONY: all build sizing test pytest signoff pending lock-typical presc loop-full tuning-plot clean
+.PHONY: all build venv sizing test pytest signoff pending lock-typical presc loop-full tuning-plot clean
 
 CORNER ?= tt
 
 all: build
 
-build: sizing
+build: venv sizing
 
-sizing:
+venv: $(VENV)/installed
+
+$(VENV)/installed:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q $(PACKAGES)
+	touch $@
+
+sizing: venv
 	@mkdir -p build/sizing
 	@for script in $(filter-out sizing/tables.py sizing/__init__.py,$(SIZING)); do \
 	  name=$$(basename $$script .py); \
@@ -18,9 +28,12 @@ sizing:
 	  PYTHONPATH=$(CURDIR) $(PYTHON) $$script > build/sizing/$$name.txt || { cat build/sizing/$$name.txt; exit 1; }; \
 	done
 
-test: pytest signoff pending
+test: venv
+	@status=0; $(MAKE) --no-print-directory pytest || status=1; \
+	  $(MAKE) --no-print-directory signoff || status=1; \
+	  $(MAKE) --no-print-directory pending; exit $$status
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q
 
 signoff:

@@ -1,4 +1,4 @@
-.subckt cp_behav up upb dn dnb out ibias en vddl gnd icp=150u vsat=0.1
+.subckt cp_behav up upb dn dnb out ibias en cp_code0 cp_code1 vddl gnd icp=150u vsat=0.1
 
 * PUMP
 * Each current folds back within vsat of its rail, as the cascodes do.

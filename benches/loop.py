@@ -38,7 +38,7 @@ TOP_BLOCKS = ("coil_pi", "vco", "peakdet", "quad_div2", "lo_buf", "presc_chain",
               "div4", "edgemon", "pfd", "cp", "lpf", "vcmon", "bias")
 
 DRIVEN_PORTS = ("ref", "band0", "band1", "band2", "trim0", "trim1", "trim2", "trim3", "trim4", "p0", "p1", "p2",
-                "p3", "hold", "cp_en", "far_clr", "bias_en", "rst_n", "vdd", "vddl", "gnd")
+                "p3", "hold", "cp_en", "cp_code0", "cp_code1", "far_clr", "bias_en", "rst_n", "vdd", "vddl", "gnd")
 
 
 class BenchError(RuntimeError):
@@ -152,7 +152,7 @@ def bench_circuit(corner, band, vctrl, reference=None, pump=True, realign=False,
     bits = {f"band{i}": (band >> i) & 1 for i in range(3)}
     bits.update({f"trim{i}": (TRIM >> i) & 1 for i in range(5)})
     bits.update({f"p{i}": PROGRAM[3 - i] for i in range(4)})
-    bits.update(hold=0, cp_en=int(pump), far_clr=0, bias_en=1, rst_n=1)
+    bits.update(hold=0, cp_en=int(pump), cp_code0=0, cp_code1=0, far_clr=0, bias_en=1, rst_n=1)
     lines = ["* SUPPLIES", "Vdd vdd 0 {vdd}", "Vddl vddl 0 {vddl}", "", "* PRESET CODES"]
     for name, value in bits.items():
         lines.append(f"V{name} {name}_drive 0 {vddl * value}")
@@ -167,8 +167,11 @@ def bench_circuit(corner, band, vctrl, reference=None, pump=True, realign=False,
               "",
               "* TOP",
               "Xtop ref lo_ip lo_in lo_qp lo_qn clk fb4 amp_hi far vc_lo vc_hi ref_ok fb_ok",
-              "+ band0 band1 band2 trim0 trim1 trim2 trim3 trim4 p0 p1 p2 p3 hold cp_en far_clr bias_en rst_n",
-              "+ vdd vddl 0 lo_run",
+              "+ band0 band1 band2 trim0 trim1 trim2 trim3 trim4 p0 p1 p2 p3 hold cp_en cp_code0 cp_code1 far_clr",
+              "+ bias_en rst_n vdd vddl 0 lo_run",
+              "",
+              "* MIXER INPUTS",
+              "Cmixip lo_ip 0 100f", "Cmixin lo_in 0 100f", "Cmixqp lo_qp 0 100f", "Cmixqn lo_qn 0 100f",
               "",
               "* START",
               "* The tank gets a 20 fC kick, because the coil shorts it at DC and an .ic across it cannot hold.",

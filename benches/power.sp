@@ -28,12 +28,21 @@ Rp2 high p2 1k
 Rp3 high p3 1k
 Rhold 0 hold 1k
 Rcp_en high cp_en 1k
+Rcp_code0 0 cp_code0 1k
+Rcp_code1 0 cp_code1 1k
 Rfar_clr 0 far_clr 1k
 Rbias_en high bias_en 1k
 Rrst_n high rst_n 1k
 
 Xtop ref lo_ip lo_in lo_qp lo_qn clk fb4 amp_hi far vc_lo vc_hi ref_ok fb_ok
-+ band0 band1 band2 trim0 trim1 trim2 trim3 trim4 p0 p1 p2 p3 hold cp_en far_clr bias_en rst_n vdd vddl 0 lo_top
++ band0 band1 band2 trim0 trim1 trim2 trim3 trim4 p0 p1 p2 p3 hold cp_en cp_code0 cp_code1 far_clr bias_en rst_n
++ vdd vddl 0 lo_top
+
+* MIXER INPUTS
+Cmixip lo_ip 0 100f
+Cmixin lo_in 0 100f
+Cmixqp lo_qp 0 100f
+Cmixqn lo_qn 0 100f
 
 * LOGIC INPUT LOADS
 Cclk clk 0 5f

@@ -86,7 +86,9 @@ Rhold hold_source hold 1k
 
 * LOOP BLOCKS
 Xpfd ref fb up upb dn dnb far clr vddl 0 pfd
-Xcp up upb dn dnb pump_out ibias en vddl 0 cp
+Rcode0 0 cp_code0 1k
+Rcode1 0 cp_code1 1k
+Xcp up upb dn dnb pump_out ibias en cp_code0 cp_code1 vddl 0 cp
 Vsense pump_out filter_in 0
 Xlpf filter_in vctrl hold vmid 0 lpf
 Clogic far 0 3f     ; logic input

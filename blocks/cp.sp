@@ -1,4 +1,4 @@
-.subckt cp up upb dn dnb out ibias en vddl gnd
+.subckt cp up upb dn dnb out ibias en cp_code0 cp_code1 vddl gnd
 
 * ENABLE
 XMe1 enable_n en vddl vddl sg13_lv_pmos w=0.84u l=0.13u        ; logic level only

@@ -1,65 +1,17 @@
 """gm/ID, gm/IC and fT tables of the kit's devices, made with ngspice."""
 
-import os
-import shutil
-import subprocess
-import tempfile
-from pathlib import Path
-
 import numpy as np
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT = PDK_ROOT / "ihp-sg13g2"
-MODELS = KIT / "libs.tech" / "ngspice" / "models"
-SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
-
-CORNER_LIBS = {
-    "tt": dict(mos="mos_tt", res="res_typ", cap="cap_typ", hbt="hbt_typ"),
-    "ss": dict(mos="mos_ss", res="res_wcs", cap="cap_wcs", hbt="hbt_wcs"),
-    "ff": dict(mos="mos_ff", res="res_bcs", cap="cap_bcs", hbt="hbt_bcs"),
-}
+from sim.ngspice import SimulationError, kit_header, run
 
 
-class SimulationError(RuntimeError):
-    pass
-
-
-def header(corner="tt", temp=27):
-    if corner not in CORNER_LIBS:
-        raise ValueError(f"unknown corner {corner!r}, expected one of {sorted(CORNER_LIBS)}")
-    libs = CORNER_LIBS[corner]
-    return "\n".join([
-        f".lib {MODELS}/cornerMOSlv.lib {libs['mos']}",
-        f".lib {MODELS}/cornerMOShv.lib {libs['mos']}",
-        f".lib {MODELS}/cornerRES.lib {libs['res']}",
-        f".lib {MODELS}/cornerCAP.lib {libs['cap']}",
-        f".lib {MODELS}/cornerHBT.lib {libs['hbt']}",
-        f".temp {temp}",
-    ])
+def header(process="tt", temp=27):
+    return kit_header(process, temp)
 
 
 def run_ngspice(deck, outputs, workdir=None):
     """Run a deck in batch mode and return {name: array} of the wrdata files it writes."""
-    own = workdir is None
-    workdir = Path(workdir or tempfile.mkdtemp(prefix="sizing_"))
-    try:
-        shutil.copy(SPICEINIT, workdir / ".spiceinit")
-        (workdir / "run.sp").write_text(deck)
-        env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
-        proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=workdir, env=env,
-                              capture_output=True, text=True, timeout=3600)
-        if proc.returncode != 0:
-            raise SimulationError(f"ngspice failed in {workdir}:\n{proc.stdout[-2000:]}\n{proc.stderr[-2000:]}")
-        result = {}
-        for name in outputs:
-            path = workdir / name
-            if not path.exists():
-                raise SimulationError(f"ngspice wrote no {name} in {workdir}:\n{proc.stdout[-2000:]}")
-            result[name] = np.loadtxt(path, ndmin=2)
-        return result
-    finally:
-        if own:
-            shutil.rmtree(workdir, ignore_errors=True)
+    return run(deck, workdir, "run", outputs)[1]
 
 
 def mos_table(kind="n", w=1e-6, l=0.13e-6, vds=0.6, corner="tt", temp=27):
