@@ -7,22 +7,23 @@ Xpeak tp tn vthr vbias en amp_hi ibias_pd vdd vddl gnd peakdet
 Xquad tp tn ip in qp qn ibias_qd vdd gnd quad_div2
 
 * LO_BUF INPUTS
-* Each lo_buf input is its admittance at 5.35 GHz with the inputs at 1.35 V and 100 fF on its
-* outputs (ac run at tt), because two more switching pairs would lengthen every osc point.
-Cbuffer_ip ip gnd 42f
-Rbuffer_ip ip gnd 1.6k
-Cbuffer_in in gnd 42f
-Rbuffer_in in gnd 1.6k
-Cbuffer_qp qp gnd 42f
-Rbuffer_qp qp gnd 1.6k
-Cbuffer_qn qn gnd 42f
-Rbuffer_qn qn gnd 1.6k
+* Each lo_buf input is its admittance at 5.35 GHz (42 fF and 1.6 kOhm in parallel, inputs at 1.35 V,
+* 100 fF on its outputs, ac run at tt), drawn as the equal series pair so that it draws no DC current.
+Cbuffer_ip ip buffer_ip 50f
+Rbuffer_ip buffer_ip gnd 262
+Cbuffer_in in buffer_in 50f
+Rbuffer_in buffer_in gnd 262
+Cbuffer_qp qp buffer_qp 50f
+Rbuffer_qp buffer_qp gnd 262
+Cbuffer_qn qn buffer_qn 50f
+Rbuffer_qn buffer_qn gnd 262
 
 * FIRST PRESCALER CELL
-* The cell at itail = 600u is its input admittance at 10.7 GHz from the tank's 1.5 V (ac run at tt).
-Cpresc_p tp gnd 28f
-Rpresc_p tp gnd 52k
-Cpresc_n tn gnd 28f
-Rpresc_n tn gnd 52k
+* The cell at itail = 600u is its input admittance at 10.7 GHz (28 fF and 52 kOhm in parallel,
+* tank at 1.5 V, ac run at tt), as a series pair for the same reason.
+Cpresc_p tp presc_p 28f
+Rpresc_p presc_p gnd 5.4
+Cpresc_n tn presc_n 28f
+Rpresc_n presc_n gnd 5.4
 
 .ends
