@@ -54,8 +54,8 @@ Cvc_hi vc_hi 0 3f
 Cref_ok ref_ok 0 3f
 Cfb_ok fb_ok 0 3f
 
-* The operating point is symmetric, so the tank is pulled 50 mV apart to start the oscillator.
-.ic v(xtop.tp)={vdd + 0.025} v(xtop.tn)={vdd - 0.025}
+* START-UP KICK
+Ikick xtop.tp xtop.tn pulse(0 1m 100p 10p 10p 20p 1)
 
 .control
 set num_threads=1
