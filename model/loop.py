@@ -1,0 +1,622 @@
+import json
+import math
+from dataclasses import MISSING, asdict, dataclass, field, fields
+from pathlib import Path
+
+import numpy as np
+
+RATIOS = (30, 31)
+TARGET_BANDWIDTH = 5e6
+SETTLE_BAND_DEG = 1.0
+
+
+class LoopError(ValueError):
+    pass
+
+
+# PARAMETERS
+
+@dataclass
+class LoopParams:
+    f_ref: float
+    ratio: int
+    icp: float                  # up current
+    up_down_mismatch: float     # (down - up) / up
+    leakage: float              # into the filter with both sources off
+    pfd_reset: float            # both sources on at zero phase
+    dead_zone: float            # lead below which no net charge flows
+    far_width: float
+    r1: float
+    c1: float
+    c2: float
+    r3: float
+    c3: float                   # varactor capacitance included
+    divider_delay: float
+    window: tuple
+    vmid: float
+    bands: dict                 # code: {"vctrl": [...], "freq": [...]}
+    amplitude: dict             # code: {"trim": first code with amp_hi at 27 C, "slope": codes per kelvin}
+    bias_start: float
+    hold_resistance: float
+    vddl: float = 1.2           # pump compliance
+    temp: float = 27.0          # temperature of the oscillator fit
+    freq_tempco: float = 0.0    # relative frequency change per kelvin
+    corner: str = ""
+    generated_by: str = ""
+    notes: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        self.window = tuple(float(value) for value in self.window)
+        self.bands = {int(code): {"vctrl": [float(v) for v in curve["vctrl"]],
+                                  "freq": [float(f) for f in curve["freq"]]}
+                      for code, curve in self.bands.items()}
+        self.amplitude = {int(code): {"trim": float(entry["trim"]), "slope": float(entry["slope"])}
+                          for code, entry in self.amplitude.items()}
+        self.ratio = int(self.ratio)
+        self.check()
+
+    def check(self):
+        positive = ("f_ref", "icp", "pfd_reset", "far_width", "r1", "c1", "c2", "r3", "c3", "hold_resistance")
+        for name in positive:
+            value = getattr(self, name)
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                raise LoopError(f"{name} must be a positive number, got {value!r}")
+        for name in ("up_down_mismatch", "leakage", "dead_zone", "divider_delay", "vmid", "bias_start", "temp",
+                     "freq_tempco", "vddl"):
+            value = getattr(self, name)
+            if not (isinstance(value, (int, float)) and math.isfinite(value)):
+                raise LoopError(f"{name} must be a finite number, got {value!r}")
+        if self.ratio not in RATIOS:
+            raise LoopError(f"ratio must be one of {RATIOS}, got {self.ratio}")
+        if len(self.window) != 2 or not self.window[0] < self.window[1]:
+            raise LoopError(f"window must be (low, high) with low < high, got {self.window}")
+        if not 0 <= self.divider_delay < 0.5 / self.f_ref:
+            raise LoopError(f"divider delay {self.divider_delay} s must lie within half a reference period")
+        if not self.bands:
+            raise LoopError("no oscillator band")
+        for code, curve in self.bands.items():
+            voltages, freqs = np.array(curve["vctrl"]), np.array(curve["freq"])
+            if voltages.size < 2 or voltages.size != freqs.size:
+                raise LoopError(f"band {code}: need two or more equal vctrl and freq points")
+            if np.any(np.diff(voltages) <= 0) or np.any(freqs <= 0) or not np.all(np.isfinite(freqs)):
+                raise LoopError(f"band {code}: vctrl must increase and every frequency be positive")
+
+    def with_ratio(self, ratio):
+        return LoopParams(**{**self.as_dict(), "ratio": ratio})
+
+    def as_dict(self):
+        return {item.name: getattr(self, item.name) for item in fields(self)}
+
+    def to_json(self, path=None):
+        data = asdict(self)
+        data["window"] = list(self.window)
+        data["bands"] = {str(code): curve for code, curve in sorted(self.bands.items())}
+        data["amplitude"] = {str(code): entry for code, entry in sorted(self.amplitude.items())}
+        text = json.dumps(data, indent=1) + "\n"
+        if path is not None:
+            Path(path).write_text(text)
+        return text
+
+    @classmethod
+    def from_json(cls, source):
+        """Parameters from a JSON text, a dict or the path of a JSON file."""
+        if isinstance(source, dict):
+            data = source
+        else:
+            text = str(source)
+            if isinstance(source, Path) or not text.lstrip().startswith("{"):
+                try:
+                    text = Path(source).read_text()
+                except OSError as error:
+                    raise LoopError(f"cannot read loop parameters: {error}") from error
+            try:
+                data = json.loads(text)
+            except json.JSONDecodeError as error:
+                raise LoopError(f"loop parameters are not JSON: {error}") from error
+        if not isinstance(data, dict):
+            raise LoopError("loop parameters must be a JSON object")
+        names = {item.name for item in fields(cls)}
+        required = {item.name for item in fields(cls) if item.default is MISSING and item.default_factory is MISSING}
+        missing = sorted(required - set(data))
+        if missing:
+            raise LoopError(f"loop parameters lack {', '.join(missing)}")
+        unknown = sorted(set(data) - names)
+        if unknown:
+            raise LoopError(f"unknown loop parameters {', '.join(unknown)}")
+        try:
+            return cls(**data)
+        except (TypeError, KeyError, AttributeError) as error:
+            raise LoopError(f"malformed loop parameters: {error}") from error
+
+
+# OSCILLATOR
+
+class Curve:
+    """Frequency against vctrl of one band, a cubic inside the fitted range and straight beyond it."""
+
+    def __init__(self, voltages, freqs):
+        self.voltages = np.asarray(voltages, dtype=float)
+        self.freqs = np.asarray(freqs, dtype=float)
+        self.low, self.high = self.voltages[0], self.voltages[-1]
+        self.centre = 0.5 * (self.low + self.high)
+        self.span = 0.5 * (self.high - self.low)
+        degree = min(3, self.voltages.size - 1)
+        self.poly = np.polynomial.Polynomial.fit(self.voltages, self.freqs, degree)
+        self.slope = self.poly.deriv()
+        self.end_freq = self.poly(np.array([self.low, self.high]))
+        self.end_slope = self.slope(np.array([self.low, self.high]))
+
+    def frequency(self, vctrl):
+        v = np.asarray(vctrl, dtype=float)
+        inside = self.poly(np.clip(v, self.low, self.high))
+        below = self.end_freq[0] + self.end_slope[0] * (v - self.low)
+        above = self.end_freq[1] + self.end_slope[1] * (v - self.high)
+        return np.where(v < self.low, below, np.where(v > self.high, above, inside))
+
+    def gain(self, vctrl):
+        v = np.asarray(vctrl, dtype=float)
+        inside = self.slope(np.clip(v, self.low, self.high))
+        return np.where(v < self.low, self.end_slope[0], np.where(v > self.high, self.end_slope[1], inside))
+
+    def voltage_for(self, freq):
+        """vctrl at which the band runs at freq, found on the fitted curve."""
+        low, high = self.low - 1.0, self.high + 1.0
+        if not self.frequency(low) <= freq <= self.frequency(high):
+            raise LoopError(f"no vctrl gives {freq / 1e9:.4f} GHz")
+        for _ in range(80):
+            middle = 0.5 * (low + high)
+            if self.frequency(middle) < freq:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
+
+
+class LinearCurve:
+    def __init__(self, vctrl, freq, kvco):
+        self.vctrl, self.freq, self.kvco = vctrl, freq, kvco
+
+    def frequency(self, vctrl):
+        return self.freq + self.kvco * (np.asarray(vctrl, dtype=float) - self.vctrl)
+
+    def gain(self, vctrl):
+        return np.full_like(np.asarray(vctrl, dtype=float), self.kvco)
+
+    def voltage_for(self, freq):
+        return self.vctrl + (freq - self.freq) / self.kvco
+
+
+def curve(params, band):
+    if band not in params.bands:
+        raise LoopError(f"band {band} was not fitted")
+    return Curve(params.bands[band]["vctrl"], params.bands[band]["freq"])
+
+
+def holding_bands(params, ratio):
+    """Bands whose range over the window holds ratio times the reference."""
+    target = ratio * params.f_ref
+    found = []
+    for band in sorted(params.bands):
+        edges = curve(params, band).frequency(np.array(params.window))
+        if edges.min() <= target <= edges.max():
+            found.append(band)
+    return found
+
+
+# LINEAR LOOP
+
+def impedance(params, f):
+    """Pump current to vctrl, and pump current to the pump node, of the third-order filter."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    branch1 = params.r1 + 1 / (s * params.c1)
+    branch3 = params.r3 + 1 / (s * params.c3)
+    z_in = 1 / (s * params.c2 + 1 / branch1 + 1 / branch3)
+    return z_in / (1 + s * params.r3 * params.c3), z_in
+
+
+def loop_delay(params):
+    """The PFD samples once a period, which acts as half a period of delay, and the divider adds its own."""
+    return 0.5 / params.f_ref + params.divider_delay
+
+
+def open_loop(params, kvco, f):
+    f = np.asarray(f, dtype=float)
+    s = 2j * np.pi * f
+    z, _ = impedance(params, f)
+    return params.icp * z * 2 * np.pi * kvco / (2 * np.pi * params.ratio * s) * np.exp(-s * loop_delay(params))
+
+
+def open_loop_phase(params, f):
+    """Phase of the open loop in degrees, unwrapped: each factor of the filter lies within (-90, 0]."""
+    f = np.asarray(f, dtype=float)
+    s = 2j * np.pi * f
+    _, z_in = impedance(params, f)
+    ripple = 1 / (1 + s * params.r3 * params.c3)
+    return np.degrees(np.angle(z_in) + np.angle(ripple)) - 90 - 360 * f * loop_delay(params)
+
+
+def bandwidth_phase_margin(params, kvco):
+    if not kvco > 0:
+        raise LoopError(f"oscillator gain must be positive, got {kvco}")
+    grid = np.logspace(3, 10, 701)
+    magnitude = np.abs(open_loop(params, kvco, grid))
+    above = np.nonzero(magnitude >= 1)[0]
+    if above.size == 0 or above[-1] == grid.size - 1:
+        raise LoopError("the open loop has no unity-gain crossing between 1 kHz and 10 GHz")
+    low, high = np.log(grid[above[-1]]), np.log(grid[above[-1] + 1])
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if abs(open_loop(params, kvco, math.exp(middle))) >= 1:
+            low = middle
+        else:
+            high = middle
+    bandwidth = math.exp(0.5 * (low + high))
+    return bandwidth, 180.0 + float(open_loop_phase(params, bandwidth))
+
+
+# SWEEP OVER BANDS AND WINDOW
+
+def farthest_from(values, target=TARGET_BANDWIDTH):
+    values = [float(value) for value in values]
+    if not values:
+        raise LoopError("no bandwidth to choose from")
+    return max(values, key=lambda value: abs(value - target))
+
+
+def least(values):
+    values = [float(value) for value in values]
+    if not values:
+        raise LoopError("no phase margin to choose from")
+    return min(values)
+
+
+def sweep(params, points=25):
+    """Bandwidth and margin over every band that holds the lock frequency and over the whole window."""
+    result = {}
+    voltages = np.linspace(params.window[0], params.window[1], points)
+    for ratio in RATIOS:
+        at_ratio = params.with_ratio(ratio)
+        bands = holding_bands(params, ratio)
+        if not bands:
+            raise LoopError(f"no band holds {ratio * params.f_ref / 1e9:.4f} GHz over the window")
+        rows = []
+        for band in bands:
+            gains = curve(params, band).gain(voltages)
+            for vctrl, kvco in zip(voltages, gains):
+                bandwidth, margin = bandwidth_phase_margin(at_ratio, float(kvco))
+                rows.append(dict(band=band, vctrl=float(vctrl), kvco=float(kvco),
+                                 bandwidth=bandwidth, margin=margin))
+        result[ratio] = dict(
+            bands=bands, rows=rows,
+            farthest_from_5mhz=farthest_from([row["bandwidth"] for row in rows]),
+            least_margin=least([row["margin"] for row in rows]))
+    return result
+
+
+# SETTLING MEASURE
+
+def settle_time(times, errors, band=SETTLE_BAND_DEG, final=0.0, tail=0.1):
+    """Time until the error stays within band of final, interpolated at the last exit.
+
+    The last tail share of the record must lie inside the band, else the error has not settled.
+    """
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float) - final
+    if times.ndim != 1 or times.shape != errors.shape or times.size < 3:
+        raise LoopError("times and errors must be equal 1-D arrays of three or more points")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))):
+        raise LoopError("non-finite times or errors")
+    if np.any(np.diff(times) <= 0):
+        raise LoopError("times must increase")
+    last_part = times >= times[-1] - tail * (times[-1] - times[0])
+    if np.any(np.abs(errors[last_part]) > band):
+        raise LoopError(f"the error is still outside {band} degrees at the end of the record")
+    outside = np.nonzero(np.abs(errors) > band)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    e0, e1 = abs(errors[last]), abs(errors[last + 1])
+    t0, t1 = times[last], times[last + 1]
+    return float(t0 + (t1 - t0) * (e0 - band) / (e0 - e1))
+
+
+# EDGE-BY-EDGE LOOP
+
+@dataclass
+class Cycle:
+    t_ref: float                # nan without a reference
+    t_fb: float                 # feedback edge nearest the reference edge, nan if none
+    fb_edges: list
+    phase_error: float          # degrees, positive when feedback lags
+    vctrl: float
+    up_time: float
+    dn_time: float
+    frequency: float
+    far: bool
+    vc_lo: bool
+    vc_hi: bool
+    amp_hi: bool
+
+
+class Filter:
+    """R1 C1 in series, C2 across, then R3 to C3 on vctrl, with the hold switch to vmid.
+
+    States are the pump node, C1 and vctrl. Each interval of constant current is solved exactly
+    in the eigenbasis of the network, which is real because an RC network is.
+    """
+
+    def __init__(self, params):
+        self.params = params
+        self.bases = {}
+
+    def basis(self, hold):
+        if hold not in self.bases:
+            p = self.params
+            g1, g3, gh = 1 / p.r1, 1 / p.r3, (1 / p.hold_resistance if hold else 0.0)
+            a = np.array([[-(g1 + g3 + gh) / p.c2, g1 / p.c2, g3 / p.c2],
+                          [g1 / p.c1, -g1 / p.c1, 0.0],
+                          [g3 / p.c3, 0.0, -g3 / p.c3]])
+            values, vectors = np.linalg.eig(a)
+            self.bases[hold] = (values.real, vectors.real, np.linalg.inv(vectors.real), gh)
+        return self.bases[hold]
+
+    def states(self, state, current, hold, times):
+        """States after each of times (s) with a constant current into the pump node."""
+        p = self.params
+        values, vectors, inverse, gh = self.basis(hold)
+        drive = np.array([(current + gh * p.vmid) / p.c2, 0.0, 0.0])
+        y0, c = inverse @ state, inverse @ drive
+        t = np.atleast_1d(np.asarray(times, dtype=float))[:, None]
+        product = values[None, :] * t
+        small = np.abs(product) < 1e-6
+        growth = np.where(small, t * (1 + 0.5 * product), np.expm1(product) / np.where(small, 1.0, values[None, :]))
+        return (np.exp(product) * y0[None, :] + growth * c[None, :]) @ vectors.T
+
+
+class Loop:
+    """The synthesizer stepped one reference period at a time.
+
+    Inputs that may change between steps: band, trim, ratio, hold, cp_en, reference (present),
+    temp, running (oscillator alive) and bias_en.
+    """
+
+    SUBSTEPS = 24
+    NODES, WEIGHTS = np.polynomial.legendre.leggauss(3)
+
+    def __init__(self, params, band, vctrl, temp=None, curves=None):
+        self.params = params
+        self.period = 1 / params.f_ref
+        self.curves = curves or {}
+        self.band = band
+        self.trim = 16
+        self.ratio = params.ratio
+        self.hold = False
+        self.cp_en = True
+        self.reference = True
+        self.running = True
+        self._bias_en = True
+        self.bias_ready = -math.inf
+        self.temp = params.temp if temp is None else temp
+        self.filter = Filter(params)
+        self.state = np.full(3, float(vctrl))
+        self.reference_shift = 0.0
+        self.cycle = 0
+        self.time = -0.5 * self.period
+
+        # Start in lock: the next oscillator count ends so that its feedback edge meets the reference at 0.
+        self.pending_fb = []
+        self.count = self.ratio - float(self.frequency_at(vctrl)) * (0.5 * self.period - params.divider_delay)
+        self.up = self.dn = False
+        self.up_since = self.dn_since = 0.0
+        self.source_up = self.source_dn = False
+        self.source_start = math.inf
+        self.reset_at = math.inf
+
+    # oscillator
+
+    @property
+    def bias_en(self):
+        return self._bias_en
+
+    @bias_en.setter
+    def bias_en(self, value):
+        if value and not self._bias_en:
+            self.bias_ready = self.time + self.params.bias_start
+        self._bias_en = bool(value)
+
+    def band_curve(self):
+        if self.band not in self.curves:
+            self.curves[self.band] = curve(self.params, self.band)
+        return self.curves[self.band]
+
+    def oscillating(self, t):
+        return self.running and self._bias_en and t >= self.bias_ready
+
+    def frequency_at(self, vctrl):
+        scale = 1 + self.params.freq_tempco * (self.temp - self.params.temp)
+        return np.maximum(self.band_curve().frequency(vctrl) * scale, 0.0)
+
+    def amp_hi(self):
+        if not self.oscillating(self.time):
+            return False
+        entry = self.params.amplitude.get(self.band)
+        if entry is None:
+            raise LoopError(f"no amplitude entry for band {self.band}")
+        return self.trim >= entry["trim"] + entry["slope"] * (self.temp - 27.0)
+
+    def vctrl(self):
+        return float(self.state[2])
+
+    # pump
+
+    def pump_current(self):
+        p = self.params
+        current = p.leakage
+        node = self.state[0]
+        if self.cp_en:
+            if self.source_up and node < p.vddl:
+                current += p.icp
+            if self.source_dn and node > 0:
+                current -= p.icp * (1 + p.up_down_mismatch)
+        return current
+
+    def phase_step(self, degrees):
+        """A reference phase step: the reference edges come earlier by degrees of a period."""
+        self.reference_shift -= degrees / 360.0 * self.period
+
+    # one period
+
+    def _advance(self, duration):
+        """Integrate filter and oscillator over duration at constant pump current.
+
+        Stops early where the divider's count completes and returns the time taken to get there,
+        else returns None with the whole duration done.
+        """
+        current = self.pump_current()
+        if not self.oscillating(self.time):
+            self._settle_state(self.filter.states(self.state, current, self.hold, duration)[-1])
+            return None
+        steps = max(1, math.ceil(duration / self.period * self.SUBSTEPS))
+        width = duration / steps
+        starts = np.arange(steps) * width
+        nodes = (starts[:, None] + 0.5 * width * (1 + self.NODES[None, :])).ravel()
+        voltages = self.filter.states(self.state, current, self.hold, nodes)[:, 2]
+        cycles = (self.frequency_at(voltages).reshape(steps, 3) @ self.WEIGHTS) * 0.5 * width
+        total = np.cumsum(cycles)
+        needed = self.ratio - self.count
+        if total[-1] < needed:
+            self.count += total[-1]
+            self._settle_state(self.filter.states(self.state, current, self.hold, duration)[-1])
+            return None
+
+        # Newton on the phase integral inside the substep where the count completes
+        index = int(np.searchsorted(total, needed))
+        before = total[index - 1] if index else 0.0
+        start = starts[index]
+        guess = start + (needed - before) / cycles[index] * width
+        for _ in range(3):
+            span = guess - start
+            points = start + 0.5 * span * (1 + self.NODES)
+            volts = self.filter.states(self.state, current, self.hold, points)[:, 2]
+            done = before + float(self.frequency_at(volts) @ self.WEIGHTS) * 0.5 * span
+            rate = float(self.frequency_at(self.filter.states(self.state, current, self.hold, guess)[-1, 2]))
+            guess -= (done - needed) / rate
+        guess = min(max(guess, 0.0), duration)
+        self.count = 0.0
+        self._settle_state(self.filter.states(self.state, current, self.hold, guess)[-1])
+        return guess
+
+    def _settle_state(self, state):
+        # The pump's sources leave the pump node at the rails, which the linear network does not know.
+        state[0] = min(max(state[0], 0.0), self.params.vddl)
+        self.state = state
+
+    def step(self):
+        p = self.params
+        start = self.time
+        end = start + self.period
+        t_ref = self.cycle * self.period + self.reference_shift if self.reference else math.nan
+        reference_due = t_ref if self.reference and start <= t_ref < end else math.inf
+        fb_edges, up_time, dn_time, far = [], 0.0, 0.0, False
+        up_start = max(start, self.up_since) if self.up else None
+        dn_start = max(start, self.dn_since) if self.dn else None
+
+        while self.time < end:
+            fb_due = self.pending_fb[0] if self.pending_fb else math.inf
+            horizon = min(end, reference_due, fb_due, self.reset_at, self.source_start)
+            if (self.source_up or self.source_dn) and not 0.1 < self.state[0] < p.vddl - 0.1:
+                horizon = min(horizon, self.time + self.period / 32)
+            if horizon > self.time:
+                hit = self._advance(horizon - self.time)
+                if hit is not None:
+                    self.time += hit
+                    self.pending_fb.append(self.time + p.divider_delay)
+                    continue
+            self.time = horizon
+            now = self.time
+
+            if now == self.source_start:
+                self.source_start = math.inf
+                self.source_up, self.source_dn = self.up, self.dn
+            if now == self.reset_at:
+                self.reset_at = math.inf
+                up_time += now - up_start
+                dn_time += now - dn_start
+                far |= max(now - self.up_since, now - self.dn_since) > p.far_width
+                self.up = self.dn = self.source_up = self.source_dn = False
+                up_start = dn_start = None
+            if now == reference_due:
+                reference_due = math.inf
+                if not self.up:
+                    self.up, self.up_since, up_start = True, now, now
+                    self._edge(now)
+            if self.pending_fb and now == self.pending_fb[0]:
+                self.pending_fb.pop(0)
+                fb_edges.append(now)
+                if not self.dn:
+                    self.dn, self.dn_since, dn_start = True, now, now
+                    self._edge(now)
+
+        if self.up:
+            up_time += end - up_start
+            far |= end - self.up_since > p.far_width
+        if self.dn:
+            dn_time += end - dn_start
+            far |= end - self.dn_since > p.far_width
+
+        self.cycle += 1
+        vctrl = self.vctrl()
+        t_fb, error = math.nan, math.nan
+        if fb_edges:
+            t_fb = min(fb_edges, key=lambda edge: abs(edge - t_ref)) if self.reference else fb_edges[0]
+            if self.reference:
+                error = 360.0 * (t_fb - t_ref) / self.period
+        return Cycle(t_ref=t_ref, t_fb=t_fb, fb_edges=fb_edges, phase_error=error, vctrl=vctrl,
+                     up_time=up_time, dn_time=dn_time,
+                     frequency=float(self.frequency_at(vctrl)) if self.oscillating(end) else 0.0,
+                     far=bool(far), vc_lo=vctrl < p.window[0], vc_hi=vctrl > p.window[1], amp_hi=self.amp_hi())
+
+    def _edge(self, now):
+        """A phase detector edge: sources follow after the dead zone, and both on start the reset delay."""
+        p = self.params
+        if self.up and self.dn:
+            self.source_up = self.source_dn = True
+            self.source_start = math.inf
+            self.reset_at = now + p.pfd_reset
+        elif p.dead_zone > 0:
+            self.source_start = now + p.dead_zone
+        else:
+            self.source_up, self.source_dn = self.up, self.dn
+
+
+# PHASE STEP
+
+def lock_voltage(params, band, ratio=None):
+    return curve(params, band).voltage_for((ratio or params.ratio) * params.f_ref)
+
+
+def settle(params, kvco, band, vctrl, step_deg=10.0, before=1000, after=1500):
+    """Settle time after a reference phase step, from the static error that the loop held before it.
+
+    With kvco given, the band is taken as a straight line of that gain through N times the reference
+    at vctrl, which is what a transistor run measures about its own lock point. Without it the
+    fitted band is used and vctrl is only where the loop starts.
+    """
+    target = params.ratio * params.f_ref
+    curves = None
+    if kvco is not None:
+        if not kvco > 0:
+            raise LoopError(f"oscillator gain must be positive, got {kvco}")
+        curves = {band: LinearCurve(vctrl, target, kvco)}
+    loop = Loop(params, band, vctrl, curves=curves)
+    settled = [loop.step().phase_error for _ in range(before)]
+    static = float(np.mean(settled[-before // 10:]))
+    if not np.all(np.isfinite(settled[-before // 10:])):
+        raise LoopError("the loop lost its feedback edges before the step")
+    loop.phase_step(step_deg)
+    step_time = loop.cycle * loop.period + loop.reference_shift
+    records = [loop.step() for _ in range(after)]
+    times = np.array([record.t_ref for record in records]) - step_time
+    errors = np.array([record.phase_error for record in records])
+    return dict(times=times, errors=errors, static_error=static,
+                settle_time=settle_time(times, errors, final=static))
