@@ -1,0 +1,544 @@
+import math
+import os
+from dataclasses import replace
+
+import cocotb
+import numpy as np
+
+from lock_time import MeasureError, lock_time
+from model.loop import LoopParams, curve
+from plant import SpiMaster, signed_error, start_plant, status_fields
+
+LOCK_LIMIT = 20e-6          # the specification's lock time from reset
+SEARCH_LIMIT = 25e-6        # reset release to a lock or a failure, with margin over the plan's 18.2 us
+LONG_WINDOW = 256
+TOLERANCE = 1e-6
+
+
+def corner_params():
+    path = os.environ.get("LOGIC_PARAMS")
+    if not path:
+        raise RuntimeError("LOGIC_PARAMS names no fitted loop parameters")
+    return LoopParams.from_json(path)
+
+
+PARAMS = corner_params()
+
+
+# BAND PLANS FOR THE CASES
+
+def vmid_frequency(params, band):
+    return float(curve(params, band).frequency(params.vmid))
+
+
+def holds(params, band, target):
+    edges = curve(params, band).frequency(np.array(params.window))
+    return edges.min() <= target <= edges.max()
+
+
+def with_bands(params, change):
+    bands = {}
+    for code, entry in params.bands.items():
+        voltages = np.array(entry["vctrl"])
+        bands[code] = {"vctrl": list(voltages), "freq": [float(f) for f in change(code, voltages, np.array(entry["freq"]))]}
+    return replace(params, bands=bands)
+
+
+def shifted(params, offset):
+    return with_bands(params, lambda code, voltages, freqs: freqs + offset)
+
+
+def no_band_params(params):
+    """Every band runs above the target over the whole window, so calibration ends in Fail."""
+    target = 31 * params.f_ref
+    slowest = min(float(curve(params, band).frequency(params.window[0])) for band in params.bands)
+    return shifted(params, target - slowest + 300e6)
+
+
+def nearest_band(params, target):
+    return min(params.bands, key=lambda band: abs(vmid_frequency(params, band) - target))
+
+
+def expected_bands(params, target):
+    """Bands that a search over vmid counts may pick: within a count and a half of the nearest."""
+    count = target / LONG_WINDOW
+    best = min(abs(vmid_frequency(params, band) - target) for band in params.bands)
+    return {band for band in params.bands
+            if abs(vmid_frequency(params, band) - target) <= best + 1.5 * count and holds(params, band, target)}
+
+
+# CHECKS
+
+def check_locked(plant, problems, label, ratio, span=1e-6):
+    samples = plant.samples
+    recent = [sample for sample in samples if sample.time >= samples[-1].time - span]
+    target = ratio * plant.params.f_ref
+    low, high = plant.params.window
+    if not all(sample.lock for sample in recent):
+        problems.append(f"{label}: lock does not stay set over the last {span * 1e6:.1f} us")
+    if any(sample.ratio != ratio for sample in recent):
+        problems.append(f"{label}: the program bits select N = {recent[-1].ratio}, not {ratio}")
+    worst = max(abs(sample.frequency / target - 1) for sample in recent)
+    if worst > TOLERANCE:
+        problems.append(f"{label}: the LO frequency is {worst * 1e6:.2f} ppm off N times the reference in lock")
+    if any(not low <= sample.vctrl <= high for sample in recent):
+        problems.append(f"{label}: vctrl leaves the window in lock")
+
+
+def check_band(plant, problems, label, allowed):
+    band = plant.latest().band
+    if band not in allowed:
+        problems.append(f"{label}: band {band} chosen, expected one of {sorted(allowed)}")
+
+
+def check_never_locked(plant, problems, label):
+    if any(sample.lock for sample in plant.samples):
+        problems.append(f"{label}: lock was set")
+
+
+async def locked(plant, problems, label):
+    await plant.wait(100e-9)
+    plant.release()
+    if not await plant.until(lambda: plant.latest().lock == 1, SEARCH_LIMIT):
+        problems.append(f"{label}: no lock within {SEARCH_LIMIT * 1e6:.0f} us of reset release "
+                        f"(state {plant.latest().state}, band {plant.latest().band})")
+        return False
+    return True
+
+
+async def failed(plant, spi, problems, label, reason, limit=40e-6):
+    await plant.wait(100e-9)
+    plant.release()
+    done = await plant.until(lambda: plant.latest().state == 9, limit)
+    status = status_fields(await spi.read(4))
+    if not done or not status["cal_fail"]:
+        problems.append(f"{label}: calibration did not fail within {limit * 1e6:.0f} us (state {status['state']})")
+    elif status["reason"] != reason:
+        problems.append(f"{label}: failure reported as {status['reason']}, expected {reason}")
+    if status["lock"]:
+        problems.append(f"{label}: STATUS shows lock")
+    check_never_locked(plant, problems, label)
+    if not plant.latest().hold or plant.latest().cp_en:
+        problems.append(f"{label}: vctrl is not parked at vmid after the failure")
+    return status
+
+
+def report(dut, problems):
+    for problem in problems:
+        dut._log.error(problem)
+    assert not problems, "; ".join(problems)
+
+
+# LOCK FROM RESET
+
+@cocotb.test()
+async def lock_n31(dut):
+    problems = []
+    plant = start_plant(dut, PARAMS)
+    spi = SpiMaster(dut)
+    if await locked(plant, problems, "N = 31"):
+        await plant.wait(1.5e-6)
+        check_locked(plant, problems, "N = 31", 31)
+        check_band(plant, problems, "N = 31", expected_bands(PARAMS, 31 * PARAMS.f_ref))
+        samples = plant.samples
+        try:
+            taken = lock_time([s.time for s in samples], [s.frequency for s in samples], [s.lock for s in samples],
+                              31 * PARAMS.f_ref, plant.release_time)
+            dut._log.info(f"lock time {taken * 1e6:.2f} us at N = 31, band {plant.latest().band}")
+            if taken > LOCK_LIMIT:
+                problems.append(f"N = 31: lock took {taken * 1e6:.2f} us, over 20 us")
+        except MeasureError as error:
+            problems.append(f"N = 31: lock time not measured ({error})")
+        status = status_fields(await spi.read(4))
+        if not (status["lock"] and status["cal_done"]) or status["cal_fail"] or status["lol"]:
+            problems.append(f"N = 31: STATUS reads {status}")
+    report(dut, problems)
+
+
+@cocotb.test()
+async def lock_n30(dut):
+    problems = []
+    plant = start_plant(dut, PARAMS)
+    spi = SpiMaster(dut)
+    await plant.wait(100e-9)
+    plant.release()
+    await plant.wait(200e-9)
+    await spi.write(0, 0b0110)
+    if await plant.until(lambda: plant.latest().lock == 1, SEARCH_LIMIT):
+        await plant.wait(1.5e-6)
+        check_locked(plant, problems, "N = 30", 30)
+        check_band(plant, problems, "N = 30", expected_bands(PARAMS, 30 * PARAMS.f_ref))
+    else:
+        problems.append("N = 30: no lock")
+    report(dut, problems)
+
+
+# BAND SEARCH EDGES
+
+@cocotb.test()
+async def target_on_band_boundary(dut):
+    problems = []
+    target = 31 * PARAMS.f_ref
+    upper = max((band for band in PARAMS.bands if band + 1 in PARAMS.bands),
+                key=lambda band: -abs(0.5 * (vmid_frequency(PARAMS, band) + vmid_frequency(PARAMS, band + 1)) - target))
+    middle = 0.5 * (vmid_frequency(PARAMS, upper) + vmid_frequency(PARAMS, upper + 1))
+    params = shifted(PARAMS, target - middle)
+    dut._log.info(f"target midway between bands {upper} and {upper + 1} at vmid")
+    plant = start_plant(dut, params)
+    if await locked(plant, problems, "boundary"):
+        await plant.wait(1.5e-6)
+        check_locked(plant, problems, "boundary", 31)
+        check_band(plant, problems, "boundary", {upper, upper + 1} & {b for b in params.bands if holds(params, b, target)})
+    report(dut, problems)
+
+
+@cocotb.test()
+async def band_one_count_above(dut):
+    problems = []
+    target = 31 * PARAMS.f_ref
+    band = nearest_band(PARAMS, target)
+    params = shifted(PARAMS, target * (LONG_WINDOW + 1) / LONG_WINDOW - vmid_frequency(PARAMS, band))
+    plant = start_plant(dut, params)
+    spi = SpiMaster(dut)
+    if await locked(plant, problems, "one count above"):
+        check_band(plant, problems, "one count above", {band})
+        error = signed_error(await spi.read(5))
+        dut._log.info(f"band {plant.latest().band}, ERROR {error}")
+        if not 0 <= error <= 2:
+            problems.append(f"one count above: ERROR reads {error}, expected +1 within a count")
+        await plant.wait(0.5e-6)
+        check_locked(plant, problems, "one count above", 31, span=0.5e-6)
+    report(dut, problems)
+
+
+# CALIBRATIONS THAT CANNOT SUCCEED
+
+@cocotb.test()
+async def failed_acquisition(dut):
+    problems = []
+    target = 31 * PARAMS.f_ref
+    upper = max((band for band in PARAMS.bands if band + 1 in PARAMS.bands),
+                key=lambda band: -abs(0.5 * (vmid_frequency(PARAMS, band) + vmid_frequency(PARAMS, band + 1)) - target))
+    middle = 0.5 * (vmid_frequency(PARAMS, upper) + vmid_frequency(PARAMS, upper + 1))
+
+    # Every band keeps a tenth of its tuning, so the target falls in a hole between two bands.
+    def narrowed(code, voltages, freqs):
+        centre = float(np.interp(PARAMS.vmid, voltages, freqs))
+        return centre + 0.1 * (freqs - centre) + target - middle
+
+    params = with_bands(PARAMS, narrowed)
+    if any(holds(params, band, target) for band in params.bands):
+        problems.append("failed acquisition: the narrowed bands still hold the target")
+    plant = start_plant(dut, params)
+    await failed(plant, SpiMaster(dut), problems, "failed acquisition", "acquire")
+    report(dut, problems)
+
+
+@cocotb.test()
+async def no_band_holds_target(dut):
+    problems = []
+    plant = start_plant(dut, no_band_params(PARAMS))
+    await failed(plant, SpiMaster(dut), problems, "no band", "band")
+    report(dut, problems)
+
+
+@cocotb.test()
+async def dead_oscillator(dut):
+    problems = []
+    plant = start_plant(dut, PARAMS, running=False)
+    await failed(plant, SpiMaster(dut), problems, "dead oscillator", "trim")
+    report(dut, problems)
+
+
+# AFTER LOCK
+
+@cocotb.test()
+async def vctrl_drift(dut):
+    problems = []
+    plant = start_plant(dut, PARAMS)
+    if await locked(plant, problems, "drift"):
+        band = plant.latest().band
+        target = 31 * PARAMS.f_ref
+        top = float(curve(PARAMS, band).frequency(PARAMS.window[1]))
+        bottom = float(curve(PARAMS, band).frequency(PARAMS.window[0]))
+        if band > 0:
+            drift, neighbour = 1.3 * (target / top - 1), band - 1
+        else:
+            drift, neighbour = 1.3 * (target / bottom - 1), band + 1
+        dut._log.info(f"drift of {drift * 1e6:.0f} ppm from band {band}, expecting band {neighbour}")
+
+        # RAMP
+        steps = 60
+        for index in range(steps):
+            plant.loop.drift = drift * (index + 1) / steps
+            await plant.wait(100e-9)
+        await plant.until(lambda: plant.latest().lock == 1 and plant.latest().band != band, 15e-6)
+        await plant.wait(1.5e-6)
+
+        # lock must fall within two watch windows of vctrl leaving the window
+        low, high = PARAMS.window
+        outside_since = None
+        for sample in plant.samples:
+            if not low <= sample.vctrl <= high:
+                outside_since = sample.time if outside_since is None else outside_since
+                if sample.lock and sample.time - outside_since > 3.2e-6:
+                    problems.append(f"drift: lock still set {(sample.time - outside_since) * 1e6:.1f} us after vctrl left the window")
+                    break
+            else:
+                outside_since = None
+        if not any(not low <= sample.vctrl <= high for sample in plant.samples):
+            problems.append("drift: vctrl never left the window, so the case tested nothing")
+        status = status_fields(await SpiMaster(dut).read(4))
+        if not status["lol"]:
+            problems.append("drift: loss of lock not flagged")
+        check_band(plant, problems, "drift", {neighbour})
+        check_locked(plant, problems, "drift", 31)
+    report(dut, problems)
+
+
+@cocotb.test()
+async def reference_gap_in_lock(dut):
+    problems = []
+    plant = start_plant(dut, PARAMS)
+    if await locked(plant, problems, "gap in lock"):
+        band = plant.latest().band
+        plant.reference = False
+        await plant.wait(1e-6)
+        plant.reference = True
+        if not plant.ref_fall_outputs:
+            problems.append("gap in lock: ref_ok never fell")
+        elif plant.ref_fall_outputs[-1] != (0, 1, 0):
+            problems.append(f"gap in lock: lock, hold, cp_en read {plant.ref_fall_outputs[-1]} as ref_ok fell, expected (0, 1, 0)")
+        if any(sample.lock or sample.cp_en or not sample.hold for sample in plant.samples if not sample.ref_ok):
+            problems.append("gap in lock: lock, cp_en or hold wrong while ref_ok was low")
+        if await plant.until(lambda: plant.latest().lock == 1, 8e-6):
+            await plant.wait(1e-6)
+            check_locked(plant, problems, "gap in lock", 31)
+            check_band(plant, problems, "gap in lock", {band})
+            status = status_fields(await SpiMaster(dut).read(4))
+            if not status["lol"]:
+                problems.append("gap in lock: loss of lock not flagged")
+        else:
+            problems.append("gap in lock: no lock within 8 us of the reference's return")
+    report(dut, problems)
+
+
+@cocotb.test()
+async def reference_gap_in_count_window(dut):
+    problems = []
+    plant = start_plant(dut, PARAMS)
+    await plant.wait(100e-9)
+    plant.release()
+    if not await plant.until(lambda: int(dut.run.value) == 1 and int(dut.measure_long.value) == 1, SEARCH_LIMIT):
+        problems.append("gap in window: no long count window started")
+    else:
+        await plant.wait(1e-6)
+        plant.reference = False
+        await plant.wait(0.5e-6)
+        plant.reference = True
+        if await plant.until(lambda: plant.latest().lock == 1, SEARCH_LIMIT):
+            await plant.wait(1e-6)
+            check_locked(plant, problems, "gap in window", 31)
+            check_band(plant, problems, "gap in window", expected_bands(PARAMS, 31 * PARAMS.f_ref))
+        else:
+            problems.append("gap in window: no lock after the gap")
+    report(dut, problems)
+
+
+@cocotb.test()
+async def stopped_feedback(dut):
+    problems = []
+    plant = start_plant(dut, PARAMS)
+    spi = SpiMaster(dut)
+    if await locked(plant, problems, "stopped feedback"):
+        plant.loop.running = False
+        stop = plant.loop.time
+        if not await plant.until(lambda: plant.latest().lock == 0, 1e-6):
+            problems.append("stopped feedback: lock still set 1 us after the feedback stopped")
+        await plant.until(lambda: plant.latest().state == 9, 10e-6)
+        status = status_fields(await spi.read(4))
+        if not status["lol"] or not status["cal_fail"] or status["reason"] != "feedback":
+            problems.append(f"stopped feedback: STATUS reads {status}, expected lol and a feedback failure")
+        if any(sample.lock for sample in plant.samples if sample.time > stop + 1e-6):
+            problems.append("stopped feedback: lock set again without feedback")
+        if not plant.latest().hold:
+            problems.append("stopped feedback: vctrl is not parked at vmid")
+    report(dut, problems)
+
+
+@cocotb.test()
+async def cooling_after_trim(dut):
+    problems = []
+    plant = start_plant(dut, PARAMS, temp=105.0)
+    if await locked(plant, problems, "cooling"):
+        start_trim = plant.latest().trim
+        steps = 80
+        for index in range(steps):
+            plant.loop.temp = 105.0 - 145.0 * (index + 1) / steps
+            await plant.wait(100e-9)
+        await plant.wait(2e-6)
+        await plant.until(lambda: plant.latest().lock == 1, 10e-6)
+        await plant.wait(1e-6)
+        band = plant.latest().band
+        entry = PARAMS.amplitude[band]
+        threshold = entry["trim"] + entry["slope"] * (-40.0 - 27.0)
+        highest = max(0, math.ceil(threshold) - 1)
+        trim = plant.latest().trim
+        dut._log.info(f"trim {start_trim} at 105 C, {trim} at -40 C, highest code under amp_hi {highest}")
+        if plant.latest().amp_hi:
+            problems.append("cooling: amp_hi still high at -40 C")
+        if trim < highest - 1:
+            problems.append(f"cooling: trim fell to {trim}, more than a code under {highest}")
+        longest, run = 0.0, None
+        for sample in plant.samples:
+            if sample.amp_hi and sample.lock:
+                run = sample.time if run is None else run
+                longest = max(longest, sample.time - run)
+            else:
+                run = None
+        if longest > 1.5e-6:
+            problems.append(f"cooling: amp_hi stayed high for {longest * 1e6:.2f} us in lock")
+        check_locked(plant, problems, "cooling", 31)
+    report(dut, problems)
+
+
+@cocotb.test()
+async def ratio_written_in_lock(dut):
+    problems = []
+    plant = start_plant(dut, PARAMS)
+    spi = SpiMaster(dut)
+    if await locked(plant, problems, "new N"):
+        await spi.write(0, 0b0110)
+        written = plant.loop.time
+        if not await plant.until(lambda: plant.latest().lock == 0, 0.5e-6):
+            problems.append("new N: lock still set after the write")
+        if await plant.until(lambda: plant.latest().lock == 1, LOCK_LIMIT):
+            await plant.wait(1.5e-6)
+            check_locked(plant, problems, "new N", 30)
+            check_band(plant, problems, "new N", expected_bands(PARAMS, 30 * PARAMS.f_ref))
+            dut._log.info(f"relocked at N = 30 {(plant.loop.time - written) * 1e6:.1f} us after the write")
+            status = status_fields(await spi.read(4))
+            if status["lol"]:
+                problems.append("new N: a requested ratio change was flagged as loss of lock")
+        else:
+            problems.append("new N: no lock at N = 30 within 20 us of the write")
+    report(dut, problems)
+
+
+# REGISTERS
+
+async def read_all(spi):
+    return [await spi.read(address) for address in range(6)]
+
+
+async def parked(plant, limit=30e-6):
+    return await plant.until(lambda: plant.latest().state == 9, limit)
+
+
+@cocotb.test()
+async def spi_registers(dut):
+    # The registers are exercised with calibration ended in Fail, where the loop stays open.
+    problems = []
+    params = no_band_params(PARAMS)
+    plant = start_plant(dut, params)
+    spi = SpiMaster(dut)
+    await plant.wait(100e-9)
+    plant.release()
+    await plant.wait(100e-9)
+
+    # RESET VALUES
+    # Read in the order in which calibration first changes them: trim after 3 us, band after 5 us.
+    for address, value in ((2, 16), (1, 4), (0, 0b1110), (3, 1), (5, 0)):
+        read = await spi.read(address)
+        if read != value:
+            problems.append(f"registers: register {address} reads {read:#05x} after reset, expected {value:#05x}")
+    status = status_fields(await spi.read(4))
+    if status["state"] not in ("start", "trim", "search") or status["lock"] or status["cal_fail"] or not status["ref_ok"]:
+        problems.append(f"registers: STATUS during calibration reads {status}")
+
+    # FAILED SEARCH
+    if not await parked(plant):
+        problems.append("registers: calibration did not end in Fail")
+    status = status_fields(await spi.read(4))
+    if not status["cal_fail"] or status["reason"] != "band" or status["lock"] != int(dut.lock.value) \
+            or not status["ref_ok"] or status["fb_ok"] != plant.fb_ok:
+        problems.append(f"registers: STATUS reads {status} in Fail")
+    error = signed_error(await spi.read(5))
+    expected = min(127, round(LONG_WINDOW * (vmid_frequency(params, 7) / (31 * params.f_ref) - 1)))
+    if abs(error - expected) > 1 or error != signed_error(int(dut.error_reg.value)):
+        problems.append(f"registers: ERROR reads {error}, expected {expected} within a count")
+
+    # MANUAL CODES
+    await spi.write(0, 0b1000)
+    for address, value, pin in ((1, 6, "band"), (2, 21, "trim"), (3, 0, "cp_code"), (3, 2, "cp_code"),
+                                (3, 3, "cp_code"), (3, 1, "cp_code"), (1, 3, "band"), (2, 9, "trim")):
+        await spi.write(address, value)
+        read = await spi.read(address)
+        if read != value or int(getattr(dut, pin).value) != value:
+            problems.append(f"registers: wrote {value} to register {address}, read {read}, {pin} = {int(getattr(dut, pin).value)}")
+
+    # RATIO AND RESTART
+    await spi.write(0, 0b0110)
+    if await spi.read(0) != 0b0110 or int(dut.p.value) != 0b1110:
+        problems.append("registers: CTRL with n_sel = 0 does not read back or set p = 1110")
+    await parked(plant)
+    await spi.write(0, 0b1111)
+    status = status_fields(await spi.read(4))
+    if await spi.read(0) != 0b1110 or int(dut.p.value) != 0b1111:
+        problems.append("registers: CTRL with n_sel = 1 does not read back or set p = 1111")
+    if status["state"] not in ("start", "trim") or status["cal_fail"]:
+        problems.append(f"registers: a start through CTRL left STATUS at {status}")
+    if not await parked(plant):
+        problems.append("registers: calibration after the start did not end in Fail")
+    report(dut, problems)
+
+
+@cocotb.test()
+async def spi_bad_input(dut):
+    problems = []
+    plant = start_plant(dut, no_band_params(PARAMS))
+    spi = SpiMaster(dut)
+    await plant.wait(100e-9)
+    plant.release()
+    if not await parked(plant):
+        problems.append("bad SPI: calibration did not end in Fail")
+    for address, value in ((0, 0b1010), (1, 2), (2, 7), (3, 3)):
+        await spi.write(address, value)
+    before = await read_all(spi)
+    pins = [int(dut.band.value), int(dut.trim.value), int(dut.cp_code.value), int(dut.p.value)]
+    frames = [
+        ("a BAND write cut after 10 bits", 1 << 12 | 5, 10),
+        ("a BAND write cut after 15 bits", 1 << 12 | 5, 15),
+        ("a write to STATUS", 4 << 12 | 0xFFF, 16),
+        ("a write to ERROR", 5 << 12 | 0xFFF, 16),
+        ("a write to address 6", 6 << 12 | 0xFFF, 16),
+        ("a write to address 7", 7 << 12 | 0xFFF, 16),
+    ]
+    for label, word, bits in frames:
+        await spi.frame(word, bits)
+        after = await read_all(spi)
+        now = [int(dut.band.value), int(dut.trim.value), int(dut.cp_code.value), int(dut.p.value)]
+        if after != before or now != pins:
+            problems.append(f"bad SPI: {label} changed the registers from {before} to {after} or the pins from {pins} to {now}")
+    await spi.write(1, 5)
+    if await spi.read(1) != 5:
+        problems.append("bad SPI: a whole frame after the bad ones was not written")
+    report(dut, problems)
+
+
+# LOCK TIME ALONE
+
+@cocotb.test()
+async def measure_lock_time(dut):
+    if "LOGIC_LOCK_TIME_OUT" not in os.environ:
+        raise RuntimeError("LOGIC_LOCK_TIME_OUT names no file for the lock time")
+    plant = start_plant(dut, PARAMS)
+    await plant.wait(100e-9)
+    plant.release()
+    await plant.until(lambda: plant.latest().lock == 1, SEARCH_LIMIT)
+    await plant.wait(1e-6)
+    samples = plant.samples
+    taken = lock_time([s.time for s in samples], [s.frequency for s in samples], [s.lock for s in samples],
+                      plant.ratio() * PARAMS.f_ref, plant.release_time)
+    with open(os.environ["LOGIC_LOCK_TIME_OUT"], "w") as out:
+        out.write(f"{taken * 1e6:.4f}\n")
