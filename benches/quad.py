@@ -5,12 +5,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure.quad import mean_over_time, quad_figures  # noqa: E402
+from measure.quad import check_drive, mean_over_time, quad_figures, side_amplitude  # noqa: E402
 from measure.wave import MeasureError, read_wrdata  # noqa: E402
 
 # Waveform files written by benches/quad.sp, with the clock frequency of each
 RUNS = {"quad_10p50.dat": 10.50e9, "quad_10p85.dat": 10.85e9}
 SUPPLIES = ["quad_div2", "lo_buf_i", "lo_buf_q"]
+DRIVE = 0.15
 
 
 def main(arguments):
@@ -25,11 +26,14 @@ def main(arguments):
         return 2
 
     runs = []
+    amplitudes = []
     try:
         for name, clock in RUNS.items():
-            wave = read_wrdata(folder / name, ["i", "q"])
+            wave = read_wrdata(folder / name, ["i", "q", "tank_p", "tank_n"])
             runs.append((wave["time"], wave["i"], wave["q"], clock / 2))
+            amplitudes += [side_amplitude(wave["tank_p"]), side_amplitude(wave["tank_n"])]
         figures = quad_figures(runs)
+        figures["drive_mv"] = 1e3 * check_drive(amplitudes, DRIVE)
 
         supply = read_wrdata(folder / "supply_10p50.dat", SUPPLIES)
         for block in SUPPLIES:

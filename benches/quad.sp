@@ -1,29 +1,40 @@
-quad_div2 and two lo_buf driven like the tank at both lock frequencies
+quad_div2 and two lo_buf on a tank at both lock frequencies
 
 .param frequency=10.5e9
-.param amplitude=0.25
-.param source_resistance=50
+.param tuning=19.1u
+.param drive=0.6m
 .param ramp=1n
 
-* TANK DRIVE
-* The amplitude ramps up over ten cycles. A sine switched on at full amplitude
-* leaves a differential offset on the coupling caps that decays over several
-* nanoseconds and reads as 0.2 degrees of I/Q error.
-Btank_p tank_p 0 V = {vdd} + {amplitude} * min(time / {ramp}, 1) * sin(2 * pi * {frequency} * time)
-Btank_n tank_n 0 V = {vdd} - {amplitude} * min(time / {ramp}, 1) * sin(2 * pi * {frequency} * time)
-Rtank_p tank_p ckp {source_resistance}
-Rtank_n tank_n ckn {source_resistance}
+* TANK
+* The coil and a cmim pair tuned to the lock frequency give the divider the tank's
+* own impedance and edges. The drive is set in the control block for 150 mV a side,
+* the least amplitude that the oscillator's trim leaves at any corner.
+Vdd_tank vdd_tank 0 {vdd}
+Xcoil tank_p tank_n vdd_tank 0 coil_pi
+XCtune_p tank_p 0 cap_cmim w={tuning} l={tuning}
+XCtune_n tank_n 0 cap_cmim w={tuning} l={tuning}
 
-* SUPPLIES AND BIAS
+* CORE CURRENT
+* The current ramps up over ten cycles. A drive switched on at full strength
+* leaves an offset on the divider's coupling caps that decays over several
+* nanoseconds and reads as 0.2 degrees of I/Q error.
+Bcore tank_n tank_p I = {drive} * min(time / {ramp}, 1) * sin(2 * pi * {frequency} * time)
+
+* SUPPLIES
+Vdd_bias vdd_bias 0 {vdd}
+Vddl_bias vddl_bias 0 {vddl}
 Vdd_quad vdd_quad 0 {vdd}
 Vdd_i vdd_i 0 {vdd}
 Vdd_q vdd_q 0 {vdd}
-Ibias_quad vdd_quad ibias_quad 50u
-Ibias_i vdd_i ibias_i 50u
-Ibias_q vdd_q ibias_q 50u
+Ven en_drive 0 {vddl}
+Ren en_drive en 1k
+
+* BIAS
+Xbias en ibias_vco ibias_pd ibias_quad ibias_i ibias_q ibias_ps1 ibias_ps2 ibias_ps3 ibias_ps4
++ ibias_c2c ibias_cp ibias_vcm vbias vvar vmid vthr vdd_bias vddl_bias 0 bias
 
 * DIVIDER AND BUFFERS
-Xquad ckp ckn ip in qp qn ibias_quad vdd_quad 0 quad_div2
+Xquad tank_p tank_n ip in qp qn ibias_quad vdd_quad 0 quad_div2
 Xbuffer_i ip in i_p i_n ibias_i vdd_i 0 lo_buf
 Xbuffer_q qp qn q_p q_n ibias_q vdd_q 0 lo_buf
 
@@ -41,16 +52,35 @@ Ikick 0 ip pulse(0 200u 20p 10p 10p 50p 1)
 .options method=trap
 .control
 set num_threads=1
-save i_p i_n q_p q_n i(Vdd_quad) i(Vdd_i) i(Vdd_q)
+save tank_p tank_n i_p i_n q_p q_n i(Vdd_quad) i(Vdd_i) i(Vdd_q)
+
+* N = 30, 10.50 GHZ
+* A short run measures the amplitude, and the drive is scaled to 150 mV a side.
+tran 1.8p 3n 2.5n
+meas tran tank_peak max v(tank_p)
+meas tran tank_trough min v(tank_p)
+let scaled = 0.6m * 0.29 / (tank_peak - tank_trough)
+alterparam drive = $&scaled
+reset
 tran 1.8p 4n 2n
-wrdata quad_10p50.dat v(i_p)-v(i_n) v(q_p)-v(q_n)
+wrdata quad_10p50.dat v(i_p)-v(i_n) v(q_p)-v(q_n) v(tank_p) v(tank_n)
 let supply_quad = -i(Vdd_quad)
 let supply_i = -i(Vdd_i)
 let supply_q = -i(Vdd_q)
 wrdata supply_10p50.dat supply_quad supply_i supply_q
-alterparam frequency=10.85e9
+
+* N = 31, 10.85 GHZ
+alterparam frequency = 10.85e9
+alterparam tuning = 18.4u
+alterparam drive = 0.6m
+reset
+tran 1.8p 3n 2.5n
+meas tran tank_peak max v(tank_p)
+meas tran tank_trough min v(tank_p)
+let scaled = 0.6m * 0.29 / (tank_peak - tank_trough)
+alterparam drive = $&scaled
 reset
 tran 1.8p 4n 2n
-wrdata quad_10p85.dat v(i_p)-v(i_n) v(q_p)-v(q_n)
+wrdata quad_10p85.dat v(i_p)-v(i_n) v(q_p)-v(q_n) v(tank_p) v(tank_n)
 .endc
 .end

@@ -8,6 +8,7 @@ MINIMUM_CYCLES = 4
 MINIMUM_SWING = 0.05
 FREQUENCY_TOLERANCE = 0.01
 PERIOD_TOLERANCE = 0.05
+DRIVE_TOLERANCE = 0.05
 
 
 def _edges(time, signal, name):
@@ -104,3 +105,22 @@ def mean_over_time(time, signal):
     if time.shape != signal.shape or time.size < 2 or np.any(np.diff(time) <= 0):
         raise MeasureError("time and signal must be equal arrays of two or more points with time increasing")
     return float(np.sum(np.diff(time) * (signal[1:] + signal[:-1]) / 2) / (time[-1] - time[0]))
+
+
+def side_amplitude(signal):
+    """Half the peak-to-peak swing of one side of the tank."""
+    signal = np.asarray(signal, dtype=float)
+    if signal.size < 2:
+        raise MeasureError("tank: no samples")
+    return float((signal.max() - signal.min()) / 2)
+
+
+def check_drive(amplitudes, target):
+    """Raise unless every side of every run swings within 5% of the target amplitude."""
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    if amplitudes.size == 0:
+        raise MeasureError("tank: no amplitudes")
+    worst = amplitudes[np.argmax(np.abs(amplitudes / target - 1.0))]
+    if abs(worst / target - 1.0) > DRIVE_TOLERANCE:
+        raise MeasureError(f"tank: swings {1e3 * worst:.1f} mV a side, expected {1e3 * target:.0f} mV")
+    return float(amplitudes.min())

@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.quad import check_frequency, duty_cycles, mean_over_time, phase_deviations, quad_figures
+from measure.quad import (check_drive, check_frequency, duty_cycles, mean_over_time, phase_deviations, quad_figures,
+                          side_amplitude)
 from measure.wave import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -79,19 +80,58 @@ def test_inverted_signal_gives_complement(time):
 
 # WORST OVER RUNS
 
-def run(time, error_deg=0.0, duty=0.5):
+def run(time, rising_error_deg=0.0, duty=0.5):
+    """I and Q of one run, Q late by the error on its rising edge only, so the falling edges read zero."""
+    late = rising_error_deg / 360 * PERIOD
     i = trapezoid(time, delay=20e-12, duty=duty)
-    q = trapezoid(time, delay=20e-12 + PERIOD / 4 + error_deg / 360 * PERIOD, duty=duty)
+    q = trapezoid(time, delay=20e-12 + PERIOD / 4 + late, duty=duty - rising_error_deg / 360)
     return (time, i, q, LO)
 
 
-def test_worst_taken_in_both_orders(time):
-    small, large = run(time, 0.5, 0.49), run(time, -1.5, 0.52)
-    for runs in ([small, large], [large, small]):
-        figures = quad_figures(runs)
-        assert figures["iq_error_deg"] == pytest.approx(1.5, abs=0.05)
-        assert figures["duty_min_pct"] == pytest.approx(49.0, abs=0.05)
-        assert figures["duty_max_pct"] == pytest.approx(52.0, abs=0.05)
+def test_worst_run_first(time):
+    # I duties 50, 51.5 and 49 %, Q duties 49.31, 51.22 and 49.14 %
+    runs = [run(time, 2.5, 0.50), run(time, 1.0, 0.515), run(time, -0.5, 0.49)]
+    figures = quad_figures(runs)
+    assert figures["iq_error_deg"] == pytest.approx(2.5, abs=0.05)
+    assert figures["duty_min_pct"] == pytest.approx(49.0, abs=0.05)
+    assert figures["duty_max_pct"] == pytest.approx(51.5, abs=0.05)
+
+
+def test_worst_run_last(time):
+    # I duties 49, 51.5 and 50 %, Q duties 49.14, 51.22 and 50.69 %
+    runs = [run(time, -0.5, 0.49), run(time, 1.0, 0.515), run(time, -2.5, 0.50)]
+    figures = quad_figures(runs)
+    assert figures["iq_error_deg"] == pytest.approx(2.5, abs=0.05)
+    assert figures["duty_min_pct"] == pytest.approx(49.0, abs=0.05)
+    assert figures["duty_max_pct"] == pytest.approx(51.5, abs=0.05)
+
+
+def test_figures_reject_a_run_at_the_wrong_frequency(time):
+    good = run(time, 0.5)
+    undivided = (time, *run(time, 0.5)[1:3], LO / 2)
+    for runs in ([good, undivided], [undivided, good]):
+        with pytest.raises(MeasureError, match="expected"):
+            quad_figures(runs)
+
+
+# TANK DRIVE
+
+def test_side_amplitude_of_known_sine():
+    phase = np.linspace(0, 8 * np.pi, 2001)
+    assert side_amplitude(1.5 + 0.15 * np.sin(phase)) == pytest.approx(0.15, rel=1e-4)
+
+
+def test_drive_reports_least_side():
+    assert check_drive([0.152, 0.148, 0.150], 0.15) == pytest.approx(0.148)
+    assert check_drive([0.148, 0.152], 0.15) == pytest.approx(0.148)
+
+
+def test_drive_off_target_fails_in_both_orders():
+    for amplitudes in ([0.15, 0.151, 0.25], [0.075, 0.15, 0.151]):
+        with pytest.raises(MeasureError, match="swings"):
+            check_drive(amplitudes, 0.15)
+    with pytest.raises(MeasureError):
+        check_drive([], 0.15)
 
 
 # SUPPLY AVERAGE
@@ -147,14 +187,16 @@ def run_script(folder, vdd="1.5"):
                           capture_output=True, text=True, env=environment)
 
 
-def write_runs(folder, error_deg=1.0):
+def write_runs(folder, error_deg=1.0, drive=0.15):
     for name, clock in (("quad_10p50.dat", 10.50e9), ("quad_10p85.dat", 10.85e9)):
         period = 2 / clock
         t = np.arange(0, 12 * period, 0.9e-12)
         scaled = t * PERIOD / period
         i = trapezoid(scaled, delay=20e-12)
         q = trapezoid(scaled, delay=20e-12 + PERIOD / 4 + error_deg / 360 * PERIOD)
-        np.savetxt(folder / name, np.column_stack([t, i, t, q]))
+        tank_p = 1.5 + drive * np.sin(2 * np.pi * clock * t)
+        tank_n = 1.5 - drive * np.sin(2 * np.pi * clock * t)
+        np.savetxt(folder / name, np.column_stack([t, i, t, q, t, tank_p, t, tank_n]))
     t = np.linspace(0, 2e-9, 50)
     currents = [np.full(t.size, amps) for amps in (2.8e-3, 1.5e-3, 1.6e-3)]
     np.savetxt(folder / "supply_10p50.dat", np.column_stack([column for c in currents for column in (t, c)]))
@@ -167,6 +209,7 @@ def test_script_prints_figures(tmp_path):
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["iq_error_deg"]) == pytest.approx(1.0, abs=0.05)
     assert float(figures["duty_min_pct"]) == pytest.approx(50.0, abs=0.05)
+    assert float(figures["drive_mv"]) == pytest.approx(150.0, abs=0.1)
     assert float(figures["quad_div2_power_mw"]) == pytest.approx(4.2, abs=0.01)
     assert float(figures["lo_buf_q_power_mw"]) == pytest.approx(2.4, abs=0.01)
 
@@ -198,3 +241,10 @@ def test_script_fails_without_supply_file(tmp_path):
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert "supply_10p50.dat" in result.stderr
+
+
+def test_script_fails_on_a_drive_off_target(tmp_path):
+    write_runs(tmp_path, drive=0.25)
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "swings" in result.stderr
