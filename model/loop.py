@@ -41,6 +41,7 @@ class LoopParams:
     vddl: float = 1.2           # pump compliance
     temp: float = 27.0          # temperature of the oscillator fit
     freq_tempco: float = 0.0    # relative frequency change per kelvin
+    pump_curve: dict = field(default_factory=dict)   # {"vctrl": [...], "up": [...], "dn": [...]}
     corner: str = ""
     generated_by: str = ""
     notes: dict = field(default_factory=dict)
@@ -52,6 +53,7 @@ class LoopParams:
                       for code, curve in self.bands.items()}
         self.amplitude = {int(code): {"trim": float(entry["trim"]), "slope": float(entry["slope"])}
                           for code, entry in self.amplitude.items()}
+        self.pump_curve = {key: [float(value) for value in values] for key, values in self.pump_curve.items()}
         self.ratio = int(self.ratio)
         self.check()
 
@@ -80,6 +82,22 @@ class LoopParams:
                 raise LoopError(f"band {code}: need two or more equal vctrl and freq points")
             if np.any(np.diff(voltages) <= 0) or np.any(freqs <= 0) or not np.all(np.isfinite(freqs)):
                 raise LoopError(f"band {code}: vctrl must increase and every frequency be positive")
+        if self.pump_curve:
+            if sorted(self.pump_curve) != ["dn", "up", "vctrl"]:
+                raise LoopError("the pump curve needs vctrl, up and dn")
+            sizes = {len(values) for values in self.pump_curve.values()}
+            if len(sizes) != 1 or sizes.pop() < 2 or np.any(np.diff(self.pump_curve["vctrl"]) <= 0):
+                raise LoopError("the pump curve needs two or more points with vctrl increasing")
+            if min(self.pump_curve["up"] + self.pump_curve["dn"]) <= 0:
+                raise LoopError("pump currents must be positive")
+
+    def pump_currents(self, vctrl):
+        """Up and down currents at vctrl, from the pump curve where there is one."""
+        if not self.pump_curve:
+            return self.icp, self.icp * (1 + self.up_down_mismatch)
+        up = np.interp(vctrl, self.pump_curve["vctrl"], self.pump_curve["up"])
+        dn = np.interp(vctrl, self.pump_curve["vctrl"], self.pump_curve["dn"])
+        return up, dn
 
     def with_ratio(self, ratio):
         return LoopParams(**{**self.as_dict(), "ratio": ratio})
@@ -283,8 +301,10 @@ def sweep(params, points=25):
         for band in bands:
             gains = curve(params, band).gain(voltages)
             for vctrl, kvco in zip(voltages, gains):
-                bandwidth, margin = bandwidth_phase_margin(at_ratio, float(kvco))
-                rows.append(dict(band=band, vctrl=float(vctrl), kvco=float(kvco),
+                up, dn = params.pump_currents(vctrl)
+                at_point = LoopParams(**{**at_ratio.as_dict(), "icp": 0.5 * float(up + dn)})
+                bandwidth, margin = bandwidth_phase_margin(at_point, float(kvco))
+                rows.append(dict(band=band, vctrl=float(vctrl), kvco=float(kvco), icp=at_point.icp,
                                  bandwidth=bandwidth, margin=margin))
         result[ratio] = dict(
             bands=bands, rows=rows,
@@ -453,11 +473,12 @@ class Loop:
         p = self.params
         current = p.leakage
         node = self.state[0]
-        if self.cp_en:
+        if self.cp_en and (self.source_up or self.source_dn):
+            up, dn = p.pump_currents(node)
             if self.source_up and node < p.vddl:
-                current += p.icp
+                current += up
             if self.source_dn and node > 0:
-                current -= p.icp * (1 + p.up_down_mismatch)
+                current -= dn
         return current
 
     def phase_step(self, degrees):

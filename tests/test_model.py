@@ -1,0 +1,259 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from model.loop import (Filter, Loop, LoopError, LoopParams, bandwidth_phase_margin, farthest_from, impedance,
+                        least, settle, settle_time, sweep)
+
+VOLTAGES = [0.3, 0.45, 0.6, 0.75, 0.9]
+
+
+def band_table(gain=800e6, spacing=160e6):
+    return {band: {"vctrl": VOLTAGES, "freq": [10.0e9 + spacing * (7 - band) + gain * (v - 0.3) for v in VOLTAGES]}
+            for band in range(8)}
+
+
+def make_params(**changes):
+    values = dict(f_ref=350e6, ratio=31, icp=120e-6, up_down_mismatch=0.0, leakage=0.0, pfd_reset=100e-12,
+                  dead_zone=0.0, far_width=250e-12, r1=10e3, c1=14e-12, c2=0.3e-12, r3=5e3, c3=0.5e-12,
+                  divider_delay=150e-12, window=(0.3, 0.9), vmid=0.6, bands=band_table(),
+                  amplitude={band: {"trim": 20.0, "slope": -0.05} for band in range(8)}, bias_start=2e-6,
+                  hold_resistance=12e3)
+    values.update(changes)
+    return LoopParams(**values)
+
+
+# SELECTION OF THE PRINTED WORST
+
+@pytest.mark.parametrize("values, expected", [
+    ([5.1e6, 2.5e6, 6.0e6], 2.5e6),
+    ([6.0e6, 2.5e6, 5.1e6], 2.5e6),
+    ([4.2e6, 6.9e6, 3.5e6], 6.9e6),
+    ([3.5e6, 6.9e6, 4.2e6], 6.9e6),
+])
+def test_bandwidth_farthest_from_5mhz(values, expected):
+    assert farthest_from(values) == expected
+
+
+@pytest.mark.parametrize("values", [[55.0, 48.0, 61.0], [61.0, 48.0, 55.0], [48.0, 55.0, 61.0], [55.0, 61.0, 48.0]])
+def test_least_margin(values):
+    assert least(values) == 48.0
+
+
+def test_selection_of_nothing_fails():
+    with pytest.raises(LoopError):
+        farthest_from([])
+    with pytest.raises(LoopError):
+        least([])
+
+
+def test_sweep_takes_the_high_outlier_from_a_steep_band():
+    bands = band_table()
+    steep = [10.0e9 + 160e6 * 4 + 1600e6 * (v - 0.3) for v in VOLTAGES]
+    bands[3] = {"vctrl": VOLTAGES, "freq": steep}
+    result = sweep(make_params(bands=bands))
+    rows = result[31]["rows"]
+    highest = max(row["bandwidth"] for row in rows)
+    assert 3 in result[31]["bands"]
+    assert result[31]["farthest_from_5mhz"] == highest
+    assert highest > 1.8 * min(row["bandwidth"] for row in rows if row["band"] != 3)
+
+
+def test_sweep_takes_only_bands_that_hold_the_lock():
+    result = sweep(make_params())
+    for ratio, bands in ((30, [4, 5, 6]), (31, [2, 3, 4])):
+        assert result[ratio]["bands"] == bands
+
+
+# LINEAR LOOP
+
+def test_bandwidth_and_margin_of_the_second_order_loop():
+    # Negligible C2, R3, C3 and sampling delay leave G = K (1 + 1/(s tau)) / s with K = Icp R1 Kvco / N.
+    params = make_params(f_ref=1e13, divider_delay=0.0, c2=1e-20, r3=1e-6, c3=1e-20)
+    kvco = 800e6
+    k = params.icp * params.r1 * kvco / params.ratio
+    tau = params.r1 * params.c1
+    omega = math.sqrt((k ** 2 + math.sqrt(k ** 4 + 4 * k ** 2 / tau ** 2)) / 2)
+    bandwidth, margin = bandwidth_phase_margin(params, kvco)
+    assert bandwidth == pytest.approx(omega / (2 * math.pi), rel=1e-4)
+    assert margin == pytest.approx(math.degrees(math.atan(omega * tau)), abs=0.05)
+
+
+def test_sampling_delay_costs_margin():
+    fast = make_params(f_ref=1e13, divider_delay=0.0)
+    slow = make_params(divider_delay=0.0)
+    bandwidth, margin_fast = bandwidth_phase_margin(fast, 800e6)
+    _, margin_slow = bandwidth_phase_margin(slow, 800e6)
+    assert margin_fast - margin_slow == pytest.approx(360 * bandwidth * 0.5 / 350e6, rel=0.02)
+
+
+def test_filter_impedance_against_hand_formula():
+    # Without R3 and C3 the network is (1 + s R1 C1) / (s (C1 + C2) (1 + s R1 C1 C2 / (C1 + C2))).
+    params = make_params(r3=1e-6, c3=1e-22)
+    f = np.array([1e5, 1e6, 5e6, 3e7, 3e8])
+    s = 2j * np.pi * f
+    r1, c1, c2 = params.r1, params.c1, params.c2
+    hand = (1 + s * r1 * c1) / (s * (c1 + c2) * (1 + s * r1 * c1 * c2 / (c1 + c2)))
+    z, _ = impedance(params, f)
+    assert np.allclose(z, hand, rtol=1e-6)
+
+
+def test_filter_integration_keeps_charge_and_starts_on_c2():
+    params = make_params()
+    network = Filter(params)
+    state = np.zeros(3)
+    current, width = 100e-6, 1e-12
+    early = network.states(state, current, False, width)[-1]
+    assert early[0] == pytest.approx(current * width / params.c2, rel=1e-3)
+    assert early[2] == pytest.approx(current * width ** 2 / (2 * params.c2 * params.r3 * params.c3), rel=0.01)
+    charged = network.states(state, current, False, 1e-9)[-1]
+    rested = network.states(charged, 0.0, False, 20e-6)[-1]
+    total = params.c1 + params.c2 + params.c3
+    assert rested == pytest.approx(np.full(3, current * 1e-9 / total), rel=1e-6)
+
+
+def test_hold_pulls_the_pump_node_to_vmid():
+    network = Filter(make_params())
+    rested = network.states(np.full(3, 0.2), 0.0, True, 50e-6)[-1]
+    assert rested == pytest.approx(np.full(3, 0.6), abs=1e-6)
+
+
+# SETTLING MEASURE
+
+def test_settle_time_of_an_exponential():
+    times = np.arange(0, 3e-6, 2.857e-9)
+    for tau in (100e-9, 200e-9):
+        errors = 10.0 * np.exp(-times / tau)
+        assert settle_time(times, errors) == pytest.approx(tau * math.log(10), rel=0.01)
+
+
+def test_settle_time_about_a_static_error_and_for_a_negative_step():
+    times = np.arange(0, 3e-6, 2.857e-9)
+    errors = 0.5 - 10.0 * np.exp(-times / 150e-9)
+    assert settle_time(times, errors, final=0.5) == pytest.approx(150e-9 * math.log(10), rel=0.01)
+
+
+def test_settle_time_fails_on_a_ramp():
+    times = np.arange(0, 3e-6, 2.857e-9)
+    with pytest.raises(LoopError):
+        settle_time(times, 0.5 + 1e6 * times)
+
+
+@pytest.mark.parametrize("times, errors", [
+    ([0.0, 1e-9], [1.0, 0.0]),
+    ([0.0, 2e-9, 1e-9], [3.0, 0.0, 0.0]),
+    ([0.0, 1e-9, 2e-9], [3.0, float("nan"), 0.0]),
+])
+def test_settle_time_rejects_bad_records(times, errors):
+    with pytest.raises(LoopError):
+        settle_time(times, errors)
+
+
+# EDGE-BY-EDGE LOOP
+
+def lock_voltage(params, band):
+    curve = params.bands[band]
+    return float(np.interp(params.ratio * params.f_ref, curve["freq"], curve["vctrl"]))
+
+
+def test_loop_holds_lock_with_no_error():
+    params = make_params()
+    loop = Loop(params, 3, lock_voltage(params, 3))
+    errors = [loop.step().phase_error for _ in range(200)]
+    assert max(abs(error) for error in errors) < 0.01
+
+
+def test_static_error_from_pump_mismatch():
+    # Down 5% stronger over a 100 ps both-on time needs 5 ps of up lead, so feedback lags by 0.63 degrees.
+    params = make_params(up_down_mismatch=0.05)
+    loop = Loop(params, 3, lock_voltage(params, 3))
+    errors = [loop.step().phase_error for _ in range(1500)]
+    assert np.mean(errors[-50:]) == pytest.approx(360 * 0.05 * 100e-12 * 350e6, rel=0.02)
+
+
+def test_loop_pulls_in_from_a_low_vctrl():
+    params = make_params()
+    locked = lock_voltage(params, 3)
+    loop = Loop(params, 3, locked - 0.05)
+    records = [loop.step() for _ in range(1500)]
+    assert records[20].phase_error > 1.0
+    assert records[20].up_time > records[20].dn_time
+    assert records[-1].vctrl == pytest.approx(locked, abs=1e-3)
+    assert abs(records[-1].phase_error) < 0.05
+
+
+def test_lost_reference_drives_vctrl_down_and_sets_far():
+    params = make_params()
+    loop = Loop(params, 3, lock_voltage(params, 3))
+    loop.reference = False
+    records = [loop.step() for _ in range(10)]
+    assert all(record.far for record in records)
+    assert math.isnan(records[-1].phase_error)
+    assert records[-1].vc_lo and records[-1].vctrl >= 0.0
+
+
+def test_hold_parks_vctrl_at_vmid():
+    params = make_params()
+    loop = Loop(params, 3, 0.4)
+    loop.hold, loop.cp_en = True, False
+    for _ in range(3000):
+        record = loop.step()
+    assert record.vctrl == pytest.approx(params.vmid, abs=1e-3)
+
+
+def test_amp_hi_follows_trim_and_temperature():
+    params = make_params()
+    loop = Loop(params, 3, 0.6, temp=27.0)
+    loop.trim = 19
+    assert not loop.step().amp_hi
+    loop.trim = 20
+    assert loop.step().amp_hi
+    loop.temp = 105.0  # threshold falls by 3.9 codes
+    loop.trim = 17
+    assert loop.step().amp_hi
+
+
+def test_phase_step_settles_faster_with_more_gain():
+    params = make_params()
+    slow = settle(params, 500e6, 3, 0.6)
+    fast = settle(params, 1000e6, 3, 0.6)
+    assert slow["errors"][0] == pytest.approx(10.0, abs=0.2)
+    assert 0 < fast["settle_time"] < slow["settle_time"] < 2e-6
+
+
+# PARAMETERS ON FILE
+
+def test_parameters_round_trip(tmp_path):
+    params = make_params(pump_curve={"vctrl": [0.3, 0.6, 0.9], "up": [118e-6, 120e-6, 121e-6],
+                                     "dn": [121e-6, 120e-6, 118e-6]})
+    path = tmp_path / "params.json"
+    params.to_json(path)
+    again = LoopParams.from_json(path)
+    assert again == params
+    assert LoopParams.from_json(path.read_text()) == params
+
+
+def test_missing_or_garbled_parameters_fail(tmp_path):
+    data = json.loads(make_params().to_json())
+    del data["c1"]
+    with pytest.raises(LoopError, match="c1"):
+        LoopParams.from_json(data)
+    with pytest.raises(LoopError):
+        LoopParams.from_json("{not json")
+    with pytest.raises(LoopError):
+        LoopParams.from_json(tmp_path / "absent.json")
+    data = json.loads(make_params().to_json())
+    data["r1"] = -10e3
+    with pytest.raises(LoopError, match="r1"):
+        LoopParams.from_json(data)
+    data = json.loads(make_params().to_json())
+    data["bands"]["3"]["vctrl"] = [0.3, 0.2, 0.4, 0.5, 0.6]
+    with pytest.raises(LoopError, match="band 3"):
+        LoopParams.from_json(data)
+
+
+def test_no_band_holding_the_lock_fails():
+    with pytest.raises(LoopError, match="no band holds"):
+        sweep(make_params(bands={0: {"vctrl": VOLTAGES, "freq": [9e9 + 1e8 * v for v in VOLTAGES]}}))
