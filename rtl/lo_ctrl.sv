@@ -203,6 +203,7 @@ module lo_ctrl (
   wire write_pump   = spi_write && spi_address == 3'd3;
   wire start_write  = write_ctrl && spi_data[0];
   wire ratio_change = write_ctrl && spi_data[3] != n_sel;
+  wire cal_next     = write_ctrl ? spi_data[2] : cal_en;     // as written with the same frame
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -461,18 +462,12 @@ module lo_ctrl (
             end
           end else if (timer == TrimCycles - 1) begin
             timer <= '0;
-            if (step == 2'd1) begin
+            if (step == 2'd1 && !amp_high && trim_reg != 5'd31) begin
               trim_code <= trim_reg;
-              if (amp_high) begin
-                trim_reg <= trim_reg == 5'd0 ? trim_reg : trim_reg - 5'd1;
-                step     <= 2'd3;
-              end else if (trim_reg != 5'd31) begin
-                trim_reg <= trim_reg + 5'd1;
-                step     <= 2'd2;
-              end else begin
-                step <= 2'd3;
-              end
+              trim_reg  <= trim_reg + 5'd1;
+              step      <= 2'd2;
             end else begin
+              if (step == 2'd1 && amp_high && trim_reg != 5'd0) trim_reg <= trim_reg - 5'd1;
               if (step == 2'd2 && amp_high) trim_reg <= trim_code;
               state     <= StateAcquire;
               cal_done  <= 1'b1;
@@ -501,6 +496,7 @@ module lo_ctrl (
           if (clean == LockCycles - 1 && !(far_set || vc_low || vc_high || !feedback_ok)) begin
             state      <= StateLock;
             lock_reg   <= 1'b1;
+            relocking  <= 1'b0;
             timer      <= '0;
             far_count  <= '0;
             high_count <= '0;
@@ -597,7 +593,7 @@ module lo_ctrl (
 
       // NEW RATIO
       // 10.50 and 10.85 GHz lie about two bands apart, so the search runs again.
-      if (ratio_change && cal_en && state != StateStart && state != StateTrim) begin
+      if (ratio_change && cal_next && state != StateStart && state != StateTrim) begin
         state       <= StateSearch;
         timer       <= '0;
         step        <= '0;
@@ -609,7 +605,7 @@ module lo_ctrl (
         lock_reg    <= 1'b0;
         cal_done    <= 1'b0;
         cal_fail    <= 1'b0;
-      end else if (ratio_change && !cal_en && state != StateStart) begin
+      end else if (ratio_change && !cal_next && state != StateStart) begin
         state    <= StateAcquire;
         timer    <= '0;
         lock_reg <= 1'b0;
@@ -621,8 +617,8 @@ module lo_ctrl (
         state     <= StateStart;
         timer     <= '0;
         measuring <= 1'b0;
-        band_reg  <= cal_en ? StartBand : band_reg;
-        trim_reg  <= cal_en ? DefaultTrim : trim_reg;
+        band_reg  <= cal_next ? StartBand : band_reg;
+        trim_reg  <= cal_next ? DefaultTrim : trim_reg;
         lock_reg  <= 1'b0;
         lost      <= 1'b0;
         cal_done  <= 1'b0;

@@ -53,7 +53,7 @@ def build(folder):
 
     runner = get_runner("icarus")
     runner.build(sources=SOURCES, hdl_toplevel="lo_ctrl", build_dir=folder / "sim", timescale=("1ns", "1ps"),
-                 log_file=folder / "build.log")
+                 always=True, log_file=folder / "build.log")
     return runner
 
 
@@ -133,6 +133,9 @@ def main():
             lock_time_only(folder, arguments.lock_time)
         else:
             files = {Path(path).stem: Path(path) for path in arguments.params} if arguments.params else None
+            for path in (files or {}).values():
+                if not path.is_file():
+                    raise BenchError(f"no loop parameters at {path}")
             whole_bench(folder, files)
     except (BenchError, OSError) as error:
         print(f"logic: {error}", file=sys.stderr)
