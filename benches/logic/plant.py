@@ -9,7 +9,7 @@ from fast_loop import OpenLoop
 
 EDGE_TIMEOUT = 10e-9        # edgemon, reference and feedback
 PUMP_UNIT = 150e-6          # cp current is PUMP_UNIT x (0.6 + 0.2 code)
-FITTED_PUMP_CODE = 1
+FITTED_PUMP_CODE = 1        # where the fit does not say
 SPI_HALF_PERIOD_NS = 50     # 10 MHz
 RATIO_BITS = {0b1110: 30, 0b1111: 31}
 
@@ -40,6 +40,17 @@ class Sample:
     fb_ok: int
 
 
+def pump_step(params, code):
+    """Parameters with the pump current of another cp code, scaled from the fitted one."""
+    fitted = int(params.notes.get("cp_code", FITTED_PUMP_CODE))
+    scale = (0.6 + 0.2 * code) / (0.6 + 0.2 * fitted)
+    curve = params.pump_curve
+    if curve:
+        curve = {"vctrl": curve["vctrl"], "up": [value * scale for value in curve["up"]],
+                 "dn": [value * scale for value in curve["dn"]]}
+    return replace(params, icp=params.icp * scale, pump_curve=curve)
+
+
 def now_ps():
     return int(get_sim_time("ps"))
 
@@ -61,7 +72,7 @@ class Plant:
         self.loop.hold = True
         self.loop.cp_en = False
         self.loop.running = running
-        self.pump_code = FITTED_PUMP_CODE
+        self.pump_code = int(params.notes.get("cp_code", FITTED_PUMP_CODE))
         self.reference = True
         self.released = False
         self.release_request = False
@@ -143,8 +154,7 @@ class Plant:
             loop.reference = self.reference
             code = int(dut.cp_code.value)
             if code != self.pump_code:
-                scale = (0.6 + 0.2 * code) / (0.6 + 0.2 * FITTED_PUMP_CODE)
-                loop.params = replace(self.params, icp=self.params.icp * scale)
+                loop.params = pump_step(self.params, code)
                 self.pump_code = code
             lock = int(dut.lock.value)
             state = int(dut.state.value)
