@@ -1,4 +1,7 @@
+import argparse
 import math
+import resource
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -6,7 +9,8 @@ import numpy as np
 
 from measure.wave import MeasureError
 from model import block_noise, isf
-from model.loop import RATIOS, LoopError, curve, holding_bands, lock_voltage, open_loop
+from model.loop import RATIOS, LoopError, LoopParams, curve, holding_bands, lock_voltage, open_loop
+from sim import ngspice
 
 BAND_LOW = 1e4
 BAND_HIGH = 1e8
@@ -15,6 +19,8 @@ REFERENCE_DBC = -145.0
 LO_DIVIDE = 2
 TRIM_CODES = 32
 BOLTZMANN = isf.BOLTZMANN
+ESTIMATE_NOTE = ("jitter is an estimate from simulated sensitivities (impulse sensitivity and pushing of the "
+                 "oscillator, divider edge slopes) and .noise device noise, model, not random jitter of a run")
 SOURCES = ("reference", "pfd_pump", "filter", "oscillator", "feedback_divider", "quad_divider", "bias")
 
 
@@ -196,26 +202,28 @@ def oscillator_densities(f, measured, kvco):
     # the held bias points cannot show, so the tail, vbias and the varactor taps go through the
     # pushing measured on the running oscillator instead.
     slow, push = measured["slow"], measured["push"]
-    routes = [("tail", push["tail"], {"tail DAC": "tail DAC", "bias block": "bias"}),
-              ("vbias", push["vbias"], {"bias block": "bias"})]
     taps = sorted(name for name in slow if name.startswith("tap"))
     if not taps:
         raise NoiseError("the slow noise run holds no varactor tap")
-    for group in ("varactor bias", "bias block"):
-        slow.setdefault("taps", {})[group] = np.mean(
-            [slow[name].get(group, np.zeros_like(slow["frequency"])) for name in taps], axis=0)
-    routes.append(("taps", kvco, {"varactor bias": "varactor bias", "bias block": "bias"}))
+    tap_mean = {group: np.mean([slow[name].get(group, np.zeros_like(slow["frequency"])) for name in taps], axis=0)
+                for group in ("varactor bias", "bias block")}
+    routes = [
+        (slow["tail"], push["tail"], "tail DAC", "tail DAC"),
+        (slow["tail"], push["tail"], "bias block", "bias at the tail"),
+        (slow["vbias"], push["vbias"], "bias block", "bias at vbias"),
+        (tap_mean, kvco, "varactor bias", "varactor bias"),
+        (tap_mean, kvco, "bias block", "bias at the varactor taps"),
+    ]
     bias = np.zeros_like(f)
-    for output, gain, destinations in routes:
-        for group, destination in destinations.items():
-            if group not in slow[output]:
-                raise NoiseError(f"no {group} noise at the {output} output")
-            part = pushing_density(f, gain, log_interp(f, slow["frequency"], slow[output][group]))
-            if destination == "bias":
-                bias = bias + part
-            else:
-                parts[destination] = parts.get(destination, 0) + part
-                oscillator = oscillator + part
+    for spectra, gain, group, name in routes:
+        if group not in spectra:
+            raise NoiseError(f"the slow noise run holds no {group} noise for {name}")
+        part = pushing_density(f, gain, log_interp(f, slow["frequency"], spectra[group]))
+        parts[name] = parts.get(name, 0) + part
+        if name.startswith("bias"):
+            bias = bias + part
+        else:
+            oscillator = oscillator + part
     return oscillator, bias, parts
 
 
@@ -301,8 +309,8 @@ def jitter(corner, folder, params):
             f, spectra, parts = lo_spectra(params, point, measured, corner.temp)
             total, by_source = breakdown(f, spectra, point.frequency)
             results[ratio] = dict(point=point, measured=measured, jitter_ps=total * 1e12, by_source=by_source,
-                                  oscillator_parts={name: rms_jitter(f, density, point.frequency) * 1e15
-                                                    for name, density in parts.items()})
+                                  parts={name: rms_jitter(f, density, point.frequency) * 1e15
+                                         for name, density in parts.items()})
     except (MeasureError, LoopError) as error:
         raise NoiseError(f"jitter estimate at {corner.name}: {error}") from error
     worst = worst_ratio({ratio: result["jitter_ps"] for ratio, result in results.items()})
@@ -317,3 +325,58 @@ def worst_ratio(jitters):
         if not (isinstance(value, float) and math.isfinite(value) and value > 0):
             raise NoiseError(f"jitter at N = {ratio} is {value!r}")
     return max(jitters, key=lambda ratio: jitters[ratio])
+
+
+# STANDALONE RUN
+
+def estimate_ratio(corner, params, ratio, folder):
+    """One ratio alone, for the plot: the spectra at the oscillator and their breakdown."""
+    folder = Path(folder)
+    levels = isf.bias_levels(corner, folder / "bias")
+    point, measured = measure_ratio(corner, params, ratio, levels, folder / f"n{ratio}")
+    f, spectra, parts = lo_spectra(params, point, measured, corner.temp)
+    return point, f, spectra, parts
+
+
+def child_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.noise",
+                                     description="Jitter estimate at the LO at one corner from fitted loop parameters.")
+    parser.add_argument("--params", required=True, help="LoopParams JSON of the corner")
+    parser.add_argument("--corner", help="corner name; without it the signoff corner variables are read")
+    parser.add_argument("--folder", help="run folder, default build/jitter/CORNER")
+    options = parser.parse_args(arguments)
+    try:
+        corner = ngspice.corner_named(options.corner) if options.corner else ngspice.corner_from_env()
+        params = LoopParams.from_json(Path(options.params))
+        folder = Path(options.folder or ngspice.ROOT / "build" / "jitter" / corner.name)
+        began = child_seconds()
+        result = jitter(corner, folder, params)
+    except (ngspice.SimulationError, NoiseError, LoopError) as error:
+        print(f"noise: {error}", file=sys.stderr)
+        return 1
+    print(f"note = {ESTIMATE_NOTE}")
+    print(f"jitter_ps = {result['jitter_ps']:.4f}")
+    print(f"jitter_worst_ratio = {result['ratio']}")
+    for ratio, entry in sorted(result["results"].items()):
+        point = entry["point"]
+        print(f"jitter_n{ratio}_ps = {entry['jitter_ps']:.4f}")
+        print(f"lock_n{ratio} = band {point.band}, vctrl {point.vctrl:.3f} V, kvco {point.kvco / 1e6:.0f} MHz/V, "
+              f"trim {point.trim}")
+        for name in SOURCES:
+            print(f"jitter_n{ratio}_{name}_fs = {entry['by_source'][name]:.1f}")
+        for name, value in sorted(entry["parts"].items()):
+            print(f"jitter_n{ratio}_part_{name.replace(' ', '_')}_fs = {value:.1f}")
+        push = entry["measured"]["push"]
+        print(f"pushing_n{ratio}_tail_mhz_per_ma = {push['tail'] / 1e9:.2f}")
+        print(f"pushing_n{ratio}_vbias_mhz_per_v = {push['vbias'] / 1e6:.1f}")
+    print(f"cpu_seconds = {child_seconds() - began:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

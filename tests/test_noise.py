@@ -314,3 +314,47 @@ def test_pump_code_from_current():
     assert [block_noise.pump_code(current) for current in (90e-6, 120e-6, 150e-6, 180e-6)] == [0, 1, 2, 3]
     with pytest.raises(MeasureError):
         block_noise.pump_code(300e-6)
+
+
+# OSCILLATOR COMPOSITION
+
+def composed(**changes):
+    theta = 2 * np.pi * np.arange(12) / 12
+    grid = np.logspace(4, 8, 17)
+    flat = np.ones_like(grid)
+    measured = {
+        "isf": {"coefficients": np.array([0.0, 2e12, 0.0]), "grid": theta},
+        "frozen": {"frequency": grid, "carrier": [{"core pair": np.array([1e-22, 1e-22])}] * 12,
+                   "low_devices": [{}] * 12},
+        "slow": {"frequency": grid,
+                 "tail": {"tail DAC": 4e-20 * flat, "bias block": 9e-20 * flat},
+                 "vbias": {"bias block": 1e-16 * flat},
+                 "tap0": {"varactor bias": 1e-16 * flat, "bias block": 3e-16 * flat},
+                 "tap1": {"varactor bias": 3e-16 * flat, "bias block": 1e-16 * flat}},
+        "push": {"tail": 1e11, "vbias": 1e8},
+    }
+    for key, value in changes.items():
+        measured[key] = value
+    return measured
+
+
+def test_oscillator_and_bias_densities_add_their_routes():
+    f = np.array([1e5, 1e6])
+    kvco = 7e8
+    oscillator, bias, parts = noise.oscillator_densities(f, composed(), kvco)
+    white = 0.5 * (2e12) ** 2 * 1e-22 / (2 * np.pi * f) ** 2
+    assert oscillator == pytest.approx(white + (1e22 * 4e-20 + kvco ** 2 * 2e-16) / f ** 2, rel=1e-6)
+    assert bias == pytest.approx((1e22 * 9e-20 + 1e16 * 1e-16 + kvco ** 2 * 2e-16) / f ** 2, rel=1e-6)
+    assert parts["bias at the tail"] == pytest.approx(1e22 * 9e-20 / f ** 2, rel=1e-6)
+    assert parts["core pair"] == pytest.approx(white, rel=1e-6)
+
+
+def test_oscillator_densities_fail_on_a_missing_route():
+    f = np.array([1e5])
+    slow = composed()["slow"]
+    without_vbias = {**slow, "vbias": {}}
+    with pytest.raises(noise.NoiseError):
+        noise.oscillator_densities(f, composed(slow=without_vbias), 7e8)
+    without_taps = {key: value for key, value in slow.items() if not key.startswith("tap")}
+    with pytest.raises(noise.NoiseError):
+        noise.oscillator_densities(f, composed(slow=without_taps), 7e8)
