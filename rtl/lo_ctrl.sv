@@ -35,7 +35,6 @@ module lo_ctrl (
   localparam int LockCycles    = 128;
   localparam int CheckLimit    = 512;
   localparam int RailCycles    = 128;
-  localparam int ParkCycles    = 64;
   localparam int WatchCycles   = 128;
   localparam int TrackCycles   = 32;
 
@@ -53,8 +52,7 @@ module lo_ctrl (
     StateAcquire = 4'd5,
     StateCheck   = 4'd6,
     StateLock    = 4'd7,
-    StatePark    = 4'd8,
-    StateFail    = 4'd9
+    StateFail    = 4'd8
   } state_t;
 
   typedef enum logic [1:0] {
@@ -425,9 +423,11 @@ module lo_ctrl (
                 best_band  <= band_reg;
                 best_error <= measure_error;
                 if (too_fast && band_reg == 3'd7) begin
-                  state <= StateRefine;
-                  step  <= '0;
-                  timer <= '0;
+                  state     <= StateRefine;
+                  step      <= '0;
+                  timer     <= '0;
+                  retried   <= 1'b0;
+                  relocking <= 1'b0;
                 end else begin
                   band_reg <= too_fast ? band_reg + 3'd1 : band_reg - 3'd1;
                   step     <= 2'd3;
@@ -440,17 +440,20 @@ module lo_ctrl (
               end else begin
                 band_reg <= best_band;
               end
-              state <= StateRefine;
-              step  <= '0;
-              timer <= '0;
+              state     <= StateRefine;
+              step      <= '0;
+              timer     <= '0;
+              retried   <= 1'b0;
+              relocking <= 1'b0;
             end
           end
         end
 
-        // TRIM REFINEMENT AND END-BAND CHECK
+        // END-BAND CHECK AND TRIM REFINEMENT
+        // A search enters at step 0 and a relock on a new band at step 1, so the trim suits every band
+        // that the loop acquires on.
         StateRefine: begin
           if (step == 2'd0) begin
-            // first clock: the chosen band and its error are settled
             error_reg <= saturate(best_error);
             step      <= 2'd1;
             timer     <= '0;
@@ -469,10 +472,8 @@ module lo_ctrl (
             end else begin
               if (step == 2'd1 && amp_high && trim_reg != 5'd0) trim_reg <= trim_reg - 5'd1;
               if (step == 2'd2 && amp_high) trim_reg <= trim_code;
-              state     <= StateAcquire;
-              cal_done  <= 1'b1;
-              retried   <= 1'b0;
-              relocking <= 1'b0;
+              state    <= StateAcquire;
+              cal_done <= 1'b1;
             end
           end
         end
@@ -514,11 +515,13 @@ module lo_ctrl (
             end else if (cal_en && auto_relock && !retried && vc_high && band_reg != 3'd0) begin
               retried  <= 1'b1;
               band_reg <= band_reg - 3'd1;
-              state    <= StatePark;
+              state    <= StateRefine;
+              step     <= 2'd1;
             end else if (cal_en && auto_relock && !retried && vc_low && band_reg != 3'd7) begin
               retried  <= 1'b1;
               band_reg <= band_reg + 3'd1;
-              state    <= StatePark;
+              state    <= StateRefine;
+              step     <= 2'd1;
             end else begin
               state    <= StateFail;
               cal_fail <= 1'b1;
@@ -557,11 +560,13 @@ module lo_ctrl (
             end else if (feedback_ok && rail_high && band_reg != 3'd0) begin
               band_reg  <= band_reg - 3'd1;
               relocking <= 1'b1;
-              state     <= StatePark;
+              state     <= StateRefine;
+              step      <= 2'd1;
             end else if (feedback_ok && rail_low && band_reg != 3'd7) begin
               band_reg  <= band_reg + 3'd1;
               relocking <= 1'b1;
-              state     <= StatePark;
+              state     <= StateRefine;
+              step      <= 2'd1;
             end else begin
               state       <= StateSearch;
               step        <= '0;
@@ -570,14 +575,6 @@ module lo_ctrl (
               measuring   <= 1'b0;
               retried     <= 1'b0;
             end
-          end
-        end
-
-        // VCTRL BACK TO VMID BEFORE A NEW BAND
-        StatePark: begin
-          if (timer == ParkCycles - 1) begin
-            state <= StateAcquire;
-            timer <= '0;
           end
         end
 

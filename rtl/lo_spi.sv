@@ -31,6 +31,8 @@ module lo_spi (
   wire sclk_fall = !sclk_sync && sclk_last;
 
   // FRAME INPUT
+  // A frame is 16 bits, most significant first: bit 15 is set for a read, bits 14 to 12 hold the
+  // address and bits 11 to 0 the data. A read returns the register in the data bits of the same frame.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       sclk_last <= 1'b0;

@@ -7,7 +7,7 @@ import numpy as np
 
 from lock_time import MeasureError, lock_time
 from model.loop import LoopParams, curve
-from plant import SpiMaster, signed_error, start_plant, status_fields
+from plant import FAIL, SpiMaster, signed_error, start_plant, status_fields
 
 LOCK_LIMIT = 20e-6          # the specification's lock time from reset
 SEARCH_LIMIT = 25e-6        # reset release to a lock or a failure, with margin over the plan's 18.2 us
@@ -109,7 +109,7 @@ async def locked(plant, problems, label):
 async def failed(plant, spi, problems, label, reason, limit=40e-6):
     await plant.wait(100e-9)
     plant.release()
-    done = await plant.until(lambda: plant.latest().state == 9, limit)
+    done = await plant.until(lambda: plant.latest().state == FAIL, limit)
     status = status_fields(await spi.read(4))
     if not done or not status["cal_fail"]:
         problems.append(f"{label}: calibration did not fail within {limit * 1e6:.0f} us (state {status['state']})")
@@ -355,7 +355,7 @@ async def stopped_feedback(dut):
         stop = plant.loop.time
         if not await plant.until(lambda: plant.latest().lock == 0, 1e-6):
             problems.append("stopped feedback: lock still set 1 us after the feedback stopped")
-        await plant.until(lambda: plant.latest().state == 9, 10e-6)
+        await plant.until(lambda: plant.latest().state == FAIL, 10e-6)
         status = status_fields(await spi.read(4))
         if not status["lol"] or not status["cal_fail"] or status["reason"] != "feedback":
             problems.append(f"stopped feedback: STATUS reads {status}, expected lol and a feedback failure")
@@ -366,11 +366,10 @@ async def stopped_feedback(dut):
     report(dut, problems)
 
 
-@cocotb.test()
-async def cooling_after_trim(dut):
+async def cooling(dut, params, label):
     problems = []
-    plant = start_plant(dut, PARAMS, temp=105.0)
-    if await locked(plant, problems, "cooling"):
+    plant = start_plant(dut, params, temp=105.0)
+    if await locked(plant, problems, label):
         start_trim = plant.latest().trim
         steps = 80
         for index in range(steps):
@@ -380,15 +379,15 @@ async def cooling_after_trim(dut):
         await plant.until(lambda: plant.latest().lock == 1, 10e-6)
         await plant.wait(1e-6)
         band = plant.latest().band
-        entry = PARAMS.amplitude[band]
+        entry = params.amplitude[band]
         threshold = entry["trim"] + entry["slope"] * (-40.0 - 27.0)
         highest = max(0, math.ceil(threshold) - 1)
         trim = plant.latest().trim
-        dut._log.info(f"trim {start_trim} at 105 C, {trim} at -40 C, highest code under amp_hi {highest}")
+        dut._log.info(f"{label}: trim {start_trim} at 105 C, {trim} at -40 C, highest code under amp_hi {highest}")
         if plant.latest().amp_hi:
-            problems.append("cooling: amp_hi still high at -40 C")
+            problems.append(f"{label}: amp_hi still high at -40 C")
         if trim < highest - 1:
-            problems.append(f"cooling: trim fell to {trim}, more than a code under {highest}")
+            problems.append(f"{label}: trim fell to {trim}, more than a code under {highest}")
         longest, run = 0.0, None
         for sample in plant.samples:
             if sample.amp_hi and sample.lock:
@@ -397,9 +396,23 @@ async def cooling_after_trim(dut):
             else:
                 run = None
         if longest > 1.5e-6:
-            problems.append(f"cooling: amp_hi stayed high for {longest * 1e6:.2f} us in lock")
-        check_locked(plant, problems, "cooling", 31)
-    report(dut, problems)
+            problems.append(f"{label}: amp_hi stayed high for {longest * 1e6:.2f} us in lock")
+        check_locked(plant, problems, label, 31)
+    return problems
+
+
+@cocotb.test()
+async def cooling_after_trim(dut):
+    report(dut, await cooling(dut, PARAMS, "cooling"))
+
+
+@cocotb.test()
+async def trim_tracking(dut):
+    # The base-collector limit of an earlier oscillator moved the trim from 14 at 105 C to 6 at -40 C
+    # (osc bench, tt, band 0). That slope replaces the fitted one, so tracking must step eight codes.
+    slope = (14 - 6) / 145.0
+    amplitude = {band: {"trim": entry["trim"], "slope": slope} for band, entry in PARAMS.amplitude.items()}
+    report(dut, await cooling(dut, replace(PARAMS, amplitude=amplitude), "tracking"))
 
 
 @cocotb.test()
@@ -432,7 +445,7 @@ async def read_all(spi):
 
 
 async def parked(plant, limit=30e-6):
-    return await plant.until(lambda: plant.latest().state == 9, limit)
+    return await plant.until(lambda: plant.latest().state == FAIL, limit)
 
 
 @cocotb.test()

@@ -13,8 +13,8 @@ FITTED_PUMP_CODE = 1        # where the fit does not say
 SPI_HALF_PERIOD_NS = 50     # 10 MHz
 RATIO_BITS = {0b1110: 30, 0b1111: 31}
 
-STATES = {1: "start", 2: "trim", 3: "search", 4: "refine", 5: "acquire", 6: "check", 7: "lock",
-          8: "park", 9: "fail"}
+STATES = {1: "start", 2: "trim", 3: "search", 4: "refine", 5: "acquire", 6: "check", 7: "lock", 8: "fail"}
+FAIL = 8
 REASONS = {0: "band", 1: "feedback", 2: "trim", 3: "acquire"}
 
 
