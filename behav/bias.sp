@@ -1,6 +1,6 @@
 .subckt bias_behav en ibias_vco ibias_pd ibias_qd ibias_bufi ibias_bufq ibias_ps1 ibias_ps2 ibias_ps3 ibias_ps4
 + ibias_c2c ibias_cp ibias_vcm vbias vvar vmid vthr vdd vddl gnd
-+ ibias=50u vbiasdrop=0.55 vvarlevel=0.6 vthrdrop=0.25
++ ibias=50u vbiasdrop=0.40 vvarlevel=1.3 vthrdrop=0.26
 
 * BLOCK CURRENTS FROM VDD
 Bvco vdd ibias_vco I = {ibias}*(v(en) > v(vddl)/2)

@@ -48,6 +48,8 @@ def figures(folder, vdd, vddl):
     result["vref_v"] = final_value(time, start["vref"], WINDOW)
     result["vref_spread_mv"] = float(np.ptp(sweep["vref"])) * 1e3
     result["vvar_spread_mv"] = float(np.ptp(sweep["vvar"])) * 1e3
+    result["vbias_below_vdd_v"] = vdd - result["vbias_v"]
+    result["vbias_spread_mv"] = float(np.ptp(sweep["vbias"])) * 1e3
     noise = read_wrdata(Path(folder) / "noise.dat", ["vvar"])
     for frequency in (1e6, 4e6, 10e6):
         if not noise["time"][0] <= frequency <= noise["time"][-1]:

@@ -80,17 +80,15 @@ XRvartop vvar fb gnd rppd w=0.5u l=24.1u b=4                    ; divider to 1.0
 XRvarbottom fb gnd gnd rppd w=0.5u l=81.8u b=4                  ; divider to 1.0 V
 XCvar vvar gnd cap_cmim w=103u l=103u                           ; 16 pF, dominant pole, noise near 25 nV/rtHz at 4 MHz
 
-* TAIL REPLICA
-* The replica npn shunts vbias and holds it one VBE plus a band-gap drop above ground.
-XMrep vbias pg vdd vdd sg13_lv_pmos w=8u l=1u ng=8              ; eight units, 40 uA
-XQrep vbias xr gnd gnd npn13G2 Nx=1                             ; core density at 40 uA
-XRrep vbias xr gnd rppd w=0.5u l=117.9u b=0                     ; 0.3 V tail headroom at 5 uA
-XMrepcas xr vbias xs gnd sg13_lv_nmos w=1u l=0.5u               ; cascode, sink drain near nb
-XMrep2 xs nb gnd gnd sg13_lv_nmos w=1u l=2u                     ; unit 5 uA through the drop
-XCrep vbias gnd cap_cmim w=58u l=58u                            ; 5 pF, holds vbias against base current pulses
+* VBIAS BELOW VDD
+* Twenty unit sinks pull about 110 uA through an rppd drop from vdd, so vdd - vbias is the band-gap voltage
+* times a resistor ratio and holds the core's base-collector limit and peak VCE off the supply.
+XMdrop vbias nb gnd gnd sg13_lv_nmos w=20u l=2u ng=20          ; twenty units, 110 uA at a 1.1 V drain
+XRdrop topv vbias gnd rppd w=2u l=27u b=0                       ; 3.6 kOhm, 0.39 V with the threshold divider beside it
+XCdrop vbias vdd cap_cmim w=58u l=58u                           ; 5 pF to vdd, holds vbias against base current pulses
 
 * THRESHOLD TAP
-XMthr topv enhb vdd vdd sg13_lv_pmos w=4u l=0.13u               ; switch, small against the divider
+XMthr topv enhb vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4        ; switch, 8 mV at 114 uA
 XRthr1 topv vthr gnd rppd w=0.5u l=62.4u b=1                    ; 0.64 of vdd - vbias
 XRthr2 vthr vbias gnd rppd w=0.5u l=70.6u b=0                   ; 0.36 of vdd - vbias, the detector's ratio
 XCthr vthr gnd cap_cmim w=18u l=18u                             ; 0.5 pF against supply steps

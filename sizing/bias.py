@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from sizing.tables import diode_vbe, header, lookup, mos_table, run_ngspice  # noqa: E402
+from sizing.tables import diode_vbe, header, lookup, mos_table, rppd_length, run_ngspice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 BLOCK = ROOT / "blocks" / "bias.sp"
@@ -21,11 +21,13 @@ VVAR = 1.30            # varactor bias
 VREF = 1.00            # band-gap level that the vvar loop compares with
 VAR_CURRENT = 10e-6    # vvar mirror current into its divider and the vco ladder
 LADDER = 249e3         # vco varactor ladder, rppd
-TAIL_DROP = 0.30       # vbias above the replica VBE
+VBIAS_DROP = 0.40      # vdd - vbias
+DROP_UNITS = 20        # unit sinks that pull the drop current
+BASE_CURRENT = 2e-6    # core base current at the trimmed code, tt
 THRESHOLD_RATIO = 0.36
 THRESHOLD_TOTAL = 100e3
 MID_TOTAL = 40e3
-SWITCH = 100.0         # on resistance of the vdd divider switch
+SWITCH = 75.0          # on resistance of the vdd divider switch
 MID_SWITCH = 500.0     # on resistance of the vddl divider switch, contacts included
 
 
@@ -101,6 +103,28 @@ wrdata sweep.dat output bandgap v(vvar) v(xdut.vr)
 """
     data = run_ngspice(deck, ["sweep.dat"])["sweep.dat"]
     return data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7]
+
+
+def vbias_drop(corner="tt", temp=27, vdd=1.5, vddl=1.2):
+    """vdd - vbias and the drop current of the block itself, with the core's base current as a sink."""
+    loads = "".join(f"Vload{k} o{k} 0 0.7\n" for k in range(1, 13))
+    deck = f"""vbias drop
+{header(corner, temp)}
+.include {BLOCK}
+Vdd vdd 0 {vdd}
+Vddl vddl 0 {vddl}
+Xdut vddl o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 o12 vbias vvar vmid vthr vdd vddl 0 bias
+{loads}
+Ibase vbias 0 {BASE_CURRENT}
+.control
+set num_threads=1
+op
+let drop = {vdd} - v(vbias)
+wrdata drop.dat drop
+.endc
+.end
+"""
+    return float(run_ngspice(deck, ["drop.dat"])["drop.dat"][0, 1])
 
 
 def main():
@@ -184,8 +208,14 @@ def main():
     print(f"error pair nmos 8/2 um at {UNIT / 2 * 1e6:.1f} uA: gm/id {pair_gm / (UNIT / 2):.1f}")
     loop = VAR_CURRENT / (UNIT / 2) * pair_gm / 2 * (1 / (1 / divider + 1 / LADDER)) * VREF / VVAR
     print(f"vvar loop gain about {loop:.0f}")
-    r4 = TAIL_DROP / UNIT
-    print(f"Rrep = {r4 / 1e3:.1f} kOhm: l = {length(r4, per_um, contact, bend_um):.1f} um")
+    # The sink and the base current leave vbias, and the threshold divider lies beside the drop.
+    drop_current = DROP_UNITS * UNIT + BASE_CURRENT
+    beside = 1 / (drop_current / (VBIAS_DROP - drop_current * SWITCH) - 1 / THRESHOLD_TOTAL)
+    print(f"Rdrop = {beside / 1e3:.2f} kOhm for vdd - vbias = {VBIAS_DROP} V at {drop_current * 1e6:.0f} uA: "
+          f"l = {rppd_length(beside, 2e-6) * 1e6:.1f} um at w = 2 um")
+    drawn_drop = float(re.search(r"XRdrop topv vbias gnd rppd w=2u l=([0-9.]+)u", BLOCK.read_text()).group(1))
+    print(f"drawn l = {drawn_drop} um, shorter because the sinks run at a higher drain voltage than their diode: "
+          f"vdd - vbias = {vbias_drop():.3f} V on the block at tt")
     lower = THRESHOLD_RATIO * THRESHOLD_TOTAL
     upper = THRESHOLD_TOTAL - lower - SWITCH
     print(f"Rthr: upper {upper / 1e3:.1f} kOhm l = {length(upper, per_um, contact, bend_um, bends=1):.1f} um b = 1, "
