@@ -15,22 +15,46 @@ XRbase_n vbias base_n gnd rppd w=1u l=7u b=0           ; 2 kOhm, low base impeda
 XCtail tail gnd cap_cmim w=36u l=36u                   ; 1.95 pF, 0.6 of the squegging bound
 
 * TAIL DAC
-XMref ibias ibias gnd gnd sg13_lv_nmos w=8u l=0.5u ng=4                  ; four unit fingers for 50 uA
+* Unit fingers of 4u/0.5u at 12.5 uA keep Vdsat near 0.13 V, under the 0.18 V that the tail keeps at
+* slow process, 1.425 V and -40 C.
+XMref ibias ibias gnd gnd sg13_lv_nmos w=16u l=0.5u ng=4                 ; four unit fingers for 50 uA
 * The tail steps up by about 0.1 V as the oscillation builds and reaches the mirror gates through
 * their overlap capacitance. The gate filter holds the tail current through that step.
 XRmirror ibias mirror_gate gnd rppd w=0.5u l=20u b=0         ; 10 kOhm gate filter
 XCmirror mirror_gate gnd cap_cmim w=58u l=58u                ; 5 pF, gate step under 3 mV
-XMtail_fixed tail mirror_gate gnd gnd sg13_lv_nmos w=80u l=0.5u ng=40          ; 0.5 mA, keeps start-up at code 0
-XMtail_trim0 tail mirror_gate source_trim0 gnd sg13_lv_nmos w=12u l=0.5u ng=6      ; 75 uA, one LSB
-XMswitch_trim0 source_trim0 trim0 gnd gnd sg13_lv_nmos w=6u l=0.13u ng=2     ; under 20 mV drop
-XMtail_trim1 tail mirror_gate source_trim1 gnd sg13_lv_nmos w=24u l=0.5u ng=12     ; 150 uA
-XMswitch_trim1 source_trim1 trim1 gnd gnd sg13_lv_nmos w=12u l=0.13u ng=3    ; under 20 mV drop
-XMtail_trim2 tail mirror_gate source_trim2 gnd sg13_lv_nmos w=48u l=0.5u ng=24     ; 300 uA
-XMswitch_trim2 source_trim2 trim2 gnd gnd sg13_lv_nmos w=24u l=0.13u ng=6    ; under 20 mV drop
-XMtail_trim3 tail mirror_gate source_trim3 gnd sg13_lv_nmos w=96u l=0.5u ng=48     ; 600 uA
-XMswitch_trim3 source_trim3 trim3 gnd gnd sg13_lv_nmos w=48u l=0.13u ng=12   ; under 20 mV drop
-XMtail_trim4 tail mirror_gate source_trim4 gnd sg13_lv_nmos w=192u l=0.5u ng=96    ; 1.2 mA
-XMswitch_trim4 source_trim4 trim4 gnd gnd sg13_lv_nmos w=96u l=0.13u ng=24   ; under 20 mV drop
+XMtail_fixed tail mirror_gate gnd gnd sg13_lv_nmos w=160u l=0.5u ng=40         ; 0.5 mA, keeps start-up at code 0
+
+* TRIM LEGS
+* Each bit switches its leg at the gate. A switch in the source would take its drop off the leg's
+* Vgs, about 14% of the leg current per 10 mV at gm/id 14.
+XMtail_trim0 tail gate_trim0 gnd gnd sg13_lv_nmos w=24u l=0.5u ng=6      ; 75 uA, one LSB
+XMtail_trim1 tail gate_trim1 gnd gnd sg13_lv_nmos w=48u l=0.5u ng=12     ; 150 uA
+XMtail_trim2 tail gate_trim2 gnd gnd sg13_lv_nmos w=96u l=0.5u ng=24     ; 300 uA
+XMtail_trim3 tail gate_trim3 gnd gnd sg13_lv_nmos w=192u l=0.5u ng=48    ; 600 uA
+XMtail_trim4 tail gate_trim4 gnd gnd sg13_lv_nmos w=384u l=0.5u ng=96    ; 1.2 mA, 2.84 mA in all at code 31 with the tail at 0.36 V
+
+* LEG SWITCHES
+* Minimum devices, since the pass switches carry no DC current.
+XMpass_trim0 mirror_gate trim0 gate_trim0 gnd sg13_lv_nmos w=1u l=0.13u
+XMhold_trim0 gate_trim0 trim_low0 gnd gnd sg13_lv_nmos w=1u l=0.13u
+XMinvert_p0 trim_low0 trim0 vddl vddl sg13_lv_pmos w=1u l=0.13u
+XMinvert_n0 trim_low0 trim0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XMpass_trim1 mirror_gate trim1 gate_trim1 gnd sg13_lv_nmos w=1u l=0.13u
+XMhold_trim1 gate_trim1 trim_low1 gnd gnd sg13_lv_nmos w=1u l=0.13u
+XMinvert_p1 trim_low1 trim1 vddl vddl sg13_lv_pmos w=1u l=0.13u
+XMinvert_n1 trim_low1 trim1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XMpass_trim2 mirror_gate trim2 gate_trim2 gnd sg13_lv_nmos w=1u l=0.13u
+XMhold_trim2 gate_trim2 trim_low2 gnd gnd sg13_lv_nmos w=1u l=0.13u
+XMinvert_p2 trim_low2 trim2 vddl vddl sg13_lv_pmos w=1u l=0.13u
+XMinvert_n2 trim_low2 trim2 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XMpass_trim3 mirror_gate trim3 gate_trim3 gnd sg13_lv_nmos w=1u l=0.13u
+XMhold_trim3 gate_trim3 trim_low3 gnd gnd sg13_lv_nmos w=1u l=0.13u
+XMinvert_p3 trim_low3 trim3 vddl vddl sg13_lv_pmos w=1u l=0.13u
+XMinvert_n3 trim_low3 trim3 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XMpass_trim4 mirror_gate trim4 gate_trim4 gnd sg13_lv_nmos w=1u l=0.13u
+XMhold_trim4 gate_trim4 trim_low4 gnd gnd sg13_lv_nmos w=1u l=0.13u
+XMinvert_p4 trim_low4 trim4 vddl vddl sg13_lv_pmos w=1u l=0.13u
+XMinvert_n4 trim_low4 trim4 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 
 * BAND BANK
 * A set band bit closes its switch and adds its capacitors, so the frequency falls as the code rises.

@@ -30,12 +30,14 @@ COIL_END_C = 12e-15
 
 # CORE AND BIAS
 AMPLITUDE = 0.25
-VBIAS_BELOW_VDD = 0.43
+VBIAS_BELOW_VDD = 0.40
 CORE_NX = 4
 IBIAS = 50e-6
 UNIT_FINGER_CURRENT = IBIAS / 4
+UNIT_FINGER_WIDTH = 4e-6
 TRIM_LSB_FINGERS = 6
 FIXED_FINGERS = 40
+WORKING_TAIL = 0.36
 SQUEGGING_MARGIN = 1.4
 
 # KIT
@@ -56,7 +58,7 @@ def cmim_value(side):
     return CMIM_AREA * side * side * 1e-12 + 4 * side * 1e-6 * CMIM_EDGE
 
 
-def side_admittance(instance, includes, sources="", freq=CENTRE, corner="tt"):
+def side_admittance(instance, includes, sources="", freq=CENTRE, corner="tt", level=1.5):
     """Capacitance and parallel resistance of one side of a load driven differentially at freq."""
     lines = "\n".join(f".include {ROOT / 'blocks' / name}" for name in includes)
     deck = f"""load admittance
@@ -65,8 +67,8 @@ def side_admittance(instance, includes, sources="", freq=CENTRE, corner="tt"):
 Vdd vdd 0 1.5
 Vddl vddl 0 1.2
 {sources}
-Vtp tp 0 dc 1.5 ac 0.5
-Vtn tn 0 dc 1.5 ac 0.5 180
+Vtp tp 0 dc {level} ac 0.5
+Vtn tn 0 dc {level} ac 0.5 180
 {instance}
 .control
 set num_threads=1
@@ -131,6 +133,60 @@ echo "$&cb" > base.dat
     return float(run_ngspice(deck, ["base.dat"])["base.dat"][0, 0]), vbe
 
 
+def coil_check():
+    """Q of one half of coil_pi with its end loss at CENTRE, and the DC current from its centre tap."""
+    deck = f"""coil check
+{header('tt', 27)}
+.include {ROOT / 'blocks' / 'coil_pi.sp'}
+Vct ct 0 1.5
+Idrive 0 a dc 0 ac 1
+Xcoil a b ct 0 coil_pi
+Vb b 0 1.5
+.control
+set num_threads=1
+op
+let dc = i(Vct)
+echo "$&dc" > coil_dc.dat
+ac lin 201 {0.95 * CENTRE} {1.05 * CENTRE}
+let z = v(a)
+wrdata coil_q.dat real(z) imag(z)
+.endc
+.end
+"""
+    data = run_ngspice(deck, ["coil_dc.dat", "coil_q.dat"])
+    freq, real = data["coil_q.dat"][:, 0], data["coil_q.dat"][:, 1]
+    imag = data["coil_q.dat"][:, 3]
+    index = int(np.argmin(np.abs(freq - CENTRE)))
+    return float(imag[index] / real[index]), float(data["coil_dc.dat"][0, 0])
+
+
+def tail_dac_current(corner="tt", temp=27, vddl=1.2, tails=(0.2, 0.5, 0.02)):
+    """Tail DAC current at code 31 against the tail voltage, on the DAC section of the block itself."""
+    text = (ROOT / "blocks" / "vco.sp").read_text()
+    dac = text[text.index("* TAIL DAC"):text.index("* BAND BANK")]
+    start, stop, step = tails
+    deck = f"""tail dac
+{header(corner, temp)}
+.subckt tail_dac tail ibias trim0 trim1 trim2 trim3 trim4 vddl gnd
+{dac}
+.ends
+Vddl vddl 0 {vddl}
+Ibias vddl ibias {IBIAS}
+Vtail tail 0 {WORKING_TAIL}
+Vtrim trim 0 {vddl}
+Xdac tail ibias trim trim trim trim trim vddl 0 tail_dac
+.control
+set num_threads=1
+dc Vtail {start} {stop} {step}
+let current = -i(Vtail)
+wrdata dac.dat current
+.endc
+.end
+"""
+    data = run_ngspice(deck, ["dac.dat"])["dac.dat"]
+    return data[:, 0], data[:, 1]
+
+
 def main():
     # BAND PLAN
     low_tt = LOCK_LOW / (1 + CORNER_SHIFT)
@@ -146,17 +202,25 @@ def main():
     print(f"  band step {step * 1e15:.1f} fF per side for {BAND_STEP / 1e6:.0f} MHz at {CENTRE / 1e9} GHz")
 
     # COIL
+    # The end loss sits behind the oxide capacitance: a series pair equal at CENTRE to COIL_END_C in
+    # parallel with COIL_END_R, so the coil draws no DC current.
     omega = 2 * math.pi * CENTRE
     reactance = omega * COIL_L
     series = (1 / COIL_Q - reactance / (2 * COIL_END_R)) * reactance
+    end_q = COIL_END_R * omega * COIL_END_C
+    substrate = COIL_END_R / (1 + end_q ** 2)
+    oxide = COIL_END_C * (1 + end_q ** 2) / end_q ** 2
+    q, dc = coil_check()
     print("COIL")
     print(f"  series loss {series / 2:.2f} Ohm per half for Q {COIL_Q} with {COIL_END_R / 1e3:.0f} kOhm at each end")
+    print(f"  each end {oxide * 1e15:.2f} fF of oxide over {substrate:.0f} Ohm of substrate")
     print(f"  parallel resistance {COIL_Q * reactance:.0f} Ohm differential, {COIL_Q * reactance / 2:.0f} Ohm a side")
+    print(f"  coil_pi: Q {q:.2f} at {CENTRE / 1e9} GHz, {dc * 1e9:.3f} nA from the centre tap at 1.5 V")
 
     # LOADS ON THE TANK
     quad = side_admittance("Xquad tp tn ip in qp qn ibias vdd 0 quad_div2", ["quad_div2.sp"],
                            "Ibias vdd ibias 50u")
-    presc = side_admittance("Xpresc tp tn fop fon 0 modout 0 ibias vdd vddl 0 presc23 itail=800u",
+    presc = side_admittance("Xpresc tp tn fop fon 0 modout 0 ibias vdd vddl 0 presc23 itail=600u",
                             ["presc23.sp"], "Ibias vdd ibias 50u")
     peak = side_admittance("Xpeak tp tn vthr vbias vddl amp_hi ibias vdd vddl 0 peakdet", ["peakdet.sp"],
                            "Ibias vdd ibias 50u\nVbias vbias 0 1.07\nVthr vthr 0 1.22")
@@ -165,10 +229,18 @@ def main():
     own = side_admittance("Xvco tp tn vctrl vvar band0 band1 band2 trim0 trim1 trim2 trim3 trim4 ibias vbias "
                           "vdd vddl 0 vco", ["vco.sp"],
                           f"{controls}\nVctrl vctrl 0 0.6\nVvar vvar 0 1.3\nVbias vbias 0 1.07\nIbias vdd ibias 0")
+    buffer = side_admittance("Xbuf tp tn outp outn ibias vdd 0 lo_buf\nCoutp outp 0 100f\nCoutn outn 0 100f",
+                             ["lo_buf.sp"], "Ibias vdd ibias 50u", freq=CENTRE / 2, level=1.35)
     print("LOADS, ONE SIDE AT 10.7 GHZ")
     for name, (capacitance, resistance) in (("quad_div2", quad), ("presc23 cell 1", presc), ("peakdet", peak),
                                             ("vco, core off", own)):
         print(f"  {name:15s} {capacitance * 1e15:6.1f} fF  {resistance / 1e3:6.1f} kOhm")
+    print("TANK LOADS AS SERIES PAIRS")
+    for name, (capacitance, resistance), freq in (("presc23 cell 1", presc, CENTRE),
+                                                  ("lo_buf at 5.35 GHz", buffer, CENTRE / 2)):
+        quality = 2 * math.pi * freq * capacitance * resistance
+        print(f"  {name:18s} {capacitance * 1e15:5.1f} fF || {resistance:7.0f} Ohm = "
+              f"{capacitance * (1 + 1 / quality ** 2) * 1e15:5.1f} fF in series with {resistance / (1 + quality ** 2):6.1f} Ohm")
 
     # VARACTORS
     width, coupling = 4.8, 9.7
@@ -208,11 +280,16 @@ def main():
     print(f"  A = {AMPLITUDE} V at x = kA/VT = {drive:.1f} needs {tail * 1e3:.2f} mA")
     print(f"  DAC {fixed * 1e3:.2f} mA fixed plus 5 bits of {lsb * 1e6:.0f} uA: {fixed * 1e3:.2f} to "
           f"{(fixed + 31 * lsb) * 1e3:.3f} mA, {(fixed + 31 * lsb) * 1.5e3:.1f} mW at the top code")
-    finger = mos_table("n", w=2e-6, l=0.5e-6, vds=0.3)
+    finger = mos_table("n", w=UNIT_FINGER_WIDTH, l=0.5e-6, vds=0.3)
     gm_id = lookup(finger, "id", UNIT_FINGER_CURRENT, "gm_id")
     vgs = lookup(finger, "id", UNIT_FINGER_CURRENT, "vgs")
-    print(f"  unit finger 2u/0.5u at {UNIT_FINGER_CURRENT * 1e6:.1f} uA: gm/id {gm_id:.1f}, vgs {vgs:.3f} V, "
-          f"vdsat near {2 / gm_id:.2f} V")
+    print(f"  unit finger {UNIT_FINGER_WIDTH * 1e6:.0f}u/0.5u at {UNIT_FINGER_CURRENT * 1e6:.1f} uA: gm/id {gm_id:.1f}, "
+          f"vgs {vgs:.3f} V, vdsat near {2 / gm_id:.2f} V")
+    for corner, temp, vddl in (("tt", 27, 1.2), ("ss", -40, 1.14), ("ss", 105, 1.14), ("ff", -40, 1.26)):
+        tails, currents = tail_dac_current(corner, temp, vddl)
+        low, working, high = (float(np.interp(volts, tails, currents)) * 1e3 for volts in (0.2, WORKING_TAIL, 0.45))
+        print(f"  code 31 at {corner} {temp} C from {IBIAS * 1e6:.0f} uA: {low:.3f} mA at a 0.2 V tail, "
+              f"{working:.3f} mA at {WORKING_TAIL} V, {high:.3f} mA at 0.45 V")
 
     # TAIL CAPACITOR
     bound = squegging_bound(c_centre, k, drive)
