@@ -6,7 +6,7 @@ from measure.wave import MeasureError, crossings, frequency
 
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
 CONDUCTION_DROP_DECADES = 1.0
-WAVE_NAMES = ["tp", "tn", "base_p", "base_n", "tail"]
+WAVE_NAMES = ["tp", "tn", "base_p", "base_n", "tail", "vbias"]
 
 
 def thermal_voltage(temp_c):
@@ -35,6 +35,38 @@ def amplitude(wave, start):
     """Collector amplitude of one side, half the peak-to-peak of the wider side."""
     part = settled(wave, start)
     return max(np.ptp(part["tp"]), np.ptp(part["tn"])) / 2
+
+
+def amplitude_least(wave, start):
+    """Collector amplitude of the narrower side, half its peak-to-peak."""
+    part = settled(wave, start)
+    return float(min(np.ptp(part["tp"]), np.ptp(part["tn"])) / 2)
+
+
+def base_current_least(wave, start, resistance, coupling, cycles=3):
+    """Least mean base current of either core device over the last whole cycles of the run.
+
+    The device takes its base current through the base resistor from vbias and through the coupling
+    capacitor from the opposite collector. The last cycles stand for the steady state, because the
+    junction charge still moves in the first nanoseconds of a run. Avalanche at the collector would
+    turn the mean negative.
+    """
+    if not resistance > 0 or not coupling > 0:
+        raise MeasureError(f"base resistance {resistance!r} or coupling {coupling!r} is not positive")
+    part = settled(wave, start)
+    time = part["time"]
+    edges = crossings(time, part["tp"] - part["tn"], 0.0, "rise")
+    if edges.size < cycles + 1:
+        raise MeasureError(f"fewer than {cycles} whole cycles after {start} s")
+    edges = edges[-cycles - 1:]
+    least = math.inf
+    for base, collector in (("base_p", "tn"), ("base_n", "tp")):
+        current = (part["vbias"] - part[base]) / resistance
+        charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
+        charge = charge + coupling * (part[collector] - part[base])
+        at_edges = np.interp(edges, time, charge)
+        least = min(least, float((at_edges[-1] - at_edges[0]) / (edges[-1] - edges[0])))
+    return least
 
 
 def base_collector_peak(wave, start):
