@@ -38,8 +38,7 @@ def noise_sum(vectors):
 
 # PUMP
 
-def pump_deck(corner, icp, vctrl):
-    code = pump_code(icp)
+def pump_deck(corner, code, vctrl):
     return "\n".join([
         "pump current noise at the lock point with both sources on",
         ngspice.header(corner),
@@ -67,9 +66,9 @@ def pump_deck(corner, icp, vctrl):
     ])
 
 
-def pump_noise(corner, icp, vctrl, folder):
+def pump_noise(corner, code, vctrl, folder):
     """Output current noise density of the pump into vctrl, both sources on."""
-    ngspice.run(pump_deck(corner, icp, vctrl), folder=folder, name="pump")
+    ngspice.run(pump_deck(corner, code, vctrl), folder=folder, name="pump")
     return noise_sum(isf.read_raw(Path(folder) / "pump.raw"))
 
 

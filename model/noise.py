@@ -101,13 +101,12 @@ def filter_voltage_density(params, f, temp):
     """Thermal noise of R1 and R3 at vctrl, with the pump seen as an open circuit."""
     s = 2j * np.pi * np.asarray(f, dtype=float)
     kelvin = temp + 273.15
-    c1, c2, c3 = 1 / (s * params.c1), 1 / (s * params.c2), 1 / (s * params.c3)
-    branch3 = params.r3 + c3
-    rest1 = 1 / (1 / c2 + 1 / branch3)
-    pump_node = rest1 / (rest1 + params.r1 + c1)
-    from_r1 = pump_node * c3 / branch3
-    rest3 = 1 / (1 / c2 + 1 / (params.r1 + c1))
-    from_r3 = c3 / (rest3 + params.r3 + c3)
+    z1, z2, z3 = 1 / (s * params.c1), 1 / (s * params.c2), 1 / (s * params.c3)
+    branch3 = params.r3 + z3
+    beside_r1 = 1 / (1 / z2 + 1 / branch3)
+    from_r1 = beside_r1 / (beside_r1 + params.r1 + z1) * z3 / branch3
+    beside_r3 = 1 / (1 / z2 + 1 / (params.r1 + z1))
+    from_r3 = z3 / (beside_r3 + params.r3 + z3)
     return dict(r1=4 * BOLTZMANN * kelvin * params.r1 * np.abs(from_r1) ** 2,
                 r3=4 * BOLTZMANN * kelvin * params.r3 * np.abs(from_r3) ** 2)
 
@@ -245,7 +244,9 @@ def measure_ratio(corner, params, ratio, levels, folder):
                           **levels)
     measured = measure_oscillator(corner, setting, folder / "oscillator")
     amplitude = measured["isf"]["amplitude"]
-    measured["pump"] = block_noise.pump_noise(corner, params.icp, point.vctrl, folder / "pump")
+    code = params.notes.get("cp_code")
+    code = block_noise.pump_code(params.icp) if code is None else int(code)
+    measured["pump"] = block_noise.pump_noise(corner, code, point.vctrl, folder / "pump")
     measured["feedback"] = block_noise.feedback_jitter(corner, ratio, point.frequency, amplitude,
                                                        folder / "feedback")
     measured["lo"] = block_noise.lo_jitter(corner, point.frequency, amplitude, folder / "lo")
@@ -300,7 +301,7 @@ def jitter(corner, folder, params):
     edge slopes of the dividers) and the device noise of .noise runs at the corner. ngspice devices
     are silent in transient, so no run here measures random jitter directly.
     """
-    folder = Path(folder)
+    folder = Path(folder) / "jitter"
     try:
         levels = isf.bias_levels(corner, folder / "bias")
         results = {}
