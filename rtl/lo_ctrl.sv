@@ -1,7 +1,7 @@
 // Start-up sequencer, calibrations, lock detector and registers of the LO synthesizer.
 module lo_ctrl (
   input  logic       clk,        // reference / 4, 87.5 MHz
-  input  logic       rst_n,
+  input  logic       rst_n,      // also holds div4, so clk only starts after the release
   input  logic       ref_ok,
   input  logic       fb_ok,
   input  logic       fb4,

@@ -137,7 +137,7 @@ async def lock_n31(dut):
     plant = start_plant(dut, PARAMS)
     spi = SpiMaster(dut)
     if await locked(plant, problems, "N = 31"):
-        await plant.wait(1.5e-6)
+        await plant.wait(1.2e-6)
         check_locked(plant, problems, "N = 31", 31)
         check_band(plant, problems, "N = 31", expected_bands(PARAMS, 31 * PARAMS.f_ref))
         samples = plant.samples
@@ -165,7 +165,7 @@ async def lock_n30(dut):
     await plant.wait(200e-9)
     await spi.write(0, 0b0110)
     if await plant.until(lambda: plant.latest().lock == 1, SEARCH_LIMIT):
-        await plant.wait(1.5e-6)
+        await plant.wait(1.2e-6)
         check_locked(plant, problems, "N = 30", 30)
         check_band(plant, problems, "N = 30", expected_bands(PARAMS, 30 * PARAMS.f_ref))
     else:
@@ -186,7 +186,7 @@ async def target_on_band_boundary(dut):
     dut._log.info(f"target midway between bands {upper} and {upper + 1} at vmid")
     plant = start_plant(dut, params)
     if await locked(plant, problems, "boundary"):
-        await plant.wait(1.5e-6)
+        await plant.wait(1.2e-6)
         check_locked(plant, problems, "boundary", 31)
         check_band(plant, problems, "boundary", {upper, upper + 1} & {b for b in params.bands if holds(params, b, target)})
     report(dut, problems)
@@ -273,7 +273,7 @@ async def vctrl_drift(dut):
             plant.loop.drift = drift * (index + 1) / steps
             await plant.wait(100e-9)
         await plant.until(lambda: plant.latest().lock == 1 and plant.latest().band != band, 15e-6)
-        await plant.wait(1.5e-6)
+        await plant.wait(1.2e-6)
 
         # lock must fall within two watch windows of vctrl leaving the window
         low, high = PARAMS.window
@@ -371,11 +371,11 @@ async def cooling(dut, params, label):
     plant = start_plant(dut, params, temp=105.0)
     if await locked(plant, problems, label):
         start_trim = plant.latest().trim
-        steps = 80
+        steps = 50
         for index in range(steps):
             plant.loop.temp = 105.0 - 145.0 * (index + 1) / steps
             await plant.wait(100e-9)
-        await plant.wait(2e-6)
+        await plant.wait(1e-6)
         await plant.until(lambda: plant.latest().lock == 1, 10e-6)
         await plant.wait(1e-6)
         band = plant.latest().band
@@ -426,7 +426,7 @@ async def ratio_written_in_lock(dut):
         if not await plant.until(lambda: plant.latest().lock == 0, 0.5e-6):
             problems.append("new N: lock still set after the write")
         if await plant.until(lambda: plant.latest().lock == 1, LOCK_LIMIT):
-            await plant.wait(1.5e-6)
+            await plant.wait(1.2e-6)
             check_locked(plant, problems, "new N", 30)
             check_band(plant, problems, "new N", expected_bands(PARAMS, 30 * PARAMS.f_ref))
             dut._log.info(f"relocked at N = 30 {(plant.loop.time - written) * 1e6:.1f} us after the write")
