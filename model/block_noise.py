@@ -219,9 +219,9 @@ def converter_deck(corner, common_mode):
 
 
 def converter_jitter(vectors, input_slopes):
-    """Edge jitter of a stage that saturates: its output noise taken back to the input through
-    the small-signal gain, over the slope of its input. The output slope of a CMOS stage is far
-    below its small-signal gain times the input slope, so the output ratio would overstate it."""
+    """Edge jitter of a stage that saturates: its output noise taken back to its input through the
+    mid-band gain, over the slope of its input. The output slope of a CMOS stage is far below its
+    small-signal gain times the input slope, so the output ratio would overstate it."""
     frequency, density = noise_sum(vectors)
     gain = float(np.max(vectors["onoise_spectrum"] / vectors["inoise_spectrum"]))
     if not gain > 0:
@@ -230,7 +230,10 @@ def converter_jitter(vectors, input_slopes):
 
 
 def feedback_jitter(corner, ratio, frequency, amplitude, folder):
-    """Edge jitter of the feedback: the ripple chain adds each cell's own, then cml2cmos."""
+    """Edge jitter of the feedback: the ripple chain adds each cell's own, then cml2cmos.
+
+    div4 and edgemon only load fb here. Their edges clock lo_ctrl and never reach the phase detector.
+    """
     cells = ["presc_chain", "presc23", "cml2cmos", "div4", "edgemon"]
     circuit = feedback_circuit(ratio)
     nodes = [node for _, positive, negative in CHAIN_STAGES for node in (positive, negative)]

@@ -372,6 +372,10 @@ def main(arguments=None):
             print(f"jitter_n{ratio}_{name}_fs = {entry['by_source'][name]:.1f}")
         for name, value in sorted(entry["parts"].items()):
             print(f"jitter_n{ratio}_part_{name.replace(' ', '_')}_fs = {value:.1f}")
+        measured_isf = entry["measured"]["isf"]
+        print(f"isf_n{ratio}_frequency_ghz = {measured_isf['frequency'] / 1e9:.4f}")
+        print(f"isf_n{ratio}_amplitude_mv = {measured_isf['amplitude'] * 1e3:.0f}")
+        print(f"isf_n{ratio}_fit_residual_fs = {measured_isf['residual'] * 1e15:.2f}")
         push = entry["measured"]["push"]
         print(f"pushing_n{ratio}_tail_mhz_per_ma = {push['tail'] / 1e9:.2f}")
         print(f"pushing_n{ratio}_vbias_mhz_per_v = {push['vbias'] / 1e6:.1f}")

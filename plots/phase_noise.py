@@ -46,7 +46,7 @@ def main(arguments=None):
 
     # The LO is the oscillator divided by 2, 6 dB below it at the same time jitter.
     divide = noise.LO_DIVIDE ** 2
-    figure, axes = plt.subplots(figsize=(6.0, 4.0), dpi=100)
+    figure, axes = plt.subplots(figsize=(7.6, 3.8), dpi=100)
     for index, name in enumerate(noise.SOURCES):
         axes.semilogx(f, noise.ssb_dbc(spectra[name] / divide), color=f"C{index}", linewidth=1,
                       label=f"{LABELS[name]} ({by_source[name]:.0f} fs)")
@@ -60,7 +60,7 @@ def main(arguments=None):
     axes.set_title(f"LO phase noise by source, {corner.name}, N = {options.ratio}, band {point.band}\n"
                    "model, an estimate from simulated sensitivities and .noise", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=6.5, loc="upper right")
+    axes.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.01, 0.5))
     figure.tight_layout()
     output = Path(options.output)
     output.parent.mkdir(parents=True, exist_ok=True)
