@@ -1,4 +1,4 @@
-pfd, charge pump and loop filter at lock, static phase, ripple and spur
+Charge pump balance and reference spur
 
 .param period={1/350e6}
 .param first=0.8n
@@ -10,33 +10,39 @@ pfd, charge pump and loop filter at lock, static phase, ripple and spur
 .options method=trap
 
 * SKEW SCHEDULE
-* fb against ref in each reference cycle of the held runs, the same list as in the control block.
-* The first two hold dn and then up on alone for 700 ps, the next five bracket the balance.
-.param skew0=-700p skew1=700p
-.param skew2=-150p skew3=-100p skew4=-50p skew5=0 skew6=50p
+* fb against ref in each reference cycle of the held runs. Cycles 0 and 1 hold dn and then up on
+* alone, 2 to 8 bracket the balance with zero phase in cycle 6, 9 to 17 step up's width across the
+* far threshold with a clear in every cycle, and cycle 18 has no fb edge.
+.param skew0=-700p skew1=700p skew2=-60p skew3=-30p skew4=-15p skew5=-5p
+.param skew6=0 skew7=5p skew8=30p skew9=25p skew10=50p skew11=75p
+.param skew12=100p skew13=125p skew14=150p skew15=175p skew16=200p skew17=225p
 
 .include $ROOT/blocks/vco.sp
 .include $ROOT/blocks/coil_pi.sp
+.include $ROOT/blocks/bias.sp
+.include $ROOT/benches/tank_loads.sp
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vddl}
 
-* The oscillator runs alone in the first two transients and the loop blocks in the rest, because
-* an idle copy of either would still cost its device evaluations at every time point.
+* The oscillator runs alone in the lock point search and the loop blocks in the rest, because an
+* idle copy of either would still cost its device evaluations at every time point.
 .if (oscillator == 1)
 
-* OSCILLATOR BIAS
-* As in the osc bench: vbias 0.3 V above an HBT diode, vvar 1.3 V. Band 3 puts 10.85 GHz near
-* mid window at tt, and trim code 16 is mid range.
-Ibias_vco vdd ibias_vco 50u
-Ireplica vdd vbias_replica 40u
-XQreplica vbias_replica vbias_replica 0 0 npn13G2 Nx=1
-Vbias_offset vbias vbias_replica 0.30
-Vvar vvar 0 1.30
+* BIAS BLOCK
+Vbias_en bias_en 0 {vddl}
+Xbias bias_en ibias_vco ibias_pd ibias_qd ibias_spare ibias_spare ibias_spare ibias_spare ibias_spare ibias_spare
++ ibias_spare_low ibias_spare_low ibias_spare_low vbias vvar vmid vthr vdd vddl 0 bias
+XMspare ibias_spare ibias_spare 0 0 sg13_lv_nmos w=30u l=0.5u ng=6            ; six unused outputs
+XMspare_low ibias_spare_low ibias_spare_low 0 0 sg13_lv_nmos w=15u l=0.5u ng=3    ; three unused outputs
+Cvmid vmid 0 14p           ; loop filter on hold
+
+* OSCILLATOR CONTROLS
+* Trim code 16 is mid range. The control block sets the band.
 Vtune tune 0 {vddl/2}
-Vband0 band0 0 {vddl}
-Vband1 band1 0 {vddl}
+Vband0 band0 0 0
+Vband1 band1 0 0
 Vband2 band2 0 0
 Vtrim0 trim0 0 0
 Vtrim1 trim1 0 0
@@ -47,10 +53,7 @@ Vtrim4 trim4 0 {vddl}
 * OSCILLATOR AND TANK LOADS
 Xcoil tp tn vdd 0 coil_pi
 Xvco tp tn tune vvar band0 band1 band2 trim0 trim1 trim2 trim3 trim4 ibias_vco vbias vdd vddl 0 vco
-Cdivider_p tp 0 94f     ; quad_div2 input
-Cdivider_n tn 0 94f     ; quad_div2 input
-Cprescaler_p tp 0 15f   ; prescaler chain input
-Cprescaler_n tn 0 15f   ; prescaler chain input
+Xloads tp tn vthr vbias bias_en amp_hi ibias_pd ibias_qd vdd vddl 0 tank_loads
 Ikick tn tp pulse(0 3m 0 10p 10p 30p 1)
 
 .else
@@ -63,35 +66,48 @@ Vmid vmid 0 {vddl/2}
 * Edges of 60 ps through 100 Ohm into the pfd's gates. The fb source is one pulse per cycle of the
 * schedule in series with a steady clock at the balance skew, and sweep or lock picks one of them.
 Vref ref_source 0 pulse(0 {vddl} {first} 60p 60p {period/2-60p} {period})
-Vfb0 fb_step1 0 pulse(0 {sweep*vddl} {first+skew0} 60p 60p {period/2-60p} 1)
-Vfb1 fb_step2 fb_step1 pulse(0 {sweep*vddl} {first+period+skew1} 60p 60p {period/2-60p} 1)
+Vfb0 fb_step1 0 pulse(0 {sweep*vddl} {first+0*period+skew0} 60p 60p {period/2-60p} 1)
+Vfb1 fb_step2 fb_step1 pulse(0 {sweep*vddl} {first+1*period+skew1} 60p 60p {period/2-60p} 1)
 Vfb2 fb_step3 fb_step2 pulse(0 {sweep*vddl} {first+2*period+skew2} 60p 60p {period/2-60p} 1)
 Vfb3 fb_step4 fb_step3 pulse(0 {sweep*vddl} {first+3*period+skew3} 60p 60p {period/2-60p} 1)
 Vfb4 fb_step5 fb_step4 pulse(0 {sweep*vddl} {first+4*period+skew4} 60p 60p {period/2-60p} 1)
 Vfb5 fb_step6 fb_step5 pulse(0 {sweep*vddl} {first+5*period+skew5} 60p 60p {period/2-60p} 1)
 Vfb6 fb_step7 fb_step6 pulse(0 {sweep*vddl} {first+6*period+skew6} 60p 60p {period/2-60p} 1)
-Vfblock fb_source fb_step7 pulse(0 {lock*vddl} {first+balance} 60p 60p {period/2-60p} {period})
+Vfb7 fb_step8 fb_step7 pulse(0 {sweep*vddl} {first+7*period+skew7} 60p 60p {period/2-60p} 1)
+Vfb8 fb_step9 fb_step8 pulse(0 {sweep*vddl} {first+8*period+skew8} 60p 60p {period/2-60p} 1)
+Vfb9 fb_step10 fb_step9 pulse(0 {sweep*vddl} {first+9*period+skew9} 60p 60p {period/2-60p} 1)
+Vfb10 fb_step11 fb_step10 pulse(0 {sweep*vddl} {first+10*period+skew10} 60p 60p {period/2-60p} 1)
+Vfb11 fb_step12 fb_step11 pulse(0 {sweep*vddl} {first+11*period+skew11} 60p 60p {period/2-60p} 1)
+Vfb12 fb_step13 fb_step12 pulse(0 {sweep*vddl} {first+12*period+skew12} 60p 60p {period/2-60p} 1)
+Vfb13 fb_step14 fb_step13 pulse(0 {sweep*vddl} {first+13*period+skew13} 60p 60p {period/2-60p} 1)
+Vfb14 fb_step15 fb_step14 pulse(0 {sweep*vddl} {first+14*period+skew14} 60p 60p {period/2-60p} 1)
+Vfb15 fb_step16 fb_step15 pulse(0 {sweep*vddl} {first+15*period+skew15} 60p 60p {period/2-60p} 1)
+Vfb16 fb_step17 fb_step16 pulse(0 {sweep*vddl} {first+16*period+skew16} 60p 60p {period/2-60p} 1)
+Vfb17 fb_step18 fb_step17 pulse(0 {sweep*vddl} {first+17*period+skew17} 60p 60p {period/2-60p} 1)
+Vfblock fb_source fb_step18 pulse(0 {lock*vddl} {first+balance} 60p 60p {period/2-60p} {period})
 Rref ref_source ref 100
 Rfb fb_source fb 100
 Cwref ref 0 5f    ; 50 um from the reference input
 Cwfb fb 0 5f      ; 50 um from cml2cmos
 
 * CONTROL LEVELS
+* clr pulses once a cycle from cycle 8 on, 1.4 ns after the ref edge, as the logic's clear would.
 Ven en_source 0 {vddl}
 Ren en_source en 1k
-Vclr clr_source 0 pulse(0 {vddl} {first+6*period+1.2n} 100p 100p 1n 1)
+Vclr clr_source 0 pulse(0 {sweep*vddl} {first+8*period+1.4n} 100p 100p 1n {period})
 Rclr clr_source clr 1k
 Vhold hold_source 0 0
 Rhold hold_source hold 1k
+Vcode0 code0_source 0 {vddl}
+Rcode0 code0_source cp_code0 1k
+Rcode1 0 cp_code1 1k
 
 * LOOP BLOCKS
 Xpfd ref fb up upb dn dnb far clr vddl 0 pfd
-Rcode0 0 cp_code0 1k
-Rcode1 0 cp_code1 1k
 Xcp up upb dn dnb pump_out ibias en cp_code0 cp_code1 vddl 0 cp
 Vsense pump_out filter_in 0
 Xlpf filter_in vctrl hold vmid 0 lpf
-Clogic far 0 3f     ; logic input
+Clogic far 0 3f           ; logic input
 Cvaractor vctrl 0 200f    ; varactor sources and drains of the oscillator
 .ic v(xpfd.up_q)=0 v(xpfd.dn_q)=0 v(xpfd.flag)=0
 
@@ -106,118 +122,117 @@ Rforce filter_in force {rforce}
 
 .control
 set num_threads=1
-set failed = 0
-let value = @vddl[dc]/2
-set mid = "$&value"
-let value = @vddl[dc] - 0.3
-set top = "$&value"
-let value = @vddl[dc]
-set supply = "$&value"
-let value = 1/350e6
-set period = "$&value"
-echo "skew_s charge_c" > charges.txt
-echo "vctrl_v up_a down_a" > currents.txt
+* Every vector is made here, before the first run, so that it outlives the runs' own plots.
+let supply = @vddl[dc]
+let mid = supply / 2
+let top = supply - 0.3
+let target = 31 * 350e6
+let band = 3
+let best_band = -1
+let best_error = 1e30
+let best_frequency = 0
+let last_error = 0
+let steps = 0
+let span = -1
+let frequency = 0
+let error = 0
+let estimate = 0
+let low = 0
+let high = 0
+let index = 0
 
-* OSCILLATOR GAIN
-* Two short runs 0.1 V apart around mid window. The script takes the frequencies after 0.6 ns.
-let low = $mid - 0.05
-let high = $mid + 0.05
-alter vtune dc = $&low
+* LOCK POINT SEARCH
+* The band is stepped from band 3 at vmid toward 10.85 GHz, as the logic's search does, and the band
+* nearest the target is kept. A band within 80 MHz needs no neighbour run, because bands lie at least
+* 160 MHz apart. A failed measure leaves span at -1, which the script rejects through search.txt.
+echo "band_code frequency_hz" > search.txt
+alter vtune dc = mid
+while steps < 8
+  alter vband0 dc = supply * (band - 2 * floor(band / 2))
+  alter vband1 dc = supply * (floor(band / 2) - 2 * floor(band / 4))
+  alter vband2 dc = supply * floor(band / 4)
+  tran 1.6p 1.8n 0 1.6p
+  let swing = v(tp) - v(tn)
+  let span = -1
+  meas tran span trig swing val=0 rise=1 td=0.6n targ swing val=0 rise=11 td=0.6n
+  let frequency = 10 / span
+  echo "$&band $&frequency" >> search.txt
+  if span <= 0
+    break
+  end
+  let error = frequency - target
+  if abs(error) < best_error
+    let best_band = band
+    let best_error = abs(error)
+    let best_frequency = frequency
+  end
+  if abs(error) < 80e6
+    break
+  end
+  if steps > 0 & error * last_error < 0
+    break
+  end
+  if error > 0
+    let band = band + 1
+  else
+    let band = band - 1
+  end
+  if band < 0 | band > 7
+    break
+  end
+  let last_error = error
+  let steps = steps + 1
+end
+
+* LOCK VOLTAGE AND GAIN
+* Two runs 0.1 V apart around the lock voltage that a gain of 800 MHz/V predicts give the local gain.
+* The script checks that the lock voltage lies near them and inside the window.
+let band = best_band
+alter vband0 dc = supply * (band - 2 * floor(band / 2))
+alter vband1 dc = supply * (floor(band / 2) - 2 * floor(band / 4))
+alter vband2 dc = supply * floor(band / 4)
+let estimate = mid + (target - best_frequency) / 800e6
+if estimate > top - 0.05
+  let estimate = top - 0.05
+end
+if estimate < 0.35
+  let estimate = 0.35
+end
+let low = estimate - 0.05
+let high = estimate + 0.05
+alter vtune dc = low
 tran 1.6p 1.8n 0 1.6p
 wrdata oscillator_low.dat v(tp) v(tn)
-alter vtune dc = $&high
+alter vtune dc = high
 tran 1.6p 1.8n 0 1.6p
 wrdata oscillator_high.dat v(tp) v(tn)
-echo "low_v high_v" > tune.txt
-echo "$&low $&high" >> tune.txt
+echo "band_code low_v high_v window_low_v window_high_v" > tune.txt
+echo "$&best_band $&low $&high 0.3 $&top" >> tune.txt
 alterparam oscillator = 0
 reset
 
 * HELD RUNS
-* One run for each held vctrl gives the down and the up current, averaged from 300 to 550 ps into
-* the 700 ps in which each is on alone. The replica loop drifts by up to 3 % of Icp over that time,
-* which these currents include. At mid the run goes on with the balance cycles, a clear pulse,
-* and one cycle without an fb edge, in which far must rise. A failed meas keeps the sentinel,
-* which sets failed.
-set found = 0
-set balance = 0
-foreach held $mid 0.3 $top
+* vctrl is held at vmid and at both window ends. Each run starts from the pump's operating point
+* with both switches off, which gives the leakage at vctrl, then holds dn and up on alone. The run
+* at vmid goes on with the balance, zero phase and far cycles of the schedule.
+echo "run vctrl_v" > held.txt
+foreach held $&mid 0.3 $&top
   alter @vforce[dc] = $held
-  if $held = $mid
-    set length = 23.4e-9
+  if index = 0
+    tran 10p 55.2n 0 40p
   else
-    set length = 4.8e-9
+    tran 10p 4.8n 0 40p
   end
-  tran 10p $length 0 40p
-
-  let down_edge = 1e30
-  let up_edge = 1e30
-  meas tran down_edge when v(dn)=$mid rise=1
-  meas tran up_edge when v(up)=$mid rise=1 from=$period
-  let down_current = 1e30
-  let up_current = 1e30
-  if down_edge < 1e29 & up_edge < 1e29
-    let start = down_edge + 300e-12
-    let stop = start + 250e-12
-    meas tran down_current avg i(Vsense) from=$&start to=$&stop
-    let start = up_edge + 300e-12
-    let stop = start + 250e-12
-    meas tran up_current avg i(Vsense) from=$&start to=$&stop
-    * a window past the end averages to zero without an error
-    if stop > $length
-      set failed = 1
-    end
-  end
-  if down_current > 1e29 | up_current > 1e29
-    set failed = 1
-  end
-  echo "$held $&up_current $&down_current" >> currents.txt
-
-  if $held = $mid
-    set cycle = 2
-    foreach skew -150e-12 -100e-12 -50e-12 0 50e-12
-      let start = 0.05e-9 + $cycle*$period
-      let stop = start + $period
-      let charge = 1e30
-      meas tran charge integ i(Vsense) from=$&start to=$&stop
-      if charge > 1e29
-        set failed = 1
-      end
-      echo "$skew $&charge" >> charges.txt
-
-      * balance, linear between the two cycles whose charges change sign
-      if $cycle > 2
-        let crossing = ($last_charge)*charge
-        if crossing <= 0 & $found = 0
-          let value = $last_skew - ($last_charge)*(($skew) - ($last_skew))/(charge - ($last_charge))
-          set balance = "$&value"
-          set found = 1
-        end
-      end
-      set last_skew = $skew
-      set last_charge = "$&charge"
-      let value = $cycle + 1
-      set cycle = "$&value"
-    end
-
-    let start = 0.05e-9 + 7*$period
-    let lone_edge = 1e30
-    let far_edge = 1e30
-    meas tran lone_edge when v(up)=$mid rise=1 from=$&start
-    meas tran far_edge when v(far)=$mid rise=1 from=$&start
-    if far_edge > 1e29 | lone_edge > 1e29
-      set failed = 1
-    end
-    echo "up_edge_s far_edge_s" > far.txt
-    echo "$&lone_edge $&far_edge" >> far.txt
-  end
-end
-if $found = 0
-  echo "no sign change of the charge over the balance cycles"
-  set failed = 1
+  set run_index = "$&index"
+  wrdata held{$run_index}.dat v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(far) v(clr) i(Vsense)
+  echo "$run_index $held" >> held.txt
+  let index = index + 1
 end
 
 * RIPPLE AT LOCK
+* The steady fb clock sits at the balance skew that the script found in cycles 2 to 8.
+shell PYTHONPATH=$ROOT python3 -m measure.spur --balance .
+set balance = `cat balance.txt`
 alterparam sweep = 0
 alterparam lock = 1
 alterparam balance = $balance
@@ -225,10 +240,5 @@ alterparam rforce = 10e6
 reset
 tran 10p 11.8n 0 40p
 wrdata ripple.dat v(vctrl) v(ref) v(fb) i(Vsense) v(up) v(dn)
-
-if $failed = 1
-  echo "pump_measure_failed = 1"
-  echo "failed" > failed.txt
-end
 .endc
 .end

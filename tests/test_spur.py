@@ -7,44 +7,117 @@ from measure import spur
 from measure.wave import MeasureError
 
 PERIOD = 1 / 350e6
+SUPPLY = 1.2
+FIRST = 0.8e-9
+EDGE = 50e-12
 
 
-def square(time, delay, high=1.2, width=PERIOD / 2, edge=50e-12):
+def square(time, delay, high=SUPPLY, width=PERIOD / 2, edge=EDGE):
     phase = np.mod(time - delay + edge / 2, PERIOD)
     rising = np.clip(phase / edge, 0, 1)
     falling = np.clip((width + edge - phase) / edge, 0, 1)
     return high * np.minimum(rising, falling)
 
 
-def write_bench_files(folder, ripple=1e-3, skew=-35e-12, up=151e-6, down=149e-6):
+def pulse(time, start, width, high=SUPPLY, edge=EDGE):
+    """One trapezoid pulse whose crossings of high/2 lie at start and start + width."""
+    rising = np.clip((time - start) / edge + 0.5, 0, 1)
+    falling = np.clip((start + width - time) / edge + 0.5, 0, 1)
+    return high * np.minimum(rising, falling)
+
+
+# SYNTHETIC HELD RUN
+# Known answers: up 121 uA, down 119 uA, 120 ps both on at zero phase, dn 18 ps shorter than up
+# from cycle 2 on, leakage 2 nA and far set by up pulses longer than 290 ps.
+
+RESET = 120e-12
+DN_EXTRA = -18e-12
+BALANCE = DN_EXTRA - 2e-6 * RESET / 119e-6
+SKEWS = [-700e-12, 700e-12, -60e-12, -30e-12, -15e-12, -5e-12, 0.0, 5e-12, 30e-12,
+         25e-12, 50e-12, 75e-12, 100e-12, 125e-12, 150e-12, 175e-12, 200e-12, 225e-12]
+THRESHOLD = 290e-12
+
+
+def held_wave(cycles, up_current=121e-6, down_current=119e-6, leakage=2e-9, reset=RESET):
+    time = np.arange(0, FIRST + cycles * PERIOD, 4e-12)
+    ref = np.zeros_like(time)
+    fb = np.zeros_like(time)
+    up = np.zeros_like(time)
+    dn = np.zeros_like(time)
+    far = np.zeros_like(time)
+    clr = np.zeros_like(time)
+    for cycle in range(cycles):
+        ref_edge = FIRST + cycle * PERIOD
+        ref += pulse(time, ref_edge, PERIOD / 2)
+        if cycle < len(SKEWS):
+            skew = SKEWS[cycle]
+            fb += pulse(time, ref_edge + skew, PERIOD / 2)
+            late = max(ref_edge, ref_edge + skew)
+            up_width = late + reset - ref_edge
+            dn_width = late + reset - (ref_edge + skew)
+            dn_width += DN_EXTRA if cycle >= 2 else 0.0
+        else:
+            up_width, dn_width = time[-1] - ref_edge + 1e-9, 0.0
+        up += pulse(time, ref_edge, up_width)
+        if dn_width > 0:
+            dn += pulse(time, ref_edge + (SKEWS[cycle] if cycle < len(SKEWS) else 0), dn_width)
+        if cycle >= 8:
+            clr += pulse(time, ref_edge + 1.4e-9, 1.0e-9)
+        if cycle >= 9 and up_width > THRESHOLD:
+            set_at = ref_edge + THRESHOLD + 100e-12
+            clear_at = ref_edge + 1.4e-9
+            far += pulse(time, set_at, clear_at + 60e-12 - set_at)
+            if cycle >= 18:
+                far += pulse(time, clear_at + 1.1e-9, 5e-9)
+    pump = np.where(time == 0, leakage, (up_current * up - down_current * dn) / SUPPLY)
+    return dict(time=time, ref=ref, fb=fb, up=up, upb=SUPPLY - up, dn=dn, dnb=SUPPLY - dn,
+                far=far, clr=clr, pump=pump)
+
+
+def write_held(folder, index, wave):
+    columns = []
+    for name in spur.HELD_COLUMNS:
+        columns += [wave["time"], wave[name]]
+    np.savetxt(folder / f"held{index}.dat", np.column_stack(columns))
+
+
+def write_bench_files(folder, ripple=1e-3, static=-35e-12, up=121e-6, down=119e-6, lows=(None, None)):
+    folder.mkdir(parents=True, exist_ok=True)
+    write_held(folder, 0, held_wave(19, up, down))
+    write_held(folder, 1, held_wave(2, *(lows[0] or (up, down * 1.01))))
+    write_held(folder, 2, held_wave(2, *(lows[1] or (up, down * 0.995))))
+    (folder / "held.txt").write_text("run vctrl_v\n0 0.6\n1 0.3\n2 0.9\n")
+
     time = np.arange(0, 12 * PERIOD, PERIOD / 400)
     vctrl = 0.6 + 2e-4 * time / time[-1] + ripple * np.sin(2 * math.pi * 350e6 * time + 0.3)
-    ref = square(time, 0.8e-9)
-    fb = square(time, 0.8e-9 + skew)
-    pump = np.zeros_like(time)
-    up_drive = square(time, 1.1e-9, width=360e-12)
-    dn_drive = square(time, 1.1e-9, width=400e-12)
+    ref = square(time, FIRST)
+    fb = square(time, FIRST + static)
+    up_drive = square(time, FIRST, width=110e-12)
+    dn_drive = square(time, FIRST + static, width=145e-12)
     columns = []
-    for vector in (vctrl, ref, fb, pump, up_drive, dn_drive):
+    for vector in (vctrl, ref, fb, np.zeros_like(time), up_drive, dn_drive):
         columns += [time, vector]
     np.savetxt(folder / "ripple.dat", np.column_stack(columns))
 
-    (folder / "currents.txt").write_text(
-        "vctrl_v up_a down_a\n"
-        f"0.6 {up} {-down}\n"
-        f"0.3 {up} {-down * 1.01}\n"
-        f"0.9 {up} {-down * 0.995}\n")
-    skews = np.array([-150e-12, -100e-12, -50e-12, 0, 50e-12])
-    lines = ["skew_s charge_c"] + [f"{s} {150e-6 * (s + 35e-12)}" for s in skews]
-    (folder / "charges.txt").write_text("\n".join(lines) + "\n")
-    (folder / "far.txt").write_text("up_edge_s far_edge_s\n21.0e-9 21.8e-9\n")
-
-    # 10.8 and 10.8575 GHz at 0.55 and 0.65 V, 575 MHz/V
-    (folder / "tune.txt").write_text("low_v high_v\n0.55 0.65\n")
+    # band 1 at 10.8 and 10.8575 GHz over 0.55 and 0.65 V, 575 MHz/V, locks at 0.637 V
+    (folder / "search.txt").write_text("band_code frequency_hz\n3 10.45e9\n2 10.65e9\n1 10.86e9\n")
+    (folder / "tune.txt").write_text("band_code low_v high_v window_low_v window_high_v\n1 0.55 0.65 0.3 0.9\n")
     tank_time = np.arange(0, 1.8e-9, 1.6e-12)
     for name, tone in (("oscillator_low.dat", 10.8e9), ("oscillator_high.dat", 10.8575e9)):
         swing = 0.3 * np.sin(2 * math.pi * tone * tank_time)
         np.savetxt(folder / name, np.column_stack([tank_time, 1.5 + swing, tank_time, 1.5 - swing]))
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("bench")
+    write_bench_files(folder)
+    return folder
+
+
+@pytest.fixture(scope="module")
+def figures(bench):
+    return spur.evaluate(bench)
 
 
 # KNOWN ANSWERS
@@ -69,16 +142,18 @@ def test_spur_of_a_known_ripple():
 
 def test_static_phase_keeps_its_sign():
     time = np.linspace(0, 6 * PERIOD, 12001)
-    ref = square(time, 0.8e-9)
-    late = square(time, 0.8e-9 + 40e-12)
-    early = square(time, 0.8e-9 - 25e-12)
+    ref = square(time, FIRST)
+    late = square(time, FIRST + 40e-12)
+    early = square(time, FIRST - 25e-12)
     assert spur.static_phase(time, ref, late, 0.6) == pytest.approx(40e-12, abs=1e-12)
     assert spur.static_phase(time, ref, early, 0.6) == pytest.approx(-25e-12, abs=1e-12)
 
 
-def test_pulse_width_of_a_known_pulse():
+def test_pulse_width_of_known_pulses_of_both_polarities():
     time = np.linspace(0, 4 * PERIOD, 8001)
-    assert spur.pulse_width(time, square(time, 0.5e-9, width=360e-12), 0.6) == pytest.approx(360e-12, abs=2e-12)
+    high = square(time, 0.5e-9, width=360e-12)
+    assert spur.pulse_width(time, high, 0.6) == pytest.approx(360e-12, abs=2e-12)
+    assert spur.pulse_width(time, SUPPLY - high, 0.6, polarity="low") == pytest.approx(360e-12, abs=2e-12)
 
 
 def test_mismatch_sign_follows_up_minus_down():
@@ -93,23 +168,63 @@ def test_balance_from_the_sign_change():
     assert spur.balance_skew(rows[::-1]) == pytest.approx(-35e-12, abs=1e-15)
 
 
-def test_whole_bench_folder(tmp_path):
-    write_bench_files(tmp_path)
-    figures = spur.evaluate(tmp_path)
+def test_detector_gain_is_one_for_a_charge_of_icp_times_skew_and_zero_in_a_dead_zone():
+    skews = np.array([-5e-12, 0.0, 5e-12])
+    assert spur.detector_gain(np.column_stack([skews, 120e-6 * skews]), 120e-6) == pytest.approx(1.0)
+    assert spur.detector_gain(np.column_stack([skews, 240e-6 * skews]), 120e-6) == pytest.approx(2.0)
+    assert spur.detector_gain(np.column_stack([skews, np.full(3, 1e-15)]), 120e-6) == pytest.approx(0.0)
+
+
+def test_far_threshold_lies_between_the_last_clear_and_the_first_set():
+    widths = np.array([150, 200, 250, 300, 350]) * 1e-12
+    flagged = [False, False, False, True, True]
+    threshold, step = spur.far_threshold(widths, flagged)
+    assert threshold == pytest.approx(275e-12)
+    assert step == pytest.approx(50e-12)
+    threshold, _ = spur.far_threshold(widths[::-1], flagged[::-1])
+    assert threshold == pytest.approx(275e-12)
+
+
+def test_whole_bench_folder(figures):
     assert figures["spur_dbc"] == pytest.approx(-67.71, abs=0.1)
     assert figures["ripple_uv"] == pytest.approx(1000, rel=0.01)
     assert figures["static_phase_ps"] == pytest.approx(-35, abs=0.5)
-    assert figures["balance_skew_ps"] == pytest.approx(-35, abs=0.01)
-    assert figures["far_width_ps"] == pytest.approx(800, abs=0.01)
-    assert figures["mismatch_mid_pct"] == pytest.approx(1.3333, rel=1e-3)
-    assert figures["dn_pulse_ps"] == pytest.approx(400, abs=2)
+    assert figures["static_phase_deg"] == pytest.approx(-35e-12 * 350e6 * 360, abs=0.07)
+    assert figures["up_pulse_ps"] == pytest.approx(110, abs=2)
+    assert figures["dn_pulse_ps"] == pytest.approx(145, abs=2)
+    assert figures["icp_up_ua"] == pytest.approx(121, abs=0.1)
+    assert figures["icp_down_ua"] == pytest.approx(119, abs=0.1)
+    assert figures["mismatch_mid_pct"] == pytest.approx(1.6667, rel=1e-3)
+    assert figures["leakage_worst_na"] == pytest.approx(2.0, rel=1e-3)
     assert figures["kvco_mhz_per_v"] == pytest.approx(575, rel=0.01)
     assert figures["vco_low_ghz"] == pytest.approx(10.8, abs=0.001)
+    assert figures["lock_band"] == 1
+    assert figures["lock_vctrl_v"] == pytest.approx(0.55 + 50e6 / 575e6, abs=0.002)
+
+
+def test_reset_widths_at_zero_phase(figures):
+    for name in ("up", "upb"):
+        assert figures[f"{name}_reset_ps"] == pytest.approx(120, abs=2)
+    for name in ("dn", "dnb"):
+        assert figures[f"{name}_reset_ps"] == pytest.approx(102, abs=2)
+    assert figures["pfd_reset_ps"] == pytest.approx(120, abs=2)
+
+
+def test_balance_and_gain_of_the_synthetic_run(figures):
+    assert figures["balance_skew_ps"] == pytest.approx(BALANCE * 1e12, abs=1.0)
+    assert figures["detector_gain"] == pytest.approx(1.0, abs=0.05)
+
+
+def test_far_threshold_of_the_synthetic_run(figures):
+    # up is on for 120 ps plus the skew, so 270 ps leaves far low and 295 ps sets it
+    assert figures["far_threshold_ps"] == pytest.approx(282.5, abs=3)
+    assert figures["far_step_ps"] == pytest.approx(25, abs=2)
+    assert figures["far_ratio"] == pytest.approx(figures["far_threshold_ps"] / figures["pfd_reset_ps"], rel=1e-6)
 
 
 def test_falling_gain_fails(tmp_path):
     write_bench_files(tmp_path)
-    (tmp_path / "tune.txt").write_text("low_v high_v\n0.65 0.55\n")
+    (tmp_path / "tune.txt").write_text("band_code low_v high_v window_low_v window_high_v\n1 0.65 0.55 0.3 0.9\n")
     with pytest.raises(MeasureError, match="order"):
         spur.evaluate(tmp_path)
 
@@ -118,6 +233,20 @@ def test_missing_oscillator_run_fails(tmp_path):
     write_bench_files(tmp_path)
     (tmp_path / "oscillator_high.dat").unlink()
     with pytest.raises(MeasureError, match="no such waveform"):
+        spur.evaluate(tmp_path)
+
+
+def test_gain_taken_off_the_nearest_band_fails(tmp_path):
+    write_bench_files(tmp_path)
+    (tmp_path / "search.txt").write_text("band_code frequency_hz\n3 10.45e9\n2 10.84e9\n1 10.99e9\n")
+    with pytest.raises(MeasureError, match="nearest"):
+        spur.evaluate(tmp_path)
+
+
+def test_lock_outside_the_window_fails(tmp_path):
+    write_bench_files(tmp_path)
+    (tmp_path / "tune.txt").write_text("band_code low_v high_v window_low_v window_high_v\n1 0.55 0.65 0.3 0.6\n")
+    with pytest.raises(MeasureError, match="outside the window"):
         spur.evaluate(tmp_path)
 
 
@@ -130,19 +259,46 @@ def test_worst_picks_the_largest_magnitude_in_either_order():
     assert spur.worst([-1.0, 3.0]) == 3.0
 
 
-def test_worst_mismatch_over_the_window(tmp_path):
-    write_bench_files(tmp_path, up=150e-6, down=150e-6)
-    (tmp_path / "currents.txt").write_text(
-        "vctrl_v up_a down_a\n0.3 150e-6 -147e-6\n0.6 150e-6 -150e-6\n0.9 150e-6 -153e-6\n")
-    first = spur.evaluate(tmp_path)["mismatch_worst_pct"]
-    (tmp_path / "currents.txt").write_text(
-        "vctrl_v up_a down_a\n0.9 150e-6 -147e-6\n0.6 150e-6 -150e-6\n0.3 150e-6 -154e-6\n")
-    second = spur.evaluate(tmp_path)["mismatch_worst_pct"]
-    assert first == pytest.approx(2.020, abs=0.01)
-    assert second == pytest.approx(-2.632, abs=0.01)
+def test_worst_mismatch_at_the_low_end(tmp_path):
+    # the worst first: 4% at 0.3 V, which is held run 1
+    write_bench_files(tmp_path, lows=((122.4e-6, 117.6e-6), (120e-6, 119e-6)))
+    assert spur.evaluate(tmp_path)["mismatch_worst_pct"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_worst_mismatch_at_the_high_end(tmp_path):
+    # the worst last: -3% at 0.9 V, which is held run 2
+    write_bench_files(tmp_path, lows=((120e-6, 119e-6), (118.2e-6, 121.8e-6)))
+    figures = spur.evaluate(tmp_path)
+    assert figures["mismatch_worst_pct"] == pytest.approx(-3.0, abs=0.01)
+    assert figures["mismatch_low_pct"] == pytest.approx(0.8368, abs=0.01)
+
+
+def test_widest_reset_pulse_is_picked_whichever_drive_it_is(tmp_path):
+    wave = held_wave(19)
+    zero = FIRST + spur.ZERO_CYCLE * PERIOD
+    near = (wave["time"] > zero - PERIOD / 4) & (wave["time"] < zero + PERIOD / 2)
+    wider = pulse(wave["time"], zero, 170e-12)
+    wave["upb"] = np.where(near, SUPPLY - wider, wave["upb"])
+    write_bench_files(tmp_path)
+    write_held(tmp_path, 0, wave)
+    figures = spur.evaluate(tmp_path)
+    assert figures["upb_reset_ps"] == pytest.approx(170, abs=2)
+    assert figures["pfd_reset_ps"] == pytest.approx(170, abs=2)
 
 
 # BAD INPUT
+
+def test_wrong_sign_of_the_up_current_fails(tmp_path):
+    write_bench_files(tmp_path, lows=((-120e-6, 119e-6), None))
+    with pytest.raises(MeasureError, match="wrong sign"):
+        spur.evaluate(tmp_path)
+
+
+def test_wrong_sign_of_the_down_current_fails(tmp_path):
+    write_bench_files(tmp_path, lows=(None, (120e-6, -119e-6)))
+    with pytest.raises(MeasureError, match="wrong sign"):
+        spur.evaluate(tmp_path)
+
 
 def test_missing_files_fail(tmp_path):
     with pytest.raises(MeasureError):
@@ -156,17 +312,48 @@ def test_failed_deck_fails(tmp_path):
         spur.evaluate(tmp_path)
 
 
-def test_sentinel_of_a_failed_meas_fails(tmp_path):
+def test_failed_frequency_measure_fails(tmp_path):
     write_bench_files(tmp_path)
-    (tmp_path / "far.txt").write_text("up_edge_s far_edge_s\n21.0e-9 1e30\n")
-    with pytest.raises(MeasureError, match="out of range"):
+    (tmp_path / "search.txt").write_text("band_code frequency_hz\n3 -1e10\n")
+    with pytest.raises(MeasureError, match="failed"):
         spur.evaluate(tmp_path)
 
 
 def test_garbled_table_fails(tmp_path):
     write_bench_files(tmp_path)
-    (tmp_path / "charges.txt").write_text("skew_s charge_c\n-150e-12 banana\n")
+    (tmp_path / "held.txt").write_text("run vctrl_v\n0 banana\n1 0.3\n2 0.9\n")
     with pytest.raises(MeasureError, match="not a number"):
+        spur.evaluate(tmp_path)
+
+
+def test_garbled_waveform_fails(tmp_path):
+    write_bench_files(tmp_path)
+    (tmp_path / "held0.dat").write_text("0 0.1 0 0.2\n1e-12 0.3\n")
+    with pytest.raises(MeasureError):
+        spur.evaluate(tmp_path)
+
+
+def test_far_that_never_sets_fails():
+    with pytest.raises(MeasureError, match="never set"):
+        spur.far_threshold([100e-12, 200e-12], [False, False])
+
+
+def test_far_set_at_every_width_fails():
+    with pytest.raises(MeasureError, match="every width"):
+        spur.far_threshold([100e-12, 200e-12], [True, True])
+
+
+def test_far_out_of_order_fails():
+    with pytest.raises(MeasureError, match="monotonic"):
+        spur.far_threshold([100e-12, 200e-12, 300e-12], [False, True, False])
+
+
+def test_far_not_cleared_fails(tmp_path):
+    wave = held_wave(19)
+    wave["far"] = np.where(wave["time"] > FIRST + 9 * PERIOD - 0.2e-9, SUPPLY, wave["far"])
+    write_bench_files(tmp_path)
+    write_held(tmp_path, 0, wave)
+    with pytest.raises(MeasureError, match="clr"):
         spur.evaluate(tmp_path)
 
 
@@ -190,3 +377,9 @@ def test_zero_ripple_fails():
 def test_script_exits_non_zero_on_a_missing_folder(tmp_path, capsys):
     assert spur.main(["spur", str(tmp_path / "absent")]) == 1
     assert "spur:" in capsys.readouterr().err
+
+
+def test_balance_mode_writes_the_skew(tmp_path, capsys):
+    write_bench_files(tmp_path)
+    assert spur.main(["spur", "--balance", str(tmp_path)]) == 0
+    assert float((tmp_path / "balance.txt").read_text()) == pytest.approx(BALANCE, abs=1e-12)
