@@ -1,0 +1,154 @@
+import math
+
+import numpy as np
+import pytest
+
+from benches import model as bench
+from measure.wave import MeasureError
+
+PERIOD = 1 / bench.F_REF
+VDDL = 1.2
+
+
+def write_wave(path, time, columns):
+    data = np.column_stack([value for column in columns for value in (time, column)])
+    np.savetxt(path, data)
+
+
+def square(time, toggles, low=-1.0, high=1.0, ramp=1e-12):
+    """A wave that starts low and toggles at each given time, with short linear ramps."""
+    times, levels, level = [time[0]], [low], low
+    for toggle in sorted(toggles):
+        following = high if level == low else low
+        times += [toggle, toggle + ramp]
+        levels += [level, following]
+        level = following
+    return np.interp(time, times + [time[-1]], levels + [level])
+
+
+# FILTER FIT
+
+@pytest.mark.parametrize("r1", [10e3, 1e3])
+def test_filter_fit_recovers_the_network(r1):
+    values = np.array([r1, 20e-12, 0.45e-12, 5e3, 0.11e-12])
+    freqs = np.logspace(4, math.log10(3e9), 110)
+    z_in, z_out = bench.network(values, freqs)
+    fitted, rms = bench.fit_filter(freqs, z_in, z_out)
+    assert rms < 1e-3
+    assert fitted == pytest.approx(values, rel=0.01)
+
+
+# PUMP
+
+def pump_waves(tmp_path, up_current, dn_current, reset, far_width, leakage=2e-9, full=True):
+    lags = bench.pump_schedule(full)
+    first = 2e-9
+    step = 0.5e-12
+    time = np.arange(0, first + len(lags) * PERIOD, step)
+    up = np.zeros_like(time)
+    dn = np.zeros_like(time)
+    far = np.zeros_like(time)
+    far_set = None
+    for k, lag in enumerate(lags):
+        if lag is None:
+            continue
+        ref_edge, fb_edge = first + k * PERIOD, first + k * PERIOD + lag
+        end = max(ref_edge, fb_edge) + reset
+        up[(time >= ref_edge) & (time < end)] = VDDL
+        dn[(time >= fb_edge) & (time < end)] = VDDL
+        if k >= bench.FAR_SCAN_START and full and far_set is None and end - ref_edge > far_width:
+            far_set = ref_edge + far_width + 50e-12
+    if far_set is not None:
+        far[time >= far_set] = VDDL
+    current = up_current * (up > 0) - dn_current * (dn > 0) + leakage
+    write_wave(tmp_path / "pump.dat", time, [current, up, dn, far])
+    return lags, first
+
+
+def test_pump_currents_reset_leakage_and_far_width(tmp_path):
+    lags, first = pump_waves(tmp_path, 120e-6, 126e-6, 90e-12, 240e-12)
+    result = bench.read_pump(tmp_path, lags, first, VDDL, True)
+    assert result["up"] == pytest.approx(120e-6, rel=0.01)
+    assert result["dn"] == pytest.approx(126e-6, rel=0.01)
+    assert result["reset"] == pytest.approx(90e-12, abs=2e-12)
+    assert result["leakage"] == pytest.approx(2e-9, rel=0.05)
+    assert result["dead_zone"] == 0.0
+    # the scan steps the lead by 40 ps, so the width is known to 20 ps
+    assert result["far_width"] == pytest.approx(240e-12, abs=21e-12)
+
+
+def test_pump_with_swapped_currents(tmp_path):
+    lags, first = pump_waves(tmp_path, 140e-6, 100e-6, 90e-12, 240e-12, full=False)
+    result = bench.read_pump(tmp_path, lags, first, VDDL, False)
+    assert result["up"] == pytest.approx(140e-6, rel=0.01)
+    assert result["dn"] == pytest.approx(100e-6, rel=0.01)
+
+
+def test_dead_pump_fails(tmp_path):
+    lags, first = pump_waves(tmp_path, 0.0, 0.0, 90e-12, 240e-12, full=False)
+    with pytest.raises(bench.BenchError):
+        bench.read_pump(tmp_path, lags, first, VDDL, False)
+
+
+def test_missing_pump_wave_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        bench.read_pump(tmp_path, bench.pump_schedule(False), 2e-9, VDDL, False)
+
+
+# DIVIDER
+
+def test_divider_delay_sums_the_stages(tmp_path):
+    stage_delays = {"fb": 60e-12, "out4": 50e-12, "out3": 40e-12, "out2": 30e-12, "out1": 20e-12}
+    time = np.arange(0, 11e-9, 0.5e-12)
+    fb_edges = 3e-9 + PERIOD * np.arange(3)
+    toggles = {"out4": np.sort(np.concatenate([fb_edges, fb_edges + PERIOD / 2])) - stage_delays["fb"]}
+    for upper, lower in (("out4", "out3"), ("out3", "out2"), ("out2", "out1"), ("out1", "clock")):
+        toggles[lower] = toggles[upper] - stage_delays[upper]
+    fb = square(time, np.sort(np.concatenate([fb_edges, fb_edges + PERIOD / 2])), 0.0, VDDL)
+    columns = [square(time, toggles[name]) for name in ("clock", "out1", "out2", "out3", "out4")] + [fb]
+    write_wave(tmp_path / "divider.dat", time, columns)
+    assert bench.read_divider(tmp_path, VDDL) == pytest.approx(sum(stage_delays.values()), abs=2e-12)
+
+
+def test_divider_at_the_wrong_ratio_fails(tmp_path):
+    time = np.arange(0, 15e-9, 0.5e-12)
+    edges = 5.2e-9 + 1.5 * PERIOD * np.arange(3)
+    toggles = np.sort(np.concatenate([edges, edges + 0.75 * PERIOD]))
+    columns = [square(time, toggles - 10e-12) for _ in range(5)] + [square(time, toggles, 0.0, VDDL)]
+    write_wave(tmp_path / "divider.dat", time, columns)
+    with pytest.raises(bench.BenchError, match="N = 31"):
+        bench.read_divider(tmp_path, VDDL)
+
+
+# BIAS START
+
+def test_bias_start_of_an_exponential(tmp_path):
+    time = np.arange(0, 5e-6, 1e-9)
+    tau = 300e-9
+    rise = np.where(time > 10e-9, 1 - np.exp(-(time - 10e-9) / tau), 0.0)
+    write_wave(tmp_path / "bias_start.dat", time, [0.4 + 0.7 * rise, rise, 0.6 * rise, rise, 0.5 * rise])
+    assert bench.read_bias_start(tmp_path) == pytest.approx(tau * math.log(100), rel=0.02)
+
+
+def test_bias_still_moving_fails(tmp_path):
+    time = np.arange(0, 5e-6, 1e-9)
+    ramp = time / 5e-6
+    write_wave(tmp_path / "bias_start.dat", time, [ramp, ramp, ramp, ramp, ramp])
+    with pytest.raises(bench.BenchError, match="still moving"):
+        bench.read_bias_start(tmp_path)
+
+
+# RECORDS
+
+def test_record_must_be_complete_and_readable(tmp_path):
+    path = tmp_path / "filter_record.txt"
+    with pytest.raises(bench.BenchError, match="no record"):
+        bench.read_record(path, {"vmid": 1})
+    path.write_text("vmid 0.6\n")
+    with pytest.raises(bench.BenchError, match="stopped early"):
+        bench.read_record(path, {"vmid": 1})
+    path.write_text("vmid 0.6 0.7\ndone\n")
+    with pytest.raises(bench.BenchError, match="cannot read"):
+        bench.read_record(path, {"vmid": 1})
+    path.write_text("vmid 0.6\ndone\n")
+    assert bench.read_record(path, {"vmid": 1}) == {"vmid": [(0.6,)]}
