@@ -192,7 +192,10 @@ def integrate_linear(f, density):
 
 
 def converter_deck(corner, common_mode):
-    """cml2cmos alone with its inputs held where the feedback crosses, for its gain and noise."""
+    """cml2cmos alone with its inputs held where the feedback crosses, for the gain and noise of its
+    input stage. With the inputs balanced its inverters can sit at a rail, where the gain to fb
+    says nothing about the edge, so the first stage's output is taken and the inverters' own
+    noise, small behind that gain, is left out."""
     return "\n".join([
         "cml2cmos noise at the feedback crossing",
         ngspice.header(corner),
@@ -210,7 +213,7 @@ def converter_deck(corner, common_mode):
         ".control",
         "set num_threads=1",
         "set filetype=ascii",
-        f"noise v(fb) Vin_p {EDGE_NOISE_GRID} 1",
+        f"noise v(xconvert.amplified) Vin_p {EDGE_NOISE_GRID} 1",
         "setplot noise1",
         "write noise_cml2cmos.raw",
         ".endc",
@@ -219,8 +222,8 @@ def converter_deck(corner, common_mode):
 
 
 def converter_jitter(vectors, input_slopes):
-    """Edge jitter of a stage that saturates: its output noise taken back to its input through the
-    mid-band gain, over the slope of its input. The output slope of a CMOS stage is far below its
+    """Edge jitter of a stage taken at its input: the output noise referred back through the
+    mid-band gain, over the slope of the input. The output slope of a CMOS stage is far below its
     small-signal gain times the input slope, so the output ratio would overstate it."""
     frequency, density = noise_sum(vectors)
     gain = float(np.max(vectors["onoise_spectrum"] / vectors["inoise_spectrum"]))

@@ -1,6 +1,6 @@
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -18,6 +18,7 @@ KICK_CHARGE = 4e-15         # about 2% of C A on one side
 DRIFT_DEGREE = 6
 HARMONICS = 4
 PHASES = 12
+MAX_PHASE_GAP = 1.2         # rad, for a fit of four harmonics
 PUSH_TAIL = 100e-6
 PUSH_VBIAS = 0.01
 PUSH_CYCLES = 45
@@ -204,6 +205,10 @@ def phase_shifts(time, differential, times, charge):
     if np.any(after < 1) or np.any(np.diff(after) <= KICK_SETTLE):
         raise MeasureError("kicks are too close together or before the first crossing")
     theta = 2 * np.pi * (times - edges[after - 1]) / (edges[after] - edges[after - 1])
+    ordered = np.sort(theta % (2 * np.pi))
+    gaps = np.diff(np.concatenate([ordered, ordered[:1] + 2 * np.pi]))
+    if gaps.max() > MAX_PHASE_GAP:
+        raise MeasureError(f"the kicks leave {gaps.max():.2f} rad of the cycle unsampled")
 
     steps = (index[:, None] >= after[None, :]).astype(float)
     keep = np.ones(edges.size, dtype=bool)
@@ -249,7 +254,16 @@ def cycle_states(wave, period_start, period_end, phases=PHASES):
     return theta, states
 
 
-def run_isf(corner, setting, folder):
+def trap_corrected(frequency, steps_per_cycle):
+    """Frequency without the trap rule's lag, which lowers an LC oscillator by about (2 pi / n)^2 / 12."""
+    return frequency * (1 + (2 * math.pi / steps_per_cycle) ** 2 / 12)
+
+
+def run_isf(corner, setting, folder, frequency=None):
+    """Kicks timed on frequency, the oscillator's own from a pushing run, so that their phases
+    stay spread over the cycle."""
+    if frequency is not None:
+        setting = replace(setting, frequency=frequency)
     deck, times = isf_deck(corner, setting)
     ngspice.run(deck, folder=folder, name="isf")
     wave = read_wrdata(Path(folder) / "isf.dat", WAVE_NAMES)
@@ -321,7 +335,7 @@ def run_push(corner, setting, folder):
                  for case in ("base", "tail", "vbias")}
     return dict(tail=(frequency["tail"] - frequency["base"]) / PUSH_TAIL,
                 vbias=(frequency["vbias"] - frequency["base"]) / PUSH_VBIAS,
-                frequency=frequency["base"])
+                frequency=trap_corrected(frequency["base"], FREQUENCY_STEPS_PER_CYCLE))
 
 
 # NOISE AT THE BIAS POINTS OF THE CYCLE

@@ -230,8 +230,8 @@ def oscillator_densities(f, measured, kvco):
 
 def measure_oscillator(corner, setting, folder):
     folder = Path(folder)
-    measured = {"isf": isf.run_isf(corner, setting, folder / "isf")}
-    measured["push"] = isf.run_push(corner, setting, folder / "push")
+    measured = {"push": isf.run_push(corner, setting, folder / "push")}
+    measured["isf"] = isf.run_isf(corner, setting, folder / "isf", measured["push"]["frequency"])
     measured["frozen"] = isf.run_frozen(corner, setting, measured["isf"], folder / "frozen")
     measured["slow"] = isf.run_slow(corner, setting, measured["isf"]["tail_mean"], folder / "slow")
     return measured

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.wave import MeasureError
+from measure.wave import MeasureError, crossings
 from model import block_noise, isf, noise
 from model.loop import LoopParams, open_loop
 from sim import ngspice
@@ -23,7 +23,7 @@ def params(**changes):
 
 # TANK KNOWN ANSWER
 
-def tank_deck(capacitance, resistance, inductance, conductance, cubic, times, charge, step, stop):
+def tank_deck(capacitance, resistance, inductance, conductance, cubic, kicks, step, stop):
     return "\n".join([
         "parallel tank held up by a noiseless negative resistance",
         "C1 node 0 {:.6e}".format(capacitance),
@@ -31,7 +31,7 @@ def tank_deck(capacitance, resistance, inductance, conductance, cubic, times, ch
         "R1 node 0 {:.6e}".format(resistance),
         f"Bneg node 0 I = -{conductance:.6e} * V(node) + {cubic:.6e} * V(node) * V(node) * V(node)",
         "Istart 0 node pulse(0 3m 0 10p 10p 30p 1)",
-        isf.kick_source(times, charge, step).replace("Ikick tn tp", "Ikick 0 node"),
+        kicks,
         ".control",
         "set num_threads=1",
         f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
@@ -47,14 +47,22 @@ def tank(tmp_path_factory):
     inductance = 1 / ((2 * math.pi * frequency) ** 2 * capacitance)
     conductance = 2 / resistance
     cubic = 4 * (conductance - 1 / resistance) / (3 * amplitude ** 2)
-    period = 1 / frequency
+    charge = 0.02 * capacitance * amplitude
+    folder = tmp_path_factory.mktemp("tank")
+
+    # The cubic term lowers the frequency a little, so the kicks are timed on a first free run.
+    step = 1 / (isf.FREQUENCY_STEPS_PER_CYCLE * frequency)
+    deck = tank_deck(capacitance, resistance, inductance, conductance, cubic, "", step, 60 / frequency)
+    _, data = ngspice.run(deck, folder=folder / "free", name="tank", outputs=["tank.dat"])
+    edges = crossings(data["tank.dat"][:, 0], data["tank.dat"][:, 1])
+    period = 1 / isf.trap_corrected(1 / np.median(np.diff(edges[-20:])), isf.FREQUENCY_STEPS_PER_CYCLE)
+
     step = period / isf.STEPS_PER_CYCLE
     times = isf.kick_times(period)
-    charge = 0.02 * capacitance * amplitude
     stop = times[-1] + (isf.KICK_SPACING + 1) * period
-    folder = tmp_path_factory.mktemp("tank")
-    deck = tank_deck(capacitance, resistance, inductance, conductance, cubic, times, charge, step, stop)
-    _, data = ngspice.run(deck, folder=folder, name="tank", outputs=["tank.dat"])
+    kicks = isf.kick_source(times, charge, step).replace("Ikick tn tp", "Ikick 0 node")
+    deck = tank_deck(capacitance, resistance, inductance, conductance, cubic, kicks, step, stop)
+    _, data = ngspice.run(deck, folder=folder / "kicked", name="tank", outputs=["tank.dat"])
     time, voltage = data["tank.dat"][:, 0], data["tank.dat"][:, 1]
     settled = time > times[0] - 2 * period
     measured = isf.phase_shifts(time, voltage, times, charge)
@@ -248,6 +256,19 @@ def test_phase_shifts_recover_known_steps_with_sign():
     assert measured["theta"] == pytest.approx(2 * np.pi * (np.arange(20) + 0.5) / 20, abs=0.05)
 
 
+def test_phase_shifts_fail_when_the_kicks_bunch_in_phase():
+    period = 100e-12
+    shifts = np.full(20, 0.003)
+    time, signal, times = synthetic_crossings(shifts, period)
+    bunched = isf.WARM_UP_CYCLES * period + np.arange(20) * isf.KICK_SPACING * period + 0.3 * period
+    with pytest.raises(MeasureError):
+        isf.phase_shifts(time, signal, bunched, 2e-15)
+
+
+def test_trap_correction_raises_the_frequency_by_the_known_lag():
+    assert isf.trap_corrected(1e10, 50) == pytest.approx(1e10 * (1 + (2 * math.pi / 50) ** 2 / 12))
+
+
 def test_phase_shifts_fail_without_kicks_or_crossings():
     time, signal, times = synthetic_crossings(np.zeros(20))
     with pytest.raises(MeasureError):
@@ -358,3 +379,16 @@ def test_oscillator_densities_fail_on_a_missing_route():
     without_taps = {key: value for key, value in slow.items() if not key.startswith("tap")}
     with pytest.raises(noise.NoiseError):
         noise.oscillator_densities(f, composed(slow=without_taps), 7e8)
+
+
+def test_converter_jitter_refers_the_output_noise_back_through_its_gain():
+    frequency = np.array([1e4, 1e9, 1e11])
+    output = np.full(3, 1e-8)
+    vectors = {"frequency": frequency, "onoise_spectrum": output,
+               "inoise_spectrum": np.array([1e-6, 1e-10, 1e-9]),
+               "onoise_n.xconvert.xminput_p.nsg13_lv_nmos": output}
+    expected = math.sqrt(1e-16 * (1e11 - 1e4)) / 100 / 2e9
+    assert block_noise.converter_jitter(vectors, [2e9, 2e9]) == pytest.approx(expected, rel=1e-9)
+    vectors["inoise_spectrum"] = np.full(3, np.inf)
+    with pytest.raises(MeasureError):
+        block_noise.converter_jitter(vectors, [2e9])
