@@ -31,7 +31,7 @@ module lo_ctrl (
   localparam int LongWindow    = 256;
   localparam int AckLimit      = 16;
   localparam int FlushCycles   = 4;
-  localparam int AcquireCycles = 175;   // 2.0 us
+  localparam int AcquireCycles = 64;    // 0.73 us, then the lock check waits for the loop to settle
   localparam int LockCycles    = 128;
   localparam int CheckLimit    = 512;
   localparam int RailCycles    = 128;
@@ -450,8 +450,9 @@ module lo_ctrl (
         end
 
         // END-BAND CHECK AND TRIM REFINEMENT
-        // A search enters at step 0 and a relock on a new band at step 1, so the trim suits every band
-        // that the loop acquires on.
+        // A search enters at step 0 and a relock on a new band at step 1. The trim then walks one code
+        // at a time to the highest code with amp_hi low, because that code moves by more than one
+        // between band 4, where it was searched, and an end band.
         StateRefine: begin
           if (step == 2'd0) begin
             error_reg <= saturate(best_error);
@@ -465,13 +466,14 @@ module lo_ctrl (
             end
           end else if (timer == TrimCycles - 1) begin
             timer <= '0;
-            if (step == 2'd1 && !amp_high && trim_reg != 5'd31) begin
-              trim_code <= trim_reg;
-              trim_reg  <= trim_reg + 5'd1;
-              step      <= 2'd2;
+            if (amp_high && step != 2'd3 && trim_reg != 5'd0) begin
+              trim_reg <= trim_reg - 5'd1;
+              step     <= 2'd2;
+            end else if (!amp_high && step != 2'd2 && trim_reg != 5'd31) begin
+              trim_reg <= trim_reg + 5'd1;
+              step     <= 2'd3;
             end else begin
-              if (step == 2'd1 && amp_high && trim_reg != 5'd0) trim_reg <= trim_reg - 5'd1;
-              if (step == 2'd2 && amp_high) trim_reg <= trim_code;
+              if (amp_high && step == 2'd3) trim_reg <= trim_reg - 5'd1;
               state    <= StateAcquire;
               cal_done <= 1'b1;
             end

@@ -144,7 +144,10 @@ async def lock_n31(dut):
         try:
             taken = lock_time([s.time for s in samples], [s.frequency for s in samples], [s.lock for s in samples],
                               31 * PARAMS.f_ref, plant.release_time)
-            dut._log.info(f"lock time {taken * 1e6:.2f} us at N = 31, band {plant.latest().band}")
+            settled = lock_time([s.time for s in samples], [s.frequency for s in samples], [1] * len(samples),
+                                31 * PARAMS.f_ref, plant.release_time)
+            dut._log.info(f"lock time {taken * 1e6:.2f} us at N = 31, band {plant.latest().band}, "
+                          f"frequency within 1 ppm after {settled * 1e6:.2f} us")
             if taken > LOCK_LIMIT:
                 problems.append(f"N = 31: lock took {taken * 1e6:.2f} us, over 20 us")
         except MeasureError as error:
