@@ -8,6 +8,11 @@ from sizing.tables import lookup, mos_table, vgs_for, width_for
 
 BIAS = 50e-6
 PUMP = 150e-6
+STEP = 0.2 * PUMP
+CODES = range(4)
+SOURCE_FINGER = 3.6e-6
+SINK_FINGER = 3.4e-6
+TRIM_STEP = 0.6e-6
 FIXED_SHARE = 0.8
 HEADROOM = 0.17
 SINK_VDS_LOSS = 0.07
@@ -81,6 +86,20 @@ def main():
           f"{1 / (2 * math.pi * ZERO_RESISTOR * zero_cap) / 1e6:.1f} MHz")
     error = crossover * 550e-12
     print(f"current drift over 550 ps with one side on alone: {error * 100:.1f}% of Icp")
+
+    # CURRENT STEP
+    # 150 uA times 0.6 + 0.2 code is three fixed steps of 30 uA and two switched groups of one and
+    # two steps. A step is six source fingers against the five of the 25 uA reference, three sink
+    # fingers of 0.8 of a step, and one trim finger. Each replica takes a third of every group.
+    reference = PUMP / 6
+    source_fingers = round(STEP / (reference / 5))
+    sink_fingers = round(sink * (1 + SINK_VDS_LOSS) / SINK_FINGER * STEP / PUMP)
+    print(f"one step of {STEP * 1e6:.0f} uA: {source_fingers} source fingers of {SOURCE_FINGER * 1e6:.1f} um, "
+          f"{sink_fingers} sink fingers of {SINK_FINGER * 1e6:.1f} um, trim {TRIM_STEP * 1e6:.1f} um at L 2 um")
+    for code in CODES:
+        steps = 3 + code
+        print(f"  code {code}: {steps * STEP * 1e6:.0f} uA, sources {steps * source_fingers * SOURCE_FINGER * 1e6:.1f} um, "
+              f"sinks {steps * sink_fingers * SINK_FINGER * 1e6:.1f} um, trim {steps * TRIM_STEP * 1e6:.1f} um")
 
 
 if __name__ == "__main__":

@@ -1,63 +1,79 @@
-"""Reset delay and far width of the phase detector from delay tables made with ngspice."""
+"""Reset pulse and far chain of the phase detector, from ngspice runs at the corners."""
 
+import sys
 from pathlib import Path
 
 import numpy as np
 
-from sizing.tables import chain_delay, header, run_ngspice
+from sim.ngspice import SimulationError, corner_named, header, run
+from sizing.tables import chain_delay
 
 ROOT = Path(__file__).resolve().parent.parent
-SWITCH_GATES = 40e-15
-SET_PATH = 250e-12
+CORNERS = ("ss_hot", "tt", "ff_cold")
+SKEWS = (-15e-12, 0.0, 15e-12)
 
 
-def pulse_width(corner="tt", temp=27, vddl=1.2):
-    """Width of up and dn at zero phase, loaded with the pump's switch gates."""
-    deck = f"""pfd pulse width
-{header(corner, temp)}
+def reset_pulse(corner, skew=0.0):
+    """Widths of up, upb, dn and dnb and the charge of one cycle, with the pump at code 1 as load."""
+    deck = f"""pfd reset pulse
+{header(corner)}
 .include {ROOT / "blocks" / "pfd.sp"}
-Vdd vddl 0 {vddl}
-Vr ref_source 0 pulse(0 {vddl} 1n 60p 60p 1.37n 2.857n)
-Vf fb_source 0 pulse(0 {vddl} 1n 60p 60p 1.37n 2.857n)
+.include {ROOT / "blocks" / "cp.sp"}
+Vdd vddl 0 {corner.vddl}
+Ib vddl ibias 50u
+Vr ref_source 0 pulse(0 {corner.vddl} 1n 60p 60p 1.37n 2.857n)
+Vf fb_source 0 pulse(0 {corner.vddl} {1e-9 + skew} 60p 60p 1.37n 2.857n)
 Rr ref_source ref 100
 Rf fb_source fb 100
+Cr ref 0 5f
+Cf fb 0 5f
 Vc clr 0 0
 X1 ref fb up upb dn dnb far clr vddl 0 pfd
-Cu up 0 {SWITCH_GATES}
-Cub upb 0 {SWITCH_GATES}
-Cd dn 0 {SWITCH_GATES}
-Cdb dnb 0 {SWITCH_GATES}
+Xcp up upb dn dnb out ibias vddl vddl 0 vddl 0 cp
+Vout out 0 {corner.vddl / 2}
 .ic v(x1.up_q)=0 v(x1.dn_q)=0 v(x1.flag)=0
 .control
 set num_threads=1
-tran 5p 7n
-meas tran up_width trig v(up) val={vddl / 2} rise=2 targ v(up) val={vddl / 2} fall=2
-meas tran dn_width trig v(dn) val={vddl / 2} rise=2 targ v(dn) val={vddl / 2} fall=2
-echo "$&up_width $&dn_width" > width.dat
+tran 2p 7n
+let half = {corner.vddl / 2}
+meas tran up_width trig v(up) val=$&half rise=2 targ v(up) val=$&half fall=2
+meas tran upb_width trig v(upb) val=$&half fall=2 targ v(upb) val=$&half rise=2
+meas tran dn_width trig v(dn) val=$&half rise=2 targ v(dn) val=$&half fall=2
+meas tran dnb_width trig v(dnb) val=$&half fall=2 targ v(dnb) val=$&half rise=2
+meas tran charge integ i(Vout) from=3.5n to=6.3n
+echo "$&up_width $&upb_width $&dn_width $&dnb_width $&charge" > width.dat
 .endc
 .end
 """
-    data = run_ngspice(deck, ["width.dat"])["width.dat"]
-    return float(np.max(data[0]))
+    data = run(deck, outputs=["width.dat"])[1]["width.dat"][0]
+    return data[:4], -data[4]
 
 
 def main():
-    width = pulse_width()
-    print(f"up and dn at zero phase: {width * 1e12:.0f} ps (NAND flip-flops, one inverter of reset delay)")
+    for name in CORNERS:
+        corner = corner_named(name)
+        charges = []
+        for skew in SKEWS:
+            widths, charge = reset_pulse(corner, skew)
+            charges.append(charge)
+            if skew == 0.0:
+                print(f"{name}: up {widths[0] * 1e12:.0f} ps, upb {widths[1] * 1e12:.0f} ps, "
+                      f"dn {widths[2] * 1e12:.0f} ps, dnb {widths[3] * 1e12:.0f} ps at zero phase")
+        slope = np.polyfit(SKEWS, charges, 1)[0]
+        print(f"  charge against skew over +-15 ps: {abs(slope) * 1e6:.0f} uA, against 120 uA at code 1")
 
     # FAR CHAIN
-    # far rises when the delayed copy of up or dn meets the original, so the chain sets the threshold.
-    # Four minimum gates outside the chain (either, too_long, the latch and its buffer) add SET_PATH.
-    target = 2 * width - SET_PATH
-    lengths = np.array([0.13, 0.25, 0.35, 0.5, 0.75, 1.0]) * 1e-6
-    delays = np.array([chain_delay(4, length) for length in lengths])
-    for length, delay in zip(lengths, delays):
-        print(f"  four inverters at W 0.42 um, L {length * 1e6:.2f} um: {delay * 1e12:.0f} ps")
-    chosen = float(np.interp(target, delays, lengths))
-    drawn = round(chosen * 1e7) / 1e7
-    print(f"far chain target {target * 1e12:.0f} ps (twice the pulse less {SET_PATH * 1e12:.0f} ps of set path)")
-    print(f"chain length {chosen * 1e6:.2f} um, drawn {drawn * 1e6:.1f} um")
+    # far must stay low for the union of up and dn at zero phase and set at about twice the pulse.
+    # Four minimum inverters are the shortest chain, and the pump bench measures the threshold.
+    corner = corner_named("ss_hot")
+    for length in (0.13e-6, 0.25e-6):
+        delay = chain_delay(4, length, corner=corner.process, temp=corner.temp, vdd=corner.vddl)
+        print(f"four inverters at W 0.42 um, L {length * 1e6:.2f} um, ss_hot: {delay * 1e12:.0f} ps")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except SimulationError as exc:
+        print(f"pfd sizing: {exc}", file=sys.stderr)
+        sys.exit(1)
