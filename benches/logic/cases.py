@@ -10,7 +10,7 @@ from model.loop import LoopParams, curve
 from plant import FAIL, SpiMaster, signed_error, start_plant, status_fields
 
 LOCK_LIMIT = 20e-6          # the specification's lock time from reset
-SEARCH_LIMIT = 25e-6        # reset release to a lock or a failure, with margin over the plan's 18.2 us
+SEARCH_LIMIT = 25e-6        # reset release to a lock or a failure, with margin over the lock time
 LONG_WINDOW = 256
 TOLERANCE = 1e-6
 
@@ -40,7 +40,8 @@ def with_bands(params, change):
     bands = {}
     for code, entry in params.bands.items():
         voltages = np.array(entry["vctrl"])
-        bands[code] = {"vctrl": list(voltages), "freq": [float(f) for f in change(code, voltages, np.array(entry["freq"]))]}
+        freqs = change(code, voltages, np.array(entry["freq"]))
+        bands[code] = {"vctrl": list(voltages), "freq": [float(f) for f in freqs]}
     return replace(params, bands=bands)
 
 
@@ -191,7 +192,8 @@ async def target_on_band_boundary(dut):
     if await locked(plant, problems, "boundary"):
         await plant.wait(1.2e-6)
         check_locked(plant, problems, "boundary", 31)
-        check_band(plant, problems, "boundary", {upper, upper + 1} & {b for b in params.bands if holds(params, b, target)})
+        reaching = {band for band in (upper, upper + 1) if holds(params, band, target)}
+        check_band(plant, problems, "boundary", reaching)
     report(dut, problems)
 
 
@@ -285,7 +287,8 @@ async def vctrl_drift(dut):
             if not low <= sample.vctrl <= high:
                 outside_since = sample.time if outside_since is None else outside_since
                 if sample.lock and sample.time - outside_since > 3.2e-6:
-                    problems.append(f"drift: lock still set {(sample.time - outside_since) * 1e6:.1f} us after vctrl left the window")
+                    late = (sample.time - outside_since) * 1e6
+                    problems.append(f"drift: lock still set {late:.1f} us after vctrl left the window")
                     break
             else:
                 outside_since = None
@@ -311,7 +314,8 @@ async def reference_gap_in_lock(dut):
         if not plant.ref_fall_outputs:
             problems.append("gap in lock: ref_ok never fell")
         elif plant.ref_fall_outputs[-1] != (0, 1, 0):
-            problems.append(f"gap in lock: lock, hold, cp_en read {plant.ref_fall_outputs[-1]} as ref_ok fell, expected (0, 1, 0)")
+            problems.append(f"gap in lock: lock, hold, cp_en read {plant.ref_fall_outputs[-1]} as ref_ok fell, "
+                            "expected (0, 1, 0)")
         if any(sample.lock or sample.cp_en or not sample.hold for sample in plant.samples if not sample.ref_ok):
             problems.append("gap in lock: lock, cp_en or hold wrong while ref_ok was low")
         if await plant.until(lambda: plant.latest().lock == 1, 8e-6):
@@ -469,7 +473,8 @@ async def spi_registers(dut):
         if read != value:
             problems.append(f"registers: register {address} reads {read:#05x} after reset, expected {value:#05x}")
     status = status_fields(await spi.read(4))
-    if status["state"] not in ("start", "trim", "search") or status["lock"] or status["cal_fail"] or not status["ref_ok"]:
+    if status["state"] not in ("start", "trim", "search") or status["lock"] or status["cal_fail"] \
+            or not status["ref_ok"]:
         problems.append(f"registers: STATUS during calibration reads {status}")
 
     # FAILED SEARCH
@@ -491,7 +496,8 @@ async def spi_registers(dut):
         await spi.write(address, value)
         read = await spi.read(address)
         if read != value or int(getattr(dut, pin).value) != value:
-            problems.append(f"registers: wrote {value} to register {address}, read {read}, {pin} = {int(getattr(dut, pin).value)}")
+            level = int(getattr(dut, pin).value)
+            problems.append(f"registers: wrote {value} to register {address}, read {read}, {pin} = {level}")
 
     # RATIO AND RESTART
     await spi.write(0, 0b0110)
@@ -535,7 +541,8 @@ async def spi_bad_input(dut):
         after = await read_all(spi)
         now = [int(dut.band.value), int(dut.trim.value), int(dut.cp_code.value), int(dut.p.value)]
         if after != before or now != pins:
-            problems.append(f"bad SPI: {label} changed the registers from {before} to {after} or the pins from {pins} to {now}")
+            problems.append(f"bad SPI: {label} changed the registers from {before} to {after} "
+                            f"or the pins from {pins} to {now}")
     await spi.write(1, 5)
     if await spi.read(1) != 5:
         problems.append("bad SPI: a whole frame after the bad ones was not written")

@@ -123,7 +123,8 @@ def lock_time_only(folder, params):
 
 def main():
     parser = argparse.ArgumentParser(description="lo_ctrl closed around the loop model, and its reset test")
-    parser.add_argument("--lock-time", metavar="PARAMS.json", help="print only the lock time from reset on these parameters")
+    parser.add_argument("--lock-time", metavar="PARAMS.json",
+                        help="print only the lock time from reset on these parameters")
     parser.add_argument("--params", metavar="PARAMS.json", nargs="+",
                         help="run every case on these parameter files in place of the three fitted corners")
     arguments = parser.parse_args()
