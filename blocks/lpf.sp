@@ -1,17 +1,18 @@
 .subckt lpf in vctrl hold vmid gnd
 
 * MAIN BRANCH
-XR1 in zero gnd rppd w=1u l=38.5u b=0                ; 10 kOhm, Icp R1 near 1.5 V
-XC1 zero gnd cap_cmim w=96.6u l=96.6u                ; 14 pF, zero at a quarter of the crossover
-XC2 in gnd cap_cmim w=14.1u l=14.1u                  ; 0.3 pF, pole for 60 degrees
+XR1 in zero gnd rppd w=1u l=38.5u b=0                ; 10 kOhm, Icp R1 near 1.5 V at pump code 1
+XC1 zero gnd cap_cmim w=115.5u l=115.5u              ; 20 pF, zero near a third of the lowest crossover
+XC2 in gnd cap_cmim w=11.5u l=11.5u                  ; 0.2 pF, pole kept far above 7 MHz
 
 * RIPPLE POLE
-XR3 in vctrl gnd rppd w=1u l=19.2u b=0               ; 5 kOhm
-XC3 vctrl gnd cap_cmim w=14.1u l=14.1u               ; 0.3 pF with the oscillator's input
+* The oscillator's varactors and vcmon add about 0.3 pF on vctrl, which the ripple pole counts in.
+XR3 in vctrl gnd rppd w=1u l=30.8u b=0               ; 8 kOhm, pole near 45 MHz with the vctrl load
+XC3 vctrl gnd cap_cmim w=8.2u l=8.2u                 ; 0.1 pF, the rest of C3 is the vctrl load
 
 * HOLD SWITCH
 * A plain NMOS pass device, because the block has no supply for a transmission gate's PMOS drive.
-XMh in hold vmid gnd sg13_lv_nmos w=4u l=0.13u       ; settles 14 pF through R1 within a microsecond
+XMh in hold vmid gnd sg13_lv_nmos w=4u l=0.13u       ; 0.45 us with R1 on 20 pF
 
 * WIRE LOAD
 Cw1 vctrl gnd 10f    ; 100 um to the oscillator

@@ -1,74 +1,223 @@
-"""Third-order loop filter values from the open-loop gain of the synthesizer."""
-
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
 
-PUMP = 150e-6
-KVCO = 575e6
-DIVIDE = 31
-REFERENCE = 350e6
-TARGET_BANDWIDTH = 4.5e6
-R1 = 10e3
-R3 = 5e3
-SHEET = 260.0
-CMIM = 1.5e-3
-VARACTOR_LOAD = 0.2e-12
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.loop import (RATIOS, LoopError, LoopParams, bandwidth_phase_margin, curve, holding_bands,  # noqa: E402
+                        impedance)
+
+FITTED = ROOT / "model" / "fitted"
+CORNERS = ("tt", "ss_hot", "ff_cold")
+REFERENCE_CORNER = "tt"
+SHEET = 260.0              # rppd
+CMIM = 1.5e-3              # cap_cmim, F/m2
+FILTER_WIRE = 10e-15       # the filter's own wire on vctrl, part of the fitted C3
+PUMP_STEP = {0: 0.6, 1: 0.8, 2: 1.0, 3: 1.2}    # of 150 uA
+TARGET = 5e6
+LOW, HIGH = 3e6, 7e6
+MARGIN_AIM = 55.0          # at the highest bandwidth
+MARGIN_LIMIT = 50.0
+C1_MAX = 20e-12
+RIPPLE_GROWTH = 1.4         # 3 dB more spur than the present filter's
+POINTS = 41
+
+C2_CHOICES = (0.1e-12, 0.15e-12, 0.2e-12, 0.3e-12, 0.45e-12)
+R3_CHOICES = (1e3, 2e3, 3e3, 5e3, 8e3)
+C3_CHOICES = (0.1e-12, 0.2e-12, 0.3e-12)
+C1_CHOICES = (14e-12, 16e-12, 18e-12, 20e-12)
 
 
-def impedance(f, c1, c2, r3, c3, r1=R1):
-    """Transfer from pump current to vctrl, the oscillator's input capacitance included."""
-    s = 2j * math.pi * np.asarray(f, dtype=float)
-    load = c3 + VARACTOR_LOAD
-    branch1 = r1 + 1 / (s * c1)
-    branch3 = r3 + 1 / (s * load)
-    z_in = 1 / (s * c2 + 1 / branch1 + 1 / branch3)
-    return z_in / (1 + s * r3 * load)
+class SizingError(RuntimeError):
+    pass
 
 
-def open_loop(f, c1, c2, r3, c3, r1=R1, pump=PUMP, kvco=KVCO, divide=DIVIDE):
-    s = 2j * math.pi * np.asarray(f, dtype=float)
-    return pump * kvco * impedance(f, c1, c2, r3, c3, r1) / (divide * s)
+# CORNER LOADS
+
+def load_corner(name):
+    path = FITTED / f"{name}.json"
+    try:
+        params = LoopParams.from_json(path)
+    except LoopError as error:
+        raise SizingError(f"{path.relative_to(ROOT)}: {error}") from error
+    alone = params.notes.get("filter_alone")
+    if not alone or params.notes.get("cp_code") is None:
+        raise SizingError(f"{path.relative_to(ROOT)} has no fit of the filter alone or no pump code")
+    return params
 
 
-def crossover(c1, c2, r3, c3, **loop):
-    f = np.logspace(5, 9, 4000)
-    response = open_loop(f, c1, c2, r3, c3, **loop)
-    index = np.nonzero(np.abs(response) < 1)[0][0]
-    phase = np.degrees(np.unwrap(np.angle(response)))
-    phase -= 360 * round(phase[0] / 360 + 0.5)
-    return f[index], 180 + phase[index]
+def extremes(params):
+    """For each ratio, the pump current and gain where their product is least and greatest.
+
+    Bandwidth rises with that product and the margin is single-peaked in bandwidth, so the two
+    ends of the sweep carry both the printed bandwidth and the least margin.
+    """
+    voltages = np.linspace(params.window[0], params.window[1], POINTS)
+    found = {}
+    for ratio in RATIOS:
+        pairs = []
+        for band in holding_bands(params, ratio):
+            gains = curve(params, band).gain(voltages)
+            for vctrl, kvco in zip(voltages, gains):
+                up, dn = params.pump_currents(vctrl)
+                pairs.append((0.5 * float(up + dn), float(kvco)))
+        if not pairs:
+            raise SizingError(f"{params.corner}: no band holds N = {ratio}")
+        found[ratio] = (min(pairs, key=lambda pair: pair[0] * pair[1]), max(pairs, key=lambda pair: pair[0] * pair[1]))
+    return found
 
 
-def design():
+class Corners:
+    def __init__(self, names=CORNERS):
+        self.params = {name: load_corner(name) for name in names}
+        reference = self.params[REFERENCE_CORNER].notes["filter_alone"]
+        self.scale = {name: {key: params.notes["filter_alone"][key] / reference[key]
+                             for key in ("r1", "c1", "c2", "r3", "c3")}
+                      for name, params in self.params.items()}
+        self.extra_c3 = {name: params.c3 - params.notes["filter_alone"]["c3"] for name, params in self.params.items()}
+        self.extremes = {name: extremes(params) for name, params in self.params.items()}
+
+    def at_corner(self, name, values, code, ratio):
+        params = self.params[name]
+        scale = self.scale[name]
+        filter_values = {key: values[key] * scale[key] for key in ("r1", "c1", "c2", "r3", "c3")}
+        filter_values["c3"] += self.extra_c3[name]
+        step = PUMP_STEP[code] / PUMP_STEP[params.notes["cp_code"]]
+        return LoopParams(**{**params.as_dict(), **filter_values, "ratio": ratio}), step
+
+    def evaluate(self, values, code):
+        """Bandwidth and margin at both ends of the sweep, every corner and ratio."""
+        rows = []
+        for name in self.params:
+            for ratio in RATIOS:
+                params, step = self.at_corner(name, values, code, ratio)
+                for icp, kvco in self.extremes[name][ratio]:
+                    params.icp = icp * step
+                    bandwidth, margin = bandwidth_phase_margin(params, kvco)
+                    rows.append(dict(corner=name, ratio=ratio, icp=params.icp, kvco=kvco, bandwidth=bandwidth,
+                                     margin=margin))
+        return rows
+
+    def ripple(self, values):
+        """Transimpedance to vctrl at the reference, largest over the corners."""
+        worst = 0.0
+        for name, params in self.params.items():
+            at_corner, _ = self.at_corner(name, values, params.notes["cp_code"], params.ratio)
+            z, _ = impedance(at_corner, params.f_ref)
+            worst = max(worst, float(abs(z)))
+        return worst
+
+
+# SEARCH
+
+def spread(rows):
+    return max(abs(row["bandwidth"] - TARGET) for row in rows)
+
+
+def centred_r1(corners, values, code):
+    """R1 that puts the lowest and highest bandwidths equally far from 5 MHz."""
+    low, high = 1e3, 40e3
+    for _ in range(16):
+        middle = math.sqrt(low * high)
+        rows = corners.evaluate({**values, "r1": middle}, code)
+        bandwidths = [row["bandwidth"] for row in rows]
+        if max(bandwidths) - TARGET > TARGET - min(bandwidths):
+            high = middle
+        else:
+            low = middle
+    return math.sqrt(low * high)
+
+
+def shortfall(rows):
+    highest = max(rows, key=lambda row: row["bandwidth"])
+    least_margin = min(row["margin"] for row in rows)
+    return max(0.0, MARGIN_AIM - highest["margin"]) + max(0.0, MARGIN_LIMIT - least_margin)
+
+
+def design(corners, code, ripple_limit):
+    """The filter that meets the margin aim with the bandwidths nearest 5 MHz.
+
+    R1 starts where the lowest and highest bandwidths lie equally far from 5 MHz. Where the margin
+    aim fails there, R1 comes down until it holds, because a margin row can be met when the gain's
+    spread over the window is too wide for both bandwidth limits.
+    """
     best = None
-    for c1 in np.arange(12e-12, 16e-12, 0.25e-12):
-        for c2 in np.arange(0.2e-12, 2.5e-12, 0.05e-12):
-            c3 = c2
-            fc, margin = crossover(c1, c2, R3, c3)
-            ripple = abs(impedance(REFERENCE, c1, c2, R3, c3))
-            score = abs(fc - TARGET_BANDWIDTH) / 0.1e6 + 2 * max(0, 60 - margin) + ripple / 100
-            if best is None or score < best[0]:
-                best = (score, c1, c2, c3, fc, margin)
-    return best[1:]
+    for c1 in C1_CHOICES:
+        for c2 in C2_CHOICES:
+            for r3 in R3_CHOICES:
+                for c3 in C3_CHOICES:
+                    values = dict(r1=10e3, c1=c1, c2=c2, r3=r3, c3=c3 + FILTER_WIRE)
+                    if corners.ripple(values) > ripple_limit:
+                        continue
+                    r1 = centred_r1(corners, values, code)
+                    rows = corners.evaluate({**values, "r1": r1}, code)
+                    while shortfall(rows) > 0 and max(row["bandwidth"] for row in rows) > TARGET:
+                        r1 *= 0.98
+                        rows = corners.evaluate({**values, "r1": r1}, code)
+                    values["r1"] = round(r1 / 100) * 100
+                    rows = corners.evaluate(values, code)
+                    key = (round(shortfall(rows) / 0.5), round(spread(rows) / 0.05e6),
+                           -min(row["margin"] for row in rows), c1 + c2 + c3)
+                    if best is None or key < best[0]:
+                        best = (key, values, rows)
+    if best is None:
+        raise SizingError(f"no filter keeps the transimpedance at the reference under {ripple_limit:.0f} Ohm")
+    return best[1], best[2]
+
+
+# REPORT
+
+def geometry(values):
+    lines = []
+    for name in ("r1", "r3"):
+        lines.append(f"{name.upper()} {values[name] / 1e3:.2f} kOhm: rppd w=1u l={values[name] / SHEET:.1f}u")
+    for name in ("c1", "c2", "c3"):
+        drawn = values[name] - (FILTER_WIRE if name == "c3" else 0.0)
+        side = math.sqrt(drawn / CMIM) * 1e6
+        lines.append(f"{name.upper()} {drawn * 1e12:.3f} pF drawn: cap_cmim w={side:.1f}u l={side:.1f}u")
+    return lines
+
+
+def table(rows):
+    lines = []
+    for row in rows:
+        lines.append(f"{row['corner']:8s} N {row['ratio']}  Icp {row['icp'] * 1e6:6.1f} uA  Kvco {row['kvco'] / 1e6:6.0f} MHz/V"
+                     f"  bandwidth {row['bandwidth'] / 1e6:5.2f} MHz  margin {row['margin']:5.1f} deg")
+    return lines
 
 
 def main():
-    c1, c2, c3, fc, margin = design()
-    r3 = R3
-    ripple = abs(impedance(REFERENCE, c1, c2, r3, c3))
-    print(f"Icp {PUMP * 1e6:.0f} uA, Kvco {KVCO / 1e6:.0f} MHz/V, N {DIVIDE}, R1 {R1 / 1e3:.1f} kOhm")
-    print(f"C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.2f} pF, R3 {r3 / 1e3:.1f} kOhm, C3 {c3 * 1e12:.2f} pF")
-    print(f"crossover {fc / 1e6:.2f} MHz, phase margin {margin:.1f} deg")
-    print(f"zero {1 / (2 * math.pi * R1 * c1) / 1e6:.2f} MHz, transimpedance at 350 MHz {ripple:.1f} Ohm")
-    for name, value in (("R1", R1), ("R3", r3)):
-        print(f"{name} in rppd at W 1 um: L {value / SHEET:.1f} um")
-    for name, value in (("C1", c1), ("C2", c2), ("C3", c3)):
-        print(f"{name} in cmim: {math.sqrt(value / CMIM) * 1e6:.1f} um square")
-    for scale in (0.7, 1.3):
-        fc_local, margin_local = crossover(c1, c2, r3, c3, kvco=KVCO * scale)
-        print(f"local gain {scale:.1f} of the mean: {fc_local / 1e6:.2f} MHz, {margin_local:.1f} deg")
+    try:
+        corners = Corners()
+    except SizingError as error:
+        print(f"lpf: {error}", file=sys.stderr)
+        return 1
+    tt = corners.params[REFERENCE_CORNER]
+    present = {key: tt.notes["filter_alone"][key] for key in ("r1", "c1", "c2", "r3", "c3")}
+    code = tt.notes["cp_code"]
+    ripple_limit = RIPPLE_GROWTH * corners.ripple(present)
+
+    print("Present filter, from the tt fit of the model bench:")
+    for line in geometry(present) + table(corners.evaluate(present, code)):
+        print("  " + line)
+    print(f"  transimpedance at the reference {corners.ripple(present):.0f} Ohm")
+
+    for step in sorted(PUMP_STEP):
+        values, rows = design(corners, step, ripple_limit)
+        highest = max(rows, key=lambda row: row["bandwidth"])
+        print(f"Pump code {step}: bandwidth up to {spread(rows) / 1e6:.2f} MHz from 5 MHz, "
+              f"least margin {min(row['margin'] for row in rows):.1f} deg, margin at the highest bandwidth "
+              f"{highest['margin']:.1f} deg")
+        for line in geometry(values) + table(rows):
+            print("  " + line)
+        print(f"  transimpedance at the reference {corners.ripple(values):.0f} Ohm")
+        inside = all(LOW <= row["bandwidth"] <= HIGH for row in rows)
+        print(f"  bandwidth inside {LOW / 1e6:.0f} to {HIGH / 1e6:.0f} MHz everywhere: {'yes' if inside else 'no'}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
