@@ -15,8 +15,9 @@ XMspare ibias_spare ibias_spare 0 0 sg13_lv_nmos w=30u l=0.5u ng=6            ; 
 XMspare_low ibias_spare_low ibias_spare_low 0 0 sg13_lv_nmos w=15u l=0.5u ng=3    ; three unused outputs
 Cvmid vmid 0 14p           ; loop filter on hold
 
-* Same rppd as the core's base resistors. Its current at the operating point gives their
-* resistance at the corner for the base current.
+* BASE RESISTOR PROBE
+* The same rppd as the core's base resistors. Its current at the operating point gives their
+* resistance at the corner, from which the script takes the base current.
 Vrbase rbase_probe 0 0.1
 XRbase_probe rbase_probe 0 0 rppd w=1u l=7u b=0
 

@@ -187,6 +187,32 @@ wrdata dac.dat current
     return data[:, 0], data[:, 1]
 
 
+def tail_dac_capacitance(vddl=1.2):
+    """Capacitance of the tail DAC and its wire at the working tail voltage, at twice CENTRE, code 31."""
+    text = (ROOT / "blocks" / "vco.sp").read_text()
+    dac = text[text.index("* TAIL DAC"):text.index("* BAND BANK")]
+    deck = f"""tail dac capacitance
+{header('tt', 27)}
+.subckt tail_dac tail ibias trim0 trim1 trim2 trim3 trim4 vddl gnd
+{dac}
+Cw_tail tail gnd 5f
+.ends
+Vddl vddl 0 {vddl}
+Ibias vddl ibias {IBIAS}
+Vtail tail 0 dc {WORKING_TAIL} ac 1
+Vtrim trim 0 {vddl}
+Xdac tail ibias trim trim trim trim trim vddl 0 tail_dac
+.control
+set num_threads=1
+ac lin 1 {2 * CENTRE} {2 * CENTRE}
+let capacitance = imag(-i(Vtail)) / (2 * pi * {2 * CENTRE})
+wrdata dac_cap.dat capacitance
+.endc
+.end
+"""
+    return float(run_ngspice(deck, ["dac_cap.dat"])["dac_cap.dat"][0, 1])
+
+
 def main():
     # BAND PLAN
     low_tt = LOCK_LOW / (1 + CORNER_SHIFT)
@@ -298,6 +324,9 @@ def main():
     print(f"  bound 2 Ctank / (k (1 - 2 I1(x) / (x I0(x)))) = {bound * 1e12:.2f} pF at Ctank {c_centre * 1e15:.0f} fF")
     print(f"  cap_cmim {side} um square, {cmim_value(side) * 1e12:.2f} pF, margin {bound / cmim_value(side):.2f} "
           f"before the DAC's drain capacitance")
+    dac = tail_dac_capacitance()
+    print(f"  the DAC adds {dac * 1e12:.2f} pF at twice the tank frequency, margin "
+          f"{bound / (cmim_value(side) + dac):.2f} with it")
 
     # PEAK DETECTOR
     follower, _ = base_capacitance(1, 5e-6)
