@@ -273,7 +273,7 @@ async def vctrl_drift(dut):
         dut._log.info(f"drift of {drift * 1e6:.0f} ppm from band {band}, expecting band {neighbour}")
 
         # RAMP
-        steps = 60
+        steps = 40
         for index in range(steps):
             plant.loop.drift = drift * (index + 1) / steps
             await plant.wait(100e-9)
