@@ -10,10 +10,10 @@ from sim import ngspice
 
 STEPS_PER_CYCLE = 200
 FREQUENCY_STEPS_PER_CYCLE = 50
-WARM_UP_CYCLES = 30
+WARM_UP_CYCLES = 40
 KICKS = 20
 KICK_SPACING = 8            # cycles from one kick to the next
-KICK_SETTLE = 3             # cycles left out of the fit after each kick
+KICK_SETTLE = 4             # cycles left out of the fit after each kick
 KICK_CHARGE = 4e-15         # about 2% of C A on one side
 DRIFT_DEGREE = 6
 HARMONICS = 4

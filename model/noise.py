@@ -2,7 +2,7 @@ import argparse
 import math
 import resource
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -153,6 +153,7 @@ class LockPoint:
     kvco: float
     frequency: float
     trim: int
+    shift: float = 0.0          # vctrl moved from the fitted curve to the kept trim
 
 
 def lock_point(params, ratio, temp):
@@ -237,11 +238,34 @@ def measure_oscillator(corner, setting, folder):
     return measured
 
 
+def settle_lock(params, point, measured_frequency):
+    """The lock point moved by the frequency offset that the oscillator shows at its own trim.
+
+    The band curves are fitted at one trim code, and the trim that the logic keeps runs the
+    oscillator at another amplitude and so at another frequency. The curve is shifted by the offset
+    measured at the fitted lock voltage, and vctrl and the gain are taken where the shifted curve
+    reaches N times the reference, inside the window.
+    """
+    band_curve = curve(params, point.band)
+    offset = measured_frequency - point.frequency
+    try:
+        vctrl = band_curve.voltage_for(point.frequency - offset)
+    except LoopError:
+        vctrl = params.window[0] if offset > 0 else params.window[1]
+    vctrl = float(min(max(vctrl, params.window[0]), params.window[1]))
+    return replace(point, vctrl=vctrl, kvco=float(band_curve.gain(vctrl)), shift=vctrl - point.vctrl)
+
+
+def oscillator_setting(point, levels):
+    return isf.Setting(band=point.band, trim=point.trim, vctrl=point.vctrl, frequency=point.frequency, **levels)
+
+
 def measure_ratio(corner, params, ratio, levels, folder):
     folder = Path(folder)
-    point = lock_point(params, ratio, corner.temp)
-    setting = isf.Setting(band=point.band, trim=point.trim, vctrl=point.vctrl, frequency=point.frequency,
-                          **levels)
+    fitted = lock_point(params, ratio, corner.temp)
+    located = isf.run_push(corner, oscillator_setting(fitted, levels), folder / "locate")
+    point = settle_lock(params, fitted, located["frequency"])
+    setting = oscillator_setting(point, levels)
     measured = measure_oscillator(corner, setting, folder / "oscillator")
     amplitude = measured["isf"]["amplitude"]
     code = params.notes.get("cp_code")
@@ -368,6 +392,7 @@ def main(arguments=None):
         print(f"jitter_n{ratio}_ps = {entry['jitter_ps']:.4f}")
         print(f"lock_n{ratio} = band {point.band}, vctrl {point.vctrl:.3f} V, kvco {point.kvco / 1e6:.0f} MHz/V, "
               f"trim {point.trim}")
+        print(f"lock_n{ratio}_vctrl_shift_v = {point.shift:.3f}")
         for name in SOURCES:
             print(f"jitter_n{ratio}_{name}_fs = {entry['by_source'][name]:.1f}")
         for name, value in sorted(entry["parts"].items()):

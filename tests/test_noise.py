@@ -392,3 +392,20 @@ def test_converter_jitter_refers_the_output_noise_back_through_its_gain():
     vectors["inoise_spectrum"] = np.full(3, np.inf)
     with pytest.raises(MeasureError):
         block_noise.converter_jitter(vectors, [2e9])
+
+
+def test_settled_lock_follows_the_frequency_offset_both_ways():
+    p = params()
+    fitted = noise.lock_point(p, 31, 27.0)
+    slow = noise.settle_lock(p, fitted, fitted.frequency - 100e6)
+    assert slow.vctrl == pytest.approx(fitted.vctrl + 0.15, abs=0.01)
+    assert slow.shift == pytest.approx(0.15, abs=0.01)
+    fast = noise.settle_lock(p, fitted, fitted.frequency + 100e6)
+    assert fast.vctrl == pytest.approx(fitted.vctrl - 0.15, abs=0.01)
+
+
+def test_settled_lock_stays_inside_the_window():
+    p = params()
+    fitted = noise.lock_point(p, 31, 27.0)
+    assert noise.settle_lock(p, fitted, fitted.frequency - 2e9).vctrl == pytest.approx(0.9)
+    assert noise.settle_lock(p, fitted, fitted.frequency + 2e9).vctrl == pytest.approx(0.3)
