@@ -43,7 +43,7 @@ XMstart4 st enb gnd gnd sg13_lv_nmos w=0.3u l=0.13u             ; holds the kick
 XMoff1 pg enh vdd vdd sg13_lv_pmos w=0.5u l=0.13u               ; mirrors off when en is low
 XMoff2 nb enb gnd gnd sg13_lv_nmos w=0.5u l=0.13u               ; sinks off when en is low
 XMoff3 nl en vddl vddl sg13_lv_pmos w=0.5u l=0.13u              ; vddl mirrors off when en is low
-XMoff4 vbias enb gnd gnd sg13_lv_nmos w=1u l=0.13u              ; vbias to ground when off
+XMoff4 vbias enb gnd gnd sg13_lv_nmos w=4u l=0.13u              ; vbias to ground when off, empties 5 pF in 6 ns
 
 * OUTPUTS FROM VDD
 XMout1 ibias_vco pg vdd vdd sg13_lv_pmos w=10u l=1u ng=10       ; ten units, 50 uA
