@@ -1,4 +1,4 @@
-.subckt lpf_behav in vctrl hold vmid gnd r1=10k c1=20p c2=0.2p r3=8k c3=0.11p ron=12k
+.subckt lpf_behav in vctrl hold vmid gnd r1=9.8k c1=20p c2=0.2p r3=8k c3=0.11p ron=12k
 
 * THIRD-ORDER NETWORK
 R1 in zero {r1}

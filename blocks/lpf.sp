@@ -1,8 +1,8 @@
 .subckt lpf in vctrl hold vmid gnd
 
 * MAIN BRANCH
-XR1 in zero gnd rppd w=1u l=38.5u b=0                ; 10 kOhm, Icp R1 near 1.5 V at pump code 1
-XC1 zero gnd cap_cmim w=115.5u l=115.5u              ; 20 pF, zero near a third of the lowest crossover
+XR1 in zero gnd rppd w=1u l=37.7u b=0                ; 9.8 kOhm, highest bandwidth just under 7 MHz at pump code 1
+XC1 zero gnd cap_cmim w=115.5u l=115.5u              ; 20 pF, zero under half the lowest crossover
 XC2 in gnd cap_cmim w=11.5u l=11.5u                  ; 0.2 pF, pole kept far above 7 MHz
 
 * RIPPLE POLE

@@ -21,14 +21,14 @@ TARGET = 5e6
 LOW, HIGH = 3e6, 7e6
 MARGIN_AIM = 55.0          # at the highest bandwidth
 MARGIN_LIMIT = 50.0
-C1_MAX = 20e-12
-RIPPLE_GROWTH = 1.4         # 3 dB more spur than the present filter's
+RIPPLE_GROWTH = 1.4         # 3 dB more spur than the filter of the pump bench's spur run
+SPUR_RUN_FILTER = dict(r1=10e3, c1=14e-12, c2=0.3e-12, r3=5e3, c3=0.31e-12)
 POINTS = 41
 
-C2_CHOICES = (0.1e-12, 0.15e-12, 0.2e-12, 0.3e-12, 0.45e-12)
-R3_CHOICES = (1e3, 2e3, 3e3, 5e3, 8e3)
-C3_CHOICES = (0.1e-12, 0.2e-12, 0.3e-12)
-C1_CHOICES = (14e-12, 16e-12, 18e-12, 20e-12)
+C2_CHOICES = (0.1e-12, 0.15e-12, 0.2e-12, 0.3e-12)
+R3_CHOICES = (3e3, 5e3, 8e3)
+C3_CHOICES = (0.1e-12, 0.2e-12)
+C1_CHOICES = (16e-12, 18e-12, 20e-12)
 
 
 class SizingError(RuntimeError):
@@ -137,12 +137,17 @@ def shortfall(rows):
     return max(0.0, MARGIN_AIM - highest["margin"]) + max(0.0, MARGIN_LIMIT - least_margin)
 
 
+def excess(rows):
+    return max(0.0, max(row["bandwidth"] for row in rows) - HIGH)
+
+
 def design(corners, code, ripple_limit):
-    """The filter that meets the margin aim with the bandwidths nearest 5 MHz.
+    """The filter that meets the margin aim, keeps every bandwidth under 7 MHz, and then comes nearest 5 MHz.
 
     R1 starts where the lowest and highest bandwidths lie equally far from 5 MHz. Where the margin
-    aim fails there, R1 comes down until it holds, because a margin row can be met when the gain's
-    spread over the window is too wide for both bandwidth limits.
+    aim or the 7 MHz limit fails there, R1 comes down until both hold. When the oscillator's gain
+    spreads over the window by more than 7 to 3, the lowest bandwidth then falls under 3 MHz, which
+    costs no margin and leaves the least pump noise in the loop.
     """
     best = None
     for c1 in C1_CHOICES:
@@ -154,12 +159,12 @@ def design(corners, code, ripple_limit):
                         continue
                     r1 = centred_r1(corners, values, code)
                     rows = corners.evaluate({**values, "r1": r1}, code)
-                    while shortfall(rows) > 0 and max(row["bandwidth"] for row in rows) > TARGET:
-                        r1 *= 0.98
+                    while (shortfall(rows) > 0 or excess(rows) > 0) and max(row["bandwidth"] for row in rows) > TARGET:
+                        r1 *= 0.99
                         rows = corners.evaluate({**values, "r1": r1}, code)
                     values["r1"] = round(r1 / 100) * 100
                     rows = corners.evaluate(values, code)
-                    key = (round(shortfall(rows) / 0.5), round(spread(rows) / 0.05e6),
+                    key = (round(shortfall(rows) / 0.5), round(excess(rows) / 0.05e6), round(spread(rows) / 0.05e6),
                            -min(row["margin"] for row in rows), c1 + c2 + c3)
                     if best is None or key < best[0]:
                         best = (key, values, rows)
@@ -198,7 +203,7 @@ def main():
     tt = corners.params[REFERENCE_CORNER]
     present = {key: tt.notes["filter_alone"][key] for key in ("r1", "c1", "c2", "r3", "c3")}
     code = tt.notes["cp_code"]
-    ripple_limit = RIPPLE_GROWTH * corners.ripple(present)
+    ripple_limit = RIPPLE_GROWTH * corners.ripple(SPUR_RUN_FILTER)
 
     print("Present filter, from the tt fit of the model bench:")
     for line in geometry(present) + table(corners.evaluate(present, code)):
