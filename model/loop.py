@@ -150,31 +150,43 @@ class LoopParams:
 # OSCILLATOR
 
 class Curve:
-    """Frequency against vctrl of one band, a cubic inside the fitted range and straight beyond it."""
+    """Frequency against vctrl of one band, a monotone cubic through the fitted points and straight beyond them.
+
+    The slopes at the points follow Fritsch and Carlson, so the local gain has no overshoot between
+    points, which a single polynomial through the S-shaped tuning curve would have at the window's ends.
+    """
 
     def __init__(self, voltages, freqs):
         self.voltages = np.asarray(voltages, dtype=float)
         self.freqs = np.asarray(freqs, dtype=float)
         self.low, self.high = self.voltages[0], self.voltages[-1]
-        self.centre = 0.5 * (self.low + self.high)
-        self.span = 0.5 * (self.high - self.low)
-        degree = min(3, self.voltages.size - 1)
-        self.poly = np.polynomial.Polynomial.fit(self.voltages, self.freqs, degree)
-        self.slope = self.poly.deriv()
-        self.end_freq = self.poly(np.array([self.low, self.high]))
-        self.end_slope = self.slope(np.array([self.low, self.high]))
+        self.slopes = pchip_slopes(self.voltages, self.freqs)
+
+    def _segments(self, v):
+        v = np.clip(np.asarray(v, dtype=float), self.low, self.high)
+        index = np.clip(np.searchsorted(self.voltages, v, side="right") - 1, 0, self.voltages.size - 2)
+        width = self.voltages[index + 1] - self.voltages[index]
+        return index, width, (v - self.voltages[index]) / width
 
     def frequency(self, vctrl):
         v = np.asarray(vctrl, dtype=float)
-        inside = self.poly(np.clip(v, self.low, self.high))
-        below = self.end_freq[0] + self.end_slope[0] * (v - self.low)
-        above = self.end_freq[1] + self.end_slope[1] * (v - self.high)
+        index, width, x = self._segments(v)
+        f0, f1 = self.freqs[index], self.freqs[index + 1]
+        d0, d1 = self.slopes[index] * width, self.slopes[index + 1] * width
+        inside = ((2 * x ** 3 - 3 * x ** 2 + 1) * f0 + (x ** 3 - 2 * x ** 2 + x) * d0
+                  + (-2 * x ** 3 + 3 * x ** 2) * f1 + (x ** 3 - x ** 2) * d1)
+        below = self.freqs[0] + self.slopes[0] * (v - self.low)
+        above = self.freqs[-1] + self.slopes[-1] * (v - self.high)
         return np.where(v < self.low, below, np.where(v > self.high, above, inside))
 
     def gain(self, vctrl):
         v = np.asarray(vctrl, dtype=float)
-        inside = self.slope(np.clip(v, self.low, self.high))
-        return np.where(v < self.low, self.end_slope[0], np.where(v > self.high, self.end_slope[1], inside))
+        index, width, x = self._segments(v)
+        f0, f1 = self.freqs[index], self.freqs[index + 1]
+        d0, d1 = self.slopes[index] * width, self.slopes[index + 1] * width
+        inside = ((6 * x ** 2 - 6 * x) * f0 + (3 * x ** 2 - 4 * x + 1) * d0
+                  + (-6 * x ** 2 + 6 * x) * f1 + (3 * x ** 2 - 2 * x) * d1) / width
+        return np.where(v < self.low, self.slopes[0], np.where(v > self.high, self.slopes[-1], inside))
 
     def voltage_for(self, freq):
         """vctrl at which the band runs at freq, found on the fitted curve."""
@@ -188,6 +200,26 @@ class Curve:
             else:
                 high = middle
         return 0.5 * (low + high)
+
+
+def pchip_slopes(x, y):
+    h = np.diff(x)
+    delta = np.diff(y) / h
+    slopes = np.zeros_like(y)
+    if x.size == 2:
+        return np.full_like(y, delta[0])
+    for k in range(1, x.size - 1):
+        if delta[k - 1] * delta[k] > 0:
+            w1, w2 = 2 * h[k] + h[k - 1], h[k] + 2 * h[k - 1]
+            slopes[k] = (w1 + w2) / (w1 / delta[k - 1] + w2 / delta[k])
+    for end, (h0, h1, d0, d1) in ((0, (h[0], h[1], delta[0], delta[1])), (-1, (h[-1], h[-2], delta[-1], delta[-2]))):
+        slope = ((2 * h0 + h1) * d0 - h0 * d1) / (h0 + h1)
+        if slope * d0 <= 0:
+            slope = 0.0
+        elif d0 * d1 <= 0 and abs(slope) > abs(3 * d0):
+            slope = 3 * d0
+        slopes[end] = slope
+    return slopes
 
 
 class LinearCurve:
@@ -256,13 +288,13 @@ def open_loop_phase(params, f):
 def bandwidth_phase_margin(params, kvco):
     if not kvco > 0:
         raise LoopError(f"oscillator gain must be positive, got {kvco}")
-    grid = np.logspace(3, 10, 701)
+    grid = np.logspace(3, 10, 141)
     magnitude = np.abs(open_loop(params, kvco, grid))
     above = np.nonzero(magnitude >= 1)[0]
     if above.size == 0 or above[-1] == grid.size - 1:
         raise LoopError("the open loop has no unity-gain crossing between 1 kHz and 10 GHz")
     low, high = np.log(grid[above[-1]]), np.log(grid[above[-1] + 1])
-    for _ in range(60):
+    for _ in range(40):
         middle = 0.5 * (low + high)
         if abs(open_loop(params, kvco, math.exp(middle))) >= 1:
             low = middle

@@ -4,8 +4,8 @@ import math
 import numpy as np
 import pytest
 
-from model.loop import (Filter, Loop, LoopError, LoopParams, bandwidth_phase_margin, farthest_from, impedance,
-                        least, settle, settle_time, sweep)
+from model.loop import (Curve, Filter, Loop, LoopError, LoopParams, bandwidth_phase_margin, farthest_from,
+                        impedance, least, settle, settle_time, sweep)
 
 VOLTAGES = [0.3, 0.45, 0.6, 0.75, 0.9]
 
@@ -65,6 +65,29 @@ def test_sweep_takes_only_bands_that_hold_the_lock():
     result = sweep(make_params())
     for ratio, bands in ((30, [4, 5, 6]), (31, [2, 3, 4])):
         assert result[ratio]["bands"] == bands
+
+
+# TUNING CURVE
+
+def test_curve_of_a_straight_band_has_its_gain_everywhere():
+    band = Curve([0.3, 0.35, 0.45, 0.6, 0.75], [10.0e9 + 800e6 * (v - 0.3) for v in [0.3, 0.35, 0.45, 0.6, 0.75]])
+    voltages = np.array([0.2, 0.3, 0.41, 0.6, 0.75, 0.8])
+    assert band.gain(voltages) == pytest.approx(np.full(6, 800e6), rel=1e-9)
+    assert band.frequency(0.5) == pytest.approx(10.16e9, rel=1e-12)
+    assert band.voltage_for(10.2e9) == pytest.approx(0.55, abs=1e-9)
+
+
+def test_curve_follows_a_bent_band_without_overshoot():
+    voltages = np.linspace(0.3, 0.9, 13)
+    freqs = 10.0e9 + 1e9 * np.tanh((voltages - 0.6) / 0.15)
+    band = Curve(voltages, freqs)
+    fine = np.linspace(0.3, 0.9, 601)
+    gains = band.gain(fine)
+    expected = 1e9 / 0.15 / np.cosh((fine - 0.6) / 0.15) ** 2
+    assert np.all(gains > 0)
+    assert gains.max() <= 1.02 * expected.max()
+    assert band.gain(0.6) == pytest.approx(expected.max(), rel=0.05)
+    assert band.gain(0.3) == pytest.approx(1e9 / 0.15 / np.cosh(2.0) ** 2, rel=0.25)
 
 
 # LINEAR LOOP
