@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.wave import MeasureError, crossings, frequency, read_wrdata  # noqa: E402
-from model.loop import LoopError, LoopParams, holding_bands, sweep  # noqa: E402
+from model.loop import LoopError, LoopParams, sweep  # noqa: E402
 from sim import ngspice  # noqa: E402
 
 F_REF = 350e6
@@ -42,8 +42,8 @@ class BenchError(RuntimeError):
 
 # DECK PIECES
 
-def bias_block(corner):
-    """The bias block with diode loads on the outputs that a deck does not use."""
+def bias_block():
+    """The bias block, with its two buffer outputs on one diode load."""
     return f"""
 Ven en 0 {{vddl}}
 Xbias en ibias_vco ibias_pd ibias_qd ibias_spare ibias_spare ibias_ps1 ibias_ps2 ibias_ps3 ibias_ps4
@@ -89,7 +89,7 @@ def sensed_bias(names):
 
 
 def filter_deck(corner, levels):
-    body = bias_block(corner) + unused_bias(["ibias_pd", "ibias_qd"]) + sensed_bias(SENSED_BIAS) + f"""
+    body = bias_block() + unused_bias(["ibias_pd", "ibias_qd"]) + sensed_bias(SENSED_BIAS) + f"""
 * FILTER ALONE
 * A 1 GOhm path gives the pump node its operating point with the hold switch open.
 Iin 0 filter_in dc 0 ac 1
@@ -248,9 +248,9 @@ def bias_sources(bias, names):
     return "\n".join(f"I{name} vdd {name} {bias[name]:.5e}" for name in names)
 
 
-def pump_deck(corner, bias, held, far_scan):
+def pump_deck(corner, bias, held, full):
     period = 1 / F_REF
-    lags = pump_schedule(far_scan)
+    lags = pump_schedule(full)
     first = 2e-9
     ref_times = [first + k * period for k, lag in enumerate(lags) if lag is not None]
     fb_times = [first + k * period + lag for k, lag in enumerate(lags) if lag is not None]
@@ -458,10 +458,10 @@ def read_divider(folder, vddl):
 
 # OSCILLATOR
 
-def oscillator_body(corner):
-    return bias_block(corner) + unused_bias(["ibias_ps1", "ibias_ps2", "ibias_ps3", "ibias_ps4", "ibias_c2c",
+def oscillator_body():
+    return bias_block() + unused_bias(["ibias_ps1", "ibias_ps2", "ibias_ps3", "ibias_ps4", "ibias_c2c",
                                              "ibias_cp", "ibias_vcm"]) + f"""
-Cvmid vmid 0 14p           ; loop filter on hold
+Cvmid vmid 0 20p           ; the loop filter's C1 on hold
 
 * CONTROLS
 Vctrl vctrl 0 0.6
@@ -518,7 +518,7 @@ def oscillator_deck(corner, temp, levels, frequency_bands, search_bands):
                   "end",
                   f'echo "code {band} $&code" >> osc_record.txt']
     lines.append('echo "done" >> osc_record.txt')
-    return deck("Oscillator bands and amplitude trim", corner, oscillator_body(corner), "\n".join(lines), temp=temp)
+    return deck("Oscillator bands and amplitude trim", corner, oscillator_body(), "\n".join(lines), temp=temp)
 
 
 def read_oscillator(folder, levels):
@@ -561,10 +561,10 @@ def read_oscillator(folder, levels):
 # BIAS START
 
 def bias_start_deck(corner):
-    body = bias_block(corner).replace("Ven en 0 {vddl}", "Ven en_drive 0 pwl(0 0 10n 0 10.15n {vddl})\nRen en_drive en 1k") \
+    body = bias_block().replace("Ven en 0 {vddl}", "Ven en_drive 0 pwl(0 0 10n 0 10.15n {vddl})\nRen en_drive en 1k") \
         + unused_bias(["ibias_vco", "ibias_pd", "ibias_qd", "ibias_ps1", "ibias_ps2", "ibias_ps3", "ibias_ps4",
                        "ibias_c2c", "ibias_cp", "ibias_vcm"]) + """
-Cvmid vmid 0 14p           ; loop filter on hold
+Cvmid vmid 0 20p           ; the loop filter's C1 on hold
 """
     control = """
 tran 1n 5u 0 2n
