@@ -7,49 +7,23 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure.divider import division_ratio, duty_cycle, input_capacitance, silence_delay  # noqa: E402
+from measure.divider import division_ratio, flag_minimum, period_ratio, silence_delay  # noqa: E402
+from measure.quad import check_drive, mean_over_time, side_amplitude  # noqa: E402
 from measure.wave import MeasureError, read_wrdata  # noqa: E402
 
-COLUMNS = ["clock", "fb", "divided", "ok", "chain_power", "convert_power", "divide_power",
-           "monitor_power", "input", "input_current"]
-RUNS = {"n31": ("presc_n31.dat", 10.85e9), "n30": ("presc_n30.dat", 10.50e9)}
+CHAIN_COLUMNS = ["clock", "fb", "tank_p", "tank_n", "chain_power", "convert_power"]
+REFERENCE_COLUMNS = ["ref", "clk", "ref_ok", "vddl", "divide_power", "monitor_power"]
+RUNS = {"n31": "presc_n31.dat", "n30": "presc_n30.dat"}
+DRIVE = 0.15
 
 # The coupling capacitors of the chain and of cml2cmos settle over about 12 ns,
-# and while they do the feedback edge drifts by up to one clock cycle.
-SKIP = 14e-9
+# and while they do the feedback edge drifts by up to one clock cycle. After 8 ns
+# the drift is under a fifth of a clock cycle a period.
+SKIP = 8e-9
 
-
-def mean_over(time, values, start):
-    inside = time >= start
-    if np.count_nonzero(inside) < 2:
-        raise MeasureError(f"no samples after {start:.3e} s")
-    return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
-
-
-def clocked(wave):
-    """The part of a run before the drive stops, ending 1 ns before the clock last reaches half its peak."""
-    size = np.abs(wave["clock"])
-    active = np.nonzero(size > 0.5 * size.max())[0]
-    if active.size < 2 or size.max() < 0.05:
-        raise MeasureError("clock: no drive")
-    keep = wave["time"] <= wave["time"][active[-1]] - 1e-9
-    return {name: values[keep] for name, values in wave.items()}
-
-
-def run_figures(wave, level, frequency):
-    wave = clocked(wave)
-    time = wave["time"]
-    return [
-        ("ratio", "", division_ratio(time, wave["clock"], wave["fb"], 0.0, level, SKIP)),
-        ("duty", "pct", 100 * duty_cycle(time, wave["fb"], level, SKIP)),
-        ("input_capacitance", "ff",
-         1e15 * input_capacitance(time, wave["input"], wave["input_current"], frequency, SKIP)),
-        ("chain_power", "mw", 1e3 * mean_over(time, wave["chain_power"], SKIP)),
-        ("cml2cmos_power", "mw", 1e3 * mean_over(time, wave["convert_power"], SKIP)),
-        ("div4_power", "mw", 1e3 * mean_over(time, wave["divide_power"], SKIP)),
-        ("edgemon_power", "mw", 1e3 * mean_over(time, wave["monitor_power"], SKIP)),
-        ("edgemon_ok", "v", float(wave["ok"][time >= time[-1] - 1e-9].min())),
-    ]
+# edgemon's hold node charges over the first edges, so ok is judged from here on.
+MONITOR_SETTLED = 20e-9
+RESET_RELEASE = 2.1e-9
 
 
 def main(arguments):
@@ -58,27 +32,36 @@ def main(arguments):
         print(f"presc: no run folder {str(folder)!r} (give it or set SIGNOFF_DIR)", file=sys.stderr)
         return 2
 
+    figures = {}
+    amplitudes = []
     try:
-        waves = {name: read_wrdata(folder / file, COLUMNS) for name, (file, _) in RUNS.items()}
-        level = float(waves["n31"]["fb"].max()) / 2
-        results = {name: run_figures(waves[name], level, frequency) for name, (_, frequency) in RUNS.items()}
+        for name, file in RUNS.items():
+            wave = read_wrdata(folder / file, CHAIN_COLUMNS)
+            time = wave["time"]
+            level = float(wave["fb"].max()) / 2
+            figures[f"ratio_{name}"] = period_ratio(time, wave["clock"], wave["fb"], 0.0, level, SKIP)
+            figures[f"chain_power_{name}_mw"] = 1e3 * mean_over_time(time[time >= SKIP],
+                                                                     wave["chain_power"][time >= SKIP])
+            figures[f"cml2cmos_power_{name}_mw"] = 1e3 * mean_over_time(time[time >= SKIP],
+                                                                        wave["convert_power"][time >= SKIP])
+            amplitudes += [side_amplitude(wave["tank_p"]), side_amplitude(wave["tank_n"])]
+        figures["drive_mv"] = 1e3 * check_drive(amplitudes, DRIVE)
 
-        # div4 is read from reset release, since it needs two slow periods.
-        wave = waves["n31"]
-        div4_ratio = division_ratio(wave["time"], wave["fb"], wave["divided"], level, level, 2.5e-9)
-
-        # The n30 run stops its drive, and edgemon must notice.
-        wave = waves["n30"]
-        timeout = silence_delay(wave["time"], wave["fb"], wave["ok"], level)
+        wave = read_wrdata(folder / "reference.dat", REFERENCE_COLUMNS)
+        time = wave["time"]
+        level = float(np.median(wave["vddl"])) / 2
+        figures["div4_ratio"] = division_ratio(time, wave["ref"], wave["clk"], level, level, RESET_RELEASE)
+        figures["edgemon_timeout_ns"] = 1e9 * silence_delay(time, wave["ref"], wave["ref_ok"], level)
+        figures["edgemon_ok_min_pct"] = 50 * flag_minimum(time, wave["ref"], wave["ref_ok"], level,
+                                                          MONITOR_SETTLED) / level
+        figures["div4_power_mw"] = 1e3 * mean_over_time(time, wave["divide_power"])
+        figures["edgemon_power_mw"] = 1e3 * mean_over_time(time, wave["monitor_power"])
     except MeasureError as error:
         print(f"presc: {error}", file=sys.stderr)
         return 1
 
-    for name, figures in results.items():
-        for stem, unit, value in figures:
-            print(f"{stem}_{name}{'_' + unit if unit else ''} = {value:.3f}")
-    print(f"div4_ratio = {div4_ratio:.3f}")
-    print(f"edgemon_timeout_ns = {timeout * 1e9:.2f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}")
     return 0
 
 

@@ -1,34 +1,47 @@
-prescaler chain, cml2cmos, div4 and edgemon driven like the tank at both lock frequencies
+prescaler ratios on a tank at both lock frequencies, divide-by-4 and edge monitor on the reference
 
 .include $ROOT/blocks/presc_chain.sp
 
 .param frequency=10.85e9
+.param tuning=19.6u
+.param drive=0.6m
 .param program0=1
-.param amplitude=0.25
-.param source_resistance=50
-.param stop=1
+.param enable=1
+.param ramp=1n
+.param reference_stop=0
 
-* TANK DRIVE
-* Drive and chain bias stop at time stop. Without its drive the chain free-runs
-* near 720 MHz, so only the bias going too makes the feedback edges go missing.
-Btank_p tank_p 0 V = {vdd} + {amplitude} * (time < {stop}) * sin(2 * pi * {frequency} * time)
-Btank_n tank_n 0 V = {vdd} - {amplitude} * (time < {stop}) * sin(2 * pi * {frequency} * time)
-Rtank_p tank_p sense_p {source_resistance}
-Rtank_n tank_n ckn {source_resistance}
-Vsense_p sense_p ckp 0
+* TANK
+* The coil and a cmim pair tuned to the lock frequency give the first cell the
+* tank's own impedance and edges, at the 150 mV a side set in the control block.
+Vdd_tank vdd_tank 0 {vdd}
+Xcoil tank_p tank_n vdd_tank 0 coil_pi
+XCtune_p tank_p 0 cap_cmim w={tuning} l={tuning}
+XCtune_n tank_n 0 cap_cmim w={tuning} l={tuning}
+Bcore tank_n tank_p I = {drive} * min(time / {ramp}, 1) * sin(2 * pi * {frequency} * time)
 
 * SUPPLIES
-* Each block has its own source, and the bias currents come from the source of their block.
-Vdd_chain vdd 0 {vdd}
+Vdd_chain vdd_chain 0 {vdd}
 Vddl_chain vddl_chain 0 {vddl}
 Vddl_convert vddl_convert 0 {vddl}
 Vddl_divide vddl_divide 0 {vddl}
 Vddl_monitor vddl_monitor 0 {vddl}
-Ibias1 vdd ibias1 pwl(0 50u {stop} 50u {stop + 0.1n} 0)
-Ibias2 vdd ibias2 pwl(0 50u {stop} 50u {stop + 0.1n} 0)
-Ibias3 vdd ibias3 pwl(0 50u {stop} 50u {stop + 0.1n} 0)
-Ibias4 vdd ibias4 pwl(0 50u {stop} 50u {stop + 0.1n} 0)
-Ibias_c2c vddl_convert ibias_c2c 50u
+Vddl_clock vddl_clock 0 {vddl}
+Vdd_bias vdd_bias 0 {vdd}
+Vddl_bias vddl_bias 0 {vddl}
+
+* BIAS
+* The monitor run switches the bias off, so that the chain stays quiet while the
+* reference clock runs at a long time step.
+Ven en_drive 0 {enable * vddl}
+Ren en_drive en 1k
+Xbias en ibias_vco ibias_pd ibias_qd ibias_bufi ibias_bufq ibias1 ibias2 ibias3 ibias4
++ ibias_c2c ibias_cp ibias_vcm vbias vvar vmid vthr vdd_bias vddl_bias 0 bias
+
+* With the chain on the bias, the operating point at ff_cold finds no solution
+* from zero. Nodesets near the bias's own levels steer only the first iterations.
+.nodeset v(xbias.pg)=0.94 v(xbias.a)=0.76 v(xbias.b)=0.77 v(xbias.nb)=0.44 v(xbias.nl)=0.70
++ v(xbias.e8)=0.72 v(xbias.d1)=1.02 v(xbias.tail)=0.46 v(xbias.pv)=1.21 v(xbias.vr)=1.0
++ v(xbias.vt)=0.69 v(xbias.db)=1.16 v(vbias)=1.18 v(vvar)=1.36 v(vmid)=0.63 v(vthr)=1.32
 
 * PROGRAM BITS AND RESET
 Vprogram0 p0_drive 0 {program0 * vddl}
@@ -42,30 +55,85 @@ Rprogram3 p3_drive p3 1k
 Vreset reset_drive 0 pwl(0 0 2n 0 2.1n {vddl})
 Rreset reset_drive rst_n 1k
 
-* DIVIDER PATH
-Xchain ckp ckn p0 p1 p2 p3 fbp fbn ibias1 ibias2 ibias3 ibias4 vdd vddl_chain 0 presc_chain
-Xconvert fbp fbn fb ibias_c2c vdd vddl_convert 0 cml2cmos
-Xdivide fb divided rst_n vddl_divide 0 div4
-Xmonitor fb ok vddl_monitor 0 edgemon
+* FEEDBACK PATH
+Xchain tank_p tank_n p0 p1 p2 p3 fbp fbn ibias1 ibias2 ibias3 ibias4 vdd_chain vddl_chain 0 presc_chain
+Xconvert fbp fbn fb ibias_c2c vdd_chain vddl_convert 0 cml2cmos
 
-* LOADS
-Cpfd fb 0 5f                     ; pfd feedback input
-Clogic_divided divided 0 5f      ; logic clock input
-Clogic_ok ok 0 5f                ; logic input
+* FEEDBACK LOAD
+* The pfd, div4 and edgemon inputs on fb are their gate capacitance. The cells
+* themselves run on the reference below with the chain off, because at the
+* tank's time step they add a fifth to every point.
+Cpfd fb 0 5f                      ; pfd feedback input
+Cdiv4 fb 0 3f                     ; first clock inverter of div4
+Cedgemon fb 0 7f                  ; delay inverter, pulse NAND and bucket switch of edgemon
 
+* REFERENCE CLOCK
+* A pulse source gated by a NAND and buffered by an inverter, both of kit
+* devices, gives the reference its real edges. The gate closes while the clock
+* is low, and stays closed in the chain runs, where a running reference side
+* would double the time per point.
+Vclock clock_source 0 pulse(0 {vddl} 0.2n 50p 50p 1.38n 2.857n)
+Vgate gate 0 pwl(0 {vddl} {reference_stop + 1p} {vddl} {reference_stop + 51p} 0)
+XMnand_na clock_gated clock_source nand_stack 0 sg13_lv_nmos w=1u l=0.13u
+XMnand_nb nand_stack gate 0 0 sg13_lv_nmos w=1u l=0.13u
+XMnand_pa clock_gated clock_source vddl_clock vddl_clock sg13_lv_pmos w=1u l=0.13u
+XMnand_pb clock_gated gate vddl_clock vddl_clock sg13_lv_pmos w=1u l=0.13u
+XMbuffer_n ref clock_gated 0 0 sg13_lv_nmos w=1u l=0.13u
+XMbuffer_p ref clock_gated vddl_clock vddl_clock sg13_lv_pmos w=2u l=0.13u
+Cpfd_ref ref 0 5f                 ; pfd reference input
+
+* REFERENCE DIVIDER AND MONITOR
+Xreference_divide ref clk rst_n vddl_divide 0 div4
+Xreference_monitor ref ref_ok vddl_monitor 0 edgemon
+
+* LOGIC INPUTS
+Clogic_clk clk 0 5f
+Clogic_ref_ok ref_ok 0 5f
+
+.options method=trap
 .control
 set num_threads=1
+save tank_p tank_n fb vddl_chain vddl_convert i(Vdd_chain) i(Vddl_chain) i(Vddl_convert)
 
 * N = 31 AT 10.85 GHZ
-tran 1.8433p 40n 0 1.8433p
-wrdata presc_n31.dat v(ckp)-v(ckn) v(fb) v(divided) v(ok) v(vdd)*(-i(Vdd_chain))+v(vddl_chain)*(-i(Vddl_chain)) v(vddl_convert)*(-i(Vddl_convert)) v(vddl_divide)*(-i(Vddl_divide)) v(vddl_monitor)*(-i(Vddl_monitor)) v(ckp)-v(vdd) i(Vsense_p)
-
-* N = 30 AT 10.50 GHZ, THEN NO CLOCK
-alterparam frequency=10.5e9
-alterparam program0=0
-alterparam stop=32n
+* A short run measures the amplitude, and the drive is scaled to 150 mV a side.
+tran 1.8433p 3n 2.5n
+meas tran tank_peak max v(tank_p)
+meas tran tank_trough min v(tank_p)
+let scaled = 0.6m * 0.29 / (tank_peak - tank_trough)
+alterparam drive = $&scaled
 reset
-tran 1.9048p 62n 0 1.9048p
-wrdata presc_n30.dat v(ckp)-v(ckn) v(fb) v(divided) v(ok) v(vdd)*(-i(Vdd_chain))+v(vddl_chain)*(-i(Vddl_chain)) v(vddl_convert)*(-i(Vddl_convert)) v(vddl_divide)*(-i(Vddl_divide)) v(vddl_monitor)*(-i(Vddl_monitor)) v(ckp)-v(vdd) i(Vsense_p)
+tran 1.8433p 17.5n 0 1.8433p
+let chain_power = v(vdd_chain) * (-i(Vdd_chain)) + v(vddl_chain) * (-i(Vddl_chain))
+let convert_power = v(vddl_convert) * (-i(Vddl_convert))
+wrdata presc_n31.dat v(tank_p)-v(tank_n) v(fb) v(tank_p) v(tank_n) chain_power convert_power
+
+* N = 30 AT 10.50 GHZ
+alterparam frequency = 10.5e9
+alterparam tuning = 20.3u
+alterparam program0 = 0
+alterparam drive = 0.6m
+reset
+tran 1.9048p 3n 2.5n
+meas tran tank_peak max v(tank_p)
+meas tran tank_trough min v(tank_p)
+let scaled = 0.6m * 0.29 / (tank_peak - tank_trough)
+alterparam drive = $&scaled
+reset
+tran 1.9048p 17.5n 0 1.9048p
+let chain_power = v(vdd_chain) * (-i(Vdd_chain)) + v(vddl_chain) * (-i(Vddl_chain))
+let convert_power = v(vddl_convert) * (-i(Vddl_convert))
+wrdata presc_n30.dat v(tank_p)-v(tank_n) v(fb) v(tank_p) v(tank_n) chain_power convert_power
+
+* REFERENCE, THEN NO EDGES
+alterparam drive = 0
+alterparam enable = 0
+alterparam reference_stop = 45n
+reset
+save ref clk ref_ok vddl_divide vddl_monitor i(Vddl_divide) i(Vddl_monitor)
+tran 10p 80n 0 20p
+let divide_power = v(vddl_divide) * (-i(Vddl_divide))
+let monitor_power = v(vddl_monitor) * (-i(Vddl_monitor))
+wrdata reference.dat v(ref) v(clk) v(ref_ok) v(vddl_monitor) divide_power monitor_power
 .endc
 .end

@@ -5,6 +5,7 @@ import numpy as np
 from measure.wave import MeasureError, crossings
 
 MINIMUM_PERIODS = 2
+PERIOD_TOLERANCE = 0.3
 
 
 def _rising(time, signal, level, skip, name):
@@ -36,6 +37,35 @@ def division_ratio(time, clock, output, clock_level=0.0, output_level=0.0, skip=
     if counts[0] == 0:
         raise MeasureError("output runs faster than the clock")
     return float(counts[0])
+
+
+def period_ratio(time, clock, output, clock_level=0.0, output_level=0.0, skip=0.0, tolerance=PERIOD_TOLERANCE):
+    """Output periods in clock periods after skip, as one whole number.
+
+    Each output period must lie within tolerance of the same whole number, so a
+    slow drift of the output's delay passes while a missed or extra clock cycle fails.
+    """
+    clock_edges = _rising(time, clock, clock_level, skip, "clock")
+    output_edges = _rising(time, output, output_level, skip, "output")
+    if output_edges.size < MINIMUM_PERIODS + 1:
+        raise MeasureError(f"output: {output_edges.size} rising edges after {skip} s, "
+                           f"need {MINIMUM_PERIODS + 1}")
+    if clock_edges.size < 3:
+        raise MeasureError(f"clock: {clock_edges.size} rising edges after {skip} s")
+    clock_period = np.median(np.diff(clock_edges))
+    if clock_edges[0] > output_edges[0] or clock_edges[-1] < output_edges[-1] - clock_period:
+        raise MeasureError("clock: does not run through the output periods")
+
+    ratios = np.diff(output_edges) / clock_period
+    whole = np.rint(ratios)
+    if whole.min() != whole.max():
+        raise MeasureError(f"output periods span {ratios.min():.3f} to {ratios.max():.3f} clock periods")
+    if np.max(np.abs(ratios - whole)) > tolerance:
+        raise MeasureError(f"output periods of {ratios.min():.3f} to {ratios.max():.3f} clock periods "
+                           f"are not whole")
+    if whole[0] == 0:
+        raise MeasureError("output runs faster than the clock")
+    return float(whole[0])
 
 
 def duty_cycle(time, signal, level, skip=0.0):
@@ -93,3 +123,15 @@ def silence_delay(time, clock, flag, level):
     if delay < 3 * interval:
         raise MeasureError(f"flag: falls {delay:.3e} s after a clock crossing, within three clock intervals")
     return float(delay)
+
+
+def flag_minimum(time, clock, flag, level, start):
+    """Lowest value of flag from start to the last clock crossing, while the clock still runs."""
+    time = np.asarray(time, dtype=float)
+    flag = np.asarray(flag, dtype=float)
+    edges = crossings(time, clock, level, "both")
+    edges = edges[edges >= start]
+    if edges.size < 3:
+        raise MeasureError(f"clock: fewer than three crossings after {start:.3e} s")
+    inside = (time >= start) & (time <= edges[-1])
+    return float(flag[inside].min())
