@@ -290,27 +290,35 @@ def run_isf(corner, setting, folder, frequency=None):
 
 # PUSHING RUN
 
-def push_deck(corner, setting):
+PUSH_CASES = {
+    "base": ("vbias", ""),
+    "tail": ("vbias", f"Ipush_tail xosc_tail.tail 0 {PUSH_TAIL:.6e}"),
+    "vbias": ("vbias_up", ""),
+}
+
+
+def push_deck(corner, setting, cases=tuple(PUSH_CASES)):
     period = 1 / setting.frequency
     step = period / FREQUENCY_STEPS_PER_CYCLE
     stop = PUSH_CYCLES * period
-    deck = "\n".join([
+    lines = [
         preamble("oscillator frequency pushing by tail current and vbias", corner),
         controls(setting),
         f"Vbias vbias 0 {setting.vbias:.6f}",
         f"Vbias_up vbias_up 0 {setting.vbias + PUSH_VBIAS:.6f}",
-        oscillator("_base"), start_kick("_base"),
-        oscillator("_tail"), start_kick("_tail"),
-        f"Ipush_tail xosc_tail.tail 0 {PUSH_TAIL:.6e}",
-        oscillator("_vbias", vbias="vbias_up"), start_kick("_vbias"),
+    ]
+    for case in cases:
+        vbias, probe = PUSH_CASES[case]
+        lines += [oscillator(f"_{case}", vbias=vbias), start_kick(f"_{case}"), probe]
+    lines += [
         ".control",
         "set num_threads=1",
         f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
-        "wrdata push.dat v(tp_base) v(tn_base) v(tp_tail) v(tn_tail) v(tp_vbias) v(tn_vbias)",
+        "wrdata push.dat " + " ".join(f"v(tp_{case}) v(tn_{case})" for case in cases),
         ".endc",
         ".end",
-    ])
-    return deck, stop - PUSH_WINDOW * period
+    ]
+    return "\n".join(lines), stop - PUSH_WINDOW * period
 
 
 def window_frequency(time, differential, start):
@@ -321,18 +329,27 @@ def window_frequency(time, differential, start):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def run_frequencies(corner, setting, folder, cases):
+    deck, start = push_deck(corner, setting, cases)
+    ngspice.run(deck, folder=folder, name="push")
+    names = [f"{side}_{case}" for case in cases for side in ("tp", "tn")]
+    wave = read_wrdata(Path(folder) / "push.dat", names)
+    return {case: window_frequency(wave["time"], wave[f"tp_{case}"] - wave[f"tn_{case}"], start) for case in cases}
+
+
+def run_frequency(corner, setting, folder):
+    """The oscillator's own frequency at this setting, without the trap rule's lag."""
+    frequency = run_frequencies(corner, setting, folder, ("base",))["base"]
+    return trap_corrected(frequency, FREQUENCY_STEPS_PER_CYCLE)
+
+
 def run_push(corner, setting, folder):
     """Frequency change per ampere of tail current and per volt of vbias, against an unpushed twin.
 
     The twins share the time step and the start-up, so the trap error and the slow settling of the
     bias cancel in the difference.
     """
-    deck, start = push_deck(corner, setting)
-    ngspice.run(deck, folder=folder, name="push")
-    names = ["tp_base", "tn_base", "tp_tail", "tn_tail", "tp_vbias", "tn_vbias"]
-    wave = read_wrdata(Path(folder) / "push.dat", names)
-    frequency = {case: window_frequency(wave["time"], wave[f"tp_{case}"] - wave[f"tn_{case}"], start)
-                 for case in ("base", "tail", "vbias")}
+    frequency = run_frequencies(corner, setting, folder, tuple(PUSH_CASES))
     return dict(tail=(frequency["tail"] - frequency["base"]) / PUSH_TAIL,
                 vbias=(frequency["vbias"] - frequency["base"]) / PUSH_VBIAS,
                 frequency=trap_corrected(frequency["base"], FREQUENCY_STEPS_PER_CYCLE))

@@ -263,8 +263,8 @@ def oscillator_setting(point, levels):
 def measure_ratio(corner, params, ratio, levels, folder):
     folder = Path(folder)
     fitted = lock_point(params, ratio, corner.temp)
-    located = isf.run_push(corner, oscillator_setting(fitted, levels), folder / "locate")
-    point = settle_lock(params, fitted, located["frequency"])
+    located = isf.run_frequency(corner, oscillator_setting(fitted, levels), folder / "locate")
+    point = settle_lock(params, fitted, located)
     setting = oscillator_setting(point, levels)
     measured = measure_oscillator(corner, setting, folder / "oscillator")
     amplitude = measured["isf"]["amplitude"]
