@@ -8,7 +8,8 @@ Xquad tp tn ip in qp qn ibias_qd vdd gnd quad_div2
 
 * LO_BUF INPUTS
 * Each lo_buf input is its admittance at 5.35 GHz (42 fF and 1.6 kOhm in parallel, inputs at 1.35 V,
-* 100 fF on its outputs, ac run at tt), drawn as the equal series pair so that it draws no DC current.
+* 100 fF on its outputs, sizing/vco.py ac run at tt), drawn as the equal series pair so that it draws
+* no DC current.
 Cbuffer_ip ip buffer_ip 50f
 Rbuffer_ip buffer_ip gnd 262
 Cbuffer_in in buffer_in 50f
@@ -19,8 +20,8 @@ Cbuffer_qn qn buffer_qn 50f
 Rbuffer_qn buffer_qn gnd 262
 
 * FIRST PRESCALER CELL
-* The cell at itail = 600u is its input admittance at 10.7 GHz (28 fF and 52 kOhm in parallel,
-* tank at 1.5 V, ac run at tt), as a series pair for the same reason.
+* The cell (itail = 600u) stands as its input admittance at 10.7 GHz (28 fF and 52 kOhm in
+* parallel, tank at 1.5 V, same ac run), again as the equal series pair.
 Cpresc_p tp presc_p 28f
 Rpresc_p presc_p gnd 5.4
 Cpresc_n tn presc_n 28f
