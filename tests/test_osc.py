@@ -249,6 +249,9 @@ def test_trim_search_rejects_bad_levels():
 
 # BENCH SCRIPT
 
+SETUP = "setup 0.3 0.6 0.9 7e-10 2e-12 1.2 2000 5e-14"
+
+
 def run_script(folder, temp="27"):
     return subprocess.run([sys.executable, str(ROOT / "benches" / "osc.py"), str(folder), temp],
                           capture_output=True, text=True)
@@ -267,7 +270,7 @@ def test_script_with_garbled_record_fails(tmp_path):
     assert "cannot read" in result.stderr
 
 
-def test_script_with_old_setup_line_fails(tmp_path):
+def test_script_with_short_setup_line_fails(tmp_path):
     write_bench_run(tmp_path)
     record = (tmp_path / "osc_record.txt").read_text().replace(SETUP, "setup 0.3 0.6 0.9 7e-10 2e-12 1.2 2000")
     (tmp_path / "osc_record.txt").write_text(record)
@@ -296,8 +299,6 @@ def test_script_without_temperature_fails(tmp_path):
     result = run_script(tmp_path, temp="warm")
     assert result.returncode != 0
 
-
-SETUP = "setup 0.3 0.6 0.9 7e-10 2e-12 1.2 2000 5e-14"
 
 
 def write_wave(path, wave):
@@ -404,3 +405,14 @@ def test_script_with_missing_waveform_fails(tmp_path):
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert "no such waveform" in result.stderr
+
+
+def test_script_with_garbled_waveform_fails(tmp_path):
+    write_bench_run(tmp_path)
+    path = tmp_path / "osc_b5_low.dat"
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace(lines[40].split()[3], "nan", 1)
+    path.write_text("\n".join(lines) + "\n")
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "non-finite" in result.stderr
