@@ -15,8 +15,8 @@ XRbase_n vbias base_n gnd rppd w=1u l=7u b=0           ; 2 kOhm, low base impeda
 XCtail tail gnd cap_cmim w=36u l=36u                   ; 1.95 pF, 0.6 of the squegging bound
 
 * TAIL DAC
-* Unit fingers of 4u/0.5u at 12.5 uA keep Vdsat near 0.13 V, under the 0.18 V that the tail keeps at
-* slow process, 1.425 V and -40 C.
+* Unit fingers of 4u/0.5u at 12.5 uA keep Vdsat near 0.13 V, under the 0.21 V that the oscillating
+* tail keeps at slow process, 1.425 V and -40 C.
 XMref ibias ibias gnd gnd sg13_lv_nmos w=16u l=0.5u ng=4                 ; four unit fingers for 50 uA
 * The tail steps up by about 0.1 V as the oscillation builds and reaches the mirror gates through
 * their overlap capacitance. The gate filter holds the tail current through that step.
