@@ -18,6 +18,9 @@ LO_CYCLES = 24
 SOURCE_RESISTANCE = 50
 MIXER_LOAD = 100e-15
 
+# The chain is a level above its cells, so it is included beside them and never listed as a cell.
+CHAIN = f'.include "{ngspice.ROOT / "blocks" / "presc_chain.sp"}"'
+
 CHAIN_STAGES = [("cell1", "xchain.out1p", "xchain.out1n"), ("cell2", "xchain.out2p", "xchain.out2n"),
                 ("cell3", "xchain.out3p", "xchain.out3n"), ("cell4", "fbp", "fbn")]
 LO_STAGES = [("quad_div2", "ip", "in"), ("lo_buf", "i_p", "i_n")]
@@ -115,12 +118,13 @@ def lo_circuit():
     ])
 
 
-def edge_deck(title, corner, cells, circuit, frequency, amplitude, stop, nodes):
+def edge_deck(title, corner, cells, circuit, frequency, amplitude, stop, nodes, includes=""):
     step = 1 / (EDGE_STEPS_PER_CYCLE * frequency)
     return "\n".join([
         title,
         ngspice.header(corner),
         ngspice.cells(cells),
+        includes,
         drive(frequency, amplitude),
         circuit,
         ".control",
@@ -132,12 +136,13 @@ def edge_deck(title, corner, cells, circuit, frequency, amplitude, stop, nodes):
     ])
 
 
-def noise_deck(title, corner, cells, circuit, outputs):
+def noise_deck(title, corner, cells, circuit, outputs, includes=""):
     """Output noise of each stage with the clock held at its common mode, where the pairs balance."""
     lines = [
         title,
         ngspice.header(corner),
         ngspice.cells(cells),
+        includes,
         "Vclock_p ckp 0 dc {vdd} ac 1",
         "Vclock_n ckn 0 {vdd}",
         circuit,
@@ -237,15 +242,15 @@ def feedback_jitter(corner, ratio, frequency, amplitude, folder):
 
     div4 and edgemon only load fb here. Their edges clock lo_ctrl and never reach the phase detector.
     """
-    cells = ["presc_chain", "presc23", "cml2cmos", "div4", "edgemon"]
+    cells = ["presc23", "cml2cmos", "div4", "edgemon"]
     circuit = feedback_circuit(ratio)
     nodes = [node for _, positive, negative in CHAIN_STAGES for node in (positive, negative)]
     stop = FEEDBACK_CYCLES * ratio / frequency + START
     ngspice.run(edge_deck("feedback edges for the jitter estimate", corner, cells, circuit,
-                          frequency, amplitude, stop, nodes), folder=folder, name="feedback_edges")
+                          frequency, amplitude, stop, nodes, CHAIN), folder=folder, name="feedback_edges")
     wave = read_wrdata(Path(folder) / "edges.dat", nodes)
-    ngspice.run(noise_deck("feedback stage noise for the jitter estimate", corner, cells, circuit, CHAIN_STAGES),
-                folder=folder, name="feedback_noise")
+    ngspice.run(noise_deck("feedback stage noise for the jitter estimate", corner, cells, circuit, CHAIN_STAGES,
+                           CHAIN), folder=folder, name="feedback_noise")
     jitters = stage_jitters(folder, CHAIN_STAGES, wave, START, [0.0] * len(CHAIN_STAGES))
 
     settled = wave["time"] >= START

@@ -408,7 +408,7 @@ def frozen_deck(corner, setting, states, frequency):
 
 
 def slow_deck(corner, setting, tail_voltage):
-    """Tail current, vbias, vvar and varactor tap noise with the bias block in place, tank at rest."""
+    """Tail current, vbias and varactor tap noise with the bias block in place, tank at rest."""
     lines = [
         preamble("oscillator bias and tail noise", corner, ["bias"]),
         controls(setting, levels=False),
@@ -418,14 +418,13 @@ def slow_deck(corner, setting, tail_voltage):
         oscillator(ibias="ibias_vco"),
         "Vrest_p tp 0 {vdd}",
         "Vrest_n tn 0 {vdd}",
-        f"Vsense_tail tail_rest 0 dc {tail_voltage:.6f} ac 1",
-        "Vtail_join xosc.tail tail_rest 0",
-        "Htail htail 0 Vtail_join 1",
+        f"Vsense_tail xosc.tail 0 dc {tail_voltage:.6f} ac 1",
+        "Htail htail 0 Vsense_tail 1",
         ".control",
         "set num_threads=1",
         "set filetype=ascii",
     ]
-    outputs = [("tail", "v(htail)"), ("vbias", "v(vbias)"), ("vvar", "v(vvar)")]
+    outputs = [("tail", "v(htail)"), ("vbias", "v(vbias)")]
     outputs += [(f"tap{k}", f"v(xosc.var_tap{k})") for k in range(4)]
     for number, (name, output) in enumerate(outputs):
         lines += [f"noise {output} Vsense_tail {noise_grid()} 1",
