@@ -117,7 +117,8 @@ def white_density(f, sensitivity, carrier_density):
     """S_phi from white cyclostationary noise: the mean over the cycle of g^2 S, over (2 pi f)^2.
 
     g is the phase shift per coulomb at each phase and S the short-circuit noise current density
-    into the tank at that phase. With g = Gamma / qmax this is the 2 L of Hajimiri and Lee.
+    into the tank at that phase. With g = Gamma / qmax this is twice the L of "A General Theory of
+    Phase Noise in Electrical Oscillators" (IEEE Journal of Solid-State Circuits, 1998).
     """
     sensitivity = np.asarray(sensitivity, dtype=float)
     carrier_density = np.asarray(carrier_density, dtype=float)
