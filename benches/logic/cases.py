@@ -353,6 +353,39 @@ async def reference_gap_in_count_window(dut):
 
 
 @cocotb.test()
+async def phase_hits_in_lock(dut):
+    problems = []
+    plant = start_plant(dut, PARAMS)
+    spi = SpiMaster(dut)
+    if await locked(plant, problems, "phase hits"):
+        band = plant.latest().band
+        hit = plant.loop.time
+        plant.phase_hits = True
+        dropped = await plant.until(lambda: plant.latest().lock == 0, 3.2e-6)
+        drop = plant.loop.time
+        await plant.wait(0.5e-6)
+        plant.phase_hits = False
+        if not dropped:
+            problems.append("phase hits: lock still set 3.2 us into a reference that swings by 180 degrees")
+        low, high = PARAMS.window
+        during = [sample.vctrl for sample in plant.samples if hit <= sample.time <= drop]
+        dut._log.info(f"phase hits: lock fell {(drop - hit) * 1e6:.2f} us in, vctrl {min(during):.3f} to "
+                      f"{max(during):.3f} V before it fell")
+        if any(not low <= sample.vctrl <= high for sample in plant.samples if hit <= sample.time <= drop):
+            problems.append("phase hits: vctrl left the window before lock fell, so far alone did not clear it")
+        if await plant.until(lambda: plant.latest().lock == 1, SEARCH_LIMIT):
+            await plant.wait(1.2e-6)
+            check_locked(plant, problems, "phase hits", 31)
+            check_band(plant, problems, "phase hits", {band} | expected_bands(PARAMS, 31 * PARAMS.f_ref))
+            status = status_fields(await spi.read(4))
+            if not status["lol"]:
+                problems.append("phase hits: loss of lock not flagged")
+        else:
+            problems.append("phase hits: no lock after the reference settled")
+    report(dut, problems)
+
+
+@cocotb.test()
 async def stopped_feedback(dut):
     problems = []
     plant = start_plant(dut, PARAMS)

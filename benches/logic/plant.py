@@ -11,6 +11,7 @@ EDGE_TIMEOUT = 10e-9        # edgemon, reference and feedback
 PUMP_UNIT = 150e-6          # cp current is PUMP_UNIT x (0.6 + 0.2 code)
 FITTED_PUMP_CODE = 1        # where the fit does not say
 SPI_HALF_PERIOD_NS = 50     # 10 MHz
+PHASE_HIT = 90.0            # degrees of reference phase, either way
 RATIO_BITS = {0b1110: 30, 0b1111: 31}
 
 STATES = {1: "start", 2: "trim", 3: "search", 4: "refine", 5: "acquire", 6: "check", 7: "lock", 8: "fail"}
@@ -88,6 +89,8 @@ class Plant:
         self.fb_ok = 0
         self.clock_was_running = False
         self.origin = 0.0
+        self.phase_hits = False
+        self.hit_offset = 0.0
 
     # CONTROL FROM A CASE
 
@@ -160,7 +163,18 @@ class Plant:
             state = int(dut.state.value)
             ref_ok, fb_ok = self.ref_ok, self.fb_ok
 
-            records = loop.steps(4)
+            # While phase_hits is set the reference phase swings between +HIT and -HIT degrees every
+            # reference period, and it returns to its own phase when phase_hits is cleared.
+            records = []
+            for _ in range(4):
+                wanted = (PHASE_HIT if self.hit_offset <= 0 else -PHASE_HIT) if self.phase_hits else 0.0
+                if wanted != self.hit_offset:
+                    loop.phase_step(wanted - self.hit_offset)
+                    self.hit_offset = wanted
+                if self.phase_hits or self.hit_offset:
+                    records += loop.steps(1)
+            if not records:
+                records = loop.steps(4)
             end = loop.time
 
             # EVENTS OF THIS CONTROL PERIOD

@@ -15,9 +15,8 @@ CORNERS = ("tt", "ss_hot", "ff_cold")
 SOURCES = [ROOT / "rtl" / name for name in ("lo_sync.sv", "lo_counter.sv", "lo_spi.sv", "lo_ctrl.sv")]
 CASES = ["lock_n31", "lock_n30", "target_on_band_boundary", "band_one_count_above", "failed_acquisition",
          "no_band_holds_target", "dead_oscillator", "vctrl_drift", "reference_gap_in_lock",
-         "reference_gap_in_count_window", "stopped_feedback", "cooling_after_trim", "trim_tracking",
-         "ratio_written_in_lock",
-         "spi_registers", "spi_bad_input"]
+         "reference_gap_in_count_window", "phase_hits_in_lock", "stopped_feedback", "cooling_after_trim",
+         "trim_tracking", "ratio_written_in_lock", "spi_registers", "spi_bad_input"]
 
 
 class BenchError(RuntimeError):
