@@ -363,7 +363,6 @@ async def phase_hits_in_lock(dut):
         plant.phase_hits = True
         dropped = await plant.until(lambda: plant.latest().lock == 0, 3.2e-6)
         drop = plant.loop.time
-        await plant.wait(0.5e-6)
         plant.phase_hits = False
         if not dropped:
             problems.append("phase hits: lock still set 3.2 us into a reference that swings by 180 degrees")
