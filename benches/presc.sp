@@ -15,7 +15,7 @@ prescaler ratios on a tank at both lock frequencies, divide-by-4 and edge monito
 * tank's own impedance and edges, at the 150 mV a side set in the control block.
 Vdd_tank vdd_tank 0 {vdd}
 Xcoil tank_p tank_n vdd_tank 0 coil_pi
-XCtune_p tank_p 0 cap_cmim w={tuning} l={tuning}
+XCtune_p tank_p 0 cap_cmim w={tuning} l={tuning}    ; about 580 fF, resonant with the coil and the first cell at 10.85 GHz
 XCtune_n tank_n 0 cap_cmim w={tuning} l={tuning}
 Bcore tank_n tank_p I = {drive} * min(time / {ramp}, 1) * sin(2 * pi * {frequency} * time)
 
@@ -97,6 +97,7 @@ save tank_p tank_n fb vddl_chain vddl_convert i(Vdd_chain) i(Vddl_chain) i(Vddl_
 
 * N = 31 AT 10.85 GHZ
 * A short run measures the amplitude, and the drive is scaled to 150 mV a side.
+* It aims 3% low, because the swing still grows by about that much after 3 ns.
 tran 1.8433p 3n 2.5n
 meas tran tank_peak max v(tank_p)
 meas tran tank_trough min v(tank_p)

@@ -11,7 +11,7 @@ quad_div2 and two lo_buf on a tank at both lock frequencies
 * the least amplitude that the oscillator's trim leaves at any corner.
 Vdd_tank vdd_tank 0 {vdd}
 Xcoil tank_p tank_n vdd_tank 0 coil_pi
-XCtune_p tank_p 0 cap_cmim w={tuning} l={tuning}
+XCtune_p tank_p 0 cap_cmim w={tuning} l={tuning}    ; about 550 fF, resonant with the coil and the divider at 10.50 GHz
 XCtune_n tank_n 0 cap_cmim w={tuning} l={tuning}
 
 * CORE CURRENT
@@ -56,6 +56,7 @@ save tank_p tank_n i_p i_n q_p q_n i(Vdd_quad) i(Vdd_i) i(Vdd_q)
 
 * N = 30, 10.50 GHZ
 * A short run measures the amplitude, and the drive is scaled to 150 mV a side.
+* It aims 3% low, because the swing still grows by about that much after 3 ns.
 tran 1.8p 3n 2.5n
 meas tran tank_peak max v(tank_p)
 meas tran tank_trough min v(tank_p)
