@@ -61,7 +61,7 @@ def test_period_ratio_passes_a_slow_drift():
         division_ratio(time, clock, output)
 
 
-@pytest.mark.parametrize("lengths", [[32, 31, 31, 31], [31, 31, 31, 30], [31, 31.5, 31, 31]])
+@pytest.mark.parametrize("lengths", [[32, 31, 31, 31], [31, 31, 31, 30], [31, 31.5, 31, 31], [31, 31.4, 31, 31]])
 def test_period_ratio_fails_on_a_missed_or_extra_cycle(lengths):
     time, clock, output = drifting(31, lengths)
     with pytest.raises(MeasureError, match="clock periods"):
