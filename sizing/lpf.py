@@ -147,7 +147,8 @@ def design(corners, code, ripple_limit):
     R1 starts where the lowest and highest bandwidths lie equally far from 5 MHz. Where the margin
     aim or the 7 MHz limit fails there, R1 comes down until both hold. When the oscillator's gain
     spreads over the window by more than 7 to 3, the lowest bandwidth then falls under 3 MHz, which
-    costs no margin and leaves the least pump noise in the loop.
+    costs no margin and leaves the least pump noise in the loop. Among filters within 2 degrees of
+    the best margin, the least ripple at the reference wins.
     """
     best = None
     for c1 in C1_CHOICES:
@@ -164,8 +165,8 @@ def design(corners, code, ripple_limit):
                         rows = corners.evaluate({**values, "r1": r1}, code)
                     values["r1"] = round(r1 / 100) * 100
                     rows = corners.evaluate(values, code)
-                    key = (round(shortfall(rows) / 0.5), round(excess(rows) / 0.05e6), round(spread(rows) / 0.05e6),
-                           -min(row["margin"] for row in rows), c1 + c2 + c3)
+                    key = (round(shortfall(rows) / 0.5), round(excess(rows) / 0.05e6), round(spread(rows) / 0.25e6),
+                           -round(min(row["margin"] for row in rows) / 2), corners.ripple(values), c1 + c2 + c3)
                     if best is None or key < best[0]:
                         best = (key, values, rows)
     if best is None:
