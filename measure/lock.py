@@ -1,4 +1,6 @@
-"""Lock decision from reference, feedback and oscillator edge times."""
+"""Lock decisions from reference, feedback and oscillator edge times and the pump's charge."""
+
+import re
 
 import numpy as np
 
@@ -16,8 +18,19 @@ def _edges(name, values, least):
     return values
 
 
+def _values(name, values, size):
+    values = np.asarray(values, dtype=float)
+    if values.shape != (size,):
+        raise MeasureError(f"{name}: expected {size} values, got shape {values.shape}")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name}: non-finite values")
+    return values
+
+
+# EDGES AND PHASE
+
 def phase_errors(ref_edges, fb_edges):
-    """Phase error in degrees of the reference at each reference edge that has a feedback edge near it.
+    """Phase error in degrees at each reference edge that has a feedback edge within half a period.
 
     Positive means the reference leads, so the pump must speed the oscillator up.
     """
@@ -48,6 +61,43 @@ def cycles_per_reference(osc_edges, ref_edges):
     return np.array([cycles_between(osc_edges, a, b) for a, b in zip(ref[:-1], ref[1:])])
 
 
+def own_frequency(osc_edges, start, stop):
+    """Mean oscillator frequency from whole cycles between start and stop."""
+    osc = _edges("oscillator", osc_edges, 2)
+    inside = osc[(osc >= start) & (osc <= stop)]
+    if inside.size < 10:
+        raise MeasureError(f"only {inside.size} oscillator edges between {start:.4g} and {stop:.4g} s")
+    return float((inside.size - 1) / (inside[-1] - inside[0]))
+
+
+def worst(values, target):
+    """The value farthest from target, the first of equals."""
+    values = np.asarray(values, dtype=float)
+    return float(values[np.argmax(np.abs(values - target))])
+
+
+# RUN COMPLETION
+
+def run_finished(log, stop_time, last_time, tolerance=1e-12):
+    """Fail unless the run reached its stop time and ngspice logged no error.
+
+    A run that ngspice cut short or that stepped on through an error decides nothing, so it raises.
+    A deck that pauses with stop is logged as interrupted, so only the time it reached counts.
+    """
+    if not isinstance(log, str) or not log.strip():
+        raise MeasureError("no ngspice log")
+    bad = [line.strip() for line in log.splitlines()
+           if re.match(r"\s*(error|fatal)\b", line, re.I)
+           or re.search(r"timestep too small|singular matrix|gmin stepping failed|source stepping failed"
+                        r"|no convergence", line, re.I)]
+    if bad:
+        raise MeasureError(f"ngspice reported: {bad[:3]}")
+    if not np.isfinite(last_time) or last_time < stop_time - tolerance:
+        raise MeasureError(f"the run ended at {last_time:.6g} s, before its stop time {stop_time:.6g} s")
+
+
+# SETTLED LOCK
+
 def settling_time(times, errors, band_deg, final_deg=None):
     """First time after which the phase error stays within band_deg of its final value."""
     times = np.asarray(times, dtype=float)
@@ -63,12 +113,13 @@ def settling_time(times, errors, band_deg, final_deg=None):
     return float(times[outside[-1] + 1])
 
 
-def decide(ref_edges, fb_edges, osc_edges, ratio, band_deg=1.0, count=32, max_offset_deg=30.0, ratio_tolerance=0.02):
-    """Lock decision over the last count reference cycles.
+def decide(ref_edges, fb_edges, osc_edges, ratio, band_deg=1.0, count=32, max_offset_deg=30.0,
+           ratio_tolerance=0.02, max_drift_deg=0.5):
+    """Settled lock over the last count reference cycles.
 
-    The loop is locked when the phase error stays within band_deg of its mean there, that mean is
-    under max_offset_deg, and every reference cycle holds ratio oscillator cycles within
-    ratio_tolerance.
+    The loop is locked when the phase error stays within band_deg of its mean, that mean is under
+    max_offset_deg, the straight line through the errors moves by no more than max_drift_deg over
+    the window, and every reference cycle holds ratio oscillator cycles within ratio_tolerance.
     """
     if count < 2:
         raise MeasureError("count must be at least 2 cycles")
@@ -79,13 +130,91 @@ def decide(ref_edges, fb_edges, osc_edges, ratio, band_deg=1.0, count=32, max_of
     ratios = cycles_per_reference(osc_edges, last_times)
     mean = float(np.mean(last))
     spread = float(np.max(np.abs(last - mean)))
-    worst_ratio = float(ratios[np.argmax(np.abs(ratios - ratio))])
-    locked = spread <= band_deg and abs(mean) <= max_offset_deg and abs(worst_ratio - ratio) <= ratio_tolerance
+
+    # A steady ramp fits inside the band over a short window, so its slope is held on its own.
+    slope = float(np.polyfit(np.arange(last.size), last, 1)[0])
+    drift = slope * count
+    worst_ratio = worst(ratios, ratio)
+    checks = dict(spread=spread <= band_deg, offset=abs(mean) <= max_offset_deg,
+                  drift=abs(drift) <= max_drift_deg, ratio=abs(worst_ratio - ratio) <= ratio_tolerance)
     return dict(
-        locked=int(locked),
+        locked=int(all(checks.values())),
+        failed=[name for name, good in checks.items() if not good],
         static_error_deg=mean,
         spread_deg=spread,
+        drift_deg=drift,
         cycles_per_reference=worst_ratio,
         settling_time=settling_time(times, errors, band_deg, mean),
+        period=period,
+    )
+
+
+# TEN CYCLES STARTED IN LOCK
+
+def free_running_errors(start_deg, own_hz, ratio, period, cycles):
+    """Phase error at each reference edge if the pump did nothing, from the oscillator's own frequency."""
+    if own_hz <= 0 or period <= 0 or ratio <= 0:
+        raise MeasureError("frequency, period and ratio must be positive")
+    drift = 360.0 * (ratio / (own_hz * period) - 1.0)
+    return start_deg + drift * np.arange(cycles + 1)
+
+
+def ten_cycle_decision(ref_edges, fb_edges, osc_edges, charge, predicted_deg, own_hz, ratio, icp,
+                       cycles=10, follow=0.5, floor_deg=0.5, count_tolerance=0.5, feedback_tolerance=0.25,
+                       charge_factor=2.0):
+    """Decide a short transistor run started in lock against the model's prediction.
+
+    charge is the net pump charge into the filter in each reference cycle (C, positive raises
+    vctrl) and predicted_deg the model's phase error at each of the cycles + 1 reference edges, from
+    the measured starting error and own frequency. The correction is the departure from the
+    free-running path. Every measured error must lie within follow times the predicted correction
+    plus floor_deg of the prediction, and the first cycle's charge must have the sign of the
+    starting error and lie within charge_factor of icp times the starting time error.
+    """
+    ref = _edges("reference", ref_edges, cycles + 1)[:cycles + 1]
+    fb = _edges("feedback", fb_edges, 2)
+    times, errors, period = phase_errors(ref, fb)
+    if times.size != cycles + 1:
+        raise MeasureError(f"only {times.size} of {cycles + 1} reference edges have a feedback edge")
+    charge = _values("charge", charge, cycles)
+    predicted = _values("prediction", predicted_deg, cycles + 1)
+    if icp <= 0:
+        raise MeasureError("the pump current must be positive")
+
+    # Counts
+    counts = cycles_per_reference(osc_edges, ref)
+    inside = fb[(fb > ref[0]) & (fb < ref[-1])]
+    feedback_counts = cycles_per_reference(osc_edges, inside)
+    count_ok = bool(np.all(np.abs(counts - ratio) < count_tolerance)
+                    and np.all(np.abs(feedback_counts - ratio) < feedback_tolerance))
+
+    # First cycle's charge
+    expected = icp * errors[0] / 360.0 * period
+    charge_ratio = charge[0] / expected if expected != 0 else float("nan")
+    charge_ok = bool(np.isfinite(charge_ratio) and 1 / charge_factor <= charge_ratio <= charge_factor)
+
+    # Phase errors against the prediction
+    free = free_running_errors(errors[0], own_hz, ratio, period, cycles)
+    measured_correction = errors - free
+    predicted_correction = predicted - free
+    allowed = follow * np.abs(predicted_correction) + floor_deg
+    departure = np.abs(errors - predicted)
+    follow_ok = bool(np.all(departure <= allowed))
+    return dict(
+        passed=int(count_ok and charge_ok and follow_ok),
+        count_ok=int(count_ok),
+        charge_ok=int(charge_ok),
+        follow_ok=int(follow_ok),
+        errors=errors,
+        predicted=predicted,
+        free=free,
+        counts=counts,
+        feedback_counts=feedback_counts,
+        count_worst=worst(counts, ratio),
+        feedback_count_worst=worst(feedback_counts, ratio),
+        charge_ratio=float(charge_ratio),
+        correction_deg=float(measured_correction[-1]),
+        predicted_correction_deg=float(predicted_correction[-1]),
+        worst_departure_deg=float(departure[np.argmax(departure - allowed)]),
         period=period,
     )

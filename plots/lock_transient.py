@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot vctrl and the phase error of the settling run."""
+"""Plot vctrl and the phase error of the loop bench's settling run."""
 
 import argparse
 import sys
@@ -10,19 +10,29 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.loop.runs import BASE_SAVES  # noqa: E402
 from measure.wave import MeasureError, read_wrdata  # noqa: E402
+
+COLUMNS = {
+    "settling": [name for name, _ in BASE_SAVES] + ["excess", "hold", "cp_en", "far", "lock"],
+    "full": [name for name, _ in BASE_SAVES] + ["tp", "tn"],
+}
+TITLES = {
+    "settling": "loop bench settling run, schematic: loop path on transistors, fitted oscillator and dividers",
+    "full": "loop bench full run, schematic: every block on transistors",
+}
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", type=Path, help="folder of a loop bench run at tt")
-    parser.add_argument("--run", default="mixed", help="which settling run of that folder: mixed, behavioural or full")
+    parser.add_argument("folder", type=Path, help="folder of a loop bench run")
+    parser.add_argument("--run", choices=sorted(COLUMNS), default="settling", help="which run of that folder")
+    parser.add_argument("--corner", default="tt", help="corner named in the title")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "img" / "lock_transient.png")
     args = parser.parse_args()
 
-    columns = ["ref", "fb", "vctrl", "up", "dn"] + (["tp", "tn"] if args.run == "full" else ["excess"])
     try:
-        wave = read_wrdata(args.folder / f"{args.run}.dat", columns)
+        wave = read_wrdata(args.folder / f"{args.run}.dat", COLUMNS[args.run])
         phase = args.folder / f"{args.run}_phase.txt"
         if not phase.exists():
             raise MeasureError(f"{phase}: no such file")
@@ -30,6 +40,8 @@ def main():
             times, errors = np.loadtxt(phase, ndmin=2).T
         except ValueError as exc:
             raise MeasureError(f"{phase}: unreadable ({exc})") from exc
+        if times.size < 2:
+            raise MeasureError(f"{phase}: fewer than two phase errors")
     except MeasureError as exc:
         print(f"lock_transient: {exc}", file=sys.stderr)
         return 1
@@ -38,18 +50,22 @@ def main():
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=100)
-    # The ripple is drawn faintly, and vctrl just before each reference edge on top of it.
-    step = max(1, wave["time"].size // 4000)
-    before = times - 0.02 * np.median(np.diff(times))
-    top.plot(1e6 * wave["time"][::step], wave["vctrl"][::step], color="tab:blue", alpha=0.25, linewidth=0.5)
-    top.plot(1e6 * times, np.interp(before, wave["time"], wave["vctrl"]), color="tab:blue")
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=90)
+    figure.suptitle(f"{TITLES[args.run]}, {args.corner}", fontsize=8)
+    # Times run from the first reference edge of the loop run, and vctrl is also drawn just before each edge
+    offset = times[0]
+    shown = wave["time"] >= offset - 20e-9
+    step = max(1, np.count_nonzero(shown) // 3000)
+    top.plot(1e6 * (wave["time"][shown][::step] - offset), wave["vctrl"][shown][::step], color="tab:blue", alpha=0.3,
+             linewidth=0.5)
+    before = times - 0.02 / 350e6
+    top.plot(1e6 * (times - offset), np.interp(before, wave["time"], wave["vctrl"]), color="tab:blue")
     top.set_ylabel("vctrl (V)")
     top.grid(True, alpha=0.3)
-    bottom.plot(1e6 * times, errors, ".", markersize=2, color="tab:red")
+    bottom.plot(1e6 * (times - offset), errors, ".", markersize=2, color="tab:red")
     bottom.axhline(0, color="black", linewidth=0.5)
     bottom.set_ylabel("phase error (deg)")
-    bottom.set_xlabel("time (us)")
+    bottom.set_xlabel("time from loop start (us)")
     bottom.grid(True, alpha=0.3)
     figure.tight_layout()
     args.out.parent.mkdir(parents=True, exist_ok=True)

@@ -150,11 +150,13 @@ class Run:
     points: int
 
 
-def run(deck, folder=None, name="run", outputs=(), check=()):
+def run(deck, folder=None, name="run", outputs=(), check=(), stops=False):
     """Run a deck in batch mode in its own folder, one thread.
 
     Fails on a non-zero exit, on an error line in the log, on a missing output file and on any of
-    the check strings in the log. Returns the run and {output: array} of the wrdata files.
+    the check strings in the log. Returns the run and {output: array} of the wrdata files. With
+    stops the deck may pause its transient with stop and resume, which ngspice logs as an
+    interruption.
     """
     own = folder is None
     folder = Path(folder or tempfile.mkdtemp(prefix="ngspice_"))
@@ -173,7 +175,8 @@ def run(deck, folder=None, name="run", outputs=(), check=()):
         if proc.returncode != 0:
             raise SimulationError(f"ngspice failed on {name} in {folder}:\n{log[-2000:]}")
         bad = [line for line in log.splitlines()
-               if re.match(r"\s*(error|fatal)\b", line, re.I) or "simulation interrupted" in line.lower()
+               if re.match(r"\s*(error|fatal)\b", line, re.I)
+               or ("simulation interrupted" in line.lower() and not stops)
                or "timestep too small" in line.lower()]
         bad += [text for text in check if text in log]
         if bad:

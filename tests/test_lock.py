@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -5,7 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.lock import cycles_per_reference, decide, phase_errors, settling_time
+from measure.lock import (cycles_per_reference, decide, free_running_errors, phase_errors, run_finished,
+                          settling_time, ten_cycle_decision)
 from measure.wave import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -107,8 +109,234 @@ def test_too_few_cycles_fail():
         decide(ref, fb, osc, 31, count=32)
 
 
-def test_bench_rejects_unknown_block():
-    proc = subprocess.run([sys.executable, str(ROOT / "benches" / "loop.py"), "--twins", "nokit_block"],
-                          capture_output=True, text=True, timeout=60)
+def test_phase_ramp_is_not_locked():
+    # 0.03 degrees a cycle stays within the 1 degree band over 32 cycles, and only its slope shows it
+    error = -4.0 + 0.03 * (np.arange(120) - 100)
+    ref, fb, osc = loop_edges(120, error_deg=error)
+    result = decide(ref, fb, osc, 31)
+    assert result["spread_deg"] < 1.0
+    assert result["drift_deg"] == pytest.approx(0.96, abs=0.02)
+    assert result["locked"] == 0
+    assert result["failed"] == ["drift"]
+
+
+def test_large_static_offset_is_not_locked():
+    ref, fb, osc = loop_edges(120, error_deg=np.full(120, 40.0))
+    result = decide(ref, fb, osc, 31)
+    assert result["locked"] == 0
+    assert result["failed"] == ["offset"]
+
+
+# TEN CYCLES
+
+ICP = 120e-6
+OWN = 31 * 350e6 - 8e6
+
+
+def correct_run(start=10.0, own=OWN):
+    """A loop whose correction grows as a charge pump into a large C1 would make it."""
+    free = free_running_errors(start, own, 31, PERIOD, 10)
+    correction = -0.05 * start * np.arange(11) ** 1.5 / 10 ** 0.5
+    predicted = free + correction
+    charge = ICP * (predicted[:10] / 360 * PERIOD)
+    return free, predicted, charge
+
+
+def ten_cycle_edges(errors):
+    ref, fb, osc = loop_edges(11, error_deg=errors)
+    return ref, fb, osc
+
+
+def test_correct_run_follows_the_prediction():
+    free, predicted, charge = correct_run()
+    ref, fb, osc = ten_cycle_edges(predicted + 0.2 * np.sin(np.arange(11)))
+    result = ten_cycle_decision(ref, fb, osc, charge, predicted, OWN, 31, ICP)
+    assert result["passed"] == 1
+    assert result["charge_ratio"] == pytest.approx(1.0, abs=0.01)
+    assert result["correction_deg"] == pytest.approx(predicted[-1] - free[-1], abs=0.3)
+
+
+def test_drift_per_cycle_from_own_frequency():
+    # 8 MHz low at 10.85 GHz leaves the feedback 2.11 ps later each cycle, 0.266 degrees
+    free = free_running_errors(0.0, OWN, 31, PERIOD, 10)
+    assert free[1] == pytest.approx(360 * (31 / OWN / PERIOD - 1), rel=1e-9)
+    assert free[1] == pytest.approx(0.2656, abs=0.0005)
+
+
+def test_dead_pump_fails():
+    free, predicted, _ = correct_run()
+    ref, fb, osc = ten_cycle_edges(free)
+    result = ten_cycle_decision(ref, fb, osc, np.zeros(10), predicted, OWN, 31, ICP)
+    assert result["passed"] == 0
+    assert result["charge_ok"] == 0
+    assert result["follow_ok"] == 0
+
+
+def test_reversed_pump_fails():
+    free, predicted, charge = correct_run()
+    ref, fb, osc = ten_cycle_edges(free - (predicted - free))
+    result = ten_cycle_decision(ref, fb, osc, -charge, predicted, OWN, 31, ICP)
+    assert result["passed"] == 0
+    assert result["charge_ok"] == 0
+    assert result["follow_ok"] == 0
+
+
+def test_phase_ramp_fails_the_prediction():
+    free, predicted, charge = correct_run()
+    ref, fb, osc = ten_cycle_edges(10.0 + 0.1 * np.arange(11))
+    result = ten_cycle_decision(ref, fb, osc, charge, predicted, OWN, 31, ICP)
+    assert result["charge_ok"] == 1
+    assert result["follow_ok"] == 0
+    assert result["passed"] == 0
+
+
+def test_large_static_offset_fails_the_prediction():
+    free, predicted, charge = correct_run(start=40.0, own=31 * 350e6)
+    ref, fb, osc = ten_cycle_edges(np.full(11, 40.0))
+    result = ten_cycle_decision(ref, fb, osc, charge, predicted, 31 * 350e6, 31, ICP)
+    assert result["follow_ok"] == 0
+    assert result["passed"] == 0
+
+
+@pytest.mark.parametrize("scale, good", [(0.45, 0), (0.55, 1), (1.9, 1), (2.1, 0)])
+def test_first_charge_within_a_factor_of_two(scale, good):
+    free, predicted, charge = correct_run()
+    ref, fb, osc = ten_cycle_edges(predicted)
+    result = ten_cycle_decision(ref, fb, osc, charge * scale, predicted, OWN, 31, ICP)
+    assert result["charge_ok"] == good
+
+
+@pytest.mark.parametrize("counts, worst", [
+    ([31] * 4 + [31.6] + [31] * 4 + [30.8], 31.6),
+    ([30.8] + [31] * 4 + [31.6] + [31] * 4, 31.6),
+    ([31.6] + [31] * 4 + [30.3] + [31] * 4, 30.3),
+    ([31] * 4 + [30.3] + [31] * 4 + [31.6], 30.3),
+])
+def test_worst_ten_cycle_count_in_either_order(counts, worst):
+    free, predicted, charge = correct_run()
+    ref = 5e-9 + PERIOD * np.arange(11)
+    osc = oscillator_with_counts(ref, counts)
+    fb = ref + predicted / 360 * PERIOD
+    result = ten_cycle_decision(ref, fb, osc, charge, predicted, OWN, 31, ICP)
+    assert result["count_worst"] == pytest.approx(worst, abs=0.01)
+    assert result["count_ok"] == 0
+
+
+@pytest.mark.parametrize("change", ["short_charge", "nan_prediction", "few_edges", "zero_current"])
+def test_garbled_ten_cycle_input_fails(change):
+    free, predicted, charge = correct_run()
+    ref, fb, osc = ten_cycle_edges(predicted)
+    icp = ICP
+    if change == "short_charge":
+        charge = charge[:9]
+    elif change == "nan_prediction":
+        predicted = predicted.copy()
+        predicted[3] = np.nan
+    elif change == "few_edges":
+        ref = ref[:8]
+    else:
+        icp = 0.0
+    with pytest.raises(MeasureError):
+        ten_cycle_decision(ref, fb, osc, charge, predicted, OWN, 31, icp)
+
+
+# RUN COMPLETION
+
+def test_finished_run_passes():
+    run_finished("Note: run starting\nNo. of Data Rows : 100\n", 1e-6, 1e-6)
+
+
+@pytest.mark.parametrize("log, last", [
+    ("Error: Transient op failed, timestep too small\n", 1e-6),
+    ("doAnalyses: TRAN:  Timestep too small; initial timepoint\n", 1e-6),
+    ("Note: run starting\n", 0.8e-6),
+    ("", 1e-6),
+    ("Note: run starting\n", float("nan")),
+])
+def test_unfinished_or_failed_run_fails(log, last):
+    with pytest.raises(MeasureError):
+        run_finished(log, 1e-6, last)
+
+
+# BENCH
+
+def test_bench_fails_without_corner():
+    environ = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environ["SIGNOFF_CORNER"] = "tt"
+    environ["SIGNOFF_VDD"] = "1.5"
+    proc = subprocess.run([sys.executable, str(ROOT / "benches" / "loop.py")], capture_output=True, text=True,
+                          timeout=60, env=environ)
     assert proc.returncode != 0
-    assert "nokit_block" in proc.stderr
+    assert "SIGNOFF_PROCESS" in proc.stderr
+
+
+def test_bench_rejects_unknown_corner():
+    environ = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    proc = subprocess.run([sys.executable, str(ROOT / "benches" / "loop.py"), "--corner", "nokit_corner"],
+                          capture_output=True, text=True, timeout=60, env=environ)
+    assert proc.returncode != 0
+    assert "nokit_corner" in proc.stderr
+
+
+# PUMP, PFD AND FILTER FROM A RUN
+
+def pulse_wave(errors_ps, reset_ps, current):
+    """up, dn and pump current of a PFD and pump over reference edges 2.857 ns apart."""
+    time = np.arange(0, 12 * PERIOD, 1e-12)
+    up = np.zeros_like(time)
+    dn = np.zeros_like(time)
+    centres = PERIOD * (1 + np.arange(len(errors_ps)))
+    for centre, error in zip(centres, errors_ps):
+        lag = error * 1e-12
+        first, second = (centre, centre + lag) if lag >= 0 else (centre + lag, centre)
+        end = second + reset_ps * 1e-12
+        if lag >= 0:
+            up[(time >= first) & (time < end)] = 1.2
+            dn[(time >= second) & (time < end)] = 1.2
+        else:
+            dn[(time >= first) & (time < end)] = 1.2
+            up[(time >= second) & (time < end)] = 1.2
+    pump = current * ((up > 0.6).astype(float) - (dn > 0.6).astype(float))
+    return dict(time=time, up=up, dn=dn, pump=pump), centres
+
+
+def test_charge_current_and_reset_of_known_pulses():
+    from benches.loop.compare import pfd_reset, pump_current
+    from benches.loop.runs import cycle_charge
+    errors = [79, 60, -40, 20]
+    wave, centres = pulse_wave(errors, 150, 120e-6)
+    charge = cycle_charge(wave, centres, PERIOD)
+    assert charge == pytest.approx(120e-6 * np.array(errors) * 1e-12, rel=0.03)
+    assert pump_current(wave, centres, charge, 0.6, PERIOD) == pytest.approx(120e-6, rel=0.03)
+    assert pfd_reset(wave, centres, 0.6, PERIOD) == pytest.approx(150e-12, rel=0.03)
+
+
+def test_dead_pump_has_no_current():
+    from benches.loop.compare import pump_current
+    from benches.loop.runs import cycle_charge
+    wave, centres = pulse_wave([79, 60, 40, 20], 150, 0.0)
+    with pytest.raises(MeasureError):
+        pump_current(wave, centres, cycle_charge(wave, centres, PERIOD), 0.6, PERIOD)
+
+
+def test_static_error_gives_mismatch():
+    from benches.loop.compare import static_mismatch
+    # 2 degrees of lag held against a 150 ps reset needs dn 10.6% stronger than up
+    assert static_mismatch(2.0, 150e-12, PERIOD) == pytest.approx(2 / 360 * PERIOD / 150e-12, rel=1e-9)
+    assert static_mismatch(2.0, 150e-12, PERIOD) == pytest.approx(0.1058, abs=0.0005)
+
+
+def test_filter_parts_by_net():
+    from benches.loop.fit import filter_parts
+    text = "\n".join([".subckt lpf in vctrl hold vmid gnd",
+                      "XR1 in zero gnd rppd w=1u l=38.5u b=0    ; comment",
+                      "XC1 zero gnd cap_cmim w=96.6u l=96.6u",
+                      "XC2 in gnd cap_cmim w=14.1u",
+                      "+ l=14.1u",
+                      "XMh in hold vmid gnd sg13_lv_nmos w=4u l=0.13u",
+                      "Cw1 vctrl gnd 10f", ".ends"])
+    parts = filter_parts(text)
+    assert [(part["name"], part["kind"], part["nets"]) for part in parts] == [
+        ("XR1", "rppd", ("in", "zero")), ("XC1", "cap_cmim", ("zero", "gnd")), ("XC2", "cap_cmim", ("in", "gnd")),
+        ("Cw1", "c", ("vctrl", "gnd"))]
+    assert parts[2]["params"] == "w=14.1u l=14.1u"

@@ -1,0 +1,301 @@
+"""Fits that the settling run and the model need, made on transistors at the bench's corner."""
+
+import re
+
+import numpy as np
+
+from benches.loop.netlist import (F_LOCK, F_REF, RATIO, TANK_STEP, TOP_BLOCKS, TRIM, WINDOW_EDGE, BenchError,
+                                  bench_circuit, deck, increasing, logical_lines, top_view)
+from measure.lock import own_frequency
+from measure.wave import crossings, read_wrdata
+from sim.ngspice import ROOT, cells, header, run
+
+# Each level is its own run from an operating point at that level, because the varactor bias taps
+# take about 15 ns to settle after a step of vctrl.
+LEVEL_RUN = 3.2e-9
+MEASURE_FROM = 1.5e-9
+MEASURE_TO = 3.1e-9
+DELAY_RUN = MEASURE_FROM + 2.2 / F_REF
+COARSE_LEVELS = 3
+FINE_OFFSET = 0.03
+BAND_STEP = -1
+TOP_VCTRL_WIRE = 5e-15    # Cwvctrl of the top
+CHAIN_NODES = ("xtop.xchain.out1", "xtop.xchain.out2", "xtop.xchain.out3", "xtop.pres")
+
+
+class Tally:
+    """Minutes and points of the runs of one part of the bench."""
+
+    def __init__(self):
+        self.seconds = 0.0
+        self.points = 0
+        self.runs = 0
+
+    def add(self, result, points):
+        self.seconds += result.seconds
+        self.points += points
+        self.runs += 1
+
+
+# OSCILLATOR LEVELS
+
+def _level_deck(corner, band, level, saves, data, stop):
+    body = bench_circuit(corner, band, pump=False) + "\n".join([
+        "", "",
+        "* TUNING HOLD",
+        "* vctrl is held through a resistor only, so that the operating point solves the whole top.",
+        f"Vtune tune_drive 0 dc {level:.5f}",
+        "Rtune tune_drive xtop.vctrl 100"])
+    control = "\n".join([f"save {' '.join(saves)}",
+                         f"tran {TANK_STEP} {stop} 0 {TANK_STEP}",
+                         f"wrdata {data} {' '.join(saves)}"])
+    return deck("oscillator tuning in the top", corner, TOP_BLOCKS, top_view(), body, control)
+
+
+def divider_timing(wave, vddl):
+    """Delay of the prescaler chain from the tank to its output and of cml2cmos to fb, with the
+    chain output's duty, swing, common mode and edge time."""
+    time = wave["time"]
+    fb = crossings(time, wave["fb"], vddl / 2, "rise")
+    fb = fb[fb > MEASURE_FROM]
+    if fb.size < 2:
+        raise BenchError(f"only {fb.size} feedback edges in the fit's delay run")
+    stages = [wave["tp"] - wave["tn"]] + [wave[f"{node}p"] - wave[f"{node}n"] for node in CHAIN_NODES]
+    edges = [crossings(time, stage, 0.0, "both") for stage in stages]
+    chain, converter, rising = [], [], []
+    for edge in fb:
+        moment = edge
+        for index in range(len(stages) - 1, -1, -1):
+            before = edges[index][edges[index] < moment]
+            if before.size == 0:
+                raise BenchError("a feedback edge has no preceding edge in the prescaler chain")
+            if index == len(stages) - 1:
+                converter.append(edge - before[-1])
+                last = before[-1]
+            moment = before[-1]
+        chain.append(last - moment)
+        rising.append(np.interp(last + 1e-12, time, stages[-1]) > 0)
+    output = stages[-1]
+    window = time > fb[0]
+    high = output[window] > 0
+    seconds = np.diff(time[window])
+    duty = float(np.sum(seconds[high[:-1]]) / np.sum(seconds))
+    swing = float(np.ptp(output[window]) / 2)
+    common = float(np.mean((wave["xtop.presp"] + wave["xtop.presn"])[window]) / 2)
+    ramps = []
+    low_crossings = crossings(time, output, -0.6 * swing, "both")
+    high_crossings = crossings(time, output, 0.6 * swing, "both")
+    for edge in edges[-1][edges[-1] > fb[0]]:
+        if low_crossings.size and high_crossings.size:
+            ramp = abs(high_crossings[np.argmin(np.abs(high_crossings - edge))]
+                       - low_crossings[np.argmin(np.abs(low_crossings - edge))])
+            if ramp < 0.25 / F_REF:
+                ramps.append(ramp)
+    if not ramps:
+        raise BenchError("no whole edge of the prescaler output in the fit's delay run")
+    return dict(chain_delay=float(np.mean(chain)), converter_delay=float(np.mean(converter)),
+                fb_on_rise=bool(np.mean(rising) > 0.5), duty=duty, swing=swing, common=common,
+                edge=float(np.median(ramps)))
+
+
+def chain_saves():
+    """Vectors and names that the divider's timing needs."""
+    pairs = [("tp", "v(xtop.tp)"), ("tn", "v(xtop.tn)"), ("fb", "v(xtop.fb)")]
+    for node in CHAIN_NODES:
+        pairs += [(f"{node}p", f"v({node}p)"), (f"{node}n", f"v({node}n)")]
+    return pairs
+
+
+def tuning_point(corner, folder, band, level, name, tally, with_delay=False):
+    """Oscillator frequency at one held vctrl, and the divider's timing when asked."""
+    pairs = chain_saves() if with_delay else [("tp", "v(xtop.tp)"), ("tn", "v(xtop.tn)")]
+    names, saves = [name for name, _ in pairs], [save for _, save in pairs]
+    stop = DELAY_RUN if with_delay else LEVEL_RUN
+    result, _ = run(_level_deck(corner, band, level, saves, f"{name}.dat", stop), folder, name)
+    wave = read_wrdata(folder / f"{name}.dat", names)
+    tally.add(result, wave["time"].size)
+    wave = increasing(wave)
+    edges = crossings(wave["time"], wave["tp"] - wave["tn"], 0.0, "rise")
+    frequency = own_frequency(edges, MEASURE_FROM, MEASURE_TO)
+    timing = divider_timing(wave, corner.vddl) if with_delay else None
+    return frequency, timing
+
+
+def fit_oscillator(corner, folder, band, log):
+    """Tuning curve of the preset band on transistors, moving the band until 10.85 GHz lies in
+    the window, then two levels beside the estimated lock voltage."""
+    tally = Tally()
+    low, high = WINDOW_EDGE, corner.vddl - WINDOW_EDGE
+    tried = set()
+    while True:
+        tried.add(band)
+        levels = list(np.linspace(low + 0.05, high - 0.05, COARSE_LEVELS))
+        frequencies = []
+        for index, level in enumerate(levels):
+            frequency, _ = tuning_point(corner, folder, band, level, f"fit_b{band}_{index}", tally)
+            frequencies.append(frequency)
+            log(f"fit band {band} vctrl {level:.3f} V: {frequency / 1e9:.4f} GHz")
+        if min(frequencies) <= F_LOCK <= max(frequencies):
+            break
+        band += BAND_STEP if F_LOCK > max(frequencies) else -BAND_STEP
+        if band in tried or not 0 <= band <= 7:
+            raise BenchError(f"no band holds {F_LOCK / 1e9} GHz within the tuning window")
+    if np.any(np.diff(frequencies) <= 0):
+        raise BenchError(f"the tuning curve of band {band} does not rise with vctrl: {frequencies}")
+
+    estimate = float(np.interp(F_LOCK, frequencies, levels))
+    for index, level in enumerate((estimate - FINE_OFFSET, estimate + FINE_OFFSET)):
+        frequency, _ = tuning_point(corner, folder, band, level, f"fit_b{band}_fine{index}", tally)
+        levels.append(level)
+        frequencies.append(frequency)
+        log(f"fit band {band} vctrl {level:.3f} V: {frequency / 1e9:.4f} GHz")
+
+    order = np.argsort(levels)
+    levels, frequencies = np.array(levels)[order], np.array(frequencies)[order]
+    nearest = np.argsort(np.abs(levels - estimate))[:3]
+    curvature, slope, offset = np.polyfit(levels[nearest] - estimate, frequencies[nearest], 2)
+    roots = np.roots([curvature, slope, offset - F_LOCK]).real if curvature else np.array([(F_LOCK - offset) / slope])
+    vlock = estimate + float(roots[np.argmin(np.abs(roots))])
+    gain = slope + 2 * curvature * (vlock - estimate)
+    if gain <= 0:
+        raise BenchError(f"oscillator gain {gain:.3g} Hz/V at the lock voltage is not positive")
+    return dict(band=band, levels=levels, frequencies=frequencies, vlock=vlock, kvco=float(gain),
+                kvco2=float(curvature), timing=None, tally=tally)
+
+
+def divider_run(corner, folder, fit):
+    """The divider's timing from a run of its own at the lock voltage, where no ten-cycle run gives it."""
+    _, timing = tuning_point(corner, folder, fit["band"], fit["vlock"], "fit_divider", fit["tally"], with_delay=True)
+    return timing
+
+
+def predicted_frequency(fit, vctrl):
+    """The fit's frequency at vctrl, from the quadratic about the lock voltage."""
+    offset = vctrl - fit["vlock"]
+    return F_LOCK + fit["kvco"] * offset + fit["kvco2"] * offset ** 2
+
+
+def twin_parameters(fit):
+    """Parameters of the oscillator and divider twin from the fit."""
+    timing = fit["timing"]
+    duty = timing["duty"]
+    threshold = np.cos(np.pi * duty)
+    sharpness = 1.386 / (2 * np.pi * F_REF * timing["edge"] * np.sqrt(max(1 - threshold ** 2, 0.05)))
+    return [f"fnom={F_LOCK}", f"vc={fit['vlock']:.6f}", f"kv={fit['kvco']:.6g}", f"kv2={fit['kvco2']:.6g}",
+            f"ratio={RATIO}", f"delay={timing['chain_delay']:.4g}", f"threshold={threshold:.4f}",
+            f"sharpness={sharpness:.4g}", f"swing={timing['swing']:.4f}", f"common={timing['common']:.4f}",
+            f"polarity={1 if timing['fb_on_rise'] else -1}"]
+
+
+# FILTER AND VARACTOR LOAD
+
+_PASSIVE = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(?:(\S+)\s+)?(rppd|cap_cmim)\b(.*)$", re.I)
+_PLAIN_CAP = re.compile(r"^(c\S+)\s+(\S+)\s+(\S+)\s+(\S+)", re.I)
+
+
+def filter_parts(source=None):
+    """Resistors and capacitors of the filter block by the nets they join."""
+    text = source if source is not None else (ROOT / "blocks" / "lpf.sp").read_text()
+    parts = []
+    for line in logical_lines(text):
+        line = line.split(";")[0].strip()
+        found = _PASSIVE.match(line)
+        if found:
+            name, first, second, _, model, rest = found.groups()
+            parts.append(dict(name=name, kind=model.lower(), nets=(first, second), params=rest.strip()))
+            continue
+        plain = _PLAIN_CAP.match(line)
+        if plain and not line.lower().startswith(".") and plain.group(1)[0] in "cC":
+            parts.append(dict(name=plain.group(1), kind="c", nets=(plain.group(2), plain.group(3)),
+                              value=plain.group(4)))
+    return parts
+
+
+def _instance_nets(line):
+    return [field for field in line.split()[1:-1] if "=" not in field]
+
+
+def top_instances(blocks):
+    """Instance lines of the given blocks as lo_top.sp has them."""
+    lines = []
+    for line in logical_lines((ROOT / "blocks" / "lo_top.sp").read_text()):
+        fields = line.split(";")[0].split()
+        if fields and fields[0][0] in "xX" and fields[-1] in blocks:
+            lines.append(" ".join(fields))
+    return lines
+
+
+def filter_elements(corner, folder, fit, tally):
+    """R1, C1, C2, R3 and C3 of the filter at the corner, C3 with the oscillator's load on vctrl,
+    from one small-signal run of each part on its own and of the oscillator at the lock voltage."""
+    parts = filter_parts()
+    lines, probes = [], []
+    for index, part in enumerate(parts):
+        node = f"p{index}"
+        lines.append(f"V{node} {node} 0 dc 0.6 ac 1")
+        if part["kind"] == "rppd":
+            lines.append(f"X{node} {node} 0 0 rppd {part['params']}")
+        elif part["kind"] == "cap_cmim":
+            lines.append(f"X{node} {node} 0 cap_cmim {part['params']}")
+        else:
+            lines.append(f"C{node} {node} 0 {part['value']}")
+        probes.append(node)
+    band = fit["band"]
+    instances = top_instances(("coil_pi", "vco", "bias"))
+    driven = {"vctrl", "vdd", "vddl", "gnd", "bias_en"} | {f"band{i}" for i in range(3)} | {f"trim{i}" for i in range(5)}
+    loads = sorted({net for line in instances for net in _instance_nets(line)
+                    if net.startswith("ibias") and net != "ibias_vco"})
+    body = "\n".join([
+        "* PARTS OF THE FILTER ON THEIR OWN", *lines, "",
+        "* OSCILLATOR ON ITS BIAS, AT REST",
+        "Vdd vdd 0 {vdd}", "Vddl vddl 0 {vddl}", f"Ven bias_en 0 {corner.vddl}",
+        *[f"Vb{i} band{i} 0 {corner.vddl * ((band >> i) & 1)}" for i in range(3)],
+        *[f"Vt{i} trim{i} 0 {corner.vddl * ((TRIM >> i) & 1)}" for i in range(5)],
+        f"Vctrl vctrl 0 dc {fit['vlock']:.5f} ac 1",
+        *instances,
+        *[f"R{net} {net} gnd 14k" for net in loads if net not in driven]])
+    frequency = 1e6
+    control = "\n".join([f"ac lin 1 {frequency} {frequency}",
+                         "echo \"parts\"",
+                         *[f"print i(V{node})" for node in probes],
+                         "print i(Vctrl)"])
+    text = f"""filter parts and oscillator load at the corner
+{header(corner)}
+{cells(['coil_pi', 'vco', 'bias'])}
+{body}
+.control
+set num_threads=1
+{control}
+.endc
+.end
+"""
+    result, _ = run(text, folder, "filter_parts")
+    tally.add(result, 1)
+    admittance = {}
+    for name in probes + ["ctrl"]:
+        found = re.search(rf"i\(v{name}\)\s*=\s*([-0-9.eE+]+)\s*,\s*([-0-9.eE+]+)", result.log, re.I)
+        if not found:
+            raise BenchError(f"the filter run printed no current for {name}")
+        admittance[name] = -complex(float(found.group(1)), float(found.group(2)))
+    omega = 2 * np.pi * frequency
+    sums = {}
+    for node, part in zip(probes, parts):
+        y = admittance[node]
+        key = (frozenset(part["nets"]), "r" if part["kind"] == "rppd" else "c")
+        value = y.real if key[1] == "r" else y.imag / omega
+        sums[key] = sums.get(key, 0.0) + value
+    def capacitance(net):
+        return sums.get((frozenset((net, "gnd")), "c"), 0.0)
+    def resistance(first, second):
+        conductance = sums.get((frozenset((first, second)), "r"), 0.0)
+        if conductance <= 0:
+            raise BenchError(f"the filter has no resistor from {first} to {second}")
+        return 1 / conductance
+    varactor = admittance["ctrl"].imag / omega
+    elements = dict(r1=resistance("in", "zero"), c1=capacitance("zero"), c2=capacitance("in"),
+                    r3=resistance("in", "vctrl"), c3=capacitance("vctrl") + varactor + TOP_VCTRL_WIRE,
+                    varactor=varactor)
+    for name in ("c1", "c2", "c3"):
+        if elements[name] <= 0:
+            raise BenchError(f"the filter's {name} came out as {elements[name]:.3g} F")
+    return elements

@@ -1,0 +1,171 @@
+"""Decisions and printed figures of the loop bench runs."""
+
+import numpy as np
+
+from benches.loop.fit import predicted_frequency
+from benches.loop.netlist import F_LOCK, F_REF, PUMP_CODE, RATIO
+from benches.loop.compare import loop_params, model_settle, pfd_reset, predicted_errors, pump_current, static_mismatch
+from benches.loop.runs import cycle_charge
+from measure.lock import decide, phase_errors, settling_time, ten_cycle_decision
+from measure.wave import MeasureError
+
+LOCK_COUNT = 128 * 4
+SETTLE_BAND_DEG = 1.0
+
+
+def planned_pump_current(code=PUMP_CODE):
+    return 150e-6 * (0.6 + 0.2 * code)
+
+
+def emit(name, value, note=None):
+    print(f"{name} = {value}", flush=True)
+    if note:
+        print(f"  ({name}: {note})", flush=True)
+
+
+def minutes(prefix, stats):
+    emit(f"{prefix}_run_minutes", f"{stats['seconds'] / 60:.2f}")
+    emit(f"{prefix}_points", stats["points"])
+
+
+def short_of_lock_count(stats):
+    """A note for a run shorter than the 128 reference/4 cycles of the lock count."""
+    cycles = stats["ref"].size
+    if cycles < LOCK_COUNT:
+        return f"{cycles} reference cycles, shorter than the lock count of {LOCK_COUNT}"
+    return None
+
+
+# FIT
+
+def report_fit(fit, filter_elements):
+    emit("fit_band", fit["band"])
+    emit("fit_lock_vctrl", f"{fit['vlock']:.4f}")
+    emit("fit_kvco_mhz_per_v", f"{fit['kvco'] / 1e6:.1f}")
+    emit("fit_levels", len(fit["levels"]))
+    for name in ("r1", "r3"):
+        emit(f"filter_{name}_kohm", f"{filter_elements[name] / 1e3:.3f}")
+    for name in ("c1", "c2", "c3", "varactor"):
+        emit(f"filter_{name}_pf", f"{filter_elements[name] * 1e12:.3f}")
+    minutes("fit", dict(seconds=fit["tally"].seconds, points=fit["tally"].points))
+
+
+def report_divider(fit):
+    timing = fit["timing"]
+    emit("divider_chain_delay_ps", f"{timing['chain_delay'] * 1e12:.1f}")
+    emit("divider_cml2cmos_delay_ps", f"{timing['converter_delay'] * 1e12:.1f}")
+    emit("divider_output_duty", f"{timing['duty']:.3f}")
+    emit("divider_output_swing_mv", f"{timing['swing'] * 1e3:.0f}")
+
+
+# TEN CYCLES
+
+def ten_cycle_figures(stats, corner, fit, filter_elements):
+    """The run's decision against the model's prediction from the run's own warm-up and start.
+
+    The prediction takes the pump current and reset measured in the run itself. The first cycle's
+    charge is held against the planned current at the pump code.
+    """
+    reference = stats["ref"][:11]
+    if reference.size < 11:
+        raise MeasureError(f"only {reference.size} reference edges in the ten-cycle run")
+    _, errors, period = phase_errors(reference, stats["fb"])
+    own_at_start = stats["own"] + fit["kvco"] * (stats["nodes"][2] - stats["warm_vctrl"])
+    charge = cycle_charge(stats["wave"], reference[:10], period)
+    icp = pump_current(stats["wave"], reference[:10], charge, corner.vddl / 2, period)
+    reset = pfd_reset(stats["wave"], reference[:10], corner.vddl / 2, period)
+    params = loop_params(corner, fit, filter_elements, icp, reset)
+    predicted = predicted_errors(params, fit["band"], errors[0], own_at_start, fit["kvco"], stats["nodes"])
+    decision = ten_cycle_decision(reference, stats["fb"], stats["osc"], charge, predicted, own_at_start, RATIO,
+                                  planned_pump_current())
+    return decision, charge, own_at_start, icp, reset
+
+
+def report_ten_cycles(stats, corner, fit, filter_elements):
+    decision, charge, own, icp, reset = ten_cycle_figures(stats, corner, fit, filter_elements)
+    emit("transistor_own_ghz", f"{stats['own'] / 1e9:.5f}", f"warm-up at vctrl {stats['warm_vctrl']:.4f} V")
+    emit("fit_predicted_own_ghz", f"{predicted_frequency(fit, stats['warm_vctrl']) / 1e9:.5f}")
+    emit("transistor_start_offset_mhz", f"{(own - F_LOCK) / 1e6:.2f}")
+    emit("transistor_cycles_per_reference_worst", f"{decision['count_worst']:.3f}")
+    emit("transistor_cycles_per_feedback_worst", f"{decision['feedback_count_worst']:.3f}")
+    print("  transistor phase error by cycle (deg): " + " ".join(f"{value:.2f}" for value in decision["errors"]))
+    print("  predicted phase error by cycle (deg):  " + " ".join(f"{value:.2f}" for value in decision["predicted"]))
+    emit("transistor_correction_deg", f"{decision['correction_deg']:.2f}")
+    emit("transistor_predicted_correction_deg", f"{decision['predicted_correction_deg']:.2f}")
+    emit("transistor_worst_departure_deg", f"{decision['worst_departure_deg']:.2f}")
+    emit("transistor_pump_ua", f"{icp * 1e6:.1f}")
+    emit("transistor_pfd_reset_ps", f"{reset * 1e12:.1f}")
+    emit("transistor_first_charge_fc", f"{charge[0] * 1e15:.1f}")
+    emit("transistor_first_charge_ratio", f"{decision['charge_ratio']:.2f}")
+    emit("transistor_vctrl_change_mv", f"{1e3 * (np.interp(stats['ref'][10], stats['wave']['time'], stats['wave']['vctrl']) - stats['nodes'][2]):.2f}")
+    emit("transistor_count_ok", decision["count_ok"])
+    emit("transistor_charge_ok", decision["charge_ok"])
+    emit("transistor_follow_ok", decision["follow_ok"])
+    emit("transistor_passed", decision["passed"], short_of_lock_count(stats))
+    minutes("transistor", stats)
+    return decision["passed"]
+
+
+# SETTLING
+
+def settle_after_step(stats, count=32):
+    """Settled lock before the step and at the end, and the settle time after the step."""
+    before = stats["ref"][stats["ref"] < stats["step"]]
+    after = stats["ref"][stats["ref"] > stats["step"]]
+    if before.size < count + 2 or after.size < count + 2:
+        raise MeasureError(f"{before.size} reference edges before the step and {after.size} after it, "
+                           f"the decision needs {count + 2} each")
+    first = decide(before, stats["fb"], stats["osc"], RATIO, count=count)
+    last = decide(after, stats["fb"], stats["osc"], RATIO, count=count)
+    times, errors, _ = phase_errors(after, stats["fb"])
+    settled = settling_time(times, errors, SETTLE_BAND_DEG, last["static_error_deg"])
+    if not np.isfinite(settled):
+        raise MeasureError("the phase error never stays within 1 degree after the step")
+    return first, last, settled - after[0], times, errors
+
+
+def save_phase(path, stats):
+    """Phase error at each reference edge of a run, for the lock transient plot."""
+    times, errors, _ = phase_errors(stats["ref"], stats["fb"])
+    np.savetxt(path, np.column_stack([times, errors]), header="time_s phase_error_deg")
+
+
+def report_settling(prefix, stats, folder):
+    first, last, settle, _, _ = settle_after_step(stats)
+    stats["static_deg"] = first["static_error_deg"]
+    save_phase(folder / f"{prefix}_phase.txt", stats)
+    note = short_of_lock_count(stats)
+    emit(f"{prefix}_locked_before_step", first["locked"], ", ".join(first["failed"]) or note)
+    emit(f"{prefix}_locked_after_step", last["locked"], ", ".join(last["failed"]) or note)
+    emit(f"{prefix}_static_error_deg", f"{first['static_error_deg']:.2f}")
+    emit(f"{prefix}_drift_deg", f"{last['drift_deg']:.3f}")
+    emit(f"{prefix}_cycles_per_reference", f"{last['cycles_per_reference']:.4f}")
+    emit(f"{prefix}_settle_time_us", f"{settle * 1e6:.4f}", "after a 10 degree reference step, 1 degree band")
+    minutes(prefix, stats)
+    return int(first["locked"] and last["locked"]), settle
+
+
+# MODEL AGAINST TRANSISTORS
+
+def report_agreement(prefix, stats, corner, fit, filter_elements, step_deg, settle):
+    """The model's settle time after the same step, with the pump current and PFD reset measured in
+    the run and the up/down mismatch that holds the run's static phase error."""
+    period = 1 / F_REF
+    reference = stats["ref"]
+    early = reference[:10]
+    charge = cycle_charge(stats["wave"], early, period)
+    icp = pump_current(stats["wave"], early, charge, corner.vddl / 2, period)
+    late = reference[reference < stats["step"]][-10:]
+    reset = pfd_reset(stats["wave"], late, corner.vddl / 2, period)
+    mismatch = static_mismatch(stats["static_deg"], reset, period)
+    params = loop_params(corner, fit, filter_elements, icp, reset, mismatch)
+    model = model_settle(params, fit["band"], fit["kvco"], fit["vlock"], step_deg)
+    error = 100 * abs(model["settle_time"] - settle) / settle
+    emit(f"{prefix}_pump_ua", f"{icp * 1e6:.1f}")
+    emit(f"{prefix}_pfd_reset_ps", f"{reset * 1e12:.1f}")
+    emit(f"{prefix}_mismatch", f"{mismatch:.3f}")
+    emit("model_settle_time_us", f"{model['settle_time'] * 1e6:.4f}")
+    emit("model_static_error_deg", f"{model['static_error']:.2f}")
+    emit("transistor_settle_time_us", f"{settle * 1e6:.4f}", f"from the {prefix} run")
+    emit("settle_error_pct", f"{error:.1f}")
+    return error
