@@ -24,8 +24,8 @@ TRIM_BITS = 5
 FREQUENCY_TRIM = 16
 LEVEL_SHARES = (0, 1 / 12, 1 / 4, 1 / 2, 3 / 4, 11 / 12, 1)    # closer at the ends, where the gain bends
 LEVELS = len(LEVEL_SHARES)
-SEARCH_BANDS = (0, 4, 7)
-SLOPE_BAND = 4
+SEARCH_BANDS = (0, 7)
+SLOPE_BAND = 7
 WINDOW_EDGE = 0.3
 OSC_STOP = 1.3e-9
 OSC_SETTLED = 0.8e-9
@@ -647,9 +647,9 @@ def measure(corner, folder):
     divider_delay = read_divider(runner("divider", divider_deck(corner, bias)), corner.vddl)
     bias_start = read_bias_start(runner("bias_start", bias_start_deck(corner)))
 
-    # The amplitude trim is searched at 27 C on the end and middle bands, and a quadratic over the
-    # band code fills in the rest. Band 4 is searched again at a second temperature for the slope,
-    # and its frequency at mid window and trim 16 gives the oscillator's own drift.
+    # The amplitude trim is searched at 27 C on the end bands, and a straight line over the band code
+    # fills in the rest. Band 7 is searched at a second temperature for the slope, and its frequency
+    # at mid window and trim 16 gives the oscillator's own drift.
     mid_level = levels[LEVELS // 2: LEVELS // 2 + 1]
     if corner.temp == 27:
         other = 105.0
@@ -667,7 +667,7 @@ def measure(corner, folder):
         f_27, f_other = drift[SLOPE_BAND][0][1], curves[SLOPE_BAND][LEVELS // 2][1]
     tempco = (f_other / f_27 - 1) / (other - 27.0)
     slope = (codes_other[SLOPE_BAND] - codes_27[SLOPE_BAND]) / (other - 27.0)
-    thresholds = np.polynomial.Polynomial.fit(SEARCH_BANDS, [codes_27[band] + 1 for band in SEARCH_BANDS], 2)
+    thresholds = np.polynomial.Polynomial.fit(SEARCH_BANDS, [codes_27[band] + 1 for band in SEARCH_BANDS], 1)
     amplitude = {band: dict(trim=float(thresholds(band)), slope=slope) for band in range(BANDS)}
 
     load_max = max(c for _, c in filtered["loads"])
