@@ -44,9 +44,23 @@ XMoff1 pg enh vdd vdd sg13_lv_pmos w=0.5u l=0.13u               ; mirrors off wh
 XMoff2 nb enb gnd gnd sg13_lv_nmos w=0.5u l=0.13u               ; sinks off when en is low
 XMoff3 nl en vddl vddl sg13_lv_pmos w=0.5u l=0.13u              ; vddl mirrors off when en is low
 XMoff4 vbias enb gnd gnd sg13_lv_nmos w=4u l=0.13u              ; vbias to ground when off, empties 5 pF in 6 ns
+XMoff6 quiet_gate enb gnd gnd sg13_lv_nmos w=0.5u l=0.13u       ; quiet sinks off when en is low
+XMoff7 quiet_vco enh vdd vdd sg13_lv_pmos w=0.5u l=0.13u        ; vco mirror off when en is low
+
+* QUIET LINE
+* The band-gap core's noise on pg reaches the vco through its 25x tail mirror and vbias, where the loop
+* no longer suppresses it. A sink line of its own carries pg through a low-pass near 660 kHz to the vbias
+* sinks and to a separate mirror for the vco. The filter is kept off pg itself, because any load there
+* holds back the start-up kick.
+XMquiet_feed quiet pg vdd vdd sg13_lv_pmos w=4u l=1u ng=4      ; four units, 20 uA charge the filter quickly
+XMquiet_diode quiet quiet gnd gnd sg13_lv_nmos w=4u l=2u ng=4   ; four sink units
+XRquiet quiet quiet_gate gnd rppd w=0.5u l=38.6u b=1            ; 40 kOhm, small for its own noise
+XCquiet quiet_gate gnd cap_cmim w=63.2u l=63.2u                 ; 6 pF, 660 kHz corner, settles inside the start wait
+XMquiet_sink quiet_vco quiet_gate gnd gnd sg13_lv_nmos w=9.2u l=2u ng=10 ; ten sink units, 8% narrower for their drain voltage at tt
+XMquiet_mirror quiet_vco quiet_vco vdd vdd sg13_lv_pmos w=10u l=1u ng=10  ; diode for the vco output
 
 * OUTPUTS FROM VDD
-XMout1 ibias_vco pg vdd vdd sg13_lv_pmos w=10u l=1u ng=10       ; ten units, 50 uA
+XMout1 ibias_vco quiet_vco vdd vdd sg13_lv_pmos w=10u l=1u ng=10 ; ten units from the quiet line, 50 uA
 XMout2 ibias_pd pg vdd vdd sg13_lv_pmos w=10u l=1u ng=10        ; ten units, 50 uA
 XMout3 ibias_qd pg vdd vdd sg13_lv_pmos w=10u l=1u ng=10        ; ten units, 50 uA
 XMout4 ibias_bufi pg vdd vdd sg13_lv_pmos w=10u l=1u ng=10      ; ten units, 50 uA
@@ -83,7 +97,7 @@ XCvar vvar gnd cap_cmim w=103u l=103u                           ; 16 pF, dominan
 * VBIAS BELOW VDD
 * Twenty unit sinks pull about 110 uA through an rppd drop from vdd, so vdd - vbias is the band-gap voltage
 * times a resistor ratio and holds the core's base-collector limit and peak VCE off the supply.
-XMdrop vbias nb gnd gnd sg13_lv_nmos w=20u l=2u ng=20          ; twenty units, 110 uA at a 1.1 V drain
+XMdrop vbias quiet_gate gnd gnd sg13_lv_nmos w=20u l=2u ng=20  ; twenty units, 110 uA at a 1.1 V drain
 XRdrop topv vbias gnd rppd w=2u l=27u b=0                       ; 3.6 kOhm, 0.39 V with the threshold divider beside it
 XCdrop vbias vdd cap_cmim w=58u l=58u                           ; 5 pF to vdd, holds vbias against base current pulses
 

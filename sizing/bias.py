@@ -29,6 +29,9 @@ THRESHOLD_TOTAL = 100e3
 MID_TOTAL = 40e3
 SWITCH = 75.0          # on resistance of the vdd divider switch
 MID_SWITCH = 500.0     # on resistance of the vddl divider switch, contacts included
+QUIET_RESISTANCE = 40e3  # quiet line filter into the vbias sinks and the vco mirror
+QUIET_CORNER = 660e3   # under the loop bandwidth and settled inside the start wait
+CMIM_DENSITY = 1.5e-3  # cap_cmim, F/m2
 
 
 def rppd_fit(width=0.5, corner="tt", temp=27):
@@ -223,6 +226,13 @@ def main():
     half = MID_TOTAL / 2
     print(f"Rmid: {half / 1e3:.1f} kOhm each, l = {length(half, per_um, contact, bend_um):.1f} um below, "
           f"{length(half - MID_SWITCH, per_um, contact, bend_um):.1f} um above the switch, source {half / 2e3:.1f} kOhm")
+
+    # QUIET LINE
+    quiet = 1 / (2 * np.pi * QUIET_RESISTANCE * QUIET_CORNER)
+    side = np.sqrt(quiet / CMIM_DENSITY)
+    print(f"Rquiet {QUIET_RESISTANCE / 1e3:.0f} kOhm: l = {length(QUIET_RESISTANCE, per_um, contact, bend_um, 1):.1f} um, "
+          f"b = 1; Cquiet {quiet * 1e12:.2f} pF: {side * 1e6:.1f} um square, {side ** 2 * 1e12:.0f} um2; "
+          f"time constant {QUIET_RESISTANCE * quiet * 1e9:.0f} ns")
 
 
 if __name__ == "__main__":
