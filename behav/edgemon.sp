@@ -1,4 +1,7 @@
-.subckt edgemon_behav clk ok vddl gnd timeout=10n
+.subckt edgemon_behav clk ok vddl gnd timeout=16n
+
+* The presc bench measures 11.6 to 21.5 ns from the last edge to the fall of ok
+* over the corners (schematic), 16.2 ns at tt.
 
 * TIMERS
 * Each timer ramps while the clock sits at one level and is cleared at the other, so a clock stuck

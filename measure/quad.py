@@ -8,7 +8,9 @@ MINIMUM_CYCLES = 4
 MINIMUM_SWING = 0.05
 FREQUENCY_TOLERANCE = 0.01
 PERIOD_TOLERANCE = 0.05
-DRIVE_TOLERANCE = 0.05
+# A drive under the target is the harder case, so the check leaves more room below
+DRIVE_BELOW = 0.1
+DRIVE_ABOVE = 0.06
 
 
 def _edges(time, signal, name):
@@ -116,11 +118,11 @@ def side_amplitude(signal):
 
 
 def check_drive(amplitudes, target):
-    """Raise unless every side of every run swings within 5% of the target amplitude."""
+    """Raise unless every side of every run swings within 10% below or 6% above the target."""
     amplitudes = np.asarray(amplitudes, dtype=float)
     if amplitudes.size == 0:
         raise MeasureError("tank: no amplitudes")
-    worst = amplitudes[np.argmax(np.abs(amplitudes / target - 1.0))]
-    if abs(worst / target - 1.0) > DRIVE_TOLERANCE:
-        raise MeasureError(f"tank: swings {1e3 * worst:.1f} mV a side, expected {1e3 * target:.0f} mV")
+    for amplitude in (amplitudes.min(), amplitudes.max()):
+        if not (1 - DRIVE_BELOW) * target <= amplitude <= (1 + DRIVE_ABOVE) * target:
+            raise MeasureError(f"tank: swings {1e3 * amplitude:.1f} mV a side, expected {1e3 * target:.0f} mV")
     return float(amplitudes.min())

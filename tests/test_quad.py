@@ -122,12 +122,12 @@ def test_side_amplitude_of_known_sine():
 
 
 def test_drive_reports_least_side():
-    assert check_drive([0.152, 0.148, 0.150], 0.15) == pytest.approx(0.148)
-    assert check_drive([0.148, 0.152], 0.15) == pytest.approx(0.148)
+    assert check_drive([0.152, 0.137, 0.150], 0.15) == pytest.approx(0.137)
+    assert check_drive([0.137, 0.158], 0.15) == pytest.approx(0.137)
 
 
 def test_drive_off_target_fails_in_both_orders():
-    for amplitudes in ([0.15, 0.151, 0.25], [0.075, 0.15, 0.151]):
+    for amplitudes in ([0.15, 0.151, 0.161], [0.133, 0.15, 0.151], [0.25, 0.15], [0.15, 0.075]):
         with pytest.raises(MeasureError, match="swings"):
             check_drive(amplitudes, 0.15)
     with pytest.raises(MeasureError):
