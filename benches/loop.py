@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.loop.fit import Tally, divider_run, filter_elements, fit_oscillator  # noqa: E402
+from benches.loop.fit import divider_run, filter_elements, fit_oscillator  # noqa: E402
 from benches.loop.netlist import BenchError  # noqa: E402
 from benches.loop.report import (emit, report_agreement, report_divider, report_fit, report_settling,  # noqa: E402
                                  report_ten_cycles)  # noqa: E402
@@ -55,12 +55,15 @@ def main():
         emit("corner", corner.name)
 
         fit = fit_oscillator(corner, folder, args.band, lambda message: print(message, flush=True))
-        elements = filter_elements(corner, folder, fit, Tally())
+        elements = filter_elements(corner, folder, fit, fit["tally"])
         report_fit(fit, elements)
 
         results = []
+        minutes = []
+        compared = None
         if args.form in ("split", "ten"):
             stats = ten_cycles(corner, folder, fit, args.phase)
+            minutes.append(stats["seconds"] / 60)
             fit["timing"] = stats["timing"]
             results.append(report_ten_cycles(stats, corner, fit, elements))
         else:
@@ -68,20 +71,32 @@ def main():
         report_divider(fit)
         if args.form in ("split", "settling"):
             stats = settling(corner, folder, fit, elements, args.phase, args.length, args.step_at, args.step)
+            minutes.append(stats["seconds"] / 60)
             locked, settle = report_settling("settling", stats, folder)
-            report_agreement("settling", stats, corner, fit, elements, args.step, settle)
             results.append(locked)
+            compared = ("settling", stats, settle)
         if args.form == "full":
             stats = full(corner, folder, fit, args.phase, args.length, args.step_at, args.step)
+            minutes.append(stats["seconds"] / 60)
             locked, settle = report_settling("full", stats, folder)
-            report_agreement("full", stats, corner, fit, elements, args.step, settle)
             results.append(locked)
+            compared = ("full", stats, settle)
 
+        emit("bench_minutes", f"{sum(minutes) + fit['tally'].seconds / 60:.2f}")
         if args.form in ("split", "full"):
             emit("locked", int(all(results)))
     except (BenchError, MeasureError, SimulationError) as exc:
         print(f"loop: {exc}", file=sys.stderr)
         return 1
+
+    # The comparison comes last, so that a model that cannot settle leaves the lock figures standing.
+    if compared:
+        prefix, stats, settle = compared
+        try:
+            report_agreement(prefix, stats, corner, fit, elements, args.step, settle)
+        except MeasureError as exc:
+            print(f"loop: no settle_error_pct, {exc}", file=sys.stderr)
+            return 1
     return 0
 
 

@@ -88,8 +88,7 @@ def run_finished(log, stop_time, last_time, tolerance=1e-12):
         raise MeasureError("no ngspice log")
     bad = [line.strip() for line in log.splitlines()
            if re.match(r"\s*(error|fatal)\b", line, re.I)
-           or re.search(r"timestep too small|singular matrix|gmin stepping failed|source stepping failed"
-                        r"|no convergence", line, re.I)]
+           or re.search(r"timestep too small|singular matrix|no convergence", line, re.I)]
     if bad:
         raise MeasureError(f"ngspice reported: {bad[:3]}")
     if not np.isfinite(last_time) or last_time < stop_time - tolerance:

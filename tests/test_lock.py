@@ -280,7 +280,7 @@ def test_bench_rejects_unknown_corner():
 
 # PUMP, PFD AND FILTER FROM A RUN
 
-def pulse_wave(errors_ps, reset_ps, current):
+def pulse_wave(errors_ps, reset_ps, current, sink=None):
     """up, dn and pump current of a PFD and pump over reference edges 2.857 ns apart."""
     time = np.arange(0, 12 * PERIOD, 1e-12)
     up = np.zeros_like(time)
@@ -296,27 +296,37 @@ def pulse_wave(errors_ps, reset_ps, current):
         else:
             dn[(time >= first) & (time < end)] = 1.2
             up[(time >= second) & (time < end)] = 1.2
-    pump = current * ((up > 0.6).astype(float) - (dn > 0.6).astype(float))
+    sink = current if sink is None else sink
+    pump = current * (up > 0.6) - sink * (dn > 0.6)
     return dict(time=time, up=up, dn=dn, pump=pump), centres
 
 
 def test_charge_current_and_reset_of_known_pulses():
-    from benches.loop.compare import pfd_reset, pump_current
+    from benches.loop.compare import pfd_reset, pump_currents
     from benches.loop.runs import cycle_charge
     errors = [79, 60, -40, 20]
     wave, centres = pulse_wave(errors, 150, 120e-6)
     charge = cycle_charge(wave, centres, PERIOD)
     assert charge == pytest.approx(120e-6 * np.array(errors) * 1e-12, rel=0.03)
-    assert pump_current(wave, centres, charge, 0.6, PERIOD) == pytest.approx(120e-6, rel=0.03)
+    assert pump_currents(wave, centres, charge, 0.6, PERIOD) == pytest.approx((120e-6, 120e-6), rel=0.03)
     assert pfd_reset(wave, centres, 0.6, PERIOD) == pytest.approx(150e-12, rel=0.03)
 
 
+@pytest.mark.parametrize("source, sink", [(120e-6, 90e-6), (90e-6, 120e-6)])
+def test_unequal_pump_currents_in_either_order(source, sink):
+    from benches.loop.compare import pump_currents
+    from benches.loop.runs import cycle_charge
+    wave, centres = pulse_wave([79, 60, -40, 20, -70], 150, source, sink)
+    found = pump_currents(wave, centres, cycle_charge(wave, centres, PERIOD), 0.6, PERIOD)
+    assert found == pytest.approx((source, sink), rel=0.03)
+
+
 def test_dead_pump_has_no_current():
-    from benches.loop.compare import pump_current
+    from benches.loop.compare import pump_currents
     from benches.loop.runs import cycle_charge
     wave, centres = pulse_wave([79, 60, 40, 20], 150, 0.0)
     with pytest.raises(MeasureError):
-        pump_current(wave, centres, cycle_charge(wave, centres, PERIOD), 0.6, PERIOD)
+        pump_currents(wave, centres, cycle_charge(wave, centres, PERIOD), 0.6, PERIOD)
 
 
 def test_static_error_gives_mismatch():

@@ -64,17 +64,17 @@ def _bounds(centres, period):
     return np.concatenate([centres - period / 2, [centres[-1] + period / 2]])
 
 
-def pump_current(wave, centres, charge, level, period):
-    """Pump current from the charge and the net on-time of the cycles with the larger errors."""
+def pump_currents(wave, centres, charge, level, period):
+    """Up and down currents from each cycle's charge against its up and dn on-times, by least squares."""
     bounds = _bounds(centres, period)
-    net = on_times(wave, "up", level, bounds) - on_times(wave, "dn", level, bounds)
-    if np.max(np.abs(net)) < 20e-12:
-        raise MeasureError("no cycle with 20 ps of net pump on-time to take the pump current from")
-    large = np.abs(net) >= 0.5 * np.max(np.abs(net))
-    icp = float(np.sum(charge[large] * np.sign(net[large])) / np.sum(np.abs(net[large])))
-    if not icp > 0:
-        raise MeasureError(f"the pump current came out as {icp:.3g} A")
-    return icp
+    up = on_times(wave, "up", level, bounds)
+    dn = on_times(wave, "dn", level, bounds)
+    if np.ptp(up - dn) < 20e-12:
+        raise MeasureError("the net on-time moves by under 20 ps over the cycles, too little to part up from down")
+    (source, sink), *_ = np.linalg.lstsq(np.column_stack([up, -dn]), charge, rcond=None)
+    if not (source > 0 and sink > 0):
+        raise MeasureError(f"pump currents up {source:.3g} A and down {sink:.3g} A must both be positive")
+    return float(source), float(sink)
 
 
 def pfd_reset(wave, centres, level, period):

@@ -230,6 +230,8 @@ def logic_control(corner, align, length, phase_deg, saves, data, tmax, step_at, 
     period = 1 / F_REF
     lead = phase_deg / 360 * period + REFERENCE_LAG
     return "\n".join([
+        "* XSPICE would set trtol to 1 for the whole deck because of lo_ctrl's bridges.",
+        "set xtrtol=7",
         f"save {' '.join(saves)}",
         f"stop when time = {align}",
         f"tran {tmax} {align + length + 1e-6} 0 {tmax}",
@@ -245,6 +247,7 @@ def logic_control(corner, align, length, phase_deg, saves, data, tmax, step_at, 
         "echo \"aligned = $&aligned\"",
         f"stop when v(cp_en) > {vddl / 2}",
         "resume",
+        "delete all",
         "alter rstart = 1e12",
         "let start = time[length(time) - 1]",
         "echo \"start = $&start\"",

@@ -4,7 +4,7 @@ import numpy as np
 
 from benches.loop.fit import predicted_frequency
 from benches.loop.netlist import F_LOCK, F_REF, PUMP_CODE, RATIO
-from benches.loop.compare import loop_params, model_settle, pfd_reset, predicted_errors, pump_current, static_mismatch
+from benches.loop.compare import loop_params, model_settle, pfd_reset, predicted_errors, pump_currents
 from benches.loop.runs import cycle_charge
 from measure.lock import decide, phase_errors, settling_time, ten_cycle_decision
 from measure.wave import MeasureError
@@ -63,8 +63,8 @@ def report_divider(fit):
 def ten_cycle_figures(stats, corner, fit, filter_elements):
     """The run's decision against the model's prediction from the run's own warm-up and start.
 
-    The prediction takes the pump current and reset measured in the run itself. The first cycle's
-    charge is held against the planned current at the pump code.
+    The prediction takes the planned pump current at the pump code and the PFD reset measured in
+    the run itself, and the first cycle's charge is held against the same current.
     """
     reference = stats["ref"][:11]
     if reference.size < 11:
@@ -72,17 +72,16 @@ def ten_cycle_figures(stats, corner, fit, filter_elements):
     _, errors, period = phase_errors(reference, stats["fb"])
     own_at_start = stats["own"] + fit["kvco"] * (stats["nodes"][2] - stats["warm_vctrl"])
     charge = cycle_charge(stats["wave"], reference[:10], period)
-    icp = pump_current(stats["wave"], reference[:10], charge, corner.vddl / 2, period)
     reset = pfd_reset(stats["wave"], reference[:10], corner.vddl / 2, period)
-    params = loop_params(corner, fit, filter_elements, icp, reset)
+    params = loop_params(corner, fit, filter_elements, planned_pump_current(), reset)
     predicted = predicted_errors(params, fit["band"], errors[0], own_at_start, fit["kvco"], stats["nodes"])
     decision = ten_cycle_decision(reference, stats["fb"], stats["osc"], charge, predicted, own_at_start, RATIO,
                                   planned_pump_current())
-    return decision, charge, own_at_start, icp, reset
+    return decision, charge, own_at_start, reset
 
 
 def report_ten_cycles(stats, corner, fit, filter_elements):
-    decision, charge, own, icp, reset = ten_cycle_figures(stats, corner, fit, filter_elements)
+    decision, charge, own, reset = ten_cycle_figures(stats, corner, fit, filter_elements)
     emit("transistor_own_ghz", f"{stats['own'] / 1e9:.5f}", f"warm-up at vctrl {stats['warm_vctrl']:.4f} V")
     emit("fit_predicted_own_ghz", f"{predicted_frequency(fit, stats['warm_vctrl']) / 1e9:.5f}")
     emit("transistor_start_offset_mhz", f"{(own - F_LOCK) / 1e6:.2f}")
@@ -93,7 +92,6 @@ def report_ten_cycles(stats, corner, fit, filter_elements):
     emit("transistor_correction_deg", f"{decision['correction_deg']:.2f}")
     emit("transistor_predicted_correction_deg", f"{decision['predicted_correction_deg']:.2f}")
     emit("transistor_worst_departure_deg", f"{decision['worst_departure_deg']:.2f}")
-    emit("transistor_pump_ua", f"{icp * 1e6:.1f}")
     emit("transistor_pfd_reset_ps", f"{reset * 1e12:.1f}")
     emit("transistor_first_charge_fc", f"{charge[0] * 1e15:.1f}")
     emit("transistor_first_charge_ratio", f"{decision['charge_ratio']:.2f}")
@@ -148,16 +146,15 @@ def report_settling(prefix, stats, folder):
 # MODEL AGAINST TRANSISTORS
 
 def report_agreement(prefix, stats, corner, fit, filter_elements, step_deg, settle):
-    """The model's settle time after the same step, with the pump current and PFD reset measured in
-    the run and the up/down mismatch that holds the run's static phase error."""
+    """The model's settle time after the same step, with the pump currents measured in the cycles
+    after the step and the PFD reset in the cycles before it."""
     period = 1 / F_REF
     reference = stats["ref"]
-    early = reference[:10]
-    charge = cycle_charge(stats["wave"], early, period)
-    icp = pump_current(stats["wave"], early, charge, corner.vddl / 2, period)
-    late = reference[reference < stats["step"]][-10:]
-    reset = pfd_reset(stats["wave"], late, corner.vddl / 2, period)
-    mismatch = static_mismatch(stats["static_deg"], reset, period)
+    cycles = reference[reference > stats["step"]][:12]
+    charge = cycle_charge(stats["wave"], cycles, period)
+    icp, sink = pump_currents(stats["wave"], cycles, charge, corner.vddl / 2, period)
+    reset = pfd_reset(stats["wave"], reference[reference < stats["step"]][-10:], corner.vddl / 2, period)
+    mismatch = sink / icp - 1
     params = loop_params(corner, fit, filter_elements, icp, reset, mismatch)
     model = model_settle(params, fit["band"], fit["kvco"], fit["vlock"], step_deg)
     error = 100 * abs(model["settle_time"] - settle) / settle

@@ -14,7 +14,7 @@ from sim.ngspice import run
 WARM_UP = 4.6e-9
 REFERENCE = "Vref ref_drive 0 pulse(0 {vddl} {delay} 50p 50p {half} {period})"
 LOGIC_RESET = 2e-9
-LOGIC_ALIGN = 100e-9
+LOGIC_ALIGN = 20e-9
 BASE_SAVES = [("ref", "v(ref)"), ("fb", "v(xtop.fb)"), ("vctrl", "v(xtop.vctrl)"), ("up", "v(xtop.up)"),
               ("dn", "v(xtop.dn)"), ("pump", "i(v.xtop.vpump_probe)"), ("in", "v(xtop.cpout)"),
               ("zero", "v(xtop.xlpf.zero)")]
