@@ -8,11 +8,13 @@ Vdd vdd 0 {vdd}
 Vddl vddl 0 {vddl}
 
 * REFERENCE
-Vref refsource 0 pulse(0 {vddl} 1n 50p 50p 1.3786n 2.8571n)
+* The reference starts high, because with it low at DC the whole top's operating point does not
+* converge (the PFD and both dividers sit on one side and every stepping method ends in NaN).
+Vref refsource 0 pulse({vddl} 0 1n 50p 50p 1.3786n 2.8571n)
 Rref refsource ref 100
 
 * CONTROL LEVELS
-* Band 1, trim 11, p = 1111 and the loop closed, near 10.85 GHz at tt by the vco's band table.
+* The codes that lo_ctrl holds in lock at tt: band 1, trim 11, p = 1111, pump step 1 and the loop closed.
 Vhigh high 0 {vddl}
 Rband0 high band0 1k
 Rband1 0 band1 1k
@@ -28,7 +30,7 @@ Rp2 high p2 1k
 Rp3 high p3 1k
 Rhold 0 hold 1k
 Rcp_en high cp_en 1k
-Rcp_code0 0 cp_code0 1k
+Rcp_code0 high cp_code0 1k
 Rcp_code1 0 cp_code1 1k
 Rfar_clr 0 far_clr 1k
 Rbias_en high bias_en 1k
@@ -45,13 +47,14 @@ Cmixqp lo_qp 0 100f
 Cmixqn lo_qn 0 100f
 
 * LOGIC INPUT LOADS
+* clk and fb4 meet the logic at a clock buffer, whose load the logic run charges and counts.
 Cclk clk 0 5f
-Cfb4 fb4 0 3f
+Cfb4 fb4 0 5f
 Camp_hi amp_hi 0 3f
 Cfar far 0 3f
 Cvc_lo vc_lo 0 3f
 Cvc_hi vc_hi 0 3f
-Cref_ok ref_ok 0 3f
+Cref_ok ref_ok 0 14f
 Cfb_ok fb_ok 0 3f
 
 * START-UP KICK

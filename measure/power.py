@@ -37,3 +37,18 @@ def supply_power(time, voltage, current, start, end):
     """Power delivered by a source over a window, from ngspice's current (negative when it delivers)."""
     voltage = np.broadcast_to(np.asarray(voltage, dtype=float), np.shape(current))
     return -window_mean(time, voltage * np.asarray(current, dtype=float), start, end)
+
+
+def total_power(parts):
+    """Sum of named power figures, each of which must be power drawn.
+
+    A part at or below zero means a source whose current sign is the wrong way round, or a rail that
+    was not measured, so it fails.
+    """
+    if not parts:
+        raise MeasureError("no power figure to add")
+    for name, value in parts.items():
+        value = float(value)
+        if not np.isfinite(value) or value <= 0:
+            raise MeasureError(f"{name} power is {value:.4g} W, so it delivers power or its current sign is swapped")
+    return float(sum(parts.values()))
