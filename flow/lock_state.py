@@ -56,7 +56,7 @@ def testbench(ports, instances, band, trim, ratio):
                 probes.append(f'    $display("net %s %b", "{node(net)}", dut.{escaped(label)}.{pin});')
         if cell == FLOP:
             probes.append(f'    $display("flop %s %b", "{node(label)}", dut.{escaped(label)}.Q);')
-    ctrl = (1 << 3 if ratio == 31 else 0) | (0 << 2) | (1 << 1)
+    ctrl = (ratio == 31) << 3 | 1 << 1    # n_sel, cal_en low for manual codes, auto_relock
     connections = ",\n    ".join(f".{port}({port})" for port in ports)
     return f"""`timescale 1ns/1ps
 module lock_state_bench;
@@ -77,6 +77,7 @@ module lock_state_bench;
     {connections}
   );
 
+  // A frame is a read bit, three address bits and twelve data bits, most significant first.
   task automatic write_register(input [2:0] address, input [11:0] data);
     reg [15:0] frame;
     integer i;
@@ -130,10 +131,10 @@ def simulate(netlist_text, models, band, trim, ratio, folder):
                                  capture_output=True, text=True)
     if compile_run.returncode != 0:
         raise StateError(f"iverilog failed:\n{compile_run.stderr[-2000:]}")
-    run = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True)
-    if run.returncode != 0:
-        raise StateError(f"vvp failed:\n{run.stdout[-1000:]}{run.stderr[-1000:]}")
-    return ports, instances, run.stdout
+    result = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise StateError(f"vvp failed:\n{result.stdout[-1000:]}{result.stderr[-1000:]}")
+    return ports, instances, result.stdout
 
 
 def cell_models(folder):
@@ -147,8 +148,8 @@ def cell_models(folder):
 
 
 # CELL OPERATING POINTS
-# The power bench starts the gate netlist without an operating point, so every node inside a cell
-# needs its level too. Each distinct cell and input vector gets one operating point at tt.
+# The power bench forces every node of the gate netlist in its operating point, so the nodes inside
+# the cells need their levels too. Each distinct cell and input vector gets one operating point at tt.
 
 def internal_nodes(path=STDCELL_SPICE):
     """Nodes inside each standard cell that are not its ports, from the kit's SPICE file."""
