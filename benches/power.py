@@ -198,6 +198,8 @@ def main():
         else:
             corner = corner_from_env()
             folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "power" / corner.name))
+        # The logic runs in a deck of its own at its own time step, because its 16 thousand devices
+        # at the oscillator's 1.8 ps step would take over an hour.
         chip_run, _ = run(chip_deck(corner), folder, "chip", outputs=("power.dat",))
         logic_run, _ = run(logic_deck(corner), folder, "logic", outputs=("logic.dat",))
         chip = chip_figures(folder / "power.dat", corner.vdd, corner.vddl)
