@@ -135,14 +135,14 @@ def code(wave, prefix, bits, level):
 
 def chip_figures(path, vdd, vddl):
     wave = read_wrdata(path, CHIP_COLUMNS)
-    time_ = wave["time"]
-    start, end = cycle_window(time_, wave["ref"], 0.5 * vddl, CHIP_CYCLES)
+    time = wave["time"]
+    start, end = cycle_window(time, wave["ref"], 0.5 * vddl, CHIP_CYCLES)
     differential = wave["tp"] - wave["tn"]
-    window = time_ >= start
+    window = time >= start
     return {
-        "vdd": supply_power(time_, vdd, wave["idd"], start, end),
-        "vddl": supply_power(time_, vddl, wave["iddl"], start, end),
-        "oscillator_ghz": frequency(time_[window], differential[window]) * 1e-9,
+        "vdd": supply_power(time, vdd, wave["idd"], start, end),
+        "vddl": supply_power(time, vddl, wave["iddl"], start, end),
+        "oscillator_ghz": frequency(time[window], differential[window]) * 1e-9,
         "tank_peak_diff_v": 0.5 * float(np.ptp(differential[window])),
     }
 
@@ -150,8 +150,8 @@ def chip_figures(path, vdd, vddl):
 def logic_figures(path, vddl):
     """Logic power over its last whole clock cycle, with the charge of its clock pins."""
     wave = read_wrdata(path, LOGIC_COLUMNS)
-    time_ = wave["time"]
-    start, end = cycle_window(time_, wave["clk"], 0.5 * vddl, 1)
+    time = wave["time"]
+    start, end = cycle_window(time, wave["clk"], 0.5 * vddl, 1)
     level = 0.5 * vddl
     held = {
         "band": code(wave, "band", 3, level),
@@ -163,9 +163,9 @@ def logic_figures(path, vddl):
     if held != LOCK_CODES:
         raise MeasureError(f"the logic left its lock state: {held}, expected {LOCK_CODES}")
     return {
-        "supply": supply_power(time_, vddl, wave["iddl"], start, end),
-        "clocks": supply_power(time_, wave["clk_drive"], wave["iclk"], start, end)
-        + supply_power(time_, wave["fb4_drive"], wave["ifb4"], start, end),
+        "supply": supply_power(time, vddl, wave["iddl"], start, end),
+        "clocks": supply_power(time, wave["clk_drive"], wave["iclk"], start, end)
+        + supply_power(time, wave["fb4_drive"], wave["ifb4"], start, end),
         **held,
     }
 
