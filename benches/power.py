@@ -117,7 +117,8 @@ Cmiso spi_miso 0 5f
 
 .control
 set num_threads=1
-* KLU keeps the 16 thousand devices of the gate netlist to a fraction of the time of the default solver.
+* KLU, because the default solver took a third longer on the gate netlist's operating point. Only .noise
+* needs the default.
 option method=trap klu
 tran 5p {0.2e-9 + period + 0.3e-9:.6g} 0 20p
 wrdata logic.dat v(clk) i(Vddl) v(clk_drive) i(Vclk) v(fb4_drive) i(Vfb4) v(band0) v(band1) v(band2) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(hold) v(cp_en) v(lock)
