@@ -39,8 +39,8 @@ def main():
     parser.add_argument("--corner", help="corner name from the limits, in place of the SIGNOFF_ variables")
     parser.add_argument("--band", type=int, default=2, help="preset band code, where the fit starts")
     parser.add_argument("--phase", type=float, default=10.0, help="starting phase error in degrees")
-    parser.add_argument("--length", type=float, default=1.0e-6, help="settling run length in seconds")
-    parser.add_argument("--step-at", type=float, default=0.45e-6, help="time of the reference step after the start")
+    parser.add_argument("--length", type=float, default=1.6e-6, help="settling run length in seconds")
+    parser.add_argument("--step-at", type=float, default=1.1e-6, help="time of the reference step after the start")
     parser.add_argument("--step", type=float, default=10.0, help="reference phase step in degrees")
     args = parser.parse_args()
 

@@ -350,3 +350,20 @@ def test_filter_parts_by_net():
         ("XR1", "rppd", ("in", "zero")), ("XC1", "cap_cmim", ("zero", "gnd")), ("XC2", "cap_cmim", ("in", "gnd")),
         ("Cw1", "c", ("vctrl", "gnd"))]
     assert parts[2]["params"] == "w=14.1u l=14.1u"
+
+
+@pytest.mark.parametrize("leak", [0.0, 3e-6])
+def test_pump_current_across_a_step_ignores_a_leak(leak):
+    from benches.loop.compare import pump_current_at_step
+    errors = [20, 20, 20, 99, 95, 92]
+    wave, centres = pulse_wave(errors, 150, 120e-6)
+    wave["pump"] = wave["pump"] + leak
+    found = pump_current_at_step(wave, centres[:3], centres[3:], 0.6, PERIOD)
+    assert found == pytest.approx(120e-6, rel=0.03)
+
+
+def test_pump_current_needs_a_step():
+    from benches.loop.compare import pump_current_at_step
+    wave, centres = pulse_wave([20, 20, 20, 22, 21, 20], 150, 120e-6)
+    with pytest.raises(MeasureError):
+        pump_current_at_step(wave, centres[:3], centres[3:], 0.6, PERIOD)

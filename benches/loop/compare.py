@@ -77,6 +77,31 @@ def pump_currents(wave, centres, charge, level, period):
     return float(source), float(sink)
 
 
+def pump_current_at_step(wave, before, after, level, period, cycles=3):
+    """Pump current from the change of charge and of net on-time across a reference step.
+
+    Taking the change cancels a steady offset of the pump and any leak that the loop holds.
+    """
+    if before.size < cycles or after.size < cycles:
+        raise MeasureError(f"need {cycles} cycles on either side of the step")
+    centres = np.concatenate([before[-cycles:], after[:cycles]])
+    bounds = _bounds(centres, period)
+    charge = np.diff(np.interp(bounds, wave["time"], _cumulative(wave)))
+    net = on_times(wave, "up", level, bounds) - on_times(wave, "dn", level, bounds)
+    change = np.mean(net[cycles:]) - np.mean(net[:cycles])
+    if abs(change) < 20e-12:
+        raise MeasureError(f"the step moved the net on-time by only {change * 1e12:.1f} ps")
+    icp = float((np.mean(charge[cycles:]) - np.mean(charge[:cycles])) / change)
+    if not icp > 0:
+        raise MeasureError(f"the pump current across the step came out as {icp:.3g} A")
+    return icp
+
+
+def _cumulative(wave):
+    time = wave["time"]
+    return np.concatenate([[0.0], np.cumsum(np.diff(time) * 0.5 * (wave["pump"][1:] + wave["pump"][:-1]))])
+
+
 def pfd_reset(wave, centres, level, period):
     """The PFD's both-on time, the median over the cycles."""
     reset = float(np.median(overlaps(wave, level, _bounds(centres, period))))

@@ -4,7 +4,7 @@ import numpy as np
 
 from benches.loop.fit import predicted_frequency
 from benches.loop.netlist import F_LOCK, F_REF, PUMP_CODE, RATIO
-from benches.loop.compare import loop_params, model_settle, pfd_reset, predicted_errors, pump_currents
+from benches.loop.compare import loop_params, model_settle, pfd_reset, predicted_errors, pump_current_at_step
 from benches.loop.runs import cycle_charge
 from measure.lock import decide, phase_errors, settling_time, ten_cycle_decision
 from measure.wave import MeasureError
@@ -139,6 +139,9 @@ def report_settling(prefix, stats, folder):
     emit(f"{prefix}_drift_deg", f"{last['drift_deg']:.3f}")
     emit(f"{prefix}_cycles_per_reference", f"{last['cycles_per_reference']:.4f}")
     emit(f"{prefix}_settle_time_us", f"{settle * 1e6:.4f}", "after a 10 degree reference step, 1 degree band")
+    if "lock" in stats["wave"]:
+        raised = int(np.max(stats["wave"]["lock"]) > 0.5 * np.max(stats["wave"]["cp_en"]))
+        emit("lo_ctrl_lock", raised, note)
     minutes(prefix, stats)
     return int(first["locked"] and last["locked"]), settle
 
@@ -146,23 +149,20 @@ def report_settling(prefix, stats, folder):
 # MODEL AGAINST TRANSISTORS
 
 def report_agreement(prefix, stats, corner, fit, filter_elements, step_deg, settle):
-    """The model's settle time after the same step, with the pump currents measured in the cycles
-    after the step and the PFD reset in the cycles before it."""
+    """The model's settle time after the same step, with the pump current measured across the step
+    and the PFD reset in the cycles before it."""
     period = 1 / F_REF
     reference = stats["ref"]
-    cycles = reference[reference > stats["step"]][:12]
-    charge = cycle_charge(stats["wave"], cycles, period)
-    icp, sink = pump_currents(stats["wave"], cycles, charge, corner.vddl / 2, period)
-    reset = pfd_reset(stats["wave"], reference[reference < stats["step"]][-10:], corner.vddl / 2, period)
-    mismatch = sink / icp - 1
-    params = loop_params(corner, fit, filter_elements, icp, reset, mismatch)
+    before = reference[reference < stats["step"]]
+    after = reference[reference > stats["step"]]
+    icp = pump_current_at_step(stats["wave"], before, after, corner.vddl / 2, period)
+    reset = pfd_reset(stats["wave"], before[-10:], corner.vddl / 2, period)
+    params = loop_params(corner, fit, filter_elements, icp, reset)
     model = model_settle(params, fit["band"], fit["kvco"], fit["vlock"], step_deg)
     error = 100 * abs(model["settle_time"] - settle) / settle
-    emit(f"{prefix}_pump_ua", f"{icp * 1e6:.1f}")
+    emit(f"{prefix}_pump_ua", f"{icp * 1e6:.1f}", "across the step")
     emit(f"{prefix}_pfd_reset_ps", f"{reset * 1e12:.1f}")
-    emit(f"{prefix}_mismatch", f"{mismatch:.3f}")
     emit("model_settle_time_us", f"{model['settle_time'] * 1e6:.4f}")
-    emit("model_static_error_deg", f"{model['static_error']:.2f}")
     emit("transistor_settle_time_us", f"{settle * 1e6:.4f}", f"from the {prefix} run")
     emit("settle_error_pct", f"{error:.1f}")
     return error
