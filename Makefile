@@ -5,13 +5,13 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIZING := $(wildcard sizing/*.py)
 
-.PHONY: all build venv sizing test pytest signoff pending lock-typical presc loop-full tuning-plot clean
+.PHONY: all build venv synth sizing test pytest signoff pending lock-typical presc loop-full crossings tuning-plot clean
 
 CORNER ?= tt
 
 all: build
 
-build: venv sizing
+build: venv sizing synth
 
 venv: $(VENV)/installed
 
@@ -19,6 +19,12 @@ $(VENV)/installed:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q $(PACKAGES)
 	touch $@
+
+synth: venv
+	@mkdir -p build/synth
+	yosys -q -l build/synth/yosys.log -c flow/synth.tcl
+	$(PYTHON) flow/gate_netlist.py build/synth/lo_ctrl.v build/synth/lo_ctrl.sp
+	$(PYTHON) flow/lock_state.py build/synth/lo_ctrl.v build/synth/lo_ctrl_lock.ic
 
 sizing: venv
 	@mkdir -p build/sizing
@@ -53,6 +59,9 @@ presc:
 loop-full:
 	@mkdir -p runs/loop_full
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/loop.py --form full --length 1.2e-6 | tee runs/loop_full/$(CORNER).txt
+
+crossings: venv
+	signoff/crossings/run
 
 tuning-plot:
 	signoff sim signoff/lo.toml osc
