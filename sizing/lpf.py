@@ -147,10 +147,10 @@ def design(corners, code, ripple_limit):
     R1 starts where the lowest and highest bandwidths lie equally far from 5 MHz. Where the margin
     aim or the 7 MHz limit fails there, R1 comes down until both hold. When the oscillator's gain
     spreads over the window by more than 7 to 3, the lowest bandwidth then falls under 3 MHz, which
-    costs no margin and leaves the least pump noise in the loop. Among filters within 2 degrees of
+    costs no margin and leaves the least pump noise in the loop. Among filters within half a degree of
     the best margin, the least ripple at the reference wins.
     """
-    best = None
+    candidates = []
     for c1 in C1_CHOICES:
         for c2 in C2_CHOICES:
             for r3 in R3_CHOICES:
@@ -165,13 +165,19 @@ def design(corners, code, ripple_limit):
                         rows = corners.evaluate({**values, "r1": r1}, code)
                     values["r1"] = round(r1 / 100) * 100
                     rows = corners.evaluate(values, code)
-                    key = (round(shortfall(rows) / 0.5), round(excess(rows) / 0.05e6), round(spread(rows) / 0.25e6),
-                           -round(min(row["margin"] for row in rows) / 2), corners.ripple(values), c1 + c2 + c3)
-                    if best is None or key < best[0]:
-                        best = (key, values, rows)
-    if best is None:
+                    candidates.append(dict(values=values, rows=rows, shortfall=shortfall(rows), excess=excess(rows),
+                                           spread=spread(rows), margin=min(row["margin"] for row in rows),
+                                           ripple=corners.ripple(values)))
+    if not candidates:
         raise SizingError(f"no filter keeps the transimpedance at the reference under {ripple_limit:.0f} Ohm")
-    return best[1], best[2]
+
+    # each criterion keeps the candidates within its tolerance of the best, in this order
+    for name, tolerance, sign in (("shortfall", 0.5, 1), ("excess", 0.05e6, 1), ("spread", 0.25e6, 1),
+                                  ("margin", 0.5, -1), ("ripple", 0.0, 1)):
+        best = min(sign * candidate[name] for candidate in candidates)
+        candidates = [candidate for candidate in candidates if sign * candidate[name] <= best + tolerance]
+    chosen = candidates[0]
+    return chosen["values"], chosen["rows"]
 
 
 # REPORT
