@@ -56,7 +56,9 @@ XMquiet_feed quiet pg vdd vdd sg13_lv_pmos w=4u l=1u ng=4      ; four units, 20 
 XMquiet_diode quiet quiet gnd gnd sg13_lv_nmos w=4u l=2u ng=4   ; four sink units
 XRquiet quiet quiet_gate gnd rppd w=0.5u l=38.6u b=1            ; 40 kOhm, small for its own noise
 XCquiet quiet_gate gnd cap_cmim w=63.2u l=63.2u                 ; 6 pF, 660 kHz corner, settles inside the start wait
-XMquiet_sink quiet_vco quiet_gate gnd gnd sg13_lv_nmos w=9.2u l=2u ng=10 ; ten sink units, 8% narrower for their drain voltage at tt
+* The folded copy tracks process less well than the core outputs. It is sized to match them at ss_hot,
+* where the amplitude floor is tightest, and runs 3% high at tt and 7% high at ff_cold.
+XMquiet_sink quiet_vco quiet_gate gnd gnd sg13_lv_nmos w=9.6u l=2u ng=10 ; ten sink units, 4% narrower to meet the core outputs at ss_hot
 XMquiet_mirror quiet_vco quiet_vco vdd vdd sg13_lv_pmos w=10u l=1u ng=10  ; diode for the vco output
 
 * OUTPUTS FROM VDD
