@@ -1,4 +1,7 @@
-.subckt div4_behav clk out rst_n vddl gnd delay=60p edge=30p
+.subckt div4_behav clk out rst_n vddl gnd delay=210p edge=70p
+
+* Two flop delays and half an edge give the 440 to 470 ps from a reference edge to
+* the output that the presc bench measures at tt (schematic), 630 to 670 ps at ss_hot.
 
 * INPUTS
 Alevels [clk rst_n] [clockd resetb] cmos

@@ -26,22 +26,17 @@ Vddl_convert vddl_convert 0 {vddl}
 Vddl_divide vddl_divide 0 {vddl}
 Vddl_monitor vddl_monitor 0 {vddl}
 Vddl_clock vddl_clock 0 {vddl}
-Vdd_bias vdd_bias 0 {vdd}
-Vddl_bias vddl_bias 0 {vddl}
 
 * BIAS
-* The monitor run switches the bias off, so that the chain stays quiet while the
-* reference clock runs at a long time step.
-Ven en_drive 0 {enable * vddl}
-Ren en_drive en 1k
-Xbias en ibias_vco ibias_pd ibias_qd ibias_bufi ibias_bufq ibias1 ibias2 ibias3 ibias4
-+ ibias_c2c ibias_cp ibias_vcm vbias vvar vmid vthr vdd_bias vddl_bias 0 bias
-
-* With the chain on the bias, the operating point at ff_cold finds no solution
-* from zero. Nodesets near the bias's own levels steer only the first iterations.
-.nodeset v(xbias.pg)=0.94 v(xbias.a)=0.76 v(xbias.b)=0.77 v(xbias.nb)=0.44 v(xbias.nl)=0.70
-+ v(xbias.e8)=0.72 v(xbias.d1)=1.02 v(xbias.tail)=0.46 v(xbias.pv)=1.21 v(xbias.vr)=1.0
-+ v(xbias.vt)=0.69 v(xbias.db)=1.16 v(vbias)=1.18 v(vvar)=1.36 v(vmid)=0.63 v(vthr)=1.32
+* The chain takes the bias block's 50 uA outputs as sources. With the bias block
+* on the chain, the operating point at ff_cold finds no solution, and the quad
+* bench already runs the block. The monitor run turns them off, so that the chain
+* stays quiet while the reference runs at a long time step.
+Ibias1 vdd_chain ibias1 {50u * enable}
+Ibias2 vdd_chain ibias2 {50u * enable}
+Ibias3 vdd_chain ibias3 {50u * enable}
+Ibias4 vdd_chain ibias4 {50u * enable}
+Ibias_c2c vddl_convert ibias_c2c {50u * enable}
 
 * PROGRAM BITS AND RESET
 Vprogram0 p0_drive 0 {program0 * vddl}
