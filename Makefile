@@ -48,9 +48,13 @@ signoff:
 pending:
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 
-lock-typical:
-	signoff sim signoff/lo.toml loop --corner tt
+# A missed row must not stop the plot, so the run's status is read from its rows instead.
+lock-typical: venv synth
+	@mkdir -p build/lock-typical
+	@signoff sim signoff/lo.toml loop --corner tt | tee build/lock-typical/loop.txt; true
 	$(PYTHON) plots/lock_transient.py build/signoff/lo.sim.loop/spec/loop/tt --out doc/img/lock_transient.png
+	@echo "Rows of this run that are not met:"; \
+	  grep '^row ' build/lock-typical/loop.txt | grep -v ', met ' || echo "  none"
 
 presc:
 	@mkdir -p runs/presc
@@ -58,7 +62,7 @@ presc:
 
 loop-full:
 	@mkdir -p runs/loop_full
-	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/loop.py --form full --length 1.2e-6 | tee runs/loop_full/$(CORNER).txt
+	$(PYTHON) benches/loop.py --corner $(CORNER) --form full --length 1.6e-6 | tee runs/loop_full/$(CORNER).txt
 
 crossings: venv
 	signoff/crossings/run
