@@ -367,3 +367,40 @@ def test_pump_current_needs_a_step():
     wave, centres = pulse_wave([20, 20, 20, 22, 21, 20], 150, 120e-6)
     with pytest.raises(MeasureError):
         pump_current_at_step(wave, centres[:3], centres[3:], 0.6, PERIOD)
+
+
+# REFERENCE SOURCE
+
+def pulse_value(time, low, high, delay, rise, fall, width, period):
+    """SPICE pulse(low high delay rise fall width period) at the given times."""
+    phase = np.mod(np.asarray(time) - delay, period)
+    value = np.where(phase < rise, low + (high - low) * phase / rise, high)
+    value = np.where((phase >= rise + width) & (phase < rise + width + fall),
+                     high + (low - high) * (phase - rise - width) / fall, value)
+    value = np.where(phase >= rise + width + fall, low, value)
+    return np.where(np.asarray(time) < delay, low, value)
+
+
+def test_reference_is_high_at_dc_and_rises_at_the_aligned_time():
+    from benches.loop.netlist import REFERENCE_EDGE, bench_circuit, reference_alter
+    from benches.loop.runs import _reference
+    from sim.ngspice import corner_named
+
+    corner = corner_named("tt")
+    held = [line for line in bench_circuit(corner, 2, pump=False).splitlines() if line.startswith("Vref ")]
+    assert held == [f"Vref ref_drive 0 {corner.vddl}"]
+    quiet = _reference(corner).split("pulse(")[1].rstrip(")").split()
+    assert float(quiet[0]) == corner.vddl and float(quiet[1]) == 0
+
+    aligned = 7.3e-9
+    lines = reference_alter(corner, "aligned").splitlines()
+    fall = aligned - float(lines[0].split(" - ")[1])
+    fields = lines[1].split("= [")[1].rstrip(" ]").split()
+    levels, timing = [float(value) for value in fields[:2]], [float(value) for value in fields[3:]]
+    assert fall < aligned - 0.4 * PERIOD
+    time = np.arange(fall - 1e-9, fall + 5 * PERIOD, 1e-12)
+    wave = pulse_value(time, *levels, fall, *timing)
+    assert wave[0] == corner.vddl
+    rising = time[1:][(wave[:-1] < corner.vddl / 2) & (wave[1:] >= corner.vddl / 2)]
+    assert rising[0] == pytest.approx(aligned + REFERENCE_EDGE / 2, abs=2e-12)
+    assert np.diff(rising) == pytest.approx(PERIOD, abs=2e-12)

@@ -17,6 +17,8 @@ TRIM = 16
 PUMP_CODE = 1
 WINDOW_EDGE = 0.3
 REFERENCE_LAG = 25e-12    # source edge to the crossing at ref, 50 ps edge through 50 Ohm
+REFERENCE_EDGE = 50e-12
+REFERENCE_LOW = 0.5 / F_REF - REFERENCE_EDGE
 
 TOP_BLOCKS = ("coil_pi", "vco", "peakdet", "quad_div2", "lo_buf", "presc_chain", "cml2cmos",
               "div4", "edgemon", "pfd", "cp", "lpf", "vcmon", "bias")
@@ -117,11 +119,14 @@ def codes(band, pump=True):
     return bits
 
 
-def bench_circuit(corner, band, pump=True, reference="Vref ref_drive 0 0", kick=True, excluded=(), reset_at=None):
+def bench_circuit(corner, band, pump=True, reference=None, kick=True, excluded=(), reset_at=None):
     """Supplies, preset codes through source resistors, the reference and the top instance.
 
-    The codes in excluded are left for the caller to drive. With reset_at, rst_n rises then.
+    Without a reference source the reference is held high. The codes in excluded are left for the
+    caller to drive. With reset_at, rst_n rises then.
     """
+    if reference is None:
+        reference = f"Vref ref_drive 0 {corner.vddl}"
     lines = ["* SUPPLIES", "Vdd vdd 0 {vdd}", "Vddl vddl 0 {vddl}", "", "* PRESET CODES"]
     for name, value in codes(band, pump).items():
         if name in excluded:
@@ -131,7 +136,10 @@ def bench_circuit(corner, band, pump=True, reference="Vref ref_drive 0 0", kick=
         else:
             lines.append(f"V{name} {name}_drive 0 {corner.vddl * value}")
         lines.append(f"R{name} {name}_drive {name} 1k")
-    lines += ["", "* REFERENCE", reference, "Rref ref_drive ref 50",
+    lines += ["", "* REFERENCE",
+              "* The reference is high at DC, because with it low the PFD and both dividers sit on one side",
+              "* and the whole top finds no operating point.",
+              reference, "Rref ref_drive ref 50",
               "",
               "* TOP",
               "Xtop ref lo_ip lo_in lo_qp lo_qn clk fb4 amp_hi far vc_lo vc_hi ref_ok fb_ok",
@@ -164,6 +172,14 @@ def start_hold(vctrl):
 
 # CONTROLS
 
+def reference_alter(corner, rise):
+    """Control lines that move the high-at-DC reference so that its rising edges start at the vector
+    rise. The pulse begins with the falling edge one low time earlier."""
+    return "\n".join([f"let fall = {rise} - {REFERENCE_LOW + REFERENCE_EDGE}",
+                      f"alter @vref[pulse] = [ {corner.vddl} 0 $&fall {REFERENCE_EDGE} {REFERENCE_EDGE} "
+                      f"{REFERENCE_LOW} {1 / F_REF} ]"])
+
+
 def realigned_control(corner, warm, length, phase_deg, saves, data, tmax, held_cycles=4, step_at=None,
                       step_deg=0.0):
     """Warm up with the reference quiet and the filter held, start the reference phase_deg ahead of
@@ -181,16 +197,18 @@ def realigned_control(corner, warm, length, phase_deg, saves, data, tmax, held_c
     lead = phase_deg / 360 * period + REFERENCE_LAG
     lines = [f"save {' '.join(saves)}",
              f"stop when time = {warm}",
-             f"tran {tmax} {warm + (held_cycles + 2) * period + length + 1e-9} 0 {tmax}",
+             f"tran {tmax} {warm + (held_cycles + 3) * period + length + 1e-9} 0 {tmax}",
              "let feedback = -1",
              f"meas tran feedback when v(xtop.fb)={vddl / 2} rise=last",
              "if feedback < 0",
              "  echo \"loop error: no feedback edge in the warm-up\"",
              "  quit 1",
              "end",
-             f"let next = ceil(({warm} - feedback + {lead})/{period} + 0.2)",
+             # The first falling edge must come after this point, so the aligned edge is at least 0.7
+             # of a period ahead.
+             f"let next = ceil(({warm} - feedback + {lead})/{period} + 0.7)",
              f"let aligned = feedback + next*{period} - {lead}",
-             f"alter @vref[pulse] = [ 0 {vddl} $&aligned 50p 50p {period / 2} {period} ]",
+             reference_alter(corner, "aligned"),
              f"let release = aligned + {(held_cycles - 0.25) * period}",
              "stop when time = $&release",
              "resume",
@@ -202,7 +220,7 @@ def realigned_control(corner, warm, length, phase_deg, saves, data, tmax, held_c
              "  quit 1",
              "end",
              f"let aligned = start - {held_cycles * period}",
-             f"alter @vref[pulse] = [ 0 {vddl} $&aligned 50p 50p {period / 2} {period} ]",
+             reference_alter(corner, "aligned"),
              "alter rstart = 1e12",
              "echo \"start = $&start\"",
              f"let finish = start + {length}"]
@@ -213,7 +231,7 @@ def realigned_control(corner, warm, length, phase_deg, saves, data, tmax, held_c
                   "stop when time = $&stepped",
                   "resume",
                   f"let moved = aligned - {step_deg / 360 * period}",
-                  f"alter @vref[pulse] = [ 0 {vddl} $&moved 50p 50p {period / 2} {period} ]",
+                  reference_alter(corner, "moved"),
                   "echo \"step = $&stepped\""]
     lines += ["stop when time = $&finish",
               "resume",
@@ -241,9 +259,9 @@ def logic_control(corner, align, length, phase_deg, saves, data, tmax, step_at, 
         "  echo \"loop error: no feedback edge before the alignment\"",
         "  quit 1",
         "end",
-        f"let next = ceil(({align} - feedback + {lead})/{period} + 0.3)",
+        f"let next = ceil(({align} - feedback + {lead})/{period} + 0.8)",
         f"let aligned = feedback + next*{period} - {lead}",
-        f"alter @vref[pulse] = [ 0 {vddl} $&aligned 50p 50p {period / 2} {period} ]",
+        reference_alter(corner, "aligned"),
         "echo \"aligned = $&aligned\"",
         f"stop when v(cp_en) > {vddl / 2}",
         "resume",
@@ -255,7 +273,7 @@ def logic_control(corner, align, length, phase_deg, saves, data, tmax, step_at, 
         "stop when time = $&stepped",
         "resume",
         f"let moved = aligned - {step_deg / 360 * period}",
-        f"alter @vref[pulse] = [ 0 {vddl} $&moved 50p 50p {period / 2} {period} ]",
+        reference_alter(corner, "moved"),
         "echo \"step = $&stepped\"",
         f"let finish = start + {length}",
         "stop when time = $&finish",

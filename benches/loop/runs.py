@@ -4,15 +4,15 @@ import numpy as np
 
 from benches.loop.fit import MEASURE_FROM, MEASURE_TO, chain_saves, divider_timing, twin_parameters
 from benches.loop import logic
-from benches.loop.netlist import (F_LOCK, F_REF, OSCILLATOR_AND_DIVIDERS, REFERENCE_STEP, TANK_STEP,
-                                  TOP_BLOCKS, BenchError, bench_circuit, deck, increasing, logic_control,
-                                  realigned_control, reported, start_hold, top_view)
+from benches.loop.netlist import (F_LOCK, F_REF, OSCILLATOR_AND_DIVIDERS, REFERENCE_EDGE, REFERENCE_LOW,
+                                  REFERENCE_STEP, TANK_STEP, TOP_BLOCKS, BenchError, bench_circuit, deck, increasing,
+                                  logic_control, realigned_control, reported, start_hold, top_view)
 from measure.lock import own_frequency, run_finished
 from measure.wave import crossings, read_wrdata
 from sim.ngspice import run
 
 WARM_UP = 4.6e-9
-REFERENCE = "Vref ref_drive 0 pulse(0 {vddl} {delay} 50p 50p {half} {period})"
+REFERENCE = "Vref ref_drive 0 pulse({vddl} 0 {delay} {edge} {edge} {low} {period})"
 LOGIC_RESET = 2e-9
 LOGIC_ALIGN = 20e-9
 BASE_SAVES = [("ref", "v(ref)"), ("fb", "v(xtop.fb)"), ("vctrl", "v(xtop.vctrl)"), ("up", "v(xtop.up)"),
@@ -21,9 +21,8 @@ BASE_SAVES = [("ref", "v(ref)"), ("fb", "v(xtop.fb)"), ("vctrl", "v(xtop.vctrl)"
 
 
 def _reference(corner, delay=1.0):
-    """The reference source, quiet until delay."""
-    period = 1 / F_REF
-    return REFERENCE.format(vddl=corner.vddl, delay=delay, half=period / 2, period=period)
+    """The reference source, high and quiet until it falls at delay."""
+    return REFERENCE.format(vddl=corner.vddl, delay=delay, edge=REFERENCE_EDGE, low=REFERENCE_LOW, period=1 / F_REF)
 
 
 def _edges(wave, corner, start, oscillator):
