@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it and who read only the
 specification, its limits and the plan. They worked concrete cases by hand and reported faults that they
-could show. A second reading of the plan added six more cases (R1 to R6). Each fix below is part of the
-design, and the last column names the row or run that covers it now, or says that its part comes later.
+could show. A second reading of the plan added six more cases (R1 to R6), and a review of the revised
+plan after the first transistor loop added DR11 to DR15. Each fix below is part of the design, and the
+last column names the row, run or test that covers it now, or says plainly that it is still open.
 
 Findings on the plan
 --------------------
@@ -30,25 +31,25 @@ Findings on the plan
        ss_hot a band reaches only 81 to 108 MHz from vmid against a search error of 117 MHz.
      - blocking
      - About 160 MHz spacing and at least 310 MHz a band over the window at ss_hot, spanning 1.43 GHz.
-     - osc rows at every corner; the logic bench case with the target on a band boundary comes with
-       the logic
+     - osc rows at every corner; logic bench case target_on_band_boundary
    * - DR3
      - Icp R1 = 3 V was set for a gain that the bands cannot have, so the crossover reached 7.05 to
        8.05 MHz at N = 30.
      - blocking
      - Icp R1 near 1.5 V for 4.5 MHz at the mean gain. The model sweeps bandwidth over vctrl and bands.
-     - model rows loop_bw and phase_margin, which come with the model
+     - model rows loop_bw and phase_margin at every corner
    * - DR4
      - An 8-bit band count wraps at 256, so a band above the target reads as far too slow.
      - serious
      - Ten-bit counter and a signed error against the window length.
-     - logic bench case with the band one count above the target, which comes with the logic
+     - logic bench case band_one_count_above (ERROR reads +1)
    * - DR5
      - A 64-cycle count window cannot see a failed acquisition or a drift of 30 to 50 MHz.
      - serious
      - The pfd sets a sticky flag far on long up or dn pulses, and vcmon watches vctrl. Lock needs 128
        cycles with far clear and vctrl inside the window.
-     - far's width in the pump bench; the logic bench cases come with the logic
+     - far's threshold in the pump bench; logic bench cases failed_acquisition, vctrl_drift and
+       phase_hits_in_lock
    * - DR6
      - A threshold fixed to ground does not track the base-collector limit, so V_BC reaches +35 to
        +80 mV at ss_hot.
@@ -61,7 +62,8 @@ Findings on the plan
      - serious
      - edgemon on reference and feedback. ref_ok low clears lock without a clock and parks vctrl at
        vmid. Every handshake has a time-out.
-     - edgemon is in the transistor loop; the logic bench cases come with the logic
+     - presc rows edgemon_holds and edgemon_timeout; logic bench cases stopped_feedback and
+       reference_gap_in_lock; the reset test with the clock stopped
    * - DR8
      - CI time was undercounted at about 250 core-minutes.
      - serious
@@ -101,14 +103,16 @@ Second reading (R1 to R6)
      - serious
      - lo_ctrl keeps peakdet enabled in lock and steps the trim down one code at a time while
        amp_hi is high. An osc case trims at 105 C and then cools to -40 C with this tracking.
-     - not built yet (lo_ctrl), listed as pending
+     - logic bench cases cooling_after_trim and trim_tracking (model with the osc bench's slope);
+       the osc case trimmed at 105 C and cooled to -40 C on transistors is open
    * - R2
      - One bandwidth printed per ratio can pass a two-sided row although a swept lock point
        misses 3 or 7 MHz.
      - serious
      - The model prints, for each ratio, the swept bandwidth farthest from 5 MHz, the centre of the
        limits, and its selection is tested with a low and a high outlier.
-     - not built yet (model), listed as pending
+     - the model bench's printed selection, and its tests with a low and a high outlier in both
+       orders
    * - R3
      - After a reference gap the sequencer's next state is undefined, so lock can rise at once with
        the oscillator far off, or stay low for good. A gap inside a count window picks a wrong band.
@@ -116,7 +120,7 @@ Second reading (R1 to R6)
      - ref_ok low forces the sequencer to Acquire, or to Start while calibration is unfinished,
        without a clock. Only the Lock step sets lock. The logic bench gets gaps in lock and in a
        count window.
-     - not built yet (lo_ctrl), listed as pending
+     - logic bench cases reference_gap_in_lock and reference_gap_in_count_window
    * - R4
      - A follower on the tank sees vdd + A - VBE, and a divider between vdd and vbias can never
        reach it, so amp_hi would be high at every code and the trim would end at code 0.
@@ -141,4 +145,61 @@ Second reading (R1 to R6)
      - clr is a level in the pfd: far stays low while clr is high and sets again 0.17 ns after clr
        falls if the error persists (one scratch run at tt, not kept as a bench). lo_ctrl sends far_clr as a one-clock
        pulse only after far was sampled, with a clear-free clock before the next sample.
-     - pfd side built; the logic side comes with lo_ctrl and is listed as pending
+     - the pump bench's clr checks (far low while clr is high, set again after it falls), and the
+       logic bench case phase_hits_in_lock with the far_clr rhythm
+
+Review of the revised plan (DR11 to DR15)
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR11
+     - A pump step loaded per band corrects a spread that the loop never sees, because the band-mean
+       gain at lock is fixed by the lock frequency. The real lock at ff_cold and N = 30 reached 7.05 MHz.
+     - serious
+     - No per-band table. The model sweeps every band that can hold the lock frequency over the whole
+       window, and the pump runs at code 1 of its two-bit step (0.8 of 150 uA). The CP register resets
+       to 1.
+     - model rows loop_bw_n30 and loop_bw_n31 at every corner (open: the least swept bandwidth is
+       1.8 to 2.6 MHz, because the local gain spreads 4.3 to 1 over the window)
+   * - DR12
+     - With C3 at 0.5 pF the margin is 53 degrees at 7 MHz, and more varactor capacitance on vctrl
+       takes it under 50.
+     - serious
+     - The model bench measures the capacitance on vctrl (varactors and vcmon, about 0.3 pF) and the
+       filter is sized for 55 degrees at the highest bandwidth: R1 9.8 kOhm, C1 20 pF, C2 0.2 pF, R3
+       8 kOhm, C3 0.1 pF drawn.
+     - model rows phase_margin_n30 and phase_margin_n31 at every corner (57.0 degrees least); the
+       planted fault r1_1k fails phase_margin_n31
+   * - DR13
+     - Lowering vbias's offset over a VBE raises peak VCE past the kit's 1.6 V at fast process and
+       105 C.
+     - serious
+     - vbias is a fixed drop of about 0.39 V below vdd from the band gap through rppd, and the tail DAC
+       is drawn for the lower headroom.
+     - osc rows bc_reverse_margin, peak_vce, base_current_forward and amplitude_floor at -40 and
+       105 C at every corner
+   * - DR14
+     - The ten-cycle sign test passed a dead loop, and a magnitude test on the first cycles failed a
+       correct one.
+     - serious
+     - The run measures the oscillator's own frequency in its warm-up, the model predicts the
+       per-cycle errors, and only the first cycle's charge is held to a factor of 2 of Icp times the
+       starting error. A phase ramp is rejected.
+     - tests of the lock decision with a dead pump, a reversed pump, a ramp and a large static
+       offset; the loop bench's ten-cycle run at every corner
+   * - DR15
+     - A settling run with peakdet and lo_buf on transistors steps at the tank frequency and costs as
+       much as the full transistor run.
+     - serious
+     - The settling run keeps the loop path on transistors and makes only the oscillator and the
+       dividers behavioural, fitted in the same bench run with their delays. The tank's other loads
+       sit in the oscillator's fit.
+     - the loop bench's run time, printed with its figures, and the CI wall time

@@ -45,12 +45,44 @@ Bands too narrow at ss_hot
   capacitors shrank to keep the span, which gives 335 MHz at ss_hot. The gain per band rose to 620 to
   1005 MHz/V over the corners run so far.
 
-Small amplitude at slow process, low supply and -40 C (open)
-  At ss_hot with the temperature set to -40 C, vdd - vbias is only about 0.2 V, so the base-collector
-  limit allows an amplitude near 0.12 V. The trim search keeps the junctions reverse biased by 75 mV or
-  more, but the least amplitude over the bands and the window is 0.06 V a side, under the 0.1 V that the
-  quadrature divider needs. Not fixed yet. A vbias offset of 0.25 V instead of 0.30 V above one VBE
-  would raise the limit by about 30 mV of amplitude at the cost of tail headroom.
+Small amplitude at slow process, low supply and -40 C
+  At ss_hot with the temperature set to -40 C, vdd - vbias was only about 0.2 V, because vbias sat
+  0.30 V above one VBE. The trim left 0.06 V a side, under what the dividers need. vbias is now a fixed
+  drop of about 0.39 V below vdd (twenty unit sinks through rppd from vdd, 5 pF to vdd), so the
+  base-collector limit no longer moves with supply. The osc bench now leaves at least 156 mV a side at
+  ss_hot and -40 C, and the project row amplitude_floor holds it above 150 mV.
+
+Coil drawing current from vdd
+  The coil's 4 kOhm substrate shunts were DC paths from the centre tap and drew 0.75 mA. Each end now
+  has 13.15 fF of oxide over 351 Ohm of substrate, equal to the old shunt at 10.7 GHz. The sizing run
+  gives Q 11.05 and no DC current.
+
+Tail DAC short of its code
+  The source switches of the DAC legs took their drop off each leg's gate voltage, about 14% of the leg
+  current per 10 mV, so code 31 gave 2.33 mA instead of 2.8 mA. The legs now switch at the gate, and
+  code 31 gives 2.84 mA at a 0.36 V tail (sizing run at tt).
+
+vbias pull-down too weak for the new decoupling
+  The 5 pF from vbias to vdd raised the off current of the bias start-up bench to 35.7 uA at ss_hot. We
+  widened the pull-down to 4 um, and the off current is 159 nA.
+
+Base current read as reversed
+  The first measure of the core's base current read -0.36 uA at tt and -40 C, because it took the
+  resistor current alone while the base level still settled through the coupling capacitor. It now
+  counts both over the last cycles, and the least figure is 0.18 uA (ff_cold, -40 C).
+
+Bias noise through the tail mirror
+  The first jitter estimate gave 1.18 to 1.39 ps at tt and ss_hot, almost all of it the band-gap core's
+  current noise. The vco's gate filter (10 kOhm, 5 pF, 3.2 MHz) passed it where the loop no longer
+  suppresses it, and the oscillator is pushed by 102 to 161 MHz/mA. The vbias sinks and the vco's
+  mirror now take a quiet sink line behind a 40 kOhm and 6 pF low-pass, and the estimate falls to
+  0.69 to 0.86 ps (model bench at the three corners).
+
+Kicks bunched in phase
+  The first impulse sensitivity run at ss_hot gave 4.4e6 ps of jitter. The kicks were timed on the
+  fitted lock frequency, 0.7% above the oscillator's own, so all twenty landed within 0.4 rad of the
+  cycle. They are now timed on a measured free run, and the run fails when the kicks leave a gap of
+  more than 1.2 rad.
 
 Quadrature divider and LO buffers
 ---------------------------------
@@ -84,6 +116,17 @@ Tail mirrors starved at 0.8 V clock bias
 With the clock gates biased at 0.8 V, the tail node of each latch sat at 0.18 V and the 1.4 mA
 tails ran at 1.3 mA. The bias is now 0.9 V, and the tail node sits at 0.27 V at tt and 0.22 V
 at ss_hot.
+
+I/Q error at the least tank amplitude (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the drive lowered to 150 mV a side, the least amplitude that the trim leaves, and bias taken
+from the bias block, the worst of 20 samples reads 2.69 degrees at tt, 3.92 at ss_hot and 2.30 at
+ff_cold (quad bench). On the ss_hot worst sample the error stays at 3.51 degrees at 250 mV, and falls
+to 0.80 degrees with the latch devices' mismatch off, so the HBT latches' 10% area error sets it,
+not the drive. The earlier pass at 1.82 degrees came from another draw of the same spread (median
+near 0.85 degrees against 1.4 now). Two instances per latch device gave 3.18 degrees, four gave
+3.14, 143 Ohm loads 8.5 and 285 Ohm loads 3.21 (ss_hot, 20 samples each), so none was kept. The fix
+needs another latch, which moves the tank load and the band plan.
 
 Prescaler chain and CMOS feedback path
 --------------------------------------
@@ -127,6 +170,17 @@ Prescaler chain and CMOS feedback path
   crossing before the fall, and fails when the fall comes within three clock
   intervals of it.
 
+- The window monitor's thresholds were taps of a ladder across vddl, so at 1.14 V they sat at
+  0.285 and 0.855 V. They now come from the band-gap current through rppd units, low from ground
+  and high from vddl, and the vcmon bench reads both within 13.7 mV at every supply and both ends of
+  the temperature range.
+- The prescaler ratio count slipped by one at ff_cold while the coupling capacitors settled and the
+  feedback delay drifted. The presc bench now counts output periods in clock periods, which must all
+  round to the same whole number.
+- With the chain on the bias block, the presc bench found no operating point at ff_cold. The bench
+  feeds the chain's five bias inputs from 50 uA sources until that is found, and the stand-in is
+  listed as open.
+
 Phase detector, charge pump and filter
 --------------------------------------
 
@@ -161,6 +215,25 @@ Phase detector, charge pump and filter
 - A least-squares line removed before the single-bin DFT took part of the tone
   (about 3 %), and the second harmonic leaked in through it. The fit now takes
   the offset, the drift, the tone and four harmonics together.
+
+- The first shortened reset loop fed the pump through three drive stages. At ss_hot they
+  swallowed short pulses by an amount that changed with the skew, and the charge against skew was
+  about 7 times the pump current within 5 ps of balance. The drives now take two stages from the set
+  node, with a pass gate for the first, and the slope is 0.93 to 1.42 times the current (pump bench,
+  ss_hot, 20 samples).
+- A reset loop short enough for 149 ps at ss_hot doubled the charge slope near zero phase at ss_hot
+  and nearly tripled it at ff_cold, a sharp change of detector gain at lock. We kept the linear
+  detector at 184 to 199 ps (ss_hot, 20 samples), down from 525 ps, and the row stays open.
+- The lone-pulse windows of the pump bench read about 3% of the replica loop's drift as up/down
+  mismatch, so the mismatch reads 3.3 to 6.7% at vctrl 0.3 V at ss_hot. Not fixed.
+- The first filter (14 pF, 0.3 pF, 5 kOhm, 0.3 pF) left 47 to 50 degrees at the highest bandwidth,
+  because the varactors and vcmon add 0.30 pF on vctrl. We raised C1 to 20 pF and R3 to 8 kOhm, cut
+  C2 to 0.2 pF and the drawn C3 to 0.1 pF, and set R1 to 9.8 kOhm. The least margin is now 57 degrees
+  (model bench), with about 30% more ripple at the reference.
+- The model's trim search lost its vectors, because vectors made after the first transient vanish
+  with the next one. They are now all made before any analysis.
+- far rose at the first lead of the model bench's scan at ff_cold, where far's width is only 166 ps.
+  The scan now starts at 20 ps.
 
 Bias
 ----
@@ -229,8 +302,13 @@ Loop bench and top netlist
 Whole chip
 ----------
 
-- The power bench's operating point of the whole transistor top stopped converging at tt after the
-  top netlist gained its final wiring (gmin and source stepping both fail, with nan in the oscillator's
-  tail DAC). The same happens in the loop bench's oscillator fit at ff_cold, while tt and ss_hot
-  converge. The cause has not been found yet. Both rows stay open in the pending list with the
-  figures of the last runs that worked.
+- The power bench forced the tank with an .ic across the coil, which broke the whole top's operating
+  point. A 20 fC kick across the tank replaced it and the bench converged at tt. Later block changes
+  broke it again, with nan in the npn13G2 thermal limiter under every stepping method. With the
+  reference low at DC the PFD and both dividers start on one side. The bench now starts the reference
+  high, and the operating point converges at tt. A 0.3 ns check at ff_cold still does not converge,
+  and the row is held at tt only.
+- A nodeset could not hold the logic's lock state in the power bench, because gmin stepping starts
+  from zero and resets every flip-flop. Every node of the gate netlist, cell internals included, is
+  now forced with .ic from a gate-level run in lock, and the logic runs in a deck of its own at its
+  own time step (one deck with the chip would cost about 0.37 s a point at the oscillator's step).
