@@ -39,8 +39,10 @@ def main():
     parser.add_argument("--corner", help="corner name from the limits, in place of the SIGNOFF_ variables")
     parser.add_argument("--band", type=int, default=2, help="preset band code, where the fit starts")
     parser.add_argument("--phase", type=float, default=10.0, help="starting phase error in degrees")
-    parser.add_argument("--length", type=float, default=1.6e-6, help="settling run length in seconds")
-    parser.add_argument("--step-at", type=float, default=1.1e-6, help="time of the reference step after the start")
+    # The step comes 1.5 us after the pump is enabled, because at tt the loop takes some 1.3 us to
+    # settle from the pump's start.
+    parser.add_argument("--length", type=float, default=2.0e-6, help="settling run length in seconds")
+    parser.add_argument("--step-at", type=float, default=1.5e-6, help="time of the reference step after the start")
     parser.add_argument("--step", type=float, default=10.0, help="reference phase step in degrees")
     args = parser.parse_args()
 

@@ -12,6 +12,9 @@ from measure.wave import crossings, read_wrdata
 from sim.ngspice import run
 
 WARM_UP = 4.6e-9
+# The filter stays held for 14 reference cycles after the warm-up, because the pump comes out of the
+# warm-up's long dn state with an extra charge of 60 to 70 fC per cycle that takes some 8 cycles to pass.
+HELD_CYCLES = 14
 REFERENCE = "Vref ref_drive 0 pulse({vddl} 0 {delay} {edge} {edge} {low} {period})"
 LOGIC_RESET = 2e-9
 LOGIC_ALIGN = 20e-9
@@ -58,7 +61,7 @@ def ten_cycles(corner, folder, fit, phase_deg):
     saves = BASE_SAVES + [pair for pair in chain_saves() if pair[0] != "fb"]
     body = bench_circuit(corner, fit["band"], reference=_reference(corner)) + start_hold(fit["vlock"])
     control = realigned_control(corner, WARM_UP, 10.6 * period, phase_deg, [save for _, save in saves],
-                                "transistor.dat", TANK_STEP)
+                                "transistor.dat", TANK_STEP, held_cycles=HELD_CYCLES)
     text = deck("ten reference cycles on transistors", corner, TOP_BLOCKS, top_view(probe_pump=True), body, control)
     result, _ = run(text, folder, "transistor", stops=True)
     wave = read_wrdata(folder / "transistor.dat", [name for name, _ in saves])
@@ -128,7 +131,7 @@ def full(corner, folder, fit, phase_deg, length, step_at, step_deg):
     saves = BASE_SAVES + [("tp", "v(xtop.tp)"), ("tn", "v(xtop.tn)")]
     body = bench_circuit(corner, fit["band"], reference=_reference(corner)) + start_hold(fit["vlock"])
     control = realigned_control(corner, WARM_UP, length, phase_deg, [save for _, save in saves], "full.dat",
-                                TANK_STEP, step_at=step_at, step_deg=step_deg)
+                                TANK_STEP, held_cycles=HELD_CYCLES, step_at=step_at, step_deg=step_deg)
     text = deck("closed loop on transistors", corner, TOP_BLOCKS, top_view(probe_pump=True), body, control)
     result, _ = run(text, folder, "full", stops=True)
     wave = read_wrdata(folder / "full.dat", [name for name, _ in saves])
