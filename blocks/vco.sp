@@ -79,43 +79,52 @@ XCcentre_p tp gnd cap_cmim w=13.5u l=13.5u                 ; sets band 3 near 10
 XCcentre_n tn gnd cap_cmim w=13.5u l=13.5u                 ; sets band 3 near 10.7 GHz
 
 * VARACTORS
-* Each section sees vgs = tap - vctrl. The taps are 0.15 V apart, so one section is on its slope
-* wherever vctrl sits in the window.
-XCvar_p0 tp var_gate_p0 cap_cmim w=9.7u l=9.7u         ; 143 fF, four times the varactor
-XMvar_p0 vctrl var_gate_p0 vctrl gnd sg13_lv_nmos w=4.8u l=0.5u ng=2     ; quarter of 310 MHz at ss_hot
-XRvar_p0 var_tap0 var_gate_p0 gnd rppd w=0.5u l=30u b=0  ; 16 kOhm, high against the varactor at 10 GHz
-XCvar_n0 tn var_gate_n0 cap_cmim w=9.7u l=9.7u         ; 143 fF, four times the varactor
-XMvar_n0 vctrl var_gate_n0 vctrl gnd sg13_lv_nmos w=4.8u l=0.5u ng=2     ; quarter of 310 MHz at ss_hot
-XRvar_n0 var_tap0 var_gate_n0 gnd rppd w=0.5u l=30u b=0  ; 16 kOhm, high against the varactor at 10 GHz
-XCvar_p1 tp var_gate_p1 cap_cmim w=9.7u l=9.7u         ; 143 fF, four times the varactor
-XMvar_p1 vctrl var_gate_p1 vctrl gnd sg13_lv_nmos w=4.8u l=0.5u ng=2     ; quarter of 310 MHz at ss_hot
-XRvar_p1 var_tap1 var_gate_p1 gnd rppd w=0.5u l=30u b=0  ; 16 kOhm, high against the varactor at 10 GHz
-XCvar_n1 tn var_gate_n1 cap_cmim w=9.7u l=9.7u         ; 143 fF, four times the varactor
-XMvar_n1 vctrl var_gate_n1 vctrl gnd sg13_lv_nmos w=4.8u l=0.5u ng=2     ; quarter of 310 MHz at ss_hot
-XRvar_n1 var_tap1 var_gate_n1 gnd rppd w=0.5u l=30u b=0  ; 16 kOhm, high against the varactor at 10 GHz
-XCvar_p2 tp var_gate_p2 cap_cmim w=9.7u l=9.7u         ; 143 fF, four times the varactor
-XMvar_p2 vctrl var_gate_p2 vctrl gnd sg13_lv_nmos w=4.8u l=0.5u ng=2     ; quarter of 310 MHz at ss_hot
-XRvar_p2 var_tap2 var_gate_p2 gnd rppd w=0.5u l=30u b=0  ; 16 kOhm, high against the varactor at 10 GHz
-XCvar_n2 tn var_gate_n2 cap_cmim w=9.7u l=9.7u         ; 143 fF, four times the varactor
-XMvar_n2 vctrl var_gate_n2 vctrl gnd sg13_lv_nmos w=4.8u l=0.5u ng=2     ; quarter of 310 MHz at ss_hot
-XRvar_n2 var_tap2 var_gate_n2 gnd rppd w=0.5u l=30u b=0  ; 16 kOhm, high against the varactor at 10 GHz
-XCvar_p3 tp var_gate_p3 cap_cmim w=9.7u l=9.7u         ; 143 fF, four times the varactor
-XMvar_p3 vctrl var_gate_p3 vctrl gnd sg13_lv_nmos w=4.8u l=0.5u ng=2     ; quarter of 310 MHz at ss_hot
-XRvar_p3 var_tap3 var_gate_p3 gnd rppd w=0.5u l=30u b=0  ; 16 kOhm, high against the varactor at 10 GHz
-XCvar_n3 tn var_gate_n3 cap_cmim w=9.7u l=9.7u         ; 143 fF, four times the varactor
-XMvar_n3 vctrl var_gate_n3 vctrl gnd sg13_lv_nmos w=4.8u l=0.5u ng=2     ; quarter of 310 MHz at ss_hot
-XRvar_n3 var_tap3 var_gate_n3 gnd rppd w=0.5u l=30u b=0  ; 16 kOhm, high against the varactor at 10 GHz
+* Each section sees vgs = tap - vctrl. Five taps 0.175 V apart span 0.6 to 1.3 V, so the slopes cover
+* the whole window at every corner. The end sections are the largest because each has one neighbour
+* to share the window's edge with, and the middle one is the smallest because two overlap it.
+XCvar_p0 tp var_gate_p0 cap_cmim w=10.8u l=10.8u               ; 177 fF, four times the varactor
+XMvar_p0 vctrl var_gate_p0 vctrl gnd sg13_lv_nmos w=6.0u l=0.5u ng=2 ; end section, alone at the window's foot
+XRvar_p0 var_tap0 var_gate_p0 gnd rppd w=0.5u l=30u b=0        ; 16 kOhm, high against the varactor at 10 GHz
+XCvar_n0 tn var_gate_n0 cap_cmim w=10.8u l=10.8u               ; 177 fF, four times the varactor
+XMvar_n0 vctrl var_gate_n0 vctrl gnd sg13_lv_nmos w=6.0u l=0.5u ng=2 ; end section, alone at the window's foot
+XRvar_n0 var_tap0 var_gate_n0 gnd rppd w=0.5u l=30u b=0        ; 16 kOhm, high against the varactor at 10 GHz
+XCvar_p1 tp var_gate_p1 cap_cmim w=9.0u l=9.0u                 ; 123 fF, four times the varactor
+XMvar_p1 vctrl var_gate_p1 vctrl gnd sg13_lv_nmos w=4.2u l=0.5u ng=2 ; inner section
+XRvar_p1 var_tap1 var_gate_p1 gnd rppd w=0.5u l=30u b=0        ; 16 kOhm, high against the varactor at 10 GHz
+XCvar_n1 tn var_gate_n1 cap_cmim w=9.0u l=9.0u                 ; 123 fF, four times the varactor
+XMvar_n1 vctrl var_gate_n1 vctrl gnd sg13_lv_nmos w=4.2u l=0.5u ng=2 ; inner section
+XRvar_n1 var_tap1 var_gate_n1 gnd rppd w=0.5u l=30u b=0        ; 16 kOhm, high against the varactor at 10 GHz
+XCvar_p2 tp var_gate_p2 cap_cmim w=8.4u l=8.4u                 ; 107 fF, four times the varactor
+XMvar_p2 vctrl var_gate_p2 vctrl gnd sg13_lv_nmos w=3.6u l=0.5u ng=2 ; middle section, overlapped from both sides
+XRvar_p2 var_tap2 var_gate_p2 gnd rppd w=0.5u l=30u b=0        ; 16 kOhm, high against the varactor at 10 GHz
+XCvar_n2 tn var_gate_n2 cap_cmim w=8.4u l=8.4u                 ; 107 fF, four times the varactor
+XMvar_n2 vctrl var_gate_n2 vctrl gnd sg13_lv_nmos w=3.6u l=0.5u ng=2 ; middle section, overlapped from both sides
+XRvar_n2 var_tap2 var_gate_n2 gnd rppd w=0.5u l=30u b=0        ; 16 kOhm, high against the varactor at 10 GHz
+XCvar_p3 tp var_gate_p3 cap_cmim w=9.0u l=9.0u                 ; 123 fF, four times the varactor
+XMvar_p3 vctrl var_gate_p3 vctrl gnd sg13_lv_nmos w=4.2u l=0.5u ng=2 ; inner section
+XRvar_p3 var_tap3 var_gate_p3 gnd rppd w=0.5u l=30u b=0        ; 16 kOhm, high against the varactor at 10 GHz
+XCvar_n3 tn var_gate_n3 cap_cmim w=9.0u l=9.0u                 ; 123 fF, four times the varactor
+XMvar_n3 vctrl var_gate_n3 vctrl gnd sg13_lv_nmos w=4.2u l=0.5u ng=2 ; inner section
+XRvar_n3 var_tap3 var_gate_n3 gnd rppd w=0.5u l=30u b=0        ; 16 kOhm, high against the varactor at 10 GHz
+XCvar_p4 tp var_gate_p4 cap_cmim w=10.8u l=10.8u               ; 177 fF, four times the varactor
+XMvar_p4 vctrl var_gate_p4 vctrl gnd sg13_lv_nmos w=6.0u l=0.5u ng=2 ; end section, alone at the window's top
+XRvar_p4 var_tap4 var_gate_p4 gnd rppd w=0.5u l=30u b=0        ; 16 kOhm, high against the varactor at 10 GHz
+XCvar_n4 tn var_gate_n4 cap_cmim w=10.8u l=10.8u               ; 177 fF, four times the varactor
+XMvar_n4 vctrl var_gate_n4 vctrl gnd sg13_lv_nmos w=6.0u l=0.5u ng=2 ; end section, alone at the window's top
+XRvar_n4 var_tap4 var_gate_n4 gnd rppd w=0.5u l=30u b=0        ; 16 kOhm, high against the varactor at 10 GHz
 
 * VARACTOR BIAS LADDER
-XRladder3 vvar var_tap3 gnd rppd w=0.5u l=0.5u b=0        ; contact only, top tap at vvar
-XRladder2 var_tap3 var_tap2 gnd rppd w=0.5u l=56u b=0     ; 0.15 V step at 5 uA
-XRladder1 var_tap2 var_tap1 gnd rppd w=0.5u l=56u b=0     ; 0.15 V step at 5 uA
-XRladder0 var_tap1 var_tap0 gnd rppd w=0.5u l=56u b=0     ; 0.15 V step at 5 uA
-XRladder_bottom var_tap0 gnd gnd rppd w=0.5u l=320u b=0   ; 0.85 V at the bottom tap
-XCtap3 var_tap3 gnd cap_cmim w=20u l=20u                  ; 0.6 pF, keeps tap noise off the gates
-XCtap2 var_tap2 gnd cap_cmim w=20u l=20u                  ; 0.6 pF, keeps tap noise off the gates
-XCtap1 var_tap1 gnd cap_cmim w=20u l=20u                  ; 0.6 pF, keeps tap noise off the gates
-XCtap0 var_tap0 gnd cap_cmim w=20u l=20u                  ; 0.6 pF, keeps tap noise off the gates
+XRladder4 vvar var_tap4 gnd rppd w=0.5u l=0.5u b=0             ; contact only, top tap at vvar
+XRladder3 var_tap4 var_tap3 gnd rppd w=0.5u l=65.3u b=0        ; 0.175 V step at 5 uA
+XRladder2 var_tap3 var_tap2 gnd rppd w=0.5u l=65.3u b=0        ; 0.175 V step at 5 uA
+XRladder1 var_tap2 var_tap1 gnd rppd w=0.5u l=65.3u b=0        ; 0.175 V step at 5 uA
+XRladder0 var_tap1 var_tap0 gnd rppd w=0.5u l=65.3u b=0        ; 0.175 V step at 5 uA
+XRladder_bottom var_tap0 gnd gnd rppd w=0.5u l=225.9u b=0      ; 0.6 V at the bottom tap
+XCtap4 var_tap4 gnd cap_cmim w=20u l=20u                       ; 0.6 pF, keeps tap noise off the gates
+XCtap3 var_tap3 gnd cap_cmim w=20u l=20u                       ; 0.6 pF, keeps tap noise off the gates
+XCtap2 var_tap2 gnd cap_cmim w=20u l=20u                       ; 0.6 pF, keeps tap noise off the gates
+XCtap1 var_tap1 gnd cap_cmim w=20u l=20u                       ; 0.6 pF, keeps tap noise off the gates
+XCtap0 var_tap0 gnd cap_cmim w=20u l=20u                       ; 0.6 pF, keeps tap noise off the gates
 
 * WIRE LOAD
 Cw_tp tp gnd 10f           ; 100 um to the divider and prescaler

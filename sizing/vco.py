@@ -40,6 +40,10 @@ FIXED_FINGERS = 40
 WORKING_TAIL = 0.36
 SQUEGGING_MARGIN = 1.4
 
+# VARACTORS
+VARACTOR_SECTIONS = ((6.0, 10.8), (4.2, 9.0), (3.6, 8.4), (4.2, 9.0), (6.0, 10.8))
+VARACTOR_TAPS = (0.6, 0.775, 0.95, 1.125, 1.3)
+
 # KIT
 CMIM_AREA = 1.5e-3
 CMIM_EDGE = 40e-12
@@ -269,18 +273,22 @@ def main():
               f"{capacitance * (1 + 1 / quality ** 2) * 1e15:5.1f} fF in series with {resistance / (1 + quality ** 2):6.1f} Ohm")
 
     # VARACTORS
-    width, coupling = 4.8, 9.7
-    bias, cap = varactor_curve(width, coupling)
-    swing = cap.max() - cap.min()
+    # The end sections are the widest, since each one tunes alone at its edge of the window.
+    swings = {}
     print("VARACTORS")
-    print(f"  section w={width}u l=0.5u behind {coupling}u cmim: {cap.min() * 1e15:.1f} to "
-          f"{cap.max() * 1e15:.1f} fF over vgs {bias[0]:.2f} to {bias[-1]:.2f} V")
-    slope = np.gradient(cap, bias)
-    steepest = bias[np.argmax(np.abs(slope))]
-    print(f"  steepest at vgs {steepest:.2f} V, so taps at vctrl + {steepest:.2f} V across the window")
+    for width, coupling in sorted(set(VARACTOR_SECTIONS)):
+        bias, cap = varactor_curve(width, coupling)
+        swings[width] = cap.max() - cap.min()
+        print(f"  section w={width}u l=0.5u behind {coupling}u cmim: {cap.min() * 1e15:.1f} to "
+              f"{cap.max() * 1e15:.1f} fF over vgs {bias[0]:.2f} to {bias[-1]:.2f} V")
+        slope = np.gradient(cap, bias)
+        print(f"    steepest at vgs {bias[np.argmax(np.abs(slope))]:.2f} V")
+    span = VARACTOR_TAPS[-1] - VARACTOR_TAPS[0]
+    print(f"  taps {VARACTOR_TAPS[0]} to {VARACTOR_TAPS[-1]} V in steps of {span / (len(VARACTOR_TAPS) - 1):.3f} V")
     needed = 2 * BAND_WIDTH_SS / CENTRE * c_centre * WINDOW_TT / WINDOW_SS
+    total = sum(swings[width] for width, _ in VARACTOR_SECTIONS)
     print(f"  {needed * 1e15:.0f} fF a side over the window for {BAND_WIDTH_SS / 1e6:.0f} MHz at ss_hot, "
-          f"four sections give about {0.75 * 4 * swing * 1e15:.0f} fF")
+          f"{len(VARACTOR_SECTIONS)} sections give about {0.75 * total * 1e15:.0f} fF")
 
     # CORE
     peak_current = 10e-3
