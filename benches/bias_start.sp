@@ -44,11 +44,13 @@ Cvbias vbias 0 0.3p
 Ibase vbias 0 10u
 
 * the vco's varactor ladder with its tap capacitors
-XRladder3 vvar tap3 0 rppd w=0.5u l=0.5u b=0
-XRladder2 tap3 tap2 0 rppd w=0.5u l=56u b=0
-XRladder1 tap2 tap1 0 rppd w=0.5u l=56u b=0
-XRladder0 tap1 tap0 0 rppd w=0.5u l=56u b=0
-XRladder_bottom tap0 0 0 rppd w=0.5u l=320u b=0
+XRladder4 vvar tap4 0 rppd w=0.5u l=0.5u b=0
+XRladder3 tap4 tap3 0 rppd w=0.5u l=65.3u b=0
+XRladder2 tap3 tap2 0 rppd w=0.5u l=65.3u b=0
+XRladder1 tap2 tap1 0 rppd w=0.5u l=65.3u b=0
+XRladder0 tap1 tap0 0 rppd w=0.5u l=65.3u b=0
+XRladder_bottom tap0 0 0 rppd w=0.5u l=225.9u b=0
+Ctap4 tap4 0 0.6p
 Ctap3 tap3 0 0.6p
 Ctap2 tap2 0 0.6p
 Ctap1 tap1 0 0.6p

@@ -425,7 +425,7 @@ def slow_deck(corner, setting, tail_voltage):
         "set filetype=ascii",
     ]
     outputs = [("tail", "v(htail)"), ("vbias", "v(vbias)")]
-    outputs += [(f"tap{k}", f"v(xosc.var_tap{k})") for k in range(4)]
+    outputs += [(f"tap{k}", f"v(xosc.var_tap{k})") for k in range(5)]
     for number, (name, output) in enumerate(outputs):
         lines += [f"noise {output} Vsense_tail {noise_grid()} 1",
                   f"setplot noise{2 * number + 1}",

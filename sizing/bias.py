@@ -88,11 +88,12 @@ Vdd vdd 0 1.5
 Vddl vddl 0 1.2
 Xdut vddl o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 o12 vbias vvar vmid vthr vdd vddl 0 bias
 {loads}
-XRladder3 vvar tap3 0 rppd w=0.5u l=0.5u b=0
-XRladder2 tap3 tap2 0 rppd w=0.5u l=56u b=0
-XRladder1 tap2 tap1 0 rppd w=0.5u l=56u b=0
-XRladder0 tap1 tap0 0 rppd w=0.5u l=56u b=0
-XRladder_bottom tap0 0 0 rppd w=0.5u l=320u b=0
+XRladder4 vvar tap4 0 rppd w=0.5u l=0.5u b=0
+XRladder3 tap4 tap3 0 rppd w=0.5u l=65.3u b=0
+XRladder2 tap3 tap2 0 rppd w=0.5u l=65.3u b=0
+XRladder1 tap2 tap1 0 rppd w=0.5u l=65.3u b=0
+XRladder0 tap1 tap0 0 rppd w=0.5u l=65.3u b=0
+XRladder_bottom tap0 0 0 rppd w=0.5u l=225.9u b=0
 Vtest test 0 1
 XRtest test 0 0 rppd w={CORE_WIDTH:g}u l={r2_l:.1f}u b=9
 .control
