@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from sim.ngspice import SimulationError, kit_header, run
+from sim.ngspice import MODELS, SimulationError, kit_header, run
 
 
 def header(process="tt", temp=27):
