@@ -7,10 +7,11 @@ The synthesizer locks a Class-C LC oscillator on npn13G2 HBTs to a 350 MHz refer
 buffers run from vdd (1.5 V), and the phase detector, pump, filter and CMOS dividers from vddl
 (1.2 V), each within 5% either way, from -40 to 105 C.
 
-This is a first cut. Every analog block is on transistors and the loop locks on transistors at the
-typical corner. The calibration logic, the loop model and the divider's layout come later, and the
-rows that need them are open. Every figure below names the run that made it. All of them come from
-schematics (the transistor netlists with estimated wire loads), since no block is drawn yet.
+Every analog block is on transistors, and lo_ctrl calibrates the band and the amplitude after reset.
+An edge-by-edge model of the loop is fitted at each corner to block runs on transistors, and the
+logic is closed around it. Every figure below names the run that made it. Figures marked schematic
+come from the transistor netlists with estimated wire loads, since no block is drawn yet, and
+figures marked model come from the fitted loop model.
 
 Ports of the top level
 ----------------------
@@ -36,9 +37,10 @@ Ports of the top level
    * - p0..p3
      - in
      - program bits, N = 16 + 8 p3 + 4 p2 + 2 p1 + p0
-   * - hold, cp_en, far_clr, bias_en, rst_n
+   * - hold, cp_en, cp_code0, cp_code1, far_clr, bias_en, rst_n
      - in
-     - filter hold to vmid, pump enable, clear of the phase-error flag, bias enable, divider reset
+     - filter hold to vmid, pump enable, pump current step (90, 120, 150, 180 uA nominal), clear of
+       the phase-error flag, bias enable, divider reset
    * - clk, fb4
      - out
      - reference and feedback divided by four, for the logic
@@ -60,16 +62,24 @@ sits across the tail current source, so the pair conducts in short pulses near t
 its collector. A binary DAC of five bits sets the tail current from 0.5 to 2.8 mA.
 
 Coarse tuning is a three-bit bank of cap_cmim with MOS switches, about 19 fF a step on each side.
-Fine tuning uses four sections of MOS varactors on each side, AC-coupled through cap_cmim and biased
-from a ladder on vvar at 0.85, 1.0, 1.15 and 1.3 V. The tank sits at vdd through the coil's centre
-tap, so a varactor tied straight to vctrl would stay in strong inversion over the whole window. The
-staggered sections put the window of 0.3 V to vddl - 0.3 V on the C-V slope and keep the local gain
-within 0.77 to 1.23 of each band's mean.
+Fine tuning uses five sections of MOS varactors on each side, AC-coupled through cap_cmim and biased
+from a ladder on vvar at 0.6, 0.775, 0.95, 1.125 and 1.3 V. The end sections are the widest (6.0 um
+behind 177 fF, then 4.2 um and 3.6 um in the middle), because the gain of a single section falls at
+the window's ends. The tank sits at vdd through the coil's centre tap, so a varactor tied straight to
+vctrl would stay in strong inversion over the whole window. Over the bands that hold the lock
+frequency, the highest local gain is 1.1 to 1.7 times the lowest (model bench fits at the three
+corners).
+
+The coil is a 700 pH pi model with its substrate loss behind the oxide capacitance (13.15 fF over
+351 Ohm at each end), so it draws no DC current. vbias is a fixed drop of about 0.39 V below vdd, from
+the band gap through rppd, so the base-collector limit A(1 + k) < vdd - vbias and the peak VCE no
+longer move with supply. The tail DAC switches each leg at its gate and gives 2.84 mA at code 31 with
+the tail at 0.36 V (sizing run at tt).
 
 .. image:: img/tuning_curves.png
 
-Tuning curves of the eight bands over the window (osc bench, schematic, CI run of this tree), with
-the specified range shaded. Each band is drawn through its three measured points.
+Tuning curves of the eight bands over the window at tt, ss_hot and ff_cold (osc bench, schematic),
+with the specified range shaded.
 
 Changes from the CMOS Class-C original
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -82,7 +92,7 @@ changed what the HBT pair and the kit require.
   swing without saturating, and they set the drive of the pair through k.
 - The original keeps its MOS pair out of the triode region. For the HBT pair the matching limit is
   forward bias of the base-collector junction. The peak V_BC is (vbias - vdd) + A(1 + k), so the
-  amplitude is trimmed to the highest code that keeps it below zero. vbias comes from an HBT replica
+  amplitude is trimmed to the highest code that keeps it below zero. vbias is a fixed drop below vdd
   and the detector's threshold vthr is a tap between vdd and vbias, so the trip point follows the
   limit over supply and temperature.
 - A tail capacitor that is too large makes a Class-C oscillator squeg. For the HBT pair we linearise
@@ -94,93 +104,251 @@ changed what the HBT pair and the kit require.
 - Bands are switched with MIM capacitors of the kit behind MOS switches rather than with the
   original's switched MOS capacitors, because cap_cmim holds its value with the tank at vdd.
 - The tank sits at vdd, so the MOS varactors are AC-coupled and biased from vvar.
-- Peak VCE reaches about vdd + A, above the npn13G2's open-base BVCEO of 1.4 V, so the base is kept
-  at a low DC impedance and the osc bench prints the peak VCE.
+- Peak VCE is (vdd - vbias) + VBE + A(1 - k), about 1.39 V, near the npn13G2's open-base BVCEO of
+  1.4 V (minimum). The base is kept at a low DC impedance, and the osc bench holds the peak VCE at
+  1.6 V or less and shows that the base current never reverses over a cycle.
 
 Loop
 ----
 
-The pfd is a tristate detector of two resettable flip-flops with a one-inverter reset delay. Its
-flag far is set when up or dn stays on for more than about twice the reset pulse and is held until
-clr, which is a level: far stays low while clr is high. The pump is cascoded and steers 150 uA, with
-a replica branch whose amplifier holds the replica node at vctrl and trims the down current. The
-filter is third order in rppd and cap_cmim (R1 = 10 kOhm, C1 = 14 pF, C2 = 0.3 pF, R3 = 5 kOhm,
-C3 = 0.3 pF), with a hold switch to vmid.
-
-The loop is closed on transistors at N = 31 from preset codes (band 2, trim 16, p = 1111). A whole
-transistor run to settled lock costs 18 to 43 ms a point, several hours for the 1.2 us that the linear
-model asks, so the loop bench uses the two split runs of the plan. Each figure names its run.
+The pfd is a tristate detector built from charged nodes that the reset empties, so each edge sets up
+or dn once, with weak keepers that make every node static. Its reset loop is one gate deep, and each
+pump drive takes two stages. The flag far is set when up or dn stays on for more than about twice
+the reset pulse and is held until clr, which is a level: far stays low while clr is high. The pump is
+cascoded with a replica amplifier that trims the down current, and its current is a two-bit step of
+150 uA x (0.6 + 0.2 code). The CP register resets to code 1. The filter is third order in rppd and
+cap_cmim (R1 = 9.8 kOhm, C1 = 20 pF, C2 = 0.2 pF, R3 = 8 kOhm, C3 = 0.1 pF drawn, with about 0.3 pF
+of varactor and vcmon load on vctrl), with a hold switch to vmid.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run (loop bench, tt, schematic)
-     - Result
-   * - oscillator fit, whole transistor top at three vctrl levels
-     - 700 MHz/V at the lock point, lock at vctrl = 0.408 V
-   * - settling, pfd, cp and lpf on transistors, fitted oscillator and divider twins
-     - locked, settled within 0.21 us, static phase error -4.05 degrees
-   * - ten reference cycles, every block on transistors, started in lock
-     - 30.93 to 31.07 oscillator cycles per reference cycle, pump correction of the right sign
+   * - Figure (pump bench, schematic, 20 samples at ss_hot)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - up and dn on-time at zero phase
+     - 140 ps
+     - 184 to 199 ps
+     - 98 ps
+   * - pump current at code 1 (up)
+     - 120.9 uA
+     - 109 to 124 uA
+     - 124.8 uA
+   * - far threshold
+     - 261 ps
+     - 357 to 389 ps
+     - 175 ps
+   * - static phase error
+     - -1.5 ps
+     - -28 to -11 ps
+     - -2.8 ps
+   * - leakage at vctrl, pump off
+     - under 0.5 nA
+     - under 0.5 nA
+     - under 0.5 nA
 
-The loop locks at tt. At ss_hot the ten-cycle run counts right but fails the check of the
-correction's sign, and at ff_cold the whole top's operating point does not converge, so the row
-for every corner is open. The settling run's lock transient at tt is below.
+The charge against skew stays between 0.93 and 1.42 times the pump current within 5 ps of balance,
+so the detector has no dead zone. The reset pulse misses our 150 ps target at ss_hot, because a
+shorter loop made the detector's gain near zero phase jump.
 
-.. image:: img/lock_transient.png
+Loop dynamics
+~~~~~~~~~~~~~
+
+The model bench measures every block on transistors at the corner (all eight bands at seven vctrl
+levels with the trim search, the pump over the window, the PFD, the divider delay, the filter by an
+.ac run, the bias start-up) and fits the edge-by-edge model. For each ratio it sweeps every band that
+can hold the lock frequency over the whole window and prints the bandwidth farthest from 5 MHz and
+the least phase margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model bench, model fitted to schematic runs, CI run of this tree)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - bandwidth swept at N = 30 (least to highest)
+     - 3.80 to 5.28 MHz
+     - 4.49 to 5.21 MHz
+     - 3.50 to 5.90 MHz
+   * - bandwidth swept at N = 31
+     - 3.91 to 5.58 MHz
+     - 4.61 to 5.45 MHz
+     - 3.50 to 6.25 MHz
+   * - least phase margin, N = 30 and 31
+     - 60.2 and 59.6 degrees
+     - 59.4 and 58.7 degrees
+     - 59.1 and 58.5 degrees
+   * - jitter at the LO, 10 kHz to 100 MHz, worse ratio
+     - 0.80 ps
+     - 0.83 ps
+     - 0.68 ps
+   * - lock time from reset, logic closed around the model
+     - 16.95 us
+     - 17.68 us
+     - 16.95 us
+
+The bandwidth and margin rows hold at every corner and both ratios, and the jitter meets the 1.1 ps
+stretch. The lock time includes the 3 us start wait for the bias, the trim, the band search, the
+acquisition and the 128-clock lock count.
+
+The jitter is an estimate from the oscillator's impulse sensitivity (20 charge kicks in one transient
+at 200 points a cycle), .noise at the cycle's bias points and .noise of the pump, the dividers and
+the bias, shaped by the fitted loop. ngspice's devices are silent in a transient, so no figure here is
+random jitter from a noiseless run. The bias noise reaches the oscillator through the tail mirror and
+the varactor taps, and the vco mirror and the vbias sinks take a quiet line behind a 40 kOhm and 6 pF
+low-pass for it.
+
+.. image:: img/phase_noise.png
+
+Phase noise at the LO output by source at tt and N = 31 (model, estimate from simulated
+sensitivities).
+
+Loop on transistors
+~~~~~~~~~~~~~~~~~~~
+
+The loop bench closes the loop on transistors at N = 31. A whole transistor run to settled lock
+costs several hours, so two runs stand in for it. The settling run keeps the loop path on transistors
+(pfd, cp, lpf, vcmon, bias, div4, edgemon, cml2cmos) with the oscillator and the dividers as twins
+fitted in the same bench run, and takes hold, cp_en and far_clr from lo_ctrl through d_cosim. The
+ten-cycle run has every block on transistors, starts in lock, and is judged against the model's
+prediction from the oscillator's own frequency measured in its warm-up.
+
+In the CI run of this tree the loop does not lock on transistors. At tt and ff_cold the whole
+top's operating point fails at the second fit level with the five-section varactors (nan in the
+npn13G2 thermal limiter), so those corners give no figure. At ss_hot the fit puts the lock at band 1
+and vctrl = 0.610 V (816 MHz/V), and the warm-up's own frequency agrees with the fit within 0.13 MHz.
+The ten-cycle run counts right (30.91 to 31.00 oscillator cycles a reference cycle), but its phase
+error grows from 10.1 to 15.8 degrees where the model predicts a fall to 4.0 degrees, and vctrl falls
+by 33 mV. An earlier run at tt (blocks before the five-section varactors) gave 3.63 times the
+expected charge in the first cycle. The pump's charge does not follow the phase error: after the
+warm-up's long dn state it delivers 60 to 74 fC a cycle for about eight cycles, its sink falls to
+about half its current under 0.4 V, and switch spikes of 200 to 400 uA on the 0.2 pF of C2 set the
+net charge. The pump needs its switch charge cancelled and its sink held in saturation down to 0.3 V
+before the loop can be shown locked on transistors, and the rows stay open until then.
+
+Logic
+-----
+
+lo_ctrl runs on the 87.5 MHz clock from div4 of the reference. After reset it waits 3 us for the bias
+(the bias start-up bench settles every output within 2.5 us), trims the tail current by a binary
+search on amp_hi, searches the band by counting fb4 in windows of 128, 128, 256 and 256 clocks with a
+ten-bit counter in the feedback domain, walks the trim to the highest code with amp_hi low on the band
+found, closes the loop, and sets lock after 128 clocks with far clear and vctrl inside the window. In
+lock it keeps tracking the trim down while amp_hi is high. A window with far set in most clocks, or
+vctrl outside the window, clears lock and sets lol, and with auto_relock the band steps toward the
+window's centre or the search starts over. ref_ok low clears lock without a clock and parks vctrl at
+vmid.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Bits
+     - Content
+   * - 0 CTRL
+     - 0 start (clears itself), 1 auto_relock, 2 cal_en, 3 n_sel
+     - reset value 1110: N = 31, calibration and relock on
+   * - 1 BAND
+     - 2..0
+     - manual band while cal_en = 0, else the band found
+   * - 2 TRIM
+     - 4..0
+     - manual trim while cal_en = 0, else the code found
+   * - 3 CP
+     - 1..0
+     - pump current step, reset value 1
+   * - 4 STATUS
+     - 0 lock, 1 lol, 2 cal_done, 3 cal_fail, 4 ref_ok, 5 fb_ok, 7..6 reason, 11..8 state
+     - read only; reason 0 band, 1 feedback, 2 trim, 3 acquire
+   * - 5 ERROR
+     - 7..0
+     - signed count error of the chosen band over 256 clocks, read only
+
+The SPI slave takes 16-bit frames in mode 0, MSB first: bit 15 is 1 for a read, bits 14 to 12 the
+address and bits 11 to 0 the data. A read returns its data in the same frame. Only a whole frame
+writes, at the rise of chip select, and a write to a read-only or unknown address changes nothing.
+The interface is sampled by the control clock, so frames sent while the reference is missing are lost.
+
+The logic bench closes lo_ctrl around the model at the three corners' fits and runs 17 cases (lock
+at both ratios, a target on a band boundary, a band one count above the target, a failed acquisition,
+no band holding the target, a dead oscillator, vctrl drifting out of the window, reference gaps in
+lock and inside a count window, a stopped feedback, cooling from 105 to -40 C, trim tracking, phase
+hits in lock, N written in lock, every register over SPI and bad SPI frames). In the CI run of this tree every case
+passed at the three fits (51 case runs), and the reset test in Icarus found no unknown output during
+or after reset, with the clock running and stopped.
 
 Quadrature outputs
 ------------------
 
 The divider is a master-slave CML latch pair with one npn13G2 level over MOS clock pairs of
-34/0.13 um, clocked from the tank through 1 pF onto a 0.9 V bias. The clock pairs set most of the
-I/Q error, since the coupling removes the tank's own offset. Each latch device is a single instance,
-because the kit draws an area error for every npn13G2 instance whatever its Nx, and that error also
-scales the capacitance on the latch outputs that sets their delay.
+34/0.13 um, clocked from the tank through 1 pF onto a 0.9 V bias. Each latch device is a single
+instance, because the kit draws an area error for every npn13G2 instance whatever its Nx, and that
+error also scales the capacitance on the latch outputs that sets their delay. The quad bench drives
+the divider through a real coil at 150 mV a side, the least amplitude that the trim leaves at any
+corner, with bias from the bias block. The divider and the first prescaler cell still divide down to
+about 70 mV a side (one-off sweep at the three corners, schematic).
 
 I/Q mismatch study
 ~~~~~~~~~~~~~~~~~~
 
-Twenty fixed-seed mismatch samples at each corner, at both lock frequencies, with the buffers
-loaded by 100 fF per side (quad bench, schematic, CI run):
-
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Corner (quad bench, schematic, 20 samples, CI run of this tree)
      - Worst I/Q error
+     - Samples above 2 and 1 degree
      - Duty cycle
-   * - all three corners
-     - 1.82 degrees (ss_hot, sample 12), 17 of 60 samples above 1 degree
-     - 49.45 to 50.71%
+   * - tt
+     - 2.69 degrees
+     - 4 and 11 of 20
+     - 49.59 to 50.36%
+   * - ss_hot
+     - 3.12 degrees
+     - 4 and 12 of 20
+     - 49.36 to 50.63%
+   * - ff_cold
+     - 2.30 degrees
+     - 2 and 8 of 20
+     - 49.71 to 50.23%
 
-Without mismatch the error is 0.03 to 0.05 degrees. Runs with the mismatch of one part turned off
-(ten samples at tt, run by hand) give up to 1.13 degrees from the divider alone and up to 0.70
-degrees from the buffers alone. The 2 degree row is met and the 1 degree stretch row is missed. A
-capacitance of 2 fF between ip and in moves the phase by 0.9 degrees, so the drawn divider must keep
-its I and Q wiring symmetric.
+Without mismatch the error is 0.04 to 0.05 degrees. On the worst sample at ss_hot the error stays at
+3.5 degrees at 250 mV of drive and falls to 0.8 degrees with the latch devices' mismatch turned off,
+so the latches' 10% area error sets it. More instances a latch device and other load resistors did
+not bring it down (design failures), and the 2 degree row is open. A capacitance of 2 fF between ip
+and in moves the phase by 0.9 degrees, so the drawn divider must keep its I and Q wiring symmetric.
 
 Power
 -----
 
-Block power at tt from the block benches (schematic): quad_div2 4.15 mW, each lo_buf 2.31 mW, the
-prescaler chain with its bias 6.48 mW, cml2cmos 0.24 mW, bias 1.03 mW, pfd 0.26 mW, cp 0.37 mW.
-The whole transistor chip drew 18.1 mW at tt in a power bench run of an earlier tree (analog only,
-the loop not yet settled). In this tree that bench's operating point does not converge, and the
-logic is not included, so the power row is open.
+The whole chip on transistors near lock at N = 31 draws 19.47 mW at tt (power bench, schematic, CI
+run of this tree): 17.94 mW from vdd, 1.02 mW from vddl for the analog blocks, and 0.50 mW for lo_ctrl
+as its Yosys gate netlist on the kit's standard-cell transistor netlists. The buffers drive 100 fF
+per side. The logic runs in a deck of its own at the same corner, with every node started in its
+lock state, because in one deck with the chip it would cost about 0.37 s a point at the oscillator's
+time step.
+
+Crossings
+---------
+
+The block benches ran once at the crossings of the specification's ranges (make crossings, results
+under runs/crossings, blocks before the five-section varactors): slow process at -40 C, fast process
+at 105 C and the low supplies, and slow devices against fast passives and the reverse. The bias
+start-up and vcmon benches hold every row there. These are open: the core's base current reverses
+(-0.5 uA) at fast devices with slow passives and -40 C, edgemon's ok falls while edges arrive at slow
+process and -40 C, the prescaler chain miscounts at slow devices with fast passives, and the quad
+bench's drive check fails at fast devices with slow passives.
 
 Open items
 ----------
 
 The rows that are not met and the parts that are not built yet are listed in the project's pending
-list, which CI prints. The main ones for a user of this first cut are these.
+list, which CI prints. The main ones for a user are these.
 
-- lock on transistors at ss_hot and ff_cold;
-- the loop model (bandwidth, phase margin, jitter, lock time and its agreement with the transistors);
-- lo_ctrl with its bench and flow, including the trim tracking in lock and the recovery after a
-  reference gap that the design review asks for;
-- the drawn and extracted quad_div2;
-- pump up/down mismatch of 2.5 to 3.1% at vctrl = 0.3 V, over the plan's 2%;
-- oscillator gain of 620 to 1090 MHz/V, above the plan's 575 MHz/V, which the bandwidth rows will
-  have to absorb;
-- the runs at the crossings of the specification's ranges.
+- lock on transistors with the magnitude checks of the lock decision, and the settling agreement
+  with the model, both held back by the pump's charge error;
+- the I/Q phase error at the least tank amplitude;
+- the PFD reset pulse at ss_hot (184 to 199 ps against 150 ps) and the pump's up/down mismatch;
+- the drawn and extracted quad_div2 and the logic's OpenROAD flow;
+- the failures at the crossings above.

@@ -194,7 +194,8 @@ Review of the revised plan (DR11 to DR15)
        per-cycle errors, and only the first cycle's charge is held to a factor of 2 of Icp times the
        starting error. A phase ramp is rejected.
      - tests of the lock decision with a dead pump, a reversed pump, a ramp and a large static
-       offset; the loop bench's ten-cycle run at every corner
+       offset; the loop bench's ten-cycle run at every corner (open: the pump's charge error fails
+       it, see the pending list)
    * - DR15
      - A settling run with peakdet and lo_buf on transistors steps at the tank frequency and costs as
        much as the full transistor run.
@@ -202,4 +203,5 @@ Review of the revised plan (DR11 to DR15)
      - The settling run keeps the loop path on transistors and makes only the oscillator and the
        dividers behavioural, fitted in the same bench run with their delays. The tank's other loads
        sit in the oscillator's fit.
-     - the loop bench's run time, printed with its figures, and the CI wall time
+     - the loop bench's run time, printed with its figures (11 minutes for the ten-cycle run at
+       ss_hot), and the CI wall time

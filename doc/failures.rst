@@ -84,6 +84,24 @@ Kicks bunched in phase
   cycle. They are now timed on a measured free run, and the run fails when the kicks leave a gap of
   more than 1.2 rad.
 
+Local gain falling at the window's ends
+  With four varactor sections biased at 0.85 to 1.3 V, every section sat in strong inversion at the
+  foot of the window, and the local gain at the lock frequency fell to 0.26 GHz/V there against
+  1.1 GHz/V in the middle. The slowest loop bandwidth was 1.8 to 2.6 MHz (model bench at the three
+  corners). Resizing the filter in the model could not hold 3 to 7 MHz over a 4.3 to 1 spread. The
+  varactor bias now spreads over five sections from 0.6 to 1.3 V, with the end sections widest, and
+  the spread is 1.1 to 1.7 to 1. The bandwidth holds 3.5 to 6.25 MHz at every corner. The amplitude
+  floor at tt and 105 C fell from 159 to 151 mV with the wider end sections.
+
+Filtering the bias noise
+  A first RC on the band-gap's pg line in front of the vco mirror (100 kOhm and 3.5 pF, then 500 kOhm
+  and 0.7 pF) pulled pg against the weak start-up kick, and ibias_vco took 2.65 us and vvar 3.67 us at
+  tt. An RC hung on nb starved the band-gap amplifier's tail, and nothing settled within 5 us.
+  Feeding the varactor reference from the quiet line put vvar's settling at 3.03 us at tt. The quiet
+  line now has its own 20 uA feed and diode, and the varactor reference stays on pg. A quiet mirror
+  first sized at tt gave 4% less tail current at ss_hot, and the amplitude floor fell to 146.5 mV at
+  ss_hot and -40 C. It is now sized at ss_hot.
+
 Quadrature divider and LO buffers
 ---------------------------------
 
@@ -299,6 +317,24 @@ Loop bench and top netlist
   joint twin of oscillator and feedback divider, whose divided phase makes the feedback edge, and a
   10 ps step (4 minutes for 0.6 us at tt).
 
+- The whole transistor top found no operating point in the loop bench once the new blocks were in
+  (nan in the npn13G2 thermal limiter, in every run with the pump on and in some fit levels without
+  it). With the reference low at DC the PFD and both dividers start on one side, as in the power
+  bench. Every deck now holds the reference high at DC and moves it by its falling edge, and every
+  loop deck converges at tt.
+- With the lock decision's magnitude checks, the ten-cycle run fails at tt: the first cycle's net
+  charge is 3.63 times Icp times the starting error, and the phase error departs 1.87 degrees from the
+  model's prediction. The pump's charge does not follow the phase error. After the warm-up's long dn
+  state it gives 60 to 74 fC a cycle for about eight cycles, its sink falls to about half current
+  below 0.4 V during a 1 ns pulse, and switch spikes of 200 to 400 uA on the 0.2 pF of C2 set the net
+  charge. At 0.57 V its sign is wrong for a +10 degree error. Not fixed. The pump needs its switch
+  charge cancelled and its sink kept in saturation down to 0.3 V.
+- After cp_en rises the pump adds about +31 fC every cycle for over 50 ns whatever the error, so the
+  settling run swung to -124 degrees and took about 1.3 us to settle. The reference step now comes
+  1.5 us after the pump is enabled.
+- The chain needs about 15 ns after the tank starts, and the feedback edge moves about 100 ps in that
+  time through cml2cmos's input coupling. The bench realigns the reference before opening the hold.
+
 Whole chip
 ----------
 
@@ -312,3 +348,15 @@ Whole chip
   from zero and resets every flip-flop. Every node of the gate netlist, cell internals included, is
   now forced with .ic from a gate-level run in lock, and the logic runs in a deck of its own at its
   own time step (one deck with the chip would cost about 0.37 s a point at the oscillator's step).
+
+Logic
+-----
+
+- One step of trim refinement left amp_hi high in lock for up to 2.2 us, because the fitted trim code
+  moves 1.1 to 1.3 codes a band (9 at band 0 to 17 at band 7 at ss_hot). The refinement now walks one
+  code at a time to the highest code with amp_hi low, and a relock onto a new band refines it too.
+- With a fixed 2.0 us acquire wait the lock flag came last, and the lock time read 18.2 to 19.0 us.
+  The lock check now starts 0.73 us after the loop closes, and the lock time is 16.95 to 17.69 us
+  (logic bench on the three fits).
+- A single write of a new N with cal_en high after manual mode went to a manual acquire. cal_en is
+  now taken from the same CTRL frame.

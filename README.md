@@ -19,62 +19,70 @@ vctrl --> vcmon --> vc_lo, vc_hi                  pfd --> far
 bias (band gap) --> every block
 ```
 
-The calibration logic (band search and amplitude trim) is not built yet, so the loop runs from
-preset band, trim and program codes that the benches set.
+lo_ctrl, the calibration logic in SystemVerilog, trims the tail current, searches the band by
+counting, closes the loop and watches lock. An edge-by-edge Python model of the loop is fitted at
+each corner to block runs on transistors, and the logic's bench closes lo_ctrl around it.
 
 ## Results
 
-Figures from the whole `signoff run signoff/lo.toml` of this tree (CI), on schematics with
-estimated wire loads. "Schematic" means the transistor netlists in `blocks/`, with no layout
-extracted. Rows with mismatch take the worst of 20 fixed-seed samples at each corner.
+Figures from the whole `signoff run signoff/lo.toml` of this tree in a clean clone (the CI run),
+on schematics with estimated wire loads. "Schematic" means the transistor netlists in `blocks/`,
+with no layout extracted, and "model" the loop model fitted at the corner to block runs on those
+netlists. Rows with mismatch take the worst of 20 fixed-seed samples at each corner.
 
 | Row | Limit | Worst figure | Where | Run |
 |---|---|---|---|---|
-| tuning_low | at most 10.42 GHz | 10.29 GHz | ff_cold | osc, schematic |
-| tuning_high | at least 10.93 GHz | 11.24 GHz | ss_hot | osc, schematic |
-| band_overlap | at least 25% | 55.1% | ss_hot | osc, schematic |
-| bc_reverse_margin | at least 0 mV, -40 and 105 C | 32 mV | ff_cold, -40 C | osc, schematic |
-| squegging_margin | at least 1 | 1.49 | ff_cold | osc, schematic |
-| ref_spur | at most -42 dBc | -59.3 dBc | ff_cold, sample 3 of 20 | pump, schematic |
-| iq_phase_error | at most 2 deg | 1.82 deg | ss_hot, sample 12 of 20 | quad, schematic |
-| iq_phase_error_stretch | at most 1 deg | 1.82 deg, missed (17 of 60 samples above) | ss_hot | quad, schematic |
-| duty_low, duty_high | 48 to 52% | 49.45 to 50.71% | ss_hot | quad, schematic |
-| lock_transistors_typical | locked | locked | tt | loop, split runs on schematics |
-| lock_transistors | locked at every corner | open: tt locked, ss_hot and ff_cold not | | loop, split runs on schematics |
-| power | at most 40 mW | open: 18.1 mW analog at tt from an earlier tree, logic not included | tt | power, schematic |
-| loop bandwidth, phase margin, jitter, lock time, settling agreement | | open: the model is not built yet | | |
-| logic bench, reset, flow | | open: lo_ctrl is not built yet | | |
+| tuning_low | at most 10.42 GHz | 10.22 GHz | ff_cold | osc, schematic |
+| tuning_high | at least 10.93 GHz | 11.20 GHz | ss_hot | osc, schematic |
+| band_overlap | at least 25% | 54.7% | ss_hot | osc, schematic |
+| bc_reverse_margin | at least 0 mV, -40 and 105 C | 57.7 mV | ff_cold | osc, schematic |
+| squegging_margin | at least 1 | 1.54 | ss_hot | osc, schematic |
+| peak_vce (project) | at most 1.6 V | 1.39 V | ss_hot | osc, schematic |
+| amplitude_floor (project) | at least 150 mV a side | 151.1 mV | tt, 105 C | osc, schematic |
+| loop_bw_n30, loop_bw_n31 | 3 to 7 MHz | 3.50 to 6.25 MHz swept | ff_cold | model bench, model |
+| phase_margin_n30, _n31 | at least 50 deg | 58.5 deg | ff_cold | model bench, model |
+| jitter | at most 1.5 ps (stretch 1.1) | 0.83 ps, estimate | ss_hot | model bench, model |
+| lock_time | at most 20 us | 17.68 us | ss_hot | model bench, logic closed around the model |
+| ref_spur | at most -42 dBc | -65.8 dBc | 20 samples | pump, schematic |
+| pfd_reset (project) | at most 150 ps | 191.7 ps, open | ss_hot | pump, schematic |
+| iq_phase_error | at most 2 deg | 3.12 deg, open | ss_hot | quad, schematic |
+| duty_low, duty_high | 48 to 52% | 49.36 to 50.63% | ss_hot | quad, schematic |
+| power | at most 40 mW | 19.47 mW | tt | power, schematic with the logic's gate netlist |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | three fits | logic, RTL in Icarus |
+| lock_transistors, _typical | locked | open, no corner locks | | loop, schematic |
+| settling_agreement | within 20% | open, no figure | | loop |
+| flow rows | | open, the OpenROAD flow is not run yet | | |
 
-The loop bench at tt has three parts, each named in its figures. The oscillator fit runs the whole
-transistor top at three vctrl levels (700 MHz/V at the lock point, vctrl 0.408 V in band 2). The
-settling run has pfd, cp and lpf on transistors with the fitted oscillator and feedback divider as
-twins, and settles to a static error of -4.05 degrees within 0.21 us. Ten reference cycles with every
-block on transistors, started in lock, count 30.93 to 31.07 oscillator cycles per reference cycle and
-show a pump correction of the right sign.
-
-Every row that is not met, and every part not built yet, stands in `signoff/pending`, which CI
-prints.
+The project's rows on the window monitor's thresholds (13.7 mV worst against 20), the prescaler
+chain's ratios, div4, edgemon and the bias start-up (2.44 us worst against 3 us) are met at every
+corner. The loop does not lock on transistors: at tt and ff_cold the whole top's operating point
+fails since the five-section varactors, and at ss_hot the ten-cycle run counts right but the pump's
+charge drives the phase error the wrong way (from 10.1 to 15.8 degrees where the model predicts
+4.0). The datasheet gives the cause. Every row that is not met, every part not built yet and every
+bench stand-in stands in `signoff/pending`, which CI prints.
 
 ## Commands
 
-On a fresh machine with the kit, ngspice and `signoff` installed:
+On a fresh machine with the kit, ngspice, Icarus, Yosys and `signoff` installed:
 
 ```
-python3 -m pip install numpy matplotlib pytest && make lock-typical
+make lock-typical
 ```
 
-sets up the Python packages, runs the closed transistor loop at the typical corner, prints its
-figures and writes the lock transient to `doc/img/lock_transient.png`.
+sets up the Python packages in a virtual environment under `build/`, synthesises the logic, runs the
+loop bench at the typical corner, prints its figures, draws the lock transient to
+`doc/img/lock_transient.png` and names the rows of that run that are not met.
 
 ```
 make test
 ```
 
-runs the unit tests of the measurement code and `signoff run` whole on each configuration in
-`signoff/`, then prints the open items. `.ci/run` installs what it needs and calls `make build`
-and `make test`. The last whole CI run took 38.5 minutes of wall time on 8 cores,
-above the 30 minutes that it aims at, and most of it is the loop bench (15 minutes a corner) and the
-planted fault's three oscillator runs, which follow the rows.
+runs the unit tests and `signoff run` whole on each configuration in `signoff/`, then prints the open
+items. `.ci/run` installs what it needs and calls `make build` and `make test`. CI_TIME
+
+Make targets outside CI: `make crossings` (every block's shortest bench at the crossings of the
+specification's ranges, results under `runs/crossings`), `make loop-full` (the whole transistor loop
+to settled lock at `CORNER`), `make presc` and `make tuning-plot`.
 
 ## Sign-off
 
@@ -89,13 +97,18 @@ is on the pending list.
 |---|---|
 | blocks/ | one SPICE subcircuit a block, and the parents lo_top.sp and presc_chain.sp |
 | behav/ | the behavioural view of each block, used by the loop bench's settling run |
-| benches/ | ngspice decks and the scripts that reduce their waveforms to figures |
+| rtl/ | lo_ctrl in SystemVerilog, one module a file |
+| model/ | the edge-by-edge loop model, its fitted parameters and the jitter estimate |
+| benches/ | ngspice decks, the model, loop, power and logic benches, and the scripts that reduce waveforms to figures |
 | measure/ | measurement code shared by the benches |
+| sim/ | the ngspice runner and corner header that every bench and sizing script shares |
 | sizing/ | sizing scripts on gm/ID, gm/IC and delay tables made with ngspice |
+| flow/ | the logic's synthesis on the kit's standard cells and its gate netlist for the power bench |
+| runs/ | recorded results of the make targets outside CI, failures too |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | unit tests, and planted faults in tests/faults/ |
 | plots/ | scripts that draw the datasheet's plots |
 | doc/ | datasheet, design review and design failures |
 
-Make targets that CI does not run are listed in the Makefile (the full transistor lock, the
-prescaler bench, the bias start-up bench).
+The model's fitted parameters in `model/fitted/` are generated by the model bench (`MODEL_WRITE`,
+see `benches/model.py`) and read by the logic bench.
