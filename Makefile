@@ -52,9 +52,12 @@ pending:
 lock-typical: venv synth
 	@mkdir -p build/lock-typical
 	@signoff sim signoff/lo.toml loop --corner tt | tee build/lock-typical/loop.txt; true
-	$(PYTHON) plots/lock_transient.py build/signoff/lo.sim.loop/spec/loop/tt --out doc/img/lock_transient.png
-	@echo "Rows of this run that are not met:"; \
-	  grep '^row ' build/lock-typical/loop.txt | grep -v ', met ' || echo "  none"
+	@status=0; \
+	  $(PYTHON) plots/lock_transient.py build/signoff/lo.sim.loop/spec/loop/tt --out doc/img/lock_transient.png \
+	    || { echo "lock-typical: the loop bench left no settling run to plot"; status=1; }; \
+	  echo "Rows of this run that are not met:"; \
+	  grep '^row ' build/lock-typical/loop.txt | grep -v ', met ' || echo "  none"; \
+	  exit $$status
 
 presc:
 	@mkdir -p runs/presc

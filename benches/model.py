@@ -703,10 +703,13 @@ def lock_time(params, folder):
     proc = subprocess.run([sys.executable, str(script), "--lock-time", str(path)], cwd=ROOT,
                           capture_output=True, text=True)
     values = [line.split("=", 1)[1] for line in proc.stdout.splitlines() if line.strip().startswith("lock_time_us")]
+    output = proc.stdout + proc.stderr
+    if proc.returncode != 0 and "no lock time measured" in output:
+        return None, output.strip().splitlines()[-1]
     if proc.returncode != 0 or len(values) != 1:
         raise BenchError(f"the logic bench's lock-time run failed (exit {proc.returncode}):\n"
                          f"{(proc.stdout + proc.stderr)[-1500:]}")
-    return float(values[0])
+    return float(values[0]), None
 
 
 def main(arguments=None):
@@ -775,8 +778,14 @@ def main(arguments=None):
     except Exception as error:  # noqa: BLE001 - any failure of the estimate must fail the figure
         print(f"model: the jitter estimate failed: {error!r}", file=sys.stderr)
         status = 1
+    # A loop that never locks within the logic's record is an outcome, not a failed run. The figure is
+    # then left out, so that its row fails and the other figures of the bench still count.
     try:
-        print(f"lock_time_us = {lock_time(params, folder):.3f}")
+        value, reason = lock_time(params, folder)
+        if value is None:
+            print(f"lock time: the logic did not lock within its record ({reason})")
+        else:
+            print(f"lock_time_us = {value:.3f}")
     except (BenchError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         status = 1

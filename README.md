@@ -71,14 +71,23 @@ make lock-typical
 
 sets up the Python packages in a virtual environment under `build/`, synthesises the logic, runs the
 loop bench at the typical corner, prints its figures, draws the lock transient to
-`doc/img/lock_transient.png` and names the rows of that run that are not met.
+`doc/img/lock_transient.png` and names the rows of that run that are not met. In this tree the loop
+bench's operating point fails at tt, so the target prints the failure, names the open rows and exits
+with an error, and no lock transient is drawn.
 
 ```
 make test
 ```
 
 runs the unit tests and `signoff run` whole on each configuration in `signoff/`, then prints the open
-items. `.ci/run` installs what it needs and calls `make build` and `make test`. CI_TIME
+items. `.ci/run` installs what it needs and calls `make build` and `make test`. The last whole CI run on a clean clone took
+54.7 minutes of wall time on 8 cores (3284 s), well over the 30 minutes that it aims at. The spec
+rows took 37.8 minutes, and the loop bench's runs (about 11 minutes for the ten-cycle run and 10 for
+the settling run at ss_hot) and the three planted faults (13.7 minutes, the model bench at three
+corners for one of them) are the long poles. That run ended in SIGNOFF FAIL, because the model bench
+dropped all of its figures when the planted R1 fault kept the logic from locking. The bench now
+leaves out only the lock-time figure in that case, and one model bench run with the fault at tt was
+made after it.
 
 Make targets outside CI: `make crossings` (every block's shortest bench at the crossings of the
 specification's ranges, results under `runs/crossings`), `make loop-full` (the whole transistor loop
