@@ -4,7 +4,9 @@ import math
 import os
 import subprocess
 import sys
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -25,6 +27,8 @@ FREQUENCY_TRIM = 16
 LEVEL_SHARES = (0, 1 / 12, 1 / 4, 1 / 2, 3 / 4, 11 / 12, 1)    # closer at the ends, where the gain bends
 LEVELS = len(LEVEL_SHARES)
 SEARCH_BANDS = (0, 7)
+BAND_GROUPS = ((0, 1), (2, 3), (4, 5), (6, 7))
+PARALLEL_RUNS = 4
 SLOPE_BAND = 7
 WINDOW_EDGE = 0.3
 OSC_STOP = 1.3e-9
@@ -558,6 +562,15 @@ def read_oscillator(folder, levels):
     return curves, codes
 
 
+def merged_oscillator(jobs, levels):
+    curves, codes = {}, {}
+    for job in jobs:
+        found, searched = read_oscillator(job.result(), levels)
+        curves.update(found)
+        codes.update(searched)
+    return curves, codes
+
+
 # BIAS START
 
 def bias_start_deck(corner):
@@ -617,11 +630,13 @@ class Runner:
     def __init__(self, folder):
         self.folder = folder
         self.seconds = 0.0
+        self.lock = threading.Lock()
 
     def __call__(self, name, text, outputs=()):
         began = time.time()
         run, _ = ngspice.run(text, folder=self.folder / name, name=name, outputs=outputs)
-        self.seconds += time.time() - began
+        with self.lock:
+            self.seconds += time.time() - began
         return self.folder / name
 
 
@@ -638,32 +653,47 @@ def measure(corner, folder):
         raise BenchError(f"the third-order network fits the filter's response only to {rms:.3f} rms in log")
 
     bias = filtered["bias"]
-    pump = {}
-    for held, full in ((window[0], False), (0.5 * corner.vddl, True), (window[1], False)):
-        text, lags, first, _ = pump_deck(corner, bias, held, full)
-        pump[held] = read_pump(runner(f"pump_{held:.3f}", text), lags, first, corner.vddl, full)
+
+    # The runs after the filter's share nothing, so a few go side by side, each on one thread.
+    mid_level = levels[LEVELS // 2: LEVELS // 2 + 1]
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        # The amplitude trim is searched at 27 C on the end bands, and a straight line over the band
+        # code fills in the rest. Band 7 is searched at a second temperature for the slope, and its
+        # frequency at mid window and trim 16 gives the oscillator's own drift. The bands run in pairs and
+        # each search on its own, longest first, so that no one run sets the bench's time.
+        other = 105.0 if corner.temp == 27 else corner.temp
+        other_temp = other if corner.temp == 27 else 27.0
+        main_search, other_search = (SEARCH_BANDS, [SLOPE_BAND]) if corner.temp == 27 else ([SLOPE_BAND], SEARCH_BANDS)
+        main_jobs = [pool.submit(runner, f"osc_b{bands[0]}", oscillator_deck(corner, None, levels, bands, []))
+                     for bands in BAND_GROUPS]
+        main_jobs += [pool.submit(runner, f"osc_search_{band}", oscillator_deck(corner, None, levels, [], [band]))
+                      for band in main_search]
+        other_jobs = [pool.submit(runner, f"osc_{other_temp:.0f}", oscillator_deck(corner, other_temp, mid_level,
+                                                                                   [SLOPE_BAND], []))]
+        other_jobs += [pool.submit(runner, f"osc_{other_temp:.0f}_search_{band}",
+                                   oscillator_deck(corner, other_temp, mid_level, [], [band]))
+                       for band in other_search]
+
+        pump_jobs = {}
+        for held, full in ((window[0], False), (0.5 * corner.vddl, True), (window[1], False)):
+            text, lags, first, _ = pump_deck(corner, bias, held, full)
+            pump_jobs[held] = (pool.submit(runner, f"pump_{held:.3f}", text), lags, first, full)
+        divider_job = pool.submit(runner, "divider", divider_deck(corner, bias))
+        bias_start_job = pool.submit(runner, "bias_start", bias_start_deck(corner))
+
+        pump = {held: read_pump(job.result(), lags, first, corner.vddl, full)
+                for held, (job, lags, first, full) in pump_jobs.items()}
+        divider_delay = read_divider(divider_job.result(), corner.vddl)
+        bias_start = read_bias_start(bias_start_job.result())
+        curves, main_codes = merged_oscillator(main_jobs, levels)
+        drift, other_codes = merged_oscillator(other_jobs, mid_level)
     middle = pump[0.5 * corner.vddl]
 
-    divider_delay = read_divider(runner("divider", divider_deck(corner, bias)), corner.vddl)
-    bias_start = read_bias_start(runner("bias_start", bias_start_deck(corner)))
-
-    # The amplitude trim is searched at 27 C on the end bands, and a straight line over the band code
-    # fills in the rest. Band 7 is searched at a second temperature for the slope, and its frequency
-    # at mid window and trim 16 gives the oscillator's own drift.
-    mid_level = levels[LEVELS // 2: LEVELS // 2 + 1]
     if corner.temp == 27:
-        other = 105.0
-        curves, codes_27 = read_oscillator(
-            runner("osc", oscillator_deck(corner, None, levels, range(BANDS), SEARCH_BANDS)), levels)
-        drift, codes_other = read_oscillator(
-            runner("osc_105", oscillator_deck(corner, other, mid_level, [SLOPE_BAND], [SLOPE_BAND])), mid_level)
+        codes_27, codes_other = main_codes, other_codes
         f_27, f_other = curves[SLOPE_BAND][LEVELS // 2][1], drift[SLOPE_BAND][0][1]
     else:
-        other = corner.temp
-        curves, codes_other = read_oscillator(
-            runner("osc", oscillator_deck(corner, None, levels, range(BANDS), [SLOPE_BAND])), levels)
-        drift, codes_27 = read_oscillator(
-            runner("osc_27", oscillator_deck(corner, 27.0, mid_level, [SLOPE_BAND], SEARCH_BANDS)), mid_level)
+        codes_27, codes_other = other_codes, main_codes
         f_27, f_other = drift[SLOPE_BAND][0][1], curves[SLOPE_BAND][LEVELS // 2][1]
     tempco = (f_other / f_27 - 1) / (other - 27.0)
     slope = (codes_other[SLOPE_BAND] - codes_27[SLOPE_BAND]) / (other - 27.0)
@@ -765,30 +795,34 @@ def main(arguments=None):
         print(f"pm_n{ratio}_deg = {result['least_margin']:.2f}")
     print(f"spice_seconds = {seconds:.0f}")
 
+    # The lock time runs in Icarus beside the jitter estimate's ngspice runs.
     status = 0
-    try:
-        from model.noise import jitter
-        estimate = jitter(corner, folder, params)
-        print(f"jitter_ps = {estimate['jitter_ps']:.4f}")
-        for name, value in estimate.get("by_source", {}).items():
-            print(f"jitter_{name}_fs = {value:.1f}")
-    except ImportError as error:
-        print(f"model: no jitter estimate, model.noise cannot be imported ({error})", file=sys.stderr)
-        status = 1
-    except Exception as error:  # noqa: BLE001 - any failure of the estimate must fail the figure
-        print(f"model: the jitter estimate failed: {error!r}", file=sys.stderr)
-        status = 1
-    # A loop that never locks within the logic's record is an outcome, not a failed run. The figure is
-    # then left out, so that its row fails and the other figures of the bench still count.
-    try:
-        value, reason = lock_time(params, folder)
-        if value is None:
-            print(f"lock time: the logic did not lock within its record ({reason})")
-        else:
-            print(f"lock_time_us = {value:.3f}")
-    except (BenchError, OSError, ValueError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        status = 1
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        lock_job = pool.submit(lock_time, params, folder)
+        try:
+            from model.noise import jitter
+            estimate = jitter(corner, folder, params)
+            print(f"jitter_ps = {estimate['jitter_ps']:.4f}")
+            for name, value in estimate.get("by_source", {}).items():
+                print(f"jitter_{name}_fs = {value:.1f}")
+        except ImportError as error:
+            print(f"model: no jitter estimate, model.noise cannot be imported ({error})", file=sys.stderr)
+            status = 1
+        except Exception as error:  # noqa: BLE001 - any failure of the estimate must fail the figure
+            print(f"model: the jitter estimate failed: {error!r}", file=sys.stderr)
+            status = 1
+
+        # A loop that never locks within the logic's record is an outcome, not a failed run. The figure
+        # is then left out, so that its row fails and the other figures of the bench still count.
+        try:
+            value, reason = lock_job.result()
+            if value is None:
+                print(f"lock time: the logic did not lock within its record ({reason})")
+            else:
+                print(f"lock_time_us = {value:.3f}")
+        except (BenchError, OSError, ValueError) as error:
+            print(f"model: {error}", file=sys.stderr)
+            status = 1
     return status
 
 

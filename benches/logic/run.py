@@ -4,6 +4,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 from xml.etree import ElementTree
 
@@ -88,22 +89,33 @@ def fitted_files():
     return files
 
 
+def fit_cases(runner, folder, name, path):
+    """Every case on one parameter file, in a process of its own; returns the outcome and its CPU seconds."""
+    before = children_cpu()
+    outcome = run_cases(runner, folder, name, path, CASES)
+    return outcome, children_cpu() - before
+
+
 def whole_bench(folder, params_files):
     unknown = reset_test(folder)
     print(f"reset_unknown_outputs = {unknown}")
     files = params_files or fitted_files()
     runner = build(folder)
+
+    # The fits share the build and nothing else, so each runs in a process of its own.
+    with ProcessPoolExecutor(max_workers=len(files)) as pool:
+        jobs = {name: pool.submit(fit_cases, runner, folder, name, path) for name, path in files.items()}
+        results = {name: job.result() for name, job in jobs.items()}
+
     failures = 0
-    for name, path in files.items():
-        before = children_cpu()
-        outcome = run_cases(runner, folder, name, path, CASES)
+    for name, (outcome, seconds) in results.items():
         for case in CASES:
             if outcome[case] is None:
                 print(f"logic case {case} at {name}: passed")
             else:
                 failures += 1
                 print(f"logic case {case} at {name}: FAILED: {outcome[case]}")
-        print(f"logic cases at {name} took {children_cpu() - before:.0f} CPU seconds")
+        print(f"logic cases at {name} took {seconds:.0f} CPU seconds")
     print(f"failures = {failures}")
 
 
