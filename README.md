@@ -80,14 +80,10 @@ make test
 ```
 
 runs the unit tests and `signoff run` whole on each configuration in `signoff/`, then prints the open
-items. `.ci/run` installs what it needs and calls `make build` and `make test`. The last whole CI run on a clean clone took
-54.7 minutes of wall time on 8 cores (3284 s), well over the 30 minutes that it aims at. The spec
-rows took 37.8 minutes, and the loop bench's runs (about 11 minutes for the ten-cycle run and 10 for
-the settling run at ss_hot) and the three planted faults (13.7 minutes, the model bench at three
-corners for one of them) are the long poles. That run ended in SIGNOFF FAIL, because the model bench
-dropped all of its figures when the planted R1 fault kept the logic from locking. The bench now
-leaves out only the lock-time figure in that case, and one model bench run with the fault at tt was
-made after it.
+items. `.ci/run` installs what it needs and calls `make build` and `make test`. The last whole CI run on a clean clone (0435dad) took
+35.5 minutes of wall time on 8 cores (2132 s), over the 30 minutes that it aims at, and ended in
+SIGNOFF OPEN with the planted faults caught (443 s). The loop bench at ss_hot, about 25 minutes with
+its fit, is the long pole.
 
 Make targets outside CI: `make crossings` (every block's shortest bench at the crossings of the
 specification's ranges, results under `runs/crossings`), `make loop-full` (the whole transistor loop
