@@ -656,14 +656,19 @@ def measure(corner, folder):
 
     # The runs after the filter's share nothing, so a few go side by side, each on one thread.
     mid_level = levels[LEVELS // 2: LEVELS // 2 + 1]
+
+    # The amplitude trim is searched at 27 C on the end bands, and a straight line over the band code
+    # fills in the rest. Band 7 is searched at a second temperature for the slope, and its frequency at
+    # mid window and trim 16 gives the oscillator's own drift.
+    typical = corner.temp == 27
+    if typical:
+        other, other_temp, main_search, other_search = 105.0, 105.0, SEARCH_BANDS, [SLOPE_BAND]
+    else:
+        other, other_temp, main_search, other_search = corner.temp, 27.0, [SLOPE_BAND], SEARCH_BANDS
+
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        # The amplitude trim is searched at 27 C on the end bands, and a straight line over the band
-        # code fills in the rest. Band 7 is searched at a second temperature for the slope, and its
-        # frequency at mid window and trim 16 gives the oscillator's own drift. The bands run in pairs and
-        # each search on its own, longest first, so that no one run sets the bench's time.
-        other = 105.0 if corner.temp == 27 else corner.temp
-        other_temp = other if corner.temp == 27 else 27.0
-        main_search, other_search = (SEARCH_BANDS, [SLOPE_BAND]) if corner.temp == 27 else ([SLOPE_BAND], SEARCH_BANDS)
+        # The bands run in pairs and each search on its own, longest first, so that no one run sets
+        # the bench's time.
         main_jobs = [pool.submit(runner, f"osc_b{bands[0]}", oscillator_deck(corner, None, levels, bands, []))
                      for bands in BAND_GROUPS]
         main_jobs += [pool.submit(runner, f"osc_search_{band}", oscillator_deck(corner, None, levels, [], [band]))
@@ -689,7 +694,7 @@ def measure(corner, folder):
         drift, other_codes = merged_oscillator(other_jobs, mid_level)
     middle = pump[0.5 * corner.vddl]
 
-    if corner.temp == 27:
+    if typical:
         codes_27, codes_other = main_codes, other_codes
         f_27, f_other = curves[SLOPE_BAND][LEVELS // 2][1], drift[SLOPE_BAND][0][1]
     else:
