@@ -360,3 +360,44 @@ Logic
   (logic bench on the three fits).
 - A single write of a new N with cal_en high after manual mode went to a manual acquire. cal_en is
   now taken from the same CTRL frame.
+
+Charge pump against phase error
+-------------------------------
+
+The pump_charge bench drives pfd and cp into the filter, held through 100 kOhm, and takes the net
+charge of each reference cycle at skews of 0, 10 and 30 degrees. The cascoded pump read a gain error
+of 53%, 3.6 fC at zero skew and more than ten cycles to settle after a dn state and after en
+(pump_charge bench, schematic, ss_hot). The notes below are schematic runs of that bench.
+
+- The steered currents went to the replica node. After 300 ns of dn alone the pump gave 45 fC in
+  the next cycle and still 3 fC ten cycles later. The steered currents now go to a dump node of
+  their own, which a complementary follower with 75 uA in each tail holds at the output's voltage.
+  The first cycle after the dn state now gives 2.9 fC and the second 0.4 fC at tt.
+- XMe5 grounded ntrim, and with it Cc, while the pump was off. Cutting only the trim line kept Cc,
+  but the bias lines then needed four cycles of -14 to -22 fC after en rose, because 25 uA pulled
+  pbias down from vddl. en now opens a header above the sources and a footer under the sinks, and
+  bias, replica loop and follower run while the pump is off. The header's kick on pbias still costs
+  about 5 fC in the first cycle, so the pbias reference runs at 50 uA. The charge is under 1 fC
+  from the third cycle at tt.
+- Gating the output switches' gates with en through transmission gates raised the charge at
+  10 degrees to 1.7 times Icp times the skew, because the reset pulse no longer turned the switches
+  fully on. A transmission gate in series with the output added its junctions to the output, and the
+  charge at 30 degrees fell to 0.65 of Icp times the skew. Both were dropped.
+- The pfd's up leads upb by 20 to 45 ps at ss_hot, so the dump switch opened before the output
+  switch closed. The source's drain charged in the gap and emptied into the output, +3.5 fC a cycle
+  at zero skew. A resistor now delays the dump switch's gate. 3.1 kOhm nulls it at ss_hot but gives
+  -3.5 fC at tt and -3 to -6 fC at ff_cold, because the lag shrinks at the fast corners and the
+  resistor does not. We use 1.55 kOhm. Local inverters from upb and dn, and minimum transmission
+  gates in place of the resistor, gave -3.4 to -6 fC. Not fixed: the lag has to go at the pfd's
+  drivers.
+- Follower pairs of 12 and 24 um carried charge from the output's excursion into the next cycle,
+  +3.6 fC after a 30 degree cycle at ss_hot. Pairs of 3 and 6 um give 1.6 to 2.9 fC. Their slower
+  recovery after the dn state was mended by cutting the dump capacitor to 0.5 pF.
+- An RC filter of 50 ns between the output and the replica amplifier drew charge from the output
+  during each pulse, and taken from the dump node it held the trim off after the dn state. Dropped.
+- Without cascodes the sources lose about 6% at vddl - 0.3 V, and with a trim of 0.2 of the down
+  current the amplifier's output reached its floor (ntrim 0.42 V at ss_hot). The trim is now 0.3.
+- With the 1.55 kOhm delay the rows stay open. The gain error is 27.3% at ss_hot, 22.4% at tt and
+  42.8% at ff_cold, against 20%. The charge at zero skew is 3.6, 2.4 and 4.3 fC against 1 fC, worst
+  in the cycle after a 30 degree skew and at vctrl 0.3 V at ff_cold. Recovery takes 2 cycles at tt
+  and reads 10 at ss_hot and ff_cold, where the steady charge at zero skew stays above 1 fC.
