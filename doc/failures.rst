@@ -401,3 +401,9 @@ of 53%, 3.6 fC at zero skew and more than ten cycles to settle after a dn state 
   42.8% at ff_cold, against 20%. The charge at zero skew is 3.6, 2.4 and 4.3 fC against 1 fC, worst
   in the cycle after a 30 degree skew and at vctrl 0.3 V at ff_cold. Recovery takes 2 cycles at tt
   and reads 10 at ss_hot and ff_cold, where the steady charge at zero skew stays above 1 fC.
+- Without cascodes the pump bench's lone-pulse mismatch spreads wider over the 20 samples: -9.0 to
+  7.4% at ss_hot, -11.2 to 5.8% at tt and -15.1 to 5.4% at ff_cold, against 3.5 to 7.3%, 1.6 to
+  5.2% and -2.7 to 4.2% for the cascoded pump, and the worst is at vddl - 0.3 V. Replica amplifier
+  inputs of 8 um by 1 um with 4 um long mirrors left it at -12.0 to 5.4% at tt, so the amplifier's
+  offset does not set it. Not fixed. The spur improved at every corner (worst sample -76.8 dBc at
+  ss_hot against -69.4 dBc).
