@@ -5,8 +5,8 @@
 * follower keep running while en is low, so the trim and the dump node need no time to settle.
 XMe1 enable_n en vddl vddl sg13_lv_pmos w=2u l=0.13u           ; drives the header's gate
 XMe2 enable_n en gnd gnd sg13_lv_nmos w=1u l=0.13u
-XMe3 source_supply enable_n vddl vddl sg13_lv_pmos w=48u l=0.13u ng=12 ; header, 3 mV at 120 uA
-XMe4 sink_ground en gnd gnd sg13_lv_nmos w=24u l=0.13u ng=6    ; footer, 3 mV at 120 uA
+XMe3 source_supply enable_n vddl vddl sg13_lv_pmos w=48u l=0.13u ng=12 ; header, 5 mV at 120 uA
+XMe4 sink_ground en gnd gnd sg13_lv_nmos w=24u l=0.13u ng=6    ; footer, 3.5 mV at 120 uA
 
 * CURRENT STEP
 * cp_code connects the gates of the step fingers to their bias lines, or ties them to the rail.

@@ -11,16 +11,19 @@ PUMP = 150e-6
 STEP = 0.2 * PUMP
 CODES = range(4)
 SOURCE_FINGER = 3.6e-6
-SINK_FINGER = 3.4e-6
-TRIM_STEP = 0.6e-6
-FIXED_SHARE = 0.8
-HEADROOM = 0.17
-SINK_VDS_LOSS = 0.07
-TRIM_CURRENT = 30e-6
+REFERENCE = 50e-6
+REFERENCE_FINGERS = 10
+FIXED_SHARE = 0.7
+SINK_FINGER = 3.4e-6 * FIXED_SHARE / 0.8
+TRIM_STEP = 0.9e-6
+SWITCH_DROP = 4e-3
+TRIM_CURRENT = 0.3 * 120e-6
 TRIM_GATE = 0.64
 AMPLIFIER_TAIL = 1e-6
 REPLICA_CAP = 2e-12
 ZERO_RESISTOR = 36e3
+FOLLOWER_TAIL = 75e-6
+DUMP_CAP = 0.5e-12
 SHEET = 260.0
 CMIM = 1.5e-3
 
@@ -40,28 +43,32 @@ def main():
     p_long = mos_table("p", l=1e-6, vds=0.3)
 
     # CURRENT SOURCES
-    sink = width_for(n_mid, 16, FIXED_SHARE * PUMP)
+    # No cascodes, so the sink keeps its current down to 0.3 V at the output.
+    sink = width_for(n_mid, 16, FIXED_SHARE * 120e-6)
     source = width_for(p_mid, 13, PUMP)
-    print(f"fixed sinks, gm/id 16 at L 0.5 um: W {sink * 1e6:.1f} um for {FIXED_SHARE * PUMP * 1e6:.0f} uA")
-    # The sinks copy the 0.34 V diode at about 0.2 V of VDS, which costs them SINK_VDS_LOSS.
-    print(f"  widened for the low VDS: {sink * (1 + SINK_VDS_LOSS) * 1e6:.1f} um, a third of it in the replica")
+    print(f"fixed sinks, gm/id 16 at L 0.5 um: W {sink * 1e6:.1f} um for {FIXED_SHARE * 120:.0f} uA at code 1, "
+          "a third of it in the replica")
     print(f"up sources, gm/id 13 at L 0.5 um: W {source * 1e6:.1f} um for {PUMP * 1e6:.0f} uA, "
-          f"six times a {PUMP / 6 * 1e6:.0f} uA reference")
+          f"{REFERENCE_FINGERS} fingers of the {REFERENCE * 1e6:.0f} uA reference")
 
-    # CASCODES
-    n_cascode = width_for(n_short, 18, PUMP)
-    p_cascode = width_for(p_short, 18, PUMP)
-    print(f"sink cascode, gm/id 18 at L 0.13 um: W {n_cascode * 1e6:.1f} um, replica a third")
-    print(f"up cascode, gm/id 18 at L 0.13 um: W {p_cascode * 1e6:.1f} um, replica a third")
+    # HEADER AND FOOTER
+    # Each is a switch in triode for SWITCH_DROP at the code 1 current.
+    on_resistance = SWITCH_DROP / 120e-6
+    n_triode = mos_table("n", l=0.13e-6, vds=SWITCH_DROP)
+    p_triode = mos_table("p", l=0.13e-6, vds=SWITCH_DROP)
+    n_switch = 120e-6 / density_at(n_triode, 1.2)
+    p_switch = 120e-6 / density_at(p_triode, 1.2)
+    print(f"footer and header for {SWITCH_DROP * 1e3:.0f} mV at 120 uA ({on_resistance:.0f} Ohm): "
+          f"nmos W {n_switch * 1e6:.0f} um, pmos W {p_switch * 1e6:.0f} um at L 0.13 um")
 
-    # CASCODE BIAS DIODES
-    # Each diode sits at VGS of its cascode plus the VDS left to the source below it.
-    vgs_n = vgs_for(n_short, PUMP / n_cascode) + HEADROOM
-    vgs_p = vgs_for(p_short, PUMP / p_cascode) + HEADROOM
-    n_diode = 15e-6 / density_at(n_long, vgs_n)
-    p_diode = 12.5e-6 / density_at(p_long, vgs_p)
-    print(f"sink cascode gate {vgs_n:.3f} V: diode W {n_diode * 1e6:.2f} um at L 1 um and 15 uA")
-    print(f"up cascode gate vddl - {vgs_p:.3f} V: diode W {p_diode * 1e6:.2f} um at L 1 um and 12.5 uA")
+    # DUMP FOLLOWER
+    follower_n = width_for(n_mid, 16, FOLLOWER_TAIL)
+    follower_p = width_for(p_mid, 13, FOLLOWER_TAIL)
+    slew = FOLLOWER_TAIL / DUMP_CAP
+    print(f"dump follower tails {FOLLOWER_TAIL * 1e6:.0f} uA each: nmos W {follower_n * 1e6:.1f} um, "
+          f"pmos W {follower_p * 1e6:.1f} um at L 0.5 um")
+    print(f"dump node {DUMP_CAP * 1e12:.1f} pF (cmim {math.sqrt(DUMP_CAP / CMIM) * 1e6:.2f} um square), "
+          f"slew {slew * 1e-6:.0f} mV/ns")
 
     # TRIM SINK
     # The amplifier's output swings from about 0.55 V (vctrl at the top of the window) to about
@@ -89,18 +96,17 @@ def main():
 
     # CURRENT STEP
     # 150 uA times 0.6 + 0.2 code is three fixed steps of 30 uA and two switched groups of one and
-    # two steps. A step is six source fingers against the five of the 25 uA reference, three sink
-    # fingers of 0.8 of a step, and one trim finger. Each replica takes a third of every group.
-    reference = PUMP / 6
-    source_fingers = round(STEP / (reference / 5))
-    sink_fingers = round(sink * (1 + SINK_VDS_LOSS) / SINK_FINGER * STEP / PUMP)
+    # two steps. A step is six source fingers against the ten of the 50 uA reference, three sink
+    # fingers of 0.7 of a step, and one trim finger for the other 0.3. Each replica takes a third of
+    # every group.
+    source_fingers = round(STEP / (REFERENCE / REFERENCE_FINGERS))
+    sink_fingers = 3
     print(f"one step of {STEP * 1e6:.0f} uA: {source_fingers} source fingers of {SOURCE_FINGER * 1e6:.1f} um, "
-          f"{sink_fingers} sink fingers of {SINK_FINGER * 1e6:.1f} um, trim {TRIM_STEP * 1e6:.1f} um at L 2 um")
+          f"{sink_fingers} sink fingers of {SINK_FINGER * 1e6:.3f} um, trim {TRIM_STEP * 1e6:.1f} um at L 2 um")
     for code in CODES:
         steps = 3 + code
         print(f"  code {code}: {steps * STEP * 1e6:.0f} uA, sources {steps * source_fingers * SOURCE_FINGER * 1e6:.1f} um, "
-              f"sinks {steps * sink_fingers * SINK_FINGER * 1e6:.1f} um, trim {steps * TRIM_STEP * 1e6:.1f} um")
-
+              f"sinks {steps * sink_fingers * SINK_FINGER * 1e6:.3f} um, trim {steps * TRIM_STEP * 1e6:.1f} um")
 
 if __name__ == "__main__":
     main()
