@@ -1,46 +1,50 @@
 .subckt pfd ref fb up upb dn dnb far clr vddl gnd
 
 * REFERENCE SIDE
-* up_arm is charged while ref is low and discharged by reset, so a ref edge sets up only once.
-* Weak inverters hold up_arm and up_set_n while their drives are off.
-XMu1a up_arm_s reset vddl vddl sg13_lv_pmos w=0.84u l=0.13u     ; recharges within half a period
-XMu1b up_arm ref up_arm_s vddl sg13_lv_pmos w=0.84u l=0.13u     ; recharges within half a period
-XMu1c up_arm reset gnd gnd sg13_lv_nmos w=5.04u l=0.13u         ; starts the reset edge, fanout 2
+* up_arm is charged while ref is low and up_fast is low, and is discharged by the clear stacks, so a
+* ref edge sets up only once. Weak inverters hold up_arm and up_set_n while their drives are off.
+XMu1a up_arm_s up_fast vddl vddl sg13_lv_pmos w=1.5u l=0.13u    ; recharges the arm's 25 um of gate within half a period
+XMu1b up_arm ref up_arm_s vddl sg13_lv_pmos w=1.5u l=0.13u      ; recharges the arm's 25 um of gate within half a period
 XMu2a up_arm_n up_arm vddl vddl sg13_lv_pmos w=0.3u l=0.13u     ; keeper inverter
 XMu2b up_arm_n up_arm gnd gnd sg13_lv_nmos w=0.15u l=0.13u      ; keeper inverter
-XMu2c up_arm up_arm_n vddl vddl sg13_lv_pmos w=0.15u l=0.5u     ; weak against the reset discharge
+XMu2c up_arm up_arm_n vddl vddl sg13_lv_pmos w=0.15u l=0.5u     ; weak against the clear stacks
 XMu2d up_arm up_arm_n gnd gnd sg13_lv_nmos w=0.15u l=0.5u       ; weak against the precharge
-XMu3a up_set_n up_arm vddl vddl sg13_lv_pmos w=6.72u l=0.13u    ; reset edge into the pass gate and reset gate
-XMu3b up_set_n ref up_set_s gnd sg13_lv_nmos w=2.52u l=0.13u    ; clock next to the output, two in series
-XMu3c up_set_s up_arm gnd gnd sg13_lv_nmos w=2.52u l=0.13u      ; two in series
-XMu4a up_q up_set_n vddl vddl sg13_lv_pmos w=4u l=0.13u        ; fanout 3 into the upb driver and flag
-XMu4b up_q up_set_n gnd gnd sg13_lv_nmos w=2u l=0.13u          ; fanout 3 into the upb driver and flag
+XMu3a up_set_n up_arm vddl vddl sg13_lv_pmos w=16u l=0.13u      ; ends the pulse, 30 um of drive load
+XMu3b up_set_n ref up_set_s gnd sg13_lv_nmos w=9u l=0.13u       ; clock next to the output, two in series
+XMu3c up_set_s up_arm gnd gnd sg13_lv_nmos w=9u l=0.13u         ; up_set_n at ground before the clear
+XMu4a up_q up_set_n vddl vddl sg13_lv_pmos w=6.5u l=0.13u       ; fanout 3 into the upb driver and flag
+XMu4b up_q up_set_n gnd gnd sg13_lv_nmos w=3u l=0.13u           ; fanout 3 into the upb driver and flag
 XMu4c up_set_n up_q vddl vddl sg13_lv_pmos w=0.15u l=0.5u       ; weak keeper
 XMu4d up_set_n up_q gnd gnd sg13_lv_nmos w=0.15u l=0.5u         ; weak keeper
 
 * FEEDBACK SIDE
-XMd1a dn_arm_s reset vddl vddl sg13_lv_pmos w=0.84u l=0.13u
-XMd1b dn_arm fb dn_arm_s vddl sg13_lv_pmos w=0.84u l=0.13u
-XMd1c dn_arm reset gnd gnd sg13_lv_nmos w=5.04u l=0.13u
+XMd1a dn_arm_s dn_fast vddl vddl sg13_lv_pmos w=1.5u l=0.13u
+XMd1b dn_arm fb dn_arm_s vddl sg13_lv_pmos w=1.5u l=0.13u
 XMd2a dn_arm_n dn_arm vddl vddl sg13_lv_pmos w=0.3u l=0.13u
 XMd2b dn_arm_n dn_arm gnd gnd sg13_lv_nmos w=0.15u l=0.13u
 XMd2c dn_arm dn_arm_n vddl vddl sg13_lv_pmos w=0.15u l=0.5u
 XMd2d dn_arm dn_arm_n gnd gnd sg13_lv_nmos w=0.15u l=0.5u
-XMd3a dn_set_n dn_arm vddl vddl sg13_lv_pmos w=6.72u l=0.13u
-XMd3b dn_set_n fb dn_set_s gnd sg13_lv_nmos w=2.52u l=0.13u
-XMd3c dn_set_s dn_arm gnd gnd sg13_lv_nmos w=2.52u l=0.13u
-XMd4a dn_q dn_set_n vddl vddl sg13_lv_pmos w=4u l=0.13u
-XMd4b dn_q dn_set_n gnd gnd sg13_lv_nmos w=2u l=0.13u
+XMd3a dn_set_n dn_arm vddl vddl sg13_lv_pmos w=16u l=0.13u
+XMd3b dn_set_n fb dn_set_s gnd sg13_lv_nmos w=9u l=0.13u
+XMd3c dn_set_s dn_arm gnd gnd sg13_lv_nmos w=9u l=0.13u
+XMd4a dn_q dn_set_n vddl vddl sg13_lv_pmos w=6.5u l=0.13u
+XMd4b dn_q dn_set_n gnd gnd sg13_lv_nmos w=3u l=0.13u
 XMd4c dn_set_n dn_q vddl vddl sg13_lv_pmos w=0.15u l=0.5u
 XMd4d dn_set_n dn_q gnd gnd sg13_lv_nmos w=0.15u l=0.5u
 
 * RESET
-* The reset loop is this gate, an arm node and a set node. Its delay holds both pump switches fully
-* on at zero phase, which removes the dead zone.
-XMr1a reset_s up_set_n vddl vddl sg13_lv_pmos w=6.72u l=0.13u   ; two in series, sets the reset delay
-XMr1b reset dn_set_n reset_s vddl sg13_lv_pmos w=6.72u l=0.13u  ; two in series, sets the reset delay
-XMr1c reset up_set_n gnd gnd sg13_lv_nmos w=1.26u l=0.13u       ; releases the reset
-XMr1d reset dn_set_n gnd gnd sg13_lv_nmos w=1.26u l=0.13u       ; releases the reset
+* Each arm is cleared by its own stack of the two fast nodes, so the loop is an inverter, a stack and
+* the set node's pull-up. The pulse can only be this short because the set nodes fall to ground well
+* before the clear. A set node still falling when the clear comes ends its pulse early, and that
+* shortening of the later side raises the charge slope near zero phase.
+XMr1a up_fast up_set_n vddl vddl sg13_lv_pmos w=8u l=0.13u      ; rising edge starts the clear
+XMr1b up_fast up_set_n gnd gnd sg13_lv_nmos w=1.4u l=0.13u      ; falls only after the pulse
+XMr2a dn_fast dn_set_n vddl vddl sg13_lv_pmos w=8u l=0.13u
+XMr2b dn_fast dn_set_n gnd gnd sg13_lv_nmos w=1.4u l=0.13u
+XMr3a up_arm dn_fast up_clear gnd sg13_lv_nmos w=7u l=0.13u     ; own fast node at the bottom, the flatter charge near zero phase
+XMr3b up_clear up_fast gnd gnd sg13_lv_nmos w=7u l=0.13u        ; own fast node at the bottom, the flatter charge near zero phase
+XMr4a dn_arm up_fast dn_clear gnd sg13_lv_nmos w=7u l=0.13u
+XMr4b dn_clear dn_fast gnd gnd sg13_lv_nmos w=7u l=0.13u
 
 * PUMP DRIVERS
 * Each drive is two stages from the set node, with an always-on pass gate in place of the first
@@ -48,16 +52,16 @@ XMr1d reset dn_set_n gnd gnd sg13_lv_nmos w=1.26u l=0.13u       ; releases the r
 * pulse that moves with the skew and makes the charge nonlinear near zero phase.
 XMo1a up_pass vddl up_set_n gnd sg13_lv_nmos w=2.52u l=0.13u    ; delay of one inverter
 XMo1b up_pass gnd up_set_n vddl sg13_lv_pmos w=5.04u l=0.13u    ; delay of one inverter
-XMo2a up up_pass vddl vddl sg13_lv_pmos w=8u l=0.13u            ; drives the pump switch gates
-XMo2b up up_pass gnd gnd sg13_lv_nmos w=4u l=0.13u              ; drives the pump switch gates
-XMo3a upb up_q vddl vddl sg13_lv_pmos w=8u l=0.13u              ; drives the pump switch gates
-XMo3b upb up_q gnd gnd sg13_lv_nmos w=4u l=0.13u                ; drives the pump switch gates
+XMo2a up up_pass vddl vddl sg13_lv_pmos w=10u l=0.13u           ; drives the pump switch gates
+XMo2b up up_pass gnd gnd sg13_lv_nmos w=5u l=0.13u              ; drives the pump switch gates
+XMo3a upb up_q vddl vddl sg13_lv_pmos w=10u l=0.13u             ; drives the pump switch gates
+XMo3b upb up_q gnd gnd sg13_lv_nmos w=7u l=0.13u                ; turns the up switch on as fast as up turns its twin off
 XMo4a dn_pass vddl dn_set_n gnd sg13_lv_nmos w=2.52u l=0.13u
 XMo4b dn_pass gnd dn_set_n vddl sg13_lv_pmos w=5.04u l=0.13u
-XMo5a dn dn_pass vddl vddl sg13_lv_pmos w=8u l=0.13u
-XMo5b dn dn_pass gnd gnd sg13_lv_nmos w=4u l=0.13u
-XMo6a dnb dn_q vddl vddl sg13_lv_pmos w=8u l=0.13u
-XMo6b dnb dn_q gnd gnd sg13_lv_nmos w=4u l=0.13u
+XMo5a dn dn_pass vddl vddl sg13_lv_pmos w=10u l=0.13u
+XMo5b dn dn_pass gnd gnd sg13_lv_nmos w=5u l=0.13u
+XMo6a dnb dn_q vddl vddl sg13_lv_pmos w=10u l=0.13u
+XMo6b dnb dn_q gnd gnd sg13_lv_nmos w=7u l=0.13u
 
 * PULSE WIDTH DISCRIMINATOR
 * either_n is low while up or dn is on. The slow chain delays it, and far is set only when
@@ -66,14 +70,14 @@ XMf1a either_s up_q vddl vddl sg13_lv_pmos w=1.68u l=0.13u      ; two in series
 XMf1b either_n dn_q either_s vddl sg13_lv_pmos w=1.68u l=0.13u  ; two in series
 XMf1c either_n up_q gnd gnd sg13_lv_nmos w=0.42u l=0.13u        ; minimum
 XMf1d either_n dn_q gnd gnd sg13_lv_nmos w=0.42u l=0.13u        ; minimum
-XMf2a slow1 either_n vddl vddl sg13_lv_pmos w=0.42u l=0.13u      ; far width about twice the pulse at zero phase
-XMf2b slow1 either_n gnd gnd sg13_lv_nmos w=0.42u l=0.13u        ; far width about twice the pulse at zero phase
-XMf3a slow2 slow1 vddl vddl sg13_lv_pmos w=0.42u l=0.13u         ; far width about twice the pulse at zero phase
-XMf3b slow2 slow1 gnd gnd sg13_lv_nmos w=0.42u l=0.13u           ; far width about twice the pulse at zero phase
-XMf4a slow3 slow2 vddl vddl sg13_lv_pmos w=0.42u l=0.13u         ; far width about twice the pulse at zero phase
-XMf4b slow3 slow2 gnd gnd sg13_lv_nmos w=0.42u l=0.13u           ; far width about twice the pulse at zero phase
-XMf5a either_late_n slow3 vddl vddl sg13_lv_pmos w=0.42u l=0.13u ; far width about twice the pulse at zero phase
-XMf5b either_late_n slow3 gnd gnd sg13_lv_nmos w=0.42u l=0.13u   ; far width about twice the pulse at zero phase
+XMf2a slow1 either_n vddl vddl sg13_lv_pmos w=0.84u l=0.13u      ; far width about twice the pulse at zero phase
+XMf2b slow1 either_n gnd gnd sg13_lv_nmos w=0.84u l=0.13u        ; far width about twice the pulse at zero phase
+XMf3a slow2 slow1 vddl vddl sg13_lv_pmos w=0.84u l=0.13u         ; far width about twice the pulse at zero phase
+XMf3b slow2 slow1 gnd gnd sg13_lv_nmos w=0.84u l=0.13u           ; far width about twice the pulse at zero phase
+XMf4a slow3 slow2 vddl vddl sg13_lv_pmos w=0.84u l=0.13u         ; far width about twice the pulse at zero phase
+XMf4b slow3 slow2 gnd gnd sg13_lv_nmos w=0.84u l=0.13u           ; far width about twice the pulse at zero phase
+XMf5a either_late_n slow3 vddl vddl sg13_lv_pmos w=0.84u l=0.13u ; far width about twice the pulse at zero phase
+XMf5b either_late_n slow3 gnd gnd sg13_lv_nmos w=0.84u l=0.13u   ; far width about twice the pulse at zero phase
 XMf6a too_long_s either_n vddl vddl sg13_lv_pmos w=1.68u l=0.13u ; two in series
 XMf6b too_long either_late_n too_long_s vddl sg13_lv_pmos w=1.68u l=0.13u ; two in series
 XMf6c too_long either_n gnd gnd sg13_lv_nmos w=0.42u l=0.13u    ; minimum
