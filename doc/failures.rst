@@ -360,3 +360,89 @@ Logic
   (logic bench on the three fits).
 - A single write of a new N with cal_en high after manual mode went to a manual acquire. cal_en is
   now taken from the same CTRL frame.
+
+Phase detector reset pulse
+--------------------------
+
+The pulse that holds both pump switches on at zero phase read 191.7 ps at ss_hot, against our 150 ps
+target. A scratch deck of the pfd alone into the pump's switch gates (ideal tail currents, ss_hot,
+1 ps steps) showed where it went, counted from the later input edge at zero skew.
+
+============================================  ==========  ==========
+Stage                                         NOR reset   now
+============================================  ==========  ==========
+set node falls (not part of the pulse)        93 ps       44 ps
+reset gate (two pmos in series, 12 um load)   127 ps
+fast inverter                                             41 ps
+arm discharge                                 40 ps       47 ps
+set node pull-up                              46 ps       48 ps
+set node low                                  213 ps      135 ps
+switch gates, shortest to longest             166-188 ps  130-134 ps
+============================================  ==========  ==========
+
+Each arm is now cleared by a stack of two nmos gated by both sides' fast nodes, where a fast node is
+a light inverter off the set node. The set stack went from 2.52 to 9 um, so that the set node is at
+ground before the clear comes. We tried these first:
+
+- The stacks alone, with the old sizes, left a set node still falling through 2.52 um into about
+  22 um of gate when the clear came. The switch gates saw 102 to 140 ps and missed the rails (up
+  1.07 V, upb 0.11 V at 1.14 V), and the charge slope near zero phase rose to 5.3 times Icp (ideal
+  tails).
+- A common reset, a NAND of the fast nodes and an inverter, gave the flattest charge (1.21 times Icp
+  near zero, ideal tails), but its five edges held the set node low for 226 ps.
+- Three-stage drives from a shared inverter, to unload the set node, swallowed the pulse on the
+  three-inverter path (up 71 ps and 0.84 V), as in the earlier note.
+- A small pmos that precharges the middle node of each clear stack removed the later side's charge
+  sharing, but it slowed the clear only at zero skew, which made a dead zone (0.3 times Icp).
+- With about 25 um of gate on the arm, the 0.84 um precharge pair did not recharge it within half a
+  period at ss_hot, so each cycle's set depended on the cycle before. The pump bench's detector gain
+  then read 2.1 to 2.7. The pair is now 1.5 um.
+- Shorter loops with the old 8/4 um drives shrank upb and dnb ahead of up and dn. At 147 ps the bench
+  read a detector gain of 2.6 and a spur 8 dB higher. The drives are now 10/5 um (up, dn) and
+  10/7 um (upb, dnb), and the far chain's inverters went from 0.42 to 0.84 um to keep far near twice
+  the pulse.
+
+The pump bench now gives these figures (schematic, signoff sim pump at each corner, nominal, 20
+samples in brackets). The NOR reset's figures are nominal runs of the tree before this change.
+
+=================  ===================  ===================  ===================
+Figure             ss_hot               tt                   ff_cold
+=================  ===================  ===================  ===================
+pfd_reset (ps)     139.9 (137.6-145.9)  100.0 (98.1-104.2)   73.9 (72.7-77.8)
+  NOR reset        191.7                140.1                97.6
+detector gain      1.42 (1.19-1.80)     1.13 (0.99-1.62)     1.49 (1.31-1.63)
+  NOR reset        1.30                 0.91                 1.12
+static phase (ps)  -10.9                -5.7                 -0.9
+  NOR reset        -21.1                +0.2                 -2.8
+spur (dBc)         -74.7 (-73.1 worst)  -74.7 (-72.6 worst)  -71.2 (-70.5 worst)
+  NOR reset        -70.8 (-69.4 worst)  -66.1                -69.0
+mismatch (%)       2.4                  1.6                  1.5
+  NOR reset        4.6                  2.9                  -1.9
+far width / pulse  2.37                 2.16                 2.18
+  NOR reset        1.88                 1.87                 1.79
+=================  ===================  ===================  ===================
+
+The static phase error is worse at tt (5.7 ps against 0.2 ps) and better at the other two corners.
+
+The detector stays linear through zero, with no dead zone and full swing at the switch gates at all
+three corners. Its slope near zero phase is 5 to 10% above that of the NOR reset (1.40 at tt and
+1.45 at ff_cold). The pump bench's detector gain takes three cycles in a row (-5, 0 and +5 ps), so
+any memory from one cycle to the next enters it. We checked the slope in a scratch deck with this
+tree's pump, where each skewed cycle sits between two zero-skew cycles and their mean is taken off.
+The slope is given in units of Icp.
+
+=================  ==========  ==========  ==========  ===========
+Skew               ss_hot      tt          ff_cold     NOR, ss_hot
+=================  ==========  ==========  ==========  ===========
++-5 ps             1.47-1.49   1.50-1.53   1.51-1.55   1.34-1.35
++-30 ps            1.35-1.44   1.33-1.43   1.30-1.38   1.32-1.33
++-100 ps           1.17-1.25   1.13-1.20   1.10-1.15   1.23-1.24
++-400 ps           0.99-1.01   0.99-1.01   0.99-1.01   0.99-1.01
+=================  ==========  ==========  ==========  ===========
+
+The rise near zero remains. A set node that is still falling when the clear comes ends its pulse
+early, so the later side is cut short by an amount that grows from zero at zero skew to its full
+value at about 100 ps. A sharper set node makes that amount smaller.
+
+ref and fb now drive about 10.5 um of gate each (3.4 um before), while cml2cmos's output was sized
+for 20 fF. The loop bench and the whole top were not rerun with this detector.
