@@ -58,7 +58,7 @@ Xconvert fbp fbn fb ibias_c2c vdd_chain vddl_convert 0 cml2cmos
 * The pfd, div4 and edgemon inputs on fb are their gate capacitance. The cells
 * themselves run on the reference below with the chain off, because at the
 * tank's time step they add a fifth to every point.
-Cpfd fb 0 5f                      ; pfd feedback input
+Cpfd fb 0 22f                     ; pfd feedback input, its first edge at tt
 Cdiv4 fb 0 3f                     ; first clock inverter of div4
 Cedgemon fb 0 7f                  ; delay inverter, pulse NAND and bucket switch of edgemon
 
@@ -75,7 +75,7 @@ XMnand_pa clock_gated clock_source vddl_clock vddl_clock sg13_lv_pmos w=1u l=0.1
 XMnand_pb clock_gated gate vddl_clock vddl_clock sg13_lv_pmos w=1u l=0.13u
 XMbuffer_n ref clock_gated 0 0 sg13_lv_nmos w=1u l=0.13u
 XMbuffer_p ref clock_gated vddl_clock vddl_clock sg13_lv_pmos w=2u l=0.13u
-Cpfd_ref ref 0 5f                 ; pfd reference input
+Cpfd_ref ref 0 22f                ; pfd reference input, its first edge at tt
 
 * REFERENCE DIVIDER AND MONITOR
 Xreference_divide ref clk rst_n vddl_divide 0 div4
