@@ -65,8 +65,10 @@ XMp6 out up out vddl sg13_lv_pmos w=12u l=0.13u ng=3            ; half-size dumm
 
 * up leads upb, so the dump switch would turn off before the output switch turns on, and the
 * source's drain would charge in the gap and then empty into the output. The resistor delays the
-* dump switch by the lag.
-XRp up up_late gnd rppd w=0.5u l=3u b=0                          ; 1.55 kOhm, the lag at tt; ss_hot wants 3.1 kOhm, ff_cold none
+* dump switch by the lag. Do not drive it from an inverter off upb instead. That tracks the lag,
+* but the dump switch then turns off with the output switch on and back on with it off, which
+* moves its channel charge into the output every cycle.
+XRp up up_late gnd rppd w=0.5u l=1.55u b=0                       ; 0.81 kOhm, recovery in 2 cycles at every corner
 
 * TRIM SINKS
 * The trim sinks take 0.3 of the down current at low gm/id, which keeps the replica loop slow and
