@@ -493,3 +493,52 @@ value at about 100 ps. A sharper set node makes that amount smaller.
 
 ref and fb now drive about 10.5 um of gate each (3.4 um before), while cml2cmos's output was sized
 for 20 fF. The loop bench and the whole top were not rerun with this detector.
+
+Pump dump switch against the new phase detector
+-----------------------------------------------
+
+With the new phase detector the pump's 1.55 kOhm delay on its dump switch no longer matched the
+up-to-upb lag, and recovery after the dn state took 10 cycles at tt and ff_cold. The figures below
+are schematic runs of signoff sim pump_charge at each corner, nominal.
+
+===========================  ==========  ==========  ==========
+Figure                       ss_hot      tt          ff_cold
+===========================  ==========  ==========  ==========
+gain error (%)               31.0        34.2        38.9
+  1.55 kOhm                  30.3        35.6        43.4
+charge at zero skew (fC)     1.8         2.5         3.0
+  1.55 kOhm                  1.4         3.4         4.0
+recovery (cycles)            2           2           1
+  1.55 kOhm                  3           10          10
+===========================  ==========  ==========  ==========
+
+We tried to make the dump switch follow the output switch by construction. These runs used the
+bench's own deck with the cells swapped, in a scratch folder, at tt unless named.
+
+- The dump switches driven by inverters off upb and dn, sized as the pfd's upb stage (10/7 um), gave
+  -4.3 to +11.6 fC at zero skew and a gain error of 103%. The extra gate on dn held its peak at
+  0.97 V, so at vddl - 0.3 V the sink's output switch hardly turned on.
+- Smaller inverters (6/4 and 4/2.5 um) with the pfd's drives resized for the new loads (up 5/2.5,
+  upb 14/10, dn 14/7 and dnb 5/3.5 um) gave -5.0 to +9.5 fC. An inverter on the up side only, with
+  the sink's dump switch on dnb as before, gave -5.4 to +5.4 fC at tt and -5.3 to +8.1 fC at ff_cold.
+- The inverter puts both edges of the dump switch after those of the output switch. The dump switch
+  turns off while the output switch is on, so its channel charge goes to the output, and it turns
+  back on after the output switch is off, so it takes that charge from the dump node. Every cycle
+  then moves the channel charge into the output, most at vddl - 0.3 V where the dump pmos has the
+  largest overdrive. The charge cancels only if both edges of the dump switch fall inside the output
+  switch's on-time, and only up falls before upb rises, by no more than the pfd's lag.
+- A 12 um dummy on the source node, switched one inverter after the dump switch, reversed the
+  transfer and overshot it (-7.4 to -0.5 fC, gain error 111%).
+- The dump switch driven straight from up, with no resistor, gave 32.2%, 2.9 fC and 10 cycles at
+  tt.
+- We kept the resistor and cut it to 0.81 kOhm for the shorter lag (1.09 kOhm gave 10 cycles at
+  ff_cold). Recovery is met at every corner. The charge at zero skew still moves with vctrl, from
+  -2.5 fC at 0.3 V to +0.9 fC at vddl - 0.3 V at tt, because the lag that a fixed delay matches
+  depends on where the switches' thresholds lie in the gate swing.
+
+The gain error is set by the 30 degree cycles, which deliver 0.61 to 0.84 of the pump current
+times the skew at every corner. In such a cycle the output rises by 96 mV at its peak (tt, vctrl 0.3 V).
+We take the loss to be the pump's own capacitance on the output (switch junctions, the two dummies,
+the follower inputs and 10 fF of wire), which holds part of the charge and returns it through the
+filter over a few ns, partly after the cycle. No run has separated that capacitance from the rest.
+Not fixed.
