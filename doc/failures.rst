@@ -542,3 +542,26 @@ We take the loss to be the pump's own capacitance on the output (switch junction
 the follower inputs and 10 fF of wire), which holds part of the charge and returns it through the
 filter over a few ns, partly after the cycle. No run has separated that capacitance from the rest.
 Not fixed.
+
+The pump bench on this tree gives the figures below (schematic, signoff sim pump at each corner,
+nominal, 20 samples in brackets). The phase detector's own figures were taken with the cascoded
+pump, so the change also holds the pump's rebuild, not only the shorter delay.
+
+=================  ===================  ===================  ===================
+Figure             ss_hot               tt                   ff_cold
+=================  ===================  ===================  ===================
+pfd_reset (ps)     139.7 (138.2-144.8)  100.5 (98.2-105.3)   75.2 (74.1-78.5)
+  cascoded pump    139.9                100.0                73.9
+detector gain      1.50 (1.21-1.61)     1.48 (1.17-1.77)     1.61 (1.36-1.98)
+  cascoded pump    1.42                 1.13                 1.49
+static phase (ps)  0.0                  3.1                  6.6
+  cascoded pump    -10.9                -5.7                 -0.9
+spur (dBc)         -80.9 (-79.4 worst)  -85.4 (-81.9 worst)  -83.2 (-81.1 worst)
+  cascoded pump    -74.7 (-73.1 worst)  -74.7 (-72.6 worst)  -71.2 (-70.5 worst)
+mismatch (%)       -2.2 (-5.8 to 5.9)   -3.3 (-8.1 to 5.2)   -7.0 (-10.6 to 5.9)
+  cascoded pump    2.4                  1.6                  1.5
+leakage (nA)       0.97                 -0.08                -0.23
+=================  ===================  ===================  ===================
+
+The reset pulse did not move. The worst sample's spur fell by 6 to 11 dB and the detector gain rose at every
+corner, while the mismatch is worst at vddl - 0.3 V, as in the note on the pump without cascodes.
