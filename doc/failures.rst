@@ -520,7 +520,8 @@ bench's own deck with the cells swapped, in a scratch folder, at tt unless named
   0.97 V, so at vddl - 0.3 V the sink's output switch hardly turned on.
 - Smaller inverters (6/4 and 4/2.5 um) with the pfd's drives resized for the new loads (up 5/2.5,
   upb 14/10, dn 14/7 and dnb 5/3.5 um) gave -5.0 to +9.5 fC. An inverter on the up side only, with
-  the sink's dump switch on dnb as before, gave -5.4 to +5.4 fC at tt and -5.3 to +8.1 fC at ff_cold.
+  the sink's dump switch on dnb as before, gave -5.4 to +5.4 fC at tt and -5.3 to +8.1 fC at
+  ff_cold.
 - The inverter puts both edges of the dump switch after those of the output switch. The dump switch
   turns off while the output switch is on, so its channel charge goes to the output, and it turns
   back on after the output switch is off, so it takes that charge from the dump node. Every cycle
@@ -537,11 +538,20 @@ bench's own deck with the cells swapped, in a scratch folder, at tt unless named
   depends on where the switches' thresholds lie in the gate swing.
 
 The gain error is set by the 30 degree cycles, which deliver 0.61 to 0.84 of the pump current
-times the skew at every corner. In such a cycle the output rises by 96 mV at its peak (tt, vctrl 0.3 V).
-We take the loss to be the pump's own capacitance on the output (switch junctions, the two dummies,
-the follower inputs and 10 fF of wire), which holds part of the charge and returns it through the
-filter over a few ns, partly after the cycle. No run has separated that capacitance from the rest.
-Not fixed.
+times the skew at every corner. In such a cycle the output rises by 96 mV at its peak (tt, vctrl
+0.3 V), and during the pulse the current into the filter sags from 130 to about 75 uA (tt,
+vddl/2). The source node carries the drains of all the source fingers and has to follow the output
+while the switch is on. The charge for that goes to the dump node once the pulse ends, so it never
+reaches the filter. The sink node does the same for dn. We checked this in scratch runs at tt.
+
+- 100 fF added on the source node cut the charge at +30 degrees from 0.76 to 0.68 of Icp times the
+  skew at vddl/2, and left -30 degrees as it was.
+- 100 fF added on the sink node cut -30 degrees from 0.72 to 0.59 and left +30 degrees as it was.
+- The output's own capacitance matters little. The wire load at 60 fF in place of 10 fF moved the
+  gain error from 34.2 to 36.1%, and with none it read 33.8%.
+
+A smaller drain on each node (shorter source and sink devices) or a cascode would cut the loss, at
+the cost of the mismatch and the headroom that led to dropping the cascodes. Not fixed.
 
 The pump bench on this tree gives the figures below (schematic, signoff sim pump at each corner,
 nominal, 20 samples in brackets). The phase detector's own figures were taken with the cascoded
@@ -563,5 +573,6 @@ mismatch (%)       -2.2 (-5.8 to 5.9)   -3.3 (-8.1 to 5.2)   -7.0 (-10.6 to 5.9)
 leakage (nA)       0.97                 -0.08                -0.23
 =================  ===================  ===================  ===================
 
-The reset pulse did not move. The worst sample's spur fell by 6 to 11 dB and the detector gain rose at every
-corner, while the mismatch is worst at vddl - 0.3 V, as in the note on the pump without cascodes.
+The reset pulse did not move. The worst sample's spur fell by 6 to 11 dB and the detector gain
+rose at every corner, while the mismatch is worst at vddl - 0.3 V, as in the note on the pump
+without cascodes.
