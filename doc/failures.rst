@@ -493,3 +493,86 @@ value at about 100 ps. A sharper set node makes that amount smaller.
 
 ref and fb now drive about 10.5 um of gate each (3.4 um before), while cml2cmos's output was sized
 for 20 fF. The loop bench and the whole top were not rerun with this detector.
+
+Pump dump switch against the new phase detector
+-----------------------------------------------
+
+With the new phase detector the pump's 1.55 kOhm delay on its dump switch no longer matched the
+up-to-upb lag, and recovery after the dn state took 10 cycles at tt and ff_cold. The figures below
+are schematic runs of signoff sim pump_charge at each corner, nominal.
+
+===========================  ==========  ==========  ==========
+Figure                       ss_hot      tt          ff_cold
+===========================  ==========  ==========  ==========
+gain error (%)               31.0        34.2        38.9
+  1.55 kOhm                  30.3        35.6        43.4
+charge at zero skew (fC)     1.8         2.5         3.0
+  1.55 kOhm                  1.4         3.4         4.0
+recovery (cycles)            2           2           1
+  1.55 kOhm                  3           10          10
+===========================  ==========  ==========  ==========
+
+We tried to make the dump switch follow the output switch by construction. These runs used the
+bench's own deck with the cells swapped, in a scratch folder, at tt unless named.
+
+- The dump switches driven by inverters off upb and dn, sized as the pfd's upb stage (10/7 um), gave
+  -4.3 to +11.6 fC at zero skew and a gain error of 103%. The extra gate on dn held its peak at
+  0.97 V, so at vddl - 0.3 V the sink's output switch hardly turned on.
+- Smaller inverters (6/4 and 4/2.5 um) with the pfd's drives resized for the new loads (up 5/2.5,
+  upb 14/10, dn 14/7 and dnb 5/3.5 um) gave -5.0 to +9.5 fC. An inverter on the up side only, with
+  the sink's dump switch on dnb as before, gave -5.4 to +5.4 fC at tt and -5.3 to +8.1 fC at
+  ff_cold.
+- The inverter puts both edges of the dump switch after those of the output switch. The dump switch
+  turns off while the output switch is on, so its channel charge goes to the output, and it turns
+  back on after the output switch is off, so it takes that charge from the dump node. Every cycle
+  then moves the channel charge into the output, most at vddl - 0.3 V where the dump pmos has the
+  largest overdrive. The charge cancels only if both edges of the dump switch fall inside the output
+  switch's on-time, and only up falls before upb rises, by no more than the pfd's lag.
+- A 12 um dummy on the source node, switched one inverter after the dump switch, reversed the
+  transfer and overshot it (-7.4 to -0.5 fC, gain error 111%).
+- The dump switch driven straight from up, with no resistor, gave 32.2%, 2.9 fC and 10 cycles at
+  tt.
+- We kept the resistor and cut it to 0.81 kOhm for the shorter lag (1.09 kOhm gave 10 cycles at
+  ff_cold). Recovery is met at every corner. The charge at zero skew still moves with vctrl, from
+  -2.5 fC at 0.3 V to +0.9 fC at vddl - 0.3 V at tt, because the lag that a fixed delay matches
+  depends on where the switches' thresholds lie in the gate swing.
+
+The gain error is set by the 30 degree cycles, which deliver 0.61 to 0.84 of the pump current
+times the skew at every corner. In such a cycle the output rises by 96 mV at its peak (tt, vctrl
+0.3 V), and during the pulse the current into the filter sags from 130 to about 75 uA (tt,
+vddl/2). The source node carries the drains of all the source fingers and has to follow the output
+while the switch is on. The charge for that goes to the dump node once the pulse ends, so it never
+reaches the filter. The sink node does the same for dn. We checked this in scratch runs at tt.
+
+- 100 fF added on the source node cut the charge at +30 degrees from 0.76 to 0.68 of Icp times the
+  skew at vddl/2, and left -30 degrees as it was.
+- 100 fF added on the sink node cut -30 degrees from 0.72 to 0.59 and left +30 degrees as it was.
+- The output's own capacitance matters little. The wire load at 60 fF in place of 10 fF moved the
+  gain error from 34.2 to 36.1%, and with none it read 33.8%.
+
+A smaller drain on each node (shorter source and sink devices) or a cascode would cut the loss, at
+the cost of the mismatch and the headroom that led to dropping the cascodes. Not fixed.
+
+The pump bench on this tree gives the figures below (schematic, signoff sim pump at each corner,
+nominal, 20 samples in brackets). The phase detector's own figures were taken with the cascoded
+pump, so the change also holds the pump's rebuild, not only the shorter delay.
+
+=================  ===================  ===================  ===================
+Figure             ss_hot               tt                   ff_cold
+=================  ===================  ===================  ===================
+pfd_reset (ps)     139.7 (138.2-144.8)  100.5 (98.2-105.3)   75.2 (74.1-78.5)
+  cascoded pump    139.9                100.0                73.9
+detector gain      1.50 (1.21-1.61)     1.48 (1.17-1.77)     1.61 (1.36-1.98)
+  cascoded pump    1.42                 1.13                 1.49
+static phase (ps)  0.0                  3.1                  6.6
+  cascoded pump    -10.9                -5.7                 -0.9
+spur (dBc)         -80.9 (-79.4 worst)  -85.4 (-81.9 worst)  -83.2 (-81.1 worst)
+  cascoded pump    -74.7 (-73.1 worst)  -74.7 (-72.6 worst)  -71.2 (-70.5 worst)
+mismatch (%)       -2.2 (-5.8 to 5.9)   -3.3 (-8.1 to 5.2)   -7.0 (-10.6 to 5.9)
+  cascoded pump    2.4                  1.6                  1.5
+leakage (nA)       0.97                 -0.08                -0.23
+=================  ===================  ===================  ===================
+
+The reset pulse did not move. The worst sample's spur fell by 6 to 11 dB and the detector gain
+rose at every corner, while the mismatch is worst at vddl - 0.3 V, as in the note on the pump
+without cascodes.
