@@ -112,45 +112,56 @@ Loop
 ----
 
 The pfd is a tristate detector built from charged nodes that the reset empties, so each edge sets up
-or dn once, with weak keepers that make every node static. Its reset loop is one gate deep, and each
-pump drive takes two stages. The flag far is set when up or dn stays on for more than about twice
-the reset pulse and is held until clr, which is a level: far stays low while clr is high. The pump is
-cascoded with a replica amplifier that trims the down current, and its current is a two-bit step of
-150 uA x (0.6 + 0.2 code). The CP register resets to code 1. The filter is third order in rppd and
-cap_cmim (R1 = 9.8 kOhm, C1 = 20 pF, C2 = 0.2 pF, R3 = 8 kOhm, C3 = 0.1 pF drawn, with about 0.3 pF
-of varactor and vcmon load on vctrl), with a hold switch to vmid.
+or dn once, with weak keepers that make every node static. Each arm is cleared by a stack of two
+nmos driven from both sides' set nodes through one light inverter each, so the reset is two gates
+deep, and each pump drive takes two stages. The flag far is set when up or dn stays on for more than
+about twice the reset pulse and is held until clr, which is a level: far stays low while clr is high.
+
+The pump has no cascodes, so its sink and source keep their current from 0.3 V to vddl - 0.3 V at
+the output. The current that is not steered to the output goes to a dump node of its own, which a
+complementary follower (two 75 uA tails) holds at the output's voltage, so the sources' drains do
+not swing when the current is steered. Half-size dummies take the output switches' channel charge.
+A replica branch and a slow amplifier trim the down current against the up current. The enable opens
+a header and a footer, so bias, replica loop and follower keep running while the pump is off. The
+current is a two-bit step of 150 uA x (0.6 + 0.2 code), and the CP register resets to code 1. The
+filter is third order in rppd and cap_cmim (R1 = 9.8 kOhm, C1 = 20 pF, C2 = 0.2 pF, R3 = 8 kOhm,
+C3 = 0.1 pF drawn, with about 0.3 pF of varactor and vcmon load on vctrl), with a hold switch to
+vmid.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (pump bench, schematic, 20 samples at ss_hot)
+   * - Figure (pump bench, schematic, tree of 858a977)
      - tt
      - ss_hot
      - ff_cold
-   * - up and dn on-time at zero phase
-     - 140 ps
-     - 184 to 199 ps
-     - 98 ps
-   * - pump current at code 1 (up)
-     - 120.9 uA
-     - 109 to 124 uA
-     - 124.8 uA
-   * - far threshold
-     - 261 ps
-     - 357 to 389 ps
-     - 175 ps
+   * - up and dn on-time at zero phase, 20 samples
+     - 98 to 105 ps
+     - 138 to 145 ps
+     - 74 to 79 ps
+   * - detector gain near zero phase, times Icp
+     - 1.48
+     - 1.50
+     - 1.61
    * - static phase error
-     - -1.5 ps
-     - -28 to -11 ps
-     - -2.8 ps
-   * - leakage at vctrl, pump off
-     - under 0.5 nA
-     - under 0.5 nA
-     - under 0.5 nA
+     - +3.1 ps
+     - 0.0 ps
+     - +6.6 ps
+   * - up/down mismatch, 20 samples
+     - -8.1 to 5.2%
+     - -5.8 to 5.9%
+     - -10.6 to 5.9%
+   * - reference spur, worst of 20 samples
+     - -81.9 dBc
+     - -79.4 dBc
+     - -81.1 dBc
 
-The charge against skew stays between 0.93 and 1.42 times the pump current within 5 ps of balance,
-so the detector has no dead zone. The reset pulse misses our 150 ps target at ss_hot, because a
-shorter loop made the detector's gain near zero phase jump.
+The pump_charge bench drives the pfd and the pump into the filter at a held vctrl and measures the
+charge of each reference cycle. With the 0.81 kOhm delay on the dump switch the pump recovers within
+two cycles of a 300 ns dn state and of the enable at every corner. At 30 degrees of skew it delivers
+only 0.61 to 0.84 of the pump current times the skew (gain error 31.0, 34.2 and 38.9% at ss_hot, tt
+and ff_cold against our 20%), because the source and sink nodes must follow the output through the
+pulse, and 1.8 to 3.0 fC flows at zero skew against our 1 fC. Both rows stay open.
 
 Loop dynamics
 ~~~~~~~~~~~~~
