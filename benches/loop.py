@@ -10,8 +10,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.loop.fit import divider_run, filter_elements, fit_oscillator  # noqa: E402
-from benches.loop.netlist import BenchError  # noqa: E402
+from benches.loop.fit import SEED, Tally, divider_run, filter_elements, fit_oscillator, seed_operating_point  # noqa: E402
+from benches.loop.netlist import WINDOW_EDGE, BenchError  # noqa: E402
 from benches.loop.report import (emit, report_agreement, report_divider, report_fit, report_settling,  # noqa: E402
                                  report_ten_cycles)  # noqa: E402
 from benches.loop.runs import full, settling, ten_cycles  # noqa: E402
@@ -44,6 +44,8 @@ def main():
     parser.add_argument("--length", type=float, default=2.0e-6, help="settling run length in seconds")
     parser.add_argument("--step-at", type=float, default=1.5e-6, help="time of the reference step after the start")
     parser.add_argument("--step", type=float, default=10.0, help="reference phase step in degrees")
+    parser.add_argument("--write-seed", action="store_true",
+                        help="write the top's operating point at the corner and band as the stored seed, and stop")
     args = parser.parse_args()
 
     try:
@@ -55,6 +57,12 @@ def main():
         folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop" / corner.name)
         folder.mkdir(parents=True, exist_ok=True)
         emit("corner", corner.name)
+        if args.write_seed:
+            level = WINDOW_EDGE + 0.05
+            lines = seed_operating_point(corner, folder, args.band, level, Tally())
+            SEED.write_text(f"* Operating point of the top at {corner.name}, band {args.band}, vctrl {level} V "
+                            "(benches/loop.py --write-seed)\n" + lines + "\n")
+            return 0
 
         fit = fit_oscillator(corner, folder, args.band, lambda message: print(message, flush=True))
         elements = filter_elements(corner, folder, fit, fit["tally"])

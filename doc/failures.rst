@@ -334,6 +334,22 @@ Loop bench and top netlist
   1.5 us after the pump is enabled.
 - The chain needs about 15 ns after the tank starts, and the feedback edge moves about 100 ps in that
   time through cml2cmos's input coupling. The bench realigns the reference before opening the hold.
+- With the five-section varactors the whole top's operating point failed at the second fit level at
+  tt and ff_cold (nan in the npn13G2 thermal limiter). That level is exactly vddl/2, and 0.1 mV away
+  it converged, so the varactors were not the cause. A pair of npn13G2 on a shared emitter node fed by
+  a MOS tail takes NaN in its self-heating node on the first Newton step unless the emitter node
+  starts within about 0.1 V of its solution, as one prescaler pair on its own shows at ff_cold. Small
+  decks recover by gmin stepping, but in the whole top the outcome depends on rounding. At ff_cold most
+  levels then failed with gmin stepping, source stepping, noopiter, rshunt or a guess of the core's
+  tail. The bench now keeps an operating point of the top (written at tt, band 2, 0.35 V) and starts
+  the first operating point of a corner from it through .nodeset, and every later run of the top from
+  that corner's own solution. The fit then converged at every level of bands 2 to 4 at ff_cold without
+  stepping, and at tt and ss_hot after gmin stepping. A deck whose operating point still fails is run
+  again with a guess of the core's tail voltage, then with noopiter.
+- At tt and ss_hot cml2cmos rests balanced at DC, because its input is AC-coupled with both gates on
+  one bias. fb and the CMOS gates behind it (PFD, div4, edgemon) then sit mid-rail, where the
+  operating point is badly conditioned and needs gmin stepping even from a close guess. Not fixed in
+  the loop bench. cml2cmos needs a few mV of built-in input offset so that fb rests at a rail.
 
 Whole chip
 ----------

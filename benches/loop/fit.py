@@ -1,11 +1,12 @@
 """Fits that the settling run and the model need, made on transistors at the bench's corner."""
 
 import re
+from pathlib import Path
 
 import numpy as np
 
 from benches.loop.netlist import (F_LOCK, F_REF, RATIO, TANK_STEP, TOP_BLOCKS, TRIM, WINDOW_EDGE, BenchError,
-                                  bench_circuit, deck, increasing, logical_lines, top_view)
+                                  bench_circuit, deck, increasing, logical_lines, run_top, top_view)
 from measure.lock import own_frequency
 from measure.wave import crossings, read_wrdata
 from sim.ngspice import ROOT, cells, header, run
@@ -21,6 +22,7 @@ FINE_OFFSET = 0.03
 BAND_STEP = -1
 TOP_VCTRL_WIRE = 5e-15    # Cwvctrl of the top
 CHAIN_NODES = ("xtop.xchain.out1", "xtop.xchain.out2", "xtop.xchain.out3", "xtop.pres")
+SEED = Path(__file__).with_name("seed.ns")
 
 
 class Tally:
@@ -39,17 +41,68 @@ class Tally:
 
 # OSCILLATOR LEVELS
 
-def _level_deck(corner, band, level, saves, data, stop):
-    body = bench_circuit(corner, band, pump=False) + "\n".join([
+def _tuning_body(corner, band, level, nodeset):
+    return bench_circuit(corner, band, pump=False) + "\n".join([
         "", "",
         "* TUNING HOLD",
         "* vctrl is held through a resistor only, so that the operating point solves the whole top.",
         f"Vtune tune_drive 0 dc {level:.5f}",
-        "Rtune tune_drive xtop.vctrl 100"])
+        "Rtune tune_drive xtop.vctrl 100",
+        "", nodeset])
+
+
+def _level_deck(corner, band, level, saves, data, stop, nodeset):
     control = "\n".join([f"save {' '.join(saves)}",
                          f"tran {TANK_STEP} {stop} 0 {TANK_STEP}",
                          f"wrdata {data} {' '.join(saves)}"])
-    return deck("oscillator tuning in the top", corner, TOP_BLOCKS, top_view(), body, control)
+    return deck("oscillator tuning in the top", corner, TOP_BLOCKS, top_view(),
+                _tuning_body(corner, band, level, nodeset), control)
+
+
+# OPERATING POINT SEED
+
+_BENCH_NETS = ("ref", "band", "trim", "p0", "p1", "p2", "p3", "hold", "cp_", "far", "bias_en", "rst_n", "lo_",
+               "clk", "fb", "amp_hi", "vc_")
+
+
+def node_voltages(log):
+    """Node voltages of the top and its ports from print all after an operating point, without
+    branch currents, source nodes and the compact models' inner nodes."""
+    voltages = {}
+    for found in re.finditer(r"^(\S+) = ([-+0-9.eE]+)$", log, re.M):
+        name, value = found.groups()
+        if "#" in name or name.startswith("n.") or name.endswith("_drive"):
+            continue
+        if name.startswith(("xtop.",) + _BENCH_NETS):
+            voltages[name] = float(value)
+    return voltages
+
+
+def nodeset_lines(voltages, per_line=6):
+    items = [f"v({name})={value:.5g}" for name, value in sorted(voltages.items())]
+    return "\n".join(".nodeset " + " ".join(items[start:start + per_line])
+                     for start in range(0, len(items), per_line))
+
+
+def seed_operating_point(corner, folder, band, level, tally):
+    """The whole top's operating point at rest at one held vctrl, started from the stored seed, as
+    .nodeset lines for the later runs of the top at this corner.
+
+    A pair of npn13G2 on a shared emitter node takes NaN in its self-heating node on the first
+    Newton step unless the node starts within about 0.1 V of its solution, and once NaN is in, gmin
+    and source stepping fail as often as not (vctrl at exactly vddl/2 failed at tt, most levels at
+    ff_cold). Started from a solution of the top, even one of another corner, the operating point
+    converges in a few steps.
+    """
+    stored = SEED.read_text() if SEED.exists() else ""
+    text = deck("operating point of the top", corner, TOP_BLOCKS, top_view(),
+                _tuning_body(corner, band, level, stored), "op\nprint all")
+    result, _ = run_top(text, folder, f"seed_b{band}")
+    tally.add(result, 1)
+    voltages = node_voltages(result.log)
+    if "xtop.tp" not in voltages or not np.all(np.isfinite(list(voltages.values()))):
+        raise BenchError(f"the operating point of the top at band {band} gave no finite node voltages")
+    return nodeset_lines(voltages)
 
 
 def divider_timing(wave, vddl):
@@ -106,12 +159,12 @@ def chain_saves():
     return pairs
 
 
-def tuning_point(corner, folder, band, level, name, tally, with_delay=False):
+def tuning_point(corner, folder, band, level, name, tally, nodeset, with_delay=False):
     """Oscillator frequency at one held vctrl, and the divider's timing when asked."""
     pairs = chain_saves() if with_delay else [("tp", "v(xtop.tp)"), ("tn", "v(xtop.tn)")]
     names, saves = [name for name, _ in pairs], [save for _, save in pairs]
     stop = DELAY_RUN if with_delay else LEVEL_RUN
-    result, _ = run(_level_deck(corner, band, level, saves, f"{name}.dat", stop), folder, name)
+    result, _ = run_top(_level_deck(corner, band, level, saves, f"{name}.dat", stop, nodeset), folder, name)
     wave = read_wrdata(folder / f"{name}.dat", names)
     tally.add(result, wave["time"].size)
     wave = increasing(wave)
@@ -130,9 +183,10 @@ def fit_oscillator(corner, folder, band, log):
     while True:
         tried.add(band)
         levels = list(np.linspace(low + 0.05, high - 0.05, COARSE_LEVELS))
+        nodeset = seed_operating_point(corner, folder, band, levels[0], tally)
         frequencies = []
         for index, level in enumerate(levels):
-            frequency, _ = tuning_point(corner, folder, band, level, f"fit_b{band}_{index}", tally)
+            frequency, _ = tuning_point(corner, folder, band, level, f"fit_b{band}_{index}", tally, nodeset)
             frequencies.append(frequency)
             log(f"fit band {band} vctrl {level:.3f} V: {frequency / 1e9:.4f} GHz")
         if min(frequencies) <= F_LOCK <= max(frequencies):
@@ -145,7 +199,7 @@ def fit_oscillator(corner, folder, band, log):
 
     estimate = float(np.interp(F_LOCK, frequencies, levels))
     for index, level in enumerate((estimate - FINE_OFFSET, estimate + FINE_OFFSET)):
-        frequency, _ = tuning_point(corner, folder, band, level, f"fit_b{band}_fine{index}", tally)
+        frequency, _ = tuning_point(corner, folder, band, level, f"fit_b{band}_fine{index}", tally, nodeset)
         levels.append(level)
         frequencies.append(frequency)
         log(f"fit band {band} vctrl {level:.3f} V: {frequency / 1e9:.4f} GHz")
@@ -160,12 +214,13 @@ def fit_oscillator(corner, folder, band, log):
     if gain <= 0:
         raise BenchError(f"oscillator gain {gain:.3g} Hz/V at the lock voltage is not positive")
     return dict(band=band, levels=levels, frequencies=frequencies, vlock=vlock, kvco=float(gain),
-                kvco2=float(curvature), timing=None, tally=tally)
+                kvco2=float(curvature), timing=None, tally=tally, nodeset=nodeset)
 
 
 def divider_run(corner, folder, fit):
     """The divider's timing from a run of its own at the lock voltage, where no ten-cycle run gives it."""
-    _, timing = tuning_point(corner, folder, fit["band"], fit["vlock"], "fit_divider", fit["tally"], with_delay=True)
+    _, timing = tuning_point(corner, folder, fit["band"], fit["vlock"], "fit_divider", fit["tally"], fit["nodeset"],
+                             with_delay=True)
     return timing
 
 

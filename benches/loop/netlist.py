@@ -1,10 +1,12 @@
 """Decks of the loop bench: the top with chosen blocks as twins, bench circuit and controls."""
 
+import re
 from collections import Counter
+from pathlib import Path
 
 import numpy as np
 
-from sim.ngspice import ROOT, cells, header
+from sim.ngspice import ROOT, SimulationError, cells, header, run
 
 RATIO = 31
 PROGRAM = (1, 1, 1, 1)
@@ -30,6 +32,12 @@ DRIVEN_PORTS = ("ref", "band0", "band1", "band2", "trim0", "trim1", "trim2", "tr
                 "p3", "hold", "cp_en", "cp_code0", "cp_code1", "far_clr", "bias_en", "rst_n", "vdd", "vddl", "gnd")
 
 SUPPLY_PORTS = ("vdd", "vddl", "gnd")
+
+# Further guesses of the whole top's operating point, tried in turn after the seed alone. Each solves
+# the same circuit by another path.
+START_GUESSES = ("", ".nodeset v(xtop.xvco.tail)=0.3", ".option noopiter")
+OPERATING_POINT_FAILED = re.compile(r"operating point could not be simulated|transient op failed|initial timepoint",
+                                    re.I)
 
 
 class BenchError(RuntimeError):
@@ -106,6 +114,22 @@ set num_threads=1
 .endc
 .end
 """
+
+
+def run_top(text, folder, name, stops=False):
+    """Run a deck of the whole top, and when its operating point fails, again from the next
+    starting guess. The failed logs are kept beside the run's own."""
+    attempts = []
+    for guess in START_GUESSES:
+        try:
+            return run(text.replace("\n.control\n", f"\n{guess}\n.control\n", 1), folder, name, stops=stops)
+        except SimulationError:
+            log = Path(folder) / f"{name}.log"
+            if not (log.exists() and OPERATING_POINT_FAILED.search(log.read_text())):
+                raise
+            attempts.append(guess or "no guess")
+            log.rename(Path(folder) / f"{name}.failed{len(attempts)}.log")
+    raise BenchError(f"{name}: the operating point failed from every starting guess ({'; '.join(attempts)})")
 
 
 # BENCH CIRCUIT

@@ -6,7 +6,7 @@ from benches.loop.fit import MEASURE_FROM, MEASURE_TO, chain_saves, divider_timi
 from benches.loop import logic
 from benches.loop.netlist import (F_LOCK, F_REF, OSCILLATOR_AND_DIVIDERS, REFERENCE_EDGE, REFERENCE_LOW,
                                   REFERENCE_STEP, TANK_STEP, TOP_BLOCKS, BenchError, bench_circuit, deck, increasing,
-                                  logic_control, realigned_control, reported, start_hold, top_view)
+                                  logic_control, realigned_control, reported, run_top, start_hold, top_view)
 from measure.lock import own_frequency, run_finished
 from measure.wave import crossings, read_wrdata
 from sim.ngspice import run
@@ -59,11 +59,12 @@ def ten_cycles(corner, folder, fit, phase_deg):
     reference quiet, then ten reference cycles from phase_deg."""
     period = 1 / F_REF
     saves = BASE_SAVES + [pair for pair in chain_saves() if pair[0] != "fb"]
-    body = bench_circuit(corner, fit["band"], reference=_reference(corner)) + start_hold(fit["vlock"])
+    body = (bench_circuit(corner, fit["band"], reference=_reference(corner)) + start_hold(fit["vlock"])
+            + "\n" + fit["nodeset"])
     control = realigned_control(corner, WARM_UP, 10.6 * period, phase_deg, [save for _, save in saves],
                                 "transistor.dat", TANK_STEP, held_cycles=HELD_CYCLES)
     text = deck("ten reference cycles on transistors", corner, TOP_BLOCKS, top_view(probe_pump=True), body, control)
-    result, _ = run(text, folder, "transistor", stops=True)
+    result, _ = run_top(text, folder, "transistor", stops=True)
     wave = read_wrdata(folder / "transistor.dat", [name for name, _ in saves])
     points = wave["time"].size
     wave = increasing(wave)
@@ -129,11 +130,12 @@ def settling(corner, folder, fit, filter_elements, phase_deg, length, step_at, s
 def full(corner, folder, fit, phase_deg, length, step_at, step_deg):
     """The whole top on transistors from the lock voltage, stepped by step_deg at step_at."""
     saves = BASE_SAVES + [("tp", "v(xtop.tp)"), ("tn", "v(xtop.tn)")]
-    body = bench_circuit(corner, fit["band"], reference=_reference(corner)) + start_hold(fit["vlock"])
+    body = (bench_circuit(corner, fit["band"], reference=_reference(corner)) + start_hold(fit["vlock"])
+            + "\n" + fit["nodeset"])
     control = realigned_control(corner, WARM_UP, length, phase_deg, [save for _, save in saves], "full.dat",
                                 TANK_STEP, held_cycles=HELD_CYCLES, step_at=step_at, step_deg=step_deg)
     text = deck("closed loop on transistors", corner, TOP_BLOCKS, top_view(probe_pump=True), body, control)
-    result, _ = run(text, folder, "full", stops=True)
+    result, _ = run_top(text, folder, "full", stops=True)
     wave = read_wrdata(folder / "full.dat", [name for name, _ in saves])
     points = wave["time"].size
     wave = increasing(wave)
