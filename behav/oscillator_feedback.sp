@@ -13,7 +13,10 @@ Bband code gnd V = (v(band0) > v(vddl)/2) + 2*(v(band1) > v(vddl)/2) + 4*(v(band
 * Only the band of the fit carries the fitted curve. The others are one band step away each.
 Bcentre fband gnd V = v(code) < 0.5 ? {f0} : v(code) < 1.5 ? {f1} : v(code) < 2.5 ? {f2} : v(code) < 3.5 ? {f3}
 + : v(code) < 4.5 ? {f4} : v(code) < 5.5 ? {f5} : v(code) < 6.5 ? {f6} : {f7}
-Boffset offset gnd V = v(fband) + {kv}*(v(vctrl) - {vc}) + {kv2}*(v(vctrl) - {vc})^2 - {fnom}
+* vctrl's excursion is clamped to the low supply and squared as a product, because a diverging
+* Newton step once took it to -1e174 and the power overflowed.
+Bexcursion excursion gnd V = min(max(v(vctrl), 0), v(vddl)) - {vc}
+Boffset offset gnd V = v(fband) + {kv}*v(excursion) + {kv2}*v(excursion)*v(excursion) - {fnom}
 
 * PHASE INTEGRATOR
 * Only the departure from fnom is integrated, in cycles on a 1 nF node, so that the node stays small

@@ -15,8 +15,10 @@ Bcentre fband gnd V = v(code) < 0.5 ? {f0} : v(code) < 1.5 ? {f1} : v(code) < 2.
 * PHASE INTEGRATOR
 * Only the departure from fnom is integrated, in cycles on a 1 nF node, so that the node stays small
 * and the solver's relative tolerance does not turn into phase error over a long run. The current is
-* held off at time zero, which starts the phase at zero.
-Bfreq gnd excess I = (time > 0)*1e-9*(v(fband) + {kv}*(v(vctrl) - {vc}) + {kv2}*(v(vctrl) - {vc})^2 - {fnom})
+* held off at time zero, which starts the phase at zero. vctrl's excursion is clamped to the low
+* supply and squared as a product, so that a diverging Newton step cannot overflow it.
+Bexcursion excursion gnd V = min(max(v(vctrl), 0), v(vddl)) - {vc}
+Bfreq gnd excess I = (time > 0)*1e-9*(v(fband) + {kv}*v(excursion) + {kv2}*v(excursion)*v(excursion) - {fnom})
 Cphase excess gnd 1n
 Rphase excess gnd 1e12
 
