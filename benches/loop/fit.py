@@ -1,6 +1,8 @@
 """Fits that the settling run and the model need, made on transistors at the bench's corner."""
 
 import re
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -17,9 +19,9 @@ LEVEL_RUN = 3.2e-9
 MEASURE_FROM = 1.5e-9
 MEASURE_TO = 3.1e-9
 DELAY_RUN = MEASURE_FROM + 2.2 / F_REF
-COARSE_LEVELS = 3
 FINE_OFFSET = 0.03
-BAND_STEP = -1
+BAND_SPACING = 175e6    # one band code, 170 to 200 MHz by the bank's sizing
+KVCO_GUESS = 850e6      # 820 to 890 MHz/V in the fits of the five-section varactors
 TOP_VCTRL_WIRE = 5e-15    # Cwvctrl of the top
 CHAIN_NODES = ("xtop.xchain.out1", "xtop.xchain.out2", "xtop.xchain.out3", "xtop.pres")
 SEED = Path(__file__).with_name("seed.ns")
@@ -32,11 +34,13 @@ class Tally:
         self.seconds = 0.0
         self.points = 0
         self.runs = 0
+        self._lock = threading.Lock()
 
     def add(self, result, points):
-        self.seconds += result.seconds
-        self.points += points
-        self.runs += 1
+        with self._lock:
+            self.seconds += result.seconds
+            self.points += points
+            self.runs += 1
 
 
 # OSCILLATOR LEVELS
@@ -84,9 +88,9 @@ def nodeset_lines(voltages, per_line=6):
                      for start in range(0, len(items), per_line))
 
 
-def seed_operating_point(corner, folder, band, level, tally):
-    """The whole top's operating point at rest at one held vctrl, started from the stored seed, as
-    .nodeset lines for the later runs of the top at this corner.
+def seed_operating_point(corner, folder, band, level, tally, start=None):
+    """The whole top's operating point at rest at one held vctrl, started from the nodeset lines in
+    start or else from the stored seed, as .nodeset lines for the later runs of the top.
 
     A pair of npn13G2 on a shared emitter node takes NaN in its self-heating node on the first
     Newton step unless the node starts within about 0.1 V of its solution, and once NaN is in, gmin
@@ -94,9 +98,10 @@ def seed_operating_point(corner, folder, band, level, tally):
     ff_cold). Started from a solution of the top, even one of another corner, the operating point
     converges in a few steps.
     """
-    stored = SEED.read_text() if SEED.exists() else ""
+    if start is None:
+        start = SEED.read_text() if SEED.exists() else ""
     text = deck("operating point of the top", corner, TOP_BLOCKS, top_view(),
-                _tuning_body(corner, band, level, stored), "op\nprint all")
+                _tuning_body(corner, band, level, start), "op\nprint all")
     result, _ = run_top(text, folder, f"seed_b{band}")
     tally.add(result, 1)
     voltages = node_voltages(result.log)
@@ -175,37 +180,53 @@ def tuning_point(corner, folder, band, level, name, tally, nodeset, with_delay=F
 
 
 def fit_oscillator(corner, folder, band, log):
-    """Tuning curve of the preset band on transistors, moving the band until 10.85 GHz lies in
-    the window, then two levels beside the estimated lock voltage."""
+    """The band whose curve passes 10.85 GHz nearest the window's middle, from one level a band
+    starting at the preset, then the lock voltage and gain from a quadratic through the middle and
+    two levels beside the estimated lock voltage."""
     tally = Tally()
-    low, high = WINDOW_EDGE, corner.vddl - WINDOW_EDGE
-    tried = set()
-    while True:
-        tried.add(band)
-        levels = list(np.linspace(low + 0.05, high - 0.05, COARSE_LEVELS))
-        nodeset = seed_operating_point(corner, folder, band, levels[0], tally)
-        frequencies = []
-        for index, level in enumerate(levels):
-            frequency, _ = tuning_point(corner, folder, band, level, f"fit_b{band}_{index}", tally, nodeset)
+    middle = corner.vddl / 2
+    tried = {}
+    nodeset = None
+    while band not in tried:
+        nodeset = seed_operating_point(corner, folder, band, middle, tally, nodeset)
+        frequency, _ = tuning_point(corner, folder, band, middle, f"fit_b{band}_mid", tally, nodeset)
+        log(f"fit band {band} vctrl {middle:.3f} V: {frequency / 1e9:.4f} GHz")
+        tried[band] = (frequency, nodeset)
+        band = int(np.clip(band + round((frequency - F_LOCK) / BAND_SPACING), 0, 7))
+    band = min(tried, key=lambda code: abs(tried[code][0] - F_LOCK))
+    centre, nodeset = tried[band]
+
+    levels, frequencies = [middle], [centre]
+    estimate = middle + (F_LOCK - centre) / KVCO_GUESS
+    for attempt in range(2):
+        pair = [estimate - FINE_OFFSET, estimate + FINE_OFFSET]
+        names = [f"fit_b{band}_fine{2 * attempt + index}" for index in range(2)]
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            points = list(pool.map(lambda level, name: tuning_point(corner, folder, band, level, name, tally, nodeset),
+                                   pair, names))
+        for level, (frequency, _) in zip(pair, points):
+            levels.append(level)
             frequencies.append(frequency)
             log(f"fit band {band} vctrl {level:.3f} V: {frequency / 1e9:.4f} GHz")
-        if min(frequencies) <= F_LOCK <= max(frequencies):
+        vlock, gain, curvature = _lock_from_quadratic(np.array(levels), np.array(frequencies), estimate)
+        if abs(vlock - estimate) <= FINE_OFFSET:
             break
-        band += BAND_STEP if F_LOCK > max(frequencies) else -BAND_STEP
-        if band in tried or not 0 <= band <= 7:
-            raise BenchError(f"no band holds {F_LOCK / 1e9} GHz within the tuning window")
-    if np.any(np.diff(frequencies) <= 0):
-        raise BenchError(f"the tuning curve of band {band} does not rise with vctrl: {frequencies}")
-
-    estimate = float(np.interp(F_LOCK, frequencies, levels))
-    for index, level in enumerate((estimate - FINE_OFFSET, estimate + FINE_OFFSET)):
-        frequency, _ = tuning_point(corner, folder, band, level, f"fit_b{band}_fine{index}", tally, nodeset)
-        levels.append(level)
-        frequencies.append(frequency)
-        log(f"fit band {band} vctrl {level:.3f} V: {frequency / 1e9:.4f} GHz")
-
+        estimate = vlock
+    else:
+        raise BenchError(f"the lock voltage of band {band} moved past the fine levels twice (last {vlock:.3f} V)")
+    if not WINDOW_EDGE <= vlock <= corner.vddl - WINDOW_EDGE:
+        raise BenchError(f"no band holds {F_LOCK / 1e9} GHz within the tuning window "
+                         f"(band {band} at {vlock:.3f} V)")
     order = np.argsort(levels)
     levels, frequencies = np.array(levels)[order], np.array(frequencies)[order]
+    if np.any(np.diff(frequencies) <= 0):
+        raise BenchError(f"the tuning curve of band {band} does not rise with vctrl: {frequencies}")
+    return dict(band=band, levels=levels, frequencies=frequencies, vlock=vlock, kvco=gain,
+                kvco2=curvature, timing=None, tally=tally, nodeset=nodeset)
+
+
+def _lock_from_quadratic(levels, frequencies, estimate):
+    """Lock voltage, gain and curvature from a quadratic through the three levels nearest the estimate."""
     nearest = np.argsort(np.abs(levels - estimate))[:3]
     curvature, slope, offset = np.polyfit(levels[nearest] - estimate, frequencies[nearest], 2)
     roots = np.roots([curvature, slope, offset - F_LOCK]).real if curvature else np.array([(F_LOCK - offset) / slope])
@@ -213,8 +234,7 @@ def fit_oscillator(corner, folder, band, log):
     gain = slope + 2 * curvature * (vlock - estimate)
     if gain <= 0:
         raise BenchError(f"oscillator gain {gain:.3g} Hz/V at the lock voltage is not positive")
-    return dict(band=band, levels=levels, frequencies=frequencies, vlock=vlock, kvco=float(gain),
-                kvco2=float(curvature), timing=None, tally=tally, nodeset=nodeset)
+    return vlock, float(gain), float(curvature)
 
 
 def divider_run(corner, folder, fit):
