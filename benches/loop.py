@@ -3,15 +3,18 @@
 with the fitted twin and its comparison with the loop model."""
 
 import argparse
+import json
 import os
 import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches.loop.fit import SEED, Tally, divider_run, filter_elements, fit_oscillator, seed_operating_point  # noqa: E402
-from benches.loop.netlist import WINDOW_EDGE, BenchError  # noqa: E402
+from benches.loop.netlist import F_LOCK, WINDOW_EDGE, BenchError  # noqa: E402
 from benches.loop.report import (emit, report_agreement, report_divider, report_fit, report_settling,  # noqa: E402
                                  report_ten_cycles)  # noqa: E402
 from benches.loop.runs import full, settling, ten_cycles  # noqa: E402
@@ -31,29 +34,44 @@ def bench_corner(named):
     return corner_from_env()
 
 
+def preset_band(corner):
+    """The band whose curve in the fitted loop model passes nearest 10.85 GHz at the window's middle."""
+    path = ROOT / "model" / "fitted" / f"{corner.name}.json"
+    try:
+        bands = json.loads(path.read_text())["bands"]
+        return min((int(code) for code in bands),
+                   key=lambda code: abs(np.interp(corner.vddl / 2, bands[str(code)]["vctrl"], bands[str(code)]["freq"])
+                                        - F_LOCK))
+    except (OSError, KeyError, ValueError) as exc:
+        raise BenchError(f"no preset band from {path}: {exc}") from exc
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--form", choices=("split", "settling", "ten", "full"), default="split",
                         help="split: the settling run and ten transistor cycles, or either alone; "
                              "full: the whole transistor loop to settled lock and through the step")
     parser.add_argument("--corner", help="corner name from the limits, in place of the SIGNOFF_ variables")
-    parser.add_argument("--band", type=int, default=2, help="preset band code, where the fit starts")
+    parser.add_argument("--band", type=int, help="preset band code, where the fit starts "
+                                                  "(default: the fitted loop model's band nearest 10.85 GHz)")
     parser.add_argument("--phase", type=float, default=10.0, help="starting phase error in degrees")
-    # The step comes 1.5 us after the pump is enabled, because at tt the loop takes some 1.3 us to
-    # settle from the pump's start.
-    parser.add_argument("--length", type=float, default=2.0e-6, help="settling run length in seconds")
-    parser.add_argument("--step-at", type=float, default=1.5e-6, help="time of the reference step after the start")
+    # The step comes 0.4 us after the pump is enabled, because at ss_hot the phase error drifts by
+    # more than the lock decision's 0.5 degrees in 32 cycles until some 0.3 us after the pump's start.
+    parser.add_argument("--length", type=float, default=0.75e-6, help="settling run length in seconds")
+    parser.add_argument("--step-at", type=float, default=0.4e-6, help="time of the reference step after the start")
     parser.add_argument("--step", type=float, default=10.0, help="reference phase step in degrees")
     parser.add_argument("--write-seed", action="store_true",
                         help="write the top's operating point at the corner and band as the stored seed, and stop")
     args = parser.parse_args()
 
     try:
-        if not 0 <= args.band <= 7:
+        if args.band is not None and not 0 <= args.band <= 7:
             raise BenchError(f"band {args.band} is not a 3-bit code")
         if not 0 < args.step_at < args.length:
             raise BenchError("the step must fall inside the settling run")
         corner = bench_corner(args.corner)
+        if args.band is None:
+            args.band = preset_band(corner)
         folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop" / corner.name)
         folder.mkdir(parents=True, exist_ok=True)
         emit("corner", corner.name)

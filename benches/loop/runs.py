@@ -12,9 +12,9 @@ from measure.wave import crossings, read_wrdata
 from sim.ngspice import run
 
 WARM_UP = 4.6e-9
-# The filter stays held for 14 reference cycles after the warm-up, because the pump comes out of the
-# warm-up's long dn state with an extra charge of 60 to 70 fC per cycle that takes some 8 cycles to pass.
-HELD_CYCLES = 14
+# The filter stays held for 4 reference cycles after the warm-up's long dn state. The pump with the
+# dump node gives 2.9 fC and then 0.4 fC in the first two cycles after it at tt (pump_charge bench).
+HELD_CYCLES = 4
 REFERENCE = "Vref ref_drive 0 pulse({vddl} 0 {delay} {edge} {edge} {low} {period})"
 LOGIC_RESET = 2e-9
 LOGIC_ALIGN = 20e-9
