@@ -350,6 +350,28 @@ Loop bench and top netlist
   one bias. fb and the CMOS gates behind it (PFD, div4, edgemon) then sit mid-rail, where the
   operating point is badly conditioned and needs gmin stepping even from a close guess. Not fixed in
   the loop bench. cml2cmos needs a few mV of built-in input offset so that fb rests at a rail.
+- The settling run at ss_hot stopped on a numerical error in the oscillator twin (-1.18e174 squared
+  out of range), after a Newton step had taken vctrl far outside the supply. The twins now clamp
+  vctrl's excursion to 0 to vddl and square it as a product. Both ss_hot settling runs since reached
+  their stop time with no error in the log.
+- With the pump's dump node (merged from the pump's branch) the ten-cycle run passes at ss_hot and
+  tt. The phase error falls from 9.46 to 1.09 degrees at ss_hot, where the model predicts 3.86, and
+  from 9.89 to 2.67 at tt against 3.96. The first cycle's charge is 1.39 and 1.31 times Icp times the
+  starting error.
+- The loop bench took about 25 minutes at ss_hot. The ten-cycle run cost most of it, 8 to 10 minutes
+  for some 43,000 steps at 50 points a tank cycle, and 10 of its 14 held cycles were about 40% of
+  that. The fit walked from band 2 with three levels a band and two fine levels, 8 to 11 whole-top
+  runs of 30 to 40 s, and the settling run took 7.3 to 8 minutes for 2 us. The bench now holds the
+  filter for 4 cycles (26,000 steps), starts the fit at the fitted model's band nearest 10.85 GHz,
+  fits the lock voltage from three levels, and steps the settling run 0.4 us after the pump's start
+  in a 0.75 us run, where the lock decision before the step still holds at ss_hot and tt. The runs
+  at ss_hot took 14.7 minutes with the machine loaded (fit 2.81, ten cycles 7.92, settling 3.98),
+  where the same ten-cycle run had taken 5.38 minutes on a quieter machine. Not met: the 10 minute
+  aim. The tank step is the lever left, and it moves every fit and transistor run together.
+- The settling runs lock at ss_hot and tt, but settle in 0.100 and 0.040 us after the 10 degree step
+  where the model gives 0.1265 and 0.0981 us (26.5 and 145.4% apart). The model takes a linear pump
+  at the current measured across the step (118.0 and 161.8 uA), while the pump_charge bench reads a
+  gain error of 27.3% at ss_hot and 22.4% at tt. Not separated further.
 
 Whole chip
 ----------
