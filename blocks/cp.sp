@@ -5,8 +5,8 @@
 * follower keep running while en is low, so the trim and the dump node need no time to settle.
 XMe1 enable_n en vddl vddl sg13_lv_pmos w=2u l=0.13u           ; drives the header's gate
 XMe2 enable_n en gnd gnd sg13_lv_nmos w=1u l=0.13u
-XMe3 source_supply enable_n vddl vddl sg13_lv_pmos w=48u l=0.13u ng=12 ; header, 3 mV at 120 uA
-XMe4 sink_ground en gnd gnd sg13_lv_nmos w=24u l=0.13u ng=6    ; footer, 3 mV at 120 uA
+XMe3 source_supply enable_n vddl vddl sg13_lv_pmos w=48u l=0.13u ng=12 ; header, 5 mV at 120 uA
+XMe4 sink_ground en gnd gnd sg13_lv_nmos w=24u l=0.13u ng=6    ; footer, 3.5 mV at 120 uA
 
 * CURRENT STEP
 * cp_code connects the gates of the step fingers to their bias lines, or ties them to the rail.
@@ -65,8 +65,10 @@ XMp6 out up out vddl sg13_lv_pmos w=12u l=0.13u ng=3            ; half-size dumm
 
 * up leads upb, so the dump switch would turn off before the output switch turns on, and the
 * source's drain would charge in the gap and then empty into the output. The resistor delays the
-* dump switch by the lag.
-XRp up up_late gnd rppd w=0.5u l=3u b=0                          ; 1.55 kOhm, the lag at tt; ss_hot wants 3.1 kOhm, ff_cold none
+* dump switch by the lag. Do not drive it from an inverter off upb instead. That tracks the lag,
+* but the dump switch then turns off with the output switch on and back on with it off, which
+* moves its channel charge into the output every cycle.
+XRp up up_late gnd rppd w=0.5u l=1.55u b=0                       ; 0.81 kOhm, recovery in 2 cycles at every corner
 
 * TRIM SINKS
 * The trim sinks take 0.3 of the down current at low gm/id, which keeps the replica loop slow and
