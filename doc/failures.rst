@@ -372,6 +372,14 @@ Loop bench and top netlist
   where the model gives 0.1265 and 0.0981 us (26.5 and 145.4% apart). The model takes a linear pump
   at the current measured across the step (118.0 and 161.8 uA), while the pump_charge bench reads a
   gain error of 27.3% at ss_hot and 22.4% at tt. Not separated further.
+- With the pump's 0.81 kOhm dump delay and the new pfd merged, the loop locks at every corner
+  (ten-cycle run and settling run, signoff sim of the loop bench at each corner). The ten-cycle phase
+  error falls from 9.37 to 1.87 degrees at ss_hot, 9.82 to 3.45 at tt and 9.85 to 3.97 at ff_cold,
+  with first-cycle charges of 1.24, 1.17 and 1.23 times Icp times the starting error. The settling
+  runs still settle about twice as fast as the model (0.0886, 0.0714 and 0.0743 us against 0.1912,
+  0.1906 and 0.1737 us). The runs took 13.96, 12.44 and 11.93 minutes at ss_hot, tt and ff_cold with
+  the three corners running side by side (11.5 to 12.8 minutes of wall time each), still over the
+  10 minute aim.
 
 Whole chip
 ----------
