@@ -334,6 +334,52 @@ Loop bench and top netlist
   1.5 us after the pump is enabled.
 - The chain needs about 15 ns after the tank starts, and the feedback edge moves about 100 ps in that
   time through cml2cmos's input coupling. The bench realigns the reference before opening the hold.
+- With the five-section varactors the whole top's operating point failed at the second fit level at
+  tt and ff_cold (nan in the npn13G2 thermal limiter). That level is exactly vddl/2, and 0.1 mV away
+  it converged, so the varactors were not the cause. A pair of npn13G2 on a shared emitter node fed by
+  a MOS tail takes NaN in its self-heating node on the first Newton step unless the emitter node
+  starts within about 0.1 V of its solution, as one prescaler pair on its own shows at ff_cold. Small
+  decks recover by gmin stepping, but in the whole top the outcome depends on rounding. At ff_cold most
+  levels then failed with gmin stepping, source stepping, noopiter, rshunt or a guess of the core's
+  tail. The bench now keeps an operating point of the top (written at tt, band 2, 0.35 V) and starts
+  the first operating point of a corner from it through .nodeset, and every later run of the top from
+  that corner's own solution. The fit then converged at every level of bands 2 to 4 at ff_cold without
+  stepping, and at tt and ss_hot after gmin stepping. A deck whose operating point still fails is run
+  again with a guess of the core's tail voltage, then with noopiter.
+- At tt and ss_hot cml2cmos rests balanced at DC, because its input is AC-coupled with both gates on
+  one bias. fb and the CMOS gates behind it (PFD, div4, edgemon) then sit mid-rail, where the
+  operating point is badly conditioned and needs gmin stepping even from a close guess. Not fixed in
+  the loop bench. cml2cmos needs a few mV of built-in input offset so that fb rests at a rail.
+- The settling run at ss_hot stopped on a numerical error in the oscillator twin (-1.18e174 squared
+  out of range), after a Newton step had taken vctrl far outside the supply. The twins now clamp
+  vctrl's excursion to 0 to vddl and square it as a product. Both ss_hot settling runs since reached
+  their stop time with no error in the log.
+- With the pump's dump node (merged from the pump's branch) the ten-cycle run passes at ss_hot and
+  tt. The phase error falls from 9.46 to 1.09 degrees at ss_hot, where the model predicts 3.86, and
+  from 9.89 to 2.67 at tt against 3.96. The first cycle's charge is 1.39 and 1.31 times Icp times the
+  starting error.
+- The loop bench took about 25 minutes at ss_hot. The ten-cycle run cost most of it, 8 to 10 minutes
+  for some 43,000 steps at 50 points a tank cycle, and 10 of its 14 held cycles were about 40% of
+  that. The fit walked from band 2 with three levels a band and two fine levels, 8 to 11 whole-top
+  runs of 30 to 40 s, and the settling run took 7.3 to 8 minutes for 2 us. The bench now holds the
+  filter for 4 cycles (26,000 steps), starts the fit at the fitted model's band nearest 10.85 GHz,
+  fits the lock voltage from three levels, and steps the settling run 0.4 us after the pump's start
+  in a 0.75 us run, where the lock decision before the step still holds at ss_hot and tt. The runs
+  at ss_hot took 14.7 minutes with the machine loaded (fit 2.81, ten cycles 7.92, settling 3.98),
+  where the same ten-cycle run had taken 5.38 minutes on a quieter machine. Not met: the 10 minute
+  aim. The tank step is the lever left, and it moves every fit and transistor run together.
+- The settling runs lock at ss_hot and tt, but settle in 0.100 and 0.040 us after the 10 degree step
+  where the model gives 0.1265 and 0.0981 us (26.5 and 145.4% apart). The model takes a linear pump
+  at the current measured across the step (118.0 and 161.8 uA), while the pump_charge bench reads a
+  gain error of 27.3% at ss_hot and 22.4% at tt. Not separated further.
+- With the pump's 0.81 kOhm dump delay and the new pfd merged, the loop locks at every corner
+  (ten-cycle run and settling run, signoff sim of the loop bench at each corner). The ten-cycle phase
+  error falls from 9.37 to 1.87 degrees at ss_hot, 9.82 to 3.45 at tt and 9.85 to 3.97 at ff_cold,
+  with first-cycle charges of 1.24, 1.17 and 1.23 times Icp times the starting error. The settling
+  runs still settle about twice as fast as the model (0.0886, 0.0714 and 0.0743 us against 0.1912,
+  0.1906 and 0.1737 us). The runs took 13.96, 12.44 and 11.93 minutes at ss_hot, tt and ff_cold with
+  the three corners running side by side (11.5 to 12.8 minutes of wall time each), still over the
+  10 minute aim.
 
 Whole chip
 ----------

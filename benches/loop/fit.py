@@ -1,11 +1,14 @@
 """Fits that the settling run and the model need, made on transistors at the bench's corner."""
 
 import re
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
 from benches.loop.netlist import (F_LOCK, F_REF, RATIO, TANK_STEP, TOP_BLOCKS, TRIM, WINDOW_EDGE, BenchError,
-                                  bench_circuit, deck, increasing, logical_lines, top_view)
+                                  bench_circuit, deck, increasing, logical_lines, run_top, top_view)
 from measure.lock import own_frequency
 from measure.wave import crossings, read_wrdata
 from sim.ngspice import ROOT, cells, header, run
@@ -16,11 +19,12 @@ LEVEL_RUN = 3.2e-9
 MEASURE_FROM = 1.5e-9
 MEASURE_TO = 3.1e-9
 DELAY_RUN = MEASURE_FROM + 2.2 / F_REF
-COARSE_LEVELS = 3
 FINE_OFFSET = 0.03
-BAND_STEP = -1
+BAND_SPACING = 175e6    # one band code, 170 to 200 MHz by the bank's sizing
+KVCO_GUESS = 850e6      # 820 to 890 MHz/V in the fits of the five-section varactors
 TOP_VCTRL_WIRE = 5e-15    # Cwvctrl of the top
 CHAIN_NODES = ("xtop.xchain.out1", "xtop.xchain.out2", "xtop.xchain.out3", "xtop.pres")
+SEED = Path(__file__).with_name("seed.ns")
 
 
 class Tally:
@@ -30,26 +34,80 @@ class Tally:
         self.seconds = 0.0
         self.points = 0
         self.runs = 0
+        self._lock = threading.Lock()
 
     def add(self, result, points):
-        self.seconds += result.seconds
-        self.points += points
-        self.runs += 1
+        with self._lock:
+            self.seconds += result.seconds
+            self.points += points
+            self.runs += 1
 
 
 # OSCILLATOR LEVELS
 
-def _level_deck(corner, band, level, saves, data, stop):
-    body = bench_circuit(corner, band, pump=False) + "\n".join([
+def _tuning_body(corner, band, level, nodeset):
+    return bench_circuit(corner, band, pump=False) + "\n".join([
         "", "",
         "* TUNING HOLD",
         "* vctrl is held through a resistor only, so that the operating point solves the whole top.",
         f"Vtune tune_drive 0 dc {level:.5f}",
-        "Rtune tune_drive xtop.vctrl 100"])
+        "Rtune tune_drive xtop.vctrl 100",
+        "", nodeset])
+
+
+def _level_deck(corner, band, level, saves, data, stop, nodeset):
     control = "\n".join([f"save {' '.join(saves)}",
                          f"tran {TANK_STEP} {stop} 0 {TANK_STEP}",
                          f"wrdata {data} {' '.join(saves)}"])
-    return deck("oscillator tuning in the top", corner, TOP_BLOCKS, top_view(), body, control)
+    return deck("oscillator tuning in the top", corner, TOP_BLOCKS, top_view(),
+                _tuning_body(corner, band, level, nodeset), control)
+
+
+# OPERATING POINT SEED
+
+_BENCH_NETS = ("ref", "band", "trim", "p0", "p1", "p2", "p3", "hold", "cp_", "far", "bias_en", "rst_n", "lo_",
+               "clk", "fb", "amp_hi", "vc_")
+
+
+def node_voltages(log):
+    """Node voltages of the top and its ports from print all after an operating point, without
+    branch currents, source nodes and the compact models' inner nodes."""
+    voltages = {}
+    for found in re.finditer(r"^(\S+) = ([-+0-9.eE]+)$", log, re.M):
+        name, value = found.groups()
+        if "#" in name or name.startswith("n.") or name.endswith("_drive"):
+            continue
+        if name.startswith(("xtop.",) + _BENCH_NETS):
+            voltages[name] = float(value)
+    return voltages
+
+
+def nodeset_lines(voltages, per_line=6):
+    items = [f"v({name})={value:.5g}" for name, value in sorted(voltages.items())]
+    return "\n".join(".nodeset " + " ".join(items[start:start + per_line])
+                     for start in range(0, len(items), per_line))
+
+
+def seed_operating_point(corner, folder, band, level, tally, start=None):
+    """The whole top's operating point at rest at one held vctrl, started from the nodeset lines in
+    start or else from the stored seed, as .nodeset lines for the later runs of the top.
+
+    A pair of npn13G2 on a shared emitter node takes NaN in its self-heating node on the first
+    Newton step unless the node starts within about 0.1 V of its solution, and once NaN is in, gmin
+    and source stepping fail as often as not (vctrl at exactly vddl/2 failed at tt, most levels at
+    ff_cold). Started from a solution of the top, even one of another corner, the operating point
+    converges in a few steps.
+    """
+    if start is None:
+        start = SEED.read_text() if SEED.exists() else ""
+    text = deck("operating point of the top", corner, TOP_BLOCKS, top_view(),
+                _tuning_body(corner, band, level, start), "op\nprint all")
+    result, _ = run_top(text, folder, f"seed_b{band}")
+    tally.add(result, 1)
+    voltages = node_voltages(result.log)
+    if "xtop.tp" not in voltages or not np.all(np.isfinite(list(voltages.values()))):
+        raise BenchError(f"the operating point of the top at band {band} gave no finite node voltages")
+    return nodeset_lines(voltages)
 
 
 def divider_timing(wave, vddl):
@@ -106,12 +164,12 @@ def chain_saves():
     return pairs
 
 
-def tuning_point(corner, folder, band, level, name, tally, with_delay=False):
+def tuning_point(corner, folder, band, level, name, tally, nodeset, with_delay=False):
     """Oscillator frequency at one held vctrl, and the divider's timing when asked."""
     pairs = chain_saves() if with_delay else [("tp", "v(xtop.tp)"), ("tn", "v(xtop.tn)")]
     names, saves = [name for name, _ in pairs], [save for _, save in pairs]
     stop = DELAY_RUN if with_delay else LEVEL_RUN
-    result, _ = run(_level_deck(corner, band, level, saves, f"{name}.dat", stop), folder, name)
+    result, _ = run_top(_level_deck(corner, band, level, saves, f"{name}.dat", stop, nodeset), folder, name)
     wave = read_wrdata(folder / f"{name}.dat", names)
     tally.add(result, wave["time"].size)
     wave = increasing(wave)
@@ -122,36 +180,53 @@ def tuning_point(corner, folder, band, level, name, tally, with_delay=False):
 
 
 def fit_oscillator(corner, folder, band, log):
-    """Tuning curve of the preset band on transistors, moving the band until 10.85 GHz lies in
-    the window, then two levels beside the estimated lock voltage."""
+    """The band whose curve passes 10.85 GHz nearest the window's middle, from one level a band
+    starting at the preset, then the lock voltage and gain from a quadratic through the middle and
+    two levels beside the estimated lock voltage."""
     tally = Tally()
-    low, high = WINDOW_EDGE, corner.vddl - WINDOW_EDGE
-    tried = set()
-    while True:
-        tried.add(band)
-        levels = list(np.linspace(low + 0.05, high - 0.05, COARSE_LEVELS))
-        frequencies = []
-        for index, level in enumerate(levels):
-            frequency, _ = tuning_point(corner, folder, band, level, f"fit_b{band}_{index}", tally)
+    middle = corner.vddl / 2
+    tried = {}
+    nodeset = None
+    while band not in tried:
+        nodeset = seed_operating_point(corner, folder, band, middle, tally, nodeset)
+        frequency, _ = tuning_point(corner, folder, band, middle, f"fit_b{band}_mid", tally, nodeset)
+        log(f"fit band {band} vctrl {middle:.3f} V: {frequency / 1e9:.4f} GHz")
+        tried[band] = (frequency, nodeset)
+        band = int(np.clip(band + round((frequency - F_LOCK) / BAND_SPACING), 0, 7))
+    band = min(tried, key=lambda code: abs(tried[code][0] - F_LOCK))
+    centre, nodeset = tried[band]
+
+    levels, frequencies = [middle], [centre]
+    estimate = middle + (F_LOCK - centre) / KVCO_GUESS
+    for attempt in range(2):
+        pair = [estimate - FINE_OFFSET, estimate + FINE_OFFSET]
+        names = [f"fit_b{band}_fine{2 * attempt + index}" for index in range(2)]
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            points = list(pool.map(lambda level, name: tuning_point(corner, folder, band, level, name, tally, nodeset),
+                                   pair, names))
+        for level, (frequency, _) in zip(pair, points):
+            levels.append(level)
             frequencies.append(frequency)
             log(f"fit band {band} vctrl {level:.3f} V: {frequency / 1e9:.4f} GHz")
-        if min(frequencies) <= F_LOCK <= max(frequencies):
+        vlock, gain, curvature = _lock_from_quadratic(np.array(levels), np.array(frequencies), estimate)
+        if abs(vlock - estimate) <= FINE_OFFSET:
             break
-        band += BAND_STEP if F_LOCK > max(frequencies) else -BAND_STEP
-        if band in tried or not 0 <= band <= 7:
-            raise BenchError(f"no band holds {F_LOCK / 1e9} GHz within the tuning window")
-    if np.any(np.diff(frequencies) <= 0):
-        raise BenchError(f"the tuning curve of band {band} does not rise with vctrl: {frequencies}")
-
-    estimate = float(np.interp(F_LOCK, frequencies, levels))
-    for index, level in enumerate((estimate - FINE_OFFSET, estimate + FINE_OFFSET)):
-        frequency, _ = tuning_point(corner, folder, band, level, f"fit_b{band}_fine{index}", tally)
-        levels.append(level)
-        frequencies.append(frequency)
-        log(f"fit band {band} vctrl {level:.3f} V: {frequency / 1e9:.4f} GHz")
-
+        estimate = vlock
+    else:
+        raise BenchError(f"the lock voltage of band {band} moved past the fine levels twice (last {vlock:.3f} V)")
+    if not WINDOW_EDGE <= vlock <= corner.vddl - WINDOW_EDGE:
+        raise BenchError(f"no band holds {F_LOCK / 1e9} GHz within the tuning window "
+                         f"(band {band} at {vlock:.3f} V)")
     order = np.argsort(levels)
     levels, frequencies = np.array(levels)[order], np.array(frequencies)[order]
+    if np.any(np.diff(frequencies) <= 0):
+        raise BenchError(f"the tuning curve of band {band} does not rise with vctrl: {frequencies}")
+    return dict(band=band, levels=levels, frequencies=frequencies, vlock=vlock, kvco=gain,
+                kvco2=curvature, timing=None, tally=tally, nodeset=nodeset)
+
+
+def _lock_from_quadratic(levels, frequencies, estimate):
+    """Lock voltage, gain and curvature from a quadratic through the three levels nearest the estimate."""
     nearest = np.argsort(np.abs(levels - estimate))[:3]
     curvature, slope, offset = np.polyfit(levels[nearest] - estimate, frequencies[nearest], 2)
     roots = np.roots([curvature, slope, offset - F_LOCK]).real if curvature else np.array([(F_LOCK - offset) / slope])
@@ -159,13 +234,13 @@ def fit_oscillator(corner, folder, band, log):
     gain = slope + 2 * curvature * (vlock - estimate)
     if gain <= 0:
         raise BenchError(f"oscillator gain {gain:.3g} Hz/V at the lock voltage is not positive")
-    return dict(band=band, levels=levels, frequencies=frequencies, vlock=vlock, kvco=float(gain),
-                kvco2=float(curvature), timing=None, tally=tally)
+    return vlock, float(gain), float(curvature)
 
 
 def divider_run(corner, folder, fit):
     """The divider's timing from a run of its own at the lock voltage, where no ten-cycle run gives it."""
-    _, timing = tuning_point(corner, folder, fit["band"], fit["vlock"], "fit_divider", fit["tally"], with_delay=True)
+    _, timing = tuning_point(corner, folder, fit["band"], fit["vlock"], "fit_divider", fit["tally"], fit["nodeset"],
+                             with_delay=True)
     return timing
 
 
