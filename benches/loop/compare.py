@@ -97,6 +97,26 @@ def pump_current_at_step(wave, before, after, level, period, cycles=3):
     return icp
 
 
+def pump_gain_at_step(wave, before, after, error_times, errors_deg, period, cycles=3):
+    """Charge a cycle per second of phase error, from the change of both across a reference step.
+
+    This is the gain that the loop sees. It differs from the pump current when the PFD's net
+    on-time is not the phase error, as near zero phase where the reset pulse adds to it.
+    """
+    if before.size < cycles or after.size < cycles:
+        raise MeasureError(f"need {cycles} cycles on either side of the step")
+    centres = np.concatenate([before[-cycles:], after[:cycles]])
+    charge = np.diff(np.interp(_bounds(centres, period), wave["time"], _cumulative(wave)))
+    error = np.interp(centres, error_times, errors_deg) / 360.0 * period
+    change = np.mean(error[cycles:]) - np.mean(error[:cycles])
+    if abs(change) < 20e-12:
+        raise MeasureError(f"the step moved the phase error by only {change * 1e12:.1f} ps")
+    gain = float((np.mean(charge[cycles:]) - np.mean(charge[:cycles])) / change)
+    if not gain > 0:
+        raise MeasureError(f"the charge against phase error across the step came out as {gain:.3g} A")
+    return gain
+
+
 def _cumulative(wave):
     time = wave["time"]
     return np.concatenate([[0.0], np.cumsum(np.diff(time) * 0.5 * (wave["pump"][1:] + wave["pump"][:-1]))])

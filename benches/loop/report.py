@@ -4,7 +4,8 @@ import numpy as np
 
 from benches.loop.fit import predicted_frequency
 from benches.loop.netlist import F_LOCK, F_REF, PUMP_CODE, RATIO
-from benches.loop.compare import loop_params, model_settle, pfd_reset, predicted_errors, pump_current_at_step
+from benches.loop.compare import (loop_params, model_settle, pfd_reset, predicted_errors, pump_current_at_step,
+                                  pump_gain_at_step)
 from benches.loop.runs import cycle_charge
 from measure.lock import decide, phase_errors, settling_time, ten_cycle_decision
 from measure.wave import MeasureError
@@ -149,18 +150,21 @@ def report_settling(prefix, stats, folder):
 # MODEL AGAINST TRANSISTORS
 
 def report_agreement(prefix, stats, corner, fit, filter_elements, step_deg, settle):
-    """The model's settle time after the same step, with the pump current measured across the step
-    and the PFD reset in the cycles before it."""
+    """The model's settle time after the same step, with the charge per phase error measured across
+    the step as its pump current and the PFD reset in the cycles before it."""
     period = 1 / F_REF
     reference = stats["ref"]
     before = reference[reference < stats["step"]]
     after = reference[reference > stats["step"]]
+    times, errors, _ = phase_errors(reference, stats["fb"])
     icp = pump_current_at_step(stats["wave"], before, after, corner.vddl / 2, period)
+    gain = pump_gain_at_step(stats["wave"], before, after, times, errors, period)
     reset = pfd_reset(stats["wave"], before[-10:], corner.vddl / 2, period)
-    params = loop_params(corner, fit, filter_elements, icp, reset)
+    params = loop_params(corner, fit, filter_elements, gain, reset)
     model = model_settle(params, fit["band"], fit["kvco"], fit["vlock"], step_deg)
     error = 100 * abs(model["settle_time"] - settle) / settle
-    emit(f"{prefix}_pump_ua", f"{icp * 1e6:.1f}", "across the step")
+    emit(f"{prefix}_pump_ua", f"{icp * 1e6:.1f}", "across the step, charge over net on-time")
+    emit(f"{prefix}_pump_gain_ua", f"{gain * 1e6:.1f}", "across the step, charge over phase error, the model's pump")
     emit(f"{prefix}_pfd_reset_ps", f"{reset * 1e12:.1f}")
     emit("model_settle_time_us", f"{model['settle_time'] * 1e6:.4f}")
     emit("transistor_settle_time_us", f"{settle * 1e6:.4f}", f"from the {prefix} run")
