@@ -622,3 +622,17 @@ leakage (nA)       0.97                 -0.08                -0.23
 The reset pulse did not move. The worst sample's spur fell by 6 to 11 dB and the detector gain
 rose at every corner, while the mismatch is worst at vddl - 0.3 V, as in the note on the pump
 without cascodes.
+
+Settling agreement
+------------------
+
+- The loop bench gave the model the pump current measured as charge over net on-time across the step
+  (96.6 uA at ss_hot), while the loop sees the charge over the phase error (118.9 uA), because the
+  PFD's net on-time is not the phase error near zero. Recomputed from the loop helper's ss_hot
+  waveforms, the model's settle time moves from 0.1912 to 0.1243 us against the run's 0.0886 us.
+  Fixed: the model now takes the charge over phase error (settling_pump_gain_ua).
+- At tt and ff_cold that change moves little (119.3 and 114.8% apart). The model and the run fall
+  alike after the step, but each overshoots by about the 1 degree band (tt: 1.15 degrees in the
+  model, 0.93 in the run) and returns slowly, so one ends its settling at the end of the fall and the
+  other at the end of the tail. Not fixed. A loop with less overshoot would make the comparison
+  well conditioned, which needs the filter's zero moved and the bandwidth rows rechecked.
