@@ -226,18 +226,49 @@ fitted in the same bench run, and takes hold, cp_en and far_clr from lo_ctrl thr
 ten-cycle run has every block on transistors, starts in lock, and is judged against the model's
 prediction from the oscillator's own frequency measured in its warm-up.
 
-In the CI run of this tree the loop does not lock on transistors. At tt and ff_cold the whole
-top's operating point fails at the second fit level with the five-section varactors (nan in the
-npn13G2 thermal limiter), so those corners give no figure. At ss_hot the fit puts the lock at band 1
-and vctrl = 0.610 V (816 MHz/V), and the warm-up's own frequency agrees with the fit within 0.13 MHz.
-The ten-cycle run counts right (30.91 to 31.00 oscillator cycles a reference cycle), but its phase
-error grows from 10.1 to 15.8 degrees where the model predicts a fall to 4.0 degrees, and vctrl falls
-by 33 mV. An earlier run at tt (blocks before the five-section varactors) gave 3.63 times the
-expected charge in the first cycle. The pump's charge does not follow the phase error: after the
-warm-up's long dn state it delivers 60 to 74 fC a cycle for about eight cycles, its sink falls to
-about half its current under 0.4 V, and switch spikes of 200 to 400 uA on the 0.2 pF of C2 set the
-net charge. The pump needs its switch charge cancelled and its sink held in saturation down to 0.3 V
-before the loop can be shown locked on transistors, and the rows stay open until then.
+In the CI run of 0241211 the loop locks on transistors at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (loop bench, schematic, CI run of 0241211)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - band and lock vctrl of the fit
+     - 3, 0.640 V
+     - 1, 0.610 V
+     - 5, 0.588 V
+   * - oscillator gain at lock
+     - 840 MHz/V
+     - 816 MHz/V
+     - 870 MHz/V
+   * - first cycle's charge over Icp times the error
+     - 1.17
+     - 1.24
+     - 1.23
+   * - static phase error in the settling run
+     - -2.90 deg
+     - -4.63 deg
+     - -1.44 deg
+   * - settle time after a 10 degree step, run
+     - 0.0714 us
+     - 0.0886 us
+     - 0.0743 us
+   * - the same in the model
+     - 0.1566 us
+     - 0.1244 us
+     - 0.1596 us
+
+The whole top's operating point starts from a stored solution of the top through .nodeset, because
+a pair of npn13G2 on a shared emitter node takes NaN in its self-heating node on the first Newton
+step unless that node starts near its solution. The ten-cycle run passes its magnitude checks at
+every corner. The settling run locks before and after the step, but its settle time does not agree
+with the model's. Both fall alike after the step, and both overshoot by about the 1 degree band
+(at tt 0.93 degrees in the run and 1.15 in the model), so one settles at the end of its fall and the
+other at the end of the overshoot's slow tail. A loop with less overshoot would make the comparison
+well conditioned. The settling run is 0.75 us, shorter than the lock count, so lo_ctrl's lock output
+is not reached in it.
 
 Logic
 -----

@@ -25,7 +25,7 @@ each corner to block runs on transistors, and the logic's bench closes lo_ctrl a
 
 ## Results
 
-Figures from the whole `signoff run signoff/lo.toml` of this tree in a clean clone (the CI run),
+Figures from the whole `signoff run signoff/lo.toml` of 0241211 in a clean clone (the CI run),
 on schematics with estimated wire loads. "Schematic" means the transistor netlists in `blocks/`,
 with no layout extracted, and "model" the loop model fitted at the corner to block runs on those
 netlists. Rows with mismatch take the worst of 20 fixed-seed samples at each corner.
@@ -34,32 +34,35 @@ netlists. Rows with mismatch take the worst of 20 fixed-seed samples at each cor
 |---|---|---|---|---|
 | tuning_low | at most 10.42 GHz | 10.22 GHz | ff_cold | osc, schematic |
 | tuning_high | at least 10.93 GHz | 11.20 GHz | ss_hot | osc, schematic |
-| band_overlap | at least 25% | 54.7% | ss_hot | osc, schematic |
+| band_overlap | at least 25% | 54.74% | ss_hot | osc, schematic |
 | bc_reverse_margin | at least 0 mV, -40 and 105 C | 57.7 mV | ff_cold | osc, schematic |
-| squegging_margin | at least 1 | 1.54 | ss_hot | osc, schematic |
-| peak_vce (project) | at most 1.6 V | 1.39 V | ss_hot | osc, schematic |
+| squegging_margin | at least 1 | 1.62 | ff_cold | osc, schematic |
+| peak_vce (project) | at most 1.6 V | 1.39 V | ss_hot, -40 C | osc, schematic |
 | amplitude_floor (project) | at least 150 mV a side | 151.1 mV | tt, 105 C | osc, schematic |
-| loop_bw_n30, loop_bw_n31 | 3 to 7 MHz | 3.50 to 6.25 MHz swept | ff_cold | model bench, model |
-| phase_margin_n30, _n31 | at least 50 deg | 58.5 deg | ff_cold | model bench, model |
-| jitter | at most 1.5 ps (stretch 1.1) | 0.83 ps, estimate | ss_hot | model bench, model |
+| loop_bw_n30, loop_bw_n31 | 3 to 7 MHz | 3.45 to 4.40 MHz (farthest from 5 MHz a corner) | ff_cold | model bench, model |
+| phase_margin_n30, _n31 | at least 50 deg | 58.76 deg | ff_cold | model bench, model |
+| jitter | at most 1.5 ps (stretch 1.1) | 0.787 ps, estimate | ss_hot | model bench, model |
 | lock_time | at most 20 us | 17.68 us | ss_hot | model bench, logic closed around the model |
-| ref_spur | at most -42 dBc | -65.8 dBc | 20 samples | pump, schematic |
-| pfd_reset (project) | at most 150 ps | 191.7 ps, open | ss_hot | pump, schematic |
+| ref_spur | at most -42 dBc | -79.4 dBc | 20 samples | pump, schematic |
+| pfd_reset (project) | at most 150 ps | 139.7 ps | ss_hot | pump, schematic |
 | iq_phase_error | at most 2 deg | 3.12 deg, open | ss_hot | quad, schematic |
-| duty_low, duty_high | 48 to 52% | 49.36 to 50.63% | ss_hot | quad, schematic |
-| power | at most 40 mW | 19.47 mW | tt | power, schematic with the logic's gate netlist |
+| duty_low, duty_high | 48 to 52% | 49.36 to 50.63% | 20 samples | quad, schematic |
+| power | at most 40 mW | 19.73 mW | tt | power, schematic with the logic's gate netlist |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | three fits | logic, RTL in Icarus |
-| lock_transistors, _typical | locked | open, no corner locks | | loop, schematic |
-| settling_agreement | within 20% | open, no figure | | loop |
+| lock_transistors, _typical | locked | locked at tt, ss_hot and ff_cold | every corner | loop, schematic |
+| settling_agreement | within 20% | 119.3%, open (40.5% at ss_hot) | tt | loop, schematic against the model |
+| pump_charge_gain, _offset, _recovery (project) | 20%, 1 fC, 2 cycles | 38.9%, 2.99 fC open; 2 cycles | ff_cold | pump_charge, schematic |
 | flow rows | | open, the OpenROAD flow is not run yet | | |
 
 The project's rows on the window monitor's thresholds (13.7 mV worst against 20), the prescaler
 chain's ratios, div4, edgemon and the bias start-up (2.44 us worst against 3 us) are met at every
-corner. The loop does not lock on transistors: at tt and ff_cold the whole top's operating point
-fails since the five-section varactors, and at ss_hot the ten-cycle run counts right but the pump's
-charge drives the phase error the wrong way (from 10.1 to 15.8 degrees where the model predicts
-4.0). The datasheet gives the cause. Every row that is not met, every part not built yet and every
-bench stand-in stands in `signoff/pending`, which CI prints.
+corner. The loop locks on transistors at every corner. The ten-cycle run with every block on
+transistors falls from about 10 degrees as the model predicts (first cycle's charge 1.17 to 1.24
+times the pump current times the error), and the settling run with lo_ctrl through d_cosim locks
+before and after a 10 degree step. The settle time after the step does not yet agree with the
+model's (40.5 to 119.3% apart), and the pump's charge falls short of the pump current times the
+skew by up to 38.9%. The datasheet gives the causes. Every row that is not met, every part not built
+yet and every bench stand-in stands in `signoff/pending`, which CI prints.
 
 ## Commands
 
@@ -72,18 +75,17 @@ make lock-typical
 sets up the Python packages in a virtual environment under `build/`, synthesises the logic, runs the
 loop bench at the typical corner, prints its figures, draws the lock transient to
 `doc/img/lock_transient.png` and names the rows of that run that are not met. In this tree the loop
-bench's operating point fails at tt, so the target prints the failure, names the open rows and exits
-with an error, and no lock transient is drawn.
+locks at tt, and the target names settling_agreement as not met.
 
 ```
 make test
 ```
 
 runs the unit tests and `signoff run` whole on each configuration in `signoff/`, then prints the open
-items. `.ci/run` installs what it needs and calls `make build` and `make test`. The last whole CI run on a clean clone (0435dad) took
-35.5 minutes of wall time on 8 cores (2132 s), over the 30 minutes that it aims at, and ended in
-SIGNOFF OPEN with the planted faults caught (443 s). The loop bench at ss_hot, about 25 minutes with
-its fit, is the long pole.
+items. `.ci/run` installs what it needs and calls `make build` and `make test`. The last whole CI run on a clean clone (0241211) took
+35.2 minutes of wall time on 8 cores (2109 s), over the 30 minutes that it aims at, and ended in
+SIGNOFF OPEN with the planted faults caught (490 s). The specification rows took 1409 s, in which
+the loop bench ran 12.8 to 13.4 minutes a corner.
 
 Make targets outside CI: `make crossings` (every block's shortest bench at the crossings of the
 specification's ranges, results under `runs/crossings`), `make loop-full` (the whole transistor loop
