@@ -260,6 +260,11 @@ In the CI run of 0241211 the loop locks on transistors at every corner.
      - 0.1244 us
      - 0.1596 us
 
+.. image:: img/lock_transient.png
+
+The lock transient above is the settling run at tt from `make lock-typical` on 32748a5 (schematic,
+loop path on transistors, oscillator and dividers fitted), the same figures as the CI run.
+
 The whole top's operating point starts from a stored solution of the top through .nodeset, because
 a pair of npn13G2 on a shared emitter node takes NaN in its self-heating node on the first Newton
 step unless that node starts near its solution. The ten-cycle run passes its magnitude checks at

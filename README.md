@@ -74,8 +74,8 @@ make lock-typical
 
 sets up the Python packages in a virtual environment under `build/`, synthesises the logic, runs the
 loop bench at the typical corner, prints its figures, draws the lock transient to
-`doc/img/lock_transient.png` and names the rows of that run that are not met. In this tree the loop
-locks at tt, and the target names settling_agreement as not met.
+`doc/img/lock_transient.png` and names the rows of that run that are not met. On 32748a5 the loop
+locked at tt, the plot was drawn and the target named settling_agreement as not met.
 
 ```
 make test
