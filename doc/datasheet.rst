@@ -262,7 +262,7 @@ In the CI run of 0241211 the loop locks on transistors at every corner.
 
 .. image:: img/lock_transient.png
 
-The lock transient above is the settling run at tt from `make lock-typical` on 32748a5 (schematic,
+The lock transient above is the settling run at tt from ``make lock-typical`` on 32748a5 (schematic,
 loop path on transistors, oscillator and dividers fitted), the same figures as the CI run.
 
 The whole top's operating point starts from a stored solution of the top through .nodeset, because
