@@ -77,21 +77,29 @@ def pump_currents(wave, centres, charge, level, period):
     return float(source), float(sink)
 
 
-def pump_current_at_step(wave, before, after, level, period, cycles=3):
-    """Pump current from the change of charge and of net on-time across a reference step.
-
-    Taking the change cancels a steady offset of the pump and any leak that the loop holds.
-    """
+def _across_step(wave, before, after, period, cycles, moved, what):
+    """Change of charge a cycle over the change of moved(centres, bounds), across a reference step."""
     if before.size < cycles or after.size < cycles:
         raise MeasureError(f"need {cycles} cycles on either side of the step")
     centres = np.concatenate([before[-cycles:], after[:cycles]])
     bounds = _bounds(centres, period)
     charge = np.diff(np.interp(bounds, wave["time"], _cumulative(wave)))
-    net = on_times(wave, "up", level, bounds) - on_times(wave, "dn", level, bounds)
-    change = np.mean(net[cycles:]) - np.mean(net[:cycles])
+    values = moved(centres, bounds)
+    change = np.mean(values[cycles:]) - np.mean(values[:cycles])
     if abs(change) < 20e-12:
-        raise MeasureError(f"the step moved the net on-time by only {change * 1e12:.1f} ps")
-    icp = float((np.mean(charge[cycles:]) - np.mean(charge[:cycles])) / change)
+        raise MeasureError(f"the step moved {what} by only {change * 1e12:.1f} ps")
+    return float((np.mean(charge[cycles:]) - np.mean(charge[:cycles])) / change)
+
+
+def pump_current_at_step(wave, before, after, level, period, cycles=3):
+    """Pump current from the change of charge and of net on-time across a reference step.
+
+    Taking the change cancels a steady offset of the pump and any leak that the loop holds.
+    """
+    def net_on_time(_, bounds):
+        return on_times(wave, "up", level, bounds) - on_times(wave, "dn", level, bounds)
+
+    icp = _across_step(wave, before, after, period, cycles, net_on_time, "the net on-time")
     if not icp > 0:
         raise MeasureError(f"the pump current across the step came out as {icp:.3g} A")
     return icp
@@ -103,15 +111,10 @@ def pump_gain_at_step(wave, before, after, error_times, errors_deg, period, cycl
     This is the gain that the loop sees. It differs from the pump current when the PFD's net
     on-time is not the phase error, as near zero phase where the reset pulse adds to it.
     """
-    if before.size < cycles or after.size < cycles:
-        raise MeasureError(f"need {cycles} cycles on either side of the step")
-    centres = np.concatenate([before[-cycles:], after[:cycles]])
-    charge = np.diff(np.interp(_bounds(centres, period), wave["time"], _cumulative(wave)))
-    error = np.interp(centres, error_times, errors_deg) / 360.0 * period
-    change = np.mean(error[cycles:]) - np.mean(error[:cycles])
-    if abs(change) < 20e-12:
-        raise MeasureError(f"the step moved the phase error by only {change * 1e12:.1f} ps")
-    gain = float((np.mean(charge[cycles:]) - np.mean(charge[:cycles])) / change)
+    def phase_error(centres, _):
+        return np.interp(centres, error_times, errors_deg) / 360.0 * period
+
+    gain = _across_step(wave, before, after, period, cycles, phase_error, "the phase error")
     if not gain > 0:
         raise MeasureError(f"the charge against phase error across the step came out as {gain:.3g} A")
     return gain
