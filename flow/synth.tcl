@@ -12,8 +12,6 @@ hierarchy -check -top $top
 
 # GENERIC SYNTHESIS
 synth -top $top -flatten
-techmap -map $::env(FLOW_HOME)/platforms/ihp-sg13g2/cells_latch.v
-opt_clean
 
 # MAPPING TO THE KIT'S CELLS
 # The stock flow leaves sg13g2_dfrbp_2 out, so the gate netlist does the same.
