@@ -1,4 +1,4 @@
-// Reset test of lo_ctrl that counts output bits ever unknown during and after reset.
+// Reset test of lo_ctrl that counts the output and register bits ever unknown during and after reset.
 `timescale 1ns / 1ps
 
 module reset_test;
@@ -71,24 +71,40 @@ module reset_test;
   initial begin
     #1;
     forever begin
-      for (int i = 0; i < Outputs; i++)
-        if (outputs[i] === 1'bx || outputs[i] === 1'bz) unknown[i] = 1'b1;
+      if ($isunknown(outputs))
+        for (int i = 0; i < Outputs; i++)
+          if (outputs[i] === 1'bx || outputs[i] === 1'bz) unknown[i] = 1'b1;
       samples++;
       #0.5;
     end
   end
 
   // SPI FRAME
+  logic [15:0] received;
+
   task automatic frame(input logic [15:0] word, input int bits);
     spi_csb = 1'b0;
     #60;
     for (int i = 15; i > 15 - bits; i--) begin
       spi_mosi = word[i];
       #50 spi_sclk = 1'b1;
+      received[i] = spi_miso;
       #50 spi_sclk = 1'b0;
     end
     #60 spi_csb = 1'b1;
     #100;
+  endtask
+
+  // REGISTER READ
+  int unknown_bits = 0;
+
+  task automatic read_register(input logic [2:0] address);
+    frame({1'b1, address, 12'h000}, 16);
+    for (int i = 11; i >= 0; i--)
+      if (received[i] === 1'bx || received[i] === 1'bz) begin
+        $display("unknown: register %0d bit %0d", address, i);
+        unknown_bits++;
+      end
   endtask
 
   // SEQUENCE
@@ -100,8 +116,18 @@ module reset_test;
     #300 feedback_on = 1'b1;
     #400 rst_n = 1'b1;
 
+    // every register straight after the release
+    // Calibration overwrites TRIM after 3 us and BAND after 4.8 us, so those two are read first.
+    #200;
+    read_register(3'd2);
+    read_register(3'd1);
+    read_register(3'd0);
+    read_register(3'd3);
+    read_register(3'd5);
+    read_register(3'd4);
+
     // calibration running, then a read, a write and a frame cut short
-    #4000;
+    #2000;
     frame(16'h8000 | 16'h4000, 16);
     frame(16'h2005, 16);
     frame(16'h100a, 9);
@@ -137,7 +163,7 @@ module reset_test;
     $display("samples = %0d", samples);
     for (int i = 0; i < Outputs; i++)
       if (unknown[i]) $display("unknown: %s", name(i));
-    $display("reset_unknown_outputs = %0d", $countones(unknown));
+    $display("reset_unknown_outputs = %0d", $countones(unknown) + unknown_bits);
     $finish;
   end
 
