@@ -16,6 +16,7 @@ class OpenLoop(Loop):
 
     OPEN_SUBSTEPS = 8
     drift = 0.0    # relative frequency offset of every band, for drift cases
+    _open_key = None
 
     def frequency_at(self, vctrl):
         return super().frequency_at(vctrl) * (1 + self.drift)
@@ -32,14 +33,22 @@ class OpenLoop(Loop):
         current = self.pump_current()
 
         # FILTER AND DIVIDER COUNT
-        middles = (np.arange(count * self.OPEN_SUBSTEPS) + 0.5) * width
-        ends = (np.arange(count) + 1) * self.period
-        states = self.filter.states(self.state, current, self.hold, np.concatenate([middles, ends]))
-        freqs = self.frequency_at(states[:, 2])
+        # Held at rest the filter state repeats bit for bit from one call to the next, so the last
+        # call's states and frequencies are reused while nothing that sets them has changed.
+        substeps = count * self.OPEN_SUBSTEPS
+        key = (self.state.tobytes(), current, self.hold, count, self.band, self.temp, self.drift, id(self.params))
+        if key != self._open_key:
+            middles = (np.arange(substeps) + 0.5) * width
+            ends = (np.arange(count) + 1) * self.period
+            states = self.filter.states(self.state, current, self.hold, np.concatenate([middles, ends]))
+            freqs = self.frequency_at(states[:, 2])
+            self._open_key = key
+            self._open_result = states, freqs, (freqs[:substeps] * width).tolist(), self.params
+        states, freqs, counts, _ = self._open_result
         alive = [self.oscillating(start + k * self.period) for k in range(count + 1)]
         if any(alive[:count]):
             position = self.count
-            for index, cycles in enumerate(freqs[:middles.size] * width):
+            for index, cycles in enumerate(counts):
                 if not alive[index // self.OPEN_SUBSTEPS]:
                     continue
                 following = position + cycles
@@ -50,7 +59,7 @@ class OpenLoop(Loop):
                     following -= self.ratio
                 position = following
             self.count = position
-        self._settle_state(states[-1])
+        self._settle_state(states[-1].copy())
 
         # PHASE DETECTOR IDLE
         self.up = self.dn = self.source_up = self.source_dn = False
@@ -64,7 +73,7 @@ class OpenLoop(Loop):
             fb_edges = [edge for edge in self.pending_fb if edge < end]
             self.pending_fb = [edge for edge in self.pending_fb if edge >= end]
             self.cycle += 1
-            vctrl = float(states[middles.size + k, 2])
+            vctrl = float(states[substeps + k, 2])
             t_fb, error = math.nan, math.nan
             if self.reference and fb_edges:
                 t_fb = min(fb_edges, key=lambda edge: abs(edge - t_ref))
@@ -77,7 +86,7 @@ class OpenLoop(Loop):
                 t_fb = fb_edges[0] if fb_edges else math.nan
             records.append(Cycle(
                 t_ref=t_ref, t_fb=t_fb, fb_edges=fb_edges, phase_error=error, vctrl=vctrl,
-                up_time=0.0, dn_time=0.0, frequency=float(freqs[middles.size + k]) if alive[k + 1] else 0.0,
+                up_time=0.0, dn_time=0.0, frequency=float(freqs[substeps + k]) if alive[k + 1] else 0.0,
                 far=far, vc_lo=vctrl < p.window[0], vc_hi=vctrl > p.window[1], amp_hi=self.amp_hi()))
         self.time = start + count * self.period
         return records

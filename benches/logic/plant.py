@@ -123,6 +123,13 @@ class Plant:
             getattr(dut, name).value = level
         await Timer(1, "ns")
 
+        # HANDLES AND FLAG LEVELS
+        # A flag is written only when its level changes, which saves four writes a control period.
+        pins = {name: getattr(dut, name) for name in ("clk", "fb4", "rst_n", "ref_ok", "fb_ok", "amp_hi", "far",
+                                                      "vc_lo", "vc_hi", "band", "trim", "hold", "cp_en",
+                                                      "far_clr", "p", "bias_en", "cp_code", "lock", "state")}
+        flags = {"far": 0, "amp_hi": 0, "vc_lo": 0, "vc_hi": 0}
+
         # The first model period ends where the first control period starts.
         loop.steps(1)
         self.origin = now_ps() * 1e-12 - loop.time
@@ -130,22 +137,22 @@ class Plant:
         while True:
             start = loop.time
             if self.release_request and not self.released:
-                dut.rst_n.value = 1
+                pins["rst_n"].value = 1
                 self.released = True
                 self.release_time = start
             clock = self.released and self.reference and self.clock_was_running
             self.clock_was_running = self.released and self.reference
             if clock:
-                dut.clk.value = 1
+                pins["clk"].value = 1
             await Timer(1, "ps")
 
             # LOGIC OUTPUTS INTO THE MODEL
-            band = int(dut.band.value)
-            trim = int(dut.trim.value)
-            hold = int(dut.hold.value)
-            cp_en = int(dut.cp_en.value)
-            far_clr = int(dut.far_clr.value)
-            bits = int(dut.p.value)
+            band = int(pins["band"].value)
+            trim = int(pins["trim"].value)
+            hold = int(pins["hold"].value)
+            cp_en = int(pins["cp_en"].value)
+            far_clr = int(pins["far_clr"].value)
+            bits = int(pins["p"].value)
             if bits not in RATIO_BITS:
                 raise PlantError(f"program bits {bits:04b} select no ratio of the plan")
             loop.band = band
@@ -153,14 +160,14 @@ class Plant:
             loop.hold = bool(hold)
             loop.cp_en = bool(cp_en)
             loop.ratio = RATIO_BITS[bits]
-            loop.bias_en = bool(int(dut.bias_en.value))
+            loop.bias_en = bool(int(pins["bias_en"].value))
             loop.reference = self.reference
-            code = int(dut.cp_code.value)
+            code = int(pins["cp_code"].value)
             if code != self.pump_code:
                 loop.params = pump_step(self.params, code)
                 self.pump_code = code
-            lock = int(dut.lock.value)
-            state = int(dut.state.value)
+            lock = int(pins["lock"].value)
+            state = int(pins["state"].value)
             ref_ok, fb_ok = self.ref_ok, self.fb_ok
 
             # While phase_hits is set the reference phase swings between +HIT and -HIT degrees every
@@ -210,8 +217,11 @@ class Plant:
                 self.far_flag = self.far_flag or any(record.far for record in records)
             last = records[-1]
             settle = end - 20e-12
-            events += [(settle, "far", int(self.far_flag)), (settle, "amp_hi", int(last.amp_hi)),
-                       (settle, "vc_lo", int(last.vc_lo)), (settle, "vc_hi", int(last.vc_hi))]
+            for name, level in (("far", int(self.far_flag)), ("amp_hi", int(last.amp_hi)),
+                                ("vc_lo", int(last.vc_lo)), ("vc_hi", int(last.vc_hi))):
+                if level != flags[name]:
+                    flags[name] = level
+                    events.append((settle, name, level))
 
             self.samples.append(Sample(
                 time=start, lock=lock, frequency=last.frequency, vctrl=last.vctrl,
@@ -224,11 +234,11 @@ class Plant:
                 delay = round((time + self.origin) * 1e12) - now_ps()
                 if delay > 0:
                     await Timer(delay, "ps")
-                getattr(dut, name).value = level
+                pins[name].value = level
                 if name == "ref_ok" and level == 0:
                     await Timer(1, "ps")
                     self.ref_fall_outputs.append(
-                        (int(dut.lock.value), int(dut.hold.value), int(dut.cp_en.value)))
+                        (int(pins["lock"].value), int(pins["hold"].value), int(pins["cp_en"].value)))
             delay = round((end + self.origin) * 1e12) - now_ps()
             if delay > 0:
                 await Timer(delay, "ps")
