@@ -199,18 +199,22 @@ async def target_on_band_boundary(dut):
 
 @cocotb.test()
 async def band_one_count_above(dut):
+    # The band runs at exactly 257/256 of the target where the hold switch and the pump's leakage
+    # leave vctrl, so a long window holds 257 fb4 periods at any phase and ERROR must read +1.
     problems = []
     target = 31 * PARAMS.f_ref
     band = nearest_band(PARAMS, target)
-    params = shifted(PARAMS, target * (LONG_WINDOW + 1) / LONG_WINDOW - vmid_frequency(PARAMS, band))
+    held = PARAMS.vmid + PARAMS.leakage * PARAMS.hold_resistance
+    offset = target * (LONG_WINDOW + 1) / LONG_WINDOW - float(curve(PARAMS, band).frequency(held))
+    params = shifted(PARAMS, offset)
     plant = start_plant(dut, params)
     spi = SpiMaster(dut)
     if await locked(plant, problems, "one count above"):
         check_band(plant, problems, "one count above", {band})
         error = signed_error(await spi.read(5))
         dut._log.info(f"band {plant.latest().band}, ERROR {error}")
-        if not 0 <= error <= 2:
-            problems.append(f"one count above: ERROR reads {error}, expected +1 within a count")
+        if error != 1:
+            problems.append(f"one count above: ERROR reads {error}, expected exactly +1")
         await plant.wait(0.5e-6)
         check_locked(plant, problems, "one count above", 31, span=0.5e-6)
     report(dut, problems)
@@ -556,13 +560,33 @@ async def spi_bad_input(dut):
     plant.release()
     if not await parked(plant):
         problems.append("bad SPI: calibration did not end in Fail")
+
+    # CODES FOUND
+    # With cal_en set, BAND and TRIM hold what calibration left, and a write must not move them.
+    found = [await spi.read(1), await spi.read(2)]
+    codes = [int(dut.band.value), int(dut.trim.value)]
+    if found != codes:
+        problems.append(f"bad SPI: BAND and TRIM read {found} with cal_en set, the pins give {codes}")
+    await spi.write(1, codes[0] ^ 0b101)
+    await spi.write(2, codes[1] ^ 0b10101)
+    written = [await spi.read(1), await spi.read(2)]
+    now = [int(dut.band.value), int(dut.trim.value)]
+    if written != found or now != codes:
+        problems.append(f"bad SPI: writes with cal_en set moved BAND and TRIM from {found} to {written} "
+                        f"or band and trim from {codes} to {now}")
+
+    # BAD FRAMES IN MANUAL MODE
     for address, value in ((0, 0b1010), (1, 2), (2, 7), (3, 3)):
         await spi.write(address, value)
     before = await read_all(spi)
     pins = [int(dut.band.value), int(dut.trim.value), int(dut.cp_code.value), int(dut.p.value)]
+
+    # A bit count that wraps at 32 instead of holding would come back to 16 after 48 clocks.
     frames = [
         ("a BAND write cut after 10 bits", 1 << 12 | 5, 10),
         ("a BAND write cut after 15 bits", 1 << 12 | 5, 15),
+        ("a BAND write run to 17 clocks", 1 << 12 | 6, 17),
+        ("a BAND write run to 48 clocks", 1 << 12 | 6, 48),
         ("a write to STATUS", 4 << 12 | 0xFFF, 16),
         ("a write to ERROR", 5 << 12 | 0xFFF, 16),
         ("a write to address 6", 6 << 12 | 0xFFF, 16),

@@ -259,7 +259,10 @@ class Plant:
 
 
 class SpiMaster:
-    """Four-wire SPI master in mode 0 at 10 MHz: 16-bit frames, read bit, address, 12 data bits."""
+    """Four-wire SPI master in mode 0 at 10 MHz: 16-bit frames, read bit, address, 12 data bits.
+
+    A frame cut short sends the first bits of the word, and one run long sends zeros after it.
+    """
 
     def __init__(self, dut):
         self.dut = dut
@@ -271,7 +274,7 @@ class SpiMaster:
         dut.spi_csb.value = 0
         await Timer(half, "ns")
         for index in range(bits):
-            dut.spi_mosi.value = (word >> (15 - index)) & 1
+            dut.spi_mosi.value = (word >> (15 - index)) & 1 if index < 16 else 0
             await Timer(half, "ns")
             dut.spi_sclk.value = 1
             await Timer(1, "ps")
