@@ -6,8 +6,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "logic"))
 
-from fast_loop import OpenLoop  # noqa: E402
-from model.loop import Loop, LoopParams  # noqa: E402
+from fast_loop import OpenLoop, QuickCurve  # noqa: E402
+from model.loop import Loop, LoopParams, curve  # noqa: E402
 
 
 def params():
@@ -65,3 +65,30 @@ def test_stopped_oscillator_gives_no_edges():
     model.running = False
     edges, records = open_run(model, 40)
     assert edges.size == 0 and all(record.frequency == 0 for record in records)
+
+
+def test_quick_curve_gives_the_fitted_curve_bit_for_bit():
+    fitted = curve(params(), 5)
+    quick = QuickCurve(fitted.voltages, fitted.freqs)
+    voltages = np.random.default_rng(4).uniform(-0.2, 1.4, 5000)
+    assert np.array_equal(quick.frequency(voltages), fitted.frequency(voltages))
+    assert np.array_equal(quick.gain(voltages), fitted.gain(voltages))
+    assert all(quick.frequency(v) == fitted.frequency(v) for v in (-0.2, 0.3, 0.61, 0.9, 1.4))
+
+
+class UncachedLoop(OpenLoop):
+    def steps(self, count):
+        self._open_key = None
+        return super().steps(count)
+
+
+def test_held_loop_reuses_its_states_with_the_same_records():
+    cached, uncached = start(OpenLoop, 0.6), start(UncachedLoop, 0.6)
+    solved = []
+    solve = cached.filter.states
+    cached.filter.states = lambda *args: solved.append(1) or solve(*args)
+    for _ in range(1500):
+        first, second = cached.steps(4), uncached.steps(4)
+        assert [vars(r) for r in first] == [vars(r) for r in second]
+    assert cached.state.tobytes() == uncached.state.tobytes() and cached.count == uncached.count
+    assert len(solved) < 1000

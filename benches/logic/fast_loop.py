@@ -2,7 +2,21 @@ import math
 
 import numpy as np
 
-from model.loop import Cycle, Loop
+from model.loop import Curve, Cycle, Loop, curve
+
+
+class QuickCurve(Curve):
+    """A band curve that clips with np.maximum and np.minimum.
+
+    They give the same values as np.clip, whose wrapper costs more than the arithmetic on the few
+    points that one step of the model evaluates.
+    """
+
+    def _segments(self, v):
+        v = np.minimum(np.maximum(np.asarray(v, dtype=float), self.low), self.high)
+        index = np.minimum(np.maximum(np.searchsorted(self.voltages, v, side="right") - 1, 0), self.voltages.size - 2)
+        width = self.voltages[index + 1] - self.voltages[index]
+        return index, width, (v - self.voltages[index]) / width
 
 
 class OpenLoop(Loop):
@@ -18,8 +32,15 @@ class OpenLoop(Loop):
     drift = 0.0    # relative frequency offset of every band, for drift cases
     _open_key = None
 
+    def band_curve(self):
+        if self.band not in self.curves:
+            fitted = curve(self.params, self.band)
+            self.curves[self.band] = QuickCurve(fitted.voltages, fitted.freqs)
+        return self.curves[self.band]
+
     def frequency_at(self, vctrl):
-        return super().frequency_at(vctrl) * (1 + self.drift)
+        frequency = super().frequency_at(vctrl)
+        return frequency * (1 + self.drift) if self.drift else frequency
 
     def steps(self, count):
         if self.cp_en:
