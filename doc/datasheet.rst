@@ -314,17 +314,27 @@ vmid.
      - signed count error of the chosen band over 256 clocks, read only
 
 The SPI slave takes 16-bit frames in mode 0, MSB first: bit 15 is 1 for a read, bits 14 to 12 the
-address and bits 11 to 0 the data. A read returns its data in the same frame. Only a whole frame
-writes, at the rise of chip select, and a write to a read-only or unknown address changes nothing.
-The interface is sampled by the control clock, so frames sent while the reference is missing are lost.
+address and bits 11 to 0 the data. A read returns its data in the same frame. Only a frame of
+exactly 16 clocks writes, at the rise of chip select, so a frame cut short or run long writes
+nothing. A write to a read-only or unknown address changes nothing, and while cal_en is set a write
+to BAND or TRIM is ignored, because those registers then hold the band and code that calibration
+found. The interface is sampled by the control clock, so frames sent while the reference is missing
+are lost.
 
 The logic bench closes lo_ctrl around the model at the three corners' fits and runs 17 cases (lock
 at both ratios, a target on a band boundary, a band one count above the target, a failed acquisition,
 no band holding the target, a dead oscillator, vctrl drifting out of the window, reference gaps in
 lock and inside a count window, a stopped feedback, cooling from 105 to -40 C, trim tracking, phase
-hits in lock, N written in lock, every register over SPI and bad SPI frames). In the CI run of this tree every case
-passed at the three fits (51 case runs), and the reset test in Icarus found no unknown output during
-or after reset, with the clock running and stopped.
+hits in lock, N written in lock, every register over SPI and bad SPI frames). The band one count
+above the target runs at exactly 257/256 of it where the hold switch leaves vctrl, so a long window
+holds 257 fb4 periods at any phase and ERROR must read +1. The bad SPI frames include BAND and TRIM
+writes with cal_en set and BAND writes run to 17 and 48 clocks. The reset test in Icarus reads every
+register through SPI straight after the release of reset, and it counts every register bit read as
+unknown together with every output bit ever unknown.
+
+In the logic bench run of this tree (``signoff sim signoff/lo.toml logic``) every case passed at the
+three fits (51 case runs), and the reset test found no unknown output or register bit during or
+after reset, with the clock running and stopped.
 
 Quadrature outputs
 ------------------
