@@ -19,15 +19,15 @@ XMpulse_pb pulse delay3 vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1       ; singl
 XMcharge bucket clk vddl vddl sg13_lv_pmos w=0.5u l=0.13u ng=1          ; fills the bucket while clk is low
 XMshare bucket pulse hold vddl sg13_lv_pmos w=2u l=0.13u ng=1           ; shares within the 300 ps pulse
 XCbucket bucket gnd cap_cmim w=6u l=6u                                  ; 54 fF, 19 uA per volt of headroom at 350 MHz
-XChold hold gnd cap_cmim w=8.2u l=8.2u                                  ; 100 fF, near 20 ns with the leak and its own capacitance
+XChold hold gnd cap_cmim w=7.4u l=7.4u                                  ; 82 fF, near 16.5 ns with the leak and 20 fF of its own at tt
 XRleak hold gnd gnd rppd w=0.5u l=311u b=0                               ; 160 kOhm, a resistor holds the timeout better than a long nmos
 
 * SCHMITT INVERTER
-XMschmitt_n1 low hold gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1          ; lower stack
-XMschmitt_n2 flag hold low gnd sg13_lv_nmos w=0.3u l=0.13u ng=1         ; lower stack
+XMschmitt_n1 low hold gnd gnd sg13_lv_nmos w=0.9u l=0.13u ng=1          ; three times nf, keeps the upper threshold under 0.75 V at ss and -40 C
+XMschmitt_n2 flag hold low gnd sg13_lv_nmos w=0.9u l=0.13u ng=1         ; as n1
 XMschmitt_nf low flag vddl gnd sg13_lv_nmos w=0.3u l=0.13u ng=1         ; feedback, raises the upper threshold
-XMschmitt_p1 high hold vddl vddl sg13_lv_pmos w=0.3u l=0.13u ng=1       ; upper stack
-XMschmitt_p2 flag hold high vddl sg13_lv_pmos w=0.3u l=0.13u ng=1       ; upper stack
+XMschmitt_p1 high hold vddl vddl sg13_lv_pmos w=0.5u l=0.13u ng=1       ; raises the lower threshold to shorten the timeout at ss and -40 C
+XMschmitt_p2 flag hold high vddl sg13_lv_pmos w=0.5u l=0.13u ng=1       ; as p1
 XMschmitt_pf high flag gnd vddl sg13_lv_pmos w=0.3u l=0.13u ng=1        ; feedback, lowers the lower threshold
 
 * OUTPUT INVERTER
