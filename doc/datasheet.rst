@@ -393,9 +393,48 @@ The block benches ran once at the crossings of the specification's ranges (make 
 under runs/crossings, blocks before the five-section varactors): slow process at -40 C, fast process
 at 105 C and the low supplies, and slow devices against fast passives and the reverse. The bias
 start-up and vcmon benches hold every row there. These are open: the core's base current reverses
-(-0.5 uA) at fast devices with slow passives and -40 C, edgemon's ok falls while edges arrive at slow
-process and -40 C, the prescaler chain miscounts at slow devices with fast passives, and the quad
-bench's drive check fails at fast devices with slow passives.
+(-0.5 uA) at fast devices with slow passives and -40 C, the prescaler chain miscounts at slow devices
+with fast passives, and the quad bench's drive check fails at fast devices with slow passives.
+
+At slow process and -40 C edgemon's ok rose only 24 ns after the first reference edge, because the
+hold node settled just above the Schmitt inverter's rising threshold. With a lower rising threshold
+edgemon now holds both of its rows at that crossing, at fast process with 105 C and the low supplies,
+and at the three corners (presc bench, schematic, 5df0e9b). The rise of ok is read from the bench's
+own waveform.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Lowest ok from 20 ns
+     - ok rises after the first edge
+     - Timeout
+     - Power
+   * - tt
+     - 99.99 %
+     - 9.1 ns
+     - 12.4 ns
+     - 0.014 mW
+   * - ss_hot
+     - 99.99 %
+     - 9.4 ns
+     - 16.5 ns
+     - 0.012 mW
+   * - ff_cold
+     - 99.99 %
+     - 9.0 ns
+     - 8.9 ns
+     - 0.018 mW
+   * - ss, -40 C
+     - 99.99 %
+     - 13.0 ns
+     - 19.4 ns
+     - 0.011 mW
+   * - ff, 105 C, low supplies
+     - 99.99 %
+     - 6.4 ns
+     - 9.1 ns
+     - 0.015 mW
 
 Open items
 ----------

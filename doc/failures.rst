@@ -199,6 +199,18 @@ Prescaler chain and CMOS feedback path
   feeds the chain's five bias inputs from 50 uA sources until that is found, and the stand-in is
   listed as open.
 
+edgemon late at slow process and -40 C
+  ok did not fall while edges arrived. It rose late, 24 ns after the first edge, and so read -1.0 %
+  of vddl at 20 ns (presc bench, schematic, crossing slow_cold on 9ad2319). At ss, -40 C and 1.14 V
+  the Schmitt inverter's rising threshold sits near 0.84 V, and a run of the block alone, driven as
+  the bench drives it, shows the hold node settling between 0.79 and 0.89 V, so it crept up to the
+  threshold over eight edges.
+
+  We widened the Schmitt inverter's lower stack to 0.9 um against the 0.3 um feedback device, which
+  puts the rising threshold near 0.69 V there. The upper stack went to 0.5 um and the hold capacitor to
+  82 fF, which brings the timeout there from 25.3 to 19.4 ns. ok now rises 13.4 ns after the first
+  edge (presc bench, schematic, slow_cold on 5df0e9b).
+
 Phase detector, charge pump and filter
 --------------------------------------
 
