@@ -16,8 +16,7 @@ HOLD = 7.4 * 7.4 * CMIM
 LEAK = 160e3
 LEAK_CAPACITANCE = 20e-15   # leak resistor, Schmitt gates and share drain, fitted to the hold node's decay at tt
 
-# The crossings of slow process with -40 C and of fast process with 105 C at the low supply come
-# after the three corners, because the Schmitt thresholds move most there.
+# CORNERS AND CROSSINGS
 CORNERS = {
     "tt": ("tt", 27, 1.2),
     "ss": ("ss", 105, 1.14),
