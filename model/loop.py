@@ -42,6 +42,7 @@ class LoopParams:
     temp: float = 27.0          # temperature of the oscillator fit
     freq_tempco: float = 0.0    # relative frequency change per kelvin
     pump_curve: dict = field(default_factory=dict)   # {"vctrl": [...], "up": [...], "dn": [...]}
+    detector: dict = field(default_factory=dict)     # Q(phi): {"phase_deg", "charge", "vctrl", "up", "dn"}
     corner: str = ""
     generated_by: str = ""
     notes: dict = field(default_factory=dict)
@@ -54,6 +55,8 @@ class LoopParams:
         self.amplitude = {int(code): {"trim": float(entry["trim"]), "slope": float(entry["slope"])}
                           for code, entry in self.amplitude.items()}
         self.pump_curve = {key: [float(value) for value in values] for key, values in self.pump_curve.items()}
+        self.detector = {key: ([float(item) for item in value] if isinstance(value, (list, tuple)) else float(value))
+                         for key, value in self.detector.items()}
         self.ratio = int(self.ratio)
         self.check()
 
@@ -90,6 +93,11 @@ class LoopParams:
                 raise LoopError("the pump curve needs two or more points with vctrl increasing")
             if min(self.pump_curve["up"] + self.pump_curve["dn"]) <= 0:
                 raise LoopError("pump currents must be positive")
+        if self.detector:
+            if sorted(self.detector) != ["charge", "dn", "phase_deg", "up", "vctrl"]:
+                raise LoopError("the detector curve needs phase_deg, charge, vctrl, up and dn")
+            Detector(self.detector["phase_deg"], self.detector["charge"], self.detector["up"], self.detector["dn"],
+                     1 / self.f_ref)
 
     def pump_currents(self, vctrl):
         """Up and down currents at vctrl, from the pump curve where there is one."""
@@ -98,6 +106,28 @@ class LoopParams:
         up = np.interp(vctrl, self.pump_curve["vctrl"], self.pump_curve["up"])
         dn = np.interp(vctrl, self.pump_curve["vctrl"], self.pump_curve["dn"])
         return up, dn
+
+    def detector_curve(self, vctrl=None):
+        """Q(phi) scaled by the pump current at vctrl against the current at which it was measured."""
+        if not self.detector:
+            raise LoopError("no detector curve")
+        entry = self.detector
+        scale = 1.0
+        if vctrl is not None:
+            scale = float(np.sum(self.pump_currents(vctrl)) / np.sum(self.pump_currents(entry["vctrl"])))
+        return Detector(entry["phase_deg"], [scale * q for q in entry["charge"]], scale * entry["up"],
+                        scale * entry["dn"], 1 / self.f_ref)
+
+    def detector_gain(self, vctrl=None):
+        """Charge a cycle per second of phase error at the static offset, the gain of the linear loop.
+
+        Without a measured curve it is the pump current, as for an ideal detector and pump.
+        """
+        if self.detector:
+            return self.detector_curve(vctrl).slope()
+        if vctrl is None:
+            return self.icp
+        return 0.5 * float(np.sum(self.pump_currents(vctrl)))
 
     def with_ratio(self, ratio):
         return LoopParams(**{**self.as_dict(), "ratio": ratio})
@@ -145,6 +175,65 @@ class LoopParams:
             return cls(**data)
         except (TypeError, KeyError, AttributeError) as error:
             raise LoopError(f"malformed loop parameters: {error}") from error
+
+
+# PHASE DETECTOR AND PUMP
+
+class Detector:
+    """Net charge into the filter a reference cycle against the phase error, positive when feedback lags.
+
+    Between the measured points the charge is interpolated linearly. Beyond them one source stays on
+    for the extra time, so the charge goes on from the end point at the up current (feedback later)
+    or the down current (feedback earlier).
+    """
+
+    def __init__(self, phase_deg, charge, up, dn, period):
+        self.phase = np.asarray(phase_deg, dtype=float)
+        self.charge_points = np.asarray(charge, dtype=float)
+        self.up, self.dn, self.period = float(up), float(dn), float(period)
+        if self.phase.ndim != 1 or self.phase.size < 3 or self.phase.shape != self.charge_points.shape:
+            raise LoopError("the detector curve needs three or more equal phase and charge points")
+        if not (np.all(np.isfinite(self.phase)) and np.all(np.isfinite(self.charge_points))):
+            raise LoopError("the detector curve has non-finite points")
+        if np.any(np.diff(self.phase) <= 0):
+            raise LoopError("the detector curve's phases must increase")
+        if not (self.up > 0 and self.dn > 0 and self.period > 0):
+            raise LoopError("the detector curve needs positive up and down currents")
+        if not (self.charge_points[0] < 0 < self.charge_points[-1]):
+            raise LoopError("the detector curve must run from negative to positive charge")
+
+    def seconds(self, degrees):
+        return np.asarray(degrees, dtype=float) / 360.0 * self.period
+
+    def charge(self, phase_deg):
+        phase = np.asarray(phase_deg, dtype=float)
+        inside = np.interp(phase, self.phase, self.charge_points)
+        above = self.charge_points[-1] + self.up * self.seconds(phase - self.phase[-1])
+        below = self.charge_points[0] + self.dn * self.seconds(phase - self.phase[0])
+        return np.where(phase > self.phase[-1], above, np.where(phase < self.phase[0], below, inside))
+
+    def offset(self):
+        return zero_crossing(self.phase, self.charge_points)
+
+    def slope(self, at_deg=None, span_deg=1.0):
+        """Charge per second of phase error, from the curve span_deg either side of at_deg (the offset)."""
+        at = self.offset() if at_deg is None else float(at_deg)
+        rise = float(self.charge(at + span_deg) - self.charge(at - span_deg))
+        gain = rise / float(self.seconds(2 * span_deg))
+        if not gain > 0:
+            raise LoopError(f"the detector's charge falls with the phase error at {at:.2f} degrees")
+        return gain
+
+
+def zero_crossing(phase_deg, charge):
+    """The static offset, where the net charge rises through zero, the crossing nearest zero phase."""
+    phase, q = np.asarray(phase_deg, dtype=float), np.asarray(charge, dtype=float)
+    crossings = []
+    for k in np.nonzero((q[:-1] <= 0) & (q[1:] > 0))[0]:
+        crossings.append(phase[k] + (phase[k + 1] - phase[k]) * -q[k] / (q[k + 1] - q[k]))
+    if not crossings:
+        raise LoopError("the detector's charge never rises through zero")
+    return float(min(crossings, key=abs))
 
 
 # OSCILLATOR
@@ -269,11 +358,13 @@ def loop_delay(params):
     return 0.5 / params.f_ref + params.divider_delay
 
 
-def open_loop(params, kvco, f):
+def open_loop(params, kvco, f, gain=None):
+    """Open-loop gain with the detector's gain (charge a cycle per second of phase error)."""
     f = np.asarray(f, dtype=float)
     s = 2j * np.pi * f
     z, _ = impedance(params, f)
-    return params.icp * z * 2 * np.pi * kvco / (2 * np.pi * params.ratio * s) * np.exp(-s * loop_delay(params))
+    gain = params.detector_gain() if gain is None else gain
+    return gain * z * 2 * np.pi * kvco / (2 * np.pi * params.ratio * s) * np.exp(-s * loop_delay(params))
 
 
 def open_loop_phase(params, f):
@@ -285,18 +376,19 @@ def open_loop_phase(params, f):
     return np.degrees(np.angle(z_in) + np.angle(ripple)) - 90 - 360 * f * loop_delay(params)
 
 
-def bandwidth_phase_margin(params, kvco):
+def bandwidth_phase_margin(params, kvco, gain=None):
     if not kvco > 0:
         raise LoopError(f"oscillator gain must be positive, got {kvco}")
+    gain = params.detector_gain() if gain is None else gain
     grid = np.logspace(3, 10, 141)
-    magnitude = np.abs(open_loop(params, kvco, grid))
+    magnitude = np.abs(open_loop(params, kvco, grid, gain))
     above = np.nonzero(magnitude >= 1)[0]
     if above.size == 0 or above[-1] == grid.size - 1:
         raise LoopError("the open loop has no unity-gain crossing between 1 kHz and 10 GHz")
     low, high = np.log(grid[above[-1]]), np.log(grid[above[-1] + 1])
     for _ in range(40):
         middle = 0.5 * (low + high)
-        if abs(open_loop(params, kvco, math.exp(middle))) >= 1:
+        if abs(open_loop(params, kvco, math.exp(middle), gain)) >= 1:
             low = middle
         else:
             high = middle
@@ -321,7 +413,8 @@ def least(values):
 
 
 def sweep(params, points=25):
-    """Bandwidth and margin over every band that holds the lock frequency and over the whole window."""
+    """Bandwidth and margin over every band that holds the lock frequency and over the whole window,
+    with the detector's gain at each vctrl."""
     result = {}
     voltages = np.linspace(params.window[0], params.window[1], points)
     for ratio in RATIOS:
@@ -333,10 +426,9 @@ def sweep(params, points=25):
         for band in bands:
             gains = curve(params, band).gain(voltages)
             for vctrl, kvco in zip(voltages, gains):
-                up, dn = params.pump_currents(vctrl)
-                at_point = LoopParams(**{**at_ratio.as_dict(), "icp": 0.5 * float(up + dn)})
-                bandwidth, margin = bandwidth_phase_margin(at_point, float(kvco))
-                rows.append(dict(band=band, vctrl=float(vctrl), kvco=float(kvco), icp=at_point.icp,
+                gain = at_ratio.detector_gain(vctrl)
+                bandwidth, margin = bandwidth_phase_margin(at_ratio, float(kvco), gain)
+                rows.append(dict(band=band, vctrl=float(vctrl), kvco=float(kvco), gain=gain,
                                  bandwidth=bandwidth, margin=margin))
         result[ratio] = dict(
             bands=bands, rows=rows,
@@ -464,6 +556,11 @@ class Loop:
         self.source_start = math.inf
         self.reset_at = math.inf
 
+        # With a measured Q(phi) the both-on interval carries what makes the cycle's charge match it.
+        self.detector = params.detector_curve() if params.detector else None
+        self.pulse_charge = 0.0
+        self.reset_current = None
+
     # oscillator
 
     @property
@@ -505,6 +602,8 @@ class Loop:
         p = self.params
         current = p.leakage
         node = self.state[0]
+        if self.cp_en and self.source_up and self.source_dn and self.reset_current is not None:
+            return current + self.reset_current
         if self.cp_en and (self.source_up or self.source_dn):
             up, dn = p.pump_currents(node)
             if self.source_up and node < p.vddl:
@@ -580,7 +679,9 @@ class Loop:
             if (self.source_up or self.source_dn) and not 0.1 < self.state[0] < p.vddl - 0.1:
                 horizon = min(horizon, self.time + self.period / 32)
             if horizon > self.time:
+                pumped = self.pump_current() - p.leakage
                 hit = self._advance(horizon - self.time)
+                self.pulse_charge += pumped * (horizon - self.time if hit is None else hit)
                 if hit is not None:
                     self.time += hit
                     self.pending_fb.append(self.time + p.divider_delay)
@@ -593,6 +694,7 @@ class Loop:
                 self.source_up, self.source_dn = self.up, self.dn
             if now == self.reset_at:
                 self.reset_at = math.inf
+                self.reset_current = None
                 up_time += now - up_start
                 dn_time += now - dn_start
                 far |= max(now - self.up_since, now - self.dn_since) > p.far_width
@@ -636,7 +738,15 @@ class Loop:
             self.source_up = self.source_dn = True
             self.source_start = math.inf
             self.reset_at = now + p.pfd_reset
-        elif p.dead_zone > 0:
+            if self.detector is not None:
+                node = float(self.state[0])
+                scale = float(np.sum(p.pump_currents(node)) / np.sum(p.pump_currents(p.detector["vctrl"])))
+                phase = 360.0 * (self.dn_since - self.up_since) / self.period
+                wanted = scale * float(self.detector.charge(phase)) - p.leakage * self.period
+                self.reset_current = (wanted - self.pulse_charge) / p.pfd_reset
+            return
+        self.pulse_charge = 0.0
+        if p.dead_zone > 0:
             self.source_start = now + p.dead_zone
         else:
             self.source_up, self.source_dn = self.up, self.dn

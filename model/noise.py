@@ -81,9 +81,9 @@ def reference_density(f, ratio, dbc=REFERENCE_DBC):
     return np.full_like(np.asarray(f, dtype=float), 2 * 10 ** (dbc / 10) * ratio ** 2)
 
 
-def pump_density(current_density, icp, duty, ratio):
+def pump_density(current_density, gain, duty, ratio):
     """Oscillator phase density, before the loop, from the pump's current noise while it is on."""
-    return (2 * math.pi / icp) ** 2 * duty * np.asarray(current_density) * ratio ** 2
+    return (2 * math.pi / gain) ** 2 * duty * np.asarray(current_density) * ratio ** 2
 
 
 def edge_jitter_density(f, sigma, edge_rate, carrier):
@@ -288,7 +288,8 @@ def lo_spectra(params, point, measured, temp, f=None):
     """
     f = offset_grid() if f is None else np.asarray(f, dtype=float)
     at_ratio = params.with_ratio(point.ratio)
-    low_pass, high_pass = shaping(open_loop(at_ratio, point.kvco, f))
+    gain = at_ratio.detector_gain(point.vctrl)
+    low_pass, high_pass = shaping(open_loop(at_ratio, point.kvco, f, gain))
 
     oscillator, bias, parts = oscillator_densities(f, measured, point.kvco)
     pump_frequency, pump_current = measured["pump"]
@@ -300,7 +301,7 @@ def lo_spectra(params, point, measured, temp, f=None):
 
     spectra = {
         "reference": reference_density(f, point.ratio) * low_pass,
-        "pfd_pump": pump_density(log_interp(f, pump_frequency, pump_current), params.icp, duty, point.ratio)
+        "pfd_pump": pump_density(log_interp(f, pump_frequency, pump_current), gain, duty, point.ratio)
         * low_pass,
         "filter": control_density(f, filter_noise["r1"] + filter_noise["r3"], point.kvco) * high_pass,
         "oscillator": oscillator * high_pass,

@@ -50,7 +50,7 @@ def load_corner(name):
 
 
 def extremes(params):
-    """For each ratio, the pump current and gain where their product is least and greatest.
+    """For each ratio, the detector's gain and the oscillator's where their product is least and greatest.
 
     Bandwidth rises with that product and the margin is single-peaked in bandwidth, so the two
     ends of the sweep carry both the printed bandwidth and the least margin.
@@ -62,8 +62,7 @@ def extremes(params):
         for band in holding_bands(params, ratio):
             gains = curve(params, band).gain(voltages)
             for vctrl, kvco in zip(voltages, gains):
-                up, dn = params.pump_currents(vctrl)
-                pairs.append((0.5 * float(up + dn), float(kvco)))
+                pairs.append((params.detector_gain(vctrl), float(kvco)))
         if not pairs:
             raise SizingError(f"{params.corner}: no band holds N = {ratio}")
         found[ratio] = (min(pairs, key=lambda pair: pair[0] * pair[1]), max(pairs, key=lambda pair: pair[0] * pair[1]))
@@ -94,10 +93,9 @@ class Corners:
         for name in self.params:
             for ratio in RATIOS:
                 params, step = self.at_corner(name, values, code, ratio)
-                for icp, kvco in self.extremes[name][ratio]:
-                    params.icp = icp * step
-                    bandwidth, margin = bandwidth_phase_margin(params, kvco)
-                    rows.append(dict(corner=name, ratio=ratio, icp=params.icp, kvco=kvco, bandwidth=bandwidth,
+                for gain, kvco in self.extremes[name][ratio]:
+                    bandwidth, margin = bandwidth_phase_margin(params, kvco, gain * step)
+                    rows.append(dict(corner=name, ratio=ratio, gain=gain * step, kvco=kvco, bandwidth=bandwidth,
                                      margin=margin))
         return rows
 
@@ -196,7 +194,7 @@ def geometry(values):
 def table(rows):
     lines = []
     for row in rows:
-        lines.append(f"{row['corner']:8s} N {row['ratio']}  Icp {row['icp'] * 1e6:6.1f} uA  Kvco {row['kvco'] / 1e6:6.0f} MHz/V"
+        lines.append(f"{row['corner']:8s} N {row['ratio']}  gain {row['gain'] * 1e6:6.1f} uA  Kvco {row['kvco'] / 1e6:6.0f} MHz/V"
                      f"  bandwidth {row['bandwidth'] / 1e6:5.2f} MHz  margin {row['margin']:5.1f} deg")
     return lines
 

@@ -4,7 +4,8 @@ import math
 import numpy as np
 import pytest
 
-from model.loop import (Curve, Filter, Loop, LoopError, LoopParams, bandwidth_phase_margin, farthest_from,
+from model.fit_check import compare_fits
+from model.loop import (Curve, Detector, Filter, Loop, LoopError, LoopParams, bandwidth_phase_margin, farthest_from,
                         impedance, least, settle, settle_time, sweep)
 
 VOLTAGES = [0.3, 0.45, 0.6, 0.75, 0.9]
@@ -280,3 +281,203 @@ def test_missing_or_garbled_parameters_fail(tmp_path):
 def test_no_band_holding_the_lock_fails():
     with pytest.raises(LoopError, match="no band holds"):
         sweep(make_params(bands={0: {"vctrl": VOLTAGES, "freq": [9e9 + 1e8 * v for v in VOLTAGES]}}))
+
+
+# PHASE DETECTOR CURVE
+
+PERIOD = 1 / 350e6
+PHASES = [-30.0, -20.0, -10.0, -5.0, -2.0, -1.0, 0.0, 1.0, 2.0, 5.0, 10.0, 20.0, 30.0]
+
+
+def seconds(degrees):
+    return np.asarray(degrees, dtype=float) / 360.0 * PERIOD
+
+
+def linear_detector(gain, offset_deg=0.0, up=120e-6, dn=120e-6):
+    phases = [offset_deg + phase for phase in PHASES]
+    return Detector(phases, [gain * float(seconds(phase - offset_deg)) for phase in phases], up, dn, PERIOD)
+
+
+def test_detector_slope_of_a_straight_curve():
+    assert linear_detector(180e-6).slope() == pytest.approx(180e-6, rel=1e-9)
+
+
+def test_detector_slope_tells_a_factor_of_two():
+    assert linear_detector(360e-6).slope() == pytest.approx(360e-6, rel=1e-9)
+    assert linear_detector(90e-6).slope() == pytest.approx(90e-6, rel=1e-9)
+
+
+def test_detector_slope_is_taken_at_the_offset():
+    # 1.5 times Icp within 2 degrees of zero, 0.8 times beyond: the slope at the offset is the steep one
+    steep, shallow = 180e-6, 96e-6
+    charge = [steep * float(seconds(phase)) if abs(phase) <= 2 else
+              math.copysign(steep * float(seconds(2)) + shallow * float(seconds(abs(phase) - 2)), phase)
+              for phase in PHASES]
+    curve = Detector(PHASES, charge, 120e-6, 120e-6, PERIOD)
+    assert curve.slope() == pytest.approx(steep, rel=1e-9)
+    assert curve.slope(at_deg=10.0) == pytest.approx(shallow, rel=1e-9)
+
+
+def test_detector_offset_where_the_charge_crosses_zero():
+    assert linear_detector(150e-6, offset_deg=0.7).offset() == pytest.approx(0.7, abs=1e-9)
+    assert linear_detector(150e-6, offset_deg=-1.3).offset() == pytest.approx(-1.3, abs=1e-9)
+
+
+def test_detector_with_a_swapped_sign_fails():
+    charge = [-150e-6 * float(seconds(phase)) for phase in PHASES]
+    with pytest.raises(LoopError):
+        Detector(PHASES, charge, 120e-6, 120e-6, PERIOD)
+
+
+def test_detector_beyond_the_measured_range_runs_on_one_source():
+    curve = linear_detector(150e-6, up=100e-6, dn=140e-6)
+    end = 150e-6 * float(seconds(30))
+    assert float(curve.charge(40.0)) == pytest.approx(end + 100e-6 * float(seconds(10)), rel=1e-9)
+    assert float(curve.charge(-40.0)) == pytest.approx(-end - 140e-6 * float(seconds(10)), rel=1e-9)
+    assert float(curve.charge(7.5)) == pytest.approx(150e-6 * float(seconds(7.5)), rel=1e-9)
+
+
+@pytest.mark.parametrize("phases, charge", [
+    ([0.0, 1.0], [-1e-15, 1e-15]),
+    ([-1.0, 1.0, 0.5], [-1e-15, 1e-15, 2e-15]),
+    ([-1.0, 0.0, 1.0], [-1e-15, float("nan"), 1e-15]),
+    ([-1.0, 0.0, 1.0], [-1e-15, 0.0]),
+    ([-2.0, -1.0, 1.0], [1e-15, 2e-15, 3e-15]),
+])
+def test_garbled_detector_curves_fail(phases, charge):
+    with pytest.raises(LoopError):
+        Detector(phases, charge, 120e-6, 120e-6, PERIOD)
+
+
+def detector_entry(gain, offset_deg=0.0, vctrl=0.6, current=120e-6):
+    phases = [offset_deg + phase for phase in PHASES]
+    return dict(phase_deg=phases, charge=[gain * float(seconds(phase - offset_deg)) for phase in phases],
+                vctrl=vctrl, up=current, dn=current)
+
+
+def test_loop_gain_is_the_detector_slope():
+    params = make_params(detector=detector_entry(180e-6))
+    assert params.detector_gain() == pytest.approx(180e-6, rel=1e-9)
+    assert make_params().detector_gain() == pytest.approx(120e-6)
+    with_curve = bandwidth_phase_margin(params, 800e6)
+    scaled = bandwidth_phase_margin(make_params(icp=180e-6), 800e6)
+    assert with_curve == pytest.approx(scaled, rel=1e-6)
+
+
+def test_detector_gain_follows_the_pump_current_over_the_window():
+    curve = {"vctrl": [0.3, 0.6, 0.9], "up": [60e-6, 120e-6, 240e-6], "dn": [60e-6, 120e-6, 240e-6]}
+    params = make_params(pump_curve=curve, detector=detector_entry(180e-6))
+    assert params.detector_gain(0.6) == pytest.approx(180e-6, rel=1e-9)
+    assert params.detector_gain(0.9) == pytest.approx(360e-6, rel=1e-9)
+    assert params.detector_gain(0.3) == pytest.approx(90e-6, rel=1e-9)
+
+
+def test_sweep_uses_the_detector_slope():
+    plain = sweep(make_params())
+    steep = sweep(make_params(icp=80e-6, detector=detector_entry(240e-6)))
+    assert steep[31]["rows"][0]["bandwidth"] > 1.5 * plain[31]["rows"][0]["bandwidth"]
+
+
+def filter_charge(params, state):
+    return params.c2 * state[0] + params.c1 * state[1] + params.c3 * state[2]
+
+
+@pytest.mark.parametrize("step_deg", [10.0, -10.0])
+def test_edge_model_delivers_the_curve_charge_in_a_cycle(step_deg):
+    # the curve is 1.5 times Icp near zero and 0.8 times beyond, as the pump bench reads it
+    steep, shallow = 180e-6, 96e-6
+    charge = [steep * float(seconds(phase)) if abs(phase) <= 2 else
+              math.copysign(steep * float(seconds(2)) + shallow * float(seconds(abs(phase) - 2)), phase)
+              for phase in PHASES]
+    params = make_params(detector=dict(phase_deg=PHASES, charge=charge, vctrl=0.6, up=120e-6, dn=120e-6))
+    loop = Loop(params, 3, lock_voltage(params, 3))
+    for _ in range(5):
+        loop.step()
+    loop.phase_step(step_deg)
+    before = filter_charge(params, loop.state)
+    record = loop.step()
+    delivered = filter_charge(params, loop.state) - before
+    expected = float(Detector(PHASES, charge, 120e-6, 120e-6, PERIOD).charge(record.phase_error))
+    assert record.phase_error == pytest.approx(step_deg, abs=0.5)
+    assert delivered == pytest.approx(expected, rel=0.01)
+
+
+def test_edge_model_holds_the_curve_offset():
+    params = make_params(detector=detector_entry(150e-6, offset_deg=0.8))
+    loop = Loop(params, 3, lock_voltage(params, 3))
+    errors = [loop.step().phase_error for _ in range(1500)]
+    assert np.mean(errors[-50:]) == pytest.approx(0.8, abs=0.02)
+
+
+def test_detector_round_trip_and_garbled_detector(tmp_path):
+    params = make_params(detector=detector_entry(180e-6, offset_deg=0.3))
+    path = tmp_path / "params.json"
+    params.to_json(path)
+    assert LoopParams.from_json(path) == params
+    data = json.loads(params.to_json())
+    del data["detector"]["charge"]
+    with pytest.raises(LoopError, match="detector"):
+        LoopParams.from_json(data)
+
+
+# FIT AGAINST THE COMMITTED ONE
+
+def corner_fit(**changes):
+    return make_params(corner="tt", detector=detector_entry(180e-6), **changes)
+
+
+def shifted_bands(shifts):
+    bands = band_table()
+    for band, shift in shifts.items():
+        bands[band] = {"vctrl": VOLTAGES, "freq": [f + shift for f in bands[band]["freq"]]}
+    return bands
+
+
+def test_equal_fits_compare_clean():
+    result = compare_fits(corner_fit(), corner_fit())
+    assert result["band"][0] == 0 and result["gain"][0] == 0 and result["pump"][0] == 0
+    assert result["reset"][0] == 0 and result["trim_mismatches"] == 0
+
+
+def test_a_map_one_band_off_fails():
+    table = band_table()
+    off = {band: table[min(band + 1, 7)] for band in range(8)}
+    result = compare_fits(corner_fit(), corner_fit(bands=off))
+    assert result["band"][0] == pytest.approx(160e6, rel=1e-6)
+    assert result["band"][0] > 10e6
+
+
+@pytest.mark.parametrize("shifts, worst_band", [({2: 4e6, 5: 12e6}, 5), ({2: 12e6, 5: 4e6}, 2)])
+def test_band_error_is_the_worst_in_either_order(shifts, worst_band):
+    result = compare_fits(corner_fit(), corner_fit(bands=shifted_bands(shifts)))
+    assert result["band"][0] == pytest.approx(12e6, rel=1e-6)
+    assert result["band"][1].startswith(f"band {worst_band} ")
+
+
+@pytest.mark.parametrize("fresh, committed", [(120e-6, 126e-6), (126e-6, 120e-6)])
+def test_pump_error_against_the_committed_current(fresh, committed):
+    result = compare_fits(corner_fit(icp=fresh), corner_fit(icp=committed))
+    assert result["pump"][0] == pytest.approx(abs(fresh - committed) / committed, rel=1e-9)
+
+
+def test_stale_detector_gain_and_reset_show():
+    stale = make_params(corner="tt", pfd_reset=134e-12)
+    result = compare_fits(corner_fit(pfd_reset=96e-12), stale)
+    assert result["gain"] == (pytest.approx(0.5, rel=1e-6), "detector gain")
+    assert result["reset"][0] == pytest.approx(38 / 134, rel=1e-6)
+
+
+def test_trim_codes_compare_exactly():
+    amplitude = {band: {"trim": 20.0, "slope": -0.05} for band in range(8)}
+    amplitude[6] = {"trim": 21.0, "slope": -0.05}
+    result = compare_fits(corner_fit(), corner_fit(amplitude=amplitude))
+    assert result["trim_mismatches"] == 1 and result["trim_bands"] == [6]
+
+
+def test_fits_of_other_corners_or_bands_fail():
+    with pytest.raises(LoopError, match="corners"):
+        compare_fits(corner_fit(), make_params(corner="ss_hot"))
+    bands = band_table()
+    del bands[7]
+    with pytest.raises(LoopError, match="one fit only"):
+        compare_fits(corner_fit(), corner_fit(bands=bands))
