@@ -13,8 +13,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.loop.fit import SEED, Tally, divider_run, filter_elements, fit_oscillator, seed_operating_point  # noqa: E402
+from benches.loop.fit import SEED, Tally, divider_run, fit_oscillator, seed_operating_point  # noqa: E402
 from benches.loop.netlist import F_LOCK, WINDOW_EDGE, BenchError  # noqa: E402
+from benches.model import block_parameters  # noqa: E402
 from benches.loop.report import (emit, report_agreement, report_divider, report_fit, report_settling,  # noqa: E402
                                  report_ten_cycles)  # noqa: E402
 from benches.loop.runs import full, settling, ten_cycles  # noqa: E402
@@ -83,7 +84,7 @@ def main():
             return 0
 
         fit = fit_oscillator(corner, folder, args.band, lambda message: print(message, flush=True))
-        elements = filter_elements(corner, folder, fit, fit["tally"])
+        elements = block_parameters(corner, folder / "blocks", fit["tally"])
         report_fit(fit, elements)
 
         results = []

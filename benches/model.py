@@ -8,6 +8,7 @@ import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
@@ -15,7 +16,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.wave import MeasureError, crossings, frequency, read_wrdata  # noqa: E402
-from model.loop import LoopError, LoopParams, sweep  # noqa: E402
+from model.fit_check import compare_fits  # noqa: E402
+from model.loop import Detector, LoopError, LoopParams, sweep, zero_crossing  # noqa: E402
+from benches.loop.fit import filter_elements  # noqa: E402
 from sim import ngspice  # noqa: E402
 
 F_REF = 350e6
@@ -28,7 +31,7 @@ LEVEL_SHARES = (0, 1 / 12, 1 / 4, 1 / 2, 3 / 4, 11 / 12, 1)    # closer at the e
 LEVELS = len(LEVEL_SHARES)
 SEARCH_BANDS = (0, 7)
 BAND_GROUPS = ((0, 1), (2, 3), (4, 5), (6, 7))
-PARALLEL_RUNS = 4
+PARALLEL_RUNS = int(os.environ.get("MODEL_PARALLEL_RUNS", "4"))    # one thread each
 SLOPE_BAND = 7
 WINDOW_EDGE = 0.3
 OSC_STOP = 1.3e-9
@@ -82,7 +85,7 @@ def code_sources(prefix, bits, value):
     return "\n".join(f"V{prefix}{bit} {prefix}{bit} 0 {{vddl * {(value >> bit) & 1}}}" for bit in range(bits))
 
 
-# FILTER AND VCTRL LOAD
+# FILTER
 
 SENSED_BIAS = ("ibias_ps1", "ibias_ps2", "ibias_ps3", "ibias_ps4", "ibias_c2c", "ibias_cp")
 
@@ -92,8 +95,8 @@ def sensed_bias(names):
                    f"w=5u l=0.5u" for name in names) + "\n"
 
 
-def filter_deck(corner, levels):
-    body = bias_block() + unused_bias(["ibias_pd", "ibias_qd"]) + sensed_bias(SENSED_BIAS) + f"""
+def filter_deck(corner):
+    body = bias_block() + unused_bias(["ibias_vco", "ibias_pd", "ibias_qd", "ibias_vcm"]) + sensed_bias(SENSED_BIAS) + f"""
 * FILTER ALONE
 * A 1 GOhm path gives the pump node its operating point with the hold switch open.
 Iin 0 filter_in dc 0 ac 1
@@ -106,50 +109,30 @@ Xfilter filter_in filter_vctrl hold_off vmid 0 lpf
 Vheld held_in 0 {{vddl / 2 + 0.01}}
 Vhold_on hold_on 0 {{vddl}}
 Xheld held_in held_vctrl hold_on vmid 0 lpf
-
-* VCTRL LOAD
-* The oscillator at band 3 and trim 16, with vcmon, on a source that carries the ac probe.
-Vload load 0 dc 0.6 ac 1
-Vcoil vdd coil_tap 0
-Xcoil tp tn coil_tap 0 coil_pi
-Xvco tp tn load vvar band0 band1 band2 trim0 trim1 trim2 trim3 trim4 ibias_vco vbias vdd vddl 0 vco
-Xvcmon load vc_lo vc_hi ibias_vcm vddl 0 vcmon
-{code_sources("band", 3, 3)}
-{code_sources("trim", TRIM_BITS, FREQUENCY_TRIM)}
 """
-    levels_text = " ".join(f"{level:.4f}" for level in levels)
-    control = f"""
+    control = """
 op
 let vmid_level = v(vmid)
 let held_current = -i(Vheld)
 echo "vmid $&vmid_level" > filter_record.txt
 echo "hold $&held_current" >> filter_record.txt
 """ + "\n".join(f'let bias_value = i(Vsense_{name})\necho "bias {index} $&bias_value" >> filter_record.txt'
-                for index, name in enumerate(SENSED_BIAS)) + f"""
+                for index, name in enumerate(SENSED_BIAS)) + """
 ac dec 20 1e4 3e9
 wrdata filter_ac.dat v(filter_in) v(filter_vctrl)
-foreach level {levels_text}
-  alter Vload dc = $level
-  ac lin 1 10e6 10e6
-  let load_imag = imag(i(Vload))
-  echo "load $level $&load_imag" >> filter_record.txt
-end
 echo "done" >> filter_record.txt
 """
-    return deck("Loop filter response and vctrl load", corner, body, control)
+    return deck("Loop filter response", corner, body, control)
 
 
 def read_filter(folder):
-    record = read_record(folder / "filter_record.txt", {"vmid": 1, "hold": 1, "load": 2, "bias": 2})
+    record = read_record(folder / "filter_record.txt", {"vmid": 1, "hold": 1, "bias": 2})
     data = np.loadtxt(folder / "filter_ac.dat", ndmin=2)
     if data.shape[1] != 6:
         raise BenchError(f"filter_ac.dat has {data.shape[1]} columns, expected 6")
     freqs = data[:, 0]
     z_in = data[:, 1] + 1j * data[:, 2]
     z_out = data[:, 4] + 1j * data[:, 5]
-    loads = [(level, -imag / (2 * math.pi * 10e6)) for level, imag in record["load"]]
-    if any(not c > 0 for _, c in loads):
-        raise BenchError(f"vctrl load is not capacitive: {loads}")
     held = record["hold"][0][0]
     if not held > 0:
         raise BenchError(f"the hold switch carries {held} A at 10 mV")
@@ -157,7 +140,7 @@ def read_filter(folder):
     if sorted(bias) != sorted(SENSED_BIAS) or not all(20e-6 < current < 200e-6 for current in bias.values()):
         raise BenchError(f"bias currents out of range or missing: {bias}")
     return dict(vmid=record["vmid"][0][0], hold_resistance=0.01 / held, freqs=freqs, z_in=z_in, z_out=z_out,
-                loads=loads, bias=bias)
+                bias=bias)
 
 
 def network(values, freqs):
@@ -385,6 +368,108 @@ def read_pump(folder, lags, first, vddl, full):
         else:
             raise BenchError("far rose outside the scan")
     return result
+
+
+# CHARGE AGAINST PHASE ERROR
+
+LOCATE_DEG = (0.0, 0.5, -0.5, 1.0, -1.0, 2.0, -2.0, 4.0, -4.0, 8.0, -8.0)
+CURVE_DEG = (1.0, 2.0, 3.0, 5.0, 7.0, 10.0, 15.0, 20.0, 30.0)
+REPEATS = 3                 # cycles at each error, the last is read
+WARM_CYCLES = 3
+DETECTOR_FIRST = 2e-9
+
+
+def detector_schedule(centre, offsets):
+    """Phase errors in degrees, alternating in sign so that vctrl stays near where it started."""
+    errors = [centre]
+    for offset in offsets:
+        if offset:
+            errors += [centre + offset, centre - offset]
+    return errors
+
+
+def detector_lags(errors_deg):
+    """fb against ref, one entry a reference cycle: the warm-up, then each error for REPEATS cycles."""
+    return [0.0] * WARM_CYCLES + [error / 360.0 / F_REF for error in errors_deg for _ in range(REPEATS)]
+
+
+def detector_deck(corner, bias, errors_deg, vctrl, load):
+    """pfd, cp and lpf at vctrl, with fb lagging ref by each error for REPEATS cycles."""
+    period = 1 / F_REF
+    first = DETECTOR_FIRST
+    lags = detector_lags(errors_deg)
+    ref_times = [first + k * period for k in range(len(lags))]
+    fb_times = [first + k * period + lag for k, lag in enumerate(lags)]
+    stop = first + (len(lags) + 0.5) * period
+    level = corner.vddl
+    release = first - 1e-9
+    body = f"""
+* PUMP BIAS
+* The bias block's output at this corner, from its operating point in the filter run.
+{bias_sources(bias, ["ibias_cp"])}
+
+* CLOCKS
+* Edges of 60 ps through 100 Ohm into the pfd.
+Vref ref_source 0 pwl({edge_pwl(ref_times, level, length=period / 2)})
+Vfb fb_source 0 pwl({edge_pwl(fb_times, level, length=period / 2)})
+Rref ref_source ref 100
+Rfb fb_source fb 100
+Cwref ref 0 5f    ; 50 um from the reference input
+Cwfb fb 0 5f      ; 50 um from cml2cmos
+Rclr clr 0 1k     ; far is left set, it does not act on the pump
+Clogic far 0 3f    ; logic input
+
+* PUMP AT CODE {CP_CODE} INTO THE FILTER
+* The filter starts on hold at vctrl and is released a nanosecond before the first edge. Vmeter
+* carries the pump current into the filter.
+Vcp_en cp_en 0 {{vddl}}
+{code_sources("cp_code", 2, CP_CODE)}
+Xpfd ref fb up upb dn dnb far clr vddl 0 pfd
+Xcp up upb dn dnb pump_out ibias_cp cp_en cp_code0 cp_code1 vddl 0 cp
+Vmeter pump_out filter_in 0
+Xfilter filter_in vctrl hold vmid 0 lpf
+Vvmid vmid_source 0 {vctrl:.5f}
+Rvmid vmid_source vmid 1k
+Vhold hold_source 0 pwl(0 {level} {release:.6e} {level} {release + 1e-10:.6e} 0)
+Rhold hold_source hold 1k
+Cload vctrl 0 {load:.4e}    ; oscillator and vcmon on vctrl, from the filter's run at this corner
+"""
+    control = f"""
+tran 2p {stop:.6e} 0 20p
+wrdata detector.dat i(Vmeter) v(vctrl)
+"""
+    return deck("Charge per cycle against phase error into the loop filter", corner, body, control), lags, first
+
+
+def read_detector(folder, lags, errors_deg):
+    """Net charge of the last cycle at each error, and vctrl's range between the cycles."""
+    wave = read_wrdata(folder / "detector.dat", ["current", "vctrl"])
+    charges = cycle_charges(wave, lags, first=DETECTOR_FIRST)
+    last = [WARM_CYCLES + REPEATS * (index + 1) - 1 for index in range(len(errors_deg))]
+    order = np.argsort(errors_deg)
+    between = DETECTOR_FIRST + (np.arange(len(lags)) + 0.5) / F_REF
+    return (np.asarray(errors_deg, dtype=float)[order], charges[last][order],
+            float(np.ptp(np.interp(between, wave["time"], wave["vctrl"]))))
+
+
+def measure_detector(corner, runner, bias, vctrl, load):
+    """Q(phi) at vctrl: a first run finds the static offset, a second measures 1 to 30 degrees either side.
+
+    The offset is where the net charge a cycle crosses zero, so it holds the pump's leakage and mismatch.
+    """
+    located = detector_schedule(0.0, LOCATE_DEG)
+    text, lags, _ = detector_deck(corner, bias, located, vctrl, load)
+    phases, charges, _ = read_detector(runner("detector_locate", text), lags, located)
+    try:
+        offset = zero_crossing(phases, charges)
+    except LoopError as error:
+        raise BenchError(f"no static offset within {max(LOCATE_DEG)} degrees: {error}") from error
+
+    errors = detector_schedule(offset, CURVE_DEG)
+    text, lags, _ = detector_deck(corner, bias, errors, vctrl, load)
+    phases, charges, swing = read_detector(runner("detector_curve", text), lags, errors)
+    return dict(phase_deg=[float(value) for value in phases], charge=[float(value) for value in charges],
+                vctrl=vctrl, located_offset_deg=offset, vctrl_swing=swing)
 
 
 # DIVIDER
@@ -642,16 +727,82 @@ class Runner:
 
 # FIT
 
+class Tally:
+    """Seconds of ngspice, as filter_elements counts them."""
+
+    def __init__(self):
+        self.seconds = 0.0
+
+    def add(self, result, points):
+        self.seconds += result.seconds
+
+
+def filter_and_bias(corner, runner):
+    """The filter's response and elements, the bias currents and vmid at the corner."""
+    filtered = read_filter(runner("filter", filter_deck(corner)))
+    values, rms = fit_filter(filtered["freqs"], filtered["z_in"], filtered["z_out"])
+    if rms > 0.05:
+        raise BenchError(f"the third-order network fits the filter's response only to {rms:.3f} rms in log")
+    tally = Tally()
+    elements = filter_elements(corner, runner.folder / "filter_parts", tally)
+    runner.seconds += tally.seconds
+    return filtered, elements, dict(zip(("r1", "c1", "c2", "r3", "c3"), values), fit_rms_log=rms)
+
+
+def pump_jobs(corner, runner, pool, bias, load):
+    """The pump's runs at three levels and the detector's two runs at the middle, on the pool."""
+    window = (WINDOW_EDGE, corner.vddl - WINDOW_EDGE)
+    jobs = {}
+    for held, full in ((window[0], False), (0.5 * corner.vddl, True), (window[1], False)):
+        text, lags, first, _ = pump_deck(corner, bias, held, full)
+        jobs[held] = (pool.submit(runner, f"pump_{held:.3f}", text), lags, first, full)
+    detector = pool.submit(measure_detector, corner, runner, bias, 0.5 * corner.vddl, load)
+    return jobs, detector
+
+
+def pump_parameters(corner, jobs):
+    """What the loop model takes from the pfd and the pump at the corner: currents over the window,
+    reset, dead zone, far width, leakage and Q(phi) at the middle of the window."""
+    pump_runs, detector_job = jobs
+    pump = {held: read_pump(job.result(), lags, first, corner.vddl, full)
+            for held, (job, lags, first, full) in pump_runs.items()}
+    middle = pump[0.5 * corner.vddl]
+    found = detector_job.result()
+    detector = dict(phase_deg=found["phase_deg"], charge=found["charge"], vctrl=found["vctrl"], up=middle["up"],
+                    dn=middle["dn"])
+    try:
+        curve = Detector(detector["phase_deg"], detector["charge"], detector["up"], detector["dn"], 1 / F_REF)
+        found.update(offset_deg=curve.offset(), gain=curve.slope())
+    except LoopError as error:
+        raise BenchError(f"the detector curve at {corner.name}: {error}") from error
+    return dict(
+        icp=middle["up"], up_down_mismatch=middle["dn"] / middle["up"] - 1, leakage=middle["leakage"],
+        pfd_reset=middle["reset"], dead_zone=middle["dead_zone"], far_width=middle["far_width"],
+        pump_curve=dict(vctrl=sorted(pump), up=[pump[held]["up"] for held in sorted(pump)],
+                        dn=[pump[held]["dn"] for held in sorted(pump)]),
+        detector=detector), dict(pump=pump, detector=found)
+
+
+def block_parameters(corner, folder, tally):
+    """Filter, pfd and pump parameters of the loop model at the corner, from the same runs as this
+    bench's, for the loop bench's comparison. The filter's elements come with them (varactor is the
+    oscillator's own load on vctrl)."""
+    runner = Runner(Path(folder))
+    try:
+        filtered, elements, _ = filter_and_bias(corner, runner)
+        with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+            jobs = pump_jobs(corner, runner, pool, filtered["bias"], elements["varactor"] + elements["vcmon"])
+            fields, _ = pump_parameters(corner, jobs)
+    finally:
+        tally.add(SimpleNamespace(seconds=runner.seconds), 0)
+    return {**elements, **fields}
+
+
 def measure(corner, folder):
     runner = Runner(folder)
     window = (WINDOW_EDGE, corner.vddl - WINDOW_EDGE)
     levels = [window[0] + share * (window[1] - window[0]) for share in LEVEL_SHARES]
-
-    filtered = read_filter(runner("filter", filter_deck(corner, levels)))
-    values, rms = fit_filter(filtered["freqs"], filtered["z_in"], filtered["z_out"])
-    if rms > 0.05:
-        raise BenchError(f"the third-order network fits the filter's response only to {rms:.3f} rms in log")
-
+    filtered, elements, filter_fit = filter_and_bias(corner, runner)
     bias = filtered["bias"]
 
     # The runs after the filter's share nothing, so a few go side by side, each on one thread.
@@ -667,6 +818,9 @@ def measure(corner, folder):
         other, other_temp, main_search, other_search = corner.temp, 27.0, [SLOPE_BAND], SEARCH_BANDS
 
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        # The pump's runs go first, because the detector's two runs follow them one after the other.
+        jobs = pump_jobs(corner, runner, pool, bias, elements["varactor"] + elements["vcmon"])
+
         # The bands run in pairs and each search on its own, longest first, so that no one run sets
         # the bench's time.
         main_jobs = [pool.submit(runner, f"osc_b{bands[0]}", oscillator_deck(corner, None, levels, bands, []))
@@ -678,21 +832,14 @@ def measure(corner, folder):
         other_jobs += [pool.submit(runner, f"osc_{other_temp:.0f}_search_{band}",
                                    oscillator_deck(corner, other_temp, mid_level, [], [band]))
                        for band in other_search]
-
-        pump_jobs = {}
-        for held, full in ((window[0], False), (0.5 * corner.vddl, True), (window[1], False)):
-            text, lags, first, _ = pump_deck(corner, bias, held, full)
-            pump_jobs[held] = (pool.submit(runner, f"pump_{held:.3f}", text), lags, first, full)
         divider_job = pool.submit(runner, "divider", divider_deck(corner, bias))
         bias_start_job = pool.submit(runner, "bias_start", bias_start_deck(corner))
 
-        pump = {held: read_pump(job.result(), lags, first, corner.vddl, full)
-                for held, (job, lags, first, full) in pump_jobs.items()}
+        pump_fields, pump_found = pump_parameters(corner, jobs)
         divider_delay = read_divider(divider_job.result(), corner.vddl)
         bias_start = read_bias_start(bias_start_job.result())
         curves, main_codes = merged_oscillator(main_jobs, levels)
         drift, other_codes = merged_oscillator(other_jobs, mid_level)
-    middle = pump[0.5 * corner.vddl]
 
     if typical:
         codes_27, codes_other = main_codes, other_codes
@@ -705,26 +852,46 @@ def measure(corner, folder):
     thresholds = np.polynomial.Polynomial.fit(SEARCH_BANDS, [codes_27[band] + 1 for band in SEARCH_BANDS], 1)
     amplitude = {band: dict(trim=float(thresholds(band)), slope=slope) for band in range(BANDS)}
 
-    load_max = max(c for _, c in filtered["loads"])
-    r1, c1, c2, r3, c3 = values
     params = LoopParams(
-        f_ref=F_REF, ratio=31, icp=middle["up"], up_down_mismatch=middle["dn"] / middle["up"] - 1,
-        leakage=middle["leakage"], pfd_reset=middle["reset"], dead_zone=middle["dead_zone"],
-        far_width=middle["far_width"], r1=r1, c1=c1, c2=c2, r3=r3, c3=c3 + load_max + TOP_VCTRL_WIRE,
+        f_ref=F_REF, ratio=31, **pump_fields,
+        r1=elements["r1"], c1=elements["c1"], c2=elements["c2"], r3=elements["r3"], c3=elements["c3"],
         divider_delay=divider_delay, window=window, vmid=filtered["vmid"],
         bands={band: {"vctrl": [v for v, _ in points], "freq": [f for _, f in points]}
                for band, points in sorted(curves.items())},
         amplitude=amplitude, bias_start=bias_start, hold_resistance=filtered["hold_resistance"],
         vddl=corner.vddl, temp=corner.temp, freq_tempco=tempco, corner=corner.name,
-        generated_by=f"generated by benches/model.py at corner {corner.name} (--write or MODEL_WRITE)",
-        pump_curve=dict(vctrl=sorted(pump), up=[pump[held]["up"] for held in sorted(pump)],
-                        dn=[pump[held]["dn"] for held in sorted(pump)]),
+        generated_by=generated_by(corner),
         notes=dict(
-            pump={f"{held:.3f}": {key: value for key, value in entry.items()} for held, entry in pump.items()},
-            filter_alone=dict(r1=r1, c1=c1, c2=c2, r3=r3, c3=c3, fit_rms_log=rms),
-            vctrl_load={f"{level:.3f}": c for level, c in filtered["loads"]},
+            pump={f"{held:.3f}": dict(entry) for held, entry in pump_found["pump"].items()},
+            detector=pump_found["detector"],
+            filter_alone={**{name: elements[name] for name in ("r1", "c1", "c2", "r3")}, "c3": elements["c3_alone"]},
+            filter_fit=filter_fit,
+            vctrl_load=dict(varactor=elements["varactor"], vcmon=elements["vcmon"], vctrl=elements["load_vctrl"]),
+            trim_codes={f"{band}_27c": codes_27[band] for band in sorted(codes_27)}
+            | {f"{band}_{other:.0f}c": codes_other[band] for band in sorted(codes_other)},
+            commit=commit(),
             cp_code=CP_CODE))
     return params, runner.seconds
+
+
+REFIT_COMMAND = ("MODEL_WRITE=model/fitted signoff sim signoff/lo.toml model --corner {corner} --samples 0 "
+                 "-j 1 --out build/sim/model_{corner}")
+
+
+def generated_by(corner):
+    return f"generated by benches/model.py with: {REFIT_COMMAND.format(corner=corner.name)}"
+
+
+def commit():
+    """The tree's commit, with a mark when files differ from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return head + ("+changes" if dirty else "")
 
 
 # REPORT
@@ -751,7 +918,8 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description="Loop model fitted to the block benches at a corner")
     parser.add_argument("--corner", help="corner name when run by hand; signoff sets the corner itself")
     parser.add_argument("--write", default=os.environ.get("MODEL_WRITE"),
-                        help="write the fitted parameters to this JSON file (or set MODEL_WRITE)")
+                        help="write the fitted parameters to this JSON file, or to CORNER.json in this folder "
+                             "(or set MODEL_WRITE)")
     options = parser.parse_args(arguments)
     try:
         corner = ngspice.corner_named(options.corner) if options.corner else ngspice.corner_from_env()
@@ -767,8 +935,19 @@ def main(arguments=None):
     except (BenchError, MeasureError, LoopError, ngspice.SimulationError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+    # The committed fit is compared before a refit writes over it.
+    status = 0
+    try:
+        committed = LoopParams.from_json(ROOT / "model" / "fitted" / f"{corner.name}.json")
+        compared = compare_fits(params, committed)
+    except LoopError as error:
+        print(f"model: no comparison with the committed fit: {error}", file=sys.stderr)
+        compared, status = None, 1
     if options.write:
-        params.to_json(options.write)
+        target = Path(options.write)
+        if target.is_dir():
+            target = target / f"{corner.name}.json"
+        params.to_json(target)
 
     print(f"Figures below are from the loop model fitted at corner {corner.name} to block benches on the "
           f"schematics; jitter is an estimate from simulated sensitivities and device noise.")
@@ -784,8 +963,28 @@ def main(arguments=None):
     print(f"c2_pf = {params.c2 * 1e12:.3f}")
     print(f"r3_kohm = {params.r3 / 1e3:.3f}")
     print(f"c3_pf = {params.c3 * 1e12:.3f}")
-    print(f"vctrl_load_ff = {max(params.notes['vctrl_load'].values()) * 1e15:.1f}")
+    load = params.notes["vctrl_load"]
+    print(f"c3_filter_pf = {params.notes['filter_alone']['c3'] * 1e12:.3f}")
+    print(f"vctrl_load_ff = {(load['varactor'] + load['vcmon']) * 1e15:.1f}")
+    print(f"  (vctrl_load_ff: oscillator {load['varactor'] * 1e15:.1f} fF and vcmon {load['vcmon'] * 1e15:.1f} fF "
+          f"at {load['vctrl']:.3f} V, the largest over the window)")
+    print(f"filter_fit_rms_log = {params.notes['filter_fit']['fit_rms_log']:.4f}")
     print(f"bias_start_us = {params.bias_start * 1e6:.3f}")
+
+    found = params.notes["detector"]
+    print(f"detector_offset_deg = {found['offset_deg']:.3f}")
+    print(f"detector_located_offset_deg = {found['located_offset_deg']:.3f}")
+    print(f"detector_gain_ua = {found['gain'] * 1e6:.1f}")
+    print(f"detector_gain_ratio = {found['gain'] / params.icp:.3f}")
+    print(f"detector_vctrl_swing_mv = {found['vctrl_swing'] * 1e3:.1f}")
+    curve = params.detector_curve()
+    offset = curve.offset()
+    for degrees in CURVE_DEG:
+        ratios = [float(curve.charge(offset + sign * degrees)) / (params.icp * float(curve.seconds(sign * degrees)))
+                  for sign in (1, -1)]
+        print(f"  Q(phi) at {degrees:4.1f} degrees from the offset: {ratios[0]:.3f} (feedback late) and "
+              f"{ratios[1]:.3f} (early) of Icp times the error")
+
     for ratio in RATIOS:
         result = swept[ratio]
         gains = [row["kvco"] for row in result["rows"]]
@@ -800,16 +999,29 @@ def main(arguments=None):
         print(f"pm_n{ratio}_deg = {result['least_margin']:.2f}")
     print(f"spice_seconds = {seconds:.0f}")
 
+    if compared:
+        print(f"fit_band_error_mhz = {compared['band'][0] / 1e6:.2f}")
+        print(f"  (fit_band_error_mhz: {compared['band'][1]}, against model/fitted/{corner.name}.json)")
+        print(f"fit_gain_error_pct = {100 * compared['gain'][0]:.2f}")
+        print(f"  (fit_gain_error_pct: {compared['gain'][1]})")
+        print(f"fit_pump_error_pct = {100 * compared['pump'][0]:.2f}")
+        print(f"  (fit_pump_error_pct: {compared['pump'][1]})")
+        print(f"fit_pfd_reset_error_pct = {100 * compared['reset'][0]:.2f}")
+        print(f"fit_trim_mismatches = {compared['trim_mismatches']}")
+        if compared["trim_bands"]:
+            print(f"  (fit_trim_mismatches: bands {', '.join(str(band) for band in compared['trim_bands'])})")
+
     # The lock time runs in Icarus beside the jitter estimate's ngspice runs.
-    status = 0
     with ThreadPoolExecutor(max_workers=1) as pool:
         lock_job = pool.submit(lock_time, params, folder)
         try:
-            from model.noise import jitter
+            from model.noise import NoiseError, jitter
             estimate = jitter(corner, folder, params)
             print(f"jitter_ps = {estimate['jitter_ps']:.4f}")
-            for name, value in estimate.get("by_source", {}).items():
+            for name, value in estimate["by_source"].items():
                 print(f"jitter_{name}_fs = {value:.1f}")
+            if "bias" not in estimate["by_source"]:
+                raise NoiseError("the estimate has no line for the bias")
         except ImportError as error:
             print(f"model: no jitter estimate, model.noise cannot be imported ({error})", file=sys.stderr)
             status = 1

@@ -352,58 +352,6 @@ def test_filter_parts_by_net():
     assert parts[2]["params"] == "w=14.1u l=14.1u"
 
 
-@pytest.mark.parametrize("leak", [0.0, 3e-6])
-def test_pump_current_across_a_step_ignores_a_leak(leak):
-    from benches.loop.compare import pump_current_at_step
-    errors = [20, 20, 20, 99, 95, 92]
-    wave, centres = pulse_wave(errors, 150, 120e-6)
-    wave["pump"] = wave["pump"] + leak
-    found = pump_current_at_step(wave, centres[:3], centres[3:], 0.6, PERIOD)
-    assert found == pytest.approx(120e-6, rel=0.03)
-
-
-def test_pump_current_needs_a_step():
-    from benches.loop.compare import pump_current_at_step
-    wave, centres = pulse_wave([20, 20, 20, 22, 21, 20], 150, 120e-6)
-    with pytest.raises(MeasureError):
-        pump_current_at_step(wave, centres[:3], centres[3:], 0.6, PERIOD)
-
-
-@pytest.mark.parametrize("detector", [1.0, 2.0, 0.5])
-def test_charge_over_phase_error_across_a_step(detector):
-    from benches.loop.compare import pump_gain_at_step
-    on_times = np.array([20, 20, 20, 99, 95, 92])
-    wave, centres = pulse_wave(list(on_times), 150, 120e-6)
-    errors_deg = on_times / detector * 1e-12 / PERIOD * 360
-    found = pump_gain_at_step(wave, centres[:3], centres[3:], centres, errors_deg, PERIOD)
-    assert found == pytest.approx(120e-6 * detector, rel=0.03)
-
-
-def test_reversed_pump_has_no_gain():
-    from benches.loop.compare import pump_gain_at_step
-    on_times = np.array([20, 20, 20, 99, 95, 92])
-    wave, centres = pulse_wave(list(on_times), 150, 120e-6)
-    wave["pump"] = -wave["pump"]
-    with pytest.raises(MeasureError):
-        pump_gain_at_step(wave, centres[:3], centres[3:], centres, on_times * 1e-12 / PERIOD * 360, PERIOD)
-
-
-def test_dead_pump_has_no_gain():
-    from benches.loop.compare import pump_gain_at_step
-    on_times = np.array([20, 20, 20, 99, 95, 92])
-    wave, centres = pulse_wave(list(on_times), 150, 0.0)
-    with pytest.raises(MeasureError):
-        pump_gain_at_step(wave, centres[:3], centres[3:], centres, on_times * 1e-12 / PERIOD * 360, PERIOD)
-
-
-def test_gain_needs_a_step():
-    from benches.loop.compare import pump_gain_at_step
-    on_times = np.array([20, 20, 20, 22, 21, 20])
-    wave, centres = pulse_wave(list(on_times), 150, 120e-6)
-    with pytest.raises(MeasureError):
-        pump_gain_at_step(wave, centres[:3], centres[3:], centres, on_times * 1e-12 / PERIOD * 360, PERIOD)
-
-
 # REFERENCE SOURCE
 
 def pulse_value(time, low, high, delay, rise, fall, width, period):

@@ -4,7 +4,10 @@ import numpy as np
 import pytest
 
 from benches import model as bench
+from benches.loop.fit import vctrl_capacitance, vctrl_loads
+from benches.loop.netlist import BenchError
 from measure.wave import MeasureError
+from model.loop import Detector
 
 PERIOD = 1 / bench.F_REF
 VDDL = 1.2
@@ -93,6 +96,70 @@ def test_dead_pump_fails(tmp_path):
 def test_missing_pump_wave_fails(tmp_path):
     with pytest.raises(MeasureError):
         bench.read_pump(tmp_path, bench.pump_schedule(False), 2e-9, VDDL, False)
+
+
+# CHARGE AGAINST PHASE ERROR
+
+def test_detector_schedule_alternates_about_the_centre():
+    assert bench.detector_schedule(0.4, (0.0, 1.0, 5.0)) == [0.4, 1.4, 0.4 - 1.0, 5.4, 0.4 - 5.0]
+
+
+def detector_wave(tmp_path, errors_deg, gain, offset_deg, reset=100e-12, pump=120e-6):
+    """The pump current into the filter: one source for the skew, then both on for the reset, with
+    the both-on interval carrying the extra charge of a detector of the given gain and offset."""
+    lags, first = bench.detector_lags(errors_deg), bench.DETECTOR_FIRST
+    step = 0.5e-12
+    time = np.arange(0, first + (len(lags) + 0.5) * PERIOD, step)
+    current = np.zeros_like(time)
+    for k, lag in enumerate(lags):
+        ref_edge = first + k * PERIOD
+        early, late = sorted((ref_edge, ref_edge + lag))
+        sign = 1.0 if lag > 0 else -1.0
+        current[(time >= early) & (time < late)] = sign * pump
+        wanted = gain * (lag - offset_deg / 360 * PERIOD)
+        extra = (wanted - sign * pump * (late - early)) / reset
+        current[(time >= late) & (time < late + reset)] = extra
+    vctrl = 0.6 + 0.001 * np.sin(time / 20e-9)
+    write_wave(tmp_path / "detector.dat", time, [current, vctrl])
+    return lags
+
+
+@pytest.mark.parametrize("gain, offset", [(180e-6, 0.4), (90e-6, -0.7)])
+def test_read_detector_gives_each_error_its_charge(tmp_path, gain, offset):
+    errors = bench.detector_schedule(offset, bench.CURVE_DEG)
+    lags = detector_wave(tmp_path, errors, gain, offset)
+    phases, charges, swing = bench.read_detector(tmp_path, lags, errors)
+    assert list(phases) == sorted(errors)
+    expected = gain * (np.array(sorted(errors)) - offset) / 360 * PERIOD
+    assert charges == pytest.approx(expected, rel=0.01, abs=0.1e-15)
+    assert swing == pytest.approx(0.002, abs=0.0005)
+    curve = Detector(phases, charges, 120e-6, 120e-6, PERIOD)
+    assert curve.offset() == pytest.approx(offset, abs=0.03)
+    assert curve.slope() == pytest.approx(gain, rel=0.02)
+
+
+def test_missing_detector_wave_fails(tmp_path):
+    errors = bench.detector_schedule(0.0, bench.LOCATE_DEG)
+    lags = bench.detector_lags(errors)
+    with pytest.raises(MeasureError):
+        bench.read_detector(tmp_path, lags, errors)
+
+
+def test_vctrl_load_lines():
+    omega = 2 * math.pi * 1e6
+    log = "parts\nload 0.30000 {:.6e} {:.6e}\nload 0.60000 {:.6e} {:.6e}\n".format(
+        -omega * 280e-15, -omega * 40e-15, -omega * 250e-15, -omega * 45e-15)
+    oscillator, monitor = vctrl_loads(log, [0.3, 0.6], omega)
+    assert oscillator == pytest.approx([280e-15, 250e-15])
+    assert monitor == pytest.approx([40e-15, 45e-15])
+    with pytest.raises(BenchError, match="no vctrl load"):
+        vctrl_loads(log, [0.3, 0.6, 0.9], omega)
+    with pytest.raises(BenchError, match="cannot read"):
+        vctrl_loads("load 0.30000 nan? x\n", [0.3], omega)
+
+
+def test_c3_sums_the_filter_and_its_loads():
+    assert vctrl_capacitance(110e-15, 280e-15, 40e-15) == pytest.approx(435e-15, rel=1e-9)
 
 
 # DIVIDER

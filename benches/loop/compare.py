@@ -4,19 +4,25 @@ import numpy as np
 
 from benches.loop.netlist import F_REF, RATIO, WINDOW_EDGE
 from measure.wave import MeasureError
-from model.loop import LinearCurve, Loop, LoopError, LoopParams, settle
+from model.loop import LinearCurve, Loop, LoopError, LoopParams
 
-# The model's hold, far and amplitude inputs play no part in these runs, so they carry placeholders.
-UNUSED = dict(leakage=0.0, dead_zone=0.0, bias_start=0.0, hold_resistance=1e3)
+# The model's hold and start-up inputs play no part in these runs, so they carry placeholders.
+UNUSED = dict(bias_start=0.0, hold_resistance=1e3)
+BLOCK_FIELDS = ("icp", "up_down_mismatch", "leakage", "pfd_reset", "dead_zone", "far_width", "pump_curve", "detector",
+                "r1", "c1", "c2", "r3", "c3")
 
 
-def loop_params(corner, fit, elements, icp, pfd_reset, mismatch=0.0):
+def loop_params(corner, fit, blocks):
+    """The model at the corner: pfd, pump and filter from the block benches run inside this bench
+    (benches.model.block_parameters), oscillator and dividers from this bench's fit."""
     timing = fit["timing"]
+    missing = [name for name in BLOCK_FIELDS if name not in blocks]
+    if missing:
+        raise MeasureError(f"the block benches gave no {', '.join(missing)}")
     try:
         return LoopParams(
-            f_ref=F_REF, ratio=RATIO, icp=icp, up_down_mismatch=mismatch, pfd_reset=pfd_reset,
-            far_width=2 * pfd_reset, r1=elements["r1"], c1=elements["c1"], c2=elements["c2"], r3=elements["r3"],
-            c3=elements["c3"], divider_delay=timing["chain_delay"] + timing["converter_delay"],
+            f_ref=F_REF, ratio=RATIO, **{name: blocks[name] for name in BLOCK_FIELDS},
+            divider_delay=timing["chain_delay"] + timing["converter_delay"],
             window=(WINDOW_EDGE, corner.vddl - WINDOW_EDGE), vmid=corner.vddl / 2,
             bands={fit["band"]: {"vctrl": list(fit["levels"]), "freq": list(fit["frequencies"])}},
             amplitude={fit["band"]: {"trim": 0, "slope": 0.0}}, vddl=corner.vddl, temp=corner.temp,
@@ -38,11 +44,26 @@ def predicted_errors(params, band, start_deg, own_hz, kvco, start_nodes, cycles=
     return errors
 
 
-def model_settle(params, band, kvco, vlock, step_deg):
+def model_settle(params, band, kvco, vlock, step_deg, before=1000, after=1500):
+    """The model's phase error (degrees) at each reference edge, before cycles ahead of a reference
+    step of step_deg and after cycles from it, with times from the step.
+
+    The band is a straight line of gain kvco through N times the reference at vlock, which is what
+    the run measures about its own lock point.
+    """
     try:
-        return settle(params, kvco, band, vlock, step_deg=step_deg)
+        curves = {band: LinearCurve(vlock, params.ratio * params.f_ref, kvco)}
+        loop = Loop(params, band, vlock, curves=curves)
+        ahead = [loop.step() for _ in range(before)]
+        loop.phase_step(step_deg)
+        step_time = loop.cycle * loop.period + loop.reference_shift
+        records = ahead + [loop.step() for _ in range(after)]
     except LoopError as exc:
         raise MeasureError(f"the model's settling: {exc}") from exc
+    errors = np.array([record.phase_error for record in records])
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError("the model lost a feedback edge around the step")
+    return dict(times=np.array([record.t_ref for record in records]) - step_time, errors=errors)
 
 
 # PUMP AND PFD FROM A RUN
@@ -75,54 +96,6 @@ def pump_currents(wave, centres, charge, level, period):
     if not (source > 0 and sink > 0):
         raise MeasureError(f"pump currents up {source:.3g} A and down {sink:.3g} A must both be positive")
     return float(source), float(sink)
-
-
-def _across_step(wave, before, after, period, cycles, moved, what):
-    """Change of charge a cycle over the change of moved(centres, bounds), across a reference step."""
-    if before.size < cycles or after.size < cycles:
-        raise MeasureError(f"need {cycles} cycles on either side of the step")
-    centres = np.concatenate([before[-cycles:], after[:cycles]])
-    bounds = _bounds(centres, period)
-    charge = np.diff(np.interp(bounds, wave["time"], _cumulative(wave)))
-    values = moved(centres, bounds)
-    change = np.mean(values[cycles:]) - np.mean(values[:cycles])
-    if abs(change) < 20e-12:
-        raise MeasureError(f"the step moved {what} by only {change * 1e12:.1f} ps")
-    return float((np.mean(charge[cycles:]) - np.mean(charge[:cycles])) / change)
-
-
-def pump_current_at_step(wave, before, after, level, period, cycles=3):
-    """Pump current from the change of charge and of net on-time across a reference step.
-
-    Taking the change cancels a steady offset of the pump and any leak that the loop holds.
-    """
-    def net_on_time(_, bounds):
-        return on_times(wave, "up", level, bounds) - on_times(wave, "dn", level, bounds)
-
-    icp = _across_step(wave, before, after, period, cycles, net_on_time, "the net on-time")
-    if not icp > 0:
-        raise MeasureError(f"the pump current across the step came out as {icp:.3g} A")
-    return icp
-
-
-def pump_gain_at_step(wave, before, after, error_times, errors_deg, period, cycles=3):
-    """Charge a cycle per second of phase error, from the change of both across a reference step.
-
-    This is the gain that the loop sees. It differs from the pump current when the PFD's net
-    on-time is not the phase error, as near zero phase where the reset pulse adds to it.
-    """
-    def phase_error(centres, _):
-        return np.interp(centres, error_times, errors_deg) / 360.0 * period
-
-    gain = _across_step(wave, before, after, period, cycles, phase_error, "the phase error")
-    if not gain > 0:
-        raise MeasureError(f"the charge against phase error across the step came out as {gain:.3g} A")
-    return gain
-
-
-def _cumulative(wave):
-    time = wave["time"]
-    return np.concatenate([[0.0], np.cumsum(np.diff(time) * 0.5 * (wave["pump"][1:] + wave["pump"][:-1]))])
 
 
 def pfd_reset(wave, centres, level, period):

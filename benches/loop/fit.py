@@ -300,9 +300,18 @@ def top_instances(blocks):
     return lines
 
 
-def filter_elements(corner, folder, fit, tally):
-    """R1, C1, C2, R3 and C3 of the filter at the corner, C3 with the oscillator's load on vctrl,
-    from one small-signal run of each part on its own and of the oscillator at the lock voltage."""
+LOAD_BAND = 3
+LOAD_SHARES = (0, 1 / 12, 1 / 4, 1 / 2, 3 / 4, 11 / 12, 1)
+LOAD_FREQUENCY = 1e6
+
+
+def filter_elements(corner, folder, tally):
+    """R1, C1, C2, R3 and C3 of the filter at the corner, from one small-signal run of each part on
+    its own, with the oscillator's and vcmon's load on vctrl at rest over the window.
+
+    C3 takes the largest load over the window, where the ripple pole costs most margin. The model
+    bench and the loop bench both call this, so the two have one C3 at a corner.
+    """
     parts = filter_parts()
     lines, probes = [], []
     for index, part in enumerate(parts):
@@ -315,62 +324,96 @@ def filter_elements(corner, folder, fit, tally):
         else:
             lines.append(f"C{node} {node} 0 {part['value']}")
         probes.append(node)
-    band = fit["band"]
     instances = top_instances(("coil_pi", "vco", "bias"))
+    monitor = [" ".join("vctrl_mon" if net == "vctrl" else net for net in line.split())
+               for line in top_instances(("vcmon",))]
+    if len(monitor) != 1:
+        raise BenchError(f"lo_top has {len(monitor)} vcmon instances, expected 1")
     driven = {"vctrl", "vdd", "vddl", "gnd", "bias_en"} | {f"band{i}" for i in range(3)} | {f"trim{i}" for i in range(5)}
-    loads = sorted({net for line in instances for net in _instance_nets(line)
-                    if net.startswith("ibias") and net != "ibias_vco"})
+    loads = sorted({net for line in instances + monitor for net in _instance_nets(line)
+                    if net.startswith("ibias") and net not in ("ibias_vco", "ibias_vcm")})
+    levels = [WINDOW_EDGE + share * (corner.vddl - 2 * WINDOW_EDGE) for share in LOAD_SHARES]
     body = "\n".join([
         "* PARTS OF THE FILTER ON THEIR OWN", *lines, "",
-        "* OSCILLATOR ON ITS BIAS, AT REST",
+        "* OSCILLATOR AND VCMON ON THEIR BIAS, AT REST",
         "Vdd vdd 0 {vdd}", "Vddl vddl 0 {vddl}", f"Ven bias_en 0 {corner.vddl}",
-        *[f"Vb{i} band{i} 0 {corner.vddl * ((band >> i) & 1)}" for i in range(3)],
+        *[f"Vb{i} band{i} 0 {corner.vddl * ((LOAD_BAND >> i) & 1)}" for i in range(3)],
         *[f"Vt{i} trim{i} 0 {corner.vddl * ((TRIM >> i) & 1)}" for i in range(5)],
-        f"Vctrl vctrl 0 dc {fit['vlock']:.5f} ac 1",
-        *instances,
+        f"Vctrl vctrl 0 dc {levels[0]:.5f} ac 1",
+        f"Vmon vctrl_mon 0 dc {levels[0]:.5f} ac 1",
+        *instances, *monitor,
         *[f"R{net} {net} gnd 14k" for net in loads if net not in driven]])
-    frequency = 1e6
-    control = "\n".join([f"ac lin 1 {frequency} {frequency}",
-                         "echo \"parts\"",
-                         *[f"print i(V{node})" for node in probes],
-                         "print i(Vctrl)"])
-    text = f"""filter parts and oscillator load at the corner
+    control = [f"ac lin 1 {LOAD_FREQUENCY} {LOAD_FREQUENCY}",
+               'echo "parts"',
+               *[f"print i(V{node})" for node in probes]]
+    for level in levels:
+        control += [f"alter Vctrl dc = {level:.5f}", f"alter Vmon dc = {level:.5f}",
+                    f"ac lin 1 {LOAD_FREQUENCY} {LOAD_FREQUENCY}",
+                    "let load_vco = imag(i(Vctrl))", "let load_mon = imag(i(Vmon))",
+                    f'echo "load {level:.5f} $&load_vco $&load_mon"']
+    text = f"""filter parts and vctrl load at the corner
 {header(corner)}
-{cells(['coil_pi', 'vco', 'bias'])}
+{cells(['coil_pi', 'vco', 'bias', 'vcmon'])}
 {body}
 .control
 set num_threads=1
-{control}
+{chr(10).join(control)}
 .endc
 .end
 """
     result, _ = run(text, folder, "filter_parts")
     tally.add(result, 1)
     admittance = {}
-    for name in probes + ["ctrl"]:
+    for name in probes:
         found = re.search(rf"i\(v{name}\)\s*=\s*([-0-9.eE+]+)\s*,\s*([-0-9.eE+]+)", result.log, re.I)
         if not found:
             raise BenchError(f"the filter run printed no current for {name}")
         admittance[name] = -complex(float(found.group(1)), float(found.group(2)))
-    omega = 2 * np.pi * frequency
+    omega = 2 * np.pi * LOAD_FREQUENCY
+    oscillator, monitor_load = vctrl_loads(result.log, levels, omega)
     sums = {}
     for node, part in zip(probes, parts):
         y = admittance[node]
         key = (frozenset(part["nets"]), "r" if part["kind"] == "rppd" else "c")
         value = y.real if key[1] == "r" else y.imag / omega
         sums[key] = sums.get(key, 0.0) + value
+
     def capacitance(net):
         return sums.get((frozenset((net, "gnd")), "c"), 0.0)
+
     def resistance(first, second):
         conductance = sums.get((frozenset((first, second)), "r"), 0.0)
         if conductance <= 0:
             raise BenchError(f"the filter has no resistor from {first} to {second}")
         return 1 / conductance
-    varactor = admittance["ctrl"].imag / omega
+
+    worst = max(range(len(levels)), key=lambda k: oscillator[k] + monitor_load[k])
     elements = dict(r1=resistance("in", "zero"), c1=capacitance("zero"), c2=capacitance("in"),
-                    r3=resistance("in", "vctrl"), c3=capacitance("vctrl") + varactor + TOP_VCTRL_WIRE,
-                    varactor=varactor)
-    for name in ("c1", "c2", "c3"):
+                    r3=resistance("in", "vctrl"), c3_alone=capacitance("vctrl"), varactor=oscillator[worst],
+                    vcmon=monitor_load[worst], load_vctrl=levels[worst])
+    elements["c3"] = vctrl_capacitance(elements["c3_alone"], elements["varactor"], elements["vcmon"])
+    for name in ("c1", "c2", "c3_alone", "varactor"):
         if elements[name] <= 0:
             raise BenchError(f"the filter's {name} came out as {elements[name]:.3g} F")
     return elements
+
+
+def vctrl_loads(log, levels, omega):
+    """Capacitance of the oscillator and of vcmon on vctrl at each level, from the run's load lines."""
+    found = {}
+    for line in log.splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0] == "load":
+            try:
+                found[round(float(fields[1]), 5)] = (-float(fields[2]) / omega, -float(fields[3]) / omega)
+            except ValueError as exc:
+                raise BenchError(f"cannot read the load line {line!r}") from exc
+    missing = [level for level in levels if round(level, 5) not in found]
+    if missing:
+        raise BenchError(f"the filter run gave no vctrl load at {missing}")
+    return [found[round(level, 5)][0] for level in levels], [found[round(level, 5)][1] for level in levels]
+
+
+def vctrl_capacitance(filter_c3, varactor, vcmon):
+    """C3 of the loop: the filter's own, the oscillator's and vcmon's load, and the top's wire."""
+    return filter_c3 + varactor + vcmon + TOP_VCTRL_WIRE

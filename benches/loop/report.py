@@ -4,11 +4,11 @@ import numpy as np
 
 from benches.loop.fit import predicted_frequency
 from benches.loop.netlist import F_LOCK, F_REF, PUMP_CODE, RATIO
-from benches.loop.compare import (loop_params, model_settle, pfd_reset, predicted_errors, pump_current_at_step,
-                                  pump_gain_at_step)
+from benches.loop.compare import loop_params, model_settle, pfd_reset, predicted_errors
 from benches.loop.runs import cycle_charge
 from measure.lock import decide, phase_errors, settling_time, ten_cycle_decision
 from measure.wave import MeasureError
+from model.loop import LoopError, settle_time
 
 LOCK_COUNT = 128 * 4
 SETTLE_BAND_DEG = 1.0
@@ -74,7 +74,7 @@ def ten_cycle_figures(stats, corner, fit, filter_elements):
     own_at_start = stats["own"] + fit["kvco"] * (stats["nodes"][2] - stats["warm_vctrl"])
     charge = cycle_charge(stats["wave"], reference[:10], period)
     reset = pfd_reset(stats["wave"], reference[:10], corner.vddl / 2, period)
-    params = loop_params(corner, fit, filter_elements, planned_pump_current(), reset)
+    params = loop_params(corner, fit, filter_elements)
     predicted = predicted_errors(params, fit["band"], errors[0], own_at_start, fit["kvco"], stats["nodes"])
     decision = ten_cycle_decision(reference, stats["fb"], stats["osc"], charge, predicted, own_at_start, RATIO,
                                   planned_pump_current())
@@ -150,23 +150,24 @@ def report_settling(prefix, stats, folder):
 # MODEL AGAINST TRANSISTORS
 
 def report_agreement(prefix, stats, corner, fit, filter_elements, step_deg, settle):
-    """The model's settle time after the same step, with the charge per phase error measured across
-    the step as its pump current and the PFD reset in the cycles before it."""
+    """The model's settle time after the same step, with every pfd, pump and filter parameter from
+    the block benches run at the corner in this bench, none from the run it is compared with."""
     period = 1 / F_REF
-    reference = stats["ref"]
-    before = reference[reference < stats["step"]]
-    after = reference[reference > stats["step"]]
-    times, errors, _ = phase_errors(reference, stats["fb"])
-    icp = pump_current_at_step(stats["wave"], before, after, corner.vddl / 2, period)
-    gain = pump_gain_at_step(stats["wave"], before, after, times, errors, period)
+    before = stats["ref"][stats["ref"] < stats["step"]]
     reset = pfd_reset(stats["wave"], before[-10:], corner.vddl / 2, period)
-    params = loop_params(corner, fit, filter_elements, gain, reset)
+    params = loop_params(corner, fit, filter_elements)
     model = model_settle(params, fit["band"], fit["kvco"], fit["vlock"], step_deg)
-    error = 100 * abs(model["settle_time"] - settle) / settle
-    emit(f"{prefix}_pump_ua", f"{icp * 1e6:.1f}", "across the step, charge over net on-time")
-    emit(f"{prefix}_pump_gain_ua", f"{gain * 1e6:.1f}", "across the step, charge over phase error, the model's pump")
-    emit(f"{prefix}_pfd_reset_ps", f"{reset * 1e12:.1f}")
-    emit("model_settle_time_us", f"{model['settle_time'] * 1e6:.4f}")
+    ahead = model["times"] < 0
+    try:
+        modelled = settle_time(model["times"][~ahead], model["errors"][~ahead], band=SETTLE_BAND_DEG,
+                               final=float(np.mean(model["errors"][ahead][-100:])))
+    except LoopError as exc:
+        raise MeasureError(f"the model's settling: {exc}") from exc
+    error = 100 * abs(modelled - settle) / settle
+    emit(f"{prefix}_pfd_reset_ps", f"{reset * 1e12:.1f}", "the run's own, not given to the model")
+    emit("model_pfd_reset_ps", f"{params.pfd_reset * 1e12:.1f}")
+    emit("model_detector_gain_ua", f"{params.detector_gain() * 1e6:.1f}", "Q(phi) slope at the static offset")
+    emit("model_settle_time_us", f"{modelled * 1e6:.4f}")
     emit("transistor_settle_time_us", f"{settle * 1e6:.4f}", f"from the {prefix} run")
     emit("settle_error_pct", f"{error:.1f}")
     return error
