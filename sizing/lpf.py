@@ -215,6 +215,17 @@ def main():
         print("  " + line)
     print(f"  transimpedance at the reference {corners.ripple(present):.0f} Ohm")
 
+    # R1 alone moves the bandwidth and leaves the zero, the ripple pole and the drawn capacitors as they are.
+    centred = {**present, "r1": round(centred_r1(corners, present, code) / 100) * 100}
+    rows = corners.evaluate(centred, code)
+    highest = max(rows, key=lambda row: row["bandwidth"])
+    print(f"Present filter with R1 centred, pump code {code}: bandwidth up to {spread(rows) / 1e6:.2f} MHz from "
+          f"5 MHz, least margin {min(row['margin'] for row in rows):.1f} deg, margin at the highest bandwidth "
+          f"{highest['margin']:.1f} deg")
+    for line in geometry(centred) + table(rows):
+        print("  " + line)
+    print(f"  transimpedance at the reference {corners.ripple(centred):.0f} Ohm")
+
     for step in sorted(PUMP_STEP):
         values, rows = design(corners, step, ripple_limit)
         highest = max(rows, key=lambda row: row["bandwidth"])
