@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIZING := $(wildcard sizing/*.py)
 
-.PHONY: all build venv synth sizing test pytest signoff pending lock-typical presc loop-full crossings tuning-plot clean
+.PHONY: all build venv synth sizing test pytest signoff pending lock-typical presc loop-full crossings tuning-plot refit clean
 
 CORNER ?= tt
 
@@ -66,6 +66,14 @@ presc:
 loop-full:
 	@mkdir -p runs/loop_full
 	$(PYTHON) benches/loop.py --corner $(CORNER) --form full --length 1.6e-6 | tee runs/loop_full/$(CORNER).txt
+
+# The loop model's committed parameters, model/fitted/CORNER.json, from the model bench at each corner.
+refit: venv
+	@for corner in tt ss_hot ff_cold; do \
+	  MODEL_WRITE=model/fitted signoff sim signoff/lo.toml model --corner $$corner --samples 0 -j 1 \
+	    --out build/sim/model_$$corner; \
+	done
+	@git status --short model/fitted
 
 crossings: venv
 	signoff/crossings/run
