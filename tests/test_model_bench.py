@@ -219,3 +219,45 @@ def test_record_must_be_complete_and_readable(tmp_path):
         bench.read_record(path, {"vmid": 1})
     path.write_text("vmid 0.6\ndone\n")
     assert bench.read_record(path, {"vmid": 1}) == {"vmid": [(0.6,)]}
+
+
+# THE LOOP BENCH'S MODEL
+
+def loop_fit():
+    voltages = [0.3, 0.45, 0.6, 0.75, 0.9]
+    return dict(band=3, levels=voltages, frequencies=[10.85e9 + 850e6 * (v - 0.6) for v in voltages],
+                timing=dict(chain_delay=120e-12, converter_delay=30e-12))
+
+
+def loop_blocks(offset_deg=0.5):
+    phases = [offset_deg + step for step in (-30, -10, -2, -1, 0, 1, 2, 10, 30)]
+    charge = [180e-6 * (phase - offset_deg) / 360 * PERIOD for phase in phases]
+    return dict(icp=120e-6, up_down_mismatch=0.0, leakage=0.0, pfd_reset=100e-12, dead_zone=0.0, far_width=200e-12,
+                pump_curve={}, detector=dict(phase_deg=phases, charge=charge, vctrl=0.6, up=120e-6, dn=120e-6),
+                r1=6.9e3, c1=20e-12, c2=0.2e-12, r3=8e3, c3=0.45e-12)
+
+
+def test_loop_bench_model_takes_the_block_parameters():
+    from benches.loop.compare import loop_params
+    from sim.ngspice import corner_named
+    params = loop_params(corner_named("tt"), loop_fit(), loop_blocks())
+    assert params.detector_gain() == pytest.approx(180e-6, rel=1e-6)
+    assert params.c3 == 0.45e-12 and params.r1 == 6.9e3
+    blocks = loop_blocks()
+    del blocks["detector"]
+    with pytest.raises(MeasureError, match="detector"):
+        loop_params(corner_named("tt"), loop_fit(), blocks)
+
+
+@pytest.mark.parametrize("step_deg", [10.0, -10.0])
+def test_model_trajectory_around_a_step(step_deg):
+    from benches.loop.compare import loop_params, model_settle
+    from sim.ngspice import corner_named
+    params = loop_params(corner_named("tt"), loop_fit(), loop_blocks(offset_deg=0.5))
+    found = model_settle(params, 3, 850e6, 0.6, step_deg, before=600, after=400)
+    times, errors = found["times"], found["errors"]
+    assert times.size == errors.size == 1000
+    assert np.all(times[:600] < 0) and np.all(times[600:] >= 0)
+    assert np.mean(errors[500:600]) == pytest.approx(0.5, abs=0.02)
+    assert errors[600] == pytest.approx(0.5 + step_deg, abs=0.3)
+    assert np.mean(errors[-50:]) == pytest.approx(0.5, abs=0.02)
