@@ -636,3 +636,33 @@ Settling agreement
   model, 0.93 in the run) and returns slowly, so one ends its settling at the end of the fall and the
   other at the end of the tail. Not fixed. A loop with less overshoot would make the comparison
   well conditioned, which needs the filter's zero moved and the bandwidth rows rechecked.
+
+Loop model
+----------
+
+The model's pump gain was the DC current
+  The detector gives 1.43 to 1.44 times the pump current per unit of phase error at its static
+  offset at tt and ss_hot (model bench, schematic, b6b5e74), 0.81 to 0.88 at 30 degrees, and the
+  model took 1.0 everywhere. With the measured slope the old filter put the highest N = 31 bandwidth
+  at 7.65 MHz at tt and 8.46 MHz at ff_cold. The model bench now measures Q(phi) with the pfd, the
+  pump and the real filter, the edge model delivers that charge each cycle, and the linear rows take
+  its slope. R1 came down from 9.8 to 6.9 kOhm (sizing/lpf.py), which gives 3.9 to 5.7 MHz at tt.
+
+The settling comparison was fitted to the run it judged
+  The loop bench gave the model the charge per phase error measured across the step in the settling
+  run itself, so the comparison could not fail on the pump. The loop bench now runs the model
+  bench's filter, pump and detector runs at its corner (benches.model.block_parameters) and gives
+  the model nothing from the settling run.
+
+Two values of C3
+  The model took C3 as the filter's fit plus the oscillator's and vcmon's load at 10 MHz, the
+  largest over the window (0.439 pF at tt), and the loop bench took the oscillator alone at the lock
+  voltage (0.294 pF). One function (filter_elements in benches/loop/fit.py) now gives both benches
+  the filter's own capacitors plus both loads, the largest over the window (0.445 pF at tt).
+
+A stale fit passed unnoticed
+  model/fitted/ was last written before the new pfd and pump, with pfd_reset 134 ps at tt against
+  96 ps from the present blocks, and nothing compared the two. The model bench now compares its
+  fresh fit with the committed one in five project rows (band curves within 10 MHz, gains, pump
+  currents and the reset within 5%, trim codes exactly). The first refit (b6b5e74) read 40.8% on the
+  detector gain and 28.5% on the reset at tt against the old files.
