@@ -38,7 +38,6 @@ OSC_STOP = 1.3e-9
 OSC_SETTLED = 0.8e-9
 SEARCH_STOP = 1.8e-9
 NOMINAL_OSC = 10.7e9
-TOP_VCTRL_WIRE = 5e-15      # lo_top's own wire on vctrl
 BLOCKS = ("coil_pi", "vco", "peakdet", "quad_div2", "lo_buf", "presc23", "cml2cmos", "div4", "edgemon",
           "pfd", "cp", "lpf", "vcmon", "bias")
 
