@@ -107,14 +107,19 @@ class LoopParams:
         dn = np.interp(vctrl, self.pump_curve["vctrl"], self.pump_curve["dn"])
         return up, dn
 
+    def detector_scale(self, vctrl=None):
+        """Pump current at vctrl (the curve's own by default) over the current the curve was measured with,
+        so that a pump curve scaled for another cp code scales the detector too."""
+        entry = self.detector
+        vctrl = entry["vctrl"] if vctrl is None else vctrl
+        return float(np.sum(self.pump_currents(vctrl)) / (entry["up"] + entry["dn"]))
+
     def detector_curve(self, vctrl=None):
         """Q(phi) scaled by the pump current at vctrl against the current at which it was measured."""
         if not self.detector:
             raise LoopError("no detector curve")
         entry = self.detector
-        scale = 1.0
-        if vctrl is not None:
-            scale = float(np.sum(self.pump_currents(vctrl)) / np.sum(self.pump_currents(entry["vctrl"])))
+        scale = self.detector_scale(vctrl)
         return Detector(entry["phase_deg"], [scale * q for q in entry["charge"]], scale * entry["up"],
                         scale * entry["dn"], 1 / self.f_ref)
 
@@ -557,7 +562,8 @@ class Loop:
         self.reset_at = math.inf
 
         # With a measured Q(phi) the both-on interval carries what makes the cycle's charge match it.
-        self.detector = params.detector_curve() if params.detector else None
+        self.detector = params.detector_curve(params.detector["vctrl"]) if params.detector else None
+        self.detector_base = params.detector_scale() if params.detector else 1.0
         self.pulse_charge = 0.0
         self.reset_current = None
 
@@ -739,8 +745,7 @@ class Loop:
             self.source_start = math.inf
             self.reset_at = now + p.pfd_reset
             if self.detector is not None:
-                node = float(self.state[0])
-                scale = float(np.sum(p.pump_currents(node)) / np.sum(p.pump_currents(p.detector["vctrl"])))
+                scale = p.detector_scale(float(self.state[0])) / self.detector_base
                 phase = 360.0 * (self.dn_since - self.up_since) / self.period
                 wanted = scale * float(self.detector.charge(phase)) - p.leakage * self.period
                 self.reset_current = (wanted - self.pulse_charge) / p.pfd_reset

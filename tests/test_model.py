@@ -374,7 +374,7 @@ def test_detector_gain_follows_the_pump_current_over_the_window():
 
 def test_sweep_uses_the_detector_slope():
     plain = sweep(make_params())
-    steep = sweep(make_params(icp=80e-6, detector=detector_entry(240e-6)))
+    steep = sweep(make_params(icp=80e-6, detector=detector_entry(240e-6, current=80e-6)))
     assert steep[31]["rows"][0]["bandwidth"] > 1.5 * plain[31]["rows"][0]["bandwidth"]
 
 
@@ -481,3 +481,19 @@ def test_fits_of_other_corners_or_bands_fail():
     del bands[7]
     with pytest.raises(LoopError, match="one fit only"):
         compare_fits(corner_fit(), corner_fit(bands=bands))
+
+
+def test_detector_follows_a_pump_scaled_for_another_code():
+    # the logic bench scales the pump curve and icp for another cp code, and the detector must follow
+    curve = {"vctrl": [0.3, 0.6, 0.9], "up": [120e-6] * 3, "dn": [120e-6] * 3}
+    params = make_params(pump_curve=curve, detector=detector_entry(180e-6))
+    scaled = LoopParams(**{**params.as_dict(), "icp": 90e-6,
+                           "pump_curve": {"vctrl": curve["vctrl"], "up": [90e-6] * 3, "dn": [90e-6] * 3}})
+    assert scaled.detector_gain() == pytest.approx(0.75 * 180e-6, rel=1e-9)
+    assert scaled.detector_gain(0.9) == pytest.approx(0.75 * 180e-6, rel=1e-9)
+    loop = Loop(scaled, 3, lock_voltage(scaled, 3))
+    loop.phase_step(10.0)
+    before = filter_charge(scaled, loop.state)
+    record = loop.step()
+    expected = 0.75 * 180e-6 * float(seconds(record.phase_error))
+    assert filter_charge(scaled, loop.state) - before == pytest.approx(expected, rel=0.01)
