@@ -124,7 +124,7 @@ not swing when the current is steered. Half-size dummies take the output switche
 A replica branch and a slow amplifier trim the down current against the up current. The enable opens
 a header and a footer, so bias, replica loop and follower keep running while the pump is off. The
 current is a two-bit step of 150 uA x (0.6 + 0.2 code), and the CP register resets to code 1. The
-filter is third order in rppd and cap_cmim (R1 = 9.8 kOhm, C1 = 20 pF, C2 = 0.2 pF, R3 = 8 kOhm,
+filter is third order in rppd and cap_cmim (R1 = 6.9 kOhm, C1 = 20 pF, C2 = 0.2 pF, R3 = 8 kOhm,
 C3 = 0.1 pF drawn, with about 0.3 pF of varactor and vcmon load on vctrl), with a hold switch to
 vmid.
 
@@ -167,42 +167,76 @@ Loop dynamics
 ~~~~~~~~~~~~~
 
 The model bench measures every block on transistors at the corner (all eight bands at seven vctrl
-levels with the trim search, the pump over the window, the PFD, the divider delay, the filter by an
-.ac run, the bias start-up) and fits the edge-by-edge model. For each ratio it sweeps every band that
-can hold the lock frequency over the whole window and prints the bandwidth farthest from 5 MHz and
-the least phase margin.
+levels with the trim search, the pump over the window, the detector's charge against phase error, the
+divider delay, the filter by an .ac run, the bias start-up) and fits the edge-by-edge model. For each
+ratio it sweeps every band that can hold the lock frequency over the whole window and prints the
+bandwidth farthest from 5 MHz and the least phase margin.
+
+The pump's gain in the loop is the net charge a reference cycle against the phase error, Q(phi), and
+not the pump current. The bench drives the pfd from two clock sources through 100 Ohm, with the pump
+into the filter itself at vctrl = vddl/2 and the oscillator's and vcmon's load on vctrl, and reads
+the charge into the filter in the last of three cycles at each error. A first run finds the static
+offset, where that charge crosses zero, and a second run measures 1 to 30 degrees either side of it.
+The edge model interpolates the curve and adds one source's current for the time beyond 30 degrees.
+The bandwidth, the margin and the jitter take the curve's slope over 1 degree either side of the
+offset, scaled over the window by the pump current.
+
+C3 is the filter's own capacitance on vctrl with the oscillator's and vcmon's load at rest, the
+largest over the window, from one function that the loop bench also calls.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (model bench, model fitted to schematic runs, CI run of this tree)
+   * - Figure (model bench, model fitted to schematic runs, make refit on 621f7d1)
      - tt
      - ss_hot
      - ff_cold
+   * - pump current (up, vddl/2)
+     - 131.5 uA
+     - 112.7 uA
+     - 158.4 uA
+   * - static offset of Q(phi)
+     - 0.28 deg
+     - -0.27 deg
+     - 0.56 deg
+   * - slope of Q(phi) at the offset over the pump current
+     - 1.43
+     - 1.44
+     - 1.41
+   * - Q(phi) at 30 degrees from the offset over the pump current times the error, late and early
+     - 0.84, 0.81
+     - 0.88, 0.81
+     - 0.83, 0.81
+   * - C3 with the vctrl load
+     - 0.445 pF
+     - 0.442 pF
+     - 0.455 pF
    * - bandwidth swept at N = 30 (least to highest)
-     - 3.80 to 5.28 MHz
-     - 4.49 to 5.21 MHz
-     - 3.50 to 5.90 MHz
+     - 3.90 to 5.38 MHz
+     - 4.51 to 5.22 MHz
+     - 3.62 to 5.98 MHz
    * - bandwidth swept at N = 31
-     - 3.91 to 5.58 MHz
-     - 4.61 to 5.45 MHz
-     - 3.50 to 6.25 MHz
+     - 4.00 to 5.70 MHz
+     - 4.63 to 5.46 MHz
+     - 3.63 to 6.33 MHz
    * - least phase margin, N = 30 and 31
-     - 60.2 and 59.6 degrees
-     - 59.4 and 58.7 degrees
-     - 59.1 and 58.5 degrees
+     - 59.7 and 59.3 degrees
+     - 60.1 and 59.7 degrees
+     - 57.2 and 57.2 degrees
    * - jitter at the LO, 10 kHz to 100 MHz, worse ratio
-     - 0.80 ps
-     - 0.83 ps
      - 0.68 ps
+     - 0.68 ps
+     - 0.60 ps
    * - lock time from reset, logic closed around the model
      - 16.95 us
      - 17.68 us
      - 16.95 us
 
-The bandwidth and margin rows hold at every corner and both ratios, and the jitter meets the 1.1 ps
-stretch. The lock time includes the 3 us start wait for the bias, the trim, the band search, the
-acquisition and the 128-clock lock count.
+The bandwidth and margin rows hold at every corner and both ratios with the measured slope. The
+detector gives about 1.4 times the pump current near lock, so R1 is 6.9 kOhm (sizing/lpf.py on these
+fits), where 9.8 kOhm would put the highest bandwidth at 7.65 MHz at tt and 8.46 MHz at ff_cold. The
+lock time includes the 3 us start wait for the bias, the trim, the band search, the acquisition and
+the 128-clock lock count.
 
 The jitter is an estimate from the oscillator's impulse sensitivity (20 charge kicks in one transient
 at 200 points a cycle), .noise at the cycle's bias points and .noise of the pump, the dividers and
@@ -211,10 +245,92 @@ random jitter from a noiseless run. The bias noise reaches the oscillator throug
 the varactor taps, and the vco mirror and the vbias sinks take a quiet line behind a 40 kOhm and 6 pF
 low-pass for it.
 
+.. list-table::
+   :header-rows: 1
+
+   * - Jitter by source, fs rms (model bench, estimate, worse ratio, make refit on 621f7d1)
+     - Budget
+     - tt
+     - ss_hot
+     - ff_cold
+   * - reference at -145 dBc/Hz
+     - 100
+     - 119.7
+     - 114.8
+     - 127.7
+   * - pfd and pump
+     - 300
+     - 211.8
+     - 279.4
+     - 154.7
+   * - filter resistors
+     - 150
+     - 108.3
+     - 129.4
+     - 89.2
+   * - oscillator
+     - 400
+     - 232.0
+     - 214.5
+     - 239.4
+   * - prescaler, cml2cmos and div4
+     - 100
+     - 232.7
+     - 273.9
+     - 210.0
+   * - quadrature divider and buffer
+     - 100
+     - 33.3
+     - 44.7
+     - 26.8
+   * - bias
+     - 100
+     - 533.3
+     - 474.8
+     - 452.9
+
+The bias and the feedback chain stay over their lines. The reference's line is 100 fs while the
+estimate gives 115 to 128 fs with the loop's bandwidth.
+
 .. image:: img/phase_noise.png
 
 Phase noise at the LO output by source at tt and N = 31 (model, estimate from simulated
 sensitivities).
+
+Committed fits
+~~~~~~~~~~~~~~
+
+The logic bench and sizing/lpf.py read the model's parameters from model/fitted/CORNER.json.
+``make refit`` writes them from the model bench at the three corners (MODEL_WRITE=model/fitted), and
+each file names its command in generated_by and its tree in notes.commit. The model bench compares
+its fresh fit with the committed file at its corner in five project rows, so a fit left stale by a
+change to the blocks fails CI:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (model bench)
+     - Figure
+     - Limit
+   * - fit_bands
+     - largest difference of a band curve at any vctrl point of the fit
+     - 10 MHz
+   * - fit_gains
+     - largest difference of a band's mean gain or of the detector's gain
+     - 5%
+   * - fit_pump
+     - largest difference of the up or down current over the window
+     - 5%
+   * - fit_pfd_reset
+     - difference of the pfd's both-on time
+     - 5%
+   * - fit_trim_codes
+     - bands whose trim code or its slope differ
+     - 0
+
+Against the files written before the new pfd and pump, the refit read a detector gain 39 to 41% off,
+the reset 28 to 30% off and the pump currents 5.6 to 8.7% off, with the band curves and trim codes
+unchanged. The second pass of make refit reads zero on every row at every corner.
 
 Loop on transistors
 ~~~~~~~~~~~~~~~~~~~
