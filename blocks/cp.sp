@@ -57,15 +57,15 @@ XMb3c pbias pcas pbias_source vddl sg13_lv_pmos w=25u l=0.13u ng=5 ; cascode at 
 XMq3 pcas ibias gnd gnd sg13_lv_nmos w=14u l=0.5u ng=2              ; 14 uA
 XMq4 pcas pcas vddl vddl sg13_lv_pmos w=5.8u l=1u                   ; vddl - 0.66 V at 14 uA
 XMq1 ncas pcas vddl vddl sg13_lv_pmos w=5.8u l=1u                   ; 14 uA
-XMq2 ncas ncas gnd gnd sg13_lv_nmos w=1.1u l=1u                     ; 0.64 V at 14 uA
+XMq2 ncas ncas gnd gnd sg13_lv_nmos w=0.8u l=1u                     ; 0.68 V at 14 uA
 XMq5 pcas_feed ibias gnd gnd sg13_lv_nmos w=14u l=0.5u ng=2         ; 14 uA
 XMq6 pcas_on pcas_on vddl vddl sg13_lv_pmos w=5.8u l=1u             ; as XMq4, for the output cascode only
 XMq7 ncas_feed pcas vddl vddl sg13_lv_pmos w=5.8u l=1u              ; 14 uA
-XMq8 ncas_on ncas_on gnd gnd sg13_lv_nmos w=1.1u l=1u               ; as XMq2, for the output cascode only
+XMq8 ncas_on ncas_on gnd gnd sg13_lv_nmos w=0.8u l=1u               ; as XMq2, for the output cascode only
 XMq9 pcas_idle_feed ibias gnd gnd sg13_lv_nmos w=14u l=0.5u ng=2
 XMq10 pcas_idle pcas_idle vddl vddl sg13_lv_pmos w=5.8u l=1u
 XMq11 ncas_idle_feed pcas vddl vddl sg13_lv_pmos w=5.8u l=1u
-XMq12 ncas_idle ncas_idle gnd gnd sg13_lv_nmos w=1.1u l=1u
+XMq12 ncas_idle ncas_idle gnd gnd sg13_lv_nmos w=0.8u l=1u
 XCq1 ncas gnd cap_cmim w=25.8u l=25.8u                              ; 1 pF
 XCq2 pcas vddl cap_cmim w=25.8u l=25.8u                             ; 1 pF
 
