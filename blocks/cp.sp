@@ -45,7 +45,7 @@ XMc8c trim_gate1 code1_n gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 * Both references are cascoded like the pump, so the fingers copy them at the same drain voltage.
 XMb1 ibias_tail ibias gnd gnd sg13_lv_nmos w=49u l=0.5u ng=7       ; 50 uA, 7 um fingers as the sinks
 XMb1c ibias ncas ibias_tail gnd sg13_lv_nmos w=20u l=0.13u ng=5    ; cascode at the sink cascode's density
-XMb2 pbias_tail ibias gnd gnd sg13_lv_nmos w=49u l=0.5u ng=7       ; 50 uA into the source reference
+XMb2 pbias_tail ibias gnd gnd sg13_lv_nmos w=47u l=0.5u ng=7       ; 4% short of XMb1 for its cascode's higher drain
 XMb2c pbias ncas pbias_tail gnd sg13_lv_nmos w=20u l=0.13u ng=5
 XMb3 pbias_source pbias vddl vddl sg13_lv_pmos w=144u l=0.5u ng=10 ; 14.4 um fingers as the sources
 XMb3c pbias pcas pbias_source vddl sg13_lv_pmos w=25u l=0.13u ng=5 ; cascode at the source cascode's density
