@@ -16,6 +16,13 @@ XMe8 ncas_idle en gnd gnd sg13_lv_nmos w=1u l=0.13u
 XMe9 pcas_idle_feed enable_n pcas_idle gnd sg13_lv_nmos w=1u l=0.13u
 XMe10 pcas_idle enable_n vddl vddl sg13_lv_pmos w=1u l=0.13u
 
+* A disabled diode's feed is steered to the rail rather than left open. An open feed sat at
+* zero current, and a transient in the pfd's sizing deck stopped on a timestep too small at tt.
+XMe11 vddl enable_n pcas_feed gnd sg13_lv_nmos w=1u l=0.13u
+XMe12 vddl en pcas_idle_feed gnd sg13_lv_nmos w=1u l=0.13u
+XMe13 gnd en ncas_feed vddl sg13_lv_pmos w=2u l=0.13u
+XMe14 gnd enable_n ncas_idle_feed vddl sg13_lv_pmos w=2u l=0.13u
+
 * CURRENT STEP
 * cp_code connects the gates of the step fingers to their bias lines, or ties them to the rail.
 XMc1a code0_n cp_code0 vddl vddl sg13_lv_pmos w=0.84u l=0.13u   ; logic level only
