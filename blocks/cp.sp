@@ -16,8 +16,7 @@ XMe8 ncas_idle en gnd gnd sg13_lv_nmos w=1u l=0.13u
 XMe9 pcas_idle_feed enable_n pcas_idle gnd sg13_lv_nmos w=1u l=0.13u
 XMe10 pcas_idle enable_n vddl vddl sg13_lv_pmos w=1u l=0.13u
 
-* A disabled diode's feed is steered to the rail rather than left open. An open feed sat at
-* zero current, and a transient in the pfd's sizing deck stopped on a timestep too small at tt.
+* A disabled diode's feed is steered to the rail, so the feed stays in saturation.
 XMe11 vddl enable_n pcas_feed gnd sg13_lv_nmos w=1u l=0.13u
 XMe12 vddl en pcas_idle_feed gnd sg13_lv_nmos w=1u l=0.13u
 XMe13 gnd en ncas_feed vddl sg13_lv_pmos w=2u l=0.13u
@@ -58,13 +57,13 @@ XMb3 pbias_source pbias vddl vddl sg13_lv_pmos w=144u l=0.5u ng=10 ; 14.4 um fin
 XMb3c pbias pcas pbias_source vddl sg13_lv_pmos w=25u l=0.13u ng=5 ; cascode at the source cascode's density
 
 * CASCODE GATES
-* Each gate sits a cascode VGS plus about 0.14 V from its rail, from a diode in strong inversion.
+* Each gate sits a cascode VGS plus 0.15 to 0.2 V from its rail, from a diode in strong inversion.
 * ncas takes its current from the pcas diode and not from pbias, whose reference is cascoded on
 * ncas, so the bias has no state with every current off.
 XMq3 pcas ibias gnd gnd sg13_lv_nmos w=14u l=0.5u ng=2              ; 14 uA
 XMq4 pcas pcas vddl vddl sg13_lv_pmos w=5.8u l=1u                   ; vddl - 0.66 V at 14 uA
 XMq1 ncas pcas vddl vddl sg13_lv_pmos w=5.8u l=1u                   ; 14 uA
-XMq2 ncas ncas gnd gnd sg13_lv_nmos w=0.8u l=1u                     ; 0.68 V at 14 uA
+XMq2 ncas ncas gnd gnd sg13_lv_nmos w=0.8u l=1u                     ; 0.71 V at 14 uA
 XMq5 pcas_feed ibias gnd gnd sg13_lv_nmos w=14u l=0.5u ng=2         ; 14 uA
 XMq6 pcas_on pcas_on vddl vddl sg13_lv_pmos w=5.8u l=1u             ; as XMq4, for the output cascode only
 XMq7 ncas_feed pcas vddl vddl sg13_lv_pmos w=5.8u l=1u              ; 14 uA
@@ -73,8 +72,8 @@ XMq9 pcas_idle_feed ibias gnd gnd sg13_lv_nmos w=14u l=0.5u ng=2
 XMq10 pcas_idle pcas_idle vddl vddl sg13_lv_pmos w=5.8u l=1u
 XMq11 ncas_idle_feed pcas vddl vddl sg13_lv_pmos w=5.8u l=1u
 XMq12 ncas_idle ncas_idle gnd gnd sg13_lv_nmos w=0.8u l=1u
-XCq1 ncas gnd cap_cmim w=25.8u l=25.8u                              ; 1 pF
-XCq2 pcas vddl cap_cmim w=25.8u l=25.8u                             ; 1 pF
+XCq1 ncas gnd cap_cmim w=36.5u l=36.5u                              ; 2 pF, holds the references' cascodes
+XCq2 pcas vddl cap_cmim w=36.5u l=36.5u                             ; 2 pF
 
 * DOWN CURRENT
 * The fixed sinks come in steps of 21 uA, 0.7 of an up step, three 7 um fingers a step.
@@ -83,7 +82,7 @@ XMn1s0 sink_tail sink_gate0 gnd gnd sg13_lv_nmos w=21u l=0.5u ng=3 ; one step fo
 XMn1s1 sink_tail sink_gate1 gnd gnd sg13_lv_nmos w=42u l=0.5u ng=6 ; two steps for cp_code1
 XMn2 sink ncas_on sink_tail gnd sg13_lv_nmos w=48u l=0.13u ng=12   ; gm/id 17 at 120 uA, pins sink_tail
 XMn2i dump ncas_idle sink_tail gnd sg13_lv_nmos w=48u l=0.13u ng=12 ; carries the sinks while en is low
-XMn3 out dn sink gnd sg13_lv_nmos w=12u l=0.13u ng=6               ; 40 mV at 120 uA and vctrl 0.3 V
+XMn3 out dn sink gnd sg13_lv_nmos w=12u l=0.13u ng=6               ; 20 mV at 120 uA and vctrl 0.3 V
 XMn4 dump dnb sink gnd sg13_lv_nmos w=12u l=0.13u ng=6             ; steers into the dump node
 XMn5 out dnb out gnd sg13_lv_nmos w=6u l=0.13u ng=3                ; half-size dummy, takes the channel charge of XMn3
 
@@ -94,7 +93,7 @@ XMp1s0 source_tail source_gate0 vddl vddl sg13_lv_pmos w=86.4u l=0.5u ng=6 ; one
 XMp1s1 source_tail source_gate1 vddl vddl sg13_lv_pmos w=172.8u l=0.5u ng=12 ; two steps for cp_code1
 XMp2 source pcas_on source_tail vddl sg13_lv_pmos w=60u l=0.13u ng=12 ; gm/id 15 at 120 uA, pins source_tail
 XMp2i dump pcas_idle source_tail vddl sg13_lv_pmos w=60u l=0.13u ng=12 ; carries the sources while en is low
-XMp4 out upb source vddl sg13_lv_pmos w=24u l=0.13u ng=6            ; 40 mV at 120 uA and vddl - 0.3 V
+XMp4 out upb source vddl sg13_lv_pmos w=24u l=0.13u ng=6            ; 26 mV at 120 uA and vddl - 0.3 V
 XMp5 dump up_late source vddl sg13_lv_pmos w=24u l=0.13u ng=6       ; steers into the dump node
 XMp6 out up out vddl sg13_lv_pmos w=12u l=0.13u ng=3                ; half-size dummy, takes the channel charge of XMp4
 
