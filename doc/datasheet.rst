@@ -117,51 +117,109 @@ nmos driven from both sides' set nodes through one light inverter each, so the r
 deep, and each pump drive takes two stages. The flag far is set when up or dn stays on for more than
 about twice the reset pulse and is held until clr, which is a level: far stays low while clr is high.
 
-The pump has no cascodes, so its sink and source keep their current from 0.3 V to vddl - 0.3 V at
-the output. The current that is not steered to the output goes to a dump node of its own, which a
-complementary follower (two 75 uA tails) holds at the output's voltage, so the sources' drains do
-not swing when the current is steered. Half-size dummies take the output switches' channel charge.
-A replica branch and a slow amplifier trim the down current against the up current. The enable opens
-a header and a footer, so bias, replica loop and follower keep running while the pump is off. The
-current is a two-bit step of 150 uA x (0.6 + 0.2 code), and the CP register resets to code 1. The
-filter is third order in rppd and cap_cmim (R1 = 9.8 kOhm, C1 = 20 pF, C2 = 0.2 pF, R3 = 8 kOhm,
-C3 = 0.1 pF drawn, with about 0.3 pF of varactor and vcmon load on vctrl), with a hold switch to
-vmid.
+The pump is cascoded. Each side has its current fingers (14.4 um pmos and 7 um nmos, 0.5 um long,
+gm/id near 17 at ss_hot), a cascode that holds the fingers' common drain, and two switches that
+steer the current to the output or to a dump node. A complementary follower (two 75 uA tails) holds
+the dump node at the output's voltage, and half-size dummies take the output switches' channel
+charge. Both references are cascoded like the fingers, so the copy holds at the fingers' drain
+voltage. A replica branch, a third of each side with its switches always on, meets a slow amplifier
+that trims the down current against the up current at the output's voltage. The current is a two-bit
+step of 150 uA x (0.6 + 0.2 code), and the CP register resets to code 1.
+
+Finger, cascode and switch need about 0.3 V at ss_hot and 105 C, which is all there is between the
+window's top and vddl and between ground and the window's bottom. The pump therefore has no header
+or footer. en hands the fingers' current from the output cascodes to a pair of idle cascodes into
+the dump node, and each cascode gate has a diode of its own whose current en switches. The fingers
+stay in saturation while the pump is off, and bias, replica loop and follower keep running. At the
+window's ends the cascodes run a few tens of mV in triode, where the replica holds the match.
+
+The filter is third order in rppd and cap_cmim (R1 = 9.8 kOhm, C1 = 20 pF, C2 = 0.2 pF,
+R3 = 8 kOhm, C3 = 0.1 pF drawn, with about 0.3 pF of varactor and vcmon load on vctrl), with a hold
+switch to vmid.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (pump bench, schematic, tree of 858a977)
+   * - Figure (pump bench, schematic, 01aa812, nominal)
      - tt
      - ss_hot
      - ff_cold
-   * - up and dn on-time at zero phase, 20 samples
-     - 98 to 105 ps
-     - 138 to 145 ps
-     - 74 to 79 ps
+   * - up and dn on-time at zero phase
+     - 93 and 95 ps
+     - 125 and 136 ps
+     - 71 and 68 ps
    * - detector gain near zero phase, times Icp
-     - 1.48
-     - 1.50
+     - 1.47
+     - 1.42
      - 1.61
    * - static phase error
-     - +3.1 ps
-     - 0.0 ps
-     - +6.6 ps
-   * - up/down mismatch, 20 samples
-     - -8.1 to 5.2%
-     - -5.8 to 5.9%
-     - -10.6 to 5.9%
-   * - reference spur, worst of 20 samples
-     - -81.9 dBc
-     - -79.4 dBc
-     - -81.1 dBc
+     - +4.0 ps
+     - +0.1 ps
+     - +8.0 ps
+   * - up/down mismatch at 0.3 V, vddl/2 and vddl - 0.3 V
+     - -0.1, -2.3 and -2.8%
+     - 1.8, -0.7 and -2.5%
+     - 0.5, -1.8 and -4.8%
+   * - leakage at vctrl
+     - -0.08 nA
+     - 0.97 nA
+     - -0.23 nA
+   * - reference spur
+     - -83.5 dBc
+     - -83.9 dBc
+     - -82.6 dBc
+
+Over 20 mismatch samples at ss_hot (pump bench, schematic, affaf64, which differs from 01aa812 only
+in the enable's diode feeds and the 2 pF on the shared cascode lines) the mismatch spreads from
+-9.2 to +7.0% (sigma 2.1 to 2.6% at each vctrl), the detector gain from 1.09 to 1.45 and the spur
+from -84.0 to -79.6 dBc. The mismatch stays above our 2% target.
 
 The pump_charge bench drives the pfd and the pump into the filter at a held vctrl and measures the
-charge of each reference cycle. With the 0.81 kOhm delay on the dump switch the pump recovers within
-two cycles of a 300 ns dn state and of the enable at every corner. At 30 degrees of skew it delivers
-only 0.61 to 0.84 of the pump current times the skew (gain error 31.0, 34.2 and 38.9% at ss_hot, tt
-and ff_cold against our 20%), because the source and sink nodes must follow the output through the
-pulse, and 1.8 to 3.0 fC flows at zero skew against our 1 fC. Both rows stay open.
+charge of each reference cycle (schematic, 01aa812).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (pump_charge bench)
+     - tt
+     - ss_hot
+     - ff_cold
+     - Target
+   * - charge gain error, worst of 10 and 30 degrees
+     - 33.0%
+     - 29.5%
+     - 40.1%
+     - 20%
+   * - charge at zero skew, worst cycle
+     - 2.87 fC
+     - 1.58 fC
+     - 3.20 fC
+     - 1 fC
+   * - recovery after 300 ns of dn and after en
+     - 1 cycle
+     - 2 cycles
+     - 1 cycle
+     - 2 cycles
+   * - pump current at code 1, up and down at vddl/2
+     - 118.1 and 119.3 uA
+     - 118.3 and 120.4 uA
+     - 116.9 and 118.7 uA
+     -
+   * - power from vddl
+     - 555 uW
+     - 474 uW
+     - 649 uW
+     -
+
+A DC sweep of the pump alone at ss_hot (scratch deck, 01aa812) gives about 100 kOhm of output
+resistance at the window's top on the up side and 70 kOhm at its bottom on the down side, against
+35 kOhm without cascodes. The cascodes did not cut the gain error. At 30 degrees the output moves by
+about 100 mV within the pulse, and the pump delivers 0.70 to 0.84 of Icp times the skew at ss_hot. The
+switches' common node still follows the output, the dump follower lags the output because the
+other side's whole current enters the dump node during the pulse, and the charge on the output
+node's own capacitance reaches the filter a cycle late. That last effect also sets the charge at
+zero skew, which stays under 0.8 fC at ss_hot except in the cycle after the 30 degree skew. The
+gain and zero-skew rows stay open, and the design failures list what was tried.
 
 Loop dynamics
 ~~~~~~~~~~~~~

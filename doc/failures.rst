@@ -623,6 +623,74 @@ The reset pulse did not move. The worst sample's spur fell by 6 to 11 dB and the
 rose at every corner, while the mismatch is worst at vddl - 0.3 V, as in the note on the pump
 without cascodes.
 
+Cascoded pump
+-------------
+
+The pump is cascoded again, with the enable moved from a header and footer to the cascodes. The
+notes are schematic runs of signoff sim pump_charge and pump, nominal, at the corner named, on the
+tree of each change. The cascoded pump of 01aa812 reads a gain error of 29.5, 33.0 and 40.1%, 1.58,
+2.87 and 3.20 fC at zero skew and 2, 1 and 1 cycles of recovery at ss_hot, tt and ff_cold.
+
+Bias with every current off
+  The references were cascoded on ncas, and ncas took its current from a copy of pbias, so the
+  operating point settled with every current off and ibias pulled above vddl. A weak start-up device
+  on ncas broke the loop but the operating point of the pump_charge bench then failed to converge.
+  ncas now takes its current from a mirror of the pcas diode, which ibias feeds directly.
+
+Enable kicks on the bias lines
+  en first switched the output cascodes' gates between the shared cascode lines and the rails
+  through pass gates. Recovery after en took 9 cycles at ss_hot, because the charge on the gates
+  moved pcas and ncas, and the fingers left saturation and moved pbias by 12 mV through their gates.
+  Each output cascode now has a diode of its own, and en hands the fingers' current to idle cascodes
+  into the dump node, so the fingers never leave saturation. Recovery takes 1 to 2 cycles.
+
+Source reference running high
+  The nmos that sinks the source reference's 50 uA sits under a cascode whose drain is 0.45 V above
+  that of the ibias diode, and the pump current ran 4% high (125 uA at code 1, ss_hot). Its width
+  is now 47 um against 49 um, and the pump gives 118 to 120 uA.
+
+Up/down mismatch at the window's ends
+  The lone-pulse mismatch at vctrl 0.3 V follows the sink fingers' drain voltage more than the
+  cascode's. With the ncas diodes at 1.5, 1.1, 0.8 and 0.6 um the pump bench read 7.6, 4.6, 3.1 and
+  4.4% at ss_hot. We use 0.8 um. Wider source fingers (20 um, gm/id near 19) left the mismatch at
+  vddl - 0.3 V at -2.4% and stretched the recovery to 4 cycles, so they were dropped. The output
+  cascodes' own diodes sat 10 mV away from the shared pcas line, because their feeds pass through
+  the enable's pass gates. Copies of those pass gates in the shared feeds moved the worst nominal
+  figure at ss_hot from -2.5 to 2.2%, but they stopped the pfd's sizing deck (next note), so they
+  were dropped. Over 20 samples at ss_hot the mismatch spreads from -9.2 to +7.0%. Not fixed.
+
+Timestep too small at the end of the pfd's sizing run
+  The pfd's sizing deck holds the pump's output with an ideal source, and trap rings from point to
+  point on its current (about 5 uA) to the end of the run. At ff_cold and tt the last point failed
+  on a timestep too small with some versions of the pump and not with others, the old pump included
+  by chance. With 2 pF on each shared cascode line the deck runs to its end at every corner and make
+  sizing passes. Not fixed at the cause.
+
+Charge gain error with cascodes
+  The cascodes did not cut the gain error (29.5% at ss_hot against 31.0% before), because the loss
+  is not on the fingers' drains. The switches' common node still follows the output through a
+  30 degree pulse, the dump follower lags the output by up to 130 mV because the whole current of
+  the other side flows into the dump node during the pulse, and the output node's own capacitance
+  carries charge into the next cycle. Not fixed. These were tried at ss_hot.
+
+  - Output switches halved to 12 and 6 um gave 29.1%, but 2.7 to 3.0 fC at zero skew.
+  - Follower tails of 100 uA with a 0.25 pF dump capacitor gave 30.0%. At the window's ends only
+    one of the follower's pairs has headroom, so it slews on one pair.
+  - Follower inputs halved gave 28.9% and 0.95 fC, and 30.7% and 0.91 fC with 125 uA tails, but
+    recovery after the 300 ns dn state took 4 to 5 cycles. The smaller inputs need more VGS, so
+    the follower's tails run out of headroom at mid window and the dump node stays at the rail.
+  - Follower inputs at 0.25 um with amplifier inputs of 1 um gave 29.7% and 1.70 fC.
+
+  With the follower replaced by an ideal one in a scratch copy, the error read 22.7%. The follower
+  is therefore worth about 7 points, and the switches' common node and the output node the rest.
+
+Charge at zero skew after a 30 degree cycle
+  At zero skew the charge stays under 0.8 fC except in the cycle after the +30 degree skew at vmid,
+  which reads 1.6 fC at ss_hot. The output ends that skewed cycle about 30 mV high, and the charge
+  held on the output node's own capacitance (switch drains, dummies, follower and amplifier inputs
+  and the wire) reaches the filter in the next cycle. The attempts above gave 1.83, 3.0, 0.91 (with
+  4 cycles of recovery) and 1.70 fC. Not fixed.
+
 Settling agreement
 ------------------
 

@@ -1,23 +1,32 @@
-"""Charge pump sizes from gm/ID tables of the kit's devices."""
+"""Charge pump sizes from gm/ID tables of the kit's devices at ss and 105 C."""
 
 import math
 
 import numpy as np
 
-from sizing.tables import lookup, mos_table, vgs_for, width_for
+from sizing.tables import header, lookup, mos_table, run_ngspice, vgs_for
 
-BIAS = 50e-6
+CORNER = "ss"
+TEMP = 105
+VDDL = 1.14
+WINDOW = 0.3
 PUMP = 150e-6
 STEP = 0.2 * PUMP
+CODE_ONE = 120e-6
 CODES = range(4)
-SOURCE_FINGER = 3.6e-6
 REFERENCE = 50e-6
-REFERENCE_FINGERS = 10
+SOURCE_FINGER = 14.4e-6
+SOURCE_FINGERS_PER_STEP = 6
+SINK_FINGER = 7e-6
+SINK_FINGERS_PER_STEP = 3
 FIXED_SHARE = 0.7
-SINK_FINGER = 3.4e-6 * FIXED_SHARE / 0.8
-TRIM_STEP = 0.9e-6
-SWITCH_DROP = 4e-3
-TRIM_CURRENT = 0.3 * 120e-6
+SOURCE_CASCODE = 60e-6
+SINK_CASCODE = 48e-6
+SWITCH_DROP = 0.04
+KNEE = 0.95
+GATE_CURRENT = 14e-6
+DIODE_LENGTH = 1e-6
+TRIM_CURRENT = 0.3 * CODE_ONE
 TRIM_GATE = 0.64
 AMPLIFIER_TAIL = 1e-6
 REPLICA_CAP = 2e-12
@@ -33,80 +42,114 @@ def density_at(table, vgs):
     return float(np.interp(vgs, table["vgs"][valid], table["id_w"][valid]))
 
 
+def gm_id_at(table, vgs):
+    return lookup({"v": table["vgs"], "g": table["gm_id"]}, "v", vgs, "g")
+
+
+def knee(kind, length, density, share=KNEE):
+    """Drain voltage where the current reaches share of its saturation line, at a current per width."""
+    table = mos_table(kind, l=length, vds=0.3, corner=CORNER, temp=TEMP)
+    vgs = vgs_for(table, density)
+    sign = 1 if kind == "n" else -1
+    device = "sg13_lv_nmos" if kind == "n" else "sg13_lv_pmos"
+    deck = f"""output characteristic
+{header(CORNER, TEMP)}
+Vd d 0 0
+Vg g 0 {sign * vgs}
+XM d g 0 0 {device} w=1u l={length} ng=1
+.control
+set num_threads=1
+dc Vd 0 {sign * 0.45} {sign * 0.005}
+let id = {-sign}*i(Vd)
+wrdata knee.dat id
+.endc
+.end
+"""
+    data = run_ngspice(deck, ["knee.dat"])["knee.dat"]
+    vds, current = np.abs(data[:, 0]), data[:, 1]
+    saturated = vds >= 0.3
+    slope, offset = np.polyfit(vds[saturated], current[saturated], 1)
+    inside = np.nonzero(current >= share * (slope * vds + offset))[0]
+    return float(vds[inside[0]]), vgs, gm_id_at(table, vgs)
+
+
+def diode_width(kind, vgs, current):
+    table = mos_table(kind, l=DIODE_LENGTH, vds=0.6, corner=CORNER, temp=TEMP)
+    return current / density_at(table, vgs)
+
+
 def main():
-    n_short = mos_table("n", l=0.13e-6, vds=0.3)
-    n_mid = mos_table("n", l=0.5e-6, vds=0.3)
-    n_long = mos_table("n", l=1e-6, vds=0.3)
-    n_trim = mos_table("n", l=1e-6, vds=0.2)
-    p_short = mos_table("p", l=0.13e-6, vds=0.3)
-    p_mid = mos_table("p", l=0.5e-6, vds=0.3)
-    p_long = mos_table("p", l=1e-6, vds=0.3)
+    print(f"all sizes at {CORNER}, {TEMP} C, vddl {VDDL} V, window {WINDOW} to {VDDL - WINDOW:.2f} V")
 
-    # CURRENT SOURCES
-    # No cascodes, so the sink keeps its current down to 0.3 V at the output.
-    sink = width_for(n_mid, 16, FIXED_SHARE * 120e-6)
-    source = width_for(p_mid, 13, PUMP)
-    print(f"fixed sinks, gm/id 16 at L 0.5 um: W {sink * 1e6:.1f} um for {FIXED_SHARE * 120:.0f} uA at code 1, "
-          "a third of it in the replica")
-    print(f"up sources, gm/id 13 at L 0.5 um: W {source * 1e6:.1f} um for {PUMP * 1e6:.0f} uA, "
-          f"{REFERENCE_FINGERS} fingers of the {REFERENCE * 1e6:.0f} uA reference")
+    # FINGERS
+    # The cascodes pin the fingers' drains, so the fingers may be wide and their drain area is free.
+    source_density = STEP / (SOURCE_FINGERS_PER_STEP * SOURCE_FINGER)
+    sink_density = FIXED_SHARE * STEP / (SINK_FINGERS_PER_STEP * SINK_FINGER)
+    source_knee, source_vgs, source_gm = knee("p", 0.5e-6, source_density)
+    sink_knee, sink_vgs, sink_gm = knee("n", 0.5e-6, sink_density)
+    print(f"source fingers {SOURCE_FINGER * 1e6:.1f} um at L 0.5 um, {SOURCE_FINGERS_PER_STEP} a step: "
+          f"gm/id {source_gm:.1f}, VSG {source_vgs:.3f} V, knee {source_knee:.3f} V")
+    print(f"sink fingers {SINK_FINGER * 1e6:.1f} um at L 0.5 um, {SINK_FINGERS_PER_STEP} a step: "
+          f"gm/id {sink_gm:.1f}, VGS {sink_vgs:.3f} V, knee {sink_knee:.3f} V")
+    print(f"references of {REFERENCE * 1e6:.0f} uA: {REFERENCE / source_density * 1e6:.0f} um of source fingers, "
+          f"{REFERENCE / sink_density * 1e6:.0f} um of sink fingers")
 
-    # HEADER AND FOOTER
-    # Each is a switch in triode for SWITCH_DROP at the code 1 current.
-    on_resistance = SWITCH_DROP / 120e-6
-    n_triode = mos_table("n", l=0.13e-6, vds=SWITCH_DROP)
-    p_triode = mos_table("p", l=0.13e-6, vds=SWITCH_DROP)
-    n_switch = 120e-6 / density_at(n_triode, 1.2)
-    p_switch = 120e-6 / density_at(p_triode, 1.2)
-    print(f"footer and header for {SWITCH_DROP * 1e3:.0f} mV at 120 uA ({on_resistance:.0f} Ohm): "
-          f"nmos W {n_switch * 1e6:.0f} um, pmos W {p_switch * 1e6:.0f} um at L 0.13 um")
+    # CASCODES
+    source_cascode = knee("p", 0.13e-6, CODE_ONE / SOURCE_CASCODE)
+    sink_cascode = knee("n", 0.13e-6, CODE_ONE / SINK_CASCODE)
+    for name, width, (cascode_knee, vgs, gm) in (("source", SOURCE_CASCODE, source_cascode),
+                                                 ("sink", SINK_CASCODE, sink_cascode)):
+        print(f"{name} cascode {width * 1e6:.0f} um at L 0.13 um for {CODE_ONE * 1e6:.0f} uA: "
+              f"gm/id {gm:.1f}, VGS {vgs:.3f} V, knee {cascode_knee:.3f} V")
 
-    # DUMP FOLLOWER
-    follower_n = width_for(n_mid, 16, FOLLOWER_TAIL)
-    follower_p = width_for(p_mid, 13, FOLLOWER_TAIL)
-    slew = FOLLOWER_TAIL / DUMP_CAP
-    print(f"dump follower tails {FOLLOWER_TAIL * 1e6:.0f} uA each: nmos W {follower_n * 1e6:.1f} um, "
-          f"pmos W {follower_p * 1e6:.1f} um at L 0.5 um")
-    print(f"dump node {DUMP_CAP * 1e12:.1f} pF (cmim {math.sqrt(DUMP_CAP / CMIM) * 1e6:.2f} um square), "
-          f"slew {slew * 1e-6:.0f} mV/ns")
+    # HEADROOM
+    # Anything past 0.3 V comes out of the cascode, which then runs in triode at the window's end.
+    for name, finger, cascode in (("top (source)", source_knee, source_cascode[0]),
+                                  ("bottom (sink)", sink_knee, sink_cascode[0])):
+        stack = finger + cascode + SWITCH_DROP
+        print(f"{name}: finger {finger:.3f} + cascode {cascode:.3f} + switch {SWITCH_DROP:.3f} = "
+              f"{stack:.3f} V against {WINDOW} V, cascode short by {max(stack - WINDOW, 0) * 1e3:.0f} mV")
+
+    # CASCODE GATES
+    # Each gate sits one cascode VGS above the finger's knee, from a long diode in strong inversion.
+    # The body effect is not in the tables. In the pump at ss_hot pcas sits at vddl - 0.66 V, and
+    # ncas at 0.71 V from a 0.8 um diode, which gives the sink fingers more room at vctrl 0.3 V.
+    pcas = source_knee + source_cascode[1]
+    ncas = sink_knee + sink_cascode[1]
+    pdiode = diode_width("p", pcas, GATE_CURRENT)
+    ndiode = diode_width("n", ncas, GATE_CURRENT)
+    print(f"pcas at vddl - {pcas:.3f} V: pmos diode W {pdiode * 1e6:.1f} um at L 1 um for {GATE_CURRENT * 1e6:.0f} uA")
+    print(f"ncas at {ncas:.3f} V: nmos diode W {ndiode * 1e6:.2f} um at L 1 um for {GATE_CURRENT * 1e6:.0f} uA")
 
     # TRIM SINK
-    # The amplifier's output swings from about 0.55 V (vctrl at the top of the window) to about
-    # 0.73 V (vctrl at 0.3 V), so the trim sink is centred at TRIM_GATE.
-    # Its drain is the sink's tail node, near 0.2 V.
-    trim_density = density_at(n_trim, TRIM_GATE)
-    trim_width = TRIM_CURRENT / trim_density
-    gm_id = lookup({"v": n_trim["vgs"], "g": n_trim["gm_id"]}, "v", TRIM_GATE, "g")
-    gm_trim = gm_id * TRIM_CURRENT * 4 / 3
-    print(f"trim sink: W {trim_width * 1e6:.2f} um at L 1 um for {TRIM_CURRENT * 1e6:.0f} uA at "
-          f"{TRIM_GATE} V, gm/id {gm_id:.1f}, {gm_trim * 1e6:.0f} uS with the replica's third")
+    # The amplifier's output swings about 0.55 to 0.73 V over the window, so the trim is centred there.
+    n_trim = mos_table("n", l=2e-6, vds=0.2, corner=CORNER, temp=TEMP)
+    trim_width = TRIM_CURRENT / density_at(n_trim, TRIM_GATE)
+    gm_trim = gm_id_at(n_trim, TRIM_GATE) * TRIM_CURRENT * 4 / 3
+    print(f"trim sink: W {trim_width * 1e6:.2f} um at L 2 um for {TRIM_CURRENT * 1e6:.0f} uA at {TRIM_GATE} V, "
+          f"{gm_trim * 1e6:.0f} uS with the replica's third")
 
     # REPLICA LOOP
-    # The replica node integrates, so the amplifier's output needs a zero below the crossover.
-    gm_amplifier = 2 * 20 * AMPLIFIER_TAIL / 2  # two halves, gm/id 20 at half the tail each
+    gm_amplifier = 2 * 20 * AMPLIFIER_TAIL / 2
     crossover = gm_amplifier * ZERO_RESISTOR * gm_trim / REPLICA_CAP
     zero_cap = 4 / (crossover * ZERO_RESISTOR)
-    print(f"amplifier {gm_amplifier * 1e6:.0f} uS from two 1 uA tails, replica node {REPLICA_CAP * 1e12:.0f} pF")
-    print(f"zero resistor {ZERO_RESISTOR / 1e3:.0f} kOhm (rppd L {ZERO_RESISTOR / SHEET * 0.5:.0f} um at W 0.5 um)")
-    print(f"crossover {crossover / 2 / math.pi / 1e6:.1f} MHz, zero capacitor {zero_cap * 1e12:.2f} pF "
-          f"(cmim {math.sqrt(zero_cap / CMIM) * 1e6:.0f} um square), zero at "
-          f"{1 / (2 * math.pi * ZERO_RESISTOR * zero_cap) / 1e6:.1f} MHz")
-    error = crossover * 550e-12
-    print(f"current drift over 550 ps with one side on alone: {error * 100:.1f}% of Icp")
+    print(f"replica loop crossover {crossover / 2 / math.pi / 1e6:.1f} MHz, zero capacitor "
+          f"{zero_cap * 1e12:.2f} pF (cmim {math.sqrt(zero_cap / CMIM) * 1e6:.0f} um square), "
+          f"zero resistor rppd L {ZERO_RESISTOR / SHEET * 0.5:.0f} um at W 0.5 um")
+
+    # DUMP FOLLOWER
+    print(f"dump follower tails {FOLLOWER_TAIL * 1e6:.0f} uA: nmos W {FOLLOWER_TAIL / sink_density * 1e6:.0f} um, "
+          f"pmos W {FOLLOWER_TAIL / source_density * 1e6:.0f} um; dump node {DUMP_CAP * 1e12:.1f} pF, "
+          f"slew {FOLLOWER_TAIL / DUMP_CAP * 1e-6:.0f} mV/ns")
 
     # CURRENT STEP
-    # 150 uA times 0.6 + 0.2 code is three fixed steps of 30 uA and two switched groups of one and
-    # two steps. A step is six source fingers against the ten of the 50 uA reference, three sink
-    # fingers of 0.7 of a step, and one trim finger for the other 0.3. Each replica takes a third of
-    # every group.
-    source_fingers = round(STEP / (REFERENCE / REFERENCE_FINGERS))
-    sink_fingers = 3
-    print(f"one step of {STEP * 1e6:.0f} uA: {source_fingers} source fingers of {SOURCE_FINGER * 1e6:.1f} um, "
-          f"{sink_fingers} sink fingers of {SINK_FINGER * 1e6:.3f} um, trim {TRIM_STEP * 1e6:.1f} um at L 2 um")
     for code in CODES:
         steps = 3 + code
-        print(f"  code {code}: {steps * STEP * 1e6:.0f} uA, sources {steps * source_fingers * SOURCE_FINGER * 1e6:.1f} um, "
-              f"sinks {steps * sink_fingers * SINK_FINGER * 1e6:.3f} um, trim {steps * TRIM_STEP * 1e6:.1f} um")
+        print(f"  code {code}: {steps * STEP * 1e6:.0f} uA, sources "
+              f"{steps * SOURCE_FINGERS_PER_STEP * SOURCE_FINGER * 1e6:.1f} um, sinks "
+              f"{steps * SINK_FINGERS_PER_STEP * SINK_FINGER * 1e6:.0f} um, cascode density "
+              f"{steps * STEP / SOURCE_CASCODE:.1f} and {steps * STEP / SINK_CASCODE:.1f} A/m")
+
 
 if __name__ == "__main__":
     main()
