@@ -4,7 +4,12 @@
 * ties modin to gnd. The end-of-cycle latches run at the full itail. At half of
 * it the modulus pulse of cell 3 came out too weak at ss_hot, and neither cell 2
 * nor cell 1 swallowed.
+* The end-of-cycle loads are 1.3 times the others, so that modout and swallowp
+* reach well past the reference of the single-ended gates they drive. With equal
+* loads, fast rppd against a fixed bias current left the modulus pulse 29 mV
+* past it, and cell 1 never swallowed.
 .param rload={0.33 / itail}
+.param rcycle={1.3 * rload}
 .param fingers={floor(itail / 25u + 0.5)}
 .param wclock={itail / 120}
 
@@ -61,8 +66,8 @@ XQmod_fo modp fon mod_data gnd npn13G2 Nx=1                          ; same as m
 XQmod_reference modout reference mod_data gnd npn13G2 Nx=1           ; same as modin input
 XQmod_hold_p modp modout mod_hold gnd npn13G2 Nx=1                   ; same as modin input
 XQmod_hold_n modout modp mod_hold gnd npn13G2 Nx=1                   ; same as modin input
-XRmod_p vdd modp gnd rppd w=2u l={2u * (rload - 35) / 256.7} b=0              ; 0.3 V swing at 0.9 of the copy ratio
-XRmod_n vdd modout gnd rppd w=2u l={2u * (rload - 35) / 256.7} b=0            ; 0.3 V swing at 0.9 of the copy ratio
+XRmod_p vdd modp gnd rppd w=2u l={2u * (rcycle - 35) / 256.7} b=0             ; 0.39 V swing, deep past the next cell's reference
+XRmod_n vdd modout gnd rppd w=2u l={2u * (rcycle - 35) / 256.7} b=0           ; 0.39 V swing, deep past the next cell's reference
 
 * SWALLOW LATCH
 * With p low the force device takes the whole tail through swallowp, which
@@ -74,8 +79,8 @@ XQswallow_data_p swallown modp swallow_data gnd npn13G2 Nx=1         ; itail bel
 XQswallow_data_n swallowp modout swallow_data gnd npn13G2 Nx=1       ; same as data pair
 XQswallow_hold_p swallowp swallown swallow_hold gnd npn13G2 Nx=1     ; same as data pair
 XQswallow_hold_n swallown swallowp swallow_hold gnd npn13G2 Nx=1     ; same as data pair
-XRswallow_p vdd swallowp gnd rppd w=2u l={2u * (rload - 35) / 256.7} b=0      ; 0.3 V swing at 0.9 of the copy ratio
-XRswallow_n vdd swallown gnd rppd w=2u l={2u * (rload - 35) / 256.7} b=0      ; 0.3 V swing at 0.9 of the copy ratio
+XRswallow_p vdd swallowp gnd rppd w=2u l={2u * (rcycle - 35) / 256.7} b=0     ; 0.39 V swing, deep past the master's reference
+XRswallow_n vdd swallown gnd rppd w=2u l={2u * (rcycle - 35) / 256.7} b=0     ; 0.39 V swing, deep past the master's reference
 
 * PROGRAM BIT
 XMprogram_n program_low p gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1      ; static, smallest
