@@ -24,6 +24,7 @@ CORNERS = {"tt": (27, 1.5, 1.2), "ss": (105, 1.425, 1.14), "ff": (-40, 1.575, 1.
 CHAIN = {1: (600e-6, 11.45e9, 0.25, 0.0), 2: (300e-6, 5.73e9, 0.15, 0.15),
          3: (150e-6, 2.86e9, 0.15, 0.15), 4: (100e-6, 1.43e9, 0.15, 0.15)}
 MARGIN = 1.15               # clock above the highest it must divide
+CYCLE_LOAD = 1.3            # modulus and swallow latches, whose outputs drive single-ended gates
 
 
 def rppd_length(resistance, width):
@@ -146,7 +147,8 @@ def main():
         total += 4 * tail
         speed = {corner: cell_ratio(tail, MARGIN * clock, amplitude, drop, corner) for corner in ("ss", "ff")}
         print(f"cell {cell}: itail {tail * 1e6:.0f} uA, load {load:.0f} Ohm "
-              f"(l = {rppd_length(load, 2):.2f} um at w = 2 um), clock width {tail / (2 * CLOCK_DENSITY) * 1e6:.2f} um; "
+              f"(l = {rppd_length(load, 2):.2f} um at w = 2 um), end-of-cycle load {CYCLE_LOAD * load:.0f} Ohm "
+              f"(l = {rppd_length(CYCLE_LOAD * load, 2):.2f} um), clock width {tail / (2 * CLOCK_DENSITY) * 1e6:.2f} um; "
               f"ratio at {MARGIN * clock / 1e9:.2f} GHz: ss {speed['ss']}, ff {speed['ff']}")
     print(f"chain with its bias, four latches at itail a cell: {total * 1e3:.2f} mA, "
           f"{1.5 * total * 1e3:.2f} mW at 1.5 V")
