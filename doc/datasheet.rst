@@ -366,6 +366,72 @@ so the latches' 10% area error sets it. More instances a latch device and other 
 not bring it down (design failures), and the 2 degree row is open. A capacitance of 2 fF between ip
 and in moves the phase by 0.9 degrees, so the drawn divider must keep its I and Q wiring symmetric.
 
+Prescaler
+---------
+
+The feedback divider is a chain of four divide-by-2/3 cells after Vaucher. Each cell holds four CML
+latches with one npn13G2 level over MOS clock pairs, clocked through cmim onto a bias near 1.0 V.
+The tails are 600, 300, 150 and 100 uA from cell 1 to cell 4, and the loads give 0.33 V over itail.
+The modulus and swallow latches drive single-ended gates whose reference is the mean of the cell's
+outputs, so their loads are 1.3 times the others (0.39 V swing) to keep the modulus pulse well past
+that reference. cml2cmos turns the last cell's output into the feedback edge.
+
+The presc bench drives cell 1 from a tank on the real coil at the least amplitude that the trim
+leaves (150 mV a side, checked within -10 and +6%) and feeds the chain's bias inputs from 50 uA
+sources. The chain's power includes those bias currents.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner (presc bench, schematic)
+     - Commit
+     - Ratio at p = 1111 and 1110
+     - Drive a side
+     - Chain power, N = 31 and 30
+   * - tt
+     - 32cb76e
+     - 31 and 30
+     - 144.9 mV
+     - 6.44 and 6.53 mW
+   * - ss_hot
+     - 32cb76e
+     - 31 and 30
+     - 149.6 mV
+     - 6.22 and 6.26 mW
+   * - ff_cold
+     - 32cb76e
+     - 31 and 30
+     - 150.2 mV
+     - 6.63 and 6.78 mW
+   * - slow process, -40 C
+     - 8ba5c87
+     - 31 and 30
+     - 150.6 mV
+     - 5.98 and 6.03 mW
+   * - fast process, 105 C, low supplies
+     - 8ba5c87
+     - 31 and 30
+     - 150.1 mV
+     - 6.16 and 6.26 mW
+   * - slow devices, fast passives
+     - 8ba5c87
+     - 31 and 30
+     - 149.5 mV
+     - 5.84 and 5.92 mW
+   * - fast devices, slow passives
+     - 8ba5c87
+     - 31 and 30
+     - 151.7 mV
+     - 6.99 and 7.09 mW
+
+The drive is the lesser side's half swing over the whole run, start-up included, and the settled
+swing is about 145 mV a side. The chain draws at most 7.09 mW from vdd and vddl together, against its
+8.3 mW budget. Slow devices with fast passives are the hardest case, because fast rppd against the
+fixed bias current shrinks every swing. There N = 31 holds down to a settled drive of 80 mV a side,
+and at 70 mV cell 1 stops swallowing while N = 30 still holds (one-off runs of the presc deck with
+the drive scaled, schematic, blocks of 32cb76e). The crossings configuration keeps both ratios at
+that corner as rows.
+
 Power
 -----
 
@@ -384,8 +450,8 @@ under runs/crossings, blocks before the five-section varactors): slow process at
 at 105 C and the low supplies, and slow devices against fast passives and the reverse. The bias
 start-up and vcmon benches hold every row there. These are open: the core's base current reverses
 (-0.5 uA) at fast devices with slow passives and -40 C, edgemon's ok falls while edges arrive at slow
-process and -40 C, the prescaler chain miscounts at slow devices with fast passives, and the quad
-bench's drive check fails at fast devices with slow passives.
+process and -40 C and at slow devices with fast passives, and the quad bench's drive check fails at
+fast devices with slow passives. The presc bench's runs there are of 8ba5c87, the others older.
 
 Open items
 ----------

@@ -198,6 +198,14 @@ Prescaler chain and CMOS feedback path
 - With the chain on the bias block, the presc bench found no operating point at ff_cold. The bench
   feeds the chain's five bias inputs from 50 uA sources until that is found, and the stand-in is
   listed as open.
+- At slow devices with fast passives (ss, rppd and cmim bcs, 105 C, 1.425 V) the chain gave output
+  periods of 20.8 to 22.0 clock periods where 30 and 31 were set. Fast rppd against the fixed 50 uA
+  bias cut every swing by about a quarter, so the modulus pulse of cell 2 came only 29 mV past cell
+  1's gate reference and cell 1 never swallowed. Cell 4 also lost its swallow state in the long hold
+  phase that cell 3's divide-by-3 output gives it. With the bias raised by 11%, as a band-gap current
+  over the same rppd would be, the chain divided correctly, which confirmed the cause. The modulus and
+  swallow latches now have 1.3 times the load of the others (0.39 V swing), and N = 31 holds at that
+  crossing down to 80 mV a side.
 
 Phase detector, charge pump and filter
 --------------------------------------
