@@ -206,6 +206,11 @@ Prescaler chain and CMOS feedback path
   over the same rppd would be, the chain divided correctly, which confirmed the cause. The modulus and
   swallow latches now have 1.3 times the load of the others (0.39 V swing), and N = 31 holds at that
   crossing down to 80 mV a side.
+- With the chain on the bias block, the presc bench still found no operating point at ff_cold. The
+  npn13G2 pairs on MOS tails take NaN in their thermal nodes on the first Newton step, and gmin and
+  source stepping then fail, as in the loop bench. The bench now starts every operating point from
+  a stored solution at tt (benches/presc.ns, written by benches/presc.py --write-seed), and the chain
+  takes its five bias currents from the bias block at every corner.
 
 Phase detector, charge pump and filter
 --------------------------------------
