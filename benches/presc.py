@@ -14,8 +14,6 @@ from measure.wave import MeasureError, read_wrdata  # noqa: E402
 CHAIN_COLUMNS = ["clock", "fb", "tank_p", "tank_n", "chain_power", "convert_power"]
 REFERENCE_COLUMNS = ["ref", "clk", "ref_ok", "vddl", "divide_power", "monitor_power"]
 RUNS = {"n31": "presc_n31.dat", "n30": "presc_n30.dat"}
-SEED = Path(__file__).with_name("presc.ns")
-SEED_NODES = ("tank_p", "ibias1", "xchain.out1p", "xbias.pg")
 DRIVE = 0.15
 
 # The coupling capacitors of the chain and of cml2cmos settle over about 12 ns,
@@ -28,45 +26,7 @@ MONITOR_SETTLED = 20e-9
 RESET_RELEASE = 2.1e-9
 
 
-def seed_lines(listing, per_line=6):
-    """.nodeset lines from the node voltages of an ngspice 'print all' after an op."""
-    voltages = {}
-    for line in listing.splitlines():
-        name, equals, value = line.partition(" = ")
-        name = name.strip()
-        if not equals or "#" in name or name.startswith("n."):
-            continue
-        try:
-            voltages[name] = float(value)
-        except ValueError:
-            raise MeasureError(f"operating point: {name} reads {value.strip()!r}") from None
-        if not np.isfinite(voltages[name]):
-            raise MeasureError(f"operating point: {name} is not finite")
-    missing = [node for node in SEED_NODES if node not in voltages]
-    if missing:
-        raise MeasureError(f"operating point: no {', '.join(missing)}")
-    items = [f"v({name})={value:.5g}" for name, value in sorted(voltages.items())]
-    return [".nodeset " + " ".join(items[start:start + per_line]) for start in range(0, len(items), per_line)]
-
-
-def write_seed(folder):
-    listing = Path(folder) / "operating_point.txt"
-    if not listing.exists():
-        raise MeasureError(f"{listing}: no such operating point listing")
-    lines = seed_lines(listing.read_text())
-    SEED.write_text("* Operating point of the presc bench at tt (benches/presc.py --write-seed)\n"
-                    + "\n".join(lines) + "\n")
-
-
 def main(arguments):
-    if len(arguments) > 1 and arguments[1] == "--write-seed":
-        try:
-            write_seed(arguments[2] if len(arguments) > 2 else "")
-        except MeasureError as error:
-            print(f"presc: {error}", file=sys.stderr)
-            return 1
-        return 0
-
     folder = Path(arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR", ""))
     if not folder.is_dir():
         print(f"presc: no run folder {str(folder)!r} (give it or set SIGNOFF_DIR)", file=sys.stderr)

@@ -26,16 +26,17 @@ Vddl_convert vddl_convert 0 {vddl}
 Vddl_divide vddl_divide 0 {vddl}
 Vddl_monitor vddl_monitor 0 {vddl}
 Vddl_clock vddl_clock 0 {vddl}
-Vdd_bias vdd_bias 0 {vdd}
-Vddl_bias vddl_bias 0 {vddl}
-Ven en_drive 0 {enable * vddl}
-Ren en_drive en 1k
 
 * BIAS
-* The monitor run disables the bias block, so that the chain stays quiet while
-* the reference runs at a long time step.
-Xbias en ibias_vco ibias_pd ibias_quad ibias_i ibias_q ibias1 ibias2 ibias3 ibias4
-+ ibias_c2c ibias_cp ibias_vcm vbias vvar vmid vthr vdd_bias vddl_bias 0 bias
+* The chain takes the bias block's 50 uA outputs as sources. With the bias block
+* on the chain, the operating point at ff_cold finds no solution, and the quad
+* bench already runs the block. The monitor run turns them off, so that the chain
+* stays quiet while the reference runs at a long time step.
+Ibias1 vdd_chain ibias1 {50u * enable}
+Ibias2 vdd_chain ibias2 {50u * enable}
+Ibias3 vdd_chain ibias3 {50u * enable}
+Ibias4 vdd_chain ibias4 {50u * enable}
+Ibias_c2c vddl_convert ibias_c2c {50u * enable}
 
 * PROGRAM BITS AND RESET
 Vprogram0 p0_drive 0 {program0 * vddl}
@@ -84,19 +85,9 @@ Xreference_monitor ref ref_ok vddl_monitor 0 edgemon
 Clogic_clk clk 0 5f
 Clogic_ref_ok ref_ok 0 5f
 
-* OPERATING POINT SEED
-* From zero the operating point fails at ff_cold, because the HBT pairs on MOS
-* tails take NaN in their thermal nodes on the first step. It starts from the
-* stored solution at tt instead (benches/presc.py --write-seed).
-.include $ROOT/benches/presc.ns
-
 .options method=trap
 .control
 set num_threads=1
-set width=200
-op
-print all > operating_point.txt
-
 save tank_p tank_n fb vddl_chain vddl_convert i(Vdd_chain) i(Vddl_chain) i(Vddl_convert)
 
 * N = 31 AT 10.85 GHZ
