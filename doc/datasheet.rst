@@ -378,7 +378,8 @@ that reference. cml2cmos turns the last cell's output into the feedback edge.
 
 The presc bench drives cell 1 from a tank on the real coil at the least amplitude that the trim
 leaves (150 mV a side, checked within -10 and +6%) and feeds the chain's bias inputs from 50 uA
-sources. The chain's power includes those bias currents.
+sources, because the bench's operating point on the bias block still fails at some corners. The
+chain's power includes those bias currents.
 
 .. list-table::
    :header-rows: 1

@@ -208,9 +208,10 @@ Prescaler chain and CMOS feedback path
   crossing down to 80 mV a side.
 - With the chain on the bias block, the presc bench still found no operating point at ff_cold. The
   npn13G2 pairs on MOS tails take NaN in their thermal nodes on the first Newton step, and gmin and
-  source stepping then fail, as in the loop bench. The bench now starts every operating point from
-  a stored solution at tt (benches/presc.ns, written by benches/presc.py --write-seed), and the chain
-  takes its five bias currents from the bias block at every corner.
+  source stepping then fail, as in the loop bench. Started from a stored solution at tt, the bench
+  met every ratio at tt, ss_hot, ff_cold and three crossings (3e6f422), but the N = 30 run at slow
+  process and -40 C still failed at the band gap's npn13G2. The bench keeps the 50 uA sources, and
+  the stand-in stays open.
 
 Phase detector, charge pump and filter
 --------------------------------------
