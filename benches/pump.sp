@@ -1,7 +1,10 @@
 Charge pump balance and reference spur
 
 .param period={1/350e6}
-.param first=0.8n
+.param start=0.8n
+.param warm=8
+.param first={start+warm*period}
+.param advance=0
 .param oscillator=1
 .param sweep=1
 .param lock=0
@@ -10,17 +13,24 @@ Charge pump balance and reference spur
 .options method=trap
 
 * SKEW SCHEDULE
-* fb against ref in each reference cycle of the held runs. Cycles 0 and 1 hold dn and then up on
-* alone, 2 to 8 bracket the balance with zero phase in cycle 6, 9 to 17 step up's width across the
-* far threshold with a clear in every cycle, and cycle 18 has no fb edge.
-.param skew0=-700p skew1=700p skew2=-60p skew3=-30p skew4=-15p skew5=-5p
-.param skew6=0 skew7=5p skew8=30p skew9=25p skew10=50p skew11=75p
-.param skew12=100p skew13=125p skew14=150p skew15=175p skew16=200p skew17=225p
+* fb against ref at the pfd in each reference cycle of the held runs, after 8 warm-up cycles at
+* zero skew that let cml2cmos's input coupling settle. Cycles 0 and 1 hold dn and then up on alone,
+* 2 to 18 span the balance from -130 to +130 ps with zero phase in cycle 10, 19 to 27 step up's
+* width across the far threshold with a clear in every cycle from 18 on, and cycle 28 has no fb edge.
+* advance is the delay from the driver's gate to fb, which the first run measures.
+.param skew0=-700p skew1=700p skew2=-130p skew3=-105p skew4=-80p skew5=-60p
+.param skew6=-40p skew7=-25p skew8=-15p skew9=-5p skew10=0 skew11=5p
+.param skew12=15p skew13=25p skew14=40p skew15=60p skew16=80p skew17=105p
+.param skew18=130p skew19=25p skew20=50p skew21=75p skew22=100p skew23=125p
+.param skew24=150p skew25=175p skew26=200p skew27=225p
 
 .include $ROOT/blocks/vco.sp
 .include $ROOT/blocks/coil_pi.sp
 .include $ROOT/blocks/bias.sp
 .include $ROOT/benches/tank_loads.sp
+.include $ROOT/blocks/cml2cmos.sp
+.include $ROOT/blocks/div4.sp
+.include $ROOT/blocks/edgemon.sp
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -63,38 +73,78 @@ Iibias vddl ibias 50u
 Vmid vmid 0 {vddl/2}
 
 * CLOCKS
-* Edges of 60 ps through 100 Ohm into the pfd's gates. The fb source is one pulse per cycle of the
-* schedule in series with a steady clock at the balance skew, and sweep or lock picks one of them.
-Vref ref_source 0 pulse(0 {vddl} {first} 60p 60p {period/2-60p} {period})
-Vfb0 fb_step1 0 pulse(0 {sweep*vddl} {first+0*period+skew0} 60p 60p {period/2-60p} 1)
-Vfb1 fb_step2 fb_step1 pulse(0 {sweep*vddl} {first+1*period+skew1} 60p 60p {period/2-60p} 1)
-Vfb2 fb_step3 fb_step2 pulse(0 {sweep*vddl} {first+2*period+skew2} 60p 60p {period/2-60p} 1)
-Vfb3 fb_step4 fb_step3 pulse(0 {sweep*vddl} {first+3*period+skew3} 60p 60p {period/2-60p} 1)
-Vfb4 fb_step5 fb_step4 pulse(0 {sweep*vddl} {first+4*period+skew4} 60p 60p {period/2-60p} 1)
-Vfb5 fb_step6 fb_step5 pulse(0 {sweep*vddl} {first+5*period+skew5} 60p 60p {period/2-60p} 1)
-Vfb6 fb_step7 fb_step6 pulse(0 {sweep*vddl} {first+6*period+skew6} 60p 60p {period/2-60p} 1)
-Vfb7 fb_step8 fb_step7 pulse(0 {sweep*vddl} {first+7*period+skew7} 60p 60p {period/2-60p} 1)
-Vfb8 fb_step9 fb_step8 pulse(0 {sweep*vddl} {first+8*period+skew8} 60p 60p {period/2-60p} 1)
-Vfb9 fb_step10 fb_step9 pulse(0 {sweep*vddl} {first+9*period+skew9} 60p 60p {period/2-60p} 1)
-Vfb10 fb_step11 fb_step10 pulse(0 {sweep*vddl} {first+10*period+skew10} 60p 60p {period/2-60p} 1)
-Vfb11 fb_step12 fb_step11 pulse(0 {sweep*vddl} {first+11*period+skew11} 60p 60p {period/2-60p} 1)
-Vfb12 fb_step13 fb_step12 pulse(0 {sweep*vddl} {first+12*period+skew12} 60p 60p {period/2-60p} 1)
-Vfb13 fb_step14 fb_step13 pulse(0 {sweep*vddl} {first+13*period+skew13} 60p 60p {period/2-60p} 1)
-Vfb14 fb_step15 fb_step14 pulse(0 {sweep*vddl} {first+14*period+skew14} 60p 60p {period/2-60p} 1)
-Vfb15 fb_step16 fb_step15 pulse(0 {sweep*vddl} {first+15*period+skew15} 60p 60p {period/2-60p} 1)
-Vfb16 fb_step17 fb_step16 pulse(0 {sweep*vddl} {first+16*period+skew16} 60p 60p {period/2-60p} 1)
-Vfb17 fb_step18 fb_step17 pulse(0 {sweep*vddl} {first+17*period+skew17} 60p 60p {period/2-60p} 1)
-Vfblock fb_source fb_step18 pulse(0 {lock*vddl} {first+balance} 60p 60p {period/2-60p} {period})
+* ref has 60 ps edges through 100 Ohm. fb comes from cml2cmos, driven by a CML stage like the
+* prescaler's last cell, so the pfd sees the loop's slow fb edge. The driver's gate takes the warm-up
+* train, one pulse per schedule cycle and a steady clock at the balance skew in series, and sweep or
+* lock picks the schedule or the steady clock.
+Vref ref_source 0 pulse(0 {vddl} {start} 60p 60p {period/2-60p} {period})
+Vwarm drive_step0 0 pulse(0 {sweep*vddl} {start-advance} 60p 60p {period/4-60p} {period} {warm})
+Vfb0 drive_step1 drive_step0 pulse(0 {sweep*vddl} {first+0*period+skew0-advance} 60p 60p {period/4-60p} 1)
+Vfb1 drive_step2 drive_step1 pulse(0 {sweep*vddl} {first+1*period+skew1-advance} 60p 60p {period/4-60p} 1)
+Vfb2 drive_step3 drive_step2 pulse(0 {sweep*vddl} {first+2*period+skew2-advance} 60p 60p {period/4-60p} 1)
+Vfb3 drive_step4 drive_step3 pulse(0 {sweep*vddl} {first+3*period+skew3-advance} 60p 60p {period/4-60p} 1)
+Vfb4 drive_step5 drive_step4 pulse(0 {sweep*vddl} {first+4*period+skew4-advance} 60p 60p {period/4-60p} 1)
+Vfb5 drive_step6 drive_step5 pulse(0 {sweep*vddl} {first+5*period+skew5-advance} 60p 60p {period/4-60p} 1)
+Vfb6 drive_step7 drive_step6 pulse(0 {sweep*vddl} {first+6*period+skew6-advance} 60p 60p {period/4-60p} 1)
+Vfb7 drive_step8 drive_step7 pulse(0 {sweep*vddl} {first+7*period+skew7-advance} 60p 60p {period/4-60p} 1)
+Vfb8 drive_step9 drive_step8 pulse(0 {sweep*vddl} {first+8*period+skew8-advance} 60p 60p {period/4-60p} 1)
+Vfb9 drive_step10 drive_step9 pulse(0 {sweep*vddl} {first+9*period+skew9-advance} 60p 60p {period/4-60p} 1)
+Vfb10 drive_step11 drive_step10 pulse(0 {sweep*vddl} {first+10*period+skew10-advance} 60p 60p {period/4-60p} 1)
+Vfb11 drive_step12 drive_step11 pulse(0 {sweep*vddl} {first+11*period+skew11-advance} 60p 60p {period/4-60p} 1)
+Vfb12 drive_step13 drive_step12 pulse(0 {sweep*vddl} {first+12*period+skew12-advance} 60p 60p {period/4-60p} 1)
+Vfb13 drive_step14 drive_step13 pulse(0 {sweep*vddl} {first+13*period+skew13-advance} 60p 60p {period/4-60p} 1)
+Vfb14 drive_step15 drive_step14 pulse(0 {sweep*vddl} {first+14*period+skew14-advance} 60p 60p {period/4-60p} 1)
+Vfb15 drive_step16 drive_step15 pulse(0 {sweep*vddl} {first+15*period+skew15-advance} 60p 60p {period/4-60p} 1)
+Vfb16 drive_step17 drive_step16 pulse(0 {sweep*vddl} {first+16*period+skew16-advance} 60p 60p {period/4-60p} 1)
+Vfb17 drive_step18 drive_step17 pulse(0 {sweep*vddl} {first+17*period+skew17-advance} 60p 60p {period/4-60p} 1)
+Vfb18 drive_step19 drive_step18 pulse(0 {sweep*vddl} {first+18*period+skew18-advance} 60p 60p {period/4-60p} 1)
+Vfb19 drive_step20 drive_step19 pulse(0 {sweep*vddl} {first+19*period+skew19-advance} 60p 60p {period/4-60p} 1)
+Vfb20 drive_step21 drive_step20 pulse(0 {sweep*vddl} {first+20*period+skew20-advance} 60p 60p {period/4-60p} 1)
+Vfb21 drive_step22 drive_step21 pulse(0 {sweep*vddl} {first+21*period+skew21-advance} 60p 60p {period/4-60p} 1)
+Vfb22 drive_step23 drive_step22 pulse(0 {sweep*vddl} {first+22*period+skew22-advance} 60p 60p {period/4-60p} 1)
+Vfb23 drive_step24 drive_step23 pulse(0 {sweep*vddl} {first+23*period+skew23-advance} 60p 60p {period/4-60p} 1)
+Vfb24 drive_step25 drive_step24 pulse(0 {sweep*vddl} {first+24*period+skew24-advance} 60p 60p {period/4-60p} 1)
+Vfb25 drive_step26 drive_step25 pulse(0 {sweep*vddl} {first+25*period+skew25-advance} 60p 60p {period/4-60p} 1)
+Vfb26 drive_step27 drive_step26 pulse(0 {sweep*vddl} {first+26*period+skew26-advance} 60p 60p {period/4-60p} 1)
+Vfb27 drive_step28 drive_step27 pulse(0 {sweep*vddl} {first+27*period+skew27-advance} 60p 60p {period/4-60p} 1)
+Vfblock drive_source drive_step28 pulse(0 {lock*vddl} {start+balance-advance} 60p 60p {period/4-60p} {period})
 Rref ref_source ref 100
-Rfb fb_source fb 100
+Rdrive drive_source drive 100
 Cwref ref 0 5f    ; 50 um from the reference input
-Cwfb fb 0 5f      ; 50 um from cml2cmos
+
+* PRESCALER OUTPUT
+* 100 uA steered into 3.3 kOhm loads as in the last presc23 cell. 62 fF a side gives the chain's
+* 20 to 80% edge of about 0.3 ns at ss_hot.
+Vdrive_low drive_low 0 0.8
+Idriver vdd driver_bias 50u
+XMdriver_diode driver_bias driver_bias 0 0 sg13_lv_nmos w=4u l=0.5u
+XMdriver_tail driver_tail driver_bias 0 0 sg13_lv_nmos w=8u l=0.5u        ; 100 uA
+XMdriver_n fbn drive driver_tail 0 sg13_lv_nmos w=2u l=0.13u
+XMdriver_p fbp drive_low driver_tail 0 sg13_lv_nmos w=2u l=0.13u
+XRdriver_p vdd fbp 0 rppd w=2u l=25.44u b=0                            ; 3.3 kOhm, the cell's load
+XRdriver_n vdd fbn 0 rppd w=2u l=25.44u b=0                            ; 3.3 kOhm, the cell's load
+Cdriver_p fbp 0 62f
+Cdriver_n fbn 0 62f
+
+* FEEDBACK CONVERTER AND ITS LOADS
+Iconvert vdd ibias_c2c 50u
+Xconvert fbp fbn fb ibias_c2c vdd vddl 0 cml2cmos
+Cwfb fb 0 10f    ; 100 um to the pfd and div4
+Vreset rst_n 0 {vddl}
+Xfbdiv fb fb4 rst_n vddl 0 div4
+Xfbmon fb fb_ok vddl 0 edgemon
+Xrefdiv ref clk rst_n vddl 0 div4
+Xrefmon ref ref_ok vddl 0 edgemon
+Clogic_fb4 fb4 0 5f
+Clogic_fb_ok fb_ok 0 5f
+Clogic_clk clk 0 5f
+Clogic_ref_ok ref_ok 0 5f
 
 * CONTROL LEVELS
-* clr pulses once a cycle from cycle 8 on, 1.4 ns after the ref edge, as the logic's clear would.
+* clr pulses once a cycle from cycle 18 on, 1.4 ns after the ref edge, as the logic's clear would.
 Ven en_source 0 {vddl}
 Ren en_source en 1k
-Vclr clr_source 0 pulse(0 {sweep*vddl} {first+8*period+1.4n} 100p 100p 1n {period})
+Vclr clr_source 0 pulse(0 {sweep*vddl} {first+18*period+1.4n} 100p 100p 1n {period})
 Rclr clr_source clr 1k
 Vhold hold_source 0 0
 Rhold hold_source hold 1k
@@ -209,6 +259,28 @@ wrdata oscillator_high.dat v(tp) v(tn)
 echo "band_code low_v high_v window_low_v window_high_v" > tune.txt
 echo "$&best_band $&low $&high 0.3 $&top" >> tune.txt
 alterparam oscillator = 0
+alterparam sweep = 0
+alterparam lock = 1
+reset
+
+* CONVERTER DELAY
+* The steady clock at zero source skew runs through the warm-up. The delay from ref to fb at the
+* ninth edge is taken off every fb pulse of the held runs, so that the schedule's skews hold at the
+* pfd. A failed measure leaves -1, which the script rejects through advance.txt.
+tran 10p 26n 0 40p
+let ref_edge = -1
+let fb_edge = -1
+let delay = -1
+meas tran ref_edge when v(ref)=$&mid rise=9
+let opening = ref_edge - 0.5 / 350e6
+meas tran fb_edge when v(fb)=$&mid rise=1 td=$&opening
+if ref_edge > 0 & fb_edge > 0
+  let delay = fb_edge - ref_edge
+end
+echo "$&delay" > advance.txt
+alterparam sweep = 1
+alterparam lock = 0
+alterparam advance = $&delay
 reset
 
 * HELD RUNS
@@ -219,9 +291,9 @@ echo "run vctrl_v" > held.txt
 foreach held $&mid 0.3 $&top
   alter @vforce[dc] = $held
   if index = 0
-    tran 10p 55.2n 0 40p
+    tran 10p 106.6n 0 40p
   else
-    tran 10p 4.8n 0 40p
+    tran 10p 27.8n 0 40p
   end
   set run_index = "$&index"
   wrdata held{$run_index}.dat v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(far) v(clr) i(Vsense)
@@ -229,16 +301,20 @@ foreach held $&mid 0.3 $&top
   let index = index + 1
 end
 
-* RIPPLE AT LOCK
-* The steady fb clock sits at the balance skew that the script found in cycles 2 to 8.
+* LOCK
+* The steady fb clock sits at the balance skew that the script found in cycles 2 to 18, and the
+* filter is free at the oscillator's lock voltage. The script takes the static phase error from the
+* skew and the charge that the pump still delivers there.
 shell PYTHONPATH=$ROOT python3 -m measure.spur --balance .
 set balance = `cat balance.txt`
+set vlock = `cat vlock.txt`
 alterparam sweep = 0
 alterparam lock = 1
 alterparam balance = $balance
 alterparam rforce = 10e6
 reset
-tran 10p 11.8n 0 40p
+alter @vforce[dc] = $vlock
+tran 10p 46n 0 40p
 wrdata ripple.dat v(vctrl) v(ref) v(fb) i(Vsense) v(up) v(dn)
 .endc
 .end

@@ -17,13 +17,17 @@ HELD_COLUMNS = ["ref", "fb", "up", "upb", "dn", "dnb", "far", "clr", "pump"]
 LONE_WINDOW = (300e-12, 550e-12)
 
 # SCHEDULE OF THE HELD RUN AT VMID
+# Cycles count from the first reference edge after the warm-up.
+WARM_CYCLES = 8
 DOWN_CYCLE = 0
 UP_CYCLE = 1
-BALANCE_CYCLES = range(2, 9)
-ZERO_CYCLE = 6
-GAIN_CYCLES = (5, 6, 7)
-FAR_CYCLES = range(9, 18)
-LONE_CYCLE = 18
+BALANCE_CYCLES = range(2, 19)
+ZERO_CYCLE = 10
+FAR_CYCLES = range(19, 28)
+LONE_CYCLE = 28
+GAIN_SPAN_DEG = 10.0
+NEAR_SPAN_DEG = 2.0
+LOCK_CYCLES = 3
 
 
 def read_rows(path, columns):
@@ -87,23 +91,6 @@ def spur_dbc(kvco, amplitude, reference=REFERENCE):
     return 20 * math.log10(kvco * amplitude / (2 * reference)) - 6.0
 
 
-def static_phase(time, ref, fb, level, skip=0.0):
-    """Mean delay of fb's rising edges after ref's, in seconds, over edges after skip."""
-    ref_edges = crossings(time, ref, level, "rise")
-    fb_edges = crossings(time, fb, level, "rise")
-    ref_edges = ref_edges[ref_edges >= skip]
-    if ref_edges.size < 1 or fb_edges.size < 1:
-        raise MeasureError("no ref or fb edges to compare")
-    delays = []
-    for edge in ref_edges:
-        nearest = fb_edges[np.argmin(np.abs(fb_edges - edge))]
-        if abs(nearest - edge) < 0.5 / REFERENCE:
-            delays.append(nearest - edge)
-    if not delays:
-        raise MeasureError("no fb edge within half a reference cycle of a ref edge")
-    return float(np.mean(delays))
-
-
 # PULSES AND CYCLES
 
 def pulse_width(time, signal, level, skip=0.0, stop=None, polarity="high"):
@@ -135,11 +122,12 @@ def worst(values):
     return max(values, key=abs)
 
 
-def cycle_edges(time, ref, fb, level, cycles):
-    """Rising ref edge of each cycle and the fb edge within half a period of it, or nan."""
+def cycle_edges(time, ref, fb, level, cycles, warm=WARM_CYCLES):
+    """Rising ref edge of each cycle after the warm-up and the fb edge within half a period of it, or nan."""
     ref_edges = crossings(time, ref, level, "rise")
-    if ref_edges.size < cycles:
-        raise MeasureError(f"expected {cycles} reference cycles, found {ref_edges.size}")
+    if ref_edges.size < warm + cycles:
+        raise MeasureError(f"expected {warm} warm-up and {cycles} reference cycles, found {ref_edges.size} in all")
+    ref_edges = ref_edges[warm:]
     fb_edges = crossings(time, fb, level, "rise")
     pairs = []
     for edge in ref_edges[:cycles]:
@@ -182,13 +170,28 @@ def balance_skew(rows):
     raise MeasureError("the charge does not change sign over the balance cycles")
 
 
-def detector_gain(rows, icp):
-    """Slope of charge against skew, least squares, over a pump current: 1 without a dead zone."""
+def detector_gain(rows, icp, centre, span_deg=GAIN_SPAN_DEG):
+    """Slope of charge against skew over a pump current, 1 without a dead zone.
+
+    The slope is the least-squares line through the charge, linear between measured skews, on an
+    even grid from span_deg below centre to span_deg above it, so every part of the span weighs the
+    same however the cycles fall. The measured skews must reach both ends.
+    """
     if icp <= 0:
         raise MeasureError("pump current must be positive")
-    if rows.shape[0] < 2 or np.ptp(rows[:, 0]) <= 0:
-        raise MeasureError("need two or more different skews for the detector gain")
-    slope = np.polyfit(rows[:, 0], rows[:, 1], 1)[0]
+    rows = np.asarray(rows, dtype=float)
+    if rows.ndim != 2 or rows.shape[0] < 2 or rows.shape[1] != 2:
+        raise MeasureError("need rows of skew and charge for the detector gain")
+    rows = rows[np.argsort(rows[:, 0])]
+    if np.any(np.diff(rows[:, 0]) <= 0):
+        raise MeasureError("the skews of the detector gain must differ")
+    span = span_deg / 360.0 * PERIOD
+    low, high = centre - span, centre + span
+    if rows[0, 0] > low or rows[-1, 0] < high:
+        raise MeasureError(f"skews of {rows[0, 0] * 1e12:.1f} to {rows[-1, 0] * 1e12:.1f} ps do not span "
+                           f"{low * 1e12:.1f} to {high * 1e12:.1f} ps")
+    grid = np.linspace(low, high, 161)
+    slope = np.polyfit(grid, np.interp(grid, rows[:, 0], rows[:, 1]), 1)[0]
     return float(slope / icp)
 
 
@@ -270,7 +273,7 @@ def timing(wave, level):
         rows.append((fb_edge - ref_edge, charge))
     rows = np.array(rows)
     figures["balance"] = balance_skew(rows)
-    figures["gain_rows"] = rows[[cycle - BALANCE_CYCLES.start for cycle in GAIN_CYCLES]]
+    figures["gain_rows"] = rows
 
     ref_edge = edges[ZERO_CYCLE, 0]
     start, stop = ref_edge - PERIOD / 4, ref_edge + PERIOD / 2
@@ -314,6 +317,47 @@ def balance_from_folder(folder):
     return timing(wave, level)["balance"]
 
 
+def converter_delay(folder):
+    """Delay from ref to fb at zero source skew that the deck measured, in seconds."""
+    path = Path(folder) / "advance.txt"
+    if not path.exists():
+        raise MeasureError(f"{path}: no such file")
+    try:
+        delay = float(path.read_text().split()[0])
+    except (IndexError, ValueError) as exc:
+        raise MeasureError(f"{path}: not a delay ({exc})") from exc
+    if not 0 < delay < PERIOD / 2:
+        raise MeasureError(f"fb delay {delay * 1e12:.1f} ps lies outside 0 to half a period, a measure failed")
+    return delay
+
+
+def lock_cycles(time, ref, fb, pump, level, cycles=LOCK_CYCLES):
+    """Skew and net charge of each of the last whole reference cycles of the lock run."""
+    ref_edges = crossings(time, ref, level, "rise")
+    fb_edges = crossings(time, fb, level, "rise")
+    whole = ref_edges[(ref_edges - PERIOD / 4 >= time[0]) & (ref_edges + 3 * PERIOD / 4 <= time[-1])]
+    if whole.size < cycles:
+        raise MeasureError(f"only {whole.size} whole reference cycles in the lock run, need {cycles}")
+    rows = []
+    for edge in whole[-cycles:]:
+        near = fb_edges[np.abs(fb_edges - edge) < PERIOD / 2]
+        if near.size == 0:
+            raise MeasureError("no fb edge within half a period of a ref edge in the lock run")
+        rows.append((near[0] - edge, window_charge(time, pump, edge - PERIOD / 4, edge + 3 * PERIOD / 4)))
+    return np.array(rows)
+
+
+def static_offset(rows, slope):
+    """Skew at which the pump's net charge a cycle is zero, from the lock run's cycles and the
+    detector's slope (A): the mean skew less the mean charge over the slope."""
+    if slope <= 0:
+        raise MeasureError("the detector's slope must be positive")
+    rows = np.asarray(rows, dtype=float)
+    if rows.ndim != 2 or rows.shape[0] < 1 or rows.shape[1] != 2:
+        raise MeasureError("need rows of skew and charge for the static offset")
+    return float(np.mean(rows[:, 0]) - np.mean(rows[:, 1]) / slope)
+
+
 # WHOLE BENCH
 
 def evaluate(folder):
@@ -347,7 +391,9 @@ def evaluate(folder):
 
     icp = (figures["icp_up_ua"] + figures["icp_down_ua"]) / 2 * 1e-6
     figures["balance_skew_ps"] = found["balance"] * 1e12
-    figures["detector_gain"] = detector_gain(found["gain_rows"], icp)
+    figures["detector_gain"] = detector_gain(found["gain_rows"], icp, found["balance"])
+    figures["detector_gain_near"] = detector_gain(found["gain_rows"], icp, found["balance"], NEAR_SPAN_DEG)
+    figures["fb_delay_ps"] = converter_delay(folder) * 1e12
     for name in ("up", "upb", "dn", "dnb"):
         figures[f"{name}_reset_ps"] = found[f"{name}_reset"] * 1e12
     figures["pfd_reset_ps"] = max(found[f"{name}_reset"] for name in ("up", "upb", "dn", "dnb")) * 1e12
@@ -361,7 +407,10 @@ def evaluate(folder):
     if supply < 0.5:
         raise MeasureError("ref never rises in the ripple run")
     last = time[-1] - 3 / REFERENCE
-    delay = static_phase(time, wave["ref"], wave["fb"], supply / 2, skip=last)
+    rows = lock_cycles(time, wave["ref"], wave["fb"], wave["pump"], supply / 2)
+    figures["lock_skew_ps"] = float(np.mean(rows[:, 0])) * 1e12
+    figures["lock_charge_fc"] = float(np.mean(rows[:, 1])) * 1e15
+    delay = static_offset(rows, figures["detector_gain"] * icp)
     figures["static_phase_ps"] = delay * 1e12
     figures["static_phase_deg"] = delay * REFERENCE * 360
     figures["up_pulse_ps"] = pulse_width(time, wave["up"], supply / 2, last) * 1e12
@@ -386,8 +435,11 @@ def main(argv):
             if len(argv) != 3:
                 raise MeasureError("--balance takes one folder")
             balance = f"{balance_from_folder(argv[2]):.6g}"
+            vlock = f"{lock_point(Path(argv[2]))['vlock']:.5f}"
             (Path(argv[2]) / "balance.txt").write_text(balance + "\n")
+            (Path(argv[2]) / "vlock.txt").write_text(vlock + "\n")
             print(f"balance = {balance}")
+            print(f"vlock = {vlock}")
             return 0
         folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
         figures = evaluate(folder)

@@ -33,12 +33,16 @@ def pulse(time, start, width, high=SUPPLY, edge=EDGE):
 RESET = 120e-12
 DN_EXTRA = -18e-12
 BALANCE = DN_EXTRA - 2e-6 * RESET / 119e-6
-SKEWS = [-700e-12, 700e-12, -60e-12, -30e-12, -15e-12, -5e-12, 0.0, 5e-12, 30e-12,
-         25e-12, 50e-12, 75e-12, 100e-12, 125e-12, 150e-12, 175e-12, 200e-12, 225e-12]
+GAIN_SKEWS = [-130, -105, -80, -60, -40, -25, -15, -5, 0, 5, 15, 25, 40, 60, 80, 105, 130]
+FAR_SKEWS = [25, 50, 75, 100, 125, 150, 175, 200, 225]
+SKEWS = [value * 1e-12 for value in [0] * spur.WARM_CYCLES + [-700, 700] + GAIN_SKEWS + FAR_SKEWS]
+WARM = spur.WARM_CYCLES
 THRESHOLD = 290e-12
 
 
 def held_wave(cycles, up_current=121e-6, down_current=119e-6, leakage=2e-9, reset=RESET):
+    """cycles counts the schedule after the warm-up cycles, which come first at zero skew."""
+    cycles += WARM
     time = np.arange(0, FIRST + cycles * PERIOD, 4e-12)
     ref = np.zeros_like(time)
     fb = np.zeros_like(time)
@@ -55,19 +59,19 @@ def held_wave(cycles, up_current=121e-6, down_current=119e-6, leakage=2e-9, rese
             late = max(ref_edge, ref_edge + skew)
             up_width = late + reset - ref_edge
             dn_width = late + reset - (ref_edge + skew)
-            dn_width += DN_EXTRA if cycle >= 2 else 0.0
+            dn_width += DN_EXTRA if cycle >= WARM + 2 or cycle < WARM else 0.0
         else:
             up_width, dn_width = time[-1] - ref_edge + 1e-9, 0.0
         up += pulse(time, ref_edge, up_width)
         if dn_width > 0:
             dn += pulse(time, ref_edge + (SKEWS[cycle] if cycle < len(SKEWS) else 0), dn_width)
-        if cycle >= 8:
+        if cycle >= WARM + 18:
             clr += pulse(time, ref_edge + 1.4e-9, 1.0e-9)
-        if cycle >= 9 and up_width > THRESHOLD:
+        if cycle >= WARM + 19 and up_width > THRESHOLD:
             set_at = ref_edge + THRESHOLD + 100e-12
             clear_at = ref_edge + 1.4e-9
             far += pulse(time, set_at, clear_at + 60e-12 - set_at)
-            if cycle >= 18:
+            if cycle >= WARM + 28:
                 far += pulse(time, clear_at + 1.1e-9, 5e-9)
     pump = np.where(time == 0, leakage, (up_current * up - down_current * dn) / SUPPLY)
     return dict(time=time, ref=ref, fb=fb, up=up, upb=SUPPLY - up, dn=dn, dnb=SUPPLY - dn,
@@ -81,9 +85,18 @@ def write_held(folder, index, wave):
     np.savetxt(folder / f"held{index}.dat", np.column_stack(columns))
 
 
-def write_bench_files(folder, ripple=1e-3, static=-35e-12, up=121e-6, down=119e-6, lows=(None, None)):
+def lock_pump(time, charge):
+    """A current pulse of the given charge 0.5 ns after each reference edge of the lock run."""
+    width = 300e-12
+    phase = np.mod(time - FIRST - 0.5e-9, PERIOD)
+    return np.where(phase < width, charge / width * (1 - np.cos(2 * math.pi * phase / width)), 0.0)
+
+
+def write_bench_files(folder, ripple=1e-3, static=-35e-12, up=121e-6, down=119e-6, lows=(None, None),
+                      lock_charge=0.0, advance="3.8e-10"):
     folder.mkdir(parents=True, exist_ok=True)
-    write_held(folder, 0, held_wave(19, up, down))
+    (folder / "advance.txt").write_text(advance + "\n")
+    write_held(folder, 0, held_wave(29, up, down))
     write_held(folder, 1, held_wave(2, *(lows[0] or (up, down * 1.01))))
     write_held(folder, 2, held_wave(2, *(lows[1] or (up, down * 0.995))))
     (folder / "held.txt").write_text("run vctrl_v\n0 0.6\n1 0.3\n2 0.9\n")
@@ -95,7 +108,7 @@ def write_bench_files(folder, ripple=1e-3, static=-35e-12, up=121e-6, down=119e-
     up_drive = square(time, FIRST, width=110e-12)
     dn_drive = square(time, FIRST + static, width=145e-12)
     columns = []
-    for vector in (vctrl, ref, fb, np.zeros_like(time), up_drive, dn_drive):
+    for vector in (vctrl, ref, fb, lock_pump(time, lock_charge), up_drive, dn_drive):
         columns += [time, vector]
     np.savetxt(folder / "ripple.dat", np.column_stack(columns))
 
@@ -140,13 +153,22 @@ def test_spur_of_a_known_ripple():
     assert spur.spur_dbc(575e6, 2e-3) - spur.spur_dbc(575e6, 1e-3) == pytest.approx(6.02, abs=0.01)
 
 
-def test_static_phase_keeps_its_sign():
+def test_lock_cycles_keep_the_sign_of_the_skew_and_the_charge():
     time = np.linspace(0, 6 * PERIOD, 12001)
     ref = square(time, FIRST)
-    late = square(time, FIRST + 40e-12)
-    early = square(time, FIRST - 25e-12)
-    assert spur.static_phase(time, ref, late, 0.6) == pytest.approx(40e-12, abs=1e-12)
-    assert spur.static_phase(time, ref, early, 0.6) == pytest.approx(-25e-12, abs=1e-12)
+    for skew, charge in ((40e-12, 2e-15), (-25e-12, -3e-15)):
+        rows = spur.lock_cycles(time, ref, square(time, FIRST + skew), lock_pump(time, charge), 0.6)
+        assert rows.shape == (3, 2)
+        assert rows[:, 0] == pytest.approx(skew, abs=1e-12)
+        assert rows[:, 1] == pytest.approx(charge, rel=0.02)
+
+
+def test_static_offset_takes_the_residual_charge_off_the_skew():
+    # 1.2 fC left over at -30 ps with a slope of 120 uA is 10 ps past the zero of the charge
+    rows = np.array([[-30e-12, 1.2e-15], [-30e-12, 1.2e-15]])
+    assert spur.static_offset(rows, 120e-6) == pytest.approx(-40e-12, abs=1e-15)
+    assert spur.static_offset(rows * [1, -1], 120e-6) == pytest.approx(-20e-12, abs=1e-15)
+    assert spur.static_offset(rows, 240e-6) == pytest.approx(-35e-12, abs=1e-15)
 
 
 def test_pulse_width_of_known_pulses_of_both_polarities():
@@ -168,11 +190,55 @@ def test_balance_from_the_sign_change():
     assert spur.balance_skew(rows[::-1]) == pytest.approx(-35e-12, abs=1e-15)
 
 
+SPAN = 10 / 360 * PERIOD
+
+
 def test_detector_gain_is_one_for_a_charge_of_icp_times_skew_and_zero_in_a_dead_zone():
-    skews = np.array([-5e-12, 0.0, 5e-12])
-    assert spur.detector_gain(np.column_stack([skews, 120e-6 * skews]), 120e-6) == pytest.approx(1.0)
-    assert spur.detector_gain(np.column_stack([skews, 240e-6 * skews]), 120e-6) == pytest.approx(2.0)
-    assert spur.detector_gain(np.column_stack([skews, np.full(3, 1e-15)]), 120e-6) == pytest.approx(0.0)
+    skews = np.array(GAIN_SKEWS) * 1e-12
+    assert spur.detector_gain(np.column_stack([skews, 120e-6 * skews]), 120e-6, 0.0) == pytest.approx(1.0)
+    assert spur.detector_gain(np.column_stack([skews, 240e-6 * skews]), 120e-6, 0.0) == pytest.approx(2.0)
+    assert spur.detector_gain(np.column_stack([skews, -120e-6 * skews]), 120e-6, 0.0) == pytest.approx(-1.0)
+    flat = np.column_stack([skews, np.full(skews.size, 1e-15)])
+    assert spur.detector_gain(flat, 120e-6, 0.0) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_detector_gain_spans_ten_degrees_around_the_centre_and_no_more():
+    # slope 1 within 10 degrees of -20 ps and 3 beyond, so only the span's own slope may show
+    skews = np.linspace(-200e-12, 200e-12, 81)
+    centre = -20e-12
+    inside = np.clip(skews, centre - SPAN, centre + SPAN)
+    charge = 120e-6 * (inside + 3 * (skews - inside))
+    rows = np.column_stack([skews, charge])
+    assert spur.detector_gain(rows, 120e-6, centre) == pytest.approx(1.0, abs=0.01)
+    assert spur.detector_gain(rows[::-1], 120e-6, centre) == pytest.approx(1.0, abs=0.01)
+    assert spur.detector_gain(rows, 120e-6, centre + 60e-12) > 1.5
+
+
+def test_detector_gain_weighs_the_span_evenly():
+    # slope 2 over the inner 2 degrees and 1 elsewhere. On an even grid over 10 degrees either way
+    # that is 1 + 3 (0.2) / 2 - 0.2 ** 3 / 2 = 1.296, while a fit through the cycles alone leans
+    # toward the dense cycles near zero
+    inner = 2 / 360 * PERIOD
+    skews = np.concatenate([np.linspace(-100e-12, -20e-12, 5), [-inner], np.linspace(-8e-12, 8e-12, 17),
+                            [inner], np.linspace(20e-12, 100e-12, 5)])
+    charge = 120e-6 * (skews + np.clip(skews, -inner, inner))
+    assert spur.detector_gain(np.column_stack([skews, charge]), 120e-6, 0.0) == pytest.approx(1.296, abs=0.01)
+    assert np.polyfit(skews, charge, 1)[0] / 120e-6 > 1.2
+
+
+def test_detector_gain_that_does_not_span_fails():
+    skews = np.array([-60e-12, 0.0, 60e-12])
+    with pytest.raises(MeasureError, match="do not span"):
+        spur.detector_gain(np.column_stack([skews, 120e-6 * skews]), 120e-6, 0.0)
+    skews = np.array(GAIN_SKEWS) * 1e-12
+    with pytest.raises(MeasureError, match="do not span"):
+        spur.detector_gain(np.column_stack([skews, 120e-6 * skews]), 120e-6, 60e-12)
+
+
+def test_detector_gain_with_repeated_skews_fails():
+    rows = np.array([[-100e-12, 0.0], [-100e-12, 1e-15], [100e-12, 2e-15]])
+    with pytest.raises(MeasureError, match="differ"):
+        spur.detector_gain(rows, 120e-6, 0.0)
 
 
 def test_far_threshold_lies_between_the_last_clear_and_the_first_set():
@@ -189,6 +255,9 @@ def test_whole_bench_folder(figures):
     assert figures["spur_dbc"] == pytest.approx(-67.71, abs=0.1)
     assert figures["ripple_uv"] == pytest.approx(1000, rel=0.01)
     assert figures["static_phase_ps"] == pytest.approx(-35, abs=0.5)
+    assert figures["lock_skew_ps"] == pytest.approx(-35, abs=0.5)
+    assert figures["lock_charge_fc"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["fb_delay_ps"] == pytest.approx(380, abs=0.01)
     assert figures["static_phase_deg"] == pytest.approx(-35e-12 * 350e6 * 360, abs=0.07)
     assert figures["up_pulse_ps"] == pytest.approx(110, abs=2)
     assert figures["dn_pulse_ps"] == pytest.approx(145, abs=2)
@@ -212,7 +281,18 @@ def test_reset_widths_at_zero_phase(figures):
 
 def test_balance_and_gain_of_the_synthetic_run(figures):
     assert figures["balance_skew_ps"] == pytest.approx(BALANCE * 1e12, abs=1.0)
-    assert figures["detector_gain"] == pytest.approx(1.0, abs=0.05)
+    assert figures["detector_gain"] == pytest.approx(1.0, abs=0.02)
+    assert figures["detector_gain_near"] == pytest.approx(1.0, abs=0.02)
+
+
+def test_static_phase_follows_the_charge_left_at_the_lock_skew(tmp_path):
+    # 1.2 fC more up charge a cycle at -35 ps puts the zero of the charge 10 ps earlier
+    write_bench_files(tmp_path, lock_charge=1.2e-15)
+    figures = spur.evaluate(tmp_path)
+    assert figures["lock_charge_fc"] == pytest.approx(1.2, rel=0.02)
+    assert figures["static_phase_ps"] == pytest.approx(-45, abs=0.5)
+    write_bench_files(tmp_path, lock_charge=-1.2e-15)
+    assert spur.evaluate(tmp_path)["static_phase_ps"] == pytest.approx(-25, abs=0.5)
 
 
 def test_far_threshold_of_the_synthetic_run(figures):
@@ -274,8 +354,8 @@ def test_worst_mismatch_at_the_high_end(tmp_path):
 
 
 def test_widest_reset_pulse_is_picked_whichever_drive_it_is(tmp_path):
-    wave = held_wave(19)
-    zero = FIRST + spur.ZERO_CYCLE * PERIOD
+    wave = held_wave(29)
+    zero = FIRST + (WARM + spur.ZERO_CYCLE) * PERIOD
     near = (wave["time"] > zero - PERIOD / 4) & (wave["time"] < zero + PERIOD / 2)
     wider = pulse(wave["time"], zero, 170e-12)
     wave["upb"] = np.where(near, SUPPLY - wider, wave["upb"])
@@ -349,8 +429,8 @@ def test_far_out_of_order_fails():
 
 
 def test_far_not_cleared_fails(tmp_path):
-    wave = held_wave(19)
-    wave["far"] = np.where(wave["time"] > FIRST + 9 * PERIOD - 0.2e-9, SUPPLY, wave["far"])
+    wave = held_wave(29)
+    wave["far"] = np.where(wave["time"] > FIRST + (WARM + 19) * PERIOD - 0.2e-9, SUPPLY, wave["far"])
     write_bench_files(tmp_path)
     write_held(tmp_path, 0, wave)
     with pytest.raises(MeasureError, match="clr"):
@@ -383,3 +463,30 @@ def test_balance_mode_writes_the_skew(tmp_path, capsys):
     write_bench_files(tmp_path)
     assert spur.main(["spur", "--balance", str(tmp_path)]) == 0
     assert float((tmp_path / "balance.txt").read_text()) == pytest.approx(BALANCE, abs=1e-12)
+    assert float((tmp_path / "vlock.txt").read_text()) == pytest.approx(0.55 + 50e6 / 575e6, abs=0.002)
+
+
+def test_missing_converter_delay_fails(tmp_path):
+    write_bench_files(tmp_path)
+    (tmp_path / "advance.txt").unlink()
+    with pytest.raises(MeasureError, match="advance.txt"):
+        spur.evaluate(tmp_path)
+
+
+def test_failed_converter_delay_fails(tmp_path):
+    write_bench_files(tmp_path, advance="-1")
+    with pytest.raises(MeasureError, match="a measure failed"):
+        spur.evaluate(tmp_path)
+
+
+def test_garbled_converter_delay_fails(tmp_path):
+    write_bench_files(tmp_path, advance="banana")
+    with pytest.raises(MeasureError, match="not a delay"):
+        spur.evaluate(tmp_path)
+
+
+def test_held_run_short_of_its_warm_up_and_schedule_fails(tmp_path):
+    write_bench_files(tmp_path)
+    write_held(tmp_path, 0, held_wave(29 - WARM))
+    with pytest.raises(MeasureError, match="warm-up"):
+        spur.evaluate(tmp_path)
