@@ -1,16 +1,30 @@
 .subckt pfd ref fb up upb dn dnb far clr vddl gnd
 
+* INPUT BUFFERS
+* fb comes from cml2cmos with a 57 to 103 ps edge (20 to 80%) and ref with a sharp one. With the set
+* stacks straight on the inputs that difference held the loop 33 ps off at ss_hot. Each input now
+* sees a light inverter with a strong nmos, which trips early on a slow rising edge. The ref side's
+* second pmos is weaker and holds up back by most of the rest, about 20 ps at ss_hot.
+XMi1a ref_n ref vddl vddl sg13_lv_pmos w=1u l=0.13u          ; weak, only the rising edge is timed
+XMi1b ref_n ref gnd gnd sg13_lv_nmos w=6u l=0.13u            ; trips at 0.45 to 0.50 V, 7 um on the source
+XMi2a ref_in ref_n vddl vddl sg13_lv_pmos w=3.4u l=0.13u     ; balance against the fb side's 5 um
+XMi2b ref_in ref_n gnd gnd sg13_lv_nmos w=1.5u l=0.13u       ; releases the set stack
+XMi3a fb_n fb vddl vddl sg13_lv_pmos w=1u l=0.13u
+XMi3b fb_n fb gnd gnd sg13_lv_nmos w=6u l=0.13u
+XMi4a fb_in fb_n vddl vddl sg13_lv_pmos w=5u l=0.13u         ; drives the set stack and the arm precharge
+XMi4b fb_in fb_n gnd gnd sg13_lv_nmos w=1.5u l=0.13u
+
 * REFERENCE SIDE
 * up_arm is charged while ref is low and up_fast is low, and is discharged by the clear stacks, so a
 * ref edge sets up only once. Weak inverters hold up_arm and up_set_n while their drives are off.
 XMu1a up_arm_s up_fast vddl vddl sg13_lv_pmos w=1.5u l=0.13u    ; recharges the arm's 25 um of gate within half a period
-XMu1b up_arm ref up_arm_s vddl sg13_lv_pmos w=1.5u l=0.13u      ; recharges the arm's 25 um of gate within half a period
+XMu1b up_arm ref_in up_arm_s vddl sg13_lv_pmos w=1.5u l=0.13u      ; recharges the arm's 25 um of gate within half a period
 XMu2a up_arm_n up_arm vddl vddl sg13_lv_pmos w=0.3u l=0.13u     ; keeper inverter
 XMu2b up_arm_n up_arm gnd gnd sg13_lv_nmos w=0.15u l=0.13u      ; keeper inverter
 XMu2c up_arm up_arm_n vddl vddl sg13_lv_pmos w=0.15u l=0.5u     ; weak against the clear stacks
 XMu2d up_arm up_arm_n gnd gnd sg13_lv_nmos w=0.15u l=0.5u       ; weak against the precharge
 XMu3a up_set_n up_arm vddl vddl sg13_lv_pmos w=16u l=0.13u      ; ends the pulse, 30 um of drive load
-XMu3b up_set_n ref up_set_s gnd sg13_lv_nmos w=9u l=0.13u       ; clock next to the output, two in series
+XMu3b up_set_n ref_in up_set_s gnd sg13_lv_nmos w=9u l=0.13u       ; clock next to the output, two in series
 XMu3c up_set_s up_arm gnd gnd sg13_lv_nmos w=9u l=0.13u         ; up_set_n at ground before the clear
 XMu4a up_q up_set_n vddl vddl sg13_lv_pmos w=6.5u l=0.13u       ; fanout 3 into the upb driver and flag
 XMu4b up_q up_set_n gnd gnd sg13_lv_nmos w=3u l=0.13u           ; fanout 3 into the upb driver and flag
@@ -19,13 +33,13 @@ XMu4d up_set_n up_q gnd gnd sg13_lv_nmos w=0.15u l=0.5u         ; weak keeper
 
 * FEEDBACK SIDE
 XMd1a dn_arm_s dn_fast vddl vddl sg13_lv_pmos w=1.5u l=0.13u
-XMd1b dn_arm fb dn_arm_s vddl sg13_lv_pmos w=1.5u l=0.13u
+XMd1b dn_arm fb_in dn_arm_s vddl sg13_lv_pmos w=1.5u l=0.13u
 XMd2a dn_arm_n dn_arm vddl vddl sg13_lv_pmos w=0.3u l=0.13u
 XMd2b dn_arm_n dn_arm gnd gnd sg13_lv_nmos w=0.15u l=0.13u
 XMd2c dn_arm dn_arm_n vddl vddl sg13_lv_pmos w=0.15u l=0.5u
 XMd2d dn_arm dn_arm_n gnd gnd sg13_lv_nmos w=0.15u l=0.5u
 XMd3a dn_set_n dn_arm vddl vddl sg13_lv_pmos w=16u l=0.13u
-XMd3b dn_set_n fb dn_set_s gnd sg13_lv_nmos w=9u l=0.13u
+XMd3b dn_set_n fb_in dn_set_s gnd sg13_lv_nmos w=9u l=0.13u
 XMd3c dn_set_s dn_arm gnd gnd sg13_lv_nmos w=9u l=0.13u
 XMd4a dn_q dn_set_n vddl vddl sg13_lv_pmos w=6.5u l=0.13u
 XMd4b dn_q dn_set_n gnd gnd sg13_lv_nmos w=3u l=0.13u
