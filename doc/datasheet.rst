@@ -117,6 +117,12 @@ nmos driven from both sides' set nodes through one light inverter each, so the r
 deep, and each pump drive takes two stages. The flag far is set when up or dn stays on for more than
 about twice the reset pulse and is held until clr, which is a level: far stays low while clr is high.
 
+fb reaches the pfd from cml2cmos with a 20 to 80% edge of 57 ps (ff_cold) to 103 ps (ss_hot), while
+ref has a sharp one. Each input therefore goes through two inverters whose first has a strong nmos
+and trips at 0.45 to 0.50 V, early on a slow rising edge. The ref side's second inverter has a weaker
+pmos (3.4 um against 5 um), which holds up back by the part of the slow edge's delay that the
+buffers leave, about 20 ps at ss_hot.
+
 The pump has no cascodes, so its sink and source keep their current from 0.3 V to vddl - 0.3 V at
 the output. The current that is not steered to the output goes to a dump node of its own, which a
 complementary follower (two 75 uA tails) holds at the output's voltage, so the sources' drains do
@@ -131,30 +137,40 @@ vmid.
 .. list-table::
    :header-rows: 1
 
-   * - Figure (pump bench, schematic, tree of 858a977)
+   * - Figure (pump bench, schematic, nominal, 823bb59)
      - tt
      - ss_hot
      - ff_cold
-   * - up and dn on-time at zero phase, 20 samples
-     - 98 to 105 ps
-     - 138 to 145 ps
-     - 74 to 79 ps
-   * - detector gain near zero phase, times Icp
-     - 1.48
-     - 1.50
-     - 1.61
+   * - up and dn on-time at zero skew (pfd_reset)
+     - 102.4 ps
+     - 140.4 ps
+     - 78.5 ps
    * - static phase error
-     - +3.1 ps
-     - 0.0 ps
-     - +6.6 ps
-   * - up/down mismatch, 20 samples
-     - -8.1 to 5.2%
-     - -5.8 to 5.9%
-     - -10.6 to 5.9%
-   * - reference spur, worst of 20 samples
-     - -81.9 dBc
-     - -79.4 dBc
-     - -81.1 dBc
+     - +0.20 deg
+     - -1.32 deg
+     - +1.40 deg
+   * - detector gain, 10 degrees either side of the balance, times Icp
+     - 1.38
+     - 1.45
+     - 1.35
+   * - up/down mismatch, worst of vctrl 0.3 V, vddl/2 and vddl - 0.3 V
+     - -3.7%
+     - +3.0%
+     - -5.8%
+   * - reference spur
+     - -83.5 dBc
+     - -82.5 dBc
+     - -76.5 dBc
+
+The bench feeds fb through cml2cmos from a CML stage like the prescaler's last cell, so the pfd sees
+the loop's fb edge (its 20 to 80% time is within 1 ps of the prescaler chain's at each corner). The
+static phase error comes from a lock run with the filter free at the oscillator's lock voltage, as the
+skew less the charge that the pump still delivers each cycle over the detector's slope. On the pfd
+before the input buffers the bench read -4.12 degrees at ss_hot, where the transistor loop held
+-4.63 degrees. The static phase error stays over our 1 degree at ss_hot and ff_cold, and the
+detector gain over our 0.9 to 1.1 at every corner. The later side's pulse ends early while its set
+node is still falling, so the switch-gate widths rise about 1.2 times as fast as the skew near the
+balance, and the pump without cascodes adds a little to that. Both rows stay open.
 
 The pump_charge bench drives the pfd and the pump into the filter at a held vctrl and measures the
 charge of each reference cycle. With the 0.81 kOhm delay on the dump switch the pump recovers within
@@ -396,6 +412,7 @@ list, which CI prints. The main ones for a user are these.
 - lock on transistors with the magnitude checks of the lock decision, and the settling agreement
   with the model, both held back by the pump's charge error;
 - the I/Q phase error at the least tank amplitude;
-- the PFD reset pulse at ss_hot (184 to 199 ps against 150 ps) and the pump's up/down mismatch;
+- the static phase error at ss_hot and ff_cold, the detector gain near lock, and the pump's up/down
+  mismatch;
 - the drawn and extracted quad_div2 and the logic's OpenROAD flow;
 - the failures at the crossings above.

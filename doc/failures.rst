@@ -623,6 +623,87 @@ The reset pulse did not move. The worst sample's spur fell by 6 to 11 dB and the
 rose at every corner, while the mismatch is worst at vddl - 0.3 V, as in the note on the pump
 without cascodes.
 
+Static phase error against the loop's fb edge
+---------------------------------------------
+
+The pump bench gave +3.1, 0.0 and +6.6 ps of static phase error at tt, ss_hot and ff_cold, while the
+transistor loop held -2.90, -4.63 and -1.44 degrees (up to 37 ps). The notes below are schematic runs
+of signoff sim pump, nominal, with the pump of a35275a, which has no cascodes.
+
+Bench blind to the slow fb edge
+  The bench drove fb from a 60 ps source through 100 Ohm, but in the loop fb comes from cml2cmos,
+  whose edge is 57, 75 and 103 ps (20 to 80%) at ff_cold, tt and ss_hot, and the pfd took the
+  difference from ref's sharp edge as delay. Scratch runs of the pfd, pump and filter at ss_hot put
+  the zero of the net charge at -38 ps with fb through cml2cmos and at -8 ps with the sharp fb, and
+  holding the filter through 100 Ohm moved it by under 2 ps. fb now comes through cml2cmos, driven by
+  a CML stage like the prescaler's last cell (100 uA into 3.3 kOhm, 62 fF a side), whose fb edge
+  matches the chain's within 1 ps at the three corners. The bench then read -4.12 degrees at ss_hot
+  (17d198f, old pfd) against the loop's -4.63.
+
+Schedule skews moved by cml2cmos's coupling
+  cml2cmos's input coupling settles over about 20 ns, and the delay from the driver to fb moved by
+  100 ps over the first cycles. Every run now starts with 8 cycles at zero skew, and a first short run
+  measures the delay from ref to fb, which the schedule takes off. The skews then land within 3.5 ps
+  of the schedule. The bench takes about 80 s a run at ss_hot where it took 25 s, so the 60 samples
+  of the spur row cost about 55 core-minutes more in CI.
+
+Detector gain taken over 10 ps
+  The detector gain was a fit through three cycles at -5, 0 and +5 ps, not over the 10 degrees either
+  side of lock that the loop model needs. The schedule now spans -130 to +130 ps in 17 cycles, and the
+  gain is the least-squares slope on an even grid from 10 degrees below to 10 degrees above the
+  balance, which must lie inside the cycles. The old pfd read 1.38 there at ss_hot and 1.76 over
+  2 degrees.
+
+Input edge difference in the set stacks
+  With the set stacks straight on ref and fb, the slow fb edge cost about 30 ps at ss_hot. Each input
+  now has two inverters, the first with a 6 um nmos and a 1 um pmos (trip point 0.45 to 0.50 V), which
+  switches early on a slow rising edge. In a scratch deck with 60 and 170 ps edges such a pair (6/1 um,
+  then 1/3 um) differs by 13, 9 and 5 ps at ss_hot, tt and ff_cold, against 28, 25 and 22 ps for two
+  2/4.8 um inverters.
+  The pump bench then read -20.7 ps at ss_hot and +4.6 ps at ff_cold.
+
+Static phase error that moves with the corner
+  What stays after the buffers moves by about 25 ps between ss_hot and ff_cold. With a sharp fb the
+  old pfd balanced at -8 ps at ss_hot (scratch, filter free), and the pump_charge bench shows the
+  pump's charge near zero skew moving with the corner, so we take most of it to be the pump's. We
+  weakened the ref side's second pmos to hold up back. These are the attempts, in ps at ss_hot, tt
+  and ff_cold.
+
+  - A 2.8 um pmos gave -0.5, +8.5 and +14.0. A 3.5 um pmos gave -11.3, +2.4 and +9.3, and the 3.4 um
+    that we kept gives -10.5, +1.6 and +11.1 (-1.32, +0.20 and +1.40 degrees, 823bb59). The delay of
+    a weak short pmos grows by only about 2.2 times from ff_cold to ss_hot, so one width cannot centre
+    both ends.
+  - Pmos 0.5 um long, for a delay that follows the threshold more, grew only 1.65 times from ff_cold
+    to ss_hot in a scratch deck (3 and 4 um wide), and a 5 um one in the bench held up back so far
+    that the balance left the schedule at both corners.
+  - An 8 kOhm rppd between the fb buffer's inverters, with a 1.5 um ref pmos, moved the balance to
+    -76 ps at ss_hot, and ff_cold left the schedule.
+  - A stronger up_q inverter (10 and 4.5 um) to shorten the lag of upb behind up, which sets the
+    pump's charge near zero skew against its dump switch delay, gave -9.5 and +12.1 ps at ss_hot and
+    ff_cold and 148.5 ps of reset.
+
+  The row stays open. A pump with cascodes changes its charge near zero skew, and the trim must be
+  set again on it.
+
+Charge slope above the pump current near lock
+  The charge per skew is 1.35 to 1.45 times the pump current over 10 degrees either side of the
+  balance (823bb59). The pfd sets most of it. On 17d198f at ss_hot the difference of the upb and dn
+  widths rises 1.24 times as fast as the skew over that span, and the charge 1.38 times. The later
+  side's pulse ends early while its set node is still falling when the clear comes, so the widths
+  jump by about 25 ps across the balance. In scratch runs with three skews near the balance the slope
+  was 1.33 with the filter free and 1.41 held through 100 Ohm, so the pump's source and sink nodes,
+  which follow the output, take off only a few percent. These are the attempts at ss_hot.
+
+  - The input buffers alone gave 1.46, because the set stacks now see sharp edges.
+  - Set stacks of 14 um (from 9 um) pull the set node down before the clear comes and gave 1.22, but
+    the reset at the balance grew to about 155 ps, over our 150 ps. 11.5 um gave 1.33 and about
+    148 ps, and with the ref trim set again 1.31 and 158 ps at zero skew.
+  - A 24 um set node pull-up with the 14 um stacks, to win back the reset, moved the balance to
+    -115 ps, outside the schedule.
+
+  The row stays open. A reset that waits for both set nodes to reach ground needs about 20 ps more of
+  pulse, which pfd_reset does not leave at ss_hot.
+
 Settling agreement
 ------------------
 
