@@ -162,6 +162,10 @@ vmid.
      - -82.5 dBc
      - -76.5 dBc
 
+Over 20 mismatch samples at ss_hot (823bb59) the static phase error spans -0.11 to -2.26 degrees,
+the detector gain 1.39 to 1.48, pfd_reset 134.7 to 144.4 ps, the mismatch -5.4 to +6.4% and the
+spur -85.4 to -77.8 dBc. The samples were not run at tt and ff_cold on this tree.
+
 The bench feeds fb through cml2cmos from a CML stage like the prescaler's last cell, so the pfd sees
 the loop's fb edge (its 20 to 80% time is within 1 ps of the prescaler chain's at each corner). The
 static phase error comes from a lock run with the filter free at the oscillator's lock voltage, as the

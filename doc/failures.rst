@@ -678,6 +678,8 @@ Static phase error that moves with the corner
     that the balance left the schedule at both corners.
   - An 8 kOhm rppd between the fb buffer's inverters, with a 1.5 um ref pmos, moved the balance to
     -76 ps at ss_hot, and ff_cold left the schedule.
+  - A thick-oxide pmos (sg13_hv_pmos, 0.45 um) in the same place added 250 ps even at 8 um in a
+    scratch deck, and its delay grows only 1.8 times from ff_cold to ss_hot.
   - A stronger up_q inverter (10 and 4.5 um) to shorten the lag of upb behind up, which sets the
     pump's charge near zero skew against its dump switch delay, gave -9.5 and +12.1 ps at ss_hot and
     ff_cold and 148.5 ps of reset.
