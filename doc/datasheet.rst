@@ -146,34 +146,37 @@ switch to vmid.
 .. list-table::
    :header-rows: 1
 
-   * - Figure (pump bench, schematic, nominal, 823bb59)
+   * - Figure (pump bench, schematic, nominal, 7140b10: pfd of 823bb59, cascoded pump of cb3dce9)
      - tt
      - ss_hot
      - ff_cold
    * - up and dn on-time at zero skew (pfd_reset)
-     - 102.4 ps
-     - 140.4 ps
-     - 78.5 ps
+     - 102.2 ps
+     - 139.9 ps
+     - 78.7 ps
    * - static phase error
-     - +0.20 deg
-     - -1.32 deg
-     - +1.40 deg
+     - +0.45 deg
+     - -1.06 deg
+     - +1.23 deg
    * - detector gain, 10 degrees either side of the balance, times Icp
-     - 1.38
-     - 1.45
-     - 1.35
+     - 1.36
+     - 1.42
+     - 1.34
    * - up/down mismatch, worst of vctrl 0.3 V, vddl/2 and vddl - 0.3 V
-     - -3.7%
-     - +3.0%
-     - -5.8%
+     - -3.4%
+     - +2.6%
+     - -3.4%
    * - reference spur
-     - -83.5 dBc
-     - -82.5 dBc
-     - -76.5 dBc
+     - -82.6 dBc
+     - -82.9 dBc
+     - -80.2 dBc
 
-Over 20 mismatch samples at ss_hot (823bb59) the static phase error spans -0.11 to -2.26 degrees,
-the detector gain 1.39 to 1.48, pfd_reset 134.7 to 144.4 ps, the mismatch -5.4 to +6.4% and the
-spur -85.4 to -77.8 dBc. The samples were not run at tt and ff_cold on this tree.
+With the pump of a35275a, which has no cascodes, the same pfd read -1.32, +0.20 and +1.40 degrees
+and a detector gain of 1.45, 1.38 and 1.35 at ss_hot, tt and ff_cold (823bb59).
+
+Over 20 mismatch samples at ss_hot (823bb59, pump without cascodes) the static phase error spans
+-0.11 to -2.26 degrees, the detector gain 1.39 to 1.48, pfd_reset 134.7 to 144.4 ps, the mismatch
+-5.4 to +6.4% and the spur -85.4 to -77.8 dBc. The samples were not run at tt and ff_cold, nor with the cascoded pump.
 
 The bench feeds fb through cml2cmos from a CML stage like the prescaler's last cell, so the pfd sees
 the loop's fb edge (its 20 to 80% time is within 1 ps of the prescaler chain's at each corner). The
@@ -183,7 +186,8 @@ before the input buffers the bench read -4.12 degrees at ss_hot, where the trans
 -4.63 degrees. The static phase error stays over our 1 degree at ss_hot and ff_cold, and the
 detector gain over our 0.9 to 1.1 at every corner. The later side's pulse ends early while its set
 node is still falling, so the switch-gate widths rise about 1.2 times as fast as the skew near the
-balance, and the pump without cascodes adds a little to that. Both rows stay open.
+balance. The cascoded pump moves the gain by only 0.01 to 0.03, so the detector sets it. Both rows
+stay open.
 
 .. list-table::
    :header-rows: 1

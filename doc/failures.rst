@@ -684,8 +684,9 @@ Static phase error that moves with the corner
     pump's charge near zero skew against its dump switch delay, gave -9.5 and +12.1 ps at ss_hot and
     ff_cold and 148.5 ps of reset.
 
-  The row stays open. A pump with cascodes changes its charge near zero skew, and the trim must be
-  set again on it.
+  The row stays open. With the cascoded pump merged (7140b10) the same trim gives -8.4, +3.6 and
+  +9.7 ps (-1.06, +0.45 and +1.23 degrees), so the spread shrinks from about 21 to 18 ps but still
+  does not fit inside 1 degree either way.
 
 Charge slope above the pump current near lock
   The charge per skew is 1.35 to 1.45 times the pump current over 10 degrees either side of the
@@ -704,7 +705,8 @@ Charge slope above the pump current near lock
     -115 ps, outside the schedule.
 
   The row stays open. A reset that waits for both set nodes to reach ground needs about 20 ps more of
-  pulse, which pfd_reset does not leave at ss_hot.
+  pulse, which pfd_reset does not leave at ss_hot. With the cascoded pump merged (7140b10) the gain
+  reads 1.42, 1.36 and 1.34 at ss_hot, tt and ff_cold, within 0.03 of the pump without cascodes.
 
 Cascoded pump
 -------------
