@@ -117,6 +117,12 @@ nmos driven from both sides' set nodes through one light inverter each, so the r
 deep, and each pump drive takes two stages. The flag far is set when up or dn stays on for more than
 about twice the reset pulse and is held until clr, which is a level: far stays low while clr is high.
 
+fb reaches the pfd from cml2cmos with a 20 to 80% edge of 57 ps (ff_cold) to 103 ps (ss_hot), while
+ref has a sharp one. Each input therefore goes through two inverters whose first has a strong nmos
+and trips at 0.45 to 0.50 V, early on a slow rising edge. The ref side's second inverter has a weaker
+pmos (3.4 um against 5 um), which holds up back by the part of the slow edge's delay that the
+buffers leave, about 20 ps at ss_hot.
+
 The pump is cascoded. Each side has its current fingers (14.4 um pmos and 7 um nmos, 0.5 um long,
 gm/id near 17 at ss_hot), a cascode that holds the fingers' common drain, and two switches that
 steer the current to the output or to a dump node. A complementary follower (two 75 uA tails) holds
@@ -136,6 +142,52 @@ window's ends the cascodes run a few tens of mV in triode, where the replica hol
 The filter is third order in rppd and cap_cmim (R1 = 6.9 kOhm, C1 = 20 pF, C2 = 0.2 pF,
 R3 = 8 kOhm, C3 = 0.1 pF drawn, with about 0.3 pF of varactor and vcmon load on vctrl), with a hold
 switch to vmid.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (pump bench, schematic, nominal, 7140b10: pfd of 823bb59, cascoded pump of cb3dce9)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - up and dn on-time at zero skew (pfd_reset)
+     - 102.2 ps
+     - 139.9 ps
+     - 78.7 ps
+   * - static phase error
+     - +0.45 deg
+     - -1.06 deg
+     - +1.23 deg
+   * - detector gain, 10 degrees either side of the balance, times Icp
+     - 1.36
+     - 1.42
+     - 1.34
+   * - up/down mismatch, worst of vctrl 0.3 V, vddl/2 and vddl - 0.3 V
+     - -3.4%
+     - +2.6%
+     - -3.4%
+   * - reference spur
+     - -82.6 dBc
+     - -82.9 dBc
+     - -80.2 dBc
+
+With the pump of a35275a, which has no cascodes, the same pfd read -1.32, +0.20 and +1.40 degrees
+and a detector gain of 1.45, 1.38 and 1.35 at ss_hot, tt and ff_cold (823bb59).
+
+Over 20 mismatch samples at ss_hot (823bb59, pump without cascodes) the static phase error spans
+-0.11 to -2.26 degrees, the detector gain 1.39 to 1.48, pfd_reset 134.7 to 144.4 ps, the mismatch
+-5.4 to +6.4% and the spur -85.4 to -77.8 dBc. The samples were not run at tt and ff_cold, nor with the cascoded pump.
+
+The bench feeds fb through cml2cmos from a CML stage like the prescaler's last cell, so the pfd sees
+the loop's fb edge (its 20 to 80% time is within 1 ps of the prescaler chain's at each corner). The
+static phase error comes from a lock run with the filter free at the oscillator's lock voltage, as the
+skew less the charge that the pump still delivers each cycle over the detector's slope. On the pfd
+before the input buffers the bench read -4.12 degrees at ss_hot, where the transistor loop held
+-4.63 degrees. The static phase error stays over our 1 degree at ss_hot and ff_cold, and the
+detector gain over our 0.9 to 1.1 at every corner. The later side's pulse ends early while its set
+node is still falling, so the switch-gate widths rise about 1.2 times as fast as the skew near the
+balance. The cascoded pump moves the gain by only 0.01 to 0.03, so the detector sets it. Both rows
+stay open.
 
 .. list-table::
    :header-rows: 1
@@ -688,6 +740,7 @@ list, which CI prints. The main ones for a user are these.
 - lock on transistors with the magnitude checks of the lock decision, and the settling agreement
   with the model, both held back by the pump's charge error;
 - the I/Q phase error at the least tank amplitude;
-- the PFD reset pulse at ss_hot (184 to 199 ps against 150 ps) and the pump's up/down mismatch;
+- the static phase error at ss_hot and ff_cold, the detector gain near lock, and the pump's up/down
+  mismatch;
 - the drawn and extracted quad_div2 and the logic's OpenROAD flow;
 - the failures at the crossings above.
