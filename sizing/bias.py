@@ -20,6 +20,7 @@ RATIO = 8              # emitter ratio of the core pair
 VVAR = 1.30            # varactor bias
 VREF = 1.00            # band-gap level that the vvar loop compares with
 VAR_CURRENT = 10e-6    # vvar mirror current into its divider and the vco ladder
+ERROR_TAIL = 20e-6     # four units, against the pair's noise
 LADDER = 249e3         # vco varactor ladder, rppd
 VBIAS_DROP = 0.40      # vdd - vbias
 DROP_UNITS = 20        # unit sinks that pull the drop current
@@ -29,8 +30,15 @@ THRESHOLD_TOTAL = 100e3
 MID_TOTAL = 40e3
 SWITCH = 75.0          # on resistance of the vdd divider switch
 MID_SWITCH = 500.0     # on resistance of the vddl divider switch, contacts included
-QUIET_RESISTANCE = 40e3  # quiet line filter into the vbias sinks and the vco mirror
-QUIET_CORNER = 660e3   # under the loop bandwidth and settled inside the start wait
+REFERENCE_UNITS = 10   # unit sources into Rref, low impedance for the filter's start
+FILTER_RESISTANCE = 500e3  # quiet line, vco mirror gate
+REFERENCE_FILTER = 2e6     # vr into the error pair
+FILTERS = {"quiet line": (FILTER_RESISTANCE, 12e-12, 9), "vco mirror gate": (FILTER_RESISTANCE, 10e-12, 9),
+           "reference": (REFERENCE_FILTER, 5e-12, 19)}  # resistance, capacitance, bends
+TIMER_RESISTANCE = 250e3
+TIMER_CONSTANT = 2.3e-6  # the bypass opens about half of it after en, once every line has settled
+DROP_CAPACITANCE = 50e-12
+DIVIDER_CAPACITANCE = 5e-12
 CMIM_DENSITY = 1.5e-3  # cap_cmim, F/m2
 
 
@@ -197,20 +205,21 @@ def main():
 
     # VOLTAGE OUTPUTS
     # the reference source runs at another drain voltage than the core, so the block's own vr sets Rref
-    drawn = float(re.search(r"XRref vr gnd gnd rppd w=0.5u l=([0-9.]+)u b=4", BLOCK.read_text()).group(1))
-    reference = (contact + per_um * (5 * drawn + 4 * bend_um)) * VREF / vr[13]
-    print(f"vr {vr[13]:.4f} V with Rref l = {drawn} um")
+    drawn = float(re.search(r"XRref vr gnd gnd rppd w=0.5u l=([0-9.]+)u b=0", BLOCK.read_text()).group(1))
+    reference = (contact + per_um * drawn) * VREF / vr[13]
+    print(f"vr {vr[13]:.4f} V with Rref l = {drawn} um from {REFERENCE_UNITS} units")
     divider = 1 / (VAR_CURRENT / VVAR - 1 / LADDER)
     bottom = divider * VREF / VVAR
     top = divider - bottom
-    print(f"Rref = {reference / 1e3:.1f} kOhm for {VREF} V: l = {length(reference, per_um, contact, bend_um, 4):.1f} um, b = 4")
+    print(f"Rref = {reference / 1e3:.2f} kOhm for {VREF} V: l = {length(reference, per_um, contact, bend_um):.1f} um, b = 0")
     print(f"vvar divider {divider / 1e3:.0f} kOhm beside the {LADDER / 1e3:.0f} kOhm ladder: top {top / 1e3:.1f} kOhm "
           f"l = {length(top, per_um, contact, bend_um, 4):.1f} um, bottom {bottom / 1e3:.1f} kOhm "
           f"l = {length(bottom, per_um, contact, bend_um, 4):.1f} um, b = 4")
-    # one side of the pair moves by gm/2 per volt, and the output mirror multiplies it by four
-    pair_gm = lookup(nmos, "id", UNIT / 2 / 8, "gm_id") * UNIT / 2
-    print(f"error pair nmos 8/2 um at {UNIT / 2 * 1e6:.1f} uA: gm/id {pair_gm / (UNIT / 2):.1f}")
-    loop = VAR_CURRENT / (UNIT / 2) * pair_gm / 2 * (1 / (1 / divider + 1 / LADDER)) * VREF / VVAR
+    # one side of the pair moves by gm/2 per volt, and the output mirror copies it one to one
+    side = ERROR_TAIL / 2
+    pair_gm = lookup(nmos, "id", UNIT / 2 / 8, "gm_id") * side
+    print(f"error pair nmos 32/2 um at {side * 1e6:.1f} uA: gm/id {pair_gm / side:.1f}")
+    loop = VAR_CURRENT / side * pair_gm / 2 * (1 / (1 / divider + 1 / LADDER)) * VREF / VVAR
     print(f"vvar loop gain about {loop:.0f}")
     # The sink and the base current leave vbias, and the threshold divider lies beside the drop.
     drop_current = DROP_UNITS * UNIT + BASE_CURRENT
@@ -228,13 +237,21 @@ def main():
     print(f"Rmid: {half / 1e3:.1f} kOhm each, l = {length(half, per_um, contact, bend_um):.1f} um below, "
           f"{length(half - MID_SWITCH, per_um, contact, bend_um):.1f} um above the switch, source {half / 2e3:.1f} kOhm")
 
-    # QUIET LINE
-    quiet = 1 / (2 * np.pi * QUIET_RESISTANCE * QUIET_CORNER)
-    side = np.sqrt(quiet / CMIM_DENSITY)
-    print(f"Rquiet {QUIET_RESISTANCE / 1e3:.0f} kOhm: l = {length(QUIET_RESISTANCE, per_um, contact, bend_um, 1):.1f} um, "
-          f"b = 1; Cquiet {quiet * 1e12:.2f} pF: {side * 1e6:.1f} um square, {side ** 2 * 1e12:.0f} um2; "
-          f"time constant {QUIET_RESISTANCE * quiet * 1e9:.0f} ns")
-
+    # FILTERS
+    # Each filter is bypassed until the timer trips, so its time constant is free of the start wait.
+    for name, (resistance, capacitance, bends) in FILTERS.items():
+        side = np.sqrt(capacitance / CMIM_DENSITY)
+        print(f"{name}: {resistance / 1e3:.0f} kOhm l = {length(resistance, per_um, contact, bend_um, bends):.1f} um b = {bends}, "
+              f"{capacitance * 1e12:.0f} pF {side * 1e6:.1f} um square, corner {1 / (2 * np.pi * resistance * capacitance) / 1e3:.1f} kHz")
+    timer_cap = TIMER_CONSTANT / TIMER_RESISTANCE
+    print(f"timer: {TIMER_RESISTANCE / 1e3:.0f} kOhm l = {length(TIMER_RESISTANCE, per_um, contact, bend_um, 9):.1f} um b = 9, "
+          f"{timer_cap * 1e12:.1f} pF {np.sqrt(timer_cap / CMIM_DENSITY) * 1e6:.1f} um square, time constant "
+          f"{TIMER_CONSTANT * 1e6:.1f} us; its inverter trips under half of vdd, 1.1 us after en at tt in the start-up bench")
+    drop = VBIAS_DROP / (DROP_UNITS * UNIT + BASE_CURRENT)
+    print(f"Cdrop {DROP_CAPACITANCE * 1e12:.0f} pF: {np.sqrt(DROP_CAPACITANCE / CMIM_DENSITY) * 1e6:.1f} um square, "
+          f"corner {1 / (2 * np.pi * drop * DROP_CAPACITANCE) / 1e6:.2f} MHz with {drop / 1e3:.2f} kOhm")
+    print(f"Cvartop {DIVIDER_CAPACITANCE * 1e12:.0f} pF: {np.sqrt(DIVIDER_CAPACITANCE / CMIM_DENSITY) * 1e6:.1f} um square, "
+          f"divider zero {1 / (2 * np.pi * (top * bottom / (top + bottom)) * DIVIDER_CAPACITANCE) / 1e3:.0f} kHz")
 
 if __name__ == "__main__":
     main()
