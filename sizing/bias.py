@@ -253,5 +253,6 @@ def main():
     print(f"Cvartop {DIVIDER_CAPACITANCE * 1e12:.0f} pF: {np.sqrt(DIVIDER_CAPACITANCE / CMIM_DENSITY) * 1e6:.1f} um square, "
           f"divider zero {1 / (2 * np.pi * (top * bottom / (top + bottom)) * DIVIDER_CAPACITANCE) / 1e3:.0f} kHz")
 
+
 if __name__ == "__main__":
     main()
