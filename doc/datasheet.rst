@@ -207,9 +207,8 @@ acquisition and the 128-clock lock count.
 The jitter is an estimate from the oscillator's impulse sensitivity (20 charge kicks in one transient
 at 200 points a cycle), .noise at the cycle's bias points and .noise of the pump, the dividers and
 the bias, shaped by the fitted loop. ngspice's devices are silent in a transient, so no figure here is
-random jitter from a noiseless run. The bias noise reaches the oscillator through the tail mirror and
-the varactor taps, and the vco mirror and the vbias sinks take a quiet line behind a 40 kOhm and 6 pF
-low-pass for it.
+random jitter from a noiseless run. The bias noise reaches the oscillator through the tail mirror,
+vbias and the varactor taps, and the filters that hold it down are described under Bias.
 
 .. image:: img/phase_noise.png
 
@@ -365,6 +364,135 @@ Without mismatch the error is 0.04 to 0.05 degrees. On the worst sample at ss_ho
 so the latches' 10% area error sets it. More instances a latch device and other load resistors did
 not bring it down (design failures), and the 2 degree row is open. A capacitance of 2 fF between ip
 and in moves the phase by 0.9 degrees, so the drawn divider must keep its I and Q wiring symmetric.
+
+Bias
+----
+
+The bias block is a current-mode band gap. Its core runs 5 uA a branch, set by VBE and VT ln 8 over
+rppd, and every output is a copy of the core's 1/1 um pmos finger, so each current is the band-gap
+voltage over rppd and tracks the resistors of the blocks that it feeds. vbias is a fixed drop below
+vdd (twenty unit sinks through 3.6 kOhm), vthr is a tap between vdd and vbias, vvar is regulated at
+1.3 V against a 1.0 V reference, and vmid is half of vddl.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Content
+   * - ibias_vco
+     - 50 uA from the filtered vco mirror
+   * - ibias_pd, ibias_qd, ibias_bufi, ibias_bufq, ibias_ps1 to ibias_ps4
+     - 50 uA each from vdd
+   * - ibias_c2c, ibias_cp, ibias_vcm
+     - 50 uA each from vddl
+   * - vbias
+     - about 0.4 V below vdd, 50 pF to vdd
+   * - vthr
+     - 0.64 of the way from vdd to vbias
+   * - vvar
+     - 1.3 V, top of the vco's varactor ladder
+   * - vmid
+     - half of vddl, for the filter's hold
+   * - en
+     - bias_en from lo_ctrl, vddl level
+
+The lines that reach the oscillator carry the core's noise where the loop no longer suppresses it.
+The core's flicker is the largest part, because its pmos are the small 1/1 um finger that the outputs
+share. Three rppd and cap_cmim filters therefore sit between the core and the oscillator:
+
+- the quiet line, which feeds the vbias sinks, the vco mirror and the tail of the vvar amplifier
+  (500 kOhm, 12 pF, 26 kHz);
+- the gate of the vco mirror, behind the quiet line's folded copy (500 kOhm, 10 pF to vdd, 32 kHz);
+- the reference of the vvar amplifier, 50 uA into 20 kOhm (2 MOhm, 5 pF, 16 kHz).
+
+Their time constants of 5 to 10 us could not settle in the 3 us start wait, so each filter resistor
+has a MOS switch across it that is closed while a timer in the block runs. The timer is 250 kOhm and
+9.3 pF charged from vdd once en rises, and its inverter opens the switches 0.9 to 1.4 us after en
+(ff_cold to ss_hot, start-up deck with the switches probed, schematic), after the filtered nodes have
+settled. Opening them leaves every output inside its 1% band in the start-up bench. While the
+timer runs, a copy of the vvar output device doubles its drive, because 10 uA slews the 21 pF on vvar
+too slowly. The vvar amplifier runs 20 uA with 32/2 um inputs and 80/2 um loads against its own
+noise, and 5 pF across the upper divider resistor shorts the divider's noise above 0.7 MHz. vbias
+carries 50 pF to vdd against the noise of its sinks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (start-up bench, schematic, 96f9242)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - vbias settled to 1% after en
+     - 690 ns
+     - 782 ns
+     - 576 ns
+   * - vvar settled
+     - 1523 ns
+     - 1257 ns
+     - 1244 ns
+   * - vthr settled
+     - 607 ns
+     - 680 ns
+     - 510 ns
+   * - vmid settled
+     - 1222 ns
+     - 1338 ns
+     - 1118 ns
+   * - ibias_vco settled
+     - 657 ns
+     - 856 ns
+     - 515 ns
+   * - vdd - vbias, vvar, vthr
+     - 0.420, 1.302, 1.228 V
+     - 0.416, 1.293, 1.155 V
+     - 0.426, 1.307, 1.300 V
+   * - ibias_vco and ibias_pd
+     - 52.08 and 50.41 uA
+     - 45.28 and 45.17 uA
+     - 60.56 and 56.60 uA
+   * - vvar noise at 1 and 4 MHz
+     - 23.6 and 7.3 nV/rtHz
+     - 22.3 and 6.5 nV/rtHz
+     - 23.2 and 8.1 nV/rtHz
+   * - bias power
+     - 1.38 mW
+     - 1.16 mW
+     - 1.65 mW
+
+Before the filters the bench gave 1.89, 2.44 and 1.42 us for vvar and 169 nV/rtHz at 1 MHz at ss_hot,
+and the block took 1.26 mW at tt. The filters' feeds and the larger vvar amplifier add about 0.12 mW.
+
+The bias's share of the jitter at the LO (10 kHz to 100 MHz) is an estimate from the oscillator's
+pushing by tail current and vbias, its gain on the varactor taps and .noise of the bias block with the
+oscillator at rest (model). Before the filters it was 513 to 545 fs at ss_hot (scratch run of the
+model's jitter functions on a35275a with the committed fit), and the core's flicker
+reached the tail mirror through the quiet line and the taps through vr, most of it between 30 kHz and
+1 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bias jitter at the LO
+     - tt
+     - ss_hot
+     - ff_cold
+   * - model bench, worse ratio (96f9242)
+     - 69.9 fs
+     - 66.5 fs
+     - 59.1 fs
+   * - through the tail, vbias and the taps, N = 30 (scratch run on 96f9242, committed fits)
+     - 54.9, 4.5 and 48.3 fs
+     - 48.7, 3.9 and 48.1 fs
+     - 40.5, 4.3 and 43.5 fs
+   * - in all at N = 30 with vbias held for the tail's run (same scratch run)
+     - 57.3 fs
+     - 56.9 fs
+     - 52.4 fs
+
+The model takes the tail's noise with the tail node held by a source, so vbias noise also reaches it
+as emitter current of the core pair, besides its own pushing. In the running oscillator the tail DAC
+fixes that current and vbias only moves the tail node, so the model's bias figure is high by about a
+fifth. The 50 pF on vbias is sized against the model's figure as it stands.
 
 Power
 -----
