@@ -283,6 +283,49 @@ the mirror ratio with temperature and spread the reference by 12 mV over -40 to 
 resistor at 1 um width gave another temperature coefficient than the 0.5 um rppd that sets vr. The core
 now uses the output's finger and the 0.5 um rppd of most receiving blocks.
 
+Core flicker past the quiet line
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the 40 kOhm and 6 pF quiet line the bias still gave 513 to 545 fs at the LO at ss_hot against our
+100 fs (model's jitter functions on the committed fit, a35275a). Most of it was the flicker of the
+band-gap core's 1/1 um pmos on pg, which reached the tail mirror through the quiet line and the
+varactor taps through vr, between 30 kHz and 1 MHz. We put the quiet line, the vco mirror's gate and
+the reference behind filters of 16 to 32 kHz, which a timer in the block bypasses during start-up.
+
+Reference filter too high
+~~~~~~~~~~~~~~~~~~~~~~~~~
+A first reference filter of 500 kOhm and 5 pF (64 kHz) still let the core's flicker give 58 fs through
+the taps at ss_hot, most of it from 30 to 300 kHz, and the error amplifier's tail, fed from pg, added
+its own share through the amplifier's loads. The filter is now 2 MOhm and the tail takes the quiet line.
+
+Bypass switch that barely conducted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The bypass of the vco mirror's filter was first a pmos whose source sat near 0.5 V. ibias_vco had only
+reached 41.5 uA when the timer tripped, crept on with the filter's 5 us and settled after 2.6 us at
+ss_hot. The bypass is now an nmos driven from vdd.
+
+Quiet line not settled when the timer tripped
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With 20 pF on the quiet line and its 20 uA feed, the line had not settled when the bypass opened, and
+vbias, ibias_vco and vvar still moved at 5 us at ss_hot. We doubled the feed to 40 uA and took 12 pF.
+
+vvar slewed too slowly
+~~~~~~~~~~~~~~~~~~~~~~
+The vvar output mirror slews 16 pF, and 5 pF more across the divider, at about 0.6 V/us, so vvar took
+2.5 us at ss_hot. A copy of the output device doubles the drive while the timer runs, and vvar now
+settles in 1.26 us.
+
+Longer vco mirror lost current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Drawing the vco mirror at 20/4 um raised its diode's VSG and lowered the drain of the folded sink, and
+ibias_vco fell by 3.5% at every corner (43.70 against 45.21 uA at ss_hot). We widened the sink from
+9.6 to 9.95 um, which gives 45.28, 52.08 and 60.56 uA at ss_hot, tt and ff_cold, as before.
+
+vbias pull-down too weak for 50 pF
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With 50 pF from vbias to vdd the bench's off current rose to 27 uA at ss_hot, because the 16 um
+pull-down had not emptied the capacitor after the zero-state start. It is now 40 um, and the off
+current is 195 nA.
+
 Loop bench and top netlist
 --------------------------
 
