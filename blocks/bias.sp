@@ -48,8 +48,9 @@ XMoff6 quiet_gate enb gnd gnd sg13_lv_nmos w=0.5u l=0.13u       ; quiet sinks of
 XMoff7 quiet_vco enh vdd vdd sg13_lv_pmos w=0.5u l=0.13u        ; vco mirror off when en is low
 
 * START TIMER
-* The filters below are bypassed while every line settles, 0.9 to 1.4 us after en rises, and then left
-* to their long time constants. The timer is an RC from vdd, so it runs before the core has started.
+* The filters below are bypassed for the first 0.9 to 1.4 us after en rises, while every line settles,
+* and then left to their long time constants. The timer is an RC from vdd, so it runs before the core
+* has started.
 XMtime_top time_top enhb vdd vdd sg13_lv_pmos w=1u l=0.13u         ; timer supply while enabled
 XRtime time_top time gnd rppd w=0.5u l=48.6u b=9                    ; 250 kOhm
 XCtime time gnd cap_cmim w=78.7u l=78.7u                             ; 9.3 pF, 2.3 us
@@ -76,7 +77,7 @@ XMquiet_mirror quiet_vco quiet_vco vdd vdd sg13_lv_pmos w=20u l=4u ng=10  ; diod
 
 * The vco mirror's gate takes a second low-pass, which also holds the noise of the folded copy.
 XRhold quiet_vco quiet_hold gnd rppd w=0.5u l=97.8u b=9          ; 500 kOhm
-XMhold_fast quiet_vco settle quiet_hold gnd sg13_lv_nmos w=2u l=0.13u ; bypass while the timer runs, nmos for the low node
+XMhold_fast quiet_hold run quiet_vco quiet_vco sg13_lv_pmos w=8u l=0.13u ; bypass while the timer runs, bulk on its source for the low node
 XChold quiet_hold vdd cap_cmim w=81.6u l=81.6u                   ; 10 pF to vdd, 5 us
 
 * OUTPUTS FROM VDD
@@ -104,14 +105,14 @@ XMrefsrc vr pg vdd vdd sg13_lv_pmos w=10u l=1u ng=10           ; ten units, low 
 XRref vr gnd gnd rppd w=0.5u l=39.8u b=0                        ; 1.0 V reference
 XRref_filter vr vrf gnd rppd w=0.5u l=196.5u b=19                ; 2 MOhm
 XMref_fast vr run vrf vdd sg13_lv_pmos w=2u l=0.13u             ; bypass while the timer runs
-XCref vrf gnd cap_cmim w=57.7u l=57.7u                          ; 5 pF, 2.5 us
+XCref vrf gnd cap_cmim w=57.7u l=57.7u                          ; 5 pF, 10 us
 XMerrtail vt quiet_gate gnd gnd sg13_lv_nmos w=4u l=2u ng=4     ; four units from the quiet line, 20 uA against the pair's noise
 XMerrref pv vrf vt gnd sg13_lv_nmos w=32u l=2u ng=16               ; weak inversion, long against flicker
 XMerrfb db fb vt gnd sg13_lv_nmos w=32u l=2u ng=16                ; weak inversion, long against flicker
 XMerrdummy db db vdd vdd sg13_lv_pmos w=80u l=2u ng=16           ; same drain voltage as pv
 XMvarref pv pv vdd vdd sg13_lv_pmos w=80u l=2u ng=16             ; weak inversion, long against flicker
 XMvar vvar pv vdd vdd sg13_lv_pmos w=80u l=2u ng=16             ; 10 uA, saturated at 0.12 V
-* The boost doubles the output while the timer runs, because 10 uA slews 21 pF too slowly.
+* The boost doubles the output while the timer runs, because the output alone slews 21 pF too slowly.
 XMvar_boost vvar boost_gate vdd vdd sg13_lv_pmos w=80u l=2u ng=16 ; copy of the output
 XMboost_pass boost_gate run pv vdd sg13_lv_pmos w=1u l=0.13u      ; on while the timer runs
 XMboost_off boost_gate settle vdd vdd sg13_lv_pmos w=1u l=0.13u   ; holds the boost off after it

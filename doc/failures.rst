@@ -326,6 +326,14 @@ With 50 pF from vbias to vdd the bench's off current rose to 27 uA at ss_hot, be
 pull-down had not emptied the capacitor after the zero-state start. It is now 40 um, and the off
 current is 195 nA.
 
+Whole chip's operating point lost with the nmos bypass
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the vco mirror's filter bypassed by an nmos, the power bench's operating point of the whole chip
+at tt ended in NaN in the core pair's thermal node, and gmin and source stepping failed, as they did
+with the resistor alone and with a transmission gate. A pmos bypass from run converges in 5 s, and
+with its bulk on its source and 8 um of width it also conducts near 0.5 V, so ibias_vco settles in
+755 ns at ss_hot.
+
 Loop bench and top netlist
 --------------------------
 
