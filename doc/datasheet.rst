@@ -418,7 +418,7 @@ carries 50 pF to vdd against the noise of its sinks.
 .. list-table::
    :header-rows: 1
 
-   * - Figure (start-up bench, schematic, 96f9242)
+   * - Figure (start-up bench, schematic, cee232e)
      - tt
      - ss_hot
      - ff_cold
@@ -427,9 +427,9 @@ carries 50 pF to vdd against the noise of its sinks.
      - 782 ns
      - 576 ns
    * - vvar settled
-     - 1523 ns
+     - 1525 ns
      - 1257 ns
-     - 1244 ns
+     - 1245 ns
    * - vthr settled
      - 607 ns
      - 680 ns
@@ -439,17 +439,17 @@ carries 50 pF to vdd against the noise of its sinks.
      - 1338 ns
      - 1118 ns
    * - ibias_vco settled
-     - 657 ns
-     - 856 ns
-     - 515 ns
+     - 525 ns
+     - 755 ns
+     - 371 ns
    * - vdd - vbias, vvar, vthr
      - 0.420, 1.302, 1.228 V
      - 0.416, 1.293, 1.155 V
      - 0.426, 1.307, 1.300 V
    * - ibias_vco and ibias_pd
-     - 52.08 and 50.41 uA
-     - 45.28 and 45.17 uA
-     - 60.56 and 56.60 uA
+     - 52.00 and 50.41 uA
+     - 45.22 and 45.17 uA
+     - 60.46 and 56.60 uA
    * - vvar noise at 1 and 4 MHz
      - 23.6 and 7.3 nV/rtHz
      - 22.3 and 6.5 nV/rtHz
@@ -476,11 +476,11 @@ reached the tail mirror through the quiet line and the taps through vr, most of 
      - tt
      - ss_hot
      - ff_cold
-   * - model bench, worse ratio (96f9242)
+   * - model bench, worse ratio (cee232e)
      - 69.9 fs
      - 66.5 fs
      - 59.1 fs
-   * - through the tail, vbias and the taps, N = 30 (scratch run on 96f9242, committed fits)
+   * - through the tail, vbias and the taps, N = 30 (scratch run on cee232e, committed fits)
      - 54.9, 4.5 and 48.3 fs
      - 48.7, 3.9 and 48.1 fs
      - 40.5, 4.3 and 43.5 fs

@@ -301,7 +301,8 @@ Bypass switch that barely conducted
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The bypass of the vco mirror's filter was first a pmos whose source sat near 0.5 V. ibias_vco had only
 reached 41.5 uA when the timer tripped, crept on with the filter's 5 us and settled after 2.6 us at
-ss_hot. The bypass is now an nmos driven from vdd.
+ss_hot, because its bulk at vdd raised its threshold. An nmos bypass settled it in 856 ns, and the
+bypass is now a wider pmos with its bulk on its source (see the note on the whole chip below).
 
 Quiet line not settled when the timer tripped
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -318,7 +319,8 @@ Longer vco mirror lost current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Drawing the vco mirror at 20/4 um raised its diode's VSG and lowered the drain of the folded sink, and
 ibias_vco fell by 3.5% at every corner (43.70 against 45.21 uA at ss_hot). We widened the sink from
-9.6 to 9.95 um, which gives 45.28, 52.08 and 60.56 uA at ss_hot, tt and ff_cold, as before.
+9.6 to 9.95 um, which gives 45.22, 52.00 and 60.46 uA at ss_hot, tt and ff_cold against 45.21, 52.10
+and 60.88 uA before.
 
 vbias pull-down too weak for 50 pF
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -330,7 +332,8 @@ Whole chip's operating point lost with the nmos bypass
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 With the vco mirror's filter bypassed by an nmos, the power bench's operating point of the whole chip
 at tt ended in NaN in the core pair's thermal node, and gmin and source stepping failed, as they did
-with the resistor alone and with a transmission gate. A pmos bypass from run converges in 5 s, and
+with the resistor alone and with a transmission gate (operating point of the bench's deck alone). A
+pmos bypass from run converges in 5 s, and
 with its bulk on its source and 8 um of width it also conducts near 0.5 V, so ibias_vco settles in
 755 ns at ss_hot.
 
