@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it and who read only the
 specification, its limits and the plan. They worked concrete cases by hand and reported faults that they
 could show. A second reading of the plan added six more cases (R1 to R6), and a review of the revised
-plan after the first transistor loop added DR11 to DR15. Each fix below is part of the design, and the
+plan after the first transistor loop added DR11 to DR15, and a review of the first locked loop added
+DR16 to DR25. Each fix below is part of the design, and the
 last column names the row, run or test that covers it now, or says plainly that it is still open.
 
 Findings on the plan
@@ -205,3 +206,97 @@ Review of the revised plan (DR11 to DR15)
        sit in the oscillator's fit.
      - the loop bench's run time, printed with its figures (11 minutes for the ten-cycle run at
        ss_hot), and the CI wall time
+
+Review of the first locked loop (DR16 to DR25)
+----------------------------------------------
+
+The logic, the model and the transistor loop at three corners were read against the netlists, the
+CI run's waveforms and the code, and the revised plan was read after them. DR16 to DR20 come from
+the tree, DR21 to DR25 from the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR16
+     - The pump bench's charge per skew near lock is 1.48 to 1.61 times the pump current, while the
+       model took the DC current. With the bench's slope the highest N = 31 bandwidth reaches 7.36
+       to 8.11 MHz and the margin falls to 47.1 degrees.
+     - blocking
+     - The model bench measures Q(phi) with pfd, cp and the real filter around the static offset.
+       The edge model uses the curve and the linear rows its slope. R1 went to 6.9 kOhm for the
+       measured slope. The detector itself was not made linear: the later side's pulse ends early
+       because its set node is still falling when the clear arrives.
+     - model rows loop_bw and phase_margin at every corner and both ratios, on the measured slope;
+       the project row detector_gain on the pump bench (open, 1.34 to 1.42)
+   * - DR17
+     - The settling comparison gave the model the charge per phase error measured in the settling
+       run itself, the run and the model settled by two functions, and C3 was 0.439 pF in the model
+       against 0.294 pF in the loop bench.
+     - serious
+     - The loop bench runs the model bench's filter, pump and detector measurements at its corner
+       and builds the model from them. One function gives C3 with the vctrl load for both. The
+       charge-across-step estimates are deleted.
+     - settling_agreement at every corner; tests of the loop bench's model on block parameters
+   * - DR18
+     - cp had lost the cascodes that the specification names, and nothing recorded it.
+     - serious
+     - cp is cascoded on both sides, with cascoded references, the replica amplifier and the dump
+       follower, and no header or footer. The charge gain error barely moved (29.5% at ss_hot),
+       because the dump follower's lag and the switches' common node carry the lost charge.
+     - pump_charge_gain, pump_charge_offset and pump_charge_recovery at every corner (gain and
+       offset open, with their attempts), and the pump bench's mismatch (open)
+   * - DR19
+     - The prescaler chain miscounted at slow devices with fast passives, because cell 2's modulus
+       pulse reached only 29 mV past cell 1's gate reference.
+     - blocking at that crossing
+     - The modulus and swallow latches get 1.3 times the load of the others. The crossings are rerun
+       on the current tree.
+     - crossings rows presc_ratio_n31_fast_passives and presc_ratio_n30_fast_passives, and
+       runs/crossings
+   * - DR20
+     - A 1 degree settle band sits on both overshoots, so a 7% change of overshoot flips the
+       comparison by a factor of two.
+     - serious
+     - One settle function for the run and the model: 0.3 degrees about each response's own static
+       error before the step, from the first reference edge after it, over equal records, failing
+       when the static error still drifts by 0.1 degree over 32 cycles. The zero crossing and the
+       peak overshoot are printed for both.
+     - settling_agreement; unit tests of the step settling on known responses
+   * - DR21
+     - A clock buffer would fix a drive that the runs show is not the cause of the I/Q error.
+     - blocking for I/Q
+     - The divider's latches are redesigned against the per-instance area error. A buffer comes only
+       if the tank cannot carry the divider's input.
+     - iq_phase_error at every corner (open until the divider is redesigned and drawn)
+   * - DR22
+     - Three parallel latch instances would take the total power to about 53 mW.
+     - serious
+     - quad_div2 is budgeted at 13 mW and the total at about 35 mW.
+     - power at tt with the redesigned divider (not built yet)
+   * - DR23
+     - At 105 C the cascoded stack needs 0.32 to 0.34 V against 0.30 V at each end of the window.
+     - serious
+     - The stacks are sized at ss_hot and 105 C from the gm/id tables, the enable moves to the
+       fingers' current steering, and the cascodes run a few tens of mV in triode at the window's
+       ends. The window is unchanged.
+     - the pump bench's mismatch at vctrl 0.3 V and vddl - 0.3 V and the pump_charge rows at every
+       corner (open)
+   * - DR24
+     - A 5% comparison of a committed fit passes a band map one band off.
+     - serious
+     - Band curves within 10 MHz at every vctrl point, gains, pump currents and the pfd reset within
+       5%, and trim codes exactly.
+     - model rows fit_bands, fit_gains, fit_pump, fit_pfd_reset and fit_trim_codes at every corner
+   * - DR25
+     - A single-pole filter on the bias lines with the time constant that the 100 fs line needs would
+       not settle inside the 3 us start wait.
+     - moderate
+     - The filters are bypassed by MOS switches that a timer in the bias block opens 0.9 to 1.4 us
+       after en.
+     - bias_start rows at every corner, and lock_time
