@@ -6,6 +6,8 @@ import argparse
 import json
 import os
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,9 +16,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches.loop.fit import SEED, Tally, divider_run, filter_elements, fit_oscillator, seed_operating_point  # noqa: E402
-from benches.loop.netlist import F_LOCK, WINDOW_EDGE, BenchError  # noqa: E402
-from benches.loop.report import (emit, report_agreement, report_divider, report_fit, report_settling,  # noqa: E402
-                                 report_ten_cycles)  # noqa: E402
+from benches.loop.netlist import F_LOCK, F_REF, WINDOW_EDGE, BenchError  # noqa: E402
+from benches.loop.report import (SETTLE_RECORD, emit, report_agreement, report_divider, report_fit,  # noqa: E402
+                                 report_settling, report_ten_cycles)
 from benches.loop.runs import full, settling, ten_cycles  # noqa: E402
 from measure.wave import MeasureError  # noqa: E402
 from sim.ngspice import SimulationError, corner_from_env, corner_named  # noqa: E402
@@ -55,20 +57,25 @@ def main():
     parser.add_argument("--band", type=int, help="preset band code, where the fit starts "
                                                   "(default: the fitted loop model's band nearest 10.85 GHz)")
     parser.add_argument("--phase", type=float, default=10.0, help="starting phase error in degrees")
-    # The step comes 0.4 us after the pump is enabled, because at ss_hot the phase error drifts by
-    # more than the lock decision's 0.5 degrees in 32 cycles until some 0.3 us after the pump's start.
-    parser.add_argument("--length", type=float, default=0.75e-6, help="settling run length in seconds")
-    parser.add_argument("--step-at", type=float, default=0.4e-6, help="time of the reference step after the start")
+    # The model's acquisition from 10 degrees drifts by under 0.1 degree over 32 cycles only some
+    # 0.5 us after the pump's start, and the record after the step takes 200 cycles more.
+    parser.add_argument("--length", type=float, default=1.2e-6, help="settling run length in seconds")
+    parser.add_argument("--step-at", type=float, default=0.55e-6, help="time of the reference step after the start")
     parser.add_argument("--step", type=float, default=10.0, help="reference phase step in degrees")
+    parser.add_argument("--jobs", type=int, default=2, choices=(1, 2),
+                        help="ngspice runs at a time (the ten cycles beside the divider and settling runs)")
     parser.add_argument("--write-seed", action="store_true",
                         help="write the top's operating point at the corner and band as the stored seed, and stop")
     args = parser.parse_args()
 
+    began = time.monotonic()
     try:
         if args.band is not None and not 0 <= args.band <= 7:
             raise BenchError(f"band {args.band} is not a 3-bit code")
         if not 0 < args.step_at < args.length:
             raise BenchError("the step must fall inside the settling run")
+        if args.length - args.step_at < (SETTLE_RECORD + 2) / F_REF:
+            raise BenchError(f"the run leaves under {SETTLE_RECORD + 2} reference cycles after the step")
         corner = bench_corner(args.corner)
         if args.band is None:
             args.band = preset_band(corner)
@@ -82,35 +89,38 @@ def main():
                             "(benches/loop.py --write-seed)\n" + lines + "\n")
             return 0
 
-        fit = fit_oscillator(corner, folder, args.band, lambda message: print(message, flush=True))
+        fit = fit_oscillator(corner, folder, args.band, lambda message: print(message, flush=True), args.jobs)
         elements = filter_elements(corner, folder, fit, fit["tally"])
         report_fit(fit, elements)
 
-        results = []
-        minutes = []
-        compared = None
-        if args.form in ("split", "ten"):
-            stats = ten_cycles(corner, folder, fit, args.phase)
-            minutes.append(stats["seconds"] / 60)
-            fit["timing"] = stats["timing"]
-            results.append(report_ten_cycles(stats, corner, fit, elements))
-        else:
+        # The ten cycles need nothing from the divider's timing until they are judged, so they run
+        # beside the divider run and the settling run that its twin needs.
+        def settle_path():
             fit["timing"] = divider_run(corner, folder, fit)
-        report_divider(fit)
-        if args.form in ("split", "settling"):
-            stats = settling(corner, folder, fit, elements, args.phase, args.length, args.step_at, args.step)
-            minutes.append(stats["seconds"] / 60)
-            locked, settle = report_settling("settling", stats, folder)
-            results.append(locked)
-            compared = ("settling", stats, settle)
-        if args.form == "full":
-            stats = full(corner, folder, fit, args.phase, args.length, args.step_at, args.step)
-            minutes.append(stats["seconds"] / 60)
-            locked, settle = report_settling("full", stats, folder)
-            results.append(locked)
-            compared = ("full", stats, settle)
+            if args.form in ("split", "settling"):
+                return settling(corner, folder, fit, elements, args.phase, args.length, args.step_at, args.step)
+            if args.form == "full":
+                return full(corner, folder, fit, args.phase, args.length, args.step_at, args.step)
+            return None
 
-        emit("bench_minutes", f"{sum(minutes) + fit['tally'].seconds / 60:.2f}")
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            transistor = pool.submit(ten_cycles, corner, folder, fit, args.phase) if args.form in ("split", "ten") else None
+            stepped = pool.submit(settle_path)
+            transistor = transistor.result() if transistor else None
+            stepped = stepped.result()
+        report_divider(fit)
+
+        results = []
+        minutes = [fit["tally"].seconds / 60]
+        if transistor:
+            minutes.append(transistor["seconds"] / 60)
+            results.append(report_ten_cycles(transistor, corner, fit, elements))
+        prefix = "full" if args.form == "full" else "settling"
+        if stepped:
+            minutes.append(stepped["seconds"] / 60)
+            results.append(report_settling(prefix, stepped, folder))
+        emit("bench_minutes", f"{sum(minutes):.2f}", "ngspice run time, summed")
+        emit("bench_wall_minutes", f"{(time.monotonic() - began) / 60:.2f}", f"{args.jobs} run(s) at a time")
         if args.form in ("split", "full"):
             emit("locked", int(all(results)))
     except (BenchError, MeasureError, SimulationError) as exc:
@@ -118,10 +128,9 @@ def main():
         return 1
 
     # The comparison comes last, so that a model that cannot settle leaves the lock figures standing.
-    if compared:
-        prefix, stats, settle = compared
+    if stepped:
         try:
-            report_agreement(prefix, stats, corner, fit, elements, args.step, settle)
+            report_agreement(prefix, stepped, corner, fit, elements, args.step)
         except MeasureError as exc:
             print(f"loop: no settle_error_pct, {exc}", file=sys.stderr)
             return 1

@@ -97,21 +97,6 @@ def run_finished(log, stop_time, last_time, tolerance=1e-12):
 
 # SETTLED LOCK
 
-def settling_time(times, errors, band_deg, final_deg=None):
-    """First time after which the phase error stays within band_deg of its final value."""
-    times = np.asarray(times, dtype=float)
-    errors = np.asarray(errors, dtype=float)
-    if times.size != errors.size or times.size < 2:
-        raise MeasureError("times and errors must be equal arrays of two or more values")
-    final = errors[-1] if final_deg is None else final_deg
-    outside = np.nonzero(np.abs(errors - final) > band_deg)[0]
-    if outside.size == 0:
-        return float(times[0])
-    if outside[-1] == times.size - 1:
-        return float("inf")
-    return float(times[outside[-1] + 1])
-
-
 def decide(ref_edges, fb_edges, osc_edges, ratio, band_deg=1.0, count=32, max_offset_deg=30.0,
            ratio_tolerance=0.02, max_drift_deg=0.5):
     """Settled lock over the last count reference cycles.
@@ -143,7 +128,6 @@ def decide(ref_edges, fb_edges, osc_edges, ratio, band_deg=1.0, count=32, max_of
         spread_deg=spread,
         drift_deg=drift,
         cycles_per_reference=worst_ratio,
-        settling_time=settling_time(times, errors, band_deg, mean),
         period=period,
     )
 

@@ -67,3 +67,81 @@ def edge_time(time, signal, level):
     if edges.size == 0:
         raise MeasureError(f"the signal never rises through {level}")
     return float(edges[0])
+
+
+# PHASE STEP OF THE LOOP
+
+def step_settling(times, errors, step_time, cycles, band_deg=0.3, window=32, max_drift_deg=0.1):
+    """Settling of a loop's phase error, sampled at each reference edge, after a reference step.
+
+    The origin is the first reference edge after step_time and the target is the mean error over the
+    window edges before the step. The record is cut to exactly cycles edges from the origin, so that
+    two responses compared on one cycles are judged over the same length. A target or a record end
+    whose straight-line drift over window cycles reaches max_drift_deg is not static, and raises.
+    Returns the settle time from the origin in seconds, the cycle of the first crossing of the target
+    (interpolated, None if the error never crosses it) and the peak overshoot beyond it in degrees.
+    """
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.ndim != 1 or times.shape != errors.shape:
+        raise MeasureError("times and errors must be equal 1-D arrays")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors)) and np.isfinite(step_time)):
+        raise MeasureError("non-finite times, errors or step time")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("reference edge times must increase")
+    if window < 2 or cycles < window + 2:
+        raise MeasureError(f"a record of {cycles} cycles cannot hold a {window}-cycle window and a response")
+
+    before = np.nonzero(times < step_time)[0]
+    after = np.nonzero(times >= step_time)[0]
+    if before.size < window:
+        raise MeasureError(f"{before.size} reference edges before the step, the static error needs {window}")
+    if after.size < cycles:
+        raise MeasureError(f"{after.size} reference edges after the step, shorter than the {cycles}-cycle record")
+    static = float(np.mean(errors[before[-window:]]))
+    drift_before = _drift(errors[before[-window:]], window)
+    if abs(drift_before) >= max_drift_deg:
+        raise MeasureError(f"the static error drifts by {drift_before:.3f} degrees over the {window} cycles before "
+                           f"the step, {max_drift_deg} at most")
+
+    record = after[:cycles]
+    origin = times[record[0]]
+    elapsed = times[record] - origin
+    deviation = errors[record] - static
+    drift_after = _drift(deviation[-window:], window)
+    if abs(drift_after) >= max_drift_deg:
+        raise MeasureError(f"the error drifts by {drift_after:.3f} degrees over the last {window} of {cycles} cycles "
+                           f"after the step, {max_drift_deg} at most, so the record is too short")
+
+    # settle time, interpolated at the last exit from the band
+    outside = np.nonzero(np.abs(deviation) > band_deg)[0]
+    if outside.size and outside[-1] == cycles - 1:
+        raise MeasureError(f"the error is still {deviation[-1]:+.3f} degrees from its static error at the end "
+                           f"of the record, outside {band_deg}")
+    if outside.size == 0:
+        settled = 0.0
+    else:
+        last = outside[-1]
+        edge = np.copysign(band_deg, deviation[last])
+        share = (deviation[last] - edge) / (deviation[last] - deviation[last + 1])
+        settled = float(elapsed[last] + share * (elapsed[last + 1] - elapsed[last]))
+
+    # first crossing and the overshoot beyond it
+    sign = np.sign(deviation[0])
+    if sign == 0:
+        raise MeasureError("the first error after the step equals the static error, the step has no direction")
+    crossed = np.nonzero(sign * deviation <= 0)[0]
+    if crossed.size == 0:
+        crossing, overshoot = None, 0.0
+    else:
+        index = crossed[0]
+        crossing = float(index - 1 + deviation[index - 1] / (deviation[index - 1] - deviation[index]))
+        overshoot = float(max(0.0, np.max(-sign * deviation[index:])))
+    return dict(settle_time=settled, origin=float(origin), static_error_deg=static, zero_crossing_cycle=crossing,
+                overshoot_deg=overshoot, drift_before_deg=drift_before, drift_after_deg=drift_after,
+                cycles=cycles, first_deviation_deg=float(deviation[0]))
+
+
+def _drift(values, window):
+    """Change of the straight line through values over window cycles."""
+    return float(np.polyfit(np.arange(values.size), values, 1)[0] * window)

@@ -7,7 +7,6 @@ import numpy as np
 
 RATIOS = (30, 31)
 TARGET_BANDWIDTH = 5e6
-SETTLE_BAND_DEG = 1.0
 
 
 class LoopError(ValueError):
@@ -345,33 +344,6 @@ def sweep(params, points=25):
     return result
 
 
-# SETTLING MEASURE
-
-def settle_time(times, errors, band=SETTLE_BAND_DEG, final=0.0, tail=0.1):
-    """Time until the error stays within band of final, interpolated at the last exit.
-
-    The last tail share of the record must lie inside the band, else the error has not settled.
-    """
-    times = np.asarray(times, dtype=float)
-    errors = np.asarray(errors, dtype=float) - final
-    if times.ndim != 1 or times.shape != errors.shape or times.size < 3:
-        raise LoopError("times and errors must be equal 1-D arrays of three or more points")
-    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))):
-        raise LoopError("non-finite times or errors")
-    if np.any(np.diff(times) <= 0):
-        raise LoopError("times must increase")
-    last_part = times >= times[-1] - tail * (times[-1] - times[0])
-    if np.any(np.abs(errors[last_part]) > band):
-        raise LoopError(f"the error is still outside {band} degrees at the end of the record")
-    outside = np.nonzero(np.abs(errors) > band)[0]
-    if outside.size == 0:
-        return 0.0
-    last = outside[-1]
-    e0, e1 = abs(errors[last]), abs(errors[last + 1])
-    t0, t1 = times[last], times[last + 1]
-    return float(t0 + (t1 - t0) * (e0 - band) / (e0 - e1))
-
-
 # EDGE-BY-EDGE LOOP
 
 @dataclass
@@ -649,7 +621,9 @@ def lock_voltage(params, band, ratio=None):
 
 
 def settle(params, kvco, band, vctrl, step_deg=10.0, before=1000, after=1500):
-    """Settle time after a reference phase step, from the static error that the loop held before it.
+    """Phase error at each reference edge around a reference phase step, taken after before cycles
+    from vctrl and followed for after cycles, with the time of the step. The settle decision is
+    measure.settle.step_settling's.
 
     With kvco given, the band is taken as a straight line of that gain through N times the reference
     at vctrl, which is what a transistor run measures about its own lock point. Without it the
@@ -662,14 +636,11 @@ def settle(params, kvco, band, vctrl, step_deg=10.0, before=1000, after=1500):
             raise LoopError(f"oscillator gain must be positive, got {kvco}")
         curves = {band: LinearCurve(vctrl, target, kvco)}
     loop = Loop(params, band, vctrl, curves=curves)
-    settled = [loop.step().phase_error for _ in range(before)]
-    static = float(np.mean(settled[-before // 10:]))
-    if not np.all(np.isfinite(settled[-before // 10:])):
-        raise LoopError("the loop lost its feedback edges before the step")
+    records = [loop.step() for _ in range(before)]
+    step_time = loop.time
     loop.phase_step(step_deg)
-    step_time = loop.cycle * loop.period + loop.reference_shift
-    records = [loop.step() for _ in range(after)]
-    times = np.array([record.t_ref for record in records]) - step_time
+    records += [loop.step() for _ in range(after)]
     errors = np.array([record.phase_error for record in records])
-    return dict(times=times, errors=errors, static_error=static,
-                settle_time=settle_time(times, errors, final=static))
+    if not np.all(np.isfinite(errors)):
+        raise LoopError("the loop lost a feedback edge around the step")
+    return dict(times=np.array([record.t_ref for record in records]), errors=errors, step_time=step_time)

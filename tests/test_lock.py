@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from measure.lock import (cycles_per_reference, decide, free_running_errors, phase_errors, run_finished,
-                          settling_time, ten_cycle_decision)
+                          ten_cycle_decision)
 from measure.wave import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -44,8 +44,6 @@ def test_settling_loop_locks():
     assert result["locked"] == 1
     assert result["static_error_deg"] == pytest.approx(0.5, abs=0.05)
     assert result["cycles_per_reference"] == pytest.approx(31, abs=1e-3)
-    expected = ref[int(np.ceil(15.0 * np.log(9.5 / 1.0)))]
-    assert result["settling_time"] == pytest.approx(expected, abs=PERIOD)
 
 
 def test_slipping_loop_is_not_locked():
@@ -83,13 +81,6 @@ def test_worst_count_in_either_order(counts, worst):
     assert cycles_per_reference(osc, ref) == pytest.approx(counts, abs=0.01)
     result = decide(ref, ref, osc, 31, count=len(counts), ratio_tolerance=1)
     assert result["cycles_per_reference"] == pytest.approx(worst, abs=0.01)
-
-
-def test_settling_time_of_a_step():
-    times = np.arange(10.0)
-    errors = np.array([5, 4, 3, 2, 1.5, 0.4, 0.2, 0.1, 0.0, 0.0])
-    assert settling_time(times, errors, 1.0) == 5.0
-    assert settling_time(times, errors[::-1], 1.0, final_deg=0.0) == float("inf")
 
 
 @pytest.mark.parametrize("ref, fb", [

@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from model.loop import (Curve, Filter, Loop, LoopError, LoopParams, bandwidth_phase_margin, farthest_from,
-                        impedance, least, settle, settle_time, sweep)
+                        impedance, least, settle, sweep)
+from measure.settle import step_settling
 
 VOLTAGES = [0.3, 0.45, 0.6, 0.75, 0.9]
 
@@ -143,37 +144,6 @@ def test_hold_pulls_the_pump_node_to_vmid():
     assert rested == pytest.approx(np.full(3, 0.6), abs=1e-6)
 
 
-# SETTLING MEASURE
-
-def test_settle_time_of_an_exponential():
-    times = np.arange(0, 3e-6, 2.857e-9)
-    for tau in (100e-9, 200e-9):
-        errors = 10.0 * np.exp(-times / tau)
-        assert settle_time(times, errors) == pytest.approx(tau * math.log(10), rel=0.01)
-
-
-def test_settle_time_about_a_static_error_and_for_a_negative_step():
-    times = np.arange(0, 3e-6, 2.857e-9)
-    errors = 0.5 - 10.0 * np.exp(-times / 150e-9)
-    assert settle_time(times, errors, final=0.5) == pytest.approx(150e-9 * math.log(10), rel=0.01)
-
-
-def test_settle_time_fails_on_a_ramp():
-    times = np.arange(0, 3e-6, 2.857e-9)
-    with pytest.raises(LoopError):
-        settle_time(times, 0.5 + 1e6 * times)
-
-
-@pytest.mark.parametrize("times, errors", [
-    ([0.0, 1e-9], [1.0, 0.0]),
-    ([0.0, 2e-9, 1e-9], [3.0, 0.0, 0.0]),
-    ([0.0, 1e-9, 2e-9], [3.0, float("nan"), 0.0]),
-])
-def test_settle_time_rejects_bad_records(times, errors):
-    with pytest.raises(LoopError):
-        settle_time(times, errors)
-
-
 # EDGE-BY-EDGE LOOP
 
 def lock_voltage(params, band):
@@ -242,7 +212,9 @@ def test_phase_step_settles_faster_with_more_gain():
     params = make_params()
     slow = settle(params, 500e6, 3, 0.6)
     fast = settle(params, 1000e6, 3, 0.6)
-    assert slow["errors"][0] == pytest.approx(10.0, abs=0.2)
+    assert slow["errors"][slow["times"] > slow["step_time"]][0] == pytest.approx(10.0, abs=0.2)
+    slow, fast = (step_settling(record["times"], record["errors"], record["step_time"], 1000)
+                  for record in (slow, fast))
     assert 0 < fast["settle_time"] < slow["settle_time"] < 2e-6
 
 

@@ -179,7 +179,7 @@ def tuning_point(corner, folder, band, level, name, tally, nodeset, with_delay=F
     return frequency, timing
 
 
-def fit_oscillator(corner, folder, band, log):
+def fit_oscillator(corner, folder, band, log, jobs=2):
     """The band whose curve passes 10.85 GHz nearest the window's middle, from one level a band
     starting at the preset, then the lock voltage and gain from a quadratic through the middle and
     two levels beside the estimated lock voltage."""
@@ -201,7 +201,7 @@ def fit_oscillator(corner, folder, band, log):
     for attempt in range(2):
         pair = [estimate - FINE_OFFSET, estimate + FINE_OFFSET]
         names = [f"fit_b{band}_fine{2 * attempt + index}" for index in range(2)]
-        with ThreadPoolExecutor(max_workers=2) as pool:
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
             points = list(pool.map(lambda level, name: tuning_point(corner, folder, band, level, name, tally, nodeset),
                                    pair, names))
         for level, (frequency, _) in zip(pair, points):

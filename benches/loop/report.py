@@ -7,11 +7,15 @@ from benches.loop.netlist import F_LOCK, F_REF, PUMP_CODE, RATIO
 from benches.loop.compare import (loop_params, model_settle, pfd_reset, predicted_errors, pump_current_at_step,
                                   pump_gain_at_step)
 from benches.loop.runs import cycle_charge
-from measure.lock import decide, phase_errors, settling_time, ten_cycle_decision
+from measure.lock import decide, phase_errors, ten_cycle_decision
+from measure.settle import step_settling
 from measure.wave import MeasureError
 
-LOCK_COUNT = 128 * 4
-SETTLE_BAND_DEG = 1.0
+LOCK_COUNT = 128 * 4    # lo_ctrl's 128 clocks of reference/4
+SETTLE_BAND_DEG = 0.3
+# 200 cycles (0.57 us) after the step let the model's static error drift by under 0.1 degree over
+# the last 32 at every corner, where it needs 155 to 175 (model/fitted).
+SETTLE_RECORD = 200
 
 
 def planned_pump_current(code=PUMP_CODE):
@@ -107,8 +111,9 @@ def report_ten_cycles(stats, corner, fit, filter_elements):
 
 # SETTLING
 
-def settle_after_step(stats, count=32):
-    """Settled lock before the step and at the end, and the settle time after the step."""
+def step_record(stats, count=32):
+    """Lock decisions over the last count cycles before the step and after it, and the phase error
+    at every reference edge of the run."""
     before = stats["ref"][stats["ref"] < stats["step"]]
     after = stats["ref"][stats["ref"] > stats["step"]]
     if before.size < count + 2 or after.size < count + 2:
@@ -116,11 +121,8 @@ def settle_after_step(stats, count=32):
                            f"the decision needs {count + 2} each")
     first = decide(before, stats["fb"], stats["osc"], RATIO, count=count)
     last = decide(after, stats["fb"], stats["osc"], RATIO, count=count)
-    times, errors, _ = phase_errors(after, stats["fb"])
-    settled = settling_time(times, errors, SETTLE_BAND_DEG, last["static_error_deg"])
-    if not np.isfinite(settled):
-        raise MeasureError("the phase error never stays within 1 degree after the step")
-    return first, last, settled - after[0], times, errors
+    times, errors, _ = phase_errors(stats["ref"], stats["fb"])
+    return first, last, times, errors
 
 
 def save_phase(path, stats):
@@ -130,7 +132,7 @@ def save_phase(path, stats):
 
 
 def report_settling(prefix, stats, folder):
-    first, last, settle, _, _ = settle_after_step(stats)
+    first, last, _, _ = step_record(stats)
     stats["static_deg"] = first["static_error_deg"]
     save_phase(folder / f"{prefix}_phase.txt", stats)
     note = short_of_lock_count(stats)
@@ -139,19 +141,37 @@ def report_settling(prefix, stats, folder):
     emit(f"{prefix}_static_error_deg", f"{first['static_error_deg']:.2f}")
     emit(f"{prefix}_drift_deg", f"{last['drift_deg']:.3f}")
     emit(f"{prefix}_cycles_per_reference", f"{last['cycles_per_reference']:.4f}")
-    emit(f"{prefix}_settle_time_us", f"{settle * 1e6:.4f}", "after a 10 degree reference step, 1 degree band")
     if "lock" in stats["wave"]:
         raised = int(np.max(stats["wave"]["lock"]) > 0.5 * np.max(stats["wave"]["cp_en"]))
         emit("lo_ctrl_lock", raised, note)
     minutes(prefix, stats)
-    return int(first["locked"] and last["locked"]), settle
+    return int(first["locked"] and last["locked"])
 
 
 # MODEL AGAINST TRANSISTORS
 
-def report_agreement(prefix, stats, corner, fit, filter_elements, step_deg, settle):
-    """The model's settle time after the same step, with the charge per phase error measured across
-    the step as its pump current and the PFD reset in the cycles before it."""
+def settle_error_pct(run_time, model_time):
+    """The model's settle time against the run's, in percent of the run's."""
+    if not run_time > 0:
+        raise MeasureError(f"the run's settle time {run_time:.4g} s gives no base for the comparison")
+    return 100 * abs(model_time - run_time) / run_time
+
+
+def agreement(run, model, cycles=SETTLE_RECORD):
+    """Both responses to the step judged alike over records of cycles reference edges.
+
+    run and model hold the phase error at each reference edge (times, errors) and the step's time.
+    """
+    responses = {name: step_settling(record["times"], record["errors"], record["step_time"], cycles,
+                                     band_deg=SETTLE_BAND_DEG)
+                 for name, record in (("run", run), ("model", model))}
+    error = settle_error_pct(responses["run"]["settle_time"], responses["model"]["settle_time"])
+    return responses, error
+
+
+def report_agreement(prefix, stats, corner, fit, filter_elements, step_deg):
+    """The run's and the model's response to the same step, with the charge per phase error measured
+    across the step as the model's pump current and the PFD reset in the cycles before it."""
     period = 1 / F_REF
     reference = stats["ref"]
     before = reference[reference < stats["step"]]
@@ -160,13 +180,23 @@ def report_agreement(prefix, stats, corner, fit, filter_elements, step_deg, sett
     icp = pump_current_at_step(stats["wave"], before, after, corner.vddl / 2, period)
     gain = pump_gain_at_step(stats["wave"], before, after, times, errors, period)
     reset = pfd_reset(stats["wave"], before[-10:], corner.vddl / 2, period)
-    params = loop_params(corner, fit, filter_elements, gain, reset)
-    model = model_settle(params, fit["band"], fit["kvco"], fit["vlock"], step_deg)
-    error = 100 * abs(model["settle_time"] - settle) / settle
     emit(f"{prefix}_pump_ua", f"{icp * 1e6:.1f}", "across the step, charge over net on-time")
     emit(f"{prefix}_pump_gain_ua", f"{gain * 1e6:.1f}", "across the step, charge over phase error, the model's pump")
     emit(f"{prefix}_pfd_reset_ps", f"{reset * 1e12:.1f}")
-    emit("model_settle_time_us", f"{model['settle_time'] * 1e6:.4f}")
-    emit("transistor_settle_time_us", f"{settle * 1e6:.4f}", f"from the {prefix} run")
+
+    params = loop_params(corner, fit, filter_elements, gain, reset)
+    model = model_settle(params, fit["band"], fit["kvco"], fit["vlock"], step_deg)
+    run = dict(times=times, errors=errors, step_time=stats["step"])
+    responses, error = agreement(run, model)
+    note = f"{SETTLE_RECORD} reference cycles after the step, {SETTLE_BAND_DEG} degree band about the static error"
+    for name, label in (("run", "transistor"), ("model", "model")):
+        response = responses[name]
+        crossing = response["zero_crossing_cycle"]
+        emit(f"{label}_settle_time_us", f"{response['settle_time'] * 1e6:.4f}",
+             f"{prefix} run, {note}" if name == "run" else None)
+        emit(f"{label}_step_static_error_deg", f"{response['static_error_deg']:.3f}")
+        emit(f"{label}_zero_crossing_cycle", "none" if crossing is None else f"{crossing:.2f}")
+        emit(f"{label}_overshoot_deg", f"{response['overshoot_deg']:.3f}")
+        emit(f"{label}_end_drift_deg", f"{response['drift_after_deg']:.3f}")
     emit("settle_error_pct", f"{error:.1f}")
     return error

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from benches.loop.fit import MEASURE_FROM, MEASURE_TO, chain_saves, divider_timing, twin_parameters
+from benches.loop.fit import MEASURE_FROM, MEASURE_TO, twin_parameters
 from benches.loop import logic
 from benches.loop.netlist import (F_LOCK, F_REF, OSCILLATOR_AND_DIVIDERS, REFERENCE_EDGE, REFERENCE_LOW,
                                   REFERENCE_STEP, TANK_STEP, TOP_BLOCKS, BenchError, bench_circuit, deck, increasing,
@@ -58,7 +58,7 @@ def ten_cycles(corner, folder, fit, phase_deg):
     """Whole top on transistors, warmed up with the filter held at the fit's lock voltage and the
     reference quiet, then ten reference cycles from phase_deg."""
     period = 1 / F_REF
-    saves = BASE_SAVES + [pair for pair in chain_saves() if pair[0] != "fb"]
+    saves = BASE_SAVES + [("tp", "v(xtop.tp)"), ("tn", "v(xtop.tn)")]
     body = (bench_circuit(corner, fit["band"], reference=_reference(corner)) + start_hold(fit["vlock"])
             + "\n" + fit["nodeset"])
     control = realigned_control(corner, WARM_UP, 10.6 * period, phase_deg, [save for _, save in saves],
@@ -78,7 +78,6 @@ def ten_cycles(corner, folder, fit, phase_deg):
     nodes = [float(np.interp(first, wave["time"], wave[name])) for name in ("in", "zero", "vctrl")]
     return dict(wave=wave, ref=reference, fb=feedback, osc=oscillator, start=start, seconds=result.seconds,
                 points=points, own=own_frequency(oscillator, MEASURE_FROM, MEASURE_TO),
-                timing=divider_timing(wave, corner.vddl),
                 warm_vctrl=float(np.mean(wave["vctrl"][warm])), nodes=nodes)
 
 
