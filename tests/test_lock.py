@@ -430,3 +430,64 @@ def test_reference_is_high_at_dc_and_rises_at_the_aligned_time():
     rising = time[1:][(wave[:-1] < corner.vddl / 2) & (wave[1:] >= corner.vddl / 2)]
     assert rising[0] == pytest.approx(aligned + REFERENCE_EDGE / 2, abs=2e-12)
     assert np.diff(rising) == pytest.approx(PERIOD, abs=2e-12)
+
+
+# LOCK DECISION CASES
+
+@pytest.mark.parametrize("offset, locked", [(-40.0, 0), (40.0, 0), (29.0, 1), (31.0, 0), (-29.0, 1), (-31.0, 0)])
+def test_static_offset_limit_is_thirty_degrees_either_way(offset, locked):
+    ref, fb, osc = loop_edges(120, error_deg=np.full(120, offset))
+    result = decide(ref, fb, osc, 31)
+    assert result["static_error_deg"] == pytest.approx(offset, abs=1e-6)
+    assert result["locked"] == locked
+    assert result["failed"] == ([] if locked else ["offset"])
+
+
+def steady_oscillator(ref, ratio=31):
+    """Oscillator edges at exactly ratio a reference cycle, whatever the feedback does."""
+    return ref[0] + PERIOD / ratio * np.arange(-ratio, ratio * (ref.size + 1))
+
+
+@pytest.mark.parametrize("dither, locked", [(3.0, 0), (0.9, 1)])
+def test_zero_mean_dither_is_held_by_the_spread(dither, locked):
+    error = 0.5 + dither * (-1.0) ** np.arange(120)
+    ref, fb, _ = loop_edges(120, error_deg=error)
+    result = decide(ref, fb, steady_oscillator(ref), 31)
+    assert result["drift_deg"] == pytest.approx(0.0, abs=0.2)
+    assert result["spread_deg"] == pytest.approx(dither, abs=0.1)
+    assert result["locked"] == locked
+    assert result["failed"] == ([] if locked else ["spread"])
+
+
+@pytest.mark.parametrize("spike", [2.0, -2.0])
+def test_one_cycle_off_the_band_in_either_direction_is_not_locked(spike):
+    error = np.full(120, 0.5)
+    error[110] += spike
+    ref, fb, _ = loop_edges(120, error_deg=error)
+    assert decide(ref, fb, steady_oscillator(ref), 31)["failed"] == ["spread"]
+
+
+@pytest.mark.parametrize("count, locked", [(31.3, 0), (30.7, 0), (31.03, 0), (30.97, 0), (31.015, 1), (30.985, 1)])
+def test_count_tolerance_is_two_hundredths_of_a_cycle(count, locked):
+    counts = [31.0] * 40
+    counts[35] = count
+    counts[36] = 62.0 - count
+    ref = 5e-9 + PERIOD * np.arange(len(counts) + 1)
+    osc = oscillator_with_counts(ref, counts)
+    result = decide(ref, ref, osc, 31)
+    assert result["cycles_per_reference"] == pytest.approx(count, abs=0.005)
+    assert result["locked"] == locked
+    assert result["failed"] == ([] if locked else ["ratio"])
+
+
+@pytest.mark.parametrize("line", [
+    "Error: no such vector v(xtop.fb)",
+    "fatal: could not allocate the matrix",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-07",
+    "Warning: singular matrix:  check node xtop.zero",
+    "Warning: no convergence in the transient",
+])
+def test_each_logged_failure_stops_the_run(line):
+    log = f"Note: run starting\n{line}\nNo. of Data Rows : 100\n"
+    with pytest.raises(MeasureError, match="ngspice reported"):
+        run_finished(log, 1e-6, 1e-6)

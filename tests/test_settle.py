@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.settle import edge_time, settling_time
+from measure.settle import edge_time, settling_time, step_settling
 from measure.wave import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -126,3 +126,153 @@ def test_bench_script_known_answer(tmp_path):
     assert result["vref_spread_mv"] == pytest.approx(1.45, rel=1e-3)
     assert result["vvar_noise_4mhz_nv"] == pytest.approx(25, rel=1e-3)
     assert result["off_na"] == pytest.approx(2, rel=1e-3)
+
+
+# PHASE STEP OF THE LOOP
+
+PERIOD = 1 / 350e6
+BEFORE = 100
+
+
+def response(deviation, static=0.0, before=BEFORE, step_share=0.3):
+    """Phase error at each reference edge: static for before edges, then static plus deviation, with
+    the step step_share of a period ahead of the first edge after it."""
+    deviation = np.asarray(deviation, dtype=float)
+    times = 1e-8 + PERIOD * np.arange(before + deviation.size)
+    errors = np.concatenate([np.full(before, static), static + deviation])
+    return times, errors, times[before] - step_share * PERIOD
+
+
+def decay(cycles=300, size=10.0, tau=20.0, period=None):
+    """A step response that falls by e every tau cycles, ringing with period cycles when given."""
+    k = np.arange(cycles)
+    ring = np.cos(2 * np.pi * k / period) if period else 1.0
+    return size * np.exp(-k / tau) * ring
+
+
+def test_exponential_settles_at_its_known_cycle():
+    times, errors, step = response(decay())
+    result = step_settling(times, errors, step, 200)
+    assert result["settle_time"] == pytest.approx(20 * np.log(10 / 0.3) * PERIOD, abs=0.01 * PERIOD)
+    assert result["origin"] == times[BEFORE]
+    assert result["static_error_deg"] == 0.0
+    assert result["zero_crossing_cycle"] is None
+    assert result["overshoot_deg"] == 0.0
+
+
+def test_twice_the_time_constant_takes_twice_as_long():
+    one = step_settling(*response(decay(tau=10)), 200)["settle_time"]
+    two = step_settling(*response(decay(tau=20)), 200)["settle_time"]
+    assert two / one == pytest.approx(2.0, rel=2e-3)
+
+
+def test_band_is_three_tenths_of_a_degree():
+    times, errors, step = response(decay())
+    wide = step_settling(times, errors, step, 200, band_deg=0.6)["settle_time"]
+    assert wide == pytest.approx(20 * np.log(10 / 0.6) * PERIOD, abs=0.01 * PERIOD)
+    assert step_settling(times, errors, step, 200)["settle_time"] - wide == pytest.approx(
+        20 * np.log(2) * PERIOD, abs=0.02 * PERIOD)
+
+
+def overshooting(cycles=250):
+    """10 degrees falling to 0 at cycle 10 and to -2 at cycle 15, back to 0 at cycle 25."""
+    return np.interp(np.arange(cycles), [0, 10, 15, 25], [10.0, 0.0, -2.0, 0.0])
+
+
+def test_overshooting_step_crossing_and_overshoot():
+    # back inside 0.3 degrees halfway from cycle 23 (-0.4) to 24 (-0.2)
+    times, errors, step = response(overshooting())
+    result = step_settling(times, errors, step, 200)
+    assert result["zero_crossing_cycle"] == pytest.approx(10.0, abs=1e-9)
+    assert result["overshoot_deg"] == pytest.approx(2.0, abs=1e-9)
+    assert result["settle_time"] == pytest.approx(23.5 * PERIOD, rel=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_swapped_step_gives_the_same_figures(sign):
+    times, errors, step = response(sign * decay(tau=20, period=40), static=-2.9)
+    result = step_settling(times, errors, step, 250)
+    reference = step_settling(*response(decay(tau=20, period=40)), 250)
+    assert result["static_error_deg"] == pytest.approx(-2.9)
+    assert result["first_deviation_deg"] == pytest.approx(sign * 10.0)
+    for name in ("settle_time", "zero_crossing_cycle", "overshoot_deg"):
+        assert result[name] == pytest.approx(reference[name], rel=1e-9)
+
+
+def test_overshoot_is_taken_on_the_far_side_only():
+    # a late bump on the step's own side is no overshoot
+    deviation = overshooting()
+    deviation[60:64] += 3.0
+    result = step_settling(*response(deviation), 200)
+    assert result["overshoot_deg"] == pytest.approx(2.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("static", [-2.9, 0.4])
+def test_each_response_against_its_own_static_error(static):
+    times, errors, step = response(decay(), static=static)
+    result = step_settling(times, errors, step, 200)
+    assert result["static_error_deg"] == pytest.approx(static)
+    assert result["settle_time"] == pytest.approx(20 * np.log(10 / 0.3) * PERIOD, abs=0.01 * PERIOD)
+
+
+def test_time_counts_from_the_first_edge_after_the_step():
+    early = step_settling(*response(decay(), step_share=0.9), 200)
+    late = step_settling(*response(decay(), step_share=0.1), 200)
+    assert early["settle_time"] == late["settle_time"]
+    assert early["origin"] == late["origin"]
+
+
+def test_record_is_cut_to_its_length():
+    # a disturbance after the record's 200 cycles must not count
+    deviation = decay(cycles=400)
+    deviation[300:] += 2.0
+    assert step_settling(*response(deviation), 200)["settle_time"] == pytest.approx(
+        step_settling(*response(decay()), 200)["settle_time"])
+    with pytest.raises(MeasureError):
+        step_settling(*response(deviation), 400)
+
+
+def test_record_too_short_fails():
+    times, errors, step = response(decay(cycles=150))
+    with pytest.raises(MeasureError, match="shorter than"):
+        step_settling(times, errors, step, 200)
+
+
+def test_drifting_end_of_record_fails():
+    # a slow tail of 2 degrees with a 120-cycle time constant still moves 0.14 degrees over the
+    # last 32 of 200 cycles, and under 0.1 by 330
+    deviation = decay(cycles=500, tau=5) + decay(cycles=500, size=2.0, tau=120)
+    with pytest.raises(MeasureError, match="drifts"):
+        step_settling(*response(deviation), 200)
+    assert step_settling(*response(deviation), 400)["drift_after_deg"] < 0.1
+
+
+def test_drifting_static_error_before_the_step_fails():
+    times, errors, step = response(decay())
+    errors[:BEFORE] += 0.005 * np.arange(BEFORE)
+    with pytest.raises(MeasureError, match="before the step"):
+        step_settling(times, errors, step, 200)
+
+
+def test_response_that_ends_outside_the_band_fails():
+    deviation = decay()
+    deviation[40:] = 0.5
+    with pytest.raises(MeasureError, match="end of the record"):
+        step_settling(*response(deviation), 200)
+
+
+@pytest.mark.parametrize("change", ["nan", "unequal", "backwards", "few_before", "no_step"])
+def test_garbled_step_record_fails(change):
+    times, errors, step = response(decay())
+    if change == "nan":
+        errors[150] = np.nan
+    elif change == "unequal":
+        errors = errors[:-1]
+    elif change == "backwards":
+        times = times[::-1]
+    elif change == "few_before":
+        times, errors = times[80:], errors[80:]
+    else:
+        errors[BEFORE:] = 0.0
+    with pytest.raises(MeasureError):
+        step_settling(times, errors, step, 200)

@@ -111,7 +111,7 @@ def report_ten_cycles(stats, corner, fit, filter_elements):
 
 # SETTLING
 
-def step_record(stats, count=32):
+def settle_after_step(stats, count=32):
     """Lock decisions over the last count cycles before the step and after it, and the phase error
     at every reference edge of the run."""
     before = stats["ref"][stats["ref"] < stats["step"]]
@@ -132,7 +132,7 @@ def save_phase(path, stats):
 
 
 def report_settling(prefix, stats, folder):
-    first, last, _, _ = step_record(stats)
+    first, last, _, _ = settle_after_step(stats)
     stats["static_deg"] = first["static_error_deg"]
     save_phase(folder / f"{prefix}_phase.txt", stats)
     note = short_of_lock_count(stats)

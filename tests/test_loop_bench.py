@@ -1,0 +1,211 @@
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import benches.loop.report as report
+from benches.loop.compare import pfd_reset, pump_current_at_step
+from benches.loop.fit import _lock_from_quadratic, twin_parameters
+from benches.loop.netlist import F_LOCK, BenchError
+from measure.wave import MeasureError
+from sim.ngspice import corner_named
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 1 / 350e6
+
+
+def loop_edges(errors_deg, ratio=31, start=5e-9):
+    """Reference, feedback and oscillator edges of a loop whose phase error follows errors_deg."""
+    errors_deg = np.asarray(errors_deg, dtype=float)
+    ref = start + PERIOD * np.arange(errors_deg.size)
+    fb = ref + errors_deg / 360 * PERIOD
+    span = np.concatenate([[2 * fb[0] - fb[1]], fb, [2 * fb[-1] - fb[-2]]])
+    osc = np.concatenate([np.linspace(a, b, ratio, endpoint=False) for a, b in zip(span[:-1], span[1:])])
+    return ref, fb, osc
+
+
+def stepped_run(before, after, step_share=0.25):
+    """A run's edges with the phase errors before and after a step that comes step_share of a period
+    ahead of the first edge after it."""
+    errors = np.concatenate([before, after])
+    ref, fb, osc = loop_edges(errors)
+    return dict(ref=ref, fb=fb, osc=osc, step=ref[len(before)] - step_share * PERIOD, wave={})
+
+
+# LOCK AROUND THE STEP
+
+def test_lock_after_the_step_is_decided_after_it():
+    # settled before the step, slipping by 0.05 degrees a cycle after it
+    stats = stepped_run(np.full(100, 0.5), 10.0 + 0.05 * np.arange(100))
+    first, last, times, errors = report.settle_after_step(stats)
+    assert first["locked"] == 1
+    assert last["locked"] == 0
+    assert last["failed"] == ["drift"]
+    assert times.size == 200 and errors[150] == pytest.approx(12.5, abs=1e-6)
+
+
+def test_lock_before_the_step_is_decided_before_it():
+    stats = stepped_run(0.5 + 0.05 * np.arange(100), np.full(100, 0.5))
+    first, last, _, _ = report.settle_after_step(stats)
+    assert (first["locked"], last["locked"]) == (0, 1)
+
+
+def test_settling_report_follows_the_cycles_after_the_step(tmp_path, capsys):
+    stats = stepped_run(np.full(100, 0.5), 10.0 + 0.05 * np.arange(100))
+    stats.update(seconds=60.0, points=1000)
+    assert report.report_settling("settling", stats, tmp_path) == 0
+    printed = capsys.readouterr().out
+    assert "settling_locked_before_step = 1" in printed
+    assert "settling_locked_after_step = 0" in printed
+
+
+def test_too_few_cycles_around_the_step_fail():
+    with pytest.raises(MeasureError):
+        report.settle_after_step(stepped_run(np.full(20, 0.5), np.full(100, 0.5)))
+
+
+def test_lock_count_is_lo_ctrl_s_in_reference_cycles():
+    source = (ROOT / "rtl" / "lo_ctrl.sv").read_text()
+    cycles = int(re.search(r"LockCycles\s*=\s*(\d+)", source).group(1))
+    assert report.LOCK_COUNT == 4 * cycles
+    edges = dict(ref=np.arange(report.LOCK_COUNT))
+    assert report.short_of_lock_count(edges) is None
+    assert "shorter than the lock count of 512" in report.short_of_lock_count(dict(ref=np.arange(511)))
+
+
+# MODEL AGAINST TRANSISTORS
+
+@pytest.mark.parametrize("run, model, expected", [(0.1e-6, 0.15e-6, 50.0), (0.15e-6, 0.1e-6, 100 / 3)])
+def test_settle_error_is_taken_over_the_run_s_time(run, model, expected):
+    assert report.settle_error_pct(run, model) == pytest.approx(expected, rel=1e-9)
+
+
+def test_settle_error_needs_a_run_time():
+    with pytest.raises(MeasureError):
+        report.settle_error_pct(0.0, 1e-7)
+
+
+def record(deviation, static, before=100, start=0.0):
+    errors = np.concatenate([np.full(before, static), static + np.asarray(deviation)])
+    times = start + PERIOD * np.arange(errors.size)
+    return dict(times=times, errors=errors, step_time=times[before] - 0.25 * PERIOD)
+
+
+def falling(tau, cycles=400):
+    return 10.0 * np.exp(-np.arange(cycles) / tau)
+
+
+def test_agreement_of_two_known_responses():
+    # the model, on its own clock and static error, takes 1.5 times the run's time constant
+    run = record(falling(12.0, 250), -2.9, start=1e-6)
+    model = record(falling(18.0), 0.4, before=1000, start=-0.5 * PERIOD)
+    responses, error = report.agreement(run, model)
+    assert responses["run"]["static_error_deg"] == pytest.approx(-2.9)
+    assert responses["model"]["static_error_deg"] == pytest.approx(0.4)
+    assert responses["run"]["settle_time"] == pytest.approx(12 * np.log(10 / 0.3) * PERIOD, abs=0.01 * PERIOD)
+    assert responses["model"]["settle_time"] == pytest.approx(18 * np.log(10 / 0.3) * PERIOD, abs=0.01 * PERIOD)
+    assert error == pytest.approx(50.0, abs=0.2)
+
+
+def test_agreement_holds_both_to_one_record_length():
+    run = record(falling(12.0, 150), 0.0)
+    model = record(falling(18.0), 0.0)
+    with pytest.raises(MeasureError, match="shorter than"):
+        report.agreement(run, model)
+
+
+def test_report_agreement_prints_both_responses(monkeypatch, capsys):
+    # A run that falls in 8 cycles and overshoots by 1 degree against a model that falls in 12 and
+    # overshoots by 2, each about its own static error
+    def shape(fall, overshoot):
+        return np.interp(np.arange(300), [0, fall, fall + 5, fall + 15], [10.0, 0.0, -overshoot, 0.0])
+
+    run_errors = np.concatenate([np.full(100, -2.9), -2.9 + shape(8, 1.0)])
+    ref, fb, osc = loop_edges(run_errors)
+    stats = dict(ref=ref, fb=fb, osc=osc, step=ref[100] - 0.25 * PERIOD, wave={})
+    model = record(shape(12, 2.0), 0.4, before=1000, start=-0.5 * PERIOD)
+    monkeypatch.setattr(report, "pump_current_at_step", lambda *args: 120e-6)
+    monkeypatch.setattr(report, "pump_gain_at_step", lambda *args: 130e-6)
+    monkeypatch.setattr(report, "pfd_reset", lambda *args: 134e-12)
+    monkeypatch.setattr(report, "loop_params", lambda *args: None)
+    monkeypatch.setattr(report, "model_settle", lambda *args: model)
+    fit = dict(band=3, kvco=850e6, vlock=0.64)
+    error = report.report_agreement("settling", stats, corner_named("tt"), fit, {}, 10.0)
+    figures = dict(re.findall(r"^(\S+) = (\S+)$", capsys.readouterr().out, re.M))
+
+    # back inside 0.3 degrees at cycle 8 + 5 + 10 * 0.7 for the run (overshoot 1) and
+    # 12 + 5 + 10 * 0.85 for the model (overshoot 2)
+    run_time, model_time = 20.0 * PERIOD, 25.5 * PERIOD
+    assert float(figures["transistor_settle_time_us"]) == pytest.approx(run_time * 1e6, abs=1e-4)
+    assert float(figures["model_settle_time_us"]) == pytest.approx(model_time * 1e6, abs=1e-4)
+    assert float(figures["transistor_zero_crossing_cycle"]) == pytest.approx(8.0)
+    assert float(figures["model_zero_crossing_cycle"]) == pytest.approx(12.0)
+    assert float(figures["transistor_overshoot_deg"]) == pytest.approx(1.0)
+    assert float(figures["model_overshoot_deg"]) == pytest.approx(2.0)
+    assert float(figures["transistor_step_static_error_deg"]) == pytest.approx(-2.9, abs=1e-3)
+    assert float(figures["model_step_static_error_deg"]) == pytest.approx(0.4, abs=1e-3)
+    assert error == pytest.approx(100 * (model_time - run_time) / run_time, rel=1e-6)
+    assert float(figures["settle_error_pct"]) == pytest.approx(27.5, abs=0.05)
+
+
+# PUMP AND PFD FROM A RUN
+
+def pulses(errors_ps, resets_ps, current=120e-6):
+    """up, dn and pump current of a PFD and pump with a reset of its own in each cycle."""
+    time = np.arange(0, (len(errors_ps) + 2) * PERIOD, 1e-12)
+    up = np.zeros_like(time)
+    dn = np.zeros_like(time)
+    centres = PERIOD * (1 + np.arange(len(errors_ps)))
+    for centre, error, reset in zip(centres, errors_ps, resets_ps):
+        lag = error * 1e-12
+        first, second = (centre, centre + lag) if lag >= 0 else (centre + lag, centre)
+        end = second + reset * 1e-12
+        leading, trailing = (up, dn) if lag >= 0 else (dn, up)
+        leading[(time >= first) & (time < end)] = 1.2
+        trailing[(time >= second) & (time < end)] = 1.2
+    pump = current * (up > 0.6) - current * (dn > 0.6)
+    return dict(time=time, up=up, dn=dn, pump=pump), centres
+
+
+@pytest.mark.parametrize("resets", [[150, 150, 300, 150, 90], [90, 300, 150, 150, 150]])
+def test_pfd_reset_is_the_median_of_unequal_cycles(resets):
+    wave, centres = pulses([20, -30, 40, 10, -5], resets)
+    assert pfd_reset(wave, centres, 0.6, PERIOD) == pytest.approx(150e-12, rel=0.01)
+
+
+def test_pump_current_across_a_step_through_zero():
+    # dn leads by 30 ps before the step and up by 45 to 50 ps after it, so the net on-time moves by
+    # 77 ps on average where up plus dn would move by 17
+    wave, centres = pulses([-30, -30, -30, 50, 48, 45], [150] * 6)
+    found = pump_current_at_step(wave, centres[:3], centres[3:], 0.6, PERIOD)
+    assert found == pytest.approx(120e-6, rel=0.03)
+
+
+# OSCILLATOR FIT
+
+@pytest.mark.parametrize("curvature", [-2e9, 2e9])
+def test_lock_voltage_and_gain_of_a_curved_tuning_curve(curvature):
+    lock, gain = 0.62, 850e6
+    levels = np.array([0.6, 0.64 - 0.03, 0.64 + 0.03])
+    frequencies = F_LOCK + gain * (levels - lock) + curvature * (levels - lock) ** 2
+    vlock, found_gain, found_curvature = _lock_from_quadratic(levels, frequencies, 0.64)
+    assert vlock == pytest.approx(lock, abs=1e-9)
+    assert found_gain == pytest.approx(gain, rel=1e-9)
+    assert found_curvature == pytest.approx(curvature, rel=1e-6)
+
+
+def test_falling_tuning_curve_fails():
+    levels = np.array([0.57, 0.6, 0.63])
+    with pytest.raises(BenchError):
+        _lock_from_quadratic(levels, F_LOCK - 850e6 * (levels - 0.6), 0.6)
+
+
+@pytest.mark.parametrize("duty", [0.4, 0.6, 0.5])
+def test_twin_threshold_gives_the_measured_duty(duty):
+    # The twin's output is high where sin of the divided phase exceeds its threshold
+    timing = dict(duty=duty, edge=30e-12, chain_delay=250e-12, swing=0.3, common=1.2, fb_on_rise=True)
+    fit = dict(vlock=0.6, kvco=850e6, kvco2=0.0, timing=timing)
+    threshold = float(dict(item.split("=") for item in twin_parameters(fit))["threshold"])
+    phase = np.linspace(0, 1, 200001)[:-1]
+    assert np.mean(np.sin(2 * np.pi * phase) > threshold) == pytest.approx(duty, abs=1e-3)
