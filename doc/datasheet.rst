@@ -251,14 +251,6 @@ In the CI run of 0241211 the loop locks on transistors at every corner.
      - -2.90 deg
      - -4.63 deg
      - -1.44 deg
-   * - settle time after a 10 degree step, run
-     - 0.0714 us
-     - 0.0886 us
-     - 0.0743 us
-   * - the same in the model
-     - 0.1566 us
-     - 0.1244 us
-     - 0.1596 us
 
 .. image:: img/lock_transient.png
 
@@ -267,13 +259,59 @@ loop path on transistors, oscillator and dividers fitted), the same figures as t
 
 The whole top's operating point starts from a stored solution of the top through .nodeset, because
 a pair of npn13G2 on a shared emitter node takes NaN in its self-heating node on the first Newton
-step unless that node starts near its solution. The ten-cycle run passes its magnitude checks at
-every corner. The settling run locks before and after the step, but its settle time does not agree
-with the model's. Both fall alike after the step, and both overshoot by about the 1 degree band
-(at tt 0.93 degrees in the run and 1.15 in the model), so one settles at the end of its fall and the
-other at the end of the overshoot's slow tail. A loop with less overshoot would make the comparison
-well conditioned. The settling run is 0.75 us, shorter than the lock count, so lo_ctrl's lock output
-is not reached in it.
+step unless that node starts near its solution. The stored seed is written by
+``benches/loop.py --write-seed`` and must be written again whenever a block of the top changes.
+
+The settling run takes a 10 degree reference step 0.55 us after lo_ctrl enables the pump and runs
+1.2 us in all. The run and the model are judged by one function (``step_settling`` in
+measure/settle.py), which takes the phase error at each reference edge:
+
+- The static error is the mean over the 32 edges before the step, each response its own.
+- Time counts from the first reference edge after the step.
+- Settling ends where the error comes back for good within 0.3 degrees of the static error.
+- Both records are cut to the same 200 reference cycles (0.57 us) after the step. If the error
+  drifts by 0.1 degree or more over the 32 cycles before the step or the last 32 of the record, no
+  settle time is given and the bench fails.
+- The first crossing of the static error (in reference cycles) and the peak overshoot beyond it are
+  printed for both, and settle_error_pct is the model's settle time against the run's, in percent of
+  the run's.
+
+A 1 degree band sat on both overshoots (about 1 degree each), so each response settled at the end of
+its fall or at the end of its tail by chance. The 0.3 degree band lies in the smooth tail of both.
+In the fitted models the record needs 155 to 175 cycles at the three corners before the last 32
+drift by under 0.1 degree, so 200 are kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (loop bench at tt, schematic, run of 1d79614)
+     - Run
+     - Model
+   * - static error before the step
+     - -2.80 deg
+     - 0.00 deg
+   * - settle time after the 10 degree step
+     - 0.3687 us
+     - 0.3516 us
+   * - first crossing of the static error
+     - cycle 15.15
+     - cycle 19.92
+   * - peak overshoot
+     - 1.207 deg
+     - 1.143 deg
+   * - drift over the last 32 of 200 cycles
+     - 0.034 deg
+     - 0.059 deg
+
+settle_error_pct is 4.6% at tt against the 20% limit. The model's pump in this run is still the
+charge per phase error that the settling run itself gives across the step (130.5 uA at tt, with a
+94.0 ps reset from the cycles before it), so the comparison is not yet independent of the run that
+it judges. ss_hot and ff_cold were not run on this tree. The run locks before and after the step,
+and the ten-cycle run passes (first cycle's charge 1.17 times Icp times the error, worst departure
+from the prediction 0.15 degrees).
+
+The settling run is 1.2 us, still shorter than the lock count of 512 reference cycles, so lo_ctrl's
+lock output is not reached in it.
 
 Logic
 -----

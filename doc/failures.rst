@@ -380,6 +380,27 @@ Loop bench and top netlist
   0.1906 and 0.1737 us). The runs took 13.96, 12.44 and 11.93 minutes at ss_hot, tt and ff_cold with
   the three corners running side by side (11.5 to 12.8 minutes of wall time each), still over the
   10 minute aim.
+- The settling comparison read 40 to 119% apart at the three corners with a 1 degree band, because
+  both responses overshoot by about 1 degree and each settled at the end of its fall or of its tail
+  by chance. The run and the model were also judged by two functions with different origins and
+  final values. Both now go through one function (``step_settling``) with a 0.3 degree band about
+  each response's own static error, from the first reference edge after the step, over 200 cycles
+  each. At tt the run and the model then settle in 0.3687 and 0.3516 us (4.6% apart, loop bench of
+  1d79614, schematic).
+- The 0.75 us settling run left 122 cycles after the step, and the fitted models need 155 to 175
+  before the last 32 drift by under 0.1 degree. The run is now 1.2 us with the step 0.55 us after the
+  pump's start, by which time the model's acquisition from 10 degrees drifts by under 0.1 degree over
+  32 cycles.
+- The longer run adds about 2.3 minutes to the bench (1.2 us took 6.05 minutes at tt with the
+  machine loaded). The ten-cycle run gave the divider's timing to the settling run, so the two ran
+  one after the other. The timing now comes from a run of its own at the lock voltage (1.47
+  minutes), and the ten-cycle run goes beside it and the settling run. From the run times of the
+  loop bench of 1d79614 at tt (run one at a time, 17.8 minutes in all) the bench takes about 10.1
+  minutes with two runs at a time (fit 2.6, then the longer of 7.00 and 7.52), where the former
+  order with the 0.75 us run comes to about 13.4 minutes under the same load.
+- The fit's operating point at tt still needs source stepping after dynamic and true gmin stepping
+  fail, both in the seed run (44 s) and in the first level run started from that seed's own solution.
+  Not mended (cml2cmos rests mid-rail, as noted above).
 
 Whole chip
 ----------
