@@ -104,7 +104,9 @@ def main():
             return None
 
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            transistor = pool.submit(ten_cycles, corner, folder, fit, args.phase) if args.form in ("split", "ten") else None
+            transistor = None
+            if args.form in ("split", "ten"):
+                transistor = pool.submit(ten_cycles, corner, folder, fit, args.phase)
             stepped = pool.submit(settle_path)
             transistor = transistor.result() if transistor else None
             stepped = stepped.result()

@@ -397,7 +397,7 @@ Loop bench and top netlist
   minutes), and the ten-cycle run goes beside it and the settling run. From the run times of the
   loop bench of 1d79614 at tt (run one at a time, 17.8 minutes in all) the bench takes about 10.1
   minutes with two runs at a time (fit 2.6, then the longer of 7.00 and 7.52), where the former
-  order with the 0.75 us run comes to about 13.4 minutes under the same load.
+  order with the 0.75 us run comes to about 13.5 minutes under the same load.
 - The fit's operating point at tt still needs source stepping after dynamic and true gmin stepping
   fail, both in the seed run (44 s) and in the first level run started from that seed's own solution.
   Not mended (cml2cmos rests mid-rail, as noted above).
