@@ -386,7 +386,7 @@ Loop bench and top netlist
   final values. Both now go through one function (``step_settling``) with a 0.3 degree band about
   each response's own static error, from the first reference edge after the step, over 200 cycles
   each. At tt the run and the model then settle in 0.3687 and 0.3516 us (4.6% apart, loop bench of
-  1d79614, schematic).
+  1d79614, schematic), but see the next note.
 - The 0.75 us settling run left 122 cycles after the step, and the fitted models need 155 to 175
   before the last 32 drift by under 0.1 degree. The run is now 1.2 us with the step 0.55 us after the
   pump's start, by which time the model's acquisition from 10 degrees drifts by under 0.1 degree over
@@ -398,6 +398,29 @@ Loop bench and top netlist
   loop bench of 1d79614 at tt (run one at a time, 17.8 minutes in all) the bench takes about 10.1
   minutes with two runs at a time (fit 2.6, then the longer of 7.00 and 7.52), where the former
   order with the 0.75 us run comes to about 13.5 minutes under the same load.
+- The settling comparison still misses at ss_hot with the shared settle function, 227.4% (run
+  0.1135 us, model 0.3717 us, loop bench of bc0ac1f at ss_hot, schematic). The run's phase error
+  comes back from its 1.34 degree overshoot to within 0.2 degree of its static error in about 40
+  cycles, while the model's 1.0 degree overshoot decays with the slow zero of the filter and stays
+  outside 0.3 degree for 130 cycles. The agreement at tt is no better in substance. The run's tail
+  lies 0.30 to 0.33 degree below its static error for cycles 40 to 58, and one cycle at 129 reads
+  0.308 degree below it, which alone sets the run's 0.3687 us (0.17 us without it). The cause is the
+  detector's gain, which is not linear near lock. Across the step the charge per phase error is
+  123.5 uA at ss_hot, but a straight line through each cycle's charge against its phase error gives
+  142 uA over the overshoot (-1.3 to -0.3 degree) and 230 uA over the 150 cycles before the step,
+  against 51 uA from 5 to 10 degrees (257, 241 and 43 uA at tt). So the run needs far less phase
+  error after the overshoot to undo the charge of the fall. We made three attempts, all on the bench's own figures:
+
+  * The shared function as committed, with the model's linear pump at the charge per phase error
+    across the step: 4.6% at tt and 227.4% at ss_hot.
+  * The model's linear pump swept from 123.5 to 250 uA (replayed from the ss_hot run's figures): the
+    model settles in 0.3716 to 0.187 us, never within 20% of the run. With its first crossing matched
+    to the run's (160 uA, cycle 15.0 against 15.3) it takes 0.3037 us.
+  * The model put through the run's own sequence, a 10 degree start and the step after the run's 193
+    reference cycles: 0.2971 us at ss_hot (162%) and 0.3034 us at tt (17.7%).
+
+  Not mended. A linear pump cannot give the run's tail, so the model needs the detector's charge
+  against phase from the pump bench at the corner.
 - The fit's operating point at tt still needs source stepping after dynamic and true gmin stepping
   fail, both in the seed run (44 s) and in the first level run started from that seed's own solution.
   Not mended (cml2cmos rests mid-rail, as noted above).
