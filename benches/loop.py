@@ -57,10 +57,11 @@ def main():
     parser.add_argument("--band", type=int, help="preset band code, where the fit starts "
                                                   "(default: the fitted loop model's band nearest 10.85 GHz)")
     parser.add_argument("--phase", type=float, default=10.0, help="starting phase error in degrees")
-    # The model's acquisition from 10 degrees drifts by under 0.1 degree over 32 cycles only some
-    # 0.5 us after the pump's start, and the record after the step takes 200 cycles more.
-    parser.add_argument("--length", type=float, default=1.2e-6, help="settling run length in seconds")
-    parser.add_argument("--step-at", type=float, default=0.55e-6, help="time of the reference step after the start")
+    # The run's acquisition from 10 degrees still drifted by 0.105 degree over the 32 cycles before a
+    # step at 0.55 us at ff_cold, with a time constant of some 85 cycles, so the step comes at 0.8 us.
+    # The record after the step takes 200 cycles more.
+    parser.add_argument("--length", type=float, default=1.45e-6, help="settling run length in seconds")
+    parser.add_argument("--step-at", type=float, default=0.8e-6, help="time of the reference step after the start")
     parser.add_argument("--step", type=float, default=10.0, help="reference phase step in degrees")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2),
                         help="ngspice runs at a time (the ten cycles beside the divider and settling runs)")
