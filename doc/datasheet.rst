@@ -262,8 +262,8 @@ a pair of npn13G2 on a shared emitter node takes NaN in its self-heating node on
 step unless that node starts near its solution. The stored seed is written by
 ``benches/loop.py --write-seed`` and must be written again whenever a block of the top changes.
 
-The settling run takes a 10 degree reference step 0.55 us after lo_ctrl enables the pump and runs
-1.2 us in all. The run and the model are judged by one function (``step_settling`` in
+The settling run takes a 10 degree reference step 0.8 us after lo_ctrl enables the pump and runs
+1.45 us in all. The run and the model are judged by one function (``step_settling`` in
 measure/settle.py), which takes the phase error at each reference edge:
 
 - The static error is the mean over the 32 edges before the step, each response its own.
@@ -279,38 +279,77 @@ measure/settle.py), which takes the phase error at each reference edge:
 A 1 degree band sat on both overshoots (about 1 degree each), so each response settled at the end of
 its fall or at the end of its tail by chance. The 0.3 degree band lies in the smooth tail of both.
 In the fitted models the record needs 155 to 175 cycles at the three corners before the last 32
-drift by under 0.1 degree, so 200 are kept.
+drift by under 0.1 degree, so 200 are kept. The step comes late because the run's own acquisition
+from 10 degrees is slower than the model's at ff_cold.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (loop bench at tt, schematic, run of 1d79614)
-     - Run
-     - Model
-   * - static error before the step
-     - -2.80 deg
-     - 0.00 deg
-   * - settle time after the 10 degree step
-     - 0.3687 us
-     - 0.3516 us
-   * - first crossing of the static error
-     - cycle 15.15
-     - cycle 19.92
-   * - peak overshoot
-     - 1.207 deg
-     - 1.143 deg
-   * - drift over the last 32 of 200 cycles
-     - 0.034 deg
-     - 0.059 deg
+   * - Figure (loop bench, schematic, runs of ca45a4f)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - static error before the step, run
+     - -2.739 deg
+     - -4.522 deg
+     - -1.022 deg
+   * - static error before the step, model
+     - 0.000 deg
+     - 0.000 deg
+     - 0.000 deg
+   * - settle time after the 10 degree step, run
+     - 0.2007 us
+     - 0.2303 us
+     - 0.4038 us
+   * - settle time after the 10 degree step, model
+     - 0.3542 us
+     - 0.3820 us
+     - 0.3129 us
+   * - first crossing of the static error, run
+     - cycle 15.16
+     - cycle 15.34
+     - cycle 13.25
+   * - first crossing of the static error, model
+     - cycle 20.16
+     - cycle 20.47
+     - cycle 18.62
+   * - peak overshoot, run
+     - 1.271 deg
+     - 1.445 deg
+     - 1.187 deg
+   * - peak overshoot, model
+     - 1.151 deg
+     - 1.025 deg
+     - 1.307 deg
+   * - drift over the last 32 of 200 cycles, run
+     - 0.033 deg
+     - 0.065 deg
+     - -0.051 deg
+   * - drift over the last 32 of 200 cycles, model
+     - 0.060 deg
+     - 0.067 deg
+     - 0.040 deg
+   * - settle_error_pct
+     - 76.5%
+     - 65.8%
+     - 22.5%
+   * - the model's pump, charge per phase error across the step
+     - 128.8 uA
+     - 118.7 uA
+     - 145.8 uA
 
-settle_error_pct is 4.6% at tt against the 20% limit. The model's pump in this run is still the
-charge per phase error that the settling run itself gives across the step (130.5 uA at tt, with a
-94.0 ps reset from the cycles before it), so the comparison is not yet independent of the run that
-it judges. ss_hot and ff_cold were not run on this tree. The run locks before and after the step,
-and the ten-cycle run passes (first cycle's charge 1.17 times Icp times the error, worst departure
-from the prediction 0.15 degrees).
+The loop locks before and after the step at every corner, and the ten-cycle run passes at every
+corner (first cycle's charge 1.17, 1.24 and 1.23 times Icp times the error at tt, ss_hot
+and ff_cold). The settle times do not agree. settle_error_pct is 76.5%, 65.8% and 22.5% against the
+20% limit. The run comes back from its overshoot in a few tens of cycles, while the model's
+overshoot decays with the filter's slow zero. The detector is not linear near lock. A straight line
+through each cycle's net charge against its phase error in the settling runs gives 31 to 55 uA from
+5 to 10 degrees and 149 to 320 uA over the overshoot (-1.3 to -0.3 degree), while the model takes one
+linear pump, the charge per phase error across the step in the same run. So the model's pump is
+still taken from the run that it judges, and it cannot give the run's tail. The row needs a model
+that takes the detector's charge against phase from the pump bench at the corner.
 
-The settling run is 1.2 us, still shorter than the lock count of 512 reference cycles, so lo_ctrl's
+The settling run is 1.45 us, still shorter than the lock count of 512 reference cycles, so lo_ctrl's
 lock output is not reached in it.
 
 Logic

@@ -385,42 +385,51 @@ Loop bench and top netlist
   by chance. The run and the model were also judged by two functions with different origins and
   final values. Both now go through one function (``step_settling``) with a 0.3 degree band about
   each response's own static error, from the first reference edge after the step, over 200 cycles
-  each. At tt the run and the model then settle in 0.3687 and 0.3516 us (4.6% apart, loop bench of
-  1d79614, schematic), but see the next note.
+  each.
 - The 0.75 us settling run left 122 cycles after the step, and the fitted models need 155 to 175
-  before the last 32 drift by under 0.1 degree. The run is now 1.2 us with the step 0.55 us after the
-  pump's start, by which time the model's acquisition from 10 degrees drifts by under 0.1 degree over
-  32 cycles.
-- The longer run adds about 2.3 minutes to the bench (1.2 us took 6.05 minutes at tt with the
-  machine loaded). The ten-cycle run gave the divider's timing to the settling run, so the two ran
-  one after the other. The timing now comes from a run of its own at the lock voltage (1.47
-  minutes), and the ten-cycle run goes beside it and the settling run. From the run times of the
-  loop bench of 1d79614 at tt (run one at a time, 17.8 minutes in all) the bench takes about 10.1
-  minutes with two runs at a time (fit 2.6, then the longer of 7.00 and 7.52), where the former
-  order with the 0.75 us run comes to about 13.5 minutes under the same load.
-- The settling comparison still misses at ss_hot with the shared settle function, 227.4% (run
-  0.1135 us, model 0.3717 us, loop bench of bc0ac1f at ss_hot, schematic). The run's phase error
-  comes back from its 1.34 degree overshoot to within 0.2 degree of its static error in about 40
-  cycles, while the model's 1.0 degree overshoot decays with the slow zero of the filter and stays
-  outside 0.3 degree for 130 cycles. The agreement at tt is no better in substance. The run's tail
-  lies 0.30 to 0.33 degree below its static error for cycles 40 to 58, and one cycle at 129 reads
-  0.308 degree below it, which alone sets the run's 0.3687 us (0.17 us without it). The cause is the
-  detector's gain, which is not linear near lock. Across the step the charge per phase error is
-  123.5 uA at ss_hot, but a straight line through each cycle's charge against its phase error gives
-  142 uA over the overshoot (-1.3 to -0.3 degree) and 230 uA over the 150 cycles before the step,
-  against 51 uA from 5 to 10 degrees (257, 241 and 43 uA at tt). So the run needs far less phase
-  error after the overshoot to undo the charge of the fall. We made three attempts, all on the bench's own figures:
+  before the last 32 drift by under 0.1 degree. We first made the run 1.2 us with the step 0.55 us
+  after the pump's start, by which time the model's acquisition from 10 degrees drifts by under 0.1
+  degree over 32 cycles. At ff_cold the run's own acquisition was slower (a time constant of some 85
+  cycles), its error still drifted by 0.105 degree over the 32 cycles before the step, and the bench
+  gave no settle figure (loop bench of f304f3e at ff_cold). The step now comes 0.8 us after the
+  pump's start in a 1.45 us run.
+- The longer run adds about 2.7 minutes to the bench (1.45 us took 5.7 to 5.9 minutes with the
+  machine loaded, where 0.75 us would take about 3.1). The ten-cycle run gave the divider's timing to
+  the settling run, so the two ran one after the other. The timing now comes from a run of its own
+  at the lock voltage (1.0 to 1.5 minutes), and the ten-cycle run goes beside it and the settling
+  run. The loop benches of ca45a4f, run one ngspice job at a time, took 16.5, 16.1 and 15.7 minutes
+  of runs at tt, ss_hot and ff_cold. From their run times the bench takes about 9.5, 9.7 and 8.3
+  minutes with two runs at a time, where the former order with the 0.75 us run comes to about 11.9,
+  11.0 and 11.5 minutes under the same load. Two runs at a time were not measured here.
+- The settling comparison misses at every corner with the shared settle function: 76.5%, 65.8% and
+  22.5% at tt, ss_hot and ff_cold (run 0.2007, 0.2303 and 0.4038 us against the model's 0.3542,
+  0.3820 and 0.3129 us, loop bench of ca45a4f, schematic, step at 0.8 us). The run comes back from
+  its 1.2 to 1.4 degree overshoot in a few tens of cycles, while the model's 1.0 to 1.3 degree
+  overshoot decays with the slow zero of the filter. The cause is the detector's gain, which is not
+  linear near lock. Across the step the charge per phase error is 118.7 uA at ss_hot, but a straight
+  line through each cycle's charge against its phase error gives 149 uA over the overshoot (-1.4 to
+  -0.3 degree) and 31 uA from 5 to 10 degrees (272 and 41 uA at tt, 320 and 55 uA at ff_cold). So
+  the run needs far less phase error after the overshoot to undo the charge of the fall. We made
+  three attempts, all on the bench's own figures:
 
-  * The shared function as committed, with the model's linear pump at the charge per phase error
-    across the step: 4.6% at tt and 227.4% at ss_hot.
-  * The model's linear pump swept from 123.5 to 250 uA (replayed from the ss_hot run's figures): the
-    model settles in 0.3716 to 0.187 us, never within 20% of the run. With its first crossing matched
-    to the run's (160 uA, cycle 15.0 against 15.3) it takes 0.3037 us.
+  * The shared function with the step at 0.55 us read 4.6% at tt and 227.4% at ss_hot (loop bench of
+    1d79614 and bc0ac1f). The tt figure was chance. The run's tail lay 0.30 to 0.33 degree below its
+    static error for cycles 40 to 58, and one cycle at 129 read 0.308 degree below it, which alone
+    set the run's 0.3687 us (0.17 us without it).
+  * The model's linear pump swept from 123.5 to 250 uA, replayed from the first ss_hot run's figures:
+    the model settles in 0.3716 to 0.187 us, never within 20% of that run's 0.1135 us. With its first
+    crossing matched to the run's (160 uA, cycle 15.0 against 15.3) it takes 0.3037 us.
   * The model put through the run's own sequence, a 10 degree start and the step after the run's 193
-    reference cycles: 0.2971 us at ss_hot (162%) and 0.3034 us at tt (17.7%).
+    reference cycles, replayed from the first runs: 0.2971 us at ss_hot (162%) and 0.3034 us at tt
+    (17.7% against the 0.3687 us that rested on one cycle).
 
   Not mended. A linear pump cannot give the run's tail, so the model needs the detector's charge
-  against phase from the pump bench at the corner.
+  against phase from the pump bench at the corner. The best figure is 22.5% at ff_cold.
+- The settling run's phase error carries a pattern that repeats every fourth reference cycle, the
+  rate of lo_ctrl's clock from div4. At ff_cold one cycle in four reads 0.2 to 0.3 degree below its
+  neighbours, and at tt single cycles read about 0.25 degree low in the first 100 cycles before the
+  step. It moves the straight-line drift over 32 cycles by several hundredths of a degree. Not
+  separated yet, whether it comes from div4 and the logic's bridges or from the time step.
 - The fit's operating point at tt still needs source stepping after dynamic and true gmin stepping
   fail, both in the seed run (44 s) and in the first level run started from that seed's own solution.
   Not mended (cml2cmos rests mid-rail, as noted above).
