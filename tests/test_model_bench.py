@@ -255,7 +255,7 @@ def test_model_trajectory_around_a_step(step_deg):
     from sim.ngspice import corner_named
     params = loop_params(corner_named("tt"), loop_fit(), loop_blocks(offset_deg=0.5))
     found = model_settle(params, 3, 850e6, 0.6, step_deg, before=600, after=400)
-    times, errors = found["times"], found["errors"]
+    times, errors = found["times"] - found["step_time"], found["errors"]
     assert times.size == errors.size == 1000
     assert np.all(times[:600] < 0) and np.all(times[600:] >= 0)
     assert np.mean(errors[500:600]) == pytest.approx(0.5, abs=0.02)

@@ -4,7 +4,7 @@ import numpy as np
 
 from benches.loop.netlist import F_REF, RATIO, WINDOW_EDGE
 from measure.wave import MeasureError
-from model.loop import LinearCurve, Loop, LoopError, LoopParams
+from model.loop import LoopError, LoopParams, settle
 
 # The model's hold and start-up inputs play no part in these runs, so they carry placeholders.
 UNUSED = dict(bias_start=0.0, hold_resistance=1e3)
@@ -45,25 +45,13 @@ def predicted_errors(params, band, start_deg, own_hz, kvco, start_nodes, cycles=
 
 
 def model_settle(params, band, kvco, vlock, step_deg, before=1000, after=1500):
-    """The model's phase error (degrees) at each reference edge, before cycles ahead of a reference
-    step of step_deg and after cycles from it, with times from the step.
-
-    The band is a straight line of gain kvco through N times the reference at vlock, which is what
-    the run measures about its own lock point.
-    """
+    """The model's phase error (degrees) at each reference edge around a reference step of step_deg,
+    with the edges' times and the step's, on a band that is a straight line of gain kvco through N
+    times the reference at vlock, which is what the run measures about its own lock point."""
     try:
-        curves = {band: LinearCurve(vlock, params.ratio * params.f_ref, kvco)}
-        loop = Loop(params, band, vlock, curves=curves)
-        ahead = [loop.step() for _ in range(before)]
-        loop.phase_step(step_deg)
-        step_time = loop.cycle * loop.period + loop.reference_shift
-        records = ahead + [loop.step() for _ in range(after)]
+        return settle(params, kvco, band, vlock, step_deg=step_deg, before=before, after=after)
     except LoopError as exc:
         raise MeasureError(f"the model's settling: {exc}") from exc
-    errors = np.array([record.phase_error for record in records])
-    if not np.all(np.isfinite(errors)):
-        raise MeasureError("the model lost a feedback edge around the step")
-    return dict(times=np.array([record.t_ref for record in records]) - step_time, errors=errors)
 
 
 # PUMP AND PFD FROM A RUN
