@@ -527,6 +527,7 @@ class Loop:
         # Start in lock: the next oscillator count ends so that its feedback edge meets the reference at 0.
         self.pending_fb = []
         self.count = self.ratio - float(self.frequency_at(vctrl)) * (0.5 * self.period - params.divider_delay)
+        self.cycles_run = 0.0
         self.up = self.dn = False
         self.up_since = self.dn_since = 0.0
         self.source_up = self.source_dn = False
@@ -616,6 +617,7 @@ class Loop:
         needed = self.ratio - self.count
         if total[-1] < needed:
             self.count += total[-1]
+            self.cycles_run += total[-1]
             self._settle_state(self.filter.states(self.state, current, self.hold, duration)[-1])
             return None
 
@@ -632,6 +634,7 @@ class Loop:
             rate = float(self.frequency_at(self.filter.states(self.state, current, self.hold, guess)[-1, 2]))
             guess -= (done - needed) / rate
         guess = min(max(guess, 0.0), duration)
+        self.cycles_run += needed
         self.count = 0.0
         self._settle_state(self.filter.states(self.state, current, self.hold, guess)[-1])
         return guess
@@ -645,6 +648,7 @@ class Loop:
         p = self.params
         start = self.time
         end = start + self.period
+        cycles_before = self.cycles_run
         t_ref = self.cycle * self.period + self.reference_shift if self.reference else math.nan
         reference_due = t_ref if self.reference and start <= t_ref < end else math.inf
         fb_edges, up_time, dn_time, far = [], 0.0, 0.0, False
@@ -706,7 +710,7 @@ class Loop:
                 error = 360.0 * (t_fb - t_ref) / self.period
         return Cycle(t_ref=t_ref, t_fb=t_fb, fb_edges=fb_edges, phase_error=error, vctrl=vctrl,
                      up_time=up_time, dn_time=dn_time,
-                     frequency=float(self.frequency_at(vctrl)) if self.oscillating(end) else 0.0,
+                     frequency=(self.cycles_run - cycles_before) / self.period if self.oscillating(end) else 0.0,
                      far=bool(far), vc_lo=vctrl < p.window[0], vc_hi=vctrl > p.window[1], amp_hi=self.amp_hi())
 
     def _edge(self, now):

@@ -61,11 +61,19 @@ class OpenLoop(Loop):
         if key != self._open_key:
             middles = (np.arange(substeps) + 0.5) * width
             ends = (np.arange(count) + 1) * self.period
-            states = self.filter.states(self.state, current, self.hold, np.concatenate([middles, ends]))
+            # Each period's mean frequency on the model's own quadrature, so that a record reads alike
+            # from either path.
+            fine = self.period / self.SUBSTEPS
+            starts = np.arange(count * self.SUBSTEPS) * fine
+            nodes = (starts[:, None] + 0.5 * fine * (1 + self.NODES[None, :])).ravel()
+            states = self.filter.states(self.state, current, self.hold, np.concatenate([middles, ends, nodes]))
             freqs = self.frequency_at(states[:, 2])
+            quadrature = freqs[substeps + count:].reshape(count, self.SUBSTEPS, 3) @ self.WEIGHTS
+            means = (quadrature.sum(axis=1) * 0.5 * fine).tolist()
+            states = states[:substeps + count]
             self._open_key = key
-            self._open_result = states, freqs, (freqs[:substeps] * width).tolist(), self.params
-        states, freqs, counts, _ = self._open_result
+            self._open_result = states, freqs, (freqs[:substeps] * width).tolist(), means
+        states, freqs, counts, means = self._open_result
         alive = [self.oscillating(start + k * self.period) for k in range(count + 1)]
         if any(alive[:count]):
             position = self.count
@@ -80,6 +88,8 @@ class OpenLoop(Loop):
                     following -= self.ratio
                 position = following
             self.count = position
+        run = [cycles if alive[k] else 0.0 for k, cycles in enumerate(means)]
+        self.cycles_run += sum(run)
         self._settle_state(states[-1].copy())
 
         # PHASE DETECTOR IDLE
@@ -107,7 +117,7 @@ class OpenLoop(Loop):
                 t_fb = fb_edges[0] if fb_edges else math.nan
             records.append(Cycle(
                 t_ref=t_ref, t_fb=t_fb, fb_edges=fb_edges, phase_error=error, vctrl=vctrl,
-                up_time=0.0, dn_time=0.0, frequency=float(freqs[substeps + k]) if alive[k + 1] else 0.0,
+                up_time=0.0, dn_time=0.0, frequency=run[k] / self.period if alive[k + 1] else 0.0,
                 far=far, vc_lo=vctrl < p.window[0], vc_hi=vctrl > p.window[1], amp_hi=self.amp_hi()))
         self.time = start + count * self.period
         return records
