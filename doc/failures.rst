@@ -9,14 +9,15 @@ Oscillator, coil and peak detector
 
 Weak drive of the core pair
   With 30 fF coupling capacitors the base coupling ratio k was near 0.35. The loop gain at start-up was
-  barely above one and the tank settled at 55 mV a side, far from Class-C operation. The coupling
-  capacitors went to 52 fF (k near 0.6), which gives x = kA/VT near 6 at A = 0.25 V.
+  barely above one and the tank settled at 55 mV a side, far from Class-C operation. We raised the
+  coupling capacitors to 52 fF. k is now near 0.6, which gives x = kA/VT near 6 at A = 0.25 V.
 
 Tail current drifting after start-up
   The tail node steps up by about 0.1 V as the oscillation builds. Through the overlap capacitance of the
   wide DAC devices it lifted the mirror gate by 19 mV, which then relaxed through the 50 uA diode over
-  about 4 ns. The amplitude overshot and drifted for several nanoseconds, longer than a bench run. A 10 kOhm
-  and 5 pF filter now sits between the diode and the DAC gates, and the amplitude settles within 1.3 ns.
+  about 4 ns. The amplitude overshot and drifted for several nanoseconds, longer than a bench run. We put a
+  10 kOhm and 5 pF filter between the diode and the DAC gates, and the amplitude now settles within
+  1.3 ns.
 
 Squegging above the bound
   A trial with 5.4 pF of tail capacitance (60 um cmim) made the amplitude swing between 0.05 and 0.7 V with
@@ -27,22 +28,22 @@ Peak detector too slow for the bench
   With 0.3 pF of hold capacitance and 5 uA of discharge, the follower approached the peak with a time
   constant of C VT / I, about 2 ns. At the end of a 1.8 ns search step the detector still read 50 mV low,
   so the search kept codes that forward biased the base-collector junctions by up to 48 mV at 105 C.
-  The hold capacitor went to 85 fF with 15 uA, and the detector now settles within 1 ns.
+  We took the hold capacitor to 85 fF with 15 uA, and the detector now settles within 1 ns.
 
 Follower offset against the threshold replica
   A follower that recharges the hold node conducts in short pulses, so its VBE is larger than that of a
   replica at the same mean current. With equal currents the trip point sat 20 to 60 mV of V_BC above the
-  intended level and moved with temperature. The replica now runs at four times the hold current and the
-  vthr tap is 0.36 instead of the ideal 0.46.
+  intended level and moved with temperature. We now run the replica at four times the hold current,
+  and the vthr tap is 0.36 instead of the ideal 0.46.
 
 Run time of RF MOS varactors
-  The rfmode=1 variant of sg13_lv_nmos took 57% of the time of every point with eight varactors. The
-  varactors use the plain connection (rfmode=0), which changes the band edges by under 1%.
+  The rfmode=1 variant of sg13_lv_nmos took 57% of the time of every point with eight varactors. We
+  use the plain connection (rfmode=0) for the varactors, which changes the band edges by under 1%.
 
 Bands too narrow at ss_hot
   With 4.2 um varactors the lowest band spanned 285 MHz over the 0.54 V window at ss_hot, short of the
-  310 MHz that the band search needs. The varactors went to 4.8 um behind 143 fF, and the centre
-  capacitors shrank to keep the span, which gives 335 MHz at ss_hot. The gain per band rose to 620 to
+  310 MHz that the band search needs. We widened the varactors to 4.8 um behind 143 fF and shrank the
+  centre capacitors to keep the span, which gives 335 MHz at ss_hot. The gain per band rose to 620 to
   1005 MHz/V over the corners run so far.
 
 Small amplitude at slow process, low supply and -40 C
@@ -59,12 +60,13 @@ Coil drawing current from vdd
 
 Tail DAC short of its code
   The source switches of the DAC legs took their drop off each leg's gate voltage, about 14% of the leg
-  current per 10 mV, so code 31 gave 2.33 mA instead of 2.8 mA. The legs now switch at the gate, and
+  current per 10 mV, so code 31 gave 2.33 mA instead of 2.8 mA. We moved the switches to the gate, and
   code 31 gives 2.84 mA at a 0.36 V tail (sizing run at tt).
 
 vbias pull-down too weak for the new decoupling
   The 5 pF from vbias to vdd raised the off current of the bias start-up bench to 35.7 uA at ss_hot. We
-  widened the pull-down to 4 um, and the off current is 159 nA.
+  widened the pull-down to 4 um, and the off current is 159 nA. This was later replaced. With 50 pF
+  from vbias to vdd the pull-down is now 40 um (see "vbias pull-down too weak for 50 pF" under Bias).
 
 Base current read as reversed
   The first measure of the core's base current read -0.36 uA at tt and -40 C, because it took the
@@ -76,7 +78,8 @@ Bias noise through the tail mirror
   current noise. The vco's gate filter (10 kOhm, 5 pF, 3.2 MHz) passed it where the loop no longer
   suppresses it, and the oscillator is pushed by 102 to 161 MHz/mA. The vbias sinks and the vco's
   mirror now take a quiet sink line behind a 40 kOhm and 6 pF low-pass, and the estimate falls to
-  0.69 to 0.86 ps (model bench at the three corners).
+  0.69 to 0.86 ps (model bench at the three corners). The quiet line was later put behind a filter of
+  16 to 32 kHz (see "Core flicker past the quiet line" under Bias).
 
 Kicks bunched in phase
   The first impulse sensitivity run at ss_hot gave 4.4e6 ps of jitter. The kicks were timed on the
@@ -100,105 +103,136 @@ Filtering the bias noise
   Feeding the varactor reference from the quiet line put vvar's settling at 3.03 us at tt. The quiet
   line now has its own 20 uA feed and diode, and the varactor reference stays on pg. A quiet mirror
   first sized at tt gave 4% less tail current at ss_hot, and the amplitude floor fell to 146.5 mV at
-  ss_hot and -40 C. It is now sized at ss_hot.
+  ss_hot and -40 C. It is now sized at ss_hot. The quiet line's feed was later doubled to 40 uA (see
+  "Quiet line not settled when the timer tripped" under Bias).
 
 Quadrature divider and LO buffers
 ---------------------------------
 
 I/Q error from the start of the clock
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The first quad runs read 0.15 to 0.2 degrees of I/Q error with no mismatch at all, drifting
-towards zero over the run. A sine switched on at full amplitude leaves a differential charge on
-the clock coupling capacitors that decays with the gate feed resistors over several nanoseconds
-and shifts the clock crossing. The bench now ramps the tank amplitude up over ten cycles, and
-the error with no mismatch is below 0.04 degrees, the numerical noise of the run.
+  The first quad runs read 0.15 to 0.2 degrees of I/Q error with no mismatch at all, drifting
+  towards zero over the run. A sine switched on at full amplitude leaves a differential charge on
+  the clock coupling capacitors that decays with the gate feed resistors over several nanoseconds
+  and shifts the clock crossing. The bench now ramps the tank amplitude up over ten cycles, and
+  the error with no mismatch is below 0.04 degrees, the numerical noise of the run.
 
 npn13G2 mismatch does not shrink with Nx
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-With one npn13G2 per device, ten mismatch samples at tt gave up to 3.6 degrees of I/Q error and
-duty from 48.7 to 51.0%. The kit draws a 10% area error for each npn13G2 instance whatever its
-Nx, so a larger device matches no better. Parallel instances do average it. Four instances a side
-in the buffers brought the duty spread to about 0.3%.
+  With one npn13G2 per device, ten mismatch samples at tt gave up to 3.6 degrees of I/Q error and
+  duty from 48.7 to 51.0%. The kit draws a 10% area error for each npn13G2 instance whatever its
+  Nx, so a larger device matches no better. Parallel instances do average it. Four instances a side
+  in the buffers brought the duty spread to about 0.3%.
 
 More instances in the latches made the error worse
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-Eight instances in the hold pairs raised the worst I/Q error of ten samples to 2.3 degrees. The
-area error also scales each instance's capacitance, and the latch delay is set by the capacitance
-on its outputs. A 2 fF capacitor between ip and in moves the I/Q phase by 0.9 degrees, and 10% more
-area on one hold device by 0.15 degrees. Twenty samples at tt gave 2.6 degrees with two instances
-in each track pair and 1.4 degrees with one, so every latch device is now a single Nx=1 instance.
-The buffers keep four instances a side, since two gave 1.8 degrees.
+  Eight instances in the hold pairs raised the worst I/Q error of ten samples to 2.3 degrees. The
+  area error also scales each instance's capacitance, and the latch delay is set by the capacitance
+  on its outputs. A 2 fF capacitor between ip and in moves the I/Q phase by 0.9 degrees, and 10% more
+  area on one hold device by 0.15 degrees. Twenty samples at tt gave 2.6 degrees with two instances
+  in each track pair and 1.4 degrees with one, so every latch device is now a single Nx=1 instance.
+  The buffers keep four instances a side, since two gave 1.8 degrees.
 
 Tail mirrors starved at 0.8 V clock bias
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-With the clock gates biased at 0.8 V, the tail node of each latch sat at 0.18 V and the 1.4 mA
-tails ran at 1.3 mA. The bias is now 0.9 V, and the tail node sits at 0.27 V at tt and 0.22 V
-at ss_hot.
+  With the clock gates biased at 0.8 V, the tail node of each latch sat at 0.18 V and the 1.4 mA
+  tails ran at 1.3 mA. The bias is now 0.9 V, and the tail node sits at 0.27 V at tt and 0.22 V
+  at ss_hot.
 
 I/Q error at the least tank amplitude (open)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-With the drive lowered to 150 mV a side, the least amplitude that the trim leaves, and bias taken
-from the bias block, the worst of 20 samples reads 2.69 degrees at tt, 3.92 at ss_hot and 2.30 at
-ff_cold (quad bench). On the ss_hot worst sample the error stays at 3.51 degrees at 250 mV, and falls
-to 0.80 degrees with the latch devices' mismatch off, so the HBT latches' 10% area error sets it,
-not the drive. The earlier pass at 1.82 degrees came from another draw of the same spread (median
-near 0.85 degrees against 1.4 now). Two instances per latch device gave 3.18 degrees, four gave
-3.14, 143 Ohm loads 8.5 and 285 Ohm loads 3.21 (ss_hot, 20 samples each), so none was kept. The fix
-needs another latch, which moves the tank load and the band plan.
+  With the drive lowered to 150 mV a side, the least amplitude that the trim leaves, and bias taken
+  from the bias block, the worst of 20 samples reads 2.69 degrees at tt, 3.92 at ss_hot and 2.30 at
+  ff_cold (quad bench). On the ss_hot worst sample the error stays at 3.51 degrees at 250 mV, and falls
+  to 0.80 degrees with the latch devices' mismatch off, so the HBT latches' 10% area error sets it,
+  not the drive. The earlier pass at 1.82 degrees came from another draw of the same spread (median
+  near 0.85 degrees against 1.4 now). We tried these at ss_hot with 20 samples each, and none was
+  kept.
+
+  - Two instances per latch device gave 3.18 degrees.
+  - Four instances per latch device gave 3.14 degrees.
+  - 143 Ohm loads gave 8.5 degrees.
+  - 285 Ohm loads gave 3.21 degrees.
+
+  The figure is still open. The fix needs another latch, which moves the tank load and the band plan.
 
 Prescaler chain and CMOS feedback path
 --------------------------------------
 
-- With p low, cell 1 still divided by 3. The 1 um force device in the swallow
+Swallow latch not held off
+  With p low, cell 1 still divided by 3. The 1 um force device in the swallow
   latch could not take the tail from the clock pair, whose gates sit near 1.0 V
-  and peak at 1.2 V, the same as the force gate. Widened to 8 um, it now holds
+  and peak at 1.2 V, the same as the force gate. We widened it to 8 um, and it now holds
   the swallow state off at every corner down to 1.43 GHz and up to 11.45 GHz.
-- The tails of the low-current cells copied the 50 uA reference badly (74 uA
+
+Tails of the low-current cells copied badly
+  The tails of the low-current cells copied the 50 uA reference badly (74 uA
   for 100 uA) because their fingers were a quarter the width of the reference
   fingers. Every tail finger is now 2.25 um, one per 25 uA, like the reference.
   The copies still run at 0.9 of the ratio with 0.25 V on the drain, so the loads
   are sized for 0.33 V over itail.
-- The division-ratio measure refused a div4 output whose last edge came after
+
+Division-ratio measure refused a delayed output
+  The division-ratio measure refused a div4 output whose last edge came after
   the last clock edge, which is normal for a delayed output. It now only requires
   a clock edge before the first output period, and a stopped clock still fails
   on the unequal counts per period.
-- The duty measure accepted an output with a glitch, which read as one more short
+
+Duty measure blind to a glitch
+  The duty measure accepted an output with a glitch, which read as one more short
   period. It now fails when the periods differ by more than 10 %.
-- With the drive stopped, the chain did not go quiet. A CML latch pair with no
+
+Chain free-running with the drive stopped
+  With the drive stopped, the chain did not go quiet. A CML latch pair with no
   clock forms a ring, and the chain free-runs with the feedback near 720 MHz at
   tt, so edgemon never saw its edges go missing. An offset of up to 60 mV between
   the clock gate biases did not stop it, and a larger one would cost the input
   sensitivity. The bench now removes the chain's bias as well as its drive to
   test edgemon. A dead oscillator therefore shows as a feedback count far above
   target, not as a missing feedback edge.
-- edgemon took 27 ns instead of 16 ns to drop ok at tt when the clock stopped
+
+edgemon slow to drop ok
+  edgemon took 27 ns instead of 16 ns to drop ok at tt when the clock stopped
   high, because the bucket stayed on the hold node and added its capacitance.
   The share switch now opens only for a pulse of about 300 ps after each rising
   edge. The long nmos leak also moved the timeout from 9 ns (ff_cold) to 40 ns
-  (ss_hot); a 160 kOhm rppd leak holds it between 11.5 and 23 ns.
-- At ss_hot the chain divided by 28 at both settings. The end-of-cycle latches
+  (ss_hot). A 160 kOhm rppd leak holds it between 11.5 and 23 ns.
+
+Chain divided by 28 at ss_hot
+  At ss_hot the chain divided by 28 at both settings. The end-of-cycle latches
   ran at half of itail with twice the load. The modulus pulse of cell 3 swung
   only 50 mV past the gate reference of cell 2, so cell 2 never swallowed and
   its own pulse never reached cell 1. The single-cell sizing runs missed it because
   they tie modin to gnd. All four latches of a cell now run at itail, which costs
   about 1.6 mW more at tt.
-- At ss_hot the edgemon timeout measure failed. After the chain's bias was
+
+edgemon timeout measure failed at ss_hot
+  At ss_hot the edgemon timeout measure failed. After the chain's bias was
   removed, the coupled input of cml2cmos settled and gave one stray feedback
   edge 23 ns later, after ok had fallen. The measure now takes the last clock
   crossing before the fall, and fails when the fall comes within three clock
   intervals of it.
 
-- The window monitor's thresholds were taps of a ladder across vddl, so at 1.14 V they sat at
+Window monitor thresholds moved with vddl
+  The window monitor's thresholds were taps of a ladder across vddl, so at 1.14 V they sat at
   0.285 and 0.855 V. They now come from the band-gap current through rppd units, low from ground
   and high from vddl, and the vcmon bench reads both within 13.7 mV at every supply and both ends of
   the temperature range.
-- The prescaler ratio count slipped by one at ff_cold while the coupling capacitors settled and the
+
+Ratio count slipped at ff_cold
+  The prescaler ratio count slipped by one at ff_cold while the coupling capacitors settled and the
   feedback delay drifted. The presc bench now counts output periods in clock periods, which must all
   round to the same whole number.
-- With the chain on the bias block, the presc bench found no operating point at ff_cold. The bench
+
+No operating point with the chain on the bias block (open)
+  With the chain on the bias block, the presc bench found no operating point at ff_cold. The bench
   feeds the chain's five bias inputs from 50 uA sources until that is found, and the stand-in is
   listed as open.
-- At slow devices with fast passives (ss, rppd and cmim bcs, 105 C, 1.425 V) the chain gave output
+
+  With the chain on the bias block, the presc bench still found no operating point at ff_cold. The
+  npn13G2 pairs on MOS tails take NaN in their thermal nodes on the first Newton step, and gmin and
+  source stepping then fail, as in the loop bench. Started from a stored solution at tt, the bench
+  met every ratio at tt, ss_hot, ff_cold and three crossings (3e6f422), but the N = 30 run at slow
+  process and -40 C still failed at the band gap's npn13G2. The bench keeps the 50 uA sources, and
+  the stand-in stays open.
+
+Wrong ratio at slow devices with fast passives
+  At slow devices with fast passives (ss, rppd and cmim bcs, 105 C, 1.425 V) the chain gave output
   periods of 20.8 to 22.0 clock periods where 30 and 31 were set. Fast rppd against the fixed 50 uA
   bias cut every swing by about a quarter, so the modulus pulse of cell 2 came only 29 mV past cell
   1's gate reference and cell 1 never swallowed. Cell 4 also lost its swallow state in the long hold
@@ -206,12 +240,6 @@ Prescaler chain and CMOS feedback path
   over the same rppd would be, the chain divided correctly, which confirmed the cause. The modulus and
   swallow latches now have 1.3 times the load of the others (0.39 V swing), and N = 31 holds at that
   crossing down to 80 mV a side.
-- With the chain on the bias block, the presc bench still found no operating point at ff_cold. The
-  npn13G2 pairs on MOS tails take NaN in their thermal nodes on the first Newton step, and gmin and
-  source stepping then fail, as in the loop bench. Started from a stored solution at tt, the bench
-  met every ratio at tt, ss_hot, ff_cold and three crossings (3e6f422), but the N = 30 run at slow
-  process and -40 C still failed at the band gap's npn13G2. The bench keeps the 50 uA sources, and
-  the stand-in stays open.
 
 edgemon late at slow process and -40 C
   ok did not fall while edges arrived. It rose late, 24 ns after the first edge, and so read -1.0 %
@@ -228,540 +256,321 @@ edgemon late at slow process and -40 C
 Phase detector, charge pump and filter
 --------------------------------------
 
-- The pump drives came from the flip-flop's Q and Qb through two inverters each.
+Switch spikes from skewed pump drives
+  The pump drives came from the flip-flop's Q and Qb through two inverters each.
   Qb lags Q by a gate on set and leads it on reset, so the up switch to out
   turned on after the down switch and off before it, and each edge left a
   current spike near 250 uA. All four drives now come from Q through one
   inverter, with an always-on transmission gate standing in for the third
   inverter on the even path. Spikes of up to 430 uA for a few tens of ps
   remain at lock, and the static phase offset of about -34 ps balances them.
-- The replica node is also the dump node of the steered currents. A dn or up
+
+Replica amplifier answering the dump node
+  The replica node is also the dump node of the steered currents. A dn or up
   pulse on alone moves it by up to 80 mV, and the replica amplifier answered
   through its zero resistor within the pulse, which pulled the measured up
   and down currents 10 to 17 % apart. The trim is now a fifth of the down
   current in a low gm/ID sink, which keeps the loop near 9 MHz, and the bench
   averages each current from 300 to 550 ps after its switch turns on, away from
   the switching transient.
-- With the trim on the up side, its gate had to go below the floor of the
+
+Up-side trim out of the amplifier's range
+  With the trim on the up side, its gate had to go below the floor of the
   amplifier's NMOS input half when vctrl sat at 0.9 V, and the replica fell
   out of regulation. The trim moved to an NMOS sink in parallel with the down
   current, whose gate stays between the two halves' limits (0.55 to 0.73 V)
   over the whole window at every corner.
-- The pump switches of 6 um dropped 140 mV at 150 uA and left the sink cascode
+
+Pump switches dropping too much
+  The pump switches of 6 um dropped 140 mV at 150 uA and left the sink cascode
   20 mV of drain voltage at vctrl 0.3 V. They are 12 um (NMOS) and 24 um (PMOS)
   now, and the sink cascode gate was lowered.
-- The operating point solved the two flip-flops with up and dn both high. The
+
+Flip-flops solved with up and dn high
+  The operating point solved the two flip-flops with up and dn both high. The
   bench sets their outputs low with .ic.
-- A 1 Ohm hold on the filter made trap ring from point to point on the pump
+
+Trap ringing on a 1 Ohm filter hold
+  A 1 Ohm hold on the filter made trap ring from point to point on the pump
   current. 100 Ohm holds vctrl within 15 mV and does not ring.
-- A meas avg whose window lies past the end of the run returns zero without an
+
+meas avg past the end of the run
+  A meas avg whose window lies past the end of the run returns zero without an
   error. The bench checks every window against the run length.
-- A least-squares line removed before the single-bin DFT took part of the tone
+
+Tone taken by the line fit
+  A least-squares line removed before the single-bin DFT took part of the tone
   (about 3 %), and the second harmonic leaked in through it. The fit now takes
   the offset, the drift, the tone and four harmonics together.
 
-- The first shortened reset loop fed the pump through three drive stages. At ss_hot they
+Three drive stages swallowed short pulses
+  The first shortened reset loop fed the pump through three drive stages. At ss_hot they
   swallowed short pulses by an amount that changed with the skew, and the charge against skew was
   about 7 times the pump current within 5 ps of balance. The drives now take two stages from the set
   node, with a pass gate for the first, and the slope is 0.93 to 1.42 times the current (pump bench,
   ss_hot, 20 samples).
-- A reset loop short enough for 149 ps at ss_hot doubled the charge slope near zero phase at ss_hot
+
+Short reset loop made the detector gain jump
+  A reset loop short enough for 149 ps at ss_hot doubled the charge slope near zero phase at ss_hot
   and nearly tripled it at ff_cold, a sharp change of detector gain at lock. We kept the linear
-  detector at 184 to 199 ps (ss_hot, 20 samples), down from 525 ps, and the row stays open.
-- The lone-pulse windows of the pump bench read about 3% of the replica loop's drift as up/down
+  detector at 184 to 199 ps (ss_hot, 20 samples), down from 525 ps, and the row stays open. This
+  was later replaced by the reset of "Phase detector reset pulse too long" below.
+
+Replica drift read as mismatch
+  The lone-pulse windows of the pump bench read about 3% of the replica loop's drift as up/down
   mismatch, so the mismatch reads 3.3 to 6.7% at vctrl 0.3 V at ss_hot. Not fixed.
-- The first filter (14 pF, 0.3 pF, 5 kOhm, 0.3 pF) left 47 to 50 degrees at the highest bandwidth,
+
+Too little phase margin with the first filter
+  The first filter (14 pF, 0.3 pF, 5 kOhm, 0.3 pF) left 47 to 50 degrees at the highest bandwidth,
   because the varactors and vcmon add 0.30 pF on vctrl. We raised C1 to 20 pF and R3 to 8 kOhm, cut
   C2 to 0.2 pF and the drawn C3 to 0.1 pF, and set R1 to 9.8 kOhm. The least margin is now 57 degrees
-  (model bench), with about 30% more ripple at the reference.
-- The model's trim search lost its vectors, because vectors made after the first transient vanish
+  (model bench), with about 30% more ripple at the reference. R1 was later cut to 6.9 kOhm (see
+  "The model's pump gain was the DC current" under Loop model).
+
+Trim search lost its vectors
+  The model's trim search lost its vectors, because vectors made after the first transient vanish
   with the next one. They are now all made before any analysis.
-- far rose at the first lead of the model bench's scan at ff_cold, where far's width is only 166 ps.
+
+far rose in the model bench's scan
+  far rose at the first lead of the model bench's scan at ff_cold, where far's width is only 166 ps.
   The scan now starts at 20 ps.
 
-Bias
-----
+Cascoded pump short of the pump_charge rows
+  The pump_charge bench drives pfd and cp into the filter, held through 100 kOhm, and takes the net
+  charge of each reference cycle at skews of 0, 10 and 30 degrees. The cascoded pump read a gain error
+  of 53%, 3.6 fC at zero skew and more than ten cycles to settle after a dn state and after en
+  (pump_charge bench, schematic, ss_hot). The next nine notes are schematic runs of
+  that bench. The pump was later cascoded again (see "Cascoded pump against the
+  pump_charge rows" below).
 
-Band gap held in a second state at ff_cold
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The band-gap core settled at about 60% of its current from -30 to 80 C at ff_cold, with both
-core diodes nearly off. There the two core nodes differ only by the tiny diode currents, so the
-error amplifier's own offset balanced them, and node a sat above the start-up threshold. The pair
-of the amplifier now has five fingers against four, about 7 mV of offset that always pushes the
-current up in that region. The ratio R2/R1 was refitted for the extra offset.
-
-Varactor bias moved with supply and corner
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-vvar sits 0.2 V under vdd. Fed by a plain pmos mirror into rppd, it moved 3% between corners and
-0.23 V per volt of vdd, partly from the drain-voltage dependence of the nmos sink feeding the pmos
-line. vvar is now regulated by a pmos pair against a band-gap level, with cascoded nmos copies.
-
-Sweep over temperature found a false operating point
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-A dc sweep of temperature run after the transient, with en lifted by alter, followed a nonphysical
-solution (the first point starts from the disabled state). The bench now sweeps temperature first,
-with en held high, and drops en for the start-up transient.
-
-Core devices of another geometry than the outputs
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-Drawing the core mirror at 4/4 um against the 1/1 um fingers of every output, to cut mismatch, changed
-the mirror ratio with temperature and spread the reference by 12 mV over -40 to 105 C. Likewise a core
-resistor at 1 um width gave another temperature coefficient than the 0.5 um rppd that sets vr. The core
-now uses the output's finger and the 0.5 um rppd of most receiving blocks.
-
-Core flicker past the quiet line
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-With the 40 kOhm and 6 pF quiet line the bias still gave 513 to 545 fs at the LO at ss_hot against our
-100 fs (model's jitter functions on the committed fit, a35275a). Most of it was the flicker of the
-band-gap core's 1/1 um pmos on pg, which reached the tail mirror through the quiet line and the
-varactor taps through vr, between 30 kHz and 1 MHz. We put the quiet line, the vco mirror's gate and
-the reference behind filters of 16 to 32 kHz, which a timer in the block bypasses during start-up.
-
-Reference filter too high
-~~~~~~~~~~~~~~~~~~~~~~~~~
-A first reference filter of 500 kOhm and 5 pF (64 kHz) still let the core's flicker give 58 fs through
-the taps at ss_hot, most of it from 30 to 300 kHz, and the error amplifier's tail, fed from pg, added
-its own share through the amplifier's loads. The filter is now 2 MOhm and the tail takes the quiet line.
-
-Bypass switch that barely conducted
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The bypass of the vco mirror's filter was first a pmos whose source sat near 0.5 V. ibias_vco had only
-reached 41.5 uA when the timer tripped, crept on with the filter's 5 us and settled after 2.6 us at
-ss_hot, because its bulk at vdd raised its threshold. An nmos bypass settled it in 856 ns, and the
-bypass is now a wider pmos with its bulk on its source (see the note on the whole chip below).
-
-Quiet line not settled when the timer tripped
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-With 20 pF on the quiet line and its 20 uA feed, the line had not settled when the bypass opened, and
-vbias, ibias_vco and vvar still moved at 5 us at ss_hot. We doubled the feed to 40 uA and took 12 pF.
-
-vvar slewed too slowly
-~~~~~~~~~~~~~~~~~~~~~~
-The vvar output mirror slews 16 pF, and 5 pF more across the divider, at about 0.6 V/us, so vvar took
-2.5 us at ss_hot. A copy of the output device doubles the drive while the timer runs, and vvar now
-settles in 1.26 us.
-
-Longer vco mirror lost current
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-Drawing the vco mirror at 20/4 um raised its diode's VSG and lowered the drain of the folded sink, and
-ibias_vco fell by 3.5% at every corner (43.70 against 45.21 uA at ss_hot). We widened the sink from
-9.6 to 9.95 um, which gives 45.22, 52.00 and 60.46 uA at ss_hot, tt and ff_cold against 45.21, 52.10
-and 60.88 uA before.
-
-vbias pull-down too weak for 50 pF
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-With 50 pF from vbias to vdd the bench's off current rose to 27 uA at ss_hot, because the 16 um
-pull-down had not emptied the capacitor after the zero-state start. It is now 40 um, and the off
-current is 195 nA.
-
-Whole chip's operating point lost with the nmos bypass
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-With the vco mirror's filter bypassed by an nmos, the power bench's operating point of the whole chip
-at tt ended in NaN in the core pair's thermal node, and gmin and source stepping failed, as they did
-with the resistor alone and with a transmission gate (operating point of the bench's deck alone). A
-pmos bypass from run converges in 5 s, and
-with its bulk on its source and 8 um of width it also conducts near 0.5 V, so ibias_vco settles in
-755 ns at ss_hot.
-
-Loop bench and top netlist
---------------------------
-
-- An ``.ic`` of vdd plus and minus 0.1 V on the tank nodes made the operating point fail (the HBT
-  thermal limiter received NaN), because the coil shorts tp to tn at DC and the forced nodes drove a
-  large current through it. The bench starts the tank with a 20 fC current kick from a source on the
-  top's inner nets (``Ikick xtop.tp xtop.tn``).
-- With the reference held low during a warm-up, the PFD latched dn on the first feedback edge. A
-  reference that then started ahead of the feedback was paired with the wrong feedback edge, and the
-  loop saw nearly a full period of error of the wrong sign. The bench now clears the PFD with one
-  short reference pulse after a feedback edge before it starts the aligned reference.
-- Gating the pump with cp_en during the warm-up disturbed the mixed settling run at tt by 110 mV on
-  vctrl and an 80 degree phase excursion (0.88 us to settle). The pump's replica loop starts from its
-  disabled state and needs about a microsecond after en rises. The bench keeps cp_en high from the
-  operating point on, as the logic does during acquisition.
-- Placing the reference from the feedback edges of a separate probe run failed on transistors (first
-  error -38 degrees instead of +10, vctrl fell 335 mV in ten cycles). The prescaler free-runs near
-  720 MHz until the tank has started, so the edge it settles on differs from one deck to the next. The
-  transistor runs now find the feedback phase in the same run (stop, measure, alter, resume). The
-  mixed run, whose twins start the same way every time, keeps the probe.
-- The PFD's operating point came out with dn latched high, and with the pump on it pulled vctrl from
-  0.49 V to 0.09 V during a 7 ns warm-up. The operating point of the whole top also failed to
-  converge with vctrl forced by an ``.ic`` or by an ideal source (it converged with neither, and with
-  a source through 100 Ohm). vctrl is now held through 100 Ohm during the warm-up, which also takes
-  the latched pump current, and the resistor is raised to 1 TOhm when the aligned reference starts.
-- XSPICE delays below 1 ps are raised to 1 ps with a warning, so the twins use 1 ps for their gates.
-- The behavioural oscillator first integrated its whole phase on a node, whose operating point came
-  out at several volts from the integrator's shunt resistor. The integrator current is now held off at
-  time zero and only the departure from the lock frequency is integrated.
-- A settling run with the per-block twins of the oscillator and dividers and the transistor PFD took
-  5.7 ms a point at 50 points per oscillator cycle (12 minutes for 1.2 us). The mixed run now uses a
-  joint twin of oscillator and feedback divider, whose divided phase makes the feedback edge, and a
-  10 ps step (4 minutes for 0.6 us at tt).
-
-- The whole transistor top found no operating point in the loop bench once the new blocks were in
-  (nan in the npn13G2 thermal limiter, in every run with the pump on and in some fit levels without
-  it). With the reference low at DC the PFD and both dividers start on one side, as in the power
-  bench. Every deck now holds the reference high at DC and moves it by its falling edge, and every
-  loop deck converges at tt.
-- With the lock decision's magnitude checks, the ten-cycle run fails at tt: the first cycle's net
-  charge is 3.63 times Icp times the starting error, and the phase error departs 1.87 degrees from the
-  model's prediction. The pump's charge does not follow the phase error. After the warm-up's long dn
-  state it gives 60 to 74 fC a cycle for about eight cycles, its sink falls to about half current
-  below 0.4 V during a 1 ns pulse, and switch spikes of 200 to 400 uA on the 0.2 pF of C2 set the net
-  charge. At 0.57 V its sign is wrong for a +10 degree error. Not fixed. The pump needs its switch
-  charge cancelled and its sink kept in saturation down to 0.3 V.
-- After cp_en rises the pump adds about +31 fC every cycle for over 50 ns whatever the error, so the
-  settling run swung to -124 degrees and took about 1.3 us to settle. The reference step now comes
-  1.5 us after the pump is enabled.
-- The chain needs about 15 ns after the tank starts, and the feedback edge moves about 100 ps in that
-  time through cml2cmos's input coupling. The bench realigns the reference before opening the hold.
-- With the five-section varactors the whole top's operating point failed at the second fit level at
-  tt and ff_cold (nan in the npn13G2 thermal limiter). That level is exactly vddl/2, and 0.1 mV away
-  it converged, so the varactors were not the cause. A pair of npn13G2 on a shared emitter node fed by
-  a MOS tail takes NaN in its self-heating node on the first Newton step unless the emitter node
-  starts within about 0.1 V of its solution, as one prescaler pair on its own shows at ff_cold. Small
-  decks recover by gmin stepping, but in the whole top the outcome depends on rounding. At ff_cold most
-  levels then failed with gmin stepping, source stepping, noopiter, rshunt or a guess of the core's
-  tail. The bench now keeps an operating point of the top (written at tt, band 2, 0.35 V) and starts
-  the first operating point of a corner from it through .nodeset, and every later run of the top from
-  that corner's own solution. The fit then converged at every level of bands 2 to 4 at ff_cold without
-  stepping, and at tt and ss_hot after gmin stepping. A deck whose operating point still fails is run
-  again with a guess of the core's tail voltage, then with noopiter.
-- At tt and ss_hot cml2cmos rests balanced at DC, because its input is AC-coupled with both gates on
-  one bias. fb and the CMOS gates behind it (PFD, div4, edgemon) then sit mid-rail, where the
-  operating point is badly conditioned and needs gmin stepping even from a close guess. Not fixed in
-  the loop bench. cml2cmos needs a few mV of built-in input offset so that fb rests at a rail.
-- The settling run at ss_hot stopped on a numerical error in the oscillator twin (-1.18e174 squared
-  out of range), after a Newton step had taken vctrl far outside the supply. The twins now clamp
-  vctrl's excursion to 0 to vddl and square it as a product. Both ss_hot settling runs since reached
-  their stop time with no error in the log.
-- With the pump's dump node (merged from the pump's branch) the ten-cycle run passes at ss_hot and
-  tt. The phase error falls from 9.46 to 1.09 degrees at ss_hot, where the model predicts 3.86, and
-  from 9.89 to 2.67 at tt against 3.96. The first cycle's charge is 1.39 and 1.31 times Icp times the
-  starting error.
-- The loop bench took about 25 minutes at ss_hot. The ten-cycle run cost most of it, 8 to 10 minutes
-  for some 43,000 steps at 50 points a tank cycle, and 10 of its 14 held cycles were about 40% of
-  that. The fit walked from band 2 with three levels a band and two fine levels, 8 to 11 whole-top
-  runs of 30 to 40 s, and the settling run took 7.3 to 8 minutes for 2 us. The bench now holds the
-  filter for 4 cycles (26,000 steps), starts the fit at the fitted model's band nearest 10.85 GHz,
-  fits the lock voltage from three levels, and steps the settling run 0.4 us after the pump's start
-  in a 0.75 us run, where the lock decision before the step still holds at ss_hot and tt. The runs
-  at ss_hot took 14.7 minutes with the machine loaded (fit 2.81, ten cycles 7.92, settling 3.98),
-  where the same ten-cycle run had taken 5.38 minutes on a quieter machine. Not met: the 10 minute
-  aim. The tank step is the lever left, and it moves every fit and transistor run together.
-- The settling runs lock at ss_hot and tt, but settle in 0.100 and 0.040 us after the 10 degree step
-  where the model gives 0.1265 and 0.0981 us (26.5 and 145.4% apart). The model takes a linear pump
-  at the current measured across the step (118.0 and 161.8 uA), while the pump_charge bench reads a
-  gain error of 27.3% at ss_hot and 22.4% at tt. Not separated further.
-- With the pump's 0.81 kOhm dump delay and the new pfd merged, the loop locks at every corner
-  (ten-cycle run and settling run, signoff sim of the loop bench at each corner). The ten-cycle phase
-  error falls from 9.37 to 1.87 degrees at ss_hot, 9.82 to 3.45 at tt and 9.85 to 3.97 at ff_cold,
-  with first-cycle charges of 1.24, 1.17 and 1.23 times Icp times the starting error. The settling
-  runs still settle about twice as fast as the model (0.0886, 0.0714 and 0.0743 us against 0.1912,
-  0.1906 and 0.1737 us). The runs took 13.96, 12.44 and 11.93 minutes at ss_hot, tt and ff_cold with
-  the three corners running side by side (11.5 to 12.8 minutes of wall time each), still over the
-  10 minute aim.
-- The settling comparison read 40 to 119% apart at the three corners with a 1 degree band, because
-  both responses overshoot by about 1 degree and each settled at the end of its fall or of its tail
-  by chance. The run and the model were also judged by two functions with different origins and
-  final values. Both now go through one function (``step_settling``) with a 0.3 degree band about
-  each response's own static error, from the first reference edge after the step, over 200 cycles
-  each.
-- The 0.75 us settling run left 122 cycles after the step, and the fitted models need 155 to 175
-  before the last 32 drift by under 0.1 degree. We first made the run 1.2 us with the step 0.55 us
-  after the pump's start, by which time the model's acquisition from 10 degrees drifts by under 0.1
-  degree over 32 cycles. At ff_cold the run's own acquisition was slower (a time constant of some 85
-  cycles), its error still drifted by 0.105 degree over the 32 cycles before the step, and the bench
-  gave no settle figure (loop bench of f304f3e at ff_cold). The step now comes 0.8 us after the
-  pump's start in a 1.45 us run.
-- The longer run adds about 2.7 minutes to the bench (1.45 us took 5.7 to 5.9 minutes with the
-  machine loaded, where 0.75 us would take about 3.1). The ten-cycle run gave the divider's timing to
-  the settling run, so the two ran one after the other. The timing now comes from a run of its own
-  at the lock voltage (1.0 to 1.5 minutes), and the ten-cycle run goes beside it and the settling
-  run. The loop benches of ca45a4f, run one ngspice job at a time, took 16.5, 16.1 and 15.7 minutes
-  of runs at tt, ss_hot and ff_cold. From their run times the bench takes about 9.5, 9.7 and 8.3
-  minutes with two runs at a time, where the former order with the 0.75 us run comes to about 11.9,
-  11.0 and 11.5 minutes under the same load. Two runs at a time were not measured here.
-- The settling comparison misses at every corner with the shared settle function: 76.5%, 65.8% and
-  22.5% at tt, ss_hot and ff_cold (run 0.2007, 0.2303 and 0.4038 us against the model's 0.3542,
-  0.3820 and 0.3129 us, loop bench of ca45a4f, schematic, step at 0.8 us). The run comes back from
-  its 1.2 to 1.4 degree overshoot in a few tens of cycles, while the model's 1.0 to 1.3 degree
-  overshoot decays with the slow zero of the filter. The cause is the detector's gain, which is not
-  linear near lock. Across the step the charge per phase error is 118.7 uA at ss_hot, but a straight
-  line through each cycle's charge against its phase error gives 149 uA over the overshoot (-1.4 to
-  -0.3 degree) and 31 uA from 5 to 10 degrees (272 and 41 uA at tt, 320 and 55 uA at ff_cold). So
-  the run needs far less phase error after the overshoot to undo the charge of the fall. We made
-  three attempts, all on the bench's own figures:
-
-  * The shared function with the step at 0.55 us read 4.6% at tt and 227.4% at ss_hot (loop bench of
-    1d79614 and bc0ac1f). The tt figure was chance. The run's tail lay 0.30 to 0.33 degree below its
-    static error for cycles 40 to 58, and one cycle at 129 read 0.308 degree below it, which alone
-    set the run's 0.3687 us (0.17 us without it).
-  * The model's linear pump swept from 123.5 to 250 uA, replayed from the first ss_hot run's figures:
-    the model settles in 0.3716 to 0.187 us, never within 20% of that run's 0.1135 us. With its first
-    crossing matched to the run's (160 uA, cycle 15.0 against 15.3) it takes 0.3037 us.
-  * The model put through the run's own sequence, a 10 degree start and the step after the run's 193
-    reference cycles, replayed from the first runs: 0.2971 us at ss_hot (162%) and 0.3034 us at tt
-    (17.7% against the 0.3687 us that rested on one cycle).
-
-  Not mended. A linear pump cannot give the run's tail, so the model needs the detector's charge
-  against phase from the pump bench at the corner. The best figure is 22.5% at ff_cold.
-- The settling run's phase error carries a pattern that repeats every fourth reference cycle, the
-  rate of lo_ctrl's clock from div4. At ff_cold one cycle in four reads 0.2 to 0.3 degree below its
-  neighbours, and at tt single cycles read about 0.25 degree low in the first 100 cycles before the
-  step. It moves the straight-line drift over 32 cycles by several hundredths of a degree. Not
-  separated yet, whether it comes from div4 and the logic's bridges or from the time step.
-- The fit's operating point at tt still needs source stepping after dynamic and true gmin stepping
-  fail, both in the seed run (44 s) and in the first level run started from that seed's own solution.
-  Not mended (cml2cmos rests mid-rail, as noted above).
-
-Whole chip
-----------
-
-- The power bench forced the tank with an .ic across the coil, which broke the whole top's operating
-  point. A 20 fC kick across the tank replaced it and the bench converged at tt. Later block changes
-  broke it again, with nan in the npn13G2 thermal limiter under every stepping method. With the
-  reference low at DC the PFD and both dividers start on one side. The bench now starts the reference
-  high, and the operating point converges at tt. A 0.3 ns check at ff_cold still does not converge,
-  and the row is held at tt only.
-- A nodeset could not hold the logic's lock state in the power bench, because gmin stepping starts
-  from zero and resets every flip-flop. Every node of the gate netlist, cell internals included, is
-  now forced with .ic from a gate-level run in lock, and the logic runs in a deck of its own at its
-  own time step (one deck with the chip would cost about 0.37 s a point at the oscillator's step).
-
-Logic
------
-
-- One step of trim refinement left amp_hi high in lock for up to 2.2 us, because the fitted trim code
-  moves 1.1 to 1.3 codes a band (9 at band 0 to 17 at band 7 at ss_hot). The refinement now walks one
-  code at a time to the highest code with amp_hi low, and a relock onto a new band refines it too.
-- With a fixed 2.0 us acquire wait the lock flag came last, and the lock time read 18.2 to 19.0 us.
-  The lock check now starts 0.73 us after the loop closes, and the lock time is 16.95 to 17.69 us
-  (logic bench on the three fits).
-- A single write of a new N with cal_en high after manual mode went to a manual acquire. cal_en is
-  now taken from the same CTRL frame.
-
-Charge pump against phase error
--------------------------------
-
-The pump_charge bench drives pfd and cp into the filter, held through 100 kOhm, and takes the net
-charge of each reference cycle at skews of 0, 10 and 30 degrees. The cascoded pump read a gain error
-of 53%, 3.6 fC at zero skew and more than ten cycles to settle after a dn state and after en
-(pump_charge bench, schematic, ss_hot). The notes below are schematic runs of that bench.
-
-- The steered currents went to the replica node. After 300 ns of dn alone the pump gave 45 fC in
+Steered currents into the replica node
+  The steered currents went to the replica node. After 300 ns of dn alone the pump gave 45 fC in
   the next cycle and still 3 fC ten cycles later. The steered currents now go to a dump node of
   their own, which a complementary follower with 75 uA in each tail holds at the output's voltage.
   The first cycle after the dn state now gives 2.9 fC and the second 0.4 fC at tt.
-- XMe5 grounded ntrim, and with it Cc, while the pump was off. Cutting only the trim line kept Cc,
+
+Charge after en
+  XMe5 grounded ntrim, and with it Cc, while the pump was off. Cutting only the trim line kept Cc,
   but the bias lines then needed four cycles of -14 to -22 fC after en rose, because 25 uA pulled
   pbias down from vddl. en now opens a header above the sources and a footer under the sinks, and
   bias, replica loop and follower run while the pump is off. The header's kick on pbias still costs
   about 5 fC in the first cycle, so the pbias reference runs at 50 uA. The charge is under 1 fC
   from the third cycle at tt.
-- Gating the output switches' gates with en through transmission gates raised the charge at
+
+Gating the output switches with en
+  Gating the output switches' gates with en through transmission gates raised the charge at
   10 degrees to 1.7 times Icp times the skew, because the reset pulse no longer turned the switches
   fully on. A transmission gate in series with the output added its junctions to the output, and the
   charge at 30 degrees fell to 0.65 of Icp times the skew. Both were dropped.
-- The pfd's up leads upb by 20 to 45 ps at ss_hot, so the dump switch opened before the output
+
+Dump switch opened before the output switch closed
+  The pfd's up leads upb by 20 to 45 ps at ss_hot, so the dump switch opened before the output
   switch closed. The source's drain charged in the gap and emptied into the output, +3.5 fC a cycle
   at zero skew. A resistor now delays the dump switch's gate. 3.1 kOhm nulls it at ss_hot but gives
   -3.5 fC at tt and -3 to -6 fC at ff_cold, because the lag shrinks at the fast corners and the
   resistor does not. We use 1.55 kOhm. Local inverters from upb and dn, and minimum transmission
-  gates in place of the resistor, gave -3.4 to -6 fC. Not fixed: the lag has to go at the pfd's
-  drivers.
-- Follower pairs of 12 and 24 um carried charge from the output's excursion into the next cycle,
+  gates in place of the resistor, gave -3.4 to -6 fC. Not fixed. The lag has to go at the pfd's
+  drivers. The delay was later cut to 0.81 kOhm (see "Pump dump switch against the new phase
+  detector" below).
+
+Charge carried over by large follower pairs
+  Follower pairs of 12 and 24 um carried charge from the output's excursion into the next cycle,
   +3.6 fC after a 30 degree cycle at ss_hot. Pairs of 3 and 6 um give 1.6 to 2.9 fC. Their slower
   recovery after the dn state was mended by cutting the dump capacitor to 0.5 pF.
-- An RC filter of 50 ns between the output and the replica amplifier drew charge from the output
+
+RC filter to the replica amplifier
+  An RC filter of 50 ns between the output and the replica amplifier drew charge from the output
   during each pulse, and taken from the dump node it held the trim off after the dn state. Dropped.
-- Without cascodes the sources lose about 6% at vddl - 0.3 V, and with a trim of 0.2 of the down
+
+Replica amplifier at its floor without cascodes
+  Without cascodes the sources lose about 6% at vddl - 0.3 V, and with a trim of 0.2 of the down
   current the amplifier's output reached its floor (ntrim 0.42 V at ss_hot). The trim is now 0.3.
-- With the 1.55 kOhm delay the rows stay open. The gain error is 27.3% at ss_hot, 22.4% at tt and
+
+Gain error, charge at zero skew and recovery with the 1.55 kOhm delay (open)
+  With the 1.55 kOhm delay the rows stay open. The gain error is 27.3% at ss_hot, 22.4% at tt and
   42.8% at ff_cold, against 20%. The charge at zero skew is 3.6, 2.4 and 4.3 fC against 1 fC, worst
   in the cycle after a 30 degree skew and at vctrl 0.3 V at ff_cold. Recovery takes 2 cycles at tt
-  and reads 10 at ss_hot and ff_cold, where the steady charge at zero skew stays above 1 fC.
-- Without cascodes the pump bench's lone-pulse mismatch spreads wider over the 20 samples: -9.0 to
+  and reads 10 at ss_hot and ff_cold, where the steady charge at zero skew stays above 1 fC. The
+  later figures with the 0.81 kOhm delay and with the cascoded pump are in the notes below.
+
+Wider mismatch without cascodes
+  Without cascodes the pump bench's lone-pulse mismatch spreads wider over the 20 samples, with -9.0 to
   7.4% at ss_hot, -11.2 to 5.8% at tt and -15.1 to 5.4% at ff_cold, against 3.5 to 7.3%, 1.6 to
   5.2% and -2.7 to 4.2% for the cascoded pump, and the worst is at vddl - 0.3 V. Replica amplifier
   inputs of 8 um by 1 um with 4 um long mirrors left it at -12.0 to 5.4% at tt, so the amplifier's
   offset does not set it. Not fixed. The spur improved at every corner (worst sample -76.8 dBc at
   ss_hot against -69.4 dBc).
 
-Phase detector reset pulse
---------------------------
+Phase detector reset pulse too long
+  The pulse that holds both pump switches on at zero phase read 191.7 ps at ss_hot, against our 150 ps
+  target. A scratch deck of the pfd alone into the pump's switch gates (ideal tail currents, ss_hot,
+  1 ps steps) showed where it went, counted from the later input edge at zero skew.
 
-The pulse that holds both pump switches on at zero phase read 191.7 ps at ss_hot, against our 150 ps
-target. A scratch deck of the pfd alone into the pump's switch gates (ideal tail currents, ss_hot,
-1 ps steps) showed where it went, counted from the later input edge at zero skew.
+  ============================================  ==========  ==========
+  Stage                                         NOR reset   now
+  ============================================  ==========  ==========
+  set node falls (not part of the pulse)        93 ps       44 ps
+  reset gate (two pmos in series, 12 um load)   127 ps
+  fast inverter                                             41 ps
+  arm discharge                                 40 ps       47 ps
+  set node pull-up                              46 ps       48 ps
+  set node low                                  213 ps      135 ps
+  switch gates, shortest to longest             166-188 ps  130-134 ps
+  ============================================  ==========  ==========
 
-============================================  ==========  ==========
-Stage                                         NOR reset   now
-============================================  ==========  ==========
-set node falls (not part of the pulse)        93 ps       44 ps
-reset gate (two pmos in series, 12 um load)   127 ps
-fast inverter                                             41 ps
-arm discharge                                 40 ps       47 ps
-set node pull-up                              46 ps       48 ps
-set node low                                  213 ps      135 ps
-switch gates, shortest to longest             166-188 ps  130-134 ps
-============================================  ==========  ==========
+  Each arm is now cleared by a stack of two nmos gated by both sides' fast nodes, where a fast node is
+  a light inverter off the set node. The set stack went from 2.52 to 9 um, so that the set node is at
+  ground before the clear comes. We tried these first.
 
-Each arm is now cleared by a stack of two nmos gated by both sides' fast nodes, where a fast node is
-a light inverter off the set node. The set stack went from 2.52 to 9 um, so that the set node is at
-ground before the clear comes. We tried these first:
+  - The stacks alone, with the old sizes, left a set node still falling through 2.52 um into about
+    22 um of gate when the clear came. The switch gates saw 102 to 140 ps and missed the rails (up
+    1.07 V, upb 0.11 V at 1.14 V), and the charge slope near zero phase rose to 5.3 times Icp (ideal
+    tails).
+  - A common reset, a NAND of the fast nodes and an inverter, gave the flattest charge (1.21 times Icp
+    near zero, ideal tails), but its five edges held the set node low for 226 ps.
+  - Three-stage drives from a shared inverter, to unload the set node, swallowed the pulse on the
+    three-inverter path (up 71 ps and 0.84 V), as in the earlier note.
+  - A small pmos that precharges the middle node of each clear stack removed the later side's charge
+    sharing, but it slowed the clear only at zero skew, which made a dead zone (0.3 times Icp).
+  - With about 25 um of gate on the arm, the 0.84 um precharge pair did not recharge it within half a
+    period at ss_hot, so each cycle's set depended on the cycle before. The pump bench's detector gain
+    then read 2.1 to 2.7. The pair is now 1.5 um.
+  - Shorter loops with the old 8/4 um drives shrank upb and dnb ahead of up and dn. At 147 ps the bench
+    read a detector gain of 2.6 and a spur 8 dB higher. The drives are now 10/5 um (up, dn) and
+    10/7 um (upb, dnb), and the far chain's inverters went from 0.42 to 0.84 um to keep far near twice
+    the pulse.
 
-- The stacks alone, with the old sizes, left a set node still falling through 2.52 um into about
-  22 um of gate when the clear came. The switch gates saw 102 to 140 ps and missed the rails (up
-  1.07 V, upb 0.11 V at 1.14 V), and the charge slope near zero phase rose to 5.3 times Icp (ideal
-  tails).
-- A common reset, a NAND of the fast nodes and an inverter, gave the flattest charge (1.21 times Icp
-  near zero, ideal tails), but its five edges held the set node low for 226 ps.
-- Three-stage drives from a shared inverter, to unload the set node, swallowed the pulse on the
-  three-inverter path (up 71 ps and 0.84 V), as in the earlier note.
-- A small pmos that precharges the middle node of each clear stack removed the later side's charge
-  sharing, but it slowed the clear only at zero skew, which made a dead zone (0.3 times Icp).
-- With about 25 um of gate on the arm, the 0.84 um precharge pair did not recharge it within half a
-  period at ss_hot, so each cycle's set depended on the cycle before. The pump bench's detector gain
-  then read 2.1 to 2.7. The pair is now 1.5 um.
-- Shorter loops with the old 8/4 um drives shrank upb and dnb ahead of up and dn. At 147 ps the bench
-  read a detector gain of 2.6 and a spur 8 dB higher. The drives are now 10/5 um (up, dn) and
-  10/7 um (upb, dnb), and the far chain's inverters went from 0.42 to 0.84 um to keep far near twice
-  the pulse.
+  The pump bench now gives these figures (schematic, signoff sim pump at each corner, nominal, 20
+  samples in brackets). The NOR reset's figures are nominal runs of the tree before this change.
 
-The pump bench now gives these figures (schematic, signoff sim pump at each corner, nominal, 20
-samples in brackets). The NOR reset's figures are nominal runs of the tree before this change.
+  =================  ===================  ===================  ===================
+  Figure             ss_hot               tt                   ff_cold
+  =================  ===================  ===================  ===================
+  pfd_reset (ps)     139.9 (137.6-145.9)  100.0 (98.1-104.2)   73.9 (72.7-77.8)
+    NOR reset        191.7                140.1                97.6
+  detector gain      1.42 (1.19-1.80)     1.13 (0.99-1.62)     1.49 (1.31-1.63)
+    NOR reset        1.30                 0.91                 1.12
+  static phase (ps)  -10.9                -5.7                 -0.9
+    NOR reset        -21.1                +0.2                 -2.8
+  spur (dBc)         -74.7 (-73.1 worst)  -74.7 (-72.6 worst)  -71.2 (-70.5 worst)
+    NOR reset        -70.8 (-69.4 worst)  -66.1                -69.0
+  mismatch (%)       2.4                  1.6                  1.5
+    NOR reset        4.6                  2.9                  -1.9
+  far width / pulse  2.37                 2.16                 2.18
+    NOR reset        1.88                 1.87                 1.79
+  =================  ===================  ===================  ===================
 
-=================  ===================  ===================  ===================
-Figure             ss_hot               tt                   ff_cold
-=================  ===================  ===================  ===================
-pfd_reset (ps)     139.9 (137.6-145.9)  100.0 (98.1-104.2)   73.9 (72.7-77.8)
-  NOR reset        191.7                140.1                97.6
-detector gain      1.42 (1.19-1.80)     1.13 (0.99-1.62)     1.49 (1.31-1.63)
-  NOR reset        1.30                 0.91                 1.12
-static phase (ps)  -10.9                -5.7                 -0.9
-  NOR reset        -21.1                +0.2                 -2.8
-spur (dBc)         -74.7 (-73.1 worst)  -74.7 (-72.6 worst)  -71.2 (-70.5 worst)
-  NOR reset        -70.8 (-69.4 worst)  -66.1                -69.0
-mismatch (%)       2.4                  1.6                  1.5
-  NOR reset        4.6                  2.9                  -1.9
-far width / pulse  2.37                 2.16                 2.18
-  NOR reset        1.88                 1.87                 1.79
-=================  ===================  ===================  ===================
+  The static phase error is worse at tt (5.7 ps against 0.2 ps) and better at the other two corners.
 
-The static phase error is worse at tt (5.7 ps against 0.2 ps) and better at the other two corners.
+  The detector stays linear through zero, with no dead zone and full swing at the switch gates at all
+  three corners. Its slope near zero phase is 5 to 10% above that of the NOR reset (1.40 at tt and
+  1.45 at ff_cold). The pump bench's detector gain takes three cycles in a row (-5, 0 and +5 ps), so
+  any memory from one cycle to the next enters it. We checked the slope in a scratch deck with this
+  tree's pump, where each skewed cycle sits between two zero-skew cycles and their mean is taken off.
+  The slope is given in units of Icp.
 
-The detector stays linear through zero, with no dead zone and full swing at the switch gates at all
-three corners. Its slope near zero phase is 5 to 10% above that of the NOR reset (1.40 at tt and
-1.45 at ff_cold). The pump bench's detector gain takes three cycles in a row (-5, 0 and +5 ps), so
-any memory from one cycle to the next enters it. We checked the slope in a scratch deck with this
-tree's pump, where each skewed cycle sits between two zero-skew cycles and their mean is taken off.
-The slope is given in units of Icp.
+  =================  ==========  ==========  ==========  ===========
+  Skew               ss_hot      tt          ff_cold     NOR, ss_hot
+  =================  ==========  ==========  ==========  ===========
+  +-5 ps             1.47-1.49   1.50-1.53   1.51-1.55   1.34-1.35
+  +-30 ps            1.35-1.44   1.33-1.43   1.30-1.38   1.32-1.33
+  +-100 ps           1.17-1.25   1.13-1.20   1.10-1.15   1.23-1.24
+  +-400 ps           0.99-1.01   0.99-1.01   0.99-1.01   0.99-1.01
+  =================  ==========  ==========  ==========  ===========
 
-=================  ==========  ==========  ==========  ===========
-Skew               ss_hot      tt          ff_cold     NOR, ss_hot
-=================  ==========  ==========  ==========  ===========
-+-5 ps             1.47-1.49   1.50-1.53   1.51-1.55   1.34-1.35
-+-30 ps            1.35-1.44   1.33-1.43   1.30-1.38   1.32-1.33
-+-100 ps           1.17-1.25   1.13-1.20   1.10-1.15   1.23-1.24
-+-400 ps           0.99-1.01   0.99-1.01   0.99-1.01   0.99-1.01
-=================  ==========  ==========  ==========  ===========
+  The rise near zero remains. A set node that is still falling when the clear comes ends its pulse
+  early, so the later side is cut short by an amount that grows from zero at zero skew to its full
+  value at about 100 ps. A sharper set node makes that amount smaller.
 
-The rise near zero remains. A set node that is still falling when the clear comes ends its pulse
-early, so the later side is cut short by an amount that grows from zero at zero skew to its full
-value at about 100 ps. A sharper set node makes that amount smaller.
-
-ref and fb now drive about 10.5 um of gate each (3.4 um before), while cml2cmos's output was sized
-for 20 fF. The loop bench and the whole top were not rerun with this detector.
+  ref and fb now drive about 10.5 um of gate each (3.4 um before), while cml2cmos's output was sized
+  for 20 fF. The loop bench and the whole top were not rerun with this detector. The loop bench was
+  later run with it (see "Loop with the 0.81 kOhm dump delay and the new pfd" under Loop bench).
 
 Pump dump switch against the new phase detector
------------------------------------------------
+  With the new phase detector the pump's 1.55 kOhm delay on its dump switch no longer matched the
+  up-to-upb lag, and recovery after the dn state took 10 cycles at tt and ff_cold. The figures below
+  are schematic runs of signoff sim pump_charge at each corner, nominal.
 
-With the new phase detector the pump's 1.55 kOhm delay on its dump switch no longer matched the
-up-to-upb lag, and recovery after the dn state took 10 cycles at tt and ff_cold. The figures below
-are schematic runs of signoff sim pump_charge at each corner, nominal.
+  ===========================  ==========  ==========  ==========
+  Figure                       ss_hot      tt          ff_cold
+  ===========================  ==========  ==========  ==========
+  gain error (%)               31.0        34.2        38.9
+    1.55 kOhm                  30.3        35.6        43.4
+  charge at zero skew (fC)     1.8         2.5         3.0
+    1.55 kOhm                  1.4         3.4         4.0
+  recovery (cycles)            2           2           1
+    1.55 kOhm                  3           10          10
+  ===========================  ==========  ==========  ==========
 
-===========================  ==========  ==========  ==========
-Figure                       ss_hot      tt          ff_cold
-===========================  ==========  ==========  ==========
-gain error (%)               31.0        34.2        38.9
-  1.55 kOhm                  30.3        35.6        43.4
-charge at zero skew (fC)     1.8         2.5         3.0
-  1.55 kOhm                  1.4         3.4         4.0
-recovery (cycles)            2           2           1
-  1.55 kOhm                  3           10          10
-===========================  ==========  ==========  ==========
+  We tried to make the dump switch follow the output switch by construction. These runs used the
+  bench's own deck with the cells swapped, in a scratch folder, at tt unless named.
 
-We tried to make the dump switch follow the output switch by construction. These runs used the
-bench's own deck with the cells swapped, in a scratch folder, at tt unless named.
+  - The dump switches driven by inverters off upb and dn, sized as the pfd's upb stage (10/7 um), gave
+    -4.3 to +11.6 fC at zero skew and a gain error of 103%. The extra gate on dn held its peak at
+    0.97 V, so at vddl - 0.3 V the sink's output switch hardly turned on.
+  - Smaller inverters (6/4 and 4/2.5 um) with the pfd's drives resized for the new loads (up 5/2.5,
+    upb 14/10, dn 14/7 and dnb 5/3.5 um) gave -5.0 to +9.5 fC. An inverter on the up side only, with
+    the sink's dump switch on dnb as before, gave -5.4 to +5.4 fC at tt and -5.3 to +8.1 fC at
+    ff_cold.
+  - The inverter puts both edges of the dump switch after those of the output switch. The dump switch
+    turns off while the output switch is on, so its channel charge goes to the output, and it turns
+    back on after the output switch is off, so it takes that charge from the dump node. Every cycle
+    then moves the channel charge into the output, most at vddl - 0.3 V where the dump pmos has the
+    largest overdrive. The charge cancels only if both edges of the dump switch fall inside the output
+    switch's on-time, and only up falls before upb rises, by no more than the pfd's lag.
+  - A 12 um dummy on the source node, switched one inverter after the dump switch, reversed the
+    transfer and overshot it (-7.4 to -0.5 fC, gain error 111%).
+  - The dump switch driven straight from up, with no resistor, gave 32.2%, 2.9 fC and 10 cycles at
+    tt.
+  - We kept the resistor and cut it to 0.81 kOhm for the shorter lag (1.09 kOhm gave 10 cycles at
+    ff_cold). Recovery is met at every corner. The charge at zero skew still moves with vctrl, from
+    -2.5 fC at 0.3 V to +0.9 fC at vddl - 0.3 V at tt, because the lag that a fixed delay matches
+    depends on where the switches' thresholds lie in the gate swing.
 
-- The dump switches driven by inverters off upb and dn, sized as the pfd's upb stage (10/7 um), gave
-  -4.3 to +11.6 fC at zero skew and a gain error of 103%. The extra gate on dn held its peak at
-  0.97 V, so at vddl - 0.3 V the sink's output switch hardly turned on.
-- Smaller inverters (6/4 and 4/2.5 um) with the pfd's drives resized for the new loads (up 5/2.5,
-  upb 14/10, dn 14/7 and dnb 5/3.5 um) gave -5.0 to +9.5 fC. An inverter on the up side only, with
-  the sink's dump switch on dnb as before, gave -5.4 to +5.4 fC at tt and -5.3 to +8.1 fC at
-  ff_cold.
-- The inverter puts both edges of the dump switch after those of the output switch. The dump switch
-  turns off while the output switch is on, so its channel charge goes to the output, and it turns
-  back on after the output switch is off, so it takes that charge from the dump node. Every cycle
-  then moves the channel charge into the output, most at vddl - 0.3 V where the dump pmos has the
-  largest overdrive. The charge cancels only if both edges of the dump switch fall inside the output
-  switch's on-time, and only up falls before upb rises, by no more than the pfd's lag.
-- A 12 um dummy on the source node, switched one inverter after the dump switch, reversed the
-  transfer and overshot it (-7.4 to -0.5 fC, gain error 111%).
-- The dump switch driven straight from up, with no resistor, gave 32.2%, 2.9 fC and 10 cycles at
-  tt.
-- We kept the resistor and cut it to 0.81 kOhm for the shorter lag (1.09 kOhm gave 10 cycles at
-  ff_cold). Recovery is met at every corner. The charge at zero skew still moves with vctrl, from
-  -2.5 fC at 0.3 V to +0.9 fC at vddl - 0.3 V at tt, because the lag that a fixed delay matches
-  depends on where the switches' thresholds lie in the gate swing.
+  The gain error is set by the 30 degree cycles, which deliver 0.61 to 0.84 of the pump current
+  times the skew at every corner. In such a cycle the output rises by 96 mV at its peak (tt, vctrl
+  0.3 V), and during the pulse the current into the filter sags from 130 to about 75 uA (tt,
+  vddl/2). The source node carries the drains of all the source fingers and has to follow the output
+  while the switch is on. The charge for that goes to the dump node once the pulse ends, so it never
+  reaches the filter. The sink node does the same for dn. We checked this in scratch runs at tt.
 
-The gain error is set by the 30 degree cycles, which deliver 0.61 to 0.84 of the pump current
-times the skew at every corner. In such a cycle the output rises by 96 mV at its peak (tt, vctrl
-0.3 V), and during the pulse the current into the filter sags from 130 to about 75 uA (tt,
-vddl/2). The source node carries the drains of all the source fingers and has to follow the output
-while the switch is on. The charge for that goes to the dump node once the pulse ends, so it never
-reaches the filter. The sink node does the same for dn. We checked this in scratch runs at tt.
+  - 100 fF added on the source node cut the charge at +30 degrees from 0.76 to 0.68 of Icp times the
+    skew at vddl/2, and left -30 degrees as it was.
+  - 100 fF added on the sink node cut -30 degrees from 0.72 to 0.59 and left +30 degrees as it was.
+  - The output's own capacitance matters little. The wire load at 60 fF in place of 10 fF moved the
+    gain error from 34.2 to 36.1%, and with none it read 33.8%.
 
-- 100 fF added on the source node cut the charge at +30 degrees from 0.76 to 0.68 of Icp times the
-  skew at vddl/2, and left -30 degrees as it was.
-- 100 fF added on the sink node cut -30 degrees from 0.72 to 0.59 and left +30 degrees as it was.
-- The output's own capacitance matters little. The wire load at 60 fF in place of 10 fF moved the
-  gain error from 34.2 to 36.1%, and with none it read 33.8%.
+  A smaller drain on each node (shorter source and sink devices) or a cascode would cut the loss, at
+  the cost of the mismatch and the headroom that led to dropping the cascodes. Not fixed.
 
-A smaller drain on each node (shorter source and sink devices) or a cascode would cut the loss, at
-the cost of the mismatch and the headroom that led to dropping the cascodes. Not fixed.
+  The pump bench on this tree gives the figures below (schematic, signoff sim pump at each corner,
+  nominal, 20 samples in brackets). The phase detector's own figures were taken with the cascoded
+  pump, so the change also holds the pump's rebuild, not only the shorter delay.
 
-The pump bench on this tree gives the figures below (schematic, signoff sim pump at each corner,
-nominal, 20 samples in brackets). The phase detector's own figures were taken with the cascoded
-pump, so the change also holds the pump's rebuild, not only the shorter delay.
+  =================  ===================  ===================  ===================
+  Figure             ss_hot               tt                   ff_cold
+  =================  ===================  ===================  ===================
+  pfd_reset (ps)     139.7 (138.2-144.8)  100.5 (98.2-105.3)   75.2 (74.1-78.5)
+    cascoded pump    139.9                100.0                73.9
+  detector gain      1.50 (1.21-1.61)     1.48 (1.17-1.77)     1.61 (1.36-1.98)
+    cascoded pump    1.42                 1.13                 1.49
+  static phase (ps)  0.0                  3.1                  6.6
+    cascoded pump    -10.9                -5.7                 -0.9
+  spur (dBc)         -80.9 (-79.4 worst)  -85.4 (-81.9 worst)  -83.2 (-81.1 worst)
+    cascoded pump    -74.7 (-73.1 worst)  -74.7 (-72.6 worst)  -71.2 (-70.5 worst)
+  mismatch (%)       -2.2 (-5.8 to 5.9)   -3.3 (-8.1 to 5.2)   -7.0 (-10.6 to 5.9)
+    cascoded pump    2.4                  1.6                  1.5
+  leakage (nA)       0.97                 -0.08                -0.23
+  =================  ===================  ===================  ===================
 
-=================  ===================  ===================  ===================
-Figure             ss_hot               tt                   ff_cold
-=================  ===================  ===================  ===================
-pfd_reset (ps)     139.7 (138.2-144.8)  100.5 (98.2-105.3)   75.2 (74.1-78.5)
-  cascoded pump    139.9                100.0                73.9
-detector gain      1.50 (1.21-1.61)     1.48 (1.17-1.77)     1.61 (1.36-1.98)
-  cascoded pump    1.42                 1.13                 1.49
-static phase (ps)  0.0                  3.1                  6.6
-  cascoded pump    -10.9                -5.7                 -0.9
-spur (dBc)         -80.9 (-79.4 worst)  -85.4 (-81.9 worst)  -83.2 (-81.1 worst)
-  cascoded pump    -74.7 (-73.1 worst)  -74.7 (-72.6 worst)  -71.2 (-70.5 worst)
-mismatch (%)       -2.2 (-5.8 to 5.9)   -3.3 (-8.1 to 5.2)   -7.0 (-10.6 to 5.9)
-  cascoded pump    2.4                  1.6                  1.5
-leakage (nA)       0.97                 -0.08                -0.23
-=================  ===================  ===================  ===================
-
-The reset pulse did not move. The worst sample's spur fell by 6 to 11 dB and the detector gain
-rose at every corner, while the mismatch is worst at vddl - 0.3 V, as in the note on the pump
-without cascodes.
+  The reset pulse did not move. The worst sample's spur fell by 6 to 11 dB and the detector gain
+  rose at every corner, while the mismatch is worst at vddl - 0.3 V, as in the note on the pump
+  without cascodes.
 
 Static phase error against the loop's fb edge
----------------------------------------------
-
-The pump bench gave +3.1, 0.0 and +6.6 ps of static phase error at tt, ss_hot and ff_cold, while the
-transistor loop held -2.90, -4.63 and -1.44 degrees (up to 37 ps). The notes below are schematic runs
-of signoff sim pump, nominal, with the pump of a35275a, which has no cascodes.
+  The pump bench gave +3.1, 0.0 and +6.6 ps of static phase error at tt, ss_hot and ff_cold, while the
+  transistor loop held -2.90, -4.63 and -1.44 degrees (up to 37 ps). The next six notes are schematic
+  runs of signoff sim pump, nominal, with the pump of a35275a, which has no cascodes.
 
 Bench blind to the slow fb edge
   The bench drove fb from a 60 ps source through 100 Ohm, but in the loop fb comes from cml2cmos,
@@ -795,7 +604,7 @@ Input edge difference in the set stacks
   2/4.8 um inverters.
   The pump bench then read -20.7 ps at ss_hot and +4.6 ps at ff_cold.
 
-Static phase error that moves with the corner
+Static phase error that moves with the corner (open)
   What stays after the buffers moves by about 25 ps between ss_hot and ff_cold. With a sharp fb the
   old pfd balanced at -8 ps at ss_hot (scratch, filter free), and the pump_charge bench shows the
   pump's charge near zero skew moving with the corner, so we take most of it to be the pump's. We
@@ -821,7 +630,7 @@ Static phase error that moves with the corner
   +9.7 ps (-1.06, +0.45 and +1.23 degrees), so the spread shrinks from about 21 to 18 ps but still
   does not fit inside 1 degree either way.
 
-Charge slope above the pump current near lock
+Charge slope above the pump current near lock (open)
   The charge per skew is 1.35 to 1.45 times the pump current over 10 degrees either side of the
   balance (823bb59). The pfd sets most of it. On 17d198f at ss_hot the difference of the upb and dn
   widths rises 1.24 times as fast as the skew over that span, and the charge 1.38 times. The later
@@ -841,13 +650,11 @@ Charge slope above the pump current near lock
   pulse, which pfd_reset does not leave at ss_hot. With the cascoded pump merged (7140b10) the gain
   reads 1.42, 1.36 and 1.34 at ss_hot, tt and ff_cold, within 0.03 of the pump without cascodes.
 
-Cascoded pump
--------------
-
-The pump is cascoded again, with the enable moved from a header and footer to the cascodes. The
-notes are schematic runs of signoff sim pump_charge and pump, nominal, at the corner named, on the
-tree of each change. The cascoded pump of 01aa812 reads a gain error of 29.5, 33.0 and 40.1%, 1.58,
-2.87 and 3.20 fC at zero skew and 2, 1 and 1 cycles of recovery at ss_hot, tt and ff_cold.
+Cascoded pump against the pump_charge rows
+  The pump is cascoded again, with the enable moved from a header and footer to the cascodes. The
+  next seven notes are schematic runs of signoff sim pump_charge and pump, nominal, at the corner named, on the
+  tree of each change. The cascoded pump of 01aa812 reads a gain error of 29.5, 33.0 and 40.1%, 1.58,
+  2.87 and 3.20 fC at zero skew and 2, 1 and 1 cycles of recovery at ss_hot, tt and ff_cold.
 
 Bias with every current off
   The references were cascoded on ncas, and ncas took its current from a copy of pbias, so the
@@ -884,7 +691,7 @@ Timestep too small at the end of the pfd's sizing run
   by chance. With 2 pF on each shared cascode line the deck runs to its end at every corner and make
   sizing passes. Not fixed at the cause.
 
-Charge gain error with cascodes
+Charge gain error with cascodes (open)
   The cascodes did not cut the gain error (29.5% at ss_hot against 31.0% before), because the loss
   is not on the fingers' drains. The switches' common node still follows the output through a
   30 degree pulse, the dump follower lags the output by up to 130 mV because the whole current of
@@ -902,26 +709,339 @@ Charge gain error with cascodes
   With the follower replaced by an ideal one in a scratch copy, the error read 22.7%. The follower
   is therefore worth about 7 points, and the switches' common node and the output node the rest.
 
-Charge at zero skew after a 30 degree cycle
+Charge at zero skew after a 30 degree cycle (open)
   At zero skew the charge stays under 0.8 fC except in the cycle after the +30 degree skew at vmid,
   which reads 1.6 fC at ss_hot. The output ends that skewed cycle about 30 mV high, and the charge
   held on the output node's own capacitance (switch drains, dummies, follower and amplifier inputs
   and the wire) reaches the filter in the next cycle. The attempts above gave 1.83, 3.0, 0.91 (with
   4 cycles of recovery) and 1.70 fC. Not fixed.
 
-Settling agreement
-------------------
+Bias
+----
 
-- The loop bench gave the model the pump current measured as charge over net on-time across the step
+Band gap held in a second state at ff_cold
+  The band-gap core settled at about 60% of its current from -30 to 80 C at ff_cold, with both
+  core diodes nearly off. There the two core nodes differ only by the tiny diode currents, so the
+  error amplifier's own offset balanced them, and node a sat above the start-up threshold. The pair
+  of the amplifier now has five fingers against four, about 7 mV of offset that always pushes the
+  current up in that region. The ratio R2/R1 was refitted for the extra offset.
+
+Varactor bias moved with supply and corner
+  vvar sits 0.2 V under vdd. Fed by a plain pmos mirror into rppd, it moved 3% between corners and
+  0.23 V per volt of vdd, partly from the drain-voltage dependence of the nmos sink feeding the pmos
+  line. vvar is now regulated by a pmos pair against a band-gap level, with cascoded nmos copies.
+
+Sweep over temperature found a false operating point
+  A dc sweep of temperature run after the transient, with en lifted by alter, followed a nonphysical
+  solution (the first point starts from the disabled state). The bench now sweeps temperature first,
+  with en held high, and drops en for the start-up transient.
+
+Core devices of another geometry than the outputs
+  Drawing the core mirror at 4/4 um against the 1/1 um fingers of every output, to cut mismatch, changed
+  the mirror ratio with temperature and spread the reference by 12 mV over -40 to 105 C. Likewise a core
+  resistor at 1 um width gave another temperature coefficient than the 0.5 um rppd that sets vr. The core
+  now uses the output's finger and the 0.5 um rppd of most receiving blocks.
+
+Core flicker past the quiet line
+  With the 40 kOhm and 6 pF quiet line the bias still gave 513 to 545 fs at the LO at ss_hot against our
+  100 fs (model's jitter functions on the committed fit, a35275a). Most of it was the flicker of the
+  band-gap core's 1/1 um pmos on pg, which reached the tail mirror through the quiet line and the
+  varactor taps through vr, between 30 kHz and 1 MHz. We put the quiet line, the vco mirror's gate and
+  the reference behind filters of 16 to 32 kHz, which a timer in the block bypasses during start-up.
+
+Reference filter too high
+  A first reference filter of 500 kOhm and 5 pF (64 kHz) still let the core's flicker give 58 fs through
+  the taps at ss_hot, most of it from 30 to 300 kHz, and the error amplifier's tail, fed from pg, added
+  its own share through the amplifier's loads. The filter is now 2 MOhm and the tail takes the quiet line.
+
+Bypass switch that barely conducted
+  The bypass of the vco mirror's filter was first a pmos whose source sat near 0.5 V. ibias_vco had only
+  reached 41.5 uA when the timer tripped, crept on with the filter's 5 us and settled after 2.6 us at
+  ss_hot, because its bulk at vdd raised its threshold. An nmos bypass settled it in 856 ns, and the
+  bypass is now a wider pmos with its bulk on its source (see "Whole chip's operating point lost with the
+  nmos bypass" below).
+
+Quiet line not settled when the timer tripped
+  With 20 pF on the quiet line and its 20 uA feed, the line had not settled when the bypass opened, and
+  vbias, ibias_vco and vvar still moved at 5 us at ss_hot. We doubled the feed to 40 uA and took 12 pF.
+
+vvar slewed too slowly
+  The vvar output mirror slews 16 pF, and 5 pF more across the divider, at about 0.6 V/us, so vvar took
+  2.5 us at ss_hot. A copy of the output device doubles the drive while the timer runs, and vvar now
+  settles in 1.26 us.
+
+Longer vco mirror lost current
+  Drawing the vco mirror at 20/4 um raised its diode's VSG and lowered the drain of the folded sink, and
+  ibias_vco fell by 3.5% at every corner (43.70 against 45.21 uA at ss_hot). We widened the sink from
+  9.6 to 9.95 um, which gives 45.22, 52.00 and 60.46 uA at ss_hot, tt and ff_cold against 45.21, 52.10
+  and 60.88 uA before.
+
+vbias pull-down too weak for 50 pF
+  With 50 pF from vbias to vdd the bench's off current rose to 27 uA at ss_hot, because the 16 um
+  pull-down had not emptied the capacitor after the zero-state start. We widened it to 40 um, and the
+  off current is 195 nA.
+
+Whole chip's operating point lost with the nmos bypass
+  With the vco mirror's filter bypassed by an nmos, the power bench's operating point of the whole chip
+  at tt ended in NaN in the core pair's thermal node, and gmin and source stepping failed, as they did
+  with the resistor alone and with a transmission gate (operating point of the bench's deck alone). A
+  pmos bypass from run converges in 5 s, and with its bulk on its source and 8 um of width it also
+  conducts near 0.5 V, so ibias_vco settles in 755 ns at ss_hot.
+
+Loop bench and top netlist
+--------------------------
+
+Tank started by an .ic
+  An ``.ic`` of vdd plus and minus 0.1 V on the tank nodes made the operating point fail (the HBT
+  thermal limiter received NaN), because the coil shorts tp to tn at DC and the forced nodes drove a
+  large current through it. The bench starts the tank with a 20 fC current kick from a source on the
+  top's inner nets (``Ikick xtop.tp xtop.tn``).
+
+PFD latched dn during the warm-up
+  With the reference held low during a warm-up, the PFD latched dn on the first feedback edge. A
+  reference that then started ahead of the feedback was paired with the wrong feedback edge, and the
+  loop saw nearly a full period of error of the wrong sign. The bench now clears the PFD with one
+  short reference pulse after a feedback edge before it starts the aligned reference.
+
+Pump gated by cp_en during the warm-up
+  Gating the pump with cp_en during the warm-up disturbed the mixed settling run at tt by 110 mV on
+  vctrl and an 80 degree phase excursion (0.88 us to settle). The pump's replica loop starts from its
+  disabled state and needs about a microsecond after en rises. The bench keeps cp_en high from the
+  operating point on, as the logic does during acquisition.
+
+Reference placed from a separate probe run
+  Placing the reference from the feedback edges of a separate probe run failed on transistors (first
+  error -38 degrees instead of +10, vctrl fell 335 mV in ten cycles). The prescaler free-runs near
+  720 MHz until the tank has started, so the edge it settles on differs from one deck to the next. The
+  transistor runs now find the feedback phase in the same run (stop, measure, alter, resume). The
+  mixed run, whose twins start the same way every time, keeps the probe.
+
+vctrl pulled down by a latched dn
+  The PFD's operating point came out with dn latched high, and with the pump on it pulled vctrl from
+  0.49 V to 0.09 V during a 7 ns warm-up. The operating point of the whole top also failed to
+  converge with vctrl forced by an ``.ic`` or by an ideal source (it converged with neither, and with
+  a source through 100 Ohm). vctrl is now held through 100 Ohm during the warm-up, which also takes
+  the latched pump current, and the resistor is raised to 1 TOhm when the aligned reference starts.
+
+XSPICE delays below 1 ps
+  XSPICE delays below 1 ps are raised to 1 ps with a warning, so the twins use 1 ps for their gates.
+
+Behavioural oscillator integrating its whole phase
+  The behavioural oscillator first integrated its whole phase on a node, whose operating point came
+  out at several volts from the integrator's shunt resistor. The integrator current is now held off at
+  time zero and only the departure from the lock frequency is integrated.
+
+Slow mixed settling run
+  A settling run with the per-block twins of the oscillator and dividers and the transistor PFD took
+  5.7 ms a point at 50 points per oscillator cycle (12 minutes for 1.2 us). The mixed run now uses a
+  joint twin of oscillator and feedback divider, whose divided phase makes the feedback edge, and a
+  10 ps step (4 minutes for 0.6 us at tt).
+
+No operating point with the new blocks
+  The whole transistor top found no operating point in the loop bench once the new blocks were in
+  (nan in the npn13G2 thermal limiter, in every run with the pump on and in some fit levels without
+  it). With the reference low at DC the PFD and both dividers start on one side, as in the power
+  bench. Every deck now holds the reference high at DC and moves it by its falling edge, and every
+  loop deck converges at tt.
+
+Ten-cycle run failing at tt
+  With the lock decision's magnitude checks, the ten-cycle run fails at tt. The first cycle's net
+  charge is 3.63 times Icp times the starting error, and the phase error departs 1.87 degrees from the
+  model's prediction. The pump's charge does not follow the phase error. After the warm-up's long dn
+  state it gives 60 to 74 fC a cycle for about eight cycles, its sink falls to about half current
+  below 0.4 V during a 1 ns pulse, and switch spikes of 200 to 400 uA on the 0.2 pF of C2 set the net
+  charge. At 0.57 V its sign is wrong for a +10 degree error. Not fixed. The pump needs its switch
+  charge cancelled and its sink kept in saturation down to 0.3 V. This was later mended by the
+  pump's dump node (see "Ten-cycle run with the dump node" below).
+
+Pump charge after cp_en rises
+  After cp_en rises the pump adds about +31 fC every cycle for over 50 ns whatever the error, so the
+  settling run swung to -124 degrees and took about 1.3 us to settle. The reference step now comes
+  1.5 us after the pump is enabled.
+
+Feedback edge moving after the tank starts
+  The chain needs about 15 ns after the tank starts, and the feedback edge moves about 100 ps in that
+  time through cml2cmos's input coupling. The bench realigns the reference before opening the hold.
+
+Operating point lost at a fit level
+  With the five-section varactors the whole top's operating point failed at the second fit level at
+  tt and ff_cold (nan in the npn13G2 thermal limiter). That level is exactly vddl/2, and 0.1 mV away
+  it converged, so the varactors were not the cause. A pair of npn13G2 on a shared emitter node fed by
+  a MOS tail takes NaN in its self-heating node on the first Newton step unless the emitter node
+  starts within about 0.1 V of its solution, as one prescaler pair on its own shows at ff_cold. Small
+  decks recover by gmin stepping, but in the whole top the outcome depends on rounding. At ff_cold most
+  levels then failed with gmin stepping, source stepping, noopiter, rshunt or a guess of the core's
+  tail. The bench now keeps an operating point of the top (written at tt, band 2, 0.35 V) and starts
+  the first operating point of a corner from it through .nodeset, and every later run of the top from
+  that corner's own solution. The fit then converged at every level of bands 2 to 4 at ff_cold without
+  stepping, and at tt and ss_hot after gmin stepping. A deck whose operating point still fails is run
+  again with a guess of the core's tail voltage, then with noopiter.
+
+cml2cmos resting mid-rail
+  At tt and ss_hot cml2cmos rests balanced at DC, because its input is AC-coupled with both gates on
+  one bias. fb and the CMOS gates behind it (PFD, div4, edgemon) then sit mid-rail, where the
+  operating point is badly conditioned and needs gmin stepping even from a close guess. Not fixed in
+  the loop bench. cml2cmos needs a few mV of built-in input offset so that fb rests at a rail.
+
+Numerical error in the oscillator twin
+  The settling run at ss_hot stopped on a numerical error in the oscillator twin (-1.18e174 squared
+  out of range), after a Newton step had taken vctrl far outside the supply. The twins now clamp
+  vctrl's excursion to 0 to vddl and square it as a product. Both ss_hot settling runs since reached
+  their stop time with no error in the log.
+
+Ten-cycle run with the dump node
+  With the pump's dump node (merged from the pump's branch) the ten-cycle run passes at ss_hot and
+  tt. The phase error falls from 9.46 to 1.09 degrees at ss_hot, where the model predicts 3.86, and
+  from 9.89 to 2.67 at tt against 3.96. The first cycle's charge is 1.39 and 1.31 times Icp times the
+  starting error.
+
+Settling faster than the model
+  The settling runs lock at ss_hot and tt, but settle in 0.100 and 0.040 us after the 10 degree step
+  where the model gives 0.1265 and 0.0981 us (26.5 and 145.4% apart). The model takes a linear pump
+  at the current measured across the step (118.0 and 161.8 uA), while the pump_charge bench reads a
+  gain error of 27.3% at ss_hot and 22.4% at tt. Not separated further.
+
+Loop with the 0.81 kOhm dump delay and the new pfd
+  With the pump's 0.81 kOhm dump delay and the new pfd merged, the loop locks at every corner
+  (ten-cycle run and settling run, signoff sim of the loop bench at each corner). The ten-cycle phase
+  error falls from 9.37 to 1.87 degrees at ss_hot, 9.82 to 3.45 at tt and 9.85 to 3.97 at ff_cold,
+  with first-cycle charges of 1.24, 1.17 and 1.23 times Icp times the starting error. The settling
+  runs still settle about twice as fast as the model (0.0886, 0.0714 and 0.0743 us against 0.1912,
+  0.1906 and 0.1737 us).
+
+Model given the pump current over net on-time
+  The loop bench gave the model the pump current measured as charge over net on-time across the step
   (96.6 uA at ss_hot), while the loop sees the charge over the phase error (118.9 uA), because the
   PFD's net on-time is not the phase error near zero. Recomputed from the loop helper's ss_hot
   waveforms, the model's settle time moves from 0.1912 to 0.1243 us against the run's 0.0886 us.
-  Fixed: the model now takes the charge over phase error (settling_pump_gain_ua).
-- At tt and ff_cold that change moves little (119.3 and 114.8% apart). The model and the run fall
-  alike after the step, but each overshoots by about the 1 degree band (tt: 1.15 degrees in the
-  model, 0.93 in the run) and returns slowly, so one ends its settling at the end of the fall and the
+  We fixed it by giving the model the charge over phase error (settling_pump_gain_ua). This was later
+  replaced, and the model now takes nothing from the settling run (see "The settling comparison was
+  fitted to the run it judged" under Loop model).
+
+Settling comparison ill conditioned at tt and ff_cold (open)
+  At tt and ff_cold that change moves little (119.3 and 114.8% apart). The model and the run fall
+  alike after the step, but each overshoots by about the 1 degree band (1.15 degrees in the model
+  and 0.93 in the run at tt) and returns slowly, so one ends its settling at the end of the fall and the
   other at the end of the tail. Not fixed. A loop with less overshoot would make the comparison
-  well conditioned, which needs the filter's zero moved and the bandwidth rows rechecked.
+  well conditioned, which needs the filter's zero moved and the bandwidth rows rechecked. The
+  comparison later went to one function with a 0.3 degree band (next note).
+
+Settling comparison judged by chance
+  The settling comparison read 40 to 119% apart at the three corners with a 1 degree band, because
+  both responses overshoot by about 1 degree and each settled at the end of its fall or of its tail
+  by chance. The run and the model were also judged by two functions with different origins and
+  final values. Both now go through one function (``step_settling``) with a 0.3 degree band about
+  each response's own static error, from the first reference edge after the step, over 200 cycles
+  each.
+
+Settling run too short for the comparison
+  The 0.75 us settling run left 122 cycles after the step, and the fitted models need 155 to 175
+  before the last 32 drift by under 0.1 degree. We first made the run 1.2 us with the step 0.55 us
+  after the pump's start, by which time the model's acquisition from 10 degrees drifts by under 0.1
+  degree over 32 cycles. At ff_cold the run's own acquisition was slower (a time constant of some 85
+  cycles), its error still drifted by 0.105 degree over the 32 cycles before the step, and the bench
+  gave no settle figure (loop bench of f304f3e at ff_cold). The step now comes 0.8 us after the
+  pump's start in a 1.45 us run.
+
+Loop bench over its 10 minute aim (open)
+  The loop bench took about 25 minutes at ss_hot. The ten-cycle run cost most of it, 8 to 10 minutes
+  for some 43,000 steps at 50 points a tank cycle, and 10 of its 14 held cycles were about 40% of
+  that. The fit walked from band 2 with three levels a band and two fine levels, 8 to 11 whole-top
+  runs of 30 to 40 s, and the settling run took 7.3 to 8 minutes for 2 us. These are the attempts.
+
+  - We held the filter for 4 cycles (26,000 steps), started the fit at the fitted model's band
+    nearest 10.85 GHz, fitted the lock voltage from three levels, and stepped the settling run
+    0.4 us after the pump's start in a 0.75 us run, where the lock decision before the step still
+    holds at ss_hot and tt. The runs at ss_hot took 14.7 minutes with the machine loaded (fit 2.81,
+    ten cycles 7.92, settling 3.98), where the same ten-cycle run had taken 5.38 minutes on a quieter
+    machine.
+  - With the pump's 0.81 kOhm dump delay and the new pfd merged, the runs took 13.96, 12.44 and
+    11.93 minutes at ss_hot, tt and ff_cold with the three corners running side by side (11.5 to
+    12.8 minutes of wall time each), still over the 10 minute aim.
+  - The longer settling run of the previous note adds about 2.7 minutes to the bench (1.45 us took
+    5.7 to 5.9 minutes with the machine loaded, where 0.75 us would take about 3.1). The ten-cycle
+    run gave the divider's timing to the settling run, so the two ran one after the other. The timing now comes from a run of its own
+    at the lock voltage (1.0 to 1.5 minutes), and the ten-cycle run goes beside it and the settling
+    run. The loop benches of ca45a4f, run one ngspice job at a time, took 16.5, 16.1 and 15.7 minutes
+    of runs at tt, ss_hot and ff_cold. From their run times the bench takes about 9.5, 9.7 and 8.3
+    minutes with two runs at a time, where the former order with the 0.75 us run comes to about 11.9,
+    11.0 and 11.5 minutes under the same load. Two runs at a time were not measured here.
+
+  The 10 minute aim is still open. The tank step is the lever left, and it moves every fit and
+  transistor run together.
+
+Settling comparison missing at every corner (open)
+  The settling comparison misses at every corner with the shared settle function, by 76.5%, 65.8% and
+  22.5% at tt, ss_hot and ff_cold (run 0.2007, 0.2303 and 0.4038 us against the model's 0.3542,
+  0.3820 and 0.3129 us, loop bench of ca45a4f, schematic, step at 0.8 us). The run comes back from
+  its 1.2 to 1.4 degree overshoot in a few tens of cycles, while the model's 1.0 to 1.3 degree
+  overshoot decays with the slow zero of the filter. The cause is the detector's gain, which is not
+  linear near lock. Across the step the charge per phase error is 118.7 uA at ss_hot, but a straight
+  line through each cycle's charge against its phase error gives 149 uA over the overshoot (-1.4 to
+  -0.3 degree) and 31 uA from 5 to 10 degrees (272 and 41 uA at tt, 320 and 55 uA at ff_cold). So
+  the run needs far less phase error after the overshoot to undo the charge of the fall. We made
+  three attempts, all on the bench's own figures:
+
+  * The shared function with the step at 0.55 us read 4.6% at tt and 227.4% at ss_hot (loop bench of
+    1d79614 and bc0ac1f). The tt figure was chance. The run's tail lay 0.30 to 0.33 degree below its
+    static error for cycles 40 to 58, and one cycle at 129 read 0.308 degree below it, which alone
+    set the run's 0.3687 us (0.17 us without it).
+  * With the model's linear pump swept from 123.5 to 250 uA, replayed from the first ss_hot run's
+    figures, the model settles in 0.3716 to 0.187 us, never within 20% of that run's 0.1135 us. With its first
+    crossing matched to the run's (160 uA, cycle 15.0 against 15.3) it takes 0.3037 us.
+  * The model put through the run's own sequence, a 10 degree start and the step after the run's 193
+    reference cycles, replayed from the first runs, gave 0.2971 us at ss_hot (162%) and 0.3034 us at tt
+    (17.7% against the 0.3687 us that rested on one cycle).
+
+  Not mended. A linear pump cannot give the run's tail, so the model needs the detector's charge
+  against phase from the pump bench at the corner. The best figure is 22.5% at ff_cold, and the row
+  is still open. The later model is in "The model's pump gain was the DC current" under Loop model.
+
+Pattern every fourth reference cycle
+  The settling run's phase error carries a pattern that repeats every fourth reference cycle, the
+  rate of lo_ctrl's clock from div4. At ff_cold one cycle in four reads 0.2 to 0.3 degree below its
+  neighbours, and at tt single cycles read about 0.25 degree low in the first 100 cycles before the
+  step. It moves the straight-line drift over 32 cycles by several hundredths of a degree. Not
+  separated yet, whether it comes from div4 and the logic's bridges or from the time step.
+
+Fit operating point needs source stepping at tt
+  The fit's operating point at tt still needs source stepping after dynamic and true gmin stepping
+  fail, both in the seed run (44 s) and in the first level run started from that seed's own solution.
+  Not mended (cml2cmos rests mid-rail, as noted above).
+
+Whole chip
+----------
+
+Power bench operating point
+  The power bench forced the tank with an .ic across the coil, which broke the whole top's operating
+  point. A 20 fC kick across the tank replaced it and the bench converged at tt. Later block changes
+  broke it again, with nan in the npn13G2 thermal limiter under every stepping method. With the
+  reference low at DC the PFD and both dividers start on one side. The bench now starts the reference
+  high, and the operating point converges at tt. A 0.3 ns check at ff_cold still does not converge,
+  and the row is held at tt only.
+
+Logic's lock state lost in the power bench
+  A nodeset could not hold the logic's lock state in the power bench, because gmin stepping starts
+  from zero and resets every flip-flop. Every node of the gate netlist, cell internals included, is
+  now forced with .ic from a gate-level run in lock, and the logic runs in a deck of its own at its
+  own time step (one deck with the chip would cost about 0.37 s a point at the oscillator's step).
+
+Logic
+-----
+
+amp_hi left high after one step of trim refinement
+  One step of trim refinement left amp_hi high in lock for up to 2.2 us, because the fitted trim code
+  moves 1.1 to 1.3 codes a band (9 at band 0 to 17 at band 7 at ss_hot). The refinement now walks one
+  code at a time to the highest code with amp_hi low, and a relock onto a new band refines it too.
+
+Lock flag came last
+  With a fixed 2.0 us acquire wait the lock flag came last, and the lock time read 18.2 to 19.0 us.
+  The lock check now starts 0.73 us after the loop closes, and the lock time is 16.95 to 17.69 us
+  (logic bench on the three fits).
+
+Single write of N went to a manual acquire
+  A single write of a new N with cal_en high after manual mode went to a manual acquire. cal_en is
+  now taken from the same CTRL frame.
 
 Loop model
 ----------
