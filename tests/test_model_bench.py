@@ -261,3 +261,14 @@ def test_model_trajectory_around_a_step(step_deg):
     assert np.mean(errors[500:600]) == pytest.approx(0.5, abs=0.02)
     assert errors[600] == pytest.approx(0.5 + step_deg, abs=0.3)
     assert np.mean(errors[-50:]) == pytest.approx(0.5, abs=0.02)
+
+
+def test_ten_cycle_prediction_falls_from_its_start():
+    from benches.loop.compare import loop_params, predicted_errors
+    from sim.ngspice import corner_named
+    params = loop_params(corner_named("tt"), loop_fit(), loop_blocks(offset_deg=0.0))
+    vctrl = 0.6
+    errors = predicted_errors(params, 3, 10.0, 10.85e9, 850e6, [vctrl, vctrl, vctrl])
+    assert errors.size == 11
+    assert errors[0] == pytest.approx(10.0, abs=0.5)
+    assert 0 < errors[-1] < errors[0] - 2

@@ -4,7 +4,7 @@ import numpy as np
 
 from benches.loop.netlist import F_REF, RATIO, WINDOW_EDGE
 from measure.wave import MeasureError
-from model.loop import LoopError, LoopParams, settle
+from model.loop import LinearCurve, Loop, LoopError, LoopParams, settle
 
 # The model's hold and start-up inputs play no part in these runs, so they carry placeholders.
 UNUSED = dict(bias_start=0.0, hold_resistance=1e3)
