@@ -451,31 +451,40 @@ fitted in the same bench run, and takes hold, cp_en and far_clr from lo_ctrl thr
 ten-cycle run has every block on transistors, starts in lock, and is judged against the model's
 prediction from the oscillator's own frequency measured in its warm-up.
 
-In the CI run of 0241211 the loop locks on transistors at every corner.
-
 .. list-table::
    :header-rows: 1
 
-   * - Figure (loop bench, schematic, CI run of 0241211)
+   * - Figure (loop bench, schematic, signoff sim of 39f2ef3, each corner alone)
      - tt
      - ss_hot
      - ff_cold
+   * - locked (ten transistor cycles and the settling run)
+     - yes
+     - yes
+     - yes
    * - band and lock vctrl of the fit
-     - 3, 0.640 V
-     - 1, 0.610 V
-     - 5, 0.588 V
+     - 3, 0.642 V
+     - 1, 0.611 V
+     - 5, 0.591 V
    * - oscillator gain at lock
-     - 840 MHz/V
-     - 816 MHz/V
+     - 838 MHz/V
+     - 815 MHz/V
      - 870 MHz/V
+   * - C3 with the vctrl load, the same in the model
+     - 0.446 pF
+     - 0.442 pF
+     - 0.456 pF
    * - first cycle's charge over Icp times the error
-     - 1.17
-     - 1.24
-     - 1.23
+     - 0.93
+     - 0.97
+     - 0.96
    * - static phase error in the settling run
-     - -2.90 deg
-     - -4.63 deg
-     - -1.44 deg
+     - -0.10 deg
+     - -1.12 deg
+     - +1.16 deg
+
+The loop locks on transistors at every corner in these runs, with the cascoded pump, the buffered
+pfd and the filtered bias.
 
 .. image:: img/lock_transient.png
 
@@ -510,69 +519,69 @@ from 10 degrees is slower than the model's at ff_cold.
 .. list-table::
    :header-rows: 1
 
-   * - Figure (loop bench, schematic, runs of ca45a4f)
+   * - Figure (loop bench, schematic, signoff sim of 39f2ef3, each corner alone)
      - tt
      - ss_hot
      - ff_cold
    * - static error before the step, run
-     - -2.739 deg
-     - -4.522 deg
-     - -1.022 deg
+     - -0.100 deg
+     - -1.117 deg
+     - +1.160 deg
    * - static error before the step, model
-     - 0.000 deg
-     - 0.000 deg
-     - 0.000 deg
+     - +1.455 deg
+     - +1.309 deg
+     - +1.343 deg
    * - settle time after the 10 degree step, run
-     - 0.2007 us
-     - 0.2303 us
-     - 0.4038 us
+     - 0.2863 us
+     - 0.5627 us
+     - 0.3343 us
    * - settle time after the 10 degree step, model
-     - 0.3542 us
-     - 0.3820 us
-     - 0.3129 us
+     - 0.3087 us
+     - 0.3355 us
+     - 0.2630 us
    * - first crossing of the static error, run
-     - cycle 15.16
-     - cycle 15.34
-     - cycle 13.25
+     - cycle 20.05
+     - cycle 21.73
+     - cycle 18.53
    * - first crossing of the static error, model
-     - cycle 20.16
-     - cycle 20.47
-     - cycle 18.62
+     - cycle 22.01
+     - cycle 23.43
+     - cycle 20.67
    * - peak overshoot, run
-     - 1.271 deg
-     - 1.445 deg
-     - 1.187 deg
+     - 1.514 deg
+     - 1.480 deg
+     - 2.058 deg
    * - peak overshoot, model
-     - 1.151 deg
-     - 1.025 deg
-     - 1.307 deg
+     - 1.625 deg
+     - 1.402 deg
+     - 2.063 deg
    * - drift over the last 32 of 200 cycles, run
-     - 0.033 deg
-     - 0.065 deg
-     - -0.051 deg
+     - 0.018 deg
+     - 0.044 deg
+     - -0.005 deg
    * - drift over the last 32 of 200 cycles, model
-     - 0.060 deg
-     - 0.067 deg
-     - 0.040 deg
+     - 0.031 deg
+     - 0.050 deg
+     - 0.004 deg
    * - settle_error_pct
-     - 76.5%
-     - 65.8%
-     - 22.5%
-   * - the model's pump, charge per phase error across the step
-     - 128.8 uA
-     - 118.7 uA
-     - 145.8 uA
+     - 7.8%
+     - 40.4%
+     - 21.3%
+   * - the model's detector gain, Q(phi) slope at its static offset
+     - 179.1 uA
+     - 159.2 uA
+     - 204.2 uA
 
 The loop locks before and after the step at every corner, and the ten-cycle run passes at every
-corner (first cycle's charge 1.17, 1.24 and 1.23 times Icp times the error at tt, ss_hot
-and ff_cold). The settle times do not agree. settle_error_pct is 76.5%, 65.8% and 22.5% against the
-20% limit. The run comes back from its overshoot in a few tens of cycles, while the model's
-overshoot decays with the filter's slow zero. The detector is not linear near lock. A straight line
-through each cycle's net charge against its phase error in the settling runs gives 31 to 55 uA from
-5 to 10 degrees and 149 to 320 uA over the overshoot (-1.3 to -0.3 degree), while the model takes one
-linear pump, the charge per phase error across the step in the same run. So the model's pump is
-still taken from the run that it judges, and it cannot give the run's tail. The row needs a model
-that takes the detector's charge against phase from the pump bench at the corner.
+corner (first cycle's charge 0.93, 0.97 and 0.96 times Icp times the error at tt, ss_hot and
+ff_cold). The model now takes its pfd, pump, detector and filter from the model bench's block runs
+made at the corner inside the loop bench, and nothing from the run that it is compared with. The
+first zero crossings lie two cycles apart and the overshoots agree within 0.12 degree, so the two
+responses part only in the last tenths of a degree of the tail. settle_error_pct is 7.8% at tt and
+40.4% and 21.3% at ss_hot and ff_cold, against the 20% limit. The run's own static error before the
+step differs from the model's by 1.6 and 2.4 degrees at tt and ss_hot, and the run carries a small
+disturbance every fourth reference cycle, at lo_ctrl's clock, which the model does not have. At
+ss_hot that keeps the run just outside the 0.3 degree band until 0.56 us.
 
 The settling run is 1.45 us, still shorter than the lock count of 512 reference cycles, so lo_ctrl's
 lock output is not reached in it.
@@ -942,8 +951,9 @@ Open items
 The rows that are not met and the parts that are not built yet are listed in the project's pending
 list, which CI prints. The main ones for a user are these.
 
-- lock on transistors with the magnitude checks of the lock decision, and the settling agreement
-  with the model, both held back by the pump's charge error;
+- the settling agreement with the model, because the detector's charge per phase error is not
+  linear near lock and the run and the model part in the overshoot's tail;
+- the pump's charge gain and offset, which the cascodes did not bring down;
 - the I/Q phase error at the least tank amplitude;
 - the static phase error at ss_hot and ff_cold, the detector gain near lock, and the pump's up/down
   mismatch;

@@ -66,7 +66,8 @@ yet and every bench stand-in stands in `signoff/pending`, which CI prints.
 
 ## Commands
 
-On a fresh machine with the kit, ngspice, Icarus, Yosys and `signoff` installed:
+On a fresh machine with the kit under `$PDK_ROOT`, the kit's OpenROAD flow under `$FLOW_HOME`, ngspice,
+Icarus, Yosys and `signoff` installed:
 
 ```
 make lock-typical
@@ -86,6 +87,12 @@ items. `.ci/run` installs what it needs and calls `make build` and `make test`. 
 35.2 minutes of wall time on 8 cores (2109 s), over the 30 minutes that it aims at, and ended in
 SIGNOFF OPEN with the planted faults caught (490 s). The specification rows took 1409 s, in which
 the loop bench ran 12.8 to 13.4 minutes a corner.
+
+`make refit` runs the model bench at tt, ss_hot and ff_cold and writes the loop model's parameters
+to `model/fitted/`. It must be run whenever a block that the model measures changes, because the
+model bench holds a fresh fit against the committed one and fails a stale file. The stored operating
+point of the top is written again with `benches/loop.py --corner tt --band 2 --write-seed` whenever a
+block of the top changes.
 
 Make targets outside CI: `make crossings` (every block's shortest bench at the crossings of the
 specification's ranges, results under `runs/crossings`), `make loop-full` (the whole transistor loop
