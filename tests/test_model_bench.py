@@ -272,3 +272,17 @@ def test_ten_cycle_prediction_falls_from_its_start():
     assert errors.size == 11
     assert errors[0] == pytest.approx(10.0, abs=0.5)
     assert 0 < errors[-1] < errors[0] - 2
+
+
+def test_cycle_frequency_is_the_mean_over_the_period_in_lock():
+    # With the detector's static offset the pump pulses every cycle, and the ripple on vctrl would
+    # put a sample at the cycle's end about a ppm off the feedback rate.
+    from benches.loop.compare import loop_params
+    from model.loop import Loop, lock_voltage
+    from sim.ngspice import corner_named
+    params = loop_params(corner_named("tt"), loop_fit(), loop_blocks(offset_deg=1.5))
+    loop = Loop(params, 3, lock_voltage(params, 3))
+    cycles = [loop.step() for _ in range(2500)]
+    target = params.ratio * params.f_ref
+    assert abs(cycles[-1].frequency / target - 1) < 1e-8
+    assert np.mean([cycle.frequency for cycle in cycles[-100:]]) == pytest.approx(target, rel=1e-9)
