@@ -25,44 +25,51 @@ each corner to block runs on transistors, and the logic's bench closes lo_ctrl a
 
 ## Results
 
-Figures from the whole `signoff run signoff/lo.toml` of 0241211 in a clean clone (the CI run),
-on schematics with estimated wire loads. "Schematic" means the transistor netlists in `blocks/`,
-with no layout extracted, and "model" the loop model fitted at the corner to block runs on those
-netlists. Rows with mismatch take the worst of 20 fixed-seed samples at each corner.
+Figures from the whole `signoff run signoff/lo.toml` of 589f17d in a clean clone (the CI run), on
+schematics with estimated wire loads. "Schematic" means the transistor netlists in `blocks/`, with no
+layout extracted, and "model" the loop model fitted at the corner to block runs on those netlists.
+Rows with mismatch take the worst of 20 fixed-seed samples at each corner.
 
 | Row | Limit | Worst figure | Where | Run |
 |---|---|---|---|---|
 | tuning_low | at most 10.42 GHz | 10.22 GHz | ff_cold | osc, schematic |
 | tuning_high | at least 10.93 GHz | 11.20 GHz | ss_hot | osc, schematic |
-| band_overlap | at least 25% | 54.74% | ss_hot | osc, schematic |
-| bc_reverse_margin | at least 0 mV, -40 and 105 C | 57.7 mV | ff_cold | osc, schematic |
-| squegging_margin | at least 1 | 1.62 | ff_cold | osc, schematic |
+| band_overlap | at least 25% | 54.71% | ss_hot | osc, schematic |
+| bc_reverse_margin | at least 0 mV, -40 and 105 C | 53.7 mV | ff_cold, -40 C | osc, schematic |
+| squegging_margin | at least 1 | 1.63 | ff_cold | osc, schematic |
 | peak_vce (project) | at most 1.6 V | 1.39 V | ss_hot, -40 C | osc, schematic |
-| amplitude_floor (project) | at least 150 mV a side | 151.1 mV | tt, 105 C | osc, schematic |
-| loop_bw_n30, loop_bw_n31 | 3 to 7 MHz | 3.45 to 4.40 MHz (farthest from 5 MHz a corner) | ff_cold | model bench, model |
-| phase_margin_n30, _n31 | at least 50 deg | 58.76 deg | ff_cold | model bench, model |
-| jitter | at most 1.5 ps (stretch 1.1) | 0.787 ps, estimate | ss_hot | model bench, model |
-| lock_time | at most 20 us | 17.68 us | ss_hot | model bench, logic closed around the model |
-| ref_spur | at most -42 dBc | -79.4 dBc | 20 samples | pump, schematic |
-| pfd_reset (project) | at most 150 ps | 139.7 ps | ss_hot | pump, schematic |
-| iq_phase_error | at most 2 deg | 3.12 deg, open | ss_hot | quad, schematic |
-| duty_low, duty_high | 48 to 52% | 49.36 to 50.63% | 20 samples | quad, schematic |
-| power | at most 40 mW | 19.73 mW | tt | power, schematic with the logic's gate netlist |
+| amplitude_floor (project) | at least 150 mV a side | 152.2 mV | tt, -40 C | osc, schematic |
+| loop_bw_n30, loop_bw_n31 | 3 to 7 MHz | 3.52 and 3.54 MHz (farthest from 5 MHz) | ff_cold | model bench, model on the measured Q(phi) |
+| phase_margin_n30, _n31 | at least 50 deg | 56.97 deg | ff_cold | model bench, model |
+| jitter | at most 1.5 ps (stretch 1.1) | 0.513 ps, estimate | ss_hot | model bench, model |
+| lock_time | at most 20 us | 17.69 us | ss_hot | model bench, logic closed around the model |
+| ref_spur | at most -42 dBc | -74.4 dBc | ff_cold, 20 samples | pump, schematic |
+| pfd_reset (project) | at most 150 ps | 139.9 ps | ss_hot | pump, schematic |
+| static_phase_error (project) | within 1 deg | -1.09 to +1.24 deg, open | ss_hot, ff_cold | pump, schematic |
+| detector_gain (project) | 0.9 to 1.1 | 1.34 to 1.42, open | every corner | pump, schematic |
+| iq_phase_error | at most 2 deg | 3.02 deg, open | ss_hot, 20 samples | quad, schematic |
+| duty_low, duty_high | 48 to 52% | 49.41 to 50.51% | 20 samples | quad, schematic |
+| power | at most 40 mW | 20.06 mW | tt | power, schematic with the logic's gate netlist |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | three fits | logic, RTL in Icarus |
 | lock_transistors, _typical | locked | locked at tt, ss_hot and ff_cold | every corner | loop, schematic |
-| settling_agreement | within 20% | 119.3%, open (40.5% at ss_hot) | tt | loop, schematic against the model |
-| pump_charge_gain, _offset, _recovery (project) | 20%, 1 fC, 2 cycles | 38.9%, 2.99 fC open; 2 cycles | ff_cold | pump_charge, schematic |
+| settling_agreement | within 20% | 7.8% at tt, 21.3% at ff_cold, 40.4% at ss_hot, open | ss_hot | loop, schematic against the model from block runs |
+| pump_charge_gain, _offset, _recovery (project) | 20%, 1 fC, 2 cycles | 35.1%, 4.55 fC, 10 cycles, open | ff_cold, tt | pump_charge, schematic |
+| fit rows (project) | 10 MHz, 5%, exact | 0 at every corner | every corner | model bench against model/fitted |
 | flow rows | | open, the OpenROAD flow is not run yet | | |
 
 The project's rows on the window monitor's thresholds (13.7 mV worst against 20), the prescaler
-chain's ratios, div4, edgemon and the bias start-up (2.44 us worst against 3 us) are met at every
-corner. The loop locks on transistors at every corner. The ten-cycle run with every block on
-transistors falls from about 10 degrees as the model predicts (first cycle's charge 1.17 to 1.24
-times the pump current times the error), and the settling run with lo_ctrl through d_cosim locks
-before and after a 10 degree step. The settle time after the step does not yet agree with the
-model's (40.5 to 119.3% apart), and the pump's charge falls short of the pump current times the
-skew by up to 38.9%. The datasheet gives the causes. Every row that is not met, every part not built
-yet and every bench stand-in stands in `signoff/pending`, which CI prints.
+chain's ratios, div4, edgemon and the bias start-up (1.52 us worst against 3 us) are met at every
+corner. The loop locks on transistors at every corner in the loop bench of this run. Its settling run
+keeps the loop path on transistors with the oscillator and the dividers fitted, and its ten cycles
+have every block on transistors (first cycle's charge 0.93 to 0.97 times the pump current times the
+error). The model that it is compared with takes every pfd, pump, detector and filter parameter from
+block runs made at the corner inside the loop bench, and the two responses cross zero within two
+cycles of each other with overshoots within 0.12 degree. They part in the last tenths of a degree of
+the tail, where the run's static error differs from the model's. The cascoded pump keeps a charge
+gain error near 30%, and the phase detector's charge per skew near lock is about 1.4 times the pump
+current, which the model now takes from its measured Q(phi). The datasheet gives the causes. Every
+row that is not met, every part not built yet and every bench stand-in stands in `signoff/pending`,
+which CI prints.
 
 ## Commands
 
@@ -83,10 +90,12 @@ make test
 ```
 
 runs the unit tests and `signoff run` whole on each configuration in `signoff/`, then prints the open
-items. `.ci/run` installs what it needs and calls `make build` and `make test`. The last whole CI run on a clean clone (0241211) took
-35.2 minutes of wall time on 8 cores (2109 s), over the 30 minutes that it aims at, and ended in
-SIGNOFF OPEN with the planted faults caught (490 s). The specification rows took 1409 s, in which
-the loop bench ran 12.8 to 13.4 minutes a corner.
+items. `.ci/run` installs what it needs and calls `make build` and `make test`. The last whole CI run on a clean clone (589f17d) took
+43.1 minutes of wall time on 8 cores (2586 s), over the 30 minutes that it aims at, and ended in
+SIGNOFF OPEN with the planted faults caught (514 s). The specification rows took 1872 s, in which
+the loop bench ran 10.8 to 13.0 minutes a corner with two runs at a time, and the pump bench's 60
+mismatch samples now take about three times as long as before, because its fb comes through
+cml2cmos after warm-up cycles.
 
 `make refit` runs the model bench at tt, ss_hot and ff_cold and writes the loop model's parameters
 to `model/fitted/`. It must be run whenever a block that the model measures changes, because the
