@@ -234,6 +234,18 @@ def bias_sources(bias, names):
     return "\n".join(f"I{name} vdd {name} {bias[name]:.5e}" for name in names)
 
 
+def clock_sources(ref_times, fb_times, level, period):
+    """ref and fb into the pfd: edges of 60 ps through 100 Ohm, half a period high."""
+    return f"""* CLOCKS
+* Edges of 60 ps through 100 Ohm into the pfd.
+Vref ref_source 0 pwl({edge_pwl(ref_times, level, length=period / 2)})
+Vfb fb_source 0 pwl({edge_pwl(fb_times, level, length=period / 2)})
+Rref ref_source ref 100
+Rfb fb_source fb 100
+Cwref ref 0 5f    ; 50 um from the reference input
+Cwfb fb 0 5f      ; 50 um from cml2cmos"""
+
+
 def pump_deck(corner, bias, held, full):
     period = 1 / F_REF
     lags = pump_schedule(full)
@@ -248,14 +260,7 @@ def pump_deck(corner, bias, held, full):
 * The bias block's output at this corner, from its operating point in the filter run.
 {bias_sources(bias, ["ibias_cp"])}
 
-* CLOCKS
-* Edges of 60 ps through 100 Ohm into the pfd.
-Vref ref_source 0 pwl({edge_pwl(ref_times, level, length=period / 2)})
-Vfb fb_source 0 pwl({edge_pwl(fb_times, level, length=period / 2)})
-Rref ref_source ref 100
-Rfb fb_source fb 100
-Cwref ref 0 5f    ; 50 um from the reference input
-Cwfb fb 0 5f      ; 50 um from cml2cmos
+{clock_sources(ref_times, fb_times, level, period)}
 Vclr clr_source 0 pwl(0 0 {clear_at:.6e} 0 {clear_at + 1e-10:.6e} {level} {clear_at + 1.1e-9:.6e} {level} {clear_at + 1.2e-9:.6e} 0)
 Rclr clr_source clr 1k
 Clogic far 0 3f    ; logic input
@@ -407,14 +412,7 @@ def detector_deck(corner, bias, errors_deg, vctrl, load):
 * The bias block's output at this corner, from its operating point in the filter run.
 {bias_sources(bias, ["ibias_cp"])}
 
-* CLOCKS
-* Edges of 60 ps through 100 Ohm into the pfd.
-Vref ref_source 0 pwl({edge_pwl(ref_times, level, length=period / 2)})
-Vfb fb_source 0 pwl({edge_pwl(fb_times, level, length=period / 2)})
-Rref ref_source ref 100
-Rfb fb_source fb 100
-Cwref ref 0 5f    ; 50 um from the reference input
-Cwfb fb 0 5f      ; 50 um from cml2cmos
+{clock_sources(ref_times, fb_times, level, period)}
 Rclr clr 0 1k     ; far is left set, it does not act on the pump
 Clogic far 0 3f    ; logic input
 

@@ -199,6 +199,16 @@ def table(rows):
     return lines
 
 
+def report(label, corners, values, rows):
+    highest = max(rows, key=lambda row: row["bandwidth"])
+    print(f"{label}: bandwidth up to {spread(rows) / 1e6:.2f} MHz from 5 MHz, "
+          f"least margin {min(row['margin'] for row in rows):.1f} deg, margin at the highest bandwidth "
+          f"{highest['margin']:.1f} deg")
+    for line in geometry(values) + table(rows):
+        print("  " + line)
+    print(f"  transimpedance at the reference {corners.ripple(values):.0f} Ohm")
+
+
 def main():
     try:
         corners = Corners()
@@ -218,23 +228,11 @@ def main():
     # R1 alone moves the bandwidth and leaves the zero, the ripple pole and the drawn capacitors as they are.
     centred = {**present, "r1": round(centred_r1(corners, present, code) / 100) * 100}
     rows = corners.evaluate(centred, code)
-    highest = max(rows, key=lambda row: row["bandwidth"])
-    print(f"Present filter with R1 centred, pump code {code}: bandwidth up to {spread(rows) / 1e6:.2f} MHz from "
-          f"5 MHz, least margin {min(row['margin'] for row in rows):.1f} deg, margin at the highest bandwidth "
-          f"{highest['margin']:.1f} deg")
-    for line in geometry(centred) + table(rows):
-        print("  " + line)
-    print(f"  transimpedance at the reference {corners.ripple(centred):.0f} Ohm")
+    report(f"Present filter with R1 centred, pump code {code}", corners, centred, rows)
 
     for step in sorted(PUMP_STEP):
         values, rows = design(corners, step, ripple_limit)
-        highest = max(rows, key=lambda row: row["bandwidth"])
-        print(f"Pump code {step}: bandwidth up to {spread(rows) / 1e6:.2f} MHz from 5 MHz, "
-              f"least margin {min(row['margin'] for row in rows):.1f} deg, margin at the highest bandwidth "
-              f"{highest['margin']:.1f} deg")
-        for line in geometry(values) + table(rows):
-            print("  " + line)
-        print(f"  transimpedance at the reference {corners.ripple(values):.0f} Ohm")
+        report(f"Pump code {step}", corners, values, rows)
         inside = all(LOW <= row["bandwidth"] <= HIGH for row in rows)
         print(f"  bandwidth inside {LOW / 1e6:.0f} to {HIGH / 1e6:.0f} MHz everywhere: {'yes' if inside else 'no'}")
     return 0
