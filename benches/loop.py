@@ -91,8 +91,13 @@ def main():
                             "(benches/loop.py --write-seed)\n" + lines + "\n")
             return 0
 
-        fit = fit_oscillator(corner, folder, args.band, lambda message: print(message, flush=True), args.jobs)
-        elements = block_parameters(corner, folder / "blocks", fit["tally"])
+        # The filter, pump and detector runs need nothing from the fit, so they go beside it.
+        tally = Tally()
+        with ThreadPoolExecutor(max_workers=1) as side:
+            blocks = side.submit(block_parameters, corner, folder / "blocks", tally)
+            fit = fit_oscillator(corner, folder, args.band, lambda message: print(message, flush=True), args.jobs,
+                                 tally)
+            elements = blocks.result()
         report_fit(fit, elements)
 
         # The ten cycles need nothing from the divider's timing until they are judged, so they run

@@ -65,6 +65,7 @@ def deck(title, corner, body, control, temp=None):
         ngspice.cells(BLOCKS),
         f'.include "{ROOT}/blocks/presc_chain.sp"',
         f'.include "{ROOT}/benches/tank_loads.sp"',
+        f'.include "{ROOT}/benches/pfd_inputs.sp"',
         "Vdd vdd 0 {vdd}",
         "Vddl vddl 0 {vddl}",
         body,
@@ -234,43 +235,100 @@ def bias_sources(bias, names):
     return "\n".join(f"I{name} vdd {name} {bias[name]:.5e}" for name in names)
 
 
-def clock_sources(ref_times, fb_times, level, period):
-    """ref and fb into the pfd: edges of 60 ps through 100 Ohm, half a period high."""
+CONVERTER_WARM = 8         # zero-skew cycles before the schedule, which let cml2cmos's input coupling settle
+CONVERTER_EDGE = 2e-9      # the first warm-up edge
+
+
+def warm_times(first, period):
+    """Zero-skew edges of the warm-up, ending a period before first."""
+    return [first - k * period for k in range(CONVERTER_WARM, 0, -1)]
+
+
+def clock_sources(ref_times, fb_times, level, period, advance):
+    """ref through 100 Ohm into the pfd and its other loads, and fb out of the feedback path, whose
+    gate is driven advance ahead of each fb time so that fb crosses mid-rail at that time."""
+    drive_times = [t - advance for t in fb_times]
     return f"""* CLOCKS
-* Edges of 60 ps through 100 Ohm into the pfd.
+* ref has 60 ps edges through 100 Ohm. fb comes from cml2cmos, driven by a CML stage like the
+* prescaler's last cell (the shared pfd inputs), so the pfd sees the loop's slow fb edge. Each drive
+* edge leads its fb time by the converter's delay at this corner ({advance * 1e12:.1f} ps).
 Vref ref_source 0 pwl({edge_pwl(ref_times, level, length=period / 2)})
-Vfb fb_source 0 pwl({edge_pwl(fb_times, level, length=period / 2)})
+Vdrive drive_source 0 pwl({edge_pwl(drive_times, level, length=period / 4 - 60e-12)})
 Rref ref_source ref 100
-Rfb fb_source fb 100
-Cwref ref 0 5f    ; 50 um from the reference input
-Cwfb fb 0 5f      ; 50 um from cml2cmos"""
+Rdrive drive_source drive 100
+Xrefloads ref vddl 0 ref_loads
+Xfbpath drive fb ibias_c2c vdd vddl 0 fb_path"""
 
 
-def pump_deck(corner, bias, held, full):
-    period = 1 / F_REF
-    lags = pump_schedule(full)
-    first = 2e-9
-    ref_times = [first + k * period for k, lag in enumerate(lags) if lag is not None]
-    fb_times = [first + k * period + lag for k, lag in enumerate(lags) if lag is not None]
-    stop = first + len(lags) * period
-    clear_at = first + (FAR_SCAN_START - 0.7) * period
-    level = corner.vddl
-    body = f"""
-* PUMP BIAS
-* The bias block's output at this corner, from its operating point in the filter run.
-{bias_sources(bias, ["ibias_cp"])}
+def detector_lines(bias, title):
+    """The pfd and the pump at code CP_CODE, with their bias and cml2cmos's, into pump_out."""
+    return f"""
+* BIAS
+* The bias block's outputs at this corner, from its operating point in the filter run.
+{bias_sources(bias, ["ibias_cp", "ibias_c2c"])}
 
-{clock_sources(ref_times, fb_times, level, period)}
-Vclr clr_source 0 pwl(0 0 {clear_at:.6e} 0 {clear_at + 1e-10:.6e} {level} {clear_at + 1.1e-9:.6e} {level} {clear_at + 1.2e-9:.6e} 0)
-Rclr clr_source clr 1k
-Clogic far 0 3f    ; logic input
-
-* PUMP AT CODE {CP_CODE}, OUTPUT HELD
+* {title}
 Vcp_en cp_en 0 {{vddl}}
 {code_sources("cp_code", 2, CP_CODE)}
 Xpfd ref fb up upb dn dnb far clr vddl 0 pfd
 Xcp up upb dn dnb pump_out ibias_cp cp_en cp_code0 cp_code1 vddl 0 cp
+Clogic far 0 3f    ; logic input"""
+
+
+def converter_deck(corner, bias):
+    """The steady clock at zero source skew through the warm-up and one edge more, into the pfd and
+    the pump with their output held at mid window."""
+    period = 1 / F_REF
+    first = CONVERTER_EDGE + CONVERTER_WARM * period
+    times = warm_times(first, period) + [first]
+    body = f"""{detector_lines(bias, f"PFD AND PUMP AT CODE {CP_CODE}, OUTPUT HELD")}
+Rclr clr 0 1k
+Vout pump_out 0 {{vddl / 2}}
+
+{clock_sources(times, times, corner.vddl, period, 0.0)}
+"""
+    control = f"""
+tran 2p {first + 0.5 * period:.6e} 0 20p
+wrdata converter.dat v(ref) v(fb)
+"""
+    return deck("Delay of the feedback converter at zero skew", corner, body, control), first
+
+
+def converter_delay(corner, runner, bias):
+    """fb's mid-rail crossing after ref's at the edge after the warm-up, which every pfd deck takes
+    off its drive edges."""
+    text, first = converter_deck(corner, bias)
+    wave = read_wrdata(runner("converter", text) / "converter.dat", ["ref", "fb"])
+    level = corner.vddl / 2
+    ref_edges = crossings(wave["time"], wave["ref"], level, "rise")
+    fb_edges = crossings(wave["time"], wave["fb"], level, "rise")
+    ref_edges = ref_edges[np.abs(ref_edges - first) < 0.25 / F_REF]
+    fb_edges = fb_edges[np.abs(fb_edges - first) < 0.5 / F_REF]
+    if ref_edges.size != 1 or fb_edges.size != 1:
+        raise BenchError(f"the converter run shows {ref_edges.size} ref and {fb_edges.size} fb edges "
+                         "at the edge after the warm-up, not one each")
+    delay = float(fb_edges[0] - ref_edges[0])
+    if not 0 < delay < 0.5 / F_REF:
+        raise BenchError(f"the converter's delay {delay * 1e12:.1f} ps lies outside half a period")
+    return delay
+
+
+def pump_deck(corner, bias, held, full, advance):
+    period = 1 / F_REF
+    lags = pump_schedule(full)
+    first = CONVERTER_EDGE + CONVERTER_WARM * period
+    ref_times = [first + k * period for k, lag in enumerate(lags) if lag is not None]
+    fb_times = [first + k * period + lag for k, lag in enumerate(lags) if lag is not None]
+    warm = warm_times(first, period)
+    stop = first + len(lags) * period
+    clear_at = first + (FAR_SCAN_START - 0.7) * period
+    level = corner.vddl
+    body = f"""{detector_lines(bias, f"PFD AND PUMP AT CODE {CP_CODE}, OUTPUT HELD")}
+Vclr clr_source 0 pwl(0 0 {clear_at:.6e} 0 {clear_at + 1e-10:.6e} {level} {clear_at + 1.1e-9:.6e} {level} {clear_at + 1.2e-9:.6e} 0)
+Rclr clr_source clr 1k
 Vout pump_out 0 {held:.4f}
+
+{clock_sources(warm + ref_times, warm + fb_times, level, period, advance)}
 """
     control = f"""
 tran 2p {stop:.6e} 0 20p
@@ -379,8 +437,8 @@ def read_pump(folder, lags, first, vddl, full):
 LOCATE_DEG = (0.0, 0.5, -0.5, 1.0, -1.0, 2.0, -2.0, 4.0, -4.0, 8.0, -8.0)
 CURVE_DEG = (1.0, 2.0, 3.0, 5.0, 7.0, 10.0, 15.0, 20.0, 30.0)
 REPEATS = 3                 # cycles at each error, the last is read
-WARM_CYCLES = 3
-DETECTOR_FIRST = 2e-9
+WARM_CYCLES = 3             # zero-skew cycles after the filter's release, before the schedule
+DETECTOR_FIRST = CONVERTER_EDGE + CONVERTER_WARM / F_REF
 
 
 def detector_schedule(centre, offsets):
@@ -397,32 +455,22 @@ def detector_lags(errors_deg):
     return [0.0] * WARM_CYCLES + [error / 360.0 / F_REF for error in errors_deg for _ in range(REPEATS)]
 
 
-def detector_deck(corner, bias, errors_deg, vctrl, load):
+def detector_deck(corner, bias, errors_deg, vctrl, load, advance):
     """pfd, cp and lpf at vctrl, with fb lagging ref by each error for REPEATS cycles."""
     period = 1 / F_REF
     first = DETECTOR_FIRST
     lags = detector_lags(errors_deg)
     ref_times = [first + k * period for k in range(len(lags))]
     fb_times = [first + k * period + lag for k, lag in enumerate(lags)]
+    warm = warm_times(first, period)
     stop = first + (len(lags) + 0.5) * period
     level = corner.vddl
     release = first - 1e-9
-    body = f"""
-* PUMP BIAS
-* The bias block's output at this corner, from its operating point in the filter run.
-{bias_sources(bias, ["ibias_cp"])}
-
-{clock_sources(ref_times, fb_times, level, period)}
+    body = f"""{detector_lines(bias, f"PFD AND PUMP AT CODE {CP_CODE} INTO THE FILTER")}
 Rclr clr 0 1k     ; far is left set, it does not act on the pump
-Clogic far 0 3f    ; logic input
 
-* PUMP AT CODE {CP_CODE} INTO THE FILTER
-* The filter starts on hold at vctrl and is released a nanosecond before the first edge. Vmeter
-* carries the pump current into the filter.
-Vcp_en cp_en 0 {{vddl}}
-{code_sources("cp_code", 2, CP_CODE)}
-Xpfd ref fb up upb dn dnb far clr vddl 0 pfd
-Xcp up upb dn dnb pump_out ibias_cp cp_en cp_code0 cp_code1 vddl 0 cp
+* The filter starts on hold at vctrl and is released a nanosecond before the first edge after the
+* converter's warm-up. Vmeter carries the pump current into the filter.
 Vmeter pump_out filter_in 0
 Xfilter filter_in vctrl hold vmid 0 lpf
 Vvmid vmid_source 0 {vctrl:.5f}
@@ -430,41 +478,61 @@ Rvmid vmid_source vmid 1k
 Vhold hold_source 0 pwl(0 {level} {release:.6e} {level} {release + 1e-10:.6e} 0)
 Rhold hold_source hold 1k
 Cload vctrl 0 {load:.4e}    ; oscillator and vcmon on vctrl, from the filter's run at this corner
+
+{clock_sources(warm + ref_times, warm + fb_times, level, period, advance)}
 """
     control = f"""
 tran 2p {stop:.6e} 0 20p
-wrdata detector.dat i(Vmeter) v(vctrl)
+wrdata detector.dat i(Vmeter) v(vctrl) v(ref) v(fb)
 """
     return deck("Charge per cycle against phase error into the loop filter", corner, body, control), lags, first
 
 
-def read_detector(folder, lags, errors_deg):
-    """Net charge of the last cycle at each error, and vctrl's range between the cycles."""
-    wave = read_wrdata(folder / "detector.dat", ["current", "vctrl"])
+def cycle_phases(wave, first, cycles, level):
+    """fb against ref at the pfd's inputs in each cycle named, in degrees, from their mid-rail crossings."""
+    ref_edges = crossings(wave["time"], wave["ref"], level, "rise")
+    fb_edges = crossings(wave["time"], wave["fb"], level, "rise")
+    phases = []
+    for k in cycles:
+        ref = ref_edges[np.abs(ref_edges - (first + k / F_REF)) < 0.25 / F_REF]
+        if ref.size != 1:
+            raise BenchError(f"cycle {k}: {ref.size} ref edges where one belongs")
+        fb = fb_edges[np.abs(fb_edges - ref[0]) < 0.5 / F_REF]
+        if fb.size != 1:
+            raise BenchError(f"cycle {k}: {fb.size} fb edges within half a period of ref")
+        phases.append(float(fb[0] - ref[0]) * 360.0 * F_REF)
+    return np.array(phases)
+
+
+def read_detector(folder, lags, errors_deg, vddl):
+    """Net charge of the last cycle at each error against the phase error measured at the pfd's inputs
+    in that cycle, and vctrl's range between the cycles."""
+    wave = read_wrdata(folder / "detector.dat", ["current", "vctrl", "ref", "fb"])
     charges = cycle_charges(wave, lags, first=DETECTOR_FIRST)
     last = [WARM_CYCLES + REPEATS * (index + 1) - 1 for index in range(len(errors_deg))]
-    order = np.argsort(errors_deg)
+    phases = cycle_phases(wave, DETECTOR_FIRST, last, vddl / 2)
+    order = np.argsort(phases)
     between = DETECTOR_FIRST + (np.arange(len(lags)) + 0.5) / F_REF
-    return (np.asarray(errors_deg, dtype=float)[order], charges[last][order],
+    return (phases[order], charges[last][order],
             float(np.ptp(np.interp(between, wave["time"], wave["vctrl"]))))
 
 
-def measure_detector(corner, runner, bias, vctrl, load):
+def measure_detector(corner, runner, bias, vctrl, load, advance):
     """Q(phi) at vctrl: a first run finds the static offset, a second measures 1 to 30 degrees either side.
 
     The offset is where the net charge a cycle crosses zero, so it holds the pump's leakage and mismatch.
     """
     located = detector_schedule(0.0, LOCATE_DEG)
-    text, lags, _ = detector_deck(corner, bias, located, vctrl, load)
-    phases, charges, _ = read_detector(runner("detector_locate", text), lags, located)
+    text, lags, _ = detector_deck(corner, bias, located, vctrl, load, advance)
+    phases, charges, _ = read_detector(runner("detector_locate", text), lags, located, corner.vddl)
     try:
         offset = zero_crossing(phases, charges)
     except LoopError as error:
         raise BenchError(f"no static offset within {max(LOCATE_DEG)} degrees: {error}") from error
 
     errors = detector_schedule(offset, CURVE_DEG)
-    text, lags, _ = detector_deck(corner, bias, errors, vctrl, load)
-    phases, charges, swing = read_detector(runner("detector_curve", text), lags, errors)
+    text, lags, _ = detector_deck(corner, bias, errors, vctrl, load, advance)
+    phases, charges, swing = read_detector(runner("detector_curve", text), lags, errors, corner.vddl)
     return dict(phase_deg=[float(value) for value in phases], charge=[float(value) for value in charges],
                 vctrl=vctrl, located_offset_deg=offset, vctrl_swing=swing)
 
@@ -747,20 +815,22 @@ def filter_and_bias(corner, runner):
 
 
 def pump_jobs(corner, runner, pool, bias, load):
-    """The pump's runs at three levels and the detector's two runs at the middle, on the pool."""
+    """The pump's runs at three levels and the detector's two runs at the middle, on the pool, after
+    the converter's delay that they all take off their drive edges."""
+    advance = converter_delay(corner, runner, bias)
     window = (WINDOW_EDGE, corner.vddl - WINDOW_EDGE)
     jobs = {}
     for held, full in ((window[0], False), (0.5 * corner.vddl, True), (window[1], False)):
-        text, lags, first, _ = pump_deck(corner, bias, held, full)
+        text, lags, first, _ = pump_deck(corner, bias, held, full, advance)
         jobs[held] = (pool.submit(runner, f"pump_{held:.3f}", text), lags, first, full)
-    detector = pool.submit(measure_detector, corner, runner, bias, 0.5 * corner.vddl, load)
-    return jobs, detector
+    detector = pool.submit(measure_detector, corner, runner, bias, 0.5 * corner.vddl, load, advance)
+    return jobs, detector, advance
 
 
 def pump_parameters(corner, jobs):
     """What the loop model takes from the pfd and the pump at the corner: currents over the window,
     reset, dead zone, far width, leakage and Q(phi) at the middle of the window."""
-    pump_runs, detector_job = jobs
+    pump_runs, detector_job, advance = jobs
     pump = {held: read_pump(job.result(), lags, first, corner.vddl, full)
             for held, (job, lags, first, full) in pump_runs.items()}
     middle = pump[0.5 * corner.vddl]
@@ -777,7 +847,7 @@ def pump_parameters(corner, jobs):
         pfd_reset=middle["reset"], dead_zone=middle["dead_zone"], far_width=middle["far_width"],
         pump_curve=dict(vctrl=sorted(pump), up=[pump[held]["up"] for held in sorted(pump)],
                         dn=[pump[held]["dn"] for held in sorted(pump)]),
-        detector=detector), dict(pump=pump, detector=found)
+        detector=detector), dict(pump=pump, detector=found, converter_delay=advance)
 
 
 def block_parameters(corner, folder, tally):
@@ -861,6 +931,7 @@ def measure(corner, folder):
         notes=dict(
             pump={f"{held:.3f}": dict(entry) for held, entry in pump_found["pump"].items()},
             detector=pump_found["detector"],
+            converter_delay=pump_found["converter_delay"],
             filter_alone={**{name: elements[name] for name in ("r1", "c1", "c2", "r3")}, "c3": elements["c3_alone"]},
             filter_fit=filter_fit,
             vctrl_load=dict(varactor=elements["varactor"], vcmon=elements["vcmon"], vctrl=elements["load_vctrl"]),

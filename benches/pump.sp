@@ -31,6 +31,7 @@ Charge pump balance and reference spur
 .include $ROOT/blocks/cml2cmos.sp
 .include $ROOT/blocks/div4.sp
 .include $ROOT/blocks/edgemon.sp
+.include $ROOT/benches/pfd_inputs.sp
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -110,35 +111,12 @@ Vfb27 drive_step28 drive_step27 pulse(0 {sweep*vddl} {first+27*period+skew27-adv
 Vfblock drive_source drive_step28 pulse(0 {lock*vddl} {start+balance-advance} 60p 60p {period/4-60p} {period})
 Rref ref_source ref 100
 Rdrive drive_source drive 100
-Cwref ref 0 5f    ; 50 um from the reference input
 
-* PRESCALER OUTPUT
-* 100 uA steered into 3.3 kOhm loads as in the last presc23 cell. 62 fF a side gives the chain's
-* 20 to 80% edge of about 0.3 ns at ss_hot.
-Vdrive_low drive_low 0 0.8
-Idriver vdd driver_bias 50u
-XMdriver_diode driver_bias driver_bias 0 0 sg13_lv_nmos w=4u l=0.5u
-XMdriver_tail driver_tail driver_bias 0 0 sg13_lv_nmos w=8u l=0.5u        ; 100 uA
-XMdriver_n fbn drive driver_tail 0 sg13_lv_nmos w=2u l=0.13u
-XMdriver_p fbp drive_low driver_tail 0 sg13_lv_nmos w=2u l=0.13u
-XRdriver_p vdd fbp 0 rppd w=2u l=25.44u b=0                            ; 3.3 kOhm, the cell's load
-XRdriver_n vdd fbn 0 rppd w=2u l=25.44u b=0                            ; 3.3 kOhm, the cell's load
-Cdriver_p fbp 0 62f
-Cdriver_n fbn 0 62f
-
-* FEEDBACK CONVERTER AND ITS LOADS
+* FEEDBACK PATH AND REFERENCE LOADS
+* The last prescaler cell and cml2cmos make fb from drive, as in the loop (the shared pfd inputs).
 Iconvert vdd ibias_c2c 50u
-Xconvert fbp fbn fb ibias_c2c vdd vddl 0 cml2cmos
-Cwfb fb 0 10f    ; 100 um to the pfd and div4
-Vreset rst_n 0 {vddl}
-Xfbdiv fb fb4 rst_n vddl 0 div4
-Xfbmon fb fb_ok vddl 0 edgemon
-Xrefdiv ref clk rst_n vddl 0 div4
-Xrefmon ref ref_ok vddl 0 edgemon
-Clogic_fb4 fb4 0 5f
-Clogic_fb_ok fb_ok 0 5f
-Clogic_clk clk 0 5f
-Clogic_ref_ok ref_ok 0 5f
+Xfbpath drive fb ibias_c2c vdd vddl 0 fb_path
+Xrefloads ref vddl 0 ref_loads
 
 * CONTROL LEVELS
 * clr pulses once a cycle from cycle 18 on, 1.4 ns after the ref edge, as the logic's clear would.

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.spur import read_rows
+from measure.spur import converter_delay, read_rows
 from measure.wave import MeasureError, crossings, read_wrdata
 
 REFERENCE = 350e6
@@ -20,6 +20,7 @@ ZERO_SKEW = 5e-12
 SKEW_RANGE = (50e-12, 300e-12)
 
 # SCHEDULE OF EVERY HELD RUN
+WARM_CYCLES = 8            # zero-skew cycles before cycle 0, which let cml2cmos's input coupling settle
 UP_CYCLE = 3
 DOWN_CYCLE = 5
 SKEW_CYCLES = (8, 10, 12, 14)
@@ -32,6 +33,14 @@ COUNTED = 10
 
 
 # CYCLES
+
+def schedule_edges(time, ref, level):
+    """ref's rising edges from cycle 0 of the schedule on, after the warm-up."""
+    edges = crossings(time, ref, level, "rise")
+    if edges.size <= WARM_CYCLES:
+        raise MeasureError(f"expected {WARM_CYCLES} warm-up cycles and the schedule, found {edges.size} ref edges")
+    return edges[WARM_CYCLES:]
+
 
 def cycle_skews(time, ref, fb, level, ref_edges):
     """Delay of fb's rising edge after each ref edge, nan where no fb edge lies within half a period."""
@@ -107,7 +116,7 @@ def worst(values):
 def held_cycles(wave, level):
     """Pump currents, gain errors and zero-skew charges of the first eighteen cycles of a run."""
     time, pump = wave["time"], wave["pump"]
-    ref_edges = crossings(time, wave["ref"], level, "rise")
+    ref_edges = schedule_edges(time, wave["ref"], level)
     if ref_edges.size < HELD_CYCLES:
         raise MeasureError(f"expected {HELD_CYCLES} reference cycles, found {ref_edges.size}")
     ref_edges = ref_edges[:HELD_CYCLES]
@@ -134,7 +143,7 @@ def held_cycles(wave, level):
 def recovery(wave, level):
     """Cycles until the zero-skew charge settles after the dn-only state and after en rises."""
     time, pump = wave["time"], wave["pump"]
-    ref_edges = crossings(time, wave["ref"], level, "rise")
+    ref_edges = schedule_edges(time, wave["ref"], level)
     if ref_edges.size < QUIET_AFTER + 2:
         raise MeasureError("the run at vmid is too short for the dn-only state")
     gap = ref_edges[QUIET_AFTER + 1] - ref_edges[QUIET_AFTER]
@@ -165,7 +174,7 @@ def recovery(wave, level):
 def supply_power(wave, level, supply):
     """Mean power of the pump over its last two held cycles."""
     time = wave["time"]
-    ref_edges = crossings(time, wave["ref"], level, "rise")
+    ref_edges = schedule_edges(time, wave["ref"], level)
     start, stop = ref_edges[HELD_CYCLES - 2] - PERIOD / 4, ref_edges[HELD_CYCLES - 2] + 7 * PERIOD / 4
     grid = np.linspace(start, stop, 401)
     return supply * float(np.mean(np.interp(grid, time, wave["supply"])))
@@ -178,7 +187,7 @@ def evaluate(folder):
     held = read_rows(folder / "held.txt", 2)
     if held.shape[0] != 3 or sorted(held[:, 0]) != [0, 1, 2]:
         raise MeasureError("expected three held runs, numbered 0 to 2")
-    figures = {}
+    figures = {"fb_delay_ps": converter_delay(folder) * 1e12}
 
     errors, offsets = [], []
     for name, (index, vctrl) in zip(("low", "mid", "high"), held[np.argsort(held[:, 1])]):

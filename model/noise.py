@@ -2,6 +2,7 @@ import argparse
 import math
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -331,8 +332,14 @@ def jitter(corner, folder, params):
     try:
         levels = isf.bias_levels(corner, folder / "bias")
         results = {}
+        # The two ratios' runs share nothing but the bias levels, so they go side by side, each in its
+        # own folder and each run on one thread.
+        with ThreadPoolExecutor(max_workers=len(RATIOS)) as pool:
+            jobs = {ratio: pool.submit(measure_ratio, corner, params, ratio, levels, folder / f"n{ratio}")
+                    for ratio in RATIOS}
+            measured_ratios = {ratio: job.result() for ratio, job in jobs.items()}
         for ratio in RATIOS:
-            point, measured = measure_ratio(corner, params, ratio, levels, folder / f"n{ratio}")
+            point, measured = measured_ratios[ratio]
             f, spectra, parts = lo_spectra(params, point, measured, corner.temp)
             total, by_source = breakdown(f, spectra, point.frequency)
             results[ratio] = dict(point=point, measured=measured, jitter_ps=total * 1e12, by_source=by_source,

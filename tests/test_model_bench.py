@@ -104,13 +104,24 @@ def test_detector_schedule_alternates_about_the_centre():
     assert bench.detector_schedule(0.4, (0.0, 1.0, 5.0)) == [0.4, 1.4, 0.4 - 1.0, 5.4, 0.4 - 5.0]
 
 
-def detector_wave(tmp_path, errors_deg, gain, offset_deg, reset=100e-12, pump=120e-6):
+def logic_edges(time, edges, high=PERIOD / 4, rise=40e-12):
+    """A logic level that rises at each edge (mid-rail at edge + rise / 2) and stays high for high."""
+    level = np.zeros_like(time)
+    for edge in edges:
+        level += np.clip((time - edge) / rise, 0, 1) - np.clip((time - edge - high) / rise, 0, 1)
+    return VDDL * level
+
+
+def detector_wave(tmp_path, errors_deg, gain, offset_deg, reset=100e-12, pump=120e-6, fb_shift=0.0):
     """The pump current into the filter: one source for the skew, then both on for the reset, with
-    the both-on interval carrying the extra charge of a detector of the given gain and offset."""
+    the both-on interval carrying the extra charge of a detector of the given gain and offset. ref
+    and fb at the pfd's inputs follow the schedule, fb moved by fb_shift as a converter's error would."""
     lags, first = bench.detector_lags(errors_deg), bench.DETECTOR_FIRST
     step = 0.5e-12
     time = np.arange(0, first + (len(lags) + 0.5) * PERIOD, step)
     current = np.zeros_like(time)
+    ref_edges = bench.warm_times(first, PERIOD) + [first + k * PERIOD for k in range(len(lags))]
+    fb_edges = bench.warm_times(first, PERIOD) + [first + k * PERIOD + lag + fb_shift for k, lag in enumerate(lags)]
     for k, lag in enumerate(lags):
         ref_edge = first + k * PERIOD
         early, late = sorted((ref_edge, ref_edge + lag))
@@ -120,7 +131,8 @@ def detector_wave(tmp_path, errors_deg, gain, offset_deg, reset=100e-12, pump=12
         extra = (wanted - sign * pump * (late - early)) / reset
         current[(time >= late) & (time < late + reset)] = extra
     vctrl = 0.6 + 0.001 * np.sin(time / 20e-9)
-    write_wave(tmp_path / "detector.dat", time, [current, vctrl])
+    write_wave(tmp_path / "detector.dat", time,
+               [current, vctrl, logic_edges(time, ref_edges), logic_edges(time, fb_edges)])
     return lags
 
 
@@ -128,8 +140,8 @@ def detector_wave(tmp_path, errors_deg, gain, offset_deg, reset=100e-12, pump=12
 def test_read_detector_gives_each_error_its_charge(tmp_path, gain, offset):
     errors = bench.detector_schedule(offset, bench.CURVE_DEG)
     lags = detector_wave(tmp_path, errors, gain, offset)
-    phases, charges, swing = bench.read_detector(tmp_path, lags, errors)
-    assert list(phases) == sorted(errors)
+    phases, charges, swing = bench.read_detector(tmp_path, lags, errors, VDDL)
+    assert phases == pytest.approx(sorted(errors), abs=0.01)
     expected = gain * (np.array(sorted(errors)) - offset) / 360 * PERIOD
     assert charges == pytest.approx(expected, rel=0.01, abs=0.1e-15)
     assert swing == pytest.approx(0.002, abs=0.0005)
@@ -142,7 +154,29 @@ def test_missing_detector_wave_fails(tmp_path):
     errors = bench.detector_schedule(0.0, bench.LOCATE_DEG)
     lags = bench.detector_lags(errors)
     with pytest.raises(MeasureError):
-        bench.read_detector(tmp_path, lags, errors)
+        bench.read_detector(tmp_path, lags, errors, VDDL)
+
+
+def test_read_detector_takes_the_phase_at_the_pfd(tmp_path):
+    # fb reaches the pfd 3 ps later than the schedule in every cycle: the phases move with it, and the
+    # charge curve's zero sits where the charge says, not where the schedule put it
+    errors = bench.detector_schedule(0.0, bench.CURVE_DEG)
+    lags = detector_wave(tmp_path, errors, 150e-6, 0.0, fb_shift=3e-12)
+    phases, _, _ = bench.read_detector(tmp_path, lags, errors, VDDL)
+    shift = 3e-12 * 360 / PERIOD
+    assert phases == pytest.approx(np.array(sorted(errors)) + shift, abs=0.01)
+
+
+def test_read_detector_rejects_a_lost_fb_edge(tmp_path):
+    errors = bench.detector_schedule(0.0, bench.LOCATE_DEG)
+    lags = detector_wave(tmp_path, errors, 150e-6, 0.0)
+    data = np.loadtxt(tmp_path / "detector.dat")
+    last = bench.DETECTOR_FIRST + (bench.WARM_CYCLES + bench.REPEATS - 1) * PERIOD
+    lost = (data[:, 0] > last - PERIOD / 3) & (data[:, 0] < last + PERIOD / 2)
+    data[lost, 7] = 0.0
+    np.savetxt(tmp_path / "detector.dat", data, fmt="%.9e")
+    with pytest.raises(bench.BenchError):
+        bench.read_detector(tmp_path, lags, errors, VDDL)
 
 
 def test_vctrl_load_lines():

@@ -2,12 +2,12 @@ import numpy as np
 import pytest
 
 from measure import pump_charge
-from measure.pump_charge import (COLUMNS, PERIOD, evaluate, gain_errors, main, settling_cycles,
-                                 worst)
+from measure.pump_charge import (COLUMNS, PERIOD, WARM_CYCLES, evaluate, gain_errors, main,
+                                 settling_cycles, worst)
 from measure.wave import MeasureError
 
 SUPPLY = 1.2
-FIRST = 0.8e-9
+FIRST = 0.8e-9 + WARM_CYCLES * PERIOD    # cycle 0, after the warm-up cycles
 STEP = 5e-12
 EDGE = 40e-12
 RESET = 150e-12
@@ -51,7 +51,7 @@ def write_run(folder, index, cycles, up_current=ICP, down_current=ICP, short_gai
               with_recovery=False):
     time = np.arange(0, FIRST + cycles * PERIOD, STEP)
     ref_edges, fb_edges = [], []
-    for cycle in range(cycles):
+    for cycle in range(-WARM_CYCLES, cycles):
         edge = FIRST + cycle * PERIOD
         if not (with_recovery and QUIET[0] <= cycle < QUIET[1]):
             ref_edges.append(edge)
@@ -93,6 +93,7 @@ def bench_folder(folder, order=(0.6, 0.3, 0.9), **options):
         write_run(folder, index, 158 if index == 0 else 18, with_recovery=index == 0, **settings)
         lines.append(f"{index} {vctrl}")
     (folder / "held.txt").write_text("\n".join(lines) + "\n")
+    (folder / "advance.txt").write_text("3.1e-10\n")
     return folder
 
 
@@ -252,3 +253,18 @@ def test_schedule_constants_match_the_deck():
         assert f"skew{cycle}={{" in deck
     for cycle in pump_charge.ZERO_CYCLES:
         assert f"skew{cycle}=0" in deck
+
+
+def test_missing_converter_delay_fails(tmp_path):
+    bench_folder(tmp_path)
+    (tmp_path / "advance.txt").unlink()
+    with pytest.raises(MeasureError):
+        evaluate(tmp_path)
+
+
+def test_failed_converter_delay_fails(tmp_path):
+    # the deck writes -1 when its measure of the delay failed
+    bench_folder(tmp_path)
+    (tmp_path / "advance.txt").write_text("-1\n")
+    with pytest.raises(MeasureError):
+        evaluate(tmp_path)

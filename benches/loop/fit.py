@@ -179,11 +179,11 @@ def tuning_point(corner, folder, band, level, name, tally, nodeset, with_delay=F
     return frequency, timing
 
 
-def fit_oscillator(corner, folder, band, log, jobs=2):
+def fit_oscillator(corner, folder, band, log, jobs=2, tally=None):
     """The band whose curve passes 10.85 GHz nearest the window's middle, from one level a band
     starting at the preset, then the lock voltage and gain from a quadratic through the middle and
-    two levels beside the estimated lock voltage."""
-    tally = Tally()
+    two levels beside the estimated lock voltage. The runs' time goes to tally, a new one if none."""
+    tally = Tally() if tally is None else tally
     middle = corner.vddl / 2
     tried = {}
     nodeset = None
