@@ -228,8 +228,9 @@ the tree, DR21 to DR25 from the revised plan.
        model took the DC current. With the bench's slope the highest N = 31 bandwidth reaches 7.36
        to 8.11 MHz and the margin falls to 47.1 degrees.
      - blocking
-     - The model bench measures Q(phi) with pfd, cp and the real filter around the static offset.
-       The edge model uses the curve and the linear rows its slope. R1 went to 6.9 kOhm for the
+     - The model bench measures Q(phi) with pfd, cp and the real filter around the static offset,
+       with fb through the prescaler's last cell and cml2cmos as in the loop and each cycle's phase
+       read at the pfd's inputs. The edge model uses the curve and the linear rows its slope. R1 went to 6.9 kOhm for the
        measured slope. The detector itself was not made linear: the later side's pulse ends early
        because its set node is still falling when the clear arrives.
      - model rows loop_bw and phase_margin at every corner and both ratios, on the measured slope;

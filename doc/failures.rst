@@ -716,6 +716,44 @@ Charge at zero skew after a 30 degree cycle (open)
   and the wire) reaches the filter in the next cycle. The attempts above gave 1.83, 3.0, 0.91 (with
   4 cycles of recovery) and 1.70 fC. Not fixed.
 
+pump_charge bench with a sharp fb edge
+  The pfd's ref side holds up back by about 20 ps for cml2cmos's slow fb edge, but the pump_charge
+  bench still drove fb from a 60 ps source through 100 Ohm. Its zero-skew cycles then settled to a
+  steady -1.5 to -2.4 fC at ss_hot, about the pump current times that hold-back, and
+  pump_charge_recovery read 10 cycles, the most the bench counts, at every corner (da2b7d0). fb now
+  comes from the same CML stage and cml2cmos as in the pump bench, from one file of pfd inputs
+  (benches/pfd_inputs.sp) that the pump bench, the pump_charge bench and the model bench's decks
+  include, with 8 warm-up cycles and the converter's delay taken off the drive.
+
+fb edge lost after a 1.1 ns skew
+  With fb through cml2cmos, the pump_charge run at ss_hot read a down current of 0.5 uA (signoff sim
+  pump_charge, schematic, on the way to 64c1ea5). cml2cmos stretches fb's high time by some 0.4 ns,
+  so after cycle 3's fb edge 1.1 ns late the pfd's fb arm node had 0.67 ns to recharge before cycle
+  4's edge, and that edge was lost: up stayed on into cycle 5. Shorter fb pulses in cycles 3 and 4
+  moved cml2cmos's coupling, and the zero-skew cycles after them read -14 ps. fb is now a steady
+  clock, a quarter period high, as in lock, and every skew of the schedule is taken on ref, whose
+  scheduled pulses are a quarter period long for the same arm node on the ref side.
+
+Converter delay read during the warm-up
+  The delay that the schedule takes off the drive was read at cycle 0, right after the warm-up, with
+  fb late by the whole delay. The zero-skew cycles then read -0.9, -3.9 and -2.9 ps at ss_hot, tt and
+  ff_cold, worth up to 0.8 fC against the 1 fC of the offset and recovery rows: cml2cmos's delay still
+  moved by 2 to 3 ps after the warm-up, and fb's edge moves with what the pfd is doing when it comes.
+  The delay is now read at cycle 17 in two runs, the second with fb advanced by the first reading,
+  and the zero-skew cycles land within 0.2 to 0.4 ps (pump_charge bench, schematic, signoff sim of
+  64c1ea5).
+
+Charge at zero skew set by the detector's static offset (open)
+  With fb through cml2cmos and the skews within 0.4 ps, the zero-skew cycles settle to the charge of
+  the detector's static offset: about +1.2 fC at ss_hot, -0.7 fC at tt and -1.4 to -1.8 fC at ff_cold
+  after the dn-only state and after en (pump_charge bench, schematic, signoff sim of 64c1ea5), where
+  the model bench puts the balance at -0.93, +0.45 and +1.14 degrees. The transient itself is over
+  in 2 to 3 cycles, but pump_charge_recovery reads 10 cycles at ss_hot and ff_cold and 1 at tt,
+  because the steady charge lies above 1 fC. pump_charge_offset reads 2.77, 2.37 and 4.66 fC, the
+  worst of the cycle after the +30 degree skew and the runs at the window's ends, and the gain error
+  31.3, 27.2 and 36.4%. These rows move with static_phase_error, whose attempts are under "Static
+  phase error that moves with the corner (open)".
+
 Bias
 ----
 
@@ -997,6 +1035,18 @@ Settling comparison missing at every corner (open)
   against phase from the pump bench at the corner. The best figure is 22.5% at ff_cold, and the row
   is still open. The later model is in "The model's pump gain was the DC current" under Loop model.
 
+Settling tail below the static error (open)
+  With the detector decks on the loop's fb edge ("Detector curve with a sharp fb edge" under Loop
+  model), the model's static error before the step moved from +1.31 to -1.03 degrees at ss_hot,
+  against the run's -1.12, but the settle times stayed 0.5627 us for the run and 0.3355 us for the
+  model (40.4%; loop bench at ss_hot, schematic, signoff sim on the tree before 64c1ea5, with the
+  detector's phases still taken from its schedule). The first zero crossings (cycles 21.73 and
+  22.70) and overshoots (1.48 and 1.38 degrees) agree. From cycle 100 to 200 after the step the run
+  lies 0.45 to 0.33 degree below its static error before the step and creeps back with a time
+  constant of some 300 cycles, and before the step it still drifted by 0.136 degree over 32 cycles.
+  The model has no mode that slow. The pattern of the next note is under 0.01 degree there. Not
+  separated yet; this is the fourth record of the settling comparison.
+
 Pattern every fourth reference cycle
   The settling run's phase error carries a pattern that repeats every fourth reference cycle, the
   rate of lo_ctrl's clock from div4. At ff_cold one cycle in four reads 0.2 to 0.3 degree below its
@@ -1072,3 +1122,14 @@ A stale fit passed unnoticed
   fresh fit with the committed one in five project rows (band curves within 10 MHz, gains, pump
   currents and the reset within 5%, trim codes exactly). The first refit (b6b5e74) read 40.8% on the
   detector gain and 28.5% on the reset at tt against the old files.
+
+Detector curve with a sharp fb edge
+  The model bench's pump and detector decks drove fb from a 60 ps source through 100 Ohm, while the
+  pfd holds up back by about 20 ps for cml2cmos's slow fb edge. The model's Q(phi) therefore crossed
+  zero at +1.31 to +1.46 degrees where the transistor loop held -1.12, -0.10 and +1.16 degrees at
+  ss_hot, tt and ff_cold before the step (loop bench, CI run of 589f17d). The decks now take fb from
+  the pfd inputs of the pump bench (the prescaler's last cell and cml2cmos, with its other loads on
+  ref and fb), after 8 warm-up cycles and a run that reads the converter's delay, and Q(phi) is read
+  against the phase measured at the pfd's inputs in each cycle rather than the schedule's. The model
+  bench now puts the balance at -0.93, +0.45 and +1.14 degrees (schematic, signoff sim of 64c1ea5,
+  refitted), against -1.09, +0.40 and +1.24 from the pump bench's lock run (CI run of 589f17d).
