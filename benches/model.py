@@ -435,7 +435,9 @@ def read_pump(folder, lags, first, vddl, full):
 # CHARGE AGAINST PHASE ERROR
 
 LOCATE_DEG = (0.0, 0.5, -0.5, 1.0, -1.0, 2.0, -2.0, 4.0, -4.0, 8.0, -8.0)
-CURVE_DEG = (1.0, 2.0, 3.0, 5.0, 7.0, 10.0, 15.0, 20.0, 30.0)
+# The points under 1 degree catch a flat stretch just past the balance: in the settling run at ss_hot
+# the charge a cycle moved by only 0.1 fC over the first 0.35 degree below the static error.
+CURVE_DEG = (0.25, 0.5, 0.75, 1.0, 2.0, 3.0, 5.0, 7.0, 10.0, 15.0, 20.0, 30.0)
 REPEATS = 3                 # cycles at each error, the last is read
 WARM_CYCLES = 3             # zero-skew cycles after the filter's release, before the schedule
 DETECTOR_FIRST = CONVERTER_EDGE + CONVERTER_WARM / F_REF
@@ -518,7 +520,7 @@ def read_detector(folder, lags, errors_deg, vddl):
 
 
 def measure_detector(corner, runner, bias, vctrl, load, advance):
-    """Q(phi) at vctrl: a first run finds the static offset, a second measures 1 to 30 degrees either side.
+    """Q(phi) at vctrl: a first run finds the static offset, a second measures 0.25 to 30 degrees either side.
 
     The offset is where the net charge a cycle crosses zero, so it holds the pump's leakage and mismatch.
     """

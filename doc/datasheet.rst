@@ -283,10 +283,13 @@ ratio it sweeps every band that can hold the lock frequency over the whole windo
 bandwidth farthest from 5 MHz and the least phase margin.
 
 The pump's gain in the loop is the net charge a reference cycle against the phase error, Q(phi), and
-not the pump current. The bench drives the pfd from two clock sources through 100 Ohm, with the pump
-into the filter itself at vctrl = vddl/2 and the oscillator's and vcmon's load on vctrl, and reads
-the charge into the filter in the last of three cycles at each error. A first run finds the static
-offset, where that charge crosses zero, and a second run measures 1 to 30 degrees either side of it.
+not the pump current. The bench drives ref from a clock source through 100 Ohm and fb through a CML
+stage like the prescaler's last cell and cml2cmos, as the pump bench does, so that the pfd sees the
+loop's slow fb edge, with the pump into the filter itself at vctrl = vddl/2 and the oscillator's and
+vcmon's load on vctrl. After 8 warm-up cycles for cml2cmos's input coupling it reads the charge into
+the filter in the last of three cycles at each error, against the phase measured at the pfd's inputs
+in that cycle. A first run finds the static offset, where that charge crosses zero, and a second run
+measures 0.25 to 30 degrees either side of it.
 The edge model interpolates the curve and adds one source's current for the time beyond 30 degrees.
 The bandwidth, the margin and the jitter take the curve's slope over 1 degree either side of the
 offset, scaled over the window by the pump current.

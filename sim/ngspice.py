@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import tempfile
+import threading
 import time
 import tomllib
 from dataclasses import dataclass
@@ -142,6 +143,15 @@ def cells(blocks):
 
 # RUNS
 
+def place_spiceinit(folder, source=SPICEINIT):
+    """The kit's .spiceinit in folder, replaced whole. Runs that share a folder start side by side,
+    and a plain copy over the file truncates it first: an ngspice starting then read it empty and
+    loaded none of the kit's compiled models (loop bench of f5900de, every corner)."""
+    staged = Path(folder) / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    shutil.copy(source, staged)
+    os.replace(staged, Path(folder) / ".spiceinit")
+
+
 @dataclass
 class Run:
     folder: Path
@@ -164,7 +174,7 @@ def run(deck, folder=None, name="run", outputs=(), check=(), stops=False):
     try:
         if "num_threads=1" not in deck:
             raise SimulationError(f"{name}: the deck must set num_threads=1")
-        shutil.copy(SPICEINIT, folder / ".spiceinit")
+        place_spiceinit(folder)
         (folder / f"{name}.sp").write_text(deck)
         env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
         began = time.time()
