@@ -1044,8 +1044,19 @@ Settling tail below the static error (open)
   22.70) and overshoots (1.48 and 1.38 degrees) agree. From cycle 100 to 200 after the step the run
   lies 0.45 to 0.33 degree below its static error before the step and creeps back with a time
   constant of some 300 cycles, and before the step it still drifted by 0.136 degree over 32 cycles.
-  The model has no mode that slow. The pattern of the next note is under 0.01 degree there. Not
-  separated yet; this is the fourth record of the settling comparison.
+  The model has no mode that slow. The pattern of the next note is under 0.01 degree there.
+
+  The run's own cycles (phase at the pfd's inputs and net charge, from its waveforms) show what the
+  tail is: from cycle 110 to 197 the phase creeps from 0.47 to 0.35 degree below the static error
+  while the net charge a cycle falls from -0.52 to -0.11 fC, just what empties C1's excess voltage
+  (1.6 to 0.3 mV above vctrl) through R1 with R1 C1. So in the loop the charge is only -0.1 fC at
+  0.35 degree below the balance. The detector curve of the model bench, measured again with points
+  at 0.25, 0.5 and 0.75 degree (signoff sim of 99e43d0, refitted), gives 1.2 to 1.5 fC a degree
+  there, with no flat stretch. The loop's balance itself therefore appears to move after the step and
+  to come back slowly, which a curve taken three cycles an error cannot show. The pump's replica amplifier is the
+  candidate (1 uA tails, weak inversion on purpose, 1.9 pF of compensation), and the pump_charge
+  bench shows a tail of the same kind after the dn-only state (1.66 to 1.22 fC over nine cycles at
+  ss_hot). Not tested yet; this is the fourth record of the settling comparison.
 
 Pattern every fourth reference cycle
   The settling run's phase error carries a pattern that repeats every fourth reference cycle, the
@@ -1069,6 +1080,16 @@ Power bench operating point
   reference low at DC the PFD and both dividers start on one side. The bench now starts the reference
   high, and the operating point converges at tt. A 0.3 ns check at ff_cold still does not converge,
   and the row is held at tt only.
+
+Runs that read the kit's init file empty
+  In the clean-clone CI run of f5900de the loop bench failed at every corner: the fine fit runs at
+  ss_hot and ff_cold and the ten-cycle run at tt stopped on "Unable to find definition of model
+  res_rppd", with ngspice reporting no compatibility mode, so .spiceinit had been read empty. The
+  shared runner copied the kit's .spiceinit into each run's folder, and two runs that share a folder
+  start side by side (the two fine levels, and the ten-cycle run beside the divider run), so one
+  copy truncated the file while the other's ngspice was reading it. The runner now writes it to a
+  file of its own and renames it into place, and a test reads the file while four threads replace it.
+  The loop benches of 99e43d0 then ran at all three corners.
 
 Logic's lock state lost in the power bench
   A nodeset could not hold the logic's lock state in the power bench, because gmin stepping starts
