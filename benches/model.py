@@ -435,8 +435,9 @@ def read_pump(folder, lags, first, vddl, full):
 # CHARGE AGAINST PHASE ERROR
 
 LOCATE_DEG = (0.0, 0.5, -0.5, 1.0, -1.0, 2.0, -2.0, 4.0, -4.0, 8.0, -8.0)
-# The points under 1 degree catch a flat stretch just past the balance: in the settling run at ss_hot
-# the charge a cycle moved by only 0.1 fC over the first 0.35 degree below the static error.
+# The points under 1 degree resolve the curve near the balance, where the settling run at ss_hot
+# delivered only -0.1 fC a cycle at 0.35 degree below its static error (design failures, "Settling
+# tail below the static error"). These runs show 1.2 to 1.5 fC a degree there.
 CURVE_DEG = (0.25, 0.5, 0.75, 1.0, 2.0, 3.0, 5.0, 7.0, 10.0, 15.0, 20.0, 30.0)
 REPEATS = 3                 # cycles at each error, the last is read
 WARM_CYCLES = 3             # zero-skew cycles after the filter's release, before the schedule

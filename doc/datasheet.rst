@@ -227,41 +227,49 @@ in the enable's diode feeds and the 2 pF on the shared cascode lines) the mismat
 from -84.0 to -79.6 dBc. The mismatch stays above our 2% target.
 
 The pump_charge bench drives the pfd and the pump into the filter at a held vctrl and measures the
-charge of each reference cycle (schematic, 01aa812).
+charge of each reference cycle. fb comes through the prescaler's last cell and cml2cmos as a steady
+clock, as in lock, and the schedule's skews are taken on ref, so that cml2cmos's delay holds in every
+cycle; the zero-skew cycles land within 0.4 ps (schematic, CI run of 63c9788).
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (pump_charge bench)
+   * - Figure (pump_charge bench, CI run of 63c9788)
      - tt
      - ss_hot
      - ff_cold
      - Target
    * - charge gain error, worst of 10 and 30 degrees
-     - 33.0%
-     - 29.5%
-     - 40.1%
+     - 27.2%
+     - 31.3%
+     - 36.4%
      - 20%
    * - charge at zero skew, worst cycle
-     - 2.87 fC
-     - 1.58 fC
-     - 3.20 fC
+     - 2.37 fC
+     - 2.77 fC
+     - 4.66 fC
      - 1 fC
    * - recovery after 300 ns of dn and after en
      - 1 cycle
-     - 2 cycles
-     - 1 cycle
+     - 10 cycles
+     - 10 cycles
      - 2 cycles
    * - pump current at code 1, up and down at vddl/2
-     - 118.1 and 119.3 uA
-     - 118.3 and 120.4 uA
-     - 116.9 and 118.7 uA
+     - 117.4 and 119.5 uA
+     - 118.2 and 120.3 uA
+     - 116.3 and 118.8 uA
      -
    * - power from vddl
-     - 555 uW
-     - 474 uW
-     - 649 uW
+     - 539 uW
+     - 464 uW
+     - 623 uW
      -
+
+At zero skew each cycle carries the detector's static offset, about -0.7 fC at tt, +1.2 fC at ss_hot
+and -1.5 fC at ff_cold, where the model bench puts the balance at +0.43, -0.93 and +1.13 degrees. The
+transient after the dn-only state and after en is over in 2 to 3 cycles, but at ss_hot and ff_cold
+the steady charge lies above the 1 fC that the recovery count waits for, so those rows move with the
+static phase error.
 
 A DC sweep of the pump alone at ss_hot (scratch deck, 01aa812) gives about 100 kOhm of output
 resistance at the window's top on the up side and 70 kOhm at its bottom on the down side, against
@@ -269,9 +277,9 @@ resistance at the window's top on the up side and 70 kOhm at its bottom on the d
 about 100 mV within the pulse, and the pump delivers 0.70 to 0.84 of Icp times the skew at ss_hot. The
 switches' common node still follows the output, the dump follower lags the output because the
 other side's whole current enters the dump node during the pulse, and the charge on the output
-node's own capacitance reaches the filter a cycle late. That last effect also sets the charge at
-zero skew, which stays under 0.8 fC at ss_hot except in the cycle after the 30 degree skew. The
-gain and zero-skew rows stay open, and the design failures list what was tried.
+node's own capacitance reaches the filter a cycle late. That last effect also sets the worst
+zero-skew cycle, the one after the 30 degree skew. The gain and zero-skew rows stay open, and the
+design failures list what was tried.
 
 Loop dynamics
 ~~~~~~~~~~~~~
@@ -300,53 +308,53 @@ largest over the window, from one function that the loop bench also calls.
 .. list-table::
    :header-rows: 1
 
-   * - Figure (model bench, model fitted to schematic runs, make refit on 621f7d1)
+   * - Figure (model bench, model fitted to schematic runs, CI run of 63c9788)
      - tt
      - ss_hot
      - ff_cold
    * - pump current (up, vddl/2)
-     - 131.5 uA
-     - 112.7 uA
-     - 158.4 uA
+     - 122.3 uA
+     - 108.4 uA
+     - 136.3 uA
    * - static offset of Q(phi)
-     - 0.28 deg
-     - -0.27 deg
-     - 0.56 deg
+     - 0.43 deg
+     - -0.93 deg
+     - 1.13 deg
    * - slope of Q(phi) at the offset over the pump current
-     - 1.43
+     - 1.64
+     - 1.47
      - 1.44
-     - 1.41
    * - Q(phi) at 30 degrees from the offset over the pump current times the error, late and early
-     - 0.84, 0.81
-     - 0.88, 0.81
-     - 0.83, 0.81
+     - 0.86, 0.83
+     - 0.88, 0.86
+     - 0.85, 0.81
    * - C3 with the vctrl load
-     - 0.445 pF
+     - 0.446 pF
      - 0.442 pF
-     - 0.455 pF
+     - 0.456 pF
    * - bandwidth swept at N = 30 (least to highest)
-     - 3.90 to 5.38 MHz
-     - 4.51 to 5.22 MHz
-     - 3.62 to 5.98 MHz
+     - 4.23 to 5.68 MHz
+     - 4.48 to 5.13 MHz
+     - 3.38 to 5.29 MHz
    * - bandwidth swept at N = 31
-     - 4.00 to 5.70 MHz
-     - 4.63 to 5.46 MHz
-     - 3.63 to 6.33 MHz
+     - 4.37 to 6.06 MHz
+     - 4.65 to 5.37 MHz
+     - 3.39 to 5.60 MHz
    * - least phase margin, N = 30 and 31
-     - 59.7 and 59.3 degrees
-     - 60.1 and 59.7 degrees
-     - 57.2 and 57.2 degrees
+     - 59.4 and 58.8 degrees
+     - 60.3 and 59.9 degrees
+     - 56.6 and 56.6 degrees
    * - jitter at the LO, 10 kHz to 100 MHz, worse ratio
-     - 0.68 ps
-     - 0.68 ps
-     - 0.60 ps
+     - 0.44 ps
+     - 0.51 ps
+     - 0.42 ps
    * - lock time from reset, logic closed around the model
      - 16.95 us
-     - 17.68 us
-     - 16.95 us
+     - 17.69 us
+     - 17.31 us
 
 The bandwidth and margin rows hold at every corner and both ratios with the measured slope. The
-detector gives about 1.4 times the pump current near lock, so R1 is 6.9 kOhm (sizing/lpf.py on these
+detector gives about 1.4 to 1.6 times the pump current near lock, so R1 is 6.9 kOhm (sizing/lpf.py on the
 fits), where 9.8 kOhm would put the highest bandwidth at 7.65 MHz at tt and 8.46 MHz at ff_cold. The
 lock time includes the 3 us start wait for the bias, the trim, the band search, the acquisition and
 the 128-clock lock count.
@@ -360,49 +368,50 @@ vbias and the varactor taps, and the filters that hold it down are described und
 .. list-table::
    :header-rows: 1
 
-   * - Jitter by source, fs rms (model bench, estimate, worse ratio, make refit on 621f7d1)
+   * - Jitter by source, fs rms (model bench, estimate, worse ratio, CI run of 63c9788)
      - Budget
      - tt
      - ss_hot
      - ff_cold
    * - reference at -145 dBc/Hz
      - 100
-     - 119.7
-     - 114.8
-     - 127.7
+     - 125.7
+     - 117.8
+     - 122.6
    * - pfd and pump
      - 300
-     - 211.8
-     - 279.4
-     - 154.7
+     - 230.4
+     - 325.4
+     - 190.6
    * - filter resistors
      - 150
-     - 108.3
-     - 129.4
-     - 89.2
+     - 106.3
+     - 133.4
+     - 95.1
    * - oscillator
      - 400
-     - 232.0
-     - 214.5
-     - 239.4
+     - 216.4
+     - 205.8
+     - 261.0
    * - prescaler, cml2cmos and div4
      - 100
-     - 232.7
-     - 273.9
-     - 210.0
+     - 241.8
+     - 277.7
+     - 200.3
    * - quadrature divider and buffer
      - 100
-     - 33.3
-     - 44.7
-     - 26.8
+     - 32.5
+     - 43.7
+     - 26.7
    * - bias
      - 100
-     - 533.3
-     - 474.8
-     - 452.9
+     - 57.8
+     - 58.7
+     - 59.9
 
-The bias and the feedback chain stay over their lines. The reference's line is 100 fs while the
-estimate gives 115 to 128 fs with the loop's bandwidth.
+The feedback chain, the pump at ss_hot and the reference stay over their lines. The reference's line
+is 100 fs while the estimate gives 118 to 126 fs with the loop's bandwidth. The bias meets its line
+behind the filtered bias lines (see Bias).
 
 .. image:: img/phase_noise.png
 
@@ -457,7 +466,7 @@ prediction from the oscillator's own frequency measured in its warm-up.
 .. list-table::
    :header-rows: 1
 
-   * - Figure (loop bench, schematic, signoff sim of 39f2ef3, each corner alone)
+   * - Figure (loop bench, schematic, CI run of 63c9788)
      - tt
      - ss_hot
      - ff_cold
@@ -492,7 +501,8 @@ pfd and the filtered bias.
 .. image:: img/lock_transient.png
 
 The lock transient above is the settling run at tt from ``make lock-typical`` on 32748a5 (schematic,
-loop path on transistors, oscillator and dividers fitted), the same figures as the CI run.
+loop path on transistors, oscillator and dividers fitted). Its settle time, static error, zero
+crossing and overshoot at tt are those of the CI runs of 589f17d and 63c9788.
 
 The whole top's operating point starts from a stored solution of the top through .nodeset, because
 a pair of npn13G2 on a shared emitter node takes NaN in its self-heating node on the first Newton
@@ -522,7 +532,7 @@ from 10 degrees is slower than the model's at ff_cold.
 .. list-table::
    :header-rows: 1
 
-   * - Figure (loop bench, schematic, signoff sim of 39f2ef3, each corner alone)
+   * - Figure (loop bench, schematic, CI run of 63c9788)
      - tt
      - ss_hot
      - ff_cold
@@ -531,60 +541,61 @@ from 10 degrees is slower than the model's at ff_cold.
      - -1.117 deg
      - +1.160 deg
    * - static error before the step, model
-     - +1.455 deg
-     - +1.309 deg
-     - +1.343 deg
+     - +0.434 deg
+     - -0.927 deg
+     - +1.128 deg
    * - settle time after the 10 degree step, run
      - 0.2863 us
      - 0.5627 us
      - 0.3343 us
    * - settle time after the 10 degree step, model
-     - 0.3087 us
-     - 0.3355 us
-     - 0.2630 us
+     - 0.2930 us
+     - 0.3128 us
+     - 0.3703 us
    * - first crossing of the static error, run
      - cycle 20.05
      - cycle 21.73
      - cycle 18.53
    * - first crossing of the static error, model
-     - cycle 22.01
-     - cycle 23.43
-     - cycle 20.67
+     - cycle 21.82
+     - cycle 22.55
+     - cycle 19.90
    * - peak overshoot, run
      - 1.514 deg
      - 1.480 deg
      - 2.058 deg
    * - peak overshoot, model
-     - 1.625 deg
-     - 1.402 deg
-     - 2.063 deg
+     - 1.460 deg
+     - 1.420 deg
+     - 2.010 deg
    * - drift over the last 32 of 200 cycles, run
      - 0.018 deg
      - 0.044 deg
      - -0.005 deg
    * - drift over the last 32 of 200 cycles, model
-     - 0.031 deg
-     - 0.050 deg
-     - 0.004 deg
+     - 0.018 deg
+     - 0.042 deg
+     - -0.013 deg
    * - settle_error_pct
-     - 7.8%
-     - 40.4%
-     - 21.3%
+     - 2.4%
+     - 44.4%
+     - 10.8%
    * - the model's detector gain, Q(phi) slope at its static offset
-     - 179.1 uA
-     - 159.2 uA
-     - 204.2 uA
+     - 200.4 uA
+     - 159.3 uA
+     - 195.7 uA
 
 The loop locks before and after the step at every corner, and the ten-cycle run passes at every
 corner (first cycle's charge 0.93, 0.97 and 0.96 times Icp times the error at tt, ss_hot and
-ff_cold). The model now takes its pfd, pump, detector and filter from the model bench's block runs
-made at the corner inside the loop bench, and nothing from the run that it is compared with. The
-first zero crossings lie two cycles apart and the overshoots agree within 0.12 degree, so the two
-responses part only in the last tenths of a degree of the tail. settle_error_pct is 7.8% at tt and
-40.4% and 21.3% at ss_hot and ff_cold, against the 20% limit. The run's own static error before the
-step differs from the model's by 1.6 and 2.4 degrees at tt and ss_hot, and the run carries a small
-disturbance every fourth reference cycle, at lo_ctrl's clock, which the model does not have. At
-ss_hot that keeps the run just outside the 0.3 degree band until 0.56 us.
+ff_cold). The model takes its pfd, pump, detector and filter from the model bench's block runs made
+at the corner inside the loop bench, with fb into the pfd through the prescaler's last cell and
+cml2cmos, and nothing from the run that it is compared with. settle_error_pct is 2.4% at tt and 10.8%
+at ff_cold, within the 20% limit, and 44.4% at ss_hot. At ss_hot the static errors before the step
+(-1.12 and -0.93 degrees), the first zero crossings and the overshoots agree, but the run comes back
+from 0.46 degree below its static error only with a time constant of some 240 cycles, while its net
+charge a cycle there is far less than the detector curve gives (design failures, "Settling tail below
+the static error"). The static errors at tt (-0.10 against +0.43 degrees) still differ; the pump
+bench's lock run gives +0.40 there.
 
 The settling run is 1.45 us, still shorter than the lock count of 512 reference cycles, so lo_ctrl's
 lock output is not reached in it.
@@ -954,9 +965,10 @@ Open items
 The rows that are not met and the parts that are not built yet are listed in the project's pending
 list, which CI prints. The main ones for a user are these.
 
-- the settling agreement with the model, because the detector's charge per phase error is not
-  linear near lock and the run and the model part in the overshoot's tail;
-- the pump's charge gain and offset, which the cascodes did not bring down;
+- the settling agreement with the model at ss_hot, where the run's tail comes back more slowly than
+  the detector curve allows (it is met at tt and ff_cold);
+- the pump's charge gain, which the cascodes did not bring down, and its charge at zero skew and
+  recovery, which follow the static phase error;
 - the I/Q phase error at the least tank amplitude;
 - the static phase error at ss_hot and ff_cold, the detector gain near lock, and the pump's up/down
   mismatch;

@@ -1040,23 +1040,28 @@ Settling tail below the static error (open)
   model), the model's static error before the step moved from +1.31 to -1.03 degrees at ss_hot,
   against the run's -1.12, but the settle times stayed 0.5627 us for the run and 0.3355 us for the
   model (40.4%; loop bench at ss_hot, schematic, signoff sim on the tree before 64c1ea5, with the
-  detector's phases still taken from its schedule). The first zero crossings (cycles 21.73 and
-  22.70) and overshoots (1.48 and 1.38 degrees) agree. From cycle 100 to 200 after the step the run
-  lies 0.45 to 0.33 degree below its static error before the step and creeps back with a time
-  constant of some 300 cycles, and before the step it still drifted by 0.136 degree over 32 cycles.
-  The model has no mode that slow. The pattern of the next note is under 0.01 degree there.
+  detector's phases still taken from its schedule). The first zero crossings (cycles 21.73 and 22.70)
+  and overshoots (1.48 and 1.38 degrees) agree. From cycle 90 to 199 after the step the run lies 0.46
+  to 0.29 degree below its static error before the step and creeps back with a time constant of some
+  240 cycles; before the step it drifted by 0.055 degree over 32 cycles, under the settle function's
+  0.1. The model has no mode that slow. The pattern of the next note is under 0.01 degree there.
 
   The run's own cycles (phase at the pfd's inputs and net charge, from its waveforms) show what the
-  tail is: from cycle 110 to 197 the phase creeps from 0.47 to 0.35 degree below the static error
-  while the net charge a cycle falls from -0.52 to -0.11 fC, just what empties C1's excess voltage
-  (1.6 to 0.3 mV above vctrl) through R1 with R1 C1. So in the loop the charge is only -0.1 fC at
-  0.35 degree below the balance. The detector curve of the model bench, measured again with points
-  at 0.25, 0.5 and 0.75 degree (signoff sim of 99e43d0, refitted), gives 1.2 to 1.5 fC a degree
+  tail is: from cycle 90 to 177 after the step the phase creeps from 0.47 to 0.35 degree below the
+  static error while the net charge a cycle falls from -0.52 to -0.11 fC, just what empties C1's
+  excess voltage (1.6 to 0.3 mV above vctrl) through R1 with R1 C1. So in the loop the charge is only
+  -0.1 fC at 0.35 degree below the balance. The detector curve of the model bench, measured again with
+  points at 0.25, 0.5 and 0.75 degree (signoff sim of 99e43d0, refitted), gives 1.2 to 1.5 fC a degree
   there, with no flat stretch. The loop's balance itself therefore appears to move after the step and
-  to come back slowly, which a curve taken three cycles an error cannot show. The pump's replica amplifier is the
-  candidate (1 uA tails, weak inversion on purpose, 1.9 pF of compensation), and the pump_charge
-  bench shows a tail of the same kind after the dn-only state (1.66 to 1.22 fC over nine cycles at
-  ss_hot). Not tested yet; this is the fourth record of the settling comparison.
+  to come back slowly, which a curve taken three cycles an error cannot show. The pump's replica
+  amplifier is the candidate (1 uA tails, weak inversion on purpose, 1.9 pF of compensation), and the
+  pump_charge bench shows a tail of the same kind after the dn-only state (1.66 to 1.22 fC over nine
+  cycles at ss_hot). Not tested yet.
+
+  In the CI run of 63c9788, with those points and the phases read at the pfd's inputs,
+  settle_error_pct reads 2.4% at tt and 10.8% at ff_cold, both met, and 44.4% at ss_hot (model 0.3128
+  us against the run's 0.5627 us), where the static errors before the step agree (-0.93 and -1.12
+  degrees). This is the fourth record of the settling comparison.
 
 Pattern every fourth reference cycle
   The settling run's phase error carries a pattern that repeats every fourth reference cycle, the

@@ -25,7 +25,7 @@ each corner to block runs on transistors, and the logic's bench closes lo_ctrl a
 
 ## Results
 
-Figures from the whole `signoff run signoff/lo.toml` of 589f17d in a clean clone (the CI run), on
+Figures from the whole `signoff run signoff/lo.toml` of 63c9788 in a clean clone (the CI run), on
 schematics with estimated wire loads. "Schematic" means the transistor netlists in `blocks/`, with no
 layout extracted, and "model" the loop model fitted at the corner to block runs on those netlists.
 Rows with mismatch take the worst of 20 fixed-seed samples at each corner.
@@ -39,9 +39,9 @@ Rows with mismatch take the worst of 20 fixed-seed samples at each corner.
 | squegging_margin | at least 1 | 1.63 | ff_cold | osc, schematic |
 | peak_vce (project) | at most 1.6 V | 1.39 V | ss_hot, -40 C | osc, schematic |
 | amplitude_floor (project) | at least 150 mV a side | 152.2 mV | tt, -40 C | osc, schematic |
-| loop_bw_n30, loop_bw_n31 | 3 to 7 MHz | 3.52 and 3.54 MHz (farthest from 5 MHz) | ff_cold | model bench, model on the measured Q(phi) |
-| phase_margin_n30, _n31 | at least 50 deg | 56.97 deg | ff_cold | model bench, model |
-| jitter | at most 1.5 ps (stretch 1.1) | 0.513 ps, estimate | ss_hot | model bench, model |
+| loop_bw_n30, loop_bw_n31 | 3 to 7 MHz | 3.38 and 3.39 MHz (farthest from 5 MHz; highest 6.06 MHz at tt) | ff_cold | model bench, model on the measured Q(phi) |
+| phase_margin_n30, _n31 | at least 50 deg | 56.55 deg | ff_cold | model bench, model |
+| jitter | at most 1.5 ps (stretch 1.1) | 0.512 ps, estimate | ss_hot | model bench, model |
 | lock_time | at most 20 us | 17.69 us | ss_hot | model bench, logic closed around the model |
 | ref_spur | at most -42 dBc | -74.4 dBc | ff_cold, 20 samples | pump, schematic |
 | pfd_reset (project) | at most 150 ps | 139.9 ps | ss_hot | pump, schematic |
@@ -52,8 +52,8 @@ Rows with mismatch take the worst of 20 fixed-seed samples at each corner.
 | power | at most 40 mW | 20.06 mW | tt | power, schematic with the logic's gate netlist |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | three fits | logic, RTL in Icarus |
 | lock_transistors, _typical | locked | locked at tt, ss_hot and ff_cold | every corner | loop, schematic |
-| settling_agreement | within 20% | 7.8% at tt, 21.3% at ff_cold, 40.4% at ss_hot, open | ss_hot | loop, schematic against the model from block runs |
-| pump_charge_gain, _offset, _recovery (project) | 20%, 1 fC, 2 cycles | 35.1%, 4.55 fC, 10 cycles, open | ff_cold, tt | pump_charge, schematic |
+| settling_agreement | within 20% | 2.4% at tt, 10.8% at ff_cold, 44.4% at ss_hot, open | ss_hot | loop, schematic against the model from block runs |
+| pump_charge_gain, _offset, _recovery (project) | 20%, 1 fC, 2 cycles | 36.4%, 4.66 fC, 10 cycles (1 at tt), open | ff_cold, ss_hot | pump_charge, schematic |
 | fit rows (project) | 10 MHz, 5%, exact | 0 at every corner | every corner | model bench against model/fitted |
 | flow rows | | open, the OpenROAD flow is not run yet | | |
 
@@ -63,11 +63,13 @@ corner. The loop locks on transistors at every corner in the loop bench of this 
 keeps the loop path on transistors with the oscillator and the dividers fitted, and its ten cycles
 have every block on transistors (first cycle's charge 0.93 to 0.97 times the pump current times the
 error). The model that it is compared with takes every pfd, pump, detector and filter parameter from
-block runs made at the corner inside the loop bench, and the two responses cross zero within two
-cycles of each other with overshoots within 0.12 degree. They part in the last tenths of a degree of
-the tail, where the run's static error differs from the model's. The cascoded pump keeps a charge
-gain error near 30%, and the phase detector's charge per skew near lock is about 1.4 times the pump
-current, which the model now takes from its measured Q(phi). The datasheet gives the causes. Every
+block runs made at the corner inside the loop bench, with fb into the pfd through the prescaler's
+last cell and cml2cmos as in the loop, and it now settles within 20% of the run at tt and ff_cold.
+At ss_hot the static errors, zero crossings and overshoots agree, but the run's tail comes back
+slowly from 0.45 degree below its static error while its net charge a cycle is far smaller than the
+detector curve gives there. The cascoded pump keeps a charge gain error near 30%, its charge at zero
+skew is the detector's static offset, and the phase detector's charge per skew near lock is about
+1.4 to 1.6 times the pump current, which the model takes from its measured Q(phi). The datasheet gives the causes. Every
 row that is not met, every part not built yet and every bench stand-in stands in `signoff/pending`,
 which CI prints.
 
@@ -90,12 +92,14 @@ make test
 ```
 
 runs the unit tests and `signoff run` whole on each configuration in `signoff/`, then prints the open
-items. `.ci/run` installs what it needs and calls `make build` and `make test`. The last whole CI run on a clean clone (589f17d) took
-43.1 minutes of wall time on 8 cores (2586 s), over the 30 minutes that it aims at, and ended in
-SIGNOFF OPEN with the planted faults caught (514 s). The specification rows took 1872 s, in which
-the loop bench ran 10.8 to 13.0 minutes a corner with two runs at a time, and the pump bench's 60
-mismatch samples now take about three times as long as before, because its fb comes through
-cml2cmos after warm-up cycles.
+items. `.ci/run` installs what it needs and calls `make build` and `make test`. The last whole CI run
+on a clean clone (63c9788) took 54.3 minutes of wall time on 8 cores (3259 s), far over the 30
+minutes that it aims at, and ended in SIGNOFF OPEN with the planted faults caught (667 s). The
+specification rows took 2368 s: the 60 pump and 60 quad samples come first, and the loop bench, which
+starts after them, ran 15.7 to 17.6 minutes a corner. The model bench's decks and the pump_charge
+bench now take fb through the prescaler's last cell and cml2cmos, and that work made the run longer
+than the 43.1 minutes of the run before (589f17d); `signoff/pending` gives the breakdown under
+ci_time.
 
 `make refit` runs the model bench at tt, ss_hot and ff_cold and writes the loop model's parameters
 to `model/fitted/`. It must be run whenever a block that the model measures changes, because the
