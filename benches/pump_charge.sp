@@ -12,7 +12,7 @@ Charge pump charge against phase error
 
 * SKEW SCHEDULE
 * fb against ref at the pfd in each cycle, after 8 warm-up cycles at zero skew that let cml2cmos's
-* input coupling settle; advance is the converter's delay, which the first run measures. A skew
+* input coupling settle; advance is the converter's delay, which two short runs measure first. A skew
 * moves ref's edge, since fb is a steady clock (see CLOCKS). Cycles 3 and 5 hold up and then dn on
 * alone with the filter pinned, which gives the pump currents. From cycle 7 the filter is free, and
 * the skews of 10 and 30 degrees alternate with zero. Both run on at zero skew from cycle 18.

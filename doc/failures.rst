@@ -1052,11 +1052,17 @@ Settling tail below the static error (open)
   excess voltage (1.6 to 0.3 mV above vctrl) through R1 with R1 C1. So in the loop the charge is only
   -0.1 fC at 0.35 degree below the balance. The detector curve of the model bench, measured again with
   points at 0.25, 0.5 and 0.75 degree (signoff sim of 99e43d0, refitted), gives 1.2 to 1.5 fC a degree
-  there, with no flat stretch. The loop's balance itself therefore appears to move after the step and
-  to come back slowly, which a curve taken three cycles an error cannot show. The pump's replica
-  amplifier is the candidate (1 uA tails, weak inversion on purpose, 1.9 pF of compensation), and the
-  pump_charge bench shows a tail of the same kind after the dn-only state (1.66 to 1.22 fC over nine
-  cycles at ss_hot). Not tested yet.
+  there, with no flat stretch.
+
+  A scratch replay put the run's own phase sequence, from 30 cycles before the step to 200 after it,
+  one cycle each, into the model bench's detector deck (pfd, cp and lpf, fb through the prescaler's
+  last cell and cml2cmos, the bias block's currents as ideal sources; CI run of 63c9788's ss_hot
+  waveforms, tree of c4dd8ae). The pump's replica amplifier does move in the replay: ntrim falls by 15 mV
+  during the step's up pulses, overshoots by 4.4 mV near cycle 70 and comes back over some 100 cycles.
+  But the replay's charge in the tail stays 0.35 to 0.4 fC a cycle more negative than the run's at the
+  same phases, 1.4 to 1.6 fC a degree below its own balance. So pfd, cp and lpf alone do not give the
+  run's tail, and what the replay leaves out is where to look next: the bias block's lines into the
+  pump, the twin's fb edge into cml2cmos, and lo_ctrl's signals. Not tested yet.
 
   In the CI run of 63c9788, with those points and the phases read at the pfd's inputs,
   settle_error_pct reads 2.4% at tt and 10.8% at ff_cold, both met, and 44.4% at ss_hot (model 0.3128
