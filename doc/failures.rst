@@ -1057,12 +1057,12 @@ Settling tail below the static error (open)
   A scratch replay put the run's own phase sequence, from 30 cycles before the step to 200 after it,
   one cycle each, into the model bench's detector deck (pfd, cp and lpf, fb through the prescaler's
   last cell and cml2cmos, the bias block's currents as ideal sources; CI run of 63c9788's ss_hot
-  waveforms, tree of c4dd8ae). The pump's replica amplifier does move in the replay: ntrim falls by 15 mV
-  during the step's up pulses, overshoots by 4.4 mV near cycle 70 and comes back over some 100 cycles.
-  But the replay's charge in the tail stays 0.35 to 0.4 fC a cycle more negative than the run's at the
-  same phases, 1.4 to 1.6 fC a degree below its own balance. So pfd, cp and lpf alone do not give the
-  run's tail, and what the replay leaves out is where to look next: the bias block's lines into the
-  pump, the twin's fb edge into cml2cmos, and lo_ctrl's signals. Not tested yet.
+  waveforms, tree of c4dd8ae). The pump's replica amplifier does move in the replay: ntrim falls by 15
+  mV during the step's up pulses, overshoots by 4.4 mV near cycle 70 and comes back over some 100
+  cycles. But the replay's charge in the tail stays 0.35 to 0.4 fC a cycle more negative than the
+  run's at the same phases, 1.4 to 1.6 fC a degree below its own balance. So pfd, cp and lpf alone do
+  not give the run's tail, and what the replay leaves out is where to look next: the bias block's
+  lines into the pump, the twin's fb edge into cml2cmos, and lo_ctrl's signals. Not tested yet.
 
   In the CI run of 63c9788, with those points and the phases read at the pfd's inputs,
   settle_error_pct reads 2.4% at tt and 10.8% at ff_cold, both met, and 44.4% at ss_hot (model 0.3128
