@@ -146,7 +146,7 @@ def cells(blocks):
 def place_spiceinit(folder, source=SPICEINIT):
     """The kit's .spiceinit in folder, replaced whole. Runs that share a folder start side by side,
     and a plain copy over the file truncates it first: an ngspice starting then read it empty and
-    loaded none of the kit's compiled models (loop bench of f5900de, every corner)."""
+    loaded none of the kit's compiled models (the loop bench in the CI run of f5900de, every corner)."""
     staged = Path(folder) / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
     shutil.copy(source, staged)
     os.replace(staged, Path(folder) / ".spiceinit")

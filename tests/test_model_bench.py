@@ -158,8 +158,7 @@ def test_missing_detector_wave_fails(tmp_path):
 
 
 def test_read_detector_takes_the_phase_at_the_pfd(tmp_path):
-    # fb reaches the pfd 3 ps later than the schedule in every cycle: the phases move with it, and the
-    # charge curve's zero sits where the charge says, not where the schedule put it
+    # fb reaches the pfd 3 ps later than the schedule in every cycle, and the phases move with it
     errors = bench.detector_schedule(0.0, bench.CURVE_DEG)
     lags = detector_wave(tmp_path, errors, 150e-6, 0.0, fb_shift=3e-12)
     phases, _, _ = bench.read_detector(tmp_path, lags, errors, VDDL)

@@ -229,6 +229,18 @@ def test_missing_run_fails(tmp_path):
         evaluate(tmp_path)
 
 
+@pytest.mark.parametrize("content", [None, "-1\n", "x\n"])
+def test_bad_converter_delay_fails(tmp_path, content):
+    # no file, the -1 that the deck writes when its measure of the delay failed, and no number
+    bench_folder(tmp_path)
+    if content is None:
+        (tmp_path / "advance.txt").unlink()
+    else:
+        (tmp_path / "advance.txt").write_text(content)
+    with pytest.raises(MeasureError):
+        evaluate(tmp_path)
+
+
 def test_garbled_list_fails(tmp_path):
     bench_folder(tmp_path)
     (tmp_path / "held.txt").write_text("run vctrl_v\n0 0.6\n1 x\n")
@@ -253,18 +265,3 @@ def test_schedule_constants_match_the_deck():
         assert f"skew{cycle}={{" in deck
     for cycle in pump_charge.ZERO_CYCLES:
         assert f"skew{cycle}=0" in deck
-
-
-def test_missing_converter_delay_fails(tmp_path):
-    bench_folder(tmp_path)
-    (tmp_path / "advance.txt").unlink()
-    with pytest.raises(MeasureError):
-        evaluate(tmp_path)
-
-
-def test_failed_converter_delay_fails(tmp_path):
-    # the deck writes -1 when its measure of the delay failed
-    bench_folder(tmp_path)
-    (tmp_path / "advance.txt").write_text("-1\n")
-    with pytest.raises(MeasureError):
-        evaluate(tmp_path)
