@@ -1062,7 +1062,9 @@ Settling tail below the static error (open)
   cycles. But the replay's charge in the tail stays 0.35 to 0.4 fC a cycle more negative than the
   run's at the same phases, 1.4 to 1.6 fC a degree below its own balance. So pfd, cp and lpf alone do
   not give the run's tail, and what the replay leaves out is where to look next: the bias block's
-  lines into the pump, the twin's fb edge into cml2cmos, and lo_ctrl's signals. Not tested yet.
+  lines into the pump, the twin's fb edge into cml2cmos, and lo_ctrl's signals. The same replay with
+  the bias block itself in place of its currents found no operating point (transient op, timestep too
+  small), so that candidate is not tested yet, nor the others.
 
   In the CI run of 63c9788, with those points and the phases read at the pfd's inputs,
   settle_error_pct reads 2.4% at tt and 10.8% at ff_cold, both met, and 44.4% at ss_hot (model 0.3128
