@@ -99,7 +99,8 @@ specification rows took 2368 s: the 60 pump and 60 quad samples come first, and 
 starts after them, ran 15.7 to 17.6 minutes a corner. The model bench's decks and the pump_charge
 bench now take fb through the prescaler's last cell and cml2cmos, and that work made the run longer
 than the 43.1 minutes of the run before (589f17d); `signoff/pending` gives the breakdown under
-ci_time.
+ci_time. A last clean-clone run on 607f11d, whose later commits change only text, comments and one
+test's form, gave the same figures in 52.5 minutes (3148 s; rows 2331 s, faults 539 s).
 
 `make refit` runs the model bench at tt, ss_hot and ff_cold and writes the loop model's parameters
 to `model/fitted/`. It must be run whenever a block that the model measures changes, because the
