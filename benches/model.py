@@ -905,29 +905,37 @@ def measure(corner, folder):
         divider_job = pool.submit(runner, "divider", divider_deck(corner, bias))
         bias_start_job = pool.submit(runner, "bias_start", bias_start_deck(corner))
 
-        pump_fields, pump_found = pump_parameters(corner, jobs)
-        divider_delay = read_divider(divider_job.result(), corner.vddl)
-        bias_start = read_bias_start(bias_start_job.result())
         curves, main_codes = merged_oscillator(main_jobs, levels)
         drift, other_codes = merged_oscillator(other_jobs, mid_level)
+        if typical:
+            codes_27, codes_other = main_codes, other_codes
+            f_27, f_other = curves[SLOPE_BAND][LEVELS // 2][1], drift[SLOPE_BAND][0][1]
+        else:
+            codes_27, codes_other = other_codes, main_codes
+            f_27, f_other = drift[SLOPE_BAND][0][1], curves[SLOPE_BAND][LEVELS // 2][1]
+        tempco = (f_other / f_27 - 1) / (other - 27.0)
+        slope = (codes_other[SLOPE_BAND] - codes_27[SLOPE_BAND]) / (other - 27.0)
+        thresholds = np.polynomial.Polynomial.fit(SEARCH_BANDS, [codes_27[band] + 1 for band in SEARCH_BANDS], 1)
+        amplitude = {band: dict(trim=float(thresholds(band)), slope=slope) for band in range(BANDS)}
+        bands = {band: {"vctrl": [v for v, _ in points], "freq": [f for _, f in points]}
+                 for band, points in sorted(curves.items())}
 
-    if typical:
-        codes_27, codes_other = main_codes, other_codes
-        f_27, f_other = curves[SLOPE_BAND][LEVELS // 2][1], drift[SLOPE_BAND][0][1]
-    else:
-        codes_27, codes_other = other_codes, main_codes
-        f_27, f_other = drift[SLOPE_BAND][0][1], curves[SLOPE_BAND][LEVELS // 2][1]
-    tempco = (f_other / f_27 - 1) / (other - 27.0)
-    slope = (codes_other[SLOPE_BAND] - codes_27[SLOPE_BAND]) / (other - 27.0)
-    thresholds = np.polynomial.Polynomial.fit(SEARCH_BANDS, [codes_27[band] + 1 for band in SEARCH_BANDS], 1)
-    amplitude = {band: dict(trim=float(thresholds(band)), slope=slope) for band in range(BANDS)}
+        # The jitter estimate's runs need only the bands, the window and the trims, so they start
+        # here, beside the detector curve, on threads of their own.
+        with ThreadPoolExecutor(max_workers=1) as side:
+            oscillator_view = SimpleNamespace(f_ref=F_REF, window=window, bands=bands, amplitude=amplitude,
+                                              icp=None, notes=dict(cp_code=CP_CODE))
+            jitter_runs = side.submit(noise_runs, corner, folder, oscillator_view)
+
+            pump_fields, pump_found = pump_parameters(corner, jobs)
+            divider_delay = read_divider(divider_job.result(), corner.vddl)
+            bias_start = read_bias_start(bias_start_job.result())
 
     params = LoopParams(
         f_ref=F_REF, ratio=31, **pump_fields,
         r1=elements["r1"], c1=elements["c1"], c2=elements["c2"], r3=elements["r3"], c3=elements["c3"],
         divider_delay=divider_delay, window=window, vmid=filtered["vmid"],
-        bands={band: {"vctrl": [v for v, _ in points], "freq": [f for _, f in points]}
-               for band, points in sorted(curves.items())},
+        bands=bands,
         amplitude=amplitude, bias_start=bias_start, hold_resistance=filtered["hold_resistance"],
         vddl=corner.vddl, temp=corner.temp, freq_tempco=tempco, corner=corner.name,
         generated_by=generated_by(corner),
@@ -942,7 +950,7 @@ def measure(corner, folder):
             | {f"{band}_{other:.0f}c": codes_other[band] for band in sorted(codes_other)},
             commit=commit(),
             cp_code=CP_CODE))
-    return params, runner.seconds
+    return params, runner.seconds, jitter_runs
 
 
 REFIT_COMMAND = ("MODEL_WRITE=model/fitted signoff sim signoff/lo.toml model --corner {corner} --samples 0 "
@@ -968,6 +976,13 @@ def commit():
 
 
 # REPORT
+
+def noise_runs(corner, folder, oscillator_view):
+    """The jitter estimate's runs at both ratios (model.noise, imported here so that a failed import
+    fails the jitter figure alone)."""
+    from model.noise import measure_ratios
+    return measure_ratios(corner, folder, oscillator_view)
+
 
 def lock_time(params, folder):
     path = folder / "fitted.json"
@@ -1003,7 +1018,7 @@ def main(arguments=None):
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
-        params, seconds = measure(corner, folder)
+        params, seconds, jitter_runs = measure(corner, folder)
         swept = sweep(params)
     except (BenchError, MeasureError, LoopError, ngspice.SimulationError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
@@ -1091,7 +1106,7 @@ def main(arguments=None):
         lock_job = pool.submit(lock_time, params, folder)
         try:
             from model.noise import NoiseError, jitter
-            estimate = jitter(corner, folder, params)
+            estimate = jitter(corner, folder, params, jitter_runs.result())
             print(f"jitter_ps = {estimate['jitter_ps']:.4f}")
             for name, value in estimate["by_source"].items():
                 print(f"jitter_{name}_fs = {value:.1f}")

@@ -321,23 +321,38 @@ def breakdown(f, spectra, carrier):
 
 # ESTIMATE
 
-def jitter(corner, folder, params):
-    """RMS jitter at the LO from 10 kHz to 100 MHz, the worse of N = 30 and 31.
+def measure_ratios(corner, folder, params):
+    """The runs of the estimate at both ratios: the lock points, the oscillator's sensitivities and
+    device noise there, the pump's noise and the dividers' edges.
 
-    An estimate from simulated sensitivities (impulse sensitivity and pushing of the oscillator,
-    edge slopes of the dividers) and the device noise of .noise runs at the corner. ngspice devices
-    are silent in transient, so no run here measures random jitter directly.
+    They take from params only the band curves, the window and the amplitude trims (and the pump
+    code), so the model bench can start them before its detector curve is in.
     """
     folder = Path(folder) / "jitter"
     try:
         levels = isf.bias_levels(corner, folder / "bias")
-        results = {}
         # The two ratios' runs share nothing but the bias levels, so they go side by side, each in its
         # own folder and each run on one thread.
         with ThreadPoolExecutor(max_workers=len(RATIOS)) as pool:
             jobs = {ratio: pool.submit(measure_ratio, corner, params, ratio, levels, folder / f"n{ratio}")
                     for ratio in RATIOS}
-            measured_ratios = {ratio: job.result() for ratio, job in jobs.items()}
+            return {ratio: job.result() for ratio, job in jobs.items()}
+    except (MeasureError, LoopError) as error:
+        raise NoiseError(f"jitter estimate at {corner.name}: {error}") from error
+
+
+def jitter(corner, folder, params, measured_ratios=None):
+    """RMS jitter at the LO from 10 kHz to 100 MHz, the worse of N = 30 and 31.
+
+    An estimate from simulated sensitivities (impulse sensitivity and pushing of the oscillator,
+    edge slopes of the dividers) and the device noise of .noise runs at the corner. ngspice devices
+    are silent in transient, so no run here measures random jitter directly. measured_ratios, from
+    measure_ratios on the same corner and bands, saves running them again.
+    """
+    if measured_ratios is None:
+        measured_ratios = measure_ratios(corner, folder, params)
+    results = {}
+    try:
         for ratio in RATIOS:
             point, measured = measured_ratios[ratio]
             f, spectra, parts = lo_spectra(params, point, measured, corner.temp)
