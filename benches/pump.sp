@@ -1,28 +1,16 @@
-Charge pump balance and reference spur
+Reference spur at lock
 
 .param period={1/350e6}
 .param start=0.8n
-.param warm=8
-.param first={start+warm*period}
-.param advance=0
 .param oscillator=1
-.param sweep=1
-.param lock=0
-.param balance=0
-.param rforce=100
 .options method=trap
 
-* SKEW SCHEDULE
-* fb against ref at the pfd in each reference cycle of the held runs, after 8 warm-up cycles at
-* zero skew that let cml2cmos's input coupling settle. Cycles 0 and 1 hold dn and then up on alone,
-* 2 to 18 span the balance from -130 to +130 ps with zero phase in cycle 10, 19 to 27 step up's
-* width across the far threshold with a clear in every cycle from 18 on, and cycle 28 has no fb edge.
-* advance is the delay from the driver's gate to fb, which the first run measures.
-.param skew0=-700p skew1=700p skew2=-130p skew3=-105p skew4=-80p skew5=-60p
-.param skew6=-40p skew7=-25p skew8=-15p skew9=-5p skew10=0 skew11=5p
-.param skew12=15p skew13=25p skew14=40p skew15=60p skew16=80p skew17=105p
-.param skew18=130p skew19=25p skew20=50p skew21=75p skew22=100p skew23=125p
-.param skew24=150p skew25=175p skew26=200p skew27=225p
+* One run holds the loop blocks at the oscillator's lock voltage: 8 warm-up cycles at zero source
+* skew, in which the converter's delay is read, then one cycle at each skew of the balance sweep,
+* placed at the pfd with that delay, and then the lock cycles at the balance with the filter free.
+* The spur is the ripple of the last lock cycles through the oscillator's gain at the lock voltage.
+* Each run of the mismatch samples makes all of this, so the held runs of the pfd's and the pump's
+* timing are the detector bench's, which runs at the corners alone.
 
 .include $ROOT/blocks/vco.sp
 .include $ROOT/blocks/coil_pi.sp
@@ -75,40 +63,10 @@ Vmid vmid 0 {vddl/2}
 
 * CLOCKS
 * ref has 60 ps edges through 100 Ohm. fb comes from cml2cmos, driven by a CML stage like the
-* prescaler's last cell, so the pfd sees the loop's slow fb edge. The driver's gate takes the warm-up
-* train, one pulse per schedule cycle and a steady clock at the balance skew in series, and sweep or
-* lock picks the schedule or the steady clock.
+* prescaler's last cell, so the pfd sees the loop's slow fb edge. The control block moves the
+* driver's gate pulse from cycle to cycle.
 Vref ref_source 0 pulse(0 {vddl} {start} 60p 60p {period/2-60p} {period})
-Vwarm drive_step0 0 pulse(0 {sweep*vddl} {start-advance} 60p 60p {period/4-60p} {period} {warm})
-Vfb0 drive_step1 drive_step0 pulse(0 {sweep*vddl} {first+0*period+skew0-advance} 60p 60p {period/4-60p} 1)
-Vfb1 drive_step2 drive_step1 pulse(0 {sweep*vddl} {first+1*period+skew1-advance} 60p 60p {period/4-60p} 1)
-Vfb2 drive_step3 drive_step2 pulse(0 {sweep*vddl} {first+2*period+skew2-advance} 60p 60p {period/4-60p} 1)
-Vfb3 drive_step4 drive_step3 pulse(0 {sweep*vddl} {first+3*period+skew3-advance} 60p 60p {period/4-60p} 1)
-Vfb4 drive_step5 drive_step4 pulse(0 {sweep*vddl} {first+4*period+skew4-advance} 60p 60p {period/4-60p} 1)
-Vfb5 drive_step6 drive_step5 pulse(0 {sweep*vddl} {first+5*period+skew5-advance} 60p 60p {period/4-60p} 1)
-Vfb6 drive_step7 drive_step6 pulse(0 {sweep*vddl} {first+6*period+skew6-advance} 60p 60p {period/4-60p} 1)
-Vfb7 drive_step8 drive_step7 pulse(0 {sweep*vddl} {first+7*period+skew7-advance} 60p 60p {period/4-60p} 1)
-Vfb8 drive_step9 drive_step8 pulse(0 {sweep*vddl} {first+8*period+skew8-advance} 60p 60p {period/4-60p} 1)
-Vfb9 drive_step10 drive_step9 pulse(0 {sweep*vddl} {first+9*period+skew9-advance} 60p 60p {period/4-60p} 1)
-Vfb10 drive_step11 drive_step10 pulse(0 {sweep*vddl} {first+10*period+skew10-advance} 60p 60p {period/4-60p} 1)
-Vfb11 drive_step12 drive_step11 pulse(0 {sweep*vddl} {first+11*period+skew11-advance} 60p 60p {period/4-60p} 1)
-Vfb12 drive_step13 drive_step12 pulse(0 {sweep*vddl} {first+12*period+skew12-advance} 60p 60p {period/4-60p} 1)
-Vfb13 drive_step14 drive_step13 pulse(0 {sweep*vddl} {first+13*period+skew13-advance} 60p 60p {period/4-60p} 1)
-Vfb14 drive_step15 drive_step14 pulse(0 {sweep*vddl} {first+14*period+skew14-advance} 60p 60p {period/4-60p} 1)
-Vfb15 drive_step16 drive_step15 pulse(0 {sweep*vddl} {first+15*period+skew15-advance} 60p 60p {period/4-60p} 1)
-Vfb16 drive_step17 drive_step16 pulse(0 {sweep*vddl} {first+16*period+skew16-advance} 60p 60p {period/4-60p} 1)
-Vfb17 drive_step18 drive_step17 pulse(0 {sweep*vddl} {first+17*period+skew17-advance} 60p 60p {period/4-60p} 1)
-Vfb18 drive_step19 drive_step18 pulse(0 {sweep*vddl} {first+18*period+skew18-advance} 60p 60p {period/4-60p} 1)
-Vfb19 drive_step20 drive_step19 pulse(0 {sweep*vddl} {first+19*period+skew19-advance} 60p 60p {period/4-60p} 1)
-Vfb20 drive_step21 drive_step20 pulse(0 {sweep*vddl} {first+20*period+skew20-advance} 60p 60p {period/4-60p} 1)
-Vfb21 drive_step22 drive_step21 pulse(0 {sweep*vddl} {first+21*period+skew21-advance} 60p 60p {period/4-60p} 1)
-Vfb22 drive_step23 drive_step22 pulse(0 {sweep*vddl} {first+22*period+skew22-advance} 60p 60p {period/4-60p} 1)
-Vfb23 drive_step24 drive_step23 pulse(0 {sweep*vddl} {first+23*period+skew23-advance} 60p 60p {period/4-60p} 1)
-Vfb24 drive_step25 drive_step24 pulse(0 {sweep*vddl} {first+24*period+skew24-advance} 60p 60p {period/4-60p} 1)
-Vfb25 drive_step26 drive_step25 pulse(0 {sweep*vddl} {first+25*period+skew25-advance} 60p 60p {period/4-60p} 1)
-Vfb26 drive_step27 drive_step26 pulse(0 {sweep*vddl} {first+26*period+skew26-advance} 60p 60p {period/4-60p} 1)
-Vfb27 drive_step28 drive_step27 pulse(0 {sweep*vddl} {first+27*period+skew27-advance} 60p 60p {period/4-60p} 1)
-Vfblock drive_source drive_step28 pulse(0 {lock*vddl} {start+balance-advance} 60p 60p {period/4-60p} {period})
+Vdrive drive_source 0 pulse(0 {vddl} {start} 60p 60p {period/4-60p} {period})
 Rref ref_source ref 100
 Rdrive drive_source drive 100
 
@@ -119,10 +77,9 @@ Xfbpath drive fb ibias_c2c vdd vddl 0 fb_path
 Xrefloads ref vddl 0 ref_loads
 
 * CONTROL LEVELS
-* clr pulses once a cycle from cycle 18 on, 1.4 ns after the ref edge, as the logic's clear would.
 Ven en_source 0 {vddl}
 Ren en_source en 1k
-Vclr clr_source 0 pulse(0 {sweep*vddl} {first+18*period+1.4n} 100p 100p 1n {period})
+Vclr clr_source 0 0
 Rclr clr_source clr 1k
 Vhold hold_source 0 0
 Rhold hold_source hold 1k
@@ -140,11 +97,10 @@ Cvaractor vctrl 0 200f    ; varactor sources and drains of the oscillator
 .ic v(xpfd.up_q)=0 v(xpfd.dn_q)=0 v(xpfd.flag)=0
 
 * VCTRL HOLD
-* Pins the filter through 100 Ohm in the held runs. 10 MOhm sets only the operating
-* point of the ripple run, where the pump's output has nothing else to hold it.
-* 100 Ohm moves vctrl by 15 mV at most and keeps trap from ringing on the filter capacitors.
+* 100 Ohm pins the filter at the lock voltage through the warm-up and the sweep, and moves it by
+* 15 mV at most. 10 MOhm, set for the lock cycles, leaves the filter free.
 Vforce force 0 {vddl/2}
-Rforce filter_in force {rforce}
+Rforce filter_in force 100
 
 .endif
 
@@ -167,7 +123,13 @@ let error = 0
 let estimate = 0
 let low = 0
 let high = 0
-let index = 0
+let origin = 0.8e-9              ; start, the first reference edge
+let period = 1 / 350e6
+let width = period / 4 - 60e-12
+let halt = origin + 7.8 * period
+let finish = origin + 28.8 * period
+let cycle = 8
+let rise = 0
 
 * LOCK POINT SEARCH
 * The band is stepped from band 3 at vmid toward 10.85 GHz, as the logic's search does, and the band
@@ -236,63 +198,54 @@ tran 1.6p 1.8n 0 1.6p
 wrdata oscillator_high.dat v(tp) v(tn)
 echo "band_code low_v high_v window_low_v window_high_v" > tune.txt
 echo "$&best_band $&low $&high 0.3 $&top" >> tune.txt
+* LOCK VOLTAGE
+shell PYTHONPATH=$ROOT python3 -m measure.spur --vlock .
+set vlock = `cat vlock.txt`
 alterparam oscillator = 0
-alterparam sweep = 0
-alterparam lock = 1
 reset
+alter @vforce[dc] = $vlock
 
-* CONVERTER DELAY
-* The steady clock at zero source skew runs through the warm-up. The delay from ref to fb at the
-* ninth edge is taken off every fb pulse of the held runs, so that the schedule's skews hold at the
-* pfd. A failed measure leaves -1, which the script rejects through advance.txt.
-tran 10p 26n 0 40p
+* WARM-UP AND CONVERTER DELAY
+* The run stops 0.8 of a period after each reference edge from the eighth on, after the cycle's
+* charge window and while drive is low, with its next edge at least 130 ps away even at the longest
+* delay and the earliest skew, so that a moved gate pulse neither loses nor repeats an edge. The delay from ref to fb at the eighth edge
+* places every later fb edge. A failed measure leaves -1, which the script rejects through
+* advance.txt.
+stop when time = $&halt
+tran 10p $&finish 0 40p
 let ref_edge = -1
 let fb_edge = -1
 let delay = -1
-meas tran ref_edge when v(ref)=$&mid rise=9
-let opening = ref_edge - 0.5 / 350e6
+meas tran ref_edge when v(ref)=$&mid rise=8
+let opening = ref_edge - 0.5 * period
 meas tran fb_edge when v(fb)=$&mid rise=1 td=$&opening
 if ref_edge > 0 & fb_edge > 0
   let delay = fb_edge - ref_edge
 end
 echo "$&delay" > advance.txt
-alterparam sweep = 1
-alterparam lock = 0
-alterparam advance = $&delay
-reset
 
-* HELD RUNS
-* vctrl is held at vmid and at both window ends. Each run starts from the pump's operating point
-* with both switches off, which gives the leakage at vctrl, then holds dn and up on alone. The run
-* at vmid goes on with the balance, zero phase and far cycles of the schedule.
-echo "run vctrl_v" > held.txt
-foreach held $&mid 0.3 $&top
-  alter @vforce[dc] = $held
-  if index = 0
-    tran 10p 106.6n 0 40p
-  else
-    tran 10p 27.8n 0 40p
-  end
-  set run_index = "$&index"
-  wrdata held{$run_index}.dat v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(far) v(clr) i(Vsense)
-  echo "$run_index $held" >> held.txt
-  let index = index + 1
+* BALANCE SWEEP
+* One reference cycle at each skew of fb against ref at the pfd, rising through the balance, as
+* measure.spur's BALANCE_SKEWS_PS lists them.
+foreach skew -60e-12 -40e-12 -25e-12 -15e-12 -5e-12 0 5e-12 15e-12 25e-12 40e-12 60e-12
+  let rise = origin + $skew - delay
+  alter @vdrive[pulse] = [ 0 $&supply $&rise 60e-12 60e-12 $&width $&period ]
+  let halt = origin + (cycle + 0.8) * period
+  stop when time = $&halt
+  resume
+  let cycle = cycle + 1
 end
+wrdata balance.dat v(ref) v(fb) i(Vsense)
 
 * LOCK
-* The steady fb clock sits at the balance skew that the script found in cycles 2 to 18, and the
-* filter is free at the oscillator's lock voltage. The script takes the static phase error from the
-* skew and the charge that the pump still delivers there.
+* fb steady at the balance and the filter free for ten cycles, of which the script reads the last
+* three: with twelve the ripple read 5% higher than with six at tt.
 shell PYTHONPATH=$ROOT python3 -m measure.spur --balance .
 set balance = `cat balance.txt`
-set vlock = `cat vlock.txt`
-alterparam sweep = 0
-alterparam lock = 1
-alterparam balance = $balance
-alterparam rforce = 10e6
-reset
-alter @vforce[dc] = $vlock
-tran 10p 46n 0 40p
+let rise = origin + $balance - delay
+alter @vdrive[pulse] = [ 0 $&supply $&rise 60e-12 60e-12 $&width $&period ]
+alter rforce = 10e6
+resume
 wrdata ripple.dat v(vctrl) v(ref) v(fb) i(Vsense) v(up) v(dn)
 .endc
 .end

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.spur import converter_delay, read_rows
+from measure.detector import converter_delay, read_rows
 from measure.wave import MeasureError, crossings, read_wrdata
 
 REFERENCE = 350e6
