@@ -26,17 +26,29 @@ synth: venv
 	$(PYTHON) flow/gate_netlist.py build/synth/lo_ctrl.v build/synth/lo_ctrl.sp
 	$(PYTHON) flow/lock_state.py build/synth/lo_ctrl.v build/synth/lo_ctrl_lock.ic
 
+# The sizing scripts share nothing, so they run side by side; each one's output, errors included,
+# goes to build/sizing/NAME.txt, and a failed script's output is printed.
 sizing: venv
 	@mkdir -p build/sizing
-	@for script in $(filter-out sizing/tables.py sizing/__init__.py,$(SIZING)); do \
+	@jobs=""; for script in $(filter-out sizing/tables.py sizing/__init__.py,$(SIZING)); do \
 	  name=$$(basename $$script .py); \
-	  echo "sizing $$name"; \
-	  PYTHONPATH=$(CURDIR) $(PYTHON) $$script > build/sizing/$$name.txt || { cat build/sizing/$$name.txt; exit 1; }; \
-	done
+	  PYTHONPATH=$(CURDIR) $(PYTHON) $$script > build/sizing/$$name.txt 2>&1 & \
+	  jobs="$$jobs $$!:$$name"; \
+	done; \
+	status=0; for job in $$jobs; do \
+	  name=$${job#*:}; \
+	  if wait $${job%%:*}; then echo "sizing $$name"; \
+	  else echo "sizing $$name failed:"; cat build/sizing/$$name.txt; status=1; fi; \
+	done; exit $$status
 
+# The unit tests run beside signoff, on one thread of the eight, and their output follows its own.
 test: venv
-	@status=0; $(MAKE) --no-print-directory pytest || status=1; \
+	@mkdir -p build
+	@status=0; \
+	  $(PYTHON) -m pytest -q > build/pytest.log 2>&1 & unit=$$!; \
 	  $(MAKE) --no-print-directory signoff || status=1; \
+	  wait $$unit || status=1; \
+	  echo "Unit tests (python -m pytest -q, run beside signoff):"; cat build/pytest.log; \
 	  $(MAKE) --no-print-directory pending; exit $$status
 
 pytest: venv

@@ -49,6 +49,20 @@ def preset_band(corner):
         raise BenchError(f"no preset band from {path}: {exc}") from exc
 
 
+def preset_lock_voltage(corner, band):
+    """Where band reaches 10.85 GHz in the fitted loop model, or None outside its fitted range; the
+    oscillator fit places its first levels beside it."""
+    path = ROOT / "model" / "fitted" / f"{corner.name}.json"
+    try:
+        curve = json.loads(path.read_text())["bands"][str(band)]
+        vctrl, freq = np.array(curve["vctrl"], dtype=float), np.array(curve["freq"], dtype=float)
+    except (OSError, KeyError, ValueError) as exc:
+        raise BenchError(f"no lock voltage of band {band} from {path}: {exc}") from exc
+    if vctrl.size < 2 or np.any(np.diff(freq) <= 0) or not freq[0] <= F_LOCK <= freq[-1]:
+        return None
+    return float(np.interp(F_LOCK, freq, vctrl))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--form", choices=("split", "settling", "ten", "full"), default="split",
@@ -91,32 +105,33 @@ def main():
                             "(benches/loop.py --write-seed)\n" + lines + "\n")
             return 0
 
-        # The filter, pump and detector runs need nothing from the fit, so they go beside it.
+        # The filter, pump and detector runs need nothing from the fit, so they go beside it, and only
+        # the settling run waits for them. The ten cycles need nothing from the divider's timing until
+        # they are judged, so they run beside the divider run and the settling run that its twin needs.
         tally = Tally()
         with ThreadPoolExecutor(max_workers=1) as side:
             blocks = side.submit(block_parameters, corner, folder / "blocks", tally)
             fit = fit_oscillator(corner, folder, args.band, lambda message: print(message, flush=True), args.jobs,
-                                 tally)
+                                 tally, preset_lock_voltage(corner, args.band))
+
+            def settle_path():
+                fit["timing"] = divider_run(corner, folder, fit)
+                if args.form in ("split", "settling"):
+                    return settling(corner, folder, fit, blocks.result(), args.phase, args.length, args.step_at,
+                                    args.step)
+                if args.form == "full":
+                    return full(corner, folder, fit, args.phase, args.length, args.step_at, args.step)
+                return None
+
+            with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+                transistor = None
+                if args.form in ("split", "ten"):
+                    transistor = pool.submit(ten_cycles, corner, folder, fit, args.phase)
+                stepped = pool.submit(settle_path)
+                transistor = transistor.result() if transistor else None
+                stepped = stepped.result()
             elements = blocks.result()
         report_fit(fit, elements)
-
-        # The ten cycles need nothing from the divider's timing until they are judged, so they run
-        # beside the divider run and the settling run that its twin needs.
-        def settle_path():
-            fit["timing"] = divider_run(corner, folder, fit)
-            if args.form in ("split", "settling"):
-                return settling(corner, folder, fit, elements, args.phase, args.length, args.step_at, args.step)
-            if args.form == "full":
-                return full(corner, folder, fit, args.phase, args.length, args.step_at, args.step)
-            return None
-
-        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            transistor = None
-            if args.form in ("split", "ten"):
-                transistor = pool.submit(ten_cycles, corner, folder, fit, args.phase)
-            stepped = pool.submit(settle_path)
-            transistor = transistor.result() if transistor else None
-            stepped = stepped.result()
         report_divider(fit)
 
         results = []

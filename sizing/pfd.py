@@ -1,6 +1,7 @@
 """Reset pulse and far chain of the phase detector, from ngspice runs at the corners."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -50,11 +51,14 @@ echo "$&up_width $&upb_width $&dn_width $&dnb_width $&charge" > width.dat
 
 
 def main():
+    # The nine runs are independent, so they go side by side, each on one thread.
+    with ThreadPoolExecutor(max_workers=len(CORNERS) * len(SKEWS)) as pool:
+        jobs = {(name, skew): pool.submit(reset_pulse, corner_named(name), skew) for name in CORNERS for skew in SKEWS}
+        results = {key: job.result() for key, job in jobs.items()}
     for name in CORNERS:
-        corner = corner_named(name)
         charges = []
         for skew in SKEWS:
-            widths, charge = reset_pulse(corner, skew)
+            widths, charge = results[(name, skew)]
             charges.append(charge)
             if skew == 0.0:
                 print(f"{name}: up {widths[0] * 1e12:.0f} ps, upb {widths[1] * 1e12:.0f} ps, "
@@ -64,7 +68,7 @@ def main():
 
     # FAR CHAIN
     # far must stay low for the union of up and dn at zero phase and set at about twice the pulse.
-    # Four minimum inverters are the shortest chain, and the pump bench measures the threshold.
+    # Four minimum inverters are the shortest chain, and the detector bench measures the threshold.
     corner = corner_named("ss_hot")
     for length in (0.13e-6, 0.25e-6):
         delay = chain_delay(4, length, corner=corner.process, temp=corner.temp, vdd=corner.vddl)

@@ -201,3 +201,78 @@ def test_twin_threshold_gives_the_measured_duty(duty):
     threshold = float(dict(item.split("=") for item in twin_parameters(fit))["threshold"])
     phase = np.linspace(0, 1, 200001)[:-1]
     assert np.mean(np.sin(2 * np.pi * phase) > threshold) == pytest.approx(duty, abs=1e-3)
+
+
+# OSCILLATOR FIT WITH A GUESS
+
+class FakeOscillator:
+    """A straight tuning curve a band: 10.85 GHz at lock[band] with 850 MHz/V, one run a level."""
+
+    def __init__(self, lock):
+        self.lock = lock
+        self.runs = []
+
+    def seed(self, corner, folder, band, level, tally, start=None):
+        return f"seed {band}"
+
+    def point(self, corner, folder, band, level, name, tally, nodeset, with_delay=False):
+        self.runs.append((name, round(level, 4)))
+        return F_LOCK + 850e6 * (level - self.lock[band]), None
+
+
+def fake_fit(monkeypatch, lock, band, guess):
+    import benches.loop.fit as fit
+    oscillator = FakeOscillator(lock)
+    monkeypatch.setattr(fit, "seed_operating_point", oscillator.seed)
+    monkeypatch.setattr(fit, "tuning_point", oscillator.point)
+    result = fit.fit_oscillator(corner_named("tt"), Path("."), band, lambda message: None, guess=guess)
+    return result, sorted(oscillator.runs)
+
+
+def test_a_good_guess_needs_only_the_runs_beside_the_middle(monkeypatch):
+    result, runs = fake_fit(monkeypatch, {3: 0.64}, 3, guess=0.65)
+    assert runs == [("fit_b3_fine0", 0.62), ("fit_b3_fine1", 0.68), ("fit_b3_mid", 0.6)]
+    assert result["vlock"] == pytest.approx(0.64, abs=1e-6)
+    assert result["kvco"] == pytest.approx(850e6, rel=1e-6)
+
+
+def test_a_guess_that_misses_takes_a_second_pair_about_the_fitted_voltage(monkeypatch):
+    result, runs = fake_fit(monkeypatch, {3: 0.70}, 3, guess=0.60)
+    assert ("fit_b3_fine2", 0.67) in runs and ("fit_b3_fine3", 0.73) in runs
+    assert result["vlock"] == pytest.approx(0.70, abs=1e-6)
+
+
+def test_the_guess_is_dropped_when_the_middle_run_moves_the_band(monkeypatch):
+    # band 3 reaches 10.85 GHz only at 0.85 V, band 2 at 0.62 V: the guess of band 3 must not enter
+    # band 2's fit, whose pair lies about the estimate from its own middle run
+    result, runs = fake_fit(monkeypatch, {3: 0.85, 2: 0.62}, 3, guess=0.85)
+    assert ("fit_b3_fine0", 0.82) in runs
+    assert result["band"] == 2
+    assert result["vlock"] == pytest.approx(0.62, abs=1e-6)
+    assert all(level < 0.8 for level in result["levels"])
+    assert ("fit_b2_fine0", 0.59) in runs and ("fit_b2_fine1", 0.65) in runs
+
+
+def test_no_guess_keeps_the_runs_one_after_another(monkeypatch):
+    result, runs = fake_fit(monkeypatch, {3: 0.64}, 3, guess=None)
+    assert runs == [("fit_b3_fine0", 0.61), ("fit_b3_fine1", 0.67), ("fit_b3_mid", 0.6)]
+    assert result["vlock"] == pytest.approx(0.64, abs=1e-6)
+
+
+def test_preset_lock_voltage_from_the_fitted_band(tmp_path, monkeypatch):
+    import benches.loop as loop_package  # noqa: F401
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("loop_bench", Path(__file__).parent.parent / "benches" / "loop.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    (tmp_path / "model" / "fitted").mkdir(parents=True)
+    curve = {"vctrl": [0.3, 0.6, 0.9], "freq": [10.6e9, 10.8e9, 11.1e9]}
+    (tmp_path / "model" / "fitted" / "tt.json").write_text(
+        '{"bands": {"3": %s, "4": {"vctrl": [0.3, 0.9], "freq": [10.9e9, 11.2e9]}}}'
+        % str(curve).replace("'", '"'))
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    corner = corner_named("tt")
+    assert bench.preset_lock_voltage(corner, 3) == pytest.approx(0.6 + 0.3 * 0.05 / 0.3, abs=1e-9)
+    assert bench.preset_lock_voltage(corner, 4) is None
+    with pytest.raises(BenchError):
+        bench.preset_lock_voltage(corner, 7)

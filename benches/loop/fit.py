@@ -179,17 +179,33 @@ def tuning_point(corner, folder, band, level, name, tally, nodeset, with_delay=F
     return frequency, timing
 
 
-def fit_oscillator(corner, folder, band, log, jobs=2, tally=None):
+def fit_oscillator(corner, folder, band, log, jobs=2, tally=None, guess=None):
     """The band whose curve passes 10.85 GHz nearest the window's middle, from one level a band
     starting at the preset, then the lock voltage and gain from a quadratic through the middle and
-    two levels beside the estimated lock voltage. The runs' time goes to tally, a new one if none."""
+    two levels beside the estimated lock voltage. The runs' time goes to tally, a new one if none.
+
+    guess, a lock voltage of the preset band, places the first two levels beside it, and those runs
+    go beside the middle one. They count only if the middle run keeps the preset band, and the
+    quadratic must then put the lock voltage within FINE_OFFSET of the guess, as it must of any
+    estimate.
+    """
     tally = Tally() if tally is None else tally
     middle = corner.vddl / 2
     tried = {}
     nodeset = None
+    early = None
     while band not in tried:
         nodeset = seed_operating_point(corner, folder, band, middle, tally, nodeset)
-        frequency, _ = tuning_point(corner, folder, band, middle, f"fit_b{band}_mid", tally, nodeset)
+        if guess is not None and not tried:
+            pair = [guess - FINE_OFFSET, guess + FINE_OFFSET]
+            with ThreadPoolExecutor(max_workers=3) as pool:
+                centre_job = pool.submit(tuning_point, corner, folder, band, middle, f"fit_b{band}_mid", tally, nodeset)
+                pair_jobs = [pool.submit(tuning_point, corner, folder, band, level, f"fit_b{band}_fine{index}", tally,
+                                         nodeset) for index, level in enumerate(pair)]
+                frequency, _ = centre_job.result()
+                early = dict(band=band, levels=pair, frequencies=[job.result()[0] for job in pair_jobs])
+        else:
+            frequency, _ = tuning_point(corner, folder, band, middle, f"fit_b{band}_mid", tally, nodeset)
         log(f"fit band {band} vctrl {middle:.3f} V: {frequency / 1e9:.4f} GHz")
         tried[band] = (frequency, nodeset)
         band = int(np.clip(band + round((frequency - F_LOCK) / BAND_SPACING), 0, 7))
@@ -199,12 +215,15 @@ def fit_oscillator(corner, folder, band, log, jobs=2, tally=None):
     levels, frequencies = [middle], [centre]
     estimate = middle + (F_LOCK - centre) / KVCO_GUESS
     for attempt in range(2):
-        pair = [estimate - FINE_OFFSET, estimate + FINE_OFFSET]
-        names = [f"fit_b{band}_fine{2 * attempt + index}" for index in range(2)]
-        with ThreadPoolExecutor(max_workers=jobs) as pool:
-            points = list(pool.map(lambda level, name: tuning_point(corner, folder, band, level, name, tally, nodeset),
-                                   pair, names))
-        for level, (frequency, _) in zip(pair, points):
+        if attempt == 0 and early is not None and early["band"] == band:
+            estimate, pair, points = guess, early["levels"], early["frequencies"]
+        else:
+            pair = [estimate - FINE_OFFSET, estimate + FINE_OFFSET]
+            names = [f"fit_b{band}_fine{2 * attempt + index}" for index in range(2)]
+            with ThreadPoolExecutor(max_workers=jobs) as pool:
+                points = [frequency for frequency, _ in pool.map(
+                    lambda level, name: tuning_point(corner, folder, band, level, name, tally, nodeset), pair, names)]
+        for level, frequency in zip(pair, points):
             levels.append(level)
             frequencies.append(frequency)
             log(f"fit band {band} vctrl {level:.3f} V: {frequency / 1e9:.4f} GHz")
