@@ -1,7 +1,7 @@
 * PFD INPUTS
 * ref and fb as the pfd meets them in the loop, for the benches that drive the pfd without the
-* oscillator and the prescaler: the pump and pump_charge benches and the model bench's pump and
-* detector decks. The pfd's balance depends on fb's slow edge out of cml2cmos, so none of them may
+* oscillator and the prescaler: the pump, detector and pump_charge benches and the model bench's pump
+* and detector decks. The pfd's balance depends on fb's slow edge out of cml2cmos, so none of them may
 * drive fb from an ideal source.
 
 * fb: the prescaler's last cell and cml2cmos. drive is a logic-level gate signal, a quarter period

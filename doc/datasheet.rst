@@ -143,6 +143,18 @@ The filter is third order in rppd and cap_cmim (R1 = 6.9 kOhm, C1 = 20 pF, C2 = 
 R3 = 8 kOhm, C3 = 0.1 pF drawn, with about 0.3 pF of varactor and vcmon load on vctrl), with a hold
 switch to vmid.
 
+Until aff31d5 one pump bench made the held runs below and the spur's lock run in every mismatch
+sample. The held runs are now the detector bench, which runs at the three corners alone and gives
+pfd_reset, the balance, the detector gain, the static phase error, the currents, the mismatch and far's
+threshold as the tables below name them. The pump bench makes only the spur, over the samples, in one
+run at the oscillator's lock voltage: after 8 warm-up cycles it reads the converter's delay, sweeps fb
+through the balance one cycle a skew from -60 to +60 ps at the pfd, and then holds fb at the balance
+for ten cycles with the filter free; the ripple of the last three gives the spur. That run took 27 s
+at tt where the former bench took 79 s (signoff sim, schematic, one run alone). It read -81.0, -82.0
+and -81.5 dBc at tt, ss_hot and ff_cold, with the balance at the lock voltage at +3.3, -8.1 and
++13.3 ps (signoff sim of the deck of aff31d5, schematic, nominal). Over the 20 samples at each corner
+the spur spans -91.1 to -76.4 dBc, worst at ff_cold (CI run of a227bd6).
+
 .. list-table::
    :header-rows: 1
 
@@ -178,8 +190,8 @@ Over 20 mismatch samples at ss_hot (823bb59, pump without cascodes) the static p
 -0.11 to -2.26 degrees, the detector gain 1.39 to 1.48, pfd_reset 134.7 to 144.4 ps, the mismatch
 -5.4 to +6.4% and the spur -85.4 to -77.8 dBc. The samples were not run at tt and ff_cold, nor with the cascoded pump.
 
-The bench feeds fb through cml2cmos from a CML stage like the prescaler's last cell, so the pfd sees
-the loop's fb edge (its 20 to 80% time is within 1 ps of the prescaler chain's at each corner). The
+The detector bench, as the pump bench before it, feeds fb through cml2cmos from a CML stage like the
+prescaler's last cell, so the pfd sees the loop's fb edge (its 20 to 80% time is within 1 ps of the prescaler chain's at each corner). The
 static phase error comes from a lock run with the filter free at the oscillator's lock voltage, as the
 skew less the charge that the pump still delivers each cycle over the detector's slope. On the pfd
 before the input buffers the bench read -4.12 degrees at ss_hot, where the transistor loop held
@@ -292,7 +304,7 @@ bandwidth farthest from 5 MHz and the least phase margin.
 
 The pump's gain in the loop is the net charge a reference cycle against the phase error, Q(phi), and
 not the pump current. The bench drives ref from a clock source through 100 Ohm and fb through a CML
-stage like the prescaler's last cell and cml2cmos, as the pump bench does, so that the pfd sees the
+stage like the prescaler's last cell and cml2cmos, as the pump and detector benches do, so that the pfd sees the
 loop's slow fb edge, with the pump into the filter itself at vctrl = vddl/2 and the oscillator's and
 vcmon's load on vctrl. After 8 warm-up cycles for cml2cmos's input coupling it reads the charge into
 the filter in the last of three cycles at each error, against the phase measured at the pfd's inputs

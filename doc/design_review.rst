@@ -49,7 +49,7 @@ Findings on the plan
      - serious
      - The pfd sets a sticky flag far on long up or dn pulses, and vcmon watches vctrl. Lock needs 128
        cycles with far clear and vctrl inside the window.
-     - far's threshold in the pump bench; logic bench cases failed_acquisition, vctrl_drift and
+     - far's threshold in the detector bench; logic bench cases failed_acquisition, vctrl_drift and
        phase_hits_in_lock
    * - DR6
      - A threshold fixed to ground does not track the base-collector limit, so V_BC reaches +35 to
@@ -146,7 +146,7 @@ Second reading (R1 to R6)
      - clr is a level in the pfd: far stays low while clr is high and sets again 0.17 ns after clr
        falls if the error persists (one scratch run at tt, not kept as a bench). lo_ctrl sends far_clr as a one-clock
        pulse only after far was sampled, with a clear-free clock before the next sample.
-     - the pump bench's clr checks (far low while clr is high, set again after it falls), and the
+     - the detector bench's clr checks (far low while clr is high, set again after it falls), and the
        logic bench case phase_hits_in_lock with the far_clr rhythm
 
 Review of the revised plan (DR11 to DR15)
@@ -234,7 +234,7 @@ the tree, DR21 to DR25 from the revised plan.
        measured slope. The detector itself was not made linear: the later side's pulse ends early
        because its set node is still falling when the clear arrives.
      - model rows loop_bw and phase_margin at every corner and both ratios, on the measured slope;
-       the project row detector_gain on the pump bench (open, 1.34 to 1.42)
+       the project row detector_gain on the detector bench (open, 1.34 to 1.42)
    * - DR17
      - The settling comparison gave the model the charge per phase error measured in the settling
        run itself, the run and the model settled by two functions, and C3 was 0.439 pF in the model
@@ -251,7 +251,7 @@ the tree, DR21 to DR25 from the revised plan.
        follower, and no header or footer. The charge gain error barely moved (29.5% at ss_hot),
        because the dump follower's lag and the switches' common node carry the lost charge.
      - pump_charge_gain, pump_charge_offset and pump_charge_recovery at every corner (gain and
-       offset open, with their attempts), and the pump bench's mismatch (open)
+       offset open, with their attempts), and the detector bench's mismatch (open)
    * - DR19
      - The prescaler chain miscounted at slow devices with fast passives, because cell 2's modulus
        pulse reached only 29 mV past cell 1's gate reference.
@@ -286,7 +286,7 @@ the tree, DR21 to DR25 from the revised plan.
      - The stacks are sized at ss_hot and 105 C from the gm/id tables, the enable moves to the
        fingers' current steering, and the cascodes run a few tens of mV in triode at the window's
        ends. The window is unchanged.
-     - the pump bench's mismatch at vctrl 0.3 V and vddl - 0.3 V and the pump_charge rows at every
+     - the detector bench's mismatch at vctrl 0.3 V and vddl - 0.3 V and the pump_charge rows at every
        corner (open)
    * - DR24
      - A 5% comparison of a committed fit passes a band map one band off.

@@ -1167,3 +1167,32 @@ Detector curve with a sharp fb edge
   against the phase measured at the pfd's inputs in each cycle rather than the schedule's. The model
   bench now puts the balance at -0.93, +0.45 and +1.14 degrees (schematic, signoff sim of 64c1ea5,
   refitted), against -1.09, +0.40 and +1.24 from the pump bench's lock run (CI run of 589f17d).
+
+Continuous integration
+----------------------
+
+CI run over its 30 minutes (open)
+  The specification aims CI at 30 minutes on 8 cores. Clean-clone runs took 35.2 minutes (0241211),
+  43.1 (589f17d), 54.3 (63c9788) and 52.5 (607f11d). These are the attempts.
+
+  - The loop bench's fit and runs cut (0241211, 'Loop bench over its 10 minute aim').
+  - The model bench's two jitter ratios side by side and the loop bench's block runs beside its fit
+    (63c9788), which the heavier decks of the fidelity fixes outweighed.
+  - Eight pump runs side by side took 74 to 78 s each where one alone took 79 s (signoff sim of the
+    pump bench at tt, 5cf57c9), so the machine's cores are real, and CI's runs were slow because of
+    threads beyond eight and the order in which signoff queues the rows (osc, model, pump and quad
+    samples, then power and the loop). The pump bench made every held run in each of its 60 samples,
+    though only the spur is sampled: it now makes the spur in one run at the lock voltage (27 s
+    against 79 s at tt), and the held runs are the detector bench at the corners alone. The model
+    bench's jitter runs start once the band fits are in, beside the detector curve (247 to 180 s at
+    tt alone, the same figures). The sizing scripts run side by side (110 to 22 s), the unit tests
+    beside signoff, and the loop bench's fit runs its first pair beside the middle run at the fitted
+    model's lock voltage, with the divider and ten-cycle runs no longer waiting for the block runs.
+    The clean-clone CI run of a227bd6 took 41.1 minutes (2467 s): rows 1976 s, faults 436 s, build 53 s
+    with the unit tests beside signoff. The loop bench was dispatched 986 s into the rows, after the
+    120 samples (1313 s before), and ran 15.6 to 16.4 minutes a corner under load (11.2 minutes alone
+    at tt), so it ended the rows.
+
+  The aim stays open. What is left sets the end of the loop bench: its dispatch after the sampled
+  rows, which the specification's order of rows fixes, and its settling run of 1.45 us at 50 points
+  a cycle, 6.6 minutes alone.

@@ -25,7 +25,7 @@ each corner to block runs on transistors, and the logic's bench closes lo_ctrl a
 
 ## Results
 
-Figures from the whole `signoff run signoff/lo.toml` of 63c9788 in a clean clone (the CI run), on
+Figures from the whole `signoff run signoff/lo.toml` of a227bd6 in a clean clone (the CI run), on
 schematics with estimated wire loads. "Schematic" means the transistor netlists in `blocks/`, with no
 layout extracted, and "model" the loop model fitted at the corner to block runs on those netlists.
 Rows with mismatch take the worst of 20 fixed-seed samples at each corner.
@@ -43,19 +43,24 @@ Rows with mismatch take the worst of 20 fixed-seed samples at each corner.
 | phase_margin_n30, _n31 | at least 50 deg | 56.55 deg | ff_cold | model bench, model |
 | jitter | at most 1.5 ps (stretch 1.1) | 0.512 ps, estimate | ss_hot | model bench, model |
 | lock_time | at most 20 us | 17.69 us | ss_hot | model bench, logic closed around the model |
-| ref_spur | at most -42 dBc | -74.4 dBc | ff_cold, 20 samples | pump, schematic |
-| pfd_reset (project) | at most 150 ps | 139.9 ps | ss_hot | pump, schematic |
-| static_phase_error (project) | within 1 deg | -1.09 to +1.24 deg, open | ss_hot, ff_cold | pump, schematic |
-| detector_gain (project) | 0.9 to 1.1 | 1.34 to 1.42, open | every corner | pump, schematic |
+| ref_spur | at most -42 dBc | -76.4 dBc | ff_cold, 20 samples | pump, schematic |
+| pfd_reset (project) | at most 150 ps | 139.9 ps | ss_hot | detector, schematic |
+| static_phase_error (project) | within 1 deg | -1.09 to +1.24 deg, open | ss_hot, ff_cold | detector, schematic |
+| detector_gain (project) | 0.9 to 1.1 | 1.34 to 1.42, open | every corner | detector, schematic |
 | iq_phase_error | at most 2 deg | 3.02 deg, open | ss_hot, 20 samples | quad, schematic |
 | duty_low, duty_high | 48 to 52% | 49.41 to 50.51% | 20 samples | quad, schematic |
 | power | at most 40 mW | 20.06 mW | tt | power, schematic with the logic's gate netlist |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | three fits | logic, RTL in Icarus |
 | lock_transistors, _typical | locked | locked at tt, ss_hot and ff_cold | every corner | loop, schematic |
-| settling_agreement | within 20% | 2.4% at tt, 10.8% at ff_cold, 44.4% at ss_hot, open | ss_hot | loop, schematic against the model from block runs |
+| settling_agreement | within 20% | 2.4% at tt, 9.3% at ff_cold, 44.1% at ss_hot, open | ss_hot | loop, schematic against the model from block runs |
 | pump_charge_gain, _offset, _recovery (project) | 20%, 1 fC, 2 cycles | 36.4%, 4.66 fC, 10 cycles (1 at tt), open | ff_cold, ss_hot | pump_charge, schematic |
 | fit rows (project) | 10 MHz, 5%, exact | 0 at every corner | every corner | model bench against model/fitted |
 | flow rows | | open, the OpenROAD flow is not run yet | | |
+
+The pump bench runs over the mismatch samples and gives the spur from one run at the lock voltage
+(warm-up, a sweep of fb through the balance, and ten cycles at the balance with the filter free). The
+detector bench runs at the three corners alone and holds the pfd's timing, the balance, the detector
+gain and the static phase error from its held runs and its lock run.
 
 The project's rows on the window monitor's thresholds (13.7 mV worst against 20), the prescaler
 chain's ratios, div4, edgemon and the bias start-up (1.52 us worst against 3 us) are met at every
@@ -92,15 +97,14 @@ make test
 ```
 
 runs the unit tests and `signoff run` whole on each configuration in `signoff/`, then prints the open
-items. `.ci/run` installs what it needs and calls `make build` and `make test`. The last whole CI run
-on a clean clone (63c9788) took 54.3 minutes of wall time on 8 cores (3259 s), far over the 30
-minutes that it aims at, and ended in SIGNOFF OPEN with the planted faults caught (667 s). The
-specification rows took 2368 s: the 60 pump and 60 quad samples come first, and the loop bench, which
-starts after them, ran 15.7 to 17.6 minutes a corner. The model bench's decks and the pump_charge
-bench now take fb through the prescaler's last cell and cml2cmos, and that work made the run longer
-than the 43.1 minutes of the run before (589f17d); `signoff/pending` gives the breakdown under
-ci_time. A last clean-clone run on 607f11d, whose later commits change only text, comments and one
-test's form, gave the same figures in 52.5 minutes (3148 s; rows 2331 s, faults 539 s).
+items; the unit tests run beside signoff and their output follows its own. `.ci/run` installs what it
+needs and calls `make build` and `make test`. The last whole CI run on a clean clone (a227bd6) took
+41.1 minutes of wall time on 8 cores (2467 s), over the 30 minutes that it aims at, and ended in
+SIGNOFF OPEN with the planted faults caught (436 s). The specification rows took 1976 s. signoff
+queues the benches in the order of the specification's rows, so the loop bench starts after the 60
+pump and 60 quad samples (986 s into the rows) and ran 15.6 to 16.4 minutes a corner under load,
+which ends the rows. The run before these changes (607f11d) took 52.5 minutes; `signoff/pending`
+gives the breakdown under ci_time and the design failures the three attempts.
 
 `make refit` runs the model bench at tt, ss_hot and ff_cold and writes the loop model's parameters
 to `model/fitted/`. It must be run whenever a block that the model measures changes, because the
