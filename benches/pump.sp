@@ -5,12 +5,13 @@ Reference spur at lock
 .param oscillator=1
 .options method=trap
 
-* One run holds the loop blocks at the oscillator's lock voltage: 8 warm-up cycles at zero source
-* skew, in which the converter's delay is read, then one cycle at each skew of the balance sweep,
-* placed at the pfd with that delay, and then the lock cycles at the balance with the filter free.
-* The spur is the ripple of the last lock cycles through the oscillator's gain at the lock voltage.
-* Each run of the mismatch samples makes all of this, so the held runs of the pfd's and the pump's
-* timing are the detector bench's, which runs at the corners alone.
+* After the lock point search, one run holds the loop blocks at the oscillator's lock voltage:
+* 8 warm-up cycles at zero source skew, in which the converter's delay is read, then one cycle at
+* each skew of the balance sweep, placed at the pfd with that delay, and then the lock cycles at the
+* balance with the filter free. The spur is the ripple of the last lock cycles through the
+* oscillator's gain at the lock voltage. Each run of the mismatch samples makes all of this, so the
+* held runs of the pfd's and the pump's timing are the detector bench's, which runs at the corners
+* alone.
 
 .include $ROOT/blocks/vco.sp
 .include $ROOT/blocks/coil_pi.sp
