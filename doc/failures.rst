@@ -151,6 +151,33 @@ I/Q error at the least tank amplitude (open)
 
   The figure is still open. The fix needs another latch, which moves the tank load and the band plan.
 
+Latch trials for the I/Q row (open)
+  These trials start the divider's redesign. Each one swapped a variant of the divider's subcircuit
+  into the quad bench's sample decks from the CI run of a227bd6 and ran them again (scratch sweep,
+  schematic, 150 mV a side, bias from the bias block, the same seeds). The present latch read
+  3.03 degrees worst of the 20 ss_hot samples there (median 1.25, sigma 0.74), as in CI. No
+  variant was kept.
+
+  - Latches all lv NMOS at L 0.13 um did not divide. At tt with no mismatch, 10 and 20 um pairs
+    at 1.4 to 4.2 mA gave no output or 12 mV. Pairs of 40 um ran at 4.52 GHz at 2.1 mA and at
+    3.47 GHz at ss_hot, where 5.25 GHz is needed. The pairs that match well enough load the other
+    latch too heavily for 10.85 GHz.
+  - NMOS hold pairs of 6, 10 and 20 um under HBT track pairs did not divide at ss_hot.
+  - NMOS track pairs over HBT hold pairs were run at ss_hot on samples 1 to 9 and 12, against 3.03
+    degrees for the present latch on the same samples:
+    - 10 um gave 3.90 degrees, 20 um 3.11, 40 um 3.05 and 60 um 3.86.
+    - At 2.1 mA with 143 Ohm and 51 um clock pairs, 40 um gave 4.42 and 60 um 5.29.
+  - HBT latches at a lower load resistance for the same 0.3 V, on all 20 samples:
+    - 2.1 mA with 143 Ohm and 51 um clock pairs gave 2.69 degrees (median 1.26, sigma 0.73,
+      5.2 mW for the divider).
+    - The same with the 34 um clock pairs gave 3.74.
+    - 2.8 mA with 107 Ohm and 68 um clock pairs gave 11.2, and one sample did not divide.
+  - We set the kit's per-instance switch mm_ok=0 on groups of latch HBTs to find which ones set the
+    error. This moves the random draws of the other instances: on one sample the error rose from
+    1.09 to 2.98 degrees with the track pairs quiet. So it cannot split the error by device.
+  - The sigma stays near 0.75 degree in every HBT trial. The next trials are latches with their
+    own offset cancelled, or a larger swing from the same current.
+
 Prescaler chain and CMOS feedback path
 --------------------------------------
 
