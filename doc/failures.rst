@@ -175,8 +175,16 @@ Latch trials for the I/Q row (open)
   - We set the kit's per-instance switch mm_ok=0 on groups of latch HBTs to find which ones set the
     error. This moves the random draws of the other instances: on one sample the error rose from
     1.09 to 2.98 degrees with the track pairs quiet. So it cannot split the error by device.
-  - The sigma stays near 0.75 degree in every HBT trial. The next trials are latches with their
-    own offset cancelled, or a larger swing from the same current.
+  - A larger swing from the same current did not help: 1.4 mA with 321 Ohm gave 3.03 degrees
+    (median 1.10, sigma 0.70).
+  - A larger swing from more current, 2.1 mA into 214 or 180 Ohm with 51 um clock pairs, loads
+    the tank so that the bench's drive scaling no longer lands at 150 mV a side. Most samples
+    failed the bench's drive check at 161 to 178 mV, even with the scaling aimed lower. The
+    samples that passed read at most 1.38 degrees (3 samples, 214 Ohm) and 2.10 (12 samples,
+    180 Ohm). That is a lead, not a figure.
+  - The sigma stays near 0.7 degree in every HBT trial at 0.3 V. The next trials are:
+    - 2.1 mA with a larger swing, on a quad bench whose drive settles at the tank's new load;
+    - latches with their own offset cancelled.
 
 Prescaler chain and CMOS feedback path
 --------------------------------------
