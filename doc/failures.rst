@@ -155,13 +155,13 @@ Latch trials for the I/Q row (open)
   These trials start the divider's redesign. Each one swapped a variant of the divider's subcircuit
   into the quad bench's sample decks from the CI run of a227bd6 and ran them again (scratch sweep,
   schematic, 150 mV a side, bias from the bias block, the same seeds). The present latch read
-  3.03 degrees worst of the 20 ss_hot samples there (median 1.25, sigma 0.74), as in CI. No
-  variant was kept.
+  3.03 degrees worst of the 20 ss_hot samples there (median 1.25, sigma 0.74), against 3.02 in CI.
+  No variant was kept.
 
   - Latches all lv NMOS at L 0.13 um did not divide. At tt with no mismatch, 10 and 20 um pairs
     at 1.4 to 4.2 mA gave no output or 12 mV. Pairs of 40 um ran at 4.52 GHz at 2.1 mA and at
-    3.47 GHz at ss_hot, where 5.25 GHz is needed. The pairs that match well enough load the other
-    latch too heavily for 10.85 GHz.
+    3.47 GHz at ss_hot, where 5.25 GHz is needed. So the 40 um pairs are too slow for 10.85 GHz, and
+    the narrower ones do not latch.
   - NMOS hold pairs of 6, 10 and 20 um under HBT track pairs did not divide at ss_hot.
   - NMOS track pairs over HBT hold pairs were run at ss_hot on samples 1 to 9 and 12, against 3.03
     degrees for the present latch on the same samples:
