@@ -37,27 +37,34 @@ def bench_corner(named):
     return corner_from_env()
 
 
-def preset_band(corner):
-    """The band whose curve in the fitted loop model passes nearest 10.85 GHz at the window's middle."""
+def fitted_bands(corner):
+    """The band curves of the fitted loop model at the corner, as model/fitted/CORNER.json holds them."""
     path = ROOT / "model" / "fitted" / f"{corner.name}.json"
     try:
-        bands = json.loads(path.read_text())["bands"]
+        return json.loads(path.read_text())["bands"]
+    except (OSError, KeyError, ValueError) as exc:
+        raise BenchError(f"no band curves from {path}: {exc}") from exc
+
+
+def preset_band(corner):
+    """The band whose curve in the fitted loop model passes nearest 10.85 GHz at the window's middle."""
+    bands = fitted_bands(corner)
+    try:
         return min((int(code) for code in bands),
                    key=lambda code: abs(np.interp(corner.vddl / 2, bands[str(code)]["vctrl"], bands[str(code)]["freq"])
                                         - F_LOCK))
-    except (OSError, KeyError, ValueError) as exc:
-        raise BenchError(f"no preset band from {path}: {exc}") from exc
+    except (KeyError, ValueError) as exc:
+        raise BenchError(f"no preset band from the fitted loop model at {corner.name}: {exc}") from exc
 
 
 def preset_lock_voltage(corner, band):
     """Where band reaches 10.85 GHz in the fitted loop model, or None outside its fitted range; the
     oscillator fit places its first levels beside it."""
-    path = ROOT / "model" / "fitted" / f"{corner.name}.json"
     try:
-        curve = json.loads(path.read_text())["bands"][str(band)]
+        curve = fitted_bands(corner)[str(band)]
         vctrl, freq = np.array(curve["vctrl"], dtype=float), np.array(curve["freq"], dtype=float)
-    except (OSError, KeyError, ValueError) as exc:
-        raise BenchError(f"no lock voltage of band {band} from {path}: {exc}") from exc
+    except (KeyError, ValueError) as exc:
+        raise BenchError(f"no lock voltage of band {band} in the fitted loop model at {corner.name}: {exc}") from exc
     if vctrl.size < 2 or np.any(np.diff(freq) <= 0) or not freq[0] <= F_LOCK <= freq[-1]:
         return None
     return float(np.interp(F_LOCK, freq, vctrl))

@@ -124,6 +124,25 @@ def lone_current(time, drive, current, level, after):
     return window_mean(time, current, edges[0] + LONE_WINDOW[0], edges[0] + LONE_WINDOW[1])
 
 
+def skew_charges(time, pump, edges, cycles, name):
+    """fb against ref and the net charge of each cycle named, from a reference edge a quarter period
+    before to three quarters after; name says which cycles in the error of a missing fb edge."""
+    rows = []
+    for cycle in cycles:
+        ref_edge, fb_edge = edges[cycle]
+        if math.isnan(fb_edge):
+            raise MeasureError(f"no fb edge in {name} {cycle}")
+        charge = window_charge(time, pump, ref_edge - PERIOD / 4, ref_edge + 3 * PERIOD / 4)
+        rows.append((fb_edge - ref_edge, charge))
+    return np.array(rows)
+
+
+def lock_figures(lock):
+    """The lock point's figures, from lock_point's result."""
+    return dict(lock_band=lock["band"], lock_vctrl_v=lock["vlock"], vco_low_ghz=lock["f_low"] / 1e9,
+                vco_high_ghz=lock["f_high"] / 1e9, kvco_mhz_per_v=lock["kvco"] / 1e6)
+
+
 def balance_skew(rows):
     """Skew at which the charge of one cycle changes sign, linear between the bracketing pair."""
     rows = rows[np.argsort(rows[:, 0])]
@@ -227,14 +246,7 @@ def timing(wave, level):
     edges = cycle_edges(time, wave["ref"], wave["fb"], level, LONE_CYCLE + 1)
     figures = {}
 
-    rows = []
-    for cycle in BALANCE_CYCLES:
-        ref_edge, fb_edge = edges[cycle]
-        if math.isnan(fb_edge):
-            raise MeasureError(f"no fb edge in balance cycle {cycle}")
-        charge = window_charge(time, pump, ref_edge - PERIOD / 4, ref_edge + 3 * PERIOD / 4)
-        rows.append((fb_edge - ref_edge, charge))
-    rows = np.array(rows)
+    rows = skew_charges(time, pump, edges, BALANCE_CYCLES, "balance cycle")
     figures["balance"] = balance_skew(rows)
     figures["gain_rows"] = rows
 
@@ -379,12 +391,7 @@ def evaluate(folder):
     figures["up_pulse_ps"] = pulse_width(time, wave["up"], supply / 2, last) * 1e12
     figures["dn_pulse_ps"] = pulse_width(time, wave["dn"], supply / 2, last) * 1e12
 
-    lock = lock_point(folder)
-    figures["lock_band"] = lock["band"]
-    figures["lock_vctrl_v"] = lock["vlock"]
-    figures["vco_low_ghz"] = lock["f_low"] / 1e9
-    figures["vco_high_ghz"] = lock["f_high"] / 1e9
-    figures["kvco_mhz_per_v"] = lock["kvco"] / 1e6
+    figures.update(lock_figures(lock_point(folder)))
     return figures
 
 

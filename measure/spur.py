@@ -13,11 +13,10 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.detector import (REFERENCE, balance_skew, converter_delay, cycle_edges, lock_cycles, lock_point,
-                              window_charge)
+from measure.detector import (REFERENCE, balance_skew, converter_delay, cycle_edges, lock_cycles, lock_figures,
+                              lock_point, skew_charges)
 from measure.wave import MeasureError, read_wrdata
 
-PERIOD = 1 / REFERENCE
 WARM_CYCLES = 8
 # fb against ref at the pfd, one reference cycle each, as the deck's balance sweep sets them
 BALANCE_SKEWS_PS = (-60, -40, -25, -15, -5, 0, 5, 15, 25, 40, 60)
@@ -71,13 +70,7 @@ def sweep_rows(folder):
     if supply < 0.5:
         raise MeasureError("ref never rises in the balance sweep")
     edges = cycle_edges(time, wave["ref"], wave["fb"], supply / 2, len(BALANCE_SKEWS_PS), warm=WARM_CYCLES)
-    rows = []
-    for cycle, (ref_edge, fb_edge) in enumerate(edges):
-        if math.isnan(fb_edge):
-            raise MeasureError(f"no fb edge in cycle {cycle} of the balance sweep")
-        charge = window_charge(time, wave["pump"], ref_edge - PERIOD / 4, ref_edge + 3 * PERIOD / 4)
-        rows.append((fb_edge - ref_edge, charge))
-    return np.array(rows)
+    return skew_charges(time, wave["pump"], edges, range(len(edges)), "balance sweep cycle")
 
 
 # WHOLE BENCH
@@ -86,13 +79,8 @@ def evaluate(folder):
     folder = Path(folder)
     if (folder / "failed.txt").exists():
         raise MeasureError(f"{folder}: the deck reports a failed measure")
-    figures = {}
     lock = lock_point(folder)
-    figures["lock_band"] = lock["band"]
-    figures["lock_vctrl_v"] = lock["vlock"]
-    figures["vco_low_ghz"] = lock["f_low"] / 1e9
-    figures["vco_high_ghz"] = lock["f_high"] / 1e9
-    figures["kvco_mhz_per_v"] = lock["kvco"] / 1e6
+    figures = lock_figures(lock)
     figures["fb_delay_ps"] = converter_delay(folder) * 1e12
     figures["balance_skew_ps"] = balance_skew(sweep_rows(folder)) * 1e12
 
