@@ -1,17 +1,17 @@
 VENV := build/venv
 PYTHON := $(CURDIR)/$(VENV)/bin/python
-PACKAGES := numpy matplotlib pytest cocotb
+PACKAGES := numpy matplotlib pytest cocotb gdstk
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIZING := $(wildcard sizing/*.py)
 
-.PHONY: all build venv synth sizing test pytest signoff pending lock-typical presc loop-full crossings tuning-plot refit clean
+.PHONY: all build venv layout synth sizing test pytest signoff pending lock-typical presc loop-full crossings tuning-plot refit clean
 
 CORNER ?= tt
 
 all: build
 
-build: venv sizing synth
+build: venv sizing synth layout
 
 venv: $(VENV)/installed
 
@@ -19,6 +19,12 @@ $(VENV)/installed:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q $(PACKAGES)
 	touch $@
+
+# LVS compares devices only, so its copy of the schematic leaves out the wire loads (Cw_*)
+layout: venv
+	@mkdir -p build/gds build/schematic
+	$(PYTHON) layout/quad_div2.py --out build/gds/quad_div2.gds
+	grep -v '^Cw_' blocks/quad_div2.sp > build/schematic/quad_div2.sp
 
 synth: venv
 	@mkdir -p build/synth
