@@ -246,12 +246,7 @@ def latch(devices, npn):
     }
 
 
-SPINE_X = {}
-RIGHT_EDGE = 0.0
-
-
 def build():
-    global RIGHT_EDGE
     with tempfile.TemporaryDirectory() as folder:
         devices = kit_cells(folder)
     npn = npn_cell()
@@ -259,15 +254,15 @@ def build():
     # Left spines
     p = HBT_PITCH
     half_width = 1.5 * p + 3.35 + 0.6 + 0.4 + LOAD["w"]
-    SPINE_X["gnd"] = half_width + 1.2 + SPINE / 2
-    SPINE_X["vdd"] = SPINE_X["gnd"] + SPINE + 0.6
+    supply_x = {"gnd": -(half_width + 1.2 + SPINE / 2)}
+    supply_x["vdd"] = supply_x["gnd"] - SPINE - 0.6
     right_x = half_width + SHIFT + 1.0
     spine_x = {"ibias": right_x + SPINE / 2, "n": right_x + 1.5 + SPINE / 2, "p": right_x + 3.0 + SPINE / 2}
     cap_x = spine_x["p"] + SPINE / 2 + 1.3     # M5.f: 0.6 from the wide plate
     column_x = cap_x + COUPLING["w"] + 0.6 + 1.0
     bias_x = column_x + 2.0
     bias_cap_x = bias_x + 1.3
-    RIGHT_EDGE = bias_cap_x + BIAS_CAP["w"] + 0.6
+    right_edge = bias_cap_x + BIAS_CAP["w"] + 0.6
 
     half, taps = latch(devices, npn)
     top = gdstk.Cell("quad_div2")
@@ -281,7 +276,7 @@ def build():
 
     # OUTPUT BUS
     xs = taps["xs"]
-    bus_left, bus_right = -SPINE_X["vdd"] - SPINE / 2, xs[3] + SHIFT + 1.0
+    bus_left, bus_right = supply_x["vdd"] - SPINE / 2, xs[3] + SHIFT + 1.0
     for name, y in tracks.items():
         hwire(top, "M3", bus_left, bus_right if name in signals else bus_right + (3.0 if name == "gnd_2" else 0),
               y, TRACK_WIDTH)
@@ -290,8 +285,8 @@ def build():
     for name in tracks:
         if name.startswith("gnd"):
             via(top, shield_x, tracks[name], "M3", "M4")
-    hwire(top, "M4", -SPINE_X["gnd"] - SPINE / 2, shield_x, tracks["gnd_2"], 0.39)
-    via(top, -SPINE_X["gnd"], tracks["gnd_2"], "M4", "M5")
+    hwire(top, "M4", supply_x["gnd"] - SPINE / 2, shield_x, tracks["gnd_2"], 0.39)
+    via(top, supply_x["gnd"], tracks["gnd_2"], "M4", "M5")
 
     # Master stubs come down from +y0, slave stubs up from -y0
     stubs = [
@@ -303,21 +298,21 @@ def build():
         y = tracks[net]
         vwire(top, "M2", x, y - side * 0.245, side * y0, 0.29)
         via(top, x, y, "M2", "M3", bottom_pad=False)
-    for net in signals:
-        label(top, net, "M3", bus_left + 0.3, tracks[net])
+    for index, net in enumerate(signals):
+        label(top, net, "M3", bus_left + 0.5 + 2.5 * index, tracks[net])
 
     # Supply spines
     bottom, upper = -y0 - taps["top"], y0 + taps["top"]
     for name in ("gnd", "vdd"):
-        vwire(top, "M5", -SPINE_X[name], bottom - 2.0, upper + 2.0, SPINE)
-        label(top, name, "M5", -SPINE_X[name], 0)
+        vwire(top, "M5", supply_x[name], bottom - 2.0, upper + 2.0, SPINE)
+        label(top, name, "M5", supply_x[name], upper)
     for side in (-1, 1):
-        hwire(top, "M4", -SPINE_X["vdd"] - SPINE / 2, taps["load_right"] + SHIFT, side * (y0 + taps["vdd_y"]), 0.6)
-        box(top, "M3", -SPINE_X["gnd"] - SPINE / 2, side * (y0 + taps["rail_bottom"]), RIGHT_EDGE, side * (y0 + taps["top"]))
-        via(top, -SPINE_X["vdd"], side * (y0 + taps["vdd_y"]), "M4", "M5")
+        hwire(top, "M4", supply_x["vdd"] - SPINE / 2, taps["load_right"] + SHIFT, side * (y0 + taps["vdd_y"]), 0.6)
+        box(top, "M3", supply_x["gnd"] - SPINE / 2, side * (y0 + taps["rail_bottom"]), right_edge, side * (y0 + taps["top"]))
+        via(top, supply_x["vdd"], side * (y0 + taps["vdd_y"]), "M4", "M5")
         for offset in (0.4, 1.2):
             y = side * (y0 + taps["top"] - offset)
-            via(top, -SPINE_X["gnd"], y, "M3", "M5")
+            via(top, supply_x["gnd"], y, "M3", "M5")
 
     # CLOCK GATES AND BIAS
     lines = [
@@ -383,8 +378,8 @@ def build():
         via(top, bias_x, y, "M1", "M2", bottom_pad=False)
         far = bias_x - (high - low)
         via(top, far, y, "M1", "M3", bottom_pad=False)
-        hwire(top, "M3", -SPINE_X[rail], far, y, 0.39)
-        via(top, -SPINE_X[rail], y, "M3", "M5")
+        hwire(top, "M3", supply_x[rail], far, y, 0.39)
+        via(top, supply_x[rail], y, "M3", "M5")
 
     # Bias cap, top plate to the divider tap, bottom plate to the lower ground rail
     top.add(gdstk.Reference(devices["cmim_bias"], (bias_cap_x, -BIAS_CAP["l"] / 2)))
