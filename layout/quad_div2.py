@@ -305,7 +305,7 @@ def build():
     bottom, upper = -y0 - taps["top"], y0 + taps["top"]
     for name in ("gnd", "vdd"):
         vwire(top, "M5", supply_x[name], bottom - 2.0, upper + 2.0, SPINE)
-        label(top, name, "M5", supply_x[name], upper)
+        label(top, name, "M5", supply_x[name], upper if name == "vdd" else -upper)
     for side in (-1, 1):
         hwire(top, "M4", supply_x["vdd"] - SPINE / 2, taps["load_right"] + SHIFT, side * (y0 + taps["vdd_y"]), 0.6)
         box(top, "M3", supply_x["gnd"] - SPINE / 2, side * (y0 + taps["rail_bottom"]), right_edge, side * (y0 + taps["top"]))

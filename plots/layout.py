@@ -46,7 +46,7 @@ def main(arguments):
     cell = top[0]
     polygons = cell.get_polygons()
 
-    figure, axes = plt.subplots(figsize=(8, 6), dpi=90)
+    figure, axes = plt.subplots(figsize=(9, 5), dpi=90)
     for (layer, datatype), name, colour in LAYERS:
         shapes = [p for p in polygons if (p.layer, p.datatype) == (layer, datatype)]
         for shape in shapes:
@@ -55,7 +55,7 @@ def main(arguments):
 
     for text in cell.labels:
         if text.texttype == 25:
-            axes.annotate(text.text, text.origin, fontsize=9, weight="bold", ha="center", va="center",
+            axes.annotate(text.text, text.origin, fontsize=7, weight="bold", ha="center", va="center",
                           bbox={"boxstyle": "round,pad=0.15", "facecolor": "white", "alpha": 0.8})
 
     (x0, y0), (x1, y1) = cell.bounding_box()
