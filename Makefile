@@ -20,11 +20,9 @@ $(VENV)/installed:
 	$(VENV)/bin/pip install -q $(PACKAGES)
 	touch $@
 
-# LVS compares devices only, so its copy of the schematic leaves out the wire loads (Cw_*)
 layout: venv
-	@mkdir -p build/gds build/schematic
+	@mkdir -p build/gds
 	$(PYTHON) layout/quad_div2.py --out build/gds/quad_div2.gds
-	grep -v '^Cw_' blocks/quad_div2.sp > build/schematic/quad_div2.sp
 
 synth: venv
 	@mkdir -p build/synth

@@ -1,4 +1,4 @@
-.subckt quad_div2_behav ckp ckn ip in qp qn ibias vdd gnd swing=0.3 delay=8p edge=10p cin=96f rin=3.7k
+.subckt quad_div2_behav ckp ckn ip in qp qn ibias vdd gnd swing=0.52 delay=8p edge=10p cin=141f rin=2.6k
 
 * CLOCK
 Bclock clock gnd V = v(ckp) - v(ckn)

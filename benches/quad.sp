@@ -1,8 +1,8 @@
 quad_div2 and two lo_buf on a tank at both lock frequencies
 
 .param frequency=10.5e9
-.param tuning=19.1u
-.param drive=0.6m
+.param tuning=18.3u
+.param drive=1m
 .param ramp=1n
 
 * TANK
@@ -11,7 +11,7 @@ quad_div2 and two lo_buf on a tank at both lock frequencies
 * the least amplitude that the oscillator's trim leaves at any corner.
 Vdd_tank vdd_tank 0 {vdd}
 Xcoil tank_p tank_n vdd_tank 0 coil_pi
-XCtune_p tank_p 0 cap_cmim w={tuning} l={tuning}    ; about 550 fF, resonant with the coil and the divider at 10.50 GHz
+XCtune_p tank_p 0 cap_cmim w={tuning} l={tuning}    ; about 500 fF, resonant with the coil and the divider at 10.50 GHz
 XCtune_n tank_n 0 cap_cmim w={tuning} l={tuning}
 
 * CORE CURRENT
@@ -55,12 +55,23 @@ set num_threads=1
 save tank_p tank_n i_p i_n q_p q_n i(Vdd_quad) i(Vdd_i) i(Vdd_q)
 
 * N = 30, 10.50 GHZ
-* A short run measures the amplitude, and the drive is scaled to 150 mV a side.
-* It aims 3% low, because the swing still grows by about that much after 3 ns.
+* The divider's load on the tank falls as it starts to switch, so the swing is far
+* from proportional to the drive. Two short runs set the drive by a secant step
+* for 152 mV a side, which the long run settles to about 150 mV.
 tran 1.8p 3n 2.5n
 meas tran tank_peak max v(tank_p)
 meas tran tank_trough min v(tank_p)
-let scaled = 0.6m * 0.29 / (tank_peak - tank_trough)
+let first_swing = tank_peak - tank_trough
+let second_drive = 1m * 0.305 / first_swing
+set first_swing = "$&first_swing"
+set second_drive = "$&second_drive"
+alterparam drive = $&second_drive
+reset
+tran 1.8p 3n 2.5n
+meas tran tank_peak max v(tank_p)
+meas tran tank_trough min v(tank_p)
+let second_swing = tank_peak - tank_trough
+let scaled = $second_drive + (0.305 - second_swing) * ($second_drive - 1m) / (second_swing - $first_swing)
 alterparam drive = $&scaled
 reset
 tran 1.8p 4n 2n
@@ -72,13 +83,23 @@ wrdata supply_10p50.dat supply_quad supply_i supply_q
 
 * N = 31, 10.85 GHZ
 alterparam frequency = 10.85e9
-alterparam tuning = 18.4u
-alterparam drive = 0.6m
+alterparam tuning = 17.57u
+alterparam drive = 1m
 reset
 tran 1.8p 3n 2.5n
 meas tran tank_peak max v(tank_p)
 meas tran tank_trough min v(tank_p)
-let scaled = 0.6m * 0.29 / (tank_peak - tank_trough)
+let first_swing = tank_peak - tank_trough
+let second_drive = 1m * 0.305 / first_swing
+set first_swing = "$&first_swing"
+set second_drive = "$&second_drive"
+alterparam drive = $&second_drive
+reset
+tran 1.8p 3n 2.5n
+meas tran tank_peak max v(tank_p)
+meas tran tank_trough min v(tank_p)
+let second_swing = tank_peak - tank_trough
+let scaled = $second_drive + (0.305 - second_swing) * ($second_drive - 1m) / (second_swing - $first_swing)
 alterparam drive = $&scaled
 reset
 tran 1.8p 4n 2n

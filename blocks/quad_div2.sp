@@ -2,8 +2,8 @@
 
 * TAIL MIRROR
 XMref ibias ibias gnd gnd sg13_lv_nmos w=4u l=0.5u ng=1                    ; gm/id 9 at 50 uA, long for matching
-XMtail_master tail_master ibias gnd gnd sg13_lv_nmos w=112u l=0.5u ng=28   ; 28x copy, 1.4 mA
-XMtail_slave tail_slave ibias gnd gnd sg13_lv_nmos w=112u l=0.5u ng=28     ; 28x copy, 1.4 mA
+XMtail_master tail_master ibias gnd gnd sg13_lv_nmos w=168u l=0.5u ng=42   ; 42x copy, 2.1 mA
+XMtail_slave tail_slave ibias gnd gnd sg13_lv_nmos w=168u l=0.5u ng=42     ; 42x copy, 2.1 mA
 
 * CLOCK BIAS AND COUPLING
 XRbias_top vdd clock_bias gnd rppd w=0.5u l=59u b=0        ; 30 kOhm, 20 uA divider
@@ -18,33 +18,23 @@ XRfeed_n clock_gate_n clock_bias gnd rppd w=0.5u l=19.4u b=0   ; 10 kOhm, light 
 * Every latch device is one Nx=1 instance. The kit draws a 10% area error for each
 * npn13G2 instance, and it scales the capacitance too. Parallel instances average
 * the VBE error but add more capacitance error on the outputs than they remove.
-XMclock_track_master track_master clock_gate_p tail_master gnd sg13_lv_nmos w=34u l=0.13u ng=10   ; I/Q sigma 0.24 deg
-XMclock_hold_master hold_master clock_gate_n tail_master gnd sg13_lv_nmos w=34u l=0.13u ng=10     ; I/Q sigma 0.24 deg
-XQtrack_master_n in qn track_master gnd npn13G2 Nx=1      ; 1.4 mA, near peak fT
-XQtrack_master_p ip qp track_master gnd npn13G2 Nx=1      ; 1.4 mA, near peak fT
-XQhold_master_n in ip hold_master gnd npn13G2 Nx=1        ; 1.4 mA, near peak fT
-XQhold_master_p ip in hold_master gnd npn13G2 Nx=1        ; 1.4 mA, near peak fT
-XRload_ip vdd ip gnd rppd w=6u l=4.7u b=0                 ; 214 Ohm for 0.3 V, wide for 0.3% matching
-XRload_in vdd in gnd rppd w=6u l=4.7u b=0                 ; 214 Ohm for 0.3 V, wide for 0.3% matching
+XMclock_track_master track_master clock_gate_p tail_master gnd sg13_lv_nmos w=51u l=0.13u ng=15   ; 1.5 mV offset, steers 2.1 mA at 150 mV a side
+XMclock_hold_master hold_master clock_gate_n tail_master gnd sg13_lv_nmos w=51u l=0.13u ng=15     ; 1.5 mV offset, steers 2.1 mA at 150 mV a side
+XQtrack_master_n in qn track_master gnd npn13G2 Nx=1      ; 2.1 mA, near peak fT
+XQtrack_master_p ip qp track_master gnd npn13G2 Nx=1      ; 2.1 mA, near peak fT
+XQhold_master_n in ip hold_master gnd npn13G2 Nx=1        ; 2.1 mA, near peak fT
+XQhold_master_p ip in hold_master gnd npn13G2 Nx=1        ; 2.1 mA, near peak fT
+XRload_ip vdd ip gnd rppd w=6u l=5.51u b=0                ; 250 Ohm for 0.52 V, so R times the HBTs' capacitance error falls
+XRload_in vdd in gnd rppd w=6u l=5.51u b=0                ; 250 Ohm for 0.52 V, so R times the HBTs' capacitance error falls
 
 * SLAVE LATCH
-XMclock_track_slave track_slave clock_gate_n tail_slave gnd sg13_lv_nmos w=34u l=0.13u ng=10      ; I/Q sigma 0.24 deg
-XMclock_hold_slave hold_slave clock_gate_p tail_slave gnd sg13_lv_nmos w=34u l=0.13u ng=10        ; I/Q sigma 0.24 deg
-XQtrack_slave_n qn ip track_slave gnd npn13G2 Nx=1        ; 1.4 mA, near peak fT
-XQtrack_slave_p qp in track_slave gnd npn13G2 Nx=1        ; 1.4 mA, near peak fT
-XQhold_slave_n qn qp hold_slave gnd npn13G2 Nx=1          ; 1.4 mA, near peak fT
-XQhold_slave_p qp qn hold_slave gnd npn13G2 Nx=1          ; 1.4 mA, near peak fT
-XRload_qp vdd qp gnd rppd w=6u l=4.7u b=0                 ; 214 Ohm for 0.3 V, wide for 0.3% matching
-XRload_qn vdd qn gnd rppd w=6u l=4.7u b=0                 ; 214 Ohm for 0.3 V, wide for 0.3% matching
-
-* WIRE LOAD
-Cw_ip ip gnd 8f                  ; 80 um to the slave and the I buffer
-Cw_in in gnd 8f                  ; 80 um to the slave and the I buffer
-Cw_qp qp gnd 8f                  ; 80 um to the master and the Q buffer
-Cw_qn qn gnd 8f                  ; 80 um to the master and the Q buffer
-Cw_gate_p clock_gate_p gnd 4f    ; 40 um to both latches
-Cw_gate_n clock_gate_n gnd 4f    ; 40 um to both latches
-Cw_tail_master tail_master gnd 2f    ; 20 um to the mirror
-Cw_tail_slave tail_slave gnd 2f      ; 20 um to the mirror
+XMclock_track_slave track_slave clock_gate_n tail_slave gnd sg13_lv_nmos w=51u l=0.13u ng=15      ; 1.5 mV offset, steers 2.1 mA at 150 mV a side
+XMclock_hold_slave hold_slave clock_gate_p tail_slave gnd sg13_lv_nmos w=51u l=0.13u ng=15        ; 1.5 mV offset, steers 2.1 mA at 150 mV a side
+XQtrack_slave_n qn ip track_slave gnd npn13G2 Nx=1        ; 2.1 mA, near peak fT
+XQtrack_slave_p qp in track_slave gnd npn13G2 Nx=1        ; 2.1 mA, near peak fT
+XQhold_slave_n qn qp hold_slave gnd npn13G2 Nx=1          ; 2.1 mA, near peak fT
+XQhold_slave_p qp qn hold_slave gnd npn13G2 Nx=1          ; 2.1 mA, near peak fT
+XRload_qp vdd qp gnd rppd w=6u l=5.51u b=0                ; 250 Ohm for 0.52 V, so R times the HBTs' capacitance error falls
+XRload_qn vdd qn gnd rppd w=6u l=5.51u b=0                ; 250 Ohm for 0.52 V, so R times the HBTs' capacitance error falls
 
 .ends

@@ -17,9 +17,9 @@ import gdstk
 # DEVICE SIZES
 # Copied by hand from blocks/quad_div2.sp; widths and lengths in um, w is the total width
 MIRROR = {"w": 4.0, "l": 0.5, "ng": 1}          # XMref
-TAIL = {"w": 112.0, "l": 0.5, "ng": 28}         # XMtail_master, XMtail_slave
-CLOCK = {"w": 34.0, "l": 0.13, "ng": 10}        # XMclock_track_*, XMclock_hold_*
-LOAD = {"w": 6.0, "l": 4.7}                     # XRload_*
+TAIL = {"w": 168.0, "l": 0.5, "ng": 42}         # XMtail_master, XMtail_slave
+CLOCK = {"w": 51.0, "l": 0.13, "ng": 15}        # XMclock_track_*, XMclock_hold_*
+LOAD = {"w": 6.0, "l": 5.51}                    # XRload_*
 FEED = {"w": 0.5, "l": 19.4}                    # XRfeed_p, XRfeed_n
 BIAS_TOP = {"w": 0.5, "l": 59.0}                # XRbias_top
 BIAS_BOTTOM = {"w": 0.5, "l": 88.0}             # XRbias_bottom
