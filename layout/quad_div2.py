@@ -257,8 +257,8 @@ def build():
     supply_x = {"gnd": -(half_width + 1.2 + SPINE / 2)}
     supply_x["vdd"] = supply_x["gnd"] - SPINE - 0.6
     right_x = half_width + SHIFT + 1.0
-    spine_x = {"ibias": right_x + SPINE / 2, "n": right_x + 1.5 + SPINE / 2, "p": right_x + 3.0 + SPINE / 2}
-    cap_x = spine_x["p"] + SPINE / 2 + 1.3     # M5.f: 0.6 from the wide plate
+    spine_x = {"ibias": right_x + SPINE / 2, "hold": right_x + 1.5 + SPINE / 2, "track": right_x + 3.0 + SPINE / 2}
+    cap_x = spine_x["track"] + SPINE / 2 + 1.3     # M5.f: 0.6 from the wide plate
     column_x = cap_x + COUPLING["w"] + 0.6 + 1.0
     bias_x = column_x + 2.0
     bias_cap_x = bias_x + 1.3
@@ -280,7 +280,7 @@ def build():
     for name, y in tracks.items():
         hwire(top, "M3", bus_left, bus_right if name in signals else bus_right + (3.0 if name == "gnd_2" else 0),
               y, TRACK_WIDTH)
-    shield_x = xs[0] - 1.0
+    shield_x = xs[0] - 2.0
     vwire(top, "M4", shield_x, tracks["gnd_4"] - 0.2, tracks["gnd_0"] + 0.2, 0.39)
     for name in tracks:
         if name.startswith("gnd"):
@@ -294,10 +294,23 @@ def build():
         (xs[0] + SHIFT, -1, "ip"), (xs[1] + SHIFT, -1, "qp"), (xs[2] + SHIFT, -1, "qn"), (xs[3] + SHIFT, -1, "in"),
         (-p + SHIFT, -1, "qn"), (p + SHIFT, -1, "qp"),
     ]
+    raised = [(xs[0], 1, "qn"), (xs[3] + SHIFT, -1, "in")]
     for x, side, net in stubs:
         y = tracks[net]
+        if (x, side, net) in raised:
+            continue
         vwire(top, "M2", x, y - side * 0.245, side * y0, 0.29)
         via(top, x, y, "M2", "M3", bottom_pad=False)
+
+    # Raise the master's qn and the slave's in stubs to Metal4 across the bus. On Metal2 they ran
+    # beside the slave's ip and the master's qp stubs, and the extra 0.3 fF of ip-qn and in-qp
+    # turned I and Q 0.15 deg apart at ss_hot.
+    for x, side, net in raised:
+        y, end = tracks[net], side * (y0 + 0.35)
+        via(top, x, end, "M2", "M4")
+        vwire(top, "M4", x, y - side * 0.2, end, 0.29)
+        via(top, x, y, "M3", "M4", bottom_pad=False)
+
     for index, net in enumerate(signals):
         label(top, net, "M3", bus_left + 0.5 + 2.5 * index, tracks[net])
 
@@ -315,20 +328,32 @@ def build():
             via(top, supply_x["gnd"], y, "M3", "M5")
 
     # CLOCK GATES AND BIAS
-    lines = [
-        (0, taps["hold_gate"], "n"), (0, taps["track_gate"], "p"), (0, taps["tail_gate"], "ibias"),
-        (SHIFT, -taps["hold_gate"], "p"), (SHIFT, -taps["track_gate"], "n"), (SHIFT, -taps["tail_gate"], "ibias"),
-    ]
-    for x, y, net in lines:
-        y += y0 if y > 0 else -y0
-        hwire(top, "M4", x, spine_x[net], y, 0.4)
-        via(top, spine_x[net], y, "M4", "M5")
+    gates = {"hold": taps["hold_gate"], "track": taps["track_gate"], "ibias": taps["tail_gate"]}
+    for side, x in ((1, 0), (-1, SHIFT)):
+        for column, y in gates.items():
+            y = side * (y0 + y)
+            hwire(top, "M4", x, spine_x[column], y, 0.4)
+            via(top, spine_x[column], y, "M4", "M5")
     span = y0 + taps["tail_gate"]
     vwire(top, "M5", spine_x["ibias"], -span - 0.5, span + 0.5, SPINE)
     label(top, "ibias", "M5", spine_x["ibias"], 0)
-    for net, low, high in (("n", -y0 - taps["track_gate"], y0 + taps["hold_gate"]),
-                           ("p", -y0 - taps["hold_gate"], y0 + taps["track_gate"])):
-        vwire(top, "M5", spine_x[net], low - 0.5, high + 0.5, SPINE)
+
+    # Gate crossover
+    # Swap the gates between the hold and track columns at y = 0, so clock_gate_n (master hold,
+    # slave track) and clock_gate_p see the same neighbours, ibias included. Straight spines left
+    # 3.6 fF more on clock_gate_n and turned I and Q 0.06 deg apart at ss_hot.
+    hold_end, track_end = y0 + taps["hold_gate"] + 0.5, y0 + taps["track_gate"] + 0.5
+    gap = SPINE / 2 + 0.6
+    vwire(top, "M5", spine_x["hold"], -SPINE / 2, hold_end, SPINE)
+    hwire(top, "M5", spine_x["hold"], spine_x["track"], 0, SPINE)
+    vwire(top, "M5", spine_x["track"], -track_end, SPINE / 2, SPINE)
+    vwire(top, "M5", spine_x["track"], gap, track_end, SPINE)
+    vwire(top, "M5", spine_x["hold"], -hold_end, -gap, SPINE)
+    middle = (spine_x["hold"] + spine_x["track"]) / 2
+    for side, column in ((1, "track"), (-1, "hold")):
+        via(top, spine_x[column], side * (gap + 0.3), "M4", "M5")
+        hwire(top, "M4", middle - 0.2, spine_x[column], side * (gap + 0.3), 0.4)
+    vwire(top, "M4", middle, -gap - 0.5, gap + 0.5, 0.4)
 
     # Mirror reference, beside the bus
     mirror_x = bus_right + 2.0
@@ -345,14 +370,14 @@ def build():
     vwire(top, "M3", source_x, tracks["gnd_2"], mirror["source_y"], 0.39)
     hwire(top, "M3", bus_right, source_x + 0.195, tracks["gnd_2"], TRACK_WIDTH)
 
-    # Coupling caps, bottom plates strapped to the spines on Metal4
+    # Coupling caps, bottom plates strapped to the track column on Metal4
     cap_y = 0.9
-    for side, net, port in ((1, "p", "ckp"), (-1, "n", "ckn")):
+    for side, port in ((1, "ckp"), (-1, "ckn")):
         y = cap_y if side > 0 else -cap_y - COUPLING["l"]
         top.add(gdstk.Reference(devices["cmim_coupling"], (cap_x, y)))
         strap_y = side * (cap_y + 6.0)
-        hwire(top, "M4", spine_x[net], cap_x + 0.6, strap_y, 0.4)
-        via(top, spine_x[net], strap_y, "M4", "M5")
+        hwire(top, "M4", spine_x["track"], cap_x + 0.6, strap_y, 0.4)
+        via(top, spine_x["track"], strap_y, "M4", "M5")
         via(top, cap_x + 0.3, strap_y, "M4", "M5")
         label(top, port, "TM1", cap_x + COUPLING["w"] / 2, y + COUPLING["l"] / 2)
 
