@@ -33,6 +33,13 @@ def main(arguments):
             runs.append((wave["time"], wave["i"], wave["q"], clock / 2))
             amplitudes += [side_amplitude(wave["tank_p"]), side_amplitude(wave["tank_n"])]
         figures = quad_figures(runs)
+
+        # The same error at the divider's own outputs, so the buffers' share reads off the difference
+        divider_runs = []
+        for name, clock in RUNS.items():
+            wave = read_wrdata(folder / name.replace("quad_", "divider_"), ["i", "q"])
+            divider_runs.append((wave["time"], wave["i"], wave["q"], clock / 2))
+        figures["divider_iq_error_deg"] = quad_figures(divider_runs)["iq_error_deg"]
         figures["drive_mv"] = 1e3 * check_drive(amplitudes, DRIVE)
 
         supply = read_wrdata(folder / "supply_10p50.dat", SUPPLIES)

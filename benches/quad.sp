@@ -52,7 +52,7 @@ Ikick 0 ip pulse(0 200u 20p 10p 10p 50p 1)
 .options method=trap
 .control
 set num_threads=1
-save tank_p tank_n i_p i_n q_p q_n i(Vdd_quad) i(Vdd_i) i(Vdd_q)
+save tank_p tank_n i_p i_n q_p q_n ip in qp qn i(Vdd_quad) i(Vdd_i) i(Vdd_q)
 
 * N = 30, 10.50 GHZ
 * The divider's load on the tank falls as it starts to switch, so the swing is far
@@ -76,6 +76,7 @@ alterparam drive = $&scaled
 reset
 tran 1.8p 4n 2n
 wrdata quad_10p50.dat v(i_p)-v(i_n) v(q_p)-v(q_n) v(tank_p) v(tank_n)
+wrdata divider_10p50.dat v(ip)-v(in) v(qp)-v(qn)
 let supply_quad = -i(Vdd_quad)
 let supply_i = -i(Vdd_i)
 let supply_q = -i(Vdd_q)
@@ -104,5 +105,6 @@ alterparam drive = $&scaled
 reset
 tran 1.8p 4n 2n
 wrdata quad_10p85.dat v(i_p)-v(i_n) v(q_p)-v(q_n) v(tank_p) v(tank_n)
+wrdata divider_10p85.dat v(ip)-v(in) v(qp)-v(qn)
 .endc
 .end

@@ -187,8 +187,8 @@ def run_script(folder, vdd="1.5"):
                           capture_output=True, text=True, env=environment)
 
 
-def write_runs(folder, error_deg=1.0, drive=0.15):
-    for name, clock in (("quad_10p50.dat", 10.50e9), ("quad_10p85.dat", 10.85e9)):
+def write_runs(folder, error_deg=1.0, drive=0.15, divider_error_deg=0.6):
+    for suffix, clock in (("10p50.dat", 10.50e9), ("10p85.dat", 10.85e9)):
         period = 2 / clock
         t = np.arange(0, 12 * period, 0.9e-12)
         scaled = t * PERIOD / period
@@ -196,7 +196,9 @@ def write_runs(folder, error_deg=1.0, drive=0.15):
         q = trapezoid(scaled, delay=20e-12 + PERIOD / 4 + error_deg / 360 * PERIOD)
         tank_p = 1.5 + drive * np.sin(2 * np.pi * clock * t)
         tank_n = 1.5 - drive * np.sin(2 * np.pi * clock * t)
-        np.savetxt(folder / name, np.column_stack([t, i, t, q, t, tank_p, t, tank_n]))
+        np.savetxt(folder / f"quad_{suffix}", np.column_stack([t, i, t, q, t, tank_p, t, tank_n]))
+        q = trapezoid(scaled, delay=20e-12 + PERIOD / 4 + divider_error_deg / 360 * PERIOD)
+        np.savetxt(folder / f"divider_{suffix}", np.column_stack([t, i, t, q]))
     t = np.linspace(0, 2e-9, 50)
     currents = [np.full(t.size, amps) for amps in (2.8e-3, 1.5e-3, 1.6e-3)]
     np.savetxt(folder / "supply_10p50.dat", np.column_stack([column for c in currents for column in (t, c)]))
@@ -208,6 +210,7 @@ def test_script_prints_figures(tmp_path):
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["iq_error_deg"]) == pytest.approx(1.0, abs=0.05)
+    assert float(figures["divider_iq_error_deg"]) == pytest.approx(0.6, abs=0.05)
     assert float(figures["duty_min_pct"]) == pytest.approx(50.0, abs=0.05)
     assert float(figures["drive_mv"]) == pytest.approx(150.0, abs=0.1)
     assert float(figures["quad_div2_power_mw"]) == pytest.approx(4.2, abs=0.01)
@@ -241,6 +244,15 @@ def test_script_fails_without_supply_file(tmp_path):
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert "supply_10p50.dat" in result.stderr
+
+
+def test_script_fails_without_divider_file(tmp_path):
+    write_runs(tmp_path)
+    (tmp_path / "divider_10p85.dat").unlink()
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "divider_10p85.dat" in result.stderr
+    assert "iq_error_deg" not in result.stdout
 
 
 def test_script_fails_on_a_drive_off_target(tmp_path):
