@@ -182,9 +182,56 @@ Latch trials for the I/Q row (open)
     failed the bench's drive check at 161 to 178 mV, even with the scaling aimed lower. The
     samples that passed read at most 1.38 degrees (3 samples, 214 Ohm) and 2.10 (12 samples,
     180 Ohm). That is a lead, not a figure.
-  - The sigma stays near 0.7 degree in every HBT trial at 0.3 V. The next trials are:
-    - 2.1 mA with a larger swing, on a quad bench whose drive settles at the tank's new load;
-    - latches with their own offset cancelled.
+  - The sigma stays near 0.7 degree in every HBT trial at 0.3 V.
+
+Drive check missed with the larger divider
+  With 51 um clock pairs the divider adds about 45 fF a side to the tank (AC run of the divider
+  alone at tt, 96 to 141 fF), and its load falls as it starts to switch. The bench's drive, scaled
+  once from a 3 ns run at 0.6 mA, then landed at 160 to 206 mV a side, and a second proportional
+  step did not help. The bench's tank is now retuned for the new load (18.3 and 17.57 um cmim), it
+  starts from 1 mA, and two 3 ns runs set the drive by a secant step. All 20 samples at ss_hot now
+  land at 149 to 154 mV (signoff sim of the quad bench on the extracted divider).
+
+Larger swing in the latches (open)
+  The trials went on with the quad bench's drive fixed as above, on the same 20 ss_hot samples
+  (scratch sweep on the sample decks of a227bd6, schematic divider, bias from the bias block).
+
+  - 2.1 mA with 51 um clock pairs: 143 Ohm gave 2.76 degrees (sigma 0.76), 180 Ohm 2.37 (sigma
+    0.59), 214 Ohm 2.38 (0.58), 250 Ohm 2.37 (0.59) and 285 Ohm 2.26 (0.57).
+  - At 250 Ohm the clock pairs at 40, 60 and 68 um gave 3.00, 2.91 and 3.00 degrees.
+  - 1.75 mA into 250 Ohm gave 2.48, and 2.8 mA with 68 um clock pairs into 160 or 180 Ohm gave 3.21
+    and 3.32.
+  - At tt and ff_cold, 250 Ohm read 1.84 and 1.79 on the samples that passed the drive check then,
+    and 285 Ohm read 1.92 and 2.48. The 285 Ohm swing of 0.6 V puts the track HBTs' base-collector
+    junction near forward bias at 105 C, so 250 Ohm was kept.
+  - The same sample is worst in every trial. At tt, with the drive raised from 150 to 250 mV a side,
+    its error fell from 2.38 to 1.51 degrees, and another sample's from 1.86 to 1.15. The error now
+    scales as one over the drive, so an offset at the clock pairs sets it, not the latch delay. The
+    kit's threshold mismatch gives 1.5 mV for a 51/0.13 um device, about 0.66 degree of sigma for
+    the difference between the two latches' pairs at 150 mV a side. More gate area cuts it only as
+    the square root and adds tank load and loss.
+
+  The divider is now 2.1 mA into 250 Ohm with 51 um clock pairs, 5.2 mW at ss_hot. The row is still
+  open.
+
+Tank load of the larger clock pairs
+  The new divider lowered the bands by 1.5 to 2.2% at tt and left the trim 148.1 mV a side at 105 C
+  and 144.4 mV at 27 C against the 150 mV floor (osc bench, signoff sim at tt). The clock pairs' gate
+  charge flows through their channels, so the divider's loss grows with its capacitance: 2.4 kOhm a
+  side at 11.5 GHz against 4.2 kOhm with 34 um pairs (AC run of the divider alone). More fingers and
+  a longer feed resistor changed it little (2.5 and 2.7 kOhm). The band-centre capacitors went from
+  13.5 to 11.65 um, and the detector's threshold tap from 0.36 to 0.38 of vdd - vbias. At tt the
+  bands now span 9.89 to 11.57 GHz and the floor is 160.4 mV, at ff_cold 10.21 to 11.96 GHz and
+  162.1 mV, with the base-collector margin down to 33.6 and 21.4 mV at -40 C (osc bench, signoff sim
+  of each corner).
+
+Coupled bus stubs in the first layout
+  The first drawn divider read 0.15 to 0.23 degrees of I/Q error with no mismatch, against 0.01 on
+  the schematic (quad_alone bench, extracted). Two pairs of output stubs ran side by side on
+  Metal2 for 3.2 um, which put about 0.5 fF on ip-qn and in-qp against 0.17 fF on ip-qp and in-qn.
+  The clock_gate_n spine also ran beside the ibias line (8.5 fF against 4.8). Two stubs now cross
+  the bus on Metal4, and the two gate spines swap columns at mid-height. The error is 0.014, 0.018
+  and 0.012 degrees at tt, ss_hot and ff_cold (signoff run of the divider's configuration).
 
 Prescaler chain and CMOS feedback path
 --------------------------------------
