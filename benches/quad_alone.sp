@@ -19,11 +19,11 @@ Ibias vdd ibias 50u
 Xquad ckp ckn ip in qp qn ibias vdd 0 quad_div2
 
 * BUFFER LOAD
-* lo_buf's input, 42 fF a side at tt (AC at 5.4 GHz, both inputs at 1.35 V)
-Cload_ip ip 0 42f
-Cload_in in 0 42f
-Cload_qp qp 0 42f
-Cload_qn qn 0 42f
+* lo_buf's input, 98 fF a side at tt (AC at 5.4 GHz, both inputs at the divider's mean of 1.24 V)
+Cload_ip ip 0 98f
+Cload_in in 0 98f
+Cload_qp qp 0 98f
+Cload_qn qn 0 98f
 
 * START KICK
 * A symmetric divider can sit balanced at its operating point, so a short pulse
