@@ -1,4 +1,4 @@
-.subckt lo_buf_behav inp inn outp outn ibias vdd gnd swing=0.3 gain=4 rout=100 cin=20f
+.subckt lo_buf_behav inp inn outp outn ibias vdd gnd swing=0.3 gain=4 rout=105 cin=98f
 
 * DIFFERENTIAL STAGE
 Bp drivep gnd V = v(vdd) - {swing}/2*(1 - tanh({gain}*(v(inp) - v(inn))/{swing}))

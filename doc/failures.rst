@@ -225,6 +225,33 @@ Tank load of the larger clock pairs
   162.1 mV, with the base-collector margin down to 33.6 and 21.4 mV at -40 C (osc bench, signoff sim
   of each corner).
 
+Buffers' share of the I/Q error
+  With the redesigned divider drawn and extracted, the quad bench read 3.22 degrees worst of 20 at
+  ss_hot at the buffer outputs and 2.44 at the divider's own outputs (signoff sim of the quad bench).
+  The buffers added up to 1.1 degrees on one sample, where the plan gives them 0.2. Their share was
+  read from the waveforms as the mean edge deviation at the buffer outputs less that at the divider
+  outputs, each edge apart (scratch runs on those sample decks, ss_hot, 20 samples unless noted).
+  Adding npn13G2 instances to the buffers moves the divider's own draws, even with unused devices
+  tied to ground, so the variants are compared by their 20-sample figures and not sample by sample.
+
+  - Four instances a side at 1.45 mA and 210 Ohm (the buffer before): share 0.64 degree rms, worst
+    3.22.
+  - Eight a side at the same tail and load: delay part 0.52 degree rms on 5 samples, because more
+    collector capacitance sits on the same load. Not kept.
+  - Eight a side, tail doubled, 105 Ohm: share 0.49 rms, worst 2.96, 1.9 mW more a buffer. Kept.
+  - Eight a side, tail tripled, 70 Ohm: share 0.49, worst 2.82, 3.7 mW more. Not kept.
+  - Twelve a side, tail tripled: share 0.49, worst 3.14, with the divider's worst up to 2.61 from the
+    extra input load. Not kept.
+  - Sixteen a side, tail four times: the divider's worst 2.89 and duty down to 48.4% within 6
+    samples. Stopped.
+  - Four a side, tail doubled, 105 Ohm: delay part 0.33 to 0.20 degree but offset part 0.41 to 0.48,
+    share 0.62. Not kept.
+  - An lv NMOS pair of 40/0.3 um: offset part 0.93 degree rms, worst 3.90. Not kept.
+
+  The delay part scales with the load resistance times the square root of the instance count, and
+  the offset part falls with more instances but rises as their input load slows the divider's
+  edges.
+
 Coupled bus stubs in the first layout
   The first drawn divider read 0.15 to 0.23 degrees of I/Q error with no mismatch, against 0.01 on
   the schematic (quad_alone bench, extracted). Two pairs of output stubs ran side by side on
