@@ -21,8 +21,9 @@ $(VENV)/installed:
 	touch $@
 
 layout: venv
-	@mkdir -p build/gds
+	@mkdir -p build/gds build/schematic
 	$(PYTHON) layout/quad_div2.py --out build/gds/quad_div2.gds
+	grep -v '^Cw_' blocks/quad_div2.sp > build/schematic/quad_div2.sp
 
 synth: venv
 	@mkdir -p build/synth

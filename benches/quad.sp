@@ -57,12 +57,12 @@ save tank_p tank_n i_p i_n q_p q_n ip in qp qn i(Vdd_quad) i(Vdd_i) i(Vdd_q)
 * N = 30, 10.50 GHZ
 * The divider's load on the tank falls as it starts to switch, so the swing is far
 * from proportional to the drive. Two short runs set the drive by a secant step
-* for 152 mV a side, which the long run settles to about 150 mV.
+* for 145 mV a side. The long run settles up to 5% above that, inside the drive check.
 tran 1.8p 3n 2.5n
 meas tran tank_peak max v(tank_p)
 meas tran tank_trough min v(tank_p)
 let first_swing = tank_peak - tank_trough
-let second_drive = 1m * 0.305 / first_swing
+let second_drive = 1m * 0.29 / first_swing
 set first_swing = "$&first_swing"
 set second_drive = "$&second_drive"
 alterparam drive = $&second_drive
@@ -71,7 +71,7 @@ tran 1.8p 3n 2.5n
 meas tran tank_peak max v(tank_p)
 meas tran tank_trough min v(tank_p)
 let second_swing = tank_peak - tank_trough
-let scaled = $second_drive + (0.305 - second_swing) * ($second_drive - 1m) / (second_swing - $first_swing)
+let scaled = $second_drive + (0.29 - second_swing) * ($second_drive - 1m) / (second_swing - $first_swing)
 alterparam drive = $&scaled
 reset
 tran 1.8p 4n 2n
@@ -91,7 +91,7 @@ tran 1.8p 3n 2.5n
 meas tran tank_peak max v(tank_p)
 meas tran tank_trough min v(tank_p)
 let first_swing = tank_peak - tank_trough
-let second_drive = 1m * 0.305 / first_swing
+let second_drive = 1m * 0.29 / first_swing
 set first_swing = "$&first_swing"
 set second_drive = "$&second_drive"
 alterparam drive = $&second_drive
@@ -100,7 +100,7 @@ tran 1.8p 3n 2.5n
 meas tran tank_peak max v(tank_p)
 meas tran tank_trough min v(tank_p)
 let second_swing = tank_peak - tank_trough
-let scaled = $second_drive + (0.305 - second_swing) * ($second_drive - 1m) / (second_swing - $first_swing)
+let scaled = $second_drive + (0.29 - second_swing) * ($second_drive - 1m) / (second_swing - $first_swing)
 alterparam drive = $&scaled
 reset
 tran 1.8p 4n 2n

@@ -676,13 +676,54 @@ after reset, with the clock running and stopped.
 Quadrature outputs
 ------------------
 
-The divider is a master-slave CML latch pair with one npn13G2 level over MOS clock pairs of
-34/0.13 um, clocked from the tank through 1 pF onto a 0.9 V bias. Each latch device is a single
-instance, because the kit draws an area error for every npn13G2 instance whatever its Nx, and that
-error also scales the capacitance on the latch outputs that sets their delay. The quad bench drives
-the divider through a real coil at 150 mV a side, the least amplitude that the trim leaves at any
-corner, with bias from the bias block. The divider and the first prescaler cell still divide down to
-about 70 mV a side (one-off sweep at the three corners, schematic).
+The divider is a master-slave CML latch pair with one npn13G2 level over lv MOS clock pairs of
+51/0.13 um in 15 fingers, clocked from the tank through 1 pF onto a 0.9 V bias. Each latch runs
+2.1 mA into 250 Ohm (0.52 V swing). Each latch device is a single npn13G2 instance, because the kit
+draws an area error for every instance whatever its Nx, and that error also scales the capacitance
+on the latch outputs that sets their delay. The lower load resistance at the larger swing cuts the
+delay spread that this capacitance error gives. Each buffer has eight npn13G2 instances a side at
+2.9 mA into 105 Ohm and drives 100 fF a side with 0.3 V.
+
+The quad bench drives the divider through a real coil at about 150 mV a side, the least amplitude
+that the trim leaves at any corner, with bias from the bias block. The tank is retuned for the
+divider's load, and two short runs set the drive by a secant step before the long run, which the
+drive check holds within -10 and +6% of 150 mV. The bench prints the I/Q error at the buffer outputs
+(the row) and at the divider's own outputs.
+
+Layout
+~~~~~~
+
+.. image:: img/quad_div2_layout.png
+
+quad_div2 is drawn by a short gdstk script (layout/quad_div2.py) from the kit's cells, 108.8 by
+58.7 um. The master latch sits above the output bus and the slave below it, mirrored about the bus,
+so ip, in, qp and qn each get one Metal3 track with ground shields between them and the same stubs
+and vias. The two clock gate spines swap columns at mid-height, so each gate has one hold and one
+track segment and the same neighbours. The divider's own configuration (signoff/quad_div2.toml)
+holds zero DRC errors, an LVS match, and its systematic I/Q error with no mismatch, driven at
+10.85 GHz with 150 mV a side and the buffers' input as load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner (quad_alone bench, no mismatch)
+     - Schematic
+     - Extracted
+   * - tt
+     - 0.008 degrees
+     - 0.014 degrees
+   * - ss_hot
+     - 0.009 degrees
+     - 0.018 degrees
+   * - ff_cold
+     - 0.009 degrees
+     - 0.012 degrees
+
+These figures are from the signoff run of that configuration on 00d2996, with the buffers' input then
+taken as 42 fF a side. In the first layout two pairs of output stubs ran side by side and gave 0.15
+to 0.23 degrees (design failures). The chip's benches simulate the schematic with each net's
+extracted wiring capacitance as its wire load, because the extracted netlist put the osc and model
+benches over their time-outs in CI (pending list).
 
 I/Q mismatch study
 ~~~~~~~~~~~~~~~~~~
@@ -690,28 +731,60 @@ I/Q mismatch study
 .. list-table::
    :header-rows: 1
 
-   * - Corner (quad bench, schematic, 20 samples, CI run of this tree)
-     - Worst I/Q error
-     - Samples above 2 and 1 degree
+   * - Corner (quad bench, extracted divider, 20 samples, clean-clone CI run of 810d417)
+     - Worst I/Q error, buffer outputs
+     - Sigma
+     - Worst at the divider's outputs
      - Duty cycle
-   * - tt
-     - 2.69 degrees
-     - 4 and 11 of 20
-     - 49.59 to 50.36%
+   * - tt (18 samples)
+     - 2.19 degrees
+     - 0.55
+     - 1.82 degrees
+     - 49.58 to 50.31%
    * - ss_hot
-     - 3.12 degrees
-     - 4 and 12 of 20
-     - 49.36 to 50.63%
-   * - ff_cold
-     - 2.30 degrees
-     - 2 and 8 of 20
-     - 49.71 to 50.23%
+     - 2.96 degrees
+     - 0.77
+     - 2.24 degrees
+     - 49.32 to 50.46%
+   * - ff_cold (8 samples)
+     - 1.79 degrees
+     - 0.54
+     - 1.69 degrees
+     - 49.74 to 50.14%
 
-Without mismatch the error is 0.04 to 0.05 degrees. On the worst sample at ss_hot the error stays at
-3.5 degrees at 250 mV of drive and falls to 0.8 degrees with the latch devices' mismatch turned off,
-so the latches' 10% area error sets it. More instances a latch device and other load resistors did
-not bring it down (design failures), and the 2 degree row is open. A capacitance of 2 fF between ip
-and in moves the phase by 0.9 degrees, so the drawn divider must keep its I and Q wiring symmetric.
+The other samples at tt and ff_cold landed at 159.1 to 160.5 mV a side, just over the drive check,
+and gave no figure. The bench now aims its drive at 145 mV. The parts of the error against the
+plan's budget are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Budget, worst of 20
+     - Measured
+   * - latches and loads
+     - 0.6 degrees
+     - about 0.2 degrees on the worst tt sample, the part that does not fall with more drive
+       (2.38 degrees at 150 mV and 1.51 at 250 mV, scratch runs, schematic divider)
+   * - clock pairs
+     - 0.5 degrees
+     - about 2.2 degrees on that sample, the part that falls as one over the drive; the kit's
+       threshold mismatch gives 0.66 degree of sigma for the two latches' pairs (estimate)
+   * - the oscillator's differential offset
+     - 0.3 degrees
+     - not measured, since the bench drives a symmetric tank
+   * - buffers
+     - 0.2 degrees
+     - 0.49 degree rms at ss_hot (buffer outputs less divider outputs, edge by edge, scratch
+       runs on 20 samples)
+   * - layout
+     - in the latches' part
+     - 0.01 degree with no mismatch (quad_alone above)
+
+The 2 degree row is met at tt and ff_cold on the samples that gave a figure and missed at ss_hot, and
+the 1 degree stretch row is missed at every corner. Most of what is left is the clock pairs' offset,
+which more gate area cuts only as its square root while it loads the tank and adds loss (design
+failures).
 
 Prescaler
 ---------
@@ -912,9 +985,11 @@ fifth. The 50 pF on vbias is sized against the model's figure as it stands.
 Power
 -----
 
-The whole chip on transistors near lock at N = 31 draws 19.47 mW at tt (power bench, schematic, CI
-run of this tree): 17.94 mW from vdd, 1.02 mW from vddl for the analog blocks, and 0.50 mW for lo_ctrl
-as its Yosys gate netlist on the kit's standard-cell transistor netlists. The buffers drive 100 fF
+The whole chip on transistors near lock at N = 31 draws 26.36 mW at tt (power bench, clean-clone CI
+run of 810d417, extracted divider, the other blocks schematic): 24.41 mW from vdd, 1.44 mW from vddl
+for the analog blocks, and 0.50 mW for lo_ctrl as its Yosys gate netlist on the kit's standard-cell
+transistor netlists. The redesigned divider takes 6.3 mW and each eight-instance buffer 4.9 mW (quad
+bench, same run). The buffers drive 100 fF
 per side. The logic runs in a deck of its own at the same corner, with every node started in its
 lock state, because in one deck with the chip it would cost about 0.37 s a point at the oscillator's
 time step.
@@ -984,5 +1059,6 @@ list, which CI prints. The main ones for a user are these.
 - the I/Q phase error at the least tank amplitude;
 - the static phase error at ss_hot and ff_cold, the detector gain near lock, and the pump's up/down
   mismatch;
-- the drawn and extracted quad_div2 and the logic's OpenROAD flow;
+- the extracted quad_div2 in the chip's benches (it is drawn and signed off alone) and the logic's
+  OpenROAD flow;
 - the failures at the crossings above.

@@ -274,12 +274,13 @@ the tree, DR21 to DR25 from the revised plan.
      - blocking for I/Q
      - The divider's latches are redesigned against the per-instance area error. A buffer comes only
        if the tank cannot carry the divider's input.
-     - iq_phase_error at every corner (open until the divider is redesigned and drawn)
+     - iq_phase_error and iq_phase_error_sigma at every corner, on the extracted divider in the
+       clean-clone CI run of 810d417 (open, 2.96 degrees at ss_hot)
    * - DR22
      - Three parallel latch instances would take the total power to about 53 mW.
      - serious
      - quad_div2 is budgeted at 13 mW and the total at about 35 mW.
-     - power at tt with the redesigned divider (not built yet)
+     - power at tt with the redesigned divider, 26.36 mW (clean-clone CI run of 810d417)
    * - DR23
      - At 105 C the cascoded stack needs 0.32 to 0.34 V against 0.30 V at each end of the window.
      - serious
@@ -301,3 +302,50 @@ the tree, DR21 to DR25 from the revised plan.
      - The filters are bypassed by MOS switches that a timer in the bias block opens 0.9 to 1.4 us
        after en.
      - bias_start rows at every corner, and lock_time
+
+Findings in the divider's redesign and layout
+---------------------------------------------
+
+These came up while the divider was redesigned, drawn and put back into the loop. Each names the run
+that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - With the larger clock pairs the divider's tank load falls as it starts to switch, so the quad
+       bench's drive, scaled once from a short run, landed at 160 to 206 mV a side.
+     - serious
+     - The bench's tank is retuned for the new load, and two short runs set the drive by a secant
+       step.
+     - the quad bench's drive check in every sample (clean-clone CI run of 810d417, where 14 of 60
+       samples missed it at 159.1 to 160.5 mV, so the bench now aims at 145 mV; open)
+   * - D2
+     - The divider's 51 um clock pairs lowered the bands by 1.5 to 2.2% and the trimmed amplitude
+       to 144 mV a side at tt, under the 150 mV that the quad and presc benches drive.
+     - serious
+     - Smaller band-centre capacitors and a detector threshold tap of 0.38 of vdd - vbias.
+     - osc rows tuning_low, tuning_high, amplitude_floor and bc_reverse_margin at tt and ff_cold
+       (signoff sim of the osc bench on the blocks of 9e42bae; the CI run of 810d417 timed the osc
+       bench out), and the model's fit rows
+   * - D3
+     - In the first layout two pairs of output stubs ran side by side, which put 0.15 to 0.23
+       degrees of systematic I/Q error on the extracted divider.
+     - moderate
+     - The stubs cross the bus on Metal4, and the clock gate spines swap columns at mid-height.
+     - quad_div2_iq_systematic in the divider's configuration (signoff run of 00d2996)
+   * - D4
+     - The redesigned divider's error scales as one over the drive, so its clock pairs' threshold
+       mismatch now sets it, and the four-instance buffers added 0.64 degree rms against the
+       budget's 0.2.
+     - blocking for I/Q
+     - Buffers of eight instances a side at twice the tail and half the load (0.49 degree rms). The
+       clock pairs stay open, since more gate area loads the tank and cuts the offset only as its
+       square root.
+     - iq_phase_error with divider_iq_error_deg beside it in every sample (clean-clone CI run of 810d417, open)

@@ -260,6 +260,14 @@ Coupled bus stubs in the first layout
   the bus on Metal4, and the two gate spines swap columns at mid-height. The error is 0.014, 0.018
   and 0.012 degrees at tt, ss_hot and ff_cold (signoff run of the divider's configuration).
 
+Extracted divider over the benches' time-outs (open)
+  With the divider's layout key in the chip's configuration, every bench that carries the tank
+  simulated the extraction, with each MOS finger a device of its own (144 of them) and about 300
+  capacitors. In the clean-clone CI run of 810d417 the osc bench passed its 8-minute and the model
+  bench its 12-minute time-out, so the osc, model and loop rows gave no value, and the rows took
+  3249 s. The chip's benches now simulate the schematic with each net's extracted wiring
+  capacitance as its wire load, and the extraction stays in the divider's own configuration.
+
 Prescaler chain and CMOS feedback path
 --------------------------------------
 

@@ -29,6 +29,12 @@ Figures from the whole `signoff run signoff/lo.toml` of a227bd6 in a clean clone
 schematics with estimated wire loads. "Schematic" means the transistor netlists in `blocks/`, with no
 layout extracted, and "model" the loop model fitted at the corner to block runs on those netlists.
 Rows with mismatch take the worst of 20 fixed-seed samples at each corner.
+The rows marked 810d417 come from the CI run of that commit, which had the divider's extracted
+netlist in every bench of the chip. That netlist put the osc and model benches over their time-outs
+there, so those benches and the loop gave no figure, and the chip's benches now simulate the
+divider's schematic with its extracted wiring capacitance (pending list, quad_div2_layout). The
+divider's own configuration, `signoff/quad_div2.toml`, holds its DRC, LVS, planted via fault and
+systematic I/Q row on the extracted layout.
 
 | Row | Limit | Worst figure | Where | Run |
 |---|---|---|---|---|
@@ -47,9 +53,9 @@ Rows with mismatch take the worst of 20 fixed-seed samples at each corner.
 | pfd_reset (project) | at most 150 ps | 139.9 ps | ss_hot | detector, schematic |
 | static_phase_error (project) | within 1 deg | -1.09 to +1.24 deg, open | ss_hot, ff_cold | detector, schematic |
 | detector_gain (project) | 0.9 to 1.1 | 1.34 to 1.42, open | every corner | detector, schematic |
-| iq_phase_error | at most 2 deg | 3.02 deg, open | ss_hot, 20 samples | quad, schematic |
-| duty_low, duty_high | 48 to 52% | 49.41 to 50.51% | 20 samples | quad, schematic |
-| power | at most 40 mW | 20.06 mW | tt | power, schematic with the logic's gate netlist |
+| iq_phase_error | at most 2 deg | 2.96 deg, open | ss_hot, 20 samples | quad, extracted divider (810d417) |
+| duty_low, duty_high | 48 to 52% | 49.32 to 50.46% | samples with a figure | quad, extracted divider (810d417) |
+| power | at most 40 mW | 26.36 mW | tt | power, extracted divider, the logic's gate netlist (810d417) |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | three fits | logic, RTL in Icarus |
 | lock_transistors, _typical | locked | locked at tt, ss_hot and ff_cold | every corner | loop, schematic |
 | settling_agreement | within 20% | 2.4% at tt, 9.3% at ff_cold, 44.1% at ss_hot, open | ss_hot | loop, schematic against the model from block runs |
@@ -136,8 +142,9 @@ is on the pending list.
 | sim/ | the ngspice runner and corner header that every bench and sizing script shares |
 | sizing/ | sizing scripts on gm/ID, gm/IC and delay tables made with ngspice |
 | flow/ | the logic's synthesis on the kit's standard cells and its gate netlist for the power bench |
+| layout/ | quad_div2's layout script (gdstk, with the kit's device cells drawn through KLayout) |
 | runs/ | recorded results of the make targets outside CI, failures too |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations (the chip's, and quad_div2's of kind analog), the locked limits and the pending list |
 | tests/ | unit tests, and planted faults in tests/faults/ |
 | plots/ | scripts that draw the datasheet's plots |
 | doc/ | datasheet, design review and design failures |
