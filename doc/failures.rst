@@ -222,8 +222,8 @@ Tank load of the larger clock pairs
   a longer feed resistor changed it little (2.5 and 2.7 kOhm). The band-centre capacitors went from
   13.5 to 11.65 um, and the detector's threshold tap from 0.36 to 0.38 of vdd - vbias. At tt the
   bands now span 9.89 to 11.57 GHz and the floor is 160.4 mV, at ff_cold 10.21 to 11.96 GHz and
-  162.1 mV, with the base-collector margin down to 33.6 and 21.4 mV at -40 C (osc bench, signoff sim
-  of each corner).
+  162.1 mV, with the base-collector margin down to 33.6 and 21.4 mV at -40 C (osc bench with the
+  extracted divider, signoff sim of each corner).
 
 Buffers' share of the I/Q error
   With the redesigned divider drawn and extracted, the quad bench read 3.22 degrees worst of 20 at
