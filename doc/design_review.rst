@@ -325,7 +325,8 @@ that covers it now.
      - The bench's tank is retuned for the new load, and two short runs set the drive by a secant
        step.
      - the quad bench's drive check in every sample (clean-clone CI run of 810d417, where 14 of 60
-       samples missed it at 159.1 to 160.5 mV, so the bench now aims at 145 mV; open)
+       samples missed it at 159.1 to 160.5 mV; aimed at 145 mV, all 60 samples of the CI run of
+       7528192 land at 141.4 to 151.4 mV)
    * - D2
      - The divider's 51 um clock pairs lowered the bands by 1.5 to 2.2% and the trimmed amplitude
        to 144 mV a side at tt, under the 150 mV that the quad and presc benches drive.
