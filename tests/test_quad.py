@@ -260,3 +260,20 @@ def test_script_fails_on_a_drive_off_target(tmp_path):
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert "swings" in result.stderr
+
+
+def test_divider_alone_script_reads_the_folder_it_is_given(tmp_path):
+    clock = 10.85e9
+    period = 2 / clock
+    t = np.arange(0, 12 * period, 0.9e-12)
+    scaled = t * PERIOD / period
+    i = trapezoid(scaled, delay=20e-12)
+    q = trapezoid(scaled, delay=20e-12 + PERIOD / 4 + 0.5 / 360 * PERIOD)
+    ckp = 1.5 + 0.15 * np.sin(2 * np.pi * clock * t)
+    ckn = 1.5 - 0.15 * np.sin(2 * np.pi * clock * t)
+    np.savetxt(tmp_path / "quad_alone.dat", np.column_stack([t, i, t, q, t, ckp, t, ckn]))
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "quad_alone.py"), str(tmp_path)],
+                            capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"})
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["iq_error_deg"]) == pytest.approx(0.5, abs=0.05)
