@@ -5,13 +5,13 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIZING := $(wildcard sizing/*.py)
 
-.PHONY: all build venv layout synth sizing test pytest signoff pending lock-typical presc loop-full crossings tuning-plot refit clean
+.PHONY: all build venv layout extracted synth sizing test pytest signoff pending lock-typical presc loop-full crossings tuning-plot refit clean
 
 CORNER ?= tt
 
 all: build
 
-build: venv sizing synth layout
+build: venv sizing synth layout extracted
 
 venv: $(VENV)/installed
 
@@ -21,9 +21,14 @@ $(VENV)/installed:
 	touch $@
 
 layout: venv
-	@mkdir -p build/gds build/schematic
+	@mkdir -p build/gds
 	$(PYTHON) layout/quad_div2.py --out build/gds/quad_div2.gds
-	grep -v '^Cw_' blocks/quad_div2.sp > build/schematic/quad_div2.sp
+
+# Magic's extraction of the divider, with its 145 MOS fingers merged into one instance a device,
+# is the netlist that the chip's benches simulate (signoff/parts/quad.toml).
+extracted: layout
+	signoff extract signoff/quad_div2.toml quad_div2
+	$(PYTHON) layout/quad_div2_extracted.py build/extracted/quad_div2.spice build/extracted/quad_div2_merged.spice
 
 synth: venv
 	@mkdir -p build/synth

@@ -37,24 +37,4 @@ XQhold_slave_p qp qn hold_slave gnd npn13G2 Nx=1          ; 2.1 mA, near peak fT
 XRload_qp vdd qp gnd rppd w=6u l=5.51u b=0                ; 250 Ohm for 0.52 V, so R times the HBTs' capacitance error falls
 XRload_qn vdd qn gnd rppd w=6u l=5.51u b=0                ; 250 Ohm for 0.52 V, so R times the HBTs' capacitance error falls
 
-* WIRE LOAD
-* Each net's total wiring capacitance in the drawn divider's extraction, to ground. The chip's
-* benches simulate this schematic, and LVS reads it without these lines.
-Cw_ckp ckp gnd 6.1f
-Cw_ckn ckn gnd 6.1f
-Cw_gate_p clock_gate_p gnd 38.1f
-Cw_gate_n clock_gate_n gnd 38.1f
-Cw_ip ip gnd 13.3f
-Cw_in in gnd 13.6f
-Cw_qp qp gnd 13.3f
-Cw_qn qn gnd 13.6f
-Cw_tail_master tail_master gnd 33.3f
-Cw_tail_slave tail_slave gnd 33.3f
-Cw_track_master track_master gnd 11.9f
-Cw_track_slave track_slave gnd 11.9f
-Cw_hold_master hold_master gnd 9.1f
-Cw_hold_slave hold_slave gnd 9.1f
-Cw_clock_bias clock_bias gnd 10.7f
-Cw_ibias ibias gnd 68.8f
-
 .ends

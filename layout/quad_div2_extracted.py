@@ -1,0 +1,129 @@
+#!/usr/bin/env python3
+"""The divider's extracted netlist for the chip's benches, with each MOS device's fingers as one instance.
+
+Magic writes every finger of the layout as its own sg13_lv_nmos (145 of them for the divider's seven
+devices), and the chip's benches then spend their time in the PSP model instead of the circuit. Fingers
+in parallel (same gate, body, length and the same two diffusion nets in either order) become one
+instance with the kit's own finger count: w and ng summed, and the drain and source areas and
+perimeters summed on the side that each finger joins. Every capacitor, resistor and HBT line of the
+extraction is kept as it is, so the netlist holds all of Magic's capacitance.
+
+Usage: python layout/quad_div2_extracted.py EXTRACTED.spice OUT.spice
+The output is generated: its first line says so and names this script.
+"""
+
+import re
+import sys
+from pathlib import Path
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+class NetlistError(Exception):
+    pass
+
+
+def value(text):
+    """A SPICE number with an optional scale letter, e.g. '0.646p' or '3.4u'."""
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
+    if not match:
+        raise NetlistError(f"cannot read the number {text!r}")
+    return float(match.group(1)) * UNITS[match.group(2)]
+
+
+def parse_mos(line):
+    """Name, nodes (d g s b), model and parameters of one MOS line, or None for another line."""
+    fields = line.split()
+    if len(fields) < 6 or not fields[0].upper().startswith("X") or fields[5] not in MOS_MODELS:
+        return None
+    params = {}
+    for item in fields[6:]:
+        if "=" not in item:
+            raise NetlistError(f"unparsed MOS parameter {item!r} in: {line}")
+        key, text = item.split("=", 1)
+        params[key.lower()] = text
+    for key in ("w", "l"):
+        if key not in params:
+            raise NetlistError(f"MOS line without {key}: {line}")
+    return fields[0], fields[1:5], fields[5], params
+
+
+def merge(lines):
+    """The netlist's lines with parallel MOS fingers merged; returns (lines, fingers read, devices written)."""
+    groups = {}
+    order = []
+    out = []
+    fingers = 0
+    for line in lines:
+        mos = parse_mos(line)
+        if mos is None:
+            out.append(line)
+            continue
+        fingers += 1
+        name, (d, g, s, b), model, params = mos
+        key = (model, g, b, params["l"], params.get("pre_layout", "1"), frozenset((d, s)))
+        if key not in groups:
+            groups[key] = {"d": d, "s": s, "w": 0.0, "ng": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0,
+                           "model": model, "g": g, "b": b, "l": params["l"], "pre": params.get("pre_layout")}
+            order.append(key)
+            out.append(key)
+        group = groups[key]
+        ng = int(params.get("ng", "1"))
+        if int(params.get("m", "1")) != 1:
+            raise NetlistError(f"MOS line with m other than 1: {line}")
+        group["w"] += value(params["w"])
+        group["ng"] += ng
+        same = d == group["d"]
+        for side, other in (("d", "s"), ("s", "d")):
+            own = side if same else other
+            group["a" + side] += value(params.get("a" + own, "0"))
+            group["p" + side] += value(params.get("p" + own, "0"))
+    written = []
+    for index, item in enumerate(out):
+        if isinstance(item, tuple):
+            group = groups[item]
+            text = (f"XM{len([x for x in out[:index] if isinstance(x, tuple)])} {group['d']} {group['g']} "
+                    f"{group['s']} {group['b']} {group['model']} w={group['w'] * 1e6:.6g}u l={group['l']} "
+                    f"ng={group['ng']} ad={group['ad'] * 1e12:.6g}p as={group['as'] * 1e12:.6g}p "
+                    f"pd={group['pd'] * 1e6:.6g}u ps={group['ps'] * 1e6:.6g}u")
+            if group["pre"] is not None:
+                text += f" pre_layout={group['pre']}"
+            written.append(text)
+        else:
+            written.append(item)
+    return written, fingers, len(order)
+
+
+def main(argv):
+    if len(argv) != 3:
+        print(__doc__.strip().splitlines()[-2], file=sys.stderr)
+        return 2
+    source, target = Path(argv[1]), Path(argv[2])
+    if not source.is_file():
+        print(f"quad_div2_extracted: no extracted netlist at {source} (signoff extract writes it)", file=sys.stderr)
+        return 1
+    lines = source.read_text().splitlines()
+    if not any(line.lower().startswith(".subckt quad_div2") for line in lines):
+        print(f"quad_div2_extracted: {source} holds no .subckt quad_div2", file=sys.stderr)
+        return 1
+    try:
+        merged, fingers, devices = merge(lines)
+    except NetlistError as error:
+        print(f"quad_div2_extracted: {source}: {error}", file=sys.stderr)
+        return 1
+    if fingers == 0:
+        print(f"quad_div2_extracted: {source} holds no MOS device", file=sys.stderr)
+        return 1
+    header = (f"* Generated by layout/quad_div2_extracted.py from {source}: {fingers} MOS fingers "
+              f"merged into {devices} instances; do not edit")
+    target.parent.mkdir(parents=True, exist_ok=True)
+    temporary = target.with_suffix(target.suffix + ".tmp")
+    temporary.write_text("\n".join([header] + merged) + "\n")
+    temporary.replace(target)
+    print(f"wrote {target}: {fingers} MOS fingers as {devices} instances")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
