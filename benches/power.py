@@ -17,6 +17,10 @@ from sim.ngspice import (PDK_ROOT, SimulationError, cells, corner_from_env, corn
                          run)
 
 CHIP_DECK = ROOT / "benches" / "power.sp"
+# The loop bench's stored operating point of the whole top (benches/loop.py --write-seed). From no
+# start the chip's operating point failed at tt with the extracted divider (signoff run of 2e24ee7:
+# every stepping method ended on the core pair), and from the seed it converges.
+SEED = ROOT / "benches" / "loop" / "seed.ns"
 GATES = ROOT / "build" / "synth" / "lo_ctrl.sp"
 LOCK_STATE = ROOT / "build" / "synth" / "lo_ctrl_lock.ic"
 STDCELLS = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
@@ -41,9 +45,19 @@ class BenchError(RuntimeError):
 # DECKS
 
 def chip_deck(corner):
-    """benches/power.sp with the corner's models and the analog cells after its title line."""
+    """benches/power.sp with the corner's models and the analog cells after its title line, and the
+    stored seed's .nodeset lines as the operating point's start."""
+    if not SEED.is_file():
+        raise BenchError(f"{SEED} is missing; benches/loop.py --write-seed writes it")
+    seed = "\n".join(line for line in SEED.read_text().splitlines() if line.startswith(".nodeset"))
+    if not seed:
+        raise BenchError(f"{SEED} holds no .nodeset line")
     title, _, body = CHIP_DECK.read_text().partition("\n")
-    return "\n".join([title, header(corner), cells(BLOCKS), body.replace("$ROOT", str(ROOT))])
+    body = body.replace("$ROOT", str(ROOT))
+    if "\n.control" not in body:
+        raise BenchError(f"{CHIP_DECK} has no .control block")
+    body = body.replace("\n.control", "\n" + seed + "\n.control", 1)
+    return "\n".join([title, header(corner), cells(BLOCKS), body])
 
 
 def logic_deck(corner):

@@ -131,8 +131,8 @@ XCdrop vbias vdd cap_cmim w=182.6u l=182.6u                     ; 50 pF to vdd, 
 
 * THRESHOLD TAP
 XMthr topv enhb vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4        ; switch, 8 mV at 114 uA
-XRthr1 topv vthr gnd rppd w=0.5u l=60.5u b=1                    ; 0.62 of vdd - vbias
-XRthr2 vthr vbias gnd rppd w=0.5u l=74.6u b=0                   ; 0.38 of vdd - vbias, the detector's ratio with the divider's load
+XRthr1 topv vthr gnd rppd w=0.5u l=59.5u b=1                    ; 0.61 of vdd - vbias
+XRthr2 vthr vbias gnd rppd w=0.5u l=76.5u b=0                   ; 0.39 of vdd - vbias, the detector's ratio that keeps 150 mV at 105 C
 XCthr vthr gnd cap_cmim w=18u l=18u                             ; 0.5 pF against supply steps
 
 * MID-RAIL

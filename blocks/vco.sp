@@ -75,8 +75,8 @@ XRbank_p2 bank_p2 gnd gnd rppd w=0.5u l=20u b=0        ; 10 kOhm, DC path for th
 XRbank_n2 bank_n2 gnd gnd rppd w=0.5u l=20u b=0        ; 10 kOhm, DC path for the open switch
 
 * BAND CENTRE
-XCcentre_p tp gnd cap_cmim w=11.65u l=11.65u               ; sets band 3 near 10.7 GHz with the divider
-XCcentre_n tn gnd cap_cmim w=11.65u l=11.65u               ; sets band 3 near 10.7 GHz with the divider
+XCcentre_p tp gnd cap_cmim w=12.55u l=12.55u               ; 238 fF, sets band 3 near 10.7 GHz with the extracted divider
+XCcentre_n tn gnd cap_cmim w=12.55u l=12.55u               ; 238 fF, sets band 3 near 10.7 GHz with the extracted divider
 
 * VARACTORS
 * Each section sees vgs = tap - vctrl. Five taps 0.175 V apart span 0.6 to 1.3 V, so the slopes cover

@@ -260,13 +260,33 @@ Coupled bus stubs in the first layout
   the bus on Metal4, and the two gate spines swap columns at mid-height. The error is 0.014, 0.018
   and 0.012 degrees at tt, ss_hot and ff_cold (signoff run of the divider's configuration).
 
-Extracted divider over the benches' time-outs (open)
+Extracted divider over the benches' time-outs
   With the divider's layout key in the chip's configuration, every bench that carries the tank
-  simulated the extraction, with each MOS finger a device of its own (144 of them) and about 300
+  simulated Magic's extraction, with each MOS finger a device of its own (145 of them) and 142
   capacitors. In the clean-clone CI run of 810d417 the osc bench passed its 8-minute and the model
   bench its 12-minute time-out, so the osc, model and loop rows gave no value, and the rows took
-  3249 s. The chip's benches now simulate the schematic with each net's extracted wiring
-  capacitance as its wire load, and the extraction stays in the divider's own configuration.
+  3249 s. The chip's benches then simulated the schematic with each net's extracted wiring
+  capacitance as its wire load. Now layout/quad_div2_extracted.py merges the parallel fingers of each
+  device into one instance with the kit's finger count, and keeps every capacitor, resistor and HBT
+  of the extraction. That netlist is the divider's extracted view in the chip's configuration. With
+  it the osc bench at tt took 2.6 to 3.2 minutes a point (signoff sim at tt, one job), and the model
+  bench 7 minutes at tt (signoff run of 2e24ee7).
+
+Fingers read apart by the kit's model
+  The merged netlist loads the tank less than the one with a device a finger: 140 against 173 fF a
+  side at 11 GHz with the divider at rest, and 138 fF for the schematic (scratch AC run of the divider
+  alone at tt). The kit's sg13_lv_nmos divides its outer fringe capacitance (cfrw) by ng, so fifteen
+  fingers of 3.4 um, each with ng=1, carry fifteen times the fringe of one 51 um device with ng=15:
+  61.9 against 42.9 fF of gate capacitance for one clock pair (scratch run at tt). The layout draws
+  each device as the kit's multi-finger cell, whose model is the ng form, so the merged netlist is
+  kept. With it the bands rose by 2.2 to 3.1%, the trim left 149.1 mV at tt and 105 C against the
+  150 mV floor, and the model bench found no band that holds 10.5 GHz over the window at ff_cold
+  (signoff run of 2e24ee7). The band-centre capacitors went from 11.65 to 12.55 um (205 to 238 fF),
+  and the detector's threshold tap from 0.38 to 0.39 of vdd - vbias. The osc bench now gives 9.89 to
+  11.57 GHz at tt and 10.20 to 11.94 GHz at ff_cold, a floor of 164.8 and 168.4 mV, and a
+  base-collector margin of 40.4 and 24.2 mV at -40 C (signoff sim of each corner, schematic blocks
+  with the extracted divider). With a device a finger the tank would carry about 33 fF a side more,
+  which lowers the bands by about 2% (estimate from the AC runs).
 
 Prescaler chain and CMOS feedback path
 --------------------------------------
@@ -1199,6 +1219,15 @@ Fit operating point needs source stepping at tt
   The fit's operating point at tt still needs source stepping after dynamic and true gmin stepping
   fail, both in the seed run (44 s) and in the first level run started from that seed's own solution.
   Not mended (cml2cmos rests mid-rail, as noted above).
+
+Operating point seed from an older divider
+  The loop bench's stored operating point of the top (benches/loop/seed.ns) dated from the HBT
+  latches at 0.3 V and the four-instance buffers. With the extracted divider the top's operating
+  point at ss_hot, band 1, failed from every starting guess, and so did the power bench's at tt,
+  which had no start (signoff run of 2e24ee7). A seed written at tt, band 2, from the old one failed
+  as well. The seed is now written at tt, band 3, on the extracted divider (benches/loop.py
+  --write-seed with that run's netlist). The ss_hot deck converges from it in 38 s, and the power
+  bench's deck from it too (scratch runs of those decks), so the power bench now starts from the seed.
 
 Whole chip
 ----------

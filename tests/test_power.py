@@ -251,3 +251,22 @@ def test_kit_cells_are_read(tmp_path):
         cell_ports(tmp_path / "empty.spice")
     with pytest.raises(NetlistError):
         cell_ports(tmp_path / "missing.spice")
+
+
+def test_chip_deck_starts_from_the_stored_seed(monkeypatch, tmp_path):
+    import benches.power as power
+    from sim.ngspice import corner_named
+
+    deck = power.chip_deck(corner_named("tt"))
+    head, _, control = deck.partition("\n.control\n")
+    seed = [line for line in power.SEED.read_text().splitlines() if line.startswith(".nodeset")]
+    assert seed and all(line in head.splitlines() for line in seed)
+    assert ".nodeset" not in control
+    empty = tmp_path / "seed.ns"
+    empty.write_text("* no operating point\n")
+    monkeypatch.setattr(power, "SEED", empty)
+    with pytest.raises(power.BenchError, match="no .nodeset"):
+        power.chip_deck(corner_named("tt"))
+    monkeypatch.setattr(power, "SEED", tmp_path / "missing.ns")
+    with pytest.raises(power.BenchError, match="missing"):
+        power.chip_deck(corner_named("tt"))
