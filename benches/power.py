@@ -11,6 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches.loop.netlist import START_GUESSES, BenchError as TopError, run_top  # noqa: E402
 from measure.power import cycle_window, supply_power, total_power  # noqa: E402
 from measure.wave import MeasureError, frequency, read_wrdata  # noqa: E402
 from sim.ngspice import (PDK_ROOT, SimulationError, cells, corner_from_env, corner_named, header,  # noqa: E402
@@ -21,6 +22,9 @@ CHIP_DECK = ROOT / "benches" / "power.sp"
 # start the chip's operating point failed at tt with the extracted divider (signoff run of 2e24ee7:
 # every stepping method ended on the core pair), and from the seed it converges.
 SEED = ROOT / "benches" / "loop" / "seed.ns"
+# From the seed the chip's operating point converged for op but not for the transient's own at tt
+# (signoff run of 81fcad6); with noopiter, which goes straight to gmin stepping, it converged.
+CHIP_GUESSES = (".option noopiter",) + tuple(guess for guess in START_GUESSES if guess != ".option noopiter")
 GATES = ROOT / "build" / "synth" / "lo_ctrl.sp"
 LOCK_STATE = ROOT / "build" / "synth" / "lo_ctrl_lock.ic"
 STDCELLS = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
@@ -215,12 +219,12 @@ def main():
             folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "power" / corner.name))
         # The logic runs in a deck of its own at its own time step, because its 16 thousand devices
         # at the oscillator's 1.8 ps step would take over an hour.
-        chip_run, _ = run(chip_deck(corner), folder, "chip", outputs=("power.dat",))
+        chip_run, _ = run_top(chip_deck(corner), folder, "chip", outputs=("power.dat",), guesses=CHIP_GUESSES)
         logic_run, _ = run(logic_deck(corner), folder, "logic", outputs=("logic.dat",))
         chip = chip_figures(folder / "power.dat", corner.vdd, corner.vddl)
         logic = logic_figures(folder / "logic.dat", corner.vddl)
         result = figures(chip, logic)
-    except (BenchError, SimulationError, MeasureError) as exc:
+    except (BenchError, TopError, SimulationError, MeasureError) as exc:
         print(f"power: {exc}", file=sys.stderr)
         return 1
     for name, value in result.items():

@@ -116,13 +116,14 @@ set num_threads=1
 """
 
 
-def run_top(text, folder, name, stops=False):
+def run_top(text, folder, name, stops=False, outputs=(), guesses=START_GUESSES):
     """Run a deck of the whole top, and when its operating point fails, again from the next
     starting guess. The failed logs are kept beside the run's own."""
     attempts = []
-    for guess in START_GUESSES:
+    for guess in guesses:
         try:
-            return run(text.replace("\n.control\n", f"\n{guess}\n.control\n", 1), folder, name, stops=stops)
+            return run(text.replace("\n.control\n", f"\n{guess}\n.control\n", 1), folder, name, outputs=outputs,
+                       stops=stops)
         except SimulationError:
             log = Path(folder) / f"{name}.log"
             if not (log.exists() and OPERATING_POINT_FAILED.search(log.read_text())):
