@@ -10,8 +10,9 @@ buffers run from vdd (1.5 V), and the phase detector, pump, filter and CMOS divi
 Every analog block is on transistors, and lo_ctrl calibrates the band and the amplitude after reset.
 An edge-by-edge model of the loop is fitted at each corner to block runs on transistors, and the
 logic is closed around it. Every figure below names the run that made it. Figures marked schematic
-come from the transistor netlists with estimated wire loads, since no block is drawn yet, and
-figures marked model come from the fitted loop model.
+come from the transistor netlists with estimated wire loads, and quad_div2, the one block that is
+drawn, is simulated from its extracted layout in every bench of the chip. Figures marked model come
+from the fitted loop model.
 
 Ports of the top level
 ----------------------
@@ -78,8 +79,8 @@ the tail at 0.36 V (sizing run at tt).
 
 .. image:: img/tuning_curves.png
 
-Tuning curves of the eight bands over the window at tt, ss_hot and ff_cold (osc bench, schematic),
-with the specified range shaded.
+Tuning curves of the eight bands over the window at tt, ss_hot and ff_cold (osc bench, schematic blocks
+with the extracted divider, signoff run of 81fcad6), with the specified range shaded.
 
 Changes from the CMOS Class-C original
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -478,7 +479,7 @@ prediction from the oscillator's own frequency measured in its warm-up.
 .. list-table::
    :header-rows: 1
 
-   * - Figure (loop bench, schematic, CI run of 63c9788)
+   * - Figure (loop bench, schematic, extracted divider, signoff run of 81fcad6)
      - tt
      - ss_hot
      - ff_cold
@@ -487,28 +488,28 @@ prediction from the oscillator's own frequency measured in its warm-up.
      - yes
      - yes
    * - band and lock vctrl of the fit
-     - 3, 0.642 V
-     - 1, 0.611 V
-     - 5, 0.591 V
+     - 3, 0.684 V
+     - 1, 0.655 V
+     - 5, 0.636 V
    * - oscillator gain at lock
-     - 838 MHz/V
-     - 815 MHz/V
-     - 870 MHz/V
+     - 837 MHz/V
+     - 800 MHz/V
+     - 884 MHz/V
    * - C3 with the vctrl load, the same in the model
      - 0.446 pF
      - 0.442 pF
      - 0.456 pF
    * - first cycle's charge over Icp times the error
-     - 0.93
-     - 0.97
+     - 0.92
+     - 0.94
      - 0.96
    * - static phase error in the settling run
-     - -0.10 deg
-     - -1.12 deg
-     - +1.16 deg
+     - -0.20 deg
+     - -1.47 deg
+     - +0.88 deg
 
 The loop locks on transistors at every corner in these runs, with the cascoded pump, the buffered
-pfd and the filtered bias.
+pfd, the filtered bias and the extracted divider.
 
 .. image:: img/lock_transient.png
 
@@ -544,70 +545,68 @@ from 10 degrees is slower than the model's at ff_cold.
 .. list-table::
    :header-rows: 1
 
-   * - Figure (loop bench, schematic, CI run of 63c9788)
+   * - Figure (loop bench, schematic, extracted divider, signoff run of 81fcad6)
      - tt
      - ss_hot
      - ff_cold
    * - static error before the step, run
-     - -0.100 deg
-     - -1.117 deg
-     - +1.160 deg
+     - -0.199 deg
+     - -1.469 deg
+     - +0.882 deg
    * - static error before the step, model
      - +0.434 deg
      - -0.927 deg
      - +1.128 deg
    * - settle time after the 10 degree step, run
-     - 0.2863 us
-     - 0.5627 us
-     - 0.3343 us
+     - 0.3292 us
+     - 0.3000 us
+     - 0.4042 us
    * - settle time after the 10 degree step, model
-     - 0.2930 us
-     - 0.3128 us
-     - 0.3703 us
+     - 0.2939 us
+     - 0.3173 us
+     - 0.3683 us
    * - first crossing of the static error, run
-     - cycle 20.05
-     - cycle 21.73
-     - cycle 18.53
+     - cycle 20.39
+     - cycle 23.72
+     - cycle 18.59
    * - first crossing of the static error, model
-     - cycle 21.82
-     - cycle 22.55
-     - cycle 19.90
+     - cycle 21.92
+     - cycle 23.01
+     - cycle 19.71
    * - peak overshoot, run
-     - 1.514 deg
-     - 1.480 deg
-     - 2.058 deg
+     - 1.477 deg
+     - 1.088 deg
+     - 2.301 deg
    * - peak overshoot, model
-     - 1.460 deg
-     - 1.420 deg
-     - 2.010 deg
+     - 1.464 deg
+     - 1.436 deg
+     - 2.003 deg
    * - drift over the last 32 of 200 cycles, run
-     - 0.018 deg
-     - 0.044 deg
-     - -0.005 deg
+     - 0.014 deg
+     - 0.020 deg
+     - -0.009 deg
    * - drift over the last 32 of 200 cycles, model
      - 0.018 deg
-     - 0.042 deg
-     - -0.013 deg
+     - 0.043 deg
+     - -0.014 deg
    * - settle_error_pct
-     - 2.4%
-     - 44.4%
-     - 10.8%
+     - 10.7%
+     - 5.8%
+     - 8.9%
    * - the model's detector gain, Q(phi) slope at its static offset
      - 200.4 uA
      - 159.3 uA
      - 195.7 uA
 
 The loop locks before and after the step at every corner, and the ten-cycle run passes at every
-corner (first cycle's charge 0.93, 0.97 and 0.96 times Icp times the error at tt, ss_hot and
+corner (first cycle's charge 0.92, 0.94 and 0.96 times Icp times the error at tt, ss_hot and
 ff_cold). The model takes its pfd, pump, detector and filter from the model bench's block runs made
 at the corner inside the loop bench, with fb into the pfd through the prescaler's last cell and
-cml2cmos, and nothing from the run that it is compared with. settle_error_pct is 2.4% at tt and 10.8%
-at ff_cold, within the 20% limit, and 44.4% at ss_hot. At ss_hot the static errors before the step
-(-1.12 and -0.93 degrees), the first zero crossings and the overshoots agree, but the run comes back
-from 0.46 degree below its static error only with a time constant of some 240 cycles, while its net
-charge a cycle there is far less than the detector curve gives (design failures, "Settling tail below
-the static error"). The static errors at tt (-0.10 against +0.43 degrees) still differ; the pump
-bench's lock run gives +0.40 there.
+cml2cmos, and nothing from the run that it is compared with. settle_error_pct is 10.7% at tt, 5.8%
+at ss_hot and 8.9% at ff_cold, within the 20% limit. In the CI run of 63c9788 it read 44.4% at
+ss_hot, where the run came back from 0.46 degree below its static error with a time constant of some
+240 cycles (design failures, "Settling tail below the static error"); that tail was not studied
+again. The static errors before the step still differ by 0.63 degree at tt and 0.54 at ss_hot.
 
 The settling run is 1.45 us, still shorter than the lock count of 512 reference cycles, so lo_ctrl's
 lock output is not reached in it.
@@ -721,9 +720,18 @@ holds zero DRC errors, an LVS match, and its systematic I/Q error with no mismat
 
 These figures are from the signoff run of that configuration on 00d2996, with the buffers' input then
 taken as 42 fF a side. In the first layout two pairs of output stubs ran side by side and gave 0.15
-to 0.23 degrees (design failures). The chip's benches simulate the schematic with each net's
-extracted wiring capacitance as its wire load, because the extracted netlist put the osc and model
-benches over their time-outs in CI (pending list).
+to 0.23 degrees (design failures).
+
+Every bench of the chip that holds the divider simulates Magic's extraction of this layout
+(capacitance only), with the fingers of each MOS device merged into one instance of the kit's
+multi-finger model by layout/quad_div2_extracted.py (make extracted). Magic writes the seven MOS
+devices as 145 fingers, and with a device a finger the osc and model benches passed their
+time-outs in CI. The kit's model gives fifteen single fingers fifteen times the outer fringe
+capacitance of one device with ng = 15, so the finger by finger netlist would load the tank by
+about 33 fF a side more (AC runs of the divider alone at tt: 173 fF a side against 140 fF merged
+and 138 fF for the schematic). The layout draws each device as the kit's multi-finger cell, whose
+model is the ng form, and the band-centre capacitors are set for the merged netlist (design
+failures, 'Fingers read apart by the kit's model').
 
 I/Q mismatch study
 ~~~~~~~~~~~~~~~~~~
@@ -731,30 +739,36 @@ I/Q mismatch study
 .. list-table::
    :header-rows: 1
 
-   * - Corner (quad bench, extracted divider, 20 samples, clean-clone CI run of 810d417)
+   * - Corner (quad bench, extracted divider with its fingers merged, 20 samples, signoff run of 81fcad6)
      - Worst I/Q error, buffer outputs
      - Sigma
      - Worst at the divider's outputs
      - Duty cycle
-   * - tt (18 samples)
-     - 2.19 degrees
-     - 0.55
-     - 1.82 degrees
-     - 49.58 to 50.31%
+   * - tt
+     - 2.82 degrees
+     - 0.70
+     - 2.29 degrees
+     - 49.72 to 50.30%
    * - ss_hot
-     - 2.96 degrees
+     - 3.34 degrees
      - 0.77
-     - 2.24 degrees
-     - 49.32 to 50.46%
-   * - ff_cold (8 samples)
-     - 1.79 degrees
-     - 0.54
-     - 1.69 degrees
-     - 49.74 to 50.14%
+     - 2.64 degrees
+     - 49.63 to 50.50%
+   * - ff_cold
+     - 2.52 degrees
+     - 0.67
+     - 2.28 degrees
+     - 49.78 to 50.22%
 
-The other samples at tt and ff_cold landed at 159.1 to 160.5 mV a side, just over the drive check,
-and gave no figure. The bench now aims its drive at 145 mV. The parts of the error against the
-plan's budget are these.
+Every sample's drive landed at 143.3 to 148.9 mV a side, inside the drive check and below the
+least amplitude that the trim now leaves (163.1 mV, osc bench of the same run). On the same seeds
+the schematic with the extraction's wire loads read 2.59, 2.38 and 2.64 degrees (clean-clone CI run
+of 7528192), and the extraction with a device a finger 2.19 (18 samples), 2.96 and 1.79 degrees (8
+samples; clean-clone CI run of 810d417). The kit's mismatch draws follow the instances' order in the
+netlist (adding buffer instances moved the divider's own draws, design failures), and the extraction
+orders the devices otherwise than the schematic, so these are other draws of the same spread rather
+than the layout's share: the worst of 20 moves by more than the sigma of 0.7 degree between draws. The layout's own share is the systematic
+error below, 0.012 to 0.018 degree. The parts of the error against the plan's budget are these.
 
 .. list-table::
    :header-rows: 1
@@ -781,8 +795,8 @@ plan's budget are these.
      - in the latches' part
      - 0.01 degree with no mismatch (quad_alone above)
 
-The 2 degree row is met at tt and ff_cold on the samples that gave a figure and missed at ss_hot, and
-the 1 degree stretch row is missed at every corner. Most of what is left is the clock pairs' offset,
+On the extracted divider the 2 degree row is missed at every corner, worst at ss_hot, and so is the
+1 degree stretch row. Most of what is left is the clock pairs' offset,
 which more gate area cuts only as its square root while it loads the tank and adds loss (design
 failures).
 
@@ -985,11 +999,11 @@ fifth. The 50 pF on vbias is sized against the model's figure as it stands.
 Power
 -----
 
-The whole chip on transistors near lock at N = 31 draws 26.36 mW at tt (power bench, clean-clone CI
-run of 810d417, extracted divider, the other blocks schematic): 24.41 mW from vdd, 1.44 mW from vddl
+The whole chip on transistors near lock at N = 31 draws 26.39 mW at tt (power bench, signoff sim at
+tt of 5d56777, extracted divider, the other blocks schematic): 24.45 mW from vdd, 1.44 mW from vddl
 for the analog blocks, and 0.50 mW for lo_ctrl as its Yosys gate netlist on the kit's standard-cell
-transistor netlists. The redesigned divider takes 6.3 mW and each eight-instance buffer 4.9 mW (quad
-bench, same run). The buffers drive 100 fF
+transistor netlists. The redesigned divider takes 5.95 mW and each eight-instance buffer 4.5 mW at
+tt (quad bench, mean of the 20 samples of the signoff run of 81fcad6). The buffers drive 100 fF
 per side. The logic runs in a deck of its own at the same corner, with every node started in its
 lock state, because in one deck with the chip it would cost about 0.37 s a point at the oscillator's
 time step.
@@ -1052,13 +1066,10 @@ Open items
 The rows that are not met and the parts that are not built yet are listed in the project's pending
 list, which CI prints. The main ones for a user are these.
 
-- the settling agreement with the model at ss_hot, where the run's tail comes back more slowly than
-  the detector curve allows (it is met at tt and ff_cold);
 - the pump's charge gain, which the cascodes did not bring down, and its charge at zero skew and
   recovery, which follow the static phase error;
-- the I/Q phase error at the least tank amplitude;
+- the I/Q phase error on the extracted divider (3.34 degrees worst at ss_hot against 2);
 - the static phase error at ss_hot and ff_cold, the detector gain near lock, and the pump's up/down
   mismatch;
-- the extracted quad_div2 in the chip's benches (it is drawn and signed off alone) and the logic's
-  OpenROAD flow;
+- the logic's OpenROAD flow;
 - the failures at the crossings above.

@@ -275,12 +275,12 @@ the tree, DR21 to DR25 from the revised plan.
      - The divider's latches are redesigned against the per-instance area error. A buffer comes only
        if the tank cannot carry the divider's input.
      - iq_phase_error and iq_phase_error_sigma at every corner, on the extracted divider in the
-       clean-clone CI run of 810d417 (open, 2.96 degrees at ss_hot)
+       signoff run of 81fcad6 (open, 3.34 degrees at ss_hot)
    * - DR22
      - Three parallel latch instances would take the total power to about 53 mW.
      - serious
      - quad_div2 is budgeted at 13 mW and the total at about 35 mW.
-     - power at tt with the redesigned divider, 26.36 mW (clean-clone CI run of 810d417)
+     - power at tt with the redesigned divider extracted, 26.39 mW (signoff sim at tt of 5d56777)
    * - DR23
      - At 105 C the cascoded stack needs 0.32 to 0.34 V against 0.30 V at each end of the window.
      - serious
@@ -325,16 +325,16 @@ that covers it now.
      - The bench's tank is retuned for the new load, and two short runs set the drive by a secant
        step.
      - the quad bench's drive check in every sample (clean-clone CI run of 810d417, where 14 of 60
-       samples missed it at 159.1 to 160.5 mV; aimed at 145 mV, all 60 samples of the CI run of
-       7528192 land at 141.4 to 151.4 mV)
+       samples missed it at 159.1 to 160.5 mV; aimed at 145 mV, all 60 samples of the signoff run
+       of 81fcad6 land at 143.3 to 148.9 mV)
    * - D2
      - The divider's 51 um clock pairs lowered the bands by 1.5 to 2.2% and the trimmed amplitude
        to 144 mV a side at tt, under the 150 mV that the quad and presc benches drive.
      - serious
-     - Smaller band-centre capacitors and a detector threshold tap of 0.38 of vdd - vbias.
-     - osc rows tuning_low, tuning_high, amplitude_floor and bc_reverse_margin at tt and ff_cold
-       (signoff sim of the osc bench on the blocks of 9e42bae; the CI run of 810d417 timed the osc
-       bench out), and the model's fit rows
+     - Smaller band-centre capacitors and a detector threshold tap of 0.38 of vdd - vbias, set
+       again for the merged extraction in D6.
+     - osc rows tuning_low, tuning_high, amplitude_floor and bc_reverse_margin at every corner, and
+       the model's fit rows (signoff run of 81fcad6)
    * - D3
      - In the first layout two pairs of output stubs ran side by side, which put 0.15 to 0.23
        degrees of systematic I/Q error on the extracted divider.
@@ -349,4 +349,30 @@ that covers it now.
      - Buffers of eight instances a side at twice the tail and half the load (0.49 degree rms). The
        clock pairs stay open, since more gate area loads the tank and cuts the offset only as its
        square root.
-     - iq_phase_error with divider_iq_error_deg beside it in every sample (clean-clone CI run of 810d417, open)
+     - iq_phase_error with divider_iq_error_deg beside it in every sample (signoff run of 81fcad6, open)
+   * - D5
+     - Magic writes the divider's seven MOS devices as 145 fingers, and with that netlist in the
+       chip's benches the osc and model benches passed their time-outs, so the osc, model and loop
+       rows gave no value.
+     - blocking
+     - layout/quad_div2_extracted.py merges each device's parallel fingers into one instance of the
+       kit's multi-finger model and keeps every capacitor, resistor and HBT of the extraction; that
+       netlist is the divider's extracted view in the chip's configuration.
+     - every osc, model, loop, quad and power row on the extracted divider (signoff run of 81fcad6),
+       and the unit tests of the merge
+   * - D6
+     - The kit's model divides the outer fringe by ng, so the merged netlist loads the tank about
+       33 fF a side less than the one with a device a finger. The bands rose by 2.2 to 3.1%, the
+       model bench found no band for 10.5 GHz at ff_cold, and the trim left 149.1 mV at tt and 105 C.
+     - blocking
+     - Band-centre capacitors from 11.65 to 12.55 um, and a detector threshold tap of 0.39 of
+       vdd - vbias.
+     - osc rows tuning_low, tuning_high and amplitude_floor, and the model rows, at every corner
+       (signoff run of 81fcad6)
+   * - D7
+     - The loop bench's stored operating point dated from the old divider and buffers; the top's
+       operating point failed at ss_hot in the loop bench and at tt in the power bench.
+     - serious
+     - The seed is written again on the extracted divider, and the power bench starts from it too.
+     - lock_transistors at every corner and power at tt (signoff run of 81fcad6), and the power
+       bench's unit test of its deck

@@ -25,43 +25,44 @@ each corner to block runs on transistors, and the logic's bench closes lo_ctrl a
 
 ## Results
 
-Figures from the whole `signoff run signoff/lo.toml` of a227bd6 in a clean clone (the CI run), on
-schematics with estimated wire loads. "Schematic" means the transistor netlists in `blocks/`, with no
-layout extracted, and "model" the loop model fitted at the corner to block runs on those netlists.
-Rows with mismatch take the worst of 20 fixed-seed samples at each corner.
-The rows marked 810d417 come from the CI run of that commit, which had the divider's extracted
-netlist in every bench of the chip. That netlist put the osc and model benches over their time-outs
-there, so those benches and the loop gave no figure, and the chip's benches now simulate the
-divider's schematic with its extracted wiring capacitance (pending list, quad_div2_layout). The
-divider's own configuration, `signoff/quad_div2.toml`, holds its DRC, LVS, planted via fault and
-systematic I/Q row on the extracted layout.
+Figures from the specification rows of `signoff run signoff/lo.toml` on 81fcad6 (signoff run), with
+quad_div2 simulated from its extracted layout in every bench of the chip and the other blocks from
+their schematics with estimated wire loads. "Schematic" means the transistor netlists in `blocks/`,
+"extracted divider" Magic's extraction of quad_div2's layout with its MOS fingers merged, and
+"model" the loop model fitted at the corner to block runs on those netlists. Rows with mismatch
+take the worst of 20 fixed-seed samples at each corner. The divider's own configuration,
+`signoff/quad_div2.toml`, holds its DRC, LVS, planted via fault and systematic I/Q row on the
+extracted layout.
 
 | Row | Limit | Worst figure | Where | Run |
 |---|---|---|---|---|
-| tuning_low | at most 10.42 GHz | 10.22 GHz | ff_cold | osc, schematic |
-| tuning_high | at least 10.93 GHz | 11.20 GHz | ss_hot | osc, schematic |
-| band_overlap | at least 25% | 54.71% | ss_hot | osc, schematic |
-| bc_reverse_margin | at least 0 mV, -40 and 105 C | 53.7 mV | ff_cold, -40 C | osc, schematic |
-| squegging_margin | at least 1 | 1.63 | ff_cold | osc, schematic |
-| peak_vce (project) | at most 1.6 V | 1.39 V | ss_hot, -40 C | osc, schematic |
-| amplitude_floor (project) | at least 150 mV a side | 152.2 mV | tt, -40 C | osc, schematic |
-| loop_bw_n30, loop_bw_n31 | 3 to 7 MHz | 3.38 and 3.39 MHz (farthest from 5 MHz; highest 6.06 MHz at tt) | ff_cold | model bench, model on the measured Q(phi) |
-| phase_margin_n30, _n31 | at least 50 deg | 56.55 deg | ff_cold | model bench, model |
-| jitter | at most 1.5 ps (stretch 1.1) | 0.512 ps, estimate | ss_hot | model bench, model |
-| lock_time | at most 20 us | 17.69 us | ss_hot | model bench, logic closed around the model |
-| ref_spur | at most -42 dBc | -76.4 dBc | ff_cold, 20 samples | pump, schematic |
+| tuning_low | at most 10.42 GHz | 10.20 GHz | ff_cold | osc, schematic, extracted divider |
+| tuning_high | at least 10.93 GHz | 11.20 GHz | ss_hot | osc, schematic, extracted divider |
+| band_overlap | at least 25% | 55.44% | ss_hot | osc, schematic, extracted divider |
+| bc_reverse_margin | at least 0 mV, -40 and 105 C | 24.2 mV | ff_cold, -40 C | osc, schematic, extracted divider |
+| squegging_margin | at least 1 | 1.55 | ff_cold | osc, schematic, extracted divider |
+| peak_vce (project) | at most 1.6 V | 1.40 V | ss_hot, -40 C | osc, schematic, extracted divider |
+| amplitude_floor (project) | at least 150 mV a side | 163.1 mV | ss_hot, -40 C | osc, schematic, extracted divider |
+| loop_bw_n30, loop_bw_n31 | 3 to 7 MHz | 3.22 and 3.24 MHz (farthest from 5 MHz; highest 5.98 MHz at tt) | ff_cold | model bench, model on the measured Q(phi) |
+| phase_margin_n30, _n31 | at least 50 deg | 56.02 deg | ff_cold | model bench, model |
+| jitter | at most 1.5 ps (stretch 1.1) | 0.494 ps, estimate | ss_hot | model bench, model |
+| lock_time | at most 20 us | 17.68 us | ss_hot | model bench, logic closed around the model |
+| ref_spur | at most -42 dBc | -77.3 dBc | ff_cold, 20 samples | pump, schematic |
 | pfd_reset (project) | at most 150 ps | 139.9 ps | ss_hot | detector, schematic |
-| static_phase_error (project) | within 1 deg | -1.09 to +1.24 deg, open | ss_hot, ff_cold | detector, schematic |
+| static_phase_error (project) | within 1 deg | -1.08 to +0.80 deg, open | ss_hot | detector, schematic |
 | detector_gain (project) | 0.9 to 1.1 | 1.34 to 1.42, open | every corner | detector, schematic |
-| iq_phase_error | at most 2 deg | 2.96 deg, open | ss_hot, 20 samples | quad, extracted divider (810d417) |
-| duty_low, duty_high | 48 to 52% | 49.32 to 50.46% | samples with a figure | quad, extracted divider (810d417) |
-| power | at most 40 mW | 26.36 mW | tt | power, extracted divider, the logic's gate netlist (810d417) |
+| iq_phase_error | at most 2 deg | 3.34 deg, open | ss_hot, 20 samples | quad, extracted divider |
+| duty_low, duty_high | 48 to 52% | 49.63 to 50.50% | ss_hot, 20 samples | quad, extracted divider |
+| power | at most 40 mW | 26.39 mW | tt | power, extracted divider, the logic's gate netlist (signoff sim at tt of 5d56777) |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | three fits | logic, RTL in Icarus |
-| lock_transistors, _typical | locked | locked at tt, ss_hot and ff_cold | every corner | loop, schematic |
-| settling_agreement | within 20% | 2.4% at tt, 9.3% at ff_cold, 44.1% at ss_hot, open | ss_hot | loop, schematic against the model from block runs |
-| pump_charge_gain, _offset, _recovery (project) | 20%, 1 fC, 2 cycles | 36.4%, 4.66 fC, 10 cycles (1 at tt), open | ff_cold, ss_hot | pump_charge, schematic |
+| lock_transistors, _typical | locked | locked at tt, ss_hot and ff_cold | every corner | loop, schematic, extracted divider |
+| settling_agreement | within 20% | 10.7% at tt, 5.8% at ss_hot, 8.9% at ff_cold | tt | loop, schematic against the model from block runs |
+| pump_charge_gain, _offset, _recovery (project) | 20%, 1 fC, 2 cycles | 36.4%, 4.66 fC, 10 cycles (1 at tt), open | ff_cold, ss_hot | pump_charge, schematic (signoff sim of 64c1ea5) |
 | fit rows (project) | 10 MHz, 5%, exact | 0 at every corner | every corner | model bench against model/fitted |
 | flow rows | | open, the OpenROAD flow is not run yet | | |
+
+In the run of 81fcad6 the pump_charge bench's tt run ran over its 6-minute time-out while the loop
+bench ran beside it, so those rows gave no value at tt there; the bench now has 10 minutes.
 
 The pump bench runs over the mismatch samples and gives the spur from one run at the lock voltage
 (warm-up, a sweep of fb through the balance, and ten cycles at the balance with the filter free). The
@@ -72,13 +73,11 @@ The project's rows on the window monitor's thresholds (13.7 mV worst against 20)
 chain's ratios, div4, edgemon and the bias start-up (1.52 us worst against 3 us) are met at every
 corner. The loop locks on transistors at every corner in the loop bench of this run. Its settling run
 keeps the loop path on transistors with the oscillator and the dividers fitted, and its ten cycles
-have every block on transistors (first cycle's charge 0.93 to 0.97 times the pump current times the
+have every block on transistors (first cycle's charge 0.92 to 0.96 times the pump current times the
 error). The model that it is compared with takes every pfd, pump, detector and filter parameter from
 block runs made at the corner inside the loop bench, with fb into the pfd through the prescaler's
-last cell and cml2cmos as in the loop, and it now settles within 20% of the run at tt and ff_cold.
-At ss_hot the static errors, zero crossings and overshoots agree, but the run's tail comes back
-slowly from 0.45 degree below its static error while its net charge a cycle is far smaller than the
-detector curve gives there. The cascoded pump keeps a charge gain error near 30%, its charge at zero
+last cell and cml2cmos as in the loop, and it now settles within 20% of the run at every corner
+(5.8 to 10.7%). The cascoded pump keeps a charge gain error near 30%, its charge at zero
 skew is the detector's static offset, and the phase detector's charge per skew near lock is about
 1.4 to 1.6 times the pump current, which the model takes from its measured Q(phi). The datasheet gives the causes. Every
 row that is not met, every part not built yet and every bench stand-in stands in `signoff/pending`,
@@ -115,8 +114,11 @@ gives the breakdown under ci_time and the design failures the three attempts.
 `make refit` runs the model bench at tt, ss_hot and ff_cold and writes the loop model's parameters
 to `model/fitted/`. It must be run whenever a block that the model measures changes, because the
 model bench holds a fresh fit against the committed one and fails a stale file. The stored operating
-point of the top is written again with `benches/loop.py --corner tt --band 2 --write-seed` whenever a
-block of the top changes.
+point of the top (`benches/loop/seed.ns`), from which the loop and power benches start, is written
+again whenever a block of the top changes, with `SIGNOFF_NETLIST=CELLS python benches/loop.py
+--corner tt --band 3 --write-seed`, where CELLS is the loop bench's `cells.spice` of a signoff run,
+so that the seed holds the extracted divider's nodes. `make extracted` (part of `make build`) writes
+that divider netlist from the layout.
 
 Make targets outside CI: `make crossings` (every block's shortest bench at the crossings of the
 specification's ranges, results under `runs/crossings`), `make loop-full` (the whole transistor loop
@@ -142,10 +144,10 @@ is on the pending list.
 | sim/ | the ngspice runner and corner header that every bench and sizing script shares |
 | sizing/ | sizing scripts on gm/ID, gm/IC and delay tables made with ngspice |
 | flow/ | the logic's synthesis on the kit's standard cells and its gate netlist for the power bench |
-| layout/ | quad_div2's layout script (gdstk, with the kit's device cells drawn through KLayout) |
+| layout/ | quad_div2's layout script (gdstk, with the kit's device cells drawn through KLayout), and the merge of its extracted MOS fingers |
 | runs/ | recorded results of the make targets outside CI, failures too |
 | signoff/ | the configurations (the chip's, and quad_div2's of kind analog), the locked limits and the pending list |
-| tests/ | unit tests, and planted faults in tests/faults/ |
+| tests/ | unit tests, planted faults in tests/faults/ and test inputs in tests/cases/ |
 | plots/ | scripts that draw the datasheet's plots |
 | doc/ | datasheet, design review and design failures |
 
