@@ -683,8 +683,10 @@ on the latch outputs that sets their delay. The lower load resistance at the lar
 delay spread that this capacitance error gives. Each buffer has eight npn13G2 instances a side at
 2.9 mA into 105 Ohm and drives 100 fF a side with 0.3 V.
 
-The quad bench drives the divider through a real coil at about 150 mV a side, the least amplitude
-that the trim leaves at any corner, with bias from the bias block. The tank is retuned for the
+The quad bench drives the divider through a real coil at about 150 mV a side, with bias from the
+bias block. That was the least amplitude that the trim left before the tank was retuned for the
+extracted divider; the trim now leaves at least 163.1 mV at any corner (osc bench, signoff run of
+81fcad6), so the bench drives the divider with less than the trim gives (pending list, quad_drive). The tank is retuned for the
 divider's load, and two short runs set the drive by a secant step before the long run, which the
 drive check holds within -10 and +6% of 150 mV. The bench prints the I/Q error at the buffer outputs
 (the row) and at the divider's own outputs.

@@ -277,9 +277,10 @@ Fingers read apart by the kit's model
   side at 11 GHz with the divider at rest, and 138 fF for the schematic (scratch AC run of the divider
   alone at tt). The kit's sg13_lv_nmos divides its outer fringe capacitance (cfrw) by ng, so fifteen
   fingers of 3.4 um, each with ng=1, carry fifteen times the fringe of one 51 um device with ng=15:
-  61.9 against 42.9 fF of gate capacitance for one clock pair (scratch run at tt). The layout draws
-  each device as the kit's multi-finger cell, whose model is the ng form, so the merged netlist is
-  kept. With it the bands rose by 2.2 to 3.1%, the trim left 149.1 mV at tt and 105 C against the
+  61.9 against 42.9 fF of gate capacitance for one 51 um clock device (scratch run at tt). The
+  layout draws each device as the kit's multi-finger cell, whose model is the ng form, so the merged
+  netlist is kept. With it the bands rose by 2.2 to 3.1% against the osc runs with a device a finger
+  ('Tank load of the larger clock pairs' above), the trim left 149.1 mV at tt and 105 C against the
   150 mV floor, and the model bench found no band that holds 10.5 GHz over the window at ff_cold
   (signoff run of 2e24ee7). The band-centre capacitors went from 11.65 to 12.55 um (205 to 238 fF),
   and the detector's threshold tap from 0.38 to 0.39 of vdd - vbias. The osc bench now gives 9.89 to
@@ -1353,4 +1354,6 @@ CI run over its 30 minutes (open)
 
   The aim stays open. What is left sets the end of the loop bench: its dispatch after the sampled
   rows, which the specification's order of rows fixes, and its settling run of 1.45 us at 50 points
-  a cycle, 6.6 minutes alone.
+  a cycle, 6.6 minutes alone. With the extracted divider in the chip's benches, its fingers merged,
+  the clean-clone CI run of ab20318 took 41.1 minutes again (2468 s: rows 1922 s, faults 480 s), with
+  the loop bench dispatched about 970 s into the rows and 15.5 to 15.9 minutes a corner.

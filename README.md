@@ -25,7 +25,8 @@ each corner to block runs on transistors, and the logic's bench closes lo_ctrl a
 
 ## Results
 
-Figures from the specification rows of `signoff run signoff/lo.toml` on 81fcad6 (signoff run), with
+Figures from the specification rows of `signoff run signoff/lo.toml` on 81fcad6 (signoff run), which
+the clean-clone CI run of ab20318 gave again, figure for figure, with
 quad_div2 simulated from its extracted layout in every bench of the chip and the other blocks from
 their schematics with estimated wire loads. "Schematic" means the transistor netlists in `blocks/`,
 "extracted divider" Magic's extraction of quad_div2's layout with its MOS fingers merged, and
@@ -53,16 +54,17 @@ extracted layout.
 | detector_gain (project) | 0.9 to 1.1 | 1.34 to 1.42, open | every corner | detector, schematic |
 | iq_phase_error | at most 2 deg | 3.34 deg, open | ss_hot, 20 samples | quad, extracted divider |
 | duty_low, duty_high | 48 to 52% | 49.63 to 50.50% | ss_hot, 20 samples | quad, extracted divider |
-| power | at most 40 mW | 26.39 mW | tt | power, extracted divider, the logic's gate netlist (signoff sim at tt of 5d56777) |
+| power | at most 40 mW | 26.39 mW | tt | power, extracted divider, the logic's gate netlist (signoff sim at tt of 5d56777, and the CI run of ab20318) |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | three fits | logic, RTL in Icarus |
 | lock_transistors, _typical | locked | locked at tt, ss_hot and ff_cold | every corner | loop, schematic, extracted divider |
 | settling_agreement | within 20% | 10.7% at tt, 5.8% at ss_hot, 8.9% at ff_cold | tt | loop, schematic against the model from block runs |
-| pump_charge_gain, _offset, _recovery (project) | 20%, 1 fC, 2 cycles | 36.4%, 4.66 fC, 10 cycles (1 at tt), open | ff_cold, ss_hot | pump_charge, schematic (signoff sim of 64c1ea5) |
+| pump_charge_gain, _offset, _recovery (project) | 20%, 1 fC, 2 cycles | 36.4%, 4.66 fC, 10 cycles (1 at tt), open | ff_cold, ss_hot | pump_charge, schematic (CI run of ab20318) |
 | fit rows (project) | 10 MHz, 5%, exact | 0 at every corner | every corner | model bench against model/fitted |
 | flow rows | | open, the OpenROAD flow is not run yet | | |
 
 In the run of 81fcad6 the pump_charge bench's tt run ran over its 6-minute time-out while the loop
-bench ran beside it, so those rows gave no value at tt there; the bench now has 10 minutes.
+bench ran beside it, so those rows gave no value at tt there; with 10 minutes the CI run of ab20318
+gave every corner.
 
 The pump bench runs over the mismatch samples and gives the spur from one run at the lock voltage
 (warm-up, a sweep of fb through the balance, and ten cycles at the balance with the filter free). The
@@ -103,13 +105,13 @@ make test
 
 runs the unit tests and `signoff run` whole on each configuration in `signoff/`, then prints the open
 items; the unit tests run beside signoff and their output follows its own. `.ci/run` installs what it
-needs and calls `make build` and `make test`. The last whole CI run on a clean clone (a227bd6) took
-41.1 minutes of wall time on 8 cores (2467 s), over the 30 minutes that it aims at, and ended in
-SIGNOFF OPEN with the planted faults caught (436 s). The specification rows took 1976 s. signoff
-queues the benches in the order of the specification's rows, so the loop bench starts after the 60
-pump and 60 quad samples (986 s into the rows) and ran 15.6 to 16.4 minutes a corner under load,
-which ends the rows. The run before these changes (607f11d) took 52.5 minutes; `signoff/pending`
-gives the breakdown under ci_time and the design failures the three attempts.
+needs and calls `make build` and `make test`. The last whole CI run on a clean clone (ab20318) took
+41.1 minutes of wall time on 8 cores (2468 s), over the 30 minutes that it aims at, and ended in
+SIGNOFF OPEN for the chip with the planted faults caught (480 s) and SIGNOFF PASS for quad_div2. The
+specification rows took 1922 s. signoff queues the benches in the order of the specification's rows,
+so the loop bench starts after the 60 pump and 60 quad samples (about 970 s into the rows) and ran
+15.5 to 15.9 minutes a corner under load, which ends the rows. `signoff/pending` gives the breakdown
+under ci_time and the design failures the three attempts.
 
 `make refit` runs the model bench at tt, ss_hot and ff_cold and writes the loop model's parameters
 to `model/fitted/`. It must be run whenever a block that the model measures changes, because the
