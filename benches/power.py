@@ -11,6 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches.loop.fit import SEED  # noqa: E402
 from benches.loop.netlist import START_GUESSES, BenchError as TopError, run_top  # noqa: E402
 from measure.power import cycle_window, supply_power, total_power  # noqa: E402
 from measure.wave import MeasureError, frequency, read_wrdata  # noqa: E402
@@ -18,10 +19,10 @@ from sim.ngspice import (PDK_ROOT, SimulationError, cells, corner_from_env, corn
                          run)
 
 CHIP_DECK = ROOT / "benches" / "power.sp"
-# The loop bench's stored operating point of the whole top (benches/loop.py --write-seed). From no
-# start the chip's operating point failed at tt with the extracted divider (signoff run of 2e24ee7:
-# every stepping method ended on the core pair), and from the seed it converges.
-SEED = ROOT / "benches" / "loop" / "seed.ns"
+# The chip's deck starts from SEED, the loop bench's stored operating point of the whole top
+# (benches/loop.py --write-seed). From no start the chip's operating point failed at tt with the
+# extracted divider (signoff run of 2e24ee7: every stepping method ended on the core pair), and from
+# the seed it converges.
 # From the seed the chip's operating point converged for op but not for the transient's own at tt
 # (signoff run of 81fcad6); with noopiter, which goes straight to gmin stepping, it converged.
 CHIP_GUESSES = (".option noopiter",) + tuple(guess for guess in START_GUESSES if guess != ".option noopiter")

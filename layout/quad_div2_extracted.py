@@ -52,7 +52,6 @@ def parse_mos(line):
 def merge(lines):
     """The netlist's lines with parallel MOS fingers merged; returns (lines, fingers read, devices written)."""
     groups = {}
-    order = []
     out = []
     fingers = 0
     for line in lines:
@@ -61,12 +60,12 @@ def merge(lines):
             out.append(line)
             continue
         fingers += 1
-        name, (d, g, s, b), model, params = mos
+        _, (d, g, s, b), model, params = mos
         key = (model, g, b, params["l"], params.get("pre_layout", "1"), frozenset((d, s)))
         if key not in groups:
-            groups[key] = {"d": d, "s": s, "w": 0.0, "ng": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0,
-                           "model": model, "g": g, "b": b, "l": params["l"], "pre": params.get("pre_layout")}
-            order.append(key)
+            groups[key] = {"number": len(groups), "d": d, "s": s, "w": 0.0, "ng": 0, "ad": 0.0, "as": 0.0,
+                           "pd": 0.0, "ps": 0.0, "model": model, "g": g, "b": b, "l": params["l"],
+                           "pre": params.get("pre_layout")}
             out.append(key)
         group = groups[key]
         ng = int(params.get("ng", "1"))
@@ -80,10 +79,10 @@ def merge(lines):
             group["a" + side] += value(params.get("a" + own, "0"))
             group["p" + side] += value(params.get("p" + own, "0"))
     written = []
-    for index, item in enumerate(out):
+    for item in out:
         if isinstance(item, tuple):
             group = groups[item]
-            text = (f"XM{len([x for x in out[:index] if isinstance(x, tuple)])} {group['d']} {group['g']} "
+            text = (f"XM{group['number']} {group['d']} {group['g']} "
                     f"{group['s']} {group['b']} {group['model']} w={group['w'] * 1e6:.6g}u l={group['l']} "
                     f"ng={group['ng']} ad={group['ad'] * 1e12:.6g}p as={group['as'] * 1e12:.6g}p "
                     f"pd={group['pd'] * 1e6:.6g}u ps={group['ps'] * 1e6:.6g}u")
@@ -92,7 +91,7 @@ def merge(lines):
             written.append(text)
         else:
             written.append(item)
-    return written, fingers, len(order)
+    return written, fingers, len(groups)
 
 
 def main(argv):
