@@ -1357,3 +1357,8 @@ CI run over its 30 minutes (open)
   a cycle, 6.6 minutes alone. With the extracted divider in the chip's benches, its fingers merged,
   the clean-clone CI run of ab20318 took 41.1 minutes again (2468 s: rows 1922 s, faults 480 s), with
   the loop bench dispatched about 970 s into the rows and 15.5 to 15.9 minutes a corner.
+
+pump_charge bench over its time-out beside the loop bench
+  In the signoff runs of 2e24ee7 and 81fcad6 the pump_charge bench's tt run ran over its 6 minutes
+  while the loop bench ran beside it (its ss_hot run ended at 6 minutes 1 s), so its rows gave no
+  value at tt. The bench now has 10 minutes, and the clean-clone CI run of ab20318 gave every corner.
