@@ -5,13 +5,19 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIZING := $(wildcard sizing/*.py)
 
-.PHONY: all build venv layout extracted synth sizing test pytest signoff pending lock-typical presc loop-full crossings tuning-plot refit clean
+.PHONY: all build benches venv layout extracted synth sizing test pytest signoff pending lock-typical presc loop-full crossings tuning-plot refit clean
 
 CORNER ?= tt
+GDS := build/gds/quad_div2.gds
+EXTRACTED := build/extracted/quad_div2_merged.spice
+GATES := build/synth/lo_ctrl.sp build/synth/lo_ctrl_lock.ic
 
 all: build
 
 build: venv sizing synth layout extracted
+
+# What the chip's benches read: the divider's extraction and the logic's gate netlist.
+benches: venv synth extracted
 
 venv: $(VENV)/installed
 
@@ -20,17 +26,23 @@ $(VENV)/installed:
 	$(VENV)/bin/pip install -q $(PACKAGES)
 	touch $@
 
-layout: venv
+layout: $(GDS)
+
+$(GDS): layout/quad_div2.py blocks/quad_div2.sp | venv
 	@mkdir -p build/gds
-	$(PYTHON) layout/quad_div2.py --out build/gds/quad_div2.gds
+	$(PYTHON) layout/quad_div2.py --out $@
 
 # Magic's extraction of the divider, with its 145 MOS fingers merged into one instance a device,
 # is the netlist that the chip's benches simulate (signoff/parts/quad.toml).
-extracted: layout
-	signoff extract signoff/quad_div2.toml quad_div2
-	$(PYTHON) layout/quad_div2_extracted.py build/extracted/quad_div2.spice build/extracted/quad_div2_merged.spice
+extracted: $(EXTRACTED)
 
-synth: venv
+$(EXTRACTED): $(GDS) layout/quad_div2_extracted.py signoff/quad_div2.toml
+	signoff extract signoff/quad_div2.toml quad_div2
+	$(PYTHON) layout/quad_div2_extracted.py build/extracted/quad_div2.spice $@
+
+synth: $(GATES)
+
+$(GATES) &: $(wildcard rtl/*.sv) flow/synth.tcl flow/gate_netlist.py flow/lock_state.py | venv
 	@mkdir -p build/synth
 	yosys -q -l build/synth/yosys.log -c flow/synth.tcl
 	$(PYTHON) flow/gate_netlist.py build/synth/lo_ctrl.v build/synth/lo_ctrl.sp
@@ -52,7 +64,7 @@ sizing: venv
 	done; exit $$status
 
 # The unit tests run beside signoff, on one thread of the eight, and their output follows its own.
-test: venv
+test: benches
 	@mkdir -p build
 	@status=0; \
 	  $(PYTHON) -m pytest -q > build/pytest.log 2>&1 & unit=$$!; \
@@ -61,7 +73,7 @@ test: venv
 	  echo "Unit tests (python -m pytest -q, run beside signoff):"; cat build/pytest.log; \
 	  $(MAKE) --no-print-directory pending; exit $$status
 
-pytest: venv
+pytest: benches
 	$(PYTHON) -m pytest -q
 
 signoff:
@@ -71,7 +83,7 @@ pending:
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 
 # A missed row must not stop the plot, so the run's status is read from its rows instead.
-lock-typical: venv synth
+lock-typical: benches
 	@mkdir -p build/lock-typical
 	@signoff sim signoff/lo.toml loop --corner tt | tee build/lock-typical/loop.txt; true
 	@status=0; \
@@ -81,7 +93,7 @@ lock-typical: venv synth
 	  grep '^row ' build/lock-typical/loop.txt | grep -v ', met ' || echo "  none"; \
 	  exit $$status
 
-presc:
+presc: benches
 	@mkdir -p runs/presc
 	signoff sim signoff/lo.toml presc --corner $(CORNER) | tee runs/presc/$(CORNER).txt
 
@@ -90,17 +102,17 @@ loop-full:
 	$(PYTHON) benches/loop.py --corner $(CORNER) --form full --length 1.6e-6 | tee runs/loop_full/$(CORNER).txt
 
 # The loop model's committed parameters, model/fitted/CORNER.json, from the model bench at each corner.
-refit: venv
+refit: benches
 	@for corner in tt ss_hot ff_cold; do \
 	  MODEL_WRITE=model/fitted signoff sim signoff/lo.toml model --corner $$corner --samples 0 -j 1 \
 	    --out build/sim/model_$$corner; \
 	done
 	@git status --short model/fitted
 
-crossings: venv
+crossings: benches
 	signoff/crossings/run
 
-tuning-plot:
+tuning-plot: benches
 	signoff sim signoff/lo.toml osc
 	$(PYTHON) plots/tuning_curves.py build/signoff/lo.sim.osc/spec/osc/ss_hot build/signoff/lo.sim.osc/spec/osc/tt build/signoff/lo.sim.osc/spec/osc/ff_cold doc/img/tuning_curves.png
 
