@@ -80,7 +80,7 @@ FILTERS = [("XRquiet", "XCquiet"), ("XRhold", "XChold"), ("XRref_filter", "XCref
 def test_rppd_and_cmim_sizes():
     assert rppd_resistance({"w": "0.5u", "l": "20u"}) == pytest.approx(10.4e3)
     assert rppd_resistance({"w": "0.5u", "l": "20u", "b": "1"}) == pytest.approx(20.8e3)
-    assert cmim_capacitance({"w": "10u", "l": "20u"}) == pytest.approx(0.3e-12)
+    assert cmim_capacitance({"w": "10u", "l": "20u"}) * 1e15 == pytest.approx(300.0)
 
 
 def test_filter_corner_and_bypass():
@@ -97,7 +97,7 @@ def test_filter_corner_and_bypass():
 
 def test_trip_time():
     found = devices("XRtime a time gnd rppd w=0.5u l=20u b=9\nXCtime time gnd cap_cmim w=20u l=20u\n")
-    assert trip_time(found) == pytest.approx(104e3 * 0.6e-12 * math.log(2))
+    assert trip_time(found) * 1e9 == pytest.approx(104e3 * 0.6e-12 * math.log(2) * 1e9)
 
 
 def test_garbled_lines_fail():

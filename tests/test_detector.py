@@ -142,7 +142,7 @@ def test_lock_cycles_keep_the_sign_of_the_skew_and_the_charge():
         rows = detector.lock_cycles(time, ref, square(time, FIRST + skew), lock_pump(time, charge), 0.6)
         assert rows.shape == (3, 2)
         assert rows[:, 0] == pytest.approx(skew, abs=1e-12)
-        assert rows[:, 1] == pytest.approx(charge, rel=0.02)
+        assert rows[:, 1] * 1e15 == pytest.approx(charge * 1e15, rel=0.02)
 
 
 def test_static_offset_takes_the_residual_charge_off_the_skew():
@@ -227,10 +227,10 @@ def test_far_threshold_lies_between_the_last_clear_and_the_first_set():
     widths = np.array([150, 200, 250, 300, 350]) * 1e-12
     flagged = [False, False, False, True, True]
     threshold, step = detector.far_threshold(widths, flagged)
-    assert threshold == pytest.approx(275e-12)
-    assert step == pytest.approx(50e-12)
+    assert threshold * 1e12 == pytest.approx(275.0)
+    assert step * 1e12 == pytest.approx(50.0)
     threshold, _ = detector.far_threshold(widths[::-1], flagged[::-1])
-    assert threshold == pytest.approx(275e-12)
+    assert threshold * 1e12 == pytest.approx(275.0)
 
 
 def test_whole_bench_folder(figures):

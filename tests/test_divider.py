@@ -146,7 +146,7 @@ def test_capacitance_of_known_capacitor():
     time = np.arange(4000) / (50 * frequency)
     voltage = 0.25 * np.sin(2 * np.pi * frequency * time)
     current = 24e-15 * 0.25 * 2 * np.pi * frequency * np.cos(2 * np.pi * frequency * time)
-    assert input_capacitance(time, voltage, current, frequency) == pytest.approx(24e-15, rel=1e-3)
+    assert input_capacitance(time, voltage, current, frequency) * 1e15 == pytest.approx(24.0, rel=1e-3)
 
 
 def test_resistor_reads_no_capacitance_and_sign_holds():

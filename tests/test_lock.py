@@ -31,7 +31,7 @@ def test_known_phase_and_sign():
     ref, fb, _ = loop_edges(10, error_deg=np.full(10, 10.0))
     _, errors, period = phase_errors(ref, fb)
     assert errors == pytest.approx(10.0, abs=1e-6)
-    assert period == pytest.approx(PERIOD)
+    assert period * 1e12 == pytest.approx(PERIOD * 1e12)
     ref, fb, _ = loop_edges(10, error_deg=np.full(10, -10.0))
     assert phase_errors(ref, fb)[1] == pytest.approx(-10.0, abs=1e-6)
 
@@ -298,7 +298,7 @@ def test_charge_current_and_reset_of_known_pulses():
     errors = [79, 60, -40, 20]
     wave, centres = pulse_wave(errors, 150, 120e-6)
     charge = cycle_charge(wave, centres, PERIOD)
-    assert charge == pytest.approx(120e-6 * np.array(errors) * 1e-12, rel=0.03)
+    assert charge * 1e15 == pytest.approx(0.12 * np.array(errors), rel=0.03)
     assert pump_currents(wave, centres, charge, 0.6, PERIOD) == pytest.approx((120e-6, 120e-6), rel=0.03)
     assert pfd_reset(wave, centres, 0.6, PERIOD) == pytest.approx(150e-12, rel=0.03)
 

@@ -304,9 +304,9 @@ def test_detector_with_a_swapped_sign_fails():
 def test_detector_beyond_the_measured_range_runs_on_one_source():
     curve = linear_detector(150e-6, up=100e-6, dn=140e-6)
     end = 150e-6 * float(seconds(30))
-    assert float(curve.charge(40.0)) == pytest.approx(end + 100e-6 * float(seconds(10)), rel=1e-9)
-    assert float(curve.charge(-40.0)) == pytest.approx(-end - 140e-6 * float(seconds(10)), rel=1e-9)
-    assert float(curve.charge(7.5)) == pytest.approx(150e-6 * float(seconds(7.5)), rel=1e-9)
+    assert float(curve.charge(40.0)) * 1e15 == pytest.approx((end + 100e-6 * float(seconds(10))) * 1e15, rel=1e-9)
+    assert float(curve.charge(-40.0)) * 1e15 == pytest.approx((-end - 140e-6 * float(seconds(10))) * 1e15, rel=1e-9)
+    assert float(curve.charge(7.5)) * 1e15 == pytest.approx(150e-6 * float(seconds(7.5)) * 1e15, rel=1e-9)
 
 
 @pytest.mark.parametrize("phases, charge", [
@@ -371,7 +371,7 @@ def test_edge_model_delivers_the_curve_charge_in_a_cycle(step_deg):
     delivered = filter_charge(params, loop.state) - before
     expected = float(Detector(PHASES, charge, 120e-6, 120e-6, PERIOD).charge(record.phase_error))
     assert record.phase_error == pytest.approx(step_deg, abs=0.5)
-    assert delivered == pytest.approx(expected, rel=0.01)
+    assert delivered * 1e15 == pytest.approx(expected * 1e15, rel=0.01)
 
 
 def test_edge_model_holds_the_curve_offset():
@@ -468,4 +468,4 @@ def test_detector_follows_a_pump_scaled_for_another_code():
     before = filter_charge(scaled, loop.state)
     record = loop.step()
     expected = 0.75 * 180e-6 * float(seconds(record.phase_error))
-    assert filter_charge(scaled, loop.state) - before == pytest.approx(expected, rel=0.01)
+    assert (filter_charge(scaled, loop.state) - before) * 1e15 == pytest.approx(expected * 1e15, rel=0.01)

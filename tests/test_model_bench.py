@@ -38,7 +38,7 @@ def test_filter_fit_recovers_the_network(r1):
     z_in, z_out = bench.network(values, freqs)
     fitted, rms = bench.fit_filter(freqs, z_in, z_out)
     assert rms < 1e-3
-    assert fitted == pytest.approx(values, rel=0.01)
+    assert fitted / values == pytest.approx(1.0, rel=0.01)
 
 
 # PUMP
@@ -183,8 +183,8 @@ def test_vctrl_load_lines():
     log = "parts\nload 0.30000 {:.6e} {:.6e}\nload 0.60000 {:.6e} {:.6e}\n".format(
         -omega * 280e-15, -omega * 40e-15, -omega * 250e-15, -omega * 45e-15)
     oscillator, monitor = vctrl_loads(log, [0.3, 0.6], omega)
-    assert oscillator == pytest.approx([280e-15, 250e-15])
-    assert monitor == pytest.approx([40e-15, 45e-15])
+    assert np.array(oscillator) * 1e15 == pytest.approx([280.0, 250.0])
+    assert np.array(monitor) * 1e15 == pytest.approx([40.0, 45.0])
     with pytest.raises(BenchError, match="no vctrl load"):
         vctrl_loads(log, [0.3, 0.6, 0.9], omega)
     with pytest.raises(BenchError, match="cannot read"):
@@ -192,7 +192,7 @@ def test_vctrl_load_lines():
 
 
 def test_c3_sums_the_filter_and_its_loads():
-    assert vctrl_capacitance(110e-15, 280e-15, 40e-15) == pytest.approx(435e-15, rel=1e-9)
+    assert vctrl_capacitance(110e-15, 280e-15, 40e-15) * 1e15 == pytest.approx(435.0, rel=1e-9)
 
 
 # DIVIDER

@@ -87,7 +87,7 @@ def test_tank_phase_noise_matches_the_resistor_formula(tank):
     ssb = noise.white_density(f, sensitivity, resistor) / 2
     expected = isf.BOLTZMANN * 300.15 / (tank["resistance"] * tank["capacitance"] ** 2 * tank["amplitude"] ** 2
                                          * (2 * np.pi * f) ** 2)
-    assert ssb == pytest.approx(expected, rel=0.15)
+    assert ssb / expected == pytest.approx(1.0, rel=0.15)
 
 
 def test_white_density_rejects_mismatched_points():
@@ -102,8 +102,8 @@ def test_upconversion_of_a_cosine_sensitivity_cancels_and_of_a_pulse_does_not():
     assert noise.upconverted_density(f, np.cos(theta), steady)[0] == pytest.approx(0, abs=1e-30)
     pulse = np.where(np.arange(12) == 0, 12.0, 0.0)[:, None]
     effective = np.mean(np.cos(theta) * np.sqrt(pulse[:, 0]))
-    assert noise.upconverted_density(f, np.cos(theta), pulse)[0] == pytest.approx(
-        effective ** 2 / (2 * np.pi * 1e5) ** 2)
+    expected = effective ** 2 / (2 * np.pi * 1e5) ** 2
+    assert noise.upconverted_density(f, np.cos(theta), pulse)[0] / expected == pytest.approx(1.0)
 
 
 # INTEGRATION
@@ -113,7 +113,7 @@ def test_flat_ssb_gives_the_textbook_jitter():
     ssb = 10 ** (-120 / 10)
     carrier = 10.85e9
     expected = math.sqrt(2 * ssb * (noise.BAND_HIGH - noise.BAND_LOW)) / (2 * math.pi * carrier)
-    assert noise.rms_jitter(f, np.full_like(f, 2 * ssb), carrier) == pytest.approx(expected, rel=1e-3)
+    assert noise.rms_jitter(f, np.full_like(f, 2 * ssb), carrier) * 1e15 == pytest.approx(expected * 1e15, rel=1e-3)
 
 
 def test_one_over_f_squared_integrates_exactly():
@@ -128,8 +128,8 @@ def test_divide_by_two_keeps_the_time_jitter():
     density = 1e-12 / f
     full = noise.rms_jitter(f, density, 10.85e9)
     halved = noise.rms_jitter(f, density / 4, 10.85e9 / 2)
-    assert halved == pytest.approx(full, rel=1e-9)
-    assert noise.rms_jitter(f, density / 2, 10.85e9 / 2) == pytest.approx(full * math.sqrt(2), rel=1e-9)
+    assert halved * 1e15 == pytest.approx(full * 1e15, rel=1e-9)
+    assert noise.rms_jitter(f, density / 2, 10.85e9 / 2) * 1e15 == pytest.approx(full * math.sqrt(2) * 1e15, rel=1e-9)
 
 
 def test_integration_rejects_bad_input():
@@ -168,9 +168,9 @@ def test_reference_is_multiplied_by_n_squared_in_band():
 
 def test_pump_noise_refers_through_icp_and_duty():
     density = noise.pump_density(np.array([1e-22]), 120e-6, 0.035, 31)
-    assert density[0] == pytest.approx((2 * math.pi / 120e-6) ** 2 * 0.035 * 1e-22 * 31 ** 2)
+    assert density[0] == pytest.approx((2 * math.pi / 120e-6) ** 2 * 0.035 * 1e-22 * 31 ** 2, rel=1e-6, abs=0)
     doubled = noise.pump_density(np.array([1e-22]), 240e-6, 0.035, 31)
-    assert doubled[0] == pytest.approx(density[0] / 4)
+    assert doubled[0] / density[0] == pytest.approx(0.25)
 
 
 def test_filter_noise_at_low_frequency_is_r1_over_the_capacitor_divider():
@@ -178,8 +178,9 @@ def test_filter_noise_at_low_frequency_is_r1_over_the_capacitor_divider():
     f = np.array([1.0])
     voltage = noise.filter_voltage_density(p, f, 27.0)
     share = p.c1 / (p.c1 + p.c2 + p.c3)
-    assert voltage["r1"][0] == pytest.approx(4 * isf.BOLTZMANN * 300.15 * p.r1 * share ** 2, rel=1e-3)
-    assert voltage["r3"][0] == pytest.approx(4 * isf.BOLTZMANN * 300.15 * p.r3 * ((p.c1 + p.c2) / (p.c1 + p.c2 + p.c3)) ** 2, rel=1e-3)
+    assert voltage["r1"][0] == pytest.approx(4 * isf.BOLTZMANN * 300.15 * p.r1 * share ** 2, rel=1e-3, abs=0)
+    divider = (p.c1 + p.c2) / (p.c1 + p.c2 + p.c3)
+    assert voltage["r3"][0] == pytest.approx(4 * isf.BOLTZMANN * 300.15 * p.r3 * divider ** 2, rel=1e-3, abs=0)
 
 
 def test_edge_jitter_density_of_a_known_sigma():
@@ -187,12 +188,12 @@ def test_edge_jitter_density_of_a_known_sigma():
     sigma, rate, carrier = 1e-12, 350e6, 10.85e9
     density = noise.edge_jitter_density(f, sigma, rate, carrier)
     expected = sigma * math.sqrt(2 * (noise.BAND_HIGH - noise.BAND_LOW) / rate)
-    assert noise.rms_jitter(f, density, carrier) == pytest.approx(expected, rel=1e-3)
+    assert noise.rms_jitter(f, density, carrier) * 1e15 == pytest.approx(expected * 1e15, rel=1e-3)
 
 
 def test_pushing_density():
     density = noise.pushing_density(np.array([1e5, 1e6]), 1e8, np.array([1e-18, 1e-18]))
-    assert density == pytest.approx([1e16 * 1e-18 / 1e10, 1e16 * 1e-18 / 1e12])
+    assert density == pytest.approx([1e16 * 1e-18 / 1e10, 1e16 * 1e-18 / 1e12], rel=1e-6, abs=0)
 
 
 # CHOICES
@@ -316,7 +317,7 @@ def test_device_spectra_skip_generators_and_check_the_total():
 
 
 def test_edge_jitter_is_noise_over_slope():
-    assert block_noise.edge_jitter(1e-6, [1e9, 1e9, 2e9]) == pytest.approx(1e-12)
+    assert block_noise.edge_jitter(1e-6, [1e9, 1e9, 2e9]) * 1e15 == pytest.approx(1000.0)
     with pytest.raises(MeasureError):
         block_noise.edge_jitter(1e-6, [])
     with pytest.raises(MeasureError):
@@ -364,10 +365,10 @@ def test_oscillator_and_bias_densities_add_their_routes():
     kvco = 7e8
     oscillator, bias, parts = noise.oscillator_densities(f, composed(), kvco)
     white = 0.5 * (2e12) ** 2 * 1e-22 / (2 * np.pi * f) ** 2
-    assert oscillator == pytest.approx(white + (1e22 * 4e-20 + kvco ** 2 * 2e-16) / f ** 2, rel=1e-6)
-    assert bias == pytest.approx((1e22 * 9e-20 + 1e16 * 1e-16 + kvco ** 2 * 2e-16) / f ** 2, rel=1e-6)
-    assert parts["bias at the tail"] == pytest.approx(1e22 * 9e-20 / f ** 2, rel=1e-6)
-    assert parts["core pair"] == pytest.approx(white, rel=1e-6)
+    assert oscillator == pytest.approx(white + (1e22 * 4e-20 + kvco ** 2 * 2e-16) / f ** 2, rel=1e-6, abs=0)
+    assert bias == pytest.approx((1e22 * 9e-20 + 1e16 * 1e-16 + kvco ** 2 * 2e-16) / f ** 2, rel=1e-6, abs=0)
+    assert parts["bias at the tail"] == pytest.approx(1e22 * 9e-20 / f ** 2, rel=1e-6, abs=0)
+    assert parts["core pair"] == pytest.approx(white, rel=1e-6, abs=0)
 
 
 def test_oscillator_densities_fail_on_a_missing_route():
@@ -388,7 +389,7 @@ def test_converter_jitter_refers_the_output_noise_back_through_its_gain():
                "inoise_spectrum": np.array([1e-6, 1e-10, 1e-9]),
                "onoise_n.xconvert.xminput_p.nsg13_lv_nmos": output}
     expected = math.sqrt(1e-16 * (1e11 - 1e4)) / 100 / 2e9
-    assert block_noise.converter_jitter(vectors, [2e9, 2e9]) == pytest.approx(expected, rel=1e-9)
+    assert block_noise.converter_jitter(vectors, [2e9, 2e9]) * 1e15 == pytest.approx(expected * 1e15, rel=1e-9)
     vectors["inoise_spectrum"] = np.full(3, np.inf)
     with pytest.raises(MeasureError):
         block_noise.converter_jitter(vectors, [2e9])

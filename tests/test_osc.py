@@ -145,8 +145,8 @@ def test_bessel_ratio_known():
 def test_squegging_bound_known():
     # x = 10: I1/I0 = 0.948700, so the bound is 2 C / (k (1 - 0.18974))
     bound = squegging_bound(600e-15, 0.6, 10.0)
-    assert bound == pytest.approx(2 * 600e-15 / (0.6 * (1 - 2 * 0.9486998 / 10)), rel=1e-4)
-    assert bound == pytest.approx(2.468e-12, rel=1e-3)
+    assert bound * 1e12 == pytest.approx(2 * 600e-15 / (0.6 * (1 - 2 * 0.9486998 / 10)) * 1e12, rel=1e-4)
+    assert bound * 1e12 == pytest.approx(2.468, rel=1e-3)
 
 
 def test_squegging_bound_rejects_bad_input():
@@ -179,7 +179,7 @@ def test_conduction_half_angle_of_exponential_drive():
 
 def test_tank_capacitance_known():
     # one side of a 700 pH differential coil at 10.7 GHz
-    assert tank_capacitance_per_side(10.7e9, 700e-12) == pytest.approx(632.1e-15, rel=1e-3)
+    assert tank_capacitance_per_side(10.7e9, 700e-12) * 1e15 == pytest.approx(632.1, rel=1e-3)
     with pytest.raises(MeasureError):
         tank_capacitance_per_side(0.0, 700e-12)
 
