@@ -116,6 +116,12 @@ def test_flat_ssb_gives_the_textbook_jitter():
     assert noise.rms_jitter(f, np.full_like(f, 2 * ssb), carrier) * 1e15 == pytest.approx(expected * 1e15, rel=1e-3)
 
 
+def test_flat_minus_100_dbc_gives_2251_fs_at_10_ghz():
+    f = noise.offset_grid()
+    density = np.full_like(f, 2 * 10 ** (-100 / 10))
+    assert noise.rms_jitter(f, density, 10e9) * 1e15 == pytest.approx(2250.8, rel=1e-3)
+
+
 def test_one_over_f_squared_integrates_exactly():
     f = noise.offset_grid()
     density = 1e-2 / f ** 2
@@ -410,3 +416,41 @@ def test_settled_lock_stays_inside_the_window():
     fitted = noise.lock_point(p, 31, 27.0)
     assert noise.settle_lock(p, fitted, fitted.frequency - 2e9).vctrl == pytest.approx(0.9)
     assert noise.settle_lock(p, fitted, fitted.frequency + 2e9).vctrl == pytest.approx(0.3)
+
+
+# LO SPECTRA
+
+def test_lo_spectra_shape_each_source_where_it_enters_the_loop():
+    p = params()
+    point = noise.lock_point(p, 31, 27.0)
+    grid = np.logspace(4, 8, 17)
+    measured = composed(pump=(grid, np.full(17, 1e-22)), feedback=(100e-15, None), lo=(50e-15, None))
+    f = np.array([1e4, 1e8])
+    _, spectra, _ = noise.lo_spectra(p, point, measured, 27.0, f)
+
+    # Free-running densities at the oscillator
+    oscillator, bias, _ = noise.oscillator_densities(f, measured, point.kvco)
+    filter_noise = noise.filter_voltage_density(p, f, 27.0)
+    gain = p.detector_gain(point.vctrl)
+    duty = p.pfd_reset * p.f_ref
+    free = {
+        "reference": noise.reference_density(f, 31),
+        "pfd_pump": noise.pump_density(np.full(2, 1e-22), gain, duty, 31),
+        "feedback_divider": noise.edge_jitter_density(f, 100e-15, p.f_ref, point.frequency),
+        "filter": noise.control_density(f, filter_noise["r1"] + filter_noise["r3"], point.kvco),
+        "oscillator": oscillator,
+        "bias": bias,
+    }
+
+    # At 10 kHz, well inside the 4 MHz loop, the detector's inputs pass and the oscillator's
+    # noise is suppressed. At 100 MHz the reverse holds.
+    for name in ("reference", "pfd_pump", "feedback_divider"):
+        inside, outside = spectra[name] / free[name]
+        assert inside == pytest.approx(1.0, rel=0.01), name
+        assert outside < 1e-3, name
+    for name in ("filter", "oscillator", "bias"):
+        inside, outside = spectra[name] / free[name]
+        assert inside < 1e-6, name
+        assert outside == pytest.approx(1.0, rel=0.01), name
+    after_loop = noise.edge_jitter_density(f, 50e-15, point.frequency / 2, point.frequency)
+    assert spectra["quad_divider"] / after_loop == pytest.approx(1.0, rel=1e-9)
