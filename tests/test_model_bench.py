@@ -276,6 +276,7 @@ def test_loop_bench_model_takes_the_block_parameters():
     params = loop_params(corner_named("tt"), loop_fit(), loop_blocks())
     assert params.detector_gain() == pytest.approx(180e-6, rel=1e-6)
     assert params.c3 == 0.45e-12 and params.r1 == 6.9e3
+    assert params.divider_delay * 1e12 == pytest.approx(150.0)
     blocks = loop_blocks()
     del blocks["detector"]
     with pytest.raises(MeasureError, match="detector"):
