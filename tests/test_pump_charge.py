@@ -142,6 +142,19 @@ def test_mismatch_shows_as_offset(tmp_path):
     assert figures["charge_offset_fc"] == pytest.approx(1.1 * ICP * RESET * 1e15 - ICP * RESET * 1e15, rel=0.1)
 
 
+def test_down_mismatch_shows_as_offset_of_its_size(tmp_path):
+    # 10% more down current leaves -1.8 fC in every zero-skew cycle. Cycle 7 gets 2.3 fC more and
+    # ends at +0.5 fC, the largest signed charge of the run.
+    def extra(time):
+        current = np.zeros_like(time)
+        current[cycle_window(7, time)] = 2.3e-15 / PERIOD
+        return current
+
+    figures = evaluate(bench_folder(tmp_path, down_current=1.1 * ICP, extra=extra))
+    assert figures["offset_mid_fc"] == pytest.approx(0.1 * ICP * RESET * 1e15, rel=0.1)
+    assert figures["charge_offset_fc"] == pytest.approx(0.1 * ICP * RESET * 1e15, rel=0.1)
+
+
 @pytest.mark.parametrize("order", [(0.3, 0.6, 0.9), (0.9, 0.6, 0.3)])
 def test_worst_run_is_found_first_or_last(tmp_path, order):
     # the run at 0.3 V alone gets 10% more up current, and it is written first or last
