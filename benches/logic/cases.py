@@ -14,6 +14,23 @@ SEARCH_LIMIT = 25e-6        # reset release to a lock or a failure, with margin 
 LONG_WINDOW = 256
 TOLERANCE = 1e-6
 
+# CONTROL CLOCKS
+BIAS_WAIT = 3.0e-6
+TRIM_CYCLES = 32            # one step of the amplitude trim
+LOCK_CYCLES = 128           # clean clocks before lock
+
+# Reset leaves the reference gap flag set, and the start-up wait begins once it has crossed the
+# two-flop synchroniser, on the fourth clock.
+RESET_CLOCKS = 3
+
+# far, vc_lo and vc_hi cross two flops before the lock count sees them, and the count restarts on
+# the clock after.
+FLAG_CLOCKS = 3
+
+# After a gap the held flag crosses the two-flop synchroniser, is cleared on the next clock, and the
+# clear crosses back, so the pump and hold are released on the fifth clock.
+GAP_CLOCKS = 5
+
 
 def corner_params():
     path = os.environ.get("LOGIC_PARAMS")
@@ -23,6 +40,7 @@ def corner_params():
 
 
 PARAMS = corner_params()
+START_CYCLES = math.ceil(BIAS_WAIT * PARAMS.f_ref / 4)
 
 
 # BAND PLANS FOR THE CASES
@@ -92,6 +110,51 @@ def check_band(plant, problems, label, allowed):
         problems.append(f"{label}: band {band} chosen, expected one of {sorted(allowed)}")
 
 
+def quiet_trim(params, band, temp):
+    """Highest trim code that leaves amp_hi low at this band and temperature."""
+    entry = params.amplitude[band]
+    threshold = entry["trim"] + entry["slope"] * (temp - 27.0)
+    return min(31, max(0, math.ceil(threshold) - 1))
+
+
+def flag_to_lock(samples, rise):
+    """Clocks from the last far, vc_lo or vc_hi that a clock edge saw to the lock set in samples[rise]."""
+    seen = [index for index in range(rise) if samples[index + 1].clocks > samples[index].clocks
+            and (samples[index].far or samples[index].vc_lo or samples[index].vc_hi)]
+    return samples[rise].clocks - samples[seen[-1]].clocks if seen else None
+
+
+def check_start_up(plant, problems, label):
+    samples = plant.samples
+
+    # TRIM SEARCH TIMING
+    # The first four trial codes each set a lower bit, so every one of them moves the trim.
+    first = RESET_CLOCKS + START_CYCLES + TRIM_CYCLES
+    moves = [sample.clocks for before, sample in zip(samples, samples[1:]) if sample.trim != before.trim][:4]
+    expected = [first + step * TRIM_CYCLES for step in range(4)]
+    if moves != expected:
+        problems.append(f"{label}: the trim search moved the trim on clocks {moves} after reset release, "
+                        f"expected {expected}")
+
+    # TRIM AFTER REFINEMENT
+    closing = next((sample for sample in samples if sample.clocks and not sample.hold), None)
+    if closing is None:
+        problems.append(f"{label}: hold never fell")
+    else:
+        quiet = quiet_trim(plant.params, closing.band, plant.loop.temp)
+        if closing.trim != quiet:
+            problems.append(f"{label}: acquisition starts on band {closing.band} with trim {closing.trim}, "
+                            f"expected {quiet}, the highest code with amp_hi low")
+
+    # LOCK COUNT
+    rise = next((index for index, sample in enumerate(samples) if sample.lock), None)
+    if rise is not None:
+        delay = flag_to_lock(samples, rise)
+        if delay is not None and delay < LOCK_CYCLES + FLAG_CLOCKS:
+            problems.append(f"{label}: lock set {delay} clocks after the last far or vctrl flag, "
+                            f"under {LOCK_CYCLES} clean clocks and {FLAG_CLOCKS} of synchroniser")
+
+
 def check_never_locked(plant, problems, label):
     if any(sample.lock for sample in plant.samples):
         problems.append(f"{label}: lock was set")
@@ -141,6 +204,7 @@ async def lock_n31(dut):
         await plant.wait(1.2e-6)
         check_locked(plant, problems, "N = 31", 31)
         check_band(plant, problems, "N = 31", expected_bands(PARAMS, 31 * PARAMS.f_ref))
+        check_start_up(plant, problems, "N = 31")
         samples = plant.samples
         try:
             taken = lock_time([s.time for s in samples], [s.frequency for s in samples], [s.lock for s in samples],
@@ -172,6 +236,7 @@ async def lock_n30(dut):
         await plant.wait(1.2e-6)
         check_locked(plant, problems, "N = 30", 30)
         check_band(plant, problems, "N = 30", expected_bands(PARAMS, 30 * PARAMS.f_ref))
+        check_start_up(plant, problems, "N = 30")
     else:
         problems.append("N = 30: no lock")
     report(dut, problems)
@@ -261,48 +326,72 @@ async def dead_oscillator(dut):
 
 # AFTER LOCK
 
+async def drift_to_rail(dut, plant, problems, band, neighbour):
+    """Ramps every band's frequency until vctrl rails on band, and waits for the relock on neighbour."""
+    target = 31 * PARAMS.f_ref
+    low, high = PARAMS.window
+
+    # A lower band code runs faster, so the loop reaches for it with vctrl at the high rail.
+    rail = "high" if neighbour < band else "low"
+    edge = float(curve(PARAMS, band).frequency(high if rail == "high" else low))
+    drift = 1.3 * (target / edge - 1)
+    label = f"drift to the {rail} rail"
+    dut._log.info(f"{label}: drift of {drift * 1e6:.0f} ppm from band {band}, expecting band {neighbour}")
+    first = len(plant.samples)
+
+    # RAMP
+    steps = 40
+    begin = plant.loop.drift
+    for index in range(steps):
+        plant.loop.drift = begin + (drift - begin) * (index + 1) / steps
+        await plant.wait(100e-9)
+    relocked = await plant.until(lambda: plant.latest().lock == 1 and plant.latest().band == neighbour, 15e-6)
+    await plant.wait(1.2e-6)
+    samples = plant.samples[first:]
+
+    # lock must fall within two watch windows of vctrl leaving the window
+    outside_since = None
+    for sample in samples:
+        if not low <= sample.vctrl <= high:
+            outside_since = sample.time if outside_since is None else outside_since
+            if sample.lock and sample.time - outside_since > 3.2e-6:
+                late = (sample.time - outside_since) * 1e6
+                problems.append(f"{label}: lock still set {late:.1f} us after vctrl left the window")
+                break
+        else:
+            outside_since = None
+    if not any(sample.vc_hi if rail == "high" else sample.vc_lo for sample in samples):
+        problems.append(f"{label}: vc_{rail[:2]} never rose, so the case tested nothing")
+
+    # The relock steps the band once, with no new search.
+    fall = next((index for index, sample in enumerate(samples) if not sample.lock), None)
+    rise = next((index for index in range(fall, len(samples)) if samples[index].lock), None) if fall is not None \
+        else None
+    if fall is None or rise is None:
+        problems.append(f"{label}: no relock")
+    else:
+        visited = sorted({sample.band for sample in samples[fall:rise]})
+        if visited != [neighbour]:
+            problems.append(f"{label}: band ran through {visited} between the loss of lock and the relock, "
+                            f"expected {neighbour} alone")
+    check_band(plant, problems, label, {neighbour})
+    check_locked(plant, problems, label, 31)
+    return relocked
+
+
 @cocotb.test()
 async def vctrl_drift(dut):
+    # The frequency drifts until vctrl rails and the band steps, then back over the other rail.
     problems = []
     plant = start_plant(dut, PARAMS)
     if await locked(plant, problems, "drift"):
         band = plant.latest().band
-        target = 31 * PARAMS.f_ref
-        top = float(curve(PARAMS, band).frequency(PARAMS.window[1]))
-        bottom = float(curve(PARAMS, band).frequency(PARAMS.window[0]))
-        if band > 0:
-            drift, neighbour = 1.3 * (target / top - 1), band - 1
-        else:
-            drift, neighbour = 1.3 * (target / bottom - 1), band + 1
-        dut._log.info(f"drift of {drift * 1e6:.0f} ppm from band {band}, expecting band {neighbour}")
-
-        # RAMP
-        steps = 40
-        for index in range(steps):
-            plant.loop.drift = drift * (index + 1) / steps
-            await plant.wait(100e-9)
-        await plant.until(lambda: plant.latest().lock == 1 and plant.latest().band != band, 15e-6)
-        await plant.wait(1.2e-6)
-
-        # lock must fall within two watch windows of vctrl leaving the window
-        low, high = PARAMS.window
-        outside_since = None
-        for sample in plant.samples:
-            if not low <= sample.vctrl <= high:
-                outside_since = sample.time if outside_since is None else outside_since
-                if sample.lock and sample.time - outside_since > 3.2e-6:
-                    late = (sample.time - outside_since) * 1e6
-                    problems.append(f"drift: lock still set {late:.1f} us after vctrl left the window")
-                    break
-            else:
-                outside_since = None
-        if not any(not low <= sample.vctrl <= high for sample in plant.samples):
-            problems.append("drift: vctrl never left the window, so the case tested nothing")
+        neighbour = band - 1 if band > 0 else band + 1
+        if await drift_to_rail(dut, plant, problems, band, neighbour):
+            await drift_to_rail(dut, plant, problems, neighbour, band)
         status = status_fields(await SpiMaster(dut).read(4))
         if not status["lol"]:
             problems.append("drift: loss of lock not flagged")
-        check_band(plant, problems, "drift", {neighbour})
-        check_locked(plant, problems, "drift", 31)
     report(dut, problems)
 
 
@@ -322,6 +411,21 @@ async def reference_gap_in_lock(dut):
                             "expected (0, 1, 0)")
         if any(sample.lock or sample.cp_en or not sample.hold for sample in plant.samples if not sample.ref_ok):
             problems.append("gap in lock: lock, cp_en or hold wrong while ref_ok was low")
+
+        # RELEASE AFTER THE GAP
+        gap = max(index for index, sample in enumerate(plant.samples) if not sample.ref_ok)
+        stopped = plant.samples[gap].clocks
+        await plant.until(lambda: plant.latest().clocks >= stopped + GAP_CLOCKS, 1e-6)
+        after = {sample.clocks - stopped: sample for sample in plant.samples[gap + 1:]
+                 if sample.clocks - stopped <= GAP_CLOCKS}
+        early = [clock for clock, sample in sorted(after.items())
+                 if clock < GAP_CLOCKS and (sample.lock or sample.cp_en or not sample.hold)]
+        if early:
+            problems.append(f"gap in lock: lock, cp_en or hold released on clock {early[0]} after the reference "
+                            f"returned, before the gap had crossed the synchroniser")
+        if GAP_CLOCKS not in after or not after[GAP_CLOCKS].cp_en or after[GAP_CLOCKS].hold:
+            problems.append(f"gap in lock: cp_en and hold not released on clock {GAP_CLOCKS} after the reference "
+                            "returned")
         if await plant.until(lambda: plant.latest().lock == 1, 8e-6):
             await plant.wait(1e-6)
             check_locked(plant, problems, "gap in lock", 31)
@@ -376,9 +480,24 @@ async def phase_hits_in_lock(dut):
                       f"{max(during):.3f} V before it fell")
         if any(not low <= sample.vctrl <= high for sample in plant.samples if hit <= sample.time <= drop):
             problems.append("phase hits: vctrl left the window before lock fell, so far alone did not clear it")
-        if await plant.until(lambda: plant.latest().lock == 1, SEARCH_LIMIT):
+
+        # HITS IN THE LOCK CHECK
+        # The hits run past the acquisition, so the phase error last settles inside the lock check.
+        await plant.until(lambda: plant.latest().hold == 1, 1e-6)
+        acquiring = await plant.until(lambda: plant.latest().hold == 0, SEARCH_LIMIT, poll=20e-9)
+        if acquiring:
+            plant.phase_hits = True
+            await plant.wait(1.5e-6)
+            plant.phase_hits = False
+        settled = len(plant.samples)
+        if acquiring and await plant.until(lambda: plant.latest().lock == 1, SEARCH_LIMIT):
             await plant.wait(1.2e-6)
             check_locked(plant, problems, "phase hits", 31)
+            rise = next(index for index in range(settled, len(plant.samples)) if plant.samples[index].lock)
+            delay = flag_to_lock(plant.samples, rise)
+            if delay != LOCK_CYCLES + FLAG_CLOCKS:
+                problems.append(f"phase hits: lock set {delay} clocks after the last far or vctrl flag, expected "
+                                f"{LOCK_CYCLES} clean clocks and {FLAG_CLOCKS} of synchroniser")
             check_band(plant, problems, "phase hits", {band} | expected_bands(PARAMS, 31 * PARAMS.f_ref))
             status = status_fields(await spi.read(4))
             if not status["lol"]:
@@ -422,9 +541,7 @@ async def cooling(dut, params, label):
         await plant.until(lambda: plant.latest().lock == 1, 10e-6)
         await plant.wait(1e-6)
         band = plant.latest().band
-        entry = params.amplitude[band]
-        threshold = entry["trim"] + entry["slope"] * (-40.0 - 27.0)
-        highest = max(0, math.ceil(threshold) - 1)
+        highest = quiet_trim(params, band, -40.0)
         trim = plant.latest().trim
         dut._log.info(f"{label}: trim {start_trim} at 105 C, {trim} at -40 C, highest code under amp_hi {highest}")
         if plant.latest().amp_hi:

@@ -26,6 +26,7 @@ class PlantError(RuntimeError):
 @dataclass
 class Sample:
     time: float             # model time at the rising edge
+    clocks: int             # clk rising edges since reset release, this one included
     lock: int
     frequency: float
     vctrl: float
@@ -39,6 +40,9 @@ class Sample:
     reference: bool
     ref_ok: int
     fb_ok: int
+    far: int                # flag levels at the end of the period, which the next edge samples
+    vc_lo: int
+    vc_hi: int
 
 
 def pump_step(params, code):
@@ -78,6 +82,7 @@ class Plant:
         self.released = False
         self.release_request = False
         self.release_time = None
+        self.clocks = 0
         self.samples = []
         self.ref_fall_outputs = []
         self.far_flag = False
@@ -144,6 +149,7 @@ class Plant:
             self.clock_was_running = self.released and self.reference
             if clock:
                 pins["clk"].value = 1
+                self.clocks += 1
             await Timer(1, "ps")
 
             # LOGIC OUTPUTS INTO THE MODEL
@@ -224,9 +230,10 @@ class Plant:
                     events.append((settle, name, level))
 
             self.samples.append(Sample(
-                time=start, lock=lock, frequency=last.frequency, vctrl=last.vctrl,
+                time=start, clocks=self.clocks, lock=lock, frequency=last.frequency, vctrl=last.vctrl,
                 band=band, trim=trim, hold=hold, cp_en=cp_en, amp_hi=last.amp_hi, state=state,
-                ratio=loop.ratio, reference=self.reference, ref_ok=ref_ok, fb_ok=fb_ok))
+                ratio=loop.ratio, reference=self.reference, ref_ok=ref_ok, fb_ok=fb_ok,
+                far=flags["far"], vc_lo=flags["vc_lo"], vc_hi=flags["vc_hi"]))
 
             # DRIVE THE EVENTS AT THEIR TIMES
             events.sort(key=lambda event: event[0])
