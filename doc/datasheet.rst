@@ -659,14 +659,31 @@ are lost.
 
 The logic bench closes lo_ctrl around the model at the three corners' fits and runs 17 cases (lock
 at both ratios, a target on a band boundary, a band one count above the target, a failed acquisition,
-no band holding the target, a dead oscillator, vctrl drifting out of the window, reference gaps in
-lock and inside a count window, a stopped feedback, cooling from 105 to -40 C, trim tracking, phase
-hits in lock, N written in lock, every register over SPI and bad SPI frames). The band one count
-above the target runs at exactly 257/256 of it where the hold switch leaves vctrl, so a long window
-holds 257 fb4 periods at any phase and ERROR must read +1. The bad SPI frames include BAND and TRIM
-writes with cal_en set and BAND writes run to 17 and 48 clocks. The reset test in Icarus reads every
-register through SPI straight after the release of reset, and it counts every register bit read as
-unknown together with every output bit ever unknown.
+no band holding the target, a dead oscillator, vctrl drifting out of the window over either rail,
+reference gaps in lock and inside a count window, a stopped feedback, cooling from 105 to -40 C,
+trim tracking, phase hits in lock, N written in lock, every register over SPI and bad SPI frames).
+The band one count above the target runs at exactly 257/256 of it where the hold switch leaves
+vctrl, so a long window holds 257 fb4 periods at any phase and ERROR must read +1. The bad SPI
+frames include BAND and TRIM writes with cal_en set and BAND writes run to 17 and 48 clocks.
+
+The cases also hold the sequencer's timing at the ports, in control clocks counted from the release
+of reset:
+
+- The trim search moves the trim on clocks 298, 330, 362 and 394. Reset leaves the reference gap
+  flag set, so the 263-clock (3 us) bias wait starts on the fourth clock, and each trial code is
+  held for 32 clocks.
+- Acquisition starts with the highest trim code that leaves amp_hi low at the chosen band, whether
+  the refinement stepped up or down to it.
+- Lock is set 131 clocks after the last far, vc_lo or vc_hi that the logic sampled, which is 128
+  clean clocks behind a two-flop synchroniser. Phase hits that run on into the lock check give
+  this count exactly, and the first lock at either ratio must wait at least as long.
+- After a reference gap, cp_en stays low and hold stays high until the fifth clock, when the gap
+  flag has crossed the synchroniser and its clear has crossed back.
+- A drift that rails vctrl high or low steps the band once toward the window's centre and
+  acquires again, with no new search.
+
+The reset test in Icarus reads every register through SPI straight after the release of reset, and
+it counts every register bit read as unknown together with every output bit ever unknown.
 
 In the logic bench run of this tree (``signoff sim signoff/lo.toml logic``) every case passed at the
 three fits (51 case runs), and the reset test found no unknown output or register bit during or

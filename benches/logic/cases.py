@@ -163,9 +163,13 @@ def check_never_locked(plant, problems, label):
 async def locked(plant, problems, label):
     await plant.wait(100e-9)
     plant.release()
-    if not await plant.until(lambda: plant.latest().lock == 1, SEARCH_LIMIT):
-        problems.append(f"{label}: no lock within {SEARCH_LIMIT * 1e6:.0f} us of reset release "
-                        f"(state {plant.latest().state}, band {plant.latest().band})")
+
+    # Fail holds until a restart, so the wait ends there.
+    await plant.until(lambda: plant.latest().lock == 1 or plant.latest().state == FAIL, SEARCH_LIMIT)
+    if not plant.latest().lock:
+        ended = "calibration failed" if plant.latest().state == FAIL else \
+            f"no lock within {SEARCH_LIMIT * 1e6:.0f} us of reset release"
+        problems.append(f"{label}: {ended} (state {plant.latest().state}, band {plant.latest().band})")
         return False
     return True
 
