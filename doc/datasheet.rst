@@ -685,9 +685,9 @@ of reset:
 The reset test in Icarus reads every register through SPI straight after the release of reset, and
 it counts every register bit read as unknown together with every output bit ever unknown.
 
-In the logic bench run of this tree (``signoff sim signoff/lo.toml logic``) every case passed at the
-three fits (51 case runs), and the reset test found no unknown output or register bit during or
-after reset, with the clock running and stopped.
+In the logic bench runs of 2a8fb80, one fit at a time (``benches/logic/run.py --params``), every
+case passed at the three fits (51 case runs), and the reset test found no unknown output or register
+bit during or after reset, with the clock running and stopped.
 
 Quadrature outputs
 ------------------
