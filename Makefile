@@ -5,13 +5,13 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIZING := $(wildcard sizing/*.py)
 
-.PHONY: all build venv layout extracted synth sizing test pytest signoff pending lock-typical presc loop-full crossings tuning-plot refit clean
+.PHONY: all build venv layout extracted synth flow sizing test pytest signoff pending lock-typical presc loop-full crossings tuning-plot refit clean
 
 CORNER ?= tt
 
 all: build
 
-build: venv sizing synth layout extracted
+build: venv sizing synth flow layout extracted
 
 venv: $(VENV)/installed
 
@@ -35,6 +35,15 @@ synth: venv
 	yosys -q -l build/synth/yosys.log -c flow/synth.tcl
 	$(PYTHON) flow/gate_netlist.py build/synth/lo_ctrl.v build/synth/lo_ctrl.sp
 	$(PYTHON) flow/lock_state.py build/synth/lo_ctrl.v build/synth/lo_ctrl_lock.ic
+
+# lo_ctrl through the kit's OpenROAD flow, and its routed netlist and lock state for the power bench. The
+# ports keep the synthesised order, which the power bench's deck follows.
+ROUTED := build/flow/results/ihp-sg13g2/lo_ctrl/base/6_final.v
+
+flow: venv synth
+	sh flow/flow.sh
+	$(PYTHON) flow/gate_netlist.py $(ROUTED) build/flow/lo_ctrl.sp --port-order build/synth/lo_ctrl.v
+	$(PYTHON) flow/lock_state.py $(ROUTED) build/flow/lo_ctrl_lock.ic
 
 # The sizing scripts share nothing, so they run side by side; each one's output, errors included,
 # goes to build/sizing/NAME.txt, and a failed script's output is printed.

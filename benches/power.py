@@ -26,8 +26,8 @@ CHIP_DECK = ROOT / "benches" / "power.sp"
 # From the seed the chip's operating point converged for op but not for the transient's own at tt
 # (signoff run of 81fcad6); with noopiter, which goes straight to gmin stepping, it converged.
 CHIP_GUESSES = (".option noopiter",) + tuple(guess for guess in START_GUESSES if guess != ".option noopiter")
-GATES = ROOT / "build" / "synth" / "lo_ctrl.sp"
-LOCK_STATE = ROOT / "build" / "synth" / "lo_ctrl_lock.ic"
+GATES = ROOT / "build" / "flow" / "lo_ctrl.sp"
+LOCK_STATE = ROOT / "build" / "flow" / "lo_ctrl_lock.ic"
 STDCELLS = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 BLOCKS = ("coil_pi", "vco", "peakdet", "quad_div2", "lo_buf", "presc23", "cml2cmos", "div4", "edgemon",
           "pfd", "cp", "lpf", "vcmon", "bias")

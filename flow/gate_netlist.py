@@ -113,8 +113,12 @@ def parse(text):
 
 # SPICE
 
-def spice(text, library, source="the gate netlist"):
+def spice(text, library, source="the gate netlist", order=None):
     name, ports, instances = parse(text)
+    if order is not None:
+        if sorted(order) != sorted(ports):
+            raise NetlistError(f"the port order names {sorted(set(order) ^ set(ports))} that only one netlist has")
+        ports = list(order)
     if not instances:
         raise NetlistError(f"module {name} has no cell instance")
     owners = {}
@@ -151,10 +155,13 @@ def main():
     parser.add_argument("output", type=Path)
     parser.add_argument("--cells", type=Path,
                         default=Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELL_SPICE)
+    parser.add_argument("--port-order", type=Path, metavar="VERILOG",
+                        help="order the ports as in this gate netlist of the same module")
     arguments = parser.parse_args()
     try:
         text = arguments.verilog.read_text()
-        netlist = spice(text, cell_ports(arguments.cells), arguments.verilog.as_posix())
+        order = parse(arguments.port_order.read_text())[1] if arguments.port_order else None
+        netlist = spice(text, cell_ports(arguments.cells), arguments.verilog.as_posix(), order)
     except (OSError, NetlistError) as exc:
         print(f"gate_netlist: {exc}", file=sys.stderr)
         return 1

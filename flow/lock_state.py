@@ -43,19 +43,33 @@ class StateError(RuntimeError):
 
 # TESTBENCH
 
-def escaped(name):
-    return "\\" + name + " "
+def plain_labels(text, instances):
+    """The netlist with instance N renamed cellN, because Icarus cannot reach an escaped instance name
+    that holds brackets, as the flow's register names do."""
+    cells = "|".join(sorted({re.escape(cell) for cell, _, _ in instances}))
+    labels = iter(enumerate(label for _, label, _ in instances))
+
+    def rename(match):
+        index, label = next(labels, (None, None))
+        if label != match.group(2):
+            raise StateError(f"instance {match.group(2)} is not where the netlist's parse put it")
+        return f"{match.group(1)} cell{index} ("
+
+    renamed, count = re.subn(r"^\s*(" + cells + r")\s+(\\\S+|[A-Za-z_][A-Za-z0-9_$]*)\s*\(", rename, text, flags=re.M)
+    if count != len(instances):
+        raise StateError(f"renamed {count} instances of {len(instances)}")
+    return renamed
 
 
 def testbench(ports, instances, band, trim, ratio):
     """Icarus bench that writes the codes in manual mode, waits for lock and prints every cell output."""
     probes = []
-    for cell, label, pins in instances:
+    for index, (cell, label, pins) in enumerate(instances):
         for pin, net in pins.items():
             if pin in OUTPUT_PINS:
-                probes.append(f'    $display("net %s %b", "{node(net)}", dut.{escaped(label)}.{pin});')
+                probes.append(f'    $display("net %s %b", "{node(net)}", dut.cell{index}.{pin});')
         if cell == FLOP:
-            probes.append(f'    $display("flop %s %b", "{node(label)}", dut.{escaped(label)}.Q);')
+            probes.append(f'    $display("flop %s %b", "{node(label)}", dut.cell{index}.Q);')
     ctrl = (ratio == 31) << 3 | 1 << 1    # n_sel, cal_en low for manual codes, auto_relock
     connections = ",\n    ".join(f".{port}({port})" for port in ports)
     return f"""`timescale 1ns/1ps
@@ -106,6 +120,9 @@ module lock_state_bench;
       cycles = cycles + 1;
     end
     repeat (16) @(posedge clk);
+    // The power bench starts with both clocks low, and so do the clock tree's nets here.
+    @(negedge clk);
+    @(negedge fb4);
     #1;
     $display("outputs band=%0d trim=%0d p=%b hold=%b cp_en=%b bias_en=%b lock=%b",
              band, trim, p, hold, cp_en, bias_en, lock);
@@ -125,7 +142,7 @@ def simulate(netlist_text, models, band, trim, ratio, folder):
     bench = Path(folder) / "lock_state_bench.v"
     netlist = Path(folder) / "lo_ctrl.v"
     bench.write_text(testbench(bench_ports, instances, band, trim, ratio))
-    netlist.write_text(netlist_text)
+    netlist.write_text(plain_labels(netlist_text, instances))
     program = Path(folder) / "lock_state.vvp"
     compile_run = subprocess.run(["iverilog", "-g2005", "-o", str(program), str(bench), str(netlist), str(models)],
                                  capture_output=True, text=True)
@@ -183,6 +200,8 @@ def cell_vectors(instances, nets, levels, library):
             if value is None:
                 raise StateError(f"input {pin} of {label} ({net}) has no level in lock")
             inputs.append((pin, value))
+        if cell != FLOP and "Q" in pins:
+            raise StateError(f"{label} is a {cell}, and only {FLOP} has its storage nodes listed")
         state = nets[node(pins["Q"])] if cell == FLOP else None
         keys[label] = (cell, tuple(inputs), state)
     return keys

@@ -1,0 +1,32 @@
+#!/bin/sh
+# Runs lo_ctrl through the kit's OpenROAD flow under $FLOW_HOME into build/flow/, with DRC and LVS.
+set -e
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=$root/build/flow
+results=$work/results/ihp-sg13g2/lo_ctrl/base
+threads=${FLOW_THREADS:-2}
+: "${FLOW_HOME:?FLOW_HOME must point at the OpenROAD flow}"
+: "${PDK_ROOT:?PDK_ROOT must point at the kit}"
+
+# The stock flow tracks the RTL but not its settings, so a changed setting starts the run again.
+if [ -f "$results/6_final.gds" ] && [ -n "$(find "$root/flow/orfs" -newer "$results/6_final.gds")" ]; then
+  rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" "$work/lvs"
+fi
+mkdir -p "$work/lvs"
+
+# STOCK FLOW
+make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/orfs/config.mk" WORK_HOME="$work" NUM_CORES="$threads" \
+  synth floorplan place cts route finish drc "$results/6_final.cdl"
+
+# LVS
+# The flow's own lvs target fails as installed, so the kit's deck compares the GDS with the flow's CDL.
+# A mismatch still leaves its database for the flow bench, which judges it.
+if [ ! -f "$work/lvs/run/6_final.lvsdb" ] || [ "$results/6_final.gds" -nt "$work/lvs/run/6_final.lvsdb" ]; then
+  cat "$results/6_final.cdl" "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl" \
+    > "$work/lvs/lo_ctrl.cdl"
+  rm -rf "$work/lvs/run"
+  "${PYTHON_EXE:-python3}" "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py" \
+    --layout="$results/6_final.gds" --netlist="$work/lvs/lo_ctrl.cdl" --run_dir="$work/lvs/run" \
+    --topcell=lo_ctrl --run_mode=deep > "$work/lvs/lvs.log" 2>&1 || echo "flow: LVS exited with $?, see $work/lvs/lvs.log"
+fi
