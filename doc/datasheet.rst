@@ -672,6 +672,89 @@ In the logic bench run of this tree (``signoff sim signoff/lo.toml logic``) ever
 three fits (51 case runs), and the reset test found no unknown output or register bit during or
 after reset, with the clock running and stopped.
 
+Implementation
+~~~~~~~~~~~~~~
+
+lo_ctrl is placed and routed by the kit's stock OpenROAD flow (the ORFS ihp-sg13g2 platform) through
+flow/flow.sh, from synthesis with read_slang to the finish step. The flow's KLayout DRC then runs on
+the routed GDS, and the kit's KLayout LVS deck (deep mode) compares it with the flow's CDL of the
+routed netlist and the kit's standard-cell CDL. The flow's own LVS target is not used, because the
+platform names no LVS deck for it.
+
+Timing is repaired and judged at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners
+in one session, with a 5% derate early and late on cells and nets. clk and fb4 are both 87.5 MHz
+clocks. They meet only through two-flop synchronisers and a count that is read while it stands
+still, so the SDC gives each direction of the crossing a bound of one period without clock latency
+and no hold check. Inputs and outputs have 20% of the period against clk. After the clock tree is
+built the SDC is read again with propagated clocks, and only then is timing repaired.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Reason
+   * - CORNERS
+     - slow fast
+     - without it the flow repairs one corner
+   * - CORE_UTILIZATION, PLACE_DENSITY
+     - 40%, 0.65
+     -
+   * - CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE
+     - 8, 100 um
+     - the kit's Liberty allows a fanout of 8 on the clock too
+   * - MAKE_TRACKS
+     - 0.48 um across, 0.42 um upward, Metal1 to Metal5
+     - the platform's tracks miss the cells' grid
+   * - FASTROUTE_TCL
+     - layer adjustment 0.3, Metal2 to Metal5
+     -
+   * - SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL
+     - 1, SDC read again, then repair and legalisation
+     - repair sees propagated clocks
+   * - HOLD_SLACK_MARGIN
+     - 0.05 ns
+     -
+   * - FILL_CELLS, USE_FILL
+     - sg13g2_fill_1 and sg13g2_fill_2 (no decap), the flow's metal fill
+     -
+
+The figures below come from ``make flow`` and ``signoff sim signoff/lo.toml flow`` on 89c0339, and the
+slacks are the flow's own after extraction of the routed layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - die
+     - 278.7 by 278.7 um, with a 17.5 um margin around the core
+   * - standard-cell area
+     - 26490 um2 (44% of the core), 23760 um2 after the flow's synthesis
+   * - cells
+     - 1698, of them 227 flip-flops, 73 clock-tree buffers and inverters, 20 hold buffers; 9178 fill cells
+   * - setup slack, slow / fast
+     - 5.407 / 6.137 ns
+   * - hold slack, slow / fast
+     - 0.224 / 0.065 ns
+   * - routing violations
+     - 0
+   * - KLayout DRC markers
+     - 10, all global density rules
+   * - LVS
+     - netlists match, 0 errors
+
+The ten DRC markers are the deck's global density rules, judged over the block's own box: Activ at
+23.4% against 35 to 55%, Metal1 to Metal5 at 16 to 34% against 35 to 60% with the flow's metal fill,
+and the coverage of Metal1 to Metal3 in the 800 um window (densities read with KLayout over the
+GDS). Every other rule of the deck is clean. The kit's own filler fills only inside a seal ring, and a trial at 70%
+utilization still left nine density markers and took GatPoly below its 15%, so the block cannot meet
+these rules alone. The row stays open.
+
+The flow takes about 6 minutes with two threads (``make flow`` on 89c0339 beside other runs, LVS
+40 s of it). The flow bench runs flow/flow.sh again, which finds the flow up to date but writes the
+GDS again and repeats DRC and LVS, about 80 s.
+
 Quadrature outputs
 ------------------
 
@@ -1073,5 +1156,5 @@ list, which CI prints. The main ones for a user are these.
 - the I/Q phase error on the extracted divider (3.34 degrees worst at ss_hot against 2);
 - the static phase error at ss_hot and ff_cold, the detector gain near lock, and the pump's up/down
   mismatch;
-- the logic's OpenROAD flow;
+- the global density rules on the logic's routed layout;
 - the failures at the crossings above.

@@ -1286,6 +1286,20 @@ Single write of N went to a manual acquire
   A single write of a new N with cal_en high after manual mode went to a manual acquire. cal_en is
   now taken from the same CTRL frame.
 
+Density rules on the routed logic (open)
+  The flow's KLayout deck gives ten markers on lo_ctrl's GDS, all of them global density rules over
+  the block's own box. Activ reads 23.4% and Metal1 to Metal5 read 16 to 34% with the flow's metal
+  fill, under the 35% floor. A scratch run at 70% utilization left nine markers and took GatPoly under
+  its 15%, and the kit's filler fills only inside a seal ring, so the row waits for the chip's fill.
+
+Lock state of the routed netlist
+  flow/lock_state.py stopped twice on the routed netlist. Icarus could not reach the flow's escaped
+  register names (such as trim_code[0]$_DFFE_PN0P_) by a hierarchical reference, so the gate-level
+  bench now renames the instances in order. The clock tree's nets were then high in the snapshot,
+  because it was taken just after a rising clk edge, and the flip-flops' masters did not follow D. The
+  power bench starts with both clocks low, so the snapshot is now taken after the falling edges of
+  clk and fb4. The synthesised netlist gives the same lock state as before.
+
 Loop model
 ----------
 

@@ -33,7 +33,6 @@ export LO_CTRL_SDC = $(SDC_FILE)
 export HOLD_SLACK_MARGIN = 0.05
 
 # FINISH
-# Decap cells are left out of the fill, because placed before routing they broke the rules.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export USE_FILL = 1
 export POST_FINAL_REPORT_TCL = $(LO_FLOW)/corner_slack.tcl
