@@ -26,6 +26,9 @@ export FASTROUTE_TCL = $(LO_FLOW)/fastroute.tcl
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
+# Leaves drive at most 8 flip-flops, so buffers above buf_8 only add clock power.
+export CTS_BUF_LIST = sg13g2_buf_2 sg13g2_buf_4 sg13g2_buf_8
+
 # The SDC is read again once the tree is built, so timing repair sees propagated clocks.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(LO_FLOW)/post_cts.tcl
