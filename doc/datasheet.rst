@@ -703,6 +703,9 @@ built the SDC is read again with propagated clocks, and only then is timing repa
    * - CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE
      - 8, 100 um
      - the kit's Liberty allows a fanout of 8 on the clock too
+   * - CTS_BUF_LIST
+     - sg13g2_buf_2, _4 and _8
+     - with every buffer the tree took sg13g2_buf_16 for most leaves
    * - MAKE_TRACKS
      - 0.48 um across, 0.42 um upward, Metal1 to Metal5
      - the platform's tracks miss the cells' grid
@@ -719,7 +722,10 @@ built the SDC is read again with propagated clocks, and only then is timing repa
      - sg13g2_fill_1 and sg13g2_fill_2 (no decap), the flow's metal fill
      -
 
-The figures below come from ``make flow`` and ``signoff sim signoff/lo.toml flow`` on 89c0339, and the
+With the tree limited to buffers up to sg13g2_buf_8 the slacks moved by less than 5 ps, and the flow's
+own estimate of the clock's power at the slow corner fell from 0.73 to 0.47 mW.
+
+The figures below come from ``make flow`` and ``signoff sim signoff/lo.toml flow`` on f9dbe4a, and the
 slacks are the flow's own after extraction of the routed layout.
 
 .. list-table::
@@ -730,13 +736,13 @@ slacks are the flow's own after extraction of the routed layout.
    * - die
      - 278.7 by 278.7 um, with a 17.5 um margin around the core
    * - standard-cell area
-     - 26490 um2 (44% of the core), 23760 um2 after the flow's synthesis
+     - 25500 um2 (43% of the core), 23760 um2 after the flow's synthesis
    * - cells
-     - 1698, of them 227 flip-flops, 73 clock-tree buffers and inverters, 20 hold buffers; 9178 fill cells
+     - 1698, of them 227 flip-flops, 73 clock-tree buffers and inverters and 20 hold buffers, and 9452 fill cells
    * - setup slack, slow / fast
-     - 5.407 / 6.137 ns
+     - 5.403 / 6.135 ns
    * - hold slack, slow / fast
-     - 0.224 / 0.065 ns
+     - 0.225 / 0.066 ns
    * - routing violations
      - 0
    * - KLayout DRC markers
@@ -745,15 +751,17 @@ slacks are the flow's own after extraction of the routed layout.
      - netlists match, 0 errors
 
 The ten DRC markers are the deck's global density rules, judged over the block's own box: Activ at
-23.4% against 35 to 55%, Metal1 to Metal5 at 16 to 34% against 35 to 60% with the flow's metal fill,
+23.0% against 35 to 55%, Metal1 to Metal5 at 16 to 34% against 35 to 60% with the flow's metal fill,
 and the coverage of Metal1 to Metal3 in the 800 um window (densities read with KLayout over the
-GDS). Every other rule of the deck is clean. The kit's own filler fills only inside a seal ring, and a trial at 70%
-utilization still left nine density markers and took GatPoly below its 15%, so the block cannot meet
-these rules alone. The row stays open.
+GDS). Every other rule of the deck is clean. The kit's own full DRC deck (run_drc.py in deep mode,
+a scratch run on f9dbe4a without its antenna checks) flags the same density rules and nothing else.
+The kit's filler fills only inside a seal ring, and a trial at 70% utilization still left nine
+density markers and took GatPoly below its 15%, so these rules are left to the chip's fill. The row
+stays open.
 
-The flow takes about 6 minutes with two threads (``make flow`` on 89c0339 beside other runs, LVS
+The flow takes about 8 minutes with two threads (``make flow`` on f9dbe4a beside other runs, LVS
 40 s of it). The flow bench runs flow/flow.sh again, which finds the flow up to date but writes the
-GDS again and repeats DRC and LVS, about 80 s.
+GDS again and repeats DRC and LVS, 2.3 minutes in the same conditions.
 
 Quadrature outputs
 ------------------

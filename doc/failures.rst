@@ -1288,7 +1288,7 @@ Single write of N went to a manual acquire
 
 Density rules on the routed logic (open)
   The flow's KLayout deck gives ten markers on lo_ctrl's GDS, all of them global density rules over
-  the block's own box. Activ reads 23.4% and Metal1 to Metal5 read 16 to 34% with the flow's metal
+  the block's own box. Activ reads 23.0% and Metal1 to Metal5 read 16 to 34% with the flow's metal
   fill, under the 35% floor. A scratch run at 70% utilization left nine markers and took GatPoly under
   its 15%, and the kit's filler fills only inside a seal ring, so the row waits for the chip's fill.
 
