@@ -1092,10 +1092,12 @@ fifth. The 50 pF on vbias is sized against the model's figure as it stands.
 Power
 -----
 
-The whole chip on transistors near lock at N = 31 draws 26.39 mW at tt (power bench, signoff sim at
-tt of 5d56777, extracted divider, the other blocks schematic): 24.45 mW from vdd, 1.44 mW from vddl
-for the analog blocks, and 0.50 mW for lo_ctrl as its Yosys gate netlist on the kit's standard-cell
-transistor netlists. The redesigned divider takes 5.95 mW and each eight-instance buffer 4.5 mW at
+The whole chip on transistors near lock at N = 31 draws 26.82 mW at tt (power bench, signoff sim at
+tt of 3f6156d, extracted divider, the other blocks schematic): 24.45 mW from vdd, 1.44 mW from vddl
+for the analog blocks, and 0.94 mW for lo_ctrl as its routed netlist from the OpenROAD flow, clock
+tree included and wires left out, on the kit's standard-cell transistor netlists. The Yosys gate
+netlist, whose clock pins the sources drove directly, took 0.50 mW (signoff sim at tt of 5d56777).
+The bench took 14.6 minutes beside other runs, 9.3 of them in the logic's deck. The redesigned divider takes 5.95 mW and each eight-instance buffer 4.5 mW at
 tt (quad bench, mean of the 20 samples of the signoff run of 81fcad6). The buffers drive 100 fF
 per side. The logic runs in a deck of its own at the same corner, with every node started in its
 lock state, because in one deck with the chip it would cost about 0.37 s a point at the oscillator's

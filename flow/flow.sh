@@ -1,5 +1,4 @@
 #!/bin/sh
-# Runs lo_ctrl through the kit's OpenROAD flow under $FLOW_HOME into build/flow/, with DRC and LVS.
 set -e
 
 root=$(cd "$(dirname "$0")/.." && pwd)
