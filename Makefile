@@ -5,19 +5,20 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIZING := $(wildcard sizing/*.py)
 
-.PHONY: all build benches venv layout extracted synth sizing test pytest signoff pending lock-typical presc loop-full crossings tuning-plot refit clean
+.PHONY: all build benches venv layout extracted synth flow sizing test pytest signoff pending lock-typical presc loop-full crossings tuning-plot refit clean
 
 CORNER ?= tt
 GDS := build/gds/quad_div2.gds
 EXTRACTED := build/extracted/quad_div2_merged.spice
 GATES := build/synth/lo_ctrl.sp build/synth/lo_ctrl_lock.ic
+ROUTED_GATES := build/flow/lo_ctrl.sp build/flow/lo_ctrl_lock.ic
 
 all: build
 
-build: venv sizing synth layout extracted
+build: venv sizing synth flow layout extracted
 
-# What the chip's benches read: the divider's extraction and the logic's gate netlist.
-benches: venv synth extracted
+# What the chip's benches read: the divider's extraction and the logic's routed gate netlist.
+benches: venv extracted flow
 
 venv: $(VENV)/installed
 
@@ -47,6 +48,19 @@ $(GATES) &: $(wildcard rtl/*.sv) flow/synth.tcl flow/gate_netlist.py flow/lock_s
 	yosys -q -l build/synth/yosys.log -c flow/synth.tcl
 	$(PYTHON) flow/gate_netlist.py build/synth/lo_ctrl.v build/synth/lo_ctrl.sp
 	$(PYTHON) flow/lock_state.py build/synth/lo_ctrl.v build/synth/lo_ctrl_lock.ic
+
+# lo_ctrl through the kit's OpenROAD flow, and its routed netlist and lock state for the power bench. The
+# ports keep the synthesised order, which the power bench's deck follows.
+ROUTED := build/flow/results/ihp-sg13g2/lo_ctrl/base/6_final.v
+
+flow: $(ROUTED_GATES)
+
+# The stock flow skips the steps that are up to date, but it writes the GDS again and reruns DRC and
+# LVS, so it is only started when the RTL or the flow's own files change.
+$(ROUTED_GATES) &: $(GATES) $(wildcard flow/orfs/*) flow/flow.sh | venv
+	sh flow/flow.sh
+	$(PYTHON) flow/gate_netlist.py $(ROUTED) build/flow/lo_ctrl.sp --port-order build/synth/lo_ctrl.v
+	$(PYTHON) flow/lock_state.py $(ROUTED) build/flow/lo_ctrl_lock.ic
 
 # The sizing scripts share nothing, so they run side by side; each one's output, errors included,
 # goes to build/sizing/NAME.txt, and a failed script's output is printed.

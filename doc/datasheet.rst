@@ -689,6 +689,97 @@ In the logic bench runs of 2a8fb80, one fit at a time (``benches/logic/run.py --
 case passed at the three fits (51 case runs), and the reset test found no unknown output or register
 bit during or after reset, with the clock running and stopped.
 
+Implementation
+~~~~~~~~~~~~~~
+
+lo_ctrl is placed and routed by the kit's stock OpenROAD flow (the ORFS ihp-sg13g2 platform) through
+flow/flow.sh, from synthesis with read_slang to the finish step. The flow's KLayout DRC then runs on
+the routed GDS, and the kit's KLayout LVS deck (deep mode) compares it with the flow's CDL of the
+routed netlist and the kit's standard-cell CDL. The flow's own LVS target is not used, because the
+platform names no LVS deck for it.
+
+Timing is repaired and judged at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners
+in one session, with a 5% derate early and late on cells and nets. clk and fb4 are both 87.5 MHz
+clocks. They meet only through two-flop synchronisers and a count that is read while it stands
+still, so the SDC gives each direction of the crossing a bound of one period without clock latency
+and no hold check. Inputs and outputs have 20% of the period against clk. After the clock tree is
+built the SDC is read again with propagated clocks, and only then is timing repaired.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Reason
+   * - CORNERS
+     - slow fast
+     - without it the flow repairs one corner
+   * - CORE_UTILIZATION, PLACE_DENSITY
+     - 40%, 0.65
+     -
+   * - CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE
+     - 8, 100 um
+     - the kit's Liberty allows a fanout of 8 on the clock too
+   * - CTS_BUF_LIST
+     - sg13g2_buf_2, _4 and _8
+     - with every buffer the tree took sg13g2_buf_16 for most leaves
+   * - MAKE_TRACKS
+     - 0.48 um across, 0.42 um upward, Metal1 to Metal5
+     - the platform's tracks miss the cells' grid
+   * - FASTROUTE_TCL
+     - layer adjustment 0.3, Metal2 to Metal5
+     -
+   * - SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL
+     - 1, SDC read again, then repair and legalisation
+     - repair sees propagated clocks
+   * - HOLD_SLACK_MARGIN
+     - 0.05 ns
+     -
+   * - FILL_CELLS, USE_FILL
+     - sg13g2_fill_1 and sg13g2_fill_2 (no decap), the flow's metal fill
+     -
+
+With the tree limited to buffers up to sg13g2_buf_8 the slacks moved by less than 5 ps, and the flow's
+own estimate of the clock's power at the slow corner fell from 0.73 to 0.47 mW.
+
+The figures below come from ``make flow`` and ``signoff sim signoff/lo.toml flow`` on f9dbe4a, and the
+slacks are the flow's own after extraction of the routed layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - die
+     - 278.7 by 278.7 um, with a 17.5 um margin around the core
+   * - standard-cell area
+     - 25500 um2 (43% of the core), 23760 um2 after the flow's synthesis
+   * - cells
+     - 1698, of them 227 flip-flops, 73 clock-tree buffers and inverters and 20 hold buffers, and 9452 fill cells
+   * - setup slack, slow / fast
+     - 5.403 / 6.135 ns
+   * - hold slack, slow / fast
+     - 0.225 / 0.066 ns
+   * - routing violations
+     - 0
+   * - KLayout DRC markers
+     - 10, all global density rules
+   * - LVS
+     - netlists match, 0 errors
+
+The ten DRC markers are the deck's global density rules, judged over the block's own box: Activ at
+23.0% against 35 to 55%, Metal1 to Metal5 at 16 to 34% against 35 to 60% with the flow's metal fill,
+and the coverage of Metal1 to Metal3 in the 800 um window (densities read with KLayout over the
+GDS). Every other rule of the deck is clean. The kit's own full DRC deck (run_drc.py in deep mode,
+a scratch run on f9dbe4a without its antenna checks) flags the same density rules and nothing else.
+The kit's filler fills only inside a seal ring, and a trial at 70% utilization still left nine
+density markers and took GatPoly below its 15%, so these rules are left to the chip's fill. The row
+stays open.
+
+The flow takes about 8 minutes with two threads (``make flow`` on f9dbe4a beside other runs, LVS
+40 s of it). The flow bench runs flow/flow.sh again, which finds the flow up to date but writes the
+GDS again and repeats DRC and LVS, 2.3 minutes in the same conditions.
+
 Quadrature outputs
 ------------------
 
@@ -1018,10 +1109,12 @@ fifth. The 50 pF on vbias is sized against the model's figure as it stands.
 Power
 -----
 
-The whole chip on transistors near lock at N = 31 draws 26.39 mW at tt (power bench, signoff sim at
-tt of 5d56777, extracted divider, the other blocks schematic): 24.45 mW from vdd, 1.44 mW from vddl
-for the analog blocks, and 0.50 mW for lo_ctrl as its Yosys gate netlist on the kit's standard-cell
-transistor netlists. The redesigned divider takes 5.95 mW and each eight-instance buffer 4.5 mW at
+The whole chip on transistors near lock at N = 31 draws 26.82 mW at tt (power bench, signoff sim at
+tt of 3f6156d, extracted divider, the other blocks schematic): 24.45 mW from vdd, 1.44 mW from vddl
+for the analog blocks, and 0.94 mW for lo_ctrl as its routed netlist from the OpenROAD flow, clock
+tree included and wires left out, on the kit's standard-cell transistor netlists. The Yosys gate
+netlist, whose clock pins the sources drove directly, took 0.50 mW (signoff sim at tt of 5d56777).
+The bench took 14.6 minutes beside other runs, 9.3 of them in the logic's deck. The redesigned divider takes 5.95 mW and each eight-instance buffer 4.5 mW at
 tt (quad bench, mean of the 20 samples of the signoff run of 81fcad6). The buffers drive 100 fF
 per side. The logic runs in a deck of its own at the same corner, with every node started in its
 lock state, because in one deck with the chip it would cost about 0.37 s a point at the oscillator's
@@ -1090,5 +1183,5 @@ list, which CI prints. The main ones for a user are these.
 - the I/Q phase error on the extracted divider (3.34 degrees worst at ss_hot against 2);
 - the static phase error at ss_hot and ff_cold, the detector gain near lock, and the pump's up/down
   mismatch;
-- the logic's OpenROAD flow;
+- the global density rules on the logic's routed layout;
 - the failures at the crossings above.
