@@ -12,20 +12,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.loop.fit import SEED  # noqa: E402
-from benches.loop.netlist import START_GUESSES, BenchError as TopError, run_top  # noqa: E402
 from measure.power import cycle_window, supply_power, total_power  # noqa: E402
 from measure.wave import MeasureError, frequency, read_wrdata  # noqa: E402
 from sim.ngspice import (PDK_ROOT, SimulationError, cells, corner_from_env, corner_named, header,  # noqa: E402
                          run)
 
 CHIP_DECK = ROOT / "benches" / "power.sp"
-# The chip's deck starts from SEED, the loop bench's stored operating point of the whole top
-# (benches/loop.py --write-seed). From no start the chip's operating point failed at tt with the
-# extracted divider (signoff run of 2e24ee7: every stepping method ended on the core pair), and from
-# the seed it converges.
-# From the seed the chip's operating point converged for op but not for the transient's own at tt
-# (signoff run of 81fcad6); with noopiter, which goes straight to gmin stepping, it converged.
-CHIP_GUESSES = (".option noopiter",) + tuple(guess for guess in START_GUESSES if guess != ".option noopiter")
 GATES = ROOT / "build" / "synth" / "lo_ctrl.sp"
 LOCK_STATE = ROOT / "build" / "synth" / "lo_ctrl_lock.ic"
 STDCELLS = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
@@ -146,6 +138,29 @@ wrdata logic.dat v(clk) i(Vddl) v(clk_drive) i(Vclk) v(fb4_drive) i(Vfb4) v(band
 """
 
 
+def check_operating_point(log):
+    """The chip deck's operating point must come from source stepping. A transient operating point
+    is a fallback whose end state need not be a DC solution, so it fails the bench."""
+    if "Transient op started" in log:
+        raise BenchError("the chip's operating point fell back to a transient operating point, because "
+                         "source stepping failed; see chip.log")
+    if "Source stepping completed" not in log:
+        raise BenchError("chip.log does not show the chip's operating point found by source stepping")
+
+
+def run_chip(corner, folder):
+    (Path(folder) / "chip.log").unlink(missing_ok=True)
+    try:
+        chip_run, _ = run(chip_deck(corner), folder, "chip", outputs=("power.dat",), stops=True)
+    except SimulationError:
+        log = Path(folder) / "chip.log"
+        if log.is_file():
+            check_operating_point(log.read_text())
+        raise
+    check_operating_point(chip_run.log)
+    return chip_run
+
+
 # REDUCTION
 
 def code(wave, prefix, bits, level):
@@ -220,12 +235,12 @@ def main():
             folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "power" / corner.name))
         # The logic runs in a deck of its own at its own time step, because its 16 thousand devices
         # at the oscillator's 1.8 ps step would take over an hour.
-        chip_run, _ = run_top(chip_deck(corner), folder, "chip", outputs=("power.dat",), guesses=CHIP_GUESSES)
+        chip_run = run_chip(corner, folder)
         logic_run, _ = run(logic_deck(corner), folder, "logic", outputs=("logic.dat",))
         chip = chip_figures(folder / "power.dat", corner.vdd, corner.vddl)
         logic = logic_figures(folder / "logic.dat", corner.vddl)
         result = figures(chip, logic)
-    except (BenchError, TopError, SimulationError, MeasureError) as exc:
+    except (BenchError, SimulationError, MeasureError) as exc:
         print(f"power: {exc}", file=sys.stderr)
         return 1
     for name, value in result.items():

@@ -60,10 +60,24 @@ Cfb_ok fb_ok 0 3f
 * START-UP KICK
 Ikick xtop.tp xtop.tn pulse(0 1m 100p 10p 10p 20p 1)
 
+* START HOLD
+* The filter input is held at the stored seed's vctrl through 100 Ohm until 0.9 ns. The PFD rests
+* with dn set, so with the pump on and the filter free the pump pulls vctrl to ground at DC, and
+* source stepping then fails.
+Vstart start_drive 0 dc 0.35
+Rstart start_drive xtop.cpout 100
+
 .control
 set num_threads=1
+* Source stepping alone. Plain Newton and gmin stepping end in NaN in an npn13G2 thermal node on this
+* deck, even from its own solution. The transient operating point is cut to 0.1 ns, so that a
+* fallback ends at once and the bench fails it from the log.
+optran 1 0 1 2e-12 1e-10 0
 option method=trap
+stop when time = 0.9n
 tran 2p 24n 0 1.8p
+alter rstart = 1e12
+resume
 wrdata power.dat v(ref) i(Vdd) i(Vddl) v(xtop.tp) v(xtop.tn)
 .endc
 .end

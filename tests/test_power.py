@@ -270,3 +270,52 @@ def test_chip_deck_starts_from_the_stored_seed(monkeypatch, tmp_path):
     monkeypatch.setattr(power, "SEED", tmp_path / "missing.ns")
     with pytest.raises(power.BenchError, match="missing"):
         power.chip_deck(corner_named("tt"))
+
+
+# CHIP OPERATING POINT
+
+SOURCE_STEPPING = "Note: Starting source stepping\nNote: Source stepping completed\nInitial Transient Solution\n"
+FALLBACK = ("Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\n"
+            "Note: Transient op finished successfully\n")
+
+
+def test_operating_point_from_source_stepping_passes():
+    from benches.power import check_operating_point
+
+    check_operating_point(SOURCE_STEPPING)
+
+
+def test_transient_fallback_and_missing_note_fail():
+    from benches.power import BenchError, check_operating_point
+
+    with pytest.raises(BenchError, match="transient operating point"):
+        check_operating_point(FALLBACK)
+    with pytest.raises(BenchError, match="transient operating point"):
+        check_operating_point(SOURCE_STEPPING + "Note: Transient op started\n")
+    with pytest.raises(BenchError, match="source stepping"):
+        check_operating_point("Initial Transient Solution\n")
+    with pytest.raises(BenchError):
+        check_operating_point("")
+
+
+def test_chip_run_fails_clearly_on_a_failed_operating_point(monkeypatch, tmp_path):
+    import benches.power as power
+    from sim.ngspice import SimulationError, corner_named
+
+    def failed(deck, folder, name, outputs=(), stops=False):
+        (folder / f"{name}.log").write_text(FALLBACK + "Error: Transient op failed, timestep too small\n")
+        raise SimulationError("ngspice failed")
+
+    monkeypatch.setattr(power, "run", failed)
+    with pytest.raises(power.BenchError, match="transient operating point"):
+        power.run_chip(corner_named("tt"), tmp_path)
+
+
+def test_chip_deck_holds_the_filter_until_the_control_block_opens_it():
+    from benches.power import chip_deck
+    from sim.ngspice import corner_named
+
+    head, _, control = chip_deck(corner_named("tt")).partition("\n.control\n")
+    assert "Rstart start_drive xtop.cpout 100" in head.splitlines()
+    assert control.index("tran ") < control.index("alter rstart = 1e12") < control.index("resume")
+    assert "optran 1 0 1 " in control
