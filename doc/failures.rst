@@ -1269,6 +1269,22 @@ Logic's lock state lost in the power bench
   now forced with .ic from a gate-level run in lock, and the logic runs in a deck of its own at its
   own time step (one deck with the chip would cost about 0.37 s a point at the oscillator's step).
 
+Power bench's operating point by the transient fallback
+  In the clean-clone CI run of 13feadb the chip deck of the power bench failed gmin and source
+  stepping at tt, fell back to ngspice's transient operating point and ran past its 12 minutes. Our
+  signoff sim at tt of 13feadb took the same fallback and gave 26.39 mW with vctrl near 0 V at the
+  start. The PFD rests with dn set, so with the pump on and the filter free the pump pulls vctrl to
+  ground at DC, and source stepping then fails. Plain Newton and gmin stepping end in NaN in an
+  npn13G2 thermal node on this deck even from its own solution (scratch op runs at tt), so neither
+  the order of the starting guesses nor noopiter could make it converge the same way every time.
+
+  The bench now holds the filter input at the seed's 0.35 V through 100 Ohm, which the control block
+  opens at 0.9 ns, and goes straight to source stepping. That converged in about 25 s with holds of
+  0.30, 0.35 and 0.40 V, and failed without the hold. The transient fallback is cut to 0.1 ns, and
+  the bench fails with a message when its log shows the fallback. The power is unchanged at 26.39 mW
+  (signoff sim at tt of 85fe39e, extracted divider). That run took 7.7 minutes (chip 218 s, logic
+  244 s), and the bench now has 15 minutes.
+
 Logic
 -----
 
