@@ -1281,9 +1281,10 @@ Power bench's operating point by the transient fallback
   The bench now holds the filter input at the seed's 0.35 V through 100 Ohm, which the control block
   opens at 0.9 ns, and goes straight to source stepping. That converged in about 25 s with holds of
   0.30, 0.35 and 0.40 V, and failed without the hold. The transient fallback is cut to 0.1 ns, and
-  the bench fails with a message when its log shows the fallback. The power is unchanged at 26.39 mW
-  (signoff sim at tt of 85fe39e, extracted divider). That run took 7.7 minutes (chip 218 s, logic
-  244 s), and the bench now has 15 minutes.
+  the bench fails with a message when its log shows the fallback (a run with the hold opened from the
+  start failed so after 252 s). The power is unchanged at 26.39 mW (signoff sim at tt of 85fe39e,
+  extracted divider). That run took 7.7 minutes (chip 218 s, logic 244 s), and the bench now has 15
+  minutes.
 
 Logic
 -----
