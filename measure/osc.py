@@ -203,3 +203,32 @@ def gain_spread(voltages, freqs):
     if mean == 0:
         raise MeasureError("the band does not tune")
     return float(np.min(local / mean)), float(np.max(local / mean))
+
+
+def tracking_walk(code, levels):
+    """Code that lo_ctrl's tracking holds at the end of one temperature step.
+
+    code is carried in from the step before and levels holds amp_hi as a share of vddl at each
+    decision in order. A share of one half or more reads high and lowers the code by one, and the
+    walk ends at the first low share or at code 0, so only its last decision may leave it.
+    """
+    if not levels:
+        raise MeasureError("a step without an amp_hi decision")
+    for index, level in enumerate(levels):
+        if not -0.05 <= level <= 1.05:
+            raise MeasureError(f"amp_hi level {level!r} at decision {index} is outside the supply")
+        moves = level >= 0.5 and code > 0
+        if moves == (index == len(levels) - 1):
+            raise MeasureError(f"the walk from code {code} does not end at decision {len(levels) - 1}")
+        if moves:
+            code -= 1
+    return code
+
+
+def sweep_worst(waves, start):
+    """Largest base-collector voltage and narrowest amplitude a side over a set of runs."""
+    if not waves:
+        raise MeasureError("no runs to take the worst of")
+    peak = max(base_collector_peak(wave, start) for wave in waves)
+    least = min(amplitude_least(wave, start) for wave in waves)
+    return peak, least
