@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure.osc import WAVE_NAMES, base_collector_peak, sweep_worst, tracking_walk, trim_search  # noqa: E402
+from measure.osc import WAVE_NAMES, sweep_worst, tracking_walk, trim_search  # noqa: E402
 from measure.wave import MeasureError, read_wrdata  # noqa: E402
 
 TRIM_BITS = 5
@@ -91,22 +91,18 @@ def main(arguments):
     try:
         record = read_record(folder / "tracking_record.txt")
         codes = held_codes(record)
-        peaks, amplitudes, entries = [], [], []
+        peaks, amplitudes = [], []
         for step, code in enumerate(codes):
             names = [f"tracking_s{step}_low.dat", f"tracking_s{step}_t{code}_mid.dat", f"tracking_s{step}_high.dat"]
             peak, least = sweep_worst([read_wrdata(folder / name, WAVE_NAMES) for name in names], SETTLED_FROM)
             peaks.append(peak)
             amplitudes.append(least)
-            entry_code = record["runs"][step][0][1]
-            entry = read_wrdata(folder / f"tracking_s{step}_t{entry_code}_mid.dat", WAVE_NAMES)
-            entries.append(base_collector_peak(entry, SETTLED_FROM))
     except MeasureError as error:
         print(f"osc_tracking: {error}", file=sys.stderr)
         return 1
 
     print(f"bc_margin_mv = {-1000 * max(peaks):.1f}")
     print(f"amp_min_mv = {1000 * min(amplitudes):.1f}")
-    print(f"entry_bc_margin_mv = {-1000 * max(entries):.1f}")
     print(f"trim_code_hot = {codes[0]}")
     print(f"trim_code_cold = {codes[-1]}")
     print(f"band = {record['band']}")

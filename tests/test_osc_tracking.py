@@ -86,7 +86,10 @@ def run_wave(swing):
 
 
 def write_tracking_run(folder, swings=None, skip=None):
-    """Search to code 7 at 105 C, then code 6 held at 32.5 C and code 5 at -40 C."""
+    """Search to code 7 at 105 C, then code 6 held at 32.5 C and code 5 at -40 C.
+
+    A run with amp_hi high swings 0.24 V, which the held codes' figures must leave out.
+    """
     swings = swings or {}
     lines = ["start", SETUP]
     for trial, level in ((16, 1.2), (8, 1.2), (4, 0.0), (6, 0.0), (7, 0.1)):
@@ -118,8 +121,6 @@ def test_script_known_run(tmp_path):
     figures = figures_of(run_script(tmp_path))
     assert figures["bc_margin_mv"] == pytest.approx(80.0, abs=0.1)
     assert figures["amp_min_mv"] == pytest.approx(200.0, abs=0.2)
-    # the runs with amp_hi high swing 0.24 V before the walk lowers the code
-    assert figures["entry_bc_margin_mv"] == pytest.approx(1000 * (0.4 - 0.24 * 1.6), abs=0.1)
     assert figures["trim_code_hot"] == 7
     assert figures["trim_code_cold"] == 5
     assert figures["step1_trim_code"] == 6
