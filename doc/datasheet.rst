@@ -109,6 +109,51 @@ changed what the HBT pair and the kit require.
   1.4 V (minimum). The base is kept at a low DC impedance, and the osc bench holds the peak VCE at
   1.6 V or less and shows that the base current never reverses over a cycle.
 
+Trim tracking while cooling
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In lock, lo_ctrl lowers the trim by one code every 32 clock cycles while amp_hi is set, and never
+raises it, because a cooling core sees a larger base-collector swing. The osc_tracking bench runs
+this on transistors in band 4, where lo_ctrl searches the trim. It searches the trim at 105 C with
+vctrl at vddl/2, as the logic does, and then cools the core to -40 C in ten steps of 14.5 C. ngspice
+keeps one temperature through a transient, so each step is a run of its own at its temperature that
+starts from the code that the previous step held, and each step lowers the code while amp_hi reads
+high. The base-collector margin and the amplitude are read at the held code at the window's ends and
+middle, with the definitions of the osc bench's rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (osc_tracking bench, schematic, signoff sim at each corner of 1ccab62)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - trim code held at 105 C and at -40 C
+     - 10 and 9
+     - 15 and 13
+     - 7 and 6
+   * - least base-collector margin over the sweep (at least 0 mV)
+     - 48.8 mV at 90.5 C
+     - 51.9 mV at 76 C
+     - 35.6 mV at 90.5 C
+   * - least amplitude a side over the sweep (at least 150 mV)
+     - 181.7 mV at 76 C
+     - 185.7 mV at -11 C
+     - 180.6 mV at 76 C
+
+The least margin comes at the last step before the code drops, and the least amplitude at the first
+step after it. At ff_cold, step 0 and step 10 give the same codes and figures as band 4 of the osc
+bench at 105 C and -40 C (signoff sim of 13feadb, whose osc deck is unchanged), so the temperature
+that the deck sets acts as the one that signoff sets.
+
+Every amp_hi decision here and in the osc bench is read at the end of a 1.8 ns run, while the logic
+waits 366 ns. At ss_hot in band 4 and 105 C the peak detector's comparator flips only at 1.94 and
+2.46 ns at codes 15 and 14, so the logic would hold code 13 where the table gives 15. The amplitude
+at a fixed code also falls by another 9 to 18 mV over the 366 ns as the tail mirror and vbias settle
+(scratch runs of the same deck, schematic). The margins above are therefore on the safe side, and
+the amplitudes are not. After the full dwell, code 13 leaves 169.2 mV a side at 105 C and 176.1 mV at
+-40 C in the middle of the window.
+
 Loop
 ----
 
@@ -1074,4 +1119,6 @@ list, which CI prints. The main ones for a user are these.
 - the static phase error at ss_hot and ff_cold, the detector gain near lock, and the pump's up/down
   mismatch;
 - the logic's OpenROAD flow;
+- the oscillator benches' trim decisions, which read amp_hi after 1.8 ns where the logic waits
+  366 ns, so the logic leaves less amplitude than those benches give;
 - the failures at the crossings above.

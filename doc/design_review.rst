@@ -105,7 +105,8 @@ Second reading (R1 to R6)
      - lo_ctrl keeps peakdet enabled in lock and steps the trim down one code at a time while
        amp_hi is high. An osc case trims at 105 C and then cools to -40 C with this tracking.
      - logic bench cases cooling_after_trim and trim_tracking (model with the osc bench's slope);
-       the osc case trimmed at 105 C and cooled to -40 C on transistors is open
+       the osc_tracking bench's rows tracking_bc_margin and tracking_amplitude, trimmed at 105 C
+       and cooled to -40 C on transistors at every corner
    * - R2
      - One bandwidth printed per ratio can pass a two-sided row although a swept lock point
        misses 3 or 7 MHz.

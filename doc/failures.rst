@@ -106,6 +106,15 @@ Filtering the bias noise
   ss_hot and -40 C. It is now sized at ss_hot. The quiet line's feed was later doubled to 40 uA (see
   "Quiet line not settled when the timer tripped" under Bias).
 
+Trim decisions read before amp_hi settles (open)
+  The osc and osc_tracking benches read amp_hi at the end of a 1.8 ns run. The peak detector's
+  comparator starts each run from rest, and with 14 to 23 mV of overdrive it flips only at 1.94 to
+  2.46 ns (ss_hot, 105 C, band 4, codes 15 and 14). Both codes read low in the benches and high
+  through the 366 ns that the logic waits, so the logic holds code 13 where the benches hold 15. The
+  amplitude at a fixed code also keeps falling for a few hundred nanoseconds as the tail mirror's gate
+  filter and vbias settle, by 9 to 18 mV. A decision run as long as the logic's costs about 580 s of
+  transient a code at ss_hot, so the benches are not mended yet.
+
 Quadrature divider and LO buffers
 ---------------------------------
 
