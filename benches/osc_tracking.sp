@@ -34,6 +34,8 @@ alter Vctrl dc = window_mid
 * TRIM SEARCH AT 105 C
 * ngspice holds one temperature through an analysis, so each step of the sweep is a run of its own
 * at the option temp that the control block sets. A failed measure leaves -1, which the script rejects.
+* amp_hi is read after 1.8 ns, where the logic waits 366 ns. Near the threshold the peak detector's
+* comparator can still be turning over then, so a decision may read low where the logic sees high.
 option temp = $&hot
 while bit >= 1
   let trial = code + bit

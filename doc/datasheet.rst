@@ -147,12 +147,15 @@ bench at 105 C and -40 C (signoff sim of 13feadb, whose osc deck is unchanged), 
 that the deck sets acts as the one that signoff sets.
 
 Every amp_hi decision here and in the osc bench is read at the end of a 1.8 ns run, while the logic
-waits 366 ns. At ss_hot in band 4 and 105 C the peak detector's comparator flips only at 1.94 and
-2.46 ns at codes 15 and 14, so the logic would hold code 13 where the table gives 15. The amplitude
-at a fixed code also falls by another 9 to 18 mV over the 366 ns as the tail mirror and vbias settle
-(scratch runs of the same deck, schematic). The margins above are therefore on the safe side, and
-the amplitudes are not. After the full dwell, code 13 leaves 169.2 mV a side at 105 C and 176.1 mV at
--40 C in the middle of the window.
+waits 366 ns, and amp_hi has not always settled by then (scratch runs of the same deck at ss_hot,
+schematic). In band 4 at 105 C the peak detector's comparator flips only at 1.94 and 2.46 ns at codes
+15 and 14, so the logic would hold code 13 where the table gives 15. In band 0 at -40 C the start-up
+overshoot sets amp_hi at code 9 for the first nanoseconds, so the logic would hold at least 9 where
+the osc bench holds 8. At a fixed code the amplitude also falls by another 9 to 18 mV over the
+366 ns as the tail mirror and vbias settle, and the margin rises with it. After the full dwell,
+code 13 in band 4 leaves 169.2 mV a side at 105 C and 176.1 mV at -40 C in the middle of the window,
+and the amplitude_floor row's worst point (band 0, code 8, vctrl 0.3 V, -40 C) falls from 163.1 to
+150.0 mV. Code 9, which the logic would hold there, leaves 165.5 mV.
 
 Loop
 ----
@@ -1120,5 +1123,5 @@ list, which CI prints. The main ones for a user are these.
   mismatch;
 - the logic's OpenROAD flow;
 - the oscillator benches' trim decisions, which read amp_hi after 1.8 ns where the logic waits
-  366 ns, so the logic leaves less amplitude than those benches give;
+  366 ns, so the logic's codes and amplitudes differ from those benches' figures;
 - the failures at the crossings above.

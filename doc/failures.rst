@@ -107,13 +107,14 @@ Filtering the bias noise
   "Quiet line not settled when the timer tripped" under Bias).
 
 Trim decisions read before amp_hi settles (open)
-  The osc and osc_tracking benches read amp_hi at the end of a 1.8 ns run. The peak detector's
-  comparator starts each run from rest, and with 14 to 23 mV of overdrive it flips only at 1.94 to
-  2.46 ns (ss_hot, 105 C, band 4, codes 15 and 14). Both codes read low in the benches and high
-  through the 366 ns that the logic waits, so the logic holds code 13 where the benches hold 15. The
-  amplitude at a fixed code also keeps falling for a few hundred nanoseconds as the tail mirror's gate
-  filter and vbias settle, by 9 to 18 mV. A decision run as long as the logic's costs about 580 s of
-  transient a code at ss_hot, so the benches are not mended yet.
+  The osc and osc_tracking benches read amp_hi at the end of a 1.8 ns run, and amp_hi has not always
+  settled by then (ss_hot, scratch runs of 366 ns). In band 4 at 105 C the peak detector's comparator
+  starts from rest and flips only at 1.94 and 2.46 ns at codes 15 and 14, so the logic holds code 13
+  where the benches hold 15. In band 0 at -40 C the start-up overshoot sets amp_hi at code 9 for the
+  first nanoseconds, so the logic holds at least 9 where the osc bench holds 8. The amplitude at a
+  fixed code also keeps falling for a few hundred nanoseconds as the tail mirror's gate filter and
+  vbias settle, by 9 to 18 mV. A decision run as long as the logic's costs about 580 s of transient a
+  code at ss_hot, so the benches are not mended yet.
 
 Quadrature divider and LO buffers
 ---------------------------------
