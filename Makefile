@@ -17,8 +17,9 @@ all: build
 
 build: venv sizing synth flow layout extracted
 
-# What the chip's benches read: the divider's extraction and the logic's routed gate netlist.
-benches: venv extracted flow
+# What the chip's benches read: the divider's extraction and the logic's gate netlist. The power bench
+# and the flow bench also need the routed logic (flow), which only make test waits for.
+benches: venv synth extracted
 
 venv: $(VENV)/installed
 
@@ -78,7 +79,7 @@ sizing: venv
 	done; exit $$status
 
 # The unit tests run beside signoff, on one thread of the eight, and their output follows its own.
-test: benches
+test: benches flow
 	@mkdir -p build
 	@status=0; \
 	  $(PYTHON) -m pytest -q > build/pytest.log 2>&1 & unit=$$!; \
@@ -87,7 +88,7 @@ test: benches
 	  echo "Unit tests (python -m pytest -q, run beside signoff):"; cat build/pytest.log; \
 	  $(MAKE) --no-print-directory pending; exit $$status
 
-pytest: benches
+pytest: benches flow
 	$(PYTHON) -m pytest -q
 
 signoff:
