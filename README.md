@@ -87,17 +87,31 @@ which CI prints.
 
 ## Commands
 
-On a fresh machine with the kit under `$PDK_ROOT`, the kit's OpenROAD flow under `$FLOW_HOME`, ngspice,
-Icarus, Yosys and `signoff` installed:
+The project needs these tools on the machine, none of which comes from a package registry:
+
+| Tool | Used for |
+|---|---|
+| IHP SG13G2 kit under `$PDK_ROOT` | device models, standard cells, KLayout DRC and LVS decks |
+| OpenROAD and the kit's OpenROAD flow (ORFS) under `$FLOW_HOME` | lo_ctrl's floorplan, placement, clock tree and routing |
+| ngspice (with XSPICE and d_cosim) | every bench |
+| Icarus Verilog (iverilog, vvp) | the logic bench, the loop bench's lo_ctrl and the lock state of the gate netlist |
+| Yosys (read_slang built in) | synthesis |
+| KLayout, with its Python module in `$PYTHON_EXE` | the divider's layout cells, the flow's DRC and the kit's LVS |
+| `signoff`, with Magic | sign-off, and the divider's extraction |
+| python3 with venv, make, patch, rsync | the scripts, the build and the planted faults |
+
+The Python packages (numpy, matplotlib, pytest, cocotb, gdstk) go into a virtual environment under
+`build/`. With these in place, on a fresh clone:
 
 ```
 make lock-typical
 ```
 
-sets up the Python packages in a virtual environment under `build/`, synthesises the logic, runs the
-loop bench at the typical corner, prints its figures, draws the lock transient to
-`doc/img/lock_transient.png` and names the rows of that run that are not met. On 32748a5 the loop
-locked at tt, the plot was drawn and the target named settling_agreement as not met.
+sets up the Python packages, synthesises the logic, draws and extracts the divider, runs the loop
+bench at the typical corner, prints its figures, draws the lock transient to
+`doc/img/lock_transient.png` and names the rows of that run that are not met. On a fresh clone of
+60c9d6f with an empty HOME it exited 0: the loop locked at tt, the plot was drawn and no row was
+named as not met.
 
 ```
 make test
