@@ -7,6 +7,7 @@ results=$work/results/ihp-sg13g2/lo_ctrl/base
 threads=${FLOW_THREADS:-2}
 : "${FLOW_HOME:?FLOW_HOME must point at the OpenROAD flow}"
 : "${PDK_ROOT:?PDK_ROOT must point at the kit}"
+: "${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module, for the kit's LVS deck}"
 
 # The stock flow tracks the RTL but not its settings, so a changed setting starts the run again.
 if [ -f "$results/6_final.gds" ] && [ -n "$(find "$root/flow/orfs" -newer "$results/6_final.gds")" ]; then
@@ -25,7 +26,7 @@ if [ ! -f "$work/lvs/run/6_final.lvsdb" ] || [ "$results/6_final.gds" -nt "$work
   cat "$results/6_final.cdl" "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl" \
     > "$work/lvs/lo_ctrl.cdl"
   rm -rf "$work/lvs/run"
-  "${PYTHON_EXE:-python3}" "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py" \
+  "$PYTHON_EXE" "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py" \
     --layout="$results/6_final.gds" --netlist="$work/lvs/lo_ctrl.cdl" --run_dir="$work/lvs/run" \
     --topcell=lo_ctrl --run_mode=deep > "$work/lvs/lvs.log" 2>&1 || echo "flow: LVS exited with $?, see $work/lvs/lvs.log"
 fi
