@@ -85,9 +85,15 @@ presc:
 	@mkdir -p runs/presc
 	signoff sim signoff/lo.toml presc --corner $(CORNER) | tee runs/presc/$(CORNER).txt
 
-loop-full:
-	@mkdir -p runs/loop_full
-	$(PYTHON) benches/loop.py --corner $(CORNER) --form full --length 1.6e-6 | tee runs/loop_full/$(CORNER).txt
+# The whole transistor loop on the cells that signoff gives the loop bench, the extracted divider
+# included (make extracted first). The record keeps the commit, the wall time and the time per point,
+# and a failed or stopped run leaves its record too. LENGTH below 1.6e-6 ends the run before settled lock.
+LENGTH ?= 1.6e-6
+STEP_AT ?= 0.8e-6
+
+loop-full: venv
+	$(PYTHON) benches/loop_full.py --corner $(CORNER) --length $(LENGTH) --step-at $(STEP_AT) \
+	  --out runs/loop_full/$(CORNER).txt --folder build/loop_full/$(CORNER)
 
 # The loop model's committed parameters, model/fitted/CORNER.json, from the model bench at each corner.
 refit: venv

@@ -86,7 +86,8 @@ def main():
     parser.add_argument("--step-at", type=float, default=0.8e-6, help="time of the reference step after the start")
     parser.add_argument("--step", type=float, default=10.0, help="reference phase step in degrees")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2),
-                        help="ngspice runs at a time (the ten cycles beside the divider and settling runs)")
+                        help="ngspice runs at a time (the ten cycles beside the divider and settling runs); with 1 "
+                             "the block runs come before the fit, and MODEL_PARALLEL_RUNS=1 keeps them to one")
     parser.add_argument("--write-seed", action="store_true",
                         help="write the top's operating point at the corner and band as the stored seed, and stop")
     args = parser.parse_args()
@@ -118,6 +119,8 @@ def main():
         tally = Tally()
         with ThreadPoolExecutor(max_workers=1) as side:
             blocks = side.submit(block_parameters, corner, folder / "blocks", tally)
+            if args.jobs == 1:
+                blocks.result()
             fit = fit_oscillator(corner, folder, args.band, lambda message: print(message, flush=True), args.jobs,
                                  tally, preset_lock_voltage(corner, args.band))
 

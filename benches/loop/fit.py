@@ -198,7 +198,7 @@ def fit_oscillator(corner, folder, band, log, jobs=2, tally=None, guess=None):
         nodeset = seed_operating_point(corner, folder, band, middle, tally, nodeset)
         if guess is not None and not tried:
             pair = [guess - FINE_OFFSET, guess + FINE_OFFSET]
-            with ThreadPoolExecutor(max_workers=3) as pool:
+            with ThreadPoolExecutor(max_workers=3 if jobs > 1 else 1) as pool:
                 centre_job = pool.submit(tuning_point, corner, folder, band, middle, f"fit_b{band}_mid", tally, nodeset)
                 pair_jobs = [pool.submit(tuning_point, corner, folder, band, level, f"fit_b{band}_fine{index}", tally,
                                          nodeset) for index, level in enumerate(pair)]
