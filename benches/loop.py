@@ -15,11 +15,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.loop.logic import CLOCK_RATIO, lock_clocks  # noqa: E402
 from benches.loop.fit import SEED, Tally, divider_run, fit_oscillator, seed_operating_point  # noqa: E402
 from benches.loop.netlist import F_LOCK, F_REF, WINDOW_EDGE, BenchError  # noqa: E402
 from benches.model import block_parameters  # noqa: E402
-from benches.loop.report import (SETTLE_RECORD, emit, report_agreement, report_divider, report_fit,  # noqa: E402
-                                 report_settling, report_ten_cycles)
+from benches.loop.report import (SETTLE_RECORD, emit, locked, report_agreement, report_divider,  # noqa: E402
+                                 report_fit, report_settling, report_ten_cycles)
 from benches.loop.runs import full, settling, ten_cycles  # noqa: E402
 from measure.wave import MeasureError  # noqa: E402
 from sim.ngspice import SimulationError, corner_from_env, corner_named  # noqa: E402
@@ -81,8 +82,10 @@ def main():
     parser.add_argument("--phase", type=float, default=10.0, help="starting phase error in degrees")
     # The run's acquisition from 10 degrees still drifted by 0.105 degree over the 32 cycles before a
     # step at 0.55 us at ff_cold, with a time constant of some 85 cycles, so the step comes at 0.8 us.
-    # The record after the step takes 200 cycles more.
-    parser.add_argument("--length", type=float, default=1.45e-6, help="settling run length in seconds")
+    # The record after the step takes 200 cycles more, and the run goes on until lo_ctrl's lock count
+    # has ended, four clocks after it for the synchroniser and the bridges.
+    parser.add_argument("--length", type=float,
+                        help="run length in seconds after the start (default: past lo_ctrl's lock count)")
     parser.add_argument("--step-at", type=float, default=0.8e-6, help="time of the reference step after the start")
     parser.add_argument("--step", type=float, default=10.0, help="reference phase step in degrees")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2),
@@ -94,6 +97,8 @@ def main():
 
     began = time.monotonic()
     try:
+        if args.length is None:
+            args.length = (lock_clocks() + 4) * CLOCK_RATIO / F_REF
         if args.band is not None and not 0 <= args.band <= 7:
             raise BenchError(f"band {args.band} is not a 3-bit code")
         if not 0 < args.step_at < args.length:
@@ -156,7 +161,7 @@ def main():
         emit("bench_minutes", f"{sum(minutes):.2f}", "ngspice run time, summed")
         emit("bench_wall_minutes", f"{(time.monotonic() - began) / 60:.2f}", f"{args.jobs} run(s) at a time")
         if args.form in ("split", "full"):
-            emit("locked", int(all(results)))
+            emit("locked", locked(results))
     except (BenchError, MeasureError, SimulationError) as exc:
         print(f"loop: {exc}", file=sys.stderr)
         return 1

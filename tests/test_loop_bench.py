@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 import benches.loop.report as report
+from benches.loop import logic
 from benches.loop.compare import pfd_reset
 from benches.loop.fit import _lock_from_quadratic, twin_parameters
 from benches.loop.netlist import F_LOCK, BenchError
@@ -66,13 +67,89 @@ def test_too_few_cycles_around_the_step_fail():
         report.settle_after_step(stepped_run(np.full(20, 0.5), np.full(100, 0.5)))
 
 
+def test_the_after_step_decision_is_held_to_the_record():
+    # steady for the 200-cycle record after the step, then drifting in the cycles that follow it
+    after = np.concatenate([np.full(report.SETTLE_RECORD, 0.5), 0.5 + 0.05 * np.arange(100)])
+    first, last, times, _ = report.settle_after_step(stepped_run(np.full(100, 0.5), after))
+    assert (first["locked"], last["locked"]) == (1, 1)
+    assert times.size == 400
+
+
 def test_lock_count_is_lo_ctrl_s_in_reference_cycles():
     source = (ROOT / "rtl" / "lo_ctrl.sv").read_text()
+    acquire = int(re.search(r"AcquireCycles\s*=\s*(\d+)", source).group(1))
     cycles = int(re.search(r"LockCycles\s*=\s*(\d+)", source).group(1))
-    assert report.LOCK_COUNT == 4 * cycles
+    assert logic.lock_clocks() == acquire + cycles == 192
+    assert report.LOCK_COUNT == 4 * (acquire + cycles)
     edges = dict(ref=np.arange(report.LOCK_COUNT))
     assert report.short_of_lock_count(edges) is None
-    assert "shorter than the lock count of 512" in report.short_of_lock_count(dict(ref=np.arange(511)))
+    assert "lock count of 768" in report.short_of_lock_count(dict(ref=np.arange(767)))
+
+
+@pytest.mark.parametrize("missing", ["AcquireCycles", "LockCycles"])
+def test_lock_clocks_need_both_counts(missing):
+    source = "localparam int AcquireCycles = 64;\nlocalparam int LockCycles    = 128;\n"
+    assert logic.lock_clocks(source) == 192
+    with pytest.raises(BenchError, match=missing):
+        logic.lock_clocks(source.replace(missing, "Other"))
+
+
+@pytest.mark.parametrize("results", [[1, 0], [0, 1], [True, False, True]])
+def test_one_run_out_of_lock_leaves_the_bench_unlocked(results):
+    assert report.locked(results) == 0
+
+
+def test_the_bench_is_locked_when_every_run_locked():
+    assert report.locked([1, 1]) == 1
+    assert report.locked([1]) == 1
+    with pytest.raises(MeasureError):
+        report.locked([])
+
+
+# LO_CTRL'S LOCK IN THE SETTLING RUN
+
+def logic_wave(lock_at, band=5, trim=16, vddl=1.2, end=3e-6):
+    """lo_ctrl's outputs after the bridges: cp_en from 0.3 us, lock from lock_at, steady codes."""
+    time = np.linspace(0, end, 3001)
+    wave = dict(time=time, cp_en=np.where(time > 0.3e-6, vddl, 0.0),
+                lock=np.where(time > lock_at, vddl, 0.0) if lock_at is not None else np.zeros_like(time))
+    for bit in range(3):
+        wave[f"band{bit}"] = np.full_like(time, vddl * ((band >> bit) & 1))
+    for bit in range(5):
+        wave[f"trim{bit}"] = np.full_like(time, vddl * ((trim >> bit) & 1))
+    return dict(wave=wave, start=0.3e-6)
+
+
+@pytest.mark.parametrize("band, trim", [(5, 16), (2, 9), (6, 1)])
+def test_logic_lock_time_and_codes(band, trim):
+    found = report.logic_lock(logic_wave(2.5e-6, band, trim))
+    assert found["lock"] == 1
+    assert found["time"] * 1e6 == pytest.approx(2.2, abs=2e-3)
+    assert (found["band"], found["trim"]) == (band, trim)
+
+
+def test_no_lock_output_gives_no_time():
+    found = report.logic_lock(logic_wave(None))
+    assert (found["lock"], found["time"], found["band"], found["trim"]) == (0, None, 5, 16)
+
+
+def test_a_lock_lost_before_the_end_is_not_held():
+    stats = logic_wave(2.5e-6)
+    stats["wave"]["lock"][-100:] = 0.0
+    found = report.logic_lock(stats)
+    assert found["lock"] == 0
+    assert found["time"] * 1e6 == pytest.approx(2.2, abs=2e-3)
+
+
+def test_settling_report_prints_lo_ctrl_s_lock(tmp_path, capsys):
+    stats = stepped_run(np.full(400, 0.5), np.full(400, 0.5))
+    stats["wave"] = logic_wave(2.0e-6, 3, 16, end=stats["ref"][-1])["wave"]
+    stats.update(start=0.3e-6, seconds=60.0, points=1000)
+    assert report.report_settling("settling", stats, tmp_path) == 1
+    printed = capsys.readouterr().out
+    assert "lo_ctrl_lock = 1" in printed
+    assert "lo_ctrl_lock_time_us = 1.70" in printed
+    assert "lo_ctrl_band = 3" in printed and "lo_ctrl_trim = 16" in printed
 
 
 # MODEL AGAINST TRANSISTORS

@@ -1,5 +1,6 @@
 """lo_ctrl in the settling run, through d_cosim and Icarus."""
 
+import re
 import shutil
 import subprocess
 
@@ -7,14 +8,15 @@ from benches.loop.netlist import BenchError
 from sim.ngspice import ROOT
 
 INPUTS = ("clk", "rst_n", "ref_ok", "fb_ok", "fb4", "amp_hi", "far", "vc_lo", "vc_hi")
-OUTPUTS = ("hold", "cp_en", "far_clr", "lock")
+OUTPUTS = ("hold", "cp_en", "far_clr", "lock", "band0", "band1", "band2", "trim0", "trim1", "trim2", "trim3", "trim4")
 DRIVEN = ("hold", "cp_en", "far_clr")
 START_LEFT = 24
+CLOCK_RATIO = 4    # reference cycles a logic clock
 
 WRAPPER = """`timescale 1ps/1ps
 module loop_logic (
   input  logic clk, rst_n, ref_ok, fb_ok, fb4, amp_hi, far, vc_lo, vc_hi,
-  output logic hold, cp_en, far_clr, lock
+  output logic hold, cp_en, far_clr, lock, band0, band1, band2, trim0, trim1, trim2, trim3, trim4
 );
   logic       spi_miso, bias_en;
   logic [2:0] band;
@@ -22,20 +24,34 @@ module loop_logic (
   logic [3:0] p;
   logic [1:0] cp_code;
 
+  // POWER-ON RESET
+  // rst_n is low from time zero and no clock runs while it is low, so Icarus would see no falling
+  // edge and every register that the preset leaves alone would stay unknown. The reset falls here
+  // 1 ps after the start instead.
+  logic started = 1'b0;
+  initial #1 started = 1'b1;
+  wire  reset_n = rst_n || !started;
+
   lo_ctrl dut (
-    .clk, .rst_n, .ref_ok, .fb_ok, .fb4, .amp_hi, .far, .vc_lo, .vc_hi,
+    .clk, .rst_n(reset_n), .ref_ok, .fb_ok, .fb4, .amp_hi, .far, .vc_lo, .vc_hi,
     .spi_sclk(1'b0), .spi_csb(1'b1), .spi_mosi(1'b0), .spi_miso,
     .band, .trim, .p, .cp_code, .hold, .cp_en, .far_clr, .bias_en, .lock
   );
 
+  assign {{band2, band1, band0}} = band;
+  assign {{trim4, trim3, trim2, trim1, trim0}} = trim;
+
   // PRESET
   // The registers are set as a manual set-up leaves them and the start-up wait is cut to its last
-  // {left} clocks, so that the run's microsecond is spent in acquisition.
+  // {left} clocks, so that the run is spent in acquisition and the lock count. The reference gap
+  // that the reset leaves clears the timer until it has passed the synchroniser, so the preset is
+  // held until then.
   initial begin
-    @(posedge rst_n);
+    @(posedge reset_n);
     force dut.cal_en = 1'b0;
     force dut.band_reg = 3'd{band};
     force dut.timer = 10'd{timer};
+    wait (dut.gap_seen === 1'b0);
     @(negedge clk);
     release dut.cal_en;
     release dut.band_reg;
@@ -75,4 +91,17 @@ def netlist(vvp, vddl):
         f"[{' '.join(f'{name}_logic' for name in OUTPUTS)}] logic_out",
         f".model logic_out dac_bridge(out_low=0 out_high={vddl} out_undef={vddl / 2} t_rise=50p t_fall=50p)",
         *[f"R{name}_logic {name}_logic {name} 1k" for name in DRIVEN],
-        "Rlock_logic lock_logic 0 1g"])
+        *[f"R{name}_logic {name}_logic 0 1g" for name in OUTPUTS if name not in DRIVEN]])
+
+
+def lock_clocks(source=None):
+    """Logic clocks from cp_en to lo_ctrl's lock output when the lock count is never restarted: the
+    acquisition wait and the lock count, as rtl/lo_ctrl.sv sets them."""
+    text = (ROOT / "rtl" / "lo_ctrl.sv").read_text() if source is None else source
+    counts = {}
+    for name in ("AcquireCycles", "LockCycles"):
+        found = re.findall(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text)
+        if len(found) != 1:
+            raise BenchError(f"{len(found)} values of {name} in lo_ctrl")
+        counts[name] = int(found[0])
+    return counts["AcquireCycles"] + counts["LockCycles"]

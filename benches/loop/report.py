@@ -2,15 +2,16 @@
 
 import numpy as np
 
+from benches.loop import logic
 from benches.loop.fit import predicted_frequency
 from benches.loop.netlist import F_LOCK, F_REF, PUMP_CODE, RATIO
 from benches.loop.compare import loop_params, model_settle, pfd_reset, predicted_errors
 from benches.loop.runs import cycle_charge
 from measure.lock import decide, phase_errors, ten_cycle_decision
 from measure.settle import step_settling
-from measure.wave import MeasureError
+from measure.wave import MeasureError, crossings
 
-LOCK_COUNT = 128 * 4    # lo_ctrl's 128 clocks of reference/4
+LOCK_COUNT = logic.CLOCK_RATIO * logic.lock_clocks()    # reference cycles from cp_en to lo_ctrl's lock
 SETTLE_BAND_DEG = 0.3
 # 200 cycles (0.57 us) after the step let the model's static error drift by under 0.1 degree over
 # the last 32 at every corner, where it needs 155 to 175 (model/fitted).
@@ -33,11 +34,18 @@ def minutes(prefix, stats):
 
 
 def short_of_lock_count(stats):
-    """A note for a run shorter than the 128 reference/4 cycles of the lock count."""
+    """A note for a run shorter than lo_ctrl's acquisition wait and lock count."""
     cycles = stats["ref"].size
     if cycles < LOCK_COUNT:
-        return f"{cycles} reference cycles, shorter than the lock count of {LOCK_COUNT}"
+        return f"{cycles} reference cycles, shorter than lo_ctrl's acquisition and lock count of {LOCK_COUNT}"
     return None
+
+
+def locked(results):
+    """The bench's lock flag: every run that it made must have locked."""
+    if not results:
+        raise MeasureError("no run gave a lock decision")
+    return int(all(results))
 
 
 # FIT
@@ -111,10 +119,11 @@ def report_ten_cycles(stats, corner, fit, filter_elements):
 # SETTLING
 
 def settle_after_step(stats, count=32):
-    """Lock decisions over the last count cycles before the step and after it, and the phase error
-    at every reference edge of the run."""
+    """Lock decisions over the last count cycles before the step and the last count cycles of the
+    record after it, and the phase error at every reference edge of the run. The record is cut to
+    SETTLE_RECORD cycles, so that a run made longer for lo_ctrl's lock is judged as before."""
     before = stats["ref"][stats["ref"] < stats["step"]]
-    after = stats["ref"][stats["ref"] > stats["step"]]
+    after = stats["ref"][stats["ref"] > stats["step"]][:SETTLE_RECORD]
     if before.size < count + 2 or after.size < count + 2:
         raise MeasureError(f"{before.size} reference edges before the step and {after.size} after it, "
                            f"the decision needs {count + 2} each")
@@ -130,6 +139,26 @@ def save_phase(path, stats):
     np.savetxt(path, np.column_stack([times, errors]), header="time_s phase_error_deg")
 
 
+def logic_code(wave, prefix, bits, at, level):
+    """A code that lo_ctrl drives out bit by bit, read at time at."""
+    return sum(int(np.interp(at, wave["time"], wave[f"{prefix}{bit}"]) > level) << bit for bit in range(bits))
+
+
+def logic_lock(stats):
+    """lo_ctrl's lock output in the settling run: whether it rose after cp_en and stayed high to the
+    run's end, its first rise from cp_en, and the band and trim codes then."""
+    wave = stats["wave"]
+    level = 0.5 * np.max(wave["cp_en"])
+    if not level > 0:
+        raise MeasureError("cp_en never rose in the settling run")
+    rises = crossings(wave["time"], wave["lock"], level, "rise")
+    rises = rises[rises > stats["start"]]
+    held = bool(rises.size) and wave["lock"][-1] > level
+    at = rises[0] if rises.size else wave["time"][-1]
+    return dict(lock=int(held), time=float(rises[0] - stats["start"]) if rises.size else None,
+                band=logic_code(wave, "band", 3, at, level), trim=logic_code(wave, "trim", 5, at, level))
+
+
 def report_settling(prefix, stats, folder):
     first, last, _, _ = settle_after_step(stats)
     stats["static_deg"] = first["static_error_deg"]
@@ -141,8 +170,12 @@ def report_settling(prefix, stats, folder):
     emit(f"{prefix}_drift_deg", f"{last['drift_deg']:.3f}")
     emit(f"{prefix}_cycles_per_reference", f"{last['cycles_per_reference']:.4f}")
     if "lock" in stats["wave"]:
-        raised = int(np.max(stats["wave"]["lock"]) > 0.5 * np.max(stats["wave"]["cp_en"]))
-        emit("lo_ctrl_lock", raised, note)
+        lock = logic_lock(stats)
+        emit("lo_ctrl_lock", lock["lock"], None if lock["lock"] else note)
+        emit("lo_ctrl_lock_time_us", "none" if lock["time"] is None else f"{lock['time'] * 1e6:.4f}",
+             "from cp_en")
+        emit("lo_ctrl_band", lock["band"], "at the lock, or at the run's end without it")
+        emit("lo_ctrl_trim", lock["trim"])
     minutes(prefix, stats)
     return int(first["locked"] and last["locked"])
 

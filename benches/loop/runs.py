@@ -98,6 +98,7 @@ def settling(corner, folder, fit, filter_elements, phase_deg, length, step_at, s
     step_at after lo_ctrl closes the loop."""
     saves = BASE_SAVES + [("excess", "v(xtop.xosc.excess)"), ("hold", "v(hold)"), ("cp_en", "v(cp_en)"),
                           ("far", "v(far)"), ("lock", "v(lock_logic)")]
+    saves += [(name, f"v({name}_logic)") for name in logic.OUTPUTS if name.startswith(("band", "trim"))]
     top, transistors = settling_view(fit, filter_elements)
     vvp = logic.build(folder, fit["band"])
     body = (bench_circuit(corner, fit["band"], reference=_reference(corner, 1e-9), kick=False,
