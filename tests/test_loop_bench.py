@@ -1,4 +1,5 @@
 import re
+import subprocess
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -353,3 +354,53 @@ def test_preset_lock_voltage_from_the_fitted_band(tmp_path, monkeypatch):
     assert bench.preset_lock_voltage(corner, 4) is None
     with pytest.raises(BenchError):
         bench.preset_lock_voltage(corner, 7)
+
+
+# LO_CTRL'S WRAPPER IN ICARUS
+
+TESTBENCH = """`timescale 1ps/1ps
+module wrapper_tb;
+  // rst_n is low from time zero with no event, as d_cosim gives it, and no clock runs until it rises
+  logic clk = 1'b0, rst_n = 1'b0, started = 1'b0;
+  logic hold, cp_en, far_clr, lock, band0, band1, band2, trim0, trim1, trim2, trim3, trim4;
+  int   clears = 0, enabled = -1, locked_at = -1, clocks = 0;
+  loop_logic u (.clk, .rst_n, .ref_ok(1'b1), .fb_ok(1'b1), .fb4(clk), .amp_hi(1'b0), .far(1'b0),
+                .vc_lo(1'b0), .vc_hi(1'b0), .hold, .cp_en, .far_clr, .lock, .band0, .band1, .band2,
+                .trim0, .trim1, .trim2, .trim3, .trim4);
+  initial begin
+    #2000 rst_n = 1'b1;
+    #3000 started = 1'b1;
+  end
+  always #5714 if (started) clk = !clk;
+  always @(posedge clk) begin
+    clocks++;
+    if (far_clr === 1'b1) clears++;
+    if (cp_en === 1'b1 && enabled < 0) enabled = clocks;
+    if (lock === 1'b1 && locked_at < 0) locked_at = clocks;
+    if (clocks == 260) begin
+      $display("band=%b%b%b trim=%b%b%b%b%b clears=%0d enabled=%0d locked=%0d", band2, band1, band0,
+               trim4, trim3, trim2, trim1, trim0, clears, enabled, locked_at);
+      $finish;
+    end
+  end
+endmodule
+"""
+
+
+def test_the_wrapper_resets_lo_ctrl_and_keeps_its_preset(tmp_path):
+    vvp = tmp_path / logic.build(tmp_path, 5)
+    bench = tmp_path / "wrapper_tb.sv"
+    bench.write_text(TESTBENCH)
+    sources = [str(path) for path in sorted((ROOT / "rtl").glob("*.sv"))]
+    compiled = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(compiled), "-s", "wrapper_tb", str(bench),
+                    str(tmp_path / "loop_logic.sv"), *sources], check=True, capture_output=True)
+    printed = subprocess.run(["vvp", "-n", str(compiled)], check=True, capture_output=True, text=True).stdout
+    found = dict(item.split("=") for item in re.search(r"band=.*", printed).group(0).split())
+    assert vvp.exists()
+    assert (found["band"], found["trim"]) == ("101", "10000")
+    assert int(found["clears"]) >= 120
+    # cp_en a few clocks after the gap clears and the cut start-up wait ends, lock a whole count later
+    enabled, locked_at = int(found["enabled"]), int(found["locked"])
+    assert logic.START_LEFT < enabled < logic.START_LEFT + 8
+    assert locked_at - enabled == logic.lock_clocks() - 1
