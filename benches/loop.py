@@ -19,8 +19,9 @@ from benches.loop.logic import CLOCK_RATIO, lock_clocks  # noqa: E402
 from benches.loop.fit import SEED, Tally, divider_run, fit_oscillator, seed_operating_point  # noqa: E402
 from benches.loop.netlist import F_LOCK, F_REF, WINDOW_EDGE, BenchError  # noqa: E402
 from benches.model import block_parameters  # noqa: E402
-from benches.loop.report import (SETTLE_RECORD, emit, locked, report_agreement, report_divider,  # noqa: E402
-                                 report_fit, report_settling, report_ten_cycles)
+from benches.loop.report import (LAST_CYCLES, SETTLE_RECORD, emit, locked, report_agreement,  # noqa: E402
+                                 report_divider, report_fit, report_settling, report_ten_cycles,
+                                 report_unstepped)
 from benches.loop.runs import full, settling, ten_cycles  # noqa: E402
 from measure.wave import MeasureError  # noqa: E402
 from sim.ngspice import SimulationError, corner_from_env, corner_named  # noqa: E402
@@ -86,7 +87,8 @@ def main():
     # has ended, four clocks after it for the synchroniser and the bridges.
     parser.add_argument("--length", type=float,
                         help="run length in seconds after the start (default: past lo_ctrl's lock count)")
-    parser.add_argument("--step-at", type=float, default=0.8e-6, help="time of the reference step after the start")
+    parser.add_argument("--step-at", type=float, default=0.8e-6,
+                        help="time of the reference step after the start; 0 leaves the full run without a step")
     parser.add_argument("--step", type=float, default=10.0, help="reference phase step in degrees")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2),
                         help="ngspice runs at a time (the ten cycles beside the divider and settling runs); with 1 "
@@ -101,9 +103,12 @@ def main():
             args.length = (lock_clocks() + 4) * CLOCK_RATIO / F_REF
         if args.band is not None and not 0 <= args.band <= 7:
             raise BenchError(f"band {args.band} is not a 3-bit code")
-        if not 0 < args.step_at < args.length:
+        unstepped = args.form == "full" and args.step_at == 0
+        if unstepped and args.length < (LAST_CYCLES + 2) / F_REF:
+            raise BenchError(f"the run leaves under {LAST_CYCLES + 2} reference cycles for its lock decision")
+        if not unstepped and not 0 < args.step_at < args.length:
             raise BenchError("the step must fall inside the settling run")
-        if args.length - args.step_at < (SETTLE_RECORD + 2) / F_REF:
+        if not unstepped and args.length - args.step_at < (SETTLE_RECORD + 2) / F_REF:
             raise BenchError(f"the run leaves under {SETTLE_RECORD + 2} reference cycles after the step")
         corner = bench_corner(args.corner)
         if args.band is None:
@@ -135,7 +140,8 @@ def main():
                     return settling(corner, folder, fit, blocks.result(), args.phase, args.length, args.step_at,
                                     args.step)
                 if args.form == "full":
-                    return full(corner, folder, fit, args.phase, args.length, args.step_at, args.step)
+                    return full(corner, folder, fit, args.phase, args.length, None if unstepped else args.step_at,
+                                args.step)
                 return None
 
             with ThreadPoolExecutor(max_workers=args.jobs) as pool:
@@ -157,7 +163,10 @@ def main():
         prefix = "full" if args.form == "full" else "settling"
         if stepped:
             minutes.append(stepped["seconds"] / 60)
-            results.append(report_settling(prefix, stepped, folder))
+            if unstepped:
+                results.append(report_unstepped(prefix, stepped))
+            else:
+                results.append(report_settling(prefix, stepped, folder))
         emit("bench_minutes", f"{sum(minutes):.2f}", "ngspice run time, summed")
         emit("bench_wall_minutes", f"{(time.monotonic() - began) / 60:.2f}", f"{args.jobs} run(s) at a time")
         if args.form in ("split", "full"):
@@ -167,7 +176,7 @@ def main():
         return 1
 
     # The comparison comes last, so that a model that cannot settle leaves the lock figures standing.
-    if stepped:
+    if stepped and not unstepped:
         try:
             report_agreement(prefix, stepped, corner, fit, elements, args.step)
         except MeasureError as exc:

@@ -87,8 +87,9 @@ def write_record(path, head, lines, output):
 def summary(found, status, wall, args):
     """The record's figures after the run, or the reason it has none."""
     lines = [f"status = {status}", f"wall_minutes = {wall / 60:.2f}"]
-    for name in ("locked", "full_locked_before_step", "full_locked_after_step", "full_static_error_deg",
-                 "full_drift_deg", "settle_error_pct", "fit_run_minutes", "full_run_minutes", "full_points"):
+    for name in ("locked", "full_locked_at_end", "full_locked_before_step", "full_locked_after_step",
+                 "full_static_error_deg", "full_drift_deg", "full_spread_deg", "full_cycles_per_reference",
+                 "settle_error_pct", "fit_run_minutes", "full_run_minutes", "full_points"):
         if name in found:
             lines.append(f"{name} = {found[name]}")
     try:
@@ -111,7 +112,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", required=True)
     parser.add_argument("--length", type=float, default=SETTLED_LENGTH, help="run length in seconds after the start")
-    parser.add_argument("--step-at", type=float, default=SETTLED_STEP_AT, help="step time after the start")
+    parser.add_argument("--step-at", type=float, default=SETTLED_STEP_AT, help="step time after the start, 0 for none")
     parser.add_argument("--out", type=Path, required=True, help="record file")
     parser.add_argument("--folder", type=Path, required=True, help="run folder, one a corner")
     args = parser.parse_args()
@@ -128,7 +129,7 @@ def main():
     head = [f"commit = {head_commit}" + (" with local changes" if changed else ""),
             f"corner = {args.corner}",
             f"length_us = {args.length * 1e6:.4g}",
-            f"step_at_us = {args.step_at * 1e6:.4g}",
+            f"step_at_us = {args.step_at * 1e6:.4g}" + (" (no step)" if args.step_at == 0 else ""),
             f"started = {clock()}",
             "# cells: quad_div2 from its merged extraction, the other blocks from their schematics",
             "# command: " + " ".join(command[1:])]

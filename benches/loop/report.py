@@ -16,6 +16,7 @@ SETTLE_BAND_DEG = 0.3
 # 200 cycles (0.57 us) after the step let the model's static error drift by under 0.1 degree over
 # the last 32 at every corner, where it needs 155 to 175 (model/fitted).
 SETTLE_RECORD = 200
+LAST_CYCLES = 32
 
 
 def planned_pump_current(code=PUMP_CODE):
@@ -118,7 +119,20 @@ def report_ten_cycles(stats, corner, fit, filter_elements):
 
 # SETTLING
 
-def settle_after_step(stats, count=32):
+def report_unstepped(prefix, stats, count=LAST_CYCLES):
+    """A run without a step, judged over its last count cycles."""
+    decision = decide(stats["ref"], stats["fb"], stats["osc"], RATIO, count=count)
+    note = f"last {count} reference cycles of {stats['ref'].size}"
+    emit(f"{prefix}_locked_at_end", decision["locked"], ", ".join(decision["failed"]) or note)
+    emit(f"{prefix}_static_error_deg", f"{decision['static_error_deg']:.2f}")
+    emit(f"{prefix}_drift_deg", f"{decision['drift_deg']:.3f}")
+    emit(f"{prefix}_spread_deg", f"{decision['spread_deg']:.3f}")
+    emit(f"{prefix}_cycles_per_reference", f"{decision['cycles_per_reference']:.4f}")
+    minutes(prefix, stats)
+    return decision["locked"]
+
+
+def settle_after_step(stats, count=LAST_CYCLES):
     """Lock decisions over the last count cycles before the step and the last count cycles of the
     record after it, and the phase error at every reference edge of the run. The record is cut to
     SETTLE_RECORD cycles, so that a run made longer for lo_ctrl's lock is judged as before."""
