@@ -77,7 +77,7 @@ def clock():
 
 
 def write_record(path, head, lines, output):
-    text = [f"# benches/loop_full.py (make loop-full) writes this record", *head, *lines, "",
+    text = ["# benches/loop_full.py (make loop-full) writes this record", *head, *lines, "",
             "# OUTPUT OF benches/loop.py", output.rstrip(), ""]
     staged = path.with_suffix(".part")
     staged.write_text("\n".join(text))

@@ -63,6 +63,18 @@ def test_settling_report_follows_the_cycles_after_the_step(tmp_path, capsys):
     assert "settling_locked_after_step = 0" in printed
 
 
+@pytest.mark.parametrize("slope, expected", [(0.0, 1), (0.05, 0)])
+def test_a_run_without_a_step_is_judged_over_its_last_cycles(slope, expected, capsys):
+    # settling from 10 degrees, then flat or slipping over the last 40 cycles
+    errors = np.concatenate([10.0 * np.exp(-np.arange(160) / 20.0), slope * np.arange(40)])
+    ref, fb, osc = loop_edges(errors)
+    stats = dict(ref=ref, fb=fb, osc=osc, wave={}, seconds=600.0, points=30000)
+    assert report.report_unstepped("full", stats) == expected
+    printed = capsys.readouterr().out
+    assert f"full_locked_at_end = {expected}" in printed
+    assert "full_points = 30000" in printed
+
+
 def test_too_few_cycles_around_the_step_fail():
     with pytest.raises(MeasureError):
         report.settle_after_step(stepped_run(np.full(20, 0.5), np.full(100, 0.5)))
