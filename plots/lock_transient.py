@@ -10,12 +10,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.loop.runs import BASE_SAVES  # noqa: E402
+from benches.loop.runs import SETTLING_SAVES, TOP_SAVES  # noqa: E402
 from measure.wave import MeasureError, read_wrdata  # noqa: E402
 
 COLUMNS = {
-    "settling": [name for name, _ in BASE_SAVES] + ["excess", "hold", "cp_en", "far", "lock"],
-    "full": [name for name, _ in BASE_SAVES] + ["tp", "tn"],
+    "settling": [name for name, _ in SETTLING_SAVES],
+    "full": [name for name, _ in TOP_SAVES],
 }
 TITLES = {
     "settling": "loop bench settling run, schematic: loop path on transistors, fitted oscillator and dividers",

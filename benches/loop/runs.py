@@ -21,6 +21,10 @@ LOGIC_ALIGN = 20e-9
 BASE_SAVES = [("ref", "v(ref)"), ("fb", "v(xtop.fb)"), ("vctrl", "v(xtop.vctrl)"), ("up", "v(xtop.up)"),
               ("dn", "v(xtop.dn)"), ("pump", "i(v.xtop.vpump_probe)"), ("in", "v(xtop.cpout)"),
               ("zero", "v(xtop.xlpf.zero)")]
+TOP_SAVES = BASE_SAVES + [("tp", "v(xtop.tp)"), ("tn", "v(xtop.tn)")]
+SETTLING_SAVES = (BASE_SAVES + [("excess", "v(xtop.xosc.excess)"), ("hold", "v(hold)"), ("cp_en", "v(cp_en)"),
+                                ("far", "v(far)"), ("lock", "v(lock_logic)")]
+                  + [(name, f"v({name}_logic)") for name in logic.OUTPUTS if name.startswith(("band", "trim"))])
 
 
 def _reference(corner, delay=1.0):
@@ -58,7 +62,7 @@ def ten_cycles(corner, folder, fit, phase_deg):
     """Whole top on transistors, warmed up with the filter held at the fit's lock voltage and the
     reference quiet, then ten reference cycles from phase_deg."""
     period = 1 / F_REF
-    saves = BASE_SAVES + [("tp", "v(xtop.tp)"), ("tn", "v(xtop.tn)")]
+    saves = TOP_SAVES
     body = (bench_circuit(corner, fit["band"], reference=_reference(corner)) + start_hold(fit["vlock"])
             + "\n" + fit["nodeset"])
     control = realigned_control(corner, WARM_UP, 10.6 * period, phase_deg, [save for _, save in saves],
@@ -96,9 +100,7 @@ def settling_view(fit, filter_elements):
 def settling(corner, folder, fit, filter_elements, phase_deg, length, step_at, step_deg):
     """The loop from the lock voltage with the oscillator twin and lo_ctrl, stepped by step_deg at
     step_at after lo_ctrl closes the loop."""
-    saves = BASE_SAVES + [("excess", "v(xtop.xosc.excess)"), ("hold", "v(hold)"), ("cp_en", "v(cp_en)"),
-                          ("far", "v(far)"), ("lock", "v(lock_logic)")]
-    saves += [(name, f"v({name}_logic)") for name in logic.OUTPUTS if name.startswith(("band", "trim"))]
+    saves = SETTLING_SAVES
     top, transistors = settling_view(fit, filter_elements)
     vvp = logic.build(folder, fit["band"])
     body = (bench_circuit(corner, fit["band"], reference=_reference(corner, 1e-9), kick=False,
@@ -129,7 +131,7 @@ def settling(corner, folder, fit, filter_elements, phase_deg, length, step_at, s
 
 def full(corner, folder, fit, phase_deg, length, step_at, step_deg):
     """The whole top on transistors from the lock voltage, stepped by step_deg at step_at."""
-    saves = BASE_SAVES + [("tp", "v(xtop.tp)"), ("tn", "v(xtop.tn)")]
+    saves = TOP_SAVES
     body = (bench_circuit(corner, fit["band"], reference=_reference(corner)) + start_hold(fit["vlock"])
             + "\n" + fit["nodeset"])
     control = realigned_control(corner, WARM_UP, length, phase_deg, [save for _, save in saves], "full.dat",

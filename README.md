@@ -118,13 +118,17 @@ to `model/fitted/`. It must be run whenever a block that the model measures chan
 model bench holds a fresh fit against the committed one and fails a stale file. The stored operating
 point of the top (`benches/loop/seed.ns`), from which the loop and power benches start, is written
 again whenever a block of the top changes, with `SIGNOFF_NETLIST=CELLS python benches/loop.py
---corner tt --band 3 --write-seed`, where CELLS is the loop bench's `cells.spice` of a signoff run,
-so that the seed holds the extracted divider's nodes. `make extracted` (part of `make build`) writes
-that divider netlist from the layout.
+--corner tt --band 3 --write-seed`, where CELLS is the loop bench's `cells.spice` of a signoff run
+or the same file from `python sim/bench_cells.py loop CELLS`, so that the seed holds the extracted
+divider's nodes. `make extracted` (part of `make build`) writes that divider netlist from the layout.
 
 Make targets outside CI: `make crossings` (every block's shortest bench at the crossings of the
-specification's ranges, results under `runs/crossings`), `make loop-full` (the whole transistor loop
-to settled lock at `CORNER`), `make presc` and `make tuning-plot`.
+specification's ranges, results under `runs/crossings`), `make loop-full`, `make presc` and
+`make tuning-plot`. `make loop-full CORNER=ss_hot` runs the whole transistor loop to settled lock and
+through the 10 degree step (`LENGTH=1.6e-6`, `STEP_AT=0.8e-6`, and `STEP_AT=0` for a run without the
+step) on the cells that signoff gives the loop bench, the extracted divider included, one ngspice run
+at a time. It writes `runs/loop_full/CORNER.txt` with the commit, the wall time, the time per point
+and the run's figures, and a failed or stopped run leaves its record as well.
 
 ## Sign-off
 
