@@ -83,7 +83,7 @@ def main():
     parser.add_argument("--phase", type=float, default=10.0, help="starting phase error in degrees")
     # The run's acquisition from 10 degrees still drifted by 0.105 degree over the 32 cycles before a
     # step at 0.55 us at ff_cold, with a time constant of some 85 cycles, so the step comes at 0.8 us.
-    # The record after the step takes 200 cycles more, and the run goes on until lo_ctrl's lock count
+    # The record after the step takes 250 cycles more, and the run goes on until lo_ctrl's lock count
     # has ended, four clocks after it for the synchroniser and the bridges.
     parser.add_argument("--length", type=float,
                         help="run length in seconds after the start (default: past lo_ctrl's lock count)")

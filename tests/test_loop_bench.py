@@ -81,11 +81,21 @@ def test_too_few_cycles_around_the_step_fail():
 
 
 def test_the_after_step_decision_is_held_to_the_record():
-    # steady for the 200-cycle record after the step, then drifting in the cycles that follow it
+    # steady for the record after the step, then drifting in the cycles that follow it
     after = np.concatenate([np.full(report.SETTLE_RECORD, 0.5), 0.5 + 0.05 * np.arange(100)])
     first, last, times, _ = report.settle_after_step(stepped_run(np.full(100, 0.5), after))
     assert (first["locked"], last["locked"]) == (1, 1)
-    assert times.size == 400
+    assert times.size == 200 + report.SETTLE_RECORD
+
+
+def test_the_record_is_long_enough_for_a_late_tail():
+    # a tail 0.4 degree below the static error that comes back between cycles 165 and 190
+    deviation = np.concatenate([10.0 * np.exp(-np.arange(120) / 12.0) - 0.4 * (1 - np.exp(-np.arange(120) / 6.0)),
+                                np.full(45, -0.4), np.linspace(-0.4, 0.0, 25), np.zeros(200)])
+    run = record(deviation, 0.9)
+    responses, _ = report.agreement(run, record(falling(18.0), 0.4, before=1000, start=-0.5 * PERIOD))
+    # it comes within 0.3 degree a quarter of the way up its return
+    assert responses["run"]["settle_time"] / PERIOD == pytest.approx(171, abs=1)
 
 
 def test_lock_count_is_lo_ctrl_s_in_reference_cycles():

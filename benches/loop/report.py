@@ -13,9 +13,10 @@ from measure.wave import MeasureError, crossings
 
 LOCK_COUNT = logic.CLOCK_RATIO * logic.lock_clocks()    # reference cycles from cp_en to lo_ctrl's lock
 SETTLE_BAND_DEG = 0.3
-# 200 cycles (0.57 us) after the step let the model's static error drift by under 0.1 degree over
-# the last 32 at every corner, where it needs 155 to 175 (model/fitted).
-SETTLE_RECORD = 200
+# The record must be long enough that both errors drift by under 0.1 degree over its last 32 cycles.
+# The model needs 155 to 175 cycles (model/fitted), and at ff_cold the run's tail comes back to its
+# static error only between cycles 165 and 190 after the step, so 250 are kept.
+SETTLE_RECORD = 250
 LAST_CYCLES = 32
 
 
