@@ -470,9 +470,10 @@ Loop on transistors
 ~~~~~~~~~~~~~~~~~~~
 
 The loop bench closes the loop on transistors at N = 31. A whole transistor run to settled lock
-costs several hours, so two runs stand in for it. The settling run keeps the loop path on transistors
-(pfd, cp, lpf, vcmon, bias, div4, edgemon, cml2cmos) with the oscillator and the dividers as twins
-fitted in the same bench run, and takes hold, cp_en and far_clr from lo_ctrl through d_cosim. The
+costs several hours (below), so two runs stand in for it. The settling run keeps the loop path on
+transistors (pfd, cp, lpf, vcmon, bias, div4, edgemon, cml2cmos) with the oscillator and the dividers
+as twins fitted in the same bench run, and takes hold, cp_en and far_clr from lo_ctrl through
+d_cosim, started in manual mode with the band preset. The
 ten-cycle run has every block on transistors, starts in lock, and is judged against the model's
 prediction from the oscillator's own frequency measured in its warm-up.
 
@@ -523,13 +524,14 @@ step unless that node starts near its solution. The stored seed is written by
 ``benches/loop.py --write-seed`` and must be written again whenever a block of the top changes.
 
 The settling run takes a 10 degree reference step 0.8 us after lo_ctrl enables the pump and runs
-1.45 us in all. The run and the model are judged by one function (``step_settling`` in
-measure/settle.py), which takes the phase error at each reference edge:
+2.24 us from then, so that lo_ctrl's lock output is reached (below). The run and the model are
+judged by one function (``step_settling`` in measure/settle.py), which takes the phase error at each
+reference edge:
 
 - The static error is the mean over the 32 edges before the step, each response its own.
 - Time counts from the first reference edge after the step.
 - Settling ends where the error comes back for good within 0.3 degrees of the static error.
-- Both records are cut to the same 200 reference cycles (0.57 us) after the step. If the error
+- Both records are cut to the same 250 reference cycles (0.71 us) after the step. If the error
   drifts by 0.1 degree or more over the 32 cycles before the step or the last 32 of the record, no
   settle time is given and the bench fails.
 - The first crossing of the static error (in reference cycles) and the peak overshoot beyond it are
@@ -539,60 +541,60 @@ measure/settle.py), which takes the phase error at each reference edge:
 A 1 degree band sat on both overshoots (about 1 degree each), so each response settled at the end of
 its fall or at the end of its tail by chance. The 0.3 degree band lies in the smooth tail of both.
 In the fitted models the record needs 155 to 175 cycles at the three corners before the last 32
-drift by under 0.1 degree, so 200 are kept. The step comes late because the run's own acquisition
-from 10 degrees is slower than the model's at ff_cold.
+drift by under 0.1 degree, and the run at ff_cold needs about 200 (below), so 250 are kept. The step
+comes late because the run's own acquisition from 10 degrees is slower than the model's at ff_cold.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (loop bench, schematic, extracted divider, signoff run of 81fcad6)
+   * - Figure (loop bench, schematic, extracted divider, settling runs of 4f1bd1f to 2140175)
      - tt
      - ss_hot
      - ff_cold
    * - static error before the step, run
      - -0.199 deg
-     - -1.469 deg
-     - +0.882 deg
+     - -1.468 deg
+     - +0.886 deg
    * - static error before the step, model
      - +0.434 deg
      - -0.927 deg
      - +1.128 deg
    * - settle time after the 10 degree step, run
-     - 0.3292 us
-     - 0.3000 us
-     - 0.4042 us
+     - 0.3203 us
+     - 0.3260 us
+     - 0.5046 us
    * - settle time after the 10 degree step, model
      - 0.2939 us
      - 0.3173 us
      - 0.3683 us
    * - first crossing of the static error, run
-     - cycle 20.39
-     - cycle 23.72
-     - cycle 18.59
+     - cycle 20.30
+     - cycle 23.77
+     - cycle 18.12
    * - first crossing of the static error, model
      - cycle 21.92
      - cycle 23.01
      - cycle 19.71
    * - peak overshoot, run
-     - 1.477 deg
-     - 1.088 deg
-     - 2.301 deg
+     - 1.494 deg
+     - 1.109 deg
+     - 2.258 deg
    * - peak overshoot, model
      - 1.464 deg
      - 1.436 deg
      - 2.003 deg
-   * - drift over the last 32 of 200 cycles, run
-     - 0.014 deg
-     - 0.020 deg
-     - -0.009 deg
-   * - drift over the last 32 of 200 cycles, model
+   * - drift over the last 32 cycles of the record (200 at tt and ss_hot, 250 at ff_cold), run
+     - 0.013 deg
+     - 0.004 deg
+     - -0.023 deg
+   * - drift over the last 32 of 200 cycles, model (81fcad6 at ff_cold)
      - 0.018 deg
      - 0.043 deg
      - -0.014 deg
    * - settle_error_pct
-     - 10.7%
-     - 5.8%
-     - 8.9%
+     - 8.2%
+     - 2.7%
+     - 27.0%
    * - the model's detector gain, Q(phi) slope at its static offset
      - 200.4 uA
      - 159.3 uA
@@ -602,14 +604,70 @@ The loop locks before and after the step at every corner, and the ten-cycle run 
 corner (first cycle's charge 0.92, 0.94 and 0.96 times Icp times the error at tt, ss_hot and
 ff_cold). The model takes its pfd, pump, detector and filter from the model bench's block runs made
 at the corner inside the loop bench, with fb into the pfd through the prescaler's last cell and
-cml2cmos, and nothing from the run that it is compared with. settle_error_pct is 10.7% at tt, 5.8%
-at ss_hot and 8.9% at ff_cold, within the 20% limit. In the CI run of 63c9788 it read 44.4% at
+cml2cmos, and nothing from the run that it is compared with. The figures come from settling runs
+made with ``benches/loop.py --form settling``, one ngspice run at a time, on 4f1bd1f (ss_hot),
+439b036 (tt) and 2140175 (ff_cold), whose bench code is the same, after lo_ctrl was given a working
+reset in the run (design failures, "lo_ctrl never reset in the settling run"). The signoff run of
+81fcad6 read 10.7, 5.8 and 8.9% before that fix.
+
+- At tt and ss_hot settle_error_pct is 8.2% and 2.7%, within the 20% limit. After the step's first
+  cycle the phase error at ss_hot stays within 0.21 degree of the run of 81fcad6 (0.03 in the
+  median), and both tails lie near 0.3 degree below the static error for about a hundred cycles, so
+  the band's edge decides the settle time, which moved from 0.3000 to 0.3260 us.
+- At ff_cold the run's tail sits 0.4 degree below its static error from cycle 120 and comes back
+  only between cycles 165 and 190 after the step, so on the 200-cycle record of those runs it
+  drifted by 0.53 degree over the last 32 cycles and gave no figure. The record is now 250 cycles.
+  On it the run settles in 0.5046 us against the model's 0.3683 us, so settle_error_pct is 27.0%,
+  over the 20% limit. The ff_cold column gives the run's figures recomputed from that run's phase
+  record on 250 cycles, and the model's from the signoff run of 81fcad6, whose model parameters
+  this run printed again (detector gain 195.7 uA).
+- On 250 cycles the tt and ss_hot runs keep the settle time, crossing and overshoot of the table,
+  and their drift over the last 32 cycles reads 0.002 and 0.016 degree. The model's figures were not
+  recomputed on 250 cycles at those corners.
+
+In the CI run of 63c9788 it read 44.4% at
 ss_hot, where the run came back from 0.46 degree below its static error with a time constant of some
 240 cycles (design failures, "Settling tail below the static error"); that tail was not studied
 again. The static errors before the step still differ by 0.63 degree at tt and 0.54 at ss_hot.
 
-The settling run is 1.45 us, still shorter than the lock count of 512 reference cycles, so lo_ctrl's
-lock output is not reached in it.
+lo_ctrl's lock in the settling run
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+lo_ctrl starts the settling run in manual mode with the preset band and its start-up wait cut to the
+last 24 clocks. It enables the pump, waits 64 clocks in acquisition and then counts 128 clocks with far
+clear and vctrl inside the window. The count starts 0.73 us after cp_en, and the 10 degree step at
+0.8 us does not set far, because the pulses stay under twice the reset pulse, so one count runs
+through the step and lock comes 191 clocks (2.183 us) after cp_en. The run lasts 196 clocks from
+cp_en (2.24 us), and far is never set after cp_en. The band and trim codes are read from lo_ctrl's
+outputs through the d_cosim wrapper when lock rises.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (loop bench, schematic, extracted divider, settling runs of 4f1bd1f to 2140175)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - lo_ctrl_lock, set and held to the run's end
+     - 1
+     - 1
+     - 1
+   * - time to lock from cp_en
+     - 2.1827 us
+     - 2.1827 us
+     - 2.1828 us
+   * - band and trim codes at lock
+     - 3, 16
+     - 1, 16
+     - 5, 16
+   * - settling run, ngspice time and points (one run at a time, machine loaded)
+     - 18.91 min, 72450
+     - 15.35 min, 68860
+     - 18.88 min, 76620
+
+The project row lo_ctrl_lock holds the flag at every corner. The longer run costs about half again
+the settling run's time: at ss_hot under the same load the 1.45 us run took 10.27 minutes for 38953
+points (3cb6409).
 
 Logic
 -----

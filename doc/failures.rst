@@ -1246,8 +1246,9 @@ lo_ctrl never reset in the settling run
   The settling run holds rst_n low from time zero and raises it at 2 ns, before div4 gives its first
   clock, so Icarus saw no falling edge at lo_ctrl's asynchronous reset. Only the registers that the
   preset forces were known. far_clr and the trim code stayed unknown, which the bridges passed on as
-  low, so the pfd's far latch was never cleared, and the sequencer closed the loop about four clocks
-  after the reset through its unknown state rather than after the cut start-up wait. A scratch deck
+  low, so the pfd's far latch, set in the first nanoseconds, stayed set through the whole run, and
+  the sequencer closed the loop about four clocks after the reset through its unknown state rather
+  than after the cut start-up wait (benches/loop.py --form settling at ss_hot on 3cb6409). A scratch deck
   of lo_ctrl and its bridges on ideal sources showed it (far_clr never toggled, trim read 0). The wrapper
   now gives lo_ctrl a falling reset edge 1 ps after the start, and it holds the preset until the
   reference gap that the reset leaves has passed the synchroniser, since that gap clears the start-up
