@@ -1254,6 +1254,14 @@ lo_ctrl never reset in the settling run
   reference gap that the reset leaves has passed the synchroniser, since that gap clears the start-up
   timer. A unit test runs the wrapper in Icarus with rst_n low from time zero.
 
+  With the reset, lo_ctrl sets lock 2.183 us after cp_en at every corner, and settle_error_pct reads
+  8.2% at tt and 2.7% at ss_hot (10.7 and 5.8% before). At ff_cold the run's tail now sits 0.4
+  degree below its static error until cycle 165 after the step and comes back by cycle 190, so the
+  200-cycle record drifted by 0.53 degree over its last 32 cycles and gave no figure. The record is
+  now 250 cycles, on which the run settles in 0.5046 us against the model's 0.3683 us (27.0%, open).
+  vctrl moves by under 0.5 mV through that return, and lo_ctrl's outputs hold still apart from
+  far_clr's regular toggling, so we take it for the settling tail noted above (not yet shown).
+
 Whole chip
 ----------
 
