@@ -16,8 +16,8 @@ from benches.loop.netlist import F_REF  # noqa: E402
 from benches.loop.runs import HELD_CYCLES, WARM_UP  # noqa: E402
 from sim.bench_cells import CellsError, bench_cells  # noqa: E402
 
-# The make target's length: settled lock from the 10 degree start, the step at 0.8 us and 200
-# reference cycles after it.
+# The make target's length: settled lock from the 10 degree start, the step at 0.8 us and the 250
+# reference cycles of the record after it.
 SETTLED_LENGTH = 1.6e-6
 SETTLED_STEP_AT = 0.8e-6
 
@@ -102,9 +102,10 @@ def summary(found, status, wall, args):
     if args.length < SETTLED_LENGTH:
         estimate = extrapolated_seconds(run_seconds, args.length)
         lines += [f"settled_lock_hours_extrapolated = {estimate / 3600:.2f}",
-                  f"# The run ended at its length of {args.length * 1e6:.3g} us, before settled lock. A run of "
-                  f"{SETTLED_LENGTH * 1e6:.3g} us with the step at {SETTLED_STEP_AT * 1e6:.3g} us would take "
-                  f"about {estimate / 3600:.2f} hours of ngspice time at this run's rate a simulated second."]
+                  f"# The run ended at its length of {args.length * 1e6:.3g} us, short of the make target's "
+                  f"{SETTLED_LENGTH * 1e6:.3g} us (settled lock, the step at {SETTLED_STEP_AT * 1e6:.3g} us and "
+                  f"the record after it). That run would take about {estimate / 3600:.2f} hours of ngspice time "
+                  "at this run's rate a simulated second."]
     return lines
 
 

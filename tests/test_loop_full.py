@@ -58,7 +58,7 @@ def test_a_short_run_says_that_it_ended_before_settled_lock():
     lines = loop_full.summary(loop_full.figures(OUTPUT), "finished", 9000.0, SimpleNamespace(length=0.8e-6))
     text = "\n".join(lines)
     assert "ms_per_point = 15.00" in text
-    assert "before settled lock" in text
+    assert "short of the make target's 1.6 us" in text
     assert "settled_lock_hours_extrapolated = " in text
 
 
