@@ -669,6 +669,57 @@ The project row lo_ctrl_lock holds the flag at every corner. The longer run cost
 the settling run's time: at ss_hot under the same load the 1.45 us run took 10.27 minutes for 38953
 points (3cb6409).
 
+Whole transistor loop
+^^^^^^^^^^^^^^^^^^^^^
+
+``make loop-full`` runs the whole top on transistors, the extracted divider included, from the fit's
+lock voltage and a 10 degree start, one ngspice run at a time. The ten-cycle runs first gave 23.9,
+24.3 and 30.4 ms a point at tt, ss_hot and ff_cold (``benches/loop.py --form ten`` on 3cb6409, three
+runs side by side on a loaded machine), so the make target's 1.6 us (settled lock, the step and its
+record) would take 4 to 6 hours a corner. The three runs below were therefore sized by count to end
+within about three hours, 0.6 us at tt and ss_hot and 0.5 us at ff_cold, without the step, and each
+is judged over its last 32 reference cycles. Their records are in runs/loop_full.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (make loop-full on 4f1bd1f, schematic, extracted divider, three runs side by side)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - locked over the last 32 reference cycles
+     - 1
+     - 1
+     - 1
+   * - static phase error
+     - +0.07 deg
+     - -0.83 deg
+     - +0.61 deg
+   * - drift over the last 32 cycles
+     - -0.041 deg
+     - -0.058 deg
+     - -0.052 deg
+   * - time points of the loop run
+     - 336506
+     - 335619
+     - 282408
+   * - time per point
+     - 18.86 ms
+     - 18.88 ms
+     - 25.21 ms
+   * - ngspice time of the loop run, and wall time with the fit
+     - 105.8 min, 118.5 min
+     - 105.6 min, 116.9 min
+     - 118.7 min, 127.8 min
+   * - ngspice time of the make target's 1.6 us, extrapolated
+     - 4.58 h
+     - 4.57 h
+     - 6.12 h
+
+A corner of the whole transistor loop to settled lock and through the step takes about 4.6 hours or
+more, against CI's 30 minutes for everything, which is why the settling run and the ten-cycle run
+stand in for it. At their ends the whole transistor loop holds +0.07, -0.83 and +0.61 degrees at tt, ss_hot and ff_cold, still drifting by about 0.05 degree over 32 cycles, where the settling run with the fitted twins holds -0.20, -1.47 and +0.88 degrees before its step and the detector bench's balance reads +0.18, -1.08 and +0.80 degrees (signoff run of 81fcad6).
+
 Logic
 -----
 

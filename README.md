@@ -134,7 +134,9 @@ specification's ranges, results under `runs/crossings`), `make loop-full`, `make
 through the 10 degree step (`LENGTH=1.6e-6`, `STEP_AT=0.8e-6`, and `STEP_AT=0` for a run without the
 step) on the cells that signoff gives the loop bench, the extracted divider included, one ngspice run
 at a time. It writes `runs/loop_full/CORNER.txt` with the commit, the wall time, the time per point
-and the run's figures, and a failed or stopped run leaves its record as well.
+and the run's figures, and a failed or stopped run leaves its record as well. The runs of 4f1bd1f,
+0.6 us at tt and ss_hot and 0.5 us at ff_cold without the step, locked at every corner at 18.9 to
+25.2 ms a point, so the make target's 1.6 us would take 4.6 to 6.1 hours a corner.
 
 ## Sign-off
 
