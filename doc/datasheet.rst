@@ -635,11 +635,11 @@ lo_ctrl's lock in the settling run
 
 lo_ctrl starts the settling run in manual mode with the preset band and its start-up wait cut to the
 last 24 clocks. It enables the pump, waits 64 clocks in acquisition and then counts 128 clocks with far
-clear and vctrl inside the window. The count starts 0.73 us after cp_en, and the 10 degree step at
-0.8 us does not set far, because the pulses stay under twice the reset pulse, so one count runs
+clear and vctrl inside the window. The count starts 0.73 us after cp_en. The 10 degree step at 0.8 us
+does not set far, which stays low from cp_en to the run's end at every corner, so one count runs
 through the step and lock comes 191 clocks (2.183 us) after cp_en. The run lasts 196 clocks from
-cp_en (2.24 us), and far is never set after cp_en. The band and trim codes are read from lo_ctrl's
-outputs through the d_cosim wrapper when lock rises.
+cp_en (2.24 us). The band and trim codes are read from lo_ctrl's outputs through the d_cosim wrapper
+when lock rises.
 
 .. list-table::
    :header-rows: 1
@@ -718,7 +718,10 @@ is judged over its last 32 reference cycles. Their records are in runs/loop_full
 
 A corner of the whole transistor loop to settled lock and through the step takes about 4.6 hours or
 more, against CI's 30 minutes for everything, which is why the settling run and the ten-cycle run
-stand in for it. At their ends the whole transistor loop holds +0.07, -0.83 and +0.61 degrees at tt, ss_hot and ff_cold, still drifting by about 0.05 degree over 32 cycles, where the settling run with the fitted twins holds -0.20, -1.47 and +0.88 degrees before its step and the detector bench's balance reads +0.18, -1.08 and +0.80 degrees (signoff run of 81fcad6).
+stand in for it. At their ends the whole transistor loop holds +0.07, -0.83 and +0.61 degrees at tt,
+ss_hot and ff_cold, still drifting by about 0.05 degree over 32 cycles, where the settling run with
+the fitted twins holds -0.20, -1.47 and +0.88 degrees before its step and the detector bench's
+balance reads +0.18, -1.08 and +0.80 degrees (signoff run of 81fcad6).
 
 Logic
 -----
