@@ -547,7 +547,7 @@ comes late because the run's own acquisition from 10 degrees is slower than the 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (loop bench, schematic, extracted divider, settling runs of 4f1bd1f to 2140175)
+   * - Figure (loop bench, schematic, extracted divider, settling runs of 4f1bd1f to 9ca57e7)
      - tt
      - ss_hot
      - ff_cold
@@ -587,10 +587,10 @@ comes late because the run's own acquisition from 10 degrees is slower than the 
      - 0.013 deg
      - 0.004 deg
      - -0.023 deg
-   * - drift over the last 32 of 200 cycles, model (81fcad6 at ff_cold)
+   * - drift over the last 32 cycles of the record (200 at tt and ss_hot, 250 at ff_cold), model
      - 0.018 deg
      - 0.043 deg
-     - -0.014 deg
+     - -0.005 deg
    * - settle_error_pct
      - 8.2%
      - 2.7%
@@ -606,7 +606,8 @@ ff_cold). The model takes its pfd, pump, detector and filter from the model benc
 at the corner inside the loop bench, with fb into the pfd through the prescaler's last cell and
 cml2cmos, and nothing from the run that it is compared with. The figures come from settling runs
 made with ``benches/loop.py --form settling``, one ngspice run at a time, on 4f1bd1f (ss_hot),
-439b036 (tt) and 2140175 (ff_cold), whose bench code is the same, after lo_ctrl was given a working
+439b036 (tt) and 2140175 and 9ca57e7 (ff_cold), whose bench code is the same but for the record's
+length, after lo_ctrl was given a working
 reset in the run (design failures, "lo_ctrl never reset in the settling run"). The signoff run of
 81fcad6 read 10.7, 5.8 and 8.9% before that fix.
 
@@ -618,9 +619,8 @@ reset in the run (design failures, "lo_ctrl never reset in the settling run"). T
   only between cycles 165 and 190 after the step, so on the 200-cycle record of those runs it
   drifted by 0.53 degree over the last 32 cycles and gave no figure. The record is now 250 cycles.
   On it the run settles in 0.5046 us against the model's 0.3683 us, so settle_error_pct is 27.0%,
-  over the 20% limit. The ff_cold column gives the run's figures recomputed from that run's phase
-  record on 250 cycles, and the model's from the signoff run of 81fcad6, whose model parameters
-  this run printed again (detector gain 195.7 uA).
+  over the 20% limit. The ff_cold column is from a second run at ff_cold on 9ca57e7 with the
+  250-cycle record, which gave the same run as the first and lo_ctrl's lock at 2.1828 us.
 - On 250 cycles the tt and ss_hot runs keep the settle time, crossing and overshoot of the table,
   and their drift over the last 32 cycles reads 0.002 and 0.016 degree. The model's figures were not
   recomputed on 250 cycles at those corners.
@@ -644,7 +644,7 @@ when lock rises.
 .. list-table::
    :header-rows: 1
 
-   * - Figure (loop bench, schematic, extracted divider, settling runs of 4f1bd1f to 2140175)
+   * - Figure (loop bench, schematic, extracted divider, settling runs of 4f1bd1f to 9ca57e7)
      - tt
      - ss_hot
      - ff_cold

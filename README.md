@@ -87,7 +87,7 @@ which CI prints.
 
 Since that run the loop bench's settling run gives lo_ctrl a working reset and lasts until lo_ctrl
 sets lock, 2.183 us after it enables the pump, at every corner (project row lo_ctrl_lock, settling
-runs of `benches/loop.py --form settling` on 4f1bd1f to 2140175, schematic with the extracted
+runs of `benches/loop.py --form settling` on 4f1bd1f to 9ca57e7, schematic with the extracted
 divider). With lo_ctrl reset, settle_error_pct reads 8.2% at tt and 2.7% at ss_hot, and 27.0% at
 ff_cold, where the run's tail comes back to its static error late (signoff/pending).
 
