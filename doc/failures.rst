@@ -1252,6 +1252,26 @@ Operating point seed from an older divider
   of that deck), so the power bench now tries noopiter first and then the loop bench's other starts.
   The power bench at tt then gave 26.39 mW (signoff sim at tt).
 
+lo_ctrl never reset in the settling run
+  The settling run holds rst_n low from time zero and raises it at 2 ns, before div4 gives its first
+  clock, so Icarus saw no falling edge at lo_ctrl's asynchronous reset. Only the registers that the
+  preset forces were known. far_clr and the trim code stayed unknown, which the bridges passed on as
+  low, so the pfd's far latch, set in the first nanoseconds, stayed set through the whole run, and
+  the sequencer closed the loop about four clocks after the reset through its unknown state rather
+  than after the cut start-up wait (benches/loop.py --form settling at ss_hot on 3cb6409). A scratch deck
+  of lo_ctrl and its bridges on ideal sources showed it (far_clr never toggled, trim read 0). The wrapper
+  now gives lo_ctrl a falling reset edge 1 ps after the start, and it holds the preset until the
+  reference gap that the reset leaves has passed the synchroniser, since that gap clears the start-up
+  timer. A unit test runs the wrapper in Icarus with rst_n low from time zero.
+
+  With the reset, lo_ctrl sets lock 2.183 us after cp_en at every corner, and settle_error_pct reads
+  8.2% at tt and 2.7% at ss_hot (10.7 and 5.8% before). At ff_cold the run's tail now sits 0.4
+  degree below its static error until cycle 165 after the step and comes back by cycle 190, so the
+  200-cycle record drifted by 0.53 degree over its last 32 cycles and gave no figure. The record is
+  now 250 cycles, on which the run settles in 0.5046 us against the model's 0.3683 us (27.0%, open).
+  vctrl moves by under 0.5 mV through that return, and lo_ctrl's outputs hold still apart from
+  far_clr's regular toggling, so we take it for the settling tail noted above (not yet shown).
+
 Whole chip
 ----------
 

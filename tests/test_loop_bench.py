@@ -1,4 +1,5 @@
 import re
+import subprocess
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -6,6 +7,7 @@ import numpy as np
 import pytest
 
 import benches.loop.report as report
+from benches.loop import logic
 from benches.loop.compare import pfd_reset
 from benches.loop.fit import _lock_from_quadratic, twin_parameters
 from benches.loop.netlist import F_LOCK, BenchError
@@ -61,18 +63,116 @@ def test_settling_report_follows_the_cycles_after_the_step(tmp_path, capsys):
     assert "settling_locked_after_step = 0" in printed
 
 
+@pytest.mark.parametrize("slope, expected", [(0.0, 1), (0.05, 0)])
+def test_a_run_without_a_step_is_judged_over_its_last_cycles(slope, expected, capsys):
+    # settling from 10 degrees, then flat or slipping over the last 40 cycles
+    errors = np.concatenate([10.0 * np.exp(-np.arange(160) / 20.0), slope * np.arange(40)])
+    ref, fb, osc = loop_edges(errors)
+    stats = dict(ref=ref, fb=fb, osc=osc, wave={}, seconds=600.0, points=30000)
+    assert report.report_unstepped("full", stats) == expected
+    printed = capsys.readouterr().out
+    assert f"full_locked_at_end = {expected}" in printed
+    assert "full_points = 30000" in printed
+
+
 def test_too_few_cycles_around_the_step_fail():
     with pytest.raises(MeasureError):
         report.settle_after_step(stepped_run(np.full(20, 0.5), np.full(100, 0.5)))
 
 
+def test_the_after_step_decision_is_held_to_the_record():
+    # steady for the record after the step, then drifting in the cycles that follow it
+    after = np.concatenate([np.full(report.SETTLE_RECORD, 0.5), 0.5 + 0.05 * np.arange(100)])
+    first, last, times, _ = report.settle_after_step(stepped_run(np.full(100, 0.5), after))
+    assert (first["locked"], last["locked"]) == (1, 1)
+    assert times.size == 200 + report.SETTLE_RECORD
+
+
+def test_the_record_is_long_enough_for_a_late_tail():
+    # a tail 0.4 degree below the static error that comes back between cycles 165 and 190
+    deviation = np.concatenate([10.0 * np.exp(-np.arange(120) / 12.0) - 0.4 * (1 - np.exp(-np.arange(120) / 6.0)),
+                                np.full(45, -0.4), np.linspace(-0.4, 0.0, 25), np.zeros(200)])
+    run = record(deviation, 0.9)
+    responses, _ = report.agreement(run, record(falling(18.0), 0.4, before=1000, start=-0.5 * PERIOD))
+    # it comes within 0.3 degree a quarter of the way up its return
+    assert responses["run"]["settle_time"] / PERIOD == pytest.approx(171, abs=1)
+
+
 def test_lock_count_is_lo_ctrl_s_in_reference_cycles():
     source = (ROOT / "rtl" / "lo_ctrl.sv").read_text()
+    acquire = int(re.search(r"AcquireCycles\s*=\s*(\d+)", source).group(1))
     cycles = int(re.search(r"LockCycles\s*=\s*(\d+)", source).group(1))
-    assert report.LOCK_COUNT == 4 * cycles
+    assert logic.lock_clocks() == acquire + cycles == 192
+    assert report.LOCK_COUNT == 4 * (acquire + cycles)
     edges = dict(ref=np.arange(report.LOCK_COUNT))
     assert report.short_of_lock_count(edges) is None
-    assert "shorter than the lock count of 512" in report.short_of_lock_count(dict(ref=np.arange(511)))
+    assert "lock count of 768" in report.short_of_lock_count(dict(ref=np.arange(767)))
+
+
+@pytest.mark.parametrize("missing", ["AcquireCycles", "LockCycles"])
+def test_lock_clocks_need_both_counts(missing):
+    source = "localparam int AcquireCycles = 64;\nlocalparam int LockCycles    = 128;\n"
+    assert logic.lock_clocks(source) == 192
+    with pytest.raises(BenchError, match=missing):
+        logic.lock_clocks(source.replace(missing, "Other"))
+
+
+@pytest.mark.parametrize("results", [[1, 0], [0, 1], [True, False, True]])
+def test_one_run_out_of_lock_leaves_the_bench_unlocked(results):
+    assert report.locked(results) == 0
+
+
+def test_the_bench_is_locked_when_every_run_locked():
+    assert report.locked([1, 1]) == 1
+    assert report.locked([1]) == 1
+    with pytest.raises(MeasureError):
+        report.locked([])
+
+
+# LO_CTRL'S LOCK IN THE SETTLING RUN
+
+def logic_wave(lock_at, band=5, trim=16, vddl=1.2, end=3e-6):
+    """lo_ctrl's outputs after the bridges: cp_en from 0.3 us, lock from lock_at, steady codes."""
+    time = np.linspace(0, end, 3001)
+    wave = dict(time=time, cp_en=np.where(time > 0.3e-6, vddl, 0.0),
+                lock=np.where(time > lock_at, vddl, 0.0) if lock_at is not None else np.zeros_like(time))
+    for bit in range(3):
+        wave[f"band{bit}"] = np.full_like(time, vddl * ((band >> bit) & 1))
+    for bit in range(5):
+        wave[f"trim{bit}"] = np.full_like(time, vddl * ((trim >> bit) & 1))
+    return dict(wave=wave, start=0.3e-6)
+
+
+@pytest.mark.parametrize("band, trim", [(5, 16), (2, 9), (6, 1)])
+def test_logic_lock_time_and_codes(band, trim):
+    found = report.logic_lock(logic_wave(2.5e-6, band, trim))
+    assert found["lock"] == 1
+    assert found["time"] * 1e6 == pytest.approx(2.2, abs=2e-3)
+    assert (found["band"], found["trim"]) == (band, trim)
+
+
+def test_no_lock_output_gives_no_time():
+    found = report.logic_lock(logic_wave(None))
+    assert (found["lock"], found["time"], found["band"], found["trim"]) == (0, None, 5, 16)
+
+
+def test_a_lock_lost_before_the_end_is_not_held():
+    stats = logic_wave(2.5e-6)
+    stats["wave"]["lock"][-100:] = 0.0
+    found = report.logic_lock(stats)
+    assert found["lock"] == 0
+    assert found["time"] * 1e6 == pytest.approx(2.2, abs=2e-3)
+
+
+def test_settling_report_prints_lo_ctrl_s_lock(tmp_path, capsys):
+    stats = stepped_run(np.full(400, 0.5), np.full(400, 0.5))
+    stats["wave"] = logic_wave(2.0e-6, 3, 16, end=stats["ref"][-1])["wave"]
+    stats.update(start=0.3e-6, seconds=60.0, points=1000)
+    assert report.report_settling("settling", stats, tmp_path) == 1
+    printed = capsys.readouterr().out
+    assert "lo_ctrl_lock = 1" in printed
+    assert "lo_ctrl_lock_time_us = 1.70" in printed
+    assert "lo_ctrl_band = 3" in printed and "lo_ctrl_trim = 16" in printed
 
 
 # MODEL AGAINST TRANSISTORS
@@ -276,3 +376,53 @@ def test_preset_lock_voltage_from_the_fitted_band(tmp_path, monkeypatch):
     assert bench.preset_lock_voltage(corner, 4) is None
     with pytest.raises(BenchError):
         bench.preset_lock_voltage(corner, 7)
+
+
+# LO_CTRL'S WRAPPER IN ICARUS
+
+TESTBENCH = """`timescale 1ps/1ps
+module wrapper_tb;
+  // rst_n is low from time zero with no event, as d_cosim gives it, and no clock runs until it rises
+  logic clk = 1'b0, rst_n = 1'b0, started = 1'b0;
+  logic hold, cp_en, far_clr, lock, band0, band1, band2, trim0, trim1, trim2, trim3, trim4;
+  int   clears = 0, enabled = -1, locked_at = -1, clocks = 0;
+  loop_logic u (.clk, .rst_n, .ref_ok(1'b1), .fb_ok(1'b1), .fb4(clk), .amp_hi(1'b0), .far(1'b0),
+                .vc_lo(1'b0), .vc_hi(1'b0), .hold, .cp_en, .far_clr, .lock, .band0, .band1, .band2,
+                .trim0, .trim1, .trim2, .trim3, .trim4);
+  initial begin
+    #2000 rst_n = 1'b1;
+    #3000 started = 1'b1;
+  end
+  always #5714 if (started) clk = !clk;
+  always @(posedge clk) begin
+    clocks++;
+    if (far_clr === 1'b1) clears++;
+    if (cp_en === 1'b1 && enabled < 0) enabled = clocks;
+    if (lock === 1'b1 && locked_at < 0) locked_at = clocks;
+    if (clocks == 260) begin
+      $display("band=%b%b%b trim=%b%b%b%b%b clears=%0d enabled=%0d locked=%0d", band2, band1, band0,
+               trim4, trim3, trim2, trim1, trim0, clears, enabled, locked_at);
+      $finish;
+    end
+  end
+endmodule
+"""
+
+
+def test_the_wrapper_resets_lo_ctrl_and_keeps_its_preset(tmp_path):
+    vvp = tmp_path / logic.build(tmp_path, 5)
+    bench = tmp_path / "wrapper_tb.sv"
+    bench.write_text(TESTBENCH)
+    sources = [str(path) for path in sorted((ROOT / "rtl").glob("*.sv"))]
+    compiled = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(compiled), "-s", "wrapper_tb", str(bench),
+                    str(tmp_path / "loop_logic.sv"), *sources], check=True, capture_output=True)
+    printed = subprocess.run(["vvp", "-n", str(compiled)], check=True, capture_output=True, text=True).stdout
+    found = dict(item.split("=") for item in re.search(r"band=.*", printed).group(0).split())
+    assert vvp.exists()
+    assert (found["band"], found["trim"]) == ("101", "10000")
+    assert int(found["clears"]) >= 120
+    # cp_en a few clocks after the gap clears and the cut start-up wait ends, lock a whole count later
+    enabled, locked_at = int(found["enabled"]), int(found["locked"])
+    assert logic.START_LEFT < enabled < logic.START_LEFT + 8
+    assert locked_at - enabled == logic.lock_clocks() - 1

@@ -85,6 +85,12 @@ skew is the detector's static offset, and the phase detector's charge per skew n
 row that is not met, every part not built yet and every bench stand-in stands in `signoff/pending`,
 which CI prints.
 
+Since that run the loop bench's settling run gives lo_ctrl a working reset and lasts until lo_ctrl
+sets lock, 2.183 us after it enables the pump, at every corner (project row lo_ctrl_lock, settling
+runs of `benches/loop.py --form settling` on 4f1bd1f to 9ca57e7, schematic with the extracted
+divider). With lo_ctrl reset, settle_error_pct reads 8.2% at tt and 2.7% at ss_hot, and 27.0% at
+ff_cold, where the run's tail comes back to its static error late (signoff/pending).
+
 ## Commands
 
 The project needs these tools on the machine, none of which comes from a package registry:
@@ -132,13 +138,19 @@ to `model/fitted/`. It must be run whenever a block that the model measures chan
 model bench holds a fresh fit against the committed one and fails a stale file. The stored operating
 point of the top (`benches/loop/seed.ns`), from which the loop and power benches start, is written
 again whenever a block of the top changes, with `SIGNOFF_NETLIST=CELLS python benches/loop.py
---corner tt --band 3 --write-seed`, where CELLS is the loop bench's `cells.spice` of a signoff run,
-so that the seed holds the extracted divider's nodes. `make extracted` (part of `make build`) writes
-that divider netlist from the layout.
+--corner tt --band 3 --write-seed`, where CELLS is the loop bench's `cells.spice` of a signoff run
+or the same file from `python sim/bench_cells.py loop CELLS`, so that the seed holds the extracted
+divider's nodes. `make extracted` (part of `make build`) writes that divider netlist from the layout.
 
 Make targets outside CI: `make crossings` (every block's shortest bench at the crossings of the
-specification's ranges, results under `runs/crossings`), `make loop-full` (the whole transistor loop
-to settled lock at `CORNER`), `make presc` and `make tuning-plot`.
+specification's ranges, results under `runs/crossings`), `make loop-full`, `make presc` and
+`make tuning-plot`. `make loop-full CORNER=ss_hot` runs the whole transistor loop to settled lock and
+through the 10 degree step (`LENGTH=1.6e-6`, `STEP_AT=0.8e-6`, and `STEP_AT=0` for a run without the
+step) on the cells that signoff gives the loop bench, the extracted divider included, one ngspice run
+at a time. It writes `runs/loop_full/CORNER.txt` with the commit, the wall time, the time per point
+and the run's figures, and a failed or stopped run leaves its record as well. The runs of 4f1bd1f,
+0.6 us at tt and ss_hot and 0.5 us at ff_cold without the step, locked at every corner at 18.9 to
+25.2 ms a point, so the make target's 1.6 us would take 4.6 to 6.1 hours a corner.
 
 ## Sign-off
 
