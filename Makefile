@@ -118,7 +118,7 @@ presc: benches
 LENGTH ?= 1.6e-6
 STEP_AT ?= 0.8e-6
 
-loop-full: venv
+loop-full: benches
 	$(PYTHON) benches/loop_full.py --corner $(CORNER) --length $(LENGTH) --step-at $(STEP_AT) \
 	  --out runs/loop_full/$(CORNER).txt --folder build/loop_full/$(CORNER)
 
