@@ -58,7 +58,7 @@ flow: $(ROUTED_GATES)
 
 # The stock flow skips the steps that are up to date, but it writes the GDS again and reruns DRC and
 # LVS, so it is only started when the RTL or the flow's own files change.
-$(ROUTED_GATES) &: $(GATES) $(wildcard flow/orfs/*) flow/flow.sh | venv
+$(ROUTED_GATES) &: $(GATES) $(wildcard flow/orfs/*) flow/flow.sh flow/fill.py | venv
 	sh flow/flow.sh
 	$(PYTHON) flow/gate_netlist.py $(ROUTED) build/flow/lo_ctrl.sp --port-order build/synth/lo_ctrl.v
 	$(PYTHON) flow/lock_state.py $(ROUTED) build/flow/lo_ctrl_lock.ic

@@ -15,8 +15,21 @@ fi
 mkdir -p "$work/lvs"
 
 # STOCK FLOW
-make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/orfs/config.mk" WORK_HOME="$work" NUM_CORES="$threads" \
-  synth floorplan place cts route finish drc "$results/6_final.cdl"
+stock() {
+  make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/orfs/config.mk" WORK_HOME="$work" NUM_CORES="$threads" "$@"
+}
+stock synth floorplan place cts route finish
+
+# DENSITY FILL
+# The kit's filler fills only inside a seal ring, so fill.py lends the block one while the macros run.
+# finish copies the merged GDS to 6_final.gds on every call, so the fill starts from the merged GDS
+# each time. The DRC call must keep the filled GDS as it is, and an old-assumed GDS no longer
+# triggers DRC, so its report is removed first.
+"${PYTHON_EXE:-python3}" "$root/flow/fill.py" "$results/6_1_merged.gds" --output "$results/6_final.gds" \
+  > "$work/fill.log" 2>&1 || { cat "$work/fill.log"; exit 1; }
+rm -f "$work/reports/ihp-sg13g2/lo_ctrl/base/6_drc.lyrdb"
+
+stock --assume-old="$results/6_final.gds" drc "$results/6_final.cdl"
 
 # LVS
 # The flow's own lvs target fails as installed, so the kit's deck compares the GDS with the flow's CDL.
