@@ -11,6 +11,11 @@ import klayout.db as db
 EDGE_SEAL = (39, 0)
 FILLER_DATATYPE = 22
 SEAL_WIDTH = 5.0  # um, drawn outside the block's box only while the macros run
+AREAS = ("ActGatP", "Metal")
+
+# The kit's Metal filler asks for its fill distances in a dialog and keeps 1.5 to 2 um in batch mode,
+# which leaves Metal1 to Metal3 near 24%. The dialog's own floor of 0.42 um (M1Fil.b to M5Fil.b) is used.
+METAL_DISTANCE = 0.42
 
 
 class FillError(RuntimeError):
@@ -38,16 +43,33 @@ def add_seal(layout, top):
     return box
 
 
-def run_filler(scratch, filled, skip):
-    """The kit's filler.py in KLayout batch mode, as the kit documents it."""
-    script = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "scripts" / "filler.py"
-    if not script.is_file():
-        raise FillError(f"the kit's filler is missing: {script}")
-    command = ["klayout", "-n", "sg13g2", "-zz", "-r", str(script), "-rd", f"output_file={filled}"]
-    for area in skip:
-        command += ["-rd", area]
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(command + [str(scratch)], capture_output=True, text=True, env=environment)
+# KLayout batch script that runs the kit's macros on the scratch layout in place of the kit's filler.py.
+RUNNER = """
+import re
+import pya
+
+for name in AREAS:
+    macro = pya.Macro(f"{MACROS}/sg13g2_filler_{name}.lym")
+    if name == "Metal":
+        text, count = re.subn(r"('distance_m[1-5]' => )[0-9.]+", rf"\\g<1>{DISTANCE}", macro.text)
+        if count != 5:
+            raise RuntimeError(f"the kit's Metal filler has {count} fill distances, not 5")
+        macro.text = text
+    macro.run()
+pya.CellView.active().layout().write(OUTPUT)
+"""
+
+
+def run_filler(scratch, filled):
+    """The kit's Activ/GatPoly and Metal filler macros on the scratch layout, in KLayout batch mode."""
+    macros = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "macros"
+    for name in AREAS:
+        if not (macros / f"sg13g2_filler_{name}.lym").is_file():
+            raise FillError(f"the kit's {name} filler is missing from {macros}")
+    runner = scratch.with_name("runner.py")
+    settings = f"AREAS = {AREAS!r}\nMACROS = {str(macros)!r}\nDISTANCE = {METAL_DISTANCE}\nOUTPUT = {str(filled)!r}\n"
+    runner.write_text(settings + RUNNER)
+    result = subprocess.run(["klayout", "-zz", "-r", str(runner), str(scratch)], capture_output=True, text=True)
     if result.returncode or not filled.is_file():
         tail = (result.stdout + result.stderr)[-2000:]
         raise FillError(f"the kit's filler failed (exit {result.returncode}):\n{tail}")
@@ -61,6 +83,8 @@ def filler_shapes(layout, top, box):
         if info.datatype != FILLER_DATATYPE:
             continue
         region = db.Region(top.begin_shapes_rec(index))
+        if region.is_empty():
+            continue
         shapes[info.layer] = region
         outside = region - db.Region(box)
         if not outside.is_empty():
@@ -68,7 +92,7 @@ def filler_shapes(layout, top, box):
     return shapes
 
 
-def fill(gds, output, skip):
+def fill(gds, output):
     layout, top = load(gds)
 
     # SCRATCH COPY WITH SEAL RING
@@ -78,7 +102,7 @@ def fill(gds, output, skip):
         scratch = Path(folder) / "scratch.gds"
         filled = Path(folder) / "filled.gds"
         scratch_layout.write(str(scratch))
-        run_filler(scratch, filled, skip)
+        run_filler(scratch, filled)
         filled_layout, filled_top = load(filled)
         if filled_top.name != top.name:
             raise FillError(f"the filler returned cell {filled_top.name}, not {top.name}")
@@ -91,6 +115,8 @@ def fill(gds, output, skip):
     for number, region in shapes.items():
         index = layout.layer(number, FILLER_DATATYPE)
         new = region - db.Region(top.begin_shapes_rec(index))
+        if new.is_empty():
+            continue
         fill_cell.shapes(index).insert(new.merged())
         added[number] = new.area() * layout.dbu ** 2
     top.insert(db.CellInstArray(fill_cell.cell_index(), db.Trans()))
@@ -108,11 +134,9 @@ def main():
     parser = argparse.ArgumentParser(description="add the kit's density fill to a routed block's GDS")
     parser.add_argument("gds", type=Path)
     parser.add_argument("--output", type=Path, help="written in place of the input if not given")
-    parser.add_argument("--no-metal", action="store_true", help="leave Metal1 to Metal5 to the flow's own fill")
     arguments = parser.parse_args()
-    skip = ["no_topmetal"] + (["no_metal"] if arguments.no_metal else [])
     try:
-        fill(arguments.gds, arguments.output or arguments.gds, skip)
+        fill(arguments.gds, arguments.output or arguments.gds)
     except FillError as error:
         print(f"fill: {error}", file=sys.stderr)
         return 1
