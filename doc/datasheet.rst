@@ -786,11 +786,14 @@ built the SDC is read again with propagated clocks, and only then is timing repa
    * - FILL_CELLS, USE_FILL
      - sg13g2_fill_1 and sg13g2_fill_2 (no decap), the flow's metal fill
      -
+   * - density fill (flow/fill.py)
+     - the kit's Activ/GatPoly and Metal filler, Metal distance 0.42 um
+     - the deck's global density rules
 
 With the tree limited to buffers up to sg13g2_buf_8 the slacks moved by less than 5 ps, and the flow's
 own estimate of the clock's power at the slow corner fell from 0.73 to 0.47 mW.
 
-The figures below come from ``make flow`` and ``signoff sim signoff/lo.toml flow`` on f9dbe4a, and the
+The figures below come from ``make build`` and ``signoff sim signoff/lo.toml flow`` on 58b83ac, and the
 slacks are the flow's own after extraction of the routed layout.
 
 .. list-table::
@@ -811,22 +814,56 @@ slacks are the flow's own after extraction of the routed layout.
    * - routing violations
      - 0
    * - KLayout DRC markers
-     - 10, all global density rules
+     - 1, the global Activ density
    * - LVS
      - netlists match, 0 errors
 
-The ten DRC markers are the deck's global density rules, judged over the block's own box: Activ at
-23.0% against 35 to 55%, Metal1 to Metal5 at 16 to 34% against 35 to 60% with the flow's metal fill,
-and the coverage of Metal1 to Metal3 in the 800 um window (densities read with KLayout over the
-GDS). Every other rule of the deck is clean. The kit's own full DRC deck (run_drc.py in deep mode,
-a scratch run on f9dbe4a without its antenna checks) flags the same density rules and nothing else.
-The kit's filler fills only inside a seal ring, and a trial at 70% utilization still left nine
-density markers and took GatPoly below its 15%, so these rules are left to the chip's fill. The row
-stays open.
+The kit's filler fills only inside the hole of an EdgeSeal ring, so flow/fill.py draws one just
+outside the block's box on a scratch copy of the routed GDS, runs the kit's Activ/GatPoly and Metal
+filler macros on it, and copies the filler shapes (datatype 22) back into a cell of their own in
+6_final.gds. No seal ring is left in the block. The stock finish step copies the merged GDS to
+6_final.gds on every call, so flow/flow.sh fills after finish and runs the stock DRC with the filled
+GDS held as it is. In batch mode the Metal macro keeps 1.5 to 2 um between its squares, which left
+Metal1 to Metal3 near 24%, so the script sets the distance to 0.42 um, the floor that the macro's own
+options allow.
 
-The flow takes about 8 minutes with two threads (``make flow`` on f9dbe4a beside other runs, LVS
-40 s of it). The flow bench runs flow/flow.sh again, which finds the flow up to date but writes the
-GDS again and repeats DRC and LVS, 2.3 minutes in the same conditions.
+Densities over the block's box after the fill (KLayout over the GDS of 58b83ac) are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Flow's GDS
+     - Filled
+     - Rule
+   * - Activ
+     - 23.0%
+     - 31.6%
+     - 35 to 55%
+   * - GatPoly
+     - 15.1%
+     - 20.3%
+     - at least 15%
+   * - Metal1, Metal2, Metal3
+     - 19.6, 16.2, 17.8%
+     - 36.1, 36.1, 37.2%
+     - 35 to 60%
+   * - Metal4, Metal5
+     - 29.7, 33.6%
+     - 49.1, 50.1%
+     - 35 to 60%
+
+The one DRC marker left is the global Activ density. The Activ fill fits only in the 17.5 um margin,
+where it reaches 36.5%, because the filler cells' own Activ, GatPoly and Cont keep it out of the
+rows, and the core stays at 30.0%. A scratch flow at 65% utilization with the same fill gave Activ
+36.3% but Metal2 30.7% and Metal3 33.6%, because the denser routing leaves less room for the metal
+fill. The row stays open. Every other rule of the deck is clean with the fill, and the fill leaves
+LVS matched, since the filler datatypes carry no nets.
+
+From a clean tree the flow takes about 5.3 minutes with two threads (``make build`` beside other
+runs, LVS about 40 s of it), and the fill adds about 11 s. The flow bench runs flow/flow.sh again, which finds the
+flow up to date but writes the GDS again and repeats the fill, DRC and LVS, 75 s in the same
+conditions.
 
 Quadrature outputs
 ------------------
@@ -1231,7 +1268,7 @@ list, which CI prints. The main ones for a user are these.
 - the I/Q phase error on the extracted divider (3.34 degrees worst at ss_hot against 2);
 - the static phase error at ss_hot and ff_cold, the detector gain near lock, and the pump's up/down
   mismatch;
-- the global density rules on the logic's routed layout;
+- the global Activ density on the logic's routed layout (31.6% with the kit's fill, against 35%);
 - the oscillator benches' trim decisions, which read amp_hi after 1.8 ns where the logic waits
   366 ns, so the logic's codes and amplitudes differ from those benches' figures;
 - the failures at the crossings above.
