@@ -26,7 +26,7 @@ stock synth floorplan place cts route finish
 # finish copies the merged GDS to 6_final.gds on every call, so the fill starts from the merged GDS
 # each time. The DRC call must keep the filled GDS as it is, and an old-assumed GDS no longer
 # triggers DRC, so its report is removed first.
-"${PYTHON_EXE:-python3}" "$root/flow/fill.py" "$results/6_1_merged.gds" --output "$results/6_final.gds" \
+"$PYTHON_EXE" "$root/flow/fill.py" "$results/6_1_merged.gds" --output "$results/6_final.gds" \
   > "$work/fill.log" 2>&1 || { cat "$work/fill.log"; exit 1; }
 rm -f "$work/reports/ihp-sg13g2/lo_ctrl/base/6_drc.lyrdb"
 
