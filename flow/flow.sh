@@ -7,7 +7,7 @@ results=$work/results/ihp-sg13g2/lo_ctrl/base
 threads=${FLOW_THREADS:-2}
 : "${FLOW_HOME:?FLOW_HOME must point at the OpenROAD flow}"
 : "${PDK_ROOT:?PDK_ROOT must point at the kit}"
-: "${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module, for the kit's LVS deck}"
+: "${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module, for the fill and the kit's LVS deck}"
 
 # The stock flow tracks the RTL but not its settings, so a changed setting starts the run again.
 if [ -f "$results/6_final.gds" ] && [ -n "$(find "$root/flow/orfs" -newer "$results/6_final.gds")" ]; then
