@@ -377,3 +377,48 @@ that covers it now.
      - The seed is written again on the extracted divider, and the power bench starts from it too.
      - lock_transistors at every corner and power at tt (signoff run of 81fcad6), and the power
        bench's unit test of its deck
+
+Findings on the tests and CI
+----------------------------
+
+These came from planting slips as patches on a copy of the tree and from a clean-clone CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR33
+     - The unit tests compared seconds, coulombs, farads and V^2/Hz with pytest.approx and a
+       relative tolerance only, whose default absolute tolerance of 1e-12 accepts almost any such
+       value. A jitter figure with 2 pi written as pi passed, as did the oscillator's noise taken
+       through the low-pass, the loop bench locking when either run locks, the converter delay
+       dropped from the divider delay, unknown levels read as 0 in the lock state, the pump offset
+       taken from the signed charge, and five changes to lo_ctrl.
+     - serious
+     - Every such site (25, not the 18 first counted) compares in fs, fC or fF, or as a ratio, or
+       gives abs=. Each slip has a test that fails on it, and the lo_ctrl slips are caught by the
+       logic bench's cases at the ports, not by reading the source.
+     - tests/test_noise.py (test_flat_minus_100_dbc_gives_2251_fs_at_10_ghz,
+       test_lo_spectra_shape_each_source_where_it_enters_the_loop), tests/test_loop_bench.py
+       (test_one_run_out_of_lock_leaves_the_bench_unlocked), tests/test_model_bench.py
+       (test_loop_bench_model_takes_the_block_parameters), tests/test_lock_state.py,
+       tests/test_pump_charge.py (test_down_mismatch_shows_as_offset_of_its_size), and the logic
+       bench's cases lock_n31, lock_n30, phase_hits_in_lock, reference_gap_in_lock and vctrl_drift
+   * - DR34
+     - The loop bench ends the rows, so CI took 41.1 minutes against its 30. On a clean clone of
+       13feadb the power bench's operating point failed gmin and source stepping, fell back to the
+       transient operating point and ran past its 12-minute time-out, so CI failed. Bench time-outs
+       held about 1.5 times a quiet run.
+     - serious
+     - The power bench holds the pump output at the seed's level through 100 Ohm until 0.9 ns, finds
+       its operating point by source stepping alone, and fails at once on a fallback. Its chip and
+       logic decks run side by side. Every bench's time-out is about twice its run at its slowest
+       corner. The CI time stays open.
+     - power at tt on the routed logic (signoff sim of 67da8c8, 26.82 mW, the operating point by
+       source stepping), the power bench's unit tests of its operating-point check, and ci_time in
+       the pending list
