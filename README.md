@@ -167,13 +167,13 @@ is on the pending list.
 | behav/ | the behavioural view of each block, used by the loop bench's settling run |
 | rtl/ | lo_ctrl in SystemVerilog, one module a file |
 | model/ | the edge-by-edge loop model, its fitted parameters and the jitter estimate |
-| benches/ | ngspice decks, the model, loop, power and logic benches, and the scripts that reduce waveforms to figures |
+| benches/ | ngspice decks, the model, loop, power, logic and flow benches, and the scripts that reduce waveforms to figures |
 | measure/ | measurement code shared by the benches |
 | sim/ | the ngspice runner and corner header that every bench and sizing script shares |
 | sizing/ | sizing scripts on gm/ID, gm/IC and delay tables made with ngspice |
-| flow/ | the logic's synthesis on the kit's standard cells and its gate netlist for the power bench |
+| flow/ | the logic's synthesis, its run through the kit's OpenROAD flow (settings, constraints and density fill), and its routed gate netlist for the power bench |
 | layout/ | quad_div2's layout script (gdstk, with the kit's device cells drawn through KLayout), and the merge of its extracted MOS fingers |
-| runs/ | recorded results of the make targets outside CI, failures too |
+| runs/ | recorded results of the make targets outside CI (crossings, loop_full), failures too |
 | signoff/ | the configurations (the chip's, and quad_div2's of kind analog), the locked limits and the pending list |
 | tests/ | unit tests, planted faults in tests/faults/ and test inputs in tests/cases/ |
 | plots/ | scripts that draw the datasheet's plots |
