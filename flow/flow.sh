@@ -29,7 +29,10 @@ stock synth floorplan place cts route finish
   > "$work/fill.log" 2>&1 || { cat "$work/fill.log"; exit 1; }
 rm -f "$work/reports/ihp-sg13g2/lo_ctrl/base/6_drc.lyrdb"
 
-stock --assume-old="$results/6_final.gds" drc "$results/6_final.cdl"
+stock --assume-old="$results/6_final.gds" drc
+
+# The fill cells include decaps, which are transistors in the GDS, so the CDL must list the fill cells too.
+stock run RUN_SCRIPT="$root/flow/orfs/cdl.tcl" RUN_LOG_NAME_STEM=6_cdl
 
 # LVS
 # The flow's own lvs target fails as installed, so the kit's deck compares the GDS with the flow's CDL.

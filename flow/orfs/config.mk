@@ -36,6 +36,7 @@ export LO_CTRL_SDC = $(SDC_FILE)
 export HOLD_SLACK_MARGIN = 0.05
 
 # FINISH
-export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+# The decaps carry Activ into the rows, where the kit's Activ fill does not fit.
+export FILL_CELLS = sg13g2_decap_8 sg13g2_decap_4 sg13g2_fill_2 sg13g2_fill_1
 export USE_FILL = 1
 export POST_FINAL_REPORT_TCL = $(LO_FLOW)/corner_slack.tcl
