@@ -741,9 +741,10 @@ Implementation
 ~~~~~~~~~~~~~~
 
 lo_ctrl is placed and routed by the kit's stock OpenROAD flow (the ORFS ihp-sg13g2 platform) through
-flow/flow.sh, from synthesis with read_slang to the finish step. The flow's KLayout DRC then runs on
-the routed GDS, and the kit's KLayout LVS deck (deep mode) compares it with the flow's CDL of the
-routed netlist and the kit's standard-cell CDL. The flow's own LVS target is not used, because the
+flow/flow.sh, from synthesis with read_slang to the finish step. The kit's density fill is then added
+to the routed GDS, the flow's KLayout DRC runs on the filled GDS, and the kit's KLayout LVS deck
+(deep mode) compares it with a CDL of the routed netlist that lists the fill cells too, and with the
+kit's standard-cell CDL. The flow's own LVS target is not used, because the
 platform names no LVS deck for it.
 
 Timing is repaired and judged at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners
@@ -784,8 +785,8 @@ built the SDC is read again with propagated clocks, and only then is timing repa
      - 0.05 ns
      -
    * - FILL_CELLS, USE_FILL
-     - sg13g2_fill_1 and sg13g2_fill_2 (no decap), the flow's metal fill
-     -
+     - sg13g2_decap_8 and _4, sg13g2_fill_2 and _1, the flow's metal fill
+     - the decaps carry Activ into the rows
    * - density fill (flow/fill.py)
      - the kit's Activ/GatPoly and Metal filler, Metal distance 0.42 um
      - the deck's global density rules
@@ -793,7 +794,7 @@ built the SDC is read again with propagated clocks, and only then is timing repa
 With the tree limited to buffers up to sg13g2_buf_8 the slacks moved by less than 5 ps, and the flow's
 own estimate of the clock's power at the slow corner fell from 0.73 to 0.47 mW.
 
-The figures below come from ``make build`` and ``signoff sim signoff/lo.toml flow`` on 58b83ac, and the
+The figures below come from flow/flow.sh and ``signoff sim signoff/lo.toml flow`` on 2243d8e, and the
 slacks are the flow's own after extraction of the routed layout.
 
 .. list-table::
@@ -806,7 +807,7 @@ slacks are the flow's own after extraction of the routed layout.
    * - standard-cell area
      - 25500 um2 (43% of the core), 23760 um2 after the flow's synthesis
    * - cells
-     - 1698, of them 227 flip-flops, 73 clock-tree buffers and inverters and 20 hold buffers, and 9452 fill cells
+     - 1698, of them 227 flip-flops, 73 clock-tree buffers and inverters and 20 hold buffers, and 3504 fill cells (2560 decaps)
    * - setup slack, slow / fast
      - 5.403 / 6.135 ns
    * - hold slack, slow / fast
@@ -814,7 +815,7 @@ slacks are the flow's own after extraction of the routed layout.
    * - routing violations
      - 0
    * - KLayout DRC markers
-     - 1, the global Activ density
+     - 0
    * - LVS
      - netlists match, 0 errors
 
@@ -827,7 +828,14 @@ GDS held as it is. In batch mode the Metal macro keeps 1.5 to 2 um between its s
 Metal1 to Metal3 near 24%, so the script sets the distance to 0.42 um, the floor that the macro's own
 options allow.
 
-Densities over the block's box after the fill (KLayout over the GDS of 58b83ac) are given below.
+The Activ fill fits only in the 17.5 um margin, because the fill cells' own Activ, GatPoly and Cont
+keep it out of the rows. The rows therefore take decaps ahead of the fill cells, which brings the
+core's Activ from 30.0 to 40.7%. The decaps are transistors between VDD and VSS in the GDS, so the CDL
+for LVS is written with the fill cells (write_cdl -include_fillers). The routed gate netlist that the
+power bench reads does not contain them.
+
+Densities over the block's box (KLayout over the GDS of 2243d8e) are given below. The first column is
+the flow's GDS before the decaps and the kit's fill.
 
 .. list-table::
    :header-rows: 1
@@ -838,32 +846,29 @@ Densities over the block's box after the fill (KLayout over the GDS of 58b83ac) 
      - Rule
    * - Activ
      - 23.0%
-     - 31.6%
+     - 39.7%
      - 35 to 55%
    * - GatPoly
      - 15.1%
-     - 20.3%
+     - 26.8%
      - at least 15%
    * - Metal1, Metal2, Metal3
      - 19.6, 16.2, 17.8%
-     - 36.1, 36.1, 37.2%
+     - 44.3, 36.1, 37.2%
      - 35 to 60%
    * - Metal4, Metal5
      - 29.7, 33.6%
      - 49.1, 50.1%
      - 35 to 60%
 
-The one DRC marker left is the global Activ density. The Activ fill fits only in the 17.5 um margin,
-where it reaches 36.5%, because the filler cells' own Activ, GatPoly and Cont keep it out of the
-rows, and the core stays at 30.0%. A scratch flow at 65% utilization with the same fill gave Activ
-36.3% but Metal2 30.7% and Metal3 33.6%, because the denser routing leaves less room for the metal
-fill. The row stays open. Every other rule of the deck is clean with the fill, and the fill leaves
-LVS matched, since the filler datatypes carry no nets.
+The kit's fill is added to the GDS only, so the flow's slacks do not include its coupling. A scratch flow
+at 65% utilization with the kit's fill and no decaps gave Activ 36.3% but Metal2 30.7% and Metal3
+33.6%, because the denser routing leaves less room for the metal fill.
 
-From a clean tree the flow takes about 5.3 minutes with two threads (``make build`` beside other
-runs, LVS about 40 s of it), and the fill adds about 11 s. The flow bench runs flow/flow.sh again, which finds the
-flow up to date but writes the GDS again and repeats the fill, DRC and LVS, 75 s in the same
-conditions.
+From a clean tree the flow takes 5.3 minutes with two threads (flow/flow.sh on 2243d8e beside other
+runs, LVS about 40 s of it), and the fill adds about 11 s. The flow bench runs flow/flow.sh again,
+which finds the flow up to date but writes the GDS again and repeats the fill, DRC and LVS, 63 s in
+the same conditions.
 
 Quadrature outputs
 ------------------
@@ -1268,7 +1273,6 @@ list, which CI prints. The main ones for a user are these.
 - the I/Q phase error on the extracted divider (3.34 degrees worst at ss_hot against 2);
 - the static phase error at ss_hot and ff_cold, the detector gain near lock, and the pump's up/down
   mismatch;
-- the global Activ density on the logic's routed layout (31.6% with the kit's fill, against 35%);
 - the oscillator benches' trim decisions, which read amp_hi after 1.8 ns where the logic waits
   366 ns, so the logic's codes and amplitudes differ from those benches' figures;
 - the failures at the crossings above.

@@ -1313,19 +1313,19 @@ Single write of N went to a manual acquire
   A single write of a new N with cal_en high after manual mode went to a manual acquire. cal_en is
   now taken from the same CTRL frame.
 
-Density rules on the routed logic (open)
+Density rules on the routed logic
   The flow's KLayout deck gave ten markers on lo_ctrl's GDS, all of them global density rules over
   the block's own box. Activ read 23.0% and Metal1 to Metal5 read 16 to 34% with the flow's metal
-  fill, under the 35% floor, because a bare block has no chip fill around it. A scratch run at 70%
-  utilization left nine markers and took GatPoly under its 15%.
+  fill, under the 35% floor, because a bare block has no chip fill around it, and the kit's filler
+  fills only inside a seal ring. A scratch run at 70% utilization left nine markers.
 
   flow/fill.py now lends the block a seal ring on a scratch copy, runs the kit's Activ/GatPoly and
   Metal filler inside it and copies the filler shapes back. At the Metal filler's batch distances
-  (1.5 to 2 um) seven markers were left, with Metal1 to Metal3 near 24%. At its 0.42 um floor Metal1
-  to Metal5 read 36 to 50%, and one marker is left, Activ at 31.6% (flow bench of 58b83ac). The
-  Activ fill fits only in the margin, because the filler cells' own Activ, GatPoly and Cont keep it
-  out of the rows. A scratch flow at 65% utilization reached 36.3% Activ but left Metal2 at 30.7%
-  and Metal3 at 33.6%.
+  (1.5 to 2 um) seven markers were left. At its 0.42 um floor Metal1 to Metal5 read 36 to 50%, and
+  Activ stayed at 31.6%, because its fill fits only in the margin (58b83ac). A scratch flow at 65%
+  utilization reached 36.3% Activ but left Metal2 at 30.7%. The rows now take decaps ahead of the
+  fill cells, which brings Activ to 39.7%, and the CDL lists the fill cells for LVS. The flow bench
+  reads 0 markers and LVS matches (2243d8e).
 
 Lock state of the routed netlist
   flow/lock_state.py stopped twice on the routed netlist. Icarus could not reach the flow's escaped
