@@ -419,6 +419,6 @@ These came from planting slips as patches on a copy of the tree and from a clean
        its operating point by source stepping alone, and fails at once on a fallback. Its chip and
        logic decks run side by side. Every bench's time-out is about twice its run at its slowest
        corner. The CI time stays open.
-     - power at tt on the routed logic (signoff sim of 67da8c8, 26.82 mW, the operating point by
-       source stepping), the power bench's unit tests of its operating-point check, and ci_time in
-       the pending list
+     - power at tt on the routed logic (signoff sim of 67da8c8 and the clean-clone CI run of
+       4f79d7f, 26.82 mW, the operating point by source stepping, green in 53.8 minutes), the power
+       bench's unit tests of its operating-point check, and ci_time in the pending list

@@ -25,12 +25,12 @@ each corner to block runs on transistors, and the logic's bench closes lo_ctrl a
 
 ## Results
 
-Figures from the specification rows of `signoff run signoff/lo.toml` on 81fcad6 (signoff run), which
-the clean-clone CI run of ab20318 gave again, figure for figure, with
-quad_div2 simulated from its extracted layout in every bench of the chip and the other blocks from
-their schematics with estimated wire loads. "Schematic" means the transistor netlists in `blocks/`,
-"extracted divider" Magic's extraction of quad_div2's layout with its MOS fingers merged, and
-"model" the loop model fitted at the corner to block runs on those netlists. Rows with mismatch
+Figures from the specification rows of the clean-clone CI run of 4f79d7f (`bash .ci/run` with an
+empty HOME), with quad_div2 simulated from its extracted layout in every bench of the chip and the
+other blocks from their schematics with estimated wire loads. Rows whose benches did not change since
+the signoff run of 81fcad6 gave the same figures again. "Schematic" means the transistor netlists in
+`blocks/`, "extracted divider" Magic's extraction of quad_div2's layout with its MOS fingers merged,
+and "model" the loop model fitted at the corner to block runs on those netlists. Rows with mismatch
 take the worst of 20 fixed-seed samples at each corner. The divider's own configuration,
 `signoff/quad_div2.toml`, holds its DRC, LVS, planted via fault and systematic I/Q row on the
 extracted layout.
@@ -54,13 +54,16 @@ extracted layout.
 | detector_gain (project) | 0.9 to 1.1 | 1.34 to 1.42, open | every corner | detector, schematic |
 | iq_phase_error | at most 2 deg | 3.34 deg, open | ss_hot, 20 samples | quad, extracted divider |
 | duty_low, duty_high | 48 to 52% | 49.63 to 50.50% | ss_hot, 20 samples | quad, extracted divider |
-| power | at most 40 mW | 26.39 mW | tt | power, extracted divider, the logic's gate netlist (signoff sim at tt of 5d56777, and the CI run of ab20318) |
+| power | at most 40 mW | 26.82 mW | tt | power, extracted divider, the logic's routed gate netlist (clean-clone CI run of 4f79d7f) |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | three fits | logic, RTL in Icarus |
 | lock_transistors, _typical | locked | locked at tt, ss_hot and ff_cold | every corner | loop, schematic, extracted divider |
-| settling_agreement | within 20% | 10.7% at tt, 5.8% at ss_hot, 8.9% at ff_cold | tt | loop, schematic against the model from block runs |
+| settling_agreement | within 20% | 8.2% at tt, 2.7% at ss_hot, 27.0% at ff_cold, open | ff_cold | loop, schematic against the model from block runs (clean-clone CI run of 4f79d7f, lo_ctrl reset in the run) |
+| lo_ctrl_lock (project) | set | set 2.183 us after cp_en at every corner | every corner | loop, settling run with lo_ctrl (CI run of 4f79d7f) |
+| tracking_bc_margin, tracking_amplitude (project) | 0 mV, 150 mV | 35.6 mV, 180.6 mV | ff_cold | osc_tracking, schematic (CI run of 4f79d7f) |
 | pump_charge_gain, _offset, _recovery (project) | 20%, 1 fC, 2 cycles | 36.4%, 4.66 fC, 10 cycles (1 at tt), open | ff_cold, ss_hot | pump_charge, schematic (CI run of ab20318) |
 | fit rows (project) | 10 MHz, 5%, exact | 0 at every corner | every corner | model bench against model/fitted |
-| flow rows | | open, the OpenROAD flow is not run yet | | |
+| flow_setup, flow_hold | at least 0 ns | 5.40 and 0.066 ns | slow and fast Liberty, 5% derate | flow, routed logic (CI run of 4f79d7f) |
+| flow_drc, flow_lvs | 0 | 0 markers, 0 errors | | flow, the routed and filled GDS on the kit's DRC and LVS decks (CI run of 4f79d7f) |
 
 In the run of 81fcad6 the pump_charge bench's tt run ran over its 6-minute time-out while the loop
 bench ran beside it, so those rows gave no value at tt there; with 10 minutes the CI run of ab20318
@@ -125,13 +128,13 @@ make test
 
 runs the unit tests and `signoff run` whole on each configuration in `signoff/`, then prints the open
 items; the unit tests run beside signoff and their output follows its own. `.ci/run` installs what it
-needs and calls `make build` and `make test`. The last whole CI run on a clean clone (ab20318) took
-41.1 minutes of wall time on 8 cores (2468 s), over the 30 minutes that it aims at, and ended in
+needs and calls `make build` and `make test`. The last whole CI run on a clean clone (4f79d7f) took
+53.8 minutes of wall time on 8 cores (3230 s), over the 30 minutes that it aims at, and ended in
 SIGNOFF OPEN for the chip with the planted faults caught (480 s) and SIGNOFF PASS for quad_div2. The
-specification rows took 1922 s. signoff queues the benches in the order of the specification's rows,
-so the loop bench starts after the 60 pump and 60 quad samples (about 970 s into the rows) and ran
-15.5 to 15.9 minutes a corner under load, which ends the rows. `signoff/pending` gives the breakdown
-under ci_time and the design failures the three attempts.
+build, with lo_ctrl's OpenROAD flow, took about 8 minutes and the specification rows 2394 s. The loop
+bench, whose settling run now lasts to lo_ctrl's lock, ran 21.7 to 23.4 minutes a corner under load
+and ends the rows. `signoff/pending` gives the breakdown under ci_time and the design failures the
+three attempts.
 
 `make refit` runs the model bench at tt, ss_hot and ff_cold and writes the loop model's parameters
 to `model/fitted/`. It must be run whenever a block that the model measures changes, because the
