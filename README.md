@@ -81,18 +81,16 @@ keeps the loop path on transistors with the oscillator and the dividers fitted, 
 have every block on transistors (first cycle's charge 0.92 to 0.96 times the pump current times the
 error). The model that it is compared with takes every pfd, pump, detector and filter parameter from
 block runs made at the corner inside the loop bench, with fb into the pfd through the prescaler's
-last cell and cml2cmos as in the loop, and it now settles within 20% of the run at every corner
-(5.8 to 10.7%). The cascoded pump keeps a charge gain error near 30%, its charge at zero
+last cell and cml2cmos as in the loop, and it settles within 20% of the run at tt and ss_hot
+(8.2 and 2.7%) but not at ff_cold (27.0%), where the run's tail returns late. The cascoded pump keeps a charge gain error near 30%, its charge at zero
 skew is the detector's static offset, and the phase detector's charge per skew near lock is about
 1.4 to 1.6 times the pump current, which the model takes from its measured Q(phi). The datasheet gives the causes. Every
 row that is not met, every part not built yet and every bench stand-in stands in `signoff/pending`,
 which CI prints.
 
-Since that run the loop bench's settling run gives lo_ctrl a working reset and lasts until lo_ctrl
-sets lock, 2.183 us after it enables the pump, at every corner (project row lo_ctrl_lock, settling
-runs of `benches/loop.py --form settling` on 4f1bd1f to 9ca57e7, schematic with the extracted
-divider). With lo_ctrl reset, settle_error_pct reads 8.2% at tt and 2.7% at ss_hot, and 27.0% at
-ff_cold, where the run's tail comes back to its static error late (signoff/pending).
+The loop bench's settling run gives lo_ctrl a working reset and lasts until lo_ctrl sets lock,
+2.183 us after it enables the pump, at every corner (project row lo_ctrl_lock). Before lo_ctrl was
+reset in the run, the signoff run of 81fcad6 read 10.7, 5.8 and 8.9% for settle_error_pct.
 
 ## Commands
 
