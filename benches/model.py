@@ -15,6 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from measure.charge import cycle_charges, pulse_widths  # noqa: E402
 from measure.wave import MeasureError, crossings, frequency, read_wrdata  # noqa: E402
 from model.fit_check import compare_fits  # noqa: E402
 from model.loop import Detector, LoopError, LoopParams, sweep, zero_crossing  # noqa: E402
@@ -337,36 +338,9 @@ wrdata pump.dat i(Vout) v(up) v(dn) v(far)
     return deck("Phase detector and pump charge per cycle", corner, body, control), lags, first, stop
 
 
-def cycle_charges(wave, lags, first):
-    """Charge into the filter in each reference cycle, centred on the reference edge."""
-    period = 1 / F_REF
-    time_axis = wave["time"]
-    # i(Vout) runs from the pump into the source, which is the current into the filter.
-    current = wave["current"]
-    cumulative = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time_axis))])
-    charges = []
-    for k in range(len(lags)):
-        bounds = first + k * period + np.array([-0.5, 0.5]) * period
-        if bounds[0] < time_axis[0] or bounds[1] > time_axis[-1]:
-            raise BenchError(f"cycle {k} lies outside the pump run")
-        charges.append(float(np.diff(np.interp(bounds, time_axis, cumulative))[0]))
-    return np.array(charges)
-
-
-def pulse_widths(wave, name, level, start, stop):
-    rises = crossings(wave["time"], wave[name], level, "rise")
-    falls = crossings(wave["time"], wave[name], level, "fall")
-    widths = []
-    for rise in rises[(rises >= start) & (rises < stop)]:
-        later = falls[falls > rise]
-        if later.size:
-            widths.append(later[0] - rise)
-    return widths
-
-
 def read_pump(folder, lags, first, vddl, full):
     wave = read_wrdata(folder / "pump.dat", ["current", "up", "dn", "far"])
-    charges = cycle_charges(wave, lags, first)
+    charges = cycle_charges(wave["time"], wave["current"], first + np.arange(len(lags)) / F_REF, 1 / F_REF)
     period = 1 / F_REF
 
     def at(lag):
@@ -397,8 +371,8 @@ def read_pump(folder, lags, first, vddl, full):
     # both-on time at zero lag
     zero = [1, 2]
     starts = [first + k * period - 0.3 * period for k in zero]
-    widths_up = [w for s in starts for w in pulse_widths(wave, "up", vddl / 2, s, s + 0.6 * period)]
-    widths_dn = [w for s in starts for w in pulse_widths(wave, "dn", vddl / 2, s, s + 0.6 * period)]
+    widths_up = [w for s in starts for w in pulse_widths(wave["time"], wave["up"], vddl / 2, s, s + 0.6 * period)]
+    widths_dn = [w for s in starts for w in pulse_widths(wave["time"], wave["dn"], vddl / 2, s, s + 0.6 * period)]
     if len(widths_up) != 2 or len(widths_dn) != 2:
         raise BenchError(f"expected two up and two down pulses at zero lag, got {len(widths_up)} and {len(widths_dn)}")
     reset = 0.5 * (np.mean(widths_up) + np.mean(widths_dn))
@@ -418,7 +392,7 @@ def read_pump(folder, lags, first, vddl, full):
         previous = None
         for k in scan:
             centre = first + k * period
-            width = pulse_widths(wave, "up", vddl / 2, centre - 0.3 * period, centre + 0.6 * period)
+            width = pulse_widths(wave["time"], wave["up"], vddl / 2, centre - 0.3 * period, centre + 0.6 * period)
             if len(width) != 1:
                 raise BenchError(f"cycle {k}: {len(width)} up pulses")
             if far_rise[0] < centre + 0.6 * period:
@@ -511,7 +485,7 @@ def read_detector(folder, lags, errors_deg, vddl):
     """Net charge of the last cycle at each error against the phase error measured at the pfd's inputs
     in that cycle, and vctrl's range between the cycles."""
     wave = read_wrdata(folder / "detector.dat", ["current", "vctrl", "ref", "fb"])
-    charges = cycle_charges(wave, lags, first=DETECTOR_FIRST)
+    charges = cycle_charges(wave["time"], wave["current"], DETECTOR_FIRST + np.arange(len(lags)) / F_REF, 1 / F_REF)
     last = [WARM_CYCLES + REPEATS * (index + 1) - 1 for index in range(len(errors_deg))]
     phases = cycle_phases(wave, DETECTOR_FIRST, last, vddl / 2)
     order = np.argsort(phases)

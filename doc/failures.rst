@@ -1431,3 +1431,11 @@ pump_charge bench over its time-out beside the loop bench
   In the signoff runs of 2e24ee7 and 81fcad6 the pump_charge bench's tt run ran over its 6 minutes
   while the loop bench ran beside it (its ss_hot run ended at 6 minutes 1 s), so its rows gave no
   value at tt. The bench now has 10 minutes, and the clean-clone CI run of ab20318 gave every corner.
+
+Time-outs from quiet runs tripped in CI
+  The bench time-outs of 4f79d7f were about twice each bench's quiet run. Under the CI's load the
+  same benches ran close to them (the clean-clone CI run of 4f79d7f: osc_tracking 4.9 of 5 minutes,
+  a quad sample 0.9 of 1, a pump sample 1.5 of 2, power 11.7 of 15), and the next CI run on this
+  machine, about 12% slower in all (3622 s against 3230 s), failed the chip's spec check after its
+  rows, with every listed miss otherwise unchanged. Each time-out is now about twice the bench's run
+  under load in the CI run of 4f79d7f, which is its slowest recorded run.

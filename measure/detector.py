@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from measure.charge import cycle_charges, pulse_width
 from measure.wave import MeasureError, crossings, frequency, read_wrdata
 
 REFERENCE = 350e6
@@ -56,23 +57,6 @@ def read_rows(path, columns):
 
 # PULSES AND CYCLES
 
-def pulse_width(time, signal, level, skip=0.0, stop=None, polarity="high"):
-    """Mean width of the pulses of the given polarity that start between skip and stop."""
-    if polarity not in ("high", "low"):
-        raise MeasureError(f"polarity must be high or low, not {polarity!r}")
-    starts = crossings(time, signal, level, "rise" if polarity == "high" else "fall")
-    ends = crossings(time, signal, level, "fall" if polarity == "high" else "rise")
-    stop = math.inf if stop is None else stop
-    widths = []
-    for start in starts[(starts >= skip) & (starts < stop)]:
-        later = ends[ends > start]
-        if later.size:
-            widths.append(later[0] - start)
-    if not widths:
-        raise MeasureError("no whole pulse after the skip time")
-    return float(np.mean(widths))
-
-
 def mismatch_pct(up, down):
     return 200.0 * (up - down) / (up + down)
 
@@ -107,14 +91,6 @@ def window_mean(time, signal, start, stop):
     return float(np.mean(np.interp(grid, time, signal)))
 
 
-def window_charge(time, current, start, stop):
-    if start < time[0] or stop > time[-1] or stop <= start:
-        raise MeasureError(f"window {start * 1e9:.3f} to {stop * 1e9:.3f} ns lies outside the record")
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate([[start], time[inside], [stop]])
-    return float(np.trapezoid(np.interp(grid, time, current), grid))
-
-
 def lone_current(time, drive, current, level, after):
     """Pump current averaged over the lone window after the first rising drive edge past after."""
     edges = crossings(time, drive, level, "rise")
@@ -132,7 +108,7 @@ def skew_charges(time, pump, edges, cycles, name):
         ref_edge, fb_edge = edges[cycle]
         if math.isnan(fb_edge):
             raise MeasureError(f"no fb edge in {name} {cycle}")
-        charge = window_charge(time, pump, ref_edge - PERIOD / 4, ref_edge + 3 * PERIOD / 4)
+        charge = cycle_charges(time, pump, ref_edge, PERIOD)[0]
         rows.append((fb_edge - ref_edge, charge))
     return np.array(rows)
 
@@ -318,7 +294,7 @@ def lock_cycles(time, ref, fb, pump, level, cycles=LOCK_CYCLES):
         near = fb_edges[np.abs(fb_edges - edge) < PERIOD / 2]
         if near.size == 0:
             raise MeasureError("no fb edge within half a period of a ref edge in the lock run")
-        rows.append((near[0] - edge, window_charge(time, pump, edge - PERIOD / 4, edge + 3 * PERIOD / 4)))
+        rows.append((near[0] - edge, cycle_charges(time, pump, edge, PERIOD)[0]))
     return np.array(rows)
 
 

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.detector import converter_delay, read_rows
+from measure.charge import cycle_charges
 from measure.wave import MeasureError, crossings, read_wrdata
 
 REFERENCE = 350e6
@@ -50,16 +51,6 @@ def cycle_skews(time, ref, fb, level, ref_edges):
         near = fb_edges[np.abs(fb_edges - edge) < PERIOD / 2]
         skews.append(near[0] - edge if near.size else math.nan)
     return np.array(skews)
-
-
-def cycle_charge(time, current, edge):
-    """Charge from a quarter period before a ref edge to three quarters after it."""
-    start, stop = edge - PERIOD / 4, edge + 3 * PERIOD / 4
-    if start < time[0] or stop > time[-1]:
-        raise MeasureError(f"cycle at {edge * 1e9:.3f} ns lies outside the record")
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate([[start], time[inside], [stop]])
-    return float(np.trapezoid(np.interp(grid, time, current), grid))
 
 
 def step_current(time, drive, current, level, after):
@@ -134,9 +125,9 @@ def held_cycles(wave, level):
     if up <= 0 or down >= 0:
         raise MeasureError(f"pump currents of the wrong sign (up {up * 1e6:.2f} uA, down {down * 1e6:.2f} uA)")
 
-    charges = np.array([cycle_charge(time, pump, ref_edges[cycle]) for cycle in SKEW_CYCLES])
+    charges = cycle_charges(time, pump, ref_edges[list(SKEW_CYCLES)], PERIOD)
     errors = gain_errors(skews[list(SKEW_CYCLES)], charges, up, -down)
-    zero = np.array([cycle_charge(time, pump, ref_edges[cycle]) for cycle in ZERO_CYCLES])
+    zero = cycle_charges(time, pump, ref_edges[list(ZERO_CYCLES)], PERIOD)
     return dict(up=up, down=down, errors=errors, zero=zero, skews=skews[list(SKEW_CYCLES)], charges=charges)
 
 
@@ -167,7 +158,7 @@ def recovery(wave, level):
         skews = cycle_skews(time, wave["ref"], wave["fb"], level, edges)
         if not np.all(np.abs(skews) < ZERO_SKEW):
             raise MeasureError("the cycles of a recovery count must have zero skew")
-        counts.append(settling_cycles([cycle_charge(time, pump, edge) for edge in edges]))
+        counts.append(settling_cycles(cycle_charges(time, pump, edges, PERIOD)))
     return counts[0], counts[1]
 
 

@@ -153,13 +153,6 @@ def test_static_offset_takes_the_residual_charge_off_the_skew():
     assert detector.static_offset(rows, 240e-6) == pytest.approx(-35e-12, abs=1e-15)
 
 
-def test_pulse_width_of_known_pulses_of_both_polarities():
-    time = np.linspace(0, 4 * PERIOD, 8001)
-    high = square(time, 0.5e-9, width=360e-12)
-    assert detector.pulse_width(time, high, 0.6) == pytest.approx(360e-12, abs=2e-12)
-    assert detector.pulse_width(time, SUPPLY - high, 0.6, polarity="low") == pytest.approx(360e-12, abs=2e-12)
-
-
 def test_mismatch_sign_follows_up_minus_down():
     assert detector.mismatch_pct(151e-6, 149e-6) == pytest.approx(1.3333, rel=1e-3)
     assert detector.mismatch_pct(149e-6, 151e-6) == pytest.approx(-1.3333, rel=1e-3)

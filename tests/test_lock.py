@@ -294,10 +294,10 @@ def pulse_wave(errors_ps, reset_ps, current, sink=None):
 
 def test_charge_current_and_reset_of_known_pulses():
     from benches.loop.compare import pfd_reset, pump_currents
-    from benches.loop.runs import cycle_charge
+    from measure.charge import cycle_charges
     errors = [79, 60, -40, 20]
     wave, centres = pulse_wave(errors, 150, 120e-6)
-    charge = cycle_charge(wave, centres, PERIOD)
+    charge = cycle_charges(wave["time"], wave["pump"], centres, PERIOD)
     assert charge * 1e15 == pytest.approx(0.12 * np.array(errors), rel=0.03)
     assert pump_currents(wave, centres, charge, 0.6, PERIOD) == pytest.approx((120e-6, 120e-6), rel=0.03)
     assert pfd_reset(wave, centres, 0.6, PERIOD) == pytest.approx(150e-12, rel=0.03)
@@ -306,18 +306,18 @@ def test_charge_current_and_reset_of_known_pulses():
 @pytest.mark.parametrize("source, sink", [(120e-6, 90e-6), (90e-6, 120e-6)])
 def test_unequal_pump_currents_in_either_order(source, sink):
     from benches.loop.compare import pump_currents
-    from benches.loop.runs import cycle_charge
+    from measure.charge import cycle_charges
     wave, centres = pulse_wave([79, 60, -40, 20, -70], 150, source, sink)
-    found = pump_currents(wave, centres, cycle_charge(wave, centres, PERIOD), 0.6, PERIOD)
+    found = pump_currents(wave, centres, cycle_charges(wave["time"], wave["pump"], centres, PERIOD), 0.6, PERIOD)
     assert found == pytest.approx((source, sink), rel=0.03)
 
 
 def test_dead_pump_has_no_current():
     from benches.loop.compare import pump_currents
-    from benches.loop.runs import cycle_charge
+    from measure.charge import cycle_charges
     wave, centres = pulse_wave([79, 60, 40, 20], 150, 0.0)
     with pytest.raises(MeasureError):
-        pump_currents(wave, centres, cycle_charge(wave, centres, PERIOD), 0.6, PERIOD)
+        pump_currents(wave, centres, cycle_charges(wave["time"], wave["pump"], centres, PERIOD), 0.6, PERIOD)
 
 
 def test_static_error_gives_mismatch():

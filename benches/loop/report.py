@@ -6,7 +6,7 @@ from benches.loop import logic
 from benches.loop.fit import predicted_frequency
 from benches.loop.netlist import F_LOCK, F_REF, PUMP_CODE, RATIO
 from benches.loop.compare import loop_params, model_settle, pfd_reset, predicted_errors
-from benches.loop.runs import cycle_charge
+from measure.charge import cycle_charges
 from measure.lock import decide, phase_errors, ten_cycle_decision
 from measure.settle import step_settling
 from measure.wave import MeasureError, crossings
@@ -85,7 +85,7 @@ def ten_cycle_figures(stats, corner, fit, filter_elements):
         raise MeasureError(f"only {reference.size} reference edges in the ten-cycle run")
     _, errors, period = phase_errors(reference, stats["fb"])
     own_at_start = stats["own"] + fit["kvco"] * (stats["nodes"][2] - stats["warm_vctrl"])
-    charge = cycle_charge(stats["wave"], reference[:10], period)
+    charge = cycle_charges(stats["wave"]["time"], stats["wave"]["pump"], reference[:10], period)
     reset = pfd_reset(stats["wave"], reference[:10], corner.vddl / 2, period)
     params = loop_params(corner, fit, filter_elements)
     predicted = predicted_errors(params, fit["band"], errors[0], own_at_start, fit["kvco"], stats["nodes"])

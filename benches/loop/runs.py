@@ -48,14 +48,6 @@ def _finish(result, wave, name):
     return start, finish
 
 
-def cycle_charge(wave, centres, period):
-    """Net pump charge into the filter in the reference cycle centred on each edge."""
-    time = wave["time"]
-    total = np.concatenate([[0.0], np.cumsum(np.diff(time) * 0.5 * (wave["pump"][1:] + wave["pump"][:-1]))])
-    bounds = np.concatenate([centres - period / 2, [centres[-1] + period / 2]])
-    return np.diff(np.interp(bounds, time, total))
-
-
 # TEN CYCLES ON TRANSISTORS
 
 def ten_cycles(corner, folder, fit, phase_deg):
