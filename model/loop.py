@@ -7,6 +7,8 @@ import numpy as np
 
 RATIOS = (30, 31)
 TARGET_BANDWIDTH = 5e6
+SLOPE_SPANS_DEG = (2.0, 10.0)       # least-squares spans either side of the offset, the rows take the worse
+EXTENSION_SPAN_DEG = 10.0           # outer end of the measured curve whose slope continues it
 
 
 class LoopError(ValueError):
@@ -122,13 +124,14 @@ class LoopParams:
         return Detector(entry["phase_deg"], [scale * q for q in entry["charge"]], scale * entry["up"],
                         scale * entry["dn"], 1 / self.f_ref)
 
-    def detector_gain(self, vctrl=None):
-        """Charge a cycle per second of phase error at the static offset, the gain of the linear loop.
+    def detector_gain(self, vctrl=None, span_deg=SLOPE_SPANS_DEG[0]):
+        """Charge a cycle per second of phase error at the static offset, the gain of the linear loop,
+        as the least-squares slope of Q(phi) over span_deg either side.
 
         Without a measured curve it is the pump current, as for an ideal detector and pump.
         """
         if self.detector:
-            return self.detector_curve(vctrl).slope()
+            return self.detector_curve(vctrl).slope(span_deg=span_deg)
         if vctrl is None:
             return self.icp
         return 0.5 * float(np.sum(self.pump_currents(vctrl)))
@@ -186,9 +189,10 @@ class LoopParams:
 class Detector:
     """Net charge into the filter a reference cycle against the phase error, positive when feedback lags.
 
-    Between the measured points the charge is interpolated linearly. Beyond them one source stays on
-    for the extra time, so the charge goes on from the end point at the up current (feedback later)
-    or the down current (feedback earlier).
+    Between the measured points the charge is interpolated linearly. Beyond them the curve goes on
+    at its own least-squares slope over the outer EXTENSION_SPAN_DEG of each end, which is 20 to 30
+    degrees from the offset for the model bench's curve. A single source's current would miss the
+    detector's own gain there.
     """
 
     def __init__(self, phase_deg, charge, up, dn, period):
@@ -206,24 +210,40 @@ class Detector:
         if not (self.charge_points[0] < 0 < self.charge_points[-1]):
             raise LoopError("the detector curve must run from negative to positive charge")
 
+        # end slopes
+        low, high = self.phase[0], self.phase[-1]
+        self.slope_above = self._fitted_slope(max(low, high - EXTENSION_SPAN_DEG), high)
+        self.slope_below = self._fitted_slope(low, min(high, low + EXTENSION_SPAN_DEG))
+        for name, value in (("upper", self.slope_above), ("lower", self.slope_below)):
+            if not value > 0:
+                raise LoopError(f"the detector's charge does not rise over the {name} end of its curve")
+
     def seconds(self, degrees):
         return np.asarray(degrees, dtype=float) / 360.0 * self.period
+
+    def _fitted_slope(self, low, high, inside=True):
+        """Least-squares slope in charge per second over low to high degrees, on an even grid of the
+        interpolated curve, so that where the measured points fall does not weigh the fit."""
+        phases = np.linspace(low, high, 401)
+        charges = np.interp(phases, self.phase, self.charge_points) if inside else self.charge(phases)
+        return float(np.polyfit(self.seconds(phases), charges, 1)[0])
 
     def charge(self, phase_deg):
         phase = np.asarray(phase_deg, dtype=float)
         inside = np.interp(phase, self.phase, self.charge_points)
-        above = self.charge_points[-1] + self.up * self.seconds(phase - self.phase[-1])
-        below = self.charge_points[0] + self.dn * self.seconds(phase - self.phase[0])
+        above = self.charge_points[-1] + self.slope_above * self.seconds(phase - self.phase[-1])
+        below = self.charge_points[0] + self.slope_below * self.seconds(phase - self.phase[0])
         return np.where(phase > self.phase[-1], above, np.where(phase < self.phase[0], below, inside))
 
     def offset(self):
         return zero_crossing(self.phase, self.charge_points)
 
-    def slope(self, at_deg=None, span_deg=1.0):
-        """Charge per second of phase error, from the curve span_deg either side of at_deg (the offset)."""
+    def slope(self, at_deg=None, span_deg=SLOPE_SPANS_DEG[0]):
+        """Least-squares charge per second of phase error over span_deg either side of at_deg (the offset)."""
         at = self.offset() if at_deg is None else float(at_deg)
-        rise = float(self.charge(at + span_deg) - self.charge(at - span_deg))
-        gain = rise / float(self.seconds(2 * span_deg))
+        if not span_deg > 0:
+            raise LoopError(f"the slope's span must be positive, got {span_deg}")
+        gain = self._fitted_slope(at - span_deg, at + span_deg, inside=False)
         if not gain > 0:
             raise LoopError(f"the detector's charge falls with the phase error at {at:.2f} degrees")
         return gain
@@ -416,9 +436,10 @@ def least(values):
     return min(values)
 
 
-def sweep(params, points=25):
+def sweep(params, points=25, spans=SLOPE_SPANS_DEG):
     """Bandwidth and margin over every band that holds the lock frequency and over the whole window,
-    with the detector's gain at each vctrl."""
+    with the detector's gain at each vctrl taken at each least-squares span of Q(phi). The printed
+    figures are the worst over every span, so that a local bump near the offset cannot carry them."""
     result = {}
     voltages = np.linspace(params.window[0], params.window[1], points)
     for ratio in RATIOS:
@@ -426,16 +447,23 @@ def sweep(params, points=25):
         bands = holding_bands(params, ratio)
         if not bands:
             raise LoopError(f"no band holds {ratio * params.f_ref / 1e9:.4f} GHz over the window")
-        rows = []
-        for band in bands:
-            gains = curve(params, band).gain(voltages)
-            for vctrl, kvco in zip(voltages, gains):
-                gain = at_ratio.detector_gain(vctrl)
-                bandwidth, margin = bandwidth_phase_margin(at_ratio, float(kvco), gain)
-                rows.append(dict(band=band, vctrl=float(vctrl), kvco=float(kvco), gain=gain,
-                                 bandwidth=bandwidth, margin=margin))
+        rows, by_span = [], {}
+        for span in spans:
+            span_rows = []
+            gains = {float(vctrl): at_ratio.detector_gain(vctrl, span_deg=span) for vctrl in voltages}
+            for band in bands:
+                for vctrl, kvco in zip(voltages, curve(params, band).gain(voltages)):
+                    gain = gains[float(vctrl)]
+                    bandwidth, margin = bandwidth_phase_margin(at_ratio, float(kvco), gain)
+                    span_rows.append(dict(band=band, vctrl=float(vctrl), kvco=float(kvco), gain=gain, span=span,
+                                          bandwidth=bandwidth, margin=margin))
+            by_span[span] = dict(
+                gain=at_ratio.detector_gain(span_deg=span),
+                farthest_from_5mhz=farthest_from([row["bandwidth"] for row in span_rows]),
+                least_margin=least([row["margin"] for row in span_rows]))
+            rows += span_rows
         result[ratio] = dict(
-            bands=bands, rows=rows,
+            bands=bands, rows=rows, spans=by_span,
             farthest_from_5mhz=farthest_from([row["bandwidth"] for row in rows]),
             least_margin=least([row["margin"] for row in rows]))
     return result

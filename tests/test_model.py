@@ -301,12 +301,51 @@ def test_detector_with_a_swapped_sign_fails():
         Detector(PHASES, charge, 120e-6, 120e-6, PERIOD)
 
 
-def test_detector_beyond_the_measured_range_runs_on_one_source():
-    curve = linear_detector(150e-6, up=100e-6, dn=140e-6)
-    end = 150e-6 * float(seconds(30))
-    assert float(curve.charge(40.0)) * 1e15 == pytest.approx((end + 100e-6 * float(seconds(10))) * 1e15, rel=1e-9)
-    assert float(curve.charge(-40.0)) * 1e15 == pytest.approx((-end - 140e-6 * float(seconds(10))) * 1e15, rel=1e-9)
+def bent_charge(inner, upper, lower, knee=20.0):
+    """A curve of slope inner within knee degrees of zero, then upper above and lower below."""
+    def charge(phase):
+        if abs(phase) <= knee:
+            return inner * float(seconds(phase))
+        outer = upper if phase > 0 else lower
+        return math.copysign(inner * float(seconds(knee)) + outer * float(seconds(abs(phase) - knee)), phase)
+    return [charge(phase) for phase in PHASES]
+
+
+def test_detector_beyond_the_measured_range_runs_on_its_own_outer_slope():
+    # 20 to 30 degrees carry 90 uA above and 200 uA below, and neither source's current
+    curve = Detector(PHASES, bent_charge(150e-6, 90e-6, 200e-6), 100e-6, 140e-6, PERIOD)
+    end_up = 150e-6 * float(seconds(20)) + 90e-6 * float(seconds(10))
+    end_dn = -150e-6 * float(seconds(20)) - 200e-6 * float(seconds(10))
+    assert float(curve.charge(40.0)) * 1e15 == pytest.approx((end_up + 90e-6 * float(seconds(10))) * 1e15, rel=1e-9)
+    assert float(curve.charge(-40.0)) * 1e15 == pytest.approx((end_dn - 200e-6 * float(seconds(10))) * 1e15, rel=1e-9)
     assert float(curve.charge(7.5)) * 1e15 == pytest.approx(150e-6 * float(seconds(7.5)) * 1e15, rel=1e-9)
+    assert curve.slope_above * 1e6 == pytest.approx(90, abs=1e-6)
+    assert curve.slope_below * 1e6 == pytest.approx(200, abs=1e-6)
+
+
+def test_detector_whose_outer_end_falls_fails():
+    with pytest.raises(LoopError, match="upper end"):
+        Detector(PHASES, bent_charge(150e-6, -20e-6, 150e-6), 120e-6, 120e-6, PERIOD)
+
+
+def test_detector_slope_is_a_least_squares_fit_over_its_span():
+    # 3 times the slope within half a degree of zero, 1.0 times beyond
+    unit, bump = 120e-6, 360e-6
+    phases = sorted(set(PHASES + [-0.5, 0.5, -0.25, 0.25]))
+
+    def charge(phase):
+        inner = bump * float(seconds(min(abs(phase), 0.5)))
+        return math.copysign(inner + unit * float(seconds(max(abs(phase) - 0.5, 0.0))), phase)
+
+    curve = Detector(phases, [charge(phase) for phase in phases], unit, unit, PERIOD)
+    # a bump of half-width a adds (bump - unit) (3 a S^2 - a^3) / (2 S^3) to the fit over S either side
+    for span, expected in ((2.0, 208.1), (10.0, 138.0)):
+        assert curve.slope(span_deg=span) * 1e6 == pytest.approx(expected, abs=0.5)
+
+
+def test_detector_slope_needs_a_positive_span():
+    with pytest.raises(LoopError):
+        linear_detector(150e-6).slope(span_deg=0.0)
 
 
 @pytest.mark.parametrize("phases, charge", [
@@ -348,6 +387,53 @@ def test_sweep_uses_the_detector_slope():
     plain = sweep(make_params())
     steep = sweep(make_params(icp=80e-6, detector=detector_entry(240e-6, current=80e-6)))
     assert steep[31]["rows"][0]["bandwidth"] > 1.5 * plain[31]["rows"][0]["bandwidth"]
+
+
+def bumped_entry(bump, unit=120e-6, half_width=0.25):
+    """A detector of unit slope with bump times the slope within half_width of its offset."""
+    phases = sorted(set(PHASES + [-0.5, -0.25, 0.25, 0.5]))
+
+    def charge(phase):
+        inner = bump * unit * float(seconds(min(abs(phase), half_width)))
+        return math.copysign(inner + unit * float(seconds(max(abs(phase) - half_width, 0.0))), phase)
+
+    return dict(phase_deg=phases, charge=[charge(phase) for phase in phases], vctrl=0.6, up=unit, dn=unit)
+
+
+def test_a_local_bump_does_not_carry_the_bandwidth_row():
+    # 2.93 MHz with a straight detector, under the 3 MHz row; a steep bump at the offset lifts the
+    # 2 degree slope, but the 10 degree slope keeps the printed bandwidth near the straight one
+    straight = sweep(make_params(r1=5e3, detector=bumped_entry(1.0)))[31]
+    bumped = sweep(make_params(r1=5e3, detector=bumped_entry(3.0)))[31]
+    assert straight["farthest_from_5mhz"] / 1e6 == pytest.approx(2.93, abs=0.01)
+    assert bumped["spans"][2.0]["farthest_from_5mhz"] / 1e6 > 3.5
+    assert bumped["farthest_from_5mhz"] == bumped["spans"][10.0]["farthest_from_5mhz"]
+    assert bumped["farthest_from_5mhz"] < 1.08 * straight["farthest_from_5mhz"]
+    assert bumped["least_margin"] == min(entry["least_margin"] for entry in bumped["spans"].values())
+
+
+@pytest.mark.parametrize("r1, bump, farther", [
+    (5e3, 3.0, 10.0),      # under 5 MHz the steep 2 degree slope lies nearer
+    (10e3, 3.0, 2.0),      # near 5 MHz it carries the bandwidth past the other side
+    (10e3, 0.25, 2.0),     # a flat spot at the offset, the 2 degree slope is the low one
+    (20e3, 0.25, 10.0),    # above 5 MHz the flat spot lies nearer
+])
+def test_sweep_takes_the_worse_span_in_either_order(r1, bump, farther):
+    result = sweep(make_params(r1=r1, detector=bumped_entry(bump)))[31]
+    spans = result["spans"]
+    other = 2.0 if farther == 10.0 else 10.0
+    assert abs(spans[farther]["farthest_from_5mhz"] - 5e6) > abs(spans[other]["farthest_from_5mhz"] - 5e6)
+    assert result["farthest_from_5mhz"] == spans[farther]["farthest_from_5mhz"]
+    assert result["least_margin"] == min(spans[2.0]["least_margin"], spans[10.0]["least_margin"])
+
+
+def test_sweep_prints_the_slope_of_each_span():
+    result = sweep(make_params(detector=detector_entry(240e-6)))[31]
+    assert sorted(result["spans"]) == [2.0, 10.0]
+    for entry in result["spans"].values():
+        assert entry["gain"] * 1e6 == pytest.approx(240, abs=0.01)
+    assert result["spans"][2.0]["farthest_from_5mhz"] == pytest.approx(result["spans"][10.0]["farthest_from_5mhz"],
+                                                                      rel=1e-6)
 
 
 def filter_charge(params, state):
