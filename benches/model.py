@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 from measure.charge import cycle_charges, pulse_widths  # noqa: E402
 from measure.wave import MeasureError, crossings, frequency, read_wrdata  # noqa: E402
 from model.fit_check import compare_fits  # noqa: E402
-from model.loop import Detector, LoopError, LoopParams, sweep, zero_crossing  # noqa: E402
+from model.loop import SLOPE_SPANS_DEG, Detector, LoopError, LoopParams, sweep, zero_crossing  # noqa: E402
 from benches.loop.fit import filter_elements  # noqa: E402
 from sim import ngspice  # noqa: E402
 
@@ -232,8 +232,15 @@ def edge_pwl(times, level, rise=60e-12, length=None):
     return " ".join(f"{t:.6e} {v}" for t, v in points)
 
 
-def bias_sources(bias, names):
-    return "\n".join(f"I{name} vdd {name} {bias[name]:.5e}" for name in names)
+BIAS_OUTPUTS = ("ibias_vco", "ibias_pd", "ibias_qd", "ibias_ps1", "ibias_ps2", "ibias_ps3", "ibias_ps4", "ibias_c2c",
+                "ibias_cp", "ibias_vcm")
+
+
+def bias_feed(used):
+    """The bias block feeding the outputs named, the rest on diode loads. Its vmid is renamed, so that
+    a deck that drives the filter's vmid keeps it to itself."""
+    return bias_block().replace(" vmid ", " bias_vmid ") + unused_bias(
+        [name for name in BIAS_OUTPUTS if name not in used])
 
 
 CONVERTER_WARM = 8         # zero-skew cycles before the schedule, which let cml2cmos's input coupling settle
@@ -261,12 +268,11 @@ Xrefloads ref vddl 0 ref_loads
 Xfbpath drive fb ibias_c2c vdd vddl 0 fb_path"""
 
 
-def detector_lines(bias, title):
-    """The pfd and the pump at code CP_CODE, with their bias and cml2cmos's, into pump_out."""
+def detector_lines(title):
+    """The pfd and the pump at code CP_CODE, fed with cml2cmos from the bias block, into pump_out."""
     return f"""
 * BIAS
-* The bias block's outputs at this corner, from its operating point in the filter run.
-{bias_sources(bias, ["ibias_cp", "ibias_c2c"])}
+{bias_feed(["ibias_cp", "ibias_c2c"])}
 
 * {title}
 Vcp_en cp_en 0 {{vddl}}
@@ -276,13 +282,13 @@ Xcp up upb dn dnb pump_out ibias_cp cp_en cp_code0 cp_code1 vddl 0 cp
 Clogic far 0 3f    ; logic input"""
 
 
-def converter_deck(corner, bias):
+def converter_deck(corner):
     """The steady clock at zero source skew through the warm-up and one edge more, into the pfd and
     the pump with their output held at mid window."""
     period = 1 / F_REF
     first = CONVERTER_EDGE + CONVERTER_WARM * period
     times = warm_times(first, period) + [first]
-    body = f"""{detector_lines(bias, f"PFD AND PUMP AT CODE {CP_CODE}, OUTPUT HELD")}
+    body = f"""{detector_lines(f"PFD AND PUMP AT CODE {CP_CODE}, OUTPUT HELD")}
 Rclr clr 0 1k
 Vout pump_out 0 {{vddl / 2}}
 
@@ -295,10 +301,10 @@ wrdata converter.dat v(ref) v(fb)
     return deck("Delay of the feedback converter at zero skew", corner, body, control), first
 
 
-def converter_delay(corner, runner, bias):
+def converter_delay(corner, runner):
     """fb's mid-rail crossing after ref's at the edge after the warm-up, which every pfd deck takes
     off its drive edges."""
-    text, first = converter_deck(corner, bias)
+    text, first = converter_deck(corner)
     wave = read_wrdata(runner("converter", text) / "converter.dat", ["ref", "fb"])
     level = corner.vddl / 2
     ref_edges = crossings(wave["time"], wave["ref"], level, "rise")
@@ -314,7 +320,7 @@ def converter_delay(corner, runner, bias):
     return delay
 
 
-def pump_deck(corner, bias, held, full, advance):
+def pump_deck(corner, held, full, advance):
     period = 1 / F_REF
     lags = pump_schedule(full)
     first = CONVERTER_EDGE + CONVERTER_WARM * period
@@ -324,7 +330,7 @@ def pump_deck(corner, bias, held, full, advance):
     stop = first + len(lags) * period
     clear_at = first + (FAR_SCAN_START - 0.7) * period
     level = corner.vddl
-    body = f"""{detector_lines(bias, f"PFD AND PUMP AT CODE {CP_CODE}, OUTPUT HELD")}
+    body = f"""{detector_lines(f"PFD AND PUMP AT CODE {CP_CODE}, OUTPUT HELD")}
 Vclr clr_source 0 pwl(0 0 {clear_at:.6e} 0 {clear_at + 1e-10:.6e} {level} {clear_at + 1.1e-9:.6e} {level} {clear_at + 1.2e-9:.6e} 0)
 Rclr clr_source clr 1k
 Vout pump_out 0 {held:.4f}
@@ -432,7 +438,7 @@ def detector_lags(errors_deg):
     return [0.0] * WARM_CYCLES + [error / 360.0 / F_REF for error in errors_deg for _ in range(REPEATS)]
 
 
-def detector_deck(corner, bias, errors_deg, vctrl, load, advance):
+def detector_deck(corner, errors_deg, vctrl, load, advance):
     """pfd, cp and lpf at vctrl, with fb lagging ref by each error for REPEATS cycles."""
     period = 1 / F_REF
     first = DETECTOR_FIRST
@@ -443,7 +449,7 @@ def detector_deck(corner, bias, errors_deg, vctrl, load, advance):
     stop = first + (len(lags) + 0.5) * period
     level = corner.vddl
     release = first - 1e-9
-    body = f"""{detector_lines(bias, f"PFD AND PUMP AT CODE {CP_CODE} INTO THE FILTER")}
+    body = f"""{detector_lines(f"PFD AND PUMP AT CODE {CP_CODE} INTO THE FILTER")}
 Rclr clr 0 1k     ; far is left set, it does not act on the pump
 
 * The filter starts on hold at vctrl and is released a nanosecond before the first edge after the
@@ -494,13 +500,13 @@ def read_detector(folder, lags, errors_deg, vddl):
             float(np.ptp(np.interp(between, wave["time"], wave["vctrl"]))))
 
 
-def measure_detector(corner, runner, bias, vctrl, load, advance):
+def measure_detector(corner, runner, vctrl, load, advance):
     """Q(phi) at vctrl: a first run finds the static offset, a second measures 0.25 to 30 degrees either side.
 
     The offset is where the net charge a cycle crosses zero, so it holds the pump's leakage and mismatch.
     """
     located = detector_schedule(0.0, LOCATE_DEG)
-    text, lags, _ = detector_deck(corner, bias, located, vctrl, load, advance)
+    text, lags, _ = detector_deck(corner, located, vctrl, load, advance)
     phases, charges, _ = read_detector(runner("detector_locate", text), lags, located, corner.vddl)
     try:
         offset = zero_crossing(phases, charges)
@@ -508,7 +514,7 @@ def measure_detector(corner, runner, bias, vctrl, load, advance):
         raise BenchError(f"no static offset within {max(LOCATE_DEG)} degrees: {error}") from error
 
     errors = detector_schedule(offset, CURVE_DEG)
-    text, lags, _ = detector_deck(corner, bias, errors, vctrl, load, advance)
+    text, lags, _ = detector_deck(corner, errors, vctrl, load, advance)
     phases, charges, swing = read_detector(runner("detector_curve", text), lags, errors, corner.vddl)
     return dict(phase_deg=[float(value) for value in phases], charge=[float(value) for value in charges],
                 vctrl=vctrl, located_offset_deg=offset, vctrl_swing=swing)
@@ -516,12 +522,11 @@ def measure_detector(corner, runner, bias, vctrl, load, advance):
 
 # DIVIDER
 
-def divider_deck(corner, bias):
+def divider_deck(corner):
     step = 1 / (50 * 31 * F_REF)
     body = f"""
 * BIAS
-* The bias block's outputs at this corner, from its operating point in the filter run.
-{bias_sources(bias, ["ibias_ps1", "ibias_ps2", "ibias_ps3", "ibias_ps4", "ibias_c2c"])}
+{bias_feed(["ibias_ps1", "ibias_ps2", "ibias_ps3", "ibias_ps4", "ibias_c2c"])}
 
 * TANK DRIVE
 * 150 mV a side, the least amplitude that the trim leaves, through 50 Ohm.
@@ -791,16 +796,16 @@ def filter_and_bias(corner, runner):
     return filtered, elements, dict(zip(("r1", "c1", "c2", "r3", "c3"), values), fit_rms_log=rms)
 
 
-def pump_jobs(corner, runner, pool, bias, load):
+def pump_jobs(corner, runner, pool, load):
     """The pump's runs at three levels and the detector's two runs at the middle, on the pool, after
     the converter's delay that they all take off their drive edges."""
-    advance = converter_delay(corner, runner, bias)
+    advance = converter_delay(corner, runner)
     window = (WINDOW_EDGE, corner.vddl - WINDOW_EDGE)
     jobs = {}
     for held, full in ((window[0], False), (0.5 * corner.vddl, True), (window[1], False)):
-        text, lags, first, _ = pump_deck(corner, bias, held, full, advance)
+        text, lags, first, _ = pump_deck(corner, held, full, advance)
         jobs[held] = (pool.submit(runner, f"pump_{held:.3f}", text), lags, first, full)
-    detector = pool.submit(measure_detector, corner, runner, bias, 0.5 * corner.vddl, load, advance)
+    detector = pool.submit(measure_detector, corner, runner, 0.5 * corner.vddl, load, advance)
     return jobs, detector, advance
 
 
@@ -816,7 +821,8 @@ def pump_parameters(corner, jobs):
                     dn=middle["dn"])
     try:
         curve = Detector(detector["phase_deg"], detector["charge"], detector["up"], detector["dn"], 1 / F_REF)
-        found.update(offset_deg=curve.offset(), gain=curve.slope())
+        found.update(offset_deg=curve.offset(), gain=curve.slope(),
+                     slopes={span: curve.slope(span_deg=span) for span in SLOPE_SPANS_DEG})
     except LoopError as error:
         raise BenchError(f"the detector curve at {corner.name}: {error}") from error
     return dict(
@@ -835,7 +841,7 @@ def block_parameters(corner, folder, tally):
     try:
         filtered, elements, _ = filter_and_bias(corner, runner)
         with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-            jobs = pump_jobs(corner, runner, pool, filtered["bias"], elements["varactor"] + elements["vcmon"])
+            jobs = pump_jobs(corner, runner, pool, elements["varactor"] + elements["vcmon"])
             fields, _ = pump_parameters(corner, jobs)
     finally:
         tally.add(SimpleNamespace(seconds=runner.seconds), 0)
@@ -847,7 +853,6 @@ def measure(corner, folder):
     window = (WINDOW_EDGE, corner.vddl - WINDOW_EDGE)
     levels = [window[0] + share * (window[1] - window[0]) for share in LEVEL_SHARES]
     filtered, elements, filter_fit = filter_and_bias(corner, runner)
-    bias = filtered["bias"]
 
     # The runs after the filter's share nothing, so a few go side by side, each on one thread.
     mid_level = levels[LEVELS // 2: LEVELS // 2 + 1]
@@ -863,7 +868,7 @@ def measure(corner, folder):
 
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
         # The pump's runs go first, because the detector's two runs follow them one after the other.
-        jobs = pump_jobs(corner, runner, pool, bias, elements["varactor"] + elements["vcmon"])
+        jobs = pump_jobs(corner, runner, pool, elements["varactor"] + elements["vcmon"])
 
         # The bands run in pairs and each search on its own, longest first, so that no one run sets
         # the bench's time.
@@ -876,7 +881,7 @@ def measure(corner, folder):
         other_jobs += [pool.submit(runner, f"osc_{other_temp:.0f}_search_{band}",
                                    oscillator_deck(corner, other_temp, mid_level, [], [band]))
                        for band in other_search]
-        divider_job = pool.submit(runner, "divider", divider_deck(corner, bias))
+        divider_job = pool.submit(runner, "divider", divider_deck(corner))
         bias_start_job = pool.submit(runner, "bias_start", bias_start_deck(corner))
 
         curves, main_codes = merged_oscillator(main_jobs, levels)
@@ -925,6 +930,13 @@ def measure(corner, folder):
             commit=commit(),
             cp_code=CP_CODE))
     return params, runner.seconds, jitter_runs
+
+
+def curve_extension(params):
+    """The slopes that continue Q(phi) beyond its measured ends, over Icp."""
+    curve = params.detector_curve()
+    return (f"{curve.slope_above / params.icp:.3f} Icp above and {curve.slope_below / params.icp:.3f} Icp below, "
+            f"its own slopes over the outer ends")
 
 
 REFIT_COMMAND = ("MODEL_WRITE=model/fitted signoff sim signoff/lo.toml model --corner {corner} --samples 0 "
@@ -1040,6 +1052,10 @@ def main(arguments=None):
     print(f"detector_located_offset_deg = {found['located_offset_deg']:.3f}")
     print(f"detector_gain_ua = {found['gain'] * 1e6:.1f}")
     print(f"detector_gain_ratio = {found['gain'] / params.icp:.3f}")
+    for span, slope in found["slopes"].items():
+        print(f"detector_slope_{span:.0f}deg_ratio = {slope / params.icp:.3f}")
+    print(f"  (detector_slope: least-squares slope of Q(phi) over each span either side of the offset, over Icp; "
+          f"beyond the curve it goes on at {curve_extension(params)})")
     print(f"detector_vctrl_swing_mv = {found['vctrl_swing'] * 1e3:.1f}")
     curve = params.detector_curve()
     offset = curve.offset()
@@ -1061,6 +1077,12 @@ def main(arguments=None):
         print(f"bw_n{ratio}_high_mhz = {max(bandwidths) / 1e6:.3f}")
         print(f"bw_n{ratio}_mhz = {result['farthest_from_5mhz'] / 1e6:.3f}")
         print(f"pm_n{ratio}_deg = {result['least_margin']:.2f}")
+        for span, entry in result["spans"].items():
+            span_rows = [row for row in result["rows"] if row["span"] == span]
+            print(f"  (slope over {span:.0f} degrees, {entry['gain'] / params.icp:.3f} Icp at the curve's vctrl: "
+                  f"bandwidth {min(row['bandwidth'] for row in span_rows) / 1e6:.3f} to "
+                  f"{max(row['bandwidth'] for row in span_rows) / 1e6:.3f} MHz, farthest from 5 MHz "
+                  f"{entry['farthest_from_5mhz'] / 1e6:.3f}, least margin {entry['least_margin']:.2f} deg)")
     print(f"spice_seconds = {seconds:.0f}")
 
     if compared:

@@ -41,14 +41,25 @@ def noise_sum(vectors):
 
 # PUMP
 
+def bias_feed(pump_net):
+    """The bias block with its pump output on pump_net and every other output on a diode load, so
+    that the pump runs at the corner's own current and carries the bias block's noise."""
+    outputs = ["ibias_vco", "ibias_pd", "ibias_qd", "ibias_bufi", "ibias_bufq", "ibias_ps1", "ibias_ps2",
+               "ibias_ps3", "ibias_ps4", "ibias_c2c", "ibias_cp", "ibias_vcm"]
+    nets = [pump_net if name == "ibias_cp" else f"spare_{name}" for name in outputs]
+    return [f"Xbias en {' '.join(nets)} vbias vvar vmid vthr vdd vddl 0 bias",
+            *[f"XMload_{net} {net} {net} 0 0 sg13_lv_nmos w=5u l=0.5u" for net in nets if net != pump_net]]
+
+
 def pump_deck(corner, code, vctrl):
     return "\n".join([
         "pump current noise at the lock point with both sources on",
         ngspice.header(corner),
-        ngspice.cells(["cp"]),
+        ngspice.cells(["cp", "bias"]),
+        "Vdd vdd 0 {vdd}",
         "Vddl vddl 0 {vddl}",
-        "Ibias vddl ibias 50u",
         "Ven en 0 {vddl}",
+        *bias_feed("ibias"),
         "Vup up 0 {vddl}",
         "Vupb upb 0 0",
         "Vdn dn 0 {vddl}",

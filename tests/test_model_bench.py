@@ -320,3 +320,29 @@ def test_cycle_frequency_is_the_mean_over_the_period_in_lock():
     target = params.ratio * params.f_ref
     assert abs(cycles[-1].frequency / target - 1) < 1e-8
     assert np.mean([cycle.frequency for cycle in cycles[-100:]]) == pytest.approx(target, rel=1e-9)
+
+
+# BIAS FEED
+
+def bias_decks():
+    corner = bench.ngspice.corner_named("tt")
+    return {"converter": bench.converter_deck(corner)[0],
+            "pump": bench.pump_deck(corner, 0.6, True, 50e-12)[0],
+            "detector": bench.detector_deck(corner, [0.0, 1.0, -1.0], 0.6, 0.3e-12, 50e-12)[0],
+            "divider": bench.divider_deck(corner)}
+
+
+@pytest.mark.parametrize("name", ["converter", "pump", "detector", "divider"])
+def test_pump_detector_and_divider_decks_take_the_bias_block(name):
+    text = bias_decks()[name].replace("\n+", " ")
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    assert sum(1 for fields in lines if fields[0].lower() == "xbias" and fields[-1] == "bias") == 1
+    sources = [fields for fields in lines if fields[0][0].lower() == "i"
+               and any(net.startswith("ibias") for net in fields[1:3])]
+    assert sources == []
+
+
+def test_detector_deck_keeps_the_filter_vmid_apart_from_the_bias_block():
+    text = bias_decks()["detector"]
+    bias_line = text[text.index("Xbias"):].split("bias\n", 1)[0]
+    assert " vmid " not in bias_line and " bias_vmid " in bias_line

@@ -454,3 +454,13 @@ def test_lo_spectra_shape_each_source_where_it_enters_the_loop():
         assert outside == pytest.approx(1.0, rel=0.01), name
     after_loop = noise.edge_jitter_density(f, 50e-15, point.frequency / 2, point.frequency)
     assert spectra["quad_divider"] / after_loop == pytest.approx(1.0, rel=1e-9)
+
+
+def test_pump_noise_deck_takes_the_bias_block():
+    text = block_noise.pump_deck(ngspice.corner_named("tt"), 1, 0.6).replace("\n+", " ")
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    bias = [fields for fields in lines if fields[0].lower() == "xbias"]
+    assert len(bias) == 1 and bias[0][-1] == "bias" and bias[0][12] == "ibias"
+    assert [fields for fields in lines if fields[0][0].lower() == "i"] == []
+    pump = [fields for fields in lines if fields[0].lower() == "xcp"]
+    assert pump[0][6] == "ibias"
