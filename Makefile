@@ -123,11 +123,13 @@ loop-full: benches
 	  --out runs/loop_full/$(CORNER).txt --folder build/loop_full/$(CORNER)
 
 # The loop model's committed parameters, model/fitted/CORNER.json, from the model bench at each corner.
+# One corner at a time, because the model bench runs its own ngspice jobs side by side. A corner
+# that fails stops the refit and leaves its own fit as it was.
 refit: benches
-	@for corner in tt ss_hot ff_cold; do \
+	@start=$$(date +%s); for corner in tt ss_hot ff_cold; do \
 	  MODEL_WRITE=model/fitted signoff sim signoff/lo.toml model --corner $$corner --samples 0 -j 1 \
-	    --out build/sim/model_$$corner; \
-	done
+	    --out build/sim/model_$$corner || exit 1; \
+	done; echo "refit took $$(( $$(date +%s) - start )) s"
 	@git status --short model/fitted
 
 crossings: benches
