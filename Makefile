@@ -124,11 +124,11 @@ loop-full: benches
 
 # The loop model's committed parameters, model/fitted/CORNER.json, from the model bench at each corner.
 # One corner at a time, because the model bench runs its own ngspice jobs side by side. A corner
-# that fails stops the refit and leaves its own fit as it was.
+# whose bench fails keeps its old fit, which its fit rows then show.
 refit: benches
 	@start=$$(date +%s); for corner in tt ss_hot ff_cold; do \
 	  MODEL_WRITE=model/fitted signoff sim signoff/lo.toml model --corner $$corner --samples 0 -j 1 \
-	    --out build/sim/model_$$corner || exit 1; \
+	    --out build/sim/model_$$corner; \
 	done; echo "refit took $$(( $$(date +%s) - start )) s"
 	@git status --short model/fitted
 

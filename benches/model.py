@@ -232,15 +232,14 @@ def edge_pwl(times, level, rise=60e-12, length=None):
     return " ".join(f"{t:.6e} {v}" for t, v in points)
 
 
-BIAS_OUTPUTS = ("ibias_vco", "ibias_pd", "ibias_qd", "ibias_ps1", "ibias_ps2", "ibias_ps3", "ibias_ps4", "ibias_c2c",
-                "ibias_cp", "ibias_vcm")
+def bias_sources(bias, names):
+    """The bias block's output currents at this corner, from its operating point in the filter run.
 
-
-def bias_feed(used):
-    """The bias block feeding the outputs named, the rest on diode loads. Its vmid is renamed, so that
-    a deck that drives the filter's vmid keeps it to itself."""
-    return bias_block().replace(" vmid ", " bias_vmid ") + unused_bias(
-        [name for name in BIAS_OUTPUTS if name not in used])
+    The bias block itself cannot stand in these decks: with the pfd, the pump and the converter beside
+    it, the transient's operating point fails at ss_hot and ff_cold (npn13G2's thermal limiter gets
+    NaN, gmin and source stepping fail), where the filter run's own operating point converges.
+    """
+    return "\n".join(f"I{name} vdd {name} {bias[name]:.5e}" for name in names)
 
 
 CONVERTER_WARM = 8         # zero-skew cycles before the schedule, which let cml2cmos's input coupling settle
@@ -268,11 +267,11 @@ Xrefloads ref vddl 0 ref_loads
 Xfbpath drive fb ibias_c2c vdd vddl 0 fb_path"""
 
 
-def detector_lines(title):
-    """The pfd and the pump at code CP_CODE, fed with cml2cmos from the bias block, into pump_out."""
+def detector_lines(bias, title):
+    """The pfd and the pump at code CP_CODE, with their bias and cml2cmos's, into pump_out."""
     return f"""
 * BIAS
-{bias_feed(["ibias_cp", "ibias_c2c"])}
+{bias_sources(bias, ["ibias_cp", "ibias_c2c"])}
 
 * {title}
 Vcp_en cp_en 0 {{vddl}}
@@ -282,13 +281,13 @@ Xcp up upb dn dnb pump_out ibias_cp cp_en cp_code0 cp_code1 vddl 0 cp
 Clogic far 0 3f    ; logic input"""
 
 
-def converter_deck(corner):
+def converter_deck(corner, bias):
     """The steady clock at zero source skew through the warm-up and one edge more, into the pfd and
     the pump with their output held at mid window."""
     period = 1 / F_REF
     first = CONVERTER_EDGE + CONVERTER_WARM * period
     times = warm_times(first, period) + [first]
-    body = f"""{detector_lines(f"PFD AND PUMP AT CODE {CP_CODE}, OUTPUT HELD")}
+    body = f"""{detector_lines(bias, f"PFD AND PUMP AT CODE {CP_CODE}, OUTPUT HELD")}
 Rclr clr 0 1k
 Vout pump_out 0 {{vddl / 2}}
 
@@ -301,10 +300,10 @@ wrdata converter.dat v(ref) v(fb)
     return deck("Delay of the feedback converter at zero skew", corner, body, control), first
 
 
-def converter_delay(corner, runner):
+def converter_delay(corner, runner, bias):
     """fb's mid-rail crossing after ref's at the edge after the warm-up, which every pfd deck takes
     off its drive edges."""
-    text, first = converter_deck(corner)
+    text, first = converter_deck(corner, bias)
     wave = read_wrdata(runner("converter", text) / "converter.dat", ["ref", "fb"])
     level = corner.vddl / 2
     ref_edges = crossings(wave["time"], wave["ref"], level, "rise")
@@ -320,7 +319,7 @@ def converter_delay(corner, runner):
     return delay
 
 
-def pump_deck(corner, held, full, advance):
+def pump_deck(corner, bias, held, full, advance):
     period = 1 / F_REF
     lags = pump_schedule(full)
     first = CONVERTER_EDGE + CONVERTER_WARM * period
@@ -330,7 +329,7 @@ def pump_deck(corner, held, full, advance):
     stop = first + len(lags) * period
     clear_at = first + (FAR_SCAN_START - 0.7) * period
     level = corner.vddl
-    body = f"""{detector_lines(f"PFD AND PUMP AT CODE {CP_CODE}, OUTPUT HELD")}
+    body = f"""{detector_lines(bias, f"PFD AND PUMP AT CODE {CP_CODE}, OUTPUT HELD")}
 Vclr clr_source 0 pwl(0 0 {clear_at:.6e} 0 {clear_at + 1e-10:.6e} {level} {clear_at + 1.1e-9:.6e} {level} {clear_at + 1.2e-9:.6e} 0)
 Rclr clr_source clr 1k
 Vout pump_out 0 {held:.4f}
@@ -438,7 +437,7 @@ def detector_lags(errors_deg):
     return [0.0] * WARM_CYCLES + [error / 360.0 / F_REF for error in errors_deg for _ in range(REPEATS)]
 
 
-def detector_deck(corner, errors_deg, vctrl, load, advance):
+def detector_deck(corner, bias, errors_deg, vctrl, load, advance):
     """pfd, cp and lpf at vctrl, with fb lagging ref by each error for REPEATS cycles."""
     period = 1 / F_REF
     first = DETECTOR_FIRST
@@ -449,7 +448,7 @@ def detector_deck(corner, errors_deg, vctrl, load, advance):
     stop = first + (len(lags) + 0.5) * period
     level = corner.vddl
     release = first - 1e-9
-    body = f"""{detector_lines(f"PFD AND PUMP AT CODE {CP_CODE} INTO THE FILTER")}
+    body = f"""{detector_lines(bias, f"PFD AND PUMP AT CODE {CP_CODE} INTO THE FILTER")}
 Rclr clr 0 1k     ; far is left set, it does not act on the pump
 
 * The filter starts on hold at vctrl and is released a nanosecond before the first edge after the
@@ -500,13 +499,13 @@ def read_detector(folder, lags, errors_deg, vddl):
             float(np.ptp(np.interp(between, wave["time"], wave["vctrl"]))))
 
 
-def measure_detector(corner, runner, vctrl, load, advance):
+def measure_detector(corner, runner, bias, vctrl, load, advance):
     """Q(phi) at vctrl: a first run finds the static offset, a second measures 0.25 to 30 degrees either side.
 
     The offset is where the net charge a cycle crosses zero, so it holds the pump's leakage and mismatch.
     """
     located = detector_schedule(0.0, LOCATE_DEG)
-    text, lags, _ = detector_deck(corner, located, vctrl, load, advance)
+    text, lags, _ = detector_deck(corner, bias, located, vctrl, load, advance)
     phases, charges, _ = read_detector(runner("detector_locate", text), lags, located, corner.vddl)
     try:
         offset = zero_crossing(phases, charges)
@@ -514,7 +513,7 @@ def measure_detector(corner, runner, vctrl, load, advance):
         raise BenchError(f"no static offset within {max(LOCATE_DEG)} degrees: {error}") from error
 
     errors = detector_schedule(offset, CURVE_DEG)
-    text, lags, _ = detector_deck(corner, errors, vctrl, load, advance)
+    text, lags, _ = detector_deck(corner, bias, errors, vctrl, load, advance)
     phases, charges, swing = read_detector(runner("detector_curve", text), lags, errors, corner.vddl)
     return dict(phase_deg=[float(value) for value in phases], charge=[float(value) for value in charges],
                 vctrl=vctrl, located_offset_deg=offset, vctrl_swing=swing)
@@ -522,11 +521,11 @@ def measure_detector(corner, runner, vctrl, load, advance):
 
 # DIVIDER
 
-def divider_deck(corner):
+def divider_deck(corner, bias):
     step = 1 / (50 * 31 * F_REF)
     body = f"""
 * BIAS
-{bias_feed(["ibias_ps1", "ibias_ps2", "ibias_ps3", "ibias_ps4", "ibias_c2c"])}
+{bias_sources(bias, ["ibias_ps1", "ibias_ps2", "ibias_ps3", "ibias_ps4", "ibias_c2c"])}
 
 * TANK DRIVE
 * 150 mV a side, the least amplitude that the trim leaves, through 50 Ohm.
@@ -796,16 +795,16 @@ def filter_and_bias(corner, runner):
     return filtered, elements, dict(zip(("r1", "c1", "c2", "r3", "c3"), values), fit_rms_log=rms)
 
 
-def pump_jobs(corner, runner, pool, load):
+def pump_jobs(corner, runner, pool, bias, load):
     """The pump's runs at three levels and the detector's two runs at the middle, on the pool, after
     the converter's delay that they all take off their drive edges."""
-    advance = converter_delay(corner, runner)
+    advance = converter_delay(corner, runner, bias)
     window = (WINDOW_EDGE, corner.vddl - WINDOW_EDGE)
     jobs = {}
     for held, full in ((window[0], False), (0.5 * corner.vddl, True), (window[1], False)):
-        text, lags, first, _ = pump_deck(corner, held, full, advance)
+        text, lags, first, _ = pump_deck(corner, bias, held, full, advance)
         jobs[held] = (pool.submit(runner, f"pump_{held:.3f}", text), lags, first, full)
-    detector = pool.submit(measure_detector, corner, runner, 0.5 * corner.vddl, load, advance)
+    detector = pool.submit(measure_detector, corner, runner, bias, 0.5 * corner.vddl, load, advance)
     return jobs, detector, advance
 
 
@@ -841,7 +840,7 @@ def block_parameters(corner, folder, tally):
     try:
         filtered, elements, _ = filter_and_bias(corner, runner)
         with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-            jobs = pump_jobs(corner, runner, pool, elements["varactor"] + elements["vcmon"])
+            jobs = pump_jobs(corner, runner, pool, filtered["bias"], elements["varactor"] + elements["vcmon"])
             fields, _ = pump_parameters(corner, jobs)
     finally:
         tally.add(SimpleNamespace(seconds=runner.seconds), 0)
@@ -853,6 +852,7 @@ def measure(corner, folder):
     window = (WINDOW_EDGE, corner.vddl - WINDOW_EDGE)
     levels = [window[0] + share * (window[1] - window[0]) for share in LEVEL_SHARES]
     filtered, elements, filter_fit = filter_and_bias(corner, runner)
+    bias = filtered["bias"]
 
     # The runs after the filter's share nothing, so a few go side by side, each on one thread.
     mid_level = levels[LEVELS // 2: LEVELS // 2 + 1]
@@ -868,7 +868,7 @@ def measure(corner, folder):
 
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
         # The pump's runs go first, because the detector's two runs follow them one after the other.
-        jobs = pump_jobs(corner, runner, pool, elements["varactor"] + elements["vcmon"])
+        jobs = pump_jobs(corner, runner, pool, filtered["bias"], elements["varactor"] + elements["vcmon"])
 
         # The bands run in pairs and each search on its own, longest first, so that no one run sets
         # the bench's time.
@@ -881,7 +881,7 @@ def measure(corner, folder):
         other_jobs += [pool.submit(runner, f"osc_{other_temp:.0f}_search_{band}",
                                    oscillator_deck(corner, other_temp, mid_level, [], [band]))
                        for band in other_search]
-        divider_job = pool.submit(runner, "divider", divider_deck(corner))
+        divider_job = pool.submit(runner, "divider", divider_deck(corner, bias))
         bias_start_job = pool.submit(runner, "bias_start", bias_start_deck(corner))
 
         curves, main_codes = merged_oscillator(main_jobs, levels)

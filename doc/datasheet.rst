@@ -188,9 +188,14 @@ the dump node, and each cascode gate has a diode of its own whose current en swi
 stay in saturation while the pump is off, and bias, replica loop and follower keep running. At the
 window's ends the cascodes run a few tens of mV in triode, where the replica holds the match.
 
-The filter is third order in rppd and cap_cmim (R1 = 6.9 kOhm, C1 = 20 pF, C2 = 0.2 pF,
-R3 = 8 kOhm, C3 = 0.1 pF drawn, with about 0.3 pF of varactor and vcmon load on vctrl), with a hold
-switch to vmid.
+The filter is third order in rppd and cap_cmim (R1 = 11.5 kOhm, C1 = 30 pF, C2 = 0.4 pF,
+R3 = 5 kOhm, C3 = 0.1 pF drawn, with about 0.33 pF of varactor and vcmon load on vctrl), with a hold
+switch to vmid. C1 is a 141 um square of cap_cmim, about 0.02 mm2. R1, C1, C2 and R3 were chosen
+together at today's pump current (cp_code 1, 120 uA) by sizing/lpf.py from the model's sweep on the
+fits with a straight detector of 1.0 times the pump current, the linear detector that the
+architecture asks of the pfd. That sweep gives 3.45 to 6.08 MHz and at least 56.7 degrees over corners, ratios,
+bands and the window (54.7 degrees with a detector of 1.1). The pump's step on C2 is 300 uA/pF, half
+of the 0.2 pF filter's, so that vctrl moves less in one pulse and the pump keeps its charge.
 
 Until aff31d5 one pump bench made the held runs below and the spur's lock run in every mismatch
 sample. The held runs are now the detector bench, which runs at the three corners alone and gives
@@ -359,9 +364,11 @@ vcmon's load on vctrl. After 8 warm-up cycles for cml2cmos's input coupling it r
 the filter in the last of three cycles at each error, against the phase measured at the pfd's inputs
 in that cycle. A first run finds the static offset, where that charge crosses zero, and a second run
 measures 0.25 to 30 degrees either side of it.
-The edge model interpolates the curve and adds one source's current for the time beyond 30 degrees.
-The bandwidth, the margin and the jitter take the curve's slope over 1 degree either side of the
-offset, scaled over the window by the pump current.
+The edge model interpolates the curve, and beyond 30 degrees it goes on at the curve's own
+least-squares slope between 20 and 30 degrees. The bandwidth and margin rows take the curve's
+least-squares slope over 2 degrees and over 10 degrees either side of the offset, scaled over the
+window by the pump current, and print the worse of the two, so that a local bump near the offset
+cannot carry them. The jitter takes the 2 degree slope.
 
 C3 is the filter's own capacitance on vctrl with the oscillator's and vcmon's load at rest, the
 largest over the window, from one function that the loop bench also calls.

@@ -324,25 +324,28 @@ def test_cycle_frequency_is_the_mean_over_the_period_in_lock():
 
 # BIAS FEED
 
+BIAS = {"ibias_ps1": 51.3e-6, "ibias_ps2": 52.1e-6, "ibias_ps3": 53.7e-6, "ibias_ps4": 54.9e-6, "ibias_c2c": 47.2e-6,
+        "ibias_cp": 43.9e-6}
+
+
 def bias_decks():
     corner = bench.ngspice.corner_named("tt")
-    return {"converter": bench.converter_deck(corner)[0],
-            "pump": bench.pump_deck(corner, 0.6, True, 50e-12)[0],
-            "detector": bench.detector_deck(corner, [0.0, 1.0, -1.0], 0.6, 0.3e-12, 50e-12)[0],
-            "divider": bench.divider_deck(corner)}
+    return {"converter": bench.converter_deck(corner, BIAS)[0],
+            "pump": bench.pump_deck(corner, BIAS, 0.6, True, 50e-12)[0],
+            "detector": bench.detector_deck(corner, BIAS, [0.0, 1.0, -1.0], 0.6, 0.3e-12, 50e-12)[0],
+            "divider": bench.divider_deck(corner, BIAS)}
 
 
-@pytest.mark.parametrize("name", ["converter", "pump", "detector", "divider"])
-def test_pump_detector_and_divider_decks_take_the_bias_block(name):
-    text = bias_decks()[name].replace("\n+", " ")
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    assert sum(1 for fields in lines if fields[0].lower() == "xbias" and fields[-1] == "bias") == 1
-    sources = [fields for fields in lines if fields[0][0].lower() == "i"
-               and any(net.startswith("ibias") for net in fields[1:3])]
-    assert sources == []
-
-
-def test_detector_deck_keeps_the_filter_vmid_apart_from_the_bias_block():
-    text = bias_decks()["detector"]
-    bias_line = text[text.index("Xbias"):].split("bias\n", 1)[0]
-    assert " vmid " not in bias_line and " bias_vmid " in bias_line
+@pytest.mark.parametrize("name, fed", [
+    ("converter", ["ibias_cp", "ibias_c2c"]),
+    ("pump", ["ibias_cp", "ibias_c2c"]),
+    ("detector", ["ibias_cp", "ibias_c2c"]),
+    ("divider", ["ibias_ps1", "ibias_ps2", "ibias_ps3", "ibias_ps4", "ibias_c2c"]),
+])
+def test_pump_detector_and_divider_decks_take_the_bias_block_currents(name, fed):
+    lines = [line.split() for line in bias_decks()[name].splitlines() if line.strip()]
+    sources = {fields[2]: float(fields[3]) for fields in lines if fields[0][0].lower() == "i"
+               and fields[2].startswith("ibias")}
+    assert sorted(sources) == sorted(fed)
+    for net, current in sources.items():
+        assert current * 1e6 == pytest.approx(BIAS[net] * 1e6, abs=1e-3)
