@@ -448,8 +448,13 @@ def detector_deck(corner, bias, errors_deg, vctrl, load, advance):
     stop = first + (len(lags) + 0.5) * period
     level = corner.vddl
     release = first - 1e-9
-    body = f"""{detector_lines(bias, f"PFD AND PUMP AT CODE {CP_CODE} INTO THE FILTER")}
+    enable = CONVERTER_EDGE - 0.5e-9
+    lines = detector_lines(bias, f"PFD AND PUMP AT CODE {CP_CODE} INTO THE FILTER")
+    body = f"""{lines.replace("Vcp_en cp_en 0 {vddl}", f"Vcp_en cp_en 0 pwl(0 0 {enable:.4e} 0 {enable + 1e-10:.4e} {level})")}
 Rclr clr 0 1k     ; far is left set, it does not act on the pump
+
+* The pump is enabled half a nanosecond before the first warm-up edge. The pfd's operating point can
+* hold up set, which at ss_hot pumped the filter to 1.12 V against the hold switch before any edge.
 
 * The filter starts on hold at vctrl and is released a nanosecond before the first edge after the
 * converter's warm-up. Vmeter carries the pump current into the filter.
