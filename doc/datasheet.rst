@@ -376,56 +376,56 @@ largest over the window, from one function that the loop bench also calls.
 .. list-table::
    :header-rows: 1
 
-   * - Figure (model bench, model fitted to schematic runs, CI run of 63c9788)
+   * - Figure (model bench, model fitted to schematic runs, make refit of 5189ead)
      - tt
      - ss_hot
      - ff_cold
    * - pump current (up, vddl/2)
-     - 122.3 uA
-     - 108.4 uA
-     - 136.3 uA
+     - 122.7 uA
+     - 108.5 uA
+     - 136.9 uA
    * - static offset of Q(phi)
-     - 0.43 deg
-     - -0.93 deg
-     - 1.13 deg
-   * - slope of Q(phi) at the offset over the pump current
-     - 1.64
-     - 1.47
-     - 1.44
+     - 0.59 deg
+     - -0.75 deg
+     - 1.36 deg
+   * - slope of Q(phi) over 2 and 10 degrees either side of the offset, over the pump current
+     - 1.53 and 1.14
+     - 1.47 and 1.18
+     - 1.40 and 1.16
    * - Q(phi) at 30 degrees from the offset over the pump current times the error, late and early
-     - 0.86, 0.83
-     - 0.88, 0.86
-     - 0.85, 0.81
+     - 0.86, 0.84
+     - 0.89, 0.85
+     - 0.87, 0.83
    * - C3 with the vctrl load
      - 0.446 pF
      - 0.442 pF
      - 0.456 pF
-   * - bandwidth swept at N = 30 (least to highest)
-     - 4.23 to 5.68 MHz
-     - 4.48 to 5.13 MHz
-     - 3.38 to 5.29 MHz
-   * - bandwidth swept at N = 31
-     - 4.37 to 6.06 MHz
-     - 4.65 to 5.37 MHz
-     - 3.39 to 5.60 MHz
+   * - bandwidth swept at N = 30, both slopes (least to highest)
+     - 4.49 to 7.80 MHz
+     - 5.45 to 7.36 MHz
+     - 3.93 to 7.75 MHz
+   * - bandwidth swept at N = 31, both slopes
+     - 4.62 to 8.30 MHz
+     - 5.56 to 7.70 MHz
+     - 3.96 to 8.13 MHz
    * - least phase margin, N = 30 and 31
-     - 59.4 and 58.8 degrees
-     - 60.3 and 59.9 degrees
-     - 56.6 and 56.6 degrees
+     - 51.4 and 49.7 degrees
+     - 49.6 and 48.2 degrees
+     - 54.5 and 53.4 degrees
    * - jitter at the LO, 10 kHz to 100 MHz, worse ratio
-     - 0.44 ps
-     - 0.51 ps
-     - 0.42 ps
+     - 0.46 ps
+     - 0.56 ps
+     - 0.43 ps
    * - lock time from reset, logic closed around the model
      - 16.95 us
-     - 17.69 us
-     - 17.31 us
+     - 17.73 us
+     - 16.95 us
 
-The bandwidth and margin rows hold at every corner and both ratios with the measured slope. The
-detector gives about 1.4 to 1.6 times the pump current near lock, so R1 is 6.9 kOhm (sizing/lpf.py on the
-fits), where 9.8 kOhm would put the highest bandwidth at 7.65 MHz at tt and 8.46 MHz at ff_cold. The
-lock time includes the 3 us start wait for the bias, the trim, the band search, the acquisition and
-the 128-clock lock count.
+The filter is sized for a linear detector. With the present pfd the highest bandwidths come from
+its 2 degree slope and lie over 7 MHz, and the margin at ss_hot falls under 50 degrees, so the
+bandwidth and margin rows stay open until the pfd is linear. At the 10 degree slope alone every
+corner reads 3.93 to 6.89 MHz and at least 53.3 degrees. The lock time includes the 3 us start wait
+for the bias, the trim, the band search, the acquisition and the 128-clock lock count.
 
 The jitter is an estimate from the oscillator's impulse sensitivity (20 charge kicks in one transient
 at 200 points a cycle), .noise at the cycle's bias points and .noise of the pump, the dividers and

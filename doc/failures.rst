@@ -1396,6 +1396,39 @@ Detector curve with a sharp fb edge
   bench now puts the balance at -0.93, +0.45 and +1.14 degrees (schematic, signoff sim of 64c1ea5,
   refitted), against -1.09, +0.40 and +1.24 from the pump bench's lock run (CI run of 589f17d).
 
+Rows carried by a two-point slope over 1 degree
+  The bandwidth and margin rows took Q(phi)'s slope between two points 1 degree either side of the
+  offset, where the curve's local slope runs from below zero to several times the pump current. A
+  straight detector of 1.0 through the same offset put the committed fits at 2.40 to 4.00 MHz
+  (sizing/lpf.py on model/fitted of 0672bdb), under the 3 MHz row. The rows now take the
+  least-squares slope over 2 degrees and over 10 degrees either side and print the worse, and the
+  curve beyond 30 degrees goes on at its own slope between 20 and 30 degrees. The filter was sized
+  again for a detector of 1.0 (R1 11.5 kOhm, C1 30 pF, C2 0.4 pF, R3 5 kOhm).
+
+Bias block in the model bench's transient decks
+  With the bias block instantiated beside the pfd, the pump and the feedback converter, the
+  transient's operating point failed at ss_hot and ff_cold (npn13G2's thermal limiter got NaN, gmin
+  and source stepping failed, model bench of 5dbeb4c), while the filter run's own operating point
+  with the same block converged. Those decks take the block's output currents from the filter run's
+  operating point again. The pump noise run keeps the block, and its operating point converges at
+  ss_hot through dynamic gmin stepping.
+
+Filter pumped high before the detector run at ss_hot
+  With the new filter the model bench found no static offset within 8 degrees at ss_hot (make refit
+  on e47a368): every cycle lost about 10 fC, and vctrl sat at 0.94 to 1.06 V where the run holds
+  it at 0.57 V. The pfd's operating point held up set, so the pump drove the filter to 1.12 V
+  against the hold switch before the first edge (operating point of the same deck). The detector
+  deck now enables the pump half a nanosecond before the first warm-up edge.
+
+Loop rows over 7 MHz with the present detector
+  The filter is sized for a straight detector of 1.0 times the pump current (3.45 to 6.08 MHz and
+  56.7 degrees in the model's sweep on the fits). The present pfd gives 1.40 to 1.53 times the pump
+  current over 2 degrees either side of its offset and 1.14 to 1.18 over 10 degrees, so the model
+  bench reads up to 8.30 MHz at tt, 7.70 at ss_hot and 8.13 at ff_cold, with 48.2 degrees least at
+  ss_hot (make refit of 5189ead). The least bandwidth spans 1.76 to 1 over corners, bands and the
+  window, and the detector's slopes add 1.5 to 1 more, over the 7 to 3 that the row allows, so no
+  one filter holds both detectors. The rows stay open until the pfd is linear.
+
 Continuous integration
 ----------------------
 
