@@ -58,9 +58,14 @@ Ikick tn tp pulse(0 3m 0 10p 10p 30p 1)
 
 .else
 
-* PUMP BIAS
-Iibias vddl ibias 50u
-Vmid vmid 0 {vddl/2}
+* BIAS BLOCK
+* The pump and cml2cmos take their currents from the bias block at the corner, as on the chip.
+Vbias_en bias_en 0 {vddl}
+Xbias bias_en ibias_spare ibias_spare ibias_spare ibias_spare ibias_spare ibias_spare ibias_spare ibias_spare
++ ibias_spare ibias_c2c ibias ibias_spare_low vbias vvar vmid vthr vdd vddl 0 bias
+XMspare ibias_spare ibias_spare 0 0 sg13_lv_nmos w=45u l=0.5u ng=9            ; nine unused outputs
+XMspare_low ibias_spare_low ibias_spare_low 0 0 sg13_lv_nmos w=5u l=0.5u      ; vcmon's output
+Cvmid vmid 0 14p           ; loop filter on hold
 
 * CLOCKS
 * ref has 60 ps edges through 100 Ohm. fb comes from cml2cmos, driven by a CML stage like the
@@ -73,7 +78,6 @@ Rdrive drive_source drive 100
 
 * FEEDBACK PATH AND REFERENCE LOADS
 * The last prescaler cell and cml2cmos make fb from drive, as in the loop (the shared pfd inputs).
-Iconvert vdd ibias_c2c 50u
 Xfbpath drive fb ibias_c2c vdd vddl 0 fb_path
 Xrefloads ref vddl 0 ref_loads
 

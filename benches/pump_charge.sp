@@ -15,23 +15,24 @@ Charge pump charge against phase error
 * input coupling settle; advance is the converter's delay, which two short runs measure first. A skew
 * moves ref's edge, since fb is a steady clock (see CLOCKS). Cycles 3 and 5 hold up and then dn on
 * alone with the filter pinned, which gives the pump currents. From cycle 7 the filter is free, and
-* the skews of 10 and 30 degrees alternate with zero. Both run on at zero skew from cycle 18.
+* the skews of 10 and 30 degrees alternate with zero. Both run on at zero skew from cycle 18, and
+* cycles 18 to 21 give the steady zero-skew charge that the gain, offset and recovery are taken against.
 .param skew0=0 skew1=0 skew2=0 skew3={long} skew4=0 skew5={-long} skew6=0 skew7=0 skew8={ten}
 .param skew9=0 skew10={-ten} skew11=0 skew12={thirty} skew13=0 skew14={-thirty} skew15=0 skew16=0
 .param skew17=0
 
 * RECOVERY SCHEDULE
-* ref stops after cycle 19 and returns in cycle 125, so dn stays on alone for 105 cycles (300 ns).
-* en is low from the middle of cycle 136 to the middle of cycle 147.
-.param quiet_start={first+19.75*period}
-.param quiet_stop={first+124.75*period}
+* ref stops after cycle 23 and returns in cycle 129, so dn stays on alone for 105 cycles (300 ns).
+* en is low from the middle of cycle 140 to the middle of cycle 151.
+.param quiet_start={first+23.75*period}
+.param quiet_stop={first+128.75*period}
 .param free_at={first+6.5*period}
-.param pin_again={first+19.6*period}
-.param free_again={first+125.4*period}
-.param off_at={first+136.5*period}
-.param on_at={first+147.5*period}
-.param held_stop={first+18*period}
-.param recovery_stop={first+158*period}
+.param pin_again={first+23.6*period}
+.param free_again={first+129.4*period}
+.param off_at={first+140.5*period}
+.param on_at={first+151.5*period}
+.param held_stop={first+22*period}
+.param recovery_stop={first+162*period}
 .param converter_stop={first+17.5*period}
 .csparam held_stop={held_stop}
 .csparam converter_stop={converter_stop}
@@ -39,14 +40,21 @@ Charge pump charge against phase error
 
 .include $ROOT/benches/pfd_inputs.sp
 
+.include $ROOT/blocks/bias.sp
+
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vddl}
 Vpump vddl pump_supply 0
 
-* PUMP BIAS
-Iibias vddl ibias 50u
-Vmid vmid 0 {vddl/2}
+* BIAS BLOCK
+* The pump and cml2cmos take their currents from the bias block at the corner, as on the chip.
+Vbias_en bias_en 0 {vddl}
+Xbias bias_en ibias_spare ibias_spare ibias_spare ibias_spare ibias_spare ibias_spare ibias_spare ibias_spare
++ ibias_spare ibias_c2c ibias ibias_spare_low vbias vvar vmid vthr vdd vddl 0 bias
+XMspare ibias_spare ibias_spare 0 0 sg13_lv_nmos w=45u l=0.5u ng=9            ; nine unused outputs
+XMspare_low ibias_spare_low ibias_spare_low 0 0 sg13_lv_nmos w=5u l=0.5u      ; vcmon's output
+Cvmid vmid 0 14p           ; loop filter on hold
 
 * CLOCKS
 * fb comes from cml2cmos, driven by a CML stage like the prescaler's last cell (the shared pfd inputs),
@@ -85,7 +93,6 @@ Rref ref_source ref 100
 Rdrive drive_source drive 100
 
 * FEEDBACK PATH AND REFERENCE LOADS
-Iconvert vdd ibias_c2c 50u
 Xfbpath drive fb ibias_c2c vdd vddl 0 fb_path
 Xrefloads ref vddl 0 ref_loads
 

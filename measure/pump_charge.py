@@ -25,11 +25,12 @@ WARM_CYCLES = 8            # zero-skew cycles before cycle 0, which let cml2cmos
 UP_CYCLE = 3
 DOWN_CYCLE = 5
 SKEW_CYCLES = (8, 10, 12, 14)
-ZERO_CYCLES = (7, 9, 11, 13, 15, 16, 17)
-HELD_CYCLES = 18
+ZERO_CYCLES = (7, 9, 11, 13, 15, 16, 17, 18, 19, 20, 21)
+STEADY_CYCLES = (18, 19, 20, 21)   # three zero-skew cycles after the last skew
+HELD_CYCLES = 22
 
 # SCHEDULE OF THE RUN AT VMID
-QUIET_AFTER = 19
+QUIET_AFTER = 23
 COUNTED = 10
 
 
@@ -68,12 +69,16 @@ def step_current(time, drive, current, level, after):
 
 # FIGURES
 
-def gain_errors(skews, charges, up, down):
-    """|Q - Icp t| / (Icp |t|) in percent, with the up current for a late fb and the down current for an early one."""
+def gain_errors(skews, charges, next_charges, steady, up, down):
+    """|Q + Q_next - 2 Q_steady - Icp t| / (Icp |t|) in percent, with the up current for a late fb
+    and the down current for an early one."""
     skews = np.asarray(skews, dtype=float)
     charges = np.asarray(charges, dtype=float)
-    if skews.shape != charges.shape or skews.size == 0:
-        raise MeasureError("need one charge for every skew")
+    next_charges = np.asarray(next_charges, dtype=float)
+    if skews.shape != charges.shape or skews.shape != next_charges.shape or skews.size == 0:
+        raise MeasureError("need one charge and one next charge for every skew")
+    if not math.isfinite(steady):
+        raise MeasureError("the steady zero-skew charge is not finite")
     if up < LEAST_CURRENT:
         raise MeasureError(f"up current {up * 1e6:.2f} uA, the pump is dead or reversed")
     if down < LEAST_CURRENT:
@@ -81,15 +86,26 @@ def gain_errors(skews, charges, up, down):
     if np.any(np.abs(skews) < ZERO_SKEW):
         raise MeasureError("a gain cycle has no skew")
     expected = np.where(skews > 0, up, down) * skews
-    return 100 * np.abs(charges - expected) / np.abs(expected)
+    return 100 * np.abs(charges + next_charges - 2 * steady - expected) / np.abs(expected)
 
 
-def settling_cycles(charges, limit=SETTLED_CHARGE):
-    """Cycles before the charge stays under the limit to the end; all of them if it never does."""
-    charges = np.abs(np.asarray(charges, dtype=float))
+def steady_charge(charges):
+    """Mean net charge of the zero-skew cycles that follow only zero-skew cycles."""
+    charges = np.asarray(charges, dtype=float)
+    if charges.size == 0:
+        raise MeasureError("no steady cycles")
+    if not np.all(np.isfinite(charges)):
+        raise MeasureError("a steady cycle's charge is not finite")
+    return float(np.mean(charges))
+
+
+def settling_cycles(charges, steady=0.0, limit=SETTLED_CHARGE):
+    """Cycles before the charge stays within the limit of the steady charge to the end; all of them
+    if it never does."""
+    charges = np.abs(np.asarray(charges, dtype=float) - steady)
     if charges.size == 0:
         raise MeasureError("no cycles to count")
-    over = np.nonzero(charges >= limit)[0]
+    over = np.nonzero(~(charges < limit))[0]
     return int(over[-1] + 1) if over.size else 0
 
 
@@ -105,7 +121,7 @@ def worst(values):
 # HELD RUNS
 
 def held_cycles(wave, level):
-    """Pump currents, gain errors and zero-skew charges of the first eighteen cycles of a run."""
+    """Pump currents, steady zero-skew charge and gain errors of the held cycles of a run."""
     time, pump = wave["time"], wave["pump"]
     ref_edges = schedule_edges(time, wave["ref"], level)
     if ref_edges.size < HELD_CYCLES:
@@ -125,14 +141,18 @@ def held_cycles(wave, level):
     if up <= 0 or down >= 0:
         raise MeasureError(f"pump currents of the wrong sign (up {up * 1e6:.2f} uA, down {down * 1e6:.2f} uA)")
 
-    charges = cycle_charges(time, pump, ref_edges[list(SKEW_CYCLES)], PERIOD)
-    errors = gain_errors(skews[list(SKEW_CYCLES)], charges, up, -down)
-    zero = cycle_charges(time, pump, ref_edges[list(ZERO_CYCLES)], PERIOD)
-    return dict(up=up, down=down, errors=errors, zero=zero, skews=skews[list(SKEW_CYCLES)], charges=charges)
+    steady = steady_charge(cycle_charges(time, pump, ref_edges[list(STEADY_CYCLES)], PERIOD))
+    skewed = list(SKEW_CYCLES)
+    charges = cycle_charges(time, pump, ref_edges[skewed], PERIOD)
+    next_charges = cycle_charges(time, pump, ref_edges[[cycle + 1 for cycle in skewed]], PERIOD)
+    errors = gain_errors(skews[skewed], charges, next_charges, steady, up, -down)
+    return dict(up=up, down=down, errors=errors, steady=steady, skews=skews[skewed], charges=charges,
+                next_charges=next_charges)
 
 
-def recovery(wave, level):
-    """Cycles until the zero-skew charge settles after the dn-only state and after en rises."""
+def recovery(wave, level, steady):
+    """Cycles until the zero-skew charge settles to the steady charge after the dn-only state and
+    after en rises."""
     time, pump = wave["time"], wave["pump"]
     ref_edges = schedule_edges(time, wave["ref"], level)
     if ref_edges.size < QUIET_AFTER + 2:
@@ -158,7 +178,7 @@ def recovery(wave, level):
         skews = cycle_skews(time, wave["ref"], wave["fb"], level, edges)
         if not np.all(np.abs(skews) < ZERO_SKEW):
             raise MeasureError("the cycles of a recovery count must have zero skew")
-        counts.append(settling_cycles(cycle_charges(time, pump, edges, PERIOD)))
+        counts.append(settling_cycles(cycle_charges(time, pump, edges, PERIOD), steady))
     return counts[0], counts[1]
 
 
@@ -191,11 +211,11 @@ def evaluate(folder):
         figures[f"icp_up_{name}_ua"] = found["up"] * 1e6
         figures[f"icp_down_{name}_ua"] = -found["down"] * 1e6
         figures[f"gain_error_{name}_pct"] = worst(found["errors"])
-        figures[f"offset_{name}_fc"] = worst(np.abs(found["zero"])) * 1e15
+        figures[f"offset_{name}_fc"] = found["steady"] * 1e15
         errors.append(figures[f"gain_error_{name}_pct"])
-        offsets.append(figures[f"offset_{name}_fc"])
+        offsets.append(abs(figures[f"offset_{name}_fc"]))
         if index == 0:
-            down_count, enable_count = recovery(wave, level)
+            down_count, enable_count = recovery(wave, level, found["steady"])
             figures["power_uw"] = supply_power(wave, level, supply) * 1e6
 
     figures["charge_gain_error_pct"] = worst(errors)

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from measure import pump_charge
-from measure.pump_charge import (COLUMNS, PERIOD, WARM_CYCLES, evaluate, gain_errors, main,
-                                 settling_cycles, worst)
+from measure.pump_charge import (COLUMNS, HELD_CYCLES, PERIOD, QUIET_AFTER, WARM_CYCLES, evaluate,
+                                 gain_errors, main, settling_cycles, steady_charge, worst)
 from measure.wave import MeasureError
 
 SUPPLY = 1.2
@@ -14,8 +14,9 @@ RESET = 150e-12
 ICP = 120e-6
 LONG = 1.1e-9
 SKEWS = {3: LONG, 5: -LONG, 8: PERIOD / 36, 10: -PERIOD / 36, 12: PERIOD / 12, 14: -PERIOD / 12}
-QUIET = (20, 125)
-ENABLE = (136.5, 147.5)
+QUIET = (QUIET_AFTER + 1, QUIET_AFTER + 106)    # ref's missing cycles in the run at vmid
+ENABLE = (QUIET_AFTER + 117.5, QUIET_AFTER + 128.5)
+RECOVERY_CYCLES = QUIET_AFTER + 139
 
 
 # SYNTHETIC PUMP
@@ -55,7 +56,7 @@ def write_run(folder, index, cycles, up_current=ICP, down_current=ICP, short_gai
         edge = FIRST + cycle * PERIOD
         if not (with_recovery and QUIET[0] <= cycle < QUIET[1]):
             ref_edges.append(edge)
-        fb_edges.append(edge + (SKEWS.get(cycle, 0.0) if cycle < 18 else 0.0))
+        fb_edges.append(edge + SKEWS.get(cycle, 0.0))
     up, down = detector(ref_edges, fb_edges)
     up_level = pulses(time, *zip(*up))
     down_level = pulses(time, *zip(*down))
@@ -90,7 +91,8 @@ def bench_folder(folder, order=(0.6, 0.3, 0.9), **options):
     lines = ["run vctrl_v"]
     for index, vctrl in enumerate(order):
         settings = dict(options, **run_options.get(vctrl, {}))
-        write_run(folder, index, 158 if index == 0 else 18, with_recovery=index == 0, **settings)
+        write_run(folder, index, RECOVERY_CYCLES if index == 0 else HELD_CYCLES, with_recovery=index == 0,
+                  **settings)
         lines.append(f"{index} {vctrl}")
     (folder / "held.txt").write_text("\n".join(lines) + "\n")
     (folder / "advance.txt").write_text("3.1e-10\n")
@@ -139,20 +141,44 @@ def test_dead_pump_is_rejected(tmp_path):
 def test_mismatch_shows_as_offset(tmp_path):
     # 10% more up current over the 150 ps reset is 1.8 fC at zero skew
     figures = evaluate(bench_folder(tmp_path, up_current=1.1 * ICP))
-    assert figures["charge_offset_fc"] == pytest.approx(1.1 * ICP * RESET * 1e15 - ICP * RESET * 1e15, rel=0.1)
+    assert figures["charge_offset_fc"] == pytest.approx(0.1 * ICP * RESET * 1e15, rel=0.05)
 
 
-def test_down_mismatch_shows_as_offset_of_its_size(tmp_path):
-    # 10% more down current leaves -1.8 fC in every zero-skew cycle. Cycle 7 gets 2.3 fC more and
-    # ends at +0.5 fC, the largest signed charge of the run.
+def test_offset_is_not_counted_as_gain_error(tmp_path):
+    # the skewed cycles carry the 1.8 fC of the balance as well, which the gain leaves out
+    figures = evaluate(bench_folder(tmp_path, up_current=1.1 * ICP))
+    assert figures["charge_gain_error_pct"] < 1
+
+
+def test_offset_row_takes_the_magnitude(tmp_path):
+    # 10% more down current leaves -1.8 fC in every zero-skew cycle. The figure at each vctrl keeps
+    # its sign and the row takes its size.
+    figures = evaluate(bench_folder(tmp_path, down_current=1.1 * ICP))
+    assert figures["offset_mid_fc"] == pytest.approx(-0.1 * ICP * RESET * 1e15, rel=0.05)
+    assert figures["charge_offset_fc"] == pytest.approx(0.1 * ICP * RESET * 1e15, rel=0.05)
+
+
+def moved_tails(share, returned=True):
+    """The given share of each skewed cycle's charge leaves it, and lands in the next cycle if returned."""
     def extra(time):
         current = np.zeros_like(time)
-        current[cycle_window(7, time)] = 2.3e-15 / PERIOD
+        for cycle in (8, 10, 12, 14):
+            charge = share * ICP * SKEWS[cycle]
+            current[cycle_window(cycle, time)] -= charge / PERIOD
+            if returned:
+                current[cycle_window(cycle + 1, time)] += charge / PERIOD
         return current
+    return extra
 
-    figures = evaluate(bench_folder(tmp_path, down_current=1.1 * ICP, extra=extra))
-    assert figures["offset_mid_fc"] == pytest.approx(0.1 * ICP * RESET * 1e15, rel=0.1)
-    assert figures["charge_offset_fc"] == pytest.approx(0.1 * ICP * RESET * 1e15, rel=0.1)
+
+def test_tail_in_the_next_cycle_is_not_an_error(tmp_path):
+    figures = evaluate(bench_folder(tmp_path, extra=moved_tails(0.3)))
+    assert figures["charge_gain_error_pct"] < 1
+
+
+def test_lost_tail_is_an_error_of_its_size(tmp_path):
+    figures = evaluate(bench_folder(tmp_path, extra=moved_tails(0.3, returned=False)))
+    assert figures["charge_gain_error_pct"] == pytest.approx(30, abs=1)
 
 
 @pytest.mark.parametrize("order", [(0.3, 0.6, 0.9), (0.9, 0.6, 0.3)])
@@ -163,6 +189,16 @@ def test_worst_run_is_found_first_or_last(tmp_path, order):
     assert figures["offset_low_fc"] > 1.5
     assert figures["offset_high_fc"] < 0.05
     assert figures["charge_offset_fc"] == figures["offset_low_fc"]
+
+
+@pytest.mark.parametrize("order", [(0.3, 0.6, 0.9), (0.9, 0.6, 0.3)])
+def test_worst_gain_is_found_first_or_last(tmp_path, order):
+    # the run at 0.3 V alone delivers 1.5 times the charge of its short pulses
+    figures = evaluate(bench_folder(tmp_path, order=(0.6,) + tuple(v for v in order if v != 0.6),
+                                    runs={0.3: dict(short_gain=1.5)}))
+    assert figures["gain_error_low_pct"] == pytest.approx(50, abs=3)
+    assert figures["gain_error_high_pct"] < 1
+    assert figures["charge_gain_error_pct"] == figures["gain_error_low_pct"]
 
 
 def test_slow_recovery_after_the_down_state(tmp_path):
@@ -194,23 +230,53 @@ def test_slow_recovery_after_enable(tmp_path):
     assert figures["recovery_cycles"] == 5
 
 
+def test_recovery_is_counted_against_the_balance(tmp_path):
+    # 1.8 fC in every zero-skew cycle is the steady charge, so nothing is left to recover
+    figures = evaluate(bench_folder(tmp_path, up_current=1.1 * ICP))
+    assert figures["recovery_cycles"] == 0
+
+
 # PARTS
 
 def test_gain_errors_known_answer():
+    # up (10 + 3 - 1) fC against 10 fC, down (-12 - 2 - 1) fC against -12 fC
     skews = np.array([100e-12, -100e-12])
-    errors = gain_errors(skews, np.array([12e-15, -15e-15]), up=100e-6, down=120e-6)
-    assert errors == pytest.approx([20.0, 25.0])
+    errors = gain_errors(skews, np.array([10e-15, -12e-15]), np.array([3e-15, -2e-15]), 0.5e-15,
+                         up=100e-6, down=120e-6)
+    assert errors == pytest.approx([20.0, 25.0], abs=1e-6)
 
 
 def test_gain_errors_catch_a_swapped_sign():
     skews = np.array([100e-12, -100e-12])
-    errors = gain_errors(skews, -ICP * skews, up=ICP, down=ICP)
-    assert errors == pytest.approx([200.0, 200.0])
+    errors = gain_errors(skews, -ICP * skews, np.zeros(2), 0.0, up=ICP, down=ICP)
+    assert errors == pytest.approx([200.0, 200.0], abs=1e-6)
+
+
+def test_gain_errors_catch_a_swapped_steady_sign():
+    # with the steady charge added instead of taken off, this would read 0%
+    skews = np.array([100e-12])
+    errors = gain_errors(skews, np.array([13e-15]), np.array([1e-15]), 1e-15, up=ICP, down=ICP)
+    assert errors == pytest.approx([0.0], abs=1e-6)
+    errors = gain_errors(skews, np.array([12e-15]), np.array([0.0]), -1e-15, up=ICP, down=ICP)
+    assert errors == pytest.approx([16.6667], abs=1e-3)
 
 
 def test_gain_errors_reject_a_dead_pump():
     with pytest.raises(MeasureError, match="dead"):
-        gain_errors(np.array([100e-12]), np.array([0.0]), up=0.0, down=0.0)
+        gain_errors(np.array([100e-12]), np.array([0.0]), np.array([0.0]), 0.0, up=0.0, down=0.0)
+
+
+def test_gain_errors_need_a_next_charge_for_every_skew():
+    with pytest.raises(MeasureError, match="next charge"):
+        gain_errors(np.array([100e-12, -100e-12]), np.zeros(2), np.zeros(1), 0.0, up=ICP, down=ICP)
+
+
+def test_steady_charge_is_the_mean():
+    assert steady_charge([1e-15, 2e-15, 3e-15, 2e-15]) * 1e15 == pytest.approx(2.0, abs=1e-9)
+    with pytest.raises(MeasureError):
+        steady_charge([])
+    with pytest.raises(MeasureError):
+        steady_charge([1e-15, float("nan")])
 
 
 @pytest.mark.parametrize("charges, count", [
@@ -221,6 +287,15 @@ def test_gain_errors_reject_a_dead_pump():
 ])
 def test_settling_cycles(charges, count):
     assert settling_cycles(charges) == count
+
+
+@pytest.mark.parametrize("steady, count", [(1.8e-15, 1), (0.0, 3), (-1.8e-15, 3)])
+def test_settling_cycles_against_the_steady_charge(steady, count):
+    assert settling_cycles([4e-15, 2e-15, 1.5e-15], steady) == count
+
+
+def test_settling_cycles_reject_nan():
+    assert settling_cycles([0.1e-15, float("nan")]) == 2
 
 
 @pytest.mark.parametrize("values", [[5.0, 1.0, 2.0], [1.0, 2.0, 5.0]])
@@ -276,5 +351,9 @@ def test_schedule_constants_match_the_deck():
     deck = (pump_charge.Path(__file__).resolve().parent.parent / "benches" / "pump_charge.sp").read_text()
     for cycle in pump_charge.SKEW_CYCLES:
         assert f"skew{cycle}={{" in deck
+    # ref runs from a steady clock from cycle 18 on
     for cycle in pump_charge.ZERO_CYCLES:
-        assert f"skew{cycle}=0" in deck
+        assert cycle >= 18 or f"skew{cycle}=0" in deck
+    assert "Vrefclock clock ref_step18 pulse(0 1 {first+18*period}" in deck
+    assert f".param held_stop={{first+{pump_charge.HELD_CYCLES}*period}}" in deck
+    assert f".param quiet_start={{first+{pump_charge.QUIET_AFTER}.75*period}}" in deck
