@@ -40,21 +40,31 @@ Charge pump charge against phase error
 
 .include $ROOT/benches/pfd_inputs.sp
 
-.include $ROOT/blocks/bias.sp
+.include $ROOT/benches/pump_bias.sp
+
+.param bias_run=1
+.param cp_current=50u
+.param c2c_current=50u
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vddl}
+
+.if (bias_run == 1)
+
+Xbias cp_bias cp_load c2c_bias c2c_load vdd vddl 0 pump_bias
+Vsense_cp cp_bias cp_load 0
+Vsense_c2c c2c_bias c2c_load 0
+
+.else
+
 Vpump vddl pump_supply 0
 
-* BIAS BLOCK
-* The pump and cml2cmos take their currents from the bias block at the corner, as on the chip.
-Vbias_en bias_en 0 {vddl}
-Xbias bias_en ibias_spare ibias_spare ibias_spare ibias_spare ibias_spare ibias_spare ibias_spare ibias_spare
-+ ibias_spare ibias_c2c ibias ibias_spare_low vbias vvar vmid vthr vdd vddl 0 bias
-XMspare ibias_spare ibias_spare 0 0 sg13_lv_nmos w=45u l=0.5u ng=9            ; nine unused outputs
-XMspare_low ibias_spare_low ibias_spare_low 0 0 sg13_lv_nmos w=5u l=0.5u      ; vcmon's output
-Cvmid vmid 0 14p           ; loop filter on hold
+* PUMP BIAS
+* The bias block's currents at the corner, which the first run takes from its operating point.
+Ibias_cp vddl ibias {cp_current}
+Ibias_c2c vddl ibias_c2c {c2c_current}
+Vmid vmid 0 {vddl/2}
 
 * CLOCKS
 * fb comes from cml2cmos, driven by a CML stage like the prescaler's last cell (the shared pfd inputs),
@@ -122,12 +132,28 @@ Vconductance conductance 0 pwl(0 1e-2 {free_at} 1e-2 {free_at+100p} 1e-5 {pin_ag
 + {free_again} 1e-2 {free_again+100p} 1e-5)
 Bhold filter_in force I = (v(filter_in) - v(force)) * v(conductance)
 
+.endif
+
 .control
 set num_threads=1
 let supply = @vddl[dc]
 let mid = supply / 2
 let top = supply - 0.3
 let index = 0
+
+* BIAS CURRENTS
+* A failed operating point leaves -1, which the script rejects through bias.txt.
+let cp_current = -1
+let c2c_current = -1
+op
+let cp_current = i(Vsense_cp)
+let c2c_current = i(Vsense_c2c)
+echo "cp_a c2c_a" > bias.txt
+echo "$&cp_current $&c2c_current" >> bias.txt
+alterparam bias_run = 0
+alterparam cp_current = $&cp_current
+alterparam c2c_current = $&c2c_current
+reset
 
 * CONVERTER DELAY
 * Two runs to cycle 17, where the converter's delay has settled: after the 8 warm-up cycles it still

@@ -19,6 +19,7 @@ SETTLED_CHARGE = 1e-15
 STEP_WINDOW = (400e-12, 900e-12)
 ZERO_SKEW = 5e-12
 SKEW_RANGE = (50e-12, 300e-12)
+BIAS_RANGE = (20e-6, 100e-6)
 
 # SCHEDULE OF EVERY HELD RUN
 WARM_CYCLES = 8            # zero-skew cycles before cycle 0, which let cml2cmos's input coupling settle
@@ -193,12 +194,26 @@ def supply_power(wave, level, supply):
 
 # WHOLE BENCH
 
+def bias_currents(folder):
+    """The bias block's currents into the pump and cml2cmos at the corner, from the first run."""
+    rows = read_rows(Path(folder) / "bias.txt", 2)
+    if rows.shape[0] != 1:
+        raise MeasureError("expected one row of bias currents")
+    currents = rows[0]
+    for name, current in zip(("pump", "cml2cmos"), currents):
+        if not BIAS_RANGE[0] < current < BIAS_RANGE[1]:
+            raise MeasureError(f"bias current into {name} of {current * 1e6:.2f} uA, the operating point failed")
+    return currents
+
+
 def evaluate(folder):
     folder = Path(folder)
     held = read_rows(folder / "held.txt", 2)
     if held.shape[0] != 3 or sorted(held[:, 0]) != [0, 1, 2]:
         raise MeasureError("expected three held runs, numbered 0 to 2")
-    figures = {"fb_delay_ps": converter_delay(folder) * 1e12}
+    cp_bias, c2c_bias = bias_currents(folder)
+    figures = {"fb_delay_ps": converter_delay(folder) * 1e12, "cp_bias_ua": cp_bias * 1e6,
+               "c2c_bias_ua": c2c_bias * 1e6}
 
     errors, offsets = [], []
     for name, (index, vctrl) in zip(("low", "mid", "high"), held[np.argsort(held[:, 1])]):

@@ -96,6 +96,7 @@ def bench_folder(folder, order=(0.6, 0.3, 0.9), **options):
         lines.append(f"{index} {vctrl}")
     (folder / "held.txt").write_text("\n".join(lines) + "\n")
     (folder / "advance.txt").write_text("3.1e-10\n")
+    (folder / "bias.txt").write_text("cp_a c2c_a\n5.1e-05 4.9e-05\n")
     return folder
 
 
@@ -327,6 +328,25 @@ def test_bad_converter_delay_fails(tmp_path, content):
         (tmp_path / "advance.txt").write_text(content)
     with pytest.raises(MeasureError):
         evaluate(tmp_path)
+
+
+@pytest.mark.parametrize("content", [None, "cp_a c2c_a\n-1 -1\n", "cp_a c2c_a\n5e-05 x\n",
+                                     "cp_a c2c_a\n5e-05 2e-4\n"])
+def test_bad_bias_currents_fail(tmp_path, content):
+    # no file, the -1 of a failed operating point, no number and a current far off 50 uA
+    bench_folder(tmp_path)
+    if content is None:
+        (tmp_path / "bias.txt").unlink()
+    else:
+        (tmp_path / "bias.txt").write_text(content)
+    with pytest.raises(MeasureError):
+        evaluate(tmp_path)
+
+
+def test_bias_currents_are_printed(tmp_path):
+    figures = evaluate(bench_folder(tmp_path))
+    assert figures["cp_bias_ua"] == pytest.approx(51.0, abs=1e-6)
+    assert figures["c2c_bias_ua"] == pytest.approx(49.0, abs=1e-6)
 
 
 def test_garbled_list_fails(tmp_path):
