@@ -21,13 +21,18 @@ Reference spur at lock
 .include $ROOT/blocks/div4.sp
 .include $ROOT/blocks/edgemon.sp
 .include $ROOT/benches/pfd_inputs.sp
+.include $ROOT/benches/pump_bias.sp
+
+.param cp_current=50u
+.param c2c_current=50u
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vddl}
 
 * The oscillator runs alone in the lock point search and the loop blocks in the rest, because an
-* idle copy of either would still cost its device evaluations at every time point.
+* idle copy of either would still cost its device evaluations at every time point. Between them an
+* operating point of the bias block gives the loop blocks' bias currents at the corner.
 .if (oscillator == 1)
 
 * BIAS BLOCK
@@ -56,16 +61,19 @@ Xvco tp tn tune vvar band0 band1 band2 trim0 trim1 trim2 trim3 trim4 ibias_vco v
 Xloads tp tn vthr vbias bias_en amp_hi ibias_pd ibias_qd vdd vddl 0 tank_loads
 Ikick tn tp pulse(0 3m 0 10p 10p 30p 1)
 
+.elseif (oscillator == 2)
+
+Xpump_bias cp_bias cp_load c2c_bias c2c_load vdd vddl 0 pump_bias
+Vsense_cp cp_bias cp_load 0
+Vsense_c2c c2c_bias c2c_load 0
+
 .else
 
-* BIAS BLOCK
-* The pump and cml2cmos take their currents from the bias block at the corner, as on the chip.
-Vbias_en bias_en 0 {vddl}
-Xbias bias_en ibias_spare ibias_spare ibias_spare ibias_spare ibias_spare ibias_spare ibias_spare ibias_spare
-+ ibias_spare ibias_c2c ibias ibias_spare_low vbias vvar vmid vthr vdd vddl 0 bias
-XMspare ibias_spare ibias_spare 0 0 sg13_lv_nmos w=45u l=0.5u ng=9            ; nine unused outputs
-XMspare_low ibias_spare_low ibias_spare_low 0 0 sg13_lv_nmos w=5u l=0.5u      ; vcmon's output
-Cvmid vmid 0 14p           ; loop filter on hold
+* PUMP BIAS
+* The bias block's currents at the corner, from its operating point after the lock point search.
+Ibias_cp vddl ibias {cp_current}
+Ibias_c2c vddl ibias_c2c {c2c_current}
+Vmid vmid 0 {vddl/2}
 
 * CLOCKS
 * ref has 60 ps edges through 100 Ohm. fb comes from cml2cmos, driven by a CML stage like the
@@ -206,8 +214,23 @@ echo "$&best_band $&low $&high 0.3 $&top" >> tune.txt
 * LOCK VOLTAGE
 shell PYTHONPATH=$ROOT python3 -m measure.spur --vlock .
 set vlock = `cat vlock.txt`
-alterparam oscillator = 0
+
+* BIAS CURRENTS
+* A failed operating point leaves -1, which the script rejects through bias.txt.
+alterparam oscillator = 2
 reset
+let cp_current = -1
+let c2c_current = -1
+op
+let cp_current = i(Vsense_cp)
+let c2c_current = i(Vsense_c2c)
+echo "cp_a c2c_a" > bias.txt
+echo "$&cp_current $&c2c_current" >> bias.txt
+alterparam oscillator = 0
+alterparam cp_current = $&cp_current
+alterparam c2c_current = $&c2c_current
+reset
+setplot const
 alter @vforce[dc] = $vlock
 
 * WARM-UP AND CONVERTER DELAY

@@ -154,6 +154,7 @@ alterparam bias_run = 0
 alterparam cp_current = $&cp_current
 alterparam c2c_current = $&c2c_current
 reset
+setplot const
 
 * CONVERTER DELAY
 * Two runs to cycle 17, where the converter's delay has settled: after the 8 warm-up cycles it still

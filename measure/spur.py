@@ -15,6 +15,7 @@ import numpy as np
 
 from measure.detector import (REFERENCE, balance_skew, converter_delay, cycle_edges, lock_cycles, lock_figures,
                               lock_point, skew_charges)
+from measure.pump_charge import bias_currents
 from measure.wave import MeasureError, read_wrdata
 
 WARM_CYCLES = 8
@@ -82,6 +83,9 @@ def evaluate(folder):
     lock = lock_point(folder)
     figures = lock_figures(lock)
     figures["fb_delay_ps"] = converter_delay(folder) * 1e12
+    cp_bias, c2c_bias = bias_currents(folder)
+    figures["cp_bias_ua"] = cp_bias * 1e6
+    figures["c2c_bias_ua"] = c2c_bias * 1e6
     figures["balance_skew_ps"] = balance_skew(sweep_rows(folder)) * 1e12
 
     wave = read_wrdata(folder / "ripple.dat", ["vctrl", "ref", "fb", "pump", "up", "dn"])

@@ -58,6 +58,7 @@ def write_bench(folder, ripple=1e-3, balance=-7e-12, gain=GAIN, skews_ps=spur.BA
                 delay=DELAY):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "advance.txt").write_text(delay + "\n")
+    (folder / "bias.txt").write_text("cp_a c2c_a\n4.45e-05 4.32e-05\n")
     write_sweep(folder, balance, gain, skews_ps, swap)
 
     # the lock cycles: fb at the balance, 0.2 fC left a cycle, a ripple of the given amplitude on a drift
@@ -188,6 +189,22 @@ def test_failed_deck_fails(tmp_path):
     write_bench(tmp_path)
     (tmp_path / "failed.txt").write_text("failed\n")
     with pytest.raises(MeasureError, match="failed measure"):
+        spur.evaluate(tmp_path)
+
+
+def test_bias_currents_are_printed(figures):
+    assert figures["cp_bias_ua"] == pytest.approx(44.5, abs=1e-6)
+    assert figures["c2c_bias_ua"] == pytest.approx(43.2, abs=1e-6)
+
+
+@pytest.mark.parametrize("content", [None, "cp_a c2c_a\n-1 -1\n"])
+def test_failed_bias_point_fails(tmp_path, content):
+    write_bench(tmp_path)
+    if content is None:
+        (tmp_path / "bias.txt").unlink()
+    else:
+        (tmp_path / "bias.txt").write_text(content)
+    with pytest.raises(MeasureError):
         spur.evaluate(tmp_path)
 
 
