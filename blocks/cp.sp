@@ -77,24 +77,27 @@ XCq2 pcas vddl cap_cmim w=36.5u l=36.5u                             ; 2 pF
 
 * DOWN CURRENT
 * The fixed sinks come in steps of 21 uA, 0.7 of an up step, three 7 um fingers a step.
+* Each switch has its drain on the common node, because the kit gives an even finger count's drain
+* the shared inner diffusions. With the cascode's drain this keeps the node's junctions smallest.
 XMn1 sink_tail ibias gnd gnd sg13_lv_nmos w=63u l=0.5u ng=9        ; three steps, gm/id 17 at ss_hot
 XMn1s0 sink_tail sink_gate0 gnd gnd sg13_lv_nmos w=21u l=0.5u ng=3 ; one step for cp_code0
 XMn1s1 sink_tail sink_gate1 gnd gnd sg13_lv_nmos w=42u l=0.5u ng=6 ; two steps for cp_code1
 XMn2 sink ncas_on sink_tail gnd sg13_lv_nmos w=48u l=0.13u ng=12   ; gm/id 17 at 120 uA, pins sink_tail
 XMn2i dump ncas_idle sink_tail gnd sg13_lv_nmos w=48u l=0.13u ng=12 ; carries the sinks while en is low
-XMn3 out dn sink gnd sg13_lv_nmos w=12u l=0.13u ng=6               ; 20 mV at 120 uA and vctrl 0.3 V
-XMn4 dump dnb sink gnd sg13_lv_nmos w=12u l=0.13u ng=6             ; steers into the dump node
+XMn3 sink dn out gnd sg13_lv_nmos w=12u l=0.13u ng=6               ; 20 mV at 120 uA and vctrl 0.3 V
+XMn4 sink dnb dump gnd sg13_lv_nmos w=12u l=0.13u ng=6             ; steers into the dump node
 XMn5 out dnb out gnd sg13_lv_nmos w=6u l=0.13u ng=3                ; half-size dummy, takes the channel charge of XMn3
 
 * UP CURRENT
-* Each step of 30 uA is six 14.4 um fingers against the ten of the 50 uA reference.
+* Each step of 30 uA is six 14.4 um fingers against the ten of the 50 uA reference. The switches'
+* drains face the common node, as on the down side.
 XMp1 source_tail pbias vddl vddl sg13_lv_pmos w=259.2u l=0.5u ng=18 ; three steps, gm/id 17 at ss_hot
 XMp1s0 source_tail source_gate0 vddl vddl sg13_lv_pmos w=86.4u l=0.5u ng=6 ; one step for cp_code0
 XMp1s1 source_tail source_gate1 vddl vddl sg13_lv_pmos w=172.8u l=0.5u ng=12 ; two steps for cp_code1
 XMp2 source pcas_on source_tail vddl sg13_lv_pmos w=60u l=0.13u ng=12 ; gm/id 15 at 120 uA, pins source_tail
 XMp2i dump pcas_idle source_tail vddl sg13_lv_pmos w=60u l=0.13u ng=12 ; carries the sources while en is low
-XMp4 out upb source vddl sg13_lv_pmos w=24u l=0.13u ng=6            ; 26 mV at 120 uA and vddl - 0.3 V
-XMp5 dump up_late source vddl sg13_lv_pmos w=24u l=0.13u ng=6       ; steers into the dump node
+XMp4 source upb out vddl sg13_lv_pmos w=24u l=0.13u ng=6            ; 26 mV at 120 uA and vddl - 0.3 V
+XMp5 source up_late dump vddl sg13_lv_pmos w=24u l=0.13u ng=6       ; steers into the dump node
 XMp6 out up out vddl sg13_lv_pmos w=12u l=0.13u ng=3                ; half-size dummy, takes the channel charge of XMp4
 
 * up leads upb, so the dump switch would turn off before the output switch turns on, and the
