@@ -15,23 +15,24 @@ Charge pump charge against phase error
 * input coupling settle; advance is the converter's delay, which two short runs measure first. A skew
 * moves ref's edge, since fb is a steady clock (see CLOCKS). Cycles 3 and 5 hold up and then dn on
 * alone with the filter pinned, which gives the pump currents. From cycle 7 the filter is free, and
-* the skews of 10 and 30 degrees alternate with zero. Both run on at zero skew from cycle 18.
+* the skews of 10 and 30 degrees alternate with zero. Both run on at zero skew from cycle 18, and
+* cycles 18 to 21 give the steady zero-skew charge that the gain, offset and recovery are taken against.
 .param skew0=0 skew1=0 skew2=0 skew3={long} skew4=0 skew5={-long} skew6=0 skew7=0 skew8={ten}
 .param skew9=0 skew10={-ten} skew11=0 skew12={thirty} skew13=0 skew14={-thirty} skew15=0 skew16=0
 .param skew17=0
 
 * RECOVERY SCHEDULE
-* ref stops after cycle 19 and returns in cycle 125, so dn stays on alone for 105 cycles (300 ns).
-* en is low from the middle of cycle 136 to the middle of cycle 147.
-.param quiet_start={first+19.75*period}
-.param quiet_stop={first+124.75*period}
+* ref stops after cycle 23 and returns in cycle 129, so dn stays on alone for 105 cycles (300 ns).
+* en is low from the middle of cycle 140 to the middle of cycle 151.
+.param quiet_start={first+23.75*period}
+.param quiet_stop={first+128.75*period}
 .param free_at={first+6.5*period}
-.param pin_again={first+19.6*period}
-.param free_again={first+125.4*period}
-.param off_at={first+136.5*period}
-.param on_at={first+147.5*period}
-.param held_stop={first+18*period}
-.param recovery_stop={first+158*period}
+.param pin_again={first+23.6*period}
+.param free_again={first+129.4*period}
+.param off_at={first+140.5*period}
+.param on_at={first+151.5*period}
+.param held_stop={first+22*period}
+.param recovery_stop={first+162*period}
 .param converter_stop={first+17.5*period}
 .csparam held_stop={held_stop}
 .csparam converter_stop={converter_stop}
@@ -39,13 +40,30 @@ Charge pump charge against phase error
 
 .include $ROOT/benches/pfd_inputs.sp
 
+.include $ROOT/benches/pump_bias.sp
+
+.param bias_run=1
+.param cp_current=50u
+.param c2c_current=50u
+
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vddl}
+
+.if (bias_run == 1)
+
+Xbias cp_bias cp_load c2c_bias c2c_load vdd vddl 0 pump_bias
+Vsense_cp cp_bias cp_load 0
+Vsense_c2c c2c_bias c2c_load 0
+
+.else
+
 Vpump vddl pump_supply 0
 
 * PUMP BIAS
-Iibias vddl ibias 50u
+* The bias block's currents at the corner, which the first run takes from its operating point.
+Ibias_cp vddl ibias {cp_current}
+Ibias_c2c vddl ibias_c2c {c2c_current}
 Vmid vmid 0 {vddl/2}
 
 * CLOCKS
@@ -85,7 +103,6 @@ Rref ref_source ref 100
 Rdrive drive_source drive 100
 
 * FEEDBACK PATH AND REFERENCE LOADS
-Iconvert vdd ibias_c2c 50u
 Xfbpath drive fb ibias_c2c vdd vddl 0 fb_path
 Xrefloads ref vddl 0 ref_loads
 
@@ -115,12 +132,29 @@ Vconductance conductance 0 pwl(0 1e-2 {free_at} 1e-2 {free_at+100p} 1e-5 {pin_ag
 + {free_again} 1e-2 {free_again+100p} 1e-5)
 Bhold filter_in force I = (v(filter_in) - v(force)) * v(conductance)
 
+.endif
+
 .control
 set num_threads=1
 let supply = @vddl[dc]
 let mid = supply / 2
 let top = supply - 0.3
 let index = 0
+
+* BIAS CURRENTS
+* A failed operating point leaves -1, which the script rejects through bias.txt.
+let cp_current = -1
+let c2c_current = -1
+op
+let cp_current = i(Vsense_cp)
+let c2c_current = i(Vsense_c2c)
+echo "cp_a c2c_a" > bias.txt
+echo "$&cp_current $&c2c_current" >> bias.txt
+alterparam bias_run = 0
+alterparam cp_current = $&cp_current
+alterparam c2c_current = $&c2c_current
+reset
+setplot const
 
 * CONVERTER DELAY
 * Two runs to cycle 17, where the converter's delay has settled: after the 8 warm-up cycles it still
