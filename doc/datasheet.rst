@@ -290,56 +290,71 @@ from -84.0 to -79.6 dBc. The mismatch stays above our 2% target.
 The pump_charge bench drives the pfd and the pump into the filter at a held vctrl and measures the
 charge of each reference cycle. fb comes through the prescaler's last cell and cml2cmos as a steady
 clock, as in lock, and the schedule's skews are taken on ref, so that cml2cmos's delay holds in every
-cycle; the zero-skew cycles land within 0.4 ps (schematic, CI run of 63c9788).
+cycle. The pump and cml2cmos run on the bias block's currents at the corner. The bench takes them from
+an operating point of the bias block loaded by an idle pump and an idle cml2cmos, because the whole
+deck with the bias block in it finds no operating point at ss_hot.
+
+The rows judge the pump against its balance. The steady zero-skew charge at each vctrl is the mean of
+the four zero-skew cycles that follow three zero-skew cycles after the last skew, and the offset row
+takes its largest size. The gain error is that of the skewed cycle plus the next one, less twice the
+steady charge, against the pump current times the skew, so a cycle's tail that reaches the filter in
+the next cycle counts as charge. Recovery counts the cycles until the charge stays within 1 fC of the
+steady charge at vddl/2.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (pump_charge bench, CI run of 63c9788)
+   * - Figure (pump_charge bench, schematic, signoff sim of 9098448)
      - tt
      - ss_hot
      - ff_cold
      - Target
    * - charge gain error, worst of 10 and 30 degrees
-     - 27.2%
-     - 31.3%
-     - 36.4%
+     - 30.4%
+     - 26.9%
+     - 32.2%
      - 20%
-   * - charge at zero skew, worst cycle
-     - 2.37 fC
-     - 2.77 fC
-     - 4.66 fC
+   * - steady zero-skew charge at 0.3 V, vddl/2 and vddl - 0.3 V
+     - -2.20, -0.96 and +0.54 fC
+     - -0.50, +0.66 and +0.20 fC
+     - -4.46, -1.07 and +0.57 fC
      - 1 fC
    * - recovery after 300 ns of dn and after en
-     - 1 cycle
-     - 10 cycles
-     - 10 cycles
+     - 3 cycles
      - 2 cycles
+     - 1 cycle
+     - 2 cycles
+   * - bias current into the pump
+     - 51.0 uA
+     - 44.5 uA
+     - 59.4 uA
+     -
    * - pump current at code 1, up and down at vddl/2
-     - 117.4 and 119.5 uA
-     - 118.2 and 120.3 uA
-     - 116.3 and 118.8 uA
+     - 119.8 and 121.8 uA
+     - 105.2 and 107.2 uA
+     - 138.4 and 141.2 uA
      -
    * - power from vddl
-     - 539 uW
-     - 464 uW
-     - 623 uW
+     - 546 uW
+     - 423 uW
+     - 718 uW
      -
 
-At zero skew each cycle carries the detector's static offset, about -0.7 fC at tt, +1.2 fC at ss_hot
-and -1.5 fC at ff_cold, where the model bench puts the balance at +0.43, -0.93 and +1.13 degrees. The
-transient after the dn-only state and after en is over in 2 to 3 cycles, but at ss_hot and ff_cold
-the steady charge lies above the 1 fC that the recovery count waits for, so those rows move with the
-static phase error.
+The steady charge follows the detector's static offset and moves across the window, so the offset
+row moves with static_phase_error and with the pump's mismatch at the window's bottom. With the
+filter that the model's sweep proposes (R1 10.7 kOhm, C1 30 pF, C2 0.4 pF, a scratch copy of the
+filter on 9098448) the gain error reads 23.3% at ss_hot, against 26.9% with 0.2 pF.
 
-A DC sweep of the pump alone at ss_hot (scratch deck, 01aa812) gives about 100 kOhm of output
-resistance at the window's top on the up side and 70 kOhm at its bottom on the down side, against
-35 kOhm without cascodes. The cascodes did not cut the gain error. At 30 degrees the output moves by
-about 100 mV within the pulse, and the pump delivers 0.70 to 0.84 of Icp times the skew at ss_hot. The
-switches' common node still follows the output, the dump follower lags the output because the
-other side's whole current enters the dump node during the pulse, and the charge on the output
-node's own capacitance reaches the filter a cycle late. That last effect also sets the worst
-zero-skew cycle, the one after the 30 degree skew. The gain and zero-skew rows stay open, and the
+The gain error has two parts. At 10 degrees the pfd's switch-gate widths differ by 19 to 24 ps more
+than the skew, which the detector_gain row also shows, so the pump delivers up to 17% more than Icp
+times the skew. At 30 degrees the pump delivers 0.68 to 0.89 of Icp times the widths' difference,
+least on the down side at the window's ends (ss_hot, scratch filter). When a pulse ends, the common
+nodes swing by 0.13 to 0.15 V for about 40 ps before the dump switches take the current, the sink
+cascode's gate follows by up to 70 mV, and during a long pulse the dump node drifts by 30 to 45 mV,
+because the follower cannot take the whole current of the other side (schematic, tt, a copy of the
+bench on 9098448 that saves the pump's inner nodes). The charge that refills the nodes comes partly
+from the output. Each switch now has its drain on the
+common node, which took the gain error at ss_hot from 27.1 to 26.9%. The gain row stays open, and the
 design failures list what was tried.
 
 Loop dynamics

@@ -407,7 +407,7 @@ These came from planting slips as patches on a copy of the tree and from a clean
        test_lo_spectra_shape_each_source_where_it_enters_the_loop), tests/test_loop_bench.py
        (test_one_run_out_of_lock_leaves_the_bench_unlocked), tests/test_model_bench.py
        (test_loop_bench_model_takes_the_block_parameters), tests/test_lock_state.py,
-       tests/test_pump_charge.py (test_down_mismatch_shows_as_offset_of_its_size), and the logic
+       tests/test_pump_charge.py (test_offset_row_takes_the_magnitude), and the logic
        bench's cases lock_n31, lock_n30, phase_hits_in_lock, reference_gap_in_lock and vctrl_drift
    * - DR34
      - The loop bench ends the rows, so CI took 41.1 minutes against its 30. On a clean clone of
