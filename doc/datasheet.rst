@@ -167,10 +167,12 @@ deep, and each pump drive takes two stages. The flag far is set when up or dn st
 about twice the reset pulse and is held until clr, which is a level: far stays low while clr is high.
 
 fb reaches the pfd from cml2cmos with a 20 to 80% edge of 57 ps (ff_cold) to 103 ps (ss_hot), while
-ref has a sharp one. Each input therefore goes through two inverters whose first has a strong nmos
-and trips at 0.45 to 0.50 V, early on a slow rising edge. The ref side's second inverter has a weaker
-pmos (3.4 um against 5 um), which holds up back by the part of the slow edge's delay that the
-buffers leave, about 20 ps at ss_hot.
+ref has a sharp one. ref therefore passes a copy of cml2cmos's output inverters inside the pfd,
+loaded as fb is (24 fF for the converter's and fb's wire, div4 and edgemon), and the two inputs then
+go through equal buffers, two inverters whose first has a strong nmos and trips at 0.45 to 0.50 V.
+No trim has to follow the corners. The pfd compares fb with ref after that copy (node ref_late),
+and the detector bench takes ref's edge there. Against the reference pin the loop therefore locks
+later by the copy's delay, which does not matter to the synthesizer.
 
 The pump is cascoded. Each side has its current fingers (14.4 um pmos and 7 um nmos, 0.5 um long,
 gm/id near 17 at ss_hot), a cascode that holds the fingers' common drain, and two switches that

@@ -385,7 +385,8 @@ def evaluate(folder):
     figures["far_ratio"] = figures["far_threshold_ps"] / figures["pfd_reset_ps"]
     figures["mismatch_ends_ps"] = worst(mismatches[::2]) / 100 * figures["pfd_reset_ps"]
 
-    slope = figures["detector_gain_wide"] * icp
+    # The lock runs sit within a few ps of the zero, so the slope over 2 degrees takes their charge off.
+    slope = figures["detector_gain_near"] * icp
     locks = read_rows(folder / "lock.txt", 2)
     if locks.shape[0] != 3 or sorted(locks[:, 0]) != [0, 1, 2]:
         raise MeasureError("expected three lock runs, numbered 0 to 2")

@@ -371,11 +371,12 @@ def test_static_phase_is_taken_at_each_vctrl_and_the_worst_printed(tmp_path):
 
 
 def test_static_phase_worst_in_the_middle_run(tmp_path):
-    # -9.6 fC at vddl/2 is 80 ps later, +45 ps against -35 ps at both ends
-    write_bench_files(tmp_path, lock_charges=(-9.6e-15, 0.0, 0.0))
+    # -55 ps at vddl/2, +5 ps at 0.3 V and -15 ps at 0.9 V
+    write_bench_files(tmp_path, lock_charges=(2.4e-15, -4.8e-15, -2.4e-15))
     figures = detector.evaluate(tmp_path)
-    assert figures["static_phase_mid_deg"] == pytest.approx(45e-12 * 350e6 * 360, abs=0.07)
-    assert figures["static_phase_deg"] == pytest.approx(45e-12 * 350e6 * 360, abs=0.07)
+    assert figures["static_phase_low_deg"] == pytest.approx(5e-12 * 350e6 * 360, abs=0.07)
+    assert figures["static_phase_mid_deg"] == pytest.approx(-55e-12 * 350e6 * 360, abs=0.07)
+    assert figures["static_phase_deg"] == pytest.approx(-55e-12 * 350e6 * 360, abs=0.07)
 
 
 def test_far_threshold_of_the_synthetic_run(figures):
