@@ -778,6 +778,9 @@ Static phase error that moves with the corner (open)
   +9.7 ps (-1.06, +0.45 and +1.23 degrees), so the spread shrinks from about 21 to 18 ps but still
   does not fit inside 1 degree either way.
 
+  The trim is gone since the pfd's ref took a copy of cml2cmos's output stage (see "Reference trim
+  that did not track the corners" below).
+
 Charge slope above the pump current near lock (open)
   The charge per skew is 1.35 to 1.45 times the pump current over 10 degrees either side of the
   balance (823bb59). The pfd sets most of it. On 17d198f at ss_hot the difference of the upb and dn
@@ -797,6 +800,8 @@ Charge slope above the pump current near lock (open)
   The row stays open. A reset that waits for both set nodes to reach ground needs about 20 ps more of
   pulse, which pfd_reset does not leave at ss_hot. With the cascoded pump merged (7140b10) the gain
   reads 1.42, 1.36 and 1.34 at ss_hot, tt and ff_cold, within 0.03 of the pump without cascodes.
+
+  The clears that wait for the switch gates are under "Clear at the switch-gate rails too long" below.
 
 Cascoded pump against the pump_charge rows
   The pump is cascoded again, with the enable moved from a header and footer to the cascodes. The
