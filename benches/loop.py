@@ -15,6 +15,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.loop.balance import balance  # noqa: E402
+from benches.loop.compare import loop_params, record_length  # noqa: E402
 from benches.loop.logic import CLOCK_RATIO, lock_clocks  # noqa: E402
 from benches.loop.fit import SEED, Tally, divider_run, fit_oscillator, seed_operating_point  # noqa: E402
 from benches.loop.netlist import F_LOCK, F_REF, WINDOW_EDGE, BenchError  # noqa: E402
@@ -72,6 +74,29 @@ def preset_lock_voltage(corner, band):
     return float(np.interp(F_LOCK, freq, vctrl))
 
 
+def sized_run(corner, fit, elements, args):
+    """Step time, record and run length of the settling run from the model's tail at the corner.
+    The acquisition before the step gets as many cycles as the record after it."""
+    params = loop_params(corner, fit, elements)
+    record, tau, amplitude = record_length(params, fit["band"], fit["kvco"], fit["vlock"], args.step)
+    step_at = args.step_at if args.step_at is not None else record / F_REF
+    sized = step_at + (record + 4) / F_REF
+    lock_length = (lock_clocks() + 4) * CLOCK_RATIO / F_REF
+    length = args.length if args.length is not None else max(sized, lock_length)
+    if not 0 < step_at < length:
+        raise BenchError("the step must fall inside the settling run")
+    if length - step_at < (record + 2) / F_REF:
+        raise BenchError(f"the run leaves under {record + 2} reference cycles after the step")
+    return dict(record=record, tau=tau, amplitude=amplitude, step_at=step_at, length=length)
+
+
+def report_sizing(sizing):
+    emit("model_tail_cycles", f"{sizing['tau']:.1f}", "time constant of the model's tail after the step")
+    emit("settle_record_cycles", sizing["record"])
+    emit("settling_step_at_us", f"{sizing['step_at'] * 1e6:.4f}")
+    emit("settling_length_us", f"{sizing['length'] * 1e6:.4f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--form", choices=("split", "settling", "ten", "full"), default="split",
@@ -81,14 +106,15 @@ def main():
     parser.add_argument("--band", type=int, help="preset band code, where the fit starts "
                                                   "(default: the fitted loop model's band nearest 10.85 GHz)")
     parser.add_argument("--phase", type=float, default=10.0, help="starting phase error in degrees")
-    # The run's acquisition from 10 degrees still drifted by 0.105 degree over the 32 cycles before a
-    # step at 0.55 us at ff_cold, with a time constant of some 85 cycles, so the step comes at 0.8 us.
-    # The record after the step takes 250 cycles more, and the run goes on until lo_ctrl's lock count
-    # has ended, four clocks after it for the synchroniser and the bridges.
+    # The settling run's acquisition and its record after the step each take the cycles that the
+    # model's tail asks for, and the run goes on at least until lo_ctrl's lock count has ended, four
+    # clocks after it for the synchroniser and the bridges.
     parser.add_argument("--length", type=float,
-                        help="run length in seconds after the start (default: past lo_ctrl's lock count)")
-    parser.add_argument("--step-at", type=float, default=0.8e-6,
-                        help="time of the reference step after the start; 0 leaves the full run without a step")
+                        help="run length in seconds after the start (default: the sized record, and at least "
+                             "past lo_ctrl's lock count)")
+    parser.add_argument("--step-at", type=float,
+                        help="time of the reference step after the start (default: sized from the model's tail "
+                             "in the settling run, 0.8 us in the full run); 0 leaves the full run without a step")
     parser.add_argument("--step", type=float, default=10.0, help="reference phase step in degrees")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2),
                         help="ngspice runs at a time (the ten cycles beside the divider and settling runs); with 1 "
@@ -99,17 +125,20 @@ def main():
 
     began = time.monotonic()
     try:
-        if args.length is None:
-            args.length = (lock_clocks() + 4) * CLOCK_RATIO / F_REF
+        lock_length = (lock_clocks() + 4) * CLOCK_RATIO / F_REF
+        if args.form == "full":
+            args.length = lock_length if args.length is None else args.length
+            args.step_at = 0.8e-6 if args.step_at is None else args.step_at
         if args.band is not None and not 0 <= args.band <= 7:
             raise BenchError(f"band {args.band} is not a 3-bit code")
         unstepped = args.form == "full" and args.step_at == 0
         if unstepped and args.length < (LAST_CYCLES + 2) / F_REF:
             raise BenchError(f"the run leaves under {LAST_CYCLES + 2} reference cycles for its lock decision")
-        if not unstepped and not 0 < args.step_at < args.length:
-            raise BenchError("the step must fall inside the settling run")
-        if not unstepped and args.length - args.step_at < (SETTLE_RECORD + 2) / F_REF:
-            raise BenchError(f"the run leaves under {SETTLE_RECORD + 2} reference cycles after the step")
+        if args.form == "full" and not unstepped:
+            if not 0 < args.step_at < args.length:
+                raise BenchError("the step must fall inside the run")
+            if args.length - args.step_at < (SETTLE_RECORD + 2) / F_REF:
+                raise BenchError(f"the run leaves under {SETTLE_RECORD + 2} reference cycles after the step")
         corner = bench_corner(args.corner)
         if args.band is None:
             args.band = preset_band(corner)
@@ -124,21 +153,30 @@ def main():
             return 0
 
         # The filter, pump and detector runs need nothing from the fit, so they go beside it, and only
-        # the settling run waits for them. The ten cycles need nothing from the divider's timing until
-        # they are judged, so they run beside the divider run and the settling run that its twin needs.
+        # the settling run waits for them. The balance run needs the fit's lock voltage and goes beside
+        # the loop runs. The ten cycles need nothing from the divider's timing until they are judged,
+        # so they run beside the divider run and the settling run that its twin needs.
         tally = Tally()
-        with ThreadPoolExecutor(max_workers=1) as side:
+        with ThreadPoolExecutor(max_workers=2) as side:
             blocks = side.submit(block_parameters, corner, folder / "blocks", tally)
             if args.jobs == 1:
                 blocks.result()
             fit = fit_oscillator(corner, folder, args.band, lambda message: print(message, flush=True), args.jobs,
                                  tally, preset_lock_voltage(corner, args.band))
+            balanced = None
+            if args.form != "ten":
+                balanced = side.submit(balance, corner, folder / "balance", fit["vlock"], tally)
+                if args.jobs == 1:
+                    balanced.result()
 
             def settle_path():
                 fit["timing"] = divider_run(corner, folder, fit)
                 if args.form in ("split", "settling"):
-                    return settling(corner, folder, fit, blocks.result(), args.phase, args.length, args.step_at,
-                                    args.step)
+                    sizing = sized_run(corner, fit, blocks.result(), args)
+                    result = settling(corner, folder, fit, blocks.result(), args.phase, sizing["length"],
+                                      sizing["step_at"], args.step)
+                    result.update(record=sizing["record"], sizing=sizing)
+                    return result
                 if args.form == "full":
                     return full(corner, folder, fit, args.phase, args.length, None if unstepped else args.step_at,
                                 args.step)
@@ -152,8 +190,12 @@ def main():
                 transistor = transistor.result() if transistor else None
                 stepped = stepped.result()
             elements = blocks.result()
+            if stepped:
+                stepped.update(balance_deg=balanced.result()["balance_deg"], commanded_deg=args.phase)
         report_fit(fit, elements)
         report_divider(fit)
+        if stepped and "sizing" in stepped:
+            report_sizing(stepped["sizing"])
 
         results = []
         minutes = [fit["tally"].seconds / 60]

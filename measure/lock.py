@@ -144,7 +144,7 @@ def free_running_errors(start_deg, own_hz, ratio, period, cycles):
 
 def ten_cycle_decision(ref_edges, fb_edges, osc_edges, charge, predicted_deg, own_hz, ratio, icp,
                        cycles=10, follow=0.5, floor_deg=0.5, count_tolerance=0.5, feedback_tolerance=0.25,
-                       charge_factor=2.0):
+                       charge_tolerance=0.3):
     """Decide a short transistor run started in lock against the model's prediction.
 
     charge is the net pump charge into the filter in each reference cycle (C, positive raises
@@ -152,7 +152,7 @@ def ten_cycle_decision(ref_edges, fb_edges, osc_edges, charge, predicted_deg, ow
     the measured starting error and own frequency. The correction is the departure from the
     free-running path. Every measured error must lie within follow times the predicted correction
     plus floor_deg of the prediction, and the first cycle's charge must have the sign of the
-    starting error and lie within charge_factor of icp times the starting time error.
+    starting error and lie within charge_tolerance (a share) of icp times the starting time error.
     """
     ref = _edges("reference", ref_edges, cycles + 1)[:cycles + 1]
     fb = _edges("feedback", fb_edges, 2)
@@ -174,7 +174,7 @@ def ten_cycle_decision(ref_edges, fb_edges, osc_edges, charge, predicted_deg, ow
     # First cycle's charge
     expected = icp * errors[0] / 360.0 * period
     charge_ratio = charge[0] / expected if expected != 0 else float("nan")
-    charge_ok = bool(np.isfinite(charge_ratio) and 1 / charge_factor <= charge_ratio <= charge_factor)
+    charge_ok = bool(np.isfinite(charge_ratio) and abs(charge_ratio - 1) <= charge_tolerance)
 
     # Phase errors against the prediction
     free = free_running_errors(errors[0], own_hz, ratio, period, cycles)
@@ -201,3 +201,26 @@ def ten_cycle_decision(ref_edges, fb_edges, osc_edges, charge, predicted_deg, ow
         worst_departure_deg=float(departure[np.argmax(departure - allowed)]),
         period=period,
     )
+
+
+# BALANCE AND START
+
+def balance_decision(static_deg, balance_deg, start_deg, commanded_deg, tolerance_deg=1.5, applied_share=0.5):
+    """Whether a settled loop holds the detector's balance and has corrected the error that it started from.
+
+    static_deg is the loop's mean error in lock, balance_deg the zero-charge skew of the same pfd and
+    pump at the corner, start_deg the error at the first reference edge of the run and commanded_deg
+    the error that the bench set there. The start counts only when it lies on the commanded side of
+    the balance by at least applied_share of the commanded error.
+    """
+    values = np.array([static_deg, balance_deg, start_deg, commanded_deg], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("non-finite static error, balance or start")
+    if commanded_deg == 0:
+        raise MeasureError("a start at zero error shows no correction")
+    offset = float(static_deg - balance_deg)
+    start_offset = float(start_deg - balance_deg)
+    at_balance = abs(offset) <= tolerance_deg
+    applied = np.sign(start_offset) == np.sign(commanded_deg) and abs(start_offset) >= applied_share * abs(commanded_deg)
+    return dict(locked=int(at_balance and applied), at_balance=int(at_balance), start_applied=int(applied),
+                offset_deg=offset, start_offset_deg=start_offset)

@@ -145,3 +145,74 @@ def step_settling(times, errors, step_time, cycles, band_deg=0.3, window=32, max
 def _drift(values, window):
     """Change of the straight line through values over window cycles."""
     return float(np.polyfit(np.arange(values.size), values, 1)[0] * window)
+
+
+# AVERAGED RESPONSE
+
+def moving_average(values, cycles=4):
+    """Trailing mean over cycles samples, one value from the cycles-th sample on."""
+    values = np.asarray(values, dtype=float)
+    if cycles < 1 or values.ndim != 1 or values.size < cycles:
+        raise MeasureError(f"a {cycles}-cycle average needs a 1-D record of at least {cycles} samples")
+    return np.convolve(values, np.ones(cycles) / cycles, mode="valid")
+
+
+def averaged_settling(times, errors, step_time, cycles, average=4, **options):
+    """step_settling on the trailing average of the errors over average cycles.
+
+    The average removes a pattern that repeats every average cycles. It lags a ramp by
+    (average - 1) / 2 cycles, which is taken off the crossing so that it reads on the raw record's clock.
+    """
+    times = np.asarray(times, dtype=float)
+    smooth = moving_average(errors, average)
+    response = step_settling(times[average - 1:], smooth, step_time, cycles, **options)
+    if response["zero_crossing_cycle"] is not None:
+        response["zero_crossing_cycle"] -= (average - 1) / 2
+    return response
+
+
+def crossing_difference_pct(run, model):
+    """The model's first zero crossing against the run's, in percent of the run's."""
+    if run is None or model is None:
+        raise MeasureError("a response that never crosses its static error gives no crossing to compare")
+    if not run > 0:
+        raise MeasureError(f"the run's crossing at cycle {run:.3g} gives no base for the comparison")
+    return 100 * abs(model - run) / run
+
+
+# RECORD LENGTH
+
+def tail_time_constant(deviation, high_deg=1.0, low_deg=0.01, least=10):
+    """Time constant in cycles and amplitude at the step of the slowest decay of a step response.
+
+    deviation is the error against its static error at each cycle from the step. The fit is a
+    straight line through log|deviation| over the cycles after it last exceeds high_deg and after
+    its last change of sign there, up to where it first falls under low_deg.
+    """
+    deviation = np.asarray(deviation, dtype=float)
+    if deviation.ndim != 1 or not np.all(np.isfinite(deviation)):
+        raise MeasureError("the response must be a finite 1-D record")
+    large = np.nonzero(np.abs(deviation) > high_deg)[0]
+    first = large[-1] + 1 if large.size else 0
+    small = np.nonzero(np.abs(deviation[first:]) < low_deg)[0]
+    last = first + (small[0] if small.size else deviation.size - first)
+    flips = np.nonzero(np.diff(np.sign(deviation[first:last])) != 0)[0]
+    if flips.size:
+        first += flips[-1] + 1
+    if last - first < least:
+        raise MeasureError(f"only {last - first} cycles of tail between {high_deg} and {low_deg} degrees")
+    cycles = np.arange(first, last)
+    slope, intercept = np.polyfit(cycles, np.log(np.abs(deviation[first:last])), 1)
+    if not slope < 0:
+        raise MeasureError("the response's tail does not decay")
+    return float(-1 / slope), float(np.exp(intercept))
+
+
+def record_cycles(tau, amplitude_deg, window=32, max_drift_deg=0.1, margin=4.0):
+    """Cycles after a step until an exponential tail of tau cycles and amplitude_deg drifts by under
+    max_drift_deg / margin over the last window cycles of the record."""
+    if not (tau > 0 and amplitude_deg >= 0 and margin >= 1):
+        raise MeasureError(f"no record from a tail of {tau} cycles and {amplitude_deg} degrees")
+    drift = amplitude_deg * (1 - np.exp(-window / tau))
+    target = max_drift_deg / margin
+    return int(window + max(0.0, np.ceil(tau * np.log(drift / target)) if drift > 0 else 0.0))

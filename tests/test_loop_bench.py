@@ -229,7 +229,7 @@ def test_report_agreement_prints_both_responses(monkeypatch, capsys):
     monkeypatch.setattr(report, "pfd_reset", lambda *args: 134e-12)
     monkeypatch.setattr(report, "loop_params", lambda *args: SimpleNamespace(pfd_reset=134e-12,
                                                                           detector_gain=lambda: 170e-6))
-    monkeypatch.setattr(report, "model_settle", lambda *args: model)
+    monkeypatch.setattr(report, "model_settle", lambda *args, **kwargs: model)
     fit = dict(band=3, kvco=850e6, vlock=0.64)
     error = report.report_agreement("settling", stats, corner_named("tt"), fit, {}, 10.0)
     figures = dict(re.findall(r"^(\S+) = (\S+)$", capsys.readouterr().out, re.M))

@@ -3,6 +3,7 @@
 import numpy as np
 
 from benches.loop.netlist import F_REF, RATIO, WINDOW_EDGE
+from measure.settle import record_cycles, tail_time_constant
 from measure.wave import MeasureError
 from model.loop import LinearCurve, Loop, LoopError, LoopParams, settle
 
@@ -52,6 +53,28 @@ def model_settle(params, band, kvco, vlock, step_deg, before=1000, after=1500):
         return settle(params, kvco, band, vlock, step_deg=step_deg, before=before, after=after)
     except LoopError as exc:
         raise MeasureError(f"the model's settling: {exc}") from exc
+
+
+# RECORD LENGTH
+
+# The run's tail came back 1.37 times later than the model's at ff_cold (settle times on the
+# 250-cycle record), so both records are made half as long again as the model's own tail asks.
+RUN_TAIL_FACTOR = 1.5
+WINDOW = 32
+
+
+def record_length(params, band, kvco, vlock, step_deg):
+    """Cycles of the record after the step, from the tail of the model's own response to it, with
+    the tail's time constant in cycles and its amplitude at the step."""
+    response = model_settle(params, band, kvco, vlock, step_deg)
+    after = np.nonzero(response["times"] >= response["step_time"])[0]
+    before = np.nonzero(response["times"] < response["step_time"])[0]
+    if before.size < WINDOW or after.size < WINDOW:
+        raise MeasureError("the model's record is too short to size the run's")
+    static = float(np.mean(response["errors"][before[-WINDOW:]]))
+    tau, amplitude = tail_time_constant(response["errors"][after] - static)
+    cycles = int(np.ceil(RUN_TAIL_FACTOR * record_cycles(tau, amplitude, window=WINDOW)))
+    return cycles, tau, amplitude
 
 
 # PUMP AND PFD FROM A RUN

@@ -7,17 +7,17 @@ from benches.loop.fit import predicted_frequency
 from benches.loop.netlist import F_LOCK, F_REF, PUMP_CODE, RATIO
 from benches.loop.compare import loop_params, model_settle, pfd_reset, predicted_errors
 from measure.charge import cycle_charges
-from measure.lock import decide, phase_errors, ten_cycle_decision
-from measure.settle import step_settling
+from measure.lock import balance_decision, decide, phase_errors, ten_cycle_decision
+from measure.settle import averaged_settling, crossing_difference_pct, step_settling
 from measure.wave import MeasureError, crossings
 
 LOCK_COUNT = logic.CLOCK_RATIO * logic.lock_clocks()    # reference cycles from cp_en to lo_ctrl's lock
 SETTLE_BAND_DEG = 0.3
-# The record must be long enough that both errors drift by under 0.1 degree over its last 32 cycles.
-# The model needs 155 to 175 cycles (model/fitted), and at ff_cold the run's tail comes back to its
-# static error only between cycles 165 and 190 after the step, so 250 are kept.
+# The settling run sizes its record from the model's tail (compare.record_length). A run that is
+# not sized, such as the full transistor run, keeps 250 cycles.
 SETTLE_RECORD = 250
 LAST_CYCLES = 32
+AVERAGE_CYCLES = 4
 
 
 def planned_pump_current(code=PUMP_CODE):
@@ -120,25 +120,41 @@ def report_ten_cycles(stats, corner, fit, filter_elements):
 
 # SETTLING
 
+def at_balance(prefix, stats, static_deg):
+    """The balance decision on a run's static error, with its figures printed."""
+    missing = [name for name in ("balance_deg", "commanded_deg") if name not in stats]
+    if missing:
+        raise MeasureError(f"the run carries no {' or '.join(missing)}, so its lock cannot be judged")
+    _, errors, _ = phase_errors(stats["ref"], stats["fb"])
+    decision = balance_decision(static_deg, stats["balance_deg"], errors[0], stats["commanded_deg"])
+    emit(f"{prefix}_balance_deg", f"{stats['balance_deg']:.2f}", "zero-charge skew of this bench's pfd and pump run")
+    emit(f"{prefix}_start_error_deg", f"{errors[0]:.2f}", f"commanded {stats['commanded_deg']:.1f}")
+    emit(f"{prefix}_static_from_balance_deg", f"{decision['offset_deg']:.2f}")
+    emit(f"{prefix}_at_balance", decision["at_balance"])
+    emit(f"{prefix}_start_applied", decision["start_applied"])
+    return decision["locked"]
+
+
 def report_unstepped(prefix, stats, count=LAST_CYCLES):
-    """A run without a step, judged over its last count cycles."""
+    """A run without a step, judged over its last count cycles and against the balance."""
     decision = decide(stats["ref"], stats["fb"], stats["osc"], RATIO, count=count)
     note = f"last {count} reference cycles of {stats['ref'].size}"
     emit(f"{prefix}_locked_at_end", decision["locked"], ", ".join(decision["failed"]) or note)
     emit(f"{prefix}_static_error_deg", f"{decision['static_error_deg']:.2f}")
+    balanced = at_balance(prefix, stats, decision["static_error_deg"])
     emit(f"{prefix}_drift_deg", f"{decision['drift_deg']:.3f}")
     emit(f"{prefix}_spread_deg", f"{decision['spread_deg']:.3f}")
     emit(f"{prefix}_cycles_per_reference", f"{decision['cycles_per_reference']:.4f}")
     minutes(prefix, stats)
-    return decision["locked"]
+    return int(decision["locked"] and balanced)
 
 
 def settle_after_step(stats, count=LAST_CYCLES):
     """Lock decisions over the last count cycles before the step and the last count cycles of the
     record after it, and the phase error at every reference edge of the run. The record is cut to
-    SETTLE_RECORD cycles, so that a run made longer for lo_ctrl's lock is judged as before."""
+    the run's record, so that a run made longer for lo_ctrl's lock is judged as before."""
     before = stats["ref"][stats["ref"] < stats["step"]]
-    after = stats["ref"][stats["ref"] > stats["step"]][:SETTLE_RECORD]
+    after = stats["ref"][stats["ref"] > stats["step"]][:stats.get("record", SETTLE_RECORD)]
     if before.size < count + 2 or after.size < count + 2:
         raise MeasureError(f"{before.size} reference edges before the step and {after.size} after it, "
                            f"the decision needs {count + 2} each")
@@ -182,6 +198,7 @@ def report_settling(prefix, stats, folder):
     emit(f"{prefix}_locked_before_step", first["locked"], ", ".join(first["failed"]) or note)
     emit(f"{prefix}_locked_after_step", last["locked"], ", ".join(last["failed"]) or note)
     emit(f"{prefix}_static_error_deg", f"{first['static_error_deg']:.2f}")
+    balanced = at_balance(prefix, stats, first["static_error_deg"])
     emit(f"{prefix}_drift_deg", f"{last['drift_deg']:.3f}")
     emit(f"{prefix}_cycles_per_reference", f"{last['cycles_per_reference']:.4f}")
     if "lock" in stats["wave"]:
@@ -192,7 +209,7 @@ def report_settling(prefix, stats, folder):
         emit("lo_ctrl_band", lock["band"], "at the lock, or at the run's end without it")
         emit("lo_ctrl_trim", lock["trim"])
     minutes(prefix, stats)
-    return int(first["locked"] and last["locked"])
+    return int(first["locked"] and last["locked"] and balanced)
 
 
 # MODEL AGAINST TRANSISTORS
@@ -216,6 +233,18 @@ def agreement(run, model, cycles=SETTLE_RECORD):
     return responses, error
 
 
+def averaged_agreement(run, model, cycles=SETTLE_RECORD, average=AVERAGE_CYCLES):
+    """First zero crossing and overshoot of both responses after an average over average cycles,
+    and their differences: the crossing in percent of the run's, the overshoot in degrees."""
+    responses = {name: averaged_settling(record["times"], record["errors"], record["step_time"], cycles, average,
+                                         band_deg=SETTLE_BAND_DEG)
+                 for name, record in (("run", run), ("model", model))}
+    crossing = crossing_difference_pct(responses["run"]["zero_crossing_cycle"],
+                                       responses["model"]["zero_crossing_cycle"])
+    overshoot = abs(responses["model"]["overshoot_deg"] - responses["run"]["overshoot_deg"])
+    return responses, crossing, overshoot
+
+
 def report_agreement(prefix, stats, corner, fit, filter_elements, step_deg):
     """The run's and the model's response to the same step, judged alike. Every pfd, pump and filter
     parameter of the model comes from the block benches run at the corner in this bench, none from the
@@ -229,10 +258,11 @@ def report_agreement(prefix, stats, corner, fit, filter_elements, step_deg):
     params = loop_params(corner, fit, filter_elements)
     emit("model_pfd_reset_ps", f"{params.pfd_reset * 1e12:.1f}")
     emit("model_detector_gain_ua", f"{params.detector_gain() * 1e6:.1f}", "Q(phi) slope at the static offset")
-    model = model_settle(params, fit["band"], fit["kvco"], fit["vlock"], step_deg)
+    cycles = stats.get("record", SETTLE_RECORD)
+    model = model_settle(params, fit["band"], fit["kvco"], fit["vlock"], step_deg, after=max(1500, cycles + 10))
     run = dict(times=times, errors=errors, step_time=stats["step"])
-    responses, error = agreement(run, model)
-    note = f"{SETTLE_RECORD} reference cycles after the step, {SETTLE_BAND_DEG} degree band about the static error"
+    responses, error = agreement(run, model, cycles)
+    note = f"{cycles} reference cycles after the step, {SETTLE_BAND_DEG} degree band about the static error"
     for name, label in (("run", "transistor"), ("model", "model")):
         response = responses[name]
         crossing = response["zero_crossing_cycle"]
@@ -243,4 +273,12 @@ def report_agreement(prefix, stats, corner, fit, filter_elements, step_deg):
         emit(f"{label}_overshoot_deg", f"{response['overshoot_deg']:.3f}")
         emit(f"{label}_end_drift_deg", f"{response['drift_after_deg']:.3f}")
     emit("settle_error_pct", f"{error:.1f}")
+
+    averaged, crossing, overshoot = averaged_agreement(run, model, cycles)
+    for name, label in (("run", "transistor"), ("model", "model")):
+        emit(f"{label}_zero_crossing_avg_cycle", f"{averaged[name]['zero_crossing_cycle']:.2f}",
+             f"{AVERAGE_CYCLES}-cycle moving average" if name == "run" else None)
+        emit(f"{label}_overshoot_avg_deg", f"{averaged[name]['overshoot_deg']:.3f}")
+    emit("zero_crossing_diff_pct", f"{crossing:.1f}")
+    emit("overshoot_diff_deg", f"{overshoot:.3f}")
     return error

@@ -17,6 +17,8 @@ WARM_UP = 4.6e-9
 HELD_CYCLES = 4
 REFERENCE = "Vref ref_drive 0 pulse({vddl} 0 {delay} {edge} {edge} {low} {period})"
 LOGIC_RESET = 2e-9
+# The twin starts slow, so that a dead pump lets the error run away from the start rather than sit there.
+START_OFFSET = -1e6
 LOGIC_ALIGN = 20e-9
 BASE_SAVES = [("ref", "v(ref)"), ("fb", "v(xtop.fb)"), ("vctrl", "v(xtop.vctrl)"), ("up", "v(xtop.up)"),
               ("dn", "v(xtop.dn)"), ("pump", "i(v.xtop.vpump_probe)"), ("in", "v(xtop.cpout)"),
@@ -89,15 +91,20 @@ def settling_view(fit, filter_elements):
     return top_view(dropped=OSCILLATOR_AND_DIVIDERS, added=added, probe_pump=True), transistors
 
 
+def start_voltage(fit, offset=START_OFFSET):
+    """vctrl at which the fitted twin runs offset away from the lock frequency."""
+    return fit["vlock"] + offset / fit["kvco"]
+
+
 def settling(corner, folder, fit, filter_elements, phase_deg, length, step_at, step_deg):
-    """The loop from the lock voltage with the oscillator twin and lo_ctrl, stepped by step_deg at
-    step_at after lo_ctrl closes the loop."""
+    """The loop from START_OFFSET off the lock frequency with the oscillator twin and lo_ctrl, stepped
+    by step_deg at step_at after lo_ctrl closes the loop."""
     saves = SETTLING_SAVES
     top, transistors = settling_view(fit, filter_elements)
     vvp = logic.build(folder, fit["band"])
     body = (bench_circuit(corner, fit["band"], reference=_reference(corner, 1e-9), kick=False,
                           excluded=logic.DRIVEN, reset_at=LOGIC_RESET)
-            + start_hold(fit["vlock"]) + logic.netlist(vvp, corner.vddl))
+            + start_hold(start_voltage(fit)) + logic.netlist(vvp, corner.vddl))
     control = logic_control(corner, LOGIC_ALIGN, length, phase_deg, [save for _, save in saves], "settling.dat",
                             REFERENCE_STEP, step_at, step_deg)
     text = deck("loop settling with the fitted oscillator and dividers", corner, transistors, top, body, control)
