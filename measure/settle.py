@@ -203,8 +203,8 @@ def tail_time_constant(deviation, high_deg=1.0, low_deg=0.01, least=10):
         raise MeasureError(f"only {last - first} cycles of tail between {high_deg} and {low_deg} degrees")
     cycles = np.arange(first, last)
     slope, intercept = np.polyfit(cycles, np.log(np.abs(deviation[first:last])), 1)
-    if not slope < 0:
-        raise MeasureError("the response's tail does not decay")
+    if not -slope * (last - 1 - first) >= np.log(2):
+        raise MeasureError("the response's tail does not fall by half over its fitted part")
     return float(-1 / slope), float(np.exp(intercept))
 
 

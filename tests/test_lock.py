@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.lock import (cycles_per_reference, decide, free_running_errors, phase_errors, run_finished,
-                          ten_cycle_decision)
+from measure.lock import (balance_decision, cycles_per_reference, decide, free_running_errors, phase_errors,
+                          run_finished, ten_cycle_decision)
 from measure.wave import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -189,8 +189,8 @@ def test_large_static_offset_fails_the_prediction():
     assert result["passed"] == 0
 
 
-@pytest.mark.parametrize("scale, good", [(0.45, 0), (0.55, 1), (1.9, 1), (2.1, 0)])
-def test_first_charge_within_a_factor_of_two(scale, good):
+@pytest.mark.parametrize("scale, good", [(0.5, 0), (0.65, 0), (0.75, 1), (1.25, 1), (1.35, 0), (2.0, 0)])
+def test_first_charge_within_thirty_percent(scale, good):
     free, predicted, charge = correct_run()
     ref, fb, osc = ten_cycle_edges(predicted)
     result = ten_cycle_decision(ref, fb, osc, charge * scale, predicted, OWN, 31, ICP)
@@ -439,3 +439,24 @@ def test_each_logged_failure_stops_the_run(line):
     log = f"Note: run starting\n{line}\nNo. of Data Rows : 100\n"
     with pytest.raises(MeasureError, match="ngspice reported"):
         run_finished(log, 1e-6, 1e-6)
+
+
+# BALANCE AND START
+
+@pytest.mark.parametrize("static, balance, locked", [(0.3, 0.0, 1), (-1.1, 0.3, 1), (1.6, 0.0, 0), (-1.0, 0.6, 0),
+                                                     (8.8, 0.0, 0), (-0.5, 1.1, 0)])
+def test_static_error_within_one_and_a_half_degrees_of_the_balance(static, balance, locked):
+    assert balance_decision(static, balance, 10.0, 10.0)["locked"] == locked
+
+
+@pytest.mark.parametrize("start, applied", [(10.0, 1), (5.5, 1), (4.5, 0), (-10.0, 0), (0.2, 0)])
+def test_the_start_must_lie_on_the_commanded_side(start, applied):
+    decision = balance_decision(0.5, 0.5, start, 10.0)
+    assert decision["start_applied"] == applied
+    assert decision["locked"] == applied
+
+
+@pytest.mark.parametrize("values", [(np.nan, 0.0, 10.0, 10.0), (0.0, np.inf, 10.0, 10.0), (0.0, 0.0, 10.0, 0.0)])
+def test_garbled_balance_input_fails(values):
+    with pytest.raises(MeasureError):
+        balance_decision(*values)

@@ -6,10 +6,15 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
+import benches.loop.balance as balance
+import benches.loop.compare as compare
+import benches.loop.fit as fit_module
 import benches.loop.report as report
+import benches.loop.runs as runs
 from benches.loop import logic
 from benches.loop.compare import pfd_reset
-from benches.loop.fit import _lock_from_quadratic, twin_parameters
+from benches.loop.fit import _lock_from_quadratic, predicted_frequency, twin_parameters
+from measure.settle import record_cycles
 from benches.loop.netlist import F_LOCK, BenchError
 from measure.wave import MeasureError
 from sim.ngspice import corner_named
@@ -28,12 +33,13 @@ def loop_edges(errors_deg, ratio=31, start=5e-9):
     return ref, fb, osc
 
 
-def stepped_run(before, after, step_share=0.25):
+def stepped_run(before, after, step_share=0.25, balance=0.5, commanded=10.0):
     """A run's edges with the phase errors before and after a step that comes step_share of a period
-    ahead of the first edge after it."""
+    ahead of the first edge after it, with the balance and the commanded start of its bench."""
     errors = np.concatenate([before, after])
     ref, fb, osc = loop_edges(errors)
-    return dict(ref=ref, fb=fb, osc=osc, step=ref[len(before)] - step_share * PERIOD, wave={})
+    return dict(ref=ref, fb=fb, osc=osc, step=ref[len(before)] - step_share * PERIOD, wave={}, balance_deg=balance,
+                commanded_deg=commanded)
 
 
 # LOCK AROUND THE STEP
@@ -68,11 +74,63 @@ def test_a_run_without_a_step_is_judged_over_its_last_cycles(slope, expected, ca
     # settling from 10 degrees, then flat or slipping over the last 40 cycles
     errors = np.concatenate([10.0 * np.exp(-np.arange(160) / 20.0), slope * np.arange(40)])
     ref, fb, osc = loop_edges(errors)
-    stats = dict(ref=ref, fb=fb, osc=osc, wave={}, seconds=600.0, points=30000)
+    stats = dict(ref=ref, fb=fb, osc=osc, wave={}, seconds=600.0, points=30000, balance_deg=0.0, commanded_deg=10.0)
     assert report.report_unstepped("full", stats) == expected
     printed = capsys.readouterr().out
     assert f"full_locked_at_end = {expected}" in printed
     assert "full_points = 30000" in printed
+
+
+# VERDICT OF THE SETTLING RUN
+
+# Drift of the feedback phase a reference cycle, in degrees, for an oscillator off by one hertz
+DEGREES_PER_HZ = 360 / (31 * 350e6)
+
+
+def verdict(before, after, folder, balance=0.4):
+    stats = stepped_run(before, after, balance=balance)
+    stats.update(seconds=60.0, points=1000)
+    first, _, _, _ = report.settle_after_step(stats)
+    return report.report_settling("settling", stats, folder), first
+
+
+def test_a_correct_trajectory_passes_the_verdict(tmp_path):
+    # from the 10 degree start down to a balance of 0.4 degree, and the same after the step
+    before = 0.4 + 9.6 * np.exp(-np.arange(300) / 20.0)
+    after = 0.4 + 10.0 * np.exp(-np.arange(300) / 20.0)
+    locked, _ = verdict(before, after, tmp_path)
+    assert locked == 1
+
+
+def test_a_trajectory_held_at_ten_degrees_with_slow_drift_fails(tmp_path, capsys):
+    # 126 kHz of leakage drift from the 10 degree start: still near 8.8 degrees before the step,
+    # which the old window of 30 degrees took as locked
+    drift = -126e3 * DEGREES_PER_HZ
+    before = 10.0 + drift * np.arange(290)
+    after = before[-1] + drift * np.arange(1, 301)
+    locked, first = verdict(before, after, tmp_path)
+    assert first["locked"] == 1
+    assert first["static_error_deg"] == pytest.approx(8.85, abs=0.05)
+    assert locked == 0
+    assert "settling_at_balance = 0" in capsys.readouterr().out
+
+
+def test_a_dead_pump_fails_on_the_drift_from_the_start_offset(tmp_path):
+    # the twin 1 MHz slow and nothing to pull it in
+    drift = 1e6 * DEGREES_PER_HZ
+    errors = 10.0 + drift * np.arange(600)
+    locked, first = verdict(errors[:300], errors[300:] + 10.0, tmp_path)
+    assert drift * 32 > 1.0
+    assert first["failed"] == ["drift"]
+    assert locked == 0
+
+
+def test_a_run_without_its_balance_fails(tmp_path):
+    stats = stepped_run(np.full(100, 0.5), np.full(300, 0.5))
+    del stats["balance_deg"]
+    stats.update(seconds=60.0, points=1000)
+    with pytest.raises(MeasureError, match="balance_deg"):
+        report.report_settling("settling", stats, tmp_path)
 
 
 def test_too_few_cycles_around_the_step_fail():
@@ -165,7 +223,7 @@ def test_a_lock_lost_before_the_end_is_not_held():
 
 
 def test_settling_report_prints_lo_ctrl_s_lock(tmp_path, capsys):
-    stats = stepped_run(np.full(400, 0.5), np.full(400, 0.5))
+    stats = stepped_run(0.5 + 9.5 * np.exp(-np.arange(400) / 20.0), np.full(400, 0.5))
     stats["wave"] = logic_wave(2.0e-6, 3, 16, end=stats["ref"][-1])["wave"]
     stats.update(start=0.3e-6, seconds=60.0, points=1000)
     assert report.report_settling("settling", stats, tmp_path) == 1
@@ -247,6 +305,71 @@ def test_report_agreement_prints_both_responses(monkeypatch, capsys):
     assert float(figures["model_step_static_error_deg"]) == pytest.approx(0.4, abs=1e-3)
     assert error == pytest.approx(100 * (model_time - run_time) / run_time, rel=1e-6)
     assert float(figures["settle_error_pct"]) == pytest.approx(27.5, abs=0.05)
+
+    # the averaged crossings lie within a cycle of the raw ones, and the differences follow them
+    run_crossing = float(figures["transistor_zero_crossing_avg_cycle"])
+    model_crossing = float(figures["model_zero_crossing_avg_cycle"])
+    assert run_crossing == pytest.approx(8.0, abs=1.0) and model_crossing == pytest.approx(12.0, abs=1.0)
+    assert float(figures["zero_crossing_diff_pct"]) == pytest.approx(
+        100 * (model_crossing - run_crossing) / run_crossing, abs=0.1)
+    assert float(figures["overshoot_diff_deg"]) == pytest.approx(
+        float(figures["model_overshoot_avg_deg"]) - float(figures["transistor_overshoot_avg_deg"]), abs=2e-3)
+    assert float(figures["overshoot_diff_deg"]) == pytest.approx(1.0, abs=0.2)
+
+
+def test_averaged_agreement_of_a_run_with_the_pattern_and_a_clean_model():
+    deviation = 10.0 * np.exp(-np.arange(300) / 6.0) * np.cos(np.arange(300) / 5.0)
+    run = record(deviation, 0.9)
+    run["errors"] = run["errors"] + np.where(np.arange(run["errors"].size) % 4 == 1, 0.3, 0.0)
+    model = record(deviation, 0.4, before=1000, start=-0.5 * PERIOD)
+    _, crossing, overshoot = report.averaged_agreement(run, model)
+    assert crossing == pytest.approx(0.0, abs=1e-6)
+    assert overshoot == pytest.approx(0.0, abs=1e-9)
+
+
+# RECORD LENGTH AND START
+
+def test_record_length_follows_the_model_s_tail(monkeypatch):
+    def model(tau):
+        return record(10 * np.exp(-np.arange(1500) / 5.0) - 3.0 * np.exp(-np.arange(1500) / tau), 0.4,
+                      before=1000)
+
+    lengths = {}
+    for tau in (30.0, 69.0):
+        monkeypatch.setattr(compare, "model_settle", lambda *args, tau=tau: model(tau))
+        lengths[tau], found, amplitude = compare.record_length(None, 3, 850e6, 0.6, 10.0)
+        assert found == pytest.approx(tau, rel=0.02)
+        assert amplitude == pytest.approx(3.0, rel=0.05)
+        assert lengths[tau] == int(np.ceil(compare.RUN_TAIL_FACTOR * record_cycles(found, amplitude)))
+    assert lengths[69.0] > 1.7 * lengths[30.0]
+
+
+def test_the_twin_starts_a_megahertz_slow():
+    fit = dict(vlock=0.64, kvco=850e6, kvco2=0.0)
+    vstart = runs.start_voltage(fit)
+    assert (vstart - 0.64) * 1e3 == pytest.approx(-1e3 / 850, abs=1e-4)
+    assert (predicted_frequency(fit, vstart) - F_LOCK) / 1e6 == pytest.approx(-1.0, abs=1e-6)
+
+
+# BALANCE RUN
+
+def test_balance_is_the_zero_charge_skew(monkeypatch, tmp_path):
+    phases = np.array([-8.0, -4.0, -2.0, -1.0, -0.5, 0.0, 0.5, 1.0, 2.0, 4.0, 8.0])
+    charges = 1.4e-15 * (phases - 0.7)    # 1.4 fC a degree about a balance of 0.7 degree
+    monkeypatch.setattr(balance, "filter_and_bias", lambda *args: (dict(bias={}), dict(varactor=1e-13, vcmon=1e-14),
+                                                                    None))
+    monkeypatch.setattr(balance, "converter_delay", lambda *args: 60e-12)
+    monkeypatch.setattr(balance, "detector_deck", lambda *args: ("deck", [], None))
+    monkeypatch.setattr(balance, "read_detector", lambda *args: (phases, charges, 2e-3))
+    monkeypatch.setattr(balance.Runner, "__call__", lambda self, name, text: tmp_path)
+    tally = fit_module.Tally()
+    found = balance.balance(corner_named("tt"), tmp_path, 0.64, tally)
+    assert found["balance_deg"] == pytest.approx(0.7, abs=1e-9)
+    assert tally.runs == 1
+
+    monkeypatch.setattr(balance, "read_detector", lambda *args: (phases, -np.abs(charges) - 1e-15, 2e-3))
+    with pytest.raises(BenchError, match="no balance"):
+        balance.balance(corner_named("tt"), tmp_path, 0.64, tally)
 
 
 # PUMP AND PFD FROM A RUN

@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.settle import edge_time, settling_time, step_settling
+from measure.settle import (averaged_settling, crossing_difference_pct, edge_time, moving_average, record_cycles,
+                            settling_time, step_settling, tail_time_constant)
 from measure.wave import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -276,3 +277,83 @@ def test_garbled_step_record_fails(change):
         errors[BEFORE:] = 0.0
     with pytest.raises(MeasureError):
         step_settling(times, errors, step, 200)
+
+
+# AVERAGED RESPONSE
+
+def test_moving_average_is_trailing():
+    assert moving_average([0.0, 4.0, 8.0, 0.0, 4.0], 4) == pytest.approx([3.0, 4.0])
+
+
+@pytest.mark.parametrize("values, cycles", [([1.0, 2.0], 4), ([[1.0] * 4], 4), ([1.0] * 5, 0)])
+def test_moving_average_needs_a_record(values, cycles):
+    with pytest.raises(MeasureError):
+        moving_average(values, cycles)
+
+
+def test_average_takes_its_lag_off_the_crossing():
+    # a straight fall through zero at cycle 10 stays at cycle 10 after the average
+    times, errors, step = response(np.interp(np.arange(250), [0, 20, 30, 60], [10.0, -10.0, 0.0, 0.0]))
+    assert averaged_settling(times, errors, step, 200)["zero_crossing_cycle"] == pytest.approx(10.0, abs=1e-9)
+
+
+def test_a_pattern_every_fourth_cycle_compares_equal_to_the_clean_response():
+    clean = overshooting(300)
+    pattern = np.where(np.arange(BEFORE + 300) % 4 == 3, -0.3, 0.0)    # on the peak at cycle 15
+    times, errors, step = response(clean, static=0.7)
+    raw_clean = step_settling(times, errors, step, 200)
+    raw_pattern = step_settling(times, errors + pattern, step, 200)
+    smooth_clean = averaged_settling(times, errors, step, 200)
+    smooth_pattern = averaged_settling(times, errors + pattern, step, 200)
+
+    # the raw peak lands on the pattern, the averaged one does not
+    assert abs(raw_pattern["overshoot_deg"] - raw_clean["overshoot_deg"]) > 0.2
+    assert smooth_pattern["overshoot_deg"] == pytest.approx(smooth_clean["overshoot_deg"], abs=1e-9)
+    assert smooth_pattern["zero_crossing_cycle"] == pytest.approx(smooth_clean["zero_crossing_cycle"], abs=1e-9)
+    assert crossing_difference_pct(smooth_clean["zero_crossing_cycle"], smooth_pattern["zero_crossing_cycle"]) \
+        == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("run, model, expected", [(20.0, 24.0, 20.0), (24.0, 20.0, 100 / 6)])
+def test_crossing_difference_in_percent_of_the_run(run, model, expected):
+    assert crossing_difference_pct(run, model) == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("run, model", [(None, 20.0), (20.0, None), (0.0, 20.0)])
+def test_a_missing_crossing_fails(run, model):
+    with pytest.raises(MeasureError):
+        crossing_difference_pct(run, model)
+
+
+# RECORD LENGTH
+
+@pytest.mark.parametrize("tau", [30.0, 69.0])
+def test_tail_time_constant_of_an_overshoot_and_slow_tail(tau):
+    k = np.arange(1500)
+    deviation = 10 * np.exp(-k / 5.0) * np.cos(k / 8.0) - 2.0 * np.exp(-k / tau)
+    found, amplitude = tail_time_constant(deviation)
+    assert found == pytest.approx(tau, rel=0.02)
+    assert amplitude == pytest.approx(2.0, rel=0.05)
+
+
+@pytest.mark.parametrize("deviation", [np.full(300, 0.5), np.full(300, np.nan), 0.5 * np.exp(np.arange(300) / 100.0),
+                                       np.full(5, 0.5)])
+def test_tail_without_a_decay_fails(deviation):
+    with pytest.raises(MeasureError):
+        tail_time_constant(deviation)
+
+
+def test_record_ends_where_the_tail_drifts_under_its_share():
+    tau, amplitude = 40.0, 3.0
+    cycles = record_cycles(tau, amplitude, margin=4.0)
+    drift = amplitude * np.exp(-(cycles - 32) / tau) * (1 - np.exp(-32 / tau))
+    assert 0.025 * np.exp(-1 / tau) <= drift <= 0.025
+    slow = record_cycles(2.3 * tau, amplitude, margin=4.0)
+    assert slow >= 1.8 * cycles
+    assert amplitude * np.exp(-(slow - 32) / (2.3 * tau)) * (1 - np.exp(-32 / (2.3 * tau))) <= 0.025
+
+
+@pytest.mark.parametrize("tau, amplitude", [(0.0, 1.0), (-5.0, 1.0), (10.0, -1.0)])
+def test_record_of_a_bad_tail_fails(tau, amplitude):
+    with pytest.raises(MeasureError):
+        record_cycles(tau, amplitude)
