@@ -525,6 +525,24 @@ d_cosim, started in manual mode with the band preset. The
 ten-cycle run has every block on transistors, starts in lock, and is judged against the model's
 prediction from the oscillator's own frequency measured in its warm-up.
 
+The bench counts the loop as locked only when every run passes these checks:
+
+- The ten-cycle run holds 31 oscillator cycles a reference cycle, follows the model's prediction, and
+  its first cycle's net charge lies within 30% of Icp times the starting time error. A pump at half
+  current fails here.
+- The settling run holds its error within 1 degree of its mean, with a drift under 0.5 degree over
+  32 cycles, before and after the step.
+- Its static error before the step lies within 1.5 degrees of the balance that the bench measures
+  itself, and its first error after cp_en lies on the commanded side of that balance by at least half
+  the commanded 10 degrees. A loop that never pulled in from its start fails here.
+
+The balance is the skew at which the net charge a reference cycle into the filter crosses zero, from
+one run of pfd, cp and lpf on transistors at the fit's lock voltage with fb through cml2cmos (the
+model bench's locating deck, 0 to 8 degrees either way). It runs beside the divider and ten-cycle
+runs, so the bench's wall time hardly grows. The twin starts 1 MHz slow (vctrl 1/Kvco below its lock
+voltage), so that a dead pump lets the error run away by 0.033 degree a cycle, over 1 degree in 32
+cycles, where a twin started on frequency sat at its start error.
+
 .. list-table::
    :header-rows: 1
 
@@ -571,26 +589,36 @@ a pair of npn13G2 on a shared emitter node takes NaN in its self-heating node on
 step unless that node starts near its solution. The stored seed is written by
 ``benches/loop.py --write-seed`` and must be written again whenever a block of the top changes.
 
-The settling run takes a 10 degree reference step 0.8 us after lo_ctrl enables the pump and runs
-2.24 us from then, so that lo_ctrl's lock output is reached (below). The run and the model are
+The settling run takes a 10 degree reference step after lo_ctrl enables the pump and runs at least
+2.24 us from then, so that lo_ctrl's lock output is reached (below). The acquisition before the step
+and the record after it take the same number of cycles, sized from the model's own response to the
+step at the corner. The run and the model are
 judged by one function (``step_settling`` in measure/settle.py), which takes the phase error at each
 reference edge:
 
 - The static error is the mean over the 32 edges before the step, each response its own.
 - Time counts from the first reference edge after the step.
 - Settling ends where the error comes back for good within 0.3 degrees of the static error.
-- Both records are cut to the same 250 reference cycles (0.71 us) after the step. If the error
-  drifts by 0.1 degree or more over the 32 cycles before the step or the last 32 of the record, no
-  settle time is given and the bench fails.
+- Both records are cut to the same number of reference cycles after the step. If the error drifts by
+  0.1 degree or more over the 32 cycles before the step or the last 32 of the record, no settle time
+  is given and the bench fails.
 - The first crossing of the static error (in reference cycles) and the peak overshoot beyond it are
   printed for both, and settle_error_pct is the model's settle time against the run's, in percent of
   the run's.
+- The crossing and the overshoot are taken again after a four-cycle moving average of each record,
+  because the run carries a pattern of about 0.3 degree every fourth cycle that the model lacks. The
+  average lags by 1.5 cycles, which is taken off the crossing. The project rows settling_zero_crossing
+  (within 20% of the run's crossing) and settling_overshoot (within 0.25 degree) hold these.
 
 A 1 degree band sat on both overshoots (about 1 degree each), so each response settled at the end of
 its fall or at the end of its tail by chance. The 0.3 degree band lies in the smooth tail of both.
-In the fitted models the record needs 155 to 175 cycles at the three corners before the last 32
-drift by under 0.1 degree, and the run at ff_cold needs about 200 (below), so 250 are kept. The step
-comes late because the run's own acquisition from 10 degrees is slower than the model's at ff_cold.
+
+The record is sized from the tail of the model's step response at the corner. A straight line through
+the log of the model's deviation, from where it last exceeds 1 degree down to 0.01 degree, gives the
+tail's time constant and its amplitude at the step. The record ends where that tail drifts by a
+quarter of 0.1 degree over its last 32 cycles, and it is made half as long again, because the run's
+tail came back 1.37 times later than the model's at ff_cold. A filter with a larger R1 C1 then gets
+a longer run without a change to the bench.
 
 .. list-table::
    :header-rows: 1
@@ -678,13 +706,63 @@ ss_hot, where the run came back from 0.46 degree below its static error with a t
 240 cycles (design failures, "Settling tail below the static error"); that tail was not studied
 again. The static errors before the step still differ by 0.63 degree at tt and 0.54 at ss_hot.
 
+Runs with the lock verdict
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The loop bench was run at tt and ff_cold on 20ff50b (signoff sim, one corner at a time, schematic
+with the extracted divider, on the pfd, cp and lpf of that tree). ss_hot was not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (loop bench, signoff sim of 20ff50b)
+     - tt
+     - ff_cold
+   * - balance from the bench's own pfd and pump run
+     - +0.30 deg
+     - +1.03 deg
+   * - first error after cp_en (10 deg commanded, twin 1 MHz slow)
+     - 12.62 deg
+     - 12.57 deg
+   * - static error before the step, and its distance from the balance
+     - -0.20 deg, -0.50 deg
+     - +0.52 deg, -0.51 deg
+   * - first cycle's charge over Icp times the error (ten-cycle run)
+     - 0.97
+     - 1.01
+   * - model's tail time constant, record and step after cp_en
+     - 33.4 cycles, 300 cycles, 0.857 us
+     - 26.7 cycles, 324 cycles, 0.926 us
+   * - locked
+     - 1
+     - 1
+   * - settle_error_pct
+     - 8.1%
+     - no figure
+   * - first zero crossing after a four-cycle average, run and model
+     - cycle 20.36 and 21.94 (7.8%)
+     - no figure
+   * - overshoot after a four-cycle average, run and model
+     - 1.479 and 1.455 deg (0.023 deg)
+     - no figure
+   * - bench wall time, two runs at a time, beside other work on the machine
+     - 18.8 minutes
+     - 19.2 minutes
+
+Both runs are the run length of lo_ctrl's lock count (2.24 us from cp_en), because the sized
+acquisition and record (600 and 648 cycles) end before it. At ff_cold the run's error holds 0.52
+degree before the step and after it, then moves to about 0.88 degree at 1.915 us and stays there, so
+the record ends 0.367 degree from its static error and gives no settle time (design failures,
+"Settling tail below the static error"). The bench then exits 1, so signoff takes no value from it
+at that corner, lock figures included.
+
 lo_ctrl's lock in the settling run
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 lo_ctrl starts the settling run in manual mode with the preset band and its start-up wait cut to the
 last 24 clocks. It enables the pump, waits 64 clocks in acquisition and then counts 128 clocks with far
-clear and vctrl inside the window. The count starts 0.73 us after cp_en. The 10 degree step at 0.8 us
-does not set far, which stays low from cp_en to the run's end at every corner, so one count runs
+clear and vctrl inside the window. The count starts 0.73 us after cp_en. The 10 degree step (0.86 us at tt,
+0.93 us at ff_cold in the runs of 20ff50b) does not set far, which stays low from cp_en to the run's end at every corner, so one count runs
 through the step and lock comes 191 clocks (2.183 us) after cp_en. The run lasts 196 clocks from
 cp_en (2.24 us). The band and trim codes are read from lo_ctrl's outputs through the d_cosim wrapper
 when lock rises.

@@ -1226,6 +1226,22 @@ Settling tail below the static error
   us against the run's 0.5627 us), where the static errors before the step agree (-0.93 and -1.12
   degrees). This is the fourth record of the settling comparison.
 
+  With the new lock verdict (the twin started 1 MHz slow, the step at 324 cycles after cp_en and a
+  record of 324 cycles sized from the model's tail; loop bench at ff_cold, signoff sim of 20ff50b,
+  today's blocks), the run holds 0.52 degree from cycle 80 to the step and comes back to 0.52 by
+  cycle 100 after it. At 1.915 us, some 320 cycles after the step, one cycle takes -0.87 fC, and the
+  error then rises to about 0.88 degree within some 25 cycles and stays there to the run's end. vctrl
+  returns to the same 0.6355 V, so the pump's balance moved rather than the oscillator, and the pfd's
+  up pulse peaks at 1.17 V after the shift against 1.146 V before. hold, cp_en and far do not move
+  there, and the four-cycle pattern keeps its phase, so a slip of either div4 is ruled out. The run thus
+  sits at either of two levels about 0.37 degree apart: the run of 9ca57e7 sat at 0.886 before the step
+  and dipped to the lower level after it, this one sat at the lower level until 1.915 us. The bench's
+  own balance run at ff_cold puts the balance at 1.03 degree, nearer the upper level. The record now
+  ends 0.367 degree from its static error, so settle_error_pct gives no figure at ff_cold. At tt the
+  run holds -0.20 degree throughout (balance +0.30) and reads 8.1%. The element that switches is not
+  found yet. It might be a latch in the pfd or a bias line into the pump, and the next step is to save
+  the pfd's inner nodes and the pump's bias lines across 1.9 us at ff_cold.
+
 Pattern every fourth reference cycle
   The settling run's phase error carries a pattern that repeats every fourth reference cycle, the
   rate of lo_ctrl's clock from div4. At ff_cold one cycle in four reads 0.2 to 0.3 degree below its

@@ -56,8 +56,9 @@ extracted layout.
 | duty_low, duty_high | 48 to 52% | 49.63 to 50.50% | ss_hot, 20 samples | quad, extracted divider |
 | power | at most 40 mW | 26.82 mW | tt | power, extracted divider, the logic's routed gate netlist (clean-clone CI run of 4f79d7f) |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | three fits | logic, RTL in Icarus |
-| lock_transistors, _typical | locked | locked at tt, ss_hot and ff_cold | every corner | loop, schematic, extracted divider |
-| settling_agreement | within 20% | 8.2% at tt, 2.7% at ss_hot, 27.0% at ff_cold, open | ff_cold | loop, schematic against the model from block runs (clean-clone CI run of 4f79d7f, lo_ctrl reset in the run) |
+| lock_transistors, _typical | locked | locked at tt and ff_cold against the bench's own balance, but no value at ff_cold because the bench exits 1 without a settling comparison, open | ff_cold | loop, schematic, extracted divider (signoff sim of 20ff50b; ss_hot locked in the CI run of 4f79d7f, before the new verdict) |
+| settling_agreement | within 20% | 8.1% at tt, no figure at ff_cold (2.7% at ss_hot in the CI run of 4f79d7f), open | ff_cold | loop, schematic against the model from block runs (signoff sim of 20ff50b) |
+| settling_zero_crossing, settling_overshoot (project) | 20%, 0.25 deg | 7.8% and 0.023 deg at tt, no figure at ff_cold, open | ff_cold | loop, four-cycle moving average of run and model (signoff sim of 20ff50b) |
 | lo_ctrl_lock (project) | set | set 2.183 us after cp_en at every corner | every corner | loop, settling run with lo_ctrl (CI run of 4f79d7f) |
 | tracking_bc_margin, tracking_amplitude (project) | 0 mV, 150 mV | 35.6 mV, 180.6 mV | ff_cold | osc_tracking, schematic (CI run of 4f79d7f) |
 | pump_charge_gain, _offset, _recovery (project) | 20%, 1 fC, 2 cycles | 36.4%, 4.66 fC, 10 cycles (1 at tt), open | ff_cold, ss_hot | pump_charge, schematic (CI run of ab20318) |
@@ -78,11 +79,14 @@ The project's rows on the window monitor's thresholds (13.7 mV worst against 20)
 chain's ratios, div4, edgemon and the bias start-up (1.52 us worst against 3 us) are met at every
 corner. The loop locks on transistors at every corner in the loop bench of this run. Its settling run
 keeps the loop path on transistors with the oscillator and the dividers fitted, and its ten cycles
-have every block on transistors (first cycle's charge 0.92 to 0.96 times the pump current times the
-error). The model that it is compared with takes every pfd, pump, detector and filter parameter from
+have every block on transistors (first cycle's charge 0.97 at tt and 1.01 at ff_cold times the pump
+current times the error on 20ff50b, held within 30%). The settling run counts as locked only when its
+static error lies within 1.5 degrees of the balance from the bench's own pfd and pump run, after a
+start 10 degrees and 1 MHz off. The model that it is compared with takes every pfd, pump, detector and filter parameter from
 block runs made at the corner inside the loop bench, with fb into the pfd through the prescaler's
-last cell and cml2cmos as in the loop, and it settles within 20% of the run at tt and ss_hot
-(8.2 and 2.7%) but not at ff_cold (27.0%), where the run's tail returns late. The cascoded pump keeps a charge gain error near 30%, its charge at zero
+last cell and cml2cmos as in the loop, and it settles within 20% of the run at tt (8.1% on
+20ff50b, and 2.7% at ss_hot in the CI run of 4f79d7f). At ff_cold the run's error moves by 0.37
+degree long after the step, so the record gives no settle time. The cascoded pump keeps a charge gain error near 30%, its charge at zero
 skew is the detector's static offset, and the phase detector's charge per skew near lock is about
 1.4 to 1.6 times the pump current, which the model takes from its measured Q(phi). The datasheet gives the causes. Every
 row that is not met, every part not built yet and every bench stand-in stands in `signoff/pending`,
