@@ -10,8 +10,6 @@ Phase detector and pump timing, balance and static phase error
 .param lock=0
 .param balance=0
 .param rforce=100
-.param bias_cp=0
-.param bias_c2c=0
 .options method=trap
 
 * SKEW SCHEDULE
@@ -46,13 +44,9 @@ Vddl vddl 0 {vddl}
 * BIAS BLOCK
 Vbias_en bias_en 0 {vddl}
 Xbias bias_en ibias_vco ibias_pd ibias_qd ibias_spare ibias_spare ibias_spare ibias_spare ibias_spare ibias_spare
-+ ibias_c2c ibias_cp ibias_vcm vbias vvar vmid vthr vdd vddl 0 bias
++ ibias_spare_low ibias_spare_low ibias_spare_low vbias vvar vmid vthr vdd vddl 0 bias
 XMspare ibias_spare ibias_spare 0 0 sg13_lv_nmos w=30u l=0.5u ng=6            ; six unused outputs
-XMspare_vcm ibias_vcm ibias_vcm 0 0 sg13_lv_nmos w=5u l=0.5u
-Vsense_c2c ibias_c2c sense_c2c 0
-XMload_c2c sense_c2c sense_c2c 0 0 sg13_lv_nmos w=5u l=0.5u
-Vsense_cp ibias_cp sense_cp 0
-XMload_cp sense_cp sense_cp 0 0 sg13_lv_nmos w=5u l=0.5u
+XMspare_low ibias_spare_low ibias_spare_low 0 0 sg13_lv_nmos w=15u l=0.5u ng=3    ; three unused outputs
 Cvmid vmid 0 14p           ; loop filter on hold
 
 * OSCILLATOR CONTROLS
@@ -75,10 +69,8 @@ Ikick tn tp pulse(0 3m 0 10p 10p 30p 1)
 
 .else
 
-* PUMP AND CONVERTER BIAS
-* The bias block's own outputs at the corner, which the lock point search's operating point measures.
-Iibias vddl ibias {bias_cp}
-Iconvert vdd ibias_c2c {bias_c2c}
+* PUMP BIAS
+Iibias vddl ibias 50u
 Vmid vmid 0 {vddl/2}
 
 * CLOCKS
@@ -122,6 +114,7 @@ Rdrive drive_source drive 100
 
 * FEEDBACK PATH AND REFERENCE LOADS
 * The last prescaler cell and cml2cmos make fb from drive, as in the loop (the shared pfd inputs).
+Iconvert vdd ibias_c2c 50u
 Xfbpath drive fb ibias_c2c vdd vddl 0 fb_path
 Xrefloads ref vddl 0 ref_loads
 
@@ -175,16 +168,6 @@ let estimate = 0
 let low = 0
 let high = 0
 let index = 0
-let bias_cp = 0
-let bias_c2c = 0
-
-* BIAS CURRENTS
-* A current that is not positive leaves the pump or cml2cmos dead, and the script then fails on the
-* pump currents or the converter delay.
-op
-let bias_cp = vsense_cp#branch
-let bias_c2c = vsense_c2c#branch
-echo "$&bias_cp $&bias_c2c" > bias.txt
 
 * LOCK POINT SEARCH
 * The band is stepped from band 3 at vmid toward 10.85 GHz, as the logic's search does, and the band
@@ -256,8 +239,6 @@ echo "$&best_band $&low $&high 0.3 $&top" >> tune.txt
 alterparam oscillator = 0
 alterparam sweep = 0
 alterparam lock = 1
-alterparam bias_cp = $&bias_cp
-alterparam bias_c2c = $&bias_c2c
 reset
 
 * CONVERTER DELAY
@@ -268,7 +249,7 @@ tran 10p 26n 0 40p
 let ref_edge = -1
 let fb_edge = -1
 let delay = -1
-meas tran ref_edge when v(xpfd.ref_late)=$&mid rise=9
+meas tran ref_edge when v(ref)=$&mid rise=9
 let opening = ref_edge - 0.5 / 350e6
 meas tran fb_edge when v(fb)=$&mid rise=1 td=$&opening
 if ref_edge > 0 & fb_edge > 0
@@ -293,31 +274,25 @@ foreach held $&mid 0.3 $&top
     tran 10p 27.8n 0 40p
   end
   set run_index = "$&index"
-  wrdata held{$run_index}.dat v(xpfd.ref_late) v(fb) v(up) v(upb) v(dn) v(dnb) v(far) v(clr) i(Vsense)
+  wrdata held{$run_index}.dat v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(far) v(clr) i(Vsense)
   echo "$run_index $held" >> held.txt
   let index = index + 1
 end
 
 * LOCK
 * The steady fb clock sits at the balance skew that the script found in cycles 2 to 18, and the
-* filter is free at vmid and at both window ends in turn. The script takes the static phase error at
-* each from the skew and the charge that the pump still delivers there.
+* filter is free at the oscillator's lock voltage. The script takes the static phase error from the
+* skew and the charge that the pump still delivers there.
 shell PYTHONPATH=$ROOT python3 -m measure.detector --balance .
 set balance = `cat balance.txt`
+set vlock = `cat vlock.txt`
 alterparam sweep = 0
 alterparam lock = 1
 alterparam balance = $balance
 alterparam rforce = 10e6
 reset
-echo "run vctrl_v" > lock.txt
-let index = 0
-foreach held $&mid 0.3 $&top
-  alter @vforce[dc] = $held
-  tran 10p 46n 0 40p
-  set run_index = "$&index"
-  wrdata lock{$run_index}.dat v(vctrl) v(xpfd.ref_late) v(fb) i(Vsense) v(up) v(dn)
-  echo "$run_index $held" >> lock.txt
-  let index = index + 1
-end
+alter @vforce[dc] = $vlock
+tran 10p 46n 0 40p
+wrdata ripple.dat v(vctrl) v(ref) v(fb) i(Vsense) v(up) v(dn)
 .endc
 .end

@@ -1,25 +1,17 @@
 .subckt pfd ref fb up upb dn dnb far clr vddl gnd
 
-* REFERENCE STAGE
-* fb comes out of cml2cmos's output inverters with a 57 to 103 ps edge (20 to 80%), and ref comes in
-* sharp. ref takes a copy of those inverters and of fb's loads, so that both meet equal buffers with
-* the same edge at every corner. ref_late is the reference edge that the pfd compares with fb.
-XMs1a ref_middle ref vddl vddl sg13_lv_pmos w=1u l=0.13u     ; as cml2cmos's first inverter
-XMs1b ref_middle ref gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-XMs2a ref_late ref_middle vddl vddl sg13_lv_pmos w=4u l=0.13u ng=2   ; as cml2cmos's output
-XMs2b ref_late ref_middle gnd gnd sg13_lv_nmos w=2u l=0.13u
-Cs1 ref_middle gnd 2f
-Cs2 ref_late gnd 24f    ; cml2cmos's and fb's wire, div4 and edgemon
-
 * INPUT BUFFERS
-* A light inverter with a strong nmos trips early on the slow rising edge.
-XMi1a ref_n ref_late vddl vddl sg13_lv_pmos w=1u l=0.13u     ; weak, only the rising edge is timed
-XMi1b ref_n ref_late gnd gnd sg13_lv_nmos w=6u l=0.13u       ; trips at 0.45 to 0.50 V
-XMi2a ref_in ref_n vddl vddl sg13_lv_pmos w=5u l=0.13u       ; drives the set stack and the arm precharge
-XMi2b ref_in ref_n gnd gnd sg13_lv_nmos w=1.5u l=0.13u
+* fb comes from cml2cmos with a 57 to 103 ps edge (20 to 80%) and ref with a sharp one. With the set
+* stacks straight on the inputs that difference held the loop 33 ps off at ss_hot. Each input now
+* sees a light inverter with a strong nmos, which trips early on a slow rising edge. The ref side's
+* second pmos is weaker and holds up back by most of the rest, about 20 ps at ss_hot.
+XMi1a ref_n ref vddl vddl sg13_lv_pmos w=1u l=0.13u          ; weak, only the rising edge is timed
+XMi1b ref_n ref gnd gnd sg13_lv_nmos w=6u l=0.13u            ; trips at 0.45 to 0.50 V, 7 um on the source
+XMi2a ref_in ref_n vddl vddl sg13_lv_pmos w=3.4u l=0.13u     ; balance against the fb side's 5 um
+XMi2b ref_in ref_n gnd gnd sg13_lv_nmos w=1.5u l=0.13u       ; releases the set stack
 XMi3a fb_n fb vddl vddl sg13_lv_pmos w=1u l=0.13u
 XMi3b fb_n fb gnd gnd sg13_lv_nmos w=6u l=0.13u
-XMi4a fb_in fb_n vddl vddl sg13_lv_pmos w=5u l=0.13u
+XMi4a fb_in fb_n vddl vddl sg13_lv_pmos w=5u l=0.13u         ; drives the set stack and the arm precharge
 XMi4b fb_in fb_n gnd gnd sg13_lv_nmos w=1.5u l=0.13u
 
 * REFERENCE SIDE

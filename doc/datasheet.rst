@@ -167,12 +167,10 @@ deep, and each pump drive takes two stages. The flag far is set when up or dn st
 about twice the reset pulse and is held until clr, which is a level: far stays low while clr is high.
 
 fb reaches the pfd from cml2cmos with a 20 to 80% edge of 57 ps (ff_cold) to 103 ps (ss_hot), while
-ref has a sharp one. ref therefore passes a copy of cml2cmos's output inverters inside the pfd,
-loaded as fb is (24 fF for the converter's and fb's wire, div4 and edgemon), and the two inputs then
-go through equal buffers, two inverters whose first has a strong nmos and trips at 0.45 to 0.50 V.
-No trim has to follow the corners. The pfd compares fb with ref after that copy (node ref_late),
-and the detector bench takes ref's edge there. Against the reference pin the loop therefore locks
-later by the copy's delay, which does not matter to the synthesizer.
+ref has a sharp one. Each input therefore goes through two inverters whose first has a strong nmos
+and trips at 0.45 to 0.50 V, early on a slow rising edge. The ref side's second inverter has a weaker
+pmos (3.4 um against 5 um), which holds up back by the part of the slow edge's delay that the
+buffers leave, about 20 ps at ss_hot.
 
 The pump is cascoded. Each side has its current fingers (14.4 um pmos and 7 um nmos, 0.5 um long,
 gm/id near 17 at ss_hot), a cascode that holds the fingers' common drain, and two switches that
@@ -247,54 +245,15 @@ Over 20 mismatch samples at ss_hot (823bb59, pump without cascodes) the static p
 -5.4 to +6.4% and the spur -85.4 to -77.8 dBc. The samples were not run at tt and ff_cold, nor with the cascoded pump.
 
 The detector bench, as the pump bench before it, feeds fb through cml2cmos from a CML stage like the
-prescaler's last cell, so the pfd sees the loop's fb edge (its 20 to 80% time is within 1 ps of the
-prescaler chain's at each corner). The pump and cml2cmos take the bias block's own currents at the
-corner (44.1 uA at ss_hot), which the bench measures in the oscillator's operating point. The static
-phase error comes from three lock runs with the filter free at vctrl 0.3 V, vddl/2 and vddl - 0.3 V,
-each as the skew less the charge that the pump still delivers each cycle over the slope over
-2 degrees, and the row takes the worst. The detector gain row takes the one farthest from 1 of the
-slopes over 2 and 10 degrees either side of the balance and between 5 ps either side of it.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure (detector bench, schematic, nominal, signoff sim of 5d7d073)
-     - tt
-     - ss_hot
-     - ff_cold
-   * - up and dn on-time at zero skew (pfd_reset)
-     - 102.3 ps
-     - 141.1 ps
-     - 75.1 ps
-   * - balance skew
-     - +4.3 ps
-     - -2.0 ps
-     - +5.7 ps
-   * - static phase error at 0.3 V, vddl/2, vddl - 0.3 V
-     - +1.56, +0.41, +0.10 deg
-     - +0.47, -0.40, +0.05 deg
-     - +1.47, +0.33, -0.94 deg
-   * - detector gain over 10 degrees, over 2 degrees, at 5 ps
-     - 1.29, 1.53, 1.54
-     - 1.35, 1.92, 2.40
-     - 1.24, 1.55, 1.53
-   * - up and dn currents
-     - 119.1 and 120.7 uA
-     - 105.7 and 106.4 uA
-     - 137.5 and 140.7 uA
-   * - mismatch at the window's ends times pfd_reset
-     - -3.5 ps
-     - -4.2 ps
-     - -3.0 ps
-
-At vddl/2 the copy of cml2cmos's output stage holds the error within 0.41 degrees at every corner,
-against -1.06 to +1.23 degrees with the trim. At 0.3 V the error reaches +1.56 degrees at tt and
-+1.47 at ff_cold, although the lone-pulse mismatch there is only 1.0 and -1.7%. The pump's charge at
-zero skew moves across the window, as the pump_charge bench's offset shows, so that row waits on the
-pump. The detector gain stays over 0.9 to 1.1 at every corner, most of all within 5 ps of the
-balance at ss_hot. The later side's pulse ends early while its set node is still falling, and a clear
-that waits for the switch gates' rails took the pulse to about 210 ps at ss_hot (design failures,
-"Clear at the switch-gate rails too long"). Both rows stay open.
+prescaler's last cell, so the pfd sees the loop's fb edge (its 20 to 80% time is within 1 ps of the prescaler chain's at each corner). The
+static phase error comes from a lock run with the filter free at the oscillator's lock voltage, as the
+skew less the charge that the pump still delivers each cycle over the detector's slope. On the pfd
+before the input buffers the bench read -4.12 degrees at ss_hot, where the transistor loop held
+-4.63 degrees. The static phase error stays over our 1 degree at ss_hot and ff_cold, and the
+detector gain over our 0.9 to 1.1 at every corner. The later side's pulse ends early while its set
+node is still falling, so the switch-gate widths rise about 1.2 times as fast as the skew near the
+balance. The cascoded pump moves the gain by only 0.01 to 0.03, so the detector sets it. Both rows
+stay open.
 
 .. list-table::
    :header-rows: 1

@@ -778,9 +778,6 @@ Static phase error that moves with the corner (open)
   +9.7 ps (-1.06, +0.45 and +1.23 degrees), so the spread shrinks from about 21 to 18 ps but still
   does not fit inside 1 degree either way.
 
-  The trim is gone since the pfd's ref took a copy of cml2cmos's output stage (see "Reference trim
-  that did not track the corners" below).
-
 Charge slope above the pump current near lock (open)
   The charge per skew is 1.35 to 1.45 times the pump current over 10 degrees either side of the
   balance (823bb59). The pfd sets most of it. On 17d198f at ss_hot the difference of the upb and dn
@@ -800,8 +797,6 @@ Charge slope above the pump current near lock (open)
   The row stays open. A reset that waits for both set nodes to reach ground needs about 20 ps more of
   pulse, which pfd_reset does not leave at ss_hot. With the cascoded pump merged (7140b10) the gain
   reads 1.42, 1.36 and 1.34 at ss_hot, tt and ff_cold, within 0.03 of the pump without cascodes.
-
-  The clears that wait for the switch gates are under "Clear at the switch-gate rails too long" below.
 
 Cascoded pump against the pump_charge rows
   The pump is cascoded again, with the enable moved from a header and footer to the cascodes. The
@@ -906,62 +901,6 @@ Charge at zero skew set by the detector's static offset (open)
   worst of the cycle after the +30 degree skew and the runs at the window's ends, and the gain error
   31.3, 27.2 and 36.4%. These rows move with static_phase_error, whose attempts are under "Static
   phase error that moves with the corner (open)".
-
-Reference trim that did not track the corners
-  The ref side's weaker pmos held up back by about 20 ps at ss_hot for fb's slow edge, but its delay
-  grows only 2.2 times from ff_cold to ss_hot. With the trim taken out and the buffers equal, the
-  detector bench read -2.15 degrees at vddl/2 and -1.82 degrees at 0.3 V at ss_hot, with the balance
-  at -17.6 ps (scratch run of the bench's deck). ref now passes a copy of cml2cmos's output inverters
-  inside the pfd, loaded as fb is, so both inputs meet equal buffers with the same edge, and the bench
-  takes ref's edge after that copy. The same run then gave -0.44 to +0.33 degrees over the three vctrl
-  points and a balance of -0.9 ps (scratch copy of the bench's deck at ss_hot, with the copy and its
-  loads outside the pfd). The figures at each corner are in the datasheet.
-
-Bias block lost in the detector bench's loop runs
-  The detector bench fed the pump and cml2cmos from ideal 50 uA sources, where the bias block gives
-  44.1 uA at ss_hot, so the pump ran at 120 uA against about 106 uA in the chip. An instance of the
-  bias block beside the loop blocks ended its operating point in NaN inside the band gap at ss_hot,
-  and gmin and source stepping failed. The bench now measures the bias block's pump and converter
-  outputs, each into a diode, in the oscillator's operating point at the corner, and feeds those
-  currents to the loop blocks.
-
-Clear at the switch-gate rails too long (open)
-  The detector's charge rises 1.35 to 2.4 times as fast as the skew near the balance, because the
-  clear comes from light inverters on the set nodes and starts while the later side is still
-  switching. In a scratch deck of the pfd and the pump alone at ss_hot (the sizing deck's, with sharp
-  inputs, 25 fF on each and an ideal 50 uA bias, on 0672bdb) the arm at zero skew falls to half
-  before upb has, the later side's set node stops at 75 mV, and up reaches only 1.03 V of 1.14 V.
-  We tried three clears that wait for the switch gates, in the same deck.
-
-  - Clear stacks gated by up and dn themselves, with the light inverters removed. The charge slope is
-    1.01 to 1.08 times Icp from -60 to +60 ps (1.04 fitted), but the switch gates are on for 209 to
-    216 ps at 5 ps of skew.
-  - The same with larger pump drives (14/7 and 14/10 um), a faster first drive stage and 12 um set
-    stacks. The added load ate the gain, and upb and up are on for 195 and 208 ps.
-  - Each set node lifted by a pmos stack on upb and dnb, with each arm emptied by its own drive and
-    the arm's pull-up removed. The lift turns itself off as soon as upb rises, the set node stalls
-    near 1.04 V, and the pulse at upb grew to 175 to 192 ps.
-
-  The first attempt gives the budget of a clear at the rails, at ss_hot with the switches' gate load,
-  counted from the later input edge at the pfd.
-
-  =================================================  =========
-  Stage                                              Time
-  =================================================  =========
-  input buffer and clock to set node (not in pulse)  92 ps
-  set node to switch gates at half swing             94-100 ps
-  upb from half swing to its rail                    20 ps
-  up from half swing to 90%                          55 ps
-  arm emptied to half (from upb at half swing)       50 ps
-  set node pulled up                                 56 ps
-  first drive stage and pump drive                   109 ps
-  switch gates on (upb)                              215 ps
-  =================================================  =========
-
-  After the rails the loop is four gates of 45 to 60 ps at ss_hot, against the 127 ps of today's
-  pulse at upb in the same deck. Within 150 ps the clear must reach the switch gates through at most
-  two gates after the rails, which means forcing the first drive stage directly, or a smaller swing at
-  the switch gates. Neither was built. The pfd keeps its early clear, and detector_gain stays open.
 
 Bias
 ----

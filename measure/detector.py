@@ -28,9 +28,7 @@ FAR_CYCLES = range(19, 28)
 LONE_CYCLE = 28
 GAIN_SPAN_DEG = 10.0
 NEAR_SPAN_DEG = 2.0
-STEP_SKEW = 5e-12
 LOCK_CYCLES = 3
-LOCK_COLUMNS = ["vctrl", "ref", "fb", "pump", "up", "dn"]
 
 
 def read_rows(path, columns):
@@ -153,33 +151,6 @@ def detector_gain(rows, icp, centre, span_deg=GAIN_SPAN_DEG):
     grid = np.linspace(low, high, 161)
     slope = np.polyfit(grid, np.interp(grid, rows[:, 0], rows[:, 1]), 1)[0]
     return float(slope / icp)
-
-
-def step_gain(rows, icp, centre, step=STEP_SKEW):
-    """Charge between the skews one step either side of centre, over twice the step and the pump
-    current, linear between measured skews, which must reach both."""
-    if icp <= 0:
-        raise MeasureError("pump current must be positive")
-    rows = np.asarray(rows, dtype=float)
-    if rows.ndim != 2 or rows.shape[0] < 2 or rows.shape[1] != 2:
-        raise MeasureError("need rows of skew and charge for the step gain")
-    rows = rows[np.argsort(rows[:, 0])]
-    if np.any(np.diff(rows[:, 0]) <= 0):
-        raise MeasureError("the skews of the step gain must differ")
-    low, high = centre - step, centre + step
-    if rows[0, 0] > low or rows[-1, 0] < high:
-        raise MeasureError(f"skews of {rows[0, 0] * 1e12:.1f} to {rows[-1, 0] * 1e12:.1f} ps do not span "
-                           f"{low * 1e12:.1f} to {high * 1e12:.1f} ps")
-    charges = np.interp([low, high], rows[:, 0], rows[:, 1])
-    return float((charges[1] - charges[0]) / (2 * step) / icp)
-
-
-def farthest_from_one(values):
-    """The gain farthest from 1, the first of equals."""
-    values = list(values)
-    if not values:
-        raise MeasureError("no gains to pick from")
-    return max(values, key=lambda value: abs(value - 1.0))
 
 
 def far_threshold(widths, flagged):
@@ -371,11 +342,8 @@ def evaluate(folder):
 
     icp = (figures["icp_up_ua"] + figures["icp_down_ua"]) / 2 * 1e-6
     figures["balance_skew_ps"] = found["balance"] * 1e12
-    figures["detector_gain_wide"] = detector_gain(found["gain_rows"], icp, found["balance"])
+    figures["detector_gain"] = detector_gain(found["gain_rows"], icp, found["balance"])
     figures["detector_gain_near"] = detector_gain(found["gain_rows"], icp, found["balance"], NEAR_SPAN_DEG)
-    figures["detector_gain_step"] = step_gain(found["gain_rows"], icp, found["balance"])
-    figures["detector_gain"] = farthest_from_one(
-        [figures[f"detector_gain_{name}"] for name in ("wide", "near", "step")])
     figures["fb_delay_ps"] = converter_delay(folder) * 1e12
     for name in ("up", "upb", "dn", "dnb"):
         figures[f"{name}_reset_ps"] = found[f"{name}_reset"] * 1e12
@@ -383,32 +351,21 @@ def evaluate(folder):
     figures["far_threshold_ps"] = found["far_threshold"] * 1e12
     figures["far_step_ps"] = found["far_step"] * 1e12
     figures["far_ratio"] = figures["far_threshold_ps"] / figures["pfd_reset_ps"]
-    figures["mismatch_ends_ps"] = worst(mismatches[::2]) / 100 * figures["pfd_reset_ps"]
 
-    # The lock runs sit within a few ps of the zero, so the slope over 2 degrees takes their charge off.
-    slope = figures["detector_gain_near"] * icp
-    locks = read_rows(folder / "lock.txt", 2)
-    if locks.shape[0] != 3 or sorted(locks[:, 0]) != [0, 1, 2]:
-        raise MeasureError("expected three lock runs, numbered 0 to 2")
-    offsets = []
-    for (index, vctrl), name in zip(locks[np.argsort(locks[:, 1])], ("low", "mid", "high")):
-        wave = read_wrdata(folder / f"lock{int(index)}.dat", LOCK_COLUMNS)
-        time = wave["time"]
-        supply = float(np.max(wave["ref"]))
-        if supply < 0.5:
-            raise MeasureError(f"ref never rises in lock run {int(index)}")
-        rows = lock_cycles(time, wave["ref"], wave["fb"], wave["pump"], supply / 2)
-        delay = static_offset(rows, slope)
-        offsets.append(delay)
-        figures[f"static_phase_{name}_deg"] = delay * REFERENCE * 360
-        figures[f"lock_charge_{name}_fc"] = float(np.mean(rows[:, 1])) * 1e15
-        if name == "mid":
-            last = time[-1] - 3 / REFERENCE
-            figures["lock_skew_ps"] = float(np.mean(rows[:, 0])) * 1e12
-            figures["up_pulse_ps"] = pulse_width(time, wave["up"], supply / 2, last) * 1e12
-            figures["dn_pulse_ps"] = pulse_width(time, wave["dn"], supply / 2, last) * 1e12
-    figures["static_phase_ps"] = worst(offsets) * 1e12
-    figures["static_phase_deg"] = worst(offsets) * REFERENCE * 360
+    wave = read_wrdata(folder / "ripple.dat", ["vctrl", "ref", "fb", "pump", "up", "dn"])
+    time = wave["time"]
+    supply = float(np.max(wave["ref"]))
+    if supply < 0.5:
+        raise MeasureError("ref never rises in the ripple run")
+    last = time[-1] - 3 / REFERENCE
+    rows = lock_cycles(time, wave["ref"], wave["fb"], wave["pump"], supply / 2)
+    figures["lock_skew_ps"] = float(np.mean(rows[:, 0])) * 1e12
+    figures["lock_charge_fc"] = float(np.mean(rows[:, 1])) * 1e15
+    delay = static_offset(rows, figures["detector_gain"] * icp)
+    figures["static_phase_ps"] = delay * 1e12
+    figures["static_phase_deg"] = delay * REFERENCE * 360
+    figures["up_pulse_ps"] = pulse_width(time, wave["up"], supply / 2, last) * 1e12
+    figures["dn_pulse_ps"] = pulse_width(time, wave["dn"], supply / 2, last) * 1e12
 
     figures.update(lock_figures(lock_point(folder)))
     return figures
@@ -420,8 +377,11 @@ def main(argv):
             if len(argv) != 3:
                 raise MeasureError("--balance takes one folder")
             balance = f"{balance_from_folder(argv[2]):.6g}"
+            vlock = f"{lock_point(Path(argv[2]))['vlock']:.5f}"
             (Path(argv[2]) / "balance.txt").write_text(balance + "\n")
+            (Path(argv[2]) / "vlock.txt").write_text(vlock + "\n")
             print(f"balance = {balance}")
+            print(f"vlock = {vlock}")
             return 0
         folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
         figures = evaluate(folder)

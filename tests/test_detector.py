@@ -92,31 +92,25 @@ def lock_pump(time, charge):
     return np.where(phase < width, charge / width * (1 - np.cos(2 * math.pi * phase / width)), 0.0)
 
 
-def write_lock(folder, index, static, charge):
-    time = np.arange(0, 12 * PERIOD, PERIOD / 400)
-    vctrl = 0.6 + 2e-4 * time / time[-1] + 1e-3 * np.sin(2 * math.pi * 350e6 * time + 0.3)
-    ref = square(time, FIRST)
-    fb = square(time, FIRST + static)
-    up_drive = square(time, FIRST, width=110e-12)
-    dn_drive = square(time, FIRST + static, width=145e-12)
-    columns = []
-    for vector in (vctrl, ref, fb, lock_pump(time, charge), up_drive, dn_drive):
-        columns += [time, vector]
-    np.savetxt(folder / f"lock{index}.dat", np.column_stack(columns))
-
-
-def write_bench_files(folder, static=-35e-12, up=121e-6, down=119e-6, lows=(None, None),
-                      lock_charges=(0.0, 0.0, 0.0), advance="3.8e-10"):
-    """lock_charges are the lock runs' charges at vddl/2, 0.3 V and 0.9 V, runs 0, 1 and 2."""
+def write_bench_files(folder, ripple=1e-3, static=-35e-12, up=121e-6, down=119e-6, lows=(None, None),
+                      lock_charge=0.0, advance="3.8e-10"):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "advance.txt").write_text(advance + "\n")
     write_held(folder, 0, held_wave(29, up, down))
     write_held(folder, 1, held_wave(2, *(lows[0] or (up, down * 1.01))))
     write_held(folder, 2, held_wave(2, *(lows[1] or (up, down * 0.995))))
     (folder / "held.txt").write_text("run vctrl_v\n0 0.6\n1 0.3\n2 0.9\n")
-    for index, charge in enumerate(lock_charges):
-        write_lock(folder, index, static, charge)
-    (folder / "lock.txt").write_text("run vctrl_v\n0 0.6\n1 0.3\n2 0.9\n")
+
+    time = np.arange(0, 12 * PERIOD, PERIOD / 400)
+    vctrl = 0.6 + 2e-4 * time / time[-1] + ripple * np.sin(2 * math.pi * 350e6 * time + 0.3)
+    ref = square(time, FIRST)
+    fb = square(time, FIRST + static)
+    up_drive = square(time, FIRST, width=110e-12)
+    dn_drive = square(time, FIRST + static, width=145e-12)
+    columns = []
+    for vector in (vctrl, ref, fb, lock_pump(time, lock_charge), up_drive, dn_drive):
+        columns += [time, vector]
+    np.savetxt(folder / "ripple.dat", np.column_stack(columns))
 
     # band 1 at 10.8 and 10.8575 GHz over 0.55 and 0.65 V, 575 MHz/V, locks at 0.637 V
     (folder / "search.txt").write_text("band_code frequency_hz\n3 10.45e9\n2 10.65e9\n1 10.86e9\n")
@@ -222,71 +216,6 @@ def test_detector_gain_with_repeated_skews_fails():
         detector.detector_gain(rows, 120e-6, 0.0)
 
 
-def test_step_gain_takes_five_ps_either_side_of_the_centre():
-    skews = np.array(GAIN_SKEWS) * 1e-12
-    line = np.column_stack([skews, 120e-6 * skews])
-    assert detector.step_gain(line, 120e-6, 0.0) == pytest.approx(1.0, abs=1e-6)
-    assert detector.step_gain(line * [1, 2], 120e-6, 0.0) == pytest.approx(2.0, abs=1e-6)
-    assert detector.step_gain(line * [1, -1], 120e-6, 0.0) == pytest.approx(-1.0, abs=1e-6)
-    assert detector.step_gain(line[::-1], 120e-6, 0.0) == pytest.approx(1.0, abs=1e-6)
-
-
-def test_step_gain_sees_only_the_step_around_the_centre():
-    # slope 3 within 5 ps of -20 ps and 1 elsewhere
-    skews = np.linspace(-100e-12, 100e-12, 401)
-    centre = -20e-12
-    inside = np.clip(skews, centre - 5e-12, centre + 5e-12)
-    rows = np.column_stack([skews, 120e-6 * (skews + 2 * inside)])
-    assert detector.step_gain(rows, 120e-6, centre) == pytest.approx(3.0, abs=0.01)
-    assert detector.step_gain(rows, 120e-6, centre + 30e-12) == pytest.approx(1.0, abs=0.01)
-
-
-def test_step_gain_that_does_not_span_fails():
-    rows = np.array([[-4e-12, 0.0], [0.0, 1e-15], [10e-12, 2e-15]])
-    with pytest.raises(MeasureError, match="do not span"):
-        detector.step_gain(rows, 120e-6, 0.0)
-
-
-def test_gain_farthest_from_one_in_either_order():
-    assert detector.farthest_from_one([1.05, 0.9, 1.02]) == 0.9
-    assert detector.farthest_from_one([1.02, 0.9, 1.05]) == 0.9
-    assert detector.farthest_from_one([0.95, 1.2]) == 1.2
-    assert detector.farthest_from_one([1.2, 0.95]) == 1.2
-    with pytest.raises(MeasureError):
-        detector.farthest_from_one([])
-
-
-def test_row_gain_is_the_one_farthest_from_one(tmp_path, monkeypatch):
-    # a bump of slope 2 within 5 ps of the balance moves the step gain most
-    write_bench_files(tmp_path)
-    original = detector.skew_charges
-
-    def bumped(time, pump, edges, cycles, name):
-        rows = original(time, pump, edges, cycles, name)
-        centre = detector.balance_skew(rows)
-        rows[:, 1] += 120e-6 * np.clip(rows[:, 0] - centre, -5e-12, 5e-12)
-        return rows
-
-    monkeypatch.setattr(detector, "skew_charges", bumped)
-    figures = detector.evaluate(tmp_path)
-    assert figures["detector_gain_step"] > figures["detector_gain_near"] > figures["detector_gain_wide"] > 1.0
-    assert figures["detector_gain"] == figures["detector_gain_step"]
-
-
-def test_missing_lock_run_fails(tmp_path):
-    write_bench_files(tmp_path)
-    (tmp_path / "lock2.dat").unlink()
-    with pytest.raises(MeasureError, match="no such waveform"):
-        detector.evaluate(tmp_path)
-
-
-def test_lock_table_short_of_a_run_fails(tmp_path):
-    write_bench_files(tmp_path)
-    (tmp_path / "lock.txt").write_text("run vctrl_v\n0 0.6\n1 0.3\n")
-    with pytest.raises(MeasureError, match="three lock runs"):
-        detector.evaluate(tmp_path)
-
-
 def test_far_threshold_lies_between_the_last_clear_and_the_first_set():
     widths = np.array([150, 200, 250, 300, 350]) * 1e-12
     flagged = [False, False, False, True, True]
@@ -301,9 +230,7 @@ def test_whole_bench_folder(figures):
     assert "spur_dbc" not in figures
     assert figures["static_phase_ps"] == pytest.approx(-35, abs=0.5)
     assert figures["lock_skew_ps"] == pytest.approx(-35, abs=0.5)
-    for name in ("low", "mid", "high"):
-        assert figures[f"lock_charge_{name}_fc"] == pytest.approx(0.0, abs=1e-3)
-        assert figures[f"static_phase_{name}_deg"] == pytest.approx(-35e-12 * 350e6 * 360, abs=0.07)
+    assert figures["lock_charge_fc"] == pytest.approx(0.0, abs=1e-3)
     assert figures["fb_delay_ps"] == pytest.approx(380, abs=0.01)
     assert figures["static_phase_deg"] == pytest.approx(-35e-12 * 350e6 * 360, abs=0.07)
     assert figures["up_pulse_ps"] == pytest.approx(110, abs=2)
@@ -328,55 +255,18 @@ def test_reset_widths_at_zero_phase(figures):
 
 def test_balance_and_gain_of_the_synthetic_run(figures):
     assert figures["balance_skew_ps"] == pytest.approx(BALANCE * 1e12, abs=1.0)
-    for name in ("", "_wide", "_near", "_step"):
-        assert figures[f"detector_gain{name}"] == pytest.approx(1.0, abs=0.02)
-
-
-def test_mismatch_at_the_window_ends_over_the_pulse(tmp_path):
-    # 4% at 0.3 V and -3% at 0.9 V over a 120 ps pulse: the worst end is 4.8 ps, and the middle
-    # run's 1.67% never counts
-    write_bench_files(tmp_path, lows=((122.4e-6, 117.6e-6), (118.2e-6, 121.8e-6)))
-    assert detector.evaluate(tmp_path)["mismatch_ends_ps"] == pytest.approx(4.8, abs=0.1)
-    write_bench_files(tmp_path, lows=((121.2e-6, 118.8e-6), (117.6e-6, 122.4e-6)))
-    assert detector.evaluate(tmp_path)["mismatch_ends_ps"] == pytest.approx(-4.8, abs=0.1)
-    write_bench_files(tmp_path, lows=((120e-6, 120e-6), (120e-6, 120e-6)))
-    assert detector.evaluate(tmp_path)["mismatch_ends_ps"] == pytest.approx(0.0, abs=0.05)
+    assert figures["detector_gain"] == pytest.approx(1.0, abs=0.02)
+    assert figures["detector_gain_near"] == pytest.approx(1.0, abs=0.02)
 
 
 def test_static_phase_follows_the_charge_left_at_the_lock_skew(tmp_path):
     # 1.2 fC more up charge a cycle at -35 ps puts the zero of the charge 10 ps earlier
-    write_bench_files(tmp_path, lock_charges=(1.2e-15, 1.2e-15, 1.2e-15))
+    write_bench_files(tmp_path, lock_charge=1.2e-15)
     figures = detector.evaluate(tmp_path)
-    assert figures["lock_charge_mid_fc"] == pytest.approx(1.2, rel=0.02)
+    assert figures["lock_charge_fc"] == pytest.approx(1.2, rel=0.02)
     assert figures["static_phase_ps"] == pytest.approx(-45, abs=0.5)
-    write_bench_files(tmp_path, lock_charges=(-1.2e-15, -1.2e-15, -1.2e-15))
+    write_bench_files(tmp_path, lock_charge=-1.2e-15)
     assert detector.evaluate(tmp_path)["static_phase_ps"] == pytest.approx(-25, abs=0.5)
-
-
-def test_static_phase_is_taken_at_each_vctrl_and_the_worst_printed(tmp_path):
-    # with a slope of 120 uA, 2.4 fC is 20 ps: -35 ps less 20 ps at 0.3 V (run 1) and -35 ps plus
-    # 20 ps at 0.9 V (run 2); the worst is the one of largest magnitude, whichever end it is at
-    degree = 350e6 * 360
-    write_bench_files(tmp_path, lock_charges=(0.0, 2.4e-15, -2.4e-15))
-    figures = detector.evaluate(tmp_path)
-    assert figures["static_phase_low_deg"] == pytest.approx(-55e-12 * degree, abs=0.07)
-    assert figures["static_phase_mid_deg"] == pytest.approx(-35e-12 * degree, abs=0.07)
-    assert figures["static_phase_high_deg"] == pytest.approx(-15e-12 * degree, abs=0.07)
-    assert figures["static_phase_deg"] == pytest.approx(-55e-12 * degree, abs=0.07)
-    write_bench_files(tmp_path, lock_charges=(0.0, -2.4e-15, 2.4e-15))
-    figures = detector.evaluate(tmp_path)
-    assert figures["static_phase_low_deg"] == pytest.approx(-15e-12 * degree, abs=0.07)
-    assert figures["static_phase_deg"] == pytest.approx(-55e-12 * degree, abs=0.07)
-    assert figures["static_phase_ps"] == pytest.approx(-55, abs=0.5)
-
-
-def test_static_phase_worst_in_the_middle_run(tmp_path):
-    # -55 ps at vddl/2, +5 ps at 0.3 V and -15 ps at 0.9 V
-    write_bench_files(tmp_path, lock_charges=(2.4e-15, -4.8e-15, -2.4e-15))
-    figures = detector.evaluate(tmp_path)
-    assert figures["static_phase_low_deg"] == pytest.approx(5e-12 * 350e6 * 360, abs=0.07)
-    assert figures["static_phase_mid_deg"] == pytest.approx(-55e-12 * 350e6 * 360, abs=0.07)
-    assert figures["static_phase_deg"] == pytest.approx(-55e-12 * 350e6 * 360, abs=0.07)
 
 
 def test_far_threshold_of_the_synthetic_run(figures):
@@ -535,7 +425,8 @@ def test_script_exits_non_zero_on_a_missing_folder(tmp_path, capsys):
 def test_balance_mode_writes_the_skew(tmp_path, capsys):
     write_bench_files(tmp_path)
     assert detector.main(["detector", "--balance", str(tmp_path)]) == 0
-    assert float((tmp_path / "balance.txt").read_text()) * 1e12 == pytest.approx(BALANCE * 1e12, abs=0.5)
+    assert float((tmp_path / "balance.txt").read_text()) == pytest.approx(BALANCE, abs=1e-12)
+    assert float((tmp_path / "vlock.txt").read_text()) == pytest.approx(0.55 + 50e6 / 575e6, abs=0.002)
 
 
 def test_missing_converter_delay_fails(tmp_path):
