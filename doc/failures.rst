@@ -1488,3 +1488,52 @@ Time-outs from quiet runs tripped in CI
   machine, about 12% slower in all (3622 s against 3230 s), failed the chip's spec check after its
   rows, with every listed miss otherwise unchanged. Each time-out is now about twice the bench's run
   under load in the CI run of 4f79d7f, which is its slowest recorded run.
+
+Clear at the switch-gate rails too long (open)
+  The detector's charge rises 1.35 to 2.4 times as fast as the skew near the balance, because the
+  clear comes from light inverters on the set nodes and starts while the later side is still
+  switching. In a scratch deck of the pfd and the pump alone at ss_hot (the sizing deck's, with sharp
+  inputs, 25 fF on each and an ideal 50 uA bias, on 0672bdb) the arm at zero skew falls to half
+  before upb has, the later side's set node stops at 75 mV, and up reaches only 1.03 V of 1.14 V.
+  We tried three clears that wait for the switch gates, in the same deck.
+
+  - Clear stacks gated by up and dn themselves, with the light inverters removed. The charge slope is
+    1.01 to 1.08 times Icp from -60 to +60 ps (1.04 fitted), but the switch gates are on for 209 to
+    216 ps at 5 ps of skew.
+  - The same with larger pump drives (14/7 and 14/10 um), a faster first drive stage and 12 um set
+    stacks. The added load ate the gain, and upb and up are on for 195 and 208 ps.
+  - Each set node lifted by a pmos stack on upb and dnb, with each arm emptied by its own drive and
+    the arm's pull-up removed. The lift turns itself off as soon as upb rises, the set node stalls
+    near 1.04 V, and the pulse at upb grew to 175 to 192 ps.
+
+  The first attempt gives the budget of a clear at the rails, at ss_hot with the switches' gate load,
+  counted from the later input edge at the pfd.
+
+  =================================================  =========
+  Stage                                              Time
+  =================================================  =========
+  input buffer and clock to set node (not in pulse)  92 ps
+  set node to switch gates at half swing             94-100 ps
+  upb from half swing to its rail                    20 ps
+  up from half swing to 90%                          55 ps
+  arm emptied to half (from upb at half swing)       50 ps
+  set node pulled up                                 56 ps
+  first drive stage and pump drive                   109 ps
+  switch gates on (upb)                              215 ps
+  =================================================  =========
+
+  After the rails the loop is four gates of 45 to 60 ps at ss_hot, against the 127 ps of today's
+  pulse at upb in the same deck. Within 150 ps the clear must reach the switch gates through at most
+  two gates after the rails, which means forcing the first drive stage directly, or a smaller swing at
+  the switch gates. Neither was built. The pfd keeps its early clear, and detector_gain stays open.
+
+
+Reference copy of cml2cmos's output stage inside the pfd (reverted)
+  To put ref and fb through the same circuit, ref passed a copy of cml2cmos's output inverters inside
+  the pfd, loaded as fb is, with the ref trim taken out. The detector bench, which times ref after
+  the copy, read -0.40 to +0.41 degrees at vddl/2 at every corner, but +1.56 and +1.47 degrees at
+  vctrl 0.3 V at tt and ff_cold, and a gain of 1.54 to 2.40 (signoff sim of the detector bench on the
+  pfd branch's 5d7d073, schematic). The other benches time ref at the pfd's port, so they saw the
+  copy's 30 to 60 ps as an offset, and the model bench at tt found no static offset within 8 degrees
+  (signoff sim of 4ba849f). The change was reverted. The copy must come with every bench timing ref
+  at the same point, and ref and fb through the same circuit stay open under static_phase_error.
