@@ -422,3 +422,75 @@ These came from planting slips as patches on a copy of the tree and from a clean
      - power at tt on the routed logic (signoff sim of 67da8c8 and the clean-clone CI run of
        4f79d7f, 26.82 mW, the operating point by source stepping, green in 53.8 minutes), the power
        bench's unit tests of its operating-point check, and ci_time in the pending list
+
+Findings on the detector, the pump and the loop check
+-----------------------------------------------------
+
+These came from a review of the first cascoded loop's figures. Each names the run or test that covers
+it now, or says plainly that it is open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR26
+     - The bandwidth rows were met only through the detector's nonlinearity. With a straight
+       detector of 1.0 the committed fits gave 2.4 MHz at ff_cold against 3.
+     - serious
+     - The model's rows take the worse of the least-squares slopes over 2 and 10 degrees either side
+       of the offset, and the curve beyond 30 degrees runs on its own slope between 20 and 30
+       degrees. The filter is sized for a linear detector at 120 uA (R1 11.5 kOhm, C1 30 pF, C2
+       0.4 pF, R3 5 kOhm, 3.45 to 6.08 MHz and at least 56.7 degrees on the fits with a detector
+       of 1.0). The pfd is not linear yet, so the rows read 7.35 to 8.39 MHz and 48.3 to 53.8
+       degrees and stay open.
+     - tests/test_model.py (test_a_local_bump_does_not_carry_the_bandwidth_row,
+       test_sweep_takes_the_worse_span_in_either_order,
+       test_detector_beyond_the_measured_range_runs_on_its_own_outer_slope); loop_bw and
+       phase_margin rows (model bench, signoff sim of 9926247, open)
+   * - DR27
+     - The detector's clear starts before the later side has switched, so its gain is 1.33 to 1.42
+       times the pump current over 10 degrees.
+     - serious
+     - Open. Three clears that wait for the switch gates were linear but 175 to 216 ps long against
+       the 150 ps of pfd_reset (scratch deck at ss_hot). A pfd with ref through a copy of
+       cml2cmos's output stage was built and reverted, because the other benches time ref at the
+       pfd's port.
+     - detector_gain (detector bench, signoff sim of 9926247, open); design failures 'Clear at the
+       switch-gate rails too long' and 'Reference copy of cml2cmos's output stage inside the pfd'
+   * - DR28
+     - The pump_charge rows were judged against zero skew, and the static error at one vctrl.
+     - serious
+     - The pump_charge rows now judge the pump against the steady zero-skew charge: gain from the
+       skewed cycle plus the next one, offset as the steady charge at each vctrl, recovery within 1
+       fC of it. The static error at three vctrl points is not built in main.
+     - tests/test_pump_charge.py (test_gain_errors_known_answer, test_tail_in_the_next_cycle_is_not_an_error,
+       test_recovery_is_counted_against_the_balance, test_offset_row_takes_the_magnitude);
+       pump_charge rows (signoff sim of 9926247, open); static_phase_points in the pending list
+   * - DR29
+     - C2 of 0.2 pF made the pump lose charge, with 600 uA/pF of step on C2.
+     - serious
+     - C2 is 0.4 pF at 120 uA (300 uA/pF). The pump and pump_charge benches and the model bench's
+       pump and detector runs take the bias block's currents at the corner. The switches' drains
+       sit on the common nodes. The gain error fell from 27.2 to 36.4% to 23.3 to 34.3%.
+     - pump_charge_gain (signoff sim of 9926247, open); tests/test_pump_charge.py
+       (test_bias_currents_are_printed); tests/test_model_bench.py
+   * - DR30
+     - The transistor loop's lock check passed a trajectory held at 10 degrees with slow drift and
+       a pump at half current.
+     - serious
+     - The run counts as locked only with its static error within 1.5 degrees of the balance from
+       the bench's own pfd and pump run, after a start 10 degrees and 1 MHz off. The ten-cycle
+       run's first charge is held within 30% of the pump current times the starting error. The
+       first zero crossing and the overshoot of run and model are compared after a four-cycle
+       moving average.
+     - tests/test_loop_bench.py (test_a_trajectory_held_at_ten_degrees_with_slow_drift_fails,
+       test_a_dead_pump_fails_on_the_drift_from_the_start_offset, test_a_correct_trajectory_passes_the_verdict),
+       tests/test_lock.py (test_first_charge_within_thirty_percent, half current fails),
+       tests/test_settle.py (test_a_pattern_every_fourth_cycle_compares_equal_to_the_clean_response);
+       lock_transistors, settling_agreement, settling_zero_crossing and settling_overshoot (loop
+       bench, signoff sim of LOOPRUN)

@@ -1488,6 +1488,10 @@ Time-outs from quiet runs tripped in CI
   machine, about 12% slower in all (3622 s against 3230 s), failed the chip's spec check after its
   rows, with every listed miss otherwise unchanged. Each time-out is now about twice the bench's run
   under load in the CI run of 4f79d7f, which is its slowest recorded run.
+  With the detector, pump_charge, model and loop benches run side by side at every corner (about 22
+  ngspice runs on the 8 cores, signoff sims of 9926247), the detector bench passed 6 minutes at
+  ff_cold, pump_charge took 11 minutes and model 13, so these have 12, 24 and 28 minutes, and the
+  loop bench, whose record now follows the slower tail of the new filter, has 60.
 
 Clear at the switch-gate rails too long (open)
   The detector's charge rises 1.35 to 2.4 times as fast as the skew near the balance, because the

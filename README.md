@@ -44,14 +44,14 @@ extracted layout.
 | squegging_margin | at least 1 | 1.55 | ff_cold | osc, schematic, extracted divider |
 | peak_vce (project) | at most 1.6 V | 1.40 V | ss_hot, -40 C | osc, schematic, extracted divider |
 | amplitude_floor (project) | at least 150 mV a side | 163.1 mV | ss_hot, -40 C | osc, schematic, extracted divider |
-| loop_bw_n30, loop_bw_n31 | 3 to 7 MHz | 3.22 and 3.24 MHz (farthest from 5 MHz; highest 5.98 MHz at tt) | ff_cold | model bench, model on the measured Q(phi) |
-| phase_margin_n30, _n31 | at least 50 deg | 56.02 deg | ff_cold | model bench, model |
+| loop_bw_n30, loop_bw_n31 | 3 to 7 MHz | 8.00 and 8.39 MHz (farthest from 5 MHz, the worse of the 2 and 10 degree slopes), open | ff_cold | model bench, model on the measured Q(phi) (signoff sim of 9926247) |
+| phase_margin_n30, _n31 | at least 50 deg | 49.63 and 48.28 deg, open | ss_hot | model bench, model (signoff sim of 9926247) |
 | jitter | at most 1.5 ps (stretch 1.1) | 0.494 ps, estimate | ss_hot | model bench, model |
 | lock_time | at most 20 us | 17.68 us | ss_hot | model bench, logic closed around the model |
-| ref_spur | at most -42 dBc | -77.3 dBc | ff_cold, 20 samples | pump, schematic |
+| ref_spur | at most -42 dBc | -73.5 dBc | ff_cold, 20 samples | pump, schematic (signoff sim of 9926247) |
 | pfd_reset (project) | at most 150 ps | 139.9 ps | ss_hot | detector, schematic |
-| static_phase_error (project) | within 1 deg | -1.08 to +0.80 deg, open | ss_hot | detector, schematic |
-| detector_gain (project) | 0.9 to 1.1 | 1.34 to 1.42, open | every corner | detector, schematic |
+| static_phase_error | within 1 deg | -0.73 to +0.88 deg at vddl/2; the three vctrl points are not built | ff_cold | detector, schematic (signoff sim of 9926247) |
+| detector_gain | 0.9 to 1.1 | 1.33 to 1.42, open | every corner | detector, schematic (signoff sim of 9926247) |
 | iq_phase_error | at most 2 deg | 3.34 deg, open | ss_hot, 20 samples | quad, extracted divider |
 | duty_low, duty_high | 48 to 52% | 49.63 to 50.50% | ss_hot, 20 samples | quad, extracted divider |
 | power | at most 40 mW | 26.82 mW | tt | power, extracted divider, the logic's routed gate netlist (clean-clone CI run of 4f79d7f) |
@@ -61,7 +61,7 @@ extracted layout.
 | settling_zero_crossing, settling_overshoot (project) | 20%, 0.25 deg | 7.8% and 0.023 deg at tt, no figure at ff_cold, open | ff_cold | loop, four-cycle moving average of run and model (signoff sim of 20ff50b) |
 | lo_ctrl_lock (project) | set | set 2.183 us after cp_en at every corner | every corner | loop, settling run with lo_ctrl (CI run of 4f79d7f) |
 | tracking_bc_margin, tracking_amplitude (project) | 0 mV, 150 mV | 35.6 mV, 180.6 mV | ff_cold | osc_tracking, schematic (CI run of 4f79d7f) |
-| pump_charge_gain, _offset, _recovery (project) | 20%, 1 fC, 2 cycles | 36.4%, 4.66 fC, 10 cycles (1 at tt), open | ff_cold, ss_hot | pump_charge, schematic (CI run of ab20318) |
+| pump_charge_gain, _offset, _recovery | 20%, 1 fC, 2 cycles, against the balance | 34.3%, 5.26 fC, 3 cycles, open | ff_cold, tt | pump_charge, schematic (signoff sim of 9926247) |
 | fit rows (project) | 10 MHz, 5%, exact | 0 at every corner | every corner | model bench against model/fitted |
 | flow_setup, flow_hold | at least 0 ns | 5.40 and 0.066 ns | slow and fast Liberty, 5% derate | flow, routed logic (CI run of 4f79d7f) |
 | flow_drc, flow_lvs | 0 | 0 markers, 0 errors | | flow, the routed and filled GDS on the kit's DRC and LVS decks (CI run of 4f79d7f) |
