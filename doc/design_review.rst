@@ -493,4 +493,4 @@ it now, or says plainly that it is open.
        tests/test_lock.py (test_first_charge_within_thirty_percent, half current fails),
        tests/test_settle.py (test_a_pattern_every_fourth_cycle_compares_equal_to_the_clean_response);
        lock_transistors, settling_agreement, settling_zero_crossing and settling_overshoot (loop
-       bench, signoff sim of 01cc806: locked at every corner, the static error within 0.67 degree of the bench's balance, zero crossings within 10.3%, settling_agreement and settling_overshoot open)
+       bench, signoff sim of 5591f30: locked at every corner, the static error within 0.67 degree of the bench's balance, zero crossings within 10.3%, settling_agreement and settling_overshoot open)

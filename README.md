@@ -56,9 +56,9 @@ extracted layout.
 | duty_low, duty_high | 48 to 52% | 49.63 to 50.50% | ss_hot, 20 samples | quad, extracted divider |
 | power | at most 40 mW | 26.82 mW | tt | power, extracted divider, the logic's routed gate netlist (clean-clone CI run of 4f79d7f) |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | three fits | logic, RTL in Icarus |
-| lock_transistors, _typical | locked | locked at tt and ff_cold against the bench's own balance, but no value at ff_cold because the bench exits 1 without a settling comparison, open | ff_cold | loop, schematic, extracted divider (signoff sim of 20ff50b; ss_hot locked in the CI run of 4f79d7f, before the new verdict) |
-| settling_agreement | within 20% | 8.1% at tt, no figure at ff_cold (2.7% at ss_hot in the CI run of 4f79d7f), open | ff_cold | loop, schematic against the model from block runs (signoff sim of 20ff50b) |
-| settling_zero_crossing, settling_overshoot (project) | 20%, 0.25 deg | 7.8% and 0.023 deg at tt, no figure at ff_cold, open | ff_cold | loop, four-cycle moving average of run and model (signoff sim of 20ff50b) |
+| lock_transistors, _typical | locked | locked at every corner, static error within 0.67 deg of the bench's own balance | every corner | loop, schematic, extracted divider (signoff sim of 5591f30) |
+| settling_agreement | within 20% | 12.5% at tt, 85.4% at ss_hot, 92.6% at ff_cold, open | ff_cold | loop, schematic against the model from block runs (signoff sim of 5591f30) |
+| settling_zero_crossing, settling_overshoot (project) | 20%, 0.25 deg | 10.3% and 0.498 deg, overshoot open | tt | loop, four-cycle moving average of run and model (signoff sim of 5591f30) |
 | lo_ctrl_lock (project) | set | set 2.183 us after cp_en at every corner | every corner | loop, settling run with lo_ctrl (CI run of 4f79d7f) |
 | tracking_bc_margin, tracking_amplitude (project) | 0 mV, 150 mV | 35.6 mV, 180.6 mV | ff_cold | osc_tracking, schematic (CI run of 4f79d7f) |
 | pump_charge_gain, _offset, _recovery | 20%, 1 fC, 2 cycles, against the balance | 34.3%, 5.26 fC, 3 cycles, open | ff_cold, tt | pump_charge, schematic (signoff sim of 9926247) |
