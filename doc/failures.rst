@@ -1541,3 +1541,11 @@ Reference copy of cml2cmos's output stage inside the pfd (reverted)
   copy's 30 to 60 ps as an offset, and the model bench at tt found no static offset within 8 degrees
   (signoff sim of 4ba849f). The change was reverted. The copy must come with every bench timing ref
   at the same point, and ref and fb through the same circuit stay open under static_phase_error.
+
+Logic bench and two faults after the refit (open)
+  The clean-clone CI run of fbe1ffe took 48.1 minutes and failed the chip's configuration on three
+  items not yet listed. Four of the logic bench's cases failed at ss_hot on the model refitted for
+  the new filter, with the LO frequency 1.15 to 1.35 ppm off N times the reference in lock, and the
+  search_direction and r1_1k faults could not be judged because their rows (logic_bench and
+  phase_margin_n31) fail without them. All three are in the pending list until the logic bench's
+  lock check is run again on the slower tail and the pfd is linear.
