@@ -55,7 +55,7 @@ extracted layout.
 | iq_phase_error | at most 2 deg | 3.34 deg, open | ss_hot, 20 samples | quad, extracted divider |
 | duty_low, duty_high | 48 to 52% | 49.63 to 50.50% | ss_hot, 20 samples | quad, extracted divider |
 | power | at most 40 mW | 26.82 mW | tt | power, extracted divider, the logic's routed gate netlist (clean-clone CI run of 4f79d7f) |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | three fits | logic, RTL in Icarus |
+| logic_bench, logic_reset | 0 | 4 failures at ss_hot on the refitted model, open; 0 unknown outputs | ss_hot | logic, RTL in Icarus (clean-clone CI run of fbe1ffe) |
 | lock_transistors, _typical | locked | locked at every corner, static error within 0.67 deg of the bench's own balance | every corner | loop, schematic, extracted divider (signoff sim of 5591f30) |
 | settling_agreement | within 20% | 12.5% at tt, 85.4% at ss_hot, 92.6% at ff_cold, open | ff_cold | loop, schematic against the model from block runs (signoff sim of 5591f30) |
 | settling_zero_crossing, settling_overshoot (project) | 20%, 0.25 deg | 10.3% and 0.498 deg, overshoot open | tt | loop, four-cycle moving average of run and model (signoff sim of 5591f30) |
