@@ -320,7 +320,8 @@ def build():
         vwire(top, "M5", supply_x[name], bottom - 2.0, upper + 2.0, SPINE)
         label(top, name, "M5", supply_x[name], upper if name == "vdd" else -upper)
     for side in (-1, 1):
-        hwire(top, "M4", supply_x["vdd"] - SPINE / 2, taps["load_right"] + SHIFT, side * (y0 + taps["vdd_y"]), 0.6)
+        # Rail centred 0.04 below the load vias: 0.26 from the 0.4 um hold gate strap (M4.e: 0.24)
+        hwire(top, "M4", supply_x["vdd"] - SPINE / 2, taps["load_right"] + SHIFT, side * (y0 + taps["vdd_y"] - 0.04), 0.6)
         box(top, "M3", supply_x["gnd"] - SPINE / 2, side * (y0 + taps["rail_bottom"]), right_edge, side * (y0 + taps["top"]))
         via(top, supply_x["vdd"], side * (y0 + taps["vdd_y"]), "M4", "M5")
         for offset in (0.4, 1.2):
