@@ -1549,3 +1549,19 @@ Logic bench and two faults after the refit (open)
   search_direction and r1_1k faults could not be judged because their rows (logic_bench and
   phase_margin_n31) fail without them. All three are in the pending list until the logic bench's
   lock check is run again on the slower tail and the pfd is linear.
+
+Spur run with no operating point at ff_cold (open)
+  Moving the vdd rail on Metal4 0.04 um down, to keep it 0.26 um from the hold gate strap (M4.e),
+  takes about 0.7 fF from each clock gate to vdd in the divider's extraction. In the clean-clone CI
+  run of 72bf61e the pump bench then found no operating point for the spur run of ff_cold mismatch
+  sample 15 (transient op failed, timestep too small), and that sample's deck failed the same way
+  when it was run again alone. The other 59 samples gave -75.3 dBc worst. The runs of 25570f9 and
+  1a15c93 gave every sample. Nothing has been tried on the operating point yet, and ref_spur is in
+  the pending list until that sample gives a value.
+
+  The same change moves the oscillator by about 4.8 MHz at ff_cold, and the loop bench's verdict at
+  ff_cold turns on it. With the hold pair and all above it moved up 0.04 um instead (1a15c93), the
+  loop bench at ff_cold stopped on a 0.139 degree drift of the run's static error over the 32
+  cycles before the step, against 0.1 at most, in CI and again alone. The layout before the change
+  and the rail shift both passed that run (loop bench alone at ff_cold, on the CI's header and
+  netlist). The cause of the drift is not found.

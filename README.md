@@ -48,7 +48,7 @@ extracted layout.
 | phase_margin_n30, _n31 | at least 50 deg | 49.63 and 48.28 deg, open | ss_hot | model bench, model (signoff sim of 9926247) |
 | jitter | at most 1.5 ps (stretch 1.1) | 0.494 ps, estimate | ss_hot | model bench, model |
 | lock_time | at most 20 us | 17.68 us | ss_hot | model bench, logic closed around the model |
-| ref_spur | at most -42 dBc | -73.5 dBc | ff_cold, 20 samples | pump, schematic (signoff sim of 9926247) |
+| ref_spur | at most -42 dBc | -75.3 dBc over 59 samples; ff_cold sample 15 has no operating point, open | ff_cold, 20 samples | pump, schematic, extracted divider (clean-clone CI run of 72bf61e) |
 | pfd_reset (project) | at most 150 ps | 139.9 ps | ss_hot | detector, schematic |
 | static_phase_error | within 1 deg | -0.73 to +0.88 deg at vddl/2; the three vctrl points are not built | ff_cold | detector, schematic (signoff sim of 9926247) |
 | detector_gain | 0.9 to 1.1 | 1.33 to 1.42, open | every corner | detector, schematic (signoff sim of 9926247) |
