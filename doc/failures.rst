@@ -1559,7 +1559,8 @@ Spur run with no operating point at ff_cold (open)
   1a15c93 gave every sample. Nothing has been tried on the operating point yet, and ref_spur is in
   the pending list until that sample gives a value.
 
-  The same change moves the oscillator by about 4.8 MHz at ff_cold, and the loop bench's verdict at
+  The same change moves the oscillator by about 4.8 MHz at ff_cold (the loop bench's fit at 0.63 V,
+  run alone at ff_cold on both extractions, schematic blocks), and the loop bench's verdict at
   ff_cold turns on it. With the hold pair and all above it moved up 0.04 um instead (1a15c93), the
   loop bench at ff_cold stopped on a 0.139 degree drift of the run's static error over the 32
   cycles before the step, against 0.1 at most, in CI and again alone. The layout before the change
